@@ -1,0 +1,259 @@
+//! Cubic Hermite interpolation
+
+use super::grid::Axis;
+
+/// Weights of four consecutive samples from `first`, for the value and for d/dx
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Weights {
+    pub first: usize,
+    pub value: [f64; 4],
+    pub slope: [f64; 4],
+}
+
+/// Cubic Hermite weights with finite-difference slopes (central inside, one-sided at the ends), so the
+/// interpolant is C1 and reproduces quadratics away from the ends. None when x is off the axis.
+pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
+    if !axis.contains(x) || axis.count < 3 {
+        return None;
+    }
+    let n = axis.count;
+    let position = ((x - axis.start) / axis.step).clamp(0.0, (n - 1) as f64);
+    let i = (position.floor() as usize).min(n - 2);
+    let t = position - i as f64;
+
+    // basis and its derivative in t
+    let (t2, t3) = (t * t, t * t * t);
+    let h00 = 2.0 * t3 - 3.0 * t2 + 1.0;
+    let h10 = t3 - 2.0 * t2 + t;
+    let h01 = -2.0 * t3 + 3.0 * t2;
+    let h11 = t3 - t2;
+    let d00 = 6.0 * t2 - 6.0 * t;
+    let d10 = 3.0 * t2 - 4.0 * t + 1.0;
+    let d01 = -6.0 * t2 + 6.0 * t;
+    let d11 = 3.0 * t2 - 2.0 * t;
+
+    // coefficients on samples i-1, i, i+1, i+2
+    let combine = |b00: f64, b10: f64, b01: f64, b11: f64| {
+        let mut c = [0.0; 4];
+        c[1] += b00;
+        c[2] += b01;
+        if i >= 1 {
+            c[0] -= b10 / 2.0;
+            c[2] += b10 / 2.0;
+        } else {
+            c[1] -= b10;
+            c[2] += b10;
+        }
+        if i + 2 <= n - 1 {
+            c[1] -= b11 / 2.0;
+            c[3] += b11 / 2.0;
+        } else {
+            c[1] -= b11;
+            c[2] += b11;
+        }
+        c
+    };
+    let value = combine(h00, h10, h01, h11);
+    let mut slope = combine(d00, d10, d01, d11);
+    for weight in slope.iter_mut() {
+        *weight /= axis.step;
+    }
+
+    // shift into a window of four samples that lies inside the axis
+    let first = (i as isize - 1).clamp(0, n as isize - 4) as usize;
+    let offset = first as isize - (i as isize - 1);
+    let mut out = Weights { first, value: [0.0; 4], slope: [0.0; 4] };
+    for k in 0..4 {
+        let source = k as isize + offset;
+        if (0..4).contains(&source) {
+            out.value[k] = value[source as usize];
+            out.slope[k] = slope[source as usize];
+        }
+    }
+    // the dropped sample, f(i-1) at the first interval or f(i+2) at the last, has zero weight there
+    Some(out)
+}
+
+/// Value and gradient of Q interleaved quantities on a 3-axis table stored as [z][y][x][q]
+pub fn evaluate3<const Q: usize>(
+    data: &[f32],
+    axes: [&Axis; 3],
+    x: [f64; 3],
+) -> Option<([f64; Q], [[f64; Q]; 3])> {
+    let wx = weights(axes[0], x[0])?;
+    let wy = weights(axes[1], x[1])?;
+    let wz = weights(axes[2], x[2])?;
+    let (nx, ny) = (axes[0].count, axes[1].count);
+
+    let mut value = [0.0; Q];
+    let mut grad = [[0.0; Q]; 3];
+    for c in 0..4 {
+        let z = wz.first + c;
+        let mut plane = [0.0; Q];
+        let mut plane_dx = [0.0; Q];
+        let mut plane_dy = [0.0; Q];
+        for b in 0..4 {
+            let y = wy.first + b;
+            let base = ((z * ny + y) * nx + wx.first) * Q;
+            let mut row = [0.0; Q];
+            let mut row_dx = [0.0; Q];
+            for a in 0..4 {
+                let sample = &data[base + a * Q..base + a * Q + Q];
+                for q in 0..Q {
+                    let f = sample[q] as f64;
+                    row[q] += wx.value[a] * f;
+                    row_dx[q] += wx.slope[a] * f;
+                }
+            }
+            for q in 0..Q {
+                plane[q] += wy.value[b] * row[q];
+                plane_dx[q] += wy.value[b] * row_dx[q];
+                plane_dy[q] += wy.slope[b] * row[q];
+            }
+        }
+        for q in 0..Q {
+            value[q] += wz.value[c] * plane[q];
+            grad[0][q] += wz.value[c] * plane_dx[q];
+            grad[1][q] += wz.value[c] * plane_dy[q];
+            grad[2][q] += wz.slope[c] * plane[q];
+        }
+    }
+    Some((value, grad))
+}
+
+/// Value and slope on one axis where the slope at each sample is known exactly
+pub fn hermite_exact(axis: &Axis, values: &[f64], slopes: &[f64], x: f64) -> Option<(f64, f64)> {
+    if !axis.contains(x) {
+        return None;
+    }
+    let n = axis.count;
+    let position = ((x - axis.start) / axis.step).clamp(0.0, (n - 1) as f64);
+    let i = (position.floor() as usize).min(n - 2);
+    let t = position - i as f64;
+    let h = axis.step;
+    let (t2, t3) = (t * t, t * t * t);
+    let value = (2.0 * t3 - 3.0 * t2 + 1.0) * values[i]
+        + (t3 - 2.0 * t2 + t) * h * slopes[i]
+        + (-2.0 * t3 + 3.0 * t2) * values[i + 1]
+        + (t3 - t2) * h * slopes[i + 1];
+    let slope = (6.0 * t2 - 6.0 * t) / h * values[i]
+        + (3.0 * t2 - 4.0 * t + 1.0) * slopes[i]
+        + (-6.0 * t2 + 6.0 * t) / h * values[i + 1]
+        + (3.0 * t2 - 2.0 * t) * slopes[i + 1];
+    Some((value, slope))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn axes() -> [Axis; 3] {
+        [Axis::new(-1.0, 0.5, 6), Axis::new(0.0, 0.25, 5), Axis::new(2.0, 1.0, 4)]
+    }
+
+    // a quadratic whose corners all differ, which central differences reproduce exactly
+    fn field(x: f64, y: f64, z: f64) -> [f64; 2] {
+        [
+            1.0 + 2.0 * x - 3.0 * y + 0.5 * z + 0.7 * x * y - 0.2 * y * z + 0.3 * x * z + 0.4 * x * x,
+            -2.0 + x + 5.0 * y * y - z,
+        ]
+    }
+
+    fn table(axes: &[Axis; 3]) -> Vec<f32> {
+        let mut data = Vec::new();
+        for k in 0..axes[2].count {
+            for j in 0..axes[1].count {
+                for i in 0..axes[0].count {
+                    let f = field(axes[0].value(i), axes[1].value(j), axes[2].value(k));
+                    data.extend(f.iter().map(|&v| v as f32));
+                }
+            }
+        }
+        data
+    }
+
+    fn check(x: f64, y: f64, z: f64, interior: bool) {
+        let axes = axes();
+        let data = table(&axes);
+        let (value, grad) = evaluate3::<2>(&data, [&axes[0], &axes[1], &axes[2]], [x, y, z]).unwrap();
+        let want = field(x, y, z);
+        let tolerance = if interior { 1e-5 } else { 0.05 };
+        for q in 0..2 {
+            assert!((value[q] - want[q]).abs() < tolerance, "q{} at ({},{},{}): {} vs {}", q, x, y, z, value[q], want[q]);
+        }
+        // gradient by central difference of the exact field
+        let step = 1e-6;
+        for (axis, delta) in [[step, 0.0, 0.0], [0.0, step, 0.0], [0.0, 0.0, step]].iter().enumerate() {
+            let plus = field(x + delta[0], y + delta[1], z + delta[2]);
+            let minus = field(x - delta[0], y - delta[1], z - delta[2]);
+            let want = (plus[0] - minus[0]) / (2.0 * step);
+            assert!((grad[axis][0] - want).abs() < if interior { 1e-4 } else { 0.3 }, "axis {}: {} vs {}", axis, grad[axis][0], want);
+        }
+    }
+
+    #[test]
+    fn off_grid_in_every_axis() {
+        println!("interior point off the grid in all three axes");
+        check(0.13, 0.61, 3.3, true);
+    }
+
+    #[test]
+    fn last_interval() {
+        println!("last interval of every axis, quadratic terms use the one-sided end slope");
+        check(1.37, 0.93, 4.6, false);
+        println!("first interval of every axis");
+        check(-0.87, 0.11, 2.4, false);
+    }
+
+    #[test]
+    fn linear_field_exact_in_last_interval() {
+        let axes = axes();
+        let mut data = Vec::new();
+        let linear = |x: f64, y: f64, z: f64| 0.5 + 1.5 * x - 2.0 * y + 0.25 * z;
+        for k in 0..4 {
+            for j in 0..5 {
+                for i in 0..6 {
+                    data.push(linear(axes[0].value(i), axes[1].value(j), axes[2].value(k)) as f32);
+                }
+            }
+        }
+        let (value, grad) = evaluate3::<1>(&data, [&axes[0], &axes[1], &axes[2]], [1.41, 0.97, 4.8]).unwrap();
+        assert!((value[0] - linear(1.41, 0.97, 4.8)).abs() < 1e-5);
+        assert!((grad[0][0] - 1.5).abs() < 1e-4 && (grad[1][0] + 2.0).abs() < 1e-4 && (grad[2][0] - 0.25).abs() < 1e-4);
+    }
+
+    #[test]
+    fn off_axis_is_none() {
+        let axes = axes();
+        let data = table(&axes);
+        assert!(evaluate3::<2>(&data, [&axes[0], &axes[1], &axes[2]], [1.51, 0.5, 3.0]).is_none());
+        assert!(evaluate3::<2>(&data, [&axes[0], &axes[1], &axes[2]], [0.0, -0.01, 3.0]).is_none());
+        assert!(evaluate3::<2>(&data, [&axes[0], &axes[1], &axes[2]], [0.0, 0.5, 5.2]).is_none());
+    }
+
+    #[test]
+    fn continuous_slope_at_a_sample() {
+        let axis = Axis::new(0.0, 1.0, 6);
+        let samples = [0.0, 1.0, 0.5, 2.0, -1.0, 3.0];
+        let slope_at = |x: f64| {
+            let w = weights(&axis, x).unwrap();
+            (0..4).map(|k| w.slope[k] * samples[w.first + k]).sum::<f64>()
+        };
+        assert!((slope_at(2.0 - 1e-9) - slope_at(2.0 + 1e-9)).abs() < 1e-6);
+        assert!((slope_at(4.0 - 1e-9) - slope_at(4.0 + 1e-9)).abs() < 1e-6);
+    }
+
+    #[test]
+    fn exact_slope_hermite() {
+        let axis = Axis::new(-1.0, 0.5, 5);
+        let f = |x: f64| x * x * x - x;
+        let values: Vec<f64> = axis.values().iter().map(|&x| f(x)).collect();
+        let slopes: Vec<f64> = axis.values().iter().map(|&x| 3.0 * x * x - 1.0).collect();
+        for x in [-0.83, 0.12, 0.97] {
+            let (value, slope) = hermite_exact(&axis, &values, &slopes, x).unwrap();
+            assert!((value - f(x)).abs() < 1e-12, "cubic reproduced at {}", x);
+            assert!((slope - (3.0 * x * x - 1.0)).abs() < 1e-9);
+        }
+        assert!(hermite_exact(&axis, &values, &slopes, 1.2).is_none());
+    }
+}

@@ -1,0 +1,8 @@
+//! Device tables
+
+pub mod grid;
+pub mod interp;
+pub mod table;
+
+pub use grid::{Axis, GRID};
+pub use table::{DeviceTable, Evaluation, OffGrid, TableSet};

@@ -1,0 +1,249 @@
+//! Circuit assembly
+
+use crate::device::{DeviceTable, Evaluation, OffGrid, TableSet};
+use crate::netlist::{Cell, DeviceKey};
+use anyhow::{bail, Result};
+use nalgebra::DMatrix;
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+/// A piecewise-linear source, constant before its first point and after its last
+#[derive(Clone, Debug, PartialEq)]
+pub struct Waveform {
+    pub points: Vec<(f64, f64)>,
+}
+
+impl Waveform {
+    pub fn constant(volts: f64) -> Waveform {
+        Waveform { points: vec![(0.0, volts)] }
+    }
+
+    pub fn at(&self, time: f64) -> f64 {
+        let points = &self.points;
+        if time <= points[0].0 {
+            return points[0].1;
+        }
+        for pair in points.windows(2) {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            if time <= t1 {
+                return if t1 > t0 { v0 + (v1 - v0) * (time - t0) / (t1 - t0) } else { v1 };
+            }
+        }
+        points[points.len() - 1].1
+    }
+}
+
+/// One transistor placed in the circuit
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub table: Arc<DeviceTable>,
+    /// node of drain, gate, source, bulk
+    pub terminals: [usize; 4],
+    /// threshold shift in volts, as ngspice's delvto
+    pub shift: f64,
+}
+
+/// Nodes below `free` are unknowns; each node from `free` up is driven by its source
+#[derive(Clone, Debug)]
+pub struct Circuit {
+    pub names: Vec<String>,
+    pub free: usize,
+    pub instances: Vec<Instance>,
+    pub capacitors: Vec<(usize, f64)>,
+    pub sources: Vec<Waveform>,
+    pub gmin: f64,
+}
+
+/// What one evaluation of every device gives at the free nodes
+pub struct Assembly {
+    pub current: Vec<f64>,
+    pub charge: Vec<f64>,
+    pub conductance: DMatrix<f64>,
+    pub capacitance: DMatrix<f64>,
+    /// last evaluation of each instance, reused while its terminals move less than BYPASS_VOLTS
+    cache: Vec<Option<([f64; 4], Evaluation)>>,
+    pub bypassed: usize,
+}
+
+/// Terminal movement below which a device is not evaluated again but carried on its own linearisation
+pub const BYPASS_VOLTS: f64 = 50e-6;
+
+impl Assembly {
+    pub fn new(size: usize) -> Assembly {
+        Assembly {
+            current: vec![0.0; size],
+            charge: vec![0.0; size],
+            conductance: DMatrix::zeros(size, size),
+            capacitance: DMatrix::zeros(size, size),
+            cache: Vec::new(),
+            bypassed: 0,
+        }
+    }
+}
+
+impl Circuit {
+    /// Place a flat cell: driven ports get their sources, loads are grounded capacitors
+    pub fn build(
+        cell: &Cell,
+        tables: &TableSet,
+        drives: &BTreeMap<String, Waveform>,
+        loads: &BTreeMap<String, f64>,
+        shifts: &BTreeMap<String, f64>,
+    ) -> Result<Circuit> {
+        // collect node names, free nodes first
+        let mut nets: Vec<String> = Vec::new();
+        for device in &cell.devices {
+            for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        for port in drives.keys().chain(loads.keys()) {
+            if !nets.iter().any(|net| net == port) {
+                bail!("{} has no net {}", cell.name, port);
+            }
+        }
+        for name in shifts.keys() {
+            if !cell.devices.iter().any(|device| &device.name == name) {
+                bail!("{} has no device {} to shift", cell.name, name);
+            }
+        }
+        let (fixed, free): (Vec<String>, Vec<String>) = nets.into_iter().partition(|net| drives.contains_key(net) || net == "0");
+        let mut names = free.clone();
+        names.extend(fixed.iter().cloned());
+        let index = |net: &str| names.iter().position(|name| name == net).unwrap();
+        let sources = fixed
+            .iter()
+            .map(|net| drives.get(net).cloned().unwrap_or_else(|| Waveform::constant(0.0)))
+            .collect();
+
+        // place devices
+        let mut instances = Vec::new();
+        for device in &cell.devices {
+            let table = tables.get(&DeviceKey::of(device))?;
+            instances.push(Instance {
+                name: device.name.clone(),
+                table,
+                terminals: [index(&device.drain), index(&device.gate), index(&device.source), index(&device.bulk)],
+                shift: shifts.get(&device.name).copied().unwrap_or(0.0),
+            });
+        }
+        let capacitors = loads.iter().map(|(net, farads)| (index(net), *farads)).collect();
+        Ok(Circuit { names, free: free.len(), instances, capacitors, sources, gmin: 1e-12 })
+    }
+
+    pub fn node(&self, name: &str) -> Result<usize> {
+        match self.names.iter().position(|found| found == name) {
+            Some(at) => Ok(at),
+            None => bail!("circuit has no node {}", name),
+        }
+    }
+
+    /// Every node voltage at a time, from the free voltages and the sources
+    pub fn voltages(&self, free: &[f64], time: f64, out: &mut Vec<f64>) {
+        out.clear();
+        out.extend_from_slice(free);
+        out.extend(self.sources.iter().map(|source| source.at(time)));
+    }
+
+    /// Times at which a source changes slope
+    pub fn breakpoints(&self) -> Vec<f64> {
+        let mut times: Vec<f64> = self.sources.iter().flat_map(|source| source.points.iter().map(|point| point.0)).collect();
+        times.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        times.dedup_by(|a, b| (*a - *b).abs() < 1e-18);
+        times
+    }
+
+    /// Evaluate every device at these node voltages and add up currents, charges and their derivatives
+    pub fn assemble(&self, volts: &[f64], out: &mut Assembly) -> Result<(), OffGrid> {
+        let n = self.free;
+        out.current.iter_mut().for_each(|value| *value = 0.0);
+        out.charge.iter_mut().for_each(|value| *value = 0.0);
+        out.conductance.fill(0.0);
+        out.capacitance.fill(0.0);
+        if out.cache.len() != self.instances.len() {
+            out.cache = vec![None; self.instances.len()];
+        }
+        for (slot, instance) in self.instances.iter().enumerate() {
+            let t = instance.terminals;
+            let terminal = [volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]];
+            let reuse = match &out.cache[slot] {
+                Some((last, _)) => (0..4).all(|k| (last[k] - terminal[k]).abs() < BYPASS_VOLTS),
+                None => false,
+            };
+            let linear;
+            let evaluation = if reuse {
+                out.bypassed += 1;
+                let (last, cached) = out.cache[slot].as_ref().unwrap();
+                let step = [terminal[0] - last[0], terminal[1] - last[1], terminal[2] - last[2], terminal[3] - last[3]];
+                let mut moved = cached.clone();
+                moved.current += (0..4).map(|k| cached.dcurrent[k] * step[k]).sum::<f64>();
+                for row in 0..4 {
+                    moved.charge[row] += (0..4).map(|k| cached.dcharge[row][k] * step[k]).sum::<f64>();
+                }
+                linear = moved;
+                &linear
+            } else {
+                out.cache[slot] = Some((terminal, instance.table.evaluate(terminal, instance.shift)?));
+                &out.cache[slot].as_ref().unwrap().1
+            };
+            for (row, &node) in t.iter().enumerate() {
+                if node >= n {
+                    continue;
+                }
+                let into = match row {
+                    0 => 1.0,
+                    2 => -1.0,
+                    _ => 0.0,
+                };
+                out.current[node] += into * evaluation.current;
+                out.charge[node] += evaluation.charge[row];
+                for (column, &other) in t.iter().enumerate() {
+                    if other >= n {
+                        continue;
+                    }
+                    if into != 0.0 {
+                        out.conductance[(node, other)] += into * evaluation.dcurrent[column];
+                    }
+                    out.capacitance[(node, other)] += evaluation.dcharge[row][column];
+                }
+            }
+        }
+        for &(node, farads) in &self.capacitors {
+            if node < n {
+                out.charge[node] += farads * volts[node];
+                out.capacitance[(node, node)] += farads;
+            }
+        }
+        for node in 0..n {
+            out.current[node] += self.gmin * volts[node];
+            out.conductance[(node, node)] += self.gmin;
+        }
+        Ok(())
+    }
+
+    /// Charge that a driven node holds on its devices, for input capacitance
+    pub fn node_charge(&self, node: usize, volts: &[f64]) -> Result<f64, OffGrid> {
+        let mut total = 0.0;
+        for instance in &self.instances {
+            let t = instance.terminals;
+            if !t.contains(&node) {
+                continue;
+            }
+            let evaluation = instance.table.evaluate([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift)?;
+            for (row, &at) in t.iter().enumerate() {
+                if at == node {
+                    total += evaluation.charge[row];
+                }
+            }
+        }
+        for &(at, farads) in &self.capacitors {
+            if at == node {
+                total += farads * volts[node];
+            }
+        }
+        Ok(total)
+    }
+}

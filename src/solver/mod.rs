@@ -1,0 +1,7 @@
+//! Transient solver
+
+pub mod circuit;
+pub mod transient;
+
+pub use circuit::{Circuit, Instance, Waveform};
+pub use transient::{operating_point, transient, Control, Options, Statistics};

@@ -1,0 +1,324 @@
+//! Newton and trapezoidal integration
+
+use super::circuit::{Assembly, Circuit};
+use anyhow::{bail, Result};
+use nalgebra::{DMatrix, DVector};
+
+/// Every limit of a run; all are counts or sizes, none is a wall-clock time
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub min_step: f64,
+    pub max_step: f64,
+    pub max_steps: usize,
+    pub newton_iterations: usize,
+    /// largest change of any node in one Newton iteration
+    pub newton_volts: f64,
+    /// largest change of any node over one time step
+    pub step_volts: f64,
+    /// local truncation error allowed per step, in volts of the node
+    pub error_volts: f64,
+    pub converged_volts: f64,
+    /// first step after a breakpoint
+    pub breakpoint_step: f64,
+}
+
+impl Default for Options {
+    fn default() -> Options {
+        Options {
+            min_step: 0.05e-12,
+            max_step: 20e-12,
+            max_steps: 200_000,
+            newton_iterations: 50,
+            newton_volts: 0.1,
+            step_volts: 0.05,
+            error_volts: 0.5e-3,
+            converged_volts: 1e-6,
+            breakpoint_step: 0.5e-12,
+        }
+    }
+}
+
+/// What the observer wants after each accepted point
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Control {
+    Continue,
+    Stop,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Statistics {
+    pub steps: usize,
+    pub rejected: usize,
+    pub iterations: usize,
+    pub evaluations: usize,
+}
+
+struct Workspace {
+    assembly: Assembly,
+    volts: Vec<f64>,
+    jacobian: DMatrix<f64>,
+}
+
+fn solve_linear(jacobian: &DMatrix<f64>, residual: &[f64]) -> Option<DVector<f64>> {
+    let rhs = DVector::from_iterator(residual.len(), residual.iter().map(|value| -value));
+    jacobian.clone().lu().solve(&rhs)
+}
+
+/// DC operating point with the sources at `time`, by Newton with gmin stepping from 1e-3 S to 1e-12 S
+pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: Option<&[f64]>) -> Result<Vec<f64>> {
+    let n = circuit.free;
+    let supply = circuit.sources.iter().map(|source| source.at(time)).fold(0.0, f64::max);
+    let mut free: Vec<f64> = match start {
+        Some(values) => values.to_vec(),
+        None => vec![supply / 2.0; n],
+    };
+    let mut work = Workspace { assembly: Assembly::new(n), volts: Vec::new(), jacobian: DMatrix::zeros(n, n) };
+    let mut levels: Vec<f64> = (3..=12).map(|exponent| 10f64.powi(-exponent)).collect();
+    levels.push(0.0);
+    for &extra in &levels {
+        let mut converged = false;
+        let mut backtracks = 0;
+        let mut last_good: Option<(Vec<f64>, DVector<f64>)> = None;
+        for _ in 0..options.newton_iterations {
+            circuit.voltages(&free, time, &mut work.volts);
+
+            // an iterate off the table is pulled back halfway towards the last good one
+            if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
+                let Some((good, delta)) = last_good.as_mut() else {
+                    bail!("operating point starts off the table: {}", off);
+                };
+                backtracks += 1;
+                if backtracks > 30 {
+                    bail!("operating point left the table at gmin {:.0e} S: {} {:?}", extra, off, good);
+                }
+                *delta /= 2.0;
+                for node in 0..n {
+                    free[node] = good[node] + delta[node];
+                }
+                continue;
+            }
+            let mut residual = work.assembly.current.clone();
+            work.jacobian.copy_from(&work.assembly.conductance);
+            for node in 0..n {
+                residual[node] += extra * free[node];
+                work.jacobian[(node, node)] += extra;
+            }
+            let Some(delta) = solve_linear(&work.jacobian, &residual) else {
+                bail!("operating point matrix is singular at gmin {:.0e} S", extra);
+            };
+            let largest = delta.amax();
+            if std::env::var("TD_DEBUG").is_ok() { eprintln!("g {:.0e} v5 {:.4} r5 {:.3e} d5 {:.4} largest {:.4} at {}", extra, free[5], residual[5], delta[5], largest, delta.iamax()); }
+            // limit each node on its own, as SPICE limits each junction
+            let step = delta.map(|value| value.clamp(-options.newton_volts, options.newton_volts));
+            let good = free.clone();
+            for node in 0..n {
+                free[node] += step[node];
+            }
+            last_good = Some((good, step));
+            if largest < options.converged_volts * 0.1 {
+                converged = true;
+                break;
+            }
+        }
+        if !converged {
+            bail!("operating point did not converge in {} iterations at gmin {:.0e} S", options.newton_iterations, extra);
+        }
+    }
+    Ok(free)
+}
+
+/// Integrate from `start` to `stop`; the observer sees every accepted point (time, every node voltage)
+pub fn transient(
+    circuit: &Circuit,
+    initial: &[f64],
+    start: f64,
+    stop: f64,
+    options: &Options,
+    observer: &mut dyn FnMut(f64, &[f64]) -> Control,
+) -> Result<Statistics> {
+    let n = circuit.free;
+    let mut statistics = Statistics::default();
+    let mut work = Workspace { assembly: Assembly::new(n), volts: Vec::new(), jacobian: DMatrix::zeros(n, n) };
+    let breakpoints: Vec<f64> = circuit.breakpoints().into_iter().filter(|&time| time > start && time < stop).chain([stop]).collect();
+    let mut next_breakpoint = 0;
+
+    // state at the start
+    let mut free = initial.to_vec();
+    circuit.voltages(&free, start, &mut work.volts);
+    if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
+        bail!("the start point is off the table at {:.4} ns: {}", start * 1e9, off);
+    }
+    let mut current = work.assembly.current.clone();
+    let mut charge = work.assembly.charge.clone();
+    let mut history: Vec<(f64, Vec<f64>)> = vec![(start, charge.clone())];
+    let mut previous_free = free.clone();
+    let mut previous_step = 0.0;
+    if observer(start, &work.volts) == Control::Stop {
+        return Ok(statistics);
+    }
+
+    let mut time = start;
+    let mut step = options.breakpoint_step;
+    let mut after_breakpoint = true;
+    while time < stop {
+        if statistics.steps + statistics.rejected >= options.max_steps {
+            bail!("step limit of {} reached at {:.4} ns", options.max_steps, time * 1e9);
+        }
+
+        // land exactly on the next breakpoint
+        let target = breakpoints[next_breakpoint];
+        let mut hits_breakpoint = false;
+        step = step.clamp(options.min_step, options.max_step);
+        if time + step >= target - 0.01 * options.min_step {
+            step = target - time;
+            hits_breakpoint = true;
+        }
+        let euler = after_breakpoint;
+        let (a, b) = if euler { (step, 0.0) } else { (step / 2.0, step / 2.0) };
+
+        // predict, then Newton
+        let mut guess = free.clone();
+        if previous_step > 0.0 && !euler {
+            let ratio = step / previous_step;
+            for node in 0..n {
+                guess[node] += (free[node] - previous_free[node]) * ratio;
+            }
+        }
+        let outcome = newton(circuit, &mut work, &mut guess, time + step, &charge, &current, a, b, options, &mut statistics);
+        if !outcome {
+            statistics.rejected += 1;
+            step /= 4.0;
+            if step < options.min_step {
+                bail!("Newton did not converge at {:.4} ns with the least step", (time + step) * 1e9);
+            }
+            continue;
+        }
+
+        // local truncation error and voltage change
+        let largest_change = (0..n).map(|node| (guess[node] - free[node]).abs()).fold(0.0, f64::max);
+        let new_charge = work.assembly.charge.clone();
+        let mut error = 0.0f64;
+        if history.len() >= 3 && !euler {
+            let points = [
+                (time + step, &new_charge),
+                (history[history.len() - 1].0, &history[history.len() - 1].1),
+                (history[history.len() - 2].0, &history[history.len() - 2].1),
+                (history[history.len() - 3].0, &history[history.len() - 3].1),
+            ];
+            for node in 0..n {
+                let third = third_difference(&points, node);
+                let cap = work.assembly.capacitance[(node, node)].abs().max(0.2e-15);
+                error = error.max(step.powi(3) / 12.0 * 6.0 * third.abs() / cap);
+            }
+        }
+        let error_ratio = error / options.error_volts;
+        let change_ratio = largest_change / options.step_volts;
+        if (error_ratio > 1.5 || change_ratio > 2.0) && step > options.min_step * 1.01 {
+            statistics.rejected += 1;
+            let shrink = if error_ratio > 1.5 { 0.9 * error_ratio.cbrt().recip() } else { 0.5 };
+            step = (step * shrink.clamp(0.1, 0.7)).max(options.min_step);
+            continue;
+        }
+
+        // accept
+        previous_free = std::mem::replace(&mut free, guess);
+        previous_step = step;
+        time += step;
+        current.copy_from_slice(&work.assembly.current);
+        charge.copy_from_slice(&new_charge);
+        history.push((time, new_charge));
+        if history.len() > 4 {
+            history.remove(0);
+        }
+        statistics.steps += 1;
+        circuit.voltages(&free, time, &mut work.volts);
+        if observer(time, &work.volts) == Control::Stop {
+            break;
+        }
+
+        // next step
+        let mut grow = 2.0f64;
+        if error > 0.0 {
+            grow = grow.min(0.9 * (options.error_volts / error).cbrt());
+        }
+        if largest_change > 0.0 {
+            grow = grow.min(options.step_volts / largest_change);
+        }
+        step *= grow.max(0.3);
+        after_breakpoint = hits_breakpoint;
+        if hits_breakpoint {
+            next_breakpoint += 1;
+            step = step.min(options.breakpoint_step);
+            history.clear();
+            history.push((time, charge.clone()));
+        }
+    }
+    statistics.evaluations = work.assembly.bypassed;
+    Ok(statistics)
+}
+
+/// Third divided difference of one node's charge, over four points given newest first
+fn third_difference(points: &[(f64, &Vec<f64>); 4], node: usize) -> f64 {
+    let t: Vec<f64> = points.iter().map(|point| point.0).collect();
+    let q: Vec<f64> = points.iter().map(|point| point.1[node]).collect();
+    let d1: Vec<f64> = (0..3).map(|i| (q[i] - q[i + 1]) / (t[i] - t[i + 1])).collect();
+    let d2: Vec<f64> = (0..2).map(|i| (d1[i] - d1[i + 1]) / (t[i] - t[i + 2])).collect();
+    (d2[0] - d2[1]) / (t[0] - t[3])
+}
+
+#[allow(clippy::too_many_arguments)]
+fn newton(
+    circuit: &Circuit,
+    work: &mut Workspace,
+    free: &mut [f64],
+    time: f64,
+    charge: &[f64],
+    current: &[f64],
+    a: f64,
+    b: f64,
+    options: &Options,
+    statistics: &mut Statistics,
+) -> bool {
+    let n = circuit.free;
+    for _ in 0..options.newton_iterations {
+        statistics.iterations += 1;
+        circuit.voltages(free, time, &mut work.volts);
+        statistics.evaluations += 1;
+        if circuit.assemble(&work.volts, &mut work.assembly).is_err() {
+            return false;
+        }
+
+        // residual in charge: q - q_n + a f + b f_n
+        let residual: Vec<f64> = (0..n)
+            .map(|node| work.assembly.charge[node] - charge[node] + a * work.assembly.current[node] + b * current[node])
+            .collect();
+        work.jacobian.copy_from(&work.assembly.capacitance);
+        for (cell, conductance) in work.jacobian.iter_mut().zip(work.assembly.conductance.iter()) {
+            *cell += a * conductance;
+        }
+        let Some(delta) = solve_linear(&work.jacobian, &residual) else {
+            return false;
+        };
+        let largest = delta.amax();
+        if !largest.is_finite() {
+            return false;
+        }
+
+        // a correction this small is taken with the linearised currents and charges, saving an evaluation
+        if largest < options.converged_volts {
+            let current_change = &work.assembly.conductance * &delta;
+            let charge_change = &work.assembly.capacitance * &delta;
+            for node in 0..n {
+                free[node] += delta[node];
+                work.assembly.current[node] += current_change[node];
+                work.assembly.charge[node] += charge_change[node];
+            }
+            return true;
+        }
+        for node in 0..n {
+            free[node] += delta[node].clamp(-options.newton_volts, options.newton_volts);
+        }
+        
+    }
+    false
+}

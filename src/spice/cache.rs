@@ -1,0 +1,165 @@
+//! Result cache keyed by deck
+
+use anyhow::{bail, Context, Result};
+use sha2::{Digest, Sha256};
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+/// The cache folder: $TAILDELAY_CACHE, else build/cache
+pub fn folder() -> PathBuf {
+    std::env::var_os("TAILDELAY_CACHE")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("build/cache"))
+}
+
+/// Every file that a `.lib FILE SECTION` line loads, following .include and .lib
+pub fn model_files(library: &Path, section: &str) -> Result<Vec<PathBuf>> {
+    let mut found = BTreeSet::new();
+    walk(library, Some(section), &mut found)?;
+    Ok(found.into_iter().collect())
+}
+
+fn walk(path: &Path, section: Option<&str>, found: &mut BTreeSet<PathBuf>) -> Result<()> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading model file {}", path.display()))?;
+    found.insert(path.to_path_buf());
+    let base = path.parent().unwrap_or(Path::new("."));
+    let mut inside = section.is_none();
+    let mut seen_section = section.is_none();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let first = first.to_ascii_lowercase();
+
+        // track the wanted section
+        if let Some(wanted) = section {
+            if first == ".lib" && words.len() == 2 && words[1].eq_ignore_ascii_case(wanted) {
+                inside = true;
+                seen_section = true;
+                continue;
+            }
+            if first == ".endl" && inside {
+                inside = false;
+                continue;
+            }
+        }
+        if !inside {
+            continue;
+        }
+
+        // follow includes and library calls
+        if first == ".include" || first == ".inc" {
+            let target = words.get(1).with_context(|| format!("{}: .include without a file", path.display()))?;
+            walk(&base.join(target.trim_matches('"')), None, found)?;
+        } else if first == ".lib" && words.len() == 3 {
+            let target = base.join(words[1].trim_matches('"'));
+            walk(&target, Some(words[2]), found)?;
+        }
+    }
+    if !seen_section {
+        bail!("{} has no section {}", path.display(), section.unwrap_or(""));
+    }
+    Ok(())
+}
+
+/// SHA-256 over the rendered deck, the ngspice version line and the model files' contents
+pub fn key(deck: &str, version: &str, models: &[PathBuf]) -> Result<String> {
+    let mut hash = Sha256::new();
+    hash.update(b"deck\0");
+    hash.update(deck.as_bytes());
+    hash.update(b"\0version\0");
+    hash.update(version.as_bytes());
+    for path in models {
+        let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+        hash.update(b"\0model\0");
+        hash.update(path.to_string_lossy().as_bytes());
+        hash.update(b"\0");
+        hash.update(&bytes);
+    }
+    Ok(hex(&hash.finalize()))
+}
+
+pub fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{:02x}", byte)).collect()
+}
+
+/// Write through a temporary name and rename, so a reader never sees half a file
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    let temporary = path.with_extension(format!("tmp{}", std::process::id()));
+    std::fs::write(&temporary, bytes).with_context(|| format!("writing {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("renaming to {}", path.display()))?;
+    Ok(())
+}
+
+/// Frame a payload with a magic line and its own SHA-256, so that damage is found on reading
+pub fn frame(magic: &str, payload: &[u8]) -> Vec<u8> {
+    let digest = Sha256::digest(payload);
+    let mut bytes = format!("{}\n{}\n{}\n", magic, payload.len(), hex(&digest)).into_bytes();
+    bytes.extend_from_slice(payload);
+    bytes
+}
+
+/// Check and strip the frame; any mismatch is an error, never a cache miss
+pub fn unframe<'a>(magic: &str, bytes: &'a [u8], path: &Path) -> Result<&'a [u8]> {
+    let mut lines = bytes.splitn(4, |&byte| byte == b'\n');
+    let found = lines.next().unwrap_or_default();
+    if found != magic.as_bytes() {
+        bail!("cache file {} does not start with {}", path.display(), magic);
+    }
+    let length: usize = std::str::from_utf8(lines.next().unwrap_or_default())
+        .ok()
+        .and_then(|text| text.parse().ok())
+        .with_context(|| format!("cache file {} has no length line", path.display()))?;
+    let digest = lines.next().unwrap_or_default().to_vec();
+    let payload = lines.next().unwrap_or_default();
+    if payload.len() != length {
+        bail!("cache file {} holds {} bytes of {}", path.display(), payload.len(), length);
+    }
+    if hex(&Sha256::digest(payload)).as_bytes() != digest.as_slice() {
+        bail!("cache file {} fails its checksum", path.display());
+    }
+    Ok(payload)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn frame_round_trip_and_damage() {
+        let path = Path::new("test.bin");
+        let framed = frame("TEST1", b"payload bytes");
+        assert_eq!(unframe("TEST1", &framed, path).unwrap(), b"payload bytes");
+        let mut damaged = framed.clone();
+        let last = damaged.len() - 1;
+        damaged[last] ^= 1;
+        assert!(unframe("TEST1", &damaged, path).is_err());
+        assert!(unframe("TEST2", &framed, path).is_err());
+        assert!(unframe("TEST1", &framed[..framed.len() - 2], path).is_err());
+        assert!(unframe("TEST1", b"", path).is_err());
+    }
+
+    #[test]
+    fn kit_section_lists_model_files() {
+        let Ok(library) = crate::spice::runner::model_library() else {
+            panic!("the kit's model library is needed for this test");
+        };
+        let files = model_files(&library, "tt").unwrap();
+        println!("section tt loads {} files", files.len());
+        assert!(files.iter().any(|path| path.ends_with("continuous/models_fet.spice")));
+        assert!(files.iter().any(|path| path.to_string_lossy().contains("special_nfet_01v8__tt")));
+        assert!(model_files(&library, "nokit").is_err());
+    }
+
+    #[test]
+    fn key_changes_with_deck() {
+        let one = key("deck a", "ngspice-45", &[]).unwrap();
+        let two = key("deck b", "ngspice-45", &[]).unwrap();
+        let three = key("deck a", "ngspice-46", &[]).unwrap();
+        assert_ne!(one, two);
+        assert_ne!(one, three);
+        assert_eq!(one.len(), 64);
+    }
+}

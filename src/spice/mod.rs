@@ -1,0 +1,6 @@
+//! ngspice decks, runs and results
+
+pub mod cache;
+pub mod deck;
+pub mod raw;
+pub mod runner;

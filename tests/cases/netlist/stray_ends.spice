@@ -1,0 +1,6 @@
+* Closing line with no open subcircuit
+.subckt test_closed A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+.ends
