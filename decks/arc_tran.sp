@@ -7,7 +7,10 @@
 * cell under test
 xdut {{ports}} {{cell}}
 
-* supplies and inputs
+* supplies
+{{supplies}}
+
+* inputs
 {{sources}}
 
 * loads
@@ -15,8 +18,12 @@ xdut {{ports}} {{cell}}
 
 .control
 set wr_singlescale
+set wr_vecnames
 save {{saves}}
-tran {{step}} {{stop}}
+repeat {{repeats}}
+tran {{step}} {{stop}} 0 {{max_step}}
+rusage trantime
+end
 wrdata {{output}} {{saves}}
 quit
 .endc

@@ -1,9 +1,13 @@
 //! taildelay library
 
 pub mod arcs;
+pub mod characterise;
 pub mod device;
+pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;
+pub mod pending;
 pub mod solver;
 pub mod spice;
+pub mod verify;

@@ -1,56 +1,232 @@
-use std::collections::BTreeMap;
-use taildelay::netlist::{read_library, unique_devices};
-use taildelay::solver::*;
-fn ramp(t50: f64, slew: f64, rise: bool) -> Waveform {
-    let full = slew / 0.6;
-    let (a, b) = if rise { (0.0, 1.8) } else { (1.8, 0.0) };
-    Waveform { points: vec![(t50 - full / 2.0, a), (t50 + full / 2.0, b)] }
+//! taildelay command
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use std::path::{Path, PathBuf};
+use taildelay::arcs::run::{thresholds, Setup};
+use taildelay::arcs::{default_cells, CellSpec};
+use taildelay::characterise::{characterise_cell, liberty_cell, load, store, CellResult};
+use taildelay::device::table::build;
+use taildelay::device::TableSet;
+use taildelay::liberty::header::{read_header, Header};
+use taildelay::netlist::{read_library, unique_devices, Cell};
+use taildelay::pending::Pending;
+use taildelay::solver::Options;
+use taildelay::verify::tables::{Comparison, Quantity};
+
+#[derive(Parser)]
+#[command(name = "taildelay", about = "Mismatch characterisation of sky130 latches, clock gates and scan flops")]
+struct Command {
+    /// build folder
+    #[arg(long, default_value = "build", global = true)]
+    build: PathBuf,
+    /// worker threads (default: all cores)
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    action: Action,
 }
-fn main() {
-    let args: Vec<String> = std::env::args().collect();
-    let slew: f64 = args[1].parse::<f64>().unwrap() * 1e-12;
-    let load: f64 = args[2].parse::<f64>().unwrap() * 1e-15;
-    let lib = read_library(&taildelay::spice::runner::pdk_root().unwrap().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")).unwrap();
-    let cells = vec![lib.cell("sky130_fd_sc_hd__dlxtn_1").unwrap(), lib.cell("sky130_fd_sc_hd__dlclkp_1").unwrap()];
-    let keys = unique_devices(&cells);
-    let set = taildelay::device::table::build(&keys, std::path::Path::new("build/runs"), true).unwrap();
-    let cell = &cells[0];
-    if std::env::var("TD_Q").is_ok() {
-        for (k, t) in &set.tables { let a = t.lookup([0.0, 1.8, 0.0]).unwrap().0; let b = t.lookup([1.8, 1.8, 0.0]).unwrap().0; println!("{} qg0 {:.4e} qg18 {:.4e} dq {:.4e} qd0 {:.4e} qs0 {:.4e}", k.label(), a[1], b[1], b[1]-a[1], a[2], a[3]); }
-        return;
+
+#[derive(Subcommand)]
+enum Action {
+    /// Tabulate every device of the selected cells in ngspice
+    Tables {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// Nominal delay and slew tables and pin capacitances
+    Characterise {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// Write the Liberty file from the stored results
+    Liberty {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// Tables, characterisation and Liberty for the default cells
+    Run {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+    /// The project's own comparisons against ngspice
+    Verify {
+        #[command(subcommand)]
+        what: Verify,
+    },
+}
+
+#[derive(Subcommand)]
+enum Verify {
+    /// Device tables, junctions and threshold shift against ngspice operating points
+    Tables {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
+}
+
+struct Context_ {
+    specs: Vec<CellSpec>,
+    cells: Vec<Cell>,
+    header: Header,
+}
+
+fn prepare(names: &[String]) -> Result<Context_> {
+    let specs = default_cells(names)?;
+    let library = read_library(&taildelay::kit::cell_spice()?)?;
+    let cells = specs.iter().map(|spec| library.cell(&spec.name)).collect::<Result<Vec<_>>>()?;
+    let header = read_header(&taildelay::kit::typical_liberty()?)?;
+    Ok(Context_ { specs, cells, header })
+}
+
+fn tables(build_folder: &Path, cells: &[Cell]) -> Result<TableSet> {
+    let keys = unique_devices(cells);
+    build(&keys, &build_folder.join("runs"), true)
+}
+
+fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> Result<Vec<CellResult>> {
+    let results_folder = build_folder.join("results/tt");
+    let mut results = Vec::new();
+    for (spec, cell) in context.specs.iter().zip(&context.cells) {
+        eprintln!("characterise: {} ({} devices)", spec.name, cell.devices.len());
+        let setup = Setup {
+            spec,
+            cell,
+            tables,
+            header: &context.header,
+            thresholds: thresholds(&context.header),
+            supply: context.header.nom_voltage,
+            options: Options::default(),
+        };
+        let result = characterise_cell(&setup, true)?;
+        eprintln!("characterise: {} done in {:.1} s", spec.name, result.seconds);
+        store(&result, &results_folder)?;
+        results.push(result);
     }
-    let mut drives = BTreeMap::new();
-    drives.insert("VPWR".to_string(), Waveform::constant(1.8));
-    drives.insert("VPB".to_string(), Waveform::constant(1.8));
-    drives.insert("VGND".to_string(), Waveform::constant(0.0));
-    drives.insert("VNB".to_string(), Waveform::constant(0.0));
-    drives.insert("GATE_N".to_string(), Waveform::constant(0.0));
-    let t50 = 5e-9;
-    drives.insert("D".to_string(), ramp(t50, slew, true));
-    let mut loads = BTreeMap::new();
-    loads.insert("Q".to_string(), load);
-    let circuit = Circuit::build(cell, &set, &drives, &loads, &BTreeMap::new()).unwrap();
-    let options = Options::default();
+    write_report(build_folder, &results)?;
+    Ok(results)
+}
+
+fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
+    let mut text = String::from("# Characterisation, tt\n\n| cell | arc | grid | runs | worst between-point error (share of bound) | where | largest drift (mV) | seconds |\n|---|---|---|---|---|---|---|---|\n");
+    for result in results {
+        for arc in &result.arcs {
+            let t = &arc.tables;
+            let drift = t.results.iter().flatten().flatten().map(|r| r.drift).fold(0.0, f64::max);
+            text += &format!(
+                "| {} | {}-{} | {}x{} | {} | {:.3} | {} | {:.3} | {:.1} |\n",
+                result.name,
+                arc.related,
+                arc.pin,
+                t.slews.len(),
+                t.loads.len(),
+                t.runs,
+                t.worst_between,
+                t.worst_between_at,
+                drift * 1e3,
+                result.seconds
+            );
+        }
+    }
+    text += "\n| cell | pin | rise capacitance (fF) | fall capacitance (fF) |\n|---|---|---|---|\n";
+    for result in results {
+        for (pin, (rise, fall)) in &result.capacitance {
+            text += &format!("| {} | {} | {:.4} | {:.4} |\n", result.name, pin, rise * 1e15, fall * 1e15);
+        }
+    }
+    let folder = build_folder.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("characterise_tt.md"), text)?;
+    Ok(())
+}
+
+fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
+    let results_folder = build_folder.join("results/tt");
+    let mut cells = Vec::new();
+    for spec in &context.specs {
+        let result = load(&results_folder, &spec.name)?;
+        cells.push(liberty_cell(spec, &result)?);
+    }
+    let text = taildelay::liberty::writer::write_library(&context.header, "taildelay_tt", &cells);
+    let path = build_folder.join("lib/tt/taildelay_tt.lib");
+    taildelay::spice::cache::write_atomic(&path, text.as_bytes())?;
+    eprintln!("liberty: {} cells written to {}", cells.len(), path.display());
+    Ok(path)
+}
+
+/// Item name of a table comparison in the list of open items
+fn comparison_item(row: &Comparison) -> String {
+    let point = row.point.replace(' ', "-").replace('+', "plus");
+    match row.quantity {
+        Quantity::ShiftedCurrent => format!("shift/{}/{}/{}", row.device, point, if row.shift > 0.0 { "plus" } else { "minus" }),
+        other => format!("{}/{}/{}", other.name().replace(' ', "-"), row.device, point),
+    }
+}
+
+fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
+    let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
+    let folder = build_folder.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("verify_tables.md"), report.markdown())?;
+    let pending = Pending::read(Path::new("signoff/pending"))?;
+
+    // misses stand only where the list of open items names them
+    let mut unlisted = Vec::new();
+    for row in report.rows.iter().filter(|row| !row.passed()) {
+        let item = comparison_item(row);
+        match pending.listed("verify-tables", &item) {
+            Some(listed) => eprintln!("verify tables: listed miss {} ({:.2} of its bound): {}", item, row.ratio(), listed.reason),
+            None => unlisted.push(format!("{} ({:.2} of its bound)", item, row.ratio())),
+        }
+    }
+    unlisted.extend(report.failures.iter().cloned());
+    unlisted.extend(report.moves.iter().filter(|moved| !moved.ordered()).map(|moved| format!("shift/{}/{} moves the wrong way in ngspice", moved.device, moved.point)));
+    for row in pending.unused("verify-tables") {
+        unlisted.push(format!("own:verify-tables:{} lists nothing that misses; remove the row", row.item));
+    }
+    eprintln!("verify tables: {} comparisons, report in {}", report.rows.len(), folder.join("verify_tables.md").display());
+    if !unlisted.is_empty() {
+        bail!("verify tables failed:\n  {}", unlisted.join("\n  "));
+    }
+    eprintln!("verify tables: every comparison within its bound or listed");
+    Ok(())
+}
+
+fn main() -> Result<()> {
+    let command = Command::parse();
+    if let Some(jobs) = command.jobs {
+        rayon::ThreadPoolBuilder::new().num_threads(jobs).build_global().context("setting the worker count")?;
+    }
     let started = std::time::Instant::now();
-    println!("{:?}", circuit.names);
-    let op = match operating_point(&circuit, 0.0, &options, None) { Ok(v) => v, Err(e) => { println!("{}", e); let s = e.to_string(); let a = s.rfind('[').unwrap(); let v: Vec<f64> = s[a+1..s.len()-1].split(", ").map(|x| x.parse().unwrap()).collect(); let mut all = vec![]; circuit.voltages(&v, 0.0, &mut all); debug_node(&circuit, &all, 5); return; } };
-    let q = circuit.node("Q").unwrap();
-    let mut times = vec![]; let mut values = vec![];
-    let reps: usize = std::env::var("TD_REPS").ok().and_then(|s| s.parse().ok()).unwrap_or(1);
-    for _ in 1..reps { let mut n = 0; transient(&circuit, &op, 0.0, t50 + 3e-9, &options, &mut |_, _| { n += 1; Control::Continue }).unwrap(); }
-    let stats = transient(&circuit, &op, 0.0, t50 + 3e-9, &options, &mut |t, v| { times.push(t); values.push(v[q]); Control::Continue }).unwrap();
-    let elapsed = started.elapsed();
-    let before = times.iter().filter(|&&t| t < t50 - slew/1.2).count();
-    println!("steps before edge {} after {}", before, times.len() - before);
-    let cross = |level: f64| { for i in 1..times.len() { if values[i-1] < level && values[i] >= level { return times[i-1] + (times[i]-times[i-1])*(level-values[i-1])/(values[i]-values[i-1]); } } f64::NAN };
-    println!("solver: delay {:.3} ps slew {:.3} ps  steps {} rejected {} iterations {} bypassed {} time {:.2} ms q0 {:.4}", (cross(0.9)-t50)*1e12, (cross(1.44)-cross(0.36))*1e12, stats.steps, stats.rejected, stats.iterations, stats.evaluations, elapsed.as_secs_f64()*1e3, op[q]);
-}
-#[allow(dead_code)]
-fn debug_node(circuit: &Circuit, volts: &[f64], node: usize) {
-    for inst in &circuit.instances {
-        let t = inst.terminals;
-        if !t.contains(&node) { continue; }
-        let e = inst.table.evaluate([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], 0.0);
-        println!("{} {:?} v=({:.3},{:.3},{:.3},{:.3}) {:?}", inst.name, t.iter().map(|&i| circuit.names[i].clone()).collect::<Vec<_>>(), volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]], e.map(|e| e.current));
+    match &command.action {
+        Action::Tables { cells } => {
+            let context = prepare(cells)?;
+            let set = tables(&command.build, &context.cells)?;
+            eprintln!("tables: {} devices, key {}", set.tables.len(), set.key);
+        }
+        Action::Characterise { cells } => {
+            let context = prepare(cells)?;
+            let set = tables(&command.build, &context.cells)?;
+            characterise(&command.build, &context, &set)?;
+        }
+        Action::Liberty { cells } => {
+            let context = prepare(cells)?;
+            liberty(&command.build, &context)?;
+        }
+        Action::Run { cells } => {
+            let context = prepare(cells)?;
+            let set = tables(&command.build, &context.cells)?;
+            characterise(&command.build, &context, &set)?;
+            liberty(&command.build, &context)?;
+        }
+        Action::Verify { what } => match what {
+            Verify::Tables { cells } => {
+                let context = prepare(cells)?;
+                let set = tables(&command.build, &context.cells)?;
+                verify_tables(&command.build, &set)?;
+            }
+        },
     }
+    eprintln!("taildelay: done in {:.1} s", started.elapsed().as_secs_f64());
+    Ok(())
 }

@@ -1,1 +1,201 @@
-//! Arc plans
+//! Cell descriptions and arc plans
+
+pub mod grid;
+pub mod run;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+
+/// The cells of the first issue, embedded so that the main job needs no files of its own
+pub const DEFAULT_CELLS: &[(&str, &str)] = &[
+    ("dlxtn_1", include_str!("../../cells/dlxtn_1.toml")),
+    ("dlclkp_1", include_str!("../../cells/dlclkp_1.toml")),
+];
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellSpec {
+    pub name: String,
+    pub largest_load_ff: f64,
+    pub storage_nodes: Vec<String>,
+    pub storage: StorageSpec,
+    #[serde(rename = "pin")]
+    pub pins: Vec<PinSpec>,
+    #[serde(rename = "arc")]
+    pub arcs: Vec<ArcSpec>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StorageSpec {
+    pub kind: String,
+    pub data_in: Option<String>,
+    pub enable: Option<String>,
+    pub clock_gating: Option<String>,
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinSpec {
+    pub name: String,
+    pub direction: String,
+    #[serde(default)]
+    pub clock: bool,
+    pub function: Option<String>,
+    #[serde(default)]
+    pub attributes: BTreeMap<String, String>,
+    /// levels of the inputs from which this pin is switched to measure its charge
+    pub capacitance: Option<BTreeMap<String, u8>>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcSpec {
+    pub related: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub timing_sense: Option<String>,
+    pub when: Option<String>,
+    pub rise: EdgePlan,
+    pub fall: EdgePlan,
+}
+
+/// Inputs start at `start` from a DC operating point, each pin of `preset` toggles in turn, and
+/// `edge` toggles last, as the measured edge
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct EdgePlan {
+    pub start: BTreeMap<String, u8>,
+    pub preset: Vec<String>,
+    pub edge: String,
+}
+
+impl ArcSpec {
+    pub fn name(&self) -> String {
+        format!("{}-{}", self.related, self.pin)
+    }
+
+    pub fn plan(&self, rising: bool) -> &EdgePlan {
+        if rising {
+            &self.rise
+        } else {
+            &self.fall
+        }
+    }
+}
+
+impl CellSpec {
+    pub fn parse(text: &str, origin: &str) -> Result<CellSpec> {
+        let spec: CellSpec = toml::from_str(text).with_context(|| format!("reading cell description {}", origin))?;
+        spec.check().with_context(|| format!("checking cell description {}", origin))?;
+        Ok(spec)
+    }
+
+    pub fn inputs(&self) -> Vec<&str> {
+        self.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.as_str()).collect()
+    }
+
+    pub fn outputs(&self) -> Vec<&str> {
+        self.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.as_str()).collect()
+    }
+
+    fn check(&self) -> Result<()> {
+        let inputs = self.inputs();
+        let outputs = self.outputs();
+        if inputs.is_empty() || outputs.is_empty() {
+            bail!("{} needs inputs and outputs", self.name);
+        }
+        if let Some(pin) = self.pins.iter().find(|pin| pin.direction != "input" && pin.direction != "output") {
+            bail!("pin {} has direction {}", pin.name, pin.direction);
+        }
+        if !(self.largest_load_ff > 0.5) {
+            bail!("largest load {} fF is not above the smallest, 0.5 fF", self.largest_load_ff);
+        }
+        let check_levels = |levels: &BTreeMap<String, u8>, what: &str| -> Result<()> {
+            for input in &inputs {
+                match levels.get(*input) {
+                    Some(0) | Some(1) => {}
+                    Some(other) => bail!("{}: {} is {}, not 0 or 1", what, input, other),
+                    None => bail!("{}: no level for {}", what, input),
+                }
+            }
+            if let Some(stranger) = levels.keys().find(|name| !inputs.contains(&name.as_str())) {
+                bail!("{}: {} is not an input", what, stranger);
+            }
+            Ok(())
+        };
+        for arc in &self.arcs {
+            if !inputs.contains(&arc.related.as_str()) || !outputs.contains(&arc.pin.as_str()) {
+                bail!("arc {} joins no input to an output", arc.name());
+            }
+            for (rising, plan) in [(true, &arc.rise), (false, &arc.fall)] {
+                let what = format!("arc {} {}", arc.name(), if rising { "rise" } else { "fall" });
+                check_levels(&plan.start, &what)?;
+                if plan.edge != arc.related {
+                    bail!("{}: the measured edge is on {}, not on {}", what, plan.edge, arc.related);
+                }
+                if let Some(stranger) = plan.preset.iter().find(|pin| !inputs.contains(&pin.as_str())) {
+                    bail!("{}: preset toggles {}, which is not an input", what, stranger);
+                }
+            }
+        }
+        for pin in &self.pins {
+            if let Some(levels) = &pin.capacitance {
+                check_levels(levels, &format!("capacitance of {}", pin.name))?;
+                if levels[&pin.name] != 0 {
+                    bail!("capacitance of {} must start with the pin low", pin.name);
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The embedded cell descriptions, or those named
+pub fn default_cells(names: &[String]) -> Result<Vec<CellSpec>> {
+    let mut out = Vec::new();
+    for (short, text) in DEFAULT_CELLS {
+        if names.is_empty() || names.iter().any(|name| name == short || name.ends_with(&format!("__{}", short))) {
+            out.push(CellSpec::parse(text, short)?);
+        }
+    }
+    for name in names {
+        if !out.iter().any(|spec| &spec.name == name || spec.name.ends_with(&format!("__{}", name))) {
+            bail!("no cell description for {}", name);
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn embedded_cells_read() {
+        let cells = default_cells(&[]).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert_eq!(cells[0].arcs.len(), 2);
+        assert!(default_cells(&["nokit_cell".to_string()]).is_err());
+    }
+
+    #[test]
+    fn bad_descriptions_fail() {
+        let good = DEFAULT_CELLS[0].1;
+        assert!(CellSpec::parse(good, "good").is_ok());
+        let unknown_key = good.replace("largest_load_ff", "biggest_load_ff");
+        assert!(CellSpec::parse(&unknown_key, "unknown key").is_err());
+        let missing_level = good.replacen("start = { D = 0, GATE_N = 0 }", "start = { D = 0 }", 1);
+        assert!(CellSpec::parse(&missing_level, "missing level").is_err());
+        let bad_level = good.replacen("start = { D = 0, GATE_N = 0 }", "start = { D = 2, GATE_N = 0 }", 1);
+        assert!(CellSpec::parse(&bad_level, "bad level").is_err());
+        let wrong_edge = good.replacen("edge = \"D\"", "edge = \"GATE_N\"", 1);
+        assert!(CellSpec::parse(&wrong_edge, "wrong edge").is_err());
+        assert!(CellSpec::parse("name = ", "garbled").is_err());
+    }
+}

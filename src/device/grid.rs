@@ -42,12 +42,14 @@ pub struct Grid {
     pub overlap: Axis,
 }
 
-/// V_GS -2.7 to 2.7 V, V_DS 0 to 2.4 V, V_BS -2.4 to 0.6 V, junction -2.4 to 0.6 V, gate overlap -3 to 3 V
+/// V_GS -2.7 to 2.7 V, V_DS 0 to 2.6 V, V_BS -2.4 to 0.8 V, junction -2.4 to 0.8 V, gate overlap -3 to 3 V.
+/// A floating node of dlclkp_1 overshoots VPWR by 0.63 V when GATE rises in 10 ps with CLK high, which
+/// sets the V_DS and forward V_BS ends.
 pub const GRID: Grid = Grid {
     gate: Axis::new(-2.7, 0.025, 217),
-    drain: Axis::new(0.0, 0.025, 97),
-    bulk: Axis::new(-2.4, 0.1, 31),
-    junction: Axis::new(-2.4, 0.025, 121),
+    drain: Axis::new(0.0, 0.025, 105),
+    bulk: Axis::new(-2.4, 0.1, 33),
+    junction: Axis::new(-2.4, 0.025, 129),
     overlap: Axis::new(-3.0, 0.025, 241),
 };
 
@@ -58,9 +60,9 @@ mod tests {
     #[test]
     fn axes_end_where_planned() {
         assert!((GRID.gate.end() - 2.7).abs() < 1e-12);
-        assert!((GRID.drain.end() - 2.4).abs() < 1e-12);
-        assert!((GRID.bulk.end() - 0.6).abs() < 1e-12);
-        assert!((GRID.junction.end() - 0.6).abs() < 1e-12);
-        assert!(GRID.drain.contains(0.0) && !GRID.drain.contains(-0.001) && !GRID.drain.contains(2.401));
+        assert!((GRID.drain.end() - 2.6).abs() < 1e-12);
+        assert!((GRID.bulk.end() - 0.8).abs() < 1e-12);
+        assert!((GRID.junction.end() - 0.8).abs() < 1e-12);
+        assert!(GRID.drain.contains(0.0) && !GRID.drain.contains(-0.001) && !GRID.drain.contains(2.601));
     }
 }

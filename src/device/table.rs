@@ -98,6 +98,30 @@ impl DeviceTable {
         hermite_exact(&self.grid.junction, charge, cap, volts)
     }
 
+    /// Whether every lookup of `evaluate` at these voltages lies on the table
+    pub fn inside(&self, volts: [f64; 4], shift: f64) -> Result<(), OffGrid> {
+        let p = self.polarity.sign();
+        let u = [p * volts[0], p * volts[1], p * volts[2], p * volts[3]];
+        let low = if u[0] < u[2] { 0 } else { 2 };
+        let high = 2 - low;
+        let x = [u[1] - u[low] - p * shift, u[high] - u[low], u[3] - u[low]];
+        let off = |side| OffGrid { device: self.key.label(), coordinates: x, side };
+        if !(self.grid.gate.contains(x[0]) && self.grid.drain.contains(x[1]) && self.grid.bulk.contains(x[2])) {
+            return Err(off(None));
+        }
+        for terminal in [0usize, 2usize] {
+            let junction = p * (volts[3] - volts[terminal]);
+            if !self.grid.junction.contains(junction) {
+                return Err(off(Some(("junction", junction))));
+            }
+            let overlap = p * (volts[1] - volts[terminal]);
+            if !self.grid.overlap.contains(overlap) {
+                return Err(off(Some(("overlap", overlap))));
+            }
+        }
+        Ok(())
+    }
+
     /// Currents and charges at actual terminal voltages [d, g, s, b], with a threshold shift in volts
     /// (ngspice's delvto: positive makes an n device weaker and a p device stronger)
     pub fn evaluate(&self, volts: [f64; 4], shift: f64) -> Result<Evaluation, OffGrid> {

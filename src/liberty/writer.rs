@@ -170,7 +170,7 @@ impl Out {
 /// Write a whole library: the kit header's attributes, the project's own templates and the cells
 pub fn write_library(header: &Header, library_name: &str, cells: &[Cell]) -> String {
     let mut out = Out {
-        text: String::new(),
+        text: String::from("/* Written by taildelay from its own ngspice device tables and solver runs; do not edit. */\n"),
         depth: 0,
     };
     out.open(&format!("library (\"{library_name}\")"));

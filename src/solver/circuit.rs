@@ -224,6 +224,14 @@ impl Circuit {
         Ok(())
     }
 
+    /// The first device whose lookups leave the table at these voltages
+    pub fn outside(&self, volts: &[f64]) -> Option<OffGrid> {
+        self.instances.iter().find_map(|instance| {
+            let t = instance.terminals;
+            instance.table.inside([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift).err()
+        })
+    }
+
     /// Charge that a driven node holds on its devices, for input capacitance
     pub fn node_charge(&self, node: usize, volts: &[f64]) -> Result<f64, OffGrid> {
         let mut total = 0.0;

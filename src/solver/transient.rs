@@ -64,7 +64,8 @@ fn solve_linear(jacobian: &DMatrix<f64>, residual: &[f64]) -> Option<DVector<f64
     jacobian.clone().lu().solve(&rhs)
 }
 
-/// DC operating point with the sources at `time`, by Newton with gmin stepping from 1e-3 S to 1e-12 S
+/// DC operating point with the sources at `time`: Newton with a residual line search, and gmin
+/// stepping from 1e-3 S down to 1e-12 S in steps that shrink where a level does not converge
 pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: Option<&[f64]>) -> Result<Vec<f64>> {
     let n = circuit.free;
     let supply = circuit.sources.iter().map(|source| source.at(time)).fold(0.0, f64::max);
@@ -73,58 +74,86 @@ pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: O
         None => vec![supply / 2.0; n],
     };
     let mut work = Workspace { assembly: Assembly::new(n), volts: Vec::new(), jacobian: DMatrix::zeros(n, n) };
-    let mut levels: Vec<f64> = (3..=12).map(|exponent| 10f64.powi(-exponent)).collect();
-    levels.push(0.0);
-    for &extra in &levels {
-        let mut converged = false;
-        let mut backtracks = 0;
-        let mut last_good: Option<(Vec<f64>, DVector<f64>)> = None;
-        for _ in 0..options.newton_iterations {
-            circuit.voltages(&free, time, &mut work.volts);
-
-            // an iterate off the table is pulled back halfway towards the last good one
-            if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
-                let Some((good, delta)) = last_good.as_mut() else {
-                    bail!("operating point starts off the table: {}", off);
-                };
-                backtracks += 1;
-                if backtracks > 30 {
-                    bail!("operating point left the table at gmin {:.0e} S: {} {:?}", extra, off, good);
-                }
-                *delta /= 2.0;
-                for node in 0..n {
-                    free[node] = good[node] + delta[node];
-                }
-                continue;
-            }
-            let mut residual = work.assembly.current.clone();
-            work.jacobian.copy_from(&work.assembly.conductance);
-            for node in 0..n {
-                residual[node] += extra * free[node];
-                work.jacobian[(node, node)] += extra;
-            }
-            let Some(delta) = solve_linear(&work.jacobian, &residual) else {
-                bail!("operating point matrix is singular at gmin {:.0e} S", extra);
-            };
-            let largest = delta.amax();
-            if std::env::var("TD_DEBUG").is_ok() { eprintln!("g {:.0e} v5 {:.4} r5 {:.3e} d5 {:.4} largest {:.4} at {}", extra, free[5], residual[5], delta[5], largest, delta.iamax()); }
-            // limit each node on its own, as SPICE limits each junction
-            let step = delta.map(|value| value.clamp(-options.newton_volts, options.newton_volts));
-            let good = free.clone();
-            for node in 0..n {
-                free[node] += step[node];
-            }
-            last_good = Some((good, step));
-            if largest < options.converged_volts * 0.1 {
-                converged = true;
-                break;
-            }
+    let mut extra = 1e-3;
+    if !newton_dc(circuit, &mut work, &mut free, time, extra, options)? {
+        bail!("operating point did not converge at gmin {:.0e} S", extra);
+    }
+    let mut factor = 10.0f64;
+    let mut levels = 0;
+    while extra > 0.0 {
+        levels += 1;
+        if levels > 200 {
+            bail!("gmin stepping took more than 200 levels");
         }
-        if !converged {
-            bail!("operating point did not converge in {} iterations at gmin {:.0e} S", options.newton_iterations, extra);
+        let next = if extra / factor < 1e-12 { 0.0 } else { extra / factor };
+        let mut trial = free.clone();
+        if newton_dc(circuit, &mut work, &mut trial, time, next, options)? {
+            free = trial;
+            extra = next;
+            factor = (factor * 2.0).min(10.0);
+        } else {
+            factor = factor.sqrt();
+            if factor < 1.05 {
+                bail!("gmin stepping stalled at {:.2e} S", extra);
+            }
         }
     }
     Ok(free)
+}
+
+/// Newton on the DC currents with `extra` siemens from each node to ground; Ok(false) where it does not converge
+fn newton_dc(circuit: &Circuit, work: &mut Workspace, free: &mut [f64], time: f64, extra: f64, options: &Options) -> Result<bool> {
+    let n = circuit.free;
+    let residual_at = |work: &mut Workspace, free: &[f64]| -> Option<Vec<f64>> {
+        circuit.voltages(free, time, &mut work.volts);
+        circuit.assemble(&work.volts, &mut work.assembly).ok()?;
+        Some((0..n).map(|node| work.assembly.current[node] + extra * free[node]).collect())
+    };
+    let norm = |residual: &[f64]| residual.iter().map(|value| value * value).sum::<f64>();
+    let Some(mut residual) = residual_at(work, free) else {
+        return Ok(false);
+    };
+    for _ in 0..options.newton_iterations {
+        work.jacobian.copy_from(&work.assembly.conductance);
+        for node in 0..n {
+            work.jacobian[(node, node)] += extra;
+        }
+        let Some(delta) = solve_linear(&work.jacobian, &residual) else {
+            return Ok(false);
+        };
+        let largest = delta.amax();
+        if !largest.is_finite() {
+            return Ok(false);
+        }
+        if largest < options.converged_volts * 0.1 {
+            for node in 0..n {
+                free[node] += delta[node];
+            }
+            return Ok(true);
+        }
+
+        // halve the step until the residual falls; an iterate off the table counts as a rise
+        let cap = if largest > 0.5 { 0.5 / largest } else { 1.0 };
+        let before = norm(&residual);
+        let mut scale = cap;
+        let mut accepted = false;
+        for _ in 0..12 {
+            let trial: Vec<f64> = (0..n).map(|node| free[node] + scale * delta[node]).collect();
+            if let Some(next) = residual_at(work, &trial) {
+                if norm(&next) < before || scale * largest < options.converged_volts {
+                    free.copy_from_slice(&trial);
+                    residual = next;
+                    accepted = true;
+                    break;
+                }
+            }
+            scale /= 2.0;
+        }
+        if !accepted {
+            return Ok(false);
+        }
+    }
+    Ok(false)
 }
 
 /// Integrate from `start` to `stop`; the observer sees every accepted point (time, every node voltage)
@@ -220,10 +249,14 @@ pub fn transient(
             continue;
         }
 
-        // accept
+        // accept, but never a solution off the table
+        circuit.voltages(&guess, target_time(time, step, hits_breakpoint, target), &mut work.volts);
+        if let Some(off) = circuit.outside(&work.volts) {
+            bail!("the solution at {:.4} ns is off the table: {}", (time + step) * 1e9, off);
+        }
         previous_free = std::mem::replace(&mut free, guess);
         previous_step = step;
-        time += step;
+        time = if hits_breakpoint { target } else { time + step };
         current.copy_from_slice(&work.assembly.current);
         charge.copy_from_slice(&new_charge);
         history.push((time, new_charge));
@@ -255,6 +288,14 @@ pub fn transient(
     }
     statistics.evaluations = work.assembly.bypassed;
     Ok(statistics)
+}
+
+fn target_time(time: f64, step: f64, hits_breakpoint: bool, target: f64) -> f64 {
+    if hits_breakpoint {
+        target
+    } else {
+        time + step
+    }
 }
 
 /// Third divided difference of one node's charge, over four points given newest first

@@ -1,5 +1,6 @@
 //! ngspice decks, runs and results
 
+pub mod arc_deck;
 pub mod cache;
 pub mod deck;
 pub mod raw;

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and went through the same review.
+
+A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Table axes too narrow: sdlclkp_4 X12 holds V_SG = -1.8 V, floating stack nodes overshoot the rails.
+     - high
+     - V_GS -2.7 V to 2.7 V. The bounds test then found dlclkp_1 node a_381_369# at 2.431 V when GATE rises in 10 ps with CLK high, 0.63 V above VPWR, so V_DS now ends at 2.6 V and V_BS and the junction axis at 0.8 V. An off-grid Newton iterate is a rejected step, and a converged solution off the grid is an error.
+     - ``tests/grid_bounds.rs`` on the extremes that ``scripts/bounds_fixture.py`` reduced from ngspice transients of dlxtn_1 and dlclkp_1 at 10 ps and 1.5 ns, 0.5 fF and 150 fF. sdlclkp_4 waits for issue 4.
+   * - R2
+     - Junction charge left out: 0.29 fF of ``capbd`` and ``capbs`` on dlclkp_1 GCLK against a 0.5 fF load.
+     - high
+     - Junction tables from ``capbd`` and ``capbs``, integrated to charges.
+     - ``taildelay verify tables`` (C_BD, C_BS); signoff's arcs at 0.5 fF (dlxtn_1 GATE_N to Q fall passed at 0.5 fF).
+   * - R3
+     - A 1 mV settling rule on every node never holds, since floating stack nodes drift for microseconds.
+     - high
+     - A fixed 5 ns settle after the last preset edge, the same in the solver and in every ngspice deck. The 1 mV rule applies to outputs and storage nodes only, and the largest load of each cell is set by it (100 fF; at 130 fF GCLK was 1.27 mV short). Other nodes' drift is reported.
+     - ``Setup::run_edge`` fails a run whose output or storage node is off its rail; the drift column of ``build/reports/characterise_tt.md``.
+   * - R4
+     - No clock-to-output edge at a latch's closing edge; a runt on a disabled clock gate passes.
+     - high
+     - Constraint rules per storage kind and the glitch rule on setup. Not built yet: issue 3, parts 1 and 4.
+     - Pending (``own:arc`` rows of dlxtn_1 and dlclkp_1).
+   * - R5
+     - Late sigma misworded; the sigma check could not see a fault in the statistics or the writer.
+     - high
+     - Reworded sigma; ``verify sigma`` reads the written Liberty. Not built yet: mismatch and statistics.
+     - Pending (``own:statistics``, ``own:verify-sigma``, ``own:fault:swapped-sigma``).
+   * - R6
+     - special_nfet_01v8 mismatch comes from its own model card, not from ``delvto``.
+     - medium to high
+     - Its shift is its drawn ``vth0``; the reference is the kit's own Monte Carlo. Not built yet: draws. ``verify tables`` shows that ``delvto`` does reach the special_nfet_01v8 instance, but the kit's mismatch does not use it.
+     - Pending (``own:mismatch:draws``).
+   * - R7
+     - ``set rndseed`` in ``.control`` does not fix the draws.
+     - high
+     - ``.options seed=N``, one draw deck per cell and sample. Not built yet: draws.
+     - Pending (``own:mismatch:draws``).
+   * - R8
+     - The half-sample mode jumps between near-equal sample sets.
+     - medium
+     - Kernel-density mode. Not built yet: statistics.
+     - Pending (``own:statistics:tails``).
+   * - R9
+     - A failed sample or fit has no defined effect.
+     - medium to high
+     - A failure is stored with its reason and fails the point. In the solver a run that hits a limit or fails to converge returns an error naming the cell, arc, edge, slew, load and time, and records nothing. The statistics side is not built yet.
+     - ``characterise`` stops on the first failed point; pending (``own:statistics``).
+   * - R10
+     - Mismatch budget 12 times too small.
+     - medium
+     - Budgets are counted in runs and multiplied by measured times. The solver's time per transient is measured in ``doc/benchmark.md``. The mismatch run is not built yet.
+     - ``doc/benchmark.md``; pending (``own:mismatch:samples``).
+   * - R11
+     - CI runs past 60 minutes on 2 cores.
+     - medium
+     - Each CI stage is timed and printed by ``.ci/run``. Monte Carlo and verify decks come later.
+     - The stage times that ``.ci/run`` prints.
+   * - R12
+     - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.02 to 1.19 times the 3 % bound away from ngspice at ±30 mV. In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.
+     - high for mismatch
+     - None yet. Before mismatch is built, the tables need the current's own dependence on ``delvto`` (for example a second sweep at a shifted ``delvto`` giving a correction factor per point).
+     - ``taildelay verify tables`` lists the misses; pending (``own:verify-tables:shift``).
+   * - R13
+     - ngspice's intrinsic charges ``[qg]``, ``[qd]``, ``[qs]`` leave out the gate overlap charge. Without it dlxtn_1 D to Q rise at 50 ps and 5 fF came out at 193.5 ps against ngspice's 260.4 ps.
+     - high
+     - The table deck ramps the gate of a copy of each device, integrates its gate current and subtracts the intrinsic charge, giving the overlap charge of one side against V_GD and V_GS. With it the same point gives 261.4 ps.
+     - signoff's arcs (every delay and slew within 1.4 % of ngspice); ``doc/benchmark.md``.

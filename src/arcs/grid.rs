@@ -1,0 +1,266 @@
+//! Delay grids and their refinement
+
+use super::run::{EdgeResult, Setup};
+use super::ArcSpec;
+use anyhow::Result;
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+
+/// Share of the between-point bound that the written table may use up against the solver
+pub const BETWEEN_SHARE: f64 = 0.4;
+/// Most points that refinement may add to one axis
+pub const MOST_ADDED: usize = 8;
+
+pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
+    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
+    (0..count).map(|k| if k == count - 1 { last } else { first * ratio.powi(k as i32) }).collect()
+}
+
+/// Liberty's lookup: linear along each axis between the bracketing entries, extrapolated past the ends
+pub fn bilinear(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> f64 {
+    let bracket = |index: &[f64], v: f64| {
+        let upper = index.partition_point(|&entry| entry < v).clamp(1, index.len() - 1);
+        let lower = upper - 1;
+        (lower, (v - index[lower]) / (index[upper] - index[lower]))
+    };
+    let (i, s) = bracket(index_1, x);
+    let (j, t) = bracket(index_2, y);
+    let along = |row: &Vec<f64>| row[j] + t * (row[j + 1] - row[j]);
+    along(&values[i]) + s * (along(&values[i + 1]) - along(&values[i]))
+}
+
+/// The allowed error of a delay or slew: 5 % or 2 ps, whichever is larger
+pub fn allowed(value: f64) -> f64 {
+    (0.05 * value.abs()).max(2e-12)
+}
+
+/// Delay and slew of both output edges of one arc on its final grid
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
+pub struct ArcTables {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// [rise, fall][slew][load]
+    pub results: [Vec<Vec<EdgeResult>>; 2],
+    /// worst between-point error on the final grid, as a share of the bound, and where
+    pub worst_between: f64,
+    pub worst_between_at: String,
+    pub runs: usize,
+    pub added_slews: usize,
+    pub added_loads: usize,
+}
+
+type Key = (bool, u64, u64);
+
+fn key(rising: bool, slew: f64, load: f64) -> Key {
+    (rising, slew.to_bits(), load.to_bits())
+}
+
+/// Characterise an arc on its grid, adding points where the between-point error needs them
+pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Vec<f64>, progress: bool) -> Result<ArcTables> {
+    let mut slews = slews;
+    let mut loads = loads;
+    let mut done: BTreeMap<Key, EdgeResult> = BTreeMap::new();
+    let shifts = BTreeMap::new();
+    let (mut added_slews, mut added_loads) = (0, 0);
+    let name = arc.name();
+
+    let run_all = |wanted: Vec<(bool, f64, f64)>, done: &mut BTreeMap<Key, EdgeResult>| -> Result<()> {
+        let fresh: Vec<(bool, f64, f64)> = wanted.into_iter().filter(|&(r, s, l)| !done.contains_key(&key(r, s, l))).collect();
+        let results: Vec<Result<EdgeResult>> = fresh
+            .par_iter()
+            .map(|&(rising, slew, load)| setup.run_edge(&name, &arc.pin, rising, arc.plan(rising), slew, load, &shifts))
+            .collect();
+        for ((rising, slew, load), result) in fresh.into_iter().zip(results) {
+            done.insert(key(rising, slew, load), result?);
+        }
+        Ok(())
+    };
+
+    loop {
+        // every grid point and every between point
+        let mut wanted = Vec::new();
+        for rising in [true, false] {
+            for &slew in &slews {
+                for &load in &loads {
+                    wanted.push((rising, slew, load));
+                }
+            }
+            for i in 0..slews.len() - 1 {
+                for j in 0..loads.len() - 1 {
+                    wanted.push((rising, (slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0));
+                }
+            }
+        }
+        run_all(wanted, &mut done)?;
+
+        // between-point error of each grid cell
+        let table = |rising: bool, delay: bool| -> Vec<Vec<f64>> {
+            slews
+                .iter()
+                .map(|&s| {
+                    loads
+                        .iter()
+                        .map(|&l| {
+                            let result = &done[&key(rising, s, l)];
+                            if delay {
+                                result.delay
+                            } else {
+                                result.slew
+                            }
+                        })
+                        .collect()
+                })
+                .collect()
+        };
+        let mut worst = 0.0f64;
+        let mut worst_at = String::new();
+        let mut failing: Vec<(usize, usize)> = Vec::new();
+        for rising in [true, false] {
+            for delay in [true, false] {
+                let values = table(rising, delay);
+                for i in 0..slews.len() - 1 {
+                    for j in 0..loads.len() - 1 {
+                        let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
+                        let result = &done[&key(rising, s, l)];
+                        let simulated = if delay { result.delay } else { result.slew };
+                        let share = (bilinear(&slews, &loads, &values, s, l) - simulated).abs() / allowed(simulated);
+                        if share > worst {
+                            worst = share;
+                            worst_at = format!(
+                                "{} {} at slew {:.1} ps, load {:.2} fF",
+                                if rising { "rise" } else { "fall" },
+                                if delay { "delay" } else { "slew" },
+                                s * 1e12,
+                                l * 1e15
+                            );
+                        }
+                        if share > BETWEEN_SHARE && !failing.contains(&(i, j)) {
+                            failing.push((i, j));
+                        }
+                    }
+                }
+            }
+        }
+        if progress {
+            eprintln!(
+                "characterise: {} {}: {} x {} grid, worst between-point error {:.2} of the bound ({})",
+                setup.spec.name,
+                name,
+                slews.len(),
+                loads.len(),
+                worst,
+                worst_at
+            );
+        }
+        if failing.is_empty() || (added_slews >= MOST_ADDED && added_loads >= MOST_ADDED) {
+            let results = [true, false].map(|rising| {
+                slews.iter().map(|&s| loads.iter().map(|&l| done[&key(rising, s, l)].clone()).collect()).collect()
+            });
+            return Ok(ArcTables {
+                slews,
+                loads,
+                results,
+                worst_between: worst,
+                worst_between_at: worst_at,
+                runs: done.len(),
+                added_slews,
+                added_loads,
+            });
+        }
+
+        // split each failing cell along the axis whose own midpoints interpolate worse
+        let mut probes = Vec::new();
+        for &(i, j) in &failing {
+            let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
+            for rising in [true, false] {
+                probes.push((rising, s, loads[j]));
+                probes.push((rising, slews[i], l));
+            }
+        }
+        run_all(probes, &mut done)?;
+        let mut new_slews = Vec::new();
+        let mut new_loads = Vec::new();
+        for &(i, j) in &failing {
+            let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
+            let mut along_slew = 0.0f64;
+            let mut along_load = 0.0f64;
+            for rising in [true, false] {
+                let pick = |result: &EdgeResult| [result.delay, result.slew];
+                let a = pick(&done[&key(rising, slews[i], loads[j])]);
+                let b = pick(&done[&key(rising, slews[i + 1], loads[j])]);
+                let c = pick(&done[&key(rising, slews[i], loads[j + 1])]);
+                let m_slew = pick(&done[&key(rising, s, loads[j])]);
+                let m_load = pick(&done[&key(rising, slews[i], l)]);
+                for k in 0..2 {
+                    along_slew = along_slew.max(((a[k] + b[k]) / 2.0 - m_slew[k]).abs() / allowed(m_slew[k]));
+                    along_load = along_load.max(((a[k] + c[k]) / 2.0 - m_load[k]).abs() / allowed(m_load[k]));
+                }
+            }
+            if (along_slew >= along_load || along_slew > BETWEEN_SHARE / 2.0) && added_slews < MOST_ADDED && !new_slews.contains(&s) {
+                new_slews.push(s);
+            }
+            if (along_load > along_slew || along_load > BETWEEN_SHARE / 2.0) && added_loads < MOST_ADDED && !new_loads.contains(&l) {
+                new_loads.push(l);
+            }
+        }
+        if new_slews.is_empty() && new_loads.is_empty() {
+            // both axes are at their limit of added points; keep the grid and report the error
+            added_slews = MOST_ADDED;
+            added_loads = MOST_ADDED;
+            continue;
+        }
+        added_slews += new_slews.len();
+        added_loads += new_loads.len();
+        slews.extend(new_slews);
+        loads.extend(new_loads);
+        slews.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bilinear_off_grid_and_in_last_interval() {
+        // corners all differ: f = 1 + 2x + 3y + 0.5xy is reproduced exactly by bilinear lookup
+        let x = [1.0, 2.0, 4.0];
+        let y = [10.0, 20.0, 50.0, 60.0];
+        let f = |a: f64, b: f64| 1.0 + 2.0 * a + 3.0 * b + 0.5 * a * b;
+        let values: Vec<Vec<f64>> = x.iter().map(|&a| y.iter().map(|&b| f(a, b)).collect()).collect();
+        println!("off the grid in both axes, then in the last interval of each");
+        for (a, b) in [(1.5, 13.0), (3.1, 55.5), (3.9, 12.0), (1.2, 59.0)] {
+            assert!((bilinear(&x, &y, &values, a, b) - f(a, b)).abs() < 1e-9, "at ({}, {})", a, b);
+        }
+        println!("past the ends it extrapolates from the end intervals");
+        assert!((bilinear(&x, &y, &values, 5.0, 70.0) - f(5.0, 70.0)).abs() < 1e-9);
+        assert!((bilinear(&x, &y, &values, 0.5, 5.0) - f(0.5, 5.0)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn bilinear_misses_a_curve_between_points() {
+        let x = [0.0, 2.0];
+        let y = [0.0, 1.0];
+        let values = vec![vec![0.0, 0.0], vec![4.0, 4.0]];
+        // x^2 at the middle is 1, the lookup gives 2
+        assert!((bilinear(&x, &y, &values, 1.0, 0.5) - 2.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn bound_takes_the_larger_term() {
+        assert!((allowed(100e-12) - 5e-12).abs() < 1e-18, "5 % of 100 ps");
+        assert!((allowed(10e-12) - 2e-12).abs() < 1e-18, "2 ps floor");
+        assert!((allowed(40e-12) - 2e-12).abs() < 1e-18, "equal at 40 ps");
+        assert!((allowed(-100e-12) - 5e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn geometric_grid_ends_exactly() {
+        let grid = geometric(10e-12, 1.5e-9, 7);
+        assert_eq!(grid.len(), 7);
+        assert_eq!(grid[0], 10e-12);
+        assert_eq!(grid[6], 1.5e-9);
+        assert!((grid[1] / grid[0] - grid[6] / grid[5]).abs() < 1e-9);
+    }
+}

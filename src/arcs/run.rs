@@ -1,0 +1,284 @@
+//! One transient per table point
+
+use super::{CellSpec, EdgePlan};
+use crate::device::TableSet;
+use crate::liberty::header::Header;
+use crate::measure::{edge_timing, Thresholds, Trace};
+use crate::netlist::Cell;
+use crate::solver::{operating_point, transient, Circuit, Control, Options, Waveform};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+
+/// Slew of every edge that only leads up to the measured one
+pub const PRESET_SLEW: f64 = 50e-12;
+/// Threshold time of the first preset edge
+pub const FIRST_PRESET: f64 = 1e-9;
+/// Spacing of preset edges
+pub const PRESET_SPACING: f64 = 3e-9;
+/// Quiet time from the end of the last preset edge to the start of the measured edge
+pub const SETTLE: f64 = 5e-9;
+/// Stop time allowed after the measured edge ends
+pub const TAIL: f64 = 20e-9;
+/// Outputs and storage nodes must sit this close to a rail when the measured edge starts
+pub const HELD_VOLTS: f64 = 1e-3;
+/// Window before the measured edge over which the other nodes' drift is reported
+pub const DRIFT_WINDOW: f64 = 1e-9;
+
+/// Everything a run of one cell needs
+pub struct Setup<'a> {
+    pub spec: &'a CellSpec,
+    pub cell: &'a Cell,
+    pub tables: &'a TableSet,
+    pub header: &'a Header,
+    pub thresholds: Thresholds,
+    pub supply: f64,
+    pub options: Options,
+}
+
+/// Input waveforms of one run, with the times that the measurement needs
+#[derive(Clone, Debug)]
+pub struct Stimulus {
+    pub waves: BTreeMap<String, Waveform>,
+    /// threshold crossing of the measured edge
+    pub edge_time: f64,
+    pub edge_start: f64,
+    pub edge_end: f64,
+    pub input_rising: bool,
+}
+
+/// What a run gives at one point
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
+pub struct EdgeResult {
+    pub delay: f64,
+    pub slew: f64,
+    /// largest move of a node other than outputs and storage over the last nanosecond before the edge
+    pub drift: f64,
+    pub drift_node: String,
+    pub steps: usize,
+}
+
+pub fn thresholds(header: &Header) -> Thresholds {
+    let t = &header.thresholds;
+    Thresholds {
+        input_rise: t.input_rise / 100.0,
+        input_fall: t.input_fall / 100.0,
+        output_rise: t.output_rise / 100.0,
+        output_fall: t.output_fall / 100.0,
+        slew_lower_rise: t.slew_lower_rise / 100.0,
+        slew_upper_rise: t.slew_upper_rise / 100.0,
+        slew_lower_fall: t.slew_lower_fall / 100.0,
+        slew_upper_fall: t.slew_upper_fall / 100.0,
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+impl<'a> Setup<'a> {
+    /// One edge of the driver waveform: PWL points from `low` to `high` (or back) whose threshold
+    /// crossing lies at `at`
+    fn edge_points(&self, slew: f64, rising: bool, at: f64) -> Vec<(f64, f64)> {
+        let shape = self.header.ramp(slew);
+        let threshold = if rising { self.thresholds.input_rise } else { 1.0 - self.thresholds.input_fall };
+        let crossing = shape
+            .windows(2)
+            .find(|pair| pair[0].1 <= threshold && pair[1].1 >= threshold)
+            .map(|pair| pair[0].0 + (threshold - pair[0].1) / (pair[1].1 - pair[0].1) * (pair[1].0 - pair[0].0))
+            .expect("a driver waveform spans the whole swing");
+        shape
+            .iter()
+            .map(|&(time, share)| {
+                let level = if rising { share } else { 1.0 - share };
+                (at + time - crossing, level * self.supply)
+            })
+            .collect()
+    }
+
+    /// Input waveforms for a plan: start levels, preset toggles, then the measured edge
+    pub fn stimulus(&self, plan: &EdgePlan, slew: f64) -> Stimulus {
+        let mut levels: BTreeMap<String, u8> = plan.start.clone();
+        let mut points: BTreeMap<String, Vec<(f64, f64)>> =
+            levels.iter().map(|(pin, &level)| (pin.clone(), vec![(0.0, level as f64 * self.supply)])).collect();
+        let mut quiet_from = 0.0;
+
+        // preset toggles
+        for (index, pin) in plan.preset.iter().enumerate() {
+            let rising = levels[pin] == 0;
+            let edge = self.edge_points(PRESET_SLEW, rising, FIRST_PRESET + PRESET_SPACING * index as f64);
+            quiet_from = edge.last().unwrap().0;
+            points.get_mut(pin).unwrap().extend(edge);
+            levels.insert(pin.clone(), 1 - levels[pin]);
+        }
+
+        // measured edge after the settle, with a corner one window earlier so the solver lands there
+        let rising = levels[&plan.edge] == 0;
+        let probe = self.edge_points(slew, rising, 0.0);
+        let start = quiet_from + SETTLE;
+        let edge_time = start - probe[0].0;
+        let edge = self.edge_points(slew, rising, edge_time);
+        let held = levels[&plan.edge] as f64 * self.supply;
+        let wave = points.get_mut(&plan.edge).unwrap();
+        if start - DRIFT_WINDOW > wave.last().unwrap().0 {
+            wave.push((start - DRIFT_WINDOW, held));
+        }
+        wave.extend(edge.iter().copied());
+        let edge_end = edge.last().unwrap().0;
+
+        let waves = points.into_iter().map(|(pin, points)| (pin, Waveform { points })).collect();
+        Stimulus { waves, edge_time, edge_start: start, edge_end, input_rising: rising }
+    }
+
+    /// Supplies and inputs, ready for the circuit
+    pub fn drives(&self, stimulus: &Stimulus) -> BTreeMap<String, Waveform> {
+        let mut drives = stimulus.waves.clone();
+        for port in ["VPWR", "VPB"] {
+            drives.insert(port.to_string(), Waveform::constant(self.supply));
+        }
+        for port in ["VGND", "VNB"] {
+            drives.insert(port.to_string(), Waveform::constant(0.0));
+        }
+        drives
+    }
+
+    /// Simulate one output edge of an arc at one slew and load
+    pub fn run_edge(
+        &self,
+        arc_name: &str,
+        output: &str,
+        output_rising: bool,
+        plan: &EdgePlan,
+        slew: f64,
+        load: f64,
+        shifts: &BTreeMap<String, f64>,
+    ) -> Result<EdgeResult> {
+        let point = format!(
+            "{} {} {} at slew {:.4} ps, load {:.4} fF",
+            self.spec.name,
+            arc_name,
+            if output_rising { "rise" } else { "fall" },
+            slew * 1e12,
+            load * 1e15
+        );
+        self.run_edge_inner(output, output_rising, plan, slew, load, shifts).with_context(|| point)
+    }
+
+    fn run_edge_inner(
+        &self,
+        output: &str,
+        output_rising: bool,
+        plan: &EdgePlan,
+        slew: f64,
+        load: f64,
+        shifts: &BTreeMap<String, f64>,
+    ) -> Result<EdgeResult> {
+        let stimulus = self.stimulus(plan, slew);
+        let mut loads = BTreeMap::new();
+        for pin in self.spec.outputs() {
+            loads.insert(pin.to_string(), if pin == output { load } else { 0.5e-15 });
+        }
+        let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus), &loads, shifts)?;
+        let out_node = circuit.node(output)?;
+        let held: Vec<usize> = self
+            .spec
+            .outputs()
+            .iter()
+            .map(|pin| circuit.node(pin))
+            .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
+            .collect::<Result<_>>()?;
+
+        // run from the operating point
+        let initial = operating_point(&circuit, 0.0, &self.options, None)?;
+        let mut trace = Trace::default();
+        let mut before: Option<Vec<f64>> = None;
+        let mut at_edge: Option<Vec<f64>> = None;
+        let final_level = if output_rising { self.supply } else { 0.0 };
+        let last_threshold = if output_rising { self.thresholds.slew_upper_rise } else { self.thresholds.slew_lower_fall } * self.supply;
+        let window_start = stimulus.edge_start - DRIFT_WINDOW;
+        let mut passed_threshold = false;
+        let statistics = transient(&circuit, &initial, 0.0, stimulus.edge_end + TAIL, &self.options, &mut |time, volts| {
+            if (time - window_start).abs() < 1e-16 {
+                before = Some(volts.to_vec());
+            }
+            if (time - stimulus.edge_start).abs() < 1e-16 {
+                at_edge = Some(volts.to_vec());
+            }
+            if time >= stimulus.edge_start - DRIFT_WINDOW {
+                trace.push(time, volts[out_node]);
+            }
+            let value = volts[out_node];
+            if time > stimulus.edge_end {
+                passed_threshold |= if output_rising { value >= last_threshold } else { value <= last_threshold };
+                if passed_threshold && (value - final_level).abs() < 0.02 * self.supply {
+                    return Control::Stop;
+                }
+            }
+            Control::Continue
+        })?;
+
+        // held levels and drift at the measured edge
+        let (Some(before), Some(at_edge)) = (before, at_edge) else {
+            bail!("the run never reached the measured edge");
+        };
+        for &node in &held {
+            let value = at_edge[node];
+            let off = value.abs().min((value - self.supply).abs());
+            if off > HELD_VOLTS {
+                bail!("{} is {:.4} V at the measured edge, {:.2} mV from a rail", circuit.names[node], value, off * 1e3);
+            }
+        }
+        let start_level = if output_rising { 0.0 } else { self.supply };
+        if (at_edge[out_node] - start_level).abs() > HELD_VOLTS {
+            bail!("{} starts at {:.4} V, not at {:.1} V", output, at_edge[out_node], start_level);
+        }
+        let mut drift = 0.0;
+        let mut drift_node = String::new();
+        for node in 0..circuit.free {
+            if held.contains(&node) {
+                continue;
+            }
+            let moved = (at_edge[node] - before[node]).abs();
+            if moved > drift {
+                drift = moved;
+                drift_node = circuit.names[node].clone();
+            }
+        }
+
+        // measure
+        let Some(timing) = edge_timing(&trace, output_rising, stimulus.edge_time, 0.0, self.supply, &self.thresholds) else {
+            bail!("{} never finished its edge by {:.3} ns", output, (stimulus.edge_end + TAIL) * 1e9);
+        };
+        Ok(EdgeResult { delay: timing.delay, slew: timing.slew, drift, drift_node, steps: statistics.steps })
+    }
+
+    /// Charge over swing of an input, rising and falling, with the lightest load on the outputs
+    pub fn input_capacitance(&self, pin: &str, levels: &BTreeMap<String, u8>) -> Result<(f64, f64)> {
+        let mut out = [0.0; 2];
+        for (slot, rising) in [true, false].into_iter().enumerate() {
+            let plan = EdgePlan {
+                start: levels.clone(),
+                preset: if rising { vec![] } else { vec![pin.to_string()] },
+                edge: pin.to_string(),
+            };
+            let stimulus = self.stimulus(&plan, PRESET_SLEW);
+            let loads = self.spec.outputs().iter().map(|output| (output.to_string(), 0.5e-15)).collect();
+            let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus), &loads, &BTreeMap::new())?;
+            let node = circuit.node(pin)?;
+            let initial = operating_point(&circuit, 0.0, &self.options, None)?;
+            let mut start_charge = None;
+            let mut last = Vec::new();
+            let stop = stimulus.edge_end + 2e-9;
+            transient(&circuit, &initial, 0.0, stop, &self.options, &mut |time, volts| {
+                if (time - stimulus.edge_start).abs() < 1e-16 {
+                    start_charge = Some(circuit.node_charge(node, volts));
+                }
+                last = volts.to_vec();
+                Control::Continue
+            })
+            .with_context(|| format!("{} capacitance of {}", self.spec.name, pin))?;
+            let Some(Ok(before)) = start_charge else {
+                bail!("{} capacitance of {}: no charge at the edge", self.spec.name, pin);
+            };
+            let after = circuit.node_charge(node, &last).map_err(|off| anyhow::anyhow!("{}", off))?;
+            out[slot] = (after - before).abs() / self.supply;
+        }
+        Ok((out[0], out[1]))
+    }
+}

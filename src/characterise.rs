@@ -1,0 +1,132 @@
+//! Cell characterisation
+
+use crate::arcs::grid::{characterise_arc, geometric, ArcTables};
+use crate::arcs::run::Setup;
+use crate::arcs::CellSpec;
+use crate::liberty::{self, Direction, Storage, Table, Timing};
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+pub const SLEW_FIRST: f64 = 10e-12;
+pub const SLEW_LAST: f64 = 1.5e-9;
+pub const LOAD_FIRST: f64 = 0.5e-15;
+pub const GRID_POINTS: usize = 7;
+
+/// Everything measured on one cell
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellResult {
+    pub name: String,
+    pub area: f64,
+    pub arcs: Vec<ArcResult>,
+    /// pin: (rise, fall) in farads
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub seconds: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcResult {
+    pub related: String,
+    pub pin: String,
+    pub tables: ArcTables,
+}
+
+pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
+    let started = std::time::Instant::now();
+    let spec = setup.spec;
+
+    // input capacitance, charge over swing
+    let mut capacitance = BTreeMap::new();
+    for pin in &spec.pins {
+        if let Some(levels) = &pin.capacitance {
+            capacitance.insert(pin.name.clone(), setup.input_capacitance(&pin.name, levels)?);
+        }
+    }
+
+    // delay and slew tables
+    let mut arcs = Vec::new();
+    for arc in &spec.arcs {
+        let slews = geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS);
+        let loads = geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS);
+        let tables = characterise_arc(setup, arc, slews, loads, progress)?;
+        arcs.push(ArcResult { related: arc.related.clone(), pin: arc.pin.clone(), tables });
+    }
+    let area = crate::kit::cell_area(&spec.name)?;
+    Ok(CellResult { name: spec.name.clone(), area, arcs, capacitance, seconds: started.elapsed().as_secs_f64() })
+}
+
+/// Store a cell's results as TOML, through a temporary name
+pub fn store(result: &CellResult, folder: &Path) -> Result<()> {
+    let text = toml::to_string(result).context("writing results")?;
+    crate::spice::cache::write_atomic(&folder.join(format!("{}.toml", result.name)), text.as_bytes())
+}
+
+pub fn load(folder: &Path, name: &str) -> Result<CellResult> {
+    let path = folder.join(format!("{}.toml", name));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}; run characterise first", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+/// The Liberty cell of a description and its results
+pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cell> {
+    let storage = match spec.storage.kind.as_str() {
+        "latch" => Some(Storage::Latch {
+            data_in: spec.storage.data_in.clone().context("latch without data_in")?,
+            enable: spec.storage.enable.clone().context("latch without enable")?,
+            clock_gating: spec.storage.clock_gating.clone(),
+        }),
+        "ff" => Some(Storage::Flop {
+            clocked_on: spec.storage.clocked_on.clone().context("ff without clocked_on")?,
+            next_state: spec.storage.next_state.clone().context("ff without next_state")?,
+            clear: spec.storage.clear.clone(),
+            preset: spec.storage.preset.clone(),
+        }),
+        other => bail!("{}: unknown storage kind {}", spec.name, other),
+    };
+    let mut pins = Vec::new();
+    for pin in &spec.pins {
+        let direction = if pin.direction == "input" { Direction::Input } else { Direction::Output };
+        let mut timing = Vec::new();
+        let mut max_capacitance = None;
+        for (arc, measured) in spec.arcs.iter().zip(&result.arcs) {
+            if arc.pin != pin.name {
+                continue;
+            }
+            if measured.related != arc.related || measured.pin != arc.pin {
+                bail!("results of {} do not follow its description; characterise again", spec.name);
+            }
+            let t = &measured.tables;
+            max_capacitance = Some(t.loads.last().copied().unwrap_or(0.0).max(max_capacitance.unwrap_or(0.0)));
+            let table = |kind: &str, edge: usize, delay: bool| Table {
+                kind: kind.to_string(),
+                index_1: t.slews.clone(),
+                index_2: t.loads.clone(),
+                values: t.results[edge]
+                    .iter()
+                    .map(|row| row.iter().map(|r| if delay { r.delay } else { r.slew }).collect())
+                    .collect(),
+                sigma_type: None,
+            };
+            timing.push(Timing {
+                related_pin: arc.related.clone(),
+                timing_type: arc.timing_type.clone(),
+                timing_sense: arc.timing_sense.clone(),
+                when: arc.when.clone(),
+                sdf_cond: arc.when.clone(),
+                tables: vec![table("cell_rise", 0, true), table("rise_transition", 0, false), table("cell_fall", 1, true), table("fall_transition", 1, false)],
+            });
+        }
+        pins.push(liberty::Pin {
+            name: pin.name.clone(),
+            direction,
+            capacitance: result.capacitance.get(&pin.name).copied(),
+            function: pin.function.clone(),
+            clock: pin.clock,
+            attributes: pin.attributes.iter().map(|(key, value)| (key.clone(), value.clone())).collect(),
+            max_capacitance,
+            timing,
+        });
+    }
+    Ok(liberty::Cell { name: spec.name.clone(), area: result.area, storage, pins })
+}

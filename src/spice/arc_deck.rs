@@ -1,0 +1,464 @@
+//! Direct arc transient in ngspice
+
+use super::deck::{number, render, ARC_TRAN};
+use super::runner::model_library;
+use crate::arcs::run::{Setup, Stimulus, DRIFT_WINDOW};
+use crate::measure::{edge_timing, EdgeTiming, Thresholds, Trace};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// First step of every ngspice transient
+pub const STEP: f64 = 1e-12;
+/// The input's threshold crossing in ngspice must land this close to the stimulus's
+pub const INPUT_TOLERANCE: f64 = 0.1e-12;
+
+const SUPPLY_PORTS: [&str; 2] = ["VPWR", "VPB"];
+const GROUND_PORTS: [&str; 2] = ["VGND", "VNB"];
+
+/// The arc deck: the cell driven by exactly the solver's waveforms, run `repeats` times
+pub fn arc_deck(
+    setup: &Setup,
+    stimulus: &Stimulus,
+    loads: &BTreeMap<String, f64>,
+    stop: f64,
+    options: &str,
+    repeats: usize,
+    output_file: &str,
+) -> Result<String> {
+    if repeats == 0 {
+        bail!("an arc deck needs at least one transient");
+    }
+    if !(stop > stimulus.edge_end) {
+        bail!("stop time {:.4} ns ends before the measured edge does", stop * 1e9);
+    }
+    if options.trim().is_empty() {
+        bail!("an arc deck needs its simulator options");
+    }
+    let ports = &setup.cell.ports;
+
+    // check every port is driven or loaded
+    for port in ports {
+        let known = SUPPLY_PORTS.contains(&port.as_str())
+            || GROUND_PORTS.contains(&port.as_str())
+            || stimulus.waves.contains_key(port)
+            || loads.contains_key(port);
+        if !known {
+            bail!("port {} of {} has neither a source nor a load", port, setup.cell.name);
+        }
+    }
+    if let Some(stranger) = stimulus.waves.keys().chain(loads.keys()).find(|pin| !ports.contains(pin)) {
+        bail!("{} is not a port of {}", stranger, setup.cell.name);
+    }
+
+    // supplies
+    let mut supplies = Vec::new();
+    for port in SUPPLY_PORTS {
+        supplies.push(format!("vsupply_{} {} 0 {}", port.to_lowercase(), port.to_lowercase(), number(setup.supply)));
+    }
+    for port in GROUND_PORTS {
+        supplies.push(format!("vsupply_{} {} 0 0", port.to_lowercase(), port.to_lowercase()));
+    }
+
+    // inputs, one PWL point a line
+    let mut sources = Vec::new();
+    for (pin, wave) in &stimulus.waves {
+        if wave.points.is_empty() {
+            bail!("input {} has no waveform", pin);
+        }
+        if let Some(pair) = wave.points.windows(2).find(|pair| !(pair[1].0 > pair[0].0)) {
+            bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
+        }
+        let mut text = format!("vin_{} {} 0 pwl(", pin.to_lowercase(), pin.to_lowercase());
+        for (index, (time, volts)) in wave.points.iter().enumerate() {
+            if index > 0 {
+                text.push_str("\n+ ");
+            }
+            text.push_str(&format!("{:e} {:e}", time, volts));
+        }
+        text.push(')');
+        sources.push(text);
+    }
+
+    // loads
+    let mut capacitors = Vec::new();
+    for (pin, farads) in loads {
+        if !(*farads > 0.0) {
+            bail!("load on {} is {:e} F", pin, farads);
+        }
+        capacitors.push(format!("cload_{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), number(*farads)));
+    }
+
+    // saved vectors: outputs, then inputs
+    let saves: Vec<String> = setup
+        .spec
+        .outputs()
+        .into_iter()
+        .chain(stimulus.waves.keys().map(String::as_str))
+        .map(|pin| format!("v({})", pin.to_lowercase()))
+        .collect();
+
+    let netlist = crate::kit::cell_spice()?;
+    if !netlist.is_file() {
+        bail!("kit cell netlist {} is missing", netlist.display());
+    }
+    let mut values = BTreeMap::new();
+    values.insert("models", model_library()?.display().to_string());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("options", options.to_string());
+    values.insert("ports", ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
+    values.insert("cell", setup.cell.name.clone());
+    values.insert("supplies", supplies.join("\n"));
+    values.insert("sources", sources.join("\n"));
+    values.insert("loads", capacitors.join("\n"));
+    values.insert("saves", saves.join(" "));
+    values.insert("repeats", repeats.to_string());
+    values.insert("step", number(STEP));
+    values.insert("stop", number(stop));
+    values.insert("max_step", number(setup.options.max_step));
+    values.insert("output", output_file.to_string());
+    render(ARC_TRAN, &values)
+}
+
+/// Columns of a wrdata file written with wr_singlescale and wr_vecnames
+#[derive(Clone, Debug)]
+pub struct Waves {
+    pub names: Vec<String>,
+    pub time: Vec<f64>,
+    /// columns[vector][point], without the time
+    pub columns: Vec<Vec<f64>>,
+}
+
+impl Waves {
+    /// The trace of a node voltage, from `from` on
+    pub fn trace(&self, node: &str, from: f64) -> Result<Trace> {
+        let wanted = format!("v({})", node);
+        let Some(column) = self.names[1..].iter().position(|name| name.eq_ignore_ascii_case(&wanted)) else {
+            bail!("wrdata output has no vector {}", wanted);
+        };
+        let mut trace = Trace::default();
+        for (time, volts) in self.time.iter().zip(&self.columns[column]) {
+            if *time >= from {
+                trace.push(*time, *volts);
+            }
+        }
+        Ok(trace)
+    }
+}
+
+pub fn parse_wrdata(text: &str) -> Result<Waves> {
+    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+    let Some((_, header)) = lines.next() else {
+        bail!("wrdata output is empty");
+    };
+    let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
+    if names.len() < 2 || names[0] != "time" {
+        bail!("wrdata header '{}' does not start with time and a vector", header.trim());
+    }
+    let mut time = Vec::new();
+    let mut columns = vec![Vec::new(); names.len() - 1];
+    for (number, line) in lines {
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>().ok().filter(|value| value.is_finite()))
+            .collect::<Option<_>>()
+            .with_context(|| format!("line {}: '{}' is not a row of numbers", number + 1, line.trim()))?;
+        if values.len() != names.len() {
+            bail!("line {}: {} values for {} vectors", number + 1, values.len(), names.len());
+        }
+        if let Some(&last) = time.last() {
+            if values[0] < last {
+                bail!("line {}: time goes back from {:e} to {:e}", number + 1, last, values[0]);
+            }
+        }
+        time.push(values[0]);
+        for (column, value) in columns.iter_mut().zip(&values[1..]) {
+            column.push(*value);
+        }
+    }
+    if time.len() < 2 {
+        bail!("wrdata output holds {} rows", time.len());
+    }
+    Ok(Waves { names, time, columns })
+}
+
+pub fn read_wrdata(path: &Path) -> Result<Waves> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_wrdata(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+/// Delay and slew of an output edge, measured as the solver measures them
+pub fn measure_edge(
+    waves: &Waves,
+    stimulus: &Stimulus,
+    input: &str,
+    output: &str,
+    output_rising: bool,
+    thresholds: &Thresholds,
+    supply: f64,
+) -> Result<EdgeTiming> {
+    let from = stimulus.edge_start - DRIFT_WINDOW;
+
+    // check the input edge landed where the solver put it
+    let level = if stimulus.input_rising { thresholds.input_rise } else { thresholds.input_fall } * supply;
+    let Some(crossing) = waves.trace(input, from)?.last_crossing(level, stimulus.input_rising) else {
+        bail!("input {} never crosses {:.3} V", input, level);
+    };
+    if (crossing - stimulus.edge_time).abs() > INPUT_TOLERANCE {
+        bail!(
+            "input {} crosses at {:.4} ps, not at {:.4} ps as in the stimulus",
+            input,
+            crossing * 1e12,
+            stimulus.edge_time * 1e12
+        );
+    }
+
+    // measure the output
+    let trace = waves.trace(output, from)?;
+    let Some(timing) = edge_timing(&trace, output_rising, stimulus.edge_time, 0.0, supply, thresholds) else {
+        bail!("{} never finished its {} edge", output, if output_rising { "rising" } else { "falling" });
+    };
+    Ok(timing)
+}
+
+pub fn read_edge(path: &Path, setup: &Setup, stimulus: &Stimulus, input: &str, output: &str, output_rising: bool) -> Result<EdgeTiming> {
+    let waves = read_wrdata(path)?;
+    measure_edge(&waves, stimulus, input, output, output_rising, &setup.thresholds, setup.supply)
+        .with_context(|| format!("measuring {}", path.display()))
+}
+
+/// Per-run transient times from the cumulative 'Transient analysis time' lines of an ngspice log
+pub fn transient_times(log: &str, repeats: usize) -> Result<Vec<f64>> {
+    let mut totals = Vec::new();
+    for line in log.lines() {
+        let Some(rest) = line.trim().strip_prefix("Transient analysis time") else {
+            continue;
+        };
+        let value = rest.trim_start_matches([' ', '=']).trim();
+        let seconds: f64 = value.parse().with_context(|| format!("transient time '{}' is not a number", line.trim()))?;
+        if !(seconds.is_finite() && seconds >= 0.0) {
+            bail!("transient time '{}' is not a time", line.trim());
+        }
+        totals.push(seconds);
+    }
+    if totals.len() != repeats {
+        bail!("ngspice log holds {} transient times for {} runs", totals.len(), repeats);
+    }
+    let mut times = Vec::with_capacity(repeats);
+    let mut previous = 0.0;
+    for total in totals {
+        if total < previous {
+            bail!("cumulative transient time falls from {} s to {} s", previous, total);
+        }
+        times.push(total - previous);
+        previous = total;
+    }
+    Ok(times)
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::arcs::run::thresholds;
+    use crate::arcs::{default_cells, CellSpec};
+    use crate::device::table::build;
+    use crate::device::TableSet;
+    use crate::liberty::header::{read_header, Header};
+    use crate::netlist::{read_library, unique_devices, Cell};
+    use crate::solver::{Options, Waveform};
+    use std::sync::OnceLock;
+
+    pub(crate) struct Fixture {
+        pub specs: Vec<CellSpec>,
+        pub cells: Vec<Cell>,
+        pub header: Header,
+        pub tables: TableSet,
+    }
+
+    impl Fixture {
+        pub fn setup(&self, index: usize) -> Setup<'_> {
+            Setup {
+                spec: &self.specs[index],
+                cell: &self.cells[index],
+                tables: &self.tables,
+                header: &self.header,
+                thresholds: thresholds(&self.header),
+                supply: self.header.nom_voltage,
+                options: Options::default(),
+            }
+        }
+    }
+
+    /// The default cells with the tables that the main run builds, so the cache serves them
+    pub(crate) fn fixture() -> &'static Fixture {
+        static FIXTURE: OnceLock<Fixture> = OnceLock::new();
+        FIXTURE.get_or_init(|| {
+            println!("loading cells, header and device tables");
+            let specs = default_cells(&[]).unwrap();
+            let library = read_library(&crate::kit::cell_spice().unwrap()).unwrap();
+            let cells: Vec<Cell> = specs.iter().map(|spec| library.cell(&spec.name).unwrap()).collect();
+            let header = read_header(&crate::kit::typical_liberty().unwrap()).unwrap();
+            let runs = std::env::temp_dir().join(format!("taildelay-arc-deck-{}", std::process::id()));
+            let tables = build(&unique_devices(&cells), &runs, true).unwrap();
+            Fixture { specs, cells, header, tables }
+        })
+    }
+
+    fn plain_thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    /// Input D rises through 0.9 V at 6 ns; Q ramps from 6.05 ns to 6.15 ns
+    fn ramp_stimulus() -> Stimulus {
+        let mut waves = BTreeMap::new();
+        waves.insert("D".to_string(), Waveform { points: vec![(0.0, 0.0), (5.95e-9, 0.0), (6.05e-9, 1.8)] });
+        Stimulus { waves, edge_time: 6e-9, edge_start: 5.95e-9, edge_end: 6.05e-9, input_rising: true }
+    }
+
+    fn ramp_file(input_shift: f64) -> String {
+        let mut text = String::from(" time            v(q)            v(d)           \n");
+        for k in 0..=300 {
+            let time = 4e-9 + k as f64 * 10e-12;
+            let input = ((time - 5.95e-9 - input_shift) / 100e-12).clamp(0.0, 1.0) * 1.8;
+            let output = ((time - 6.05e-9) / 100e-12).clamp(0.0, 1.0) * 1.8;
+            text += &format!(" {:.8e}  {:.8e}  {:.8e} \n", time, output, input);
+        }
+        text
+    }
+
+    #[test]
+    fn deck_carries_the_solver_waveforms() {
+        let fixture = fixture();
+        let setup = fixture.setup(0);
+        let arc = &setup.spec.arcs[0];
+        println!("rendering {} {} rise at 122 ps, 7 fF", setup.spec.name, arc.name());
+        let stimulus = setup.stimulus(arc.plan(true), 122.47e-12);
+        let loads = BTreeMap::from([("Q".to_string(), 7.07e-15)]);
+        let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 2e-9, "klu", 3, "edge.txt").unwrap();
+        assert!(!deck.contains("{{"));
+        assert!(deck.contains("xdut d gate_n vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlxtn_1"), "{}", deck);
+        assert!(deck.contains("repeat 3\n") && deck.contains("wrdata edge.txt v(q) v(d) v(gate_n)"));
+        assert!(deck.contains("cload_q q 0 7.07"));
+        assert!(deck.contains(&format!(".lib \"{}\" tt", model_library().unwrap().display())));
+
+        // read the PWL points back
+        for (pin, wave) in &stimulus.waves {
+            let head = format!("vin_{} {} 0 pwl(", pin.to_lowercase(), pin.to_lowercase());
+            let start = deck.find(&head).unwrap_or_else(|| panic!("no source for {}", pin)) + head.len();
+            let body = &deck[start..start + deck[start..].find(')').unwrap()];
+            let numbers: Vec<f64> = body.split_whitespace().filter(|word| *word != "+").map(|word| word.parse().unwrap()).collect();
+            let points: Vec<(f64, f64)> = numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect();
+            println!("  {}: {} points", pin, points.len());
+            assert_eq!(points, wave.points, "{}", pin);
+        }
+        assert!(stimulus.waves["D"].points.len() > 2 && stimulus.waves["GATE_N"].points.len() == 1);
+    }
+
+    #[test]
+    fn deck_refuses_bad_requests() {
+        let fixture = fixture();
+        let setup = fixture.setup(0);
+        let stimulus = setup.stimulus(setup.spec.arcs[0].plan(true), 122.47e-12);
+        let loads = BTreeMap::from([("Q".to_string(), 7.07e-15)]);
+        let stop = stimulus.edge_end + 2e-9;
+        println!("zero repeats, early stop, no options, a stranger load, a missing load");
+        assert!(arc_deck(&setup, &stimulus, &loads, stop, "klu", 0, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end, "klu", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stop, " ", 1, "x.txt").is_err());
+        let mut stranger = loads.clone();
+        stranger.insert("nokit_pin".to_string(), 1e-15);
+        assert!(arc_deck(&setup, &stimulus, &stranger, stop, "klu", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &BTreeMap::new(), stop, "klu", 1, "x.txt").is_err());
+        let mut backwards = stimulus.clone();
+        backwards.waves.get_mut("D").unwrap().points.push((1e-9, 0.0));
+        assert!(arc_deck(&setup, &backwards, &loads, stop, "klu", 1, "x.txt").is_err());
+    }
+
+    #[test]
+    fn measures_a_hand_worked_ramp() {
+        println!("Q ramps 100 ps from 6.05 ns: 50 % at 6.10 ns, 100 ps after D, 20-80 % in 60 ps");
+        let waves = parse_wrdata(&ramp_file(0.0)).unwrap();
+        let timing = measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &plain_thresholds(), 1.8).unwrap();
+        assert!((timing.delay - 100e-12).abs() < 1e-15, "{}", timing.delay);
+        assert!((timing.slew - 60e-12).abs() < 1e-15, "{}", timing.slew);
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", false, &plain_thresholds(), 1.8).is_err());
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "nokit_pin", true, &plain_thresholds(), 1.8).is_err());
+    }
+
+    #[test]
+    fn input_must_land_on_the_stimulus() {
+        println!("input shifted by 0.09 ps passes, by 0.11 ps either way fails");
+        let stimulus = ramp_stimulus();
+        for (shift, passes) in [(0.09e-12, true), (-0.09e-12, true), (0.11e-12, false), (-0.11e-12, false)] {
+            let waves = parse_wrdata(&ramp_file(shift)).unwrap();
+            let result = measure_edge(&waves, &stimulus, "D", "Q", true, &plain_thresholds(), 1.8);
+            assert_eq!(result.is_ok(), passes, "shift {:e}: {:?}", shift, result);
+        }
+    }
+
+    #[test]
+    fn output_that_never_crosses_fails() {
+        let flat: String = ramp_file(0.0)
+            .lines()
+            .enumerate()
+            .map(|(k, line)| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                if k == 0 {
+                    line.to_string()
+                } else {
+                    format!("{} 1.0e+00 {}", words[0], words[2])
+                }
+            })
+            .collect::<Vec<_>>()
+            .join("\n");
+        let waves = parse_wrdata(&flat).unwrap();
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &plain_thresholds(), 1.8).is_err());
+    }
+
+    #[test]
+    fn garbled_or_missing_output_fails() {
+        let good = ramp_file(0.0);
+        assert!(parse_wrdata(&good).is_ok());
+        println!("bad number, short row, NaN, time going back, no header, one row, empty, missing file");
+        let mut bad_number = good.clone();
+        bad_number.push_str(" 7.1e-09 0.0 zero\n");
+        assert!(parse_wrdata(&bad_number).is_err());
+        let mut short_row = good.clone();
+        short_row.push_str(" 7.1e-09 1.8\n");
+        assert!(parse_wrdata(&short_row).is_err());
+        let mut not_a_number = good.clone();
+        not_a_number.push_str(" 7.2e-09 NaN 1.8\n");
+        assert!(parse_wrdata(&not_a_number).is_err());
+        let mut back = good.clone();
+        back.push_str(" 1.0e-09 1.8 1.8\n");
+        assert!(parse_wrdata(&back).is_err());
+        assert!(parse_wrdata(good.split_once('\n').unwrap().1).is_err());
+        assert!(parse_wrdata(" time v(q)\n 0 0\n").is_err());
+        assert!(parse_wrdata("").is_err());
+        let missing = std::env::temp_dir().join("taildelay-nokit-missing.txt");
+        assert!(read_wrdata(&missing).is_err());
+    }
+
+    #[test]
+    fn transient_times_from_a_log() {
+        let log = "Transient analysis time = 0.105818\nNo. of Data Rows : 663\nTransient analysis time = 0.212349\nTransient analysis time = 0.315407\n";
+        let times = transient_times(log, 3).unwrap();
+        assert!((times[0] - 0.105818).abs() < 1e-12 && (times[1] - 0.106531).abs() < 1e-12 && (times[2] - 0.103058).abs() < 1e-12);
+        println!("wrong count, garbled time, falling total");
+        assert!(transient_times(log, 2).is_err());
+        assert!(transient_times(log, 4).is_err());
+        assert!(transient_times("Transient analysis time = fast\n", 1).is_err());
+        assert!(transient_times("Transient analysis time = 0.3\nTransient analysis time = 0.2\n", 2).is_err());
+        assert!(transient_times("", 1).is_err());
+    }
+}

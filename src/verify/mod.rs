@@ -1,0 +1,3 @@
+//! Comparisons against ngspice
+
+pub mod tables;

@@ -1,0 +1,68 @@
+# taildelay
+
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient takes milliseconds instead of ngspice's tenths of a second, which is what later lets every arc run for 100 mismatch samples at every table point.
+
+ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
+
+## Getting started
+
+On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on your PATH, and `PDK_ROOT` pointing at the process kits, the main job runs on the embedded default, sky130 tt at 1.8 V and 25 C:
+
+    cargo run --release --locked -- run
+
+It tabulates the devices of the default cells (about 100 s the first time, then from `build/cache/`), characterises them and writes `build/lib/tt/taildelay_tt.lib`.
+
+The tests pass with:
+
+    cargo test --release --locked
+
+Some tests run ngspice, OpenSTA and Yosys, so they need the same tools. A missing tool fails its test.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine. CI runs `signoff run signoff/taildelay.toml` whole on what it has just built. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, which CI prints.
+
+## Commands
+
+| command | does |
+|---|---|
+| `taildelay tables` | tabulates every unique device of the selected cells in one ngspice deck |
+| `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/` |
+| `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
+| `taildelay run` | all three for the default cells |
+| `taildelay verify tables` | the device tables against ngspice operating points, and the threshold shift against `delvto` |
+
+Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. Note that the table cache is keyed by the device list, so a subset of the cells sweeps its own tables.
+
+## Cells and arcs
+
+| cell | storage | arcs | largest load |
+|---|---|---|---|
+| sky130_fd_sc_hd__dlxtn_1 | latch, enable `!GATE_N`, data `D` | D to Q combinational positive_unate, measured while transparent; GATE_N to Q falling_edge | 100 fF |
+| sky130_fd_sc_hd__dlclkp_1 | latch, enable `!CLK`, data `GATE`, `latch_posedge` clock gate | CLK to GCLK combinational positive_unate | 100 fF |
+
+Each cell is described in `cells/`, with its pins, storage group and, for every arc and output edge, the input levels at the operating point, the preset toggles and the measured edge. Grids start at seven transitions from 10 ps to 1.5 ns and seven loads from 0.5 fF to the largest load, both geometric. The largest load is set so that the output settles to within 1 mV of its rail in the 5 ns between the last preset edge and the measured edge; at 130 fF dlclkp_1's GCLK was still 1.27 mV short. A grid gains the midpoint of an interval wherever bilinear lookup at the centre of a grid cell misses the solver by more than 0.4 of the 5 % or 2 ps bound.
+
+## Measurement
+
+Inputs follow the kit header's driver waveform, so an input with transition t swings rail to rail in t / 0.6. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and slew between the 20 % and 80 % crossings divided by `slew_derate_from_library`, all read from the kit's typical-corner header. Input capacitance is the charge that the input's source delivers over an edge, divided by the swing.
+
+Each run starts from a DC operating point found by gmin stepping. Preset toggles (50 ps edges, 3 ns apart) write the stored state, and the measured edge starts 5 ns after the last preset edge ends. Outputs and storage nodes must then sit within 1 mV of a rail, or the run fails; the largest drift of any other node over the last nanosecond is reported in `build/reports/characterise_tt.md`.
+
+## Device tables
+
+One ngspice deck with one model load holds every unique device. It sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.4 V in 25 mV steps at each V_BS from -2.4 V to 0.6 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
+
+The cache key is the SHA-256 of the rendered deck, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. A damaged cache file is an error, not a miss.
+
+## Crates
+
+The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, with anyhow, serde, toml and sha2 beside them.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/design_review.rst` | the findings of the design review, their fixes and the tests that cover them |
+| `doc/benchmark.md` | the solver against ngspice on one arc and point |
+| `signoff/pending` | every open item, including the parts of the specification not built yet |
