@@ -53,7 +53,11 @@ pub fn median(values: &[f64]) -> Result<f64> {
     let mut sorted = values.to_vec();
     sorted.sort_by(f64::total_cmp);
     let middle = sorted.len() / 2;
-    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+    Ok(if sorted.len() % 2 == 1 {
+        sorted[middle]
+    } else {
+        0.5 * (sorted[middle - 1] + sorted[middle])
+    })
 }
 
 fn percent(value: f64, reference: f64) -> f64 {
@@ -97,16 +101,24 @@ impl BenchReport {
 
     pub fn markdown(&self) -> String {
         let met = |yes: bool| if yes { "met" } else { "not met" };
-        let list = |values: &[f64]| values.iter().map(|value| format!("{:.3}", value * 1e3)).collect::<Vec<_>>().join(", ");
+        let list = |values: &[f64]| {
+            values
+                .iter()
+                .map(|value| format!("{:.3}", value * 1e3))
+                .collect::<Vec<_>>()
+                .join(", ")
+        };
+        let version = self.ngspice_version.split(" : ").next().unwrap_or(&self.ngspice_version);
         let mut text = format!(
-            "{} {} {}, input slew {:.2} ps, load {:.3} fF, {} runs of each simulator ({}).\n\n",
+            "{} {} {}, input slew {:.2} ps, load {:.3} fF, {} {} of each simulator ({}).\n\n",
             self.cell,
             self.arc,
             if self.output_rising { "output rising" } else { "output falling" },
             self.slew * 1e12,
             self.load * 1e15,
             self.repeats,
-            self.ngspice_version
+            if self.repeats == 1 { "run" } else { "runs" },
+            version
         );
         text += "| figure | taildelay solver | ngspice |\n|---|---|---|\n";
         text += &format!(
@@ -114,8 +126,16 @@ impl BenchReport {
             self.solver_median() * 1e3,
             self.ngspice_median() * 1e3
         );
-        text += &format!("| time of each run (ms) | {} | {} |\n", list(&self.solver_seconds), list(&self.ngspice_seconds));
-        text += &format!("| delay (ps) | {:.3} | {:.3} |\n", self.solver_delay * 1e12, self.ngspice_delay * 1e12);
+        text += &format!(
+            "| time of each run (ms) | {} | {} |\n",
+            list(&self.solver_seconds),
+            list(&self.ngspice_seconds)
+        );
+        text += &format!(
+            "| delay (ps) | {:.3} | {:.3} |\n",
+            self.solver_delay * 1e12,
+            self.ngspice_delay * 1e12
+        );
         text += &format!("| slew (ps) | {:.3} | {:.3} |\n", self.solver_slew * 1e12, self.ngspice_slew * 1e12);
         text += &format!("| time steps of one run | {} | |\n", self.solver_steps);
         text += &format!("| stop time (ns) | at the settled output | {:.3} |\n", self.ngspice_stop * 1e9);
@@ -143,7 +163,15 @@ impl BenchReport {
 }
 
 /// Time one arc point in the solver and in ngspice, `repeats` runs each
-pub fn benchmark(setup: &Setup, arc: &ArcSpec, output_rising: bool, slew: f64, load: f64, runs: &Path, repeats: usize) -> Result<BenchReport> {
+pub fn benchmark(
+    setup: &Setup,
+    arc: &ArcSpec,
+    output_rising: bool,
+    slew: f64,
+    load: f64,
+    runs: &Path,
+    repeats: usize,
+) -> Result<BenchReport> {
     if repeats == 0 {
         bail!("a benchmark needs at least one run");
     }
@@ -158,7 +186,13 @@ pub fn benchmark(setup: &Setup, arc: &ArcSpec, output_rising: bool, slew: f64, l
         let started = Instant::now();
         let found = setup.run_edge(&arc.name(), &arc.pin, output_rising, plan, slew, load, &shifts)?;
         solver_seconds.push(started.elapsed().as_secs_f64());
-        eprintln!("bench: solver run {} of {}: {:.3} ms, {} steps", run + 1, repeats, solver_seconds[run] * 1e3, found.steps);
+        eprintln!(
+            "bench: solver run {} of {}: {:.3} ms, {} steps",
+            run + 1,
+            repeats,
+            solver_seconds[run] * 1e3,
+            found.steps
+        );
         result = Some(found);
     }
     let result = result.expect("at least one run");
@@ -280,7 +314,11 @@ mod tests {
         assert!((figures.slew_difference() + 2.0).abs() < 1e-9);
         assert!((figures.load_seconds() - 2.69).abs() < 1e-9);
         let text = figures.markdown();
-        assert!(text.contains("| 100.0 |") && text.contains("not met") && text.contains("| met |"), "{}", text);
+        assert!(
+            text.contains("| 100.0 |") && text.contains("not met") && text.contains("| met |"),
+            "{}",
+            text
+        );
     }
 
     #[test]
@@ -290,11 +328,21 @@ mod tests {
         let arc = &setup.spec.arcs[0];
         let (slew, load) = middle_point();
         let runs = std::env::temp_dir().join(format!("taildelay-bench-{}", std::process::id()));
-        println!("{} {} rise at slew {:.2} ps, load {:.3} fF, one run each", setup.spec.name, arc.name(), slew * 1e12, load * 1e15);
+        println!(
+            "{} {} rise at slew {:.2} ps, load {:.3} fF, one run each",
+            setup.spec.name,
+            arc.name(),
+            slew * 1e12,
+            load * 1e15
+        );
         let report = benchmark(&setup, arc, true, slew, load, &runs, 1).unwrap();
         std::fs::remove_dir_all(&runs).ok();
         println!("{}", report.markdown());
-        assert!(report.delay_difference().abs() <= 2.0, "delay differs by {:.3} %", report.delay_difference());
+        assert!(
+            report.delay_difference().abs() <= 2.0,
+            "delay differs by {:.3} %",
+            report.delay_difference()
+        );
     }
 
     #[test]

@@ -652,10 +652,10 @@ mod tests {
     #[test]
     fn off_grid_is_reported() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        assert!(n.evaluate([2.5, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.6 V");
+        assert!(n.evaluate([2.6, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.7 V");
         assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], 0.0).is_err(), "V_GS 3.0 V");
-        assert!(n.evaluate([1.0, 1.0, 0.0, 0.7], 0.0).is_err(), "V_BS 0.7 V");
-        let error = n.evaluate([1.0, 1.0, 0.0, 0.7], 0.0).unwrap_err();
+        assert!(n.evaluate([1.0, 1.0, 0.0, 0.9], 0.0).is_err(), "V_BS 0.9 V");
+        let error = n.evaluate([1.0, 1.0, 0.0, 0.9], 0.0).unwrap_err();
         assert!(error.to_string().contains("off the table"));
     }
 

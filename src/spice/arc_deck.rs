@@ -54,7 +54,12 @@ pub fn arc_deck(
     // supplies
     let mut supplies = Vec::new();
     for port in SUPPLY_PORTS {
-        supplies.push(format!("vsupply_{} {} 0 {}", port.to_lowercase(), port.to_lowercase(), number(setup.supply)));
+        supplies.push(format!(
+            "vsupply_{} {} 0 {}",
+            port.to_lowercase(),
+            port.to_lowercase(),
+            number(setup.supply)
+        ));
     }
     for port in GROUND_PORTS {
         supplies.push(format!("vsupply_{} {} 0 0", port.to_lowercase(), port.to_lowercase()));
@@ -200,7 +205,11 @@ pub fn measure_edge(
     let from = stimulus.edge_start - DRIFT_WINDOW;
 
     // check the input edge landed where the solver put it
-    let level = if stimulus.input_rising { thresholds.input_rise } else { thresholds.input_fall } * supply;
+    let level = if stimulus.input_rising {
+        thresholds.input_rise
+    } else {
+        thresholds.input_fall
+    } * supply;
     let Some(crossing) = waves.trace(input, from)?.last_crossing(level, stimulus.input_rising) else {
         bail!("input {} never crosses {:.3} V", input, level);
     };
@@ -216,7 +225,11 @@ pub fn measure_edge(
     // measure the output
     let trace = waves.trace(output, from)?;
     let Some(timing) = edge_timing(&trace, output_rising, stimulus.edge_time, 0.0, supply, thresholds) else {
-        bail!("{} never finished its {} edge", output, if output_rising { "rising" } else { "falling" });
+        bail!(
+            "{} never finished its {} edge",
+            output,
+            if output_rising { "rising" } else { "falling" }
+        );
     };
     Ok(timing)
 }
@@ -235,7 +248,9 @@ pub fn transient_times(log: &str, repeats: usize) -> Result<Vec<f64>> {
             continue;
         };
         let value = rest.trim_start_matches([' ', '=']).trim();
-        let seconds: f64 = value.parse().with_context(|| format!("transient time '{}' is not a number", line.trim()))?;
+        let seconds: f64 = value
+            .parse()
+            .with_context(|| format!("transient time '{}' is not a number", line.trim()))?;
         if !(seconds.is_finite() && seconds >= 0.0) {
             bail!("transient time '{}' is not a time", line.trim());
         }
@@ -300,7 +315,12 @@ pub(crate) mod tests {
             let header = read_header(&crate::kit::typical_liberty().unwrap()).unwrap();
             let runs = std::env::temp_dir().join(format!("taildelay-arc-deck-{}", std::process::id()));
             let tables = build(&unique_devices(&cells), &runs, true).unwrap();
-            Fixture { specs, cells, header, tables }
+            Fixture {
+                specs,
+                cells,
+                header,
+                tables,
+            }
         })
     }
 
@@ -321,8 +341,19 @@ pub(crate) mod tests {
     /// Input D rises through 0.9 V at 6 ns; Q ramps from 6.05 ns to 6.15 ns
     fn ramp_stimulus() -> Stimulus {
         let mut waves = BTreeMap::new();
-        waves.insert("D".to_string(), Waveform { points: vec![(0.0, 0.0), (5.95e-9, 0.0), (6.05e-9, 1.8)] });
-        Stimulus { waves, edge_time: 6e-9, edge_start: 5.95e-9, edge_end: 6.05e-9, input_rising: true }
+        waves.insert(
+            "D".to_string(),
+            Waveform {
+                points: vec![(0.0, 0.0), (5.95e-9, 0.0), (6.05e-9, 1.8)],
+            },
+        );
+        Stimulus {
+            waves,
+            edge_time: 6e-9,
+            edge_start: 5.95e-9,
+            edge_end: 6.05e-9,
+            input_rising: true,
+        }
     }
 
     fn ramp_file(input_shift: f64) -> String {
@@ -346,7 +377,11 @@ pub(crate) mod tests {
         let loads = BTreeMap::from([("Q".to_string(), 7.07e-15)]);
         let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 2e-9, "klu", 3, "edge.txt").unwrap();
         assert!(!deck.contains("{{"));
-        assert!(deck.contains("xdut d gate_n vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlxtn_1"), "{}", deck);
+        assert!(
+            deck.contains("xdut d gate_n vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlxtn_1"),
+            "{}",
+            deck
+        );
         assert!(deck.contains("repeat 3\n") && deck.contains("wrdata edge.txt v(q) v(d) v(gate_n)"));
         assert!(deck.contains("cload_q q 0 7.07"));
         assert!(deck.contains(&format!(".lib \"{}\" tt", model_library().unwrap().display())));
@@ -356,7 +391,11 @@ pub(crate) mod tests {
             let head = format!("vin_{} {} 0 pwl(", pin.to_lowercase(), pin.to_lowercase());
             let start = deck.find(&head).unwrap_or_else(|| panic!("no source for {}", pin)) + head.len();
             let body = &deck[start..start + deck[start..].find(')').unwrap()];
-            let numbers: Vec<f64> = body.split_whitespace().filter(|word| *word != "+").map(|word| word.parse().unwrap()).collect();
+            let numbers: Vec<f64> = body
+                .split_whitespace()
+                .filter(|word| *word != "+")
+                .map(|word| word.parse().unwrap())
+                .collect();
             let points: Vec<(f64, f64)> = numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect();
             println!("  {}: {} points", pin, points.len());
             assert_eq!(points, wave.points, "{}", pin);
@@ -374,6 +413,7 @@ pub(crate) mod tests {
         println!("zero repeats, early stop, no options, a stranger load, a missing load");
         assert!(arc_deck(&setup, &stimulus, &loads, stop, "klu", 0, "x.txt").is_err());
         assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end, "klu", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 1e-15, "klu", 1, "x.txt").is_ok());
         assert!(arc_deck(&setup, &stimulus, &loads, stop, " ", 1, "x.txt").is_err());
         let mut stranger = loads.clone();
         stranger.insert("nokit_pin".to_string(), 1e-15);
