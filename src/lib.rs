@@ -1,6 +1,7 @@
 //! taildelay library
 
 pub mod arcs;
+pub mod bench;
 pub mod characterise;
 pub mod device;
 pub mod kit;

@@ -49,6 +49,11 @@ enum Action {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
     },
+    /// Time the solver against ngspice on dlxtn_1 D to Q, output rising, at the middle of the grid
+    Bench {
+        #[arg(long, default_value_t = 5)]
+        repeats: usize,
+    },
     /// The project's own comparisons against ngspice
     Verify {
         #[command(subcommand)]
@@ -218,6 +223,30 @@ fn main() -> Result<()> {
             let set = tables(&command.build, &context.cells)?;
             characterise(&command.build, &context, &set)?;
             liberty(&command.build, &context)?;
+        }
+        Action::Bench { repeats } => {
+            let context = prepare(&[])?;
+            let set = tables(&command.build, &context.cells)?;
+            let (spec, cell) = context
+                .specs
+                .iter()
+                .zip(&context.cells)
+                .find(|(spec, _)| spec.name == "sky130_fd_sc_hd__dlxtn_1")
+                .context("the benchmark cell is not among the default cells")?;
+            let setup = Setup {
+                spec,
+                cell,
+                tables: &set,
+                header: &context.header,
+                thresholds: thresholds(&context.header),
+                supply: context.header.nom_voltage,
+                options: Options::default(),
+            };
+            let arc = spec.arcs.iter().find(|arc| arc.related == "D").context("dlxtn_1 has no D to Q arc")?;
+            let slews = taildelay::arcs::grid::geometric(taildelay::characterise::SLEW_FIRST, taildelay::characterise::SLEW_LAST, 7);
+            let loads = taildelay::arcs::grid::geometric(taildelay::characterise::LOAD_FIRST, spec.largest_load_ff * 1e-15, 7);
+            let report = taildelay::bench::benchmark(&setup, arc, true, slews[3], loads[3], &command.build.join("runs"), *repeats)?;
+            println!("{}", report.markdown());
         }
         Action::Verify { what } => match what {
             Verify::Tables { cells } => {

@@ -8,7 +8,7 @@ use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// First step of every ngspice transient
+/// Step argument of every ngspice `tran`
 pub const STEP: f64 = 1e-12;
 /// The input's threshold crossing in ngspice must land this close to the stimulus's
 pub const INPUT_TOLERANCE: f64 = 0.1e-12;
