@@ -18,38 +18,36 @@ The goals are at most 5 ms per solver transient and a solver at least 200 times 
 
 ## Running it
 
-Until the benchmark has its own subcommand, you run it as an ignored test from the crate root:
+You run the benchmark from the crate root with:
 
 ```
-cargo test --release bench::tests::benchmark_middle_of_grid -- --ignored --nocapture --test-threads=1
+cargo run --release --locked -- bench --repeats 7
 ```
 
-The test runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the fourth of seven geometric slews from 10 ps to 1.5 ns (122.47 ps) and the fourth of seven geometric loads from 0.5 fF to 100 fF (7.071 fF), five runs in each simulator. It needs the device tables of the default cells, and it builds them in ngspice when the cache does not hold them. You should run it on an otherwise idle machine, because both figures are times.
+It runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the fourth of seven geometric slews from 10 ps to 1.5 ns (122.47 ps) and the fourth of seven geometric loads from 0.5 fF to 100 fF (7.071 fF). It needs the device tables of the default cells, and builds them in ngspice when the cache does not hold them. You should run it on an otherwise idle machine, because both figures are times. On this machine the absolute times of both simulators moved by up to 40 % between sessions, while their ratio stayed between 6.7 and 7.8, so the ratio is the steadier figure.
 
 ## Results
 
-The run below was made on 2026-12-19 at 19:55 UTC (`date`), on this machine (8 cores, one of them used), with ngspice-45. The test was run in a copy of the working tree that declares the `bench` module, with `TAILDELAY_CACHE` set to the main tree's table cache. The machine was idle for the 15 s before the run, and 81.4 % of its 8 cores stayed idle during it, of which the benchmark itself takes 12.5 %.
+The run below was made with `taildelay bench --repeats 7` on 2026-12-19 at 20:07 UTC, on this machine (8 cores, one of them used by each simulator, nothing else running), with ngspice-45.
 
 | figure | taildelay solver | ngspice |
 |---|---|---|
-| time per transient, median of 5 (ms) | 8.917 | 59.460 |
-| time of each run (ms) | 14.434, 8.799, 8.740, 9.025, 8.917 | 58.608, 59.863, 59.460, 58.811, 60.380 |
+| time per transient, median of 7 (ms) | 12.856 | 100.837 |
 | delay (ps) | 290.310 | 289.248 |
 | slew (ps) | 81.467 | 81.599 |
 | time steps of one run | 459 | |
 | stop time (ns) | at the settled output | 5.637 |
-| session wall time (s) | | 8.719 |
-| model load and setup (s) | | 8.421 |
+| model load and setup (s) | | 9.668 |
 
 | comparison | value |
 |---|---|
-| ngspice transient time over solver time | 6.7 |
+| ngspice transient time over solver time | 7.8 |
 | solver delay against ngspice | +0.367 % |
 | solver slew against ngspice | -0.161 % |
 
 | goal | limit | measured | result |
 |---|---|---|---|
-| solver time per transient | at most 5 ms | 8.917 ms | not met |
-| solver speed against ngspice | at least 200 times | 6.7 times | not met |
+| solver time per transient | at most 5 ms | 12.856 ms | not met |
+| solver speed against ngspice | at least 200 times | 7.8 times | not met |
 
-Neither goal is met. The solver is 1.8 times over its time goal, and ngspice's transient after model load is only 6.7 times slower than the solver at this point, far from the 200 times of the goal. The two simulators agree on the delay within 0.4 % and on the slew within 0.2 %. The first solver run took 14.4 ms, which the median leaves out.
+Neither goal is met, and both stand in `signoff/pending`. An earlier run of the same point (an ignored test, 19:55 UTC, 5 runs) gave 8.917 ms against ngspice's 59.460 ms, a ratio of 6.7. Of the solver's 459 steps, about 250 fall in the 5 ns settle, where the 20 ps largest step sets the count; raising that step to 500 ps in a trial cut the time by only a quarter, so most of the time goes to device evaluations around the edge. Note that ngspice's model load, about 9 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
