@@ -26,6 +26,21 @@ pub fn arc_deck(
     repeats: usize,
     output_file: &str,
 ) -> Result<String> {
+    arc_deck_saving(setup, stimulus, loads, stop, options, repeats, output_file, &[])
+}
+
+/// The arc deck that also saves inner nets of the cell, as v(xdut.NET)
+#[allow(clippy::too_many_arguments)]
+pub fn arc_deck_saving(
+    setup: &Setup,
+    stimulus: &Stimulus,
+    loads: &BTreeMap<String, f64>,
+    stop: f64,
+    options: &str,
+    repeats: usize,
+    output_file: &str,
+    nets: &[&str],
+) -> Result<String> {
     if repeats == 0 {
         bail!("an arc deck needs at least one transient");
     }
@@ -101,6 +116,7 @@ pub fn arc_deck(
         .into_iter()
         .chain(stimulus.waves.keys().map(String::as_str))
         .map(|pin| format!("v({})", pin.to_lowercase()))
+        .chain(nets.iter().map(|net| format!("v(xdut.{})", net.to_lowercase())))
         .collect();
 
     let netlist = crate::kit::cell_spice()?;
@@ -500,5 +516,35 @@ pub(crate) mod tests {
         assert!(transient_times("Transient analysis time = fast\n", 1).is_err());
         assert!(transient_times("Transient analysis time = 0.3\nTransient analysis time = 0.2\n", 2).is_err());
         assert!(transient_times("", 1).is_err());
+    }
+
+    #[test]
+    fn drift_before_the_edge_against_ngspice() {
+        // the drift of the floating stack node, the largest that the report gives, in both simulators
+        let fixture = fixture();
+        let setup = fixture.setup(0);
+        let arc = setup.spec.arcs.iter().find(|arc| arc.related == "GATE_N").unwrap();
+        let (slew, load) = (122.47e-12, 7.07e-15);
+        for rising in [true, false] {
+            let solved = setup.run_edge(&arc.name(), &arc.pin, rising, arc.plan(rising), slew, load, &BTreeMap::new()).unwrap();
+            let stimulus = setup.stimulus(arc.plan(rising), slew);
+            let loads = BTreeMap::from([("Q".to_string(), load)]);
+            let folder = std::env::temp_dir().join(format!("taildelay-drift-{}-{}", std::process::id(), rising));
+            let deck = arc_deck_saving(&setup, &stimulus, &loads, stimulus.edge_end + 0.1e-9, "klu method=gear reltol=1e-4", 1, "drift.txt", &[&solved.drift_node]).unwrap();
+            crate::spice::runner::run(&deck, &folder, "drift").unwrap();
+            let waves = read_wrdata(&folder.join("drift.txt")).unwrap();
+            let trace = waves.trace(&format!("xdut.{}", solved.drift_node.to_lowercase()), 0.0).unwrap();
+            let ngspice = (trace.at(stimulus.edge_start) - trace.at(stimulus.edge_start - DRIFT_WINDOW)).abs();
+            println!(
+                "{} {}: {} drifts {:.3} mV in the solver, {:.3} mV in ngspice",
+                arc.name(),
+                if rising { "rise" } else { "fall" },
+                solved.drift_node,
+                solved.drift * 1e3,
+                ngspice * 1e3
+            );
+            std::fs::remove_dir_all(&folder).ok();
+            assert!((solved.drift - ngspice).abs() <= 0.25 * ngspice, "drift differs by more than a quarter");
+        }
     }
 }
