@@ -32,8 +32,8 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R4
      - No clock-to-output edge at a latch's closing edge; a runt on a disabled clock gate passes.
      - high
-     - Constraint rules per storage kind and the glitch rule on setup. Not built yet: issue 3, parts 1 and 4.
-     - Pending (``own:arc`` rows of dlxtn_1 and dlclkp_1).
+     - Constraint rules per storage kind: the pushout rule on D to Q for the latch's setup and on CLK to GCLK for the clock gate's enable, the glitch rule on every output that should stand, setup included. With edges that run rail to rail in 50 ps (a 30 ps transition) and a 2 fF load, GATE falling 111 ps before CLK leaves a 0.956 V runt on GCLK in the solver (0.972 V in ngspice) and fails; at 116 ps the runt is 0.137 V (0.150 V) and passes.
+     - ``disabled_clock_gate_runt_fails_setup`` and ``latch_setup_brackets_both_ends`` in ``src/arcs/constraint.rs``; signoff's arcs (setup, hold and pulse width items of both cells).
    * - R5
      - Late sigma misworded; the sigma check could not see a fault in the statistics or the writer.
      - high

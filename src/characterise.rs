@@ -1,5 +1,6 @@
 //! Cell characterisation
 
+use crate::arcs::constraint::{ConstraintTable, Kind};
 use crate::arcs::grid::{characterise_arc, geometric, ArcTables};
 use crate::arcs::run::Setup;
 use crate::arcs::CellSpec;
@@ -13,6 +14,8 @@ pub const SLEW_FIRST: f64 = 10e-12;
 pub const SLEW_LAST: f64 = 1.5e-9;
 pub const LOAD_FIRST: f64 = 0.5e-15;
 pub const GRID_POINTS: usize = 7;
+/// Points on each axis of a constraint table
+pub const CONSTRAINT_POINTS: usize = 3;
 
 /// Everything measured on one cell
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -22,7 +25,16 @@ pub struct CellResult {
     pub arcs: Vec<ArcResult>,
     /// pin: (rise, fall) in farads
     pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub constraints: Vec<ConstraintResult>,
     pub seconds: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ConstraintResult {
+    pub pin: String,
+    pub related: String,
+    pub timing_type: String,
+    pub tables: Vec<ConstraintTable>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -52,8 +64,40 @@ pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
         let tables = characterise_arc(setup, arc, slews, loads, progress)?;
         arcs.push(ArcResult { related: arc.related.clone(), pin: arc.pin.clone(), tables });
     }
+    // constraints at the lightest load
+    let mut constraints = Vec::new();
+    for constraint in &spec.constraints {
+        let slews = geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_POINTS);
+        let mut tables = Vec::new();
+        for rising in [true, false] {
+            if constraint.plan(rising).is_none() {
+                continue;
+            }
+            let table = setup.constraint_table(constraint, rising, &slews, LOAD_FIRST)?;
+            if progress {
+                let trials: usize = table.points.iter().flatten().map(|point| point.bisection.trials).sum();
+                eprintln!(
+                    "characterise: {} {} {}: {} points, {} trials, {:.1} s",
+                    spec.name,
+                    constraint.name(),
+                    if rising { "rise" } else { "fall" },
+                    table.points.iter().map(Vec::len).sum::<usize>(),
+                    trials,
+                    table.seconds
+                );
+            }
+            tables.push(table);
+        }
+        constraints.push(ConstraintResult {
+            pin: constraint.pin.clone(),
+            related: constraint.related.clone(),
+            timing_type: constraint.timing_type.clone(),
+            tables,
+        });
+    }
+
     let area = crate::kit::cell_area(&spec.name)?;
-    Ok(CellResult { name: spec.name.clone(), area, arcs, capacitance, seconds: started.elapsed().as_secs_f64() })
+    Ok(CellResult { name: spec.name.clone(), area, arcs, capacitance, constraints, seconds: started.elapsed().as_secs_f64() })
 }
 
 /// Store a cell's results as TOML, through a temporary name
@@ -115,6 +159,34 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
                 when: arc.when.clone(),
                 sdf_cond: arc.when.clone(),
                 tables: vec![table("cell_rise", 0, true), table("rise_transition", 0, false), table("cell_fall", 1, true), table("fall_transition", 1, false)],
+            });
+        }
+        for (constraint, measured) in spec.constraints.iter().zip(&result.constraints) {
+            if constraint.pin != pin.name {
+                continue;
+            }
+            if measured.pin != constraint.pin || measured.related != constraint.related || measured.timing_type != constraint.timing_type {
+                bail!("constraint results of {} do not follow its description; characterise again", spec.name);
+            }
+            let pulse = constraint.kind()? == Kind::Pulse;
+            let tables = measured
+                .tables
+                .iter()
+                .map(|table| Table {
+                    kind: if table.rising { "rise_constraint" } else { "fall_constraint" }.to_string(),
+                    index_1: table.related_slews.clone(),
+                    index_2: if pulse { vec![] } else { table.constrained_slews.clone() },
+                    values: table.points.iter().map(|row| row.iter().map(|point| point.value).collect()).collect(),
+                    sigma_type: None,
+                })
+                .collect();
+            timing.push(Timing {
+                related_pin: constraint.related.clone(),
+                timing_type: constraint.timing_type.clone(),
+                timing_sense: None,
+                when: None,
+                sdf_cond: None,
+                tables,
             });
         }
         pins.push(liberty::Pin {

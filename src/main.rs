@@ -139,6 +139,34 @@ fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
             text += &format!("| {} | {} | {:.4} | {:.4} |\n", result.name, pin, rise * 1e15, fall * 1e15);
         }
     }
+    text += "\n| cell | constraint | edge | related slews (ps) | constrained slews (ps) | values (ps) | trials per point | seconds |\n|---|---|---|---|---|---|---|---|\n";
+    for result in results {
+        for constraint in &result.constraints {
+            for table in &constraint.tables {
+                let points: Vec<_> = table.points.iter().flatten().collect();
+                let values: Vec<String> = table
+                    .points
+                    .iter()
+                    .map(|row| row.iter().map(|point| format!("{:.1}", point.value * 1e12)).collect::<Vec<_>>().join(" "))
+                    .collect();
+                let trials = points.iter().map(|point| point.bisection.trials).sum::<usize>() as f64 / points.len().max(1) as f64;
+                let list = |slews: &[f64]| slews.iter().map(|slew| format!("{:.1}", slew * 1e12)).collect::<Vec<_>>().join(" ");
+                text += &format!(
+                    "| {} | {} {} {} | {} | {} | {} | {} | {:.1} | {:.1} |\n",
+                    result.name,
+                    constraint.pin,
+                    constraint.timing_type,
+                    constraint.related,
+                    if table.rising { "rise" } else { "fall" },
+                    list(&table.related_slews),
+                    list(&table.constrained_slews),
+                    values.join(" / "),
+                    trials,
+                    table.seconds
+                );
+            }
+        }
+    }
     let folder = build_folder.join("reports");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join("characterise_tt.md"), text)?;

@@ -1,5 +1,6 @@
 //! Cell descriptions and arc plans
 
+pub mod constraint;
 pub mod grid;
 pub mod run;
 
@@ -24,6 +25,8 @@ pub struct CellSpec {
     pub pins: Vec<PinSpec>,
     #[serde(rename = "arc")]
     pub arcs: Vec<ArcSpec>,
+    #[serde(rename = "constraint", default)]
+    pub constraints: Vec<constraint::ConstraintSpec>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -141,6 +144,14 @@ impl CellSpec {
                 }
                 if let Some(stranger) = plan.preset.iter().find(|pin| !inputs.contains(&pin.as_str())) {
                     bail!("{}: preset toggles {}, which is not an input", what, stranger);
+                }
+            }
+        }
+        for constraint in &self.constraints {
+            constraint.check(&inputs, &outputs)?;
+            for rising in [true, false] {
+                if let Some(plan) = constraint.plan(rising) {
+                    check_levels(&plan.start, &format!("constraint {}", constraint.name()))?;
                 }
             }
         }

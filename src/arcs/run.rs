@@ -75,7 +75,7 @@ pub fn thresholds(header: &Header) -> Thresholds {
 impl<'a> Setup<'a> {
     /// One edge of the driver waveform: PWL points from `low` to `high` (or back) whose threshold
     /// crossing lies at `at`
-    fn edge_points(&self, slew: f64, rising: bool, at: f64) -> Vec<(f64, f64)> {
+    pub fn edge_points(&self, slew: f64, rising: bool, at: f64) -> Vec<(f64, f64)> {
         let shape = self.header.ramp(slew);
         let threshold = if rising { self.thresholds.input_rise } else { 1.0 - self.thresholds.input_fall };
         let crossing = shape

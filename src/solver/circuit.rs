@@ -217,9 +217,23 @@ impl Circuit {
                 out.capacitance[(node, node)] += farads;
             }
         }
-        for node in 0..n {
-            out.current[node] += self.gmin * volts[node];
-            out.conductance[(node, node)] += self.gmin;
+        // gmin across each drain and source junction, where ngspice puts it, so floating nodes settle as there
+        for instance in &self.instances {
+            let bulk = instance.terminals[3];
+            for terminal in [instance.terminals[0], instance.terminals[2]] {
+                let current = self.gmin * (volts[terminal] - volts[bulk]);
+                for (node, sign) in [(terminal, 1.0), (bulk, -1.0)] {
+                    if node >= n {
+                        continue;
+                    }
+                    out.current[node] += sign * current;
+                    for (other, other_sign) in [(terminal, 1.0), (bulk, -1.0)] {
+                        if other < n {
+                            out.conductance[(node, other)] += sign * other_sign * self.gmin;
+                        }
+                    }
+                }
+            }
         }
         Ok(())
     }

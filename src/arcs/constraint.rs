@@ -1,0 +1,700 @@
+//! Setup, hold and pulse width by bisection
+
+use super::run::{Setup, DRIFT_WINDOW, HELD_VOLTS, PRESET_SLEW, PRESET_SPACING, FIRST_PRESET, SETTLE};
+use crate::measure::Trace;
+use crate::solver::{operating_point, transient, Circuit, Control, Waveform};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// A delay may grow to this multiple of its reference before the constraint is missed
+pub const PUSHOUT: f64 = 1.1;
+/// An output that should stand may move by this share of the swing
+pub const GLITCH_SHARE: f64 = 0.1;
+/// Offset of the reference trial, on the passing side, beyond the edges' own length
+pub const REFERENCE_OFFSET: f64 = 2e-9;
+/// First half-width of a bracket about its start
+pub const BRACKET_HALF: f64 = 50e-12;
+/// Times a bracket may double before the run fails
+pub const MOST_WIDENINGS: usize = 5;
+/// Bisection stops below this width or after this many halvings
+pub const RESOLUTION: f64 = 0.1e-12;
+pub const MOST_HALVINGS: usize = 40;
+/// Observation after the later event ends
+pub const OBSERVE: f64 = 3e-9;
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintSpec {
+    /// the constrained pin
+    pub pin: String,
+    pub related: String,
+    pub timing_type: String,
+    pub rise: Option<ConstraintPlan>,
+    pub fall: Option<ConstraintPlan>,
+}
+
+/// Start levels and preset toggles as for a delay arc, then two events and the rule that judges them
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintPlan {
+    pub start: BTreeMap<String, u8>,
+    pub preset: Vec<String>,
+    /// "switch" or "stand"
+    pub rule: String,
+    /// for "switch": the event (1 or 2) that the output's delay counts from
+    pub from: Option<usize>,
+    pub output: String,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Setup,
+    Hold,
+    Pulse,
+}
+
+/// One toggle of a pin: which pin and whether it rises
+#[derive(Clone, Debug, PartialEq)]
+pub struct Event {
+    pub pin: String,
+    pub rising: bool,
+}
+
+impl ConstraintSpec {
+    pub fn kind(&self) -> Result<Kind> {
+        let kind = self.timing_type.as_str();
+        if kind.starts_with("setup_") {
+            Ok(Kind::Setup)
+        } else if kind.starts_with("hold_") {
+            Ok(Kind::Hold)
+        } else if kind == "min_pulse_width" {
+            Ok(Kind::Pulse)
+        } else {
+            bail!("timing_type {} is not a setup, hold or min_pulse_width", kind)
+        }
+    }
+
+    pub fn name(&self) -> String {
+        format!("{}/{}/{}", self.pin, self.timing_type, self.related)
+    }
+
+    pub fn plan(&self, rising: bool) -> Option<&ConstraintPlan> {
+        if rising {
+            self.rise.as_ref()
+        } else {
+            self.fall.as_ref()
+        }
+    }
+
+    /// The two events of a trial for the constrained pin's edge; the offset runs from the first to the second
+    pub fn events(&self, rising: bool) -> Result<[Event; 2]> {
+        let related_rising = self.timing_type.ends_with("_rising");
+        let data = Event { pin: self.pin.clone(), rising };
+        let clock = Event { pin: self.related.clone(), rising: related_rising };
+        Ok(match self.kind()? {
+            Kind::Setup => [data, clock],
+            Kind::Hold => [clock, data],
+            Kind::Pulse => [data, Event { pin: self.pin.clone(), rising: !rising }],
+        })
+    }
+
+    pub fn rule(&self, rising: bool) -> Result<Rule> {
+        let plan = self.plan(rising).context("no plan for that edge")?;
+        match (plan.rule.as_str(), plan.from) {
+            ("switch", Some(from @ (1 | 2))) => Ok(Rule::Switch { from }),
+            ("stand", None) => Ok(Rule::Stand),
+            (rule, from) => bail!("{}: rule {} with from {:?} is not 'switch' from 1 or 2, or 'stand'", self.name(), rule, from),
+        }
+    }
+
+    pub fn check(&self, inputs: &[&str], outputs: &[&str]) -> Result<()> {
+        let kind = self.kind()?;
+        if !inputs.contains(&self.pin.as_str()) || !inputs.contains(&self.related.as_str()) {
+            bail!("{}: pin and related pin must be inputs", self.name());
+        }
+        if (kind == Kind::Pulse) != (self.pin == self.related) {
+            bail!("{}: a pulse width relates a pin to itself, and nothing else does", self.name());
+        }
+        if self.rise.is_none() && self.fall.is_none() {
+            bail!("{}: neither edge has a plan", self.name());
+        }
+        for rising in [true, false] {
+            let Some(plan) = self.plan(rising) else { continue };
+            self.rule(rising)?;
+            if !outputs.contains(&plan.output.as_str()) {
+                bail!("{}: {} is not an output", self.name(), plan.output);
+            }
+
+            // the events must find their pins at the level they leave
+            let mut levels = plan.start.clone();
+            for pin in &plan.preset {
+                let Some(level) = levels.get_mut(pin) else {
+                    bail!("{}: preset toggles {}, which has no level", self.name(), pin);
+                };
+                *level = 1 - *level;
+            }
+            for event in self.events(rising)? {
+                let Some(level) = levels.get_mut(&event.pin) else {
+                    bail!("{}: {} has no start level", self.name(), event.pin);
+                };
+                if (*level == 0) != event.rising {
+                    bail!("{}: {} is at {} when it must {}", self.name(), event.pin, level, if event.rising { "rise" } else { "fall" });
+                }
+                *level = 1 - *level;
+            }
+        }
+        Ok(())
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Rule {
+    /// the output reaches its new level, with its delay from event `from` at most PUSHOUT times the reference
+    Switch { from: usize },
+    /// the output stays within GLITCH_SHARE of its level
+    Stand,
+}
+
+/// What a trial shows
+#[derive(Clone, Debug, PartialEq)]
+pub struct Verdict {
+    pub pass: bool,
+    pub delay: Option<f64>,
+    /// largest move, as a share of the swing, of an output that should stand
+    pub glitch: f64,
+    pub reason: String,
+}
+
+/// The glitch rule: the output must stay within GLITCH_SHARE of `level` from `from` on
+pub fn judge_stand(trace: &Trace, level: f64, swing: f64, from: f64) -> Verdict {
+    let glitch = trace
+        .time
+        .iter()
+        .zip(&trace.volts)
+        .filter(|(time, _)| **time >= from)
+        .map(|(_, volts)| (volts - level).abs() / swing)
+        .fold(0.0, f64::max);
+    let pass = glitch <= GLITCH_SHARE;
+    let reason = if pass {
+        format!("stands, moving {:.1} % of the swing", glitch * 100.0)
+    } else {
+        format!("moves {:.1} % of the swing where it should stand", glitch * 100.0)
+    };
+    Verdict { pass, delay: None, glitch, reason }
+}
+
+/// The pushout rule: the output crosses `threshold` towards `target` at most PUSHOUT times `reference` after
+/// `event`, reaches the band of GLITCH_SHARE about `target`, and stays there
+pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, event: f64, reference: f64) -> Verdict {
+    let rising = target > threshold;
+    let fail = |reason: String, delay: Option<f64>, glitch: f64| Verdict { pass: false, delay, glitch, reason };
+    let Some(crossing) = trace.last_crossing(threshold, rising) else {
+        return fail("never switches".to_string(), None, 0.0);
+    };
+    let delay = crossing - event;
+    let band = GLITCH_SHARE * swing;
+    let entry = trace.time.iter().zip(&trace.volts).position(|(time, volts)| *time >= crossing && (volts - target).abs() <= band);
+    let Some(entry) = entry else {
+        return fail("never reaches its new level".to_string(), Some(delay), 0.0);
+    };
+    let away = trace.volts[entry..].iter().map(|volts| (volts - target).abs() / swing).fold(0.0, f64::max);
+    if away > GLITCH_SHARE {
+        return fail(format!("leaves its new level by {:.1} % of the swing", away * 100.0), Some(delay), away);
+    }
+    if delay > PUSHOUT * reference {
+        return fail(
+            format!("delay {:.2} ps is {:.3} times the reference {:.2} ps", delay * 1e12, delay / reference, reference * 1e12),
+            Some(delay),
+            away,
+        );
+    }
+    Verdict { pass: true, delay: Some(delay), glitch: away, reason: format!("switches in {:.2} ps", delay * 1e12) }
+}
+
+/// A bisection's result: the least passing offset found, the bracket and the trial count
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Bisection {
+    pub value: f64,
+    pub failing: f64,
+    pub trials: usize,
+    pub widenings: usize,
+}
+
+/// Bracket about `start` by BRACKET_HALF, double it up to MOST_WIDENINGS times until its upper end passes and
+/// its lower end fails, then halve to RESOLUTION or MOST_HALVINGS. Passing must lie above failing.
+pub fn bisect(start: f64, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+    let mut trials = 0;
+    let mut judge = |offset: f64| -> Result<bool> {
+        trials += 1;
+        passes(offset)
+    };
+    let mut half = BRACKET_HALF;
+    let mut widenings = 0;
+    let (mut low, mut high);
+    loop {
+        low = start - half;
+        high = start + half;
+        let high_passes = judge(high)?;
+        let low_passes = judge(low)?;
+        if high_passes && !low_passes {
+            break;
+        }
+        if widenings == MOST_WIDENINGS {
+            bail!(
+                "the bracket {:.1} ps to {:.1} ps never passed at its upper end and failed at its lower end ({} at {:.1} ps, {} at {:.1} ps)",
+                low * 1e12,
+                high * 1e12,
+                if high_passes { "passes" } else { "fails" },
+                high * 1e12,
+                if low_passes { "passes" } else { "fails" },
+                low * 1e12
+            );
+        }
+        half *= 2.0;
+        widenings += 1;
+    }
+    let mut halvings = 0;
+    while high - low > RESOLUTION && halvings < MOST_HALVINGS {
+        let middle = 0.5 * (low + high);
+        if judge(middle)? {
+            high = middle;
+        } else {
+            low = middle;
+        }
+        halvings += 1;
+    }
+    Ok(Bisection { value: high, failing: low, trials, widenings })
+}
+
+/// Input waveforms of one trial and the times the judgement needs
+#[derive(Clone, Debug)]
+pub struct TrialStimulus {
+    pub waves: BTreeMap<String, Waveform>,
+    /// threshold crossings of the two events
+    pub times: [f64; 2],
+    pub first_start: f64,
+    pub last_end: f64,
+}
+
+/// Result of one constraint point
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct PointResult {
+    pub related_slew: f64,
+    pub constrained_slew: f64,
+    pub value: f64,
+    pub bisection: Bisection,
+    pub reference_delay: Option<f64>,
+}
+
+/// A constraint table, for one edge of the constrained pin
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ConstraintTable {
+    pub rising: bool,
+    pub related_slews: Vec<f64>,
+    /// empty for a pulse width, whose table has one axis
+    pub constrained_slews: Vec<f64>,
+    /// [related][constrained], or [related][0] for a pulse width
+    pub points: Vec<Vec<PointResult>>,
+    pub seconds: f64,
+}
+
+impl<'a> Setup<'a> {
+    /// The trial's waveforms at an offset from the first event's threshold crossing to the second's; None where
+    /// a pin's two edges would overlap
+    pub fn trial_stimulus(&self, plan: &ConstraintPlan, events: &[Event; 2], slews: [f64; 2], offset: f64) -> Option<TrialStimulus> {
+        let mut levels = plan.start.clone();
+        let mut points: BTreeMap<String, Vec<(f64, f64)>> =
+            levels.iter().map(|(pin, &level)| (pin.clone(), vec![(0.0, level as f64 * self.supply)])).collect();
+        let mut quiet_from = 0.0;
+
+        // preset toggles
+        for (index, pin) in plan.preset.iter().enumerate() {
+            let rising = levels[pin] == 0;
+            let edge = self.edge_points(PRESET_SLEW, rising, FIRST_PRESET + PRESET_SPACING * index as f64);
+            quiet_from = edge.last().unwrap().0;
+            points.get_mut(pin)?.extend(edge);
+            levels.insert(pin.clone(), 1 - levels[pin]);
+        }
+
+        // place the events so that the earlier one starts right after the settle
+        let shapes: Vec<Vec<(f64, f64)>> = (0..2).map(|k| self.edge_points(slews[k], events[k].rising, 0.0)).collect();
+        let relative = [0.0, offset];
+        let earliest = (0..2).map(|k| relative[k] + shapes[k][0].0).fold(f64::INFINITY, f64::min);
+        let base = quiet_from + SETTLE - earliest;
+        let mut times = [0.0; 2];
+        let mut last_end = 0.0f64;
+        for k in 0..2 {
+            let at = base + relative[k];
+            times[k] = at;
+            let edge: Vec<(f64, f64)> = shapes[k].iter().map(|&(time, volts)| (time + at, volts)).collect();
+            last_end = last_end.max(edge.last().unwrap().0);
+            let wave = points.get_mut(&events[k].pin)?;
+            if edge[0].0 <= wave.last().unwrap().0 {
+                return None;
+            }
+            wave.extend(edge);
+        }
+
+        // a corner one window before the events on each event pin, so the solver lands there and every
+        // trial of a point has the same count of points
+        let first_start = quiet_from + SETTLE;
+        let window = first_start - DRIFT_WINDOW;
+        for pin in [&events[0].pin, &events[1].pin] {
+            let wave = points.get_mut(pin)?;
+            let corner = wave.iter().position(|point| point.0 > window).unwrap_or(wave.len());
+            if corner > 0 && wave[corner - 1].0 < window {
+                let level = wave[corner - 1].1;
+                wave.insert(corner, (window, level));
+            }
+        }
+        let waves = points.into_iter().map(|(pin, points)| (pin, Waveform { points })).collect();
+        Some(TrialStimulus { waves, times, first_start, last_end })
+    }
+
+    /// Run one trial and return the output's trace from the first event on
+    pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64) -> Result<Trace> {
+        let mut drives = stimulus.waves.clone();
+        for port in ["VPWR", "VPB"] {
+            drives.insert(port.to_string(), Waveform::constant(self.supply));
+        }
+        for port in ["VGND", "VNB"] {
+            drives.insert(port.to_string(), Waveform::constant(0.0));
+        }
+        let loads = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
+        let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &BTreeMap::new())?;
+        let out_node = circuit.node(output)?;
+        let held: Vec<usize> = self
+            .spec
+            .outputs()
+            .iter()
+            .map(|pin| circuit.node(pin))
+            .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
+            .collect::<Result<_>>()?;
+        let initial = operating_point(&circuit, 0.0, &self.options, None)?;
+        let mut trace = Trace::default();
+        let mut at_start: Option<Vec<f64>> = None;
+        transient(&circuit, &initial, 0.0, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
+            if (time - stimulus.first_start).abs() < 1e-16 {
+                at_start = Some(volts.to_vec());
+            }
+            if time >= stimulus.first_start {
+                trace.push(time, volts[out_node]);
+            }
+            Control::Continue
+        })?;
+        let Some(at_start) = at_start else {
+            bail!("the run never reached the first event");
+        };
+        for &node in &held {
+            let value = at_start[node];
+            let off = value.abs().min((value - self.supply).abs());
+            if off > HELD_VOLTS {
+                bail!("{} is {:.4} V at the first event, {:.2} mV from a rail", circuit.names[node], value, off * 1e3);
+            }
+        }
+        Ok(trace)
+    }
+
+    /// Characterise one edge of a constraint on its grid of slews
+    pub fn constraint_table(&self, spec: &ConstraintSpec, rising: bool, slews: &[f64], load: f64) -> Result<ConstraintTable> {
+        let started = std::time::Instant::now();
+        let kind = spec.kind()?;
+        let constrained: Vec<f64> = if kind == Kind::Pulse { vec![] } else { slews.to_vec() };
+        let mut grid = Vec::new();
+        for (i, &related) in slews.iter().enumerate() {
+            if constrained.is_empty() {
+                grid.push((i, 0, related, related));
+            } else {
+                for (j, &data) in constrained.iter().enumerate() {
+                    grid.push((i, j, related, data));
+                }
+            }
+        }
+        let results: Vec<Result<PointResult>> = grid
+            .par_iter()
+            .map(|&(_, _, related, data)| self.constraint_point(spec, rising, related, data, load))
+            .collect();
+        let mut points: Vec<Vec<PointResult>> = vec![Vec::new(); slews.len()];
+        for ((i, _, _, _), result) in grid.iter().zip(results) {
+            points[*i].push(result?);
+        }
+        Ok(ConstraintTable {
+            rising,
+            related_slews: slews.to_vec(),
+            constrained_slews: constrained,
+            points,
+            seconds: started.elapsed().as_secs_f64(),
+        })
+    }
+
+    /// Slews of the two events of a trial
+    pub fn event_slews(&self, spec: &ConstraintSpec, events: &[Event; 2], related: f64, constrained: f64) -> [f64; 2] {
+        [0, 1].map(|k| if events[k].pin == spec.related { related } else { constrained })
+    }
+
+    /// The least passing offset at one pair of slews
+    pub fn constraint_point(&self, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, load: f64) -> Result<PointResult> {
+        let plan = spec.plan(rising).context("no plan for that edge")?;
+        let events = spec.events(rising)?;
+        let rule = spec.rule(rising)?;
+        let slews = self.event_slews(spec, &events, related, constrained);
+        let place = format!(
+            "{} {} {} at related slew {:.4} ps, constrained slew {:.4} ps",
+            self.spec.name,
+            spec.name(),
+            if rising { "rise" } else { "fall" },
+            related * 1e12,
+            constrained * 1e12
+        );
+        let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load);
+        let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?;
+        let start = if spec.kind()? == Kind::Pulse { judge.shortest + BRACKET_HALF } else { 0.0 };
+        let bisection = bisect(start, |offset| judge.passes(offset)).with_context(|| place.clone())?;
+        Ok(PointResult { related_slew: related, constrained_slew: constrained, value: bisection.value, bisection, reference_delay: judge.reference })
+    }
+}
+
+/// Runs one trial and returns the output's trace from the first event on: the solver, or ngspice
+pub type Runner<'r> = dyn Fn(&TrialStimulus) -> Result<Trace> + Sync + 'r;
+
+/// Everything one point's trials share: plan, events, slews, the reference delay and the levels
+pub struct JudgeSetup<'s, 'a> {
+    pub setup: &'s Setup<'a>,
+    pub runner: &'s Runner<'s>,
+    pub plan: &'s ConstraintPlan,
+    pub events: &'s [Event; 2],
+    pub rule: Rule,
+    pub slews: [f64; 2],
+    pub load: f64,
+    pub reference: Option<f64>,
+    pub start_level: f64,
+    pub target_level: f64,
+    /// the least offset at which both edges of a pulse fit
+    pub shortest: f64,
+}
+
+impl<'s, 'a> JudgeSetup<'s, 'a> {
+    #[allow(clippy::too_many_arguments)]
+    pub fn new(
+        setup: &'s Setup<'a>,
+        runner: &'s Runner<'s>,
+        spec: &ConstraintSpec,
+        plan: &'s ConstraintPlan,
+        events: &'s [Event; 2],
+        rule: Rule,
+        slews: [f64; 2],
+        load: f64,
+    ) -> Result<JudgeSetup<'s, 'a>> {
+        let ramps: Vec<f64> = (0..2)
+            .map(|k| {
+                let points = setup.edge_points(slews[k], events[k].rising, 0.0);
+                points.last().unwrap().0 - points[0].0
+            })
+            .collect();
+        let shortest = if spec.kind()? == Kind::Pulse { 0.5 * (ramps[0] + ramps[1]) } else { f64::NEG_INFINITY };
+        let reference_offset = REFERENCE_OFFSET + ramps[0].max(ramps[1]);
+
+        // the reference trial sets the output's levels and, for the pushout rule, its delay
+        let stimulus = setup.trial_stimulus(plan, events, slews, reference_offset).context("reference trial cannot be placed")?;
+        let trace = runner(&stimulus).context("reference trial")?;
+        let rail = |volts: f64| if volts > 0.5 * setup.supply { setup.supply } else { 0.0 };
+        let start_level = rail(trace.volts[0]);
+        let target_level = rail(*trace.volts.last().unwrap());
+        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, start_level, target_level, shortest };
+        match rule {
+            Rule::Switch { from } => {
+                if start_level == target_level {
+                    bail!("the reference trial's {} does not switch", plan.output);
+                }
+                let threshold = judge.threshold();
+                let crossing = trace.last_crossing(threshold, target_level > start_level).context("reference never crosses")?;
+                judge.reference = Some(crossing - stimulus.times[from - 1]);
+            }
+            Rule::Stand => {
+                if start_level != target_level {
+                    bail!("the reference trial's {} switches where it should stand", plan.output);
+                }
+            }
+        }
+        let verdict = judge.verdict(&stimulus, &trace);
+        if !verdict.pass {
+            bail!("the reference trial fails: {}", verdict.reason);
+        }
+        Ok(judge)
+    }
+
+    fn threshold(&self) -> f64 {
+        let t = &self.setup.thresholds;
+        let share = if self.target_level > self.start_level { t.output_rise } else { t.output_fall };
+        share * self.setup.supply
+    }
+
+    pub fn verdict(&self, stimulus: &TrialStimulus, trace: &Trace) -> Verdict {
+        match self.rule {
+            Rule::Switch { from } => judge_switch(
+                trace,
+                self.target_level,
+                self.setup.supply,
+                self.threshold(),
+                stimulus.times[from - 1],
+                self.reference.unwrap_or(f64::INFINITY),
+            ),
+            Rule::Stand => judge_stand(trace, self.start_level, self.setup.supply, stimulus.first_start),
+        }
+    }
+
+    /// Whether the cell works at an offset; an offset at which a pulse's edges overlap fails
+    pub fn passes(&self, offset: f64) -> Result<bool> {
+        if offset < self.shortest {
+            return Ok(false);
+        }
+        let Some(stimulus) = self.setup.trial_stimulus(self.plan, self.events, self.slews, offset) else {
+            return Ok(false);
+        };
+        let trace = (self.runner)(&stimulus).with_context(|| format!("trial at {:.2} ps", offset * 1e12))?;
+        Ok(self.verdict(&stimulus, &trace).pass)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ramp(from: f64, to: f64, start: f64, length: f64) -> Trace {
+        let mut trace = Trace::default();
+        for k in 0..=400 {
+            let time = k as f64 * 10e-12;
+            let share = ((time - start) / length).clamp(0.0, 1.0);
+            trace.push(time, from + (to - from) * share);
+        }
+        trace
+    }
+
+    #[test]
+    fn pushout_just_inside_and_past_the_limit() {
+        // output crosses 0.9 V at 1.05 ns; event at 1 ns, so the delay is 50 ps
+        let trace = ramp(0.0, 1.8, 1e-9, 100e-12);
+        let inside = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 50e-12 / 1.1 + 0.01e-12);
+        assert!(inside.pass, "{}", inside.reason);
+        let past = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 50e-12 / 1.1 - 0.01e-12);
+        assert!(!past.pass && past.reason.contains("times the reference"));
+        println!("falling output in the other direction");
+        let fall = ramp(1.8, 0.0, 1e-9, 100e-12);
+        assert!(judge_switch(&fall, 0.0, 1.8, 0.9, 1e-9, 50e-12).pass);
+        assert!(!judge_switch(&fall, 1.8, 1.8, 0.9, 1e-9, 50e-12).pass, "wrong target never switches");
+    }
+
+    #[test]
+    fn glitch_just_inside_and_past_the_limit() {
+        let mut trace = ramp(0.0, 0.0, 0.0, 1.0);
+        trace.volts[200] = 0.1 * 1.8 - 1e-6;
+        assert!(judge_stand(&trace, 0.0, 1.8, 0.0).pass);
+        trace.volts[200] = 0.1 * 1.8 + 1e-6;
+        let verdict = judge_stand(&trace, 0.0, 1.8, 0.0);
+        assert!(!verdict.pass && (verdict.glitch - 0.1).abs() < 1e-5);
+        println!("a glitch before the observation starts is not counted");
+        assert!(judge_stand(&trace, 0.0, 1.8, 2.01e-9).pass);
+    }
+
+    #[test]
+    fn switched_output_that_falls_back_fails() {
+        let mut trace = ramp(0.0, 1.8, 1e-9, 100e-12);
+        for k in 250..260 {
+            trace.volts[k] = 1.8 - 0.1 * 1.8 - 1e-3;
+        }
+        let verdict = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 1e-9);
+        assert!(!verdict.pass && verdict.reason.contains("leaves"), "{}", verdict.reason);
+        let mut runt = ramp(0.0, 1.7, 1e-9, 100e-12);
+        runt.volts.iter_mut().for_each(|volts| *volts = volts.min(1.5));
+        assert!(!judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9).pass, "never reaches its new level");
+    }
+
+    #[test]
+    fn bisection_finds_the_edge_from_either_side() {
+        for edge in [-180e-12, -20e-12, 0.0, 37.3e-12, 420e-12] {
+            let result = bisect(0.0, |offset| Ok(offset >= edge)).unwrap();
+            assert!(result.value >= edge && result.value - edge <= RESOLUTION, "edge {} gives {}", edge, result.value);
+            assert!(result.failing < edge);
+            println!("edge {:.1} ps: {} trials, {} widenings", edge * 1e12, result.trials, result.widenings);
+        }
+    }
+
+    #[test]
+    fn bracket_that_never_passes_and_fails_is_an_error() {
+        let far = 50e-12 * 2f64.powi(MOST_WIDENINGS as i32) + 1e-12;
+        assert!(bisect(0.0, |offset| Ok(offset >= far)).is_err(), "just past the widest bracket");
+        assert!(bisect(0.0, |offset| Ok(offset >= far - 2e-12)).is_ok(), "just inside it");
+        assert!(bisect(0.0, |_| Ok(true)).is_err(), "always passes");
+        assert!(bisect(0.0, |_| Ok(false)).is_err(), "always fails");
+        assert!(bisect(0.0, |offset| Ok(offset < 0.0)).is_err(), "passes only below");
+        assert!(bisect(0.0, |_| -> Result<bool> { bail!("a trial that cannot run") }).is_err());
+    }
+
+    #[test]
+    fn halving_stops_at_its_count() {
+        let mut count = 0;
+        let result = bisect(0.0, |offset| {
+            count += 1;
+            Ok(offset >= 1e-18)
+        })
+        .unwrap();
+        assert!(result.trials == count && result.trials <= 2 + MOST_HALVINGS);
+    }
+}
+
+#[cfg(test)]
+mod design_review {
+    use super::*;
+    use crate::spice::arc_deck::tests::fixture;
+
+    fn cell<'f>(fixture: &'f crate::spice::arc_deck::tests::Fixture, name: &str) -> Setup<'f> {
+        let index = fixture.specs.iter().position(|spec| spec.name.ends_with(name)).unwrap();
+        fixture.setup(index)
+    }
+
+    #[test]
+    fn disabled_clock_gate_runt_fails_setup() {
+        // GATE falls 111 ps before CLK rises: the latch stores 0, but GCLK carries a runt; at 116 ps it does not.
+        // The edges run rail to rail in 50 ps, which is a 30 ps transition between the 20 % and 80 % thresholds.
+        let edges = [0.6 * 50e-12; 2];
+        let fixture = fixture();
+        let setup = cell(fixture, "dlclkp_1");
+        let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
+        let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, edges, 2e-15).unwrap();
+        for (offset, wanted) in [(111e-12, false), (116e-12, true)] {
+            let stimulus = setup.trial_stimulus(plan, &events, edges, offset).unwrap();
+            let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+            let verdict = judge.verdict(&stimulus, &trace);
+            println!("GATE falls {:.0} ps before CLK: {} (GCLK ends at {:.3} V)", offset * 1e12, verdict.reason, trace.volts.last().unwrap());
+            assert_eq!(verdict.pass, wanted);
+            assert!(trace.volts.last().unwrap().abs() < 0.1, "the right value, 0, is captured either way");
+        }
+    }
+
+    #[test]
+    fn latch_setup_brackets_both_ends() {
+        let fixture = fixture();
+        let setup = cell(fixture, "dlxtn_1");
+        let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
+        for rising in [true, false] {
+            let point = setup.constraint_point(spec, rising, 122.47e-12, 122.47e-12, 0.5e-15).unwrap();
+            let events = spec.events(rising).unwrap();
+            let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "Q", 0.5e-15);
+            let judge = JudgeSetup::new(&setup, &runner, spec, spec.plan(rising).unwrap(), &events, spec.rule(rising).unwrap(), [122.47e-12; 2], 0.5e-15).unwrap();
+            println!(
+                "D {} setup {:.2} ps after {} trials, {} widenings; reference D to Q {:.2} ps",
+                if rising { "rise" } else { "fall" },
+                point.value * 1e12,
+                point.bisection.trials,
+                point.bisection.widenings,
+                point.reference_delay.unwrap() * 1e12
+            );
+            assert!(judge.passes(point.bisection.value).unwrap() && !judge.passes(point.bisection.failing).unwrap());
+            assert!(point.bisection.value - point.bisection.failing <= RESOLUTION);
+        }
+    }
+}

@@ -36,10 +36,10 @@ Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--
 
 ## Cells and arcs
 
-| cell | storage | arcs | largest load |
-|---|---|---|---|
-| sky130_fd_sc_hd__dlxtn_1 | latch, enable `!GATE_N`, data `D` | D to Q combinational positive_unate, measured while transparent; GATE_N to Q falling_edge | 100 fF |
-| sky130_fd_sc_hd__dlclkp_1 | latch, enable `!CLK`, data `GATE`, `latch_posedge` clock gate | CLK to GCLK combinational positive_unate | 100 fF |
+| cell | storage | delay arcs | constraints | largest load |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtn_1 | latch, enable `!GATE_N`, data `D` | D to Q combinational positive_unate, measured while transparent; GATE_N to Q falling_edge | D setup_rising and hold_rising to GATE_N; GATE_N min_pulse_width (low pulse) | 100 fF |
+| sky130_fd_sc_hd__dlclkp_1 | latch, enable `!CLK`, data `GATE`, `latch_posedge` clock gate | CLK to GCLK combinational positive_unate | GATE setup_rising and hold_rising to CLK; CLK min_pulse_width (low pulse) | 100 fF |
 
 Each cell is described in `cells/`, with its pins, storage group and, for every arc and output edge, the input levels at the operating point, the preset toggles and the measured edge. Grids start at seven transitions from 10 ps to 1.5 ns and seven loads from 0.5 fF to the largest load, both geometric. The largest load is set so that the output settles to within 1 mV of its rail in the 5 ns between the last preset edge and the measured edge; at 130 fF dlclkp_1's GCLK was still 1.27 mV short. A grid gains the midpoint of an interval wherever bilinear lookup at the centre of a grid cell misses the solver by more than 0.4 of the 5 % or 2 ps bound.
 
@@ -48,6 +48,23 @@ Each cell is described in `cells/`, with its pins, storage group and, for every 
 Inputs follow the kit header's driver waveform, so an input with transition t swings rail to rail in t / 0.6. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and slew between the 20 % and 80 % crossings divided by `slew_derate_from_library`, all read from the kit's typical-corner header. Input capacitance is the charge that the input's source delivers over an edge, divided by the swing.
 
 Each run starts from a DC operating point found by gmin stepping. Preset toggles (50 ps edges, 3 ns apart) write the stored state, and the measured edge starts 5 ns after the last preset edge ends. Outputs and storage nodes must then sit within 1 mV of a rail, or the run fails; the largest drift of any other node over the last nanosecond is reported in `build/reports/characterise_tt.md`.
+
+## Constraints
+
+Setup, hold and pulse width are found by bisection on the offset between the threshold crossings of two input edges, with the output judged by one of two rules. The pushout rule requires the output to reach its new level with a delay at most 1.1 times that of a reference trial whose offset lies 2 ns beyond the edges on the passing side, and to stay within 10 % of the swing of that level afterwards. The glitch rule requires an output that should stand to move by no more than 10 % of the swing.
+
+| constraint | edge of the constrained pin | rule |
+|---|---|---|
+| dlxtn_1 D setup to GATE_N rising (the closing edge) | rise, fall | pushout of D to Q, and Q keeps the new value |
+| dlxtn_1 D hold to GATE_N rising | rise, fall | glitch: Q keeps the stored value |
+| dlxtn_1 GATE_N low pulse | fall | pushout of GATE_N to Q, and Q keeps the new value |
+| dlclkp_1 GATE setup to CLK rising | rise (enable) | pushout of CLK to GCLK, and GCLK stays high |
+| | fall (disable) | glitch: GCLK stays low |
+| dlclkp_1 GATE hold to CLK rising | rise (disabled gate) | glitch: GCLK stays low |
+| | fall (enabled gate) | pushout of CLK to GCLK, and GCLK stays high |
+| dlclkp_1 CLK low pulse | fall | pushout of the following CLK rise to GCLK |
+
+A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails; it is then halved to under 0.1 ps or 40 halvings, and the passing end is the value. A bracket that never passes and fails is a failed run. Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
 ## Device tables
 
