@@ -67,7 +67,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R11
      - CI runs past 60 minutes on 2 cores.
      - medium
-     - Each CI stage is timed and printed by ``.ci/run``. Monte Carlo and verify decks come later.
+     - Each CI stage is timed and printed by ``.ci/run``. ``verify constraints`` runs one point per table in CI, with one ngspice model load per worker and a 5 ps largest step (a 1 ps step cost 2.4 times the CPU and moved no result by more than 0.1 ps). The planted fault runs it on dlclkp_1 alone, since the tables are keyed by every default cell's devices and serve any subset. Monte Carlo decks come later.
      - The stage times that ``.ci/run`` prints.
    * - R12
      - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.02 to 1.19 times the 3 % bound away from ngspice at ±30 mV. In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.

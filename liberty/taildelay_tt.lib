@@ -78,6 +78,16 @@ library ("taildelay_tt") {
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
+  lu_table_template ("constraint_template_3") {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2, 3");
+  }
+  lu_table_template ("constraint_template_3x3") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
 
   cell ("sky130_fd_sc_hd__dlxtn_1") {
     area : 15.0144;
@@ -109,18 +119,62 @@ library ("taildelay_tt") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00133115502;
-      rise_capacitance : 0.001331156035;
+      capacitance : 0.001331155019;
+      rise_capacitance : 0.001331156034;
       fall_capacitance : 0.001331154004;
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : "setup_rising";
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("0.1365234375, 0.1611328125, 0.1680664062", \
+                  "0.1033203125, 0.1279296875, 0.1348632812", \
+                  "0.058203125, 0.08388671875, 0.09296875");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("0.0791015625, 0.1264648437, 0.3936523437", \
+                  "0.06826171875, 0.1154296875, 0.378515625", \
+                  "0.1978515625, 0.2293945312, 0.4549804688");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : "hold_rising";
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("-0.13046875, -0.155859375, -0.1629882812", \
+                  "-0.09736328125, -0.12265625, -0.1297851562", \
+                  "-0.053515625, -0.07958984375, -0.08857421875");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("-0.0740234375, -0.122265625, -0.391796875", \
+                  "-0.06279296875, -0.1110351562, -0.3765625", \
+                  "-0.12890625, -0.1767578125, -0.4389648437");
+        }
+      }
     }
     pin ("GATE_N") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001331156919;
-      rise_capacitance : 0.001331156919;
-      fall_capacitance : 0.001331156919;
+      capacitance : 0.001331157881;
+      rise_capacitance : 0.001331158407;
+      fall_capacitance : 0.001331157355;
       clock : "true";
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : "min_pulse_width";
+        fall_constraint ("constraint_template_3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          values ("0.1594401045, 0.2042217848, 2.5");
+        }
+      }
     }
     pin ("Q") {
       direction : "output";
@@ -136,46 +190,46 @@ library ("taildelay_tt") {
         cell_rise ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.2124948177, 0.2190776388, 0.2330915087, 0.2647970291, 0.339700134, 0.5188924999, 0.9507732469", \
-                  "0.2167213422, 0.2233037086, 0.2373165352, 0.2690277672, 0.343914233, 0.5230956025, 0.9549879943", \
-                  "0.2255698066, 0.2321529852, 0.2461646358, 0.2778768389, 0.3527760592, 0.5319723749, 0.9638409519", \
-                  "0.2380030744, 0.2445855483, 0.2585976389, 0.2903098954, 0.3652014416, 0.5443898117, 0.9762615583", \
-                  "0.2523634356, 0.2589474114, 0.272961511, 0.3046677399, 0.3795731989, 0.5587720033, 0.9906411623", \
-                  "0.2616974519, 0.2682814361, 0.2822936088, 0.3140049139, 0.3889046596, 0.5680644433, 0.9999681158", \
-                  "0.246644516, 0.25322901, 0.2672432133, 0.2989463381, 0.3738495032, 0.5530438085, 0.9849249534");
+          values ("0.2112114009, 0.2177529068, 0.2316743715, 0.2633600287, 0.3382604775, 0.5174680136, 0.9493360362", \
+                  "0.2154404, 0.2219825265, 0.2359011473, 0.2675935327, 0.3424980057, 0.5216848249, 0.9535674202", \
+                  "0.2242609643, 0.230802263, 0.2447238633, 0.2764102667, 0.3513074549, 0.530515927, 0.962383587", \
+                  "0.2365877531, 0.2431302066, 0.2570504393, 0.2887423039, 0.3636403901, 0.5428164308, 0.9747010825", \
+                  "0.2506557743, 0.2571993328, 0.2711205227, 0.3028117272, 0.3777078488, 0.5568909714, 0.9887686069", \
+                  "0.2594572965, 0.2660000547, 0.279921652, 0.3116109525, 0.3865003402, 0.5656780635, 0.9975821316", \
+                  "0.2436701889, 0.250213695, 0.2641343835, 0.2958200182, 0.370722897, 0.5499246316, 0.9817992346");
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01504264751, 0.02185975492, 0.03880311042, 0.08147823785, 0.1864450997, 0.4406079881, 1.055564657", \
-                  "0.0150542624, 0.02185509404, 0.03881150178, 0.08144943143, 0.1864109909, 0.4406673485, 1.055576664", \
-                  "0.01505833896, 0.02183712815, 0.03879732207, 0.08149428487, 0.1863309063, 0.4405869067, 1.055602682", \
-                  "0.01505588039, 0.02185314681, 0.03881044286, 0.08146722547, 0.186370929, 0.4406502301, 1.05559472", \
-                  "0.01504795993, 0.02186453449, 0.03879382158, 0.08150137918, 0.1864036516, 0.4404986546, 1.055598183", \
-                  "0.01506216128, 0.0218435444, 0.03879580568, 0.08149777763, 0.1863446578, 0.4406207284, 1.055604762", \
-                  "0.01505104734, 0.02186811819, 0.03880517173, 0.08148565868, 0.1864439862, 0.4405945968, 1.055536412");
+          values ("0.01504331901, 0.0217457643, 0.03865945749, 0.08145189112, 0.1863576854, 0.4405192157, 1.055600229", \
+                  "0.01505337991, 0.02172433155, 0.03865902111, 0.08139076428, 0.1863926075, 0.4406155732, 1.055564297", \
+                  "0.01504021373, 0.02174779236, 0.03865767334, 0.08145507416, 0.1863766199, 0.4405414124, 1.055601596", \
+                  "0.01505017201, 0.02174455005, 0.03863196751, 0.08143874851, 0.1864451182, 0.4406633735, 1.055584521", \
+                  "0.01505662114, 0.02175184493, 0.03862695114, 0.08144575107, 0.186444516, 0.4406561535, 1.055591344", \
+                  "0.01504271211, 0.02175428094, 0.038646316, 0.0814569712, 0.1864274689, 0.440649001, 1.055604663", \
+                  "0.01506129157, 0.02174616945, 0.03866737168, 0.08143513649, 0.1863188612, 0.4405330462, 1.055562138");
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.1394860173, 0.1442967706, 0.153140909, 0.1696417544, 0.2036131708, 0.2818808748, 0.4702697374", \
-                  "0.1447580301, 0.1495697825, 0.158413314, 0.1749149447, 0.2088857785, 0.2871496534, 0.4755624396", \
-                  "0.1582719303, 0.163083019, 0.1719266658, 0.188427998, 0.2223975008, 0.3006632818, 0.4890716766", \
-                  "0.1877717883, 0.1925826008, 0.2014264261, 0.217927635, 0.2518981994, 0.3301650732, 0.5185670561", \
-                  "0.2374733859, 0.2422847128, 0.2511308483, 0.2676361226, 0.3016109945, 0.3798761026, 0.5682897223", \
-                  "0.3187971558, 0.3236133945, 0.3324622049, 0.3489728671, 0.3829516968, 0.461216973, 0.6496341753", \
-                  "0.4573103233, 0.4621339989, 0.4709929269, 0.4875207991, 0.5215180325, 0.5997948184, 0.788204173");
+          values ("0.1394259749, 0.1442367929, 0.1530796366, 0.1695808385, 0.2035507655, 0.2818117224, 0.470229115", \
+                  "0.1447002487, 0.1495101318, 0.1583537886, 0.1748541869, 0.2088253535, 0.2870930152, 0.4754825907", \
+                  "0.1582120539, 0.1630227859, 0.1718656987, 0.1883670383, 0.2223380843, 0.3006031121, 0.4890130879", \
+                  "0.1877065538, 0.1925169037, 0.2013598725, 0.2178609838, 0.2518303107, 0.3300958583, 0.5185058537", \
+                  "0.2373877849, 0.2422001077, 0.2510452552, 0.2675504237, 0.3015252773, 0.3797911326, 0.5682030669", \
+                  "0.3186781901, 0.3234935088, 0.3323417285, 0.3488522184, 0.3828325064, 0.4611014945, 0.649513262", \
+                  "0.4571358303, 0.461958685, 0.470816973, 0.4873443324, 0.521339841, 0.5996168703, 0.7880252618");
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01065296938, 0.01397165262, 0.02118296573, 0.03764374014, 0.07783744415, 0.1787781794, 0.4263417324", \
-                  "0.01065535508, 0.01397292517, 0.0211870751, 0.03764972844, 0.0778094799, 0.1786980116, 0.426219977", \
-                  "0.0106563252, 0.01396974497, 0.02118813986, 0.03765276988, 0.07781118087, 0.1787513129, 0.4262971859", \
-                  "0.01065615055, 0.01397056487, 0.02118826688, 0.03764983709, 0.07782516526, 0.1787682047, 0.4263297607", \
-                  "0.01066760265, 0.01398348772, 0.02120266692, 0.03766200368, 0.07781052579, 0.178692819, 0.4262172383", \
-                  "0.01068958895, 0.01400357175, 0.02121651235, 0.03767391601, 0.07780069722, 0.1786627229, 0.4262126977", \
-                  "0.01074245454, 0.01405656101, 0.02126645576, 0.03769438438, 0.07785616865, 0.1787464331, 0.4262764182");
+          values ("0.01065398412, 0.01396950006, 0.02118656833, 0.03765165411, 0.07779621479, 0.1786906243, 0.4261746364", \
+                  "0.01065022133, 0.0139686047, 0.02118277626, 0.03764353647, 0.07783616294, 0.1787785163, 0.4263437347", \
+                  "0.01065291641, 0.01397049663, 0.02118796524, 0.03764416842, 0.07781922362, 0.1787197855, 0.4262502363", \
+                  "0.01065401998, 0.0139685343, 0.02118759089, 0.03765276878, 0.07780726858, 0.1787457089, 0.4262861195", \
+                  "0.01066211776, 0.01397759868, 0.02120030655, 0.03766261043, 0.07781354899, 0.1787064722, 0.426236504", \
+                  "0.01068539717, 0.01400195135, 0.02121681078, 0.03766315739, 0.07783181015, 0.1786670827, 0.4262145974", \
+                  "0.01074214496, 0.01405548944, 0.02126333156, 0.03770918143, 0.07784403043, 0.178765567, 0.4263139964");
         }
       }
       timing () {
@@ -185,46 +239,46 @@ library ("taildelay_tt") {
         cell_rise ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.2330985656, 0.2396808249, 0.2536937011, 0.2854054031, 0.3602926671, 0.5394737658, 0.9713653268", \
-                  "0.2382937798, 0.2448760945, 0.2588886137, 0.2906009771, 0.3654906658, 0.5446756286, 0.9765573783", \
-                  "0.251562029, 0.2581449829, 0.2721585576, 0.3038636129, 0.3787711827, 0.5579678805, 0.9898409117", \
-                  "0.2819550244, 0.288537321, 0.3025499074, 0.3342621776, 0.4091514018, 0.588335582, 1.02021909", \
-                  "0.335289868, 0.3418719021, 0.3558848271, 0.3875976486, 0.4624866872, 0.6416686573, 1.073555133", \
-                  "0.4213150521, 0.427896763, 0.4419111532, 0.4736195982, 0.5485158114, 0.7277186603, 1.159589949", \
-                  "0.5635813894, 0.5701604666, 0.5841762652, 0.6158929294, 0.690796389, 0.8699723698, 1.301832676");
+          values ("0.233195211, 0.2397713231, 0.2537334258, 0.2854277895, 0.3603352246, 0.5395319332, 0.9714045136", \
+                  "0.2383878185, 0.2449632199, 0.2589249074, 0.2906251029, 0.365521933, 0.5446874737, 0.9765878149", \
+                  "0.2516504157, 0.2582260876, 0.2721892301, 0.3038868027, 0.3787767666, 0.5579782266, 0.9898476398", \
+                  "0.2820645842, 0.2886405536, 0.3026037334, 0.3342995384, 0.4091959338, 0.5883984113, 1.020266206", \
+                  "0.3354638785, 0.3420392863, 0.3560026005, 0.3877017336, 0.4625888872, 0.6417891324, 1.073658262", \
+                  "0.4215814085, 0.4281565039, 0.4421204626, 0.473819868, 0.5487128013, 0.7279152768, 1.159787552", \
+                  "0.5639446589, 0.5705173166, 0.5844829966, 0.6161898874, 0.6910821901, 0.8702740716, 1.302128558");
         }
         rise_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01505323332, 0.02185427649, 0.0388110277, 0.08144968143, 0.1864103626, 0.4406673937, 1.055577115", \
-                  "0.01505394877, 0.02185345819, 0.03881052615, 0.08145860115, 0.1863957861, 0.4406612999, 1.055587452", \
-                  "0.01504435795, 0.02185727581, 0.0387909177, 0.08149477468, 0.1864313551, 0.4405547318, 1.055583673", \
-                  "0.01505369071, 0.02185355402, 0.03881057464, 0.08145686081, 0.1863988984, 0.4406630082, 1.055585496", \
-                  "0.01505086789, 0.02185206944, 0.0388097479, 0.08145246431, 0.1864054525, 0.4406664278, 1.055581015", \
-                  "0.01503146779, 0.02185116803, 0.03879735018, 0.08147848783, 0.1863518419, 0.4406031306, 1.055551537", \
-                  "0.01501061476, 0.02183059715, 0.03879092006, 0.08145946111, 0.1864437428, 0.4406369351, 1.055584847");
+          values ("0.01506356243, 0.02182216259, 0.03873366748, 0.08144883787, 0.1863824596, 0.4405502665, 1.055585434", \
+                  "0.01506432539, 0.02182949656, 0.03871968858, 0.08143978244, 0.1864450934, 0.440665333, 1.055566719", \
+                  "0.01507412232, 0.02181808569, 0.03870388994, 0.08147390147, 0.1864009955, 0.4406222339, 1.055601127", \
+                  "0.01507470518, 0.02180903519, 0.03871591757, 0.08147621022, 0.1863615898, 0.4405873667, 1.055602694", \
+                  "0.01507127905, 0.02181783187, 0.03869789597, 0.08147024423, 0.186415767, 0.4406362596, 1.055599235", \
+                  "0.01506483405, 0.02180253113, 0.0387093384, 0.08147460056, 0.1863690337, 0.4406041359, 1.055553723", \
+                  "0.01503896941, 0.02178693884, 0.03869046946, 0.08146800117, 0.1864083393, 0.4406293692, 1.055586086");
         }
         cell_fall ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.1476704753, 0.1525785005, 0.1614935082, 0.1780381499, 0.2120250934, 0.2902909979, 0.4786935647", \
-                  "0.1528928796, 0.1578013449, 0.1667166024, 0.1832603863, 0.2172493793, 0.2955161808, 0.4839122259", \
-                  "0.1661867641, 0.1710944014, 0.1800096115, 0.1965543997, 0.2305413261, 0.3088032346, 0.4972163812", \
-                  "0.1976371428, 0.2025456615, 0.2114609876, 0.2280055337, 0.2619942965, 0.340258577, 0.5286671163", \
-                  "0.258147818, 0.2630598783, 0.2719797455, 0.2885308407, 0.3225273387, 0.4007968236, 0.5891967288", \
-                  "0.3573589588, 0.3622781344, 0.3712041832, 0.387769919, 0.4217828255, 0.5000542371, 0.6884664218", \
-                  "0.5192717638, 0.5242094125, 0.5331588125, 0.5497606705, 0.5838105501, 0.6621073934, 0.8505091632");
+          values ("0.1476705312, 0.1525785548, 0.1614935605, 0.1780382009, 0.212025143, 0.290291044, 0.4786936283", \
+                  "0.1528929356, 0.1578013978, 0.1667166547, 0.1832604372, 0.21724943, 0.2955162332, 0.4839122595", \
+                  "0.1661868197, 0.1710944552, 0.1800096632, 0.1965544509, 0.2305413804, 0.3088032758, 0.4972164398", \
+                  "0.1976371985, 0.2025457153, 0.2114610398, 0.228005584, 0.2619943471, 0.3402586295, 0.5286671639", \
+                  "0.258147874, 0.2630599324, 0.2719797972, 0.288530892, 0.3225273896, 0.400796877, 0.5891967649", \
+                  "0.3573590189, 0.3622781923, 0.3712042389, 0.3877699734, 0.4217828775, 0.500054302, 0.688466476", \
+                  "0.5192718344, 0.5242094797, 0.5331588769, 0.5497607341, 0.5838106124, 0.6621074563, 0.8505092033");
         }
         fall_transition ("delay_template_7x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.6507428163, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01095104209, 0.01423978073, 0.02136642899, 0.03773604702, 0.07785210449, 0.1787660716, 0.4263182332", \
-                  "0.01095014851, 0.01424110467, 0.02136005813, 0.03773707804, 0.07786970757, 0.1787706907, 0.4263214595", \
-                  "0.0109513116, 0.01424129772, 0.02136382165, 0.03774374948, 0.07782326868, 0.1787229455, 0.4262322921", \
-                  "0.01095135311, 0.0142391044, 0.02136561318, 0.03772931512, 0.07785273493, 0.1787193271, 0.4262434612", \
-                  "0.01097869257, 0.01426790172, 0.02138919132, 0.03775662977, 0.07787846566, 0.1787672494, 0.4263095024", \
-                  "0.01103181538, 0.01432008954, 0.0214383485, 0.03780043384, 0.07789258812, 0.17870669, 0.4262880191", \
-                  "0.01115815664, 0.01444811145, 0.02154784416, 0.0378747938, 0.07794052053, 0.1788017561, 0.4263414455");
+          values ("0.01095103624, 0.01423977144, 0.02136642547, 0.03773603615, 0.07785208563, 0.178766029, 0.4263181514", \
+                  "0.01095014331, 0.01424110217, 0.02136004673, 0.03773708359, 0.07786971893, 0.1787707319, 0.4263215251", \
+                  "0.01095130643, 0.01424129194, 0.02136381431, 0.03774373199, 0.07782332211, 0.1787228442, 0.4262320433", \
+                  "0.0109513466, 0.0142390937, 0.02136560254, 0.03772932191, 0.07785274902, 0.1787193626, 0.4262435117", \
+                  "0.01097868673, 0.01426789708, 0.02138918934, 0.03775662786, 0.07787847716, 0.1787672997, 0.4263095837", \
+                  "0.01103180814, 0.01432008034, 0.02143834688, 0.03780043562, 0.07789256008, 0.1787066923, 0.4262880143", \
+                  "0.01115815031, 0.01444810133, 0.02154784036, 0.0378748054, 0.07794051731, 0.1788017797, 0.4263414941");
         }
       }
     }
@@ -261,20 +315,64 @@ library ("taildelay_tt") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002631692985;
-      rise_capacitance : 0.002638666641;
-      fall_capacitance : 0.002624719328;
+      capacitance : 0.002631160435;
+      rise_capacitance : 0.002637601287;
+      fall_capacitance : 0.002624719584;
       clock : "true";
       clock_gate_clock_pin : "true";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        fall_constraint ("constraint_template_3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          values ("0.135807292, 0.2042217848, 2.5");
+        }
+      }
     }
     pin ("GATE") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001280811808;
-      rise_capacitance : 0.00128720733;
-      fall_capacitance : 0.001274416286;
+      capacitance : 0.00128027793;
+      rise_capacitance : 0.001286140296;
+      fall_capacitance : 0.001274415564;
       clock_gate_enable_pin : "true";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("0.092578125, 0.1224609375, 0.2203125", \
+                  "0.0646484375, 0.09462890625, 0.1888671875", \
+                  "0.2077148437, 0.234375, 0.3155273438");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("0.1146484375, 0.1543945312, 0.4755859375", \
+                  "0.0919921875, 0.131640625, 0.4495117187", \
+                  "0.0564453125, 0.09873046875, 0.4240234375");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        rise_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("-0.038671875, -0.06875, -0.1518554688", \
+                  "-0.028515625, -0.05556640625, -0.1274414062", \
+                  "-0.0990234375, -0.1215820312, -0.1685546875");
+        }
+        fall_constraint ("constraint_template_3x3") {
+          index_1 ("0.01, 0.1224744871, 1.5");
+          index_2 ("0.01, 0.1224744871, 1.5");
+          values ("-0.1038085937, -0.1434570312, -0.4484375", \
+                  "-0.076953125, -0.11640625, -0.4348632812", \
+                  "-0.02998046875, -0.07294921875, -0.4057617187");
+        }
+      }
     }
     pin ("GCLK") {
       direction : "output";
@@ -291,54 +389,54 @@ library ("taildelay_tt") {
         cell_rise ("delay_template_9x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.4665268125, 0.6507428163, 1.075371408, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.0614778506, 0.06882114114, 0.08384835565, 0.1162938816, 0.1911959216, 0.3701675198, 0.8019216592", \
-                  "0.0652012265, 0.07254537837, 0.08756234153, 0.119997194, 0.1949275948, 0.3739171291, 0.8056620964", \
-                  "0.07309597721, 0.08042497999, 0.09538632746, 0.1277501242, 0.2027134469, 0.3818073584, 0.8135808736", \
-                  "0.08964332512, 0.09717596376, 0.1123305781, 0.1446798143, 0.219676385, 0.3988986039, 0.830802438", \
-                  "0.1149879068, 0.1231376944, 0.1389524721, 0.1718139029, 0.247173305, 0.4265325622, 0.8585631559", \
-                  "0.1321451474, 0.1411378543, 0.1578330331, 0.1912123271, 0.2665285358, 0.4462802041, 0.8783643777", \
-                  "0.1423998781, 0.1523241444, 0.1700280866, 0.2040385884, 0.2793949715, 0.4590965327, 0.8914400573", \
-                  "0.1522612613, 0.1641533656, 0.184476344, 0.2203416132, 0.2960047474, 0.4755468215, 0.9082203572", \
-                  "0.1517640109, 0.1652644705, 0.1881203694, 0.226299509, 0.3026381699, 0.4820339931, 0.9145904812");
+          values ("0.06147758349, 0.0688191751, 0.08384332356, 0.1162829616, 0.1912073948, 0.370196952, 0.8019371184", \
+                  "0.06519545841, 0.07253760628, 0.08755292763, 0.1199829502, 0.1949251774, 0.3739271037, 0.8056641904", \
+                  "0.07308873002, 0.08041692852, 0.09537523282, 0.1277337351, 0.2026913335, 0.3817949999, 0.8135715886", \
+                  "0.08961665951, 0.09715030131, 0.1123030613, 0.1446493465, 0.219646601, 0.3988794427, 0.8307783484", \
+                  "0.1149383251, 0.1230906172, 0.1389029236, 0.1717581143, 0.2471218576, 0.4264814171, 0.8585126049", \
+                  "0.1320858238, 0.1410811211, 0.1577737247, 0.1911491529, 0.2664558033, 0.4462196272, 0.8783049677", \
+                  "0.1423348136, 0.1522639512, 0.1699640584, 0.2039768324, 0.2793285376, 0.4590565847, 0.8913758904", \
+                  "0.1522009303, 0.1640952634, 0.1844151055, 0.2202771211, 0.2959555105, 0.4754708255, 0.9081582056", \
+                  "0.1517184597, 0.1652172849, 0.1880724644, 0.2262474608, 0.3025850302, 0.4819933217, 0.9145310336");
         }
         rise_transition ("delay_template_9x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.4665268125, 0.6507428163, 1.075371408, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01657152871, 0.02371370498, 0.04067857381, 0.08279256989, 0.187425605, 0.4417846365, 1.056771223", \
-                  "0.01658153061, 0.02372169511, 0.04065914344, 0.08284664994, 0.1873580984, 0.441782049, 1.056777599", \
-                  "0.01663062418, 0.02374356285, 0.04071096245, 0.08286099467, 0.1874585915, 0.4416388049, 1.056776155", \
-                  "0.01759511072, 0.02470051161, 0.0413757909, 0.08310264085, 0.1873577179, 0.4417415971, 1.056724262", \
-                  "0.02029152549, 0.02718967356, 0.04348376458, 0.08447847862, 0.1881167662, 0.4417833001, 1.056764667", \
-                  "0.02371449754, 0.03038143, 0.04596248194, 0.08579787958, 0.1887173438, 0.4422358942, 1.056791298", \
-                  "0.02699588776, 0.03366481632, 0.04867706407, 0.08731706363, 0.1890515867, 0.4426643359, 1.057087884", \
-                  "0.03352733235, 0.0408169441, 0.05533558832, 0.0914249857, 0.1903915501, 0.4429188586, 1.057575864", \
-                  "0.03893353922, 0.04702272252, 0.06194592837, 0.09621198438, 0.1921701552, 0.4433831999, 1.057949971");
+          values ("0.01657010453, 0.02371277574, 0.0406629939, 0.08284145332, 0.1874540238, 0.441691952, 1.056744772", \
+                  "0.01658483037, 0.02370663529, 0.04066526737, 0.08285929642, 0.1873781198, 0.4417336805, 1.056783648", \
+                  "0.01661350882, 0.02376094269, 0.04067884284, 0.08286848378, 0.1874326541, 0.4416605684, 1.056757848", \
+                  "0.0175942036, 0.02470275986, 0.04137840849, 0.08310173327, 0.1873413179, 0.4417076359, 1.056745", \
+                  "0.02030845579, 0.02719599882, 0.04344898513, 0.08450881165, 0.1881208922, 0.4417911583, 1.056765946", \
+                  "0.02373319921, 0.03038936089, 0.04596900303, 0.08583655353, 0.1886933278, 0.4422384063, 1.056791848", \
+                  "0.02701701673, 0.0336612524, 0.04867495159, 0.08731598874, 0.1891236867, 0.4426639003, 1.05709686", \
+                  "0.03355415829, 0.04082494732, 0.05533536373, 0.0914481489, 0.1902794997, 0.4430026947, 1.057573494", \
+                  "0.03895153816, 0.04703781543, 0.06193442071, 0.09617057084, 0.1922176106, 0.4433038765, 1.057957301");
         }
         cell_fall ("delay_template_9x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.4665268125, 0.6507428163, 1.075371408, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.06506464215, 0.07001367339, 0.07910664746, 0.09597627358, 0.1303200481, 0.2088201546, 0.3973663427", \
-                  "0.07056320762, 0.07550802396, 0.08459958971, 0.1014757689, 0.1358248693, 0.2143320199, 0.4028722861", \
-                  "0.08395769901, 0.0888820102, 0.09794348339, 0.1148186031, 0.149189201, 0.2277123956, 0.4162591904", \
-                  "0.1157757684, 0.1206649213, 0.1296918858, 0.1465946877, 0.1810402707, 0.2596300235, 0.4482043704", \
-                  "0.1768855673, 0.1827857515, 0.1929661002, 0.211000902, 0.2464000294, 0.3251860376, 0.5137698261", \
-                  "0.2300417076, 0.2370858857, 0.2488729726, 0.2684064643, 0.3048833336, 0.3844848391, 0.5731772856", \
-                  "0.2742933615, 0.2822851466, 0.295523669, 0.3166579146, 0.3542428098, 0.4341074119, 0.6232819244", \
-                  "0.3590974734, 0.3687731309, 0.3846939394, 0.409331195, 0.4496202251, 0.5304322389, 0.7195418449", \
-                  "0.4311534742, 0.4420811081, 0.4600703799, 0.4876286171, 0.5307464116, 0.6127382584, 0.8016894621");
+          values ("0.06506380925, 0.07001294952, 0.07910575435, 0.09597540015, 0.1303193, 0.2088217401, 0.3973651489", \
+                  "0.07056265413, 0.0755074069, 0.08459853981, 0.1014747976, 0.1358242044, 0.2143331747, 0.4028679115", \
+                  "0.08395710621, 0.08888116509, 0.09794269231, 0.1148176096, 0.1491882969, 0.2277103287, 0.416259893", \
+                  "0.1157744598, 0.1206638675, 0.1296906868, 0.1465931647, 0.1810397835, 0.2596290485, 0.4482006599", \
+                  "0.1768865441, 0.1827865195, 0.192964989, 0.2110005161, 0.2463994487, 0.3251855225, 0.5137693339", \
+                  "0.2300424168, 0.2370865654, 0.2488730658, 0.2684063675, 0.3048827599, 0.384482249, 0.5731763135", \
+                  "0.2742954482, 0.2822852406, 0.295525521, 0.3166574809, 0.3542426363, 0.4341054669, 0.6232818041", \
+                  "0.3590983299, 0.3687724799, 0.3846920712, 0.409332844, 0.4496209223, 0.530433039, 0.7195441113", \
+                  "0.4311546389, 0.4420815267, 0.4600652792, 0.4876225606, 0.5307504527, 0.6127377755, 0.8016750937");
         }
         fall_transition ("delay_template_9x7") {
           index_1 ("0.01, 0.023050581, 0.05313292846, 0.1224744871, 0.2823108087, 0.4665268125, 0.6507428163, 1.075371408, 1.5");
           index_2 ("0.0005, 0.001209135588, 0.002924017738, 0.007071067812, 0.01709975947, 0.04135185542, 0.1");
-          values ("0.01168506351, 0.01502064034, 0.02228923076, 0.03881386964, 0.07897330987, 0.1797133939, 0.4271279803", \
-                  "0.01168555627, 0.01501870939, 0.0222922927, 0.03882836009, 0.07895147909, 0.1797644782, 0.4272311273", \
-                  "0.01168402465, 0.01503449641, 0.02231882636, 0.03883260609, 0.07898283785, 0.1797372073, 0.4272301679", \
-                  "0.01186783065, 0.01521344978, 0.02248671296, 0.03894271884, 0.07896897663, 0.1797966617, 0.4273052606", \
-                  "0.01619875424, 0.01940013825, 0.02611306545, 0.04176251701, 0.08063156192, 0.1801396709, 0.4273404274", \
-                  "0.02066689128, 0.02417376525, 0.03074569715, 0.04548041832, 0.0831670638, 0.181651168, 0.4275560288", \
-                  "0.02446002797, 0.02831473861, 0.0351226022, 0.04927262276, 0.08557188563, 0.182860553, 0.4284086699", \
-                  "0.03152681767, 0.03610542911, 0.04370752447, 0.05758017934, 0.09132390077, 0.1850754467, 0.4295652995", \
-                  "0.03715038182, 0.04231464126, 0.05067108314, 0.06502176069, 0.09712190939, 0.1877359094, 0.4301665788");
+          values ("0.01168706132, 0.01502044939, 0.02229154046, 0.03881252618, 0.0789784198, 0.1796847853, 0.4271592077", \
+                  "0.01168579326, 0.01502266214, 0.02229484261, 0.03881925714, 0.07897730977, 0.179750051, 0.4272472801", \
+                  "0.0116856927, 0.01503636915, 0.02231818245, 0.03883198378, 0.07898310123, 0.1797202858, 0.42720751", \
+                  "0.01186889085, 0.01521287582, 0.02248646603, 0.03893935587, 0.07899862146, 0.1797890321, 0.4272929899", \
+                  "0.01619723247, 0.01940015268, 0.02611348564, 0.04176304064, 0.08063536051, 0.1801396707, 0.4273404243", \
+                  "0.02066746771, 0.0241768166, 0.03074582448, 0.04547818327, 0.08316953066, 0.1816519806, 0.4275561046", \
+                  "0.02445790977, 0.02831668459, 0.0351309072, 0.04926493087, 0.08555796732, 0.1828404454, 0.4284069107", \
+                  "0.03153153963, 0.03610519844, 0.04370991961, 0.05758948296, 0.09131595113, 0.1850956196, 0.4295653299", \
+                  "0.03715067665, 0.04230870151, 0.05065860487, 0.06500225762, 0.09711241577, 0.1876635473, 0.4302783803");
         }
       }
     }

@@ -142,24 +142,54 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
             }
             let t = &measured.tables;
             max_capacitance = Some(t.loads.last().copied().unwrap_or(0.0).max(max_capacitance.unwrap_or(0.0)));
-            let table = |kind: &str, edge: usize, delay: bool| Table {
+            let table = |kind: &str, values: Vec<Vec<f64>>| Table {
                 kind: kind.to_string(),
                 index_1: t.slews.clone(),
                 index_2: t.loads.clone(),
-                values: t.results[edge]
-                    .iter()
-                    .map(|row| row.iter().map(|r| if delay { r.delay } else { r.slew }).collect())
-                    .collect(),
+                values,
                 sigma_type: None,
             };
-            timing.push(Timing {
+            let edge_tables = |rising: bool, values: Vec<Vec<(f64, f64)>>| {
+                let (delay, slew) = if rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+                vec![
+                    table(delay, values.iter().map(|row| row.iter().map(|pair| pair.0).collect()).collect()),
+                    table(slew, values.iter().map(|row| row.iter().map(|pair| pair.1).collect()).collect()),
+                ]
+            };
+            let pairs = |results: &Vec<Vec<crate::arcs::run::EdgeResult>>| -> Vec<Vec<(f64, f64)>> {
+                results.iter().map(|row| row.iter().map(|r| (r.delay, r.slew)).collect()).collect()
+            };
+            let timing_group = |when: Option<String>, tables: Vec<Table>| Timing {
                 related_pin: arc.related.clone(),
                 timing_type: arc.timing_type.clone(),
                 timing_sense: arc.timing_sense.clone(),
-                when: arc.when.clone(),
-                sdf_cond: arc.when.clone(),
-                tables: vec![table("cell_rise", 0, true), table("rise_transition", 0, false), table("cell_fall", 1, true), table("fall_transition", 1, false)],
-            });
+                sdf_cond: when.clone(),
+                when,
+                tables,
+            };
+
+            // one group for each side state, then one without when that holds the slowest state
+            if arc.states.is_empty() {
+                let tables = t.edges.iter().flat_map(|edge| edge_tables(edge.rising, pairs(&edge.results))).collect();
+                timing.push(timing_group(arc.when.clone(), tables));
+            } else {
+                for state in &arc.states {
+                    let tables = t
+                        .edges
+                        .iter()
+                        .filter(|edge| edge.when.as_deref() == Some(state.when.as_str()))
+                        .flat_map(|edge| edge_tables(edge.rising, pairs(&edge.results)))
+                        .collect();
+                    timing.push(timing_group(Some(state.when.clone()), tables));
+                }
+                let mut tables = Vec::new();
+                for rising in [true, false] {
+                    if let Some(values) = t.slowest(rising) {
+                        tables.extend(edge_tables(rising, values));
+                    }
+                }
+                timing.push(timing_group(None, tables));
+            }
         }
         for (constraint, measured) in spec.constraints.iter().zip(&result.constraints) {
             if constraint.pin != pin.name {

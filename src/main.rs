@@ -9,7 +9,7 @@ use taildelay::characterise::{characterise_cell, liberty_cell, load, store, Cell
 use taildelay::device::table::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
-use taildelay::netlist::{read_library, unique_devices, Cell};
+use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
 use taildelay::solver::Options;
 use taildelay::verify::tables::{Comparison, Quantity};
@@ -68,25 +68,37 @@ enum Verify {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
     },
+    /// Setup, hold and pulse width against ngspice bisection at slews the tables never saw
+    Constraints {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// every unseen point, not one a table
+        #[arg(long)]
+        all: bool,
+    },
 }
 
 struct Context_ {
     specs: Vec<CellSpec>,
     cells: Vec<Cell>,
     header: Header,
+    /// every device of every default cell, so that a subset of cells shares the table cache
+    devices: Vec<DeviceKey>,
 }
 
 fn prepare(names: &[String]) -> Result<Context_> {
-    let specs = default_cells(names)?;
+    let specs = default_cells(&[])?;
     let library = read_library(&taildelay::kit::cell_spice()?)?;
     let cells = specs.iter().map(|spec| library.cell(&spec.name)).collect::<Result<Vec<_>>>()?;
+    let devices = unique_devices(&cells);
+    let wanted: Vec<String> = default_cells(names)?.into_iter().map(|spec| spec.name).collect();
+    let (specs, cells): (Vec<CellSpec>, Vec<Cell>) = specs.into_iter().zip(cells).filter(|(spec, _)| wanted.contains(&spec.name)).unzip();
     let header = read_header(&taildelay::kit::typical_liberty()?)?;
-    Ok(Context_ { specs, cells, header })
+    Ok(Context_ { specs, cells, header, devices })
 }
 
-fn tables(build_folder: &Path, cells: &[Cell]) -> Result<TableSet> {
-    let keys = unique_devices(cells);
-    build(&keys, &build_folder.join("runs"), true)
+fn tables(build_folder: &Path, context: &Context_) -> Result<TableSet> {
+    build(&context.devices, &build_folder.join("runs"), true)
 }
 
 fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> Result<Vec<CellResult>> {
@@ -117,7 +129,7 @@ fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
     for result in results {
         for arc in &result.arcs {
             let t = &arc.tables;
-            let drift = t.results.iter().flatten().flatten().map(|r| r.drift).fold(0.0, f64::max);
+            let drift = t.edges.iter().flat_map(|edge| edge.results.iter().flatten()).map(|r| r.drift).fold(0.0, f64::max);
             text += &format!(
                 "| {} | {}-{} | {}x{} | {} | {:.3} | {} | {:.3} | {:.1} |\n",
                 result.name,
@@ -234,12 +246,12 @@ fn main() -> Result<()> {
     match &command.action {
         Action::Tables { cells } => {
             let context = prepare(cells)?;
-            let set = tables(&command.build, &context.cells)?;
+            let set = tables(&command.build, &context)?;
             eprintln!("tables: {} devices, key {}", set.tables.len(), set.key);
         }
         Action::Characterise { cells } => {
             let context = prepare(cells)?;
-            let set = tables(&command.build, &context.cells)?;
+            let set = tables(&command.build, &context)?;
             characterise(&command.build, &context, &set)?;
         }
         Action::Liberty { cells } => {
@@ -248,13 +260,13 @@ fn main() -> Result<()> {
         }
         Action::Run { cells } => {
             let context = prepare(cells)?;
-            let set = tables(&command.build, &context.cells)?;
+            let set = tables(&command.build, &context)?;
             characterise(&command.build, &context, &set)?;
             liberty(&command.build, &context)?;
         }
         Action::Bench { repeats } => {
             let context = prepare(&[])?;
-            let set = tables(&command.build, &context.cells)?;
+            let set = tables(&command.build, &context)?;
             let (spec, cell) = context
                 .specs
                 .iter()
@@ -279,8 +291,35 @@ fn main() -> Result<()> {
         Action::Verify { what } => match what {
             Verify::Tables { cells } => {
                 let context = prepare(cells)?;
-                let set = tables(&command.build, &context.cells)?;
+                let set = tables(&command.build, &context)?;
                 verify_tables(&command.build, &set)?;
+            }
+            Verify::Constraints { cells, all } => {
+                let context = prepare(cells)?;
+                let set = tables(&command.build, &context)?;
+                let setups: Vec<Setup> = context
+                    .specs
+                    .iter()
+                    .zip(&context.cells)
+                    .map(|(spec, cell)| Setup {
+                        spec,
+                        cell,
+                        tables: &set,
+                        header: &context.header,
+                        thresholds: thresholds(&context.header),
+                        supply: context.header.nom_voltage,
+                        options: Options::default(),
+                    })
+                    .collect();
+                let report = taildelay::verify::constraints::verify_constraints(&setups, &command.build.join("runs"), *all, true)?;
+                let folder = command.build.join("reports");
+                std::fs::create_dir_all(&folder)?;
+                std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;
+                println!("{}", report.markdown());
+                if !report.passed() {
+                    bail!("verify constraints failed; see {}", folder.join("verify_constraints.md").display());
+                }
+                eprintln!("verify constraints: every point within 5 % or 2 ps of ngspice");
             }
         },
     }

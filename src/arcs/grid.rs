@@ -34,13 +34,21 @@ pub fn allowed(value: f64) -> f64 {
     (0.05 * value.abs()).max(2e-12)
 }
 
-/// Delay and slew of both output edges of one arc on its final grid
+/// One output edge of one side state on the arc's grid
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
+pub struct EdgeTable {
+    pub when: Option<String>,
+    pub rising: bool,
+    /// [slew][load]
+    pub results: Vec<Vec<EdgeResult>>,
+}
+
+/// Every state and edge of one arc on its final grid
 #[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
 pub struct ArcTables {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    /// [rise, fall][slew][load]
-    pub results: [Vec<Vec<EdgeResult>>; 2],
+    pub edges: Vec<EdgeTable>,
     /// worst between-point error on the final grid, as a share of the bound, and where
     pub worst_between: f64,
     pub worst_between_at: String,
@@ -49,13 +57,39 @@ pub struct ArcTables {
     pub added_loads: usize,
 }
 
-type Key = (bool, u64, u64);
-
-fn key(rising: bool, slew: f64, load: f64) -> Key {
-    (rising, slew.to_bits(), load.to_bits())
+impl ArcTables {
+    /// The slowest state of an edge at every point: the largest delay and the largest slew
+    pub fn slowest(&self, rising: bool) -> Option<Vec<Vec<(f64, f64)>>> {
+        slowest(&self.edges.iter().filter(|edge| edge.rising == rising).map(|edge| &edge.results).collect::<Vec<_>>())
+    }
 }
 
-/// Characterise an arc on its grid, adding points where the between-point error needs them
+/// Largest delay and largest slew over the states, point by point
+pub fn slowest(states: &[&Vec<Vec<EdgeResult>>]) -> Option<Vec<Vec<(f64, f64)>>> {
+    let first = states.first()?;
+    Some(
+        (0..first.len())
+            .map(|i| {
+                (0..first[i].len())
+                    .map(|j| {
+                        let delay = states.iter().map(|state| state[i][j].delay).fold(f64::NEG_INFINITY, f64::max);
+                        let slew = states.iter().map(|state| state[i][j].slew).fold(f64::NEG_INFINITY, f64::max);
+                        (delay, slew)
+                    })
+                    .collect()
+            })
+            .collect(),
+    )
+}
+
+type Key = (usize, bool, u64, u64);
+
+fn key(state: usize, rising: bool, slew: f64, load: f64) -> Key {
+    (state, rising, slew.to_bits(), load.to_bits())
+}
+
+/// Characterise every state of an arc on a common grid, adding points where the between-point error of any
+/// state, or of the slowest state, needs them
 pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Vec<f64>, progress: bool) -> Result<ArcTables> {
     let mut slews = slews;
     let mut loads = loads;
@@ -63,72 +97,88 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
     let shifts = BTreeMap::new();
     let (mut added_slews, mut added_loads) = (0, 0);
     let name = arc.name();
+    let states = arc.states();
+    let edges: Vec<(usize, bool)> = states
+        .iter()
+        .enumerate()
+        .flat_map(|(index, state)| [true, false].into_iter().filter(move |&rising| state.plan(rising).is_some()).map(move |rising| (index, rising)))
+        .collect();
 
-    let run_all = |wanted: Vec<(bool, f64, f64)>, done: &mut BTreeMap<Key, EdgeResult>| -> Result<()> {
-        let fresh: Vec<(bool, f64, f64)> = wanted.into_iter().filter(|&(r, s, l)| !done.contains_key(&key(r, s, l))).collect();
+    let run_all = |wanted: Vec<(usize, bool, f64, f64)>, done: &mut BTreeMap<Key, EdgeResult>| -> Result<()> {
+        let fresh: Vec<(usize, bool, f64, f64)> = wanted.into_iter().filter(|&(k, r, s, l)| !done.contains_key(&key(k, r, s, l))).collect();
         let results: Vec<Result<EdgeResult>> = fresh
             .par_iter()
-            .map(|&(rising, slew, load)| setup.run_edge(&name, &arc.pin, rising, arc.plan(rising), slew, load, &shifts))
+            .map(|&(state, rising, slew, load)| {
+                let plan = states[state].plan(rising).expect("only planned edges are run");
+                let label = match states[state].when {
+                    Some(when) => format!("{} when {}", name, when),
+                    None => name.clone(),
+                };
+                setup.run_edge(&label, &arc.pin, rising, plan, slew, load, &shifts)
+            })
             .collect();
-        for ((rising, slew, load), result) in fresh.into_iter().zip(results) {
-            done.insert(key(rising, slew, load), result?);
+        for ((state, rising, slew, load), result) in fresh.into_iter().zip(results) {
+            done.insert(key(state, rising, slew, load), result?);
         }
         Ok(())
     };
 
     loop {
-        // every grid point and every between point
+        // every grid point and every between point of every state
         let mut wanted = Vec::new();
-        for rising in [true, false] {
+        for &(state, rising) in &edges {
             for &slew in &slews {
                 for &load in &loads {
-                    wanted.push((rising, slew, load));
+                    wanted.push((state, rising, slew, load));
                 }
             }
             for i in 0..slews.len() - 1 {
                 for j in 0..loads.len() - 1 {
-                    wanted.push((rising, (slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0));
+                    wanted.push((state, rising, (slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0));
                 }
             }
         }
         run_all(wanted, &mut done)?;
 
-        // between-point error of each grid cell
-        let table = |rising: bool, delay: bool| -> Vec<Vec<f64>> {
-            slews
-                .iter()
-                .map(|&s| {
-                    loads
-                        .iter()
-                        .map(|&l| {
-                            let result = &done[&key(rising, s, l)];
-                            if delay {
-                                result.delay
-                            } else {
-                                result.slew
-                            }
-                        })
-                        .collect()
-                })
-                .collect()
+        // tables to judge: each state's edge, and the slowest of the states where there are several
+        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| {
+            let result = &done[&key(state, rising, s, l)];
+            if delay {
+                result.delay
+            } else {
+                result.slew
+            }
         };
+        let mut judged: Vec<(String, Vec<usize>, bool)> = Vec::new();
+        for &(state, rising) in &edges {
+            judged.push((states[state].when.unwrap_or("").to_string(), vec![state], rising));
+        }
+        if states.len() > 1 {
+            for rising in [true, false] {
+                let all: Vec<usize> = edges.iter().filter(|edge| edge.1 == rising).map(|edge| edge.0).collect();
+                if !all.is_empty() {
+                    judged.push(("slowest state".to_string(), all, rising));
+                }
+            }
+        }
         let mut worst = 0.0f64;
         let mut worst_at = String::new();
         let mut failing: Vec<(usize, usize)> = Vec::new();
-        for rising in [true, false] {
+        for (label, members, rising) in &judged {
             for delay in [true, false] {
-                let values = table(rising, delay);
+                let pick = |s: f64, l: f64| members.iter().map(|&state| value(state, *rising, s, l, delay)).fold(f64::NEG_INFINITY, f64::max);
+                let values: Vec<Vec<f64>> = slews.iter().map(|&s| loads.iter().map(|&l| pick(s, l)).collect()).collect();
                 for i in 0..slews.len() - 1 {
                     for j in 0..loads.len() - 1 {
                         let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
-                        let result = &done[&key(rising, s, l)];
-                        let simulated = if delay { result.delay } else { result.slew };
+                        let simulated = pick(s, l);
                         let share = (bilinear(&slews, &loads, &values, s, l) - simulated).abs() / allowed(simulated);
                         if share > worst {
                             worst = share;
                             worst_at = format!(
-                                "{} {} at slew {:.1} ps, load {:.2} fF",
-                                if rising { "rise" } else { "fall" },
+                                "{}{} {} at slew {:.1} ps, load {:.2} fF",
+                                if label.is_empty() { String::new() } else { format!("{}: ", label) },
+                                if *rising { "rise" } else { "fall" },
                                 if delay { "delay" } else { "slew" },
                                 s * 1e12,
                                 l * 1e15
@@ -153,13 +203,18 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
             );
         }
         if failing.is_empty() || (added_slews >= MOST_ADDED && added_loads >= MOST_ADDED) {
-            let results = [true, false].map(|rising| {
-                slews.iter().map(|&s| loads.iter().map(|&l| done[&key(rising, s, l)].clone()).collect()).collect()
-            });
+            let tables = edges
+                .iter()
+                .map(|&(state, rising)| EdgeTable {
+                    when: states[state].when.map(str::to_string),
+                    rising,
+                    results: slews.iter().map(|&s| loads.iter().map(|&l| done[&key(state, rising, s, l)].clone()).collect()).collect(),
+                })
+                .collect();
             return Ok(ArcTables {
                 slews,
                 loads,
-                results,
+                edges: tables,
                 worst_between: worst,
                 worst_between_at: worst_at,
                 runs: done.len(),
@@ -168,32 +223,37 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
             });
         }
 
-        // split each failing cell along the axis whose own midpoints interpolate worse
+        // split each failing cell along the axis whose own midpoints interpolate worse, over every state
         let mut probes = Vec::new();
         for &(i, j) in &failing {
             let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
-            for rising in [true, false] {
-                probes.push((rising, s, loads[j]));
-                probes.push((rising, slews[i], l));
+            for &(state, rising) in &edges {
+                probes.push((state, rising, s, loads[j]));
+                probes.push((state, rising, slews[i], l));
             }
         }
         run_all(probes, &mut done)?;
+        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| {
+            let result = &done[&key(state, rising, s, l)];
+            if delay {
+                result.delay
+            } else {
+                result.slew
+            }
+        };
         let mut new_slews = Vec::new();
         let mut new_loads = Vec::new();
         for &(i, j) in &failing {
             let (s, l) = ((slews[i] + slews[i + 1]) / 2.0, (loads[j] + loads[j + 1]) / 2.0);
             let mut along_slew = 0.0f64;
             let mut along_load = 0.0f64;
-            for rising in [true, false] {
-                let pick = |result: &EdgeResult| [result.delay, result.slew];
-                let a = pick(&done[&key(rising, slews[i], loads[j])]);
-                let b = pick(&done[&key(rising, slews[i + 1], loads[j])]);
-                let c = pick(&done[&key(rising, slews[i], loads[j + 1])]);
-                let m_slew = pick(&done[&key(rising, s, loads[j])]);
-                let m_load = pick(&done[&key(rising, slews[i], l)]);
-                for k in 0..2 {
-                    along_slew = along_slew.max(((a[k] + b[k]) / 2.0 - m_slew[k]).abs() / allowed(m_slew[k]));
-                    along_load = along_load.max(((a[k] + c[k]) / 2.0 - m_load[k]).abs() / allowed(m_load[k]));
+            for &(state, rising) in &edges {
+                for delay in [true, false] {
+                    let at = |s: f64, l: f64| value(state, rising, s, l, delay);
+                    let (a, b, c) = (at(slews[i], loads[j]), at(slews[i + 1], loads[j]), at(slews[i], loads[j + 1]));
+                    let (m_slew, m_load) = (at(s, loads[j]), at(slews[i], l));
+                    along_slew = along_slew.max(((a + b) / 2.0 - m_slew).abs() / allowed(m_slew));
+                    along_load = along_load.max(((a + c) / 2.0 - m_load).abs() / allowed(m_load));
                 }
             }
             if (along_slew >= along_load || along_slew > BETWEEN_SHARE / 2.0) && added_slews < MOST_ADDED && !new_slews.contains(&s) {
@@ -253,6 +313,22 @@ mod tests {
         assert!((allowed(10e-12) - 2e-12).abs() < 1e-18, "2 ps floor");
         assert!((allowed(40e-12) - 2e-12).abs() < 1e-18, "equal at 40 ps");
         assert!((allowed(-100e-12) - 5e-12).abs() < 1e-18);
+    }
+
+    fn result(delay: f64, slew: f64) -> EdgeResult {
+        EdgeResult { delay, slew, drift: 0.0, drift_node: String::new(), steps: 0 }
+    }
+
+    #[test]
+    fn slowest_state_in_either_order() {
+        let first = vec![vec![result(10.0, 5.0), result(30.0, 1.0)]];
+        let second = vec![vec![result(12.0, 4.0), result(20.0, 2.0)]];
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let picked = slowest(&states).unwrap();
+            assert_eq!(picked[0][0], (12.0, 5.0));
+            assert_eq!(picked[0][1], (30.0, 2.0));
+        }
+        assert!(slowest(&[]).is_none());
     }
 
     #[test]

@@ -64,8 +64,39 @@ pub struct ArcSpec {
     pub timing_type: String,
     pub timing_sense: Option<String>,
     pub when: Option<String>,
-    pub rise: EdgePlan,
-    pub fall: EdgePlan,
+    /// plans of the output's rising and falling edge; an edge the arc never makes has none
+    pub rise: Option<EdgePlan>,
+    pub fall: Option<EdgePlan>,
+    /// side states, each written with its `when`, in place of rise and fall
+    #[serde(default, rename = "state")]
+    pub states: Vec<StateSpec>,
+}
+
+/// One side state of an arc
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StateSpec {
+    pub when: String,
+    pub rise: Option<EdgePlan>,
+    pub fall: Option<EdgePlan>,
+}
+
+/// One side state as characterised: its `when` (none for a plain arc) and its plans
+#[derive(Clone, Debug)]
+pub struct State<'s> {
+    pub when: Option<&'s str>,
+    pub rise: Option<&'s EdgePlan>,
+    pub fall: Option<&'s EdgePlan>,
+}
+
+impl<'s> State<'s> {
+    pub fn plan(&self, rising: bool) -> Option<&'s EdgePlan> {
+        if rising {
+            self.rise
+        } else {
+            self.fall
+        }
+    }
 }
 
 /// Inputs start at `start` from a DC operating point, each pin of `preset` toggles in turn, and
@@ -83,12 +114,18 @@ impl ArcSpec {
         format!("{}-{}", self.related, self.pin)
     }
 
-    pub fn plan(&self, rising: bool) -> &EdgePlan {
-        if rising {
-            &self.rise
+    /// The side states; an arc without states is one state of its own `when`
+    pub fn states(&self) -> Vec<State<'_>> {
+        if self.states.is_empty() {
+            vec![State { when: self.when.as_deref(), rise: self.rise.as_ref(), fall: self.fall.as_ref() }]
         } else {
-            &self.fall
+            self.states.iter().map(|state| State { when: Some(state.when.as_str()), rise: state.rise.as_ref(), fall: state.fall.as_ref() }).collect()
         }
+    }
+
+    /// The first state's plan of an edge
+    pub fn plan(&self, rising: bool) -> &EdgePlan {
+        self.states().into_iter().find_map(|state| state.plan(rising)).expect("checked: every arc has a plan of each edge it names")
     }
 }
 
@@ -136,14 +173,25 @@ impl CellSpec {
             if !inputs.contains(&arc.related.as_str()) || !outputs.contains(&arc.pin.as_str()) {
                 bail!("arc {} joins no input to an output", arc.name());
             }
-            for (rising, plan) in [(true, &arc.rise), (false, &arc.fall)] {
-                let what = format!("arc {} {}", arc.name(), if rising { "rise" } else { "fall" });
-                check_levels(&plan.start, &what)?;
-                if plan.edge != arc.related {
-                    bail!("{}: the measured edge is on {}, not on {}", what, plan.edge, arc.related);
-                }
-                if let Some(stranger) = plan.preset.iter().find(|pin| !inputs.contains(&pin.as_str())) {
-                    bail!("{}: preset toggles {}, which is not an input", what, stranger);
+            if !arc.states.is_empty() && (arc.rise.is_some() || arc.fall.is_some() || arc.when.is_some()) {
+                bail!("arc {} has side states and plans or a when of its own", arc.name());
+            }
+            let states = arc.states();
+            let edges = |state: &State| [state.rise.is_some(), state.fall.is_some()];
+            if edges(&states[0]) == [false, false] || states.iter().any(|state| edges(state) != edges(&states[0])) {
+                bail!("arc {}: every state must plan the same edges, and at least one", arc.name());
+            }
+            for state in &states {
+                for rising in [true, false] {
+                    let Some(plan) = state.plan(rising) else { continue };
+                    let what = format!("arc {} {} {}", arc.name(), state.when.unwrap_or(""), if rising { "rise" } else { "fall" });
+                    check_levels(&plan.start, &what)?;
+                    if plan.edge != arc.related {
+                        bail!("{}: the measured edge is on {}, not on {}", what, plan.edge, arc.related);
+                    }
+                    if let Some(stranger) = plan.preset.iter().find(|pin| !inputs.contains(&pin.as_str())) {
+                        bail!("{}: preset toggles {}, which is not an input", what, stranger);
+                    }
                 }
             }
         }

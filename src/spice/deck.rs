@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 pub const DC_SWEEP: &str = include_str!("../../decks/dc_sweep.sp");
 pub const OP_CHECK: &str = include_str!("../../decks/op_check.sp");
 pub const ARC_TRAN: &str = include_str!("../../decks/arc_tran.sp");
+pub const CONSTRAINT_TRIAL: &str = include_str!("../../decks/constraint_trial.sp");
 
 /// Fill every {{name}} of a template; a missing or unused value is an error
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {

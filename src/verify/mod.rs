@@ -1,3 +1,4 @@
 //! Comparisons against ngspice
 
+pub mod constraints;
 pub mod tables;

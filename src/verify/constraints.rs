@@ -1,0 +1,738 @@
+//! Constraint check against ngspice
+
+use crate::arcs::constraint::{bisect, Bisection, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
+use crate::arcs::grid::geometric;
+use crate::arcs::run::{Setup, HELD_VOLTS};
+use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
+use crate::measure::Trace;
+use crate::spice::arc_deck::{parse_wrdata, Waves, STEP};
+use crate::spice::deck::{number, render, CONSTRAINT_TRIAL};
+use crate::spice::pipe::Session;
+use crate::spice::runner::model_library;
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Mutex, PoisonError};
+use std::time::Instant;
+
+// bound, as a share of the ngspice value or a floor, whichever is larger
+pub const SHARE: f64 = 0.05;
+pub const FLOOR: f64 = 2e-12;
+
+/// Load on every output, the lightest of the characterisation grid
+pub const LOAD: f64 = LOAD_FIRST;
+/// Largest time step of an ngspice trial
+pub const MAX_STEP: f64 = 5e-12;
+/// Each corner of an input's PWL must show in ngspice's trace within this
+pub const INPUT_VOLTS: f64 = 1e-3;
+/// Name of the wrdata file of a trial inside its worker's folder
+pub const TRIAL_FILE: &str = "trial.txt";
+
+/// The larger of the share of the ngspice value and the floor
+pub fn bound(ngspice: f64) -> f64 {
+    (SHARE * ngspice.abs()).max(FLOOR)
+}
+
+pub fn within(solver: f64, ngspice: f64) -> bool {
+    (solver - ngspice).abs() <= bound(ngspice)
+}
+
+/// Geometric midpoints between neighbouring slews of the constraint grid
+pub fn off_grid_slews() -> Vec<f64> {
+    geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_POINTS).windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
+}
+
+/// (related, constrained) slews that the tables never saw; a pulse width has one axis, so both are the same
+pub fn check_slews(kind: Kind) -> Vec<(f64, f64)> {
+    let slews = off_grid_slews();
+    if kind == Kind::Pulse {
+        return slews.iter().map(|&slew| (slew, slew)).collect();
+    }
+    slews.iter().flat_map(|&related| slews.iter().map(move |&constrained| (related, constrained))).collect()
+}
+
+fn saved_nodes(setup: &Setup) -> Vec<String> {
+    let spec = setup.spec;
+    spec.outputs()
+        .iter()
+        .map(|pin| pin.to_lowercase())
+        .chain(spec.storage_nodes.iter().map(|node| format!("xdut.{}", node.to_lowercase())))
+        .chain(spec.inputs().iter().map(|pin| pin.to_lowercase()))
+        .collect()
+}
+
+/// Outputs and storage nodes, which must sit at a rail when the first event starts
+fn held_nodes(setup: &Setup) -> Vec<String> {
+    let spec = setup.spec;
+    spec.outputs()
+        .iter()
+        .map(|pin| pin.to_lowercase())
+        .chain(spec.storage_nodes.iter().map(|node| format!("xdut.{}", node.to_lowercase())))
+        .collect()
+}
+
+/// The cell with every input on a PWL stub and `load` on every output
+pub fn trial_deck(setup: &Setup, load: f64) -> Result<String> {
+    let spec = setup.spec;
+    let ports = &setup.cell.ports;
+    if !(load > 0.0) {
+        bail!("load {:e} F is not a capacitance", load);
+    }
+
+    // check the ports against the description
+    let pins: Vec<&str> = spec.inputs().into_iter().chain(spec.outputs()).collect();
+    for port in ports {
+        if !["VPWR", "VPB", "VGND", "VNB"].contains(&port.as_str()) && !pins.contains(&port.as_str()) {
+            bail!("port {} of {} is neither a supply nor a described pin", port, setup.cell.name);
+        }
+    }
+    for pin in pins.iter().copied().chain(["VPWR", "VPB", "VGND", "VNB"]) {
+        if !ports.iter().any(|port| port == pin) {
+            bail!("{} is not a port of {}", pin, setup.cell.name);
+        }
+    }
+
+    let sources: Vec<String> = spec.inputs().iter().map(|pin| format!("vin_{0} {0} 0 pwl(0 0)", pin.to_lowercase())).collect();
+    let loads: Vec<String> = spec.outputs().iter().map(|pin| format!("cload_{0} {0} 0 {1}", pin.to_lowercase(), number(load))).collect();
+    let saves: Vec<String> = saved_nodes(setup).iter().map(|node| format!("v({})", node)).collect();
+    let netlist = crate::kit::cell_spice()?;
+    if !netlist.is_file() {
+        bail!("kit cell netlist {} is missing", netlist.display());
+    }
+    let mut values = BTreeMap::new();
+    values.insert("models", model_library()?.display().to_string());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("ports", ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
+    values.insert("cell", setup.cell.name.clone());
+    values.insert("supply", number(setup.supply));
+    values.insert("sources", sources.join("\n"));
+    values.insert("loads", loads.join("\n"));
+    values.insert("saves", saves.join(" "));
+    render(CONSTRAINT_TRIAL, &values)
+}
+
+pub fn stop_time(stimulus: &TrialStimulus) -> f64 {
+    stimulus.last_end + OBSERVE
+}
+
+/// Commands of one trial: every input's PWL replaced, the transient, its output written, the plot freed
+pub fn trial_commands(setup: &Setup, stimulus: &TrialStimulus) -> Result<String> {
+    let inputs = setup.spec.inputs();
+    if let Some(stranger) = stimulus.waves.keys().find(|pin| !inputs.contains(&pin.as_str())) {
+        bail!("{} is not an input of {}", stranger, setup.spec.name);
+    }
+    let mut text = String::new();
+    for pin in inputs {
+        let wave = stimulus.waves.get(pin).with_context(|| format!("the trial gives no waveform for {}", pin))?;
+        if wave.points.is_empty() {
+            bail!("input {} has no waveform", pin);
+        }
+        if let Some(pair) = wave.points.windows(2).find(|pair| !(pair[1].0 > pair[0].0)) {
+            bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
+        }
+        let points: Vec<String> = wave.points.iter().map(|(time, volts)| format!("{:e} {:e}", time, volts)).collect();
+        let _ = writeln!(text, "alter @vin_{}[pwl] = [ {} ]", pin.to_lowercase(), points.join(" "));
+    }
+    let saves: Vec<String> = saved_nodes(setup).iter().map(|node| format!("v({})", node)).collect();
+    let _ = writeln!(text, "set wr_singlescale\nset wr_vecnames");
+    let _ = writeln!(text, "tran {} {} 0 {}", number(STEP), number(stop_time(stimulus)), number(MAX_STEP));
+    let _ = writeln!(text, "wrdata {} {}", TRIAL_FILE, saves.join(" "));
+    let _ = writeln!(text, "destroy all");
+    Ok(text)
+}
+
+/// The output from the first event on, after checking that the run covers the trial, that every input
+/// followed its PWL and that the held nodes sit at a rail when the first event starts
+pub fn read_trial(waves: &Waves, stimulus: &TrialStimulus, output: &str, held: &[String], supply: f64) -> Result<Trace> {
+    let stop = stop_time(stimulus);
+    let last = *waves.time.last().context("the trial wrote no rows")?;
+    if last < stop - STEP {
+        bail!("the trial ends at {:.4} ns, before its stop at {:.4} ns", last * 1e9, stop * 1e9);
+    }
+
+    // every input followed its PWL
+    for (pin, wave) in &stimulus.waves {
+        let trace = waves.trace(&pin.to_lowercase(), 0.0)?;
+        for &(time, volts) in &wave.points {
+            let seen = trace.at(time);
+            if (seen - volts).abs() > INPUT_VOLTS {
+                bail!("input {} is {:.4} V at {:.4} ns, where its PWL gives {:.4} V", pin, seen, time * 1e9, volts);
+            }
+        }
+    }
+
+    // held levels at the first event
+    for node in held {
+        let value = waves.trace(node, 0.0)?.at(stimulus.first_start);
+        let off = value.abs().min((value - supply).abs());
+        if off > HELD_VOLTS {
+            bail!("{} is {:.4} V at the first event in ngspice, {:.2} mV from a rail", node, value, off * 1e3);
+        }
+    }
+    waves.trace(&output.to_lowercase(), stimulus.first_start)
+}
+
+/// One trial in a session whose deck is `trial_deck` of the same cell
+pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus, output: &str) -> Result<Trace> {
+    let path = session.folder().join(TRIAL_FILE);
+
+    // remove the last trial's output, so a run that writes nothing cannot pass for this one
+    match std::fs::remove_file(&path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+            return Err(error).with_context(|| format!("removing {}", path.display()));
+        }
+        _ => {}
+    }
+    session.command(&trial_commands(setup, stimulus)?)?;
+    read_trial_file(&path, stimulus, output, &held_nodes(setup), setup.supply)
+}
+
+/// `read_trial` on a wrdata file
+pub fn read_trial_file(path: &Path, stimulus: &TrialStimulus, output: &str, held: &[String], supply: f64) -> Result<Trace> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let waves = parse_wrdata(&text).with_context(|| format!("parsing {}", path.display()))?;
+    read_trial(&waves, stimulus, output, held, supply).with_context(|| format!("in {}", path.display()))
+}
+
+/// One ngspice session per rayon worker, each in its own folder, started on first use and again when the
+/// worker turns to another deck
+pub struct Workers {
+    root: PathBuf,
+    slots: Vec<Mutex<Option<(String, Session)>>>,
+    loads: AtomicUsize,
+}
+
+impl Workers {
+    pub fn new(root: &Path, count: usize) -> Workers {
+        let slots = (0..count.max(1)).map(|_| Mutex::new(None)).collect();
+        Workers { root: root.to_path_buf(), slots, loads: AtomicUsize::new(0) }
+    }
+
+    fn slot(&self) -> (usize, &Mutex<Option<(String, Session)>>) {
+        let index = rayon::current_thread_index().unwrap_or(0) % self.slots.len();
+        (index, &self.slots[index])
+    }
+
+    /// Run `work` in this worker's session for `deck`
+    pub fn with_session<T>(&self, deck: &str, work: impl FnOnce(&mut Session) -> Result<T>) -> Result<T> {
+        let (index, slot) = self.slot();
+        let mut guard = slot.lock().unwrap_or_else(PoisonError::into_inner);
+        if guard.as_ref().map(|(loaded, _)| loaded.as_str()) != Some(deck) {
+            // stop the old session before the new one takes the folder
+            *guard = None;
+            let session = Session::start(deck, &self.root.join(format!("worker-{}", index)))?;
+            self.loads.fetch_add(1, Ordering::Relaxed);
+            *guard = Some((deck.to_string(), session));
+        }
+        let (_, session) = guard.as_mut().expect("a session was just started");
+        work(session)
+    }
+
+    /// Drop this worker's session, so that the next trial starts afresh
+    pub fn reset(&self) {
+        let (_, slot) = self.slot();
+        *slot.lock().unwrap_or_else(PoisonError::into_inner) = None;
+    }
+
+    pub fn model_loads(&self) -> usize {
+        self.loads.load(Ordering::Relaxed)
+    }
+}
+
+/// One constraint point, by the solver and by ngspice
+#[derive(Clone, Debug)]
+pub struct PointCheck {
+    pub cell: String,
+    pub constraint: String,
+    pub rising: bool,
+    pub related_slew: f64,
+    /// None for a pulse width
+    pub constrained_slew: Option<f64>,
+    pub solver: Option<Bisection>,
+    pub ngspice: Option<Bisection>,
+    pub failure: Option<String>,
+}
+
+impl PointCheck {
+    pub fn error(&self) -> Option<f64> {
+        Some((self.solver.as_ref()?.value - self.ngspice.as_ref()?.value).abs())
+    }
+
+    pub fn bound(&self) -> Option<f64> {
+        Some(bound(self.ngspice.as_ref()?.value))
+    }
+
+    /// Error as a share of the bound
+    pub fn ratio(&self) -> Option<f64> {
+        Some(self.error()? / self.bound()?)
+    }
+
+    pub fn passed(&self) -> bool {
+        match (&self.failure, &self.solver, &self.ngspice) {
+            (None, Some(solver), Some(ngspice)) => within(solver.value, ngspice.value),
+            _ => false,
+        }
+    }
+
+    pub fn place(&self) -> String {
+        let constrained = self.constrained_slew.map(|slew| format!(", constrained slew {:.1} ps", slew * 1e12)).unwrap_or_default();
+        format!(
+            "{} {} {} at related slew {:.1} ps{}",
+            self.cell,
+            self.constraint,
+            if self.rising { "rise" } else { "fall" },
+            self.related_slew * 1e12,
+            constrained
+        )
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct ConstraintsReport {
+    pub points: Vec<PointCheck>,
+    pub all: bool,
+    pub seconds: f64,
+    pub model_loads: usize,
+}
+
+impl ConstraintsReport {
+    /// Every point compared and within its bound; a report without points fails
+    pub fn passed(&self) -> bool {
+        !self.points.is_empty() && self.points.iter().all(PointCheck::passed)
+    }
+
+    /// The compared point with the largest share of its bound
+    pub fn worst(&self) -> Option<&PointCheck> {
+        let mut worst: Option<(&PointCheck, f64)> = None;
+        for point in &self.points {
+            let Some(ratio) = point.ratio() else { continue };
+            if worst.map_or(true, |(_, largest)| ratio > largest || ratio.is_nan()) {
+                worst = Some((point, ratio));
+            }
+        }
+        worst.map(|(point, _)| point)
+    }
+
+    pub fn markdown(&self) -> String {
+        let mut out = String::new();
+        let compared = self.points.iter().filter(|point| point.error().is_some()).count();
+        let failed = self.points.iter().filter(|point| point.failure.is_some()).count();
+        let _ = writeln!(out, "# Constraint check\n");
+        let _ = writeln!(
+            out,
+            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. {} were compared, {} are within their bounds and {} could not be compared, so the check {}. Run time {:.1} s, {} ngspice model loads.\n",
+            self.points.len(),
+            if self.all { "every midpoint" } else { "one point per table" },
+            compared,
+            self.points.iter().filter(|point| point.passed()).count(),
+            failed,
+            if self.passed() { "passed" } else { "FAILED" },
+            self.seconds,
+            self.model_loads
+        );
+        let _ = writeln!(
+            out,
+            "Bound: |solver - ngspice| within {:.0} % of |ngspice| or {:.0} ps, whichever is larger. Outputs carry {:.1} fF; ngspice runs with a {:.0} ps largest step. Trial counts are those of the bisection; each point also runs one reference trial in each simulator.\n",
+            SHARE * 100.0,
+            FLOOR * 1e12,
+            LOAD * 1e15,
+            MAX_STEP * 1e12
+        );
+        match self.worst() {
+            Some(worst) => {
+                let _ = writeln!(
+                    out,
+                    "Worst error: {:.3} ps against a bound of {:.3} ps ({:.2} of it), {}.\n",
+                    worst.error().unwrap() * 1e12,
+                    worst.bound().unwrap() * 1e12,
+                    worst.ratio().unwrap(),
+                    worst.place()
+                );
+            }
+            None => {
+                let _ = writeln!(out, "Worst error: none, no point was compared.\n");
+            }
+        }
+
+        // every point
+        let _ = writeln!(out, "| cell | constraint | edge | related slew (ps) | constrained slew (ps) | solver (ps) | ngspice (ps) | error (ps) | bound (ps) | solver trials | ngspice trials |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+        let ps = |value: Option<f64>| value.map(|value| format!("{:.3}", value * 1e12)).unwrap_or_else(|| "-".to_string());
+        let trials = |bisection: &Option<Bisection>| bisection.as_ref().map(|b| b.trials.to_string()).unwrap_or_else(|| "-".to_string());
+        for point in &self.points {
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} |",
+                point.cell,
+                point.constraint,
+                if point.rising { "rise" } else { "fall" },
+                point.related_slew * 1e12,
+                point.constrained_slew.map(|slew| format!("{:.1}", slew * 1e12)).unwrap_or_else(|| "-".to_string()),
+                ps(point.solver.as_ref().map(|b| b.value)),
+                ps(point.ngspice.as_ref().map(|b| b.value)),
+                ps(point.error()),
+                ps(point.bound()),
+                trials(&point.solver),
+                trials(&point.ngspice)
+            );
+        }
+
+        // points that could not be compared
+        if failed > 0 {
+            let _ = writeln!(out, "\n## Not compared\n");
+            for point in self.points.iter().filter(|point| point.failure.is_some()) {
+                let _ = writeln!(out, "- {}: {}", point.place(), point.failure.as_ref().unwrap());
+            }
+        }
+        out
+    }
+}
+
+/// Solve one constraint point and bisect it in ngspice from the solver's value
+pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, workers: &Workers) -> PointCheck {
+    let pulse = spec.kind().map(|kind| kind == Kind::Pulse).unwrap_or(false);
+    let mut check = PointCheck {
+        cell: setup.spec.name.clone(),
+        constraint: spec.name(),
+        rising,
+        related_slew: related,
+        constrained_slew: if pulse { None } else { Some(constrained) },
+        solver: None,
+        ngspice: None,
+        failure: None,
+    };
+    let mut reasons = Vec::new();
+
+    // solver
+    match setup.constraint_point(spec, rising, related, constrained, LOAD) {
+        Ok(point) => check.solver = Some(point.bisection),
+        Err(error) => reasons.push(format!("solver: {:#}", error)),
+    }
+
+    // ngspice, bracketed about the solver's value
+    match ngspice_point(setup, spec, rising, related, constrained, check.solver.as_ref().map(|b| b.value), workers) {
+        Ok(bisection) => check.ngspice = Some(bisection),
+        Err(error) => {
+            workers.reset();
+            reasons.push(format!("ngspice: {:#}", error));
+        }
+    }
+    if !reasons.is_empty() {
+        check.failure = Some(reasons.join("; "));
+    }
+    check
+}
+
+fn ngspice_point(
+    setup: &Setup,
+    spec: &ConstraintSpec,
+    rising: bool,
+    related: f64,
+    constrained: f64,
+    start: Option<f64>,
+    workers: &Workers,
+) -> Result<Bisection> {
+    let plan = spec.plan(rising).context("no plan for that edge")?;
+    let events = spec.events(rising)?;
+    let rule = spec.rule(rising)?;
+    let slews = setup.event_slews(spec, &events, related, constrained);
+    let deck = trial_deck(setup, LOAD)?;
+    let runner = |stimulus: &TrialStimulus| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, &plan.output));
+    let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
+
+    // without the solver's value, start where the solver would
+    let start = match start {
+        Some(value) => value,
+        None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
+        None => 0.0,
+    };
+    bisect(start, |offset| judge.passes(offset))
+}
+
+struct Planned<'s> {
+    setup: usize,
+    spec: &'s ConstraintSpec,
+    rising: bool,
+    related: f64,
+    constrained: f64,
+}
+
+/// Every constraint of every cell at the slews the tables never saw, or the first of them per table unless `all`
+pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bool) -> Result<ConstraintsReport> {
+    let started = Instant::now();
+    if setups.is_empty() {
+        bail!("no cells to check");
+    }
+
+    // list the points
+    let mut planned = Vec::new();
+    for (index, setup) in setups.iter().enumerate() {
+        for spec in &setup.spec.constraints {
+            let kind = spec.kind().with_context(|| format!("{} {}", setup.spec.name, spec.name()))?;
+            for rising in [true, false] {
+                if spec.plan(rising).is_none() {
+                    continue;
+                }
+                let mut slews = check_slews(kind);
+                if !all {
+                    slews.truncate(1);
+                }
+                for (related, constrained) in slews {
+                    planned.push(Planned { setup: index, spec, rising, related, constrained });
+                }
+            }
+        }
+    }
+    if planned.is_empty() {
+        bail!("the cells have no constraints to check");
+    }
+    if progress {
+        eprintln!("verify constraints: {} points on {} workers", planned.len(), rayon::current_num_threads());
+    }
+
+    // run them, one session per worker
+    let workers = Workers::new(&runs.join("verify-constraints"), rayon::current_num_threads());
+    let done = AtomicUsize::new(0);
+    let points: Vec<PointCheck> = planned
+        .par_iter()
+        .map(|plan| {
+            let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
+            let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+            if progress {
+                eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
+            }
+            check
+        })
+        .collect();
+    Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads() })
+}
+
+fn summary(check: &PointCheck) -> String {
+    match (&check.failure, check.error()) {
+        (Some(reason), _) => format!("not compared, {}", reason),
+        (None, Some(error)) => format!(
+            "solver {:.3} ps, ngspice {:.3} ps, error {:.3} ps, bound {:.3} ps, {}",
+            check.solver.as_ref().unwrap().value * 1e12,
+            check.ngspice.as_ref().unwrap().value * 1e12,
+            error * 1e12,
+            check.bound().unwrap() * 1e12,
+            if check.passed() { "within" } else { "OUTSIDE" }
+        ),
+        (None, None) => "no values".to_string(),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::solver::Waveform;
+
+    fn bisection(value: f64) -> Bisection {
+        Bisection { value, failing: value - 0.05e-12, trials: 12, widenings: 0 }
+    }
+
+    fn point(solver: f64, ngspice: f64) -> PointCheck {
+        PointCheck {
+            cell: "nokit_cell".to_string(),
+            constraint: "D/setup_rising/CLK".to_string(),
+            rising: true,
+            related_slew: 35e-12,
+            constrained_slew: Some(35e-12),
+            solver: Some(bisection(solver)),
+            ngspice: Some(bisection(ngspice)),
+            failure: None,
+        }
+    }
+
+    #[test]
+    fn share_and_floor_just_inside_and_past() {
+        println!("100 ps: the 5 % share (5 ps) is the larger bound");
+        assert!((bound(100e-12) - 5e-12).abs() < 1e-18 && (bound(-100e-12) - 5e-12).abs() < 1e-18);
+        for (solver, inside) in [(104.99e-12, true), (105.01e-12, false), (95.01e-12, true), (94.99e-12, false)] {
+            assert_eq!(within(solver, 100e-12), inside, "solver {:e} against 100 ps", solver);
+            assert_eq!(point(solver, 100e-12).passed(), inside);
+        }
+        assert!(within(-104.99e-12, -100e-12) && !within(-105.01e-12, -100e-12));
+        println!("20 ps: the 2 ps floor is the larger bound");
+        assert!((bound(20e-12) - 2e-12).abs() < 1e-18 && (bound(-20e-12) - 2e-12).abs() < 1e-18);
+        for (solver, inside) in [(21.99e-12, true), (22.01e-12, false), (18.01e-12, true), (17.99e-12, false)] {
+            assert_eq!(within(solver, 20e-12), inside, "solver {:e} against 20 ps", solver);
+        }
+        assert!(!within(f64::NAN, 20e-12) && !within(20e-12, f64::NAN));
+    }
+
+    #[test]
+    fn worst_and_verdict_of_a_report() {
+        let small = point(20.5e-12, 20e-12);
+        let large = point(103e-12, 100e-12);
+        println!("errors of 0.5 ps and 3 ps, against 2 ps and 5 ps bounds, in both orders");
+        for order in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let report = ConstraintsReport { points: order, all: false, seconds: 1.0, model_loads: 1 };
+            let worst = report.worst().unwrap();
+            assert!((worst.error().unwrap() - 3e-12).abs() < 1e-18 && (worst.ratio().unwrap() - 0.6).abs() < 1e-9);
+            assert!(report.passed());
+        }
+        println!("a larger error can be the smaller share of its bound");
+        let floor_heavy = point(21.9e-12, 20e-12);
+        for order in [vec![floor_heavy.clone(), large.clone()], vec![large.clone(), floor_heavy.clone()]] {
+            let report = ConstraintsReport { points: order, all: false, seconds: 1.0, model_loads: 1 };
+            assert!((report.worst().unwrap().error().unwrap() - 1.9e-12).abs() < 1e-18);
+        }
+
+        println!("a failed point fails the report and is listed; no points fail too");
+        let mut failed = point(20e-12, 20e-12);
+        failed.ngspice = None;
+        failed.failure = Some("ngspice: the reference trial fails".to_string());
+        let report = ConstraintsReport { points: vec![small.clone(), failed], all: false, seconds: 1.0, model_loads: 1 };
+        assert!(!report.passed() && report.worst().unwrap().error().is_some());
+        assert!(report.markdown().contains("## Not compared") && report.markdown().contains("FAILED"));
+        let empty = ConstraintsReport { points: vec![], all: false, seconds: 0.0, model_loads: 0 };
+        assert!(!empty.passed() && empty.worst().is_none());
+        let outside = ConstraintsReport { points: vec![point(22.01e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
+        assert!(!outside.passed());
+    }
+
+    #[test]
+    fn midpoints_of_the_grid() {
+        let slews = off_grid_slews();
+        println!("midpoints {:.2} ps and {:.2} ps", slews[0] * 1e12, slews[1] * 1e12);
+        assert!((slews[0] - 35.0e-12).abs() < 0.05e-12 && (slews[1] - 428.6e-12).abs() < 0.05e-12);
+        assert_eq!(check_slews(Kind::Setup).len(), 4);
+        assert_eq!(check_slews(Kind::Setup)[0], (slews[0], slews[0]));
+        assert_eq!(check_slews(Kind::Setup)[1], (slews[0], slews[1]));
+        assert_eq!(check_slews(Kind::Pulse), vec![(slews[0], slews[0]), (slews[1], slews[1])]);
+    }
+
+    /// A trial of two inputs: A steps at 1 ns, B stays low; the output Y falls at 1.2 ns
+    fn synthetic() -> (TrialStimulus, String) {
+        let mut waves = BTreeMap::new();
+        waves.insert("A".to_string(), Waveform { points: vec![(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8)] });
+        waves.insert("B".to_string(), Waveform { points: vec![(0.0, 0.0)] });
+        let stimulus = TrialStimulus { waves, times: [1.025e-9, 1.1e-9], first_start: 1e-9, last_end: 1.05e-9 };
+        let stop = stop_time(&stimulus);
+        let mut text = String::from(" time v(y) v(xdut.n1) v(a) v(b)\n");
+        let mut k = 0;
+        loop {
+            let time = (k as f64 * 5e-12).min(stop);
+            let a = ((time - 1e-9) / 50e-12).clamp(0.0, 1.0) * 1.8;
+            let y = 1.8 - ((time - 1.15e-9) / 100e-12).clamp(0.0, 1.0) * 1.8;
+            text += &format!(" {:e} {:e} {:e} {:e} 0\n", time, y, 1.8 - y, a);
+            if time >= stop {
+                break;
+            }
+            k += 1;
+        }
+        (stimulus, text)
+    }
+
+    #[test]
+    fn reads_a_trial_and_refuses_bad_ones() {
+        let (stimulus, good) = synthetic();
+        let held = vec!["y".to_string(), "xdut.n1".to_string()];
+        let trace = read_trial(&parse_wrdata(&good).unwrap(), &stimulus, "Y", &held, 1.8).unwrap();
+        assert!(trace.time[0] >= stimulus.first_start && trace.last_crossing(0.9, false).is_some());
+        println!("the trial reads from {:.3} ns, {} points", trace.time[0] * 1e9, trace.time.len());
+
+        // garbled files
+        println!("garbled number, short row, empty file, missing file");
+        let folder = std::env::temp_dir().join(format!("taildelay-garbled-trial-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(TRIAL_FILE);
+        std::fs::write(&path, &good).unwrap();
+        assert!(read_trial_file(&path, &stimulus, "Y", &held, 1.8).is_ok());
+        for bad in [good.replacen("0\n", "zero\n", 3), format!("{} 5e-9 1.8\n", good), String::new()] {
+            std::fs::write(&path, &bad).unwrap();
+            assert!(read_trial_file(&path, &stimulus, "Y", &held, 1.8).is_err());
+        }
+        std::fs::remove_file(&path).unwrap();
+        assert!(read_trial_file(&path, &stimulus, "Y", &held, 1.8).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+
+        println!("a missing column, an input off its PWL, a held node off its rail, a run that stops early");
+        let waves = parse_wrdata(&good).unwrap();
+        assert!(read_trial(&waves, &stimulus, "nokit_pin", &held, 1.8).is_err());
+        assert!(read_trial(&waves, &stimulus, "Y", &["xdut.nokit".to_string()], 1.8).is_err());
+        let mut moved = stimulus.clone();
+        moved.waves.get_mut("A").unwrap().points[1].0 = 1.01e-9;
+        assert!(read_trial(&waves, &moved, "Y", &held, 1.8).is_err());
+        let near: Vec<usize> = (0..waves.time.len()).filter(|&k| (waves.time[k] - stimulus.first_start).abs() < 6e-12).collect();
+        for (level, passes) in [(1.01e-3, false), (0.99e-3, true), (1.8 - 1.01e-3, false), (1.8 - 0.99e-3, true)] {
+            let mut off_rail = waves.clone();
+            near.iter().for_each(|&k| off_rail.columns[1][k] = level);
+            assert_eq!(read_trial(&off_rail, &stimulus, "Y", &held, 1.8).is_ok(), passes, "{} V", level);
+        }
+        let mut early = waves.clone();
+        let keep = early.time.len() - 2;
+        early.time.truncate(keep);
+        early.columns.iter_mut().for_each(|column| column.truncate(keep));
+        assert!(read_trial(&early, &stimulus, "Y", &held, 1.8).is_err());
+    }
+
+    #[test]
+    fn failed_command_fails_the_runner() {
+        // a deck without the cell's sources refuses the alter, and the last trial's file is gone
+        let fixture = crate::spice::arc_deck::tests::fixture();
+        let setup = fixture.setup(0);
+        let folder = std::env::temp_dir().join(format!("taildelay-no-trial-{}", std::process::id()));
+        let mut session = Session::start("* empty deck\nr1 a 0 1k\n.end\n", &folder).unwrap();
+        std::fs::write(folder.join(TRIAL_FILE), "stale").unwrap();
+        let spec = &setup.spec.constraints[0];
+        let stimulus = setup.trial_stimulus(spec.plan(true).unwrap(), &spec.events(true).unwrap(), [35e-12; 2], 0.0).unwrap();
+        let result = ngspice_trial(&mut session, &setup, &stimulus, "Q");
+        println!("{:#}", result.as_ref().err().unwrap());
+        assert!(result.is_err());
+        assert!(!folder.join(TRIAL_FILE).exists(), "the stale file was removed before the trial");
+        drop(session);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn deck_follows_the_subcircuit() {
+        let fixture = crate::spice::arc_deck::tests::fixture();
+        let setup = fixture.setup(1);
+        let deck = trial_deck(&setup, LOAD).unwrap();
+        println!("{}", deck.lines().filter(|line| line.starts_with("xdut") || line.starts_with("vin") || line.starts_with(".save")).collect::<Vec<_>>().join("\n"));
+        assert!(deck.starts_with("* taildelay constraint trial\n") && !deck.contains("{{"));
+        assert!(deck.contains("xdut clk gate vgnd vnb vpb vpwr gclk sky130_fd_sc_hd__dlclkp_1"));
+        assert!(deck.contains("vin_clk clk 0 pwl(0 0)") && deck.contains("vin_gate gate 0 pwl(0 0)"));
+        assert!(deck.contains("cload_gclk gclk 0 5.0") && deck.contains("vsupply_vpwr vpwr 0 1.8"));
+        assert!(deck.contains("v(xdut.a_476_413#)"));
+        assert!(trial_deck(&setup, 0.0).is_err());
+    }
+
+    #[test]
+    fn clock_gate_setup_disable_against_ngspice() {
+        let fixture = crate::spice::arc_deck::tests::fixture();
+        let index = fixture.specs.iter().position(|spec| spec.name.ends_with("dlclkp_1")).unwrap();
+        let setup = fixture.setup(index);
+        let spec = setup.spec.constraints.iter().find(|spec| spec.pin == "GATE" && spec.timing_type == "setup_rising").unwrap();
+        let slew = off_grid_slews()[0];
+        let folder = std::env::temp_dir().join(format!("taildelay-verify-point-{}", std::process::id()));
+        let workers = Workers::new(&folder, 1);
+        println!("dlclkp_1 {} fall at {:.1} ps, {:.1} ps", spec.name(), slew * 1e12, slew * 1e12);
+        let check = check_point(&setup, spec, false, slew, slew, &workers);
+        println!("{}", summary(&check));
+        if let (Some(solver), Some(ngspice)) = (&check.solver, &check.ngspice) {
+            println!("trials: solver {}, ngspice {}; model loads {}", solver.trials, ngspice.trials, workers.model_loads());
+        }
+        drop(workers);
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(check.passed(), "{}", check.failure.clone().unwrap_or_else(|| "outside the bound".to_string()));
+    }
+
+    #[test]
+    #[ignore]
+    fn every_point_against_ngspice() {
+        let fixture = crate::spice::arc_deck::tests::fixture();
+        let setups: Vec<Setup> = (0..fixture.specs.len()).map(|index| fixture.setup(index)).collect();
+        let runs = std::env::temp_dir().join(format!("taildelay-verify-constraints-{}", std::process::id()));
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(4).build().unwrap();
+        let report = pool.install(|| verify_constraints(&setups, &runs, true, true)).unwrap();
+        println!("{}", report.markdown());
+        std::fs::remove_dir_all(&runs).ok();
+        assert!(report.passed());
+    }
+}

@@ -31,6 +31,8 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the threshold shift against `delvto` |
+| `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table; `--all` for every point) |
+| `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
 Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. Note that the table cache is keyed by the device list, so a subset of the cells sweeps its own tables.
 
