@@ -214,8 +214,8 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
                 related_pin: constraint.related.clone(),
                 timing_type: constraint.timing_type.clone(),
                 timing_sense: None,
-                when: None,
-                sdf_cond: None,
+                when: constraint.when.clone(),
+                sdf_cond: constraint.when.clone(),
                 tables,
             });
         }

@@ -3,7 +3,7 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
-use taildelay::arcs::run::{thresholds, Setup};
+use taildelay::arcs::run::Setup;
 use taildelay::arcs::{default_cells, CellSpec};
 use taildelay::characterise::{characterise_cell, liberty_cell, load, store, CellResult};
 use taildelay::device::table::build;
@@ -11,7 +11,6 @@ use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
-use taildelay::solver::Options;
 use taildelay::verify::tables::{Comparison, Quantity};
 
 #[derive(Parser)]
@@ -106,15 +105,7 @@ fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> R
     let mut results = Vec::new();
     for (spec, cell) in context.specs.iter().zip(&context.cells) {
         eprintln!("characterise: {} ({} devices)", spec.name, cell.devices.len());
-        let setup = Setup {
-            spec,
-            cell,
-            tables,
-            header: &context.header,
-            thresholds: thresholds(&context.header),
-            supply: context.header.nom_voltage,
-            options: Options::default(),
-        };
+        let setup = Setup::new(spec, cell, tables, &context.header);
         let result = characterise_cell(&setup, true)?;
         eprintln!("characterise: {} done in {:.1} s", spec.name, result.seconds);
         store(&result, &results_folder)?;
@@ -273,15 +264,7 @@ fn main() -> Result<()> {
                 .zip(&context.cells)
                 .find(|(spec, _)| spec.name == "sky130_fd_sc_hd__dlxtn_1")
                 .context("the benchmark cell is not among the default cells")?;
-            let setup = Setup {
-                spec,
-                cell,
-                tables: &set,
-                header: &context.header,
-                thresholds: thresholds(&context.header),
-                supply: context.header.nom_voltage,
-                options: Options::default(),
-            };
+            let setup = Setup::new(spec, cell, &set, &context.header);
             let arc = spec.arcs.iter().find(|arc| arc.related == "D").context("dlxtn_1 has no D to Q arc")?;
             let slews = taildelay::arcs::grid::geometric(taildelay::characterise::SLEW_FIRST, taildelay::characterise::SLEW_LAST, 7);
             let loads = taildelay::arcs::grid::geometric(taildelay::characterise::LOAD_FIRST, spec.largest_load_ff * 1e-15, 7);
@@ -301,15 +284,7 @@ fn main() -> Result<()> {
                     .specs
                     .iter()
                     .zip(&context.cells)
-                    .map(|(spec, cell)| Setup {
-                        spec,
-                        cell,
-                        tables: &set,
-                        header: &context.header,
-                        thresholds: thresholds(&context.header),
-                        supply: context.header.nom_voltage,
-                        options: Options::default(),
-                    })
+                    .map(|(spec, cell)| Setup::new(spec, cell, &set, &context.header))
                     .collect();
                 let report = taildelay::verify::constraints::verify_constraints(&setups, &command.build.join("runs"), *all, true)?;
                 let folder = command.build.join("reports");

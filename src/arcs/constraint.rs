@@ -2,7 +2,7 @@
 
 use super::run::{Setup, DRIFT_WINDOW, HELD_VOLTS, PRESET_SLEW, PRESET_SPACING, FIRST_PRESET, SETTLE};
 use crate::measure::Trace;
-use crate::solver::{operating_point, transient, Circuit, Control, Waveform};
+use crate::solver::{transient, Circuit, Control, Waveform};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -31,8 +31,27 @@ pub struct ConstraintSpec {
     pub pin: String,
     pub related: String,
     pub timing_type: String,
-    pub rise: Option<ConstraintPlan>,
-    pub fall: Option<ConstraintPlan>,
+    /// the side state that makes the pin observable, written with the group
+    pub when: Option<String>,
+    pub rise: Option<Plans>,
+    pub fall: Option<Plans>,
+}
+
+/// One plan, or one for each side state, of which the table takes the largest value
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(untagged)]
+pub enum Plans {
+    One(ConstraintPlan),
+    Many(Vec<ConstraintPlan>),
+}
+
+impl Plans {
+    pub fn all(&self) -> Vec<&ConstraintPlan> {
+        match self {
+            Plans::One(plan) => vec![plan],
+            Plans::Many(plans) => plans.iter().collect(),
+        }
+    }
 }
 
 /// Start levels and preset toggles as for a delay arc, then two events and the rule that judges them
@@ -65,14 +84,14 @@ pub struct Event {
 impl ConstraintSpec {
     pub fn kind(&self) -> Result<Kind> {
         let kind = self.timing_type.as_str();
-        if kind.starts_with("setup_") {
+        if kind.starts_with("setup_") || kind.starts_with("recovery_") {
             Ok(Kind::Setup)
-        } else if kind.starts_with("hold_") {
+        } else if kind.starts_with("hold_") || kind.starts_with("removal_") {
             Ok(Kind::Hold)
         } else if kind == "min_pulse_width" {
             Ok(Kind::Pulse)
         } else {
-            bail!("timing_type {} is not a setup, hold or min_pulse_width", kind)
+            bail!("timing_type {} is not a setup, hold, recovery, removal or min_pulse_width", kind)
         }
     }
 
@@ -80,12 +99,15 @@ impl ConstraintSpec {
         format!("{}/{}/{}", self.pin, self.timing_type, self.related)
     }
 
+    /// The first side state's plan of an edge
     pub fn plan(&self, rising: bool) -> Option<&ConstraintPlan> {
-        if rising {
-            self.rise.as_ref()
-        } else {
-            self.fall.as_ref()
-        }
+        self.plans(rising).into_iter().next()
+    }
+
+    /// Every side state's plan of an edge
+    pub fn plans(&self, rising: bool) -> Vec<&ConstraintPlan> {
+        let plans = if rising { self.rise.as_ref() } else { self.fall.as_ref() };
+        plans.map(Plans::all).unwrap_or_default()
     }
 
     /// The two events of a trial for the constrained pin's edge; the offset runs from the first to the second
@@ -101,10 +123,13 @@ impl ConstraintSpec {
     }
 
     pub fn rule(&self, rising: bool) -> Result<Rule> {
-        let plan = self.plan(rising).context("no plan for that edge")?;
+        self.rule_of(self.plan(rising).context("no plan for that edge")?)
+    }
+
+    pub fn rule_of(&self, plan: &ConstraintPlan) -> Result<Rule> {
         match (plan.rule.as_str(), plan.from) {
             ("switch", Some(from @ (1 | 2))) => Ok(Rule::Switch { from }),
-            ("stand", None) => Ok(Rule::Stand),
+            ("stand", from @ (None | Some(1 | 2))) => Ok(Rule::Stand { from }),
             (rule, from) => bail!("{}: rule {} with from {:?} is not 'switch' from 1 or 2, or 'stand'", self.name(), rule, from),
         }
     }
@@ -120,9 +145,8 @@ impl ConstraintSpec {
         if self.rise.is_none() && self.fall.is_none() {
             bail!("{}: neither edge has a plan", self.name());
         }
-        for rising in [true, false] {
-            let Some(plan) = self.plan(rising) else { continue };
-            self.rule(rising)?;
+        for (rising, plan) in [true, false].into_iter().flat_map(|rising| self.plans(rising).into_iter().map(move |plan| (rising, plan))) {
+            self.rule_of(plan)?;
             if !outputs.contains(&plan.output.as_str()) {
                 bail!("{}: {} is not an output", self.name(), plan.output);
             }
@@ -153,8 +177,9 @@ impl ConstraintSpec {
 pub enum Rule {
     /// the output reaches its new level, with its delay from event `from` at most PUSHOUT times the reference
     Switch { from: usize },
-    /// the output stays within GLITCH_SHARE of its level
-    Stand,
+    /// the output stays within GLITCH_SHARE of its level, from the first event's start or from the threshold
+    /// crossing of event `from`
+    Stand { from: Option<usize> },
 }
 
 /// What a trial shows
@@ -224,13 +249,18 @@ pub struct Bisection {
 
 /// Bracket about `start` by BRACKET_HALF, double it up to MOST_WIDENINGS times until its upper end passes and
 /// its lower end fails, then halve to RESOLUTION or MOST_HALVINGS. Passing must lie above failing.
-pub fn bisect(start: f64, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+pub fn bisect(start: f64, passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+    bisect_from(start, BRACKET_HALF, passes)
+}
+
+/// The same bisection from a bracket of another first half-width
+pub fn bisect_from(start: f64, first_half: f64, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
     let mut trials = 0;
     let mut judge = |offset: f64| -> Result<bool> {
         trials += 1;
         passes(offset)
     };
-    let mut half = BRACKET_HALF;
+    let mut half = first_half;
     let mut widenings = 0;
     let (mut low, mut high);
     loop {
@@ -286,6 +316,8 @@ pub struct PointResult {
     pub value: f64,
     pub bisection: Bisection,
     pub reference_delay: Option<f64>,
+    /// the side state that set the value, counted from 0
+    pub state: usize,
 }
 
 /// A constraint table, for one edge of the constrained pin
@@ -362,7 +394,7 @@ impl<'a> Setup<'a> {
         for port in ["VGND", "VNB"] {
             drives.insert(port.to_string(), Waveform::constant(0.0));
         }
-        let loads = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
+        let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
         let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &BTreeMap::new())?;
         let out_node = circuit.node(output)?;
         let held: Vec<usize> = self
@@ -372,21 +404,14 @@ impl<'a> Setup<'a> {
             .map(|pin| circuit.node(pin))
             .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
             .collect::<Result<_>>()?;
-        let initial = operating_point(&circuit, 0.0, &self.options, None)?;
+        // settle once for every trial of a plan, then run the events from the saved state
+        let prefix = self.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.first_start)?;
+        let at_start = &prefix.at_start;
         let mut trace = Trace::default();
-        let mut at_start: Option<Vec<f64>> = None;
-        transient(&circuit, &initial, 0.0, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
-            if (time - stimulus.first_start).abs() < 1e-16 {
-                at_start = Some(volts.to_vec());
-            }
-            if time >= stimulus.first_start {
-                trace.push(time, volts[out_node]);
-            }
+        transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
+            trace.push(time, volts[out_node]);
             Control::Continue
         })?;
-        let Some(at_start) = at_start else {
-            bail!("the run never reached the first event");
-        };
         for &node in &held {
             let value = at_start[node];
             let off = value.abs().min((value - self.supply).abs());
@@ -434,25 +459,43 @@ impl<'a> Setup<'a> {
         [0, 1].map(|k| if events[k].pin == spec.related { related } else { constrained })
     }
 
-    /// The least passing offset at one pair of slews
+    /// The least passing offset at one pair of slews, the largest over the side states
     pub fn constraint_point(&self, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, load: f64) -> Result<PointResult> {
-        let plan = spec.plan(rising).context("no plan for that edge")?;
         let events = spec.events(rising)?;
-        let rule = spec.rule(rising)?;
         let slews = self.event_slews(spec, &events, related, constrained);
-        let place = format!(
-            "{} {} {} at related slew {:.4} ps, constrained slew {:.4} ps",
-            self.spec.name,
-            spec.name(),
-            if rising { "rise" } else { "fall" },
-            related * 1e12,
-            constrained * 1e12
-        );
-        let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load);
-        let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?;
-        let start = if spec.kind()? == Kind::Pulse { judge.shortest + BRACKET_HALF } else { 0.0 };
-        let bisection = bisect(start, |offset| judge.passes(offset)).with_context(|| place.clone())?;
-        Ok(PointResult { related_slew: related, constrained_slew: constrained, value: bisection.value, bisection, reference_delay: judge.reference })
+        let mut worst: Option<PointResult> = None;
+        let plans = spec.plans(rising);
+        if plans.is_empty() {
+            bail!("{} has no plan for its {} edge", spec.name(), if rising { "rising" } else { "falling" });
+        }
+        for (state, plan) in plans.into_iter().enumerate() {
+            let place = format!(
+                "{} {} {} state {} at related slew {:.4} ps, constrained slew {:.4} ps",
+                self.spec.name,
+                spec.name(),
+                if rising { "rise" } else { "fall" },
+                state + 1,
+                related * 1e12,
+                constrained * 1e12
+            );
+            let rule = spec.rule_of(plan)?;
+            let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load);
+            let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?;
+            let start = if spec.kind()? == Kind::Pulse { judge.shortest + BRACKET_HALF } else { 0.0 };
+            let bisection = bisect(start, |offset| judge.passes(offset)).with_context(|| place.clone())?;
+            let found = PointResult {
+                related_slew: related,
+                constrained_slew: constrained,
+                value: bisection.value,
+                bisection,
+                reference_delay: judge.reference,
+                state,
+            };
+            if worst.as_ref().map_or(true, |worst| found.value > worst.value) {
+                worst = Some(found);
+            }
+        }
+        Ok(worst.expect("at least one plan"))
     }
 }
 
@@ -512,8 +555,9 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
                 let crossing = trace.last_crossing(threshold, target_level > start_level).context("reference never crosses")?;
                 judge.reference = Some(crossing - stimulus.times[from - 1]);
             }
-            Rule::Stand => {
-                if start_level != target_level {
+            Rule::Stand { .. } => {
+                judge.start_level = rail(trace.at(judge.observed_from(&stimulus)));
+                if judge.start_level != target_level {
                     bail!("the reference trial's {} switches where it should stand", plan.output);
                 }
             }
@@ -541,7 +585,15 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
                 stimulus.times[from - 1],
                 self.reference.unwrap_or(f64::INFINITY),
             ),
-            Rule::Stand => judge_stand(trace, self.start_level, self.setup.supply, stimulus.first_start),
+            Rule::Stand { .. } => judge_stand(trace, self.start_level, self.setup.supply, self.observed_from(stimulus)),
+        }
+    }
+
+    /// Where the glitch rule starts to watch the output
+    pub fn observed_from(&self, stimulus: &TrialStimulus) -> f64 {
+        match self.rule {
+            Rule::Stand { from: Some(event) } => stimulus.times[event - 1],
+            _ => stimulus.first_start,
         }
     }
 
@@ -630,6 +682,14 @@ mod tests {
         assert!(bisect(0.0, |_| Ok(false)).is_err(), "always fails");
         assert!(bisect(0.0, |offset| Ok(offset < 0.0)).is_err(), "passes only below");
         assert!(bisect(0.0, |_| -> Result<bool> { bail!("a trial that cannot run") }).is_err());
+    }
+
+    #[test]
+    fn narrow_bracket_widens_to_the_edge() {
+        let result = bisect_from(10e-12, 2e-12, |offset| Ok(offset >= 3e-12)).unwrap();
+        assert!(result.value >= 3e-12 && result.value - 3e-12 <= RESOLUTION && result.widenings == 2);
+        let far = 10e-12 - 2e-12 * 2f64.powi(MOST_WIDENINGS as i32) - 1e-12;
+        assert!(bisect_from(10e-12, 2e-12, |offset| Ok(offset >= far)).is_err(), "just past the widest narrow bracket");
     }
 
     #[test]

@@ -12,6 +12,9 @@ use std::collections::BTreeMap;
 pub const DEFAULT_CELLS: &[(&str, &str)] = &[
     ("dlxtn_1", include_str!("../../cells/dlxtn_1.toml")),
     ("dlclkp_1", include_str!("../../cells/dlclkp_1.toml")),
+    ("sdlclkp_4", include_str!("../../cells/sdlclkp_4.toml")),
+    ("sdfrtp_2", include_str!("../../cells/sdfrtp_2.toml")),
+    ("sedfxtp_1", include_str!("../../cells/sedfxtp_1.toml")),
 ];
 
 #[derive(Clone, Debug, Deserialize)]
@@ -198,7 +201,7 @@ impl CellSpec {
         for constraint in &self.constraints {
             constraint.check(&inputs, &outputs)?;
             for rising in [true, false] {
-                if let Some(plan) = constraint.plan(rising) {
+                for plan in constraint.plans(rising) {
                     check_levels(&plan.start, &format!("constraint {}", constraint.name()))?;
                 }
             }
@@ -238,7 +241,7 @@ mod tests {
     #[test]
     fn embedded_cells_read() {
         let cells = default_cells(&[]).unwrap();
-        assert_eq!(cells.len(), 2);
+        assert_eq!(cells.len(), DEFAULT_CELLS.len());
         assert_eq!(cells[0].arcs.len(), 2);
         assert!(default_cells(&["nokit_cell".to_string()]).is_err());
     }

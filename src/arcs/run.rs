@@ -7,7 +7,8 @@ use crate::measure::{edge_timing, Thresholds, Trace};
 use crate::netlist::Cell;
 use crate::solver::{operating_point, transient, Circuit, Control, Options, Waveform};
 use anyhow::{bail, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
+use std::sync::{Arc, Mutex};
 
 /// Slew of every edge that only leads up to the measured one
 pub const PRESET_SLEW: f64 = 50e-12;
@@ -33,6 +34,67 @@ pub struct Setup<'a> {
     pub thresholds: Thresholds,
     pub supply: f64,
     pub options: Options,
+    /// settled states shared by runs whose inputs agree up to their first edge
+    pub prefixes: Prefixes,
+}
+
+/// The node voltages one drift window before the first edge and at its start
+#[derive(Clone, Debug)]
+pub struct Prefix {
+    pub before: Vec<f64>,
+    pub at_start: Vec<f64>,
+}
+
+/// Prefixes by a key of everything that sets them: cell, loads, shifts and the inputs up to the edge
+#[derive(Debug, Default)]
+pub struct Prefixes {
+    found: Mutex<HashMap<String, Arc<Prefix>>>,
+}
+
+impl<'a> Setup<'a> {
+    pub fn new(spec: &'a CellSpec, cell: &'a Cell, tables: &'a TableSet, header: &'a Header) -> Setup<'a> {
+        Setup {
+            spec,
+            cell,
+            tables,
+            header,
+            thresholds: thresholds(header),
+            supply: header.nom_voltage,
+            options: Options::default(),
+            prefixes: Prefixes::default(),
+        }
+    }
+
+    /// Run from the operating point up to `start`, a breakpoint of every input, once for each distinct
+    /// circuit and input history; a run that starts there from the saved state takes the same steps as one
+    /// that ran through, since the solver restarts its integration at every breakpoint
+    pub fn prefix(&self, circuit: &Circuit, waves: &BTreeMap<String, Waveform>, loads: &BTreeMap<String, f64>, shifts: &BTreeMap<String, f64>, start: f64) -> Result<Arc<Prefix>> {
+        let history: Vec<(&String, Vec<(f64, f64)>)> =
+            waves.iter().map(|(pin, wave)| (pin, wave.points.iter().copied().filter(|point| point.0 <= start).collect())).collect();
+        let key = format!("{}|{:?}|{:?}|{:?}|{:e}", self.cell.name, loads, shifts, history, start);
+        if let Some(found) = self.prefixes.found.lock().unwrap().get(&key) {
+            return Ok(found.clone());
+        }
+        let initial = operating_point(circuit, 0.0, &self.options, None)?;
+        let window = start - DRIFT_WINDOW;
+        let mut before = None;
+        let mut at_start = None;
+        transient(circuit, &initial, 0.0, start, &self.options, &mut |time, volts| {
+            if (time - window).abs() < 1e-16 {
+                before = Some(volts.to_vec());
+            }
+            if (time - start).abs() < 1e-16 {
+                at_start = Some(volts.to_vec());
+            }
+            Control::Continue
+        })?;
+        let (Some(before), Some(at_start)) = (before, at_start) else {
+            bail!("the settle did not land on the drift window and the first edge");
+        };
+        let prefix = Arc::new(Prefix { before, at_start });
+        self.prefixes.found.lock().unwrap().insert(key, prefix.clone());
+        Ok(prefix)
+    }
 }
 
 /// Input waveforms of one run, with the times that the measurement needs
@@ -184,25 +246,17 @@ impl<'a> Setup<'a> {
             .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
             .collect::<Result<_>>()?;
 
-        // run from the operating point
-        let initial = operating_point(&circuit, 0.0, &self.options, None)?;
+        // settle once for every slew, then run the measured edge from the saved state
+        let drives = self.drives(&stimulus);
+        let prefix = self.prefix(&circuit, &drives, &loads, shifts, stimulus.edge_start)?;
+        let (before, at_edge) = (&prefix.before, &prefix.at_start);
         let mut trace = Trace::default();
-        let mut before: Option<Vec<f64>> = None;
-        let mut at_edge: Option<Vec<f64>> = None;
+        trace.push(stimulus.edge_start - DRIFT_WINDOW, before[out_node]);
         let final_level = if output_rising { self.supply } else { 0.0 };
         let last_threshold = if output_rising { self.thresholds.slew_upper_rise } else { self.thresholds.slew_lower_fall } * self.supply;
-        let window_start = stimulus.edge_start - DRIFT_WINDOW;
         let mut passed_threshold = false;
-        let statistics = transient(&circuit, &initial, 0.0, stimulus.edge_end + TAIL, &self.options, &mut |time, volts| {
-            if (time - window_start).abs() < 1e-16 {
-                before = Some(volts.to_vec());
-            }
-            if (time - stimulus.edge_start).abs() < 1e-16 {
-                at_edge = Some(volts.to_vec());
-            }
-            if time >= stimulus.edge_start - DRIFT_WINDOW {
-                trace.push(time, volts[out_node]);
-            }
+        let statistics = transient(&circuit, &at_edge[..circuit.free], stimulus.edge_start, stimulus.edge_end + TAIL, &self.options, &mut |time, volts| {
+            trace.push(time, volts[out_node]);
             let value = volts[out_node];
             if time > stimulus.edge_end {
                 passed_threshold |= if output_rising { value >= last_threshold } else { value <= last_threshold };
@@ -214,9 +268,6 @@ impl<'a> Setup<'a> {
         })?;
 
         // held levels and drift at the measured edge
-        let (Some(before), Some(at_edge)) = (before, at_edge) else {
-            bail!("the run never reached the measured edge");
-        };
         for &node in &held {
             let value = at_edge[node];
             let off = value.abs().min((value - self.supply).abs());

@@ -42,14 +42,15 @@ pub struct Grid {
     pub overlap: Axis,
 }
 
-/// V_GS -2.7 to 2.7 V, V_DS 0 to 2.6 V, V_BS -2.4 to 0.8 V, junction -2.4 to 0.8 V, gate overlap -3 to 3 V.
-/// A floating node of dlclkp_1 overshoots VPWR by 0.63 V when GATE rises in 10 ps with CLK high, which
-/// sets the V_DS and forward V_BS ends.
+/// V_GS -2.7 to 2.7 V, V_DS 0 to 2.7 V, V_BS -3.0 to 0.9 V, junction -3.0 to 0.9 V, gate overlap -3 to 3 V.
+/// A floating node of dlclkp_1 overshoots VPWR by 0.63 V when GATE rises in 10 ps with CLK high, and the
+/// scan mux of sdfrtp_2 undershoots ground by more than 0.6 V when SCE falls in 10 ps just after CLK rises,
+/// which set the V_DS and V_BS ends.
 pub const GRID: Grid = Grid {
     gate: Axis::new(-2.7, 0.025, 217),
-    drain: Axis::new(0.0, 0.025, 105),
-    bulk: Axis::new(-2.4, 0.1, 33),
-    junction: Axis::new(-2.4, 0.025, 129),
+    drain: Axis::new(0.0, 0.025, 109),
+    bulk: Axis::new(-3.0, 0.1, 40),
+    junction: Axis::new(-3.0, 0.025, 157),
     overlap: Axis::new(-3.0, 0.025, 241),
 };
 
@@ -60,9 +61,9 @@ mod tests {
     #[test]
     fn axes_end_where_planned() {
         assert!((GRID.gate.end() - 2.7).abs() < 1e-12);
-        assert!((GRID.drain.end() - 2.6).abs() < 1e-12);
-        assert!((GRID.bulk.end() - 0.8).abs() < 1e-12);
-        assert!((GRID.junction.end() - 0.8).abs() < 1e-12);
-        assert!(GRID.drain.contains(0.0) && !GRID.drain.contains(-0.001) && !GRID.drain.contains(2.601));
+        assert!((GRID.drain.end() - 2.7).abs() < 1e-12);
+        assert!((GRID.bulk.end() - 0.9).abs() < 1e-12);
+        assert!((GRID.junction.end() - 0.9).abs() < 1e-12);
+        assert!(GRID.drain.contains(0.0) && !GRID.drain.contains(-0.001) && !GRID.drain.contains(2.701));
     }
 }

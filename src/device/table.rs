@@ -344,48 +344,68 @@ pub fn sweep_deck(keys: &[DeviceKey], grid: &Grid) -> Result<String> {
     deck::render(deck::DC_SWEEP, &values)
 }
 
-/// Build or load the tables of these devices
+/// Build or load the tables of these devices. Each device is cached under the key of the deck that
+/// would sweep it alone; the devices that miss are swept together, in one deck with one model load.
 pub fn build(keys: &[DeviceKey], runs: &Path, progress: bool) -> Result<TableSet> {
     let grid = GRID;
-    let deck_text = sweep_deck(keys, &grid)?;
     let version = runner::version_line()?;
     let models = cache::model_files(&runner::model_library()?, "tt")?;
-    // the magic line names the stored layout, so a change of layout is a new key and not a stale hit
-    let key = cache::key(&format!("{}\n{}", MAGIC, deck_text), &version, &models)?;
-    let path = cache::folder().join(format!("tables-{}.bin", key));
 
-    // use the cache; a damaged file is an error
-    if path.exists() {
+    // one cache key a device; the magic line names the stored layout, so a new layout is a new key
+    let mut paths = BTreeMap::new();
+    let mut device_keys = Vec::new();
+    for key in keys {
+        let deck_text = sweep_deck(std::slice::from_ref(key), &grid)?;
+        let hash = cache::key(&format!("{}\n{}", MAGIC, deck_text), &version, &models)?;
+        paths.insert(key.clone(), cache::folder().join(format!("table-{}.bin", hash)));
+        device_keys.push(hash);
+    }
+    let set_key = cache::key(&device_keys.join("\n"), &version, &[])?;
+
+    // sweep the missing devices in ngspice, one model load for all of them
+    let missing: Vec<DeviceKey> = keys.iter().filter(|key| !paths[*key].exists()).cloned().collect();
+    let mut sweep_seconds = 0.0;
+    if !missing.is_empty() {
         if progress {
-            eprintln!("tables: {} devices from cache {}", keys.len(), path.display());
+            eprintln!(
+                "tables: sweeping {} of {} devices x {} points in ngspice",
+                missing.len(),
+                keys.len(),
+                grid.gate.count * grid.drain.count * grid.bulk.count
+            );
         }
-        let bytes = std::fs::read(&path)?;
-        let tables = decode(cache::unframe(MAGIC, &bytes, &path)?, &path)?;
-        let found: Vec<&DeviceKey> = tables.keys().collect();
-        if found != keys.iter().collect::<Vec<_>>() {
+        let folder = runs.join("tables");
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder)?;
+        }
+        let started = std::time::Instant::now();
+        runner::run(&sweep_deck(&missing, &grid)?, &folder, "sweep")?;
+        sweep_seconds = started.elapsed().as_secs_f64();
+        let swept = assemble(&missing, &grid, &folder)?;
+        for (key, table) in &swept {
+            let one = BTreeMap::from([(key.clone(), table.clone())]);
+            cache::write_atomic(&paths[key], &cache::frame(MAGIC, &encode(&one)))?;
+        }
+        std::fs::remove_dir_all(&folder).ok();
+        if progress {
+            eprintln!("tables: swept in {:.1} s, cached under {}", sweep_seconds, cache::folder().display());
+        }
+    } else if progress {
+        eprintln!("tables: {} devices from cache {}", keys.len(), cache::folder().display());
+    }
+
+    // read every device back from its cache file; a damaged file is an error
+    let mut tables = BTreeMap::new();
+    for key in keys {
+        let path = &paths[key];
+        let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+        let found = decode(cache::unframe(MAGIC, &bytes, path)?, path)?;
+        if found.len() != 1 || !found.contains_key(key) {
             bail!("cache file {} holds other devices than its deck", path.display());
         }
-        return Ok(TableSet { tables, key, from_cache: true, sweep_seconds: 0.0 });
+        tables.extend(found);
     }
-
-    // sweep in ngspice, one model load for every device
-    if progress {
-        eprintln!("tables: sweeping {} devices x {} points in ngspice", keys.len(), grid.gate.count * grid.drain.count * grid.bulk.count);
-    }
-    let folder = runs.join("tables");
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder)?;
-    }
-    let started = std::time::Instant::now();
-    runner::run(&deck_text, &folder, "sweep")?;
-    let sweep_seconds = started.elapsed().as_secs_f64();
-    let tables = assemble(keys, &grid, &folder)?;
-    cache::write_atomic(&path, &cache::frame(MAGIC, &encode(&tables)))?;
-    std::fs::remove_dir_all(&folder).ok();
-    if progress {
-        eprintln!("tables: swept in {:.1} s, cached as {}", sweep_seconds, path.display());
-    }
-    Ok(TableSet { tables, key, from_cache: false, sweep_seconds })
+    Ok(TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds })
 }
 
 fn assemble(keys: &[DeviceKey], grid: &Grid, folder: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTable>>> {
@@ -652,10 +672,10 @@ mod tests {
     #[test]
     fn off_grid_is_reported() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        assert!(n.evaluate([2.6, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.7 V");
+        assert!(n.evaluate([2.7, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.8 V");
         assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], 0.0).is_err(), "V_GS 3.0 V");
-        assert!(n.evaluate([1.0, 1.0, 0.0, 0.9], 0.0).is_err(), "V_BS 0.9 V");
-        let error = n.evaluate([1.0, 1.0, 0.0, 0.9], 0.0).unwrap_err();
+        assert!(n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).is_err(), "V_BS 1.0 V");
+        let error = n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).unwrap_err();
         assert!(error.to_string().contains("off the table"));
     }
 

@@ -214,11 +214,11 @@ pub fn transient(
             }
         }
         let outcome = newton(circuit, &mut work, &mut guess, time + step, &charge, &current, a, b, options, &mut statistics);
-        if !outcome {
+        if let Err(reason) = outcome {
             statistics.rejected += 1;
             step /= 4.0;
             if step < options.min_step {
-                bail!("Newton did not converge at {:.4} ns with the least step", (time + step) * 1e9);
+                bail!("Newton did not converge at {:.4} ns with the least step: {}", (time + step) * 1e9, reason);
             }
             continue;
         }
@@ -319,14 +319,16 @@ fn newton(
     b: f64,
     options: &Options,
     statistics: &mut Statistics,
-) -> bool {
+) -> Result<(), String> {
     let n = circuit.free;
+    let mut last = 0.0f64;
+    let mut last_node = 0;
     for _ in 0..options.newton_iterations {
         statistics.iterations += 1;
         circuit.voltages(free, time, &mut work.volts);
         statistics.evaluations += 1;
-        if circuit.assemble(&work.volts, &mut work.assembly).is_err() {
-            return false;
+        if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
+            return Err(format!("an iterate left the table: {}", off));
         }
 
         // residual in charge: q - q_n + a f + b f_n
@@ -338,12 +340,14 @@ fn newton(
             *cell += a * conductance;
         }
         let Some(delta) = solve_linear(&work.jacobian, &residual) else {
-            return false;
+            return Err("the matrix is singular".to_string());
         };
         let largest = delta.amax();
         if !largest.is_finite() {
-            return false;
+            return Err("a correction is not finite".to_string());
         }
+        last = largest;
+        last_node = delta.iamax();
 
         // a correction this small is taken with the linearised currents and charges, saving an evaluation
         if largest < options.converged_volts {
@@ -354,12 +358,14 @@ fn newton(
                 work.assembly.current[node] += current_change[node];
                 work.assembly.charge[node] += charge_change[node];
             }
-            return true;
+            return Ok(());
         }
         for node in 0..n {
             free[node] += delta[node].clamp(-options.newton_volts, options.newton_volts);
         }
-        
     }
-    false
+    Err(format!(
+        "no convergence in {} iterations, the last correction {:.3e} V at {}",
+        options.newton_iterations, last, circuit.names[last_node]
+    ))
 }

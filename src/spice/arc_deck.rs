@@ -308,15 +308,7 @@ pub(crate) mod tests {
 
     impl Fixture {
         pub fn setup(&self, index: usize) -> Setup<'_> {
-            Setup {
-                spec: &self.specs[index],
-                cell: &self.cells[index],
-                tables: &self.tables,
-                header: &self.header,
-                thresholds: thresholds(&self.header),
-                supply: self.header.nom_voltage,
-                options: Options::default(),
-            }
+            Setup::new(&self.specs[index], &self.cells[index], &self.tables, &self.header)
         }
     }
 

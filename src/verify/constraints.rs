@@ -1,6 +1,6 @@
 //! Constraint check against ngspice
 
-use crate::arcs::constraint::{bisect, Bisection, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
+use crate::arcs::constraint::{bisect, bisect_from, Bisection, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
 use crate::arcs::grid::geometric;
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
@@ -26,6 +26,8 @@ pub const FLOOR: f64 = 2e-12;
 pub const LOAD: f64 = LOAD_FIRST;
 /// Largest time step of an ngspice trial
 pub const MAX_STEP: f64 = 5e-12;
+/// First half-width of the ngspice bracket about the solver's value
+pub const NEAR_HALF: f64 = 2e-12;
 /// Each corner of an input's PWL must show in ngspice's trace within this
 pub const INPUT_VOLTS: f64 = 1e-3;
 /// Name of the wrdata file of a trial inside its worker's folder
@@ -435,21 +437,32 @@ fn ngspice_point(
     start: Option<f64>,
     workers: &Workers,
 ) -> Result<Bisection> {
-    let plan = spec.plan(rising).context("no plan for that edge")?;
     let events = spec.events(rising)?;
-    let rule = spec.rule(rising)?;
     let slews = setup.event_slews(spec, &events, related, constrained);
     let deck = trial_deck(setup, LOAD)?;
-    let runner = |stimulus: &TrialStimulus| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, &plan.output));
-    let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
+    let plans = spec.plans(rising);
+    if plans.is_empty() {
+        bail!("{} has no plan for that edge", spec.name());
+    }
 
-    // without the solver's value, start where the solver would
-    let start = match start {
-        Some(value) => value,
-        None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
-        None => 0.0,
-    };
-    bisect(start, |offset| judge.passes(offset))
+    // every side state, as the solver takes the largest value over them
+    let mut largest: Option<Bisection> = None;
+    for plan in plans {
+        let rule = spec.rule_of(plan)?;
+        let runner = |stimulus: &TrialStimulus| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, &plan.output));
+        let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
+
+        // bracket closely about the solver's value; without it, start where the solver would
+        let bisection = match start {
+            Some(value) => bisect_from(value, NEAR_HALF, |offset| judge.passes(offset))?,
+            None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
+            None => bisect(0.0, |offset| judge.passes(offset))?,
+        };
+        if largest.as_ref().map_or(true, |largest| bisection.value > largest.value) {
+            largest = Some(bisection);
+        }
+    }
+    Ok(largest.expect("at least one plan"))
 }
 
 struct Planned<'s> {
@@ -489,24 +502,30 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
     if planned.is_empty() {
         bail!("the cells have no constraints to check");
     }
+    // ngspice in pipe mode runs each analysis in a second thread while its first thread spins, so give
+    // every session two cores; more sessions than that starve the analyses
+    let count = (rayon::current_num_threads() / 2).max(1);
     if progress {
-        eprintln!("verify constraints: {} points on {} workers", planned.len(), rayon::current_num_threads());
+        eprintln!("verify constraints: {} points on {} workers", planned.len(), count);
     }
 
     // run them, one session per worker
-    let workers = Workers::new(&runs.join("verify-constraints"), rayon::current_num_threads());
+    let workers = Workers::new(&runs.join("verify-constraints"), count);
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(count).build().context("starting the workers")?;
     let done = AtomicUsize::new(0);
-    let points: Vec<PointCheck> = planned
-        .par_iter()
-        .map(|plan| {
-            let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
-            let count = done.fetch_add(1, Ordering::Relaxed) + 1;
-            if progress {
-                eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
-            }
-            check
-        })
-        .collect();
+    let points: Vec<PointCheck> = pool.install(|| {
+        planned
+            .par_iter()
+            .map(|plan| {
+                let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
+                let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                if progress {
+                    eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
+                }
+                check
+            })
+            .collect()
+    });
     Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads() })
 }
 
