@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and went through the same review.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and went through the same review. S1 to S4 come from a second review of the plan, which worked cases by reading only.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -17,8 +17,8 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R1
      - Table axes too narrow: sdlclkp_4 X12 holds V_SG = -1.8 V, floating stack nodes overshoot the rails.
      - high
-     - V_GS -2.7 V to 2.7 V. The bounds test then found dlclkp_1 node a_381_369# at 2.431 V when GATE rises in 10 ps with CLK high, 0.63 V above VPWR, so V_DS now ends at 2.6 V and V_BS and the junction axis at 0.8 V. An off-grid Newton iterate is a rejected step, and a converged solution off the grid is an error.
-     - ``tests/grid_bounds.rs`` on the extremes that ``scripts/bounds_fixture.py`` reduced from ngspice transients of dlxtn_1 and dlclkp_1 at 10 ps and 1.5 ns, 0.5 fF and 150 fF. sdlclkp_4 waits for issue 4.
+     - V_GS -2.7 V to 2.7 V. The bounds test then found dlclkp_1 node a_381_369# at 2.431 V when GATE rises in 10 ps with CLK high, 0.63 V above VPWR, and a setup trial of sdfrtp_2 (SCE falling in 10 ps 50 ps after CLK rises) drove a scan-mux node more than 0.6 V below ground, so V_DS now ends at 2.7 V and V_BS and the junction axis run from -3.0 V to 0.9 V. An off-grid Newton iterate is a rejected step, and a converged solution off the grid is an error.
+     - ``tests/grid_bounds.rs`` on the extremes that ``scripts/bounds_fixture.py`` reduced from ngspice transients of each cell at 10 ps and 1.5 ns and at the smallest and largest load.
    * - R2
      - Junction charge left out: 0.29 fF of ``capbd`` and ``capbs`` on dlclkp_1 GCLK against a 0.5 fF load.
      - high
@@ -70,7 +70,7 @@ A finding whose part is not built yet names the part it waits for, and that part
      - Each CI stage is timed and printed by ``.ci/run``. ``verify constraints`` runs one point per table in CI, with one ngspice model load per worker and a 5 ps largest step (a 1 ps step cost 2.4 times the CPU and moved no result by more than 0.1 ps). The planted fault runs it on dlclkp_1 alone, since the tables are keyed by every default cell's devices and serve any subset. Monte Carlo decks come later.
      - The stage times that ``.ci/run`` prints.
    * - R12
-     - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.02 to 1.19 times the 3 % bound away from ngspice at ±30 mV. In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.
+     - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.01 to 1.20 times the 3 % bound away from ngspice at ±30 mV (19 of 36 shifted points over the six widths). In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.
      - high for mismatch
      - None yet. Before mismatch is built, the tables need the current's own dependence on ``delvto`` (for example a second sweep at a shifted ``delvto`` giving a correction factor per point).
      - ``taildelay verify tables`` lists the misses; pending (``own:verify-tables:shift``).
@@ -79,3 +79,23 @@ A finding whose part is not built yet names the part it waits for, and that part
      - high
      - The table deck ramps the gate of a copy of each device, integrates its gate current and subtracts the intrinsic charge, giving the overlap charge of one side against V_GD and V_GS. With it the same point gives 261.4 ps.
      - signoff's arcs (every delay and slew within 1.4 % of ngspice); ``doc/benchmark.md``.
+   * - S1
+     - One failed sample or fit at one point of an arc leaves the arc without sigma tables, which OpenSTA reads as no spread, and the list of open items is out of the timing user's sight.
+     - high
+     - Not built yet (statistics). The rule for that part: an arc with any failed sigma table is left out of the written Liberty and listed by name with its reasons, and the writer refuses an arc that lacks its early or late sigma tables.
+     - Pending (``own:statistics:failed-points``).
+   * - S2
+     - The CI sample cannot fill every sigma table, so the committed Liberty would lack most of them, and the full release Liberty would never be judged.
+     - high
+     - Not built yet (mismatch). The release Liberty is to be committed and judged by signoff and ``verify sigma``, with CI recomputing a fixed sample of its sigma points against it.
+     - Pending (``own:release:full-liberty``).
+   * - S3
+     - A clock-gate enable judged on GATE to GCLK fails a sound setup (GATE 300 ps early gives 400 ps against 1.1 times 100 ps), and an enabled hold with GCLK rising 30 % late passes the glitch rule.
+     - high
+     - Enable setup and hold with the gate enabled are judged on CLK to GCLK at most 1.1 times its settled value, beside the glitch and stored-value rules. At 50 ps transitions and 2 fF, GATE rising 300 ps before CLK passes (CLK to GCLK 85.95 ps against 86.2 ps), and GATE falling 107.62 ps before CLK with the gate enabled fails at 1.103 times the reference while GCLK still ends high.
+     - ``enable_setup_is_judged_on_clock_to_gclk`` and ``enabled_hold_fails_on_a_late_gclk`` in ``src/arcs/constraint.rs``.
+   * - S4
+     - Constraint sigmas would be written but never compared with ngspice Monte Carlo, and the reference deck has no time for bisections.
+     - high
+     - Not built yet (mismatch). ngspice Monte Carlo bisection on the same draws, bracketed about the solver's value, for at least one point of each constraint kind, compared with the written sigma tables within its own time budget.
+     - Pending (``own:verify-sigma``).

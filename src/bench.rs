@@ -31,6 +31,8 @@ pub struct BenchReport {
     pub ngspice_version: String,
     /// wall time of each solver run, operating point included
     pub solver_seconds: Vec<f64>,
+    /// wall time of each run of the measured edge alone, from the shared settled state
+    pub point_seconds: Vec<f64>,
     pub solver_steps: usize,
     pub solver_delay: f64,
     pub solver_slew: f64,
@@ -137,7 +139,11 @@ impl BenchReport {
             self.ngspice_delay * 1e12
         );
         text += &format!("| slew (ps) | {:.3} | {:.3} |\n", self.solver_slew * 1e12, self.ngspice_slew * 1e12);
-        text += &format!("| time steps of one run | {} | |\n", self.solver_steps);
+        text += &format!(
+            "| measured edge alone, settle shared, median (ms) | {:.3} | |\n",
+            median(&self.point_seconds).unwrap_or(f64::NAN) * 1e3
+        );
+        text += &format!("| time steps after the settle | {} | |\n", self.solver_steps);
         text += &format!("| stop time (ns) | at the settled output | {:.3} |\n", self.ngspice_stop * 1e9);
         text += &format!("| session wall time (s) | | {:.3} |\n", self.session_seconds);
         text += &format!("| model load and setup (s) | | {:.3} |\n\n", self.load_seconds());
@@ -183,6 +189,8 @@ pub fn benchmark(
     let mut solver_seconds = Vec::with_capacity(repeats);
     let mut result = None;
     for run in 0..repeats {
+        // settle afresh each time, so every run is a whole transient from the operating point
+        setup.prefixes.clear();
         let started = Instant::now();
         let found = setup.run_edge(&arc.name(), &arc.pin, output_rising, plan, slew, load, &shifts)?;
         solver_seconds.push(started.elapsed().as_secs_f64());
@@ -196,6 +204,14 @@ pub fn benchmark(
         result = Some(found);
     }
     let result = result.expect("at least one run");
+
+    // time a table point as characterisation runs it, with the settle of its plan and load shared
+    let mut point_seconds = Vec::with_capacity(repeats);
+    for _ in 0..repeats {
+        let started = Instant::now();
+        setup.run_edge(&arc.name(), &arc.pin, output_rising, plan, slew, load, &shifts)?;
+        point_seconds.push(started.elapsed().as_secs_f64());
+    }
 
     // render the same point for ngspice
     let stimulus = setup.stimulus(plan, slew);
@@ -236,6 +252,7 @@ pub fn benchmark(
         repeats,
         ngspice_version: runner::version_line()?,
         solver_seconds,
+        point_seconds,
         solver_steps: result.steps,
         solver_delay: result.delay,
         solver_slew: result.slew,
@@ -271,6 +288,7 @@ mod tests {
             repeats: 3,
             ngspice_version: "ngspice-45".to_string(),
             solver_seconds: vec![solver, solver * 1.1, solver * 0.9],
+            point_seconds: vec![solver / 2.0],
             solver_steps: 300,
             solver_delay: 101e-12,
             solver_slew: 49e-12,

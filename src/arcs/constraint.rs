@@ -491,11 +491,17 @@ impl<'a> Setup<'a> {
                 reference_delay: judge.reference,
                 state,
             };
-            if worst.as_ref().map_or(true, |worst| found.value > worst.value) {
-                worst = Some(found);
-            }
+            worst = Some(larger(worst, found));
         }
         Ok(worst.expect("at least one plan"))
+    }
+}
+
+/// The side state with the larger constraint; the first of equal ones
+pub fn larger(kept: Option<PointResult>, found: PointResult) -> PointResult {
+    match kept {
+        Some(kept) if kept.value >= found.value => kept,
+        _ => found,
     }
 }
 
@@ -693,6 +699,22 @@ mod tests {
     }
 
     #[test]
+    fn larger_state_in_either_order() {
+        let point = |value: f64, state: usize| PointResult {
+            related_slew: 1e-11,
+            constrained_slew: 1e-11,
+            value,
+            bisection: Bisection { value, failing: value - 1e-13, trials: 1, widenings: 0 },
+            reference_delay: None,
+            state,
+        };
+        assert_eq!(larger(Some(point(30e-12, 0)), point(45e-12, 1)).state, 1);
+        assert_eq!(larger(Some(point(45e-12, 0)), point(30e-12, 1)).state, 0);
+        assert_eq!(larger(None, point(-5e-12, 2)).state, 2);
+        assert_eq!(larger(Some(point(-20e-12, 0)), point(-5e-12, 1)).state, 1, "the less negative hold is the larger");
+    }
+
+    #[test]
     fn halving_stops_at_its_count() {
         let mut count = 0;
         let result = bisect(0.0, |offset| {
@@ -756,5 +778,51 @@ mod design_review {
             assert!(judge.passes(point.bisection.value).unwrap() && !judge.passes(point.bisection.failing).unwrap());
             assert!(point.bisection.value - point.bisection.failing <= RESOLUTION);
         }
+    }
+
+    #[test]
+    fn enable_setup_is_judged_on_clock_to_gclk() {
+        // GATE rises 300 ps before CLK and GCLK rises on time: a sound setup, which a GATE to GCLK pushout
+        // rule would fail, since GATE to GCLK is about 400 ps against 1.1 times a 100 ps reference
+        let fixture = fixture();
+        let setup = cell(fixture, "dlclkp_1");
+        let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
+        let (plan, events, rule) = (spec.plan(true).unwrap(), spec.events(true).unwrap(), spec.rule(true).unwrap());
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
+        let stimulus = setup.trial_stimulus(plan, &events, [50e-12; 2], 300e-12).unwrap();
+        let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+        let verdict = judge.verdict(&stimulus, &trace);
+        println!("GATE 300 ps before CLK: {} (reference CLK to GCLK {:.1} ps)", verdict.reason, judge.reference.unwrap() * 1e12);
+        assert!(verdict.pass);
+        let from_gate = judge_switch(&trace, judge.target_level, setup.supply, 0.9, stimulus.times[0], judge.reference.unwrap());
+        assert!(!from_gate.pass, "the same trial judged from GATE fails: {}", from_gate.reason);
+    }
+
+    #[test]
+    fn enabled_hold_fails_on_a_late_gclk() {
+        // GATE falls close after CLK with the gate enabled: the latch node dips and recovers, GCLK rises once
+        // but late, and the stored 1 is kept; the pushout rule must fail it where the glitch rule alone would not
+        let fixture = fixture();
+        let setup = cell(fixture, "dlclkp_1");
+        let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "hold_rising").unwrap();
+        let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
+        let edge = bisect(0.0, |offset| judge.passes(offset)).unwrap();
+        let mut found = None;
+        for step in 0..40 {
+            let offset = edge.failing - step as f64 * 0.5e-12;
+            let stimulus = setup.trial_stimulus(plan, &events, [50e-12; 2], offset).unwrap();
+            let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+            let verdict = judge.verdict(&stimulus, &trace);
+            let kept = (trace.volts.last().unwrap() - setup.supply).abs() < 0.1 * setup.supply;
+            if !verdict.pass && kept && verdict.reason.contains("times the reference") {
+                found = Some((offset, verdict));
+                break;
+            }
+        }
+        let (offset, verdict) = found.expect("a late but kept GCLK near the hold value");
+        println!("hold {:.2} ps; GATE falling {:.2} ps after CLK: {}", edge.value * 1e12, offset * 1e12, verdict.reason);
     }
 }

@@ -51,6 +51,13 @@ pub struct Prefixes {
     found: Mutex<HashMap<String, Arc<Prefix>>>,
 }
 
+impl Prefixes {
+    /// Forget every settled state, so the next run settles again
+    pub fn clear(&self) {
+        self.found.lock().unwrap().clear();
+    }
+}
+
 impl<'a> Setup<'a> {
     pub fn new(spec: &'a CellSpec, cell: &'a Cell, tables: &'a TableSet, header: &'a Header) -> Setup<'a> {
         Setup {

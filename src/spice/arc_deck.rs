@@ -290,13 +290,12 @@ pub fn transient_times(log: &str, repeats: usize) -> Result<Vec<f64>> {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::arcs::run::thresholds;
     use crate::arcs::{default_cells, CellSpec};
     use crate::device::table::build;
     use crate::device::TableSet;
     use crate::liberty::header::{read_header, Header};
     use crate::netlist::{read_library, unique_devices, Cell};
-    use crate::solver::{Options, Waveform};
+    use crate::solver::Waveform;
     use std::sync::OnceLock;
 
     pub(crate) struct Fixture {

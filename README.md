@@ -42,8 +42,13 @@ Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dlxtn_1 | latch, enable `!GATE_N`, data `D` | D to Q combinational positive_unate, measured while transparent; GATE_N to Q falling_edge | D setup_rising and hold_rising to GATE_N; GATE_N min_pulse_width (low pulse) | 100 fF |
 | sky130_fd_sc_hd__dlclkp_1 | latch, enable `!CLK`, data `GATE`, `latch_posedge` clock gate | CLK to GCLK combinational positive_unate | GATE setup_rising and hold_rising to CLK; CLK min_pulse_width (low pulse) | 100 fF |
+| sky130_fd_sc_hd__sdlclkp_4 | latch, enable `!CLK`, data `GATE \| SCE`, `latch_posedge_precontrol` clock gate, SCE the test pin | CLK to GCLK, when `GATE&!SCE`, `!GATE&SCE` and `GATE&SCE` | GATE (when `!SCE`) and SCE (when `!GATE`) setup_rising and hold_rising to CLK; CLK min_pulse_width | 400 fF |
+| sky130_fd_sc_hd__sdfrtp_2 | ff, clocked_on `CLK`, next_state `(D&!SCE) \| (SCD&SCE)`, clear `!RESET_B` | CLK to Q rising_edge, when `!SCE` and `SCE`; RESET_B to Q clear, when `CLK` and `!CLK` | D (when `!SCE`), SCD (when `SCE`) and SCE setup_rising and hold_rising to CLK; RESET_B recovery_rising and removal_rising; CLK and RESET_B min_pulse_width | 200 fF |
+| sky130_fd_sc_hd__sedfxtp_1 | ff, clocked_on `CLK`, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)` | CLK to Q rising_edge, when `DE&!SCE` and `SCE` | D (when `DE&!SCE`), DE (when `!SCE`), SCD (when `SCE`) and SCE setup_rising and hold_rising to CLK; CLK min_pulse_width | 100 fF |
 
-Each cell is described in `cells/`, with its pins, storage group and, for every arc and output edge, the input levels at the operating point, the preset toggles and the measured edge. Grids start at seven transitions from 10 ps to 1.5 ns and seven loads from 0.5 fF to the largest load, both geometric. The largest load is set so that the output settles to within 1 mV of its rail in the 5 ns between the last preset edge and the measured edge; at 130 fF dlclkp_1's GCLK was still 1.27 mV short. A grid gains the midpoint of an interval wherever bilinear lookup at the centre of a grid cell misses the solver by more than 0.4 of the 5 % or 2 ps bound.
+Each cell is described in `cells/`, with its pins, storage group and, for every arc and output edge, the input levels at the operating point, the preset toggles and the measured edge. The flops start from a known state: sdfrtp_2 from the operating point with RESET_B low, and sedfxtp_1, which has no reset, from a first clock edge with DE high, since the operating point of a closed latch is not unique.
+
+Where a side input changes an arc's value, the arc is characterised in each side state on a common grid and written once per state with `when` and `sdf_cond`, plus once without `when`, holding the slowest state at every point (the largest delay and the largest slew). A constraint whose pin can switch the stored value either way, such as a scan enable or a data enable, or a pulse that can pass either level, is characterised in each such state, and its table holds the largest value. Grids start at seven transitions from 10 ps to 1.5 ns and seven loads from 0.5 fF to the largest load, both geometric. The largest load is set so that the output settles to within 1 mV of its rail in the 5 ns between the last preset edge and the measured edge; at 130 fF dlclkp_1's GCLK was still 1.27 mV short. A grid gains the midpoint of an interval wherever bilinear lookup at the centre of a grid cell misses the solver by more than 0.4 of the 5 % or 2 ps bound.
 
 ## Measurement
 

@@ -28,26 +28,27 @@ It runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the four
 
 ## Results
 
-The run below was made with `taildelay bench --repeats 7` on 2026-12-19 at 20:07 UTC, on this machine (8 cores, one of them used by each simulator, nothing else running), with ngspice-45.
+The run below was made with `taildelay bench --repeats 7` on 2026-12-19 at 21:56 UTC, on this machine (8 cores, one of them used by each simulator), with ngspice-45. Each solver run settles afresh from the operating point; a second set of runs times the measured edge alone from the settled state that characterisation shares between the slews of one plan and load.
 
 | figure | taildelay solver | ngspice |
 |---|---|---|
-| time per transient, median of 7 (ms) | 12.856 | 100.837 |
-| delay (ps) | 290.310 | 289.248 |
-| slew (ps) | 81.467 | 81.599 |
-| time steps of one run | 459 | |
-| stop time (ns) | at the settled output | 5.637 |
-| model load and setup (s) | | 9.668 |
+| time per transient, median of 7 (ms) | 7.634 | 73.381 |
+| measured edge alone, settle shared, median of 7 (ms) | 5.604 | |
+| delay (ps) | 288.742 | 289.248 |
+| slew (ps) | 81.439 | 81.599 |
+| time steps after the settle | 162 | |
+| stop time (ns) | at the settled output | 5.635 |
+| model load and setup (s) | | 7.347 |
 
 | comparison | value |
 |---|---|
-| ngspice transient time over solver time | 7.8 |
-| solver delay against ngspice | +0.367 % |
-| solver slew against ngspice | -0.161 % |
+| ngspice transient time over solver time | 9.6 |
+| solver delay against ngspice | -0.175 % |
+| solver slew against ngspice | -0.196 % |
 
 | goal | limit | measured | result |
 |---|---|---|---|
-| solver time per transient | at most 5 ms | 12.856 ms | not met |
-| solver speed against ngspice | at least 200 times | 7.8 times | not met |
+| solver time per transient | at most 5 ms | 7.634 ms | not met |
+| solver speed against ngspice | at least 200 times | 9.6 times | not met |
 
-Neither goal is met, and both stand in `signoff/pending`. An earlier run of the same point (an ignored test, 19:55 UTC, 5 runs) gave 8.917 ms against ngspice's 59.460 ms, a ratio of 6.7. Of the solver's 459 steps, about 250 fall in the 5 ns settle, where the 20 ps largest step sets the count; raising that step to 500 ps in a trial cut the time by only a quarter, so most of the time goes to device evaluations around the edge. Note that ngspice's model load, about 9 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
+Neither goal is met, and both stand in `signoff/pending`. Earlier runs of the same point (19:55 and 20:07 UTC, before gmin was placed across the junctions as ngspice places it) gave ratios of 6.7 and 7.8, and their absolute times moved by up to 40 % between sessions. Of a run's time, the settle takes about a quarter; most of the rest goes to device evaluations around the edge. Note that ngspice's model load, about 7 to 10 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
