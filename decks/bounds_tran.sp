@@ -19,6 +19,8 @@ vsrc_vnb vnb 0 0
 cload {{output}} 0 {{load}}
 
 .control
+* BSIM4 evaluation runs on two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save all

@@ -297,6 +297,21 @@ fn dlclkp_1_stays_inside_the_grid() {
     check_cell("sky130_fd_sc_hd__dlclkp_1");
 }
 
+#[test]
+fn sdlclkp_4_stays_inside_the_grid() {
+    check_cell("sky130_fd_sc_hd__sdlclkp_4");
+}
+
+#[test]
+fn sdfrtp_2_stays_inside_the_grid() {
+    check_cell("sky130_fd_sc_hd__sdfrtp_2");
+}
+
+#[test]
+fn sedfxtp_1_stays_inside_the_grid() {
+    check_cell("sky130_fd_sc_hd__sedfxtp_1");
+}
+
 // Made-up rows for the checking rule
 
 const EPSILON: f64 = 1e-6;

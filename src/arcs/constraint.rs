@@ -318,6 +318,9 @@ pub struct PointResult {
     pub reference_delay: Option<f64>,
     /// the side state that set the value, counted from 0
     pub state: usize,
+    /// every side state's own value, in plan order
+    #[serde(default)]
+    pub states: Vec<f64>,
 }
 
 /// A constraint table, for one edge of the constrained pin
@@ -464,6 +467,7 @@ impl<'a> Setup<'a> {
         let events = spec.events(rising)?;
         let slews = self.event_slews(spec, &events, related, constrained);
         let mut worst: Option<PointResult> = None;
+        let mut states = Vec::new();
         let plans = spec.plans(rising);
         if plans.is_empty() {
             bail!("{} has no plan for its {} edge", spec.name(), if rising { "rising" } else { "falling" });
@@ -490,10 +494,14 @@ impl<'a> Setup<'a> {
                 bisection,
                 reference_delay: judge.reference,
                 state,
+                states: Vec::new(),
             };
+            states.push(found.value);
             worst = Some(larger(worst, found));
         }
-        Ok(worst.expect("at least one plan"))
+        let mut worst = worst.expect("at least one plan");
+        worst.states = states;
+        Ok(worst)
     }
 }
 
@@ -707,6 +715,7 @@ mod tests {
             bisection: Bisection { value, failing: value - 1e-13, trials: 1, widenings: 0 },
             reference_delay: None,
             state,
+            states: vec![value],
         };
         assert_eq!(larger(Some(point(30e-12, 0)), point(45e-12, 1)).state, 1);
         assert_eq!(larger(Some(point(45e-12, 0)), point(30e-12, 1)).state, 0);

@@ -51,6 +51,8 @@ pub struct Statistics {
     pub rejected: usize,
     pub iterations: usize,
     pub evaluations: usize,
+    /// device evaluations carried on a device's own linearisation instead
+    pub bypassed: usize,
 }
 
 struct Workspace {
@@ -286,7 +288,7 @@ pub fn transient(
             history.push((time, charge.clone()));
         }
     }
-    statistics.evaluations = work.assembly.bypassed;
+    statistics.bypassed = work.assembly.bypassed;
     Ok(statistics)
 }
 

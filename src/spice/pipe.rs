@@ -25,7 +25,7 @@ pub struct Session {
 impl Session {
     /// Write the deck into `folder`, start ngspice there with one thread and load the deck
     pub fn start(deck: &str, folder: &Path) -> Result<Session> {
-        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+        super::runner::run_folder(folder)?;
         std::fs::write(folder.join(DECK_FILE), deck).with_context(|| format!("writing the deck into {}", folder.display()))?;
         let log = File::create(folder.join(LOG_FILE)).with_context(|| format!("creating the log in {}", folder.display()))?;
 

@@ -36,9 +36,19 @@ pub fn version_line() -> Result<String> {
         .context("ngspice -v printed no version line")
 }
 
+/// ngspice sets its own OpenMP thread count, two unless told, whatever OMP_NUM_THREADS says; a
+/// .spiceinit in the run folder, read before the deck, holds every run to one thread
+pub const ONE_THREAD: &str = "* one thread for every analysis of this folder\nset num_threads=1\n";
+
+/// Make a run folder with its .spiceinit
+pub fn run_folder(folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), ONE_THREAD).with_context(|| format!("writing .spiceinit in {}", folder.display()))
+}
+
 /// Run one deck in its own folder with one thread; the log is kept beside it
 pub fn run(deck: &str, folder: &Path, stem: &str) -> Result<String> {
-    std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    run_folder(folder)?;
     let deck_path = folder.join(format!("{}.sp", stem));
     let log_path = folder.join(format!("{}.log", stem));
     std::fs::write(&deck_path, deck)?;

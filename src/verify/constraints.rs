@@ -409,13 +409,17 @@ pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: 
     let mut reasons = Vec::new();
 
     // solver
+    let mut starts = Vec::new();
     match setup.constraint_point(spec, rising, related, constrained, LOAD) {
-        Ok(point) => check.solver = Some(point.bisection),
+        Ok(point) => {
+            starts = point.states.clone();
+            check.solver = Some(point.bisection);
+        }
         Err(error) => reasons.push(format!("solver: {:#}", error)),
     }
 
-    // ngspice, bracketed about the solver's value
-    match ngspice_point(setup, spec, rising, related, constrained, check.solver.as_ref().map(|b| b.value), workers) {
+    // ngspice, each side state bracketed about the solver's value of that state
+    match ngspice_point(setup, spec, rising, related, constrained, &starts, workers) {
         Ok(bisection) => check.ngspice = Some(bisection),
         Err(error) => {
             workers.reset();
@@ -434,7 +438,7 @@ fn ngspice_point(
     rising: bool,
     related: f64,
     constrained: f64,
-    start: Option<f64>,
+    starts: &[f64],
     workers: &Workers,
 ) -> Result<Bisection> {
     let events = spec.events(rising)?;
@@ -447,7 +451,8 @@ fn ngspice_point(
 
     // every side state, as the solver takes the largest value over them
     let mut largest: Option<Bisection> = None;
-    for plan in plans {
+    for (state, plan) in plans.into_iter().enumerate() {
+        let start = starts.get(state).copied();
         let rule = spec.rule_of(plan)?;
         let runner = |stimulus: &TrialStimulus| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, &plan.output));
         let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
@@ -502,9 +507,8 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
     if planned.is_empty() {
         bail!("the cells have no constraints to check");
     }
-    // ngspice in pipe mode runs each analysis in a second thread while its first thread spins, so give
-    // every session two cores; more sessions than that starve the analyses
-    let count = (rayon::current_num_threads() / 2).max(1);
+    // one ngspice session a worker, each held to one thread by its folder's .spiceinit
+    let count = rayon::current_num_threads();
     if progress {
         eprintln!("verify constraints: {} points on {} workers", planned.len(), count);
     }

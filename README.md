@@ -83,6 +83,15 @@ The cache key is the SHA-256 of the rendered deck, the ngspice version line and 
 
 The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, with anyhow, serde, toml and sha2 beside them.
 
+## Planted faults
+
+Each fault of the specification that is built is a patch under `tests/faults/`, which signoff applies to a copy of the project as a `[[fault]]` entry of `signoff/taildelay.toml`. The figures below are from the signoff run of 2026-12-19 at 21:47 UTC on this machine.
+
+| fault | patch | caught by |
+|---|---|---|
+| X10 of dlclkp_1's enable latch at twice its length, in the solver's netlist only | `enable_latch_length.patch` | `taildelay verify constraints --cells dlclkp_1`: 4 of 5 points outside their bounds, the worst GATE hold rising at 8.56 ps from ngspice against 2 ps |
+| sdfrtp_2's SCE setup tables written under `hold_rising` | `scan_enable_setup_as_hold.patch` | signoff's arcs: the stated SCE hold of 167.6 ps is too much, since the cell works at 117.3 ps |
+
 ## Documents
 
 | document | contents |
