@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and went through the same review. S1 to S4 come from a second review of the plan, which worked cases by reading only.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 

@@ -362,16 +362,4 @@ mod tests {
             report.delay_difference()
         );
     }
-
-    #[test]
-    #[ignore = "timing run; needs the machine to itself"]
-    fn benchmark_middle_of_grid() {
-        let fixture = fixture();
-        let setup = fixture.setup(0);
-        let arc = &setup.spec.arcs[0];
-        let (slew, load) = middle_point();
-        let runs = std::path::PathBuf::from("build/runs");
-        let report = benchmark(&setup, arc, true, slew, load, &runs, 5).unwrap();
-        println!("{}", report.markdown());
-    }
 }

@@ -745,17 +745,4 @@ mod tests {
         std::fs::remove_dir_all(&folder).ok();
         assert!(check.passed(), "{}", check.failure.clone().unwrap_or_else(|| "outside the bound".to_string()));
     }
-
-    #[test]
-    #[ignore]
-    fn every_point_against_ngspice() {
-        let fixture = crate::spice::arc_deck::tests::fixture();
-        let setups: Vec<Setup> = (0..fixture.specs.len()).map(|index| fixture.setup(index)).collect();
-        let runs = std::env::temp_dir().join(format!("taildelay-verify-constraints-{}", std::process::id()));
-        let pool = rayon::ThreadPoolBuilder::new().num_threads(4).build().unwrap();
-        let report = pool.install(|| verify_constraints(&setups, &runs, true, true)).unwrap();
-        println!("{}", report.markdown());
-        std::fs::remove_dir_all(&runs).ok();
-        assert!(report.passed());
-    }
 }

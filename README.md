@@ -10,7 +10,7 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
 
     cargo run --release --locked -- run
 
-It tabulates the devices of the default cells (about 100 s the first time, then from `build/cache/`), characterises them and writes `build/lib/tt/taildelay_tt.lib`.
+It tabulates the devices of the default cells (263 s on one core the first time in the `taildelay tables` run of 2026-12-19, then from `build/cache/`), characterises them and writes `build/lib/tt/taildelay_tt.lib`.
 
 The tests pass with:
 
@@ -34,7 +34,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table; `--all` for every point) |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
-Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. Note that the table cache is keyed by the device list, so a subset of the cells sweeps its own tables.
+Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache.
 
 ## Cells and arcs
 
@@ -75,9 +75,11 @@ A bracket starts 50 ps either side of its start value and doubles up to five tim
 
 ## Device tables
 
-One ngspice deck with one model load holds every unique device. It sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.4 V in 25 mV steps at each V_BS from -2.4 V to 0.6 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
+One ngspice deck with one model load holds every unique device. It sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.7 V in 25 mV steps at each V_BS from -3.0 V to 0.9 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The V_DS and V_BS ends come from ngspice transients of every cell, reduced to each device's extreme biases by `scripts/bounds_fixture.py` and held to the axes by `tests/grid_bounds.rs`. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
 
-The cache key is the SHA-256 of the rendered deck, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. A damaged cache file is an error, not a miss.
+Each device is cached on its own, under the SHA-256 of the deck that would sweep it alone, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. The devices that miss the cache are swept together in one deck. A damaged cache file is an error, not a miss.
+
+ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THREADS` says. Every run folder therefore gets a `.spiceinit` with `set num_threads=1`, so each ngspice run uses one thread.
 
 ## Crates
 
