@@ -1,7 +1,8 @@
 //! Solver against ngspice on one point
 
 use crate::arcs::run::Setup;
-use crate::arcs::ArcSpec;
+use crate::arcs::{ArcSpec, CellSpec};
+use crate::characterise::first_grid;
 use crate::spice::arc_deck::{arc_deck, read_edge, transient_times};
 use crate::spice::runner;
 use anyhow::{bail, Context, Result};
@@ -19,6 +20,12 @@ pub const SPEED_GOAL: f64 = 200.0;
 pub const TAIL_SLEWS: f64 = 3.0;
 /// Load on every output other than the measured one, as in characterisation
 const OTHER_LOAD: f64 = 0.5e-15;
+
+/// The middle slew and load of a cell's first 7 x 7 delay grid
+pub fn middle_point(spec: &CellSpec) -> (f64, f64) {
+    let (slews, loads) = first_grid(spec);
+    (slews[slews.len() / 2], loads[loads.len() / 2])
+}
 
 #[derive(Clone, Debug)]
 pub struct BenchReport {
@@ -225,7 +232,7 @@ pub fn benchmark(
     let short = setup.spec.name.rsplit("__").next().unwrap_or(&setup.spec.name);
     let stem = format!("{}_{}_{}", short, arc.name(), edge);
     let output_file = format!("{}.txt", stem);
-    let deck = arc_deck(setup, &stimulus, &loads, stop, NGSPICE_OPTIONS, repeats, &output_file)?;
+    let deck = arc_deck(setup, &stimulus, &loads, stop, NGSPICE_OPTIONS, repeats, &output_file, &[])?;
 
     // time one ngspice session
     let folder = runs.join("bench");
@@ -275,7 +282,6 @@ pub fn benchmark(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::grid::geometric;
     use crate::spice::arc_deck::tests::fixture;
 
     fn report(solver: f64, ngspice: f64) -> BenchReport {
@@ -298,13 +304,6 @@ mod tests {
             ngspice_delay: 100e-12,
             ngspice_slew: 50e-12,
         }
-    }
-
-    fn middle_point() -> (f64, f64) {
-        let fixture = fixture();
-        let slews = geometric(10e-12, 1.5e-9, 7);
-        let loads = geometric(0.5e-15, fixture.specs[0].largest_load_ff * 1e-15, 7);
-        (slews[3], loads[3])
     }
 
     #[test]
@@ -344,7 +343,7 @@ mod tests {
         let fixture = fixture();
         let setup = fixture.setup(0);
         let arc = &setup.spec.arcs[0];
-        let (slew, load) = middle_point();
+        let (slew, load) = middle_point(setup.spec);
         let runs = std::env::temp_dir().join(format!("taildelay-bench-{}", std::process::id()));
         println!(
             "{} {} rise at slew {:.2} ps, load {:.3} fF, one run each",

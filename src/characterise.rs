@@ -44,6 +44,11 @@ pub struct ArcResult {
     pub tables: ArcTables,
 }
 
+/// The slews and loads every delay arc of a cell starts from, before points are added
+pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
+    (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
+}
+
 pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
     let started = std::time::Instant::now();
     let spec = setup.spec;
@@ -59,8 +64,7 @@ pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
     // delay and slew tables
     let mut arcs = Vec::new();
     for arc in &spec.arcs {
-        let slews = geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS);
-        let loads = geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS);
+        let (slews, loads) = first_grid(spec);
         let tables = characterise_arc(setup, arc, slews, loads, progress)?;
         arcs.push(ArcResult { related: arc.related.clone(), pin: arc.pin.clone(), tables });
     }

@@ -11,7 +11,6 @@ use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
-use taildelay::verify::tables::{Comparison, Quantity};
 
 #[derive(Parser)]
 #[command(name = "taildelay", about = "Mismatch characterisation of sky130 latches, clock gates and scan flops")]
@@ -190,39 +189,16 @@ fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// Item name of a table comparison in the list of open items
-fn comparison_item(row: &Comparison) -> String {
-    let point = row.point.replace(' ', "-").replace('+', "plus");
-    match row.quantity {
-        Quantity::ShiftedCurrent => format!("shift/{}/{}/{}", row.device, point, if row.shift > 0.0 { "plus" } else { "minus" }),
-        other => format!("{}/{}/{}", other.name().replace(' ', "-"), row.device, point),
-    }
-}
-
 fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
     let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
     let folder = build_folder.join("reports");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join("verify_tables.md"), report.markdown())?;
     let pending = Pending::read(Path::new("signoff/pending"))?;
-
-    // misses stand only where the list of open items names them
-    let mut unlisted = Vec::new();
-    for row in report.rows.iter().filter(|row| !row.passed()) {
-        let item = comparison_item(row);
-        match pending.listed("verify-tables", &item) {
-            Some(listed) => eprintln!("verify tables: listed miss {} ({:.2} of its bound): {}", item, row.ratio(), listed.reason),
-            None => unlisted.push(format!("{} ({:.2} of its bound)", item, row.ratio())),
-        }
-    }
-    unlisted.extend(report.failures.iter().cloned());
-    unlisted.extend(report.moves.iter().filter(|moved| !moved.ordered()).map(|moved| format!("shift/{}/{} moves the wrong way in ngspice", moved.device, moved.point)));
-    for row in pending.unused("verify-tables") {
-        unlisted.push(format!("own:verify-tables:{} lists nothing that misses; remove the row", row.item));
-    }
+    let judged = report.judge(&pending);
     eprintln!("verify tables: {} comparisons, report in {}", report.rows.len(), folder.join("verify_tables.md").display());
-    if !unlisted.is_empty() {
-        bail!("verify tables failed:\n  {}", unlisted.join("\n  "));
+    for note in judged? {
+        eprintln!("verify tables: {}", note);
     }
     eprintln!("verify tables: every comparison within its bound or listed");
     Ok(())
@@ -266,9 +242,8 @@ fn main() -> Result<()> {
                 .context("the benchmark cell is not among the default cells")?;
             let setup = Setup::new(spec, cell, &set, &context.header);
             let arc = spec.arcs.iter().find(|arc| arc.related == "D").context("dlxtn_1 has no D to Q arc")?;
-            let slews = taildelay::arcs::grid::geometric(taildelay::characterise::SLEW_FIRST, taildelay::characterise::SLEW_LAST, 7);
-            let loads = taildelay::arcs::grid::geometric(taildelay::characterise::LOAD_FIRST, spec.largest_load_ff * 1e-15, 7);
-            let report = taildelay::bench::benchmark(&setup, arc, true, slews[3], loads[3], &command.build.join("runs"), *repeats)?;
+            let (slew, load) = taildelay::bench::middle_point(spec);
+            let report = taildelay::bench::benchmark(&setup, arc, true, slew, load, &command.build.join("runs"), *repeats)?;
             println!("{}", report.markdown());
         }
         Action::Verify { what } => match what {

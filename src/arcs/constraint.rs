@@ -1,6 +1,6 @@
 //! Setup, hold and pulse width by bisection
 
-use super::run::{Setup, DRIFT_WINDOW, HELD_VOLTS, PRESET_SLEW, PRESET_SPACING, FIRST_PRESET, SETTLE};
+use super::run::{Presets, Setup, DRIFT_WINDOW, SETTLE};
 use crate::measure::Trace;
 use crate::solver::{transient, Circuit, Control, Waveform};
 use anyhow::{bail, Context, Result};
@@ -319,7 +319,6 @@ pub struct PointResult {
     /// the side state that set the value, counted from 0
     pub state: usize,
     /// every side state's own value, in plan order
-    #[serde(default)]
     pub states: Vec<f64>,
 }
 
@@ -339,19 +338,7 @@ impl<'a> Setup<'a> {
     /// The trial's waveforms at an offset from the first event's threshold crossing to the second's; None where
     /// a pin's two edges would overlap
     pub fn trial_stimulus(&self, plan: &ConstraintPlan, events: &[Event; 2], slews: [f64; 2], offset: f64) -> Option<TrialStimulus> {
-        let mut levels = plan.start.clone();
-        let mut points: BTreeMap<String, Vec<(f64, f64)>> =
-            levels.iter().map(|(pin, &level)| (pin.clone(), vec![(0.0, level as f64 * self.supply)])).collect();
-        let mut quiet_from = 0.0;
-
-        // preset toggles
-        for (index, pin) in plan.preset.iter().enumerate() {
-            let rising = levels[pin] == 0;
-            let edge = self.edge_points(PRESET_SLEW, rising, FIRST_PRESET + PRESET_SPACING * index as f64);
-            quiet_from = edge.last().unwrap().0;
-            points.get_mut(pin)?.extend(edge);
-            levels.insert(pin.clone(), 1 - levels[pin]);
-        }
+        let Presets { mut points, quiet_from, .. } = self.presets(&plan.start, &plan.preset);
 
         // place the events so that the earlier one starts right after the settle
         let shapes: Vec<Vec<(f64, f64)>> = (0..2).map(|k| self.edge_points(slews[k], events[k].rising, 0.0)).collect();
@@ -390,23 +377,11 @@ impl<'a> Setup<'a> {
 
     /// Run one trial and return the output's trace from the first event on
     pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64) -> Result<Trace> {
-        let mut drives = stimulus.waves.clone();
-        for port in ["VPWR", "VPB"] {
-            drives.insert(port.to_string(), Waveform::constant(self.supply));
-        }
-        for port in ["VGND", "VNB"] {
-            drives.insert(port.to_string(), Waveform::constant(0.0));
-        }
+        let drives = self.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
         let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &BTreeMap::new())?;
         let out_node = circuit.node(output)?;
-        let held: Vec<usize> = self
-            .spec
-            .outputs()
-            .iter()
-            .map(|pin| circuit.node(pin))
-            .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
-            .collect::<Result<_>>()?;
+        let held = self.held_nodes(&circuit)?;
         // settle once for every trial of a plan, then run the events from the saved state
         let prefix = self.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.first_start)?;
         let at_start = &prefix.at_start;
@@ -415,13 +390,7 @@ impl<'a> Setup<'a> {
             trace.push(time, volts[out_node]);
             Control::Continue
         })?;
-        for &node in &held {
-            let value = at_start[node];
-            let off = value.abs().min((value - self.supply).abs());
-            if off > HELD_VOLTS {
-                bail!("{} is {:.4} V at the first event, {:.2} mV from a rail", circuit.names[node], value, off * 1e3);
-            }
-        }
+        self.check_held(&circuit, &held, at_start, "the first event")?;
         Ok(trace)
     }
 

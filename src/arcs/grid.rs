@@ -84,6 +84,15 @@ pub fn slowest(states: &[&Vec<Vec<EdgeResult>>]) -> Option<Vec<Vec<(f64, f64)>>>
 
 type Key = (usize, bool, u64, u64);
 
+/// The delay or the slew of a result
+fn quantity(result: &EdgeResult, delay: bool) -> f64 {
+    if delay {
+        result.delay
+    } else {
+        result.slew
+    }
+}
+
 fn key(state: usize, rising: bool, slew: f64, load: f64) -> Key {
     (state, rising, slew.to_bits(), load.to_bits())
 }
@@ -141,14 +150,7 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
         run_all(wanted, &mut done)?;
 
         // tables to judge: each state's edge, and the slowest of the states where there are several
-        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| {
-            let result = &done[&key(state, rising, s, l)];
-            if delay {
-                result.delay
-            } else {
-                result.slew
-            }
-        };
+        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| quantity(&done[&key(state, rising, s, l)], delay);
         let mut judged: Vec<(String, Vec<usize>, bool)> = Vec::new();
         for &(state, rising) in &edges {
             judged.push((states[state].when.unwrap_or("").to_string(), vec![state], rising));
@@ -233,14 +235,7 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
             }
         }
         run_all(probes, &mut done)?;
-        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| {
-            let result = &done[&key(state, rising, s, l)];
-            if delay {
-                result.delay
-            } else {
-                result.slew
-            }
-        };
+        let value = |state: usize, rising: bool, s: f64, l: f64, delay: bool| quantity(&done[&key(state, rising, s, l)], delay);
         let mut new_slews = Vec::new();
         let mut new_loads = Vec::new();
         for &(i, j) in &failing {

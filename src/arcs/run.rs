@@ -115,6 +115,15 @@ pub struct Stimulus {
     pub input_rising: bool,
 }
 
+/// Start levels and preset toggles of a plan, before its measured events
+pub struct Presets {
+    /// each input's level once the presets are done
+    pub levels: BTreeMap<String, u8>,
+    pub points: BTreeMap<String, Vec<(f64, f64)>>,
+    /// the end of the last preset toggle
+    pub quiet_from: f64,
+}
+
 /// What a run gives at one point
 #[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
 pub struct EdgeResult {
@@ -161,21 +170,26 @@ impl<'a> Setup<'a> {
             .collect()
     }
 
-    /// Input waveforms for a plan: start levels, preset toggles, then the measured edge
-    pub fn stimulus(&self, plan: &EdgePlan, slew: f64) -> Stimulus {
-        let mut levels: BTreeMap<String, u8> = plan.start.clone();
+    /// Every input at its start level from time 0, then each pin of `preset` toggling in turn; the same for
+    /// every edge and trial of a plan, so that they share one settled prefix
+    pub fn presets(&self, start: &BTreeMap<String, u8>, preset: &[String]) -> Presets {
+        let mut levels = start.clone();
         let mut points: BTreeMap<String, Vec<(f64, f64)>> =
             levels.iter().map(|(pin, &level)| (pin.clone(), vec![(0.0, level as f64 * self.supply)])).collect();
         let mut quiet_from = 0.0;
-
-        // preset toggles
-        for (index, pin) in plan.preset.iter().enumerate() {
+        for (index, pin) in preset.iter().enumerate() {
             let rising = levels[pin] == 0;
             let edge = self.edge_points(PRESET_SLEW, rising, FIRST_PRESET + PRESET_SPACING * index as f64);
             quiet_from = edge.last().unwrap().0;
-            points.get_mut(pin).unwrap().extend(edge);
+            points.get_mut(pin).expect("a preset pin has a start level").extend(edge);
             levels.insert(pin.clone(), 1 - levels[pin]);
         }
+        Presets { levels, points, quiet_from }
+    }
+
+    /// Input waveforms for a plan: start levels, preset toggles, then the measured edge
+    pub fn stimulus(&self, plan: &EdgePlan, slew: f64) -> Stimulus {
+        let Presets { levels, mut points, quiet_from } = self.presets(&plan.start, &plan.preset);
 
         // measured edge after the settle, with a corner one window earlier so the solver lands there
         let rising = levels[&plan.edge] == 0;
@@ -196,8 +210,8 @@ impl<'a> Setup<'a> {
     }
 
     /// Supplies and inputs, ready for the circuit
-    pub fn drives(&self, stimulus: &Stimulus) -> BTreeMap<String, Waveform> {
-        let mut drives = stimulus.waves.clone();
+    pub fn drives(&self, waves: &BTreeMap<String, Waveform>) -> BTreeMap<String, Waveform> {
+        let mut drives = waves.clone();
         for port in ["VPWR", "VPB"] {
             drives.insert(port.to_string(), Waveform::constant(self.supply));
         }
@@ -205,6 +219,28 @@ impl<'a> Setup<'a> {
             drives.insert(port.to_string(), Waveform::constant(0.0));
         }
         drives
+    }
+
+    /// The outputs and storage nodes, which must sit at a rail when the measured events start
+    pub fn held_nodes(&self, circuit: &Circuit) -> Result<Vec<usize>> {
+        self.spec
+            .outputs()
+            .iter()
+            .map(|pin| circuit.node(pin))
+            .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
+            .collect()
+    }
+
+    /// Every held node within HELD_VOLTS of a rail at `moment`
+    pub fn check_held(&self, circuit: &Circuit, held: &[usize], volts: &[f64], moment: &str) -> Result<()> {
+        for &node in held {
+            let value = volts[node];
+            let off = value.abs().min((value - self.supply).abs());
+            if off > HELD_VOLTS {
+                bail!("{} is {:.4} V at {}, {:.2} mV from a rail", circuit.names[node], value, moment, off * 1e3);
+            }
+        }
+        Ok(())
     }
 
     /// Simulate one output edge of an arc at one slew and load
@@ -243,18 +279,12 @@ impl<'a> Setup<'a> {
         for pin in self.spec.outputs() {
             loads.insert(pin.to_string(), if pin == output { load } else { 0.5e-15 });
         }
-        let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus), &loads, shifts)?;
+        let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, shifts)?;
         let out_node = circuit.node(output)?;
-        let held: Vec<usize> = self
-            .spec
-            .outputs()
-            .iter()
-            .map(|pin| circuit.node(pin))
-            .chain(self.spec.storage_nodes.iter().map(|node| circuit.node(node)))
-            .collect::<Result<_>>()?;
+        let held = self.held_nodes(&circuit)?;
 
         // settle once for every slew, then run the measured edge from the saved state
-        let drives = self.drives(&stimulus);
+        let drives = self.drives(&stimulus.waves);
         let prefix = self.prefix(&circuit, &drives, &loads, shifts, stimulus.edge_start)?;
         let (before, at_edge) = (&prefix.before, &prefix.at_start);
         let mut trace = Trace::default();
@@ -275,13 +305,7 @@ impl<'a> Setup<'a> {
         })?;
 
         // held levels and drift at the measured edge
-        for &node in &held {
-            let value = at_edge[node];
-            let off = value.abs().min((value - self.supply).abs());
-            if off > HELD_VOLTS {
-                bail!("{} is {:.4} V at the measured edge, {:.2} mV from a rail", circuit.names[node], value, off * 1e3);
-            }
-        }
+        self.check_held(&circuit, &held, at_edge, "the measured edge")?;
         let start_level = if output_rising { 0.0 } else { self.supply };
         if (at_edge[out_node] - start_level).abs() > HELD_VOLTS {
             bail!("{} starts at {:.4} V, not at {:.1} V", output, at_edge[out_node], start_level);
@@ -317,7 +341,7 @@ impl<'a> Setup<'a> {
             };
             let stimulus = self.stimulus(&plan, PRESET_SLEW);
             let loads = self.spec.outputs().iter().map(|output| (output.to_string(), 0.5e-15)).collect();
-            let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus), &loads, &BTreeMap::new())?;
+            let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, &BTreeMap::new())?;
             let node = circuit.node(pin)?;
             let initial = operating_point(&circuit, 0.0, &self.options, None)?;
             let mut start_charge = None;

@@ -66,6 +66,24 @@ pub struct Thresholds {
     pub slew_derate: f64,
 }
 
+#[cfg(test)]
+impl Thresholds {
+    /// 50 % delay thresholds and 20 % to 80 % slews, no derating
+    pub fn plain() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+}
+
 /// Delay and slew of one output edge
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct EdgeTiming {
@@ -94,20 +112,6 @@ pub fn edge_timing(output: &Trace, rising: bool, input_time: f64, low: f64, high
 mod tests {
     use super::*;
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
-    }
-
     fn ramp(start: f64, length: f64, rising: bool) -> Trace {
         let mut trace = Trace::default();
         for k in 0..=100 {
@@ -122,11 +126,11 @@ mod tests {
     fn hand_worked_ramp() {
         println!("a 100 ps straight ramp from 1 ns: 50 % at 1.05 ns, 20-80 % in 60 ps");
         let trace = ramp(1e-9, 100e-12, true);
-        let timing = edge_timing(&trace, true, 0.9e-9, 0.0, 1.8, &thresholds()).unwrap();
+        let timing = edge_timing(&trace, true, 0.9e-9, 0.0, 1.8, &Thresholds::plain()).unwrap();
         assert!((timing.delay - 150e-12).abs() < 1e-15, "{}", timing.delay);
         assert!((timing.slew - 60e-12).abs() < 1e-15, "{}", timing.slew);
         let fall = ramp(1e-9, 100e-12, false);
-        let timing = edge_timing(&fall, false, 1.0e-9, 0.0, 1.8, &thresholds()).unwrap();
+        let timing = edge_timing(&fall, false, 1.0e-9, 0.0, 1.8, &Thresholds::plain()).unwrap();
         assert!((timing.delay - 50e-12).abs() < 1e-15);
         assert!((timing.slew - 60e-12).abs() < 1e-15);
     }
@@ -134,16 +138,16 @@ mod tests {
     #[test]
     fn wrong_sense_or_unfinished_edge_is_none() {
         let trace = ramp(1e-9, 100e-12, true);
-        assert!(edge_timing(&trace, false, 0.0, 0.0, 1.8, &thresholds()).is_none());
+        assert!(edge_timing(&trace, false, 0.0, 0.0, 1.8, &Thresholds::plain()).is_none());
         let mut short = Trace::default();
         short.push(0.0, 0.0);
         short.push(1e-9, 1.0);
-        assert!(edge_timing(&short, true, 0.0, 0.0, 1.8, &thresholds()).is_none(), "never reaches 80 %");
+        assert!(edge_timing(&short, true, 0.0, 0.0, 1.8, &Thresholds::plain()).is_none(), "never reaches 80 %");
     }
 
     #[test]
     fn derate_scales_slew() {
-        let mut limits = thresholds();
+        let mut limits = Thresholds::plain();
         limits.slew_derate = 0.5;
         let trace = ramp(1e-9, 100e-12, true);
         let timing = edge_timing(&trace, true, 0.0, 0.0, 1.8, &limits).unwrap();

@@ -3,6 +3,7 @@
 use super::deck::{number, render, ARC_TRAN};
 use super::runner::model_library;
 use crate::arcs::run::{Setup, Stimulus, DRIFT_WINDOW};
+use crate::solver::Waveform;
 use crate::measure::{edge_timing, EdgeTiming, Thresholds, Trace};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -16,22 +17,35 @@ pub const INPUT_TOLERANCE: f64 = 0.1e-12;
 const SUPPLY_PORTS: [&str; 2] = ["VPWR", "VPB"];
 const GROUND_PORTS: [&str; 2] = ["VGND", "VNB"];
 
-/// The arc deck: the cell driven by exactly the solver's waveforms, run `repeats` times
-pub fn arc_deck(
-    setup: &Setup,
-    stimulus: &Stimulus,
-    loads: &BTreeMap<String, f64>,
-    stop: f64,
-    options: &str,
-    repeats: usize,
-    output_file: &str,
-) -> Result<String> {
-    arc_deck_saving(setup, stimulus, loads, stop, options, repeats, output_file, &[])
+/// The values every deck of one cell fills in: the model library, the kit's netlist, the ports and the cell
+pub fn cell_values(setup: &Setup) -> Result<BTreeMap<&'static str, String>> {
+    let netlist = crate::kit::cell_spice()?;
+    if !netlist.is_file() {
+        bail!("kit cell netlist {} is missing", netlist.display());
+    }
+    let mut values = BTreeMap::new();
+    values.insert("models", model_library()?.display().to_string());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("ports", setup.cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
+    values.insert("cell", setup.cell.name.clone());
+    Ok(values)
 }
 
-/// The arc deck that also saves inner nets of the cell, as v(xdut.NET)
+/// An input's PWL must have points and move forward in time
+pub fn check_wave(pin: &str, wave: &Waveform) -> Result<()> {
+    if wave.points.is_empty() {
+        bail!("input {} has no waveform", pin);
+    }
+    if let Some(pair) = wave.points.windows(2).find(|pair| !(pair[1].0 > pair[0].0)) {
+        bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
+    }
+    Ok(())
+}
+
+/// The arc deck: the cell driven by exactly the solver's waveforms, run `repeats` times, saving the outputs,
+/// the inputs and any inner `nets` of the cell as v(xdut.NET)
 #[allow(clippy::too_many_arguments)]
-pub fn arc_deck_saving(
+pub fn arc_deck(
     setup: &Setup,
     stimulus: &Stimulus,
     loads: &BTreeMap<String, f64>,
@@ -83,12 +97,7 @@ pub fn arc_deck_saving(
     // inputs, one PWL point a line
     let mut sources = Vec::new();
     for (pin, wave) in &stimulus.waves {
-        if wave.points.is_empty() {
-            bail!("input {} has no waveform", pin);
-        }
-        if let Some(pair) = wave.points.windows(2).find(|pair| !(pair[1].0 > pair[0].0)) {
-            bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
-        }
+        check_wave(pin, wave)?;
         let mut text = format!("vin_{} {} 0 pwl(", pin.to_lowercase(), pin.to_lowercase());
         for (index, (time, volts)) in wave.points.iter().enumerate() {
             if index > 0 {
@@ -119,16 +128,8 @@ pub fn arc_deck_saving(
         .chain(nets.iter().map(|net| format!("v(xdut.{})", net.to_lowercase())))
         .collect();
 
-    let netlist = crate::kit::cell_spice()?;
-    if !netlist.is_file() {
-        bail!("kit cell netlist {} is missing", netlist.display());
-    }
-    let mut values = BTreeMap::new();
-    values.insert("models", model_library()?.display().to_string());
-    values.insert("netlist", netlist.display().to_string());
+    let mut values = cell_values(setup)?;
     values.insert("options", options.to_string());
-    values.insert("ports", ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
-    values.insert("cell", setup.cell.name.clone());
     values.insert("supplies", supplies.join("\n"));
     values.insert("sources", sources.join("\n"));
     values.insert("loads", capacitors.join("\n"));
@@ -331,20 +332,6 @@ pub(crate) mod tests {
         })
     }
 
-    fn plain_thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
-    }
-
     /// Input D rises through 0.9 V at 6 ns; Q ramps from 6.05 ns to 6.15 ns
     fn ramp_stimulus() -> Stimulus {
         let mut waves = BTreeMap::new();
@@ -382,7 +369,7 @@ pub(crate) mod tests {
         println!("rendering {} {} rise at 122 ps, 7 fF", setup.spec.name, arc.name());
         let stimulus = setup.stimulus(arc.plan(true), 122.47e-12);
         let loads = BTreeMap::from([("Q".to_string(), 7.07e-15)]);
-        let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 2e-9, "klu", 3, "edge.txt").unwrap();
+        let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 2e-9, "klu", 3, "edge.txt", &[]).unwrap();
         assert!(!deck.contains("{{"));
         assert!(
             deck.contains("xdut d gate_n vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlxtn_1"),
@@ -418,28 +405,28 @@ pub(crate) mod tests {
         let loads = BTreeMap::from([("Q".to_string(), 7.07e-15)]);
         let stop = stimulus.edge_end + 2e-9;
         println!("zero repeats, early stop, no options, a stranger load, a missing load");
-        assert!(arc_deck(&setup, &stimulus, &loads, stop, "klu", 0, "x.txt").is_err());
-        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end, "klu", 1, "x.txt").is_err());
-        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 1e-15, "klu", 1, "x.txt").is_ok());
-        assert!(arc_deck(&setup, &stimulus, &loads, stop, " ", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stop, "klu", 0, "x.txt", &[]).is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end, "klu", 1, "x.txt", &[]).is_err());
+        assert!(arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 1e-15, "klu", 1, "x.txt", &[]).is_ok());
+        assert!(arc_deck(&setup, &stimulus, &loads, stop, " ", 1, "x.txt", &[]).is_err());
         let mut stranger = loads.clone();
         stranger.insert("nokit_pin".to_string(), 1e-15);
-        assert!(arc_deck(&setup, &stimulus, &stranger, stop, "klu", 1, "x.txt").is_err());
-        assert!(arc_deck(&setup, &stimulus, &BTreeMap::new(), stop, "klu", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &stimulus, &stranger, stop, "klu", 1, "x.txt", &[]).is_err());
+        assert!(arc_deck(&setup, &stimulus, &BTreeMap::new(), stop, "klu", 1, "x.txt", &[]).is_err());
         let mut backwards = stimulus.clone();
         backwards.waves.get_mut("D").unwrap().points.push((1e-9, 0.0));
-        assert!(arc_deck(&setup, &backwards, &loads, stop, "klu", 1, "x.txt").is_err());
+        assert!(arc_deck(&setup, &backwards, &loads, stop, "klu", 1, "x.txt", &[]).is_err());
     }
 
     #[test]
     fn measures_a_hand_worked_ramp() {
         println!("Q ramps 100 ps from 6.05 ns: 50 % at 6.10 ns, 100 ps after D, 20-80 % in 60 ps");
         let waves = parse_wrdata(&ramp_file(0.0)).unwrap();
-        let timing = measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &plain_thresholds(), 1.8).unwrap();
+        let timing = measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &Thresholds::plain(), 1.8).unwrap();
         assert!((timing.delay - 100e-12).abs() < 1e-15, "{}", timing.delay);
         assert!((timing.slew - 60e-12).abs() < 1e-15, "{}", timing.slew);
-        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", false, &plain_thresholds(), 1.8).is_err());
-        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "nokit_pin", true, &plain_thresholds(), 1.8).is_err());
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", false, &Thresholds::plain(), 1.8).is_err());
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "nokit_pin", true, &Thresholds::plain(), 1.8).is_err());
     }
 
     #[test]
@@ -448,7 +435,7 @@ pub(crate) mod tests {
         let stimulus = ramp_stimulus();
         for (shift, passes) in [(0.09e-12, true), (-0.09e-12, true), (0.11e-12, false), (-0.11e-12, false)] {
             let waves = parse_wrdata(&ramp_file(shift)).unwrap();
-            let result = measure_edge(&waves, &stimulus, "D", "Q", true, &plain_thresholds(), 1.8);
+            let result = measure_edge(&waves, &stimulus, "D", "Q", true, &Thresholds::plain(), 1.8);
             assert_eq!(result.is_ok(), passes, "shift {:e}: {:?}", shift, result);
         }
     }
@@ -469,7 +456,7 @@ pub(crate) mod tests {
             .collect::<Vec<_>>()
             .join("\n");
         let waves = parse_wrdata(&flat).unwrap();
-        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &plain_thresholds(), 1.8).is_err());
+        assert!(measure_edge(&waves, &ramp_stimulus(), "D", "Q", true, &Thresholds::plain(), 1.8).is_err());
     }
 
     #[test]
@@ -521,7 +508,7 @@ pub(crate) mod tests {
             let stimulus = setup.stimulus(arc.plan(rising), slew);
             let loads = BTreeMap::from([("Q".to_string(), load)]);
             let folder = std::env::temp_dir().join(format!("taildelay-drift-{}-{}", std::process::id(), rising));
-            let deck = arc_deck_saving(&setup, &stimulus, &loads, stimulus.edge_end + 0.1e-9, "klu method=gear reltol=1e-4", 1, "drift.txt", &[&solved.drift_node]).unwrap();
+            let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 0.1e-9, "klu method=gear reltol=1e-4", 1, "drift.txt", &[&solved.drift_node]).unwrap();
             crate::spice::runner::run(&deck, &folder, "drift").unwrap();
             let waves = read_wrdata(&folder.join("drift.txt")).unwrap();
             let trace = waves.trace(&format!("xdut.{}", solved.drift_node.to_lowercase()), 0.0).unwrap();

@@ -6,6 +6,7 @@ use std::io::{BufRead, BufReader, Read, Seek, SeekFrom, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, Command, Stdio};
 use std::sync::mpsc::{channel, Receiver};
+use super::runner::is_error_line;
 
 /// Name of the deck inside a session's folder
 pub const DECK_FILE: &str = "session.sp";
@@ -87,7 +88,7 @@ impl Session {
 
         // fail on error lines in either stream
         let errors = self.new_log_text()?;
-        let found = answer.lines().filter(|line| !is_prompt(line)).chain(errors.lines()).find(|line| is_session_error(line));
+        let found = answer.lines().filter(|line| !is_prompt(line)).chain(errors.lines()).find(|line| is_error_line(line));
         if let Some(line) = found {
             bail!("ngspice reported '{}' on '{}'; see {}", line.trim(), first_line(text), self.folder.join(LOG_FILE).display());
         }
@@ -128,21 +129,6 @@ fn first_line(text: &str) -> &str {
 fn is_prompt(line: &str) -> bool {
     let line = line.trim_start();
     line.starts_with("ngspice ") && line.contains(" -> ")
-}
-
-/// The batch runner's error words, and what ngspice prints in pipe mode for a command it cannot carry out
-pub fn is_session_error(line: &str) -> bool {
-    let lower = line.trim().to_ascii_lowercase();
-    lower.starts_with("error")
-        || lower.contains("fatal error")
-        || lower.contains("timestep too small")
-        || lower.contains("simulation(s) aborted")
-        || lower.contains("no such vector")
-        || lower.contains("could not find")
-        || lower.contains("unknown parameter")
-        || lower.contains("no such command")
-        || lower.contains("can't find")
-        || lower.contains("is not available")
 }
 
 #[cfg(test)]
@@ -219,10 +205,10 @@ mod tests {
 
     #[test]
     fn flags_session_errors() {
-        assert!(is_session_error("foo: no such command available in ngspice"));
-        assert!(is_session_error("Error: no such device or model name vin_nokit"));
-        assert!(is_session_error("Warning from checkvalid: vector nokit is not available or has zero length."));
-        assert!(!is_session_error("No. of Data Rows : 8016"));
+        assert!(is_error_line("foo: no such command available in ngspice"));
+        assert!(is_error_line("Error: no such device or model name vin_nokit"));
+        assert!(is_error_line("Warning from checkvalid: vector nokit is not available or has zero length."));
+        assert!(!is_error_line("No. of Data Rows : 8016"));
         assert!(!is_prompt("Error: ngspice -> nothing") && is_prompt("ngspice 12 -> tran 1p 8n"));
     }
 }

@@ -75,7 +75,8 @@ pub fn run(deck: &str, folder: &Path, stem: &str) -> Result<String> {
     Ok(log)
 }
 
-fn is_error_line(line: &str) -> bool {
+/// ngspice's error words, in a batch log or in a pipe session's answer
+pub fn is_error_line(line: &str) -> bool {
     let lower = line.trim().to_ascii_lowercase();
     lower.starts_with("error")
         || lower.contains("fatal error")
@@ -84,6 +85,9 @@ fn is_error_line(line: &str) -> bool {
         || lower.contains("no such vector")
         || lower.contains("could not find")
         || lower.contains("unknown parameter")
+        || lower.contains("no such command")
+        || lower.contains("can't find")
+        || lower.contains("is not available")
 }
 
 #[cfg(test)]

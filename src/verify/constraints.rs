@@ -5,13 +5,11 @@ use crate::arcs::grid::geometric;
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
 use crate::measure::Trace;
-use crate::spice::arc_deck::{parse_wrdata, Waves, STEP};
+use crate::spice::arc_deck::{cell_values, check_wave, parse_wrdata, Waves, STEP};
 use crate::spice::deck::{number, render, CONSTRAINT_TRIAL};
 use crate::spice::pipe::Session;
-use crate::spice::runner::model_library;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
-use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -56,14 +54,11 @@ pub fn check_slews(kind: Kind) -> Vec<(f64, f64)> {
     slews.iter().flat_map(|&related| slews.iter().map(move |&constrained| (related, constrained))).collect()
 }
 
+/// The held nodes, then the inputs
 fn saved_nodes(setup: &Setup) -> Vec<String> {
-    let spec = setup.spec;
-    spec.outputs()
-        .iter()
-        .map(|pin| pin.to_lowercase())
-        .chain(spec.storage_nodes.iter().map(|node| format!("xdut.{}", node.to_lowercase())))
-        .chain(spec.inputs().iter().map(|pin| pin.to_lowercase()))
-        .collect()
+    let mut nodes = held_nodes(setup);
+    nodes.extend(setup.spec.inputs().iter().map(|pin| pin.to_lowercase()));
+    nodes
 }
 
 /// Outputs and storage nodes, which must sit at a rail when the first event starts
@@ -100,15 +95,7 @@ pub fn trial_deck(setup: &Setup, load: f64) -> Result<String> {
     let sources: Vec<String> = spec.inputs().iter().map(|pin| format!("vin_{0} {0} 0 pwl(0 0)", pin.to_lowercase())).collect();
     let loads: Vec<String> = spec.outputs().iter().map(|pin| format!("cload_{0} {0} 0 {1}", pin.to_lowercase(), number(load))).collect();
     let saves: Vec<String> = saved_nodes(setup).iter().map(|node| format!("v({})", node)).collect();
-    let netlist = crate::kit::cell_spice()?;
-    if !netlist.is_file() {
-        bail!("kit cell netlist {} is missing", netlist.display());
-    }
-    let mut values = BTreeMap::new();
-    values.insert("models", model_library()?.display().to_string());
-    values.insert("netlist", netlist.display().to_string());
-    values.insert("ports", ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
-    values.insert("cell", setup.cell.name.clone());
+    let mut values = cell_values(setup)?;
     values.insert("supply", number(setup.supply));
     values.insert("sources", sources.join("\n"));
     values.insert("loads", loads.join("\n"));
@@ -129,12 +116,7 @@ pub fn trial_commands(setup: &Setup, stimulus: &TrialStimulus) -> Result<String>
     let mut text = String::new();
     for pin in inputs {
         let wave = stimulus.waves.get(pin).with_context(|| format!("the trial gives no waveform for {}", pin))?;
-        if wave.points.is_empty() {
-            bail!("input {} has no waveform", pin);
-        }
-        if let Some(pair) = wave.points.windows(2).find(|pair| !(pair[1].0 > pair[0].0)) {
-            bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
-        }
+        check_wave(pin, wave)?;
         let points: Vec<String> = wave.points.iter().map(|(time, volts)| format!("{:e} {:e}", time, volts)).collect();
         let _ = writeln!(text, "alter @vin_{}[pwl] = [ {} ]", pin.to_lowercase(), points.join(" "));
     }
@@ -552,6 +534,7 @@ fn summary(check: &PointCheck) -> String {
 mod tests {
     use super::*;
     use crate::solver::Waveform;
+    use std::collections::BTreeMap;
 
     fn bisection(value: f64) -> Bisection {
         Bisection { value, failing: value - 0.05e-12, trials: 12, widenings: 0 }

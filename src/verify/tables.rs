@@ -3,6 +3,7 @@
 use crate::device::grid::{Axis, GRID};
 use crate::device::table::{saved, DeviceTable, TableSet};
 use crate::netlist::{DeviceKey, Polarity};
+use crate::pending::Pending;
 use crate::spice::{deck, raw, runner};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -23,6 +24,9 @@ const CHARGE_FLOOR: f64 = 0.05e-15;
 const JUNCTION_SHARE: f64 = 0.02;
 const JUNCTION_FLOOR: f64 = 0.05e-15;
 const SHIFTED_SHARE: f64 = 0.03;
+
+/// The check's name in the list of open items
+pub const PENDING_CHECK: &str = "verify-tables";
 
 // distance of each bias from its nearest grid line, own polarity
 const GATE_OFFSET: f64 = 0.0123;
@@ -158,6 +162,15 @@ impl Comparison {
     pub fn passed(&self) -> bool {
         self.error().abs() <= self.bound
     }
+
+    /// The comparison's item name in the list of open items
+    pub fn item(&self) -> String {
+        let point = self.point.replace(' ', "-").replace('+', "plus");
+        match self.quantity {
+            Quantity::ShiftedCurrent => format!("shift/{}/{}/{}", self.device, point, if self.shift > 0.0 { "plus" } else { "minus" }),
+            other => format!("{}/{}/{}", other.name().replace(' ', "-"), self.device, point),
+        }
+    }
 }
 
 /// Drain current at one shift point for -SHIFT, no shift and +SHIFT
@@ -215,6 +228,35 @@ impl TablesReport {
             && !self.moves.is_empty()
             && self.rows.iter().all(Comparison::passed)
             && self.moves.iter().all(ShiftMove::ordered)
+    }
+
+    /// The check with the misses that rows of `verify-tables` in the list of open items name set aside: a
+    /// note for each listed miss, or an error that names every unlisted miss, anything that could not be
+    /// checked, a shift that moves the wrong way in ngspice, an empty report and a row that lists nothing
+    pub fn judge(&self, pending: &Pending) -> Result<Vec<String>> {
+        let mut listed = Vec::new();
+        let mut unlisted = Vec::new();
+        for row in self.rows.iter().filter(|row| !row.passed()) {
+            let item = row.item();
+            match pending.listed(PENDING_CHECK, &item) {
+                Some(found) => listed.push(format!("listed miss {} ({:.2} of its bound): {}", item, row.ratio(), found.reason)),
+                None => unlisted.push(format!("{} ({:.2} of its bound)", item, row.ratio())),
+            }
+        }
+        unlisted.extend(self.failures.iter().cloned());
+        unlisted.extend(self.moves.iter().filter(|moved| !moved.ordered()).map(|moved| format!("shift/{}/{} moves the wrong way in ngspice", moved.device, moved.point)));
+        for (what, count) in [("devices", self.devices.len()), ("comparisons", self.rows.len()), ("shift moves", self.moves.len())] {
+            if count == 0 {
+                unlisted.push(format!("the report has no {}", what));
+            }
+        }
+        for row in pending.unused(PENDING_CHECK) {
+            unlisted.push(format!("own:{}:{} lists nothing that misses; remove the row", PENDING_CHECK, row.item));
+        }
+        if !unlisted.is_empty() {
+            bail!("verify tables failed:\n  {}", unlisted.join("\n  "));
+        }
+        Ok(listed)
     }
 
     /// The row of greatest error over bound, per device and quantity
@@ -837,6 +879,54 @@ mod tests {
     }
 
     #[test]
+    fn misses_stand_only_where_the_list_names_them() {
+        let mut shifted = row("pfet_a", Quantity::ShiftedCurrent, 1.05e-6, 1e-6, 1e-4);
+        shifted.shift = SHIFT;
+        assert!(!shifted.passed(), "the shifted row misses its bound");
+        assert_eq!(shifted.item(), "shift/pfet_a/test/plus");
+        let moved = |ngspice: [f64; 3]| ShiftMove { device: "pfet_a".to_string(), polarity: Polarity::P, point: "test", ngspice, table: ngspice };
+        let report = TablesReport {
+            devices: vec![DeviceSummary { device: "pfet_a".to_string(), threshold: -0.4, on_current: 1e-4, delvto: 0.0 }],
+            rows: vec![row("pfet_a", Quantity::GateCharge, 1e-15, 1e-15, 1e-4), shifted],
+            moves: vec![moved([8e-6, 10e-6, 12e-6])],
+            ..Default::default()
+        };
+        let list = |text: &str| Pending::parse(text).unwrap();
+
+        println!("a listed miss is a note");
+        let notes = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).unwrap();
+        assert_eq!(notes.len(), 1);
+        assert!(notes[0].contains("shift/pfet_a/test/plus"), "{}", notes[0]);
+
+        println!("an unlisted miss fails, as does a row listed for another check");
+        let error = report.judge(&list("own:verify-constraints:shift/pfet_*  listed under another check\n")).unwrap_err();
+        assert!(format!("{:#}", error).contains("shift/pfet_a/test/plus"));
+
+        println!("a row that lists nothing that misses fails");
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here\nown:verify-tables:Q_G/*  lists nothing at all\n";
+        assert!(format!("{:#}", report.judge(&list(text)).unwrap_err()).contains("Q_G/*"));
+
+        println!("a shift that moves the wrong way in ngspice fails, listed or not");
+        let mut wrong = report.clone();
+        wrong.moves = vec![moved([12e-6, 10e-6, 8e-6])];
+        assert!(wrong.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).is_err());
+
+        println!("a report with no devices, no comparisons, no moves or a failure fails");
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here\n";
+        for broken in 0..4 {
+            let mut report = report.clone();
+            match broken {
+                0 => report.devices.clear(),
+                1 => report.rows.clear(),
+                2 => report.moves.clear(),
+                _ => report.failures.push("ngspice wrote no operating point".to_string()),
+            }
+            let error = report.judge(&list(text)).unwrap_err();
+            println!("  {:#}", error);
+        }
+    }
+
+    #[test]
     fn shift_order_per_polarity() {
         let mut n = ShiftMove {
             device: "n".to_string(),
@@ -1019,20 +1109,17 @@ mod tests {
         names
     }
 
+    /// One n and one p device of the same size
+    fn two_keys() -> Vec<DeviceKey> {
+        ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+            .iter()
+            .map(|model| DeviceKey { model: model.to_string(), w_nm: 420, l_nm: 150 })
+            .collect()
+    }
+
     #[test]
     fn missing_vector_or_garbled_output_fails() {
-        let keys = vec![
-            DeviceKey {
-                model: "sky130_fd_pr__nfet_01v8".to_string(),
-                w_nm: 420,
-                l_nm: 150,
-            },
-            DeviceKey {
-                model: "sky130_fd_pr__pfet_01v8_hvt".to_string(),
-                w_nm: 420,
-                l_nm: 150,
-            },
-        ];
+        let keys = two_keys();
         let names = vector_names(&keys);
         let values: Vec<f64> = (0..names.len()).map(|k| 1e-16 * (k + 1) as f64).collect();
 
@@ -1092,18 +1179,7 @@ mod tests {
 
     #[test]
     fn two_devices_against_ngspice() {
-        let keys = vec![
-            DeviceKey {
-                model: "sky130_fd_pr__nfet_01v8".to_string(),
-                w_nm: 420,
-                l_nm: 150,
-            },
-            DeviceKey {
-                model: "sky130_fd_pr__pfet_01v8_hvt".to_string(),
-                w_nm: 420,
-                l_nm: 150,
-            },
-        ];
+        let keys = two_keys();
         let runs = std::env::temp_dir().join(format!("taildelay-verify-tables-{}", std::process::id()));
         println!("building tables of {} devices", keys.len());
         let tables = build(&keys, &runs, true).unwrap();
