@@ -1,6 +1,6 @@
 //! Setup, hold and pulse width by bisection
 
-use super::run::{Presets, Setup, DRIFT_WINDOW, SETTLE};
+use super::run::{Presets, Setup, DRIFT_WINDOW, ROUNDING, SETTLE};
 use crate::measure::Trace;
 use crate::solver::{transient, Circuit, Control, Waveform};
 use anyhow::{bail, Context, Result};
@@ -344,13 +344,18 @@ impl<'a> Setup<'a> {
         let shapes: Vec<Vec<(f64, f64)>> = (0..2).map(|k| self.edge_points(slews[k], events[k].rising, 0.0)).collect();
         let relative = [0.0, offset];
         let earliest = (0..2).map(|k| relative[k] + shapes[k][0].0).fold(f64::INFINITY, f64::min);
-        let base = quiet_from + SETTLE - earliest;
+        let first_start = quiet_from + SETTLE;
+        let base = first_start - earliest;
         let mut times = [0.0; 2];
         let mut last_end = 0.0f64;
         for k in 0..2 {
             let at = base + relative[k];
             times[k] = at;
-            let edge: Vec<(f64, f64)> = shapes[k].iter().map(|&(time, volts)| (time + at, volts)).collect();
+            let mut edge: Vec<(f64, f64)> = shapes[k].iter().map(|&(time, volts)| (time + at, volts)).collect();
+            // the earlier edge starts exactly at the end of the settled prefix, not a rounding step away
+            if (edge[0].0 - first_start).abs() < ROUNDING {
+                edge[0].0 = first_start;
+            }
             last_end = last_end.max(edge.last().unwrap().0);
             let wave = points.get_mut(&events[k].pin)?;
             if edge[0].0 <= wave.last().unwrap().0 {
@@ -361,7 +366,6 @@ impl<'a> Setup<'a> {
 
         // a corner one window before the events on each event pin, so the solver lands there and every
         // trial of a point has the same count of points
-        let first_start = quiet_from + SETTLE;
         let window = first_start - DRIFT_WINDOW;
         for pin in [&events[0].pin, &events[1].pin] {
             let wave = points.get_mut(pin)?;
@@ -733,6 +737,25 @@ mod design_review {
             assert_eq!(verdict.pass, wanted);
             assert!(trace.volts.last().unwrap().abs() < 0.1, "the right value, 0, is captured either way");
         }
+    }
+
+    #[test]
+    fn prefix_ends_only_where_every_input_is_still() {
+        let fixture = fixture();
+        let setup = cell(fixture, "dlxtn_1");
+        let plan = setup.spec.arcs[0].plan(true);
+        let stimulus = setup.stimulus(plan, 122.47e-12);
+        let drives = setup.drives(&stimulus.waves);
+        let loads: BTreeMap<String, f64> = setup.spec.outputs().iter().map(|pin| (pin.to_string(), 0.5e-15)).collect();
+        let circuit = Circuit::build(setup.cell, setup.tables, &drives, &loads, &BTreeMap::new()).unwrap();
+        println!("at the start of the measured edge the prefix is settled and cached");
+        let first = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start).unwrap();
+        let again = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start).unwrap();
+        assert!(std::sync::Arc::ptr_eq(&first, &again));
+        println!("inside the edge, where an input moves, it fails");
+        let error = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start + 10e-12).unwrap_err();
+        println!("  {}", error);
+        assert!(error.to_string().contains("is moving"));
     }
 
     #[test]

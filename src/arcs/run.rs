@@ -24,6 +24,8 @@ pub const TAIL: f64 = 20e-9;
 pub const HELD_VOLTS: f64 = 1e-3;
 /// Window before the measured edge over which the other nodes' drift is reported
 pub const DRIFT_WINDOW: f64 = 1e-9;
+/// Two times closer than this differ only by rounding
+pub const ROUNDING: f64 = 1e-18;
 
 /// Everything a run of one cell needs
 pub struct Setup<'a> {
@@ -76,6 +78,10 @@ impl<'a> Setup<'a> {
     /// circuit and input history; a run that starts there from the saved state takes the same steps as one
     /// that ran through, since the solver restarts its integration at every breakpoint
     pub fn prefix(&self, circuit: &Circuit, waves: &BTreeMap<String, Waveform>, loads: &BTreeMap<String, f64>, shifts: &BTreeMap<String, f64>, start: f64) -> Result<Arc<Prefix>> {
+        // the key holds each input up to `start`, so no input may be moving across it
+        if let Some((pin, _)) = waves.iter().find(|(_, wave)| wave.points.windows(2).any(|pair| pair[0].0 < start && pair[1].0 > start && pair[0].1 != pair[1].1)) {
+            bail!("input {} is moving at {:.4} ns, where the settled prefix ends", pin, start * 1e9);
+        }
         let history: Vec<(&String, Vec<(f64, f64)>)> =
             waves.iter().map(|(pin, wave)| (pin, wave.points.iter().copied().filter(|point| point.0 <= start).collect())).collect();
         let key = format!("{}|{:?}|{:?}|{:?}|{:e}", self.cell.name, loads, shifts, history, start);
@@ -196,7 +202,10 @@ impl<'a> Setup<'a> {
         let probe = self.edge_points(slew, rising, 0.0);
         let start = quiet_from + SETTLE;
         let edge_time = start - probe[0].0;
-        let edge = self.edge_points(slew, rising, edge_time);
+        let mut edge = self.edge_points(slew, rising, edge_time);
+        // the edge starts exactly at the end of the settled prefix, not a rounding step away
+        assert!((edge[0].0 - start).abs() < ROUNDING, "the edge starts {:e} s from the end of the settle", edge[0].0 - start);
+        edge[0].0 = start;
         let held = levels[&plan.edge] as f64 * self.supply;
         let wave = points.get_mut(&plan.edge).unwrap();
         if start - DRIFT_WINDOW > wave.last().unwrap().0 {
