@@ -3,7 +3,8 @@
 use crate::arcs::run::Setup;
 use crate::arcs::{ArcSpec, CellSpec};
 use crate::characterise::first_grid;
-use crate::spice::arc_deck::{arc_deck, read_edge, transient_times};
+use crate::spice::wrdata::transient_times;
+use crate::verify::direct::{arc_deck, read_edge};
 use crate::spice::runner;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -282,7 +283,7 @@ pub fn benchmark(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::spice::arc_deck::tests::fixture;
+    use crate::testing::fixture;
 
     fn report(solver: f64, ngspice: f64) -> BenchReport {
         BenchReport {

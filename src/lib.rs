@@ -12,3 +12,6 @@ pub mod pending;
 pub mod solver;
 pub mod spice;
 pub mod verify;
+
+#[cfg(test)]
+pub(crate) mod testing;

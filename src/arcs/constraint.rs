@@ -711,9 +711,9 @@ mod tests {
 #[cfg(test)]
 mod design_review {
     use super::*;
-    use crate::spice::arc_deck::tests::fixture;
+    use crate::testing::fixture;
 
-    fn cell<'f>(fixture: &'f crate::spice::arc_deck::tests::Fixture, name: &str) -> Setup<'f> {
+    fn cell<'f>(fixture: &'f crate::testing::Fixture, name: &str) -> Setup<'f> {
         let index = fixture.specs.iter().position(|spec| spec.name.ends_with(name)).unwrap();
         fixture.setup(index)
     }

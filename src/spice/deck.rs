@@ -8,6 +8,9 @@ pub const OP_CHECK: &str = include_str!("../../decks/op_check.sp");
 pub const ARC_TRAN: &str = include_str!("../../decks/arc_tran.sp");
 pub const CONSTRAINT_TRIAL: &str = include_str!("../../decks/constraint_trial.sp");
 
+/// Step argument of every ngspice `tran`
+pub const STEP: f64 = 1e-12;
+
 /// Fill every {{name}} of a template; a missing or unused value is an error
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut out = String::with_capacity(template.len() * 2);

@@ -1,8 +1,8 @@
 //! ngspice decks, runs and results
 
-pub mod arc_deck;
 pub mod cache;
 pub mod deck;
 pub mod pipe;
 pub mod raw;
 pub mod runner;
+pub mod wrdata;

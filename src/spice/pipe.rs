@@ -134,8 +134,7 @@ fn is_prompt(line: &str) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::Trace;
-    use crate::spice::arc_deck::read_wrdata;
+    use crate::spice::wrdata::read_wrdata;
 
     const RC_DECK: &str = "* rc step\nvin in 0 pwl(0 0 1n 0)\nr1 in out 1k\nc1 out 0 1p\n.end\n";
 
@@ -146,8 +145,12 @@ mod tests {
     fn half_crossing(session: &mut Session, points: &str) -> f64 {
         session.command(&format!("alter @vin[pwl] = [ {} ]\ntran 1p 6n 0 1p\nwrdata step.txt v(out)\ndestroy all", points)).unwrap();
         let waves = read_wrdata(&session.folder().join("step.txt")).unwrap();
-        let trace: Trace = waves.trace("out", 0.0).unwrap();
-        trace.last_crossing(0.5, true).unwrap()
+        let out = waves.column("out").unwrap();
+
+        // interpolate the last upward crossing of 0.5 V
+        let k = (1..out.len()).rev().find(|&k| out[k - 1] < 0.5 && out[k] >= 0.5).expect("the output crosses 0.5 V");
+        let share = (0.5 - out[k - 1]) / (out[k] - out[k - 1]);
+        waves.time[k - 1] + share * (waves.time[k] - waves.time[k - 1])
     }
 
     #[test]

@@ -5,8 +5,9 @@ use crate::arcs::grid::geometric;
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
 use crate::measure::Trace;
-use crate::spice::arc_deck::{cell_values, check_wave, parse_wrdata, Waves, STEP};
-use crate::spice::deck::{number, render, CONSTRAINT_TRIAL};
+use super::direct::{cell_values, check_wave, trace};
+use crate::spice::deck::{number, render, CONSTRAINT_TRIAL, STEP};
+use crate::spice::wrdata::{parse_wrdata, Waves};
 use crate::spice::pipe::Session;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
@@ -139,9 +140,9 @@ pub fn read_trial(waves: &Waves, stimulus: &TrialStimulus, output: &str, held: &
 
     // every input followed its PWL
     for (pin, wave) in &stimulus.waves {
-        let trace = waves.trace(&pin.to_lowercase(), 0.0)?;
+        let input = trace(waves, &pin.to_lowercase(), 0.0)?;
         for &(time, volts) in &wave.points {
-            let seen = trace.at(time);
+            let seen = input.at(time);
             if (seen - volts).abs() > INPUT_VOLTS {
                 bail!("input {} is {:.4} V at {:.4} ns, where its PWL gives {:.4} V", pin, seen, time * 1e9, volts);
             }
@@ -150,13 +151,13 @@ pub fn read_trial(waves: &Waves, stimulus: &TrialStimulus, output: &str, held: &
 
     // held levels at the first event
     for node in held {
-        let value = waves.trace(node, 0.0)?.at(stimulus.first_start);
+        let value = trace(waves, node, 0.0)?.at(stimulus.first_start);
         let off = value.abs().min((value - supply).abs());
         if off > HELD_VOLTS {
             bail!("{} is {:.4} V at the first event in ngspice, {:.2} mV from a rail", node, value, off * 1e3);
         }
     }
-    waves.trace(&output.to_lowercase(), stimulus.first_start)
+    trace(waves, &output.to_lowercase(), stimulus.first_start)
 }
 
 /// One trial in a session whose deck is `trial_deck` of the same cell
@@ -680,7 +681,7 @@ mod tests {
     #[test]
     fn failed_command_fails_the_runner() {
         // a deck without the cell's sources refuses the alter, and the last trial's file is gone
-        let fixture = crate::spice::arc_deck::tests::fixture();
+        let fixture = crate::testing::fixture();
         let setup = fixture.setup(0);
         let folder = std::env::temp_dir().join(format!("taildelay-no-trial-{}", std::process::id()));
         let mut session = Session::start("* empty deck\nr1 a 0 1k\n.end\n", &folder).unwrap();
@@ -697,7 +698,7 @@ mod tests {
 
     #[test]
     fn deck_follows_the_subcircuit() {
-        let fixture = crate::spice::arc_deck::tests::fixture();
+        let fixture = crate::testing::fixture();
         let setup = fixture.setup(1);
         let deck = trial_deck(&setup, LOAD).unwrap();
         println!("{}", deck.lines().filter(|line| line.starts_with("xdut") || line.starts_with("vin") || line.starts_with(".save")).collect::<Vec<_>>().join("\n"));
@@ -711,7 +712,7 @@ mod tests {
 
     #[test]
     fn clock_gate_setup_disable_against_ngspice() {
-        let fixture = crate::spice::arc_deck::tests::fixture();
+        let fixture = crate::testing::fixture();
         let index = fixture.specs.iter().position(|spec| spec.name.ends_with("dlclkp_1")).unwrap();
         let setup = fixture.setup(index);
         let spec = setup.spec.constraints.iter().find(|spec| spec.pin == "GATE" && spec.timing_type == "setup_rising").unwrap();

@@ -1,16 +1,15 @@
-//! Direct arc transient in ngspice
+//! Direct cell runs in ngspice
 
-use super::deck::{number, render, ARC_TRAN};
-use super::runner::model_library;
 use crate::arcs::run::{Setup, Stimulus, DRIFT_WINDOW};
-use crate::solver::Waveform;
 use crate::measure::{edge_timing, EdgeTiming, Thresholds, Trace};
+use crate::solver::Waveform;
+use crate::spice::deck::{number, render, ARC_TRAN, STEP};
+use crate::spice::runner::model_library;
+use crate::spice::wrdata::{read_wrdata, Waves};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Step argument of every ngspice `tran`
-pub const STEP: f64 = 1e-12;
 /// The input's threshold crossing in ngspice must land this close to the stimulus's
 pub const INPUT_TOLERANCE: f64 = 0.1e-12;
 
@@ -40,6 +39,18 @@ pub fn check_wave(pin: &str, wave: &Waveform) -> Result<()> {
         bail!("input {} does not move forward in time at {:e} s", pin, pair[1].0);
     }
     Ok(())
+}
+
+/// The trace of a node voltage in a wrdata output, from `from` on
+pub fn trace(waves: &Waves, node: &str, from: f64) -> Result<Trace> {
+    let column = waves.column(node)?;
+    let mut trace = Trace::default();
+    for (time, volts) in waves.time.iter().zip(column) {
+        if *time >= from {
+            trace.push(*time, *volts);
+        }
+    }
+    Ok(trace)
 }
 
 /// The arc deck: the cell driven by exactly the solver's waveforms, run `repeats` times, saving the outputs,
@@ -142,73 +153,6 @@ pub fn arc_deck(
     render(ARC_TRAN, &values)
 }
 
-/// Columns of a wrdata file written with wr_singlescale and wr_vecnames
-#[derive(Clone, Debug)]
-pub struct Waves {
-    pub names: Vec<String>,
-    pub time: Vec<f64>,
-    /// columns[vector][point], without the time
-    pub columns: Vec<Vec<f64>>,
-}
-
-impl Waves {
-    /// The trace of a node voltage, from `from` on
-    pub fn trace(&self, node: &str, from: f64) -> Result<Trace> {
-        let wanted = format!("v({})", node);
-        let Some(column) = self.names[1..].iter().position(|name| name.eq_ignore_ascii_case(&wanted)) else {
-            bail!("wrdata output has no vector {}", wanted);
-        };
-        let mut trace = Trace::default();
-        for (time, volts) in self.time.iter().zip(&self.columns[column]) {
-            if *time >= from {
-                trace.push(*time, *volts);
-            }
-        }
-        Ok(trace)
-    }
-}
-
-pub fn parse_wrdata(text: &str) -> Result<Waves> {
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
-    let Some((_, header)) = lines.next() else {
-        bail!("wrdata output is empty");
-    };
-    let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
-    if names.len() < 2 || names[0] != "time" {
-        bail!("wrdata header '{}' does not start with time and a vector", header.trim());
-    }
-    let mut time = Vec::new();
-    let mut columns = vec![Vec::new(); names.len() - 1];
-    for (number, line) in lines {
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(|word| word.parse::<f64>().ok().filter(|value| value.is_finite()))
-            .collect::<Option<_>>()
-            .with_context(|| format!("line {}: '{}' is not a row of numbers", number + 1, line.trim()))?;
-        if values.len() != names.len() {
-            bail!("line {}: {} values for {} vectors", number + 1, values.len(), names.len());
-        }
-        if let Some(&last) = time.last() {
-            if values[0] < last {
-                bail!("line {}: time goes back from {:e} to {:e}", number + 1, last, values[0]);
-            }
-        }
-        time.push(values[0]);
-        for (column, value) in columns.iter_mut().zip(&values[1..]) {
-            column.push(*value);
-        }
-    }
-    if time.len() < 2 {
-        bail!("wrdata output holds {} rows", time.len());
-    }
-    Ok(Waves { names, time, columns })
-}
-
-pub fn read_wrdata(path: &Path) -> Result<Waves> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_wrdata(&text).with_context(|| format!("parsing {}", path.display()))
-}
-
 /// Delay and slew of an output edge, measured as the solver measures them
 pub fn measure_edge(
     waves: &Waves,
@@ -227,7 +171,7 @@ pub fn measure_edge(
     } else {
         thresholds.input_fall
     } * supply;
-    let Some(crossing) = waves.trace(input, from)?.last_crossing(level, stimulus.input_rising) else {
+    let Some(crossing) = trace(waves, input, from)?.last_crossing(level, stimulus.input_rising) else {
         bail!("input {} never crosses {:.3} V", input, level);
     };
     if (crossing - stimulus.edge_time).abs() > INPUT_TOLERANCE {
@@ -240,7 +184,7 @@ pub fn measure_edge(
     }
 
     // measure the output
-    let trace = waves.trace(output, from)?;
+    let trace = trace(waves, output, from)?;
     let Some(timing) = edge_timing(&trace, output_rising, stimulus.edge_time, 0.0, supply, thresholds) else {
         bail!(
             "{} never finished its {} edge",
@@ -257,80 +201,11 @@ pub fn read_edge(path: &Path, setup: &Setup, stimulus: &Stimulus, input: &str, o
         .with_context(|| format!("measuring {}", path.display()))
 }
 
-/// Per-run transient times from the cumulative 'Transient analysis time' lines of an ngspice log
-pub fn transient_times(log: &str, repeats: usize) -> Result<Vec<f64>> {
-    let mut totals = Vec::new();
-    for line in log.lines() {
-        let Some(rest) = line.trim().strip_prefix("Transient analysis time") else {
-            continue;
-        };
-        let value = rest.trim_start_matches([' ', '=']).trim();
-        let seconds: f64 = value
-            .parse()
-            .with_context(|| format!("transient time '{}' is not a number", line.trim()))?;
-        if !(seconds.is_finite() && seconds >= 0.0) {
-            bail!("transient time '{}' is not a time", line.trim());
-        }
-        totals.push(seconds);
-    }
-    if totals.len() != repeats {
-        bail!("ngspice log holds {} transient times for {} runs", totals.len(), repeats);
-    }
-    let mut times = Vec::with_capacity(repeats);
-    let mut previous = 0.0;
-    for total in totals {
-        if total < previous {
-            bail!("cumulative transient time falls from {} s to {} s", previous, total);
-        }
-        times.push(total - previous);
-        previous = total;
-    }
-    Ok(times)
-}
-
 #[cfg(test)]
-pub(crate) mod tests {
+mod tests {
     use super::*;
-    use crate::arcs::{default_cells, CellSpec};
-    use crate::device::table::build;
-    use crate::device::TableSet;
-    use crate::liberty::header::{read_header, Header};
-    use crate::netlist::{read_library, unique_devices, Cell};
-    use crate::solver::Waveform;
-    use std::sync::OnceLock;
-
-    pub(crate) struct Fixture {
-        pub specs: Vec<CellSpec>,
-        pub cells: Vec<Cell>,
-        pub header: Header,
-        pub tables: TableSet,
-    }
-
-    impl Fixture {
-        pub fn setup(&self, index: usize) -> Setup<'_> {
-            Setup::new(&self.specs[index], &self.cells[index], &self.tables, &self.header)
-        }
-    }
-
-    /// The default cells with the tables that the main run builds, so the cache serves them
-    pub(crate) fn fixture() -> &'static Fixture {
-        static FIXTURE: OnceLock<Fixture> = OnceLock::new();
-        FIXTURE.get_or_init(|| {
-            println!("loading cells, header and device tables");
-            let specs = default_cells(&[]).unwrap();
-            let library = read_library(&crate::kit::cell_spice().unwrap()).unwrap();
-            let cells: Vec<Cell> = specs.iter().map(|spec| library.cell(&spec.name).unwrap()).collect();
-            let header = read_header(&crate::kit::typical_liberty().unwrap()).unwrap();
-            let runs = std::env::temp_dir().join(format!("taildelay-arc-deck-{}", std::process::id()));
-            let tables = build(&unique_devices(&cells), &runs, true).unwrap();
-            Fixture {
-                specs,
-                cells,
-                header,
-                tables,
-            }
-        })
-    }
+    use crate::spice::wrdata::parse_wrdata;
+    use crate::testing::fixture;
 
     /// Input D rises through 0.9 V at 6 ns; Q ramps from 6.05 ns to 6.15 ns
     fn ramp_stimulus() -> Stimulus {
@@ -460,43 +335,6 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn garbled_or_missing_output_fails() {
-        let good = ramp_file(0.0);
-        assert!(parse_wrdata(&good).is_ok());
-        println!("bad number, short row, NaN, time going back, no header, one row, empty, missing file");
-        let mut bad_number = good.clone();
-        bad_number.push_str(" 7.1e-09 0.0 zero\n");
-        assert!(parse_wrdata(&bad_number).is_err());
-        let mut short_row = good.clone();
-        short_row.push_str(" 7.1e-09 1.8\n");
-        assert!(parse_wrdata(&short_row).is_err());
-        let mut not_a_number = good.clone();
-        not_a_number.push_str(" 7.2e-09 NaN 1.8\n");
-        assert!(parse_wrdata(&not_a_number).is_err());
-        let mut back = good.clone();
-        back.push_str(" 1.0e-09 1.8 1.8\n");
-        assert!(parse_wrdata(&back).is_err());
-        assert!(parse_wrdata(good.split_once('\n').unwrap().1).is_err());
-        assert!(parse_wrdata(" time v(q)\n 0 0\n").is_err());
-        assert!(parse_wrdata("").is_err());
-        let missing = std::env::temp_dir().join("taildelay-nokit-missing.txt");
-        assert!(read_wrdata(&missing).is_err());
-    }
-
-    #[test]
-    fn transient_times_from_a_log() {
-        let log = "Transient analysis time = 0.105818\nNo. of Data Rows : 663\nTransient analysis time = 0.212349\nTransient analysis time = 0.315407\n";
-        let times = transient_times(log, 3).unwrap();
-        assert!((times[0] - 0.105818).abs() < 1e-12 && (times[1] - 0.106531).abs() < 1e-12 && (times[2] - 0.103058).abs() < 1e-12);
-        println!("wrong count, garbled time, falling total");
-        assert!(transient_times(log, 2).is_err());
-        assert!(transient_times(log, 4).is_err());
-        assert!(transient_times("Transient analysis time = fast\n", 1).is_err());
-        assert!(transient_times("Transient analysis time = 0.3\nTransient analysis time = 0.2\n", 2).is_err());
-        assert!(transient_times("", 1).is_err());
-    }
-
-    #[test]
     fn drift_before_the_edge_against_ngspice() {
         // the drift of the floating stack node, the largest that the report gives, in both simulators
         let fixture = fixture();
@@ -511,7 +349,7 @@ pub(crate) mod tests {
             let deck = arc_deck(&setup, &stimulus, &loads, stimulus.edge_end + 0.1e-9, "klu method=gear reltol=1e-4", 1, "drift.txt", &[&solved.drift_node]).unwrap();
             crate::spice::runner::run(&deck, &folder, "drift").unwrap();
             let waves = read_wrdata(&folder.join("drift.txt")).unwrap();
-            let trace = waves.trace(&format!("xdut.{}", solved.drift_node.to_lowercase()), 0.0).unwrap();
+            let trace = trace(&waves, &format!("xdut.{}", solved.drift_node.to_lowercase()), 0.0).unwrap();
             let ngspice = (trace.at(stimulus.edge_start) - trace.at(stimulus.edge_start - DRIFT_WINDOW)).abs();
             println!(
                 "{} {}: {} drifts {:.3} mV in the solver, {:.3} mV in ngspice",
