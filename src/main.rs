@@ -266,10 +266,14 @@ fn main() -> Result<()> {
                 std::fs::create_dir_all(&folder)?;
                 std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;
                 println!("{}", report.markdown());
+
+                if let Some(line) = report.outside_line() {
+                    eprintln!("{}", line);
+                }
                 if !report.passed() {
                     bail!("verify constraints failed; see {}", folder.join("verify_constraints.md").display());
                 }
-                eprintln!("verify constraints: every point within 5 % or 2 ps of ngspice");
+                eprintln!("verify constraints: every compared point within 5 % or 2 ps of ngspice");
             }
         },
     }

@@ -18,7 +18,7 @@ pub const REFERENCE_OFFSET: f64 = 2e-9;
 pub const BRACKET_HALF: f64 = 50e-12;
 /// Times a bracket may double before the run fails
 pub const MOST_WIDENINGS: usize = 5;
-/// Bisection stops below this width or after this many halvings
+/// Bisection stops below this width, and fails if this many halvings leave it wider
 pub const RESOLUTION: f64 = 0.1e-12;
 pub const MOST_HALVINGS: usize = 40;
 /// Observation after the later event ends
@@ -247,20 +247,40 @@ pub struct Bisection {
     pub widenings: usize,
 }
 
-/// Bracket about `start` by BRACKET_HALF, double it up to MOST_WIDENINGS times until its upper end passes and
-/// its lower end fails, then halve to RESOLUTION or MOST_HALVINGS. Passing must lie above failing.
-pub fn bisect(start: f64, passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
-    bisect_from(start, BRACKET_HALF, passes)
+/// The first bracket, its growth and the end of its halving
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bracket {
+    pub first_half: f64,
+    pub most_widenings: usize,
+    pub resolution: f64,
+    pub most_halvings: usize,
 }
 
-/// The same bisection from a bracket of another first half-width
-pub fn bisect_from(start: f64, first_half: f64, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+impl Bracket {
+    pub const CHARACTERISE: Bracket =
+        Bracket { first_half: BRACKET_HALF, most_widenings: MOST_WIDENINGS, resolution: RESOLUTION, most_halvings: MOST_HALVINGS };
+
+    /// The same limits from another first half-width
+    pub fn from_half(first_half: f64) -> Bracket {
+        Bracket { first_half, ..Bracket::CHARACTERISE }
+    }
+}
+
+/// Bisection with the characterisation's bracket
+pub fn bisect(start: f64, passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+    bisect_with(start, &Bracket::CHARACTERISE, passes)
+}
+
+/// Bracket about `start` by the first half-width, double it up to its count until its upper end passes and
+/// its lower end fails, then halve it to the resolution. Passing must lie above failing. A bracket that never
+/// passes and fails, or is still wider than the resolution after the last halving, fails the run.
+pub fn bisect_with(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
     let mut trials = 0;
     let mut judge = |offset: f64| -> Result<bool> {
         trials += 1;
         passes(offset)
     };
-    let mut half = first_half;
+    let mut half = bracket.first_half;
     let mut widenings = 0;
     let (mut low, mut high);
     loop {
@@ -271,7 +291,7 @@ pub fn bisect_from(start: f64, first_half: f64, mut passes: impl FnMut(f64) -> R
         if high_passes && !low_passes {
             break;
         }
-        if widenings == MOST_WIDENINGS {
+        if widenings == bracket.most_widenings {
             bail!(
                 "the bracket {:.1} ps to {:.1} ps never passed at its upper end and failed at its lower end ({} at {:.1} ps, {} at {:.1} ps)",
                 low * 1e12,
@@ -285,8 +305,20 @@ pub fn bisect_from(start: f64, first_half: f64, mut passes: impl FnMut(f64) -> R
         half *= 2.0;
         widenings += 1;
     }
+
+    // halve to the resolution
     let mut halvings = 0;
-    while high - low > RESOLUTION && halvings < MOST_HALVINGS {
+    while high - low > bracket.resolution {
+        if halvings == bracket.most_halvings {
+            bail!(
+                "the bracket {:.4} ps to {:.4} ps is still {:.4} ps wide after {} halvings, against {:.4} ps",
+                low * 1e12,
+                high * 1e12,
+                (high - low) * 1e12,
+                halvings,
+                bracket.resolution * 1e12
+            );
+        }
         let middle = 0.5 * (low + high);
         if judge(middle)? {
             high = middle;
@@ -430,6 +462,20 @@ impl<'a> Setup<'a> {
         })
     }
 
+    /// Rail-to-rail length of each event's edge
+    pub fn ramps(&self, events: &[Event; 2], slews: [f64; 2]) -> [f64; 2] {
+        [0, 1].map(|k| {
+            let points = self.edge_points(slews[k], events[k].rising, 0.0);
+            points.last().unwrap().0 - points[0].0
+        })
+    }
+
+    /// The narrowest pulse that two edges of the driver waveform can make, between threshold crossings
+    pub fn shortest_pulse(&self, events: &[Event; 2], slews: [f64; 2]) -> f64 {
+        let ramps = self.ramps(events, slews);
+        0.5 * (ramps[0] + ramps[1])
+    }
+
     /// Slews of the two events of a trial
     pub fn event_slews(&self, spec: &ConstraintSpec, events: &[Event; 2], related: f64, constrained: f64) -> [f64; 2] {
         [0, 1].map(|k| if events[k].pin == spec.related { related } else { constrained })
@@ -478,10 +524,27 @@ impl<'a> Setup<'a> {
     }
 }
 
+/// A side state's constraint value
+pub trait Constrained {
+    fn value(&self) -> f64;
+}
+
+impl Constrained for PointResult {
+    fn value(&self) -> f64 {
+        self.value
+    }
+}
+
+impl Constrained for Bisection {
+    fn value(&self) -> f64 {
+        self.value
+    }
+}
+
 /// The side state with the larger constraint; the first of equal ones
-pub fn larger(kept: Option<PointResult>, found: PointResult) -> PointResult {
+pub fn larger<T: Constrained>(kept: Option<T>, found: T) -> T {
     match kept {
-        Some(kept) if kept.value >= found.value => kept,
+        Some(kept) if kept.value() >= found.value() => kept,
         _ => found,
     }
 }
@@ -517,13 +580,8 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         slews: [f64; 2],
         load: f64,
     ) -> Result<JudgeSetup<'s, 'a>> {
-        let ramps: Vec<f64> = (0..2)
-            .map(|k| {
-                let points = setup.edge_points(slews[k], events[k].rising, 0.0);
-                points.last().unwrap().0 - points[0].0
-            })
-            .collect();
-        let shortest = if spec.kind()? == Kind::Pulse { 0.5 * (ramps[0] + ramps[1]) } else { f64::NEG_INFINITY };
+        let ramps = setup.ramps(events, slews);
+        let shortest = if spec.kind()? == Kind::Pulse { setup.shortest_pulse(events, slews) } else { f64::NEG_INFINITY };
         let reference_offset = REFERENCE_OFFSET + ramps[0].max(ramps[1]);
 
         // the reference trial sets the output's levels and, for the pushout rule, its delay
@@ -673,10 +731,11 @@ mod tests {
 
     #[test]
     fn narrow_bracket_widens_to_the_edge() {
-        let result = bisect_from(10e-12, 2e-12, |offset| Ok(offset >= 3e-12)).unwrap();
+        let narrow = Bracket::from_half(2e-12);
+        let result = bisect_with(10e-12, &narrow, |offset| Ok(offset >= 3e-12)).unwrap();
         assert!(result.value >= 3e-12 && result.value - 3e-12 <= RESOLUTION && result.widenings == 2);
         let far = 10e-12 - 2e-12 * 2f64.powi(MOST_WIDENINGS as i32) - 1e-12;
-        assert!(bisect_from(10e-12, 2e-12, |offset| Ok(offset >= far)).is_err(), "just past the widest narrow bracket");
+        assert!(bisect_with(10e-12, &narrow, |offset| Ok(offset >= far)).is_err(), "just past the widest narrow bracket");
     }
 
     #[test]
@@ -697,14 +756,37 @@ mod tests {
     }
 
     #[test]
+    fn larger_bisection_in_either_order() {
+        let state = |value: f64| Bisection { value, failing: value - 1e-13, trials: 1, widenings: 0 };
+        assert_eq!(larger(Some(state(30e-12)), state(45e-12)).value, 45e-12);
+        assert_eq!(larger(Some(state(45e-12)), state(30e-12)).value, 45e-12);
+        assert_eq!(larger(Some(state(-20e-12)), state(-5e-12)).value, -5e-12);
+        assert_eq!(larger(Some(state(-5e-12)), state(-20e-12)).value, -5e-12);
+        let first = Bisection { trials: 7, ..state(12e-12) };
+        assert_eq!(larger(Some(first), state(12e-12)).trials, 7, "the first of equal states is kept");
+    }
+
+    #[test]
     fn halving_stops_at_its_count() {
-        let mut count = 0;
-        let result = bisect(0.0, |offset| {
-            count += 1;
-            Ok(offset >= 1e-18)
-        })
-        .unwrap();
-        assert!(result.trials == count && result.trials <= 2 + MOST_HALVINGS);
+        // a 100 ps bracket falls under 0.1 ps after 10 halvings and under 1 ps after 7
+        let edge = 13.7e-12;
+        for (resolution, needed) in [(0.1e-12, 10), (1e-12, 7)] {
+            for most_halvings in [needed, needed - 1] {
+                let bracket = Bracket { first_half: 50e-12, most_widenings: 0, resolution, most_halvings };
+                let result = bisect_with(0.0, &bracket, |offset| Ok(offset >= edge));
+                match &result {
+                    Ok(found) => println!("resolution {:.1} ps, at most {} halvings: {} trials", resolution * 1e12, most_halvings, found.trials),
+                    Err(error) => println!("resolution {:.1} ps, at most {} halvings: {}", resolution * 1e12, most_halvings, error),
+                }
+                if most_halvings == needed {
+                    let found = result.unwrap();
+                    assert_eq!(found.trials, 2 + needed);
+                    assert!(found.value >= edge && found.failing < edge && found.value - found.failing <= resolution);
+                } else {
+                    assert!(result.unwrap_err().to_string().contains("halvings"), "the count binds and fails the run");
+                }
+            }
+        }
     }
 }
 

@@ -1,6 +1,6 @@
 //! Constraint check against ngspice
 
-use crate::arcs::constraint::{bisect, bisect_from, Bisection, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
+use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
 use crate::arcs::grid::geometric;
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
@@ -31,6 +31,8 @@ pub const NEAR_HALF: f64 = 2e-12;
 pub const INPUT_VOLTS: f64 = 1e-3;
 /// Name of the wrdata file of a trial inside its worker's folder
 pub const TRIAL_FILE: &str = "trial.txt";
+/// A pulse bisection whose failing end lies this close above the shortest pulse failed only on the waveform
+pub const FLOOR_SLACK: f64 = 1e-15;
 
 /// The larger of the share of the ngspice value and the floor
 pub fn bound(ngspice: f64) -> f64 {
@@ -53,6 +55,33 @@ pub fn check_slews(kind: Kind) -> Vec<(f64, f64)> {
         return slews.iter().map(|&slew| (slew, slew)).collect();
     }
     slews.iter().flat_map(|&related| slews.iter().map(move |&constrained| (related, constrained))).collect()
+}
+
+/// The first, middle and last of `count` intervals, each once
+pub fn spread_intervals(count: usize) -> Vec<usize> {
+    let mut picks = vec![0, count / 2, count.saturating_sub(1)];
+    picks.dedup();
+    picks.retain(|&pick| pick < count);
+    picks
+}
+
+/// The one point of the `number`th table of a cell: successive tables step through the first, middle and last
+/// interval of each axis, the related axis slower, so every interval of every axis is checked across the tables
+pub fn spread_point(kind: Kind, number: usize) -> (f64, f64) {
+    let slews = off_grid_slews();
+    let picks = spread_intervals(slews.len());
+    if kind == Kind::Pulse {
+        let slew = slews[picks[number % picks.len()]];
+        return (slew, slew);
+    }
+    let pair = number % (picks.len() * picks.len());
+    (slews[picks[pair / picks.len()]], slews[picks[pair % picks.len()]])
+}
+
+/// Where a cell's count of tables starts: its place in the committed cell list, so that a cell gets the same
+/// points whichever cells are checked with it
+pub fn first_table_number(cell: &str) -> usize {
+    crate::arcs::DEFAULT_CELLS.iter().position(|(short, _)| cell.ends_with(&format!("__{}", short))).unwrap_or(0)
 }
 
 /// The held nodes, then the inputs
@@ -236,6 +265,8 @@ pub struct PointCheck {
     pub related_slew: f64,
     /// None for a pulse width
     pub constrained_slew: Option<f64>,
+    /// the narrowest pulse that the driver waveform can make, for a pulse width
+    pub shortest: Option<f64>,
     pub solver: Option<Bisection>,
     pub ngspice: Option<Bisection>,
     pub failure: Option<String>,
@@ -255,11 +286,29 @@ impl PointCheck {
         Some(self.error()? / self.bound()?)
     }
 
-    pub fn passed(&self) -> bool {
-        match (&self.failure, &self.solver, &self.ngspice) {
-            (None, Some(solver), Some(ngspice)) => within(solver.value, ngspice.value),
+    /// A pulse width that both simulators put at the driver waveform's shortest pulse, where they agree by
+    /// construction: no trial above the floor failed in either
+    pub fn at_floor(&self) -> bool {
+        match (&self.failure, self.shortest, &self.solver, &self.ngspice) {
+            (None, Some(shortest), Some(solver), Some(ngspice)) => {
+                solver.failing <= shortest + FLOOR_SLACK && ngspice.failing <= shortest + FLOOR_SLACK
+            }
             _ => false,
         }
+    }
+
+    /// Both values found, and not both at the floor
+    pub fn compared(&self) -> bool {
+        self.failure.is_none() && self.error().is_some() && !self.at_floor()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.compared() && within(self.solver.as_ref().unwrap().value, self.ngspice.as_ref().unwrap().value)
+    }
+
+    /// Compared, and outside its bound
+    pub fn outside(&self) -> bool {
+        self.compared() && !self.passed()
     }
 
     pub fn place(&self) -> String {
@@ -284,15 +333,16 @@ pub struct ConstraintsReport {
 }
 
 impl ConstraintsReport {
-    /// Every point compared and within its bound; a report without points fails
+    /// Every point within its bound or at the pulse floor, and at least one compared; a report without
+    /// points fails
     pub fn passed(&self) -> bool {
-        !self.points.is_empty() && self.points.iter().all(PointCheck::passed)
+        self.points.iter().all(|point| point.passed() || point.at_floor()) && self.points.iter().any(PointCheck::passed)
     }
 
     /// The compared point with the largest share of its bound
     pub fn worst(&self) -> Option<&PointCheck> {
         let mut worst: Option<(&PointCheck, f64)> = None;
-        for point in &self.points {
+        for point in self.points.iter().filter(|point| point.compared()) {
             let Some(ratio) = point.ratio() else { continue };
             if worst.map_or(true, |(_, largest)| ratio > largest || ratio.is_nan()) {
                 worst = Some((point, ratio));
@@ -301,18 +351,33 @@ impl ConstraintsReport {
         worst.map(|(point, _)| point)
     }
 
+    pub fn outside(&self) -> usize {
+        self.points.iter().filter(|point| point.outside()).count()
+    }
+
+    /// A line of its own for values outside their bounds, which a run that failed never prints
+    pub fn outside_line(&self) -> Option<String> {
+        let outside = self.outside();
+        let compared = self.points.iter().filter(|point| point.compared()).count();
+        (outside > 0).then(|| format!("verify constraints: values outside their bounds at {} of {} compared points", outside, compared))
+    }
+
     pub fn markdown(&self) -> String {
         let mut out = String::new();
-        let compared = self.points.iter().filter(|point| point.error().is_some()).count();
-        let failed = self.points.iter().filter(|point| point.failure.is_some()).count();
-        let _ = writeln!(out, "# Constraint check\n");
+        let count = |test: fn(&PointCheck) -> bool| self.points.iter().filter(|point| test(point)).count();
+        let failed = count(|point| point.failure.is_some());
+        let floor = count(PointCheck::at_floor);
+        let _ = writeln!(out, "# Constraint check
+");
         let _ = writeln!(
             out,
-            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. {} were compared, {} are within their bounds and {} could not be compared, so the check {}. Run time {:.1} s, {} ngspice model loads.\n",
+            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. {} were compared, of which {} lie within their bounds and {} outside them. {} pulse widths sit at the shortest pulse that the driver waveform can make in both simulators, so they agree by construction and are not compared. {} could not be run. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
             self.points.len(),
-            if self.all { "every midpoint" } else { "one point per table" },
-            compared,
-            self.points.iter().filter(|point| point.passed()).count(),
+            if self.all { "every midpoint" } else { "one point per table, spread over the intervals of each axis" },
+            count(PointCheck::compared),
+            count(PointCheck::passed),
+            self.outside(),
+            floor,
             failed,
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
@@ -343,14 +408,23 @@ impl ConstraintsReport {
         }
 
         // every point
-        let _ = writeln!(out, "| cell | constraint | edge | related slew (ps) | constrained slew (ps) | solver (ps) | ngspice (ps) | error (ps) | bound (ps) | solver trials | ngspice trials |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| cell | constraint | edge | related slew (ps) | constrained slew (ps) | solver (ps) | ngspice (ps) | error (ps) | bound (ps) | result | solver trials | ngspice trials |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|");
         let ps = |value: Option<f64>| value.map(|value| format!("{:.3}", value * 1e12)).unwrap_or_else(|| "-".to_string());
         let trials = |bisection: &Option<Bisection>| bisection.as_ref().map(|b| b.trials.to_string()).unwrap_or_else(|| "-".to_string());
         for point in &self.points {
+            let result = if point.passed() {
+                "within"
+            } else if point.outside() {
+                "OUTSIDE"
+            } else if point.at_floor() {
+                "floor, not compared"
+            } else {
+                "could not run"
+            };
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} |",
+                "| {} | {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} | {} |",
                 point.cell,
                 point.constraint,
                 if point.rising { "rise" } else { "fall" },
@@ -360,14 +434,23 @@ impl ConstraintsReport {
                 ps(point.ngspice.as_ref().map(|b| b.value)),
                 ps(point.error()),
                 ps(point.bound()),
+                result,
                 trials(&point.solver),
                 trials(&point.ngspice)
             );
         }
 
-        // points that could not be compared
+        // pulse widths at the waveform's floor
+        if floor > 0 {
+            let _ = writeln!(out, "\n## Not compared: at the shortest pulse\n");
+            for point in self.points.iter().filter(|point| point.at_floor()) {
+                let _ = writeln!(out, "- {}: shortest pulse {:.3} ps", point.place(), point.shortest.unwrap() * 1e12);
+            }
+        }
+
+        // points that could not be run
         if failed > 0 {
-            let _ = writeln!(out, "\n## Not compared\n");
+            let _ = writeln!(out, "\n## Could not run\n");
             for point in self.points.iter().filter(|point| point.failure.is_some()) {
                 let _ = writeln!(out, "- {}: {}", point.place(), point.failure.as_ref().unwrap());
             }
@@ -385,11 +468,18 @@ pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: 
         rising,
         related_slew: related,
         constrained_slew: if pulse { None } else { Some(constrained) },
+        shortest: None,
         solver: None,
         ngspice: None,
         failure: None,
     };
     let mut reasons = Vec::new();
+    if pulse {
+        match spec.events(rising) {
+            Ok(events) => check.shortest = Some(setup.shortest_pulse(&events, setup.event_slews(spec, &events, related, constrained))),
+            Err(error) => reasons.push(format!("{:#}", error)),
+        }
+    }
 
     // solver
     let mut starts = Vec::new();
@@ -442,13 +532,11 @@ fn ngspice_point(
 
         // bracket closely about the solver's value; without it, start where the solver would
         let bisection = match start {
-            Some(value) => bisect_from(value, NEAR_HALF, |offset| judge.passes(offset))?,
+            Some(value) => bisect_with(value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
             None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
             None => bisect(0.0, |offset| judge.passes(offset))?,
         };
-        if largest.as_ref().map_or(true, |largest| bisection.value > largest.value) {
-            largest = Some(bisection);
-        }
+        largest = Some(larger(largest, bisection));
     }
     Ok(largest.expect("at least one plan"))
 }
@@ -471,16 +559,15 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
     // list the points
     let mut planned = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
+        let mut number = first_table_number(&setup.spec.name);
         for spec in &setup.spec.constraints {
             let kind = spec.kind().with_context(|| format!("{} {}", setup.spec.name, spec.name()))?;
             for rising in [true, false] {
                 if spec.plan(rising).is_none() {
                     continue;
                 }
-                let mut slews = check_slews(kind);
-                if !all {
-                    slews.truncate(1);
-                }
+                let slews = if all { check_slews(kind) } else { vec![spread_point(kind, number)] };
+                number += 1;
                 for (related, constrained) in slews {
                     planned.push(Planned { setup: index, spec, rising, related, constrained });
                 }
@@ -518,7 +605,13 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
 
 fn summary(check: &PointCheck) -> String {
     match (&check.failure, check.error()) {
-        (Some(reason), _) => format!("not compared, {}", reason),
+        (Some(reason), _) => format!("could not run, {}", reason),
+        (None, Some(_)) if check.at_floor() => format!(
+            "solver {:.3} ps, ngspice {:.3} ps, both at the shortest pulse {:.3} ps, not compared",
+            check.solver.as_ref().unwrap().value * 1e12,
+            check.ngspice.as_ref().unwrap().value * 1e12,
+            check.shortest.unwrap() * 1e12
+        ),
         (None, Some(error)) => format!(
             "solver {:.3} ps, ngspice {:.3} ps, error {:.3} ps, bound {:.3} ps, {}",
             check.solver.as_ref().unwrap().value * 1e12,
@@ -548,6 +641,7 @@ mod tests {
             rising: true,
             related_slew: 35e-12,
             constrained_slew: Some(35e-12),
+            shortest: None,
             solver: Some(bisection(solver)),
             ngspice: Some(bisection(ngspice)),
             failure: None,
@@ -595,11 +689,57 @@ mod tests {
         failed.failure = Some("ngspice: the reference trial fails".to_string());
         let report = ConstraintsReport { points: vec![small.clone(), failed], all: false, seconds: 1.0, model_loads: 1 };
         assert!(!report.passed() && report.worst().unwrap().error().is_some());
-        assert!(report.markdown().contains("## Not compared") && report.markdown().contains("FAILED"));
+        assert!(report.markdown().contains("## Could not run") && report.markdown().contains("FAILED"));
+        assert!(report.outside_line().is_none(), "a run that failed is not a value outside its bound");
         let empty = ConstraintsReport { points: vec![], all: false, seconds: 0.0, model_loads: 0 };
         assert!(!empty.passed() && empty.worst().is_none());
-        let outside = ConstraintsReport { points: vec![point(22.01e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
+        let outside = ConstraintsReport { points: vec![point(22.01e-12, 20e-12), small.clone()], all: false, seconds: 1.0, model_loads: 1 };
         assert!(!outside.passed());
+        let line = outside.outside_line().unwrap();
+        println!("{}", line);
+        assert!(line.contains("values outside their bounds at 1 of 2 compared points"));
+        assert!(!outside.markdown().contains("values outside their bounds"), "only the separate line says it");
+    }
+
+    /// A pulse point with each bisection's failing end at an offset from the shortest pulse
+    fn pulse(shortest: f64, solver_failing: f64, ngspice_failing: f64) -> PointCheck {
+        let found = |failing: f64| Bisection { value: shortest + 0.09e-12, failing: shortest + failing, trials: 12, widenings: 0 };
+        PointCheck {
+            constraint: "CLK/min_pulse_width/CLK".to_string(),
+            constrained_slew: None,
+            shortest: Some(shortest),
+            solver: Some(found(solver_failing)),
+            ngspice: Some(found(ngspice_failing)),
+            ..point(0.0, 0.0)
+        }
+    }
+
+    #[test]
+    fn pulse_at_the_floor_is_not_compared() {
+        let shortest = 714.3e-12;
+        println!("both at the floor: not compared, neither passed nor outside");
+        let floor = pulse(shortest, 0.0, -1.9e-12);
+        assert!(floor.at_floor() && !floor.compared() && !floor.passed() && !floor.outside());
+        println!("just inside and just past the slack, in either simulator");
+        assert!(pulse(shortest, 0.99e-15, 0.0).at_floor() && pulse(shortest, 0.0, 0.99e-15).at_floor());
+        for (solver, ngspice) in [(1.01e-15, 0.0), (0.0, 1.01e-15), (0.05e-12, 0.0)] {
+            let one = pulse(shortest, solver, ngspice);
+            assert!(!one.at_floor() && one.compared() && one.passed(), "failing ends {:e} and {:e}", solver, ngspice);
+        }
+        println!("a setup point has no floor, and a point that could not run is not at it");
+        assert!(!point(20e-12, 20e-12).at_floor());
+        let mut broken = floor.clone();
+        broken.failure = Some("ngspice: a trial did not run".to_string());
+        assert!(!broken.at_floor());
+
+        println!("a report of floor points alone fails; with a compared point it passes and counts them");
+        let only = ConstraintsReport { points: vec![floor.clone()], all: false, seconds: 1.0, model_loads: 1 };
+        assert!(!only.passed() && only.worst().is_none());
+        let with = ConstraintsReport { points: vec![floor.clone(), point(20.5e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
+        assert!(with.passed());
+        let text = with.markdown();
+        assert!(text.contains("1 pulse widths sit at the shortest pulse") && text.contains("## Not compared: at the shortest pulse"));
+        assert!(text.contains("floor, not compared"));
     }
 
     #[test]
@@ -611,6 +751,57 @@ mod tests {
         assert_eq!(check_slews(Kind::Setup)[0], (slews[0], slews[0]));
         assert_eq!(check_slews(Kind::Setup)[1], (slews[0], slews[1]));
         assert_eq!(check_slews(Kind::Pulse), vec![(slews[0], slews[0]), (slews[1], slews[1])]);
+    }
+
+    #[test]
+    fn first_middle_and_last_intervals() {
+        assert_eq!(spread_intervals(1), vec![0]);
+        assert_eq!(spread_intervals(2), vec![0, 1]);
+        assert_eq!(spread_intervals(3), vec![0, 1, 2]);
+        assert_eq!(spread_intervals(6), vec![0, 3, 5]);
+        let slews = off_grid_slews();
+        let pairs: Vec<(f64, f64)> = (0..4).map(|number| spread_point(Kind::Hold, number)).collect();
+        assert_eq!(pairs, vec![(slews[0], slews[0]), (slews[0], slews[1]), (slews[1], slews[0]), (slews[1], slews[1])]);
+        assert_eq!(spread_point(Kind::Setup, 5), pairs[1]);
+        assert_eq!(spread_point(Kind::Pulse, 3), (slews[1], slews[1]));
+    }
+
+    #[test]
+    fn fixed_points_spread_over_every_interval() {
+        // one point a table, and across the tables of the committed cells every interval of each axis
+        let slews = off_grid_slews();
+        let mut related = vec![0; slews.len()];
+        let mut constrained = vec![0; slews.len()];
+        let mut pulses = vec![0; slews.len()];
+        let mut tables = 0;
+        for spec in crate::arcs::default_cells(&[]).unwrap() {
+            let mut number = first_table_number(&spec.name);
+            let mut line = Vec::new();
+            for constraint in &spec.constraints {
+                for rising in [true, false] {
+                    if constraint.plan(rising).is_none() {
+                        continue;
+                    }
+                    let kind = constraint.kind().unwrap();
+                    let (first, second) = spread_point(kind, number);
+                    let index = |slew: f64| slews.iter().position(|&mid| mid == slew).unwrap();
+                    if kind == Kind::Pulse {
+                        pulses[index(first)] += 1;
+                    } else {
+                        related[index(first)] += 1;
+                        constrained[index(second)] += 1;
+                    }
+                    line.push(format!("{:.0}/{:.0}", first * 1e12, second * 1e12));
+                    number += 1;
+                    tables += 1;
+                }
+            }
+            println!("{}: {}", spec.name, line.join(" "));
+        }
+        println!("{} tables; related intervals {:?}, constrained {:?}, pulse {:?}", tables, related, constrained, pulses);
+        assert!(related.iter().chain(&constrained).chain(&pulses).all(|&count| count > 0));
+        assert_eq!(first_table_number("sky130_fd_sc_hd__sedfxtp_1"), 4);
+        assert_eq!(first_table_number("sky130_fd_sc_hd__dlxtn_1"), 0);
     }
 
     /// A trial of two inputs: A steps at 1 ns, B stays low; the output Y falls at 1.2 ns
