@@ -18,12 +18,13 @@ const SUPPLY: f64 = 1.8;
 
 // bounds, as a share of a reference or a floor, whichever is larger
 const CURRENT_SHARE: f64 = 0.01;
-const CURRENT_FLOOR: f64 = 10e-9;
+const CURRENT_FLOOR: f64 = 1e-9;
 const CHARGE_SHARE: f64 = 0.02;
 const CHARGE_FLOOR: f64 = 0.05e-15;
 const JUNCTION_SHARE: f64 = 0.02;
 const JUNCTION_FLOOR: f64 = 0.05e-15;
 const SHIFTED_SHARE: f64 = 0.03;
+const SHIFTED_FLOOR: f64 = 10e-9;
 
 /// The check's name in the list of open items
 pub const PENDING_CHECK: &str = "verify-tables";
@@ -106,11 +107,11 @@ pub fn bound(reference: f64, share: f64, floor: f64) -> f64 {
     (share * reference.abs()).max(floor)
 }
 
-/// The bound of one quantity, from the ngspice value and the device's on current
-pub fn bound_for(quantity: Quantity, ngspice: f64, on_current: f64) -> f64 {
+/// The bound of one quantity at one point, from ngspice's value there
+pub fn bound_for(quantity: Quantity, ngspice: f64) -> f64 {
     match quantity {
-        Quantity::Current => bound(on_current, CURRENT_SHARE, CURRENT_FLOOR),
-        Quantity::ShiftedCurrent => bound(ngspice, SHIFTED_SHARE, CURRENT_FLOOR),
+        Quantity::Current => bound(ngspice, CURRENT_SHARE, CURRENT_FLOOR),
+        Quantity::ShiftedCurrent => bound(ngspice, SHIFTED_SHARE, SHIFTED_FLOOR),
         Quantity::GateCharge | Quantity::DrainCharge | Quantity::SourceCharge => bound(ngspice, CHARGE_SHARE, CHARGE_FLOOR),
         Quantity::DrainJunction | Quantity::SourceJunction => bound(ngspice, JUNCTION_SHARE, JUNCTION_FLOOR),
     }
@@ -200,7 +201,7 @@ impl ShiftMove {
     }
 }
 
-/// Per-device figures that set the points and the bounds
+/// Per-device figures. The threshold places the points, and the on current is reported but sets no bound
 #[derive(Clone, Debug, PartialEq)]
 pub struct DeviceSummary {
     pub device: String,
@@ -287,7 +288,7 @@ impl TablesReport {
         );
         let _ = writeln!(
             out,
-            "Bounds: I_D within {:.0} % of the on current or {:.0} nA, charges within {:.0} % or {:.2} fC, junction capacitances within {:.0} % or {:.2} fF, and I_D with a {:.0} mV threshold shift within {:.0} % or {:.0} nA.\n",
+            "Bounds: I_D within {:.0} % of ngspice's current at the same point or {:.0} nA, charges within {:.0} % or {:.2} fC, junction capacitances within {:.0} % or {:.2} fF, and I_D with a {:.0} mV threshold shift within {:.0} % or {:.0} nA. The on current in the device list is a figure of the device and sets no bound.\n",
             CURRENT_SHARE * 100.0,
             CURRENT_FLOOR * 1e9,
             CHARGE_SHARE * 100.0,
@@ -296,7 +297,7 @@ impl TablesReport {
             JUNCTION_FLOOR * 1e15,
             SHIFT * 1e3,
             SHIFTED_SHARE * 100.0,
-            CURRENT_FLOOR * 1e9
+            SHIFTED_FLOOR * 1e9
         );
 
         // list what was not checked
@@ -670,7 +671,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
                 quantity,
                 table,
                 ngspice,
-                bound: bound_for(quantity, ngspice, on_current),
+                bound: bound_for(quantity, ngspice),
             });
         };
         let mut failures = Vec::new();
@@ -803,7 +804,7 @@ mod tests {
     use super::*;
     use crate::device::table::{build, QUANTITIES};
 
-    fn row(device: &str, quantity: Quantity, table: f64, ngspice: f64, on_current: f64) -> Comparison {
+    fn row(device: &str, quantity: Quantity, table: f64, ngspice: f64) -> Comparison {
         Comparison {
             device: device.to_string(),
             point: "test",
@@ -812,12 +813,12 @@ mod tests {
             quantity,
             table,
             ngspice,
-            bound: bound_for(quantity, ngspice, on_current),
+            bound: bound_for(quantity, ngspice),
         }
     }
 
-    fn inside_and_past(quantity: Quantity, ngspice: f64, on_current: f64, expected: f64) {
-        let limit = bound_for(quantity, ngspice, on_current);
+    fn inside_and_past(quantity: Quantity, ngspice: f64, expected: f64) {
+        let limit = bound_for(quantity, ngspice);
         assert!(
             (limit - expected).abs() <= 1e-9 * expected,
             "{} bound {} of {}",
@@ -826,36 +827,98 @@ mod tests {
             expected
         );
         for sign in [1.0, -1.0] {
-            assert!(row("d", quantity, ngspice + sign * 0.999 * limit, ngspice, on_current).passed());
-            assert!(!row("d", quantity, ngspice + sign * 1.001 * limit, ngspice, on_current).passed());
+            assert!(row("d", quantity, ngspice + sign * 0.999 * limit, ngspice).passed());
+            assert!(!row("d", quantity, ngspice + sign * 1.001 * limit, ngspice).passed());
         }
     }
 
     #[test]
     fn bounds_take_the_larger_and_fail_just_past() {
-        println!("current: share of the on current, then the floor");
-        inside_and_past(Quantity::Current, 3e-6, 200e-6, 2e-6);
-        inside_and_past(Quantity::Current, 3e-6, 0.5e-6, 10e-9);
+        println!("current: share of its own value, then the floor, in both signs");
+        for sign in [1.0, -1.0] {
+            inside_and_past(Quantity::Current, sign * 185e-6, 1.85e-6);
+            inside_and_past(Quantity::Current, sign * 150e-9, 1.5e-9);
+            inside_and_past(Quantity::Current, sign * 100e-9, 1e-9);
+            inside_and_past(Quantity::Current, sign * 63e-9, 1e-9);
+            inside_and_past(Quantity::Current, sign * 2e-12, 1e-9);
+        }
         println!("shifted current: share of its own value, then the floor");
-        inside_and_past(Quantity::ShiftedCurrent, -50e-6, 200e-6, 1.5e-6);
-        inside_and_past(Quantity::ShiftedCurrent, 0.2e-6, 200e-6, 10e-9);
+        inside_and_past(Quantity::ShiftedCurrent, -50e-6, 1.5e-6);
+        inside_and_past(Quantity::ShiftedCurrent, 0.2e-6, 10e-9);
         println!("charges: share of their own value, then the floor");
-        inside_and_past(Quantity::GateCharge, 5e-15, 1e-4, 0.1e-15);
-        inside_and_past(Quantity::DrainCharge, -0.5e-15, 1e-4, 0.05e-15);
-        inside_and_past(Quantity::SourceCharge, -4e-15, 1e-4, 0.08e-15);
+        inside_and_past(Quantity::GateCharge, 5e-15, 0.1e-15);
+        inside_and_past(Quantity::DrainCharge, -0.5e-15, 0.05e-15);
+        inside_and_past(Quantity::SourceCharge, -4e-15, 0.08e-15);
         println!("junctions: share of their own value, then the floor");
-        inside_and_past(Quantity::DrainJunction, 3e-15, 1e-4, 0.06e-15);
-        inside_and_past(Quantity::SourceJunction, 0.1e-15, 1e-4, 0.05e-15);
+        inside_and_past(Quantity::DrainJunction, 3e-15, 0.06e-15);
+        inside_and_past(Quantity::SourceJunction, 0.1e-15, 0.05e-15);
         println!("a value that is not a number fails");
-        assert!(!row("d", Quantity::GateCharge, f64::NAN, 1e-15, 1e-4).passed());
-        assert!(!row("d", Quantity::GateCharge, 1e-15, f64::NAN, 1e-4).passed());
+        assert!(!row("d", Quantity::GateCharge, f64::NAN, 1e-15).passed());
+        assert!(!row("d", Quantity::GateCharge, 1e-15, f64::NAN).passed());
+        assert!(!row("d", Quantity::Current, 63e-9, f64::NAN).passed());
+        assert!(!row("d", Quantity::Current, f64::NAN, 63e-9).passed());
+    }
+
+    #[test]
+    fn subthreshold_current_far_off_fails() {
+        let (ngspice, on_current) = (63e-9, 185e-6);
+        for sign in [1.0, -1.0] {
+            println!("ngspice {:+.0} nA: a table 29 times too high or 29 times too low fails", sign * ngspice * 1e9);
+            let high = row("nfet", Quantity::Current, sign * 29.0 * ngspice, sign * ngspice);
+            let low = row("nfet", Quantity::Current, sign * ngspice / 29.0, sign * ngspice);
+            assert!(!high.passed() && !low.passed());
+            assert!(high.error().abs() < CURRENT_SHARE * on_current, "a share of the on current would have passed it");
+            println!("  too high {:.0} times its bound, too low {:.0} times", high.ratio(), low.ratio());
+        }
+    }
+
+    #[test]
+    fn shift_point_nominal_current_takes_its_own_bound() {
+        let plans = vec![plan(&made_up_table("sky130_fd_pr__nfet_01v8")).unwrap()];
+        let table = &plans[0].table;
+
+        // answer every step with the table's own current
+        let results: Vec<Vec<Sample>> = steps()
+            .into_iter()
+            .map(|step| {
+                let (own, shift) = match step {
+                    Step::On => ([SUPPLY, SUPPLY, 0.0], 0.0),
+                    Step::Point(k) => (plans[0].points[k].own, 0.0),
+                    Step::Shift(k, j) => (plans[0].shifted[k].own, SIGNS[j] * SHIFT),
+                };
+                let bias = Bias { name: "step", own };
+                let current = table.evaluate(bias.terminals(table.polarity), shift).unwrap().current;
+                vec![Sample { current, delvto: shift, ..Default::default() }]
+            })
+            .collect();
+        let mut report = TablesReport::default();
+        compare(&plans, &results, &mut report);
+        assert!(report.failures.is_empty(), "{:?}", report.failures);
+        let on_current = report.devices[0].on_current;
+
+        println!("every nominal current row is bounded by its own ngspice value");
+        let currents: Vec<&Comparison> = report.rows.iter().filter(|row| row.quantity == Quantity::Current).collect();
+        assert_eq!(currents.len(), POINTS.len() + SHIFT_POINTS.len());
+        for row in &currents {
+            println!("  {:28} shift {:+.0} mV  ngspice {:.4e} A  bound {:.4e} A", row.point, row.shift * 1e3, row.ngspice, row.bound);
+            assert_eq!(row.shift, 0.0);
+            assert_eq!(row.bound, bound(row.ngspice, CURRENT_SHARE, CURRENT_FLOOR));
+            assert!(row.bound <= CURRENT_SHARE * on_current, "no current bound is looser than the on-current share");
+        }
+        let nominal: Vec<&str> = currents[POINTS.len()..].iter().map(|row| row.point).collect();
+        assert_eq!(nominal, SHIFT_POINTS.map(|point| point.0), "each shift point has its nominal row");
+
+        println!("the shifted rows keep their own share and floor");
+        for row in report.rows.iter().filter(|row| row.quantity == Quantity::ShiftedCurrent) {
+            assert_eq!(row.bound, bound(row.ngspice, SHIFTED_SHARE, SHIFTED_FLOOR));
+        }
     }
 
     #[test]
     fn worst_is_picked_in_either_order() {
-        let small = row("a", Quantity::GateCharge, 1.01e-15, 1e-15, 1e-4);
-        let large = row("a", Quantity::GateCharge, 1.04e-15, 1e-15, 1e-4);
-        let other = row("b", Quantity::GateCharge, 1.0e-15, 1e-15, 1e-4);
+        let small = row("a", Quantity::GateCharge, 1.01e-15, 1e-15);
+        let large = row("a", Quantity::GateCharge, 1.04e-15, 1e-15);
+        let other = row("b", Quantity::GateCharge, 1.0e-15, 1e-15);
         for rows in [
             vec![small.clone(), large.clone(), other.clone()],
             vec![other.clone(), large.clone(), small.clone()],
@@ -870,7 +933,7 @@ mod tests {
             assert_eq!(worst[0], &large);
             assert_eq!(worst[1], &other);
         }
-        let broken = row("a", Quantity::GateCharge, f64::NAN, 1e-15, 1e-4);
+        let broken = row("a", Quantity::GateCharge, f64::NAN, 1e-15);
         let report = TablesReport {
             rows: vec![large.clone(), broken.clone()],
             ..Default::default()
@@ -880,14 +943,14 @@ mod tests {
 
     #[test]
     fn misses_stand_only_where_the_list_names_them() {
-        let mut shifted = row("pfet_a", Quantity::ShiftedCurrent, 1.05e-6, 1e-6, 1e-4);
+        let mut shifted = row("pfet_a", Quantity::ShiftedCurrent, 1.05e-6, 1e-6);
         shifted.shift = SHIFT;
         assert!(!shifted.passed(), "the shifted row misses its bound");
         assert_eq!(shifted.item(), "shift/pfet_a/test/plus");
         let moved = |ngspice: [f64; 3]| ShiftMove { device: "pfet_a".to_string(), polarity: Polarity::P, point: "test", ngspice, table: ngspice };
         let report = TablesReport {
             devices: vec![DeviceSummary { device: "pfet_a".to_string(), threshold: -0.4, on_current: 1e-4, delvto: 0.0 }],
-            rows: vec![row("pfet_a", Quantity::GateCharge, 1e-15, 1e-15, 1e-4), shifted],
+            rows: vec![row("pfet_a", Quantity::GateCharge, 1e-15, 1e-15), shifted],
             moves: vec![moved([8e-6, 10e-6, 12e-6])],
             ..Default::default()
         };
@@ -960,7 +1023,7 @@ mod tests {
             on_current: 1e-4,
             delvto: 0.0,
         });
-        report.rows.push(row("d", Quantity::Current, 1e-6, 1e-6, 1e-4));
+        report.rows.push(row("d", Quantity::Current, 1e-6, 1e-6));
         report.moves.push(ShiftMove {
             device: "d".to_string(),
             polarity: Polarity::N,
