@@ -65,23 +65,46 @@ pub fn spread_intervals(count: usize) -> Vec<usize> {
     picks
 }
 
-/// The one point of the `number`th table of a cell: successive tables step through the first, middle and last
-/// interval of each axis, the related axis slower, so every interval of every axis is checked across the tables
+/// The point of the `number`th table in a run of tables. A two-axis table takes pair `number` of a sequence
+/// in which every run of as many pairs as there are picked intervals covers each interval of both axes,
+/// and a pulse width steps through the intervals of its one axis.
 pub fn spread_point(kind: Kind, number: usize) -> (f64, f64) {
     let slews = off_grid_slews();
     let picks = spread_intervals(slews.len());
+    let count = picks.len();
     if kind == Kind::Pulse {
-        let slew = slews[picks[number % picks.len()]];
+        let slew = slews[picks[number % count]];
         return (slew, slew);
     }
-    let pair = number % (picks.len() * picks.len());
-    (slews[picks[pair / picks.len()]], slews[picks[pair % picks.len()]])
+    let pair = number % (count * count);
+    (slews[picks[pair % count]], slews[picks[(pair + pair / count) % count]])
 }
 
 /// Where a cell's count of tables starts: its place in the committed cell list, so that a cell gets the same
 /// points whichever cells are checked with it
 pub fn first_table_number(cell: &str) -> usize {
     crate::arcs::DEFAULT_CELLS.iter().position(|(short, _)| cell.ends_with(&format!("__{}", short))).unwrap_or(0)
+}
+
+/// The table numbers of a cell's constraint tables, in description order and edge by edge: each edge of the
+/// constrained pin counts its own two-axis tables, the falling edge starting on the mixed pairs, so that
+/// both edges see every interval of both axes; pulse widths count apart
+pub fn table_numbers(cell: &str, tables: &[(Kind, bool)]) -> Vec<usize> {
+    let first = first_table_number(cell);
+    let count = spread_intervals(off_grid_slews().len()).len();
+    let (mut rising, mut falling, mut pulse) = (first, first + count, first);
+    tables
+        .iter()
+        .map(|&(kind, edge_rising)| {
+            let counter = match (kind, edge_rising) {
+                (Kind::Pulse, _) => &mut pulse,
+                (_, true) => &mut rising,
+                (_, false) => &mut falling,
+            };
+            *counter += 1;
+            *counter - 1
+        })
+        .collect()
 }
 
 /// The held nodes, then the inputs
@@ -311,6 +334,11 @@ impl PointCheck {
         self.compared() && !self.passed()
     }
 
+    /// The table the point belongs to
+    pub fn table(&self) -> String {
+        format!("{} {} {}", self.cell, self.constraint, if self.rising { "rise" } else { "fall" })
+    }
+
     pub fn place(&self) -> String {
         let constrained = self.constrained_slew.map(|slew| format!(", constrained slew {:.1} ps", slew * 1e12)).unwrap_or_default();
         format!(
@@ -336,7 +364,19 @@ impl ConstraintsReport {
     /// Every point within its bound or at the pulse floor, and at least one compared; a report without
     /// points fails
     pub fn passed(&self) -> bool {
-        self.points.iter().all(|point| point.passed() || point.at_floor()) && self.points.iter().any(PointCheck::passed)
+        !self.points.is_empty() && self.points.iter().all(|point| point.passed() || point.at_floor()) && self.uncompared_tables().is_empty()
+    }
+
+    /// Tables with no compared point, each once
+    pub fn uncompared_tables(&self) -> Vec<String> {
+        let mut tables: Vec<String> = Vec::new();
+        for point in &self.points {
+            let table = point.table();
+            if !tables.contains(&table) && !self.points.iter().any(|other| other.table() == table && other.compared()) {
+                tables.push(table);
+            }
+        }
+        tables
     }
 
     /// The compared point with the largest share of its bound
@@ -448,6 +488,15 @@ impl ConstraintsReport {
             }
         }
 
+        // tables left without a compared point
+        let uncompared = self.uncompared_tables();
+        if !uncompared.is_empty() {
+            let _ = writeln!(out, "\n## Tables with no compared point\n");
+            for table in uncompared {
+                let _ = writeln!(out, "- {}", table);
+            }
+        }
+
         // points that could not be run
         if failed > 0 {
             let _ = writeln!(out, "\n## Could not run\n");
@@ -541,15 +590,20 @@ fn ngspice_point(
     Ok(largest.expect("at least one plan"))
 }
 
+#[derive(Clone, Copy)]
 struct Planned<'s> {
     setup: usize,
     spec: &'s ConstraintSpec,
     rising: bool,
     related: f64,
     constrained: f64,
+    /// the table's number in the spread, and how many of its intervals have been tried
+    number: usize,
+    tried: usize,
 }
 
-/// Every constraint of every cell at the slews the tables never saw, or the first of them per table unless `all`
+/// Every constraint of every cell at the slews the tables never saw: one point a table, spread over the
+/// intervals, or every midpoint with `all`
 pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bool) -> Result<ConstraintsReport> {
     let started = Instant::now();
     if setups.is_empty() {
@@ -559,18 +613,20 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
     // list the points
     let mut planned = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
-        let mut number = first_table_number(&setup.spec.name);
+        let mut tables = Vec::new();
         for spec in &setup.spec.constraints {
             let kind = spec.kind().with_context(|| format!("{} {}", setup.spec.name, spec.name()))?;
             for rising in [true, false] {
-                if spec.plan(rising).is_none() {
-                    continue;
+                if spec.plan(rising).is_some() {
+                    tables.push((spec, kind, rising));
                 }
-                let slews = if all { check_slews(kind) } else { vec![spread_point(kind, number)] };
-                number += 1;
-                for (related, constrained) in slews {
-                    planned.push(Planned { setup: index, spec, rising, related, constrained });
-                }
+            }
+        }
+        let kinds: Vec<(Kind, bool)> = tables.iter().map(|&(_, kind, rising)| (kind, rising)).collect();
+        for (&(spec, kind, rising), number) in tables.iter().zip(table_numbers(&setup.spec.name, &kinds)) {
+            let slews = if all { check_slews(kind) } else { vec![spread_point(kind, number)] };
+            for (related, constrained) in slews {
+                planned.push(Planned { setup: index, spec, rising, related, constrained, number, tried: 1 });
             }
         }
     }
@@ -583,23 +639,40 @@ pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bo
         eprintln!("verify constraints: {} points on {} workers", planned.len(), count);
     }
 
-    // run them, one session per worker
+    // run them, one session per worker; a pulse width at the waveform's floor moves on to the table's next
+    // interval until one is compared or every interval has been tried
     let workers = Workers::new(&runs.join("verify-constraints"), count);
     let pool = rayon::ThreadPoolBuilder::new().num_threads(count).build().context("starting the workers")?;
-    let done = AtomicUsize::new(0);
-    let points: Vec<PointCheck> = pool.install(|| {
-        planned
-            .par_iter()
-            .map(|plan| {
-                let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
-                let count = done.fetch_add(1, Ordering::Relaxed) + 1;
-                if progress {
-                    eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
-                }
-                check
-            })
-            .collect()
-    });
+    let intervals = spread_intervals(off_grid_slews().len()).len();
+    let mut points = Vec::new();
+    while !planned.is_empty() {
+        let done = AtomicUsize::new(0);
+        let checked: Vec<PointCheck> = pool.install(|| {
+            planned
+                .par_iter()
+                .map(|plan| {
+                    let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
+                    let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    if progress {
+                        eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
+                    }
+                    check
+                })
+                .collect()
+        });
+        let mut next = Vec::new();
+        for (plan, check) in planned.iter().zip(&checked) {
+            if !all && check.at_floor() && plan.tried < intervals {
+                let (related, constrained) = spread_point(Kind::Pulse, plan.number + plan.tried);
+                next.push(Planned { related, constrained, tried: plan.tried + 1, ..*plan });
+            }
+        }
+        points.extend(checked);
+        if progress && !next.is_empty() {
+            eprintln!("verify constraints: {} pulse widths at the waveform's floor, trying their next interval", next.len());
+        }
+        planned = next;
+    }
     Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads() })
 }
 
