@@ -3,8 +3,8 @@
 use crate::arcs::constraint::{ConstraintTable, Kind};
 use crate::arcs::grid::{characterise_arc, geometric, ArcTables};
 use crate::arcs::run::Setup;
-use crate::arcs::CellSpec;
-use crate::liberty::{self, Direction, Storage, Table, Timing};
+use crate::arcs::{CellSpec, StorageSpec};
+use crate::liberty::{self, Direction, Storage, Table, TestCell, TestPin, Timing};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -118,23 +118,25 @@ pub fn load(folder: &Path, name: &str) -> Result<CellResult> {
 
 /// The Liberty cell of a description and its results
 pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cell> {
-    let storage = match spec.storage.kind.as_str() {
-        "latch" => Some(Storage::Latch {
-            data_in: spec.storage.data_in.clone().context("latch without data_in")?,
-            enable: spec.storage.enable.clone().context("latch without enable")?,
-            clock_gating: spec.storage.clock_gating.clone(),
+    let storage = Some(storage_group(&spec.storage).with_context(|| format!("storage of {}", spec.name))?);
+    let test_cell = match &spec.test_cell {
+        Some(test) => Some(TestCell {
+            storage: storage_group(&test.storage).with_context(|| format!("test cell of {}", spec.name))?,
+            pins: spec
+                .pins
+                .iter()
+                .map(|pin| TestPin {
+                    name: pin.name.clone(),
+                    direction: direction(&pin.direction),
+                    function: pin.function.clone(),
+                    signal_type: test.signal_type.get(&pin.name).cloned(),
+                })
+                .collect(),
         }),
-        "ff" => Some(Storage::Flop {
-            clocked_on: spec.storage.clocked_on.clone().context("ff without clocked_on")?,
-            next_state: spec.storage.next_state.clone().context("ff without next_state")?,
-            clear: spec.storage.clear.clone(),
-            preset: spec.storage.preset.clone(),
-        }),
-        other => bail!("{}: unknown storage kind {}", spec.name, other),
+        None => None,
     };
     let mut pins = Vec::new();
     for pin in &spec.pins {
-        let direction = if pin.direction == "input" { Direction::Input } else { Direction::Output };
         let mut timing = Vec::new();
         let mut max_capacitance = None;
         for (arc, measured) in spec.arcs.iter().zip(&result.arcs) {
@@ -225,7 +227,7 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
         }
         pins.push(liberty::Pin {
             name: pin.name.clone(),
-            direction,
+            direction: direction(&pin.direction),
             capacitance: result.capacitance.get(&pin.name).copied(),
             function: pin.function.clone(),
             clock: pin.clock,
@@ -234,5 +236,80 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
             timing,
         });
     }
-    Ok(liberty::Cell { name: spec.name.clone(), area: result.area, storage, pins })
+    Ok(liberty::Cell { name: spec.name.clone(), area: result.area, storage, pins, test_cell })
+}
+
+fn direction(text: &str) -> Direction {
+    if text == "input" {
+        Direction::Input
+    } else {
+        Direction::Output
+    }
+}
+
+/// The Liberty storage group of a described latch or flop
+fn storage_group(spec: &StorageSpec) -> Result<Storage> {
+    Ok(match spec.kind.as_str() {
+        "latch" => Storage::Latch {
+            data_in: spec.data_in.clone().context("latch without data_in")?,
+            enable: spec.enable.clone().context("latch without enable")?,
+            clock_gating: spec.clock_gating.clone(),
+        },
+        "ff" => Storage::Flop {
+            clocked_on: spec.clocked_on.clone().context("ff without clocked_on")?,
+            next_state: spec.next_state.clone().context("ff without next_state")?,
+            clear: spec.clear.clone(),
+            preset: spec.preset.clone(),
+        },
+        other => bail!("unknown storage kind {}", other),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::default_cells;
+
+    #[test]
+    fn liberty_cell_carries_test_cell() {
+        for spec in default_cells(&[]).unwrap() {
+            // Convert a description without measured arcs, which is enough for its groups
+            let result = CellResult {
+                name: spec.name.clone(),
+                area: 1.0,
+                arcs: vec![],
+                capacitance: BTreeMap::new(),
+                constraints: vec![],
+                seconds: 0.0,
+            };
+            let cell = liberty_cell(&spec, &result).unwrap();
+            eprintln!("{}: test cell {:?}", cell.name, cell.test_cell);
+            let Some(test_cell) = cell.test_cell else {
+                assert!(spec.test_cell.is_none(), "{} lost its test cell", spec.name);
+                continue;
+            };
+            let names: Vec<&str> = test_cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+            let cell_names: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+            assert_eq!(names, cell_names);
+            for pin in &test_cell.pins {
+                let expected = match pin.name.as_str() {
+                    "SCD" => Some("test_scan_in"),
+                    "SCE" => Some("test_scan_enable"),
+                    "Q" => Some("test_scan_out"),
+                    _ => None,
+                };
+                assert_eq!(pin.signal_type.as_deref(), expected, "{} {}", cell.name, pin.name);
+                assert_eq!(pin.function.as_deref(), if pin.name == "Q" { Some("IQ") } else { None });
+            }
+            let Storage::Flop { clocked_on, next_state, clear, .. } = &test_cell.storage else {
+                panic!("{}: the test cell is no flop", cell.name);
+            };
+            assert_eq!(clocked_on, "CLK");
+            if cell.name.ends_with("sdfrtp_2") {
+                assert_eq!((next_state.as_str(), clear.as_deref()), ("D", Some("!RESET_B")));
+            } else {
+                assert_eq!((next_state.as_str(), clear.as_deref()), ("(D&DE) | (IQ&!DE)", None));
+            }
+        }
+    }
 }

@@ -30,7 +30,21 @@ pub struct CellSpec {
     pub arcs: Vec<ArcSpec>,
     #[serde(rename = "constraint", default)]
     pub constraints: Vec<constraint::ConstraintSpec>,
+    pub test_cell: Option<TestCellSpec>,
 }
+
+/// The scan signal types of Liberty, which OpenSTA also reads
+pub const SCAN_SIGNAL_TYPES: [&str; 9] = [
+    "test_scan_in",
+    "test_scan_in_inverted",
+    "test_scan_out",
+    "test_scan_out_inverted",
+    "test_scan_enable",
+    "test_scan_enable_inverted",
+    "test_scan_clock",
+    "test_scan_clock_a",
+    "test_scan_clock_b",
+];
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -43,6 +57,15 @@ pub struct StorageSpec {
     pub next_state: Option<String>,
     pub clear: Option<String>,
     pub preset: Option<String>,
+}
+
+/// Non-scan view of a scan cell, written as its Liberty test_cell for DFT tools
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TestCellSpec {
+    pub storage: StorageSpec,
+    /// Liberty signal_type of each scan pin
+    pub signal_type: BTreeMap<String, String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -112,6 +135,31 @@ pub struct EdgePlan {
     pub edge: String,
 }
 
+impl StorageSpec {
+    /// Check the kind, its fields and that every name in an expression is a pin or the state
+    fn check(&self, pins: &[&str], what: &str) -> Result<()> {
+        let needed = match self.kind.as_str() {
+            "latch" => [("data_in", &self.data_in), ("enable", &self.enable)],
+            "ff" => [("clocked_on", &self.clocked_on), ("next_state", &self.next_state)],
+            other => bail!("{}: unknown storage kind {}", what, other),
+        };
+        if let Some((field, _)) = needed.iter().find(|(_, value)| value.is_none()) {
+            bail!("{}: {} without {}", what, self.kind, field);
+        }
+        let expressions = [&self.data_in, &self.enable, &self.clocked_on, &self.next_state, &self.clear, &self.preset];
+        for expression in expressions.into_iter().flatten() {
+            let names = expression.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).filter(|name| !name.is_empty());
+            for name in names {
+                let constant = name.starts_with(|c: char| c.is_ascii_digit());
+                if !constant && name != "IQ" && name != "IQ_N" && !pins.contains(&name) {
+                    bail!("{}: {} in \"{}\" is not a pin", what, name, expression);
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
 impl ArcSpec {
     pub fn name(&self) -> String {
         format!("{}-{}", self.related, self.pin)
@@ -155,6 +203,25 @@ impl CellSpec {
         }
         if let Some(pin) = self.pins.iter().find(|pin| pin.direction != "input" && pin.direction != "output") {
             bail!("pin {} has direction {}", pin.name, pin.direction);
+        }
+        let pins: Vec<&str> = self.pins.iter().map(|pin| pin.name.as_str()).collect();
+        self.storage.check(&pins, "storage")?;
+
+        // Check the test cell's storage and scan pins
+        if let Some(test_cell) = &self.test_cell {
+            test_cell.storage.check(&pins, "test cell storage")?;
+            for (pin, signal_type) in &test_cell.signal_type {
+                if !pins.contains(&pin.as_str()) {
+                    bail!("test cell: {} is not a pin", pin);
+                }
+                if !SCAN_SIGNAL_TYPES.contains(&signal_type.as_str()) {
+                    bail!("test cell: {} is not a scan signal type of Liberty", signal_type);
+                }
+                let output = outputs.contains(&pin.as_str());
+                if signal_type.starts_with("test_scan_out") != output {
+                    bail!("test cell: {} cannot be {} as an {}", pin, signal_type, if output { "output" } else { "input" });
+                }
+            }
         }
         if !(self.largest_load_ff > 0.5) {
             bail!("largest load {} fF is not above the smallest, 0.5 fF", self.largest_load_ff);
@@ -259,5 +326,46 @@ mod tests {
         let wrong_edge = good.replacen("edge = \"D\"", "edge = \"GATE_N\"", 1);
         assert!(CellSpec::parse(&wrong_edge, "wrong edge").is_err());
         assert!(CellSpec::parse("name = ", "garbled").is_err());
+    }
+
+    #[test]
+    fn scan_flops_have_test_cells() {
+        for spec in default_cells(&[]).unwrap() {
+            let scan = spec.name.ends_with("sdfrtp_2") || spec.name.ends_with("sedfxtp_1");
+            eprintln!("{}: test cell {}", spec.name, spec.test_cell.is_some());
+            assert_eq!(spec.test_cell.is_some(), scan, "{}", spec.name);
+            if let Some(test_cell) = &spec.test_cell {
+                let roles: Vec<(&str, &str)> = test_cell.signal_type.iter().map(|(pin, kind)| (pin.as_str(), kind.as_str())).collect();
+                assert_eq!(roles, [("Q", "test_scan_out"), ("SCD", "test_scan_in"), ("SCE", "test_scan_enable")]);
+                assert_eq!(test_cell.storage.kind, "ff");
+                assert!(!test_cell.storage.next_state.as_ref().unwrap().contains("SC"), "{}: the test cell must not scan", spec.name);
+            }
+        }
+    }
+
+    #[test]
+    fn bad_test_cells_fail() {
+        let good = DEFAULT_CELLS.iter().find(|(name, _)| *name == "sdfrtp_2").unwrap().1;
+        assert!(CellSpec::parse(good, "good").is_ok());
+
+        // Break the test cell one way at a time
+        for (what, from, to) in [
+            ("unknown pin", "SCD = \"test_scan_in\"", "nokit = \"test_scan_in\""),
+            ("unknown signal type", "SCE = \"test_scan_enable\"", "SCE = \"nokit\""),
+            ("signal type that is no scan type", "SCE = \"test_scan_enable\"", "SCE = \"test_clock\""),
+            ("scan out on an input", "SCD = \"test_scan_in\"", "SCD = \"test_scan_out\""),
+            ("scan in on the output", "Q = \"test_scan_out\"", "Q = \"test_scan_in\""),
+            ("unknown pin in the next state", "next_state = \"D\"", "next_state = \"nokit\""),
+            ("unknown pin in the clear", "clear = \"!RESET_B\"\n\n[test_cell.signal_type]", "clear = \"!nokit\"\n\n[test_cell.signal_type]"),
+            ("unknown key in the storage", "[test_cell.signal_type]", "nokit = \"CLK\"\n\n[test_cell.signal_type]"),
+            ("unknown table", "[test_cell.signal_type]", "[test_cell.nokit]\nQ = \"IQ\"\n\n[test_cell.signal_type]"),
+            ("unknown storage kind", "[test_cell.storage]\nkind = \"ff\"", "[test_cell.storage]\nkind = \"nokit\""),
+            ("flop without a clock", "[test_cell.storage]\nkind = \"ff\"\nclocked_on = \"CLK\"", "[test_cell.storage]\nkind = \"ff\""),
+        ] {
+            assert_eq!(good.matches(from).count(), 1, "{what}: {from} must occur once");
+            let result = CellSpec::parse(&good.replace(from, to), what);
+            eprintln!("{what}: {:?}", result.as_ref().map(|_| ()).map_err(|error| format!("{error:#}")));
+            assert!(result.is_err(), "a test cell with {what} was accepted");
+        }
     }
 }

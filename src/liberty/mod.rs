@@ -74,4 +74,21 @@ pub struct Cell {
     pub area: f64,
     pub storage: Option<Storage>,
     pub pins: Vec<Pin>,
+    pub test_cell: Option<TestCell>,
+}
+
+/// Non-scan view of a scan cell, with the scan role of each pin that has one
+#[derive(Clone, Debug, PartialEq)]
+pub struct TestCell {
+    pub storage: Storage,
+    pub pins: Vec<TestPin>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TestPin {
+    pub name: String,
+    pub direction: Direction,
+    pub function: Option<String>,
+    /// test_scan_in, test_scan_enable, test_scan_out and the like
+    pub signal_type: Option<String>,
 }

@@ -3,7 +3,7 @@
 use std::collections::BTreeSet;
 
 use super::header::Header;
-use super::{Cell, Direction, Pin, Storage, Table, Timing};
+use super::{Cell, Direction, Pin, Storage, Table, TestCell, Timing};
 
 /// Numeric library defaults repeated from the kit header when it has them
 const REPEATED_DEFAULTS: [&str; 6] = [
@@ -170,7 +170,10 @@ impl Out {
 /// Write a whole library: the kit header's attributes, the project's own templates and the cells
 pub fn write_library(header: &Header, library_name: &str, cells: &[Cell]) -> String {
     let mut out = Out {
-        text: String::from("/* Written by taildelay from its own ngspice device tables and solver runs; do not edit. */\n"),
+        text: String::from(
+            "/* Written by taildelay from its own ngspice device tables and solver runs; do not edit. \
+             This library is timing only and carries no power or leakage data until power is characterised. */\n",
+        ),
         depth: 0,
     };
     out.open(&format!("library (\"{library_name}\")"));
@@ -325,38 +328,15 @@ fn write_cell(out: &mut Out, header: &Header, cell: &Cell) {
     out.number("area", cell.area);
 
     // Write the storage group
-    match &cell.storage {
-        Some(Storage::Latch {
-            data_in,
-            enable,
-            clock_gating,
-        }) => {
-            if let Some(style) = clock_gating {
-                out.string("clock_gating_integrated_cell", style);
-            }
-            out.open("latch (\"IQ\",\"IQ_N\")");
-            out.string("enable", enable);
-            out.string("data_in", data_in);
-            out.close();
+    if let Some(storage) = &cell.storage {
+        if let Storage::Latch {
+            clock_gating: Some(style),
+            ..
+        } = storage
+        {
+            out.string("clock_gating_integrated_cell", style);
         }
-        Some(Storage::Flop {
-            clocked_on,
-            next_state,
-            clear,
-            preset,
-        }) => {
-            out.open("ff (\"IQ\",\"IQ_N\")");
-            out.string("clocked_on", clocked_on);
-            out.string("next_state", next_state);
-            if let Some(clear) = clear {
-                out.string("clear", clear);
-            }
-            if let Some(preset) = preset {
-                out.string("preset", preset);
-            }
-            out.close();
-        }
-        None => {}
+        write_storage(out, storage);
     }
 
     // Write supply pins
@@ -379,16 +359,69 @@ fn write_cell(out: &mut Out, header: &Header, cell: &Cell) {
     for pin in &cell.pins {
         write_pin(out, header, cell, pin);
     }
+    if let Some(test_cell) = &cell.test_cell {
+        write_test_cell(out, test_cell);
+    }
+    out.close();
+}
+
+fn direction_name(direction: Direction) -> &'static str {
+    match direction {
+        Direction::Input => "input",
+        Direction::Output => "output",
+    }
+}
+
+fn write_storage(out: &mut Out, storage: &Storage) {
+    match storage {
+        Storage::Latch {
+            data_in, enable, ..
+        } => {
+            out.open("latch (\"IQ\",\"IQ_N\")");
+            out.string("enable", enable);
+            out.string("data_in", data_in);
+            out.close();
+        }
+        Storage::Flop {
+            clocked_on,
+            next_state,
+            clear,
+            preset,
+        } => {
+            out.open("ff (\"IQ\",\"IQ_N\")");
+            out.string("clocked_on", clocked_on);
+            out.string("next_state", next_state);
+            if let Some(clear) = clear {
+                out.string("clear", clear);
+            }
+            if let Some(preset) = preset {
+                out.string("preset", preset);
+            }
+            out.close();
+        }
+    }
+}
+
+fn write_test_cell(out: &mut Out, test_cell: &TestCell) {
+    out.open("test_cell ()");
+    write_storage(out, &test_cell.storage);
+    for pin in &test_cell.pins {
+        out.open(&format!("pin (\"{}\")", pin.name));
+        out.string("direction", direction_name(pin.direction));
+        if let Some(function) = &pin.function {
+            out.string("function", function);
+        }
+        if let Some(signal_type) = &pin.signal_type {
+            out.string("signal_type", signal_type);
+        }
+        out.close();
+    }
     out.close();
 }
 
 fn write_pin(out: &mut Out, header: &Header, cell: &Cell, pin: &Pin) {
     out.open(&format!("pin (\"{}\")", pin.name));
-    let direction = match pin.direction {
-        Direction::Input => "input",
-        Direction::Output => "output",
-    };
-    out.string("direction", direction);
+    out.string("direction", direction_name(pin.direction));
     out.string("related_power_pin", "VPWR");
     out.string("related_ground_pin", "VGND");
 
@@ -496,6 +529,7 @@ fn write_table(out: &mut Out, header: &Header, cell: &Cell, pin: &Pin, table: &T
 mod tests {
     use super::*;
     use crate::liberty::header::read_header;
+    use crate::liberty::TestPin;
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
@@ -688,6 +722,7 @@ mod tests {
                     ],
                 ),
             ],
+            test_cell: None,
         };
 
         // Build the clock gate, latching GATE while CLK is low
@@ -729,8 +764,101 @@ mod tests {
                     )],
                 ),
             ],
+            test_cell: None,
         };
-        vec![latch, gate]
+
+        // Build the scan flop, cleared by RESET_B low and taking SCD while SCE is high
+        let clear_tables = delay_tables(280.0 * PS)
+            .into_iter()
+            .filter(|table| table.kind.contains("fall"))
+            .collect();
+        let mut flop = Cell {
+            name: "sky130_fd_sc_hd__sdfrtp_2".to_string(),
+            area: 31.3,
+            storage: Some(Storage::Flop {
+                clocked_on: "CLK".to_string(),
+                next_state: "(D&!SCE) | (SCD&SCE)".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
+            pins: vec![
+                input(
+                    "CLK",
+                    (1.78 * FF, 1.69 * FF),
+                    true,
+                    &[],
+                    vec![pulse_width("CLK", 210.0 * PS)],
+                ),
+                input(
+                    "D",
+                    (1.74 * FF, 1.66 * FF),
+                    false,
+                    &[],
+                    vec![
+                        constraint("CLK", "setup_rising", 160.0 * PS),
+                        constraint("CLK", "hold_rising", -62.0 * PS),
+                    ],
+                ),
+                input("RESET_B", (3.4 * FF, 3.3 * FF), false, &[], vec![]),
+                input(
+                    "SCD",
+                    (1.75 * FF, 1.7 * FF),
+                    false,
+                    &[],
+                    vec![
+                        constraint("CLK", "setup_rising", 170.0 * PS),
+                        constraint("CLK", "hold_rising", -66.0 * PS),
+                    ],
+                ),
+                input(
+                    "SCE",
+                    (3.5 * FF, 3.2 * FF),
+                    false,
+                    &[],
+                    vec![
+                        constraint("CLK", "setup_rising", 230.0 * PS),
+                        constraint("CLK", "hold_rising", -85.0 * PS),
+                    ],
+                ),
+                output(
+                    "Q",
+                    "IQ",
+                    &[],
+                    vec![
+                        arc("CLK", "rising_edge", "non_unate", delay_tables(350.0 * PS)),
+                        arc("RESET_B", "clear", "positive_unate", clear_tables),
+                    ],
+                ),
+            ],
+            test_cell: None,
+        };
+        let scan = [
+            ("SCD", "test_scan_in"),
+            ("SCE", "test_scan_enable"),
+            ("Q", "test_scan_out"),
+        ];
+        flop.test_cell = Some(TestCell {
+            storage: Storage::Flop {
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            },
+            pins: flop
+                .pins
+                .iter()
+                .map(|pin| TestPin {
+                    name: pin.name.clone(),
+                    direction: pin.direction,
+                    function: pin.function.clone(),
+                    signal_type: scan
+                        .iter()
+                        .find(|(name, _)| *name == pin.name)
+                        .map(|(_, signal_type)| signal_type.to_string()),
+                })
+                .collect(),
+        });
+        vec![latch, gate, flop]
     }
 
     /// Run a tool, failing when it is missing, exits badly or prints a warning or an error
@@ -825,6 +953,22 @@ mod tests {
         let text = write_library(&header, "taildelay_sample", &sample_cells());
         eprintln!("written {} lines", text.lines().count());
 
+        // Check that the title is one comment that warns of the missing power data
+        let title = text.lines().next().unwrap();
+        eprintln!("title: {title}");
+        assert!(
+            title.starts_with("/* ") && title.ends_with(" */"),
+            "title is not one comment: {title}"
+        );
+        assert_eq!(title.matches("/*").count(), 1);
+        assert_eq!(title.matches("*/").count(), 1);
+        assert!(
+            title.contains(
+                "timing only and carries no power or leakage data until power is characterised"
+            ),
+            "title does not say the library has no power data: {title}"
+        );
+
         // Check the header part, own templates and no kit tables
         for expected in [
             "library (\"taildelay_sample\") {",
@@ -860,8 +1004,8 @@ mod tests {
                 .count(),
             1
         );
-        assert_eq!(text.matches("pg_pin (").count(), 8);
-        assert_eq!(text.matches("related_power_pin : \"VPWR\";").count(), 6);
+        assert_eq!(text.matches("pg_pin (").count(), 12);
+        assert_eq!(text.matches("related_power_pin : \"VPWR\";").count(), 12);
 
         // Check unit conversion of capacitance and of one delay table
         for expected in [
@@ -915,7 +1059,79 @@ mod tests {
         assert_eq!(back.driver_waveform, header.driver_waveform);
     }
 
-    /// Read a library with OpenSTA and return what it printed about the two cells
+    #[test]
+    fn liberty_writer_test_cell_text() {
+        let text = write_library(&kit_header(), "taildelay_sample", &sample_cells());
+
+        // Check that only the scan flop has a test cell, written last in its cell
+        assert_eq!(text.matches("test_cell").count(), 1);
+        let flop = text
+            .find("  cell (\"sky130_fd_sc_hd__sdfrtp_2\") {")
+            .expect("no scan flop written");
+        let start = text.find("    test_cell () {").expect("no test_cell group");
+        assert!(start > flop, "test_cell group lies outside the scan flop");
+        let end = start + text[start..].find("\n    }\n").unwrap() + 7;
+        let group = &text[start..end];
+        eprintln!("test cell group:\n{group}");
+        assert!(
+            text[end..].starts_with("  }\n"),
+            "the test_cell group is not the last of its cell"
+        );
+
+        // Compare the group line by line
+        let expected = [
+            "test_cell () {",
+            "  ff (\"IQ\",\"IQ_N\") {",
+            "    clocked_on : \"CLK\";",
+            "    next_state : \"D\";",
+            "    clear : \"!RESET_B\";",
+            "  }",
+            "  pin (\"CLK\") {",
+            "    direction : \"input\";",
+            "  }",
+            "  pin (\"D\") {",
+            "    direction : \"input\";",
+            "  }",
+            "  pin (\"RESET_B\") {",
+            "    direction : \"input\";",
+            "  }",
+            "  pin (\"SCD\") {",
+            "    direction : \"input\";",
+            "    signal_type : \"test_scan_in\";",
+            "  }",
+            "  pin (\"SCE\") {",
+            "    direction : \"input\";",
+            "    signal_type : \"test_scan_enable\";",
+            "  }",
+            "  pin (\"Q\") {",
+            "    direction : \"output\";",
+            "    function : \"IQ\";",
+            "    signal_type : \"test_scan_out\";",
+            "  }",
+            "}",
+        ];
+        let written: Vec<&str> = group.lines().map(|line| &line[4..]).collect();
+        assert_eq!(written, expected);
+    }
+
+    /// OpenSTA script lines that print each cell's test cell and the scan role of its ports
+    const SCAN_PORTS: &str = "\
+        foreach cell [get_lib_cells taildelay_sample/*] {
+          set test [$cell test_cell]
+          if {$test == \"NULL\"} {
+            puts \"test cell [$cell name] NULL\"
+            continue
+          }
+          set ports [$test liberty_port_iterator]
+          while {[$ports has_next]} {
+            set port [$ports next]
+            puts \"scan port [$cell name] [$port name] [$port scan_signal_type]\"
+          }
+          $ports finish
+        }
+";
+
+    /// Read a library with OpenSTA and return what it printed about the cells
     fn check_opensta(library: &Path, folder: &Path) -> String {
         let script = folder.join("read.tcl");
         std::fs::write(
@@ -924,7 +1140,9 @@ mod tests {
                 "read_liberty {{{}}}\n\
                  puts \"lib cells: [llength [get_lib_cells taildelay_sample/*]]\"\n\
                  report_lib_cell taildelay_sample/sky130_fd_sc_hd__dlxtn_1\n\
-                 report_lib_cell taildelay_sample/sky130_fd_sc_hd__dlclkp_1\n",
+                 report_lib_cell taildelay_sample/sky130_fd_sc_hd__dlclkp_1\n\
+                 report_lib_cell taildelay_sample/sky130_fd_sc_hd__sdfrtp_2\n\
+                 {SCAN_PORTS}",
                 library.display()
             ),
         )
@@ -967,11 +1185,11 @@ mod tests {
         let folder = scratch("tools");
         let (library, _) = write_sample(&folder);
 
-        // Check that OpenSTA sees both cells and every arc kind
+        // Check that OpenSTA sees the three cells and every arc kind
         let printed = check_opensta(&library, &folder);
         assert!(
-            printed.contains("lib cells: 2"),
-            "OpenSTA did not read both cells"
+            printed.contains("lib cells: 3"),
+            "OpenSTA did not read the three cells"
         );
         for arc in [
             "Latch D to Q",
@@ -991,14 +1209,64 @@ mod tests {
             "OpenSTA lost the GCLK function"
         );
 
-        // Check that Yosys makes both cells
+        // Check that Yosys makes the three cells
         let modules = check_yosys(&library, &folder);
-        for name in ["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__dlclkp_1"] {
+        for name in [
+            "sky130_fd_sc_hd__dlxtn_1",
+            "sky130_fd_sc_hd__dlclkp_1",
+            "sky130_fd_sc_hd__sdfrtp_2",
+        ] {
             assert!(
                 modules.lines().any(|line| line.trim() == name),
                 "Yosys did not read {name}"
             );
         }
+    }
+
+    #[test]
+    fn liberty_opensta_reads_scan_signal_types() {
+        let folder = scratch("scan");
+        let (library, _) = write_sample(&folder);
+        let printed = check_opensta(&library, &folder);
+
+        // Check the scan role of every port of the test cell
+        let scan_ports: Vec<&str> = printed
+            .lines()
+            .filter(|line| line.starts_with("scan port "))
+            .collect();
+        eprintln!("scan ports: {scan_ports:#?}");
+        for (port, role) in [
+            ("CLK", "none"),
+            ("D", "none"),
+            ("RESET_B", "none"),
+            ("SCD", "input"),
+            ("SCE", "enable"),
+            ("Q", "output"),
+        ] {
+            let expected = format!("scan port sky130_fd_sc_hd__sdfrtp_2 {port} {role}");
+            assert!(
+                scan_ports.contains(&expected.as_str()),
+                "OpenSTA does not print {expected}"
+            );
+        }
+
+        // Check that no other port has a scan role, such as the IQ and IQ_N that OpenSTA adds
+        let roles: Vec<&str> = scan_ports
+            .iter()
+            .filter(|line| !line.ends_with(" none"))
+            .copied()
+            .collect();
+        assert_eq!(roles.len(), 3, "OpenSTA sees other scan roles: {roles:#?}");
+
+        // Check that the cells without the group have no test cell
+        for name in ["sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__dlclkp_1"] {
+            let expected = format!("test cell {name} NULL");
+            assert!(
+                printed.lines().any(|line| line == expected),
+                "OpenSTA finds a test cell in {name}"
+            );
+        }
+        assert!(!printed.contains("test cell sky130_fd_sc_hd__sdfrtp_2 NULL"));
     }
 
     #[test]
