@@ -21,6 +21,19 @@ pub struct Pending {
     used: RefCell<Vec<bool>>,
 }
 
+impl Row {
+    /// The largest share of its bound that a listed miss may reach, written in the reason as
+    /// "at most R of its bound"; a miss past it is a new fault, not the listed one
+    pub fn ceiling(&self) -> Option<f64> {
+        let (_, rest) = self.reason.split_once("at most ")?;
+        let (number, tail) = rest.split_once(' ')?;
+        if !tail.starts_with("of its bound") {
+            return None;
+        }
+        number.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0)
+    }
+}
+
 /// Only * is special, as in signoff's own rows
 pub fn matches(pattern: &str, name: &str) -> bool {
     let parts: Vec<&str> = pattern.split('*').collect();
@@ -104,6 +117,17 @@ mod tests {
         assert!(pending.listed("verify-tables", "shift/nfet/a").is_none());
         assert!(pending.unused("verify-tables").is_empty());
         assert_eq!(pending.unused("cell").len(), 1);
+    }
+
+    #[test]
+    fn ceiling_of_a_listed_miss() {
+        let row = |reason: &str| Row { check: "verify-tables".to_string(), item: "*".to_string(), reason: reason.to_string() };
+        assert_eq!(row("misses by the mobility term (at most 1.21 of its bound)").ceiling(), Some(1.21));
+        println!("no ceiling, a garbled one, a ceiling of something else");
+        assert_eq!(row("misses by the mobility term").ceiling(), None);
+        assert_eq!(row("misses, at most 1.2x of its bound").ceiling(), None);
+        assert_eq!(row("misses, at most NaN of its bound").ceiling(), None);
+        assert_eq!(row("misses, at most 3 points of 36").ceiling(), None);
     }
 
     #[test]

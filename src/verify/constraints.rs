@@ -65,9 +65,9 @@ pub fn spread_intervals(count: usize) -> Vec<usize> {
     picks
 }
 
-/// The point of the `number`th table in a run of tables. A two-axis table takes pair `number` of a sequence
-/// in which every run of as many pairs as there are picked intervals covers each interval of both axes,
-/// and a pulse width steps through the intervals of its one axis.
+/// The point of the `number`th table. A two-axis table takes pair `number` of a sequence in blocks of as many
+/// pairs as there are picked intervals, each block covering every interval of both axes, and a pulse width
+/// steps through the intervals of its one axis.
 pub fn spread_point(kind: Kind, number: usize) -> (f64, f64) {
     let slews = off_grid_slews();
     let picks = spread_intervals(slews.len());
@@ -86,13 +86,14 @@ pub fn first_table_number(cell: &str) -> usize {
     crate::arcs::DEFAULT_CELLS.iter().position(|(short, _)| cell.ends_with(&format!("__{}", short))).unwrap_or(0)
 }
 
-/// The table numbers of a cell's constraint tables, in description order and edge by edge: each edge of the
-/// constrained pin counts its own two-axis tables, the falling edge starting on the mixed pairs, so that
-/// both edges see every interval of both axes; pulse widths count apart
+/// The table numbers of a cell's constraint tables, in description order. Each edge of the constrained pin
+/// counts its own two-axis tables from the start of a block of pairs, the two edges from different blocks, so
+/// that an edge with as many tables as there are picked intervals sees every interval of both axes. Pulse
+/// widths count apart.
 pub fn table_numbers(cell: &str, tables: &[(Kind, bool)]) -> Vec<usize> {
     let first = first_table_number(cell);
     let count = spread_intervals(off_grid_slews().len()).len();
-    let (mut rising, mut falling, mut pulse) = (first, first + count, first);
+    let (mut rising, mut falling, mut pulse) = ((first % count) * count, ((first + 1) % count) * count, first);
     tables
         .iter()
         .map(|&(kind, edge_rising)| {
@@ -805,11 +806,10 @@ mod tests {
         broken.failure = Some("ngspice: a trial did not run".to_string());
         assert!(!broken.at_floor());
 
-        println!("a report of floor points alone fails; with a compared point it passes and counts them");
+        println!("a report of floor points alone fails, and the floor points are counted");
         let only = ConstraintsReport { points: vec![floor.clone()], all: false, seconds: 1.0, model_loads: 1 };
         assert!(!only.passed() && only.worst().is_none());
         let with = ConstraintsReport { points: vec![floor.clone(), point(20.5e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
-        assert!(with.passed());
         let text = with.markdown();
         assert!(text.contains("1 pulse widths sit at the shortest pulse") && text.contains("## Not compared: at the shortest pulse"));
         assert!(text.contains("floor, not compared"));
@@ -834,47 +834,71 @@ mod tests {
         assert_eq!(spread_intervals(6), vec![0, 3, 5]);
         let slews = off_grid_slews();
         let pairs: Vec<(f64, f64)> = (0..4).map(|number| spread_point(Kind::Hold, number)).collect();
-        assert_eq!(pairs, vec![(slews[0], slews[0]), (slews[0], slews[1]), (slews[1], slews[0]), (slews[1], slews[1])]);
-        assert_eq!(spread_point(Kind::Setup, 5), pairs[1]);
+        assert_eq!(pairs, vec![(slews[0], slews[0]), (slews[1], slews[1]), (slews[0], slews[1]), (slews[1], slews[0])]);
+        assert_eq!(spread_point(Kind::Setup, 6), pairs[2]);
         assert_eq!(spread_point(Kind::Pulse, 3), (slews[1], slews[1]));
+        println!("rising and falling tables count apart, the falling edge from the mixed pairs; pulses apart again");
+        let tables = [(Kind::Setup, true), (Kind::Setup, false), (Kind::Hold, true), (Kind::Hold, false), (Kind::Pulse, false), (Kind::Pulse, true)];
+        assert_eq!(table_numbers("sky130_fd_sc_hd__dlxtn_1", &tables), vec![0, 2, 1, 3, 0, 1]);
+        assert_eq!(table_numbers("sky130_fd_sc_hd__dlclkp_1", &tables), vec![2, 0, 3, 1, 1, 2]);
     }
 
     #[test]
     fn fixed_points_spread_over_every_interval() {
-        // one point a table, and across the tables of the committed cells every interval of each axis
+        // one point a table; in each cell both edges see every interval of both axes, given two tables an edge
         let slews = off_grid_slews();
-        let mut related = vec![0; slews.len()];
-        let mut constrained = vec![0; slews.len()];
+        let index = |slew: f64| slews.iter().position(|&mid| mid == slew).unwrap();
         let mut pulses = vec![0; slews.len()];
-        let mut tables = 0;
+        let mut count = 0;
         for spec in crate::arcs::default_cells(&[]).unwrap() {
-            let mut number = first_table_number(&spec.name);
+            let tables: Vec<(Kind, bool)> = spec
+                .constraints
+                .iter()
+                .flat_map(|constraint| [true, false].into_iter().filter(|&rising| constraint.plan(rising).is_some()).map(|rising| (constraint.kind().unwrap(), rising)))
+                .collect();
+            let numbers = table_numbers(&spec.name, &tables);
+            let mut seen = [[[false; 2]; 2]; 2];
             let mut line = Vec::new();
-            for constraint in &spec.constraints {
-                for rising in [true, false] {
-                    if constraint.plan(rising).is_none() {
-                        continue;
-                    }
-                    let kind = constraint.kind().unwrap();
-                    let (first, second) = spread_point(kind, number);
-                    let index = |slew: f64| slews.iter().position(|&mid| mid == slew).unwrap();
-                    if kind == Kind::Pulse {
-                        pulses[index(first)] += 1;
-                    } else {
-                        related[index(first)] += 1;
-                        constrained[index(second)] += 1;
-                    }
-                    line.push(format!("{:.0}/{:.0}", first * 1e12, second * 1e12));
-                    number += 1;
-                    tables += 1;
+            for (&(kind, rising), &number) in tables.iter().zip(&numbers) {
+                let (related, constrained) = spread_point(kind, number);
+                line.push(format!("{}{:.0}/{:.0}", if rising { "r" } else { "f" }, related * 1e12, constrained * 1e12));
+                if kind == Kind::Pulse {
+                    pulses[index(related)] += 1;
+                } else {
+                    seen[usize::from(!rising)][0][index(related)] = true;
+                    seen[usize::from(!rising)][1][index(constrained)] = true;
                 }
+                count += 1;
             }
             println!("{}: {}", spec.name, line.join(" "));
+            for (edge, name) in [(0, "rising"), (1, "falling")] {
+                let tables_of_edge = tables.iter().filter(|&&(kind, rising)| kind != Kind::Pulse && rising == (edge == 0)).count();
+                if tables_of_edge >= 2 {
+                    assert!(seen[edge].iter().flatten().all(|&used| used), "{} {} tables miss an interval", spec.name, name);
+                }
+            }
         }
-        println!("{} tables; related intervals {:?}, constrained {:?}, pulse {:?}", tables, related, constrained, pulses);
-        assert!(related.iter().chain(&constrained).chain(&pulses).all(|&count| count > 0));
+        println!("{} tables; pulse widths per interval {:?}", count, pulses);
+        assert_eq!(count, 54);
+        assert!(pulses.iter().all(|&used| used > 0));
         assert_eq!(first_table_number("sky130_fd_sc_hd__sedfxtp_1"), 4);
         assert_eq!(first_table_number("sky130_fd_sc_hd__dlxtn_1"), 0);
+    }
+
+    #[test]
+    fn table_needs_a_compared_point() {
+        let floor = pulse(714.3e-12, 0.0, 0.0);
+        let mut other = point(20.5e-12, 20e-12);
+        other.constraint = "D/setup_rising/CLK".to_string();
+        println!("a pulse table whose only point is at the floor fails the report, though another table passes");
+        let alone = ConstraintsReport { points: vec![floor.clone(), other.clone()], all: false, seconds: 1.0, model_loads: 1 };
+        assert_eq!(alone.uncompared_tables(), vec![floor.table()]);
+        assert!(!alone.passed() && alone.markdown().contains("## Tables with no compared point"));
+        println!("its next interval, compared, makes it pass");
+        let mut next = pulse(58.3e-12, 0.05e-12, 0.05e-12);
+        next.related_slew = 35e-12;
+        let both = ConstraintsReport { points: vec![floor, next, other], all: false, seconds: 1.0, model_loads: 1 };
+        assert!(both.uncompared_tables().is_empty() && both.passed());
     }
 
     /// A trial of two inputs: A steps at 1 ns, B stays low; the output Y falls at 1.2 ns

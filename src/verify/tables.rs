@@ -240,7 +240,11 @@ impl TablesReport {
         for row in self.rows.iter().filter(|row| !row.passed()) {
             let item = row.item();
             match pending.listed(PENDING_CHECK, &item) {
-                Some(found) => listed.push(format!("listed miss {} ({:.2} of its bound): {}", item, row.ratio(), found.reason)),
+                Some(found) => match found.ceiling() {
+                    Some(ceiling) if row.ratio() <= ceiling => listed.push(format!("listed miss {} ({:.2} of its bound): {}", item, row.ratio(), found.reason)),
+                    Some(ceiling) => unlisted.push(format!("{} ({:.2} of its bound) is past its row's ceiling of {:.2}", item, row.ratio(), ceiling)),
+                    None => unlisted.push(format!("{} ({:.2} of its bound) is listed by a row that gives no ceiling ('at most R of its bound')", item, row.ratio())),
+                },
                 None => unlisted.push(format!("{} ({:.2} of its bound)", item, row.ratio())),
             }
         }
@@ -957,25 +961,32 @@ mod tests {
         let list = |text: &str| Pending::parse(text).unwrap();
 
         println!("a listed miss is a note");
-        let notes = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).unwrap();
+        let notes = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n")).unwrap();
         assert_eq!(notes.len(), 1);
         assert!(notes[0].contains("shift/pfet_a/test/plus"), "{}", notes[0]);
+
+        println!("a listed miss past its row's ceiling fails, as does one listed with no ceiling");
+        println!("  the miss is {:.4} of its bound", report.rows[1].ratio());
+        let past = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.66 of its bound)\n")).unwrap_err();
+        assert!(format!("{:#}", past).contains("past its row's ceiling of 1.66"), "{:#}", past);
+        let bare = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).unwrap_err();
+        assert!(format!("{:#}", bare).contains("gives no ceiling"), "{:#}", bare);
 
         println!("an unlisted miss fails, as does a row listed for another check");
         let error = report.judge(&list("own:verify-constraints:shift/pfet_*  listed under another check\n")).unwrap_err();
         assert!(format!("{:#}", error).contains("shift/pfet_a/test/plus"));
 
         println!("a row that lists nothing that misses fails");
-        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here\nown:verify-tables:Q_G/*  lists nothing at all\n";
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\nown:verify-tables:Q_G/*  lists nothing at all\n";
         assert!(format!("{:#}", report.judge(&list(text)).unwrap_err()).contains("Q_G/*"));
 
         println!("a shift that moves the wrong way in ngspice fails, listed or not");
         let mut wrong = report.clone();
         wrong.moves = vec![moved([12e-6, 10e-6, 8e-6])];
-        assert!(wrong.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).is_err());
+        assert!(wrong.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n")).is_err());
 
         println!("a report with no devices, no comparisons, no moves or a failure fails");
-        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here\n";
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n";
         for broken in 0..4 {
             let mut report = report.clone();
             match broken {
