@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -99,3 +99,33 @@ A finding whose part is not built yet names the part it waits for, and that part
      - high
      - Not built yet (mismatch). ngspice Monte Carlo bisection on the same draws, bracketed about the solver's value, for at least one point of each constraint kind, compared with the written sigma tables within its own time budget.
      - Pending (``own:verify-sigma``).
+   * - V1
+     - With the tables of a cell numbered one after another, rising and falling tables alternate, so every rising table of a cell got the same constrained-pin interval and a fault in the other interval of that edge was never checked.
+     - medium
+     - Each edge counts its own two-axis tables from the start of a block of interval pairs, the two edges from different blocks, and every block covers each interval of both axes. An edge with two or more tables now sees both intervals of both axes in every cell.
+     - ``fixed_points_spread_over_every_interval`` and ``first_middle_and_last_intervals`` in ``src/verify/constraints.rs``.
+   * - V2
+     - Spread over the intervals, about half the pulse-width tables land on 428.6 ps, where the pulse sits at the waveform's floor of 714 ps in both simulators, so they are not compared and CI checks fewer pulse tables than before.
+     - medium
+     - A pulse width at the floor moves on to its table's next interval until one is compared, and a table left with no compared point fails the check.
+     - ``table_needs_a_compared_point`` and ``pulse_at_the_floor_is_not_compared``; the CI run of ``verify constraints``.
+   * - V3
+     - A miss listed by name hides any later growth of the same miss: a listed 2 % error at a point could become a table 29 times too high and still pass.
+     - medium
+     - A ``verify-tables`` row must state its ceiling as "at most R of its bound", and a listed miss past it, or listed by a row with no ceiling, fails. The pfet_01v8_hvt shift row states 1.21, against a worst of 1.20 in the run of 2026-12-20.
+     - ``ceiling_of_a_listed_miss`` in ``src/pending.rs``; ``misses_stand_only_where_the_list_names_them`` in ``src/verify/tables.rs``.
+   * - V4
+     - Linear interpolation of an exponential subthreshold current between grid lines 50 mV apart would miss the 1 % or 1 nA bound by about 20 times, so a sound table could fail.
+     - low
+     - None needed. The tables are cubic Hermite on a 25 mV V_GS grid, and in the ``verify tables`` run of 2026-12-20 the worst I_D point is nfet_01v8 W = 0.65 um at its subthreshold point, 0.46 of its 1 nA bound (0.65 % of its own current). A coarser grid would fail the same check in CI.
+     - ``taildelay verify tables`` in CI.
+   * - V5
+     - The shifted-current floor of 10 nA keeps, for a 30 mV shift at a subthreshold point, the weakness that the per-point I_D bound removes.
+     - low
+     - The present shift check has no subthreshold point (its points are strong inversion, threshold + 0.15 V and saturation at half supply), so the case cannot arise in it. The shift model of the mismatch work replaces it with a check on the change of I_D at plus and minus one and three sigma that includes a subthreshold point. Not built yet.
+     - Pending (``own:mismatch:shift-model``).
+   * - V6
+     - The changed plan did not say what a bisection does when five doublings find no passing and failing pair.
+     - low
+     - Already handled: such a bracket fails the run with both ends and their verdicts in the message.
+     - ``bracket_that_never_passes_and_fails_is_an_error`` in ``src/arcs/constraint.rs``.

@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient takes milliseconds instead of ngspice's tenths of a second, which is what later lets every arc run for 100 mismatch samples at every table point.
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 8.3 to 16.4 ms in the solver against 58 to 75 ms in ngspice after its model load, 4.1 to 7.8 times faster, in ten runs of `taildelay bench` on 2026-12-20 (02:49 to 02:51 UTC, `doc/benchmark.md`). The solver has to become much faster before every arc can run for 100 mismatch samples at every table point.
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -11,6 +11,8 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
     cargo run --release --locked -- run
 
 It tabulates the devices of the default cells (263 s on one core the first time in the `taildelay tables` run of 2026-12-19, then from `build/cache/`), characterises them and writes `build/lib/tt/taildelay_tt.lib`.
+
+The library is timing only. It carries no power groups and no leakage until power is characterised, and the `default_cell_leakage_power : 0` that it repeats from the kit header makes OpenSTA's `report_power` print zero internal and leakage power for these cells without a warning, so you must not read power from it. Its title comment says the same.
 
 The tests pass with:
 
@@ -31,7 +33,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the threshold shift against `delvto` |
-| `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table; `--all` for every point) |
+| `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table, spread over the intervals of each axis; `--all` for every point) |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
 Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache.
@@ -71,7 +73,7 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 | | fall (enabled gate) | pushout of CLK to GCLK, and GCLK stays high |
 | dlclkp_1 CLK low pulse | fall | pushout of the following CLK rise to GCLK |
 
-A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails; it is then halved to under 0.1 ps or 40 halvings, and the passing end is the value. A bracket that never passes and fails is a failed run. Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
+A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
 ## Device tables
 
@@ -80,6 +82,12 @@ One ngspice deck with one model load holds every unique device. It sweeps V_GS f
 Each device is cached on its own, under the SHA-256 of the deck that would sweep it alone, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. The devices that miss the cache are swept together in one deck. A damaged cache file is an error, not a miss.
 
 ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THREADS` says. Every run folder therefore gets a `.spiceinit` with `set num_threads=1`, so each ngspice run uses one thread.
+
+## Checks against ngspice
+
+`taildelay verify constraints` bisects each constraint point in ngspice with the solver's own rules and holds the solver to it within 5 % or 2 ps. It works at the geometric midpoints of the constraint grid (35.0 ps and 428.6 ps), which the tables never saw. In CI it checks one point a table. Each edge of the constrained pin steps its own tables through the interval pairs, so that across a cell both edges see both intervals of both axes, and a cell gets the same points whichever cells run with it. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so it is reported as not compared, with its count, and its table moves on to its next interval. A table left with no compared point fails the check. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
+
+`taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, junction capacitances to 2 % or 0.05 fF, and I_D under a 30 mV `delvto` shift to 3 % or 10 nA. A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
 
 ## Crates
 

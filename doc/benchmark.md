@@ -24,31 +24,38 @@ You run the benchmark from the crate root with:
 cargo run --release --locked -- bench --repeats 7
 ```
 
-It runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the fourth of seven geometric slews from 10 ps to 1.5 ns (122.47 ps) and the fourth of seven geometric loads from 0.5 fF to 100 fF (7.071 fF). It needs the device tables of the default cells, and builds them in ngspice when the cache does not hold them. You should run it on an otherwise idle machine, because both figures are times. On this machine the absolute times of both simulators moved by up to 40 % between sessions, while their ratio stayed between 6.7 and 7.8, so the ratio is the steadier figure.
+It runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the fourth of seven geometric slews from 10 ps to 1.5 ns (122.47 ps) and the fourth of seven geometric loads from 0.5 fF to 100 fF (7.071 fF). It needs the device tables of the default cells, and builds them in ngspice when the cache does not hold them. You should run it on an otherwise idle machine, because both figures are times. Neither figure is steady on this machine, so a single run says little and you should quote the range of several. Within one run the seven solver times lie within about 10 % of each other, but the median moves by up to a factor of two between runs that follow one another, and the ratio moves with it.
 
 ## Results
 
-The run below was made with `taildelay bench --repeats 7` on 2026-12-19 at 21:56 UTC, on this machine (8 cores, one of them used by each simulator), with ngspice-45. Each solver run settles afresh from the operating point; a second set of runs times the measured edge alone from the settled state that characterisation shares between the slews of one plan and load.
+The runs below were made on 2026-12-20 between 02:49 and 02:51 UTC with `taildelay bench --repeats 7`, on this machine (8 cores, otherwise idle, one of them used by each simulator at a time), with ngspice-45 and the build that spreads the `verify constraints` points. Five runs followed one another as the command is given, and five more ran pinned to one core with `taskset -c 3`. Delay, slew and the 162 time steps after the settle were the same in every run.
+
+| runs | solver time per transient, median of 7 (ms) | measured edge alone, settle shared (ms) | ngspice transient (ms) | ngspice over solver | ngspice model load and setup (s) |
+|---|---|---|---|---|---|
+| five, as given (02:49:31 to 02:50:14) | 8.35 to 16.36 | 6.11 to 12.44 | 65.4 to 75.0 | 4.1 to 7.8 | 6.07 to 7.80 |
+| five, pinned to one core (02:50:26 to 02:51:03) | 9.22 to 12.23 | 6.27 to 7.60 | 57.8 to 74.1 | 5.8 to 7.7 | 5.54 to 6.58 |
+
+The run at 02:50:14 in full:
 
 | figure | taildelay solver | ngspice |
 |---|---|---|
-| time per transient, median of 7 (ms) | 7.634 | 73.381 |
-| measured edge alone, settle shared, median of 7 (ms) | 5.604 | |
+| time per transient, median of 7 (ms) | 8.349 | 65.404 |
+| measured edge alone, settle shared, median of 7 (ms) | 6.170 | |
 | delay (ps) | 288.742 | 289.248 |
 | slew (ps) | 81.439 | 81.599 |
 | time steps after the settle | 162 | |
 | stop time (ns) | at the settled output | 5.635 |
-| model load and setup (s) | | 7.347 |
+| model load and setup (s) | | 6.748 |
 
 | comparison | value |
 |---|---|
-| ngspice transient time over solver time | 9.6 |
+| ngspice transient time over solver time | 7.8 |
 | solver delay against ngspice | -0.175 % |
 | solver slew against ngspice | -0.196 % |
 
-| goal | limit | measured | result |
+| goal | limit | measured over the ten runs | result |
 |---|---|---|---|
-| solver time per transient | at most 5 ms | 7.634 ms | not met |
-| solver speed against ngspice | at least 200 times | 9.6 times | not met |
+| solver time per transient | at most 5 ms | 8.35 to 16.36 ms | not met |
+| solver speed against ngspice | at least 200 times | 4.1 to 7.8 times | not met |
 
-Neither goal is met, and both stand in `signoff/pending`. Earlier runs of the same point (19:55 and 20:07 UTC, before gmin was placed across the junctions as ngspice places it) gave ratios of 6.7 and 7.8, and their absolute times moved by up to 40 % between sessions. Of a run's time, the settle takes about a quarter; most of the rest goes to device evaluations around the edge. Note that ngspice's model load, about 7 to 10 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
+Neither goal is met, and both stand in `signoff/pending`. The build that landed before this one (commit 36d9185), run alternately with this one and pinned to the same core, gave 8.3 to 11.1 ms against this build's 8.4 to 10.9 ms, so the spread is the machine's and not a change of the solver. The earlier record of 7.634 ms and 9.6 times (2026-12-19, 21:56 UTC) lies at the fast end of it. Of a run's time, the settle takes about a quarter; most of the rest goes to device evaluations around the edge. Note that ngspice's model load, about 6 to 8 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
