@@ -362,8 +362,8 @@ pub struct ConstraintsReport {
 }
 
 impl ConstraintsReport {
-    /// Every point within its bound or at the pulse floor, and at least one compared; a report without
-    /// points fails
+    /// Every point within its bound or at the pulse floor, and every table with a compared point; a report
+    /// without points fails
     pub fn passed(&self) -> bool {
         !self.points.is_empty() && self.points.iter().all(|point| point.passed() || point.at_floor()) && self.uncompared_tables().is_empty()
     }
@@ -408,22 +408,22 @@ impl ConstraintsReport {
         let count = |test: fn(&PointCheck) -> bool| self.points.iter().filter(|point| test(point)).count();
         let failed = count(|point| point.failure.is_some());
         let floor = count(PointCheck::at_floor);
-        let _ = writeln!(out, "# Constraint check
-");
+        let _ = writeln!(out, "# Constraint check\n");
         let _ = writeln!(
             out,
-            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. {} were compared, of which {} lie within their bounds and {} outside them. {} pulse widths sit at the shortest pulse that the driver waveform can make in both simulators, so they agree by construction and are not compared. {} could not be run. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
+            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
             self.points.len(),
             if self.all { "every midpoint" } else { "one point per table, spread over the intervals of each axis" },
-            count(PointCheck::compared),
-            count(PointCheck::passed),
-            self.outside(),
-            floor,
-            failed,
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
             self.model_loads
         );
+        let _ = writeln!(out, "| points | count |\n|---|---|");
+        let _ = writeln!(out, "| compared, within the bound | {} |", count(PointCheck::passed));
+        let _ = writeln!(out, "| compared, outside the bound | {} |", self.outside());
+        let _ = writeln!(out, "| pulse widths at the driver waveform's shortest pulse in both simulators, not compared | {} |", floor);
+        let _ = writeln!(out, "| could not run | {} |", failed);
+        let _ = writeln!(out, "| tables with no compared point | {} |\n", self.uncompared_tables().len());
         let _ = writeln!(
             out,
             "Bound: |solver - ngspice| within {:.0} % of |ngspice| or {:.0} ps, whichever is larger. Outputs carry {:.1} fF; ngspice runs with a {:.0} ps largest step. Trial counts are those of the bisection; each point also runs one reference trial in each simulator.\n",
@@ -811,7 +811,8 @@ mod tests {
         assert!(!only.passed() && only.worst().is_none());
         let with = ConstraintsReport { points: vec![floor.clone(), point(20.5e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
         let text = with.markdown();
-        assert!(text.contains("1 pulse widths sit at the shortest pulse") && text.contains("## Not compared: at the shortest pulse"));
+        assert!(text.contains("| pulse widths at the driver waveform's shortest pulse in both simulators, not compared | 1 |"));
+        assert!(text.contains("## Not compared: at the shortest pulse"));
         assert!(text.contains("floor, not compared"));
     }
 
