@@ -95,7 +95,7 @@ The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, 
 
 ## Planted faults
 
-Each fault of the specification that is built is a patch under `tests/faults/`, which signoff applies to a copy of the project as a `[[fault]]` entry of `signoff/taildelay.toml`. The figures below are from the signoff run of 2026-12-20 at 02:56 UTC on this machine.
+Each fault of the specification that is built is a patch under `tests/faults/`, which signoff applies to a copy of the project as a `[[fault]]` entry of `signoff/taildelay.toml`. The figures below are from the signoff run of 2026-12-20 that ended at 02:55 UTC on this machine.
 
 | fault | patch | caught by |
 |---|---|---|
