@@ -191,7 +191,7 @@ pub fn benchmark(
     }
     let plan = arc.plan(output_rising);
     let edge = if output_rising { "rise" } else { "fall" };
-    let shifts = BTreeMap::new();
+    let shifts = crate::solver::Variation::nominal();
 
     // time the solver in this thread
     let mut solver_seconds = Vec::with_capacity(repeats);

@@ -7,6 +7,7 @@ pub mod device;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
+pub mod mismatch;
 pub mod netlist;
 pub mod pending;
 pub mod solver;

@@ -2,7 +2,7 @@
 
 use super::run::{Presets, Setup, DRIFT_WINDOW, ROUNDING, SETTLE};
 use crate::measure::Trace;
-use crate::solver::{transient, Circuit, Control, Waveform};
+use crate::solver::{transient, Circuit, Control, Variation, Waveform};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -415,11 +415,11 @@ impl<'a> Setup<'a> {
     pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64) -> Result<Trace> {
         let drives = self.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
-        let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &BTreeMap::new())?;
+        let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &Variation::nominal())?;
         let out_node = circuit.node(output)?;
         let held = self.held_nodes(&circuit)?;
         // settle once for every trial of a plan, then run the events from the saved state
-        let prefix = self.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.first_start)?;
+        let prefix = self.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.first_start)?;
         let at_start = &prefix.at_start;
         let mut trace = Trace::default();
         transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
@@ -829,13 +829,13 @@ mod design_review {
         let stimulus = setup.stimulus(plan, 122.47e-12);
         let drives = setup.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = setup.spec.outputs().iter().map(|pin| (pin.to_string(), 0.5e-15)).collect();
-        let circuit = Circuit::build(setup.cell, setup.tables, &drives, &loads, &BTreeMap::new()).unwrap();
+        let circuit = Circuit::build(setup.cell, setup.tables, &drives, &loads, &Variation::nominal()).unwrap();
         println!("at the start of the measured edge the prefix is settled and cached");
-        let first = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start).unwrap();
-        let again = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start).unwrap();
+        let first = setup.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.edge_start).unwrap();
+        let again = setup.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.edge_start).unwrap();
         assert!(std::sync::Arc::ptr_eq(&first, &again));
         println!("inside the edge, where an input moves, it fails");
-        let error = setup.prefix(&circuit, &drives, &loads, &BTreeMap::new(), stimulus.edge_start + 10e-12).unwrap_err();
+        let error = setup.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.edge_start + 10e-12).unwrap_err();
         println!("  {}", error);
         assert!(error.to_string().contains("is moving"));
     }

@@ -103,7 +103,7 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
     let mut slews = slews;
     let mut loads = loads;
     let mut done: BTreeMap<Key, EdgeResult> = BTreeMap::new();
-    let shifts = BTreeMap::new();
+    let shifts = crate::solver::Variation::nominal();
     let (mut added_slews, mut added_loads) = (0, 0);
     let name = arc.name();
     let states = arc.states();

@@ -5,7 +5,7 @@ use crate::device::TableSet;
 use crate::liberty::header::Header;
 use crate::measure::{edge_timing, Thresholds, Trace};
 use crate::netlist::Cell;
-use crate::solver::{operating_point, transient, Circuit, Control, Options, Waveform};
+use crate::solver::{operating_point, transient, Circuit, Control, Options, Variation, Waveform};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, HashMap};
 use std::sync::{Arc, Mutex};
@@ -77,14 +77,14 @@ impl<'a> Setup<'a> {
     /// Run from the operating point up to `start`, a breakpoint of every input, once for each distinct
     /// circuit and input history; a run that starts there from the saved state takes the same steps as one
     /// that ran through, since the solver restarts its integration at every breakpoint
-    pub fn prefix(&self, circuit: &Circuit, waves: &BTreeMap<String, Waveform>, loads: &BTreeMap<String, f64>, shifts: &BTreeMap<String, f64>, start: f64) -> Result<Arc<Prefix>> {
+    pub fn prefix(&self, circuit: &Circuit, waves: &BTreeMap<String, Waveform>, loads: &BTreeMap<String, f64>, variation: &Variation, start: f64) -> Result<Arc<Prefix>> {
         // the key holds each input up to `start`, so no input may be moving across it
         if let Some((pin, _)) = waves.iter().find(|(_, wave)| wave.points.windows(2).any(|pair| pair[0].0 < start && pair[1].0 > start && pair[0].1 != pair[1].1)) {
             bail!("input {} is moving at {:.4} ns, where the settled prefix ends", pin, start * 1e9);
         }
         let history: Vec<(&String, Vec<(f64, f64)>)> =
             waves.iter().map(|(pin, wave)| (pin, wave.points.iter().copied().filter(|point| point.0 <= start).collect())).collect();
-        let key = format!("{}|{:?}|{:?}|{:?}|{:e}", self.cell.name, loads, shifts, history, start);
+        let key = format!("{}|{:?}|{}|{:?}|{:e}", self.cell.name, loads, variation.key(), history, start);
         if let Some(found) = self.prefixes.found.lock().unwrap().get(&key) {
             return Ok(found.clone());
         }
@@ -261,7 +261,7 @@ impl<'a> Setup<'a> {
         plan: &EdgePlan,
         slew: f64,
         load: f64,
-        shifts: &BTreeMap<String, f64>,
+        variation: &Variation,
     ) -> Result<EdgeResult> {
         let point = format!(
             "{} {} {} at slew {:.4} ps, load {:.4} fF",
@@ -271,7 +271,7 @@ impl<'a> Setup<'a> {
             slew * 1e12,
             load * 1e15
         );
-        self.run_edge_inner(output, output_rising, plan, slew, load, shifts).with_context(|| point)
+        self.run_edge_inner(output, output_rising, plan, slew, load, variation).with_context(|| point)
     }
 
     fn run_edge_inner(
@@ -281,20 +281,20 @@ impl<'a> Setup<'a> {
         plan: &EdgePlan,
         slew: f64,
         load: f64,
-        shifts: &BTreeMap<String, f64>,
+        variation: &Variation,
     ) -> Result<EdgeResult> {
         let stimulus = self.stimulus(plan, slew);
         let mut loads = BTreeMap::new();
         for pin in self.spec.outputs() {
             loads.insert(pin.to_string(), if pin == output { load } else { 0.5e-15 });
         }
-        let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, shifts)?;
+        let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, variation)?;
         let out_node = circuit.node(output)?;
         let held = self.held_nodes(&circuit)?;
 
         // settle once for every slew, then run the measured edge from the saved state
         let drives = self.drives(&stimulus.waves);
-        let prefix = self.prefix(&circuit, &drives, &loads, shifts, stimulus.edge_start)?;
+        let prefix = self.prefix(&circuit, &drives, &loads, variation, stimulus.edge_start)?;
         let (before, at_edge) = (&prefix.before, &prefix.at_start);
         let mut trace = Trace::default();
         trace.push(stimulus.edge_start - DRIFT_WINDOW, before[out_node]);
@@ -350,7 +350,7 @@ impl<'a> Setup<'a> {
             };
             let stimulus = self.stimulus(&plan, PRESET_SLEW);
             let loads = self.spec.outputs().iter().map(|output| (output.to_string(), 0.5e-15)).collect();
-            let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, &BTreeMap::new())?;
+            let circuit = Circuit::build(self.cell, self.tables, &self.drives(&stimulus.waves), &loads, &Variation::nominal())?;
             let node = circuit.node(pin)?;
             let initial = operating_point(&circuit, 0.0, &self.options, None)?;
             let mut start_charge = None;

@@ -2,6 +2,8 @@
 
 use super::grid::{Axis, Grid, GRID};
 use super::interp::{evaluate3, hermite_exact};
+use super::response::{ResponseTable, ShiftedDevice};
+use crate::mismatch::Response;
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{cache, deck, raw, runner};
 use anyhow::{bail, Context, Result};
@@ -61,6 +63,8 @@ pub struct DeviceTable {
     charge_bd: Vec<f64>,
     charge_bs: Vec<f64>,
     overlap_slope: Vec<f64>,
+    /// the current's response to each drawn parameter that the kit varies for this device
+    pub responses: BTreeMap<Response, Arc<ResponseTable>>,
 }
 
 impl DeviceTable {
@@ -79,7 +83,19 @@ impl DeviceTable {
         let charge_bd = integrate(&grid.junction, &capbd);
         let charge_bs = integrate(&grid.junction, &capbs);
         let overlap_slope = differentiate(&grid.overlap, &overlap);
-        Ok(DeviceTable { polarity: key.polarity(), key, grid, data, capbd, capbs, overlap, charge_bd, charge_bs, overlap_slope })
+        Ok(DeviceTable {
+            polarity: key.polarity(),
+            key,
+            grid,
+            data,
+            capbd,
+            capbs,
+            overlap,
+            charge_bd,
+            charge_bs,
+            overlap_slope,
+            responses: BTreeMap::new(),
+        })
     }
 
     /// Overlap charge on the gate from one side and its slope, at V_GX in own polarity
@@ -99,7 +115,8 @@ impl DeviceTable {
     }
 
     /// Whether every lookup of `evaluate` at these voltages lies on the table
-    pub fn inside(&self, volts: [f64; 4], shift: f64) -> Result<(), OffGrid> {
+    pub fn inside(&self, volts: [f64; 4], shifted: Option<&ShiftedDevice>) -> Result<(), OffGrid> {
+        let shift = shifted.map_or(0.0, |device| device.shift.delvto);
         let p = self.polarity.sign();
         let u = [p * volts[0], p * volts[1], p * volts[2], p * volts[3]];
         let low = if u[0] < u[2] { 0 } else { 2 };
@@ -122,9 +139,11 @@ impl DeviceTable {
         Ok(())
     }
 
-    /// Currents and charges at actual terminal voltages [d, g, s, b], with a threshold shift in volts
-    /// (ngspice's delvto: positive makes an n device weaker and a p device stronger)
-    pub fn evaluate(&self, volts: [f64; 4], shift: f64) -> Result<Evaluation, OffGrid> {
+    /// Currents and charges at actual terminal voltages [d, g, s, b], for one instance's shifts: the
+    /// threshold shift (ngspice's delvto: positive makes an n device weaker and a p device stronger) moves
+    /// every lookup's gate voltage, and the response tables scale the current
+    pub fn evaluate(&self, volts: [f64; 4], shifted: Option<&ShiftedDevice>) -> Result<Evaluation, OffGrid> {
+        let shift = shifted.map_or(0.0, |device| device.shift.delvto);
         let p = self.polarity.sign();
         let u = [p * volts[0], p * volts[1], p * volts[2], p * volts[3]];
 
@@ -133,7 +152,18 @@ impl DeviceTable {
         let (high, low) = if swapped { (2, 0) } else { (0, 2) };
         let x = [u[1] - u[low] - p * shift, u[high] - u[low], u[3] - u[low]];
         let off = || OffGrid { device: self.key.label(), coordinates: x, side: None };
-        let (value, grad) = self.lookup(x).ok_or_else(off)?;
+        let (mut value, mut grad) = self.lookup(x).ok_or_else(off)?;
+
+        // the current's own response to the drawn parameters, at the unshifted bias
+        if let Some(device) = shifted.filter(|device| device.ratio.is_some()) {
+            let (log_ratio, slope) = device.log_ratio([x[0] + p * shift, x[1], x[2]]).ok_or_else(off)?;
+            let factor = log_ratio.exp();
+            let current = value[0] * factor;
+            for (axis, gradient) in grad.iter_mut().enumerate() {
+                gradient[0] = factor * gradient[0] + current * slope[axis];
+            }
+            value[0] = current;
+        }
 
         // chain rule to actual terminal voltages
         let mut out = Evaluation::default();
@@ -405,6 +435,13 @@ pub fn build(keys: &[DeviceKey], runs: &Path, progress: bool) -> Result<TableSet
         }
         tables.extend(found);
     }
+
+    // the current's response to each drawn parameter, taken against the main tables
+    let responses = super::response::build(keys, &tables, &paths, runs, &version, progress)?;
+    for ((key, response), table) in responses {
+        let main = tables.get_mut(&key).expect("every response is of a swept device");
+        Arc::make_mut(main).responses.insert(response, table);
+    }
     Ok(TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds })
 }
 
@@ -613,7 +650,15 @@ mod tests {
         DeviceTable::new(key, grid, data, cap.clone(), cap, overlap).unwrap()
     }
 
+    fn gate(delvto: f64) -> ShiftedDevice {
+        ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.0, toxe: 0.0 }, ratio: None }
+    }
+
     fn numeric_check(table: &DeviceTable, volts: [f64; 4], shift: f64) {
+        numeric_check_device(table, volts, Some(&gate(shift)));
+    }
+
+    fn numeric_check_device(table: &DeviceTable, volts: [f64; 4], shift: Option<&ShiftedDevice>) {
         let base = table.evaluate(volts, shift).unwrap();
         let step = 1e-5;
         for u in 0..4 {
@@ -633,6 +678,36 @@ mod tests {
         assert!(total.abs() < 1e-22, "charge is conserved");
     }
 
+    /// A shifted device whose log ratio differs along every axis of the response grid
+    fn with_ratio(delvto: f64) -> ShiftedDevice {
+        use super::super::response::{BULK, DRAIN, GATE};
+        let mut ratio = Vec::new();
+        for b in BULK.values() {
+            for d in DRAIN.values() {
+                for g in GATE.values() {
+                    ratio.push((0.3 * (1.3 * g).sin() + 0.1 * d - 0.05 * b * d) as f32);
+                }
+            }
+        }
+        ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.01, toxe: 0.0 }, ratio: Some(ratio) }
+    }
+
+    #[test]
+    fn chain_rule_with_a_response_ratio() {
+        let n = small_table("sky130_fd_pr__nfet_01v8");
+        numeric_check_device(&n, [1.2, 1.5, 0.1, 0.0], Some(&with_ratio(0.02)));
+        numeric_check_device(&n, [0.1, 1.5, 1.2, 0.0], Some(&with_ratio(-0.02)));
+        let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
+        numeric_check_device(&p, [0.3, 0.2, 1.6, 1.8], Some(&with_ratio(0.01)));
+
+        // the current is the plain shifted current times e to the ratio at the unshifted bias
+        let volts = [1.23, 1.37, 0.0, 0.0];
+        let plain = n.evaluate(volts, Some(&gate(0.02))).unwrap().current;
+        let scaled = n.evaluate(volts, Some(&with_ratio(0.02))).unwrap().current;
+        let expected = 0.3 * (1.3f64 * 1.37).sin() + 0.1 * 1.23;
+        assert!((scaled / plain - expected.exp()).abs() < 2e-3 * expected.exp(), "{} against {}", scaled / plain, expected.exp());
+    }
+
     #[test]
     fn chain_rule_in_both_polarities_and_both_directions() {
         println!("n device, forward and exchanged");
@@ -648,34 +723,34 @@ mod tests {
     #[test]
     fn exchange_reverses_current() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        let forward = n.evaluate([1.0, 1.8, 0.0, 0.0], 0.0).unwrap();
-        let reverse = n.evaluate([0.0, 1.8, 1.0, 0.0], 0.0).unwrap();
+        let forward = n.evaluate([1.0, 1.8, 0.0, 0.0], None).unwrap();
+        let reverse = n.evaluate([0.0, 1.8, 1.0, 0.0], None).unwrap();
         assert!(forward.current > 0.0);
         assert!((forward.current + reverse.current).abs() < 1e-12);
         let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
-        let on = p.evaluate([0.0, 0.0, 1.8, 1.8], 0.0).unwrap();
+        let on = p.evaluate([0.0, 0.0, 1.8, 1.8], None).unwrap();
         assert!(on.current > 0.0, "the table's own sign is kept for p devices");
     }
 
     #[test]
     fn shift_sign_per_polarity() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        let weak = n.evaluate([1.0, 1.0, 0.0, 0.0], 0.03).unwrap().current;
-        let strong = n.evaluate([1.0, 1.0, 0.0, 0.0], -0.03).unwrap().current;
+        let weak = n.evaluate([1.0, 1.0, 0.0, 0.0], Some(&gate(0.03))).unwrap().current;
+        let strong = n.evaluate([1.0, 1.0, 0.0, 0.0], Some(&gate(-0.03))).unwrap().current;
         assert!(weak < strong, "a positive shift weakens an n device");
         let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
-        let weak = p.evaluate([0.0, 0.8, 1.8, 1.8], -0.03).unwrap().current.abs();
-        let strong = p.evaluate([0.0, 0.8, 1.8, 1.8], 0.03).unwrap().current.abs();
+        let weak = p.evaluate([0.0, 0.8, 1.8, 1.8], Some(&gate(-0.03))).unwrap().current.abs();
+        let strong = p.evaluate([0.0, 0.8, 1.8, 1.8], Some(&gate(0.03))).unwrap().current.abs();
         assert!(weak < strong, "a positive shift strengthens a p device");
     }
 
     #[test]
     fn off_grid_is_reported() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        assert!(n.evaluate([2.7, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.8 V");
-        assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], 0.0).is_err(), "V_GS 3.0 V");
-        assert!(n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).is_err(), "V_BS 1.0 V");
-        let error = n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).unwrap_err();
+        assert!(n.evaluate([2.7, 1.8, -0.1, 0.0], None).is_err(), "V_DS 2.8 V");
+        assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], None).is_err(), "V_GS 3.0 V");
+        assert!(n.evaluate([1.0, 1.0, 0.0, 1.0], None).is_err(), "V_BS 1.0 V");
+        let error = n.evaluate([1.0, 1.0, 0.0, 1.0], None).unwrap_err();
         assert!(error.to_string().contains("off the table"));
     }
 

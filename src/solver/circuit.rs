@@ -1,6 +1,7 @@
 //! Circuit assembly
 
-use crate::device::{DeviceTable, Evaluation, OffGrid, TableSet};
+use crate::device::{DeviceTable, Evaluation, OffGrid, ShiftedDevice, TableSet};
+use crate::mismatch::Shifts;
 use crate::netlist::{Cell, DeviceKey};
 use anyhow::{bail, Result};
 use nalgebra::DMatrix;
@@ -40,8 +41,43 @@ pub struct Instance {
     pub table: Arc<DeviceTable>,
     /// node of drain, gate, source, bulk
     pub terminals: [usize; 4],
-    /// threshold shift in volts, as ngspice's delvto
-    pub shift: f64,
+    /// the instance's drawn shifts, None at nominal
+    pub shift: Option<Arc<ShiftedDevice>>,
+}
+
+/// The shifts of one mismatch sample, prepared for every device of one cell; the empty one is nominal
+#[derive(Clone, Debug, Default)]
+pub struct Variation {
+    pub devices: BTreeMap<String, Arc<ShiftedDevice>>,
+}
+
+impl Variation {
+    /// No shift anywhere
+    pub fn nominal() -> Variation {
+        Variation::default()
+    }
+
+    /// Prepare a sample's shifts: each named device must be in the cell, and each nonzero shift needs its
+    /// response tables
+    pub fn prepare(cell: &Cell, tables: &TableSet, shifts: &Shifts) -> Result<Variation> {
+        let mut devices = BTreeMap::new();
+        for (name, shift) in shifts {
+            let Some(device) = cell.devices.iter().find(|device| &device.name == name) else {
+                bail!("{} has no device {} to shift", cell.name, name);
+            };
+            if shift.is_zero() {
+                continue;
+            }
+            let table = tables.get(&DeviceKey::of(device))?;
+            devices.insert(name.clone(), Arc::new(table.shifted(*shift)?));
+        }
+        Ok(Variation { devices })
+    }
+
+    /// A key that tells samples apart, for caches of settled states
+    pub fn key(&self) -> String {
+        self.devices.iter().map(|(name, device)| format!("{}:{:?}", name, device.shift)).collect::<Vec<_>>().join(",")
+    }
 }
 
 /// Nodes below `free` are unknowns; each node from `free` up is driven by its source
@@ -89,7 +125,7 @@ impl Circuit {
         tables: &TableSet,
         drives: &BTreeMap<String, Waveform>,
         loads: &BTreeMap<String, f64>,
-        shifts: &BTreeMap<String, f64>,
+        variation: &Variation,
     ) -> Result<Circuit> {
         // collect node names, free nodes first
         let mut nets: Vec<String> = Vec::new();
@@ -105,7 +141,7 @@ impl Circuit {
                 bail!("{} has no net {}", cell.name, port);
             }
         }
-        for name in shifts.keys() {
+        for name in variation.devices.keys() {
             if !cell.devices.iter().any(|device| &device.name == name) {
                 bail!("{} has no device {} to shift", cell.name, name);
             }
@@ -127,7 +163,7 @@ impl Circuit {
                 name: device.name.clone(),
                 table,
                 terminals: [index(&device.drain), index(&device.gate), index(&device.source), index(&device.bulk)],
-                shift: shifts.get(&device.name).copied().unwrap_or(0.0),
+                shift: variation.devices.get(&device.name).cloned(),
             });
         }
         let capacitors = loads.iter().map(|(net, farads)| (index(net), *farads)).collect();
@@ -186,7 +222,7 @@ impl Circuit {
                 linear = moved;
                 &linear
             } else {
-                out.cache[slot] = Some((terminal, instance.table.evaluate(terminal, instance.shift)?));
+                out.cache[slot] = Some((terminal, instance.table.evaluate(terminal, instance.shift.as_deref())?));
                 &out.cache[slot].as_ref().unwrap().1
             };
             for (row, &node) in t.iter().enumerate() {
@@ -242,7 +278,7 @@ impl Circuit {
     pub fn outside(&self, volts: &[f64]) -> Option<OffGrid> {
         self.instances.iter().find_map(|instance| {
             let t = instance.terminals;
-            instance.table.inside([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift).err()
+            instance.table.inside([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_deref()).err()
         })
     }
 
@@ -254,7 +290,7 @@ impl Circuit {
             if !t.contains(&node) {
                 continue;
             }
-            let evaluation = instance.table.evaluate([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift)?;
+            let evaluation = instance.table.evaluate([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_deref())?;
             for (row, &at) in t.iter().enumerate() {
                 if at == node {
                     total += evaluation.charge[row];

@@ -83,6 +83,7 @@ pub fn is_error_line(line: &str) -> bool {
         || lower.contains("timestep too small")
         || lower.contains("simulation(s) aborted")
         || lower.contains("no such vector")
+        || lower.contains("no such device or model name")
         || lower.contains("could not find")
         || lower.contains("unknown parameter")
         || lower.contains("no such command")
@@ -99,6 +100,8 @@ mod tests {
         assert!(is_error_line("Error: no such device"));
         assert!(is_error_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9"));
         assert!(!is_error_line("Note: Simulation executed from .control section"));
+        // ngspice's progress line can run into the error on one line
+        assert!(is_error_line(" Reference value :  0.00000e+00Error: no such device or model name x0:nokit"));
     }
 
     #[test]

@@ -342,7 +342,7 @@ mod tests {
         let arc = setup.spec.arcs.iter().find(|arc| arc.related == "GATE_N").unwrap();
         let (slew, load) = (122.47e-12, 7.07e-15);
         for rising in [true, false] {
-            let solved = setup.run_edge(&arc.name(), &arc.pin, rising, arc.plan(rising), slew, load, &BTreeMap::new()).unwrap();
+            let solved = setup.run_edge(&arc.name(), &arc.pin, rising, arc.plan(rising), slew, load, &crate::solver::Variation::nominal()).unwrap();
             let stimulus = setup.stimulus(arc.plan(rising), slew);
             let loads = BTreeMap::from([("Q".to_string(), load)]);
             let folder = std::env::temp_dir().join(format!("taildelay-drift-{}-{}", std::process::id(), rising));

@@ -526,6 +526,10 @@ fn steps() -> Vec<Step> {
     out
 }
 
+fn gate_shift(delvto: f64) -> crate::device::ShiftedDevice {
+    crate::device::ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.0, toxe: 0.0 }, ratio: None }
+}
+
 fn delvto_name(index: usize, key: &DeviceKey) -> String {
     format!("@m.x{}.m{}[delvto]", index, key.model)
 }
@@ -683,7 +687,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
         // compare current, intrinsic charges and junctions off the grid
         for (k, bias) in plan.points.iter().enumerate() {
             let sample = results[at(Step::Point(k))][index];
-            match table.evaluate(bias.terminals(table.polarity), 0.0) {
+            match table.evaluate(bias.terminals(table.polarity), None) {
                 Ok(value) => push(bias, 0.0, Quantity::Current, value.current, sample.current),
                 Err(off) => failures.push(format!("{}: {}", bias.name, off)),
             }
@@ -721,7 +725,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
                     ));
                 }
                 let quantity = if j == 1 { Quantity::Current } else { Quantity::ShiftedCurrent };
-                match table.evaluate(bias.terminals(table.polarity), shift) {
+                match table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(shift))) {
                     Ok(value) => {
                         values[j] = value.current;
                         push(bias, shift, quantity, value.current, sample.current);
@@ -891,7 +895,7 @@ mod tests {
                     Step::Shift(k, j) => (plans[0].shifted[k].own, SIGNS[j] * SHIFT),
                 };
                 let bias = Bias { name: "step", own };
-                let current = table.evaluate(bias.terminals(table.polarity), shift).unwrap().current;
+                let current = table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(shift))).unwrap().current;
                 vec![Sample { current, delvto: shift, ..Default::default() }]
             })
             .collect();
@@ -1300,7 +1304,7 @@ mod tests {
                         name: row.point,
                         own: row.bias,
                     };
-                    let wrong = table.evaluate(bias.terminals(table.polarity), factor * row.shift).unwrap().current;
+                    let wrong = table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(factor * row.shift))).unwrap().current;
                     (wrong - row.ngspice).abs() > row.bound
                 })
                 .count();

@@ -1,0 +1,596 @@
+//! Response tables: how a device's drain current answers each drawn mismatch parameter
+//!
+//! A response table holds, on a coarser bias grid, the natural log of the ratio between ngspice's current
+//! with one parameter shifted and the main table's current: at the gate voltage moved by the same
+//! threshold shift for `delvto` (so the table carries what BSIM4's mobility term adds to a plain gate
+//! shift), and at the same bias for `voff` and `toxe`. It is swept at -5, -2.5, +2.5 and +5 sigma of the
+//! device's own sigma and is zero at no shift. A device of one sample multiplies its main-table current by
+//! the exponential of the summed log ratios, each interpolated to the sample's shift, so that the
+//! exponential response of subthreshold current to `voff` is carried exactly where the ratio is a
+//! constant. Charges follow the threshold shift as a gate-voltage shift.
+
+use super::grid::Axis;
+use super::interp::evaluate3;
+use super::table::{device_lines, saved, DeviceTable};
+use crate::mismatch::{self, Parameter, Response, Shift};
+use crate::netlist::{DeviceKey, Polarity};
+use crate::spice::{deck, raw, runner};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::sync::Arc;
+
+/// The bias axes of every response table, own polarity: V_GS, V_DS, V_BS. Every node is a node of the
+/// main grid, and the ends are the main grid's.
+pub const GATE: Axis = Axis::new(-2.7, 0.05, 109);
+pub const DRAIN: Axis = Axis::new(0.0, 0.1, 28);
+pub const BULK: Axis = Axis::new(-3.0, 0.3, 14);
+
+/// The swept shifts, in sigmas of the device's parameter; the table is zero at no shift
+pub const STEPS: [f64; 4] = [-5.0, -2.5, 2.5, 5.0];
+/// The shift axis in steps of 2.5 sigma, -2 to +2, for the interpolation along it
+const SHIFT_AXIS: Axis = Axis::new(-2.0, 1.0, 5);
+const STEP_SIGMAS: f64 = 2.5;
+
+/// Currents under this, or of opposite signs, give no log ratio; such a node takes its neighbour's
+pub const RATIO_FLOOR: f64 = 1e-14;
+
+const MAGIC: &str = "TAILDELAY-RESPONSE-1";
+
+/// One device's response to one kind of shift
+#[derive(Clone, Debug)]
+pub struct ResponseTable {
+    pub key: DeviceKey,
+    pub response: Response,
+    /// one sigma of the parameter that sets the range, in its own unit
+    pub sigma: f64,
+    /// log ratio per swept step, [step][bulk][drain][gate]
+    pub ratio: Vec<f32>,
+}
+
+fn nodes() -> usize {
+    GATE.count * DRAIN.count * BULK.count
+}
+
+impl ResponseTable {
+    pub fn new(key: DeviceKey, response: Response, sigma: f64, ratio: Vec<f32>) -> Result<ResponseTable> {
+        if ratio.len() != STEPS.len() * nodes() {
+            bail!("{} response of {} has {} values of {}", response.name(), key.label(), ratio.len(), STEPS.len() * nodes());
+        }
+        if ratio.iter().any(|value| !value.is_finite()) {
+            bail!("{} response of {} holds a value that is not finite", response.name(), key.label());
+        }
+        if !(sigma > 0.0) {
+            bail!("{} response of {} has no sigma", response.name(), key.label());
+        }
+        Ok(ResponseTable { key, response, sigma, ratio })
+    }
+
+    /// The log ratio at every bias node for one shift, from the quartic through the five shifts (a curved
+    /// response is met in the outer intervals, where end slopes of a cubic would miss it); a shift beyond
+    /// five sigma is an error
+    pub fn at(&self, value: f64) -> Result<Vec<f32>> {
+        let t = value / (STEP_SIGMAS * self.sigma);
+        if !SHIFT_AXIS.contains(t) {
+            bail!(
+                "{} shift {:.4e} of {} is {:.2} sigma, beyond the response table's 5",
+                self.response.name(),
+                value,
+                self.key.label(),
+                value / self.sigma
+            );
+        }
+        let weights = lagrange(t);
+        let n = nodes();
+        let mut out = vec![0.0f32; n];
+        for (step, weight) in [weights[0], weights[1], weights[3], weights[4]].iter().enumerate() {
+            let slice = &self.ratio[step * n..(step + 1) * n];
+            for (sum, value) in out.iter_mut().zip(slice) {
+                *sum += (*weight * *value as f64) as f32;
+            }
+        }
+        Ok(out)
+    }
+}
+
+/// Lagrange weights of the nodes -2, -1, 0, 1, 2 at t
+fn lagrange(t: f64) -> [f64; 5] {
+    let mut out = [1.0; 5];
+    for (k, weight) in out.iter_mut().enumerate() {
+        let xk = k as f64 - 2.0;
+        for j in 0..5 {
+            let xj = j as f64 - 2.0;
+            if j != k {
+                *weight *= (t - xj) / (xk - xj);
+            }
+        }
+    }
+    out
+}
+
+/// One device instance of one sample: its shifts, with the summed log ratio of its response tables
+#[derive(Clone, Debug, Default)]
+pub struct ShiftedDevice {
+    pub shift: Shift,
+    /// summed log ratio on the response grid, [bulk][drain][gate]; None when only delvto is zero too
+    pub ratio: Option<Vec<f32>>,
+}
+
+impl ShiftedDevice {
+    /// The log ratio and its gradient at unshifted table coordinates
+    pub fn log_ratio(&self, x: [f64; 3]) -> Option<(f64, [f64; 3])> {
+        match &self.ratio {
+            None => Some((0.0, [0.0; 3])),
+            Some(ratio) => {
+                let (value, grad) = evaluate3::<1>(ratio, [&GATE, &DRAIN, &BULK], x)?;
+                Some((value[0], [grad[0][0], grad[1][0], grad[2][0]]))
+            }
+        }
+    }
+}
+
+impl DeviceTable {
+    /// Prepare one instance's shifts: every nonzero shift needs the device's response table
+    pub fn shifted(&self, shift: Shift) -> Result<ShiftedDevice> {
+        let mut sum: Option<Vec<f32>> = None;
+        for response in Response::ALL {
+            let value = shift.get(response);
+            if value == 0.0 {
+                continue;
+            }
+            let table = self
+                .responses
+                .get(&response)
+                .with_context(|| format!("{} has no {} response table", self.key.label(), response.name()))?;
+            let ratio = table.at(value)?;
+            match sum.as_mut() {
+                None => sum = Some(ratio),
+                Some(total) => total.iter_mut().zip(&ratio).for_each(|(a, b)| *a += *b),
+            }
+        }
+        Ok(ShiftedDevice { shift, ratio: sum })
+    }
+}
+
+/// The bin of a special_nfet_01v8 instance's model card, as ngspice picks it: lmin <= L < lmax and
+/// wmin <= W < wmax in metres, from the kit's typical model file
+pub fn special_bin(key: &DeviceKey) -> Result<String> {
+    let path = runner::pdk_root()?.join("libs.ref/sky130_fd_pr/spice").join(format!("{}__tt.pm3.spice", key.model));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    pick_bin(&text, key).with_context(|| format!("in {}", path.display()))
+}
+
+fn pick_bin(text: &str, key: &DeviceKey) -> Result<String> {
+    let (w, l) = (key.w_um() * 1e-6, key.l_um() * 1e-6);
+    let prefix = format!("{}__model.", key.model);
+    let mut found = Vec::new();
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let mut words = line.split_whitespace();
+        if words.next() != Some(".model") {
+            continue;
+        }
+        let Some(name) = words.next().filter(|name| name.starts_with(&prefix)) else { continue };
+        let mut limits = BTreeMap::new();
+        while let Some(next) = lines.peek() {
+            // comment lines may sit between a card's continuation lines
+            let trimmed = next.trim_start();
+            if trimmed.starts_with('*') || trimmed.is_empty() {
+                lines.next();
+                continue;
+            }
+            if !trimmed.starts_with('+') {
+                break;
+            }
+            let body = next.trim_start().trim_start_matches('+').replace('=', " = ");
+            let words: Vec<&str> = body.split_whitespace().collect();
+            for triple in words.windows(3) {
+                if triple[1] == "=" && ["lmin", "lmax", "wmin", "wmax"].contains(&triple[0]) {
+                    let value: f64 = triple[2].parse().with_context(|| format!("{} of {} reads {}", triple[0], name, triple[2]))?;
+                    limits.insert(triple[0].to_string(), value);
+                }
+            }
+            lines.next();
+        }
+        if limits.len() != 4 {
+            bail!("model {} gives {} of its four size limits", name, limits.len());
+        }
+        if l >= limits["lmin"] && l < limits["lmax"] && w >= limits["wmin"] && w < limits["wmax"] {
+            found.push(name.trim_start_matches(&format!("{}__", key.model)).to_string());
+        }
+    }
+    match found.as_slice() {
+        [one] => Ok(one.clone()),
+        [] => bail!("no model bin of {} holds W {} um, L {} um", key.model, key.w_um(), key.l_um()),
+        _ => bail!("{} model bins of {} hold W {} um, L {} um", found.len(), key.model, key.w_um(), key.l_um()),
+    }
+}
+
+/// How a deck names and moves one drawn parameter of the device under test number `index`
+pub struct Handle {
+    /// the ngspice expression of the parameter
+    pub name: String,
+    /// the command that moves it: `alter` for an instance parameter, `altermod` for a model card's
+    pub command: &'static str,
+    /// the shift multiplies the nominal value instead of adding to it
+    pub relative: bool,
+}
+
+/// The ngspice handle of a drawn parameter, applied through `response`: delvto on the instance, voff and
+/// toxe on the instance's own model card
+pub fn handle(prefix: &str, key: &DeviceKey, response: Response) -> Result<Handle> {
+    Ok(match response {
+        Response::Delvto => Handle { name: format!("@m.{}.m{}[delvto]", prefix, key.model), command: "alter", relative: false },
+        Response::Voff | Response::Toxe => {
+            let bin = special_bin(key)?;
+            Handle {
+                name: format!("@{}:{}__{}[{}]", prefix, key.model, bin, response.name()),
+                command: "altermod",
+                relative: response == Response::Toxe,
+            }
+        }
+    })
+}
+
+/// The deck that sweeps one response of a set of devices at every step
+pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
+    let models = runner::model_library()?;
+    let mut lines = Vec::new();
+    let saves: Vec<String> = keys
+        .iter()
+        .enumerate()
+        .map(|(index, key)| saved(index, key, "id").trim_start_matches("i(").trim_end_matches(')').to_string())
+        .collect();
+    lines.push(format!("save {}", saves.join(" ")));
+    let mut handles = Vec::new();
+    for (index, key) in keys.iter().enumerate() {
+        let parameter = range_parameter(key, response)?;
+        let sigma = mismatch::sigma(key, parameter)?;
+        let handle = handle(&format!("x{}", index), key, response)?;
+        lines.push(format!("let nominal{} = {}", index, handle.name));
+        handles.push((handle, sigma));
+    }
+    for (k, step) in STEPS.iter().enumerate() {
+        for (index, (handle, sigma)) in handles.iter().enumerate() {
+            let value = step * sigma;
+            let expression = if handle.relative {
+                format!("nominal{} * {}", index, deck::number(1.0 + value))
+            } else {
+                format!("nominal{} + {}", index, deck::number(value))
+            };
+            lines.push(format!("{} {} = {}", handle.command, handle.name, expression));
+        }
+        for b in 0..BULK.count {
+            lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
+            lines.push(format!(
+                "dc vg {} {} {} vd {} {} {}",
+                deck::number(GATE.start),
+                deck::number(GATE.end()),
+                deck::number(GATE.step),
+                deck::number(DRAIN.start),
+                deck::number(DRAIN.end()),
+                deck::number(DRAIN.step)
+            ));
+            lines.push(format!("write step{}_bulk{}.raw", k, b));
+            lines.push("destroy all".to_string());
+        }
+    }
+    let mut values = BTreeMap::new();
+    values.insert("models", models.display().to_string());
+    values.insert("devices", device_lines(keys));
+    values.insert("sweeps", lines.join("\n"));
+    deck::render(deck::RESPONSE_SWEEP, &values)
+}
+
+/// The drawn parameter whose sigma sets the range of a response table of this device
+pub fn range_parameter(key: &DeviceKey, response: Response) -> Result<Parameter> {
+    mismatch::responses(&key.model)?
+        .into_iter()
+        .find(|(found, _)| *found == response)
+        .map(|(_, parameter)| parameter)
+        .with_context(|| format!("the kit draws nothing of {} that moves {}", key.label(), response.name()))
+}
+
+/// Read one swept response deck's output into tables, one per device
+pub fn assemble(keys: &[DeviceKey], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, response: Response, folder: &Path) -> Result<Vec<ResponseTable>> {
+    let per_slice = GATE.count * DRAIN.count;
+    let n = nodes();
+    let mut ratios: Vec<Vec<f32>> = keys.iter().map(|_| vec![0.0; STEPS.len() * n]).collect();
+    let mut sigmas = Vec::new();
+    for key in keys {
+        sigmas.push(mismatch::sigma(key, range_parameter(key, response)?)?);
+    }
+    for (k, step) in STEPS.iter().enumerate() {
+        for b in 0..BULK.count {
+            let path = folder.join(format!("step{}_bulk{}.raw", k, b));
+            let plots = raw::read(&path)?;
+            let plot = plots.last().with_context(|| format!("{} is empty", path.display()))?;
+            if plot.points != per_slice {
+                bail!("{} has {} points of {}", path.display(), plot.points, per_slice);
+            }
+            for (index, key) in keys.iter().enumerate() {
+                let table = tables.get(key).with_context(|| format!("no main table for {}", key.label()))?;
+                let p = key.polarity().sign();
+                let column = plot.vector(&saved(index, key, "id"))?;
+                let value = step * sigmas[index];
+                let mut slice = vec![f64::NAN; per_slice];
+                for d in 0..DRAIN.count {
+                    for g in 0..GATE.count {
+                        // the nested sweep runs the gate fastest
+                        let point = d * GATE.count + g;
+                        let shifted = p * column[point];
+                        let x = [GATE.value(g), DRAIN.value(d), BULK.value(b)];
+                        let at = match response {
+                            Response::Delvto => [x[0] - p * value, x[1], x[2]],
+                            Response::Voff | Response::Toxe => x,
+                        };
+                        if let Some((reference, _)) = table.lookup(at) {
+                            slice[point] = log_ratio(shifted, reference[0]);
+                        }
+                    }
+                }
+                fill(&mut slice);
+                let base = k * n + b * per_slice;
+                for (target, value) in ratios[index][base..base + per_slice].iter_mut().zip(&slice) {
+                    *target = *value as f32;
+                }
+            }
+        }
+    }
+    keys.iter()
+        .zip(ratios)
+        .zip(sigmas)
+        .map(|((key, ratio), sigma)| ResponseTable::new(key.clone(), response, sigma, ratio))
+        .collect()
+}
+
+/// ln(shifted / reference), or NaN where either is under the floor or the two differ in sign
+pub fn log_ratio(shifted: f64, reference: f64) -> f64 {
+    if shifted.abs() < RATIO_FLOOR || reference.abs() < RATIO_FLOOR || shifted.signum() != reference.signum() {
+        return f64::NAN;
+    }
+    (shifted / reference).ln()
+}
+
+/// Fill the nodes without a ratio on one [drain][gate] slice: V_DS = 0 takes the next drain node, then each
+/// gap on a gate line takes its nearest node with a ratio, and a line with none is zero
+pub fn fill(slice: &mut [f64]) {
+    let (ng, nd) = (GATE.count, DRAIN.count);
+    for g in 0..ng {
+        if slice[g].is_nan() {
+            slice[g] = slice[ng + g];
+        }
+    }
+    for d in 0..nd {
+        let line = &mut slice[d * ng..(d + 1) * ng];
+        let known: Vec<usize> = (0..ng).filter(|&g| !line[g].is_nan()).collect();
+        if known.is_empty() {
+            line.iter_mut().for_each(|value| *value = 0.0);
+            continue;
+        }
+        for g in 0..ng {
+            if line[g].is_nan() {
+                let nearest = *known.iter().min_by_key(|&&k| (k as isize - g as isize).unsigned_abs()).unwrap();
+                line[g] = line[nearest];
+            }
+        }
+    }
+}
+
+/// Build or load the response tables of these devices; each (device, response) is cached under the key of
+/// the deck that would sweep it alone, and the missing ones are swept together, one deck per response
+pub fn build(
+    keys: &[DeviceKey],
+    tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>,
+    main_paths: &BTreeMap<DeviceKey, std::path::PathBuf>,
+    runs: &Path,
+    version: &str,
+    progress: bool,
+) -> Result<BTreeMap<(DeviceKey, Response), Arc<ResponseTable>>> {
+    use crate::spice::cache;
+    let models = cache::model_files(&runner::model_library()?, "tt")?;
+    let mut out = BTreeMap::new();
+    for response in Response::ALL {
+        let wanted: Vec<DeviceKey> = keys.iter().filter(|key| range_parameter(key, response).is_ok()).cloned().collect();
+        if wanted.is_empty() {
+            continue;
+        }
+        let mut paths = BTreeMap::new();
+        for key in &wanted {
+            // the main table's cache key is part of this one, since the ratio is taken against it
+            let deck_text = response_deck(std::slice::from_ref(key), response)?;
+            let main = main_paths.get(key).with_context(|| format!("no main table path for {}", key.label()))?;
+            let hash = cache::key(&format!("{}\n{}\n{}", MAGIC, main.display(), deck_text), version, &models)?;
+            paths.insert(key.clone(), cache::folder().join(format!("response-{}.bin", hash)));
+        }
+        let missing: Vec<DeviceKey> = wanted.iter().filter(|key| !paths[*key].exists()).cloned().collect();
+        if !missing.is_empty() {
+            if progress {
+                eprintln!("tables: sweeping the {} response of {} devices at {} shifts in ngspice", response.name(), missing.len(), STEPS.len());
+            }
+            let folder = runs.join(format!("response-{}", response.name()));
+            if folder.exists() {
+                std::fs::remove_dir_all(&folder)?;
+            }
+            let started = std::time::Instant::now();
+            runner::run(&response_deck(&missing, response)?, &folder, "response")?;
+            let built = assemble(&missing, tables, response, &folder)?;
+            for table in built {
+                cache::write_atomic(&paths[&table.key], &cache::frame(MAGIC, &encode(&table)))?;
+            }
+            std::fs::remove_dir_all(&folder).ok();
+            if progress {
+                eprintln!("tables: {} response swept in {:.1} s", response.name(), started.elapsed().as_secs_f64());
+            }
+        }
+        for key in &wanted {
+            let path = &paths[key];
+            let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+            let table = decode(cache::unframe(MAGIC, &bytes, path)?, path)?;
+            if table.key != *key || table.response != response {
+                bail!("cache file {} holds another response than its deck", path.display());
+            }
+            out.insert((key.clone(), response), Arc::new(table));
+        }
+    }
+    Ok(out)
+}
+
+fn encode(table: &ResponseTable) -> Vec<u8> {
+    let mut out = Vec::new();
+    let name = table.key.model.as_bytes();
+    out.extend_from_slice(&(name.len() as u64).to_le_bytes());
+    out.extend_from_slice(name);
+    out.extend_from_slice(&table.key.w_nm.to_le_bytes());
+    out.extend_from_slice(&table.key.l_nm.to_le_bytes());
+    let kind = Response::ALL.iter().position(|r| *r == table.response).unwrap() as u64;
+    out.extend_from_slice(&kind.to_le_bytes());
+    out.extend_from_slice(&table.sigma.to_le_bytes());
+    out.extend_from_slice(&(table.ratio.len() as u64).to_le_bytes());
+    for value in &table.ratio {
+        out.extend_from_slice(&value.to_le_bytes());
+    }
+    out
+}
+
+fn decode(bytes: &[u8], path: &Path) -> Result<ResponseTable> {
+    let mut at = 0usize;
+    let mut take = |count: usize| -> Result<&[u8]> {
+        if at + count > bytes.len() {
+            bail!("cache file {} ends early", path.display());
+        }
+        at += count;
+        Ok(&bytes[at - count..at])
+    };
+    let length = u64::from_le_bytes(take(8)?.try_into().unwrap()) as usize;
+    let model = String::from_utf8(take(length)?.to_vec()).context("model name")?;
+    let w_nm = u32::from_le_bytes(take(4)?.try_into().unwrap());
+    let l_nm = u32::from_le_bytes(take(4)?.try_into().unwrap());
+    let kind = u64::from_le_bytes(take(8)?.try_into().unwrap()) as usize;
+    let response = *Response::ALL.get(kind).with_context(|| format!("cache file {} names response {}", path.display(), kind))?;
+    let sigma = f64::from_le_bytes(take(8)?.try_into().unwrap());
+    let count = u64::from_le_bytes(take(8)?.try_into().unwrap()) as usize;
+    let mut ratio = Vec::with_capacity(count);
+    for _ in 0..count {
+        ratio.push(f32::from_le_bytes(take(4)?.try_into().unwrap()));
+    }
+    if at != bytes.len() {
+        bail!("cache file {} has {} bytes past its table", path.display(), bytes.len() - at);
+    }
+    ResponseTable::new(DeviceKey { model, w_nm, l_nm }, response, sigma, ratio)
+}
+
+/// Which polarity a response moves a device towards at a positive shift: delvto weakens an n device and
+/// strengthens a p device; voff and toxe of special_nfet_01v8 weaken it
+pub fn weakens(polarity: Polarity, response: Response) -> bool {
+    match response {
+        Response::Delvto => polarity == Polarity::N,
+        Response::Voff | Response::Toxe => true,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const BINS: &str = "\
+.model sky130_fd_pr__special_nfet_01v8__model.0 nmos
+* Model Flag Parameters
++ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.9e-07 wmax = 4.2e-7
++ vth0 = 0.5
+.model sky130_fd_pr__special_nfet_01v8__model.1 nmos
++ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07 wmax = 3.9e-7
+";
+
+    fn special(w_nm: u32) -> DeviceKey {
+        DeviceKey { model: "sky130_fd_pr__special_nfet_01v8".to_string(), w_nm, l_nm: 150 }
+    }
+
+    #[test]
+    fn bins_as_ngspice_picks_them() {
+        assert_eq!(pick_bin(BINS, &special(360)).unwrap(), "model.1");
+        // 0.39e-6 is 3.8999999999999997e-07 in floating point, under model.1's wmax, as ngspice found
+        assert_eq!(pick_bin(BINS, &special(390)).unwrap(), "model.1");
+        assert_eq!(pick_bin(BINS, &special(400)).unwrap(), "model.0");
+        assert!(pick_bin(BINS, &special(500)).is_err());
+        assert!(pick_bin(&BINS.replace("+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07", "+ lmin = 1.5e-07"), &special(360)).is_err());
+    }
+
+    fn table(values: [f32; 4]) -> ResponseTable {
+        let n = nodes();
+        let mut ratio = Vec::new();
+        for value in values {
+            ratio.extend(std::iter::repeat(value).take(n));
+        }
+        ResponseTable::new(special(360), Response::Voff, 0.03, ratio).unwrap()
+    }
+
+    #[test]
+    fn linear_log_ratio_is_exact_between_steps_and_zero_at_no_shift() {
+        // ln ratio -v / 36 mV, the subthreshold answer to voff
+        let slope = -1.0 / 0.036;
+        let sigma = 0.03;
+        let t = table(STEPS.map(|s| (slope * s * sigma) as f32));
+        for sigmas in [-4.1, -3.0, -1.0, 0.0, 1.0, 3.0, 4.9] {
+            let got = t.at(sigmas * sigma).unwrap()[123] as f64;
+            assert!((got - slope * sigmas * sigma).abs() < 1e-5, "{} sigma: {}", sigmas, got);
+        }
+        assert!(t.at(0.0).unwrap().iter().all(|value| *value == 0.0));
+        assert!(t.at(5.2 * sigma).is_err());
+        assert!(t.at(-5.2 * sigma).is_err());
+    }
+
+    #[test]
+    fn quadratic_log_ratio_between_steps() {
+        // a curved response, unequal at every step, is met off the steps
+        let sigma = 0.03;
+        let f = |s: f64| 0.2 * s + 0.05 * s * s - 0.002 * s * s * s;
+        let t = table(STEPS.map(|s| f(s) as f32));
+        for sigmas in [-3.0, -1.0, 1.0, 3.0, 4.5] {
+            let got = t.at(sigmas * sigma).unwrap()[7] as f64;
+            assert!((got - f(sigmas)).abs() < 1e-5, "{} sigma: {} against {}", sigmas, got, f(sigmas));
+        }
+    }
+
+    #[test]
+    fn ratios_and_fill() {
+        assert!((log_ratio(2e-6, 1e-6) - 2f64.ln()).abs() < 1e-12);
+        assert!(log_ratio(1e-15, 1e-6).is_nan());
+        assert!(log_ratio(-1e-6, 1e-6).is_nan());
+        let (ng, nd) = (GATE.count, DRAIN.count);
+        let mut slice = vec![f64::NAN; ng * nd];
+        // drain node 1 knows two gate nodes; drain node 3 knows one; the rest know none
+        slice[ng + 10] = 0.5;
+        slice[ng + 20] = -0.5;
+        slice[3 * ng + 40] = 0.25;
+        fill(&mut slice);
+        assert_eq!(slice[10], 0.5, "V_DS = 0 takes the next drain node");
+        assert_eq!(slice[ng], 0.5);
+        assert_eq!(slice[ng + 16], -0.5);
+        assert_eq!(slice[ng + ng - 1], -0.5);
+        assert_eq!(slice[3 * ng], 0.25);
+        assert_eq!(slice[2 * ng + 5], 0.0);
+        assert!(slice.iter().all(|value| value.is_finite()));
+    }
+
+    #[test]
+    fn garbled_tables_fail() {
+        assert!(ResponseTable::new(special(360), Response::Voff, 0.03, vec![0.0; 7]).is_err());
+        let mut bad = vec![0.0; STEPS.len() * nodes()];
+        bad[5] = f32::NAN;
+        assert!(ResponseTable::new(special(360), Response::Voff, 0.03, bad).is_err());
+        let encoded = encode(&table([0.1, 0.2, 0.3, 0.4]));
+        let path = Path::new("x.bin");
+        assert!(decode(&encoded, path).is_ok());
+        assert!(decode(&encoded[..encoded.len() - 2], path).is_err());
+    }
+
+    #[test]
+    fn responses_per_model() {
+        assert!(range_parameter(&special(360), Response::Voff).is_ok());
+        let nfet = DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 };
+        assert_eq!(range_parameter(&nfet, Response::Delvto).unwrap(), Parameter::Delvto);
+        assert!(range_parameter(&nfet, Response::Voff).is_err());
+        assert_eq!(range_parameter(&special(360), Response::Delvto).unwrap(), Parameter::Vth0);
+    }
+}
