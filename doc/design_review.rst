@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -72,8 +72,13 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R12
      - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.01 to 1.20 times the 3 % bound away from ngspice at ±30 mV (19 of 36 shifted points over the six widths). In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.
      - high for mismatch
-     - None yet. Before mismatch is built, the tables need the current's own dependence on ``delvto`` (for example a second sweep at a shifted ``delvto`` giving a correction factor per point).
-     - ``taildelay verify tables`` lists the misses; pending (``own:verify-tables:shift``).
+     - Each device table carries response tables: the log of the ratio between ngspice's current at a shifted ``delvto`` and the main table's current at the gate voltage moved by the same shift, on a 50 mV by 100 mV by 300 mV bias grid at nine shifts over plus and minus five sigma. special_nfet_01v8 gets the same for ``voff`` and ``toxe`` against the unshifted current, and its drawn ``vth0`` rides on the ``delvto`` table. The solver multiplies the shifted main-table current by the exponential of the summed ratios. ``verify tables`` now holds the change of I_D at -3, -1, +1 and +3 sigma of each drawn parameter within 5 % of ngspice's change or 10 nA, at subthreshold, near-threshold and strong-inversion points in saturation and in the linear region, with ngspice moving ``vth0``, ``voff`` and ``toxe`` on the model card. All 408 shift rows of the 13 devices pass (``taildelay verify tables``, 2026-12-20), the worst at 0.130 of its bound (special_nfet_01v8 W 0.36, ``voff`` -3 sigma, subthreshold in saturation).
+     - ``taildelay verify tables``; tests ``shift_rows_bound_the_change_and_catch_a_wrong_response`` (a change flipped, 0.57 times, twice or 1.06 times ngspice's misses) and ``three_devices_against_ngspice`` (the plain gate shift misses ngspice's ``delvto`` change).
+   * - R14
+     - A response table at five shifts 2.5 sigma apart, as the architecture's Mismatch section plans it, misses ngspice's change of special_nfet_01v8's current under ``voff`` near threshold. At V_GS 0.7 to 0.9 V and V_DS 1.2 V the polynomial through the five shifts was 12 to 28 % off the change at one sigma, and ``verify tables`` failed 11 ``voff`` rows at up to 2.85 of the bound.
+     - high for mismatch
+     - Nine shifts 1.25 sigma apart, with the polynomial through all nine. The same study gave 0.1 to 0.3 % off, and every ``voff`` row of ``verify tables`` passes, the worst at 0.13 of its bound.
+     - ``taildelay verify tables``; test ``curved_log_ratio_between_steps``.
    * - R13
      - ngspice's intrinsic charges ``[qg]``, ``[qd]``, ``[qs]`` leave out the gate overlap charge. Without it dlxtn_1 D to Q rise at 50 ps and 5 fF came out at 193.5 ps against ngspice's 260.4 ps.
      - high
@@ -122,8 +127,8 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - V5
      - The shifted-current floor of 10 nA keeps, for a 30 mV shift at a subthreshold point, the weakness that the per-point I_D bound removes.
      - low
-     - The present shift check has no subthreshold point (its points are strong inversion, threshold + 0.15 V and saturation at half supply), so the case cannot arise in it. The shift model of the mismatch work replaces it with a check on the change of I_D at plus and minus one and three sigma that includes a subthreshold point. Not built yet.
-     - Pending (``own:mismatch:shift-model``).
+     - The 30 mV check is gone. Its replacement bounds the change of I_D at plus and minus one and three sigma, and its subthreshold points sit 0.1 V under the threshold, where the changes are 0.08 to 0.25 µA (``taildelay verify tables``, 2026-12-20), so the 10 nA floor is at most an eighth of the change and the 5 % share sets the bound at the larger ones.
+     - ``taildelay verify tables``; test ``bounds_take_the_larger_and_fail_just_past``.
    * - V6
      - The changed plan did not say what a bisection does when five doublings find no passing and failing pair.
      - low

@@ -1,13 +1,4 @@
-//! Response tables: how a device's drain current answers each drawn mismatch parameter
-//!
-//! A response table holds, on a coarser bias grid, the natural log of the ratio between ngspice's current
-//! with one parameter shifted and the main table's current: at the gate voltage moved by the same
-//! threshold shift for `delvto` (so the table carries what BSIM4's mobility term adds to a plain gate
-//! shift), and at the same bias for `voff` and `toxe`. It is swept at -5, -2.5, +2.5 and +5 sigma of the
-//! device's own sigma and is zero at no shift. A device of one sample multiplies its main-table current by
-//! the exponential of the summed log ratios, each interpolated to the sample's shift, so that the
-//! exponential response of subthreshold current to `voff` is carried exactly where the ratio is a
-//! constant. Charges follow the threshold shift as a gate-voltage shift.
+//! Response tables of the drain current to drawn parameters
 
 use super::grid::Axis;
 use super::interp::evaluate3;
@@ -26,18 +17,24 @@ pub const GATE: Axis = Axis::new(-2.7, 0.05, 109);
 pub const DRAIN: Axis = Axis::new(0.0, 0.1, 28);
 pub const BULK: Axis = Axis::new(-3.0, 0.3, 14);
 
-/// The swept shifts, in sigmas of the device's parameter; the table is zero at no shift
-pub const STEPS: [f64; 4] = [-5.0, -2.5, 2.5, 5.0];
-/// The shift axis in steps of 2.5 sigma, -2 to +2, for the interpolation along it
-const SHIFT_AXIS: Axis = Axis::new(-2.0, 1.0, 5);
-const STEP_SIGMAS: f64 = 2.5;
+/// The swept shifts, in sigmas of the device's parameter; the table is zero at no shift. Five values 2.5
+/// sigma apart missed ngspice's change of special_nfet_01v8's current under voff near threshold by up to 18 %
+/// at one sigma, so the axis has nine.
+pub const STEPS: [f64; 8] = [-5.0, -3.75, -2.5, -1.25, 1.25, 2.5, 3.75, 5.0];
+/// The shift axis in steps of 1.25 sigma, -4 to +4, for the interpolation along it
+const SHIFT_AXIS: Axis = Axis::new(-4.0, 1.0, 9);
+const STEP_SIGMAS: f64 = 1.25;
+/// Index of no shift on the shift axis
+const ZERO: usize = 4;
 
 /// Currents under this, or of opposite signs, give no log ratio; such a node takes its neighbour's
 pub const RATIO_FLOOR: f64 = 1e-14;
 
-const MAGIC: &str = "TAILDELAY-RESPONSE-1";
+const MAGIC: &str = "TAILDELAY-RESPONSE-2";
 
-/// One device's response to one kind of shift
+/// One device's response to one kind of shift: ln of ngspice's shifted current over the main table's
+/// current, taken at the gate voltage moved by the same threshold shift for delvto and at the same bias for
+/// voff and toxe; zero at no shift
 #[derive(Clone, Debug)]
 pub struct ResponseTable {
     pub key: DeviceKey,
@@ -66,9 +63,8 @@ impl ResponseTable {
         Ok(ResponseTable { key, response, sigma, ratio })
     }
 
-    /// The log ratio at every bias node for one shift, from the quartic through the five shifts (a curved
-    /// response is met in the outer intervals, where end slopes of a cubic would miss it); a shift beyond
-    /// five sigma is an error
+    /// The log ratio at every bias node for one shift, from the polynomial through the nine shifts; a shift
+    /// beyond five sigma is an error
     pub fn at(&self, value: f64) -> Result<Vec<f32>> {
         let t = value / (STEP_SIGMAS * self.sigma);
         if !SHIFT_AXIS.contains(t) {
@@ -83,7 +79,8 @@ impl ResponseTable {
         let weights = lagrange(t);
         let n = nodes();
         let mut out = vec![0.0f32; n];
-        for (step, weight) in [weights[0], weights[1], weights[3], weights[4]].iter().enumerate() {
+        let swept = weights.iter().enumerate().filter(|(index, _)| *index != ZERO).map(|(_, weight)| weight);
+        for (step, weight) in swept.enumerate() {
             let slice = &self.ratio[step * n..(step + 1) * n];
             for (sum, value) in out.iter_mut().zip(slice) {
                 *sum += (*weight * *value as f64) as f32;
@@ -93,13 +90,13 @@ impl ResponseTable {
     }
 }
 
-/// Lagrange weights of the nodes -2, -1, 0, 1, 2 at t
-fn lagrange(t: f64) -> [f64; 5] {
-    let mut out = [1.0; 5];
+/// Lagrange weights of the nodes of the shift axis at t
+fn lagrange(t: f64) -> [f64; 9] {
+    let mut out = [1.0; 9];
     for (k, weight) in out.iter_mut().enumerate() {
-        let xk = k as f64 - 2.0;
-        for j in 0..5 {
-            let xj = j as f64 - 2.0;
+        let xk = SHIFT_AXIS.value(k);
+        for j in 0..SHIFT_AXIS.count {
+            let xj = SHIFT_AXIS.value(j);
             if j != k {
                 *weight *= (t - xj) / (xk - xj);
             }
@@ -229,6 +226,19 @@ pub fn handle(prefix: &str, key: &DeviceKey, response: Response) -> Result<Handl
                 relative: response == Response::Toxe,
             }
         }
+    })
+}
+
+/// The ngspice handle of a drawn parameter as the kit draws it: delvto on the instance, vth0, voff and toxe
+/// on the instance's own model card
+pub fn parameter_handle(prefix: &str, key: &DeviceKey, parameter: Parameter) -> Result<Handle> {
+    Ok(match parameter {
+        Parameter::Delvto => handle(prefix, key, Response::Delvto)?,
+        Parameter::Vth0 | Parameter::Voff | Parameter::Toxe => Handle {
+            name: format!("@{}:{}__{}[{}]", prefix, key.model, special_bin(key)?, parameter.name()),
+            command: "altermod",
+            relative: parameter == Parameter::Toxe,
+        },
     })
 }
 
@@ -516,7 +526,7 @@ mod tests {
         assert!(pick_bin(&BINS.replace("+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07", "+ lmin = 1.5e-07"), &special(360)).is_err());
     }
 
-    fn table(values: [f32; 4]) -> ResponseTable {
+    fn table(values: [f32; 8]) -> ResponseTable {
         let n = nodes();
         let mut ratio = Vec::new();
         for value in values {
@@ -541,10 +551,10 @@ mod tests {
     }
 
     #[test]
-    fn quadratic_log_ratio_between_steps() {
+    fn curved_log_ratio_between_steps() {
         // a curved response, unequal at every step, is met off the steps
         let sigma = 0.03;
-        let f = |s: f64| 0.2 * s + 0.05 * s * s - 0.002 * s * s * s;
+        let f = |s: f64| 0.2 * s + 0.05 * s * s - 0.002 * s * s * s + (0.3 * s).sin() * 0.01;
         let t = table(STEPS.map(|s| f(s) as f32));
         for sigmas in [-3.0, -1.0, 1.0, 3.0, 4.5] {
             let got = t.at(sigmas * sigma).unwrap()[7] as f64;
@@ -579,7 +589,7 @@ mod tests {
         let mut bad = vec![0.0; STEPS.len() * nodes()];
         bad[5] = f32::NAN;
         assert!(ResponseTable::new(special(360), Response::Voff, 0.03, bad).is_err());
-        let encoded = encode(&table([0.1, 0.2, 0.3, 0.4]));
+        let encoded = encode(&table([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]));
         let path = Path::new("x.bin");
         assert!(decode(&encoded, path).is_ok());
         assert!(decode(&encoded[..encoded.len() - 2], path).is_err());

@@ -1,5 +1,4 @@
-//! Mismatch: the parameters that the kit's Monte Carlo draws per device, their sigmas, and the shifts of
-//! one sample
+//! Drawn mismatch parameters and shifts
 
 use crate::netlist::DeviceKey;
 use anyhow::{bail, Result};

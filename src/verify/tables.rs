@@ -1,7 +1,9 @@
 //! Table check against ngspice
 
 use crate::device::grid::{Axis, GRID};
+use crate::device::response::{parameter_handle, Handle};
 use crate::device::table::{saved, DeviceTable, TableSet};
+use crate::mismatch::{self, Parameter, Shift};
 use crate::netlist::{DeviceKey, Polarity};
 use crate::pending::Pending;
 use crate::spice::{deck, raw, runner};
@@ -12,8 +14,6 @@ use std::path::Path;
 use std::sync::Arc;
 use std::time::Instant;
 
-/// Threshold shift applied through delvto, in volts
-pub const SHIFT: f64 = 0.03;
 const SUPPLY: f64 = 1.8;
 
 // bounds, as a share of a reference or a floor, whichever is larger
@@ -23,8 +23,8 @@ const CHARGE_SHARE: f64 = 0.02;
 const CHARGE_FLOOR: f64 = 0.05e-15;
 const JUNCTION_SHARE: f64 = 0.02;
 const JUNCTION_FLOOR: f64 = 0.05e-15;
-const SHIFTED_SHARE: f64 = 0.03;
-const SHIFTED_FLOOR: f64 = 10e-9;
+const CHANGE_SHARE: f64 = 0.05;
+const CHANGE_FLOOR: f64 = 10e-9;
 
 /// The check's name in the list of open items
 pub const PENDING_CHECK: &str = "verify-tables";
@@ -40,6 +40,11 @@ const THRESHOLD_DRAIN: f64 = 0.1;
 
 /// How far a read-back delvto may sit from nominal plus the shift
 const DELVTO_SLACK: f64 = 1e-9;
+
+/// The drawn shifts checked at every shift point, in sigmas of the device's own parameter
+pub const SIGMAS: [f64; 4] = [-3.0, -1.0, 1.0, 3.0];
+/// Slots of drawn parameters per device; a device with fewer stays nominal in the others
+const SLOTS: usize = 3;
 
 #[derive(Clone, Copy, Debug)]
 enum Gate {
@@ -59,14 +64,14 @@ const POINTS: [(&str, Gate, f64, f64); 8] = [
     ("negative V_GS", Gate::Fixed(-0.5), 0.65, 0.0),
 ];
 
-const SHIFT_POINTS: [(&str, Gate, f64, f64); 3] = [
-    ("strong inversion", Gate::Fixed(1.75), 0.3, 0.0),
-    ("threshold + 0.15 V", Gate::AboveThreshold(0.15), 0.9, 0.0),
-    ("saturation at half supply", Gate::Fixed(0.9), 0.9, 0.0),
+const SHIFT_POINTS: [(&str, Gate, f64, f64); 6] = [
+    ("subthreshold, saturation", Gate::AboveThreshold(-0.1), 1.2, 0.0),
+    ("subthreshold, linear", Gate::AboveThreshold(-0.1), 0.05, 0.0),
+    ("near threshold, saturation", Gate::AboveThreshold(0.05), 1.2, 0.0),
+    ("near threshold, linear", Gate::AboveThreshold(0.05), 0.1, 0.0),
+    ("strong inversion, saturation", Gate::Fixed(1.75), 1.6, 0.0),
+    ("strong inversion, linear", Gate::Fixed(1.75), 0.2, -0.3),
 ];
-
-/// The shifts of one shift point, in the order of its ngspice runs
-const SIGNS: [f64; 3] = [-1.0, 0.0, 1.0];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Quantity {
@@ -76,7 +81,8 @@ pub enum Quantity {
     SourceCharge,
     DrainJunction,
     SourceJunction,
-    ShiftedCurrent,
+    /// change of I_D from its nominal value under one drawn shift
+    CurrentChange,
 }
 
 impl Quantity {
@@ -88,14 +94,14 @@ impl Quantity {
             Quantity::SourceCharge => "Q_S",
             Quantity::DrainJunction => "C_BD",
             Quantity::SourceJunction => "C_BS",
-            Quantity::ShiftedCurrent => "I_D shifted",
+            Quantity::CurrentChange => "change of I_D",
         }
     }
 
     /// Report unit and the factor from SI
     pub fn unit(self) -> (&'static str, f64) {
         match self {
-            Quantity::Current | Quantity::ShiftedCurrent => ("µA", 1e6),
+            Quantity::Current | Quantity::CurrentChange => ("µA", 1e6),
             Quantity::GateCharge | Quantity::DrainCharge | Quantity::SourceCharge => ("fC", 1e15),
             Quantity::DrainJunction | Quantity::SourceJunction => ("fF", 1e15),
         }
@@ -111,7 +117,7 @@ pub fn bound(reference: f64, share: f64, floor: f64) -> f64 {
 pub fn bound_for(quantity: Quantity, ngspice: f64) -> f64 {
     match quantity {
         Quantity::Current => bound(ngspice, CURRENT_SHARE, CURRENT_FLOOR),
-        Quantity::ShiftedCurrent => bound(ngspice, SHIFTED_SHARE, SHIFTED_FLOOR),
+        Quantity::CurrentChange => bound(ngspice, CHANGE_SHARE, CHANGE_FLOOR),
         Quantity::GateCharge | Quantity::DrainCharge | Quantity::SourceCharge => bound(ngspice, CHARGE_SHARE, CHARGE_FLOOR),
         Quantity::DrainJunction | Quantity::SourceJunction => bound(ngspice, JUNCTION_SHARE, JUNCTION_FLOOR),
     }
@@ -138,7 +144,8 @@ pub struct Comparison {
     pub device: String,
     pub point: &'static str,
     pub bias: [f64; 3],
-    pub shift: f64,
+    /// the drawn parameter and its shift in sigmas, for a change of I_D
+    pub shift: Option<(Parameter, f64)>,
     pub quantity: Quantity,
     pub table: f64,
     pub ngspice: f64,
@@ -168,37 +175,25 @@ impl Comparison {
     pub fn item(&self) -> String {
         let point = self.point.replace(' ', "-").replace('+', "plus");
         match self.quantity {
-            Quantity::ShiftedCurrent => format!("shift/{}/{}/{}", self.device, point, if self.shift > 0.0 { "plus" } else { "minus" }),
+            Quantity::CurrentChange => {
+                let (parameter, sigmas) = self.shift.unwrap_or((Parameter::Delvto, 0.0));
+                format!("shift/{}/{}/{}/{:+}sigma", self.device, parameter.name(), point.replace(',', ""), sigmas)
+            }
             other => format!("{}/{}/{}", other.name().replace(' ', "-"), self.device, point),
         }
     }
 }
 
-/// Drain current at one shift point for -SHIFT, no shift and +SHIFT
+/// Change of the intrinsic gate charge under one drawn shift, where the table moves the charges as a
+/// gate-voltage shift and ngspice moves the parameter itself; reported, not bounded
 #[derive(Clone, Debug, PartialEq)]
-pub struct ShiftMove {
+pub struct ChargeChange {
     pub device: String,
-    pub polarity: Polarity,
     pub point: &'static str,
-    pub ngspice: [f64; 3],
-    pub table: [f64; 3],
-}
-
-impl ShiftMove {
-    /// Whether ngspice's current moved the way delvto should move it: a positive shift weakens an n
-    /// device and strengthens a p device
-    pub fn ordered(&self) -> bool {
-        let [minus, nominal, plus] = self.ngspice.map(f64::abs);
-        match self.polarity {
-            Polarity::N => minus > nominal && nominal > plus,
-            Polarity::P => minus < nominal && nominal < plus,
-        }
-    }
-
-    /// The table's move between the two signs over ngspice's
-    pub fn move_ratio(&self) -> f64 {
-        (self.table[2] - self.table[0]) / (self.ngspice[2] - self.ngspice[0])
-    }
+    pub parameter: Parameter,
+    pub sigmas: f64,
+    pub table: f64,
+    pub ngspice: f64,
 }
 
 /// Per-device figures. The threshold places the points, and the on current is reported but sets no bound
@@ -214,7 +209,9 @@ pub struct DeviceSummary {
 pub struct TablesReport {
     pub devices: Vec<DeviceSummary>,
     pub rows: Vec<Comparison>,
-    pub moves: Vec<ShiftMove>,
+    pub charges: Vec<ChargeChange>,
+    /// one sigma of each drawn parameter of each device
+    pub sigmas: BTreeMap<(String, Parameter), f64>,
     /// anything that could not be checked
     pub failures: Vec<String>,
     pub operating_points: usize,
@@ -226,14 +223,13 @@ impl TablesReport {
         self.failures.is_empty()
             && !self.devices.is_empty()
             && !self.rows.is_empty()
-            && !self.moves.is_empty()
+            && self.rows.iter().any(|row| row.quantity == Quantity::CurrentChange)
             && self.rows.iter().all(Comparison::passed)
-            && self.moves.iter().all(ShiftMove::ordered)
     }
 
     /// The check with the misses that rows of `verify-tables` in the list of open items name set aside: a
     /// note for each listed miss, or an error that names every unlisted miss, anything that could not be
-    /// checked, a shift that moves the wrong way in ngspice, an empty report and a row that lists nothing
+    /// checked, an empty report, a report without shift rows and a row that lists nothing
     pub fn judge(&self, pending: &Pending) -> Result<Vec<String>> {
         let mut listed = Vec::new();
         let mut unlisted = Vec::new();
@@ -249,8 +245,8 @@ impl TablesReport {
             }
         }
         unlisted.extend(self.failures.iter().cloned());
-        unlisted.extend(self.moves.iter().filter(|moved| !moved.ordered()).map(|moved| format!("shift/{}/{} moves the wrong way in ngspice", moved.device, moved.point)));
-        for (what, count) in [("devices", self.devices.len()), ("comparisons", self.rows.len()), ("shift moves", self.moves.len())] {
+        let changes = self.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange).count();
+        for (what, count) in [("devices", self.devices.len()), ("comparisons", self.rows.len()), ("shift rows", changes)] {
             if count == 0 {
                 unlisted.push(format!("the report has no {}", what));
             }
@@ -262,6 +258,19 @@ impl TablesReport {
             bail!("verify tables failed:\n  {}", unlisted.join("\n  "));
         }
         Ok(listed)
+    }
+
+    /// The shift row of greatest error over bound, per device and parameter
+    pub fn worst_shifts(&self) -> Vec<&Comparison> {
+        let mut worst: BTreeMap<(&str, Parameter), &Comparison> = BTreeMap::new();
+        for row in self.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange) {
+            let Some((parameter, _)) = row.shift else { continue };
+            let entry = worst.entry((row.device.as_str(), parameter)).or_insert(row);
+            if row.ratio() > entry.ratio() {
+                *entry = row;
+            }
+        }
+        worst.into_values().collect()
     }
 
     /// The row of greatest error over bound, per device and quantity
@@ -292,16 +301,15 @@ impl TablesReport {
         );
         let _ = writeln!(
             out,
-            "Bounds: I_D within {:.0} % of ngspice's current at the same point or {:.0} nA, charges within {:.0} % or {:.2} fC, junction capacitances within {:.0} % or {:.2} fF, and I_D with a {:.0} mV threshold shift within {:.0} % or {:.0} nA. The on current in the device list is a figure of the device and sets no bound.\n",
+            "Bounds: I_D within {:.0} % of ngspice's current at the same point or {:.0} nA, charges within {:.0} % or {:.2} fC, junction capacitances within {:.0} % or {:.2} fF, and the change of I_D under a drawn shift of -3, -1, +1 and +3 sigma within {:.0} % of ngspice's change or {:.0} nA. The on current in the device list is a figure of the device and sets no bound.\n",
             CURRENT_SHARE * 100.0,
             CURRENT_FLOOR * 1e9,
             CHARGE_SHARE * 100.0,
             CHARGE_FLOOR * 1e15,
             JUNCTION_SHARE * 100.0,
             JUNCTION_FLOOR * 1e15,
-            SHIFT * 1e3,
-            SHIFTED_SHARE * 100.0,
-            SHIFTED_FLOOR * 1e9
+            CHANGE_SHARE * 100.0,
+            CHANGE_FLOOR * 1e9
         );
 
         // list what was not checked
@@ -353,29 +361,52 @@ impl TablesReport {
             );
         }
 
-        // show threshold shift
-        let _ = writeln!(out, "\n## Threshold shift by delvto\n");
+        // show worst shift rows
+        let _ = writeln!(out, "\n## Drawn shifts\n");
         let _ = writeln!(
             out,
-            "I_D in µA with delvto at nominal -{0} mV, nominal and +{0} mV, from ngspice and from the table with the same gate shift.\n",
-            SHIFT * 1e3
+            "The change of I_D from nominal under each drawn parameter, from ngspice (delvto on the instance, vth0 as delvto, voff and toxe on the instance's model card) and from the main table with its response tables. One row per device and parameter, at the point and shift of greatest error over bound.\n"
         );
-        let _ = writeln!(out, "| device | point | ngspice - | ngspice 0 | ngspice + | table - | table 0 | table + | table move / ngspice move | ngspice order |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
-        for shift in &self.moves {
+        let _ = writeln!(out, "| device | parameter | sigma | point | shift (sigma) | table change (µA) | ngspice change (µA) | error / bound | result |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+        for row in self.worst_shifts() {
+            let (parameter, sigmas) = row.shift.expect("shift rows carry their shift");
+            let (unit, scale) = parameter.unit();
+            let sigma = self.sigmas.get(&(row.device.clone(), parameter)).copied().unwrap_or(f64::NAN);
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {} | {} | {} | {} | {} | {:.3} | {} |",
-                shift.device,
-                shift.point,
-                figure(shift.ngspice[0] * 1e6),
-                figure(shift.ngspice[1] * 1e6),
-                figure(shift.ngspice[2] * 1e6),
-                figure(shift.table[0] * 1e6),
-                figure(shift.table[1] * 1e6),
-                figure(shift.table[2] * 1e6),
-                shift.move_ratio(),
-                if shift.ordered() { "pass" } else { "FAIL" }
+                "| {} | {} | {:.3} {} | {} | {:+} | {} | {} | {:.3} | {} |",
+                row.device,
+                parameter.name(),
+                sigma * scale,
+                unit,
+                row.point,
+                sigmas,
+                figure(row.table * 1e6),
+                figure(row.ngspice * 1e6),
+                row.ratio(),
+                if row.passed() { "pass" } else { "FAIL" }
+            );
+        }
+
+        // show charges under shift
+        let _ = writeln!(out, "\n## Gate charge under drawn shifts\n");
+        let _ = writeln!(
+            out,
+            "The tables move the charges as a gate-voltage shift of delvto (and vth0) and leave them alone under voff and toxe. The change of Q_G in fC at plus and minus three sigma, against ngspice. This sets no bound.\n"
+        );
+        let _ = writeln!(out, "| device | point | parameter | shift (sigma) | table change (fC) | ngspice change (fC) |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|");
+        for change in &self.charges {
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {:+} | {} | {} |",
+                change.device,
+                change.point,
+                change.parameter.name(),
+                change.sigmas,
+                figure(change.table * 1e15),
+                figure(change.ngspice * 1e15)
             );
         }
 
@@ -387,20 +418,20 @@ impl TablesReport {
         );
         let _ = writeln!(
             out,
-            "| device | point | V_GS | V_DS | V_BS | shift (mV) | quantity | table | ngspice | error | bound | result |"
+            "| device | point | V_GS | V_DS | V_BS | shift | quantity | table | ngspice | error | bound | result |"
         );
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|");
         for row in &self.rows {
             let (unit, scale) = row.quantity.unit();
             let _ = writeln!(
                 out,
-                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.0} | {} ({}) | {} | {} | {} | {} | {} |",
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {} | {} ({}) | {} | {} | {} | {} | {} |",
                 row.device,
                 row.point,
                 row.bias[0],
                 row.bias[1],
                 row.bias[2],
-                row.shift * 1e3,
+                row.shift.map_or("none".to_string(), |(parameter, sigmas)| format!("{} {:+} sigma", parameter.name(), sigmas)),
                 row.quantity.name(),
                 unit,
                 figure(row.table * scale),
@@ -486,15 +517,25 @@ struct Plan {
     threshold: f64,
     points: Vec<Bias>,
     shifted: Vec<Bias>,
+    /// the device's drawn parameters by slot, each with one sigma
+    drawn: Vec<(Parameter, f64)>,
 }
 
 fn plan(table: &Arc<DeviceTable>) -> Result<Plan> {
     let threshold = threshold(table)?;
+    let drawn = mismatch::drawn(&table.key.model)?
+        .iter()
+        .map(|parameter| Ok((*parameter, mismatch::sigma(&table.key, *parameter)?)))
+        .collect::<Result<Vec<_>>>()?;
+    if drawn.len() > SLOTS {
+        bail!("{} draws {} parameters, more than the check's {} slots", table.key.label(), drawn.len(), SLOTS);
+    }
     Ok(Plan {
         table: table.clone(),
         threshold,
         points: place_points(&POINTS, threshold),
         shifted: place_points(&SHIFT_POINTS, threshold),
+        drawn,
     })
 }
 
@@ -503,8 +544,10 @@ fn plan(table: &Arc<DeviceTable>) -> Result<Plan> {
 enum Step {
     On,
     Point(usize),
-    /// shift point and index into SIGNS
-    Shift(usize, usize),
+    /// shift point at no shift
+    Nominal(usize),
+    /// shift point, parameter slot and index into SIGMAS
+    Shift(usize, usize, usize),
 }
 
 impl Step {
@@ -512,7 +555,8 @@ impl Step {
         match self {
             Step::On => "on.raw".to_string(),
             Step::Point(k) => format!("point{}.raw", k),
-            Step::Shift(k, j) => format!("shift{}_{}.raw", k, ["minus", "nominal", "plus"][j]),
+            Step::Nominal(k) => format!("shift{}_nominal.raw", k),
+            Step::Shift(k, slot, j) => format!("shift{}_slot{}_{}.raw", k, slot, j),
         }
     }
 }
@@ -521,13 +565,12 @@ fn steps() -> Vec<Step> {
     let mut out = vec![Step::On];
     out.extend((0..POINTS.len()).map(Step::Point));
     for k in 0..SHIFT_POINTS.len() {
-        out.extend((0..SIGNS.len()).map(|j| Step::Shift(k, j)));
+        out.push(Step::Nominal(k));
+        for slot in 0..SLOTS {
+            out.extend((0..SIGMAS.len()).map(|j| Step::Shift(k, slot, j)));
+        }
     }
     out
-}
-
-fn gate_shift(delvto: f64) -> crate::device::ShiftedDevice {
-    crate::device::ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.0, toxe: 0.0 }, ratio: None }
 }
 
 fn delvto_name(index: usize, key: &DeviceKey) -> String {
@@ -537,6 +580,22 @@ fn delvto_name(index: usize, key: &DeviceKey) -> String {
 /// ngspice files an instance parameter as a voltage vector
 fn delvto_vector(index: usize, key: &DeviceKey) -> String {
     format!("v({})", delvto_name(index, key))
+}
+
+/// The ngspice handle of each drawn parameter of device `index`, by slot, moved as the kit draws it
+fn handles(index: usize, plan: &Plan) -> Result<Vec<Handle>> {
+    plan.drawn.iter().map(|(parameter, _)| parameter_handle(&format!("x{}", index), &plan.table.key, *parameter)).collect()
+}
+
+/// The value of a parameter's handle at a shift, from the nominal held in `name`
+fn moved(handle: &Handle, name: &str, value: f64) -> String {
+    if value == 0.0 {
+        name.to_string()
+    } else if handle.relative {
+        format!("{} * {}", name, deck::number(1.0 + value))
+    } else {
+        format!("{} + {}", name, deck::number(value))
+    }
 }
 
 fn check_deck(plans: &[Plan]) -> Result<String> {
@@ -563,39 +622,35 @@ fn check_deck(plans: &[Plan]) -> Result<String> {
         saves.push(delvto_name(index, key));
     }
 
-    // Keep each nominal delvto, since the kit's subcircuits set it from geometry and alter sets it outright.
+    // Keep each nominal value, since the kit's subcircuits set delvto from geometry and alter sets it outright.
     let mut lines = Vec::new();
+    let mut all_handles = Vec::new();
     for (index, plan) in plans.iter().enumerate() {
-        lines.push(format!("let delvto{} = {}", index, delvto_name(index, &plan.table.key)));
+        let handles = handles(index, plan)?;
+        for (slot, handle) in handles.iter().enumerate() {
+            lines.push(format!("let nominal{}_{} = {}", index, slot, handle.name));
+        }
+        all_handles.push(handles);
     }
     lines.push(format!("save {}", saves.join(" ")));
 
-    // run one operating point per step, every device at its own bias
+    // run one operating point per step, every device at its own bias and shift
     for step in steps() {
         for (index, plan) in plans.iter().enumerate() {
-            let (bias, sign) = match step {
-                Step::On => (
-                    Bias {
-                        name: "on",
-                        own: [SUPPLY, SUPPLY, 0.0],
-                    },
-                    0.0,
-                ),
-                Step::Point(k) => (plan.points[k].clone(), 0.0),
-                Step::Shift(k, j) => (plan.shifted[k].clone(), SIGNS[j]),
+            let (bias, shifted_slot, sigmas) = match step {
+                Step::On => (Bias { name: "on", own: [SUPPLY, SUPPLY, 0.0] }, None, 0.0),
+                Step::Point(k) => (plan.points[k].clone(), None, 0.0),
+                Step::Nominal(k) => (plan.shifted[k].clone(), None, 0.0),
+                Step::Shift(k, slot, j) => (plan.shifted[k].clone(), Some(slot), SIGMAS[j]),
             };
             let volts = bias.terminals(plan.table.polarity);
             lines.push(format!("alter vd{} = {}", index, deck::number(volts[0])));
             lines.push(format!("alter vg{} = {}", index, deck::number(volts[1])));
             lines.push(format!("alter vb{} = {}", index, deck::number(volts[3])));
-            let change = if sign > 0.0 {
-                format!(" + {}", deck::number(SHIFT))
-            } else if sign < 0.0 {
-                format!(" - {}", deck::number(SHIFT))
-            } else {
-                String::new()
-            };
-            lines.push(format!("alter {} = delvto{}{}", delvto_name(index, &plan.table.key), index, change));
+            for (slot, handle) in all_handles[index].iter().enumerate() {
+                let value = if shifted_slot == Some(slot) { sigmas * plan.drawn[slot].1 } else { 0.0 };
+                lines.push(format!("{} {} = {}", handle.command, handle.name, moved(handle, &format!("nominal{}_{}", index, slot), value)));
+            }
         }
         lines.push("op".to_string());
         lines.push(format!("write {}", step.file()));
@@ -670,7 +725,10 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
             on_current,
             delvto: on.delvto,
         });
-        let mut push = |bias: &Bias, shift: f64, quantity: Quantity, table: f64, ngspice: f64| {
+        for (parameter, sigma) in &plan.drawn {
+            report.sigmas.insert((device.clone(), *parameter), *sigma);
+        }
+        let mut push = |bias: &Bias, shift: Option<(Parameter, f64)>, quantity: Quantity, table: f64, ngspice: f64| {
             report.rows.push(Comparison {
                 device: device.clone(),
                 point: bias.name,
@@ -688,14 +746,14 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
         for (k, bias) in plan.points.iter().enumerate() {
             let sample = results[at(Step::Point(k))][index];
             match table.evaluate(bias.terminals(table.polarity), None) {
-                Ok(value) => push(bias, 0.0, Quantity::Current, value.current, sample.current),
+                Ok(value) => push(bias, None, Quantity::Current, value.current, sample.current),
                 Err(off) => failures.push(format!("{}: {}", bias.name, off)),
             }
             match table.lookup(bias.own) {
                 Some((values, _)) => {
-                    push(bias, 0.0, Quantity::GateCharge, values[1], sample.charge[0]);
-                    push(bias, 0.0, Quantity::DrainCharge, values[2], sample.charge[1]);
-                    push(bias, 0.0, Quantity::SourceCharge, values[3], sample.charge[2]);
+                    push(bias, None, Quantity::GateCharge, values[1], sample.charge[0]);
+                    push(bias, None, Quantity::DrainCharge, values[2], sample.charge[1]);
+                    push(bias, None, Quantity::SourceCharge, values[3], sample.charge[2]);
                 }
                 None => failures.push(format!("{}: charges are off the table", bias.name)),
             }
@@ -704,42 +762,70 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
                 (false, bias.own[2], Quantity::SourceJunction, sample.capbs),
             ] {
                 match table.junction(drain_side, volts) {
-                    Some((_, cap)) => push(bias, 0.0, quantity, cap, ngspice),
+                    Some((_, cap)) => push(bias, None, quantity, cap, ngspice),
                     None => failures.push(format!("{}: junction at {:.4} V is off the table", bias.name, volts)),
                 }
             }
         }
 
-        // compare current with the threshold shifted both ways
+        // compare the change of current under each drawn shift
         for (k, bias) in plan.shifted.iter().enumerate() {
-            let mut ngspice = [0.0; 3];
-            let mut values = [f64::NAN; 3];
-            for (j, sign) in SIGNS.iter().enumerate() {
-                let sample = results[at(Step::Shift(k, j))][index];
-                let shift = sign * SHIFT;
-                ngspice[j] = sample.current;
-                if (sample.delvto - on.delvto - shift).abs() > DELVTO_SLACK {
-                    failures.push(format!(
-                        "{}: delvto reads {:.6} V, not the nominal {:.6} V moved by {:+.3} V",
-                        bias.name, sample.delvto, on.delvto, shift
-                    ));
+            let terminals = bias.terminals(table.polarity);
+            let nominal = results[at(Step::Nominal(k))][index];
+            if (nominal.delvto - on.delvto).abs() > DELVTO_SLACK {
+                failures.push(format!("{}: nominal delvto reads {:.6} V, not {:.6} V", bias.name, nominal.delvto, on.delvto));
+            }
+            let (table_nominal, table_charge) = match table.evaluate(terminals, None) {
+                Ok(value) => (value.current, value.charge[1]),
+                Err(off) => {
+                    failures.push(format!("{}: {}", bias.name, off));
+                    continue;
                 }
-                let quantity = if j == 1 { Quantity::Current } else { Quantity::ShiftedCurrent };
-                match table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(shift))) {
-                    Ok(value) => {
-                        values[j] = value.current;
-                        push(bias, shift, quantity, value.current, sample.current);
+            };
+            push(bias, None, Quantity::Current, table_nominal, nominal.current);
+            for (slot, (parameter, sigma)) in plan.drawn.iter().enumerate() {
+                for (j, sigmas) in SIGMAS.iter().enumerate() {
+                    let sample = results[at(Step::Shift(k, slot, j))][index];
+                    let value = sigmas * sigma;
+                    let shift = Shift::of(*parameter, value);
+
+                    // ngspice must hold delvto where it was put; vth0 moves the model card instead
+                    let expected = on.delvto + if *parameter == Parameter::Delvto { value } else { 0.0 };
+                    if (sample.delvto - expected).abs() > DELVTO_SLACK {
+                        failures.push(format!(
+                            "{} with {} {:+} sigma: delvto reads {:.6} V, not {:.6} V",
+                            bias.name,
+                            parameter.name(),
+                            sigmas,
+                            sample.delvto,
+                            expected
+                        ));
                     }
-                    Err(off) => failures.push(format!("{} with {:+.3} V shift: {}", bias.name, shift, off)),
+                    let shifted = match table.shifted(shift) {
+                        Ok(shifted) => shifted,
+                        Err(error) => {
+                            failures.push(format!("{} with {} {:+} sigma: {:#}", bias.name, parameter.name(), sigmas, error));
+                            continue;
+                        }
+                    };
+                    match table.evaluate(terminals, Some(&shifted)) {
+                        Ok(value) => {
+                            push(bias, Some((*parameter, *sigmas)), Quantity::CurrentChange, value.current - table_nominal, sample.current - nominal.current);
+                            if sigmas.abs() == 3.0 && bias.name.ends_with("saturation") && !bias.name.starts_with("subthreshold") {
+                                report.charges.push(ChargeChange {
+                                    device: device.clone(),
+                                    point: bias.name,
+                                    parameter: *parameter,
+                                    sigmas: *sigmas,
+                                    table: value.charge[1] - table_charge,
+                                    ngspice: sample.charge[0] - nominal.charge[0],
+                                });
+                            }
+                        }
+                        Err(off) => failures.push(format!("{} with {} {:+} sigma: {}", bias.name, parameter.name(), sigmas, off)),
+                    }
                 }
             }
-            report.moves.push(ShiftMove {
-                device: device.clone(),
-                polarity: table.polarity,
-                point: bias.name,
-                ngspice,
-                table: values,
-            });
         }
         report
             .failures
@@ -797,10 +883,9 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
     compare(&plans, &results, &mut report);
     if progress {
         eprintln!(
-            "verify tables: {} of {} comparisons within bounds, {} shift orders right, {} not checked",
+            "verify tables: {} of {} comparisons within bounds, {} not checked",
             report.rows.iter().filter(|row| row.passed()).count(),
             report.rows.len(),
-            report.moves.iter().filter(|shift| shift.ordered()).count(),
             report.failures.len()
         );
     }
@@ -817,7 +902,7 @@ mod tests {
             device: device.to_string(),
             point: "test",
             bias: [1.0, 1.0, 0.0],
-            shift: 0.0,
+            shift: if quantity == Quantity::CurrentChange { Some((Parameter::Delvto, 1.0)) } else { None },
             quantity,
             table,
             ngspice,
@@ -850,9 +935,10 @@ mod tests {
             inside_and_past(Quantity::Current, sign * 63e-9, 1e-9);
             inside_and_past(Quantity::Current, sign * 2e-12, 1e-9);
         }
-        println!("shifted current: share of its own value, then the floor");
-        inside_and_past(Quantity::ShiftedCurrent, -50e-6, 1.5e-6);
-        inside_and_past(Quantity::ShiftedCurrent, 0.2e-6, 10e-9);
+        println!("change of current under a shift: share of ngspice's change, then the floor");
+        inside_and_past(Quantity::CurrentChange, -50e-6, 2.5e-6);
+        inside_and_past(Quantity::CurrentChange, 0.2e-6, 10e-9);
+        inside_and_past(Quantity::CurrentChange, 0.1e-6, 10e-9);
         println!("charges: share of their own value, then the floor");
         inside_and_past(Quantity::GateCharge, 5e-15, 0.1e-15);
         inside_and_past(Quantity::DrainCharge, -0.5e-15, 0.05e-15);
@@ -880,46 +966,79 @@ mod tests {
         }
     }
 
-    #[test]
-    fn shift_point_nominal_current_takes_its_own_bound() {
-        let plans = vec![plan(&made_up_table("sky130_fd_pr__nfet_01v8")).unwrap()];
-        let table = &plans[0].table;
-
-        // answer every step with the table's own current
-        let results: Vec<Vec<Sample>> = steps()
+    /// ngspice's answer at every step, from a table and a response of the shift in volts of delvto
+    fn answers(plans: &[Plan], respond: impl Fn(&DeviceTable, &Bias, f64) -> f64) -> Vec<Vec<Sample>> {
+        steps()
             .into_iter()
             .map(|step| {
-                let (own, shift) = match step {
-                    Step::On => ([SUPPLY, SUPPLY, 0.0], 0.0),
-                    Step::Point(k) => (plans[0].points[k].own, 0.0),
-                    Step::Shift(k, j) => (plans[0].shifted[k].own, SIGNS[j] * SHIFT),
+                let (own, slot, sigmas) = match step {
+                    Step::On => ([SUPPLY, SUPPLY, 0.0], None, 0.0),
+                    Step::Point(k) => (plans[0].points[k].own, None, 0.0),
+                    Step::Nominal(k) => (plans[0].shifted[k].own, None, 0.0),
+                    Step::Shift(k, slot, j) => (plans[0].shifted[k].own, Some(slot), SIGMAS[j]),
                 };
                 let bias = Bias { name: "step", own };
-                let current = table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(shift))).unwrap().current;
-                vec![Sample { current, delvto: shift, ..Default::default() }]
+                let shift = match slot {
+                    Some(slot) if slot < plans[0].drawn.len() => sigmas * plans[0].drawn[slot].1,
+                    _ => 0.0,
+                };
+                vec![Sample { current: respond(&plans[0].table, &bias, shift), delvto: shift, ..Default::default() }]
             })
-            .collect();
+            .collect()
+    }
+
+    fn gate_current(table: &DeviceTable, bias: &Bias, delvto: f64) -> f64 {
+        let shifted = crate::device::ShiftedDevice { shift: Shift::of(Parameter::Delvto, delvto), ratio: None };
+        table.evaluate(bias.terminals(table.polarity), Some(&shifted)).unwrap().current
+    }
+
+    #[test]
+    fn shift_rows_bound_the_change_and_catch_a_wrong_response() {
+        // a made-up table whose response tables are empty answers delvto as a gate shift
+        let mut table = (*made_up_table("sky130_fd_pr__nfet_01v8")).clone();
+        let zero = crate::device::ResponseTable::new(
+            table.key.clone(),
+            crate::mismatch::Response::Delvto,
+            mismatch::sigma(&table.key, Parameter::Delvto).unwrap(),
+            vec![0.0; crate::device::response::STEPS.len() * crate::device::response::GATE.count * crate::device::response::DRAIN.count * crate::device::response::BULK.count],
+        )
+        .unwrap();
+        table.responses.insert(crate::mismatch::Response::Delvto, Arc::new(zero));
+        let plans = vec![plan(&Arc::new(table)).unwrap()];
+
+        println!("ngspice answering as the table does: every shift row passes");
+        let mut report = TablesReport::default();
+        compare(&plans, &answers(&plans, gate_current), &mut report);
+        assert!(report.failures.is_empty(), "{:?}", report.failures);
+        let changes: Vec<&Comparison> = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange).collect();
+        assert_eq!(changes.len(), SHIFT_POINTS.len() * SIGMAS.len());
+        assert!(changes.iter().all(|row| row.passed()));
+        for row in &changes {
+            assert_eq!(row.bound, bound(row.ngspice, CHANGE_SHARE, CHANGE_FLOOR));
+        }
+
+        // ngspice's change scaled against the table's: flipped, 0.57 of it, twice it, and 1.06 times it
+        for factor in [-1.0, 0.57, 2.0, 1.06] {
+            let nominal = |table: &DeviceTable, bias: &Bias| gate_current(table, bias, 0.0);
+            let scaled = |table: &DeviceTable, bias: &Bias, shift: f64| {
+                let base = nominal(table, bias);
+                base + (gate_current(table, bias, shift) - base) / factor
+            };
+            let mut report = TablesReport::default();
+            compare(&plans, &answers(&plans, scaled), &mut report);
+            let missed = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && !row.passed()).count();
+            let strong = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && row.ngspice.abs() > 1e-6).count();
+            println!("  table change {} times ngspice's: {} shift rows miss, {} rows move over 1 µA", factor, missed, strong);
+            assert!(missed >= strong && strong > 0, "every row with a change over 1 µA must miss");
+        }
+
+        println!("a delvto that ngspice did not hold is a failure");
+        let mut results = answers(&plans, gate_current);
+        let first_shift = steps().iter().position(|step| *step == Step::Shift(0, 0, 0)).unwrap();
+        results[first_shift][0].delvto += 1e-6;
         let mut report = TablesReport::default();
         compare(&plans, &results, &mut report);
-        assert!(report.failures.is_empty(), "{:?}", report.failures);
-        let on_current = report.devices[0].on_current;
-
-        println!("every nominal current row is bounded by its own ngspice value");
-        let currents: Vec<&Comparison> = report.rows.iter().filter(|row| row.quantity == Quantity::Current).collect();
-        assert_eq!(currents.len(), POINTS.len() + SHIFT_POINTS.len());
-        for row in &currents {
-            println!("  {:28} shift {:+.0} mV  ngspice {:.4e} A  bound {:.4e} A", row.point, row.shift * 1e3, row.ngspice, row.bound);
-            assert_eq!(row.shift, 0.0);
-            assert_eq!(row.bound, bound(row.ngspice, CURRENT_SHARE, CURRENT_FLOOR));
-            assert!(row.bound <= CURRENT_SHARE * on_current, "no current bound is looser than the on-current share");
-        }
-        let nominal: Vec<&str> = currents[POINTS.len()..].iter().map(|row| row.point).collect();
-        assert_eq!(nominal, SHIFT_POINTS.map(|point| point.0), "each shift point has its nominal row");
-
-        println!("the shifted rows keep their own share and floor");
-        for row in report.rows.iter().filter(|row| row.quantity == Quantity::ShiftedCurrent) {
-            assert_eq!(row.bound, bound(row.ngspice, SHIFTED_SHARE, SHIFTED_FLOOR));
-        }
+        assert!(!report.failures.is_empty());
     }
 
     #[test]
@@ -951,81 +1070,49 @@ mod tests {
 
     #[test]
     fn misses_stand_only_where_the_list_names_them() {
-        let mut shifted = row("pfet_a", Quantity::ShiftedCurrent, 1.05e-6, 1e-6);
-        shifted.shift = SHIFT;
-        assert!(!shifted.passed(), "the shifted row misses its bound");
-        assert_eq!(shifted.item(), "shift/pfet_a/test/plus");
-        let moved = |ngspice: [f64; 3]| ShiftMove { device: "pfet_a".to_string(), polarity: Polarity::P, point: "test", ngspice, table: ngspice };
+        let shifted = row("pfet_a", Quantity::CurrentChange, 1.06e-6, 1e-6);
+        assert!(!shifted.passed(), "the shift row misses its bound");
+        assert_eq!(shifted.item(), "shift/pfet_a/delvto/test/+1sigma");
         let report = TablesReport {
             devices: vec![DeviceSummary { device: "pfet_a".to_string(), threshold: -0.4, on_current: 1e-4, delvto: 0.0 }],
             rows: vec![row("pfet_a", Quantity::GateCharge, 1e-15, 1e-15), shifted],
-            moves: vec![moved([8e-6, 10e-6, 12e-6])],
             ..Default::default()
         };
         let list = |text: &str| Pending::parse(text).unwrap();
 
         println!("a listed miss is a note");
-        let notes = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n")).unwrap();
+        let notes = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term (at most 1.21 of its bound)\n")).unwrap();
         assert_eq!(notes.len(), 1);
-        assert!(notes[0].contains("shift/pfet_a/test/plus"), "{}", notes[0]);
+        assert!(notes[0].contains("shift/pfet_a/delvto/test/+1sigma"), "{}", notes[0]);
 
         println!("a listed miss past its row's ceiling fails, as does one listed with no ceiling");
         println!("  the miss is {:.4} of its bound", report.rows[1].ratio());
-        let past = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.66 of its bound)\n")).unwrap_err();
-        assert!(format!("{:#}", past).contains("past its row's ceiling of 1.66"), "{:#}", past);
-        let bare = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here\n")).unwrap_err();
+        let past = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term (at most 1.19 of its bound)\n")).unwrap_err();
+        assert!(format!("{:#}", past).contains("past its row's ceiling of 1.19"), "{:#}", past);
+        let bare = report.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term\n")).unwrap_err();
         assert!(format!("{:#}", bare).contains("gives no ceiling"), "{:#}", bare);
 
         println!("an unlisted miss fails, as does a row listed for another check");
         let error = report.judge(&list("own:verify-constraints:shift/pfet_*  listed under another check\n")).unwrap_err();
-        assert!(format!("{:#}", error).contains("shift/pfet_a/test/plus"));
+        assert!(format!("{:#}", error).contains("shift/pfet_a/delvto/test/+1sigma"));
 
         println!("a row that lists nothing that misses fails");
-        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\nown:verify-tables:Q_G/*  lists nothing at all\n";
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term (at most 1.21 of its bound)\nown:verify-tables:Q_G/*  lists nothing at all\n";
         assert!(format!("{:#}", report.judge(&list(text)).unwrap_err()).contains("Q_G/*"));
 
-        println!("a shift that moves the wrong way in ngspice fails, listed or not");
-        let mut wrong = report.clone();
-        wrong.moves = vec![moved([12e-6, 10e-6, 8e-6])];
-        assert!(wrong.judge(&list("own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n")).is_err());
-
-        println!("a report with no devices, no comparisons, no moves or a failure fails");
-        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term here (at most 1.67 of its bound)\n";
+        println!("a report with no devices, no comparisons, no shift rows or a failure fails");
+        let text = "own:verify-tables:shift/pfet_*  misses by the mobility term (at most 1.21 of its bound)\n";
         for broken in 0..4 {
             let mut report = report.clone();
             match broken {
                 0 => report.devices.clear(),
                 1 => report.rows.clear(),
-                2 => report.moves.clear(),
+                2 => report.rows.retain(|row| row.quantity != Quantity::CurrentChange),
                 _ => report.failures.push("ngspice wrote no operating point".to_string()),
             }
             let error = report.judge(&list(text)).unwrap_err();
             println!("  {:#}", error);
         }
-    }
-
-    #[test]
-    fn shift_order_per_polarity() {
-        let mut n = ShiftMove {
-            device: "n".to_string(),
-            polarity: Polarity::N,
-            point: "test",
-            ngspice: [12e-6, 10e-6, 8e-6],
-            table: [12e-6, 10e-6, 8e-6],
-        };
-        assert!(n.ordered());
-        n.ngspice = [8e-6, 10e-6, 12e-6];
-        assert!(!n.ordered(), "an n device made stronger by a positive shift fails");
-        n.ngspice = [10e-6, 10e-6, 10e-6];
-        assert!(!n.ordered(), "a shift that does not move the current fails");
-        let mut p = ShiftMove {
-            polarity: Polarity::P,
-            ngspice: [-8e-6, -10e-6, -12e-6],
-            ..n.clone()
-        };
-        assert!(p.ordered());
-        p.ngspice = [-12e-6, -10e-6, -8e-6];
-        assert!(!p.ordered(), "a p device made weaker by a positive shift fails");
     }
 
     #[test]
@@ -1039,13 +1126,8 @@ mod tests {
             delvto: 0.0,
         });
         report.rows.push(row("d", Quantity::Current, 1e-6, 1e-6));
-        report.moves.push(ShiftMove {
-            device: "d".to_string(),
-            polarity: Polarity::N,
-            point: "test",
-            ngspice: [3e-6, 2e-6, 1e-6],
-            table: [3e-6, 2e-6, 1e-6],
-        });
+        assert!(!report.passed(), "a report without shift rows fails");
+        report.rows.push(row("d", Quantity::CurrentChange, 1e-6, 1e-6));
         assert!(report.passed());
         report.failures.push("d: off the table".to_string());
         assert!(!report.passed(), "a point that could not be checked fails");
@@ -1107,8 +1189,10 @@ mod tests {
                     distance_to_line(&GRID.junction, bulk),
                     distance_to_line(&GRID.junction, bulk - drain),
                 ];
-                for shift in [-SHIFT, SHIFT] {
-                    distances.push(distance_to_line(&GRID.gate, gate - shift));
+                // the response tables' coarser lines too
+                use crate::device::response::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
+                for (axis, value) in [(&RESPONSE_GATE, gate), (&RESPONSE_DRAIN, drain), (&RESPONSE_BULK, bulk)] {
+                    distances.push(distance_to_line(axis, value));
                 }
                 let least = distances.iter().cloned().fold(f64::INFINITY, f64::min);
                 println!(
@@ -1240,82 +1324,63 @@ mod tests {
         let tables = [
             made_up_table("sky130_fd_pr__nfet_01v8"),
             made_up_table("sky130_fd_pr__pfet_01v8_hvt"),
+            made_up_table("sky130_fd_pr__special_nfet_01v8"),
         ];
         let plans: Vec<Plan> = tables.iter().map(|table| plan(table).unwrap()).collect();
         let text = check_deck(&plans).expect("the kit's model library is needed for this test");
         let count = |needle: &str| text.lines().filter(|line| line.trim() == needle).count();
         println!("deck of {} lines for {} steps", text.lines().count(), steps().len());
         assert_eq!(count("op"), steps().len());
-        assert_eq!(steps().len(), 1 + POINTS.len() + 3 * SHIFT_POINTS.len());
-        assert!(text.contains("let delvto1 = @m.x1.msky130_fd_pr__pfet_01v8_hvt[delvto]"));
-        assert!(text.contains("alter @m.x0.msky130_fd_pr__nfet_01v8[delvto] = delvto0 + 3.000000000e-2"));
-        assert!(text.contains("alter @m.x1.msky130_fd_pr__pfet_01v8_hvt[delvto] = delvto1 - 3.000000000e-2"));
+        assert_eq!(steps().len(), 1 + POINTS.len() + SHIFT_POINTS.len() * (1 + SLOTS * SIGMAS.len()));
+        assert!(text.contains("let nominal1_0 = @m.x1.msky130_fd_pr__pfet_01v8_hvt[delvto]"));
+        assert!(text.contains("let nominal2_1 = @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff]"), "the W 0.42 bin");
+        let sigma = mismatch::sigma(&tables[0].key, Parameter::Delvto).unwrap();
+        assert!(text.contains(&format!("alter @m.x0.msky130_fd_pr__nfet_01v8[delvto] = nominal0_0 + {}", deck::number(3.0 * sigma))));
+        assert!(text.contains(&format!("alter @m.x0.msky130_fd_pr__nfet_01v8[delvto] = nominal0_0 + {}", deck::number(-sigma))));
+        let toxe = mismatch::sigma(&tables[2].key, Parameter::Toxe).unwrap();
+        assert!(text.contains(&format!("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[toxe] = nominal2_2 * {}", deck::number(1.0 - 3.0 * toxe))));
+        assert!(text.contains("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[vth0] = nominal2_0\n"), "vth0 moves on the model card and returns");
         assert!(text.contains("x1 d1 g1 0 b1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"));
         assert!(text.contains("alter vg1 = -1.800000000e0"), "the p gate is driven below its source");
         assert!(!text.contains("{{"));
     }
 
     #[test]
-    fn two_devices_against_ngspice() {
-        let keys = two_keys();
+    fn three_devices_against_ngspice() {
+        let keys: Vec<DeviceKey> = [("sky130_fd_pr__nfet_01v8", 420), ("sky130_fd_pr__pfet_01v8_hvt", 420), ("sky130_fd_pr__special_nfet_01v8", 360)]
+            .iter()
+            .map(|(model, w_nm)| DeviceKey { model: model.to_string(), w_nm: *w_nm, l_nm: 150 })
+            .collect();
         let runs = std::env::temp_dir().join(format!("taildelay-verify-tables-{}", std::process::id()));
         println!("building tables of {} devices", keys.len());
         let tables = build(&keys, &runs, true).unwrap();
         let report = verify_tables(&tables, &runs, true).unwrap();
         println!("{}", report.markdown());
         assert!(report.failures.is_empty(), "{:?}", report.failures);
-        assert_eq!(report.devices.len(), 2);
-        assert_eq!(report.rows.len(), 2 * (POINTS.len() * 6 + SHIFT_POINTS.len() * 3));
-
-        // require the tables themselves and the direction of delvto
-        for row in report.rows.iter().filter(|row| row.quantity != Quantity::ShiftedCurrent) {
-            assert!(row.passed(), "{} {} {} misses ngspice", row.device, row.point, row.quantity.name());
+        assert_eq!(report.devices.len(), 3);
+        let shift_rows = (1 + 1 + 3) * SHIFT_POINTS.len() * SIGMAS.len();
+        assert_eq!(report.rows.len(), 3 * (POINTS.len() * 6 + SHIFT_POINTS.len()) + shift_rows);
+        for row in &report.rows {
+            assert!(row.passed(), "{} {} {} misses ngspice by {:.2} of its bound", row.device, row.point, row.quantity.name(), row.ratio());
         }
-        assert!(
-            report.moves.iter().all(ShiftMove::ordered),
-            "delvto did not move ngspice's current as expected"
-        );
 
-        // List a shifted point that misses instead of failing, since the gate shift is a model of delvto and
-        // not delvto itself.
-        let misses: Vec<&Comparison> = report.rows.iter().filter(|row| !row.passed()).collect();
-        for miss in &misses {
-            println!(
-                "listed miss: {} {} at {:+.0} mV: table {:.4} µA, ngspice {:.4} µA, error {:.2} of its bound",
-                miss.device,
-                miss.point,
-                miss.shift * 1e3,
-                miss.table * 1e6,
-                miss.ngspice * 1e6,
-                miss.ratio()
-            );
+        println!("the plain gate shift, without the response tables, misses ngspice's delvto change somewhere");
+        let mut missed = 0;
+        for row in report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange) {
+            let (parameter, sigmas) = row.shift.unwrap();
+            if parameter != Parameter::Delvto {
+                continue;
+            }
+            let table = tables.tables.values().find(|table| table.key.label() == row.device).unwrap();
+            let bias = Bias { name: row.point, own: row.bias };
+            let sigma = mismatch::sigma(&table.key, parameter).unwrap();
+            let change = gate_current(table, &bias, sigmas * sigma) - gate_current(table, &bias, 0.0);
+            if (change - row.ngspice).abs() > row.bound {
+                missed += 1;
+            }
         }
-        assert_eq!(report.passed(), misses.is_empty());
-
-        println!("a flipped or doubled shift in the table misses ngspice");
-        for factor in [-1.0, 2.0] {
-            let missed = report
-                .rows
-                .iter()
-                .filter(|row| row.quantity == Quantity::ShiftedCurrent)
-                .filter(|row| {
-                    let table = tables.tables.values().find(|table| table.key.label() == row.device).unwrap();
-                    let bias = Bias {
-                        name: row.point,
-                        own: row.bias,
-                    };
-                    let wrong = table.evaluate(bias.terminals(table.polarity), Some(&gate_shift(factor * row.shift))).unwrap().current;
-                    (wrong - row.ngspice).abs() > row.bound
-                })
-                .count();
-            println!(
-                "  shift times {}: {} of {} shifted points miss",
-                factor,
-                missed,
-                4 * SHIFT_POINTS.len()
-            );
-            assert!(missed > 0);
-        }
+        println!("  {} delvto rows miss", missed);
+        assert!(missed > 0);
         std::fs::remove_dir_all(&runs).ok();
     }
 }
