@@ -2,4 +2,5 @@
 
 pub mod constraints;
 pub mod direct;
+pub mod sigma;
 pub mod tables;

@@ -1,0 +1,578 @@
+//! Sigma against the kit's own Monte Carlo
+
+use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF};
+use crate::arcs::run::Setup;
+use crate::measure::EdgeTiming;
+use crate::spice::pipe::Session;
+use crate::spice::wrdata::read_wrdata;
+use crate::verify::constraints::{ngspice_trial, trial_commands, LOAD, NEAR_HALF, TRIAL_FILE};
+use crate::verify::direct::measure_edge;
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::sync::Mutex;
+
+/// Per-sample bound: a share of ngspice's value or a floor, whichever is larger
+pub const SAMPLE_SHARE: f64 = 0.05;
+pub const SAMPLE_FLOOR: f64 = 2e-12;
+/// Sigma bound: a share of ngspice's sigma or a floor, whichever is larger
+pub const SIGMA_SHARE: f64 = 0.20;
+pub const SIGMA_FLOOR: f64 = 1e-12;
+
+/// The check's name in the list of open items
+pub const PENDING_CHECK: &str = "verify-sigma";
+
+/// Delay reference points sit between the table's transitions and loads
+pub const DELAY_SLEW: f64 = 77e-12;
+pub const DELAY_LOAD: f64 = 4.3e-15;
+/// Constraint reference points sit at the first midpoint of the constraint grid
+pub const RELATED_SLEW: f64 = 35.0e-12;
+pub const CONSTRAINED_SLEW: f64 = 35.0e-12;
+
+/// Where a reference point sits in its cell
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Place {
+    /// an output edge of the arc from `related`, at DELAY_SLEW and DELAY_LOAD
+    Delay { related: &'static str, rising: bool },
+    /// one edge of a constraint of the pin, at RELATED_SLEW and CONSTRAINED_SLEW
+    Constraint { pin: &'static str, timing_type: &'static str, rising: bool },
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ReferencePoint {
+    pub cell: &'static str,
+    pub place: Place,
+}
+
+impl ReferencePoint {
+    pub fn label(&self) -> String {
+        let edge = |rising: bool| if rising { "rise" } else { "fall" };
+        match self.place {
+            Place::Delay { related, rising } => format!("{} to output {}", related, edge(rising)),
+            Place::Constraint { pin, timing_type, rising } => format!("{} {} {}", pin, timing_type, edge(rising)),
+        }
+    }
+
+    /// The figures that the point gives, in order
+    pub fn figures(&self) -> &'static [Figure] {
+        match self.place {
+            Place::Delay { .. } => &[Figure::Delay, Figure::Slew],
+            Place::Constraint { .. } => &[Figure::Constraint],
+        }
+    }
+}
+
+const fn delay(cell: &'static str, related: &'static str, rising: bool) -> ReferencePoint {
+    ReferencePoint { cell, place: Place::Delay { related, rising } }
+}
+
+const fn constraint(cell: &'static str, pin: &'static str, timing_type: &'static str, rising: bool) -> ReferencePoint {
+    ReferencePoint { cell, place: Place::Constraint { pin, timing_type, rising } }
+}
+
+/// Every delay arc and edge of the two reference cells, and one point of each of their constraint kinds
+pub const REFERENCE: [ReferencePoint; 12] = [
+    delay("sky130_fd_sc_hd__dlxtn_1", "D", true),
+    delay("sky130_fd_sc_hd__dlxtn_1", "D", false),
+    delay("sky130_fd_sc_hd__dlxtn_1", "GATE_N", true),
+    delay("sky130_fd_sc_hd__dlxtn_1", "GATE_N", false),
+    constraint("sky130_fd_sc_hd__dlxtn_1", "D", "setup_rising", true),
+    constraint("sky130_fd_sc_hd__dlxtn_1", "D", "hold_rising", false),
+    constraint("sky130_fd_sc_hd__dlxtn_1", "GATE_N", "min_pulse_width", false),
+    delay("sky130_fd_sc_hd__dlclkp_1", "CLK", true),
+    delay("sky130_fd_sc_hd__dlclkp_1", "CLK", false),
+    constraint("sky130_fd_sc_hd__dlclkp_1", "GATE", "setup_rising", true),
+    constraint("sky130_fd_sc_hd__dlclkp_1", "GATE", "hold_rising", false),
+    constraint("sky130_fd_sc_hd__dlclkp_1", "CLK", "min_pulse_width", false),
+];
+
+/// A measured quantity of a reference point
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Figure {
+    Delay,
+    Slew,
+    Constraint,
+}
+
+impl Figure {
+    pub fn name(self) -> &'static str {
+        match self {
+            Figure::Delay => "delay",
+            Figure::Slew => "slew",
+            Figure::Constraint => "constraint",
+        }
+    }
+}
+
+/// The larger of a share of the reference and a floor
+pub fn bound(reference: f64, share: f64, floor: f64) -> f64 {
+    (share * reference.abs()).max(floor)
+}
+
+/// Sample standard deviation (n - 1); None under two values or with one that is not finite
+pub fn sigma(values: &[f64]) -> Option<f64> {
+    if values.len() < 2 || values.iter().any(|value| !value.is_finite()) {
+        return None;
+    }
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    let squares: f64 = values.iter().map(|value| (value - mean).powi(2)).sum();
+    Some((squares / (n - 1.0)).sqrt())
+}
+
+/// One side's value of one figure, or why there is none
+pub type Value = std::result::Result<f64, String>;
+
+/// One sample of one figure, from both sides
+#[derive(Clone, Debug, PartialEq)]
+pub struct SampleValue {
+    pub sample: usize,
+    pub solver: Value,
+    pub ngspice: Value,
+}
+
+impl SampleValue {
+    /// Error over bound; None where a side has no value
+    pub fn ratio(&self) -> Option<f64> {
+        match (&self.solver, &self.ngspice) {
+            (Ok(solver), Ok(ngspice)) => {
+                let ratio = (solver - ngspice).abs() / bound(*ngspice, SAMPLE_SHARE, SAMPLE_FLOOR);
+                Some(if ratio.is_nan() { f64::INFINITY } else { ratio })
+            }
+            _ => None,
+        }
+    }
+}
+
+/// One figure of one reference point: the nominal run and every sample from both sides
+#[derive(Clone, Debug, PartialEq)]
+pub struct FigureCheck {
+    pub cell: String,
+    pub point: String,
+    pub figure: Figure,
+    pub nominal: SampleValue,
+    pub samples: Vec<SampleValue>,
+}
+
+impl FigureCheck {
+    /// The sample of greatest error over bound; the first of equal ones
+    pub fn worst(&self) -> Option<&SampleValue> {
+        let mut worst: Option<&SampleValue> = None;
+        for sample in &self.samples {
+            let Some(ratio) = sample.ratio() else { continue };
+            if worst.and_then(SampleValue::ratio).is_none_or(|kept| ratio > kept) {
+                worst = Some(sample);
+            }
+        }
+        worst
+    }
+
+    fn side(&self, pick: impl Fn(&SampleValue) -> &Value) -> Option<Vec<f64>> {
+        self.samples.iter().map(|sample| pick(sample).as_ref().ok().copied()).collect()
+    }
+
+    /// Sigma of each side over every sample; None where any sample is missing
+    pub fn sigmas(&self) -> (Option<f64>, Option<f64>) {
+        (self.side(|sample| &sample.solver).and_then(|values| sigma(&values)), self.side(|sample| &sample.ngspice).and_then(|values| sigma(&values)))
+    }
+
+    /// Solver sigma over ngspice's
+    pub fn sigma_ratio(&self) -> Option<f64> {
+        match self.sigmas() {
+            (Some(solver), Some(ngspice)) if ngspice > 0.0 => Some(solver / ngspice),
+            _ => None,
+        }
+    }
+
+    /// Sigma error over its bound
+    pub fn sigma_error(&self) -> Option<f64> {
+        match self.sigmas() {
+            (Some(solver), Some(ngspice)) => Some((solver - ngspice).abs() / bound(ngspice, SIGMA_SHARE, SIGMA_FLOOR)),
+            _ => None,
+        }
+    }
+
+    /// Every reason the figure fails: a missing or failed run, a sample count short of `expected`, a
+    /// nominal or a sample outside its bound, or sigmas apart by more than theirs
+    pub fn failures(&self, expected: usize) -> Vec<String> {
+        let mut out = Vec::new();
+        let place = format!("{} {} {}", self.cell, self.point, self.figure.name());
+        for (what, value) in [("solver", &self.nominal.solver), ("ngspice", &self.nominal.ngspice)] {
+            if let Err(reason) = value {
+                out.push(format!("{} nominal: {} failed: {}", place, what, reason));
+            }
+        }
+        if let Some(ratio) = self.nominal.ratio() {
+            if ratio > 1.0 {
+                out.push(format!("{} nominal: {:.2} of its bound", place, ratio));
+            }
+        }
+        if self.samples.len() != expected {
+            out.push(format!("{}: {} samples of {}", place, self.samples.len(), expected));
+        }
+        let mut numbers: Vec<usize> = self.samples.iter().map(|sample| sample.sample).collect();
+        numbers.sort_unstable();
+        numbers.dedup();
+        if numbers.len() != self.samples.len() {
+            out.push(format!("{}: a sample appears twice", place));
+        }
+        for sample in &self.samples {
+            for (what, value) in [("solver", &sample.solver), ("ngspice", &sample.ngspice)] {
+                if let Err(reason) = value {
+                    out.push(format!("{} sample {}: {} failed: {}", place, sample.sample, what, reason));
+                }
+            }
+            if let Some(ratio) = sample.ratio() {
+                if ratio > 1.0 {
+                    out.push(format!("{} sample {}: {:.2} of its bound", place, sample.sample, ratio));
+                }
+            }
+        }
+        match self.sigma_error() {
+            Some(error) if error > 1.0 => out.push(format!("{}: sigmas apart by {:.2} of their bound", place, error)),
+            Some(_) => {}
+            None => out.push(format!("{}: no sigma on both sides", place)),
+        }
+        out
+    }
+}
+
+/// Every figure of every reference point of the run
+#[derive(Clone, Debug, Default)]
+pub struct SigmaReport {
+    pub figures: Vec<FigureCheck>,
+    pub samples: usize,
+    /// draws that the reference decks printed against those stored, and what differed
+    pub draws_compared: usize,
+    pub draw_failures: Vec<String>,
+    /// anything that could not run
+    pub failures: Vec<String>,
+    pub model_loads: usize,
+    pub seconds: f64,
+}
+
+impl SigmaReport {
+    pub fn problems(&self) -> Vec<String> {
+        let mut out = self.failures.clone();
+        out.extend(self.draw_failures.iter().cloned());
+        if self.figures.is_empty() {
+            out.push("the report has no figures".to_string());
+        }
+        if self.samples < 2 {
+            out.push(format!("{} samples are too few for a sigma", self.samples));
+        }
+        for figure in &self.figures {
+            out.extend(figure.failures(self.samples));
+        }
+        out
+    }
+
+    pub fn passed(&self) -> bool {
+        self.problems().is_empty()
+    }
+
+    pub fn markdown(&self) -> String {
+        let mut out = String::new();
+        let _ = writeln!(out, "# Sigma against the kit's Monte Carlo\n");
+        let _ = writeln!(
+            out,
+            "Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with `build/mc/draws.csv`. The check {}.\n",
+            self.samples,
+            self.model_loads,
+            self.seconds,
+            self.draws_compared,
+            if self.passed() { "passed" } else { "FAILED" }
+        );
+        let _ = writeln!(
+            out,
+            "Bounds: the nominal run and every sample within {:.0} % of ngspice or {:.0} ps, and the sigma (n - 1) of the solver's samples within {:.0} % of ngspice's or {:.0} ps. Delay points at {:.0} ps and {:.1} fF, constraint points at {:.0} ps on both pins.\n",
+            SAMPLE_SHARE * 100.0,
+            SAMPLE_FLOOR * 1e12,
+            SIGMA_SHARE * 100.0,
+            SIGMA_FLOOR * 1e12,
+            DELAY_SLEW * 1e12,
+            DELAY_LOAD * 1e15,
+            RELATED_SLEW * 1e12
+        );
+        let _ = writeln!(out, "| cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | result |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+        let ps = |value: &Value| value.as_ref().map(|v| format!("{:.3}", v * 1e12)).unwrap_or_else(|_| "failed".to_string());
+        let opt = |value: Option<f64>, scale: f64| value.map(|v| format!("{:.3}", v * scale)).unwrap_or_else(|| "-".to_string());
+        for figure in &self.figures {
+            let worst = figure.worst();
+            let (solver_sigma, ngspice_sigma) = figure.sigmas();
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                figure.cell.trim_start_matches("sky130_fd_sc_hd__"),
+                figure.point,
+                figure.figure.name(),
+                ps(&figure.nominal.solver),
+                ps(&figure.nominal.ngspice),
+                worst.map(|sample| sample.sample.to_string()).unwrap_or_else(|| "-".to_string()),
+                worst.map(|sample| ps(&sample.solver)).unwrap_or_else(|| "-".to_string()),
+                worst.map(|sample| ps(&sample.ngspice)).unwrap_or_else(|| "-".to_string()),
+                opt(worst.and_then(SampleValue::ratio), 1.0),
+                opt(solver_sigma, 1e12),
+                opt(ngspice_sigma, 1e12),
+                opt(figure.sigma_ratio(), 1.0),
+                if figure.failures(self.samples).is_empty() { "pass" } else { "FAIL" }
+            );
+        }
+        let problems = self.problems();
+        if !problems.is_empty() {
+            let _ = writeln!(out, "\n## Failures\n");
+            for problem in problems {
+                let _ = writeln!(out, "- {}", problem);
+            }
+        }
+        out
+    }
+}
+
+/// The shifts of ngspice's printed draws against the stored ones: every device and parameter within
+/// `slack`, and no device missing on either side
+pub fn compare_draws(cell: &str, sample: usize, printed: &crate::mismatch::Shifts, stored: &crate::mismatch::Shifts, slack: f64) -> Vec<String> {
+    let mut out = Vec::new();
+    for (device, shift) in printed {
+        let Some(kept) = stored.get(device) else {
+            out.push(format!("{} sample {}: {} is printed but not stored", cell, sample, device));
+            continue;
+        };
+        for (name, a, b) in [("delvto", shift.delvto, kept.delvto), ("voff", shift.voff, kept.voff), ("toxe", shift.toxe, kept.toxe)] {
+            if !((a - b).abs() <= slack) {
+                out.push(format!("{} sample {}: {} {} printed {:.9e}, stored {:.9e}", cell, sample, device, name, a, b));
+            }
+        }
+    }
+    for device in stored.keys().filter(|device| !printed.contains_key(*device)) {
+        out.push(format!("{} sample {}: {} is stored but not printed", cell, sample, device));
+    }
+    out
+}
+
+/// Delay and slew of one arc edge in an ngspice session whose deck is the trial deck of the same cell, with
+/// the measured output loaded by `load` for this run and the other outputs left at the trial load
+pub fn ngspice_edge(session: &Mutex<Session>, setup: &Setup, related: &str, rising: bool, slew: f64, load: f64) -> Result<EdgeTiming> {
+    let arc = setup
+        .spec
+        .arcs
+        .iter()
+        .find(|arc| arc.related == related)
+        .with_context(|| format!("{} has no arc from {}", setup.spec.name, related))?;
+    let plan = arc.plan(rising);
+    let stimulus = setup.stimulus(plan, slew);
+    let trial = TrialStimulus {
+        waves: stimulus.waves.clone(),
+        times: [stimulus.edge_time, stimulus.edge_time],
+        first_start: stimulus.edge_start,
+        last_end: stimulus.edge_end,
+    };
+    let output = arc.pin.to_lowercase();
+    let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
+    let path = session.folder().join(TRIAL_FILE);
+    match std::fs::remove_file(&path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("removing {}", path.display())),
+        _ => {}
+    }
+    session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(load)))?;
+    let ran = session.command(&trial_commands(setup, &trial)?);
+    session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(LOAD)))?;
+    ran?;
+    let waves = read_wrdata(&path)?;
+    measure_edge(&waves, &stimulus, &plan.edge.to_lowercase(), &output, rising, &setup.thresholds, setup.supply)
+        .with_context(|| format!("measuring {} {} in {}", setup.spec.name, arc.name(), path.display()))
+}
+
+/// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, each
+/// side state bracketed closely about `starts` (its nominal value) where given; the largest over the side
+/// states, and each state's value
+pub fn ngspice_constraint(
+    session: &Mutex<Session>,
+    setup: &Setup,
+    spec: &ConstraintSpec,
+    rising: bool,
+    related: f64,
+    constrained: f64,
+    starts: &[f64],
+) -> Result<(Bisection, Vec<f64>)> {
+    let events = spec.events(rising)?;
+    let slews = setup.event_slews(spec, &events, related, constrained);
+    let plans = spec.plans(rising);
+    if plans.is_empty() {
+        bail!("{} has no plan for that edge", spec.name());
+    }
+    let mut largest: Option<Bisection> = None;
+    let mut states = Vec::new();
+    for (state, plan) in plans.into_iter().enumerate() {
+        let rule = spec.rule_of(plan)?;
+        let runner = |stimulus: &TrialStimulus| {
+            let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
+            ngspice_trial(&mut session, setup, stimulus, &plan.output)
+        };
+        let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
+        let bisection = match starts.get(state) {
+            Some(value) => bisect_with(*value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
+            None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
+            None => bisect(0.0, |offset| judge.passes(offset))?,
+        };
+        states.push(bisection.value);
+        largest = Some(larger(largest, bisection));
+    }
+    Ok((largest.expect("at least one plan"), states))
+}
+
+/// The reference points of one cell, or an error naming a cell with none
+pub fn points_of(cell: &str) -> Result<Vec<ReferencePoint>> {
+    let points: Vec<ReferencePoint> = REFERENCE.iter().copied().filter(|point| point.cell == cell).collect();
+    if points.is_empty() {
+        bail!("{} is not a reference cell of verify sigma", cell);
+    }
+    Ok(points)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn value(solver: f64, ngspice: f64, sample: usize) -> SampleValue {
+        SampleValue { sample, solver: Ok(solver), ngspice: Ok(ngspice) }
+    }
+
+    /// A figure whose solver samples are ngspice's scaled about their mean
+    fn figure(ngspice: &[f64], scale: f64, offset: f64) -> FigureCheck {
+        let mean = ngspice.iter().sum::<f64>() / ngspice.len() as f64;
+        FigureCheck {
+            cell: "sky130_fd_sc_hd__dlxtn_1".to_string(),
+            point: "D to output rise".to_string(),
+            figure: Figure::Delay,
+            nominal: value(mean + offset, mean, 0),
+            samples: ngspice.iter().enumerate().map(|(k, v)| value(mean + scale * (v - mean) + offset, *v, k + 1)).collect(),
+        }
+    }
+
+    fn spread(count: usize, centre: f64, step: f64) -> Vec<f64> {
+        (0..count).map(|k| centre + step * (k as f64 - (count as f64 - 1.0) / 2.0)).collect()
+    }
+
+    #[test]
+    fn sigma_against_a_hand_calculation() {
+        // 1, 2, 3, 4 ps: mean 2.5, squares 5, over 3, root 1.2910 ps
+        let got = sigma(&[1e-12, 2e-12, 3e-12, 4e-12]).unwrap();
+        assert!((got - 1.290994449e-12).abs() < 1e-21, "{}", got);
+        assert!(sigma(&[1e-12]).is_none());
+        assert!(sigma(&[1e-12, f64::NAN]).is_none());
+    }
+
+    #[test]
+    fn sample_bound_just_inside_and_past() {
+        println!("share of ngspice's value above 40 ps, floor of 2 ps under it");
+        for (ngspice, limit) in [(200e-12, 10e-12), (20e-12, 2e-12), (-150e-12, 7.5e-12)] {
+            for sign in [1.0, -1.0] {
+                assert!(value(ngspice + sign * 0.999 * limit, ngspice, 1).ratio().unwrap() <= 1.0);
+                assert!(value(ngspice + sign * 1.001 * limit, ngspice, 1).ratio().unwrap() > 1.0);
+            }
+        }
+    }
+
+    #[test]
+    fn sigma_bound_just_inside_and_past() {
+        // ngspice sigma 10 ps: bound 2 ps, so solver sigma 11.99 ps passes and 12.01 ps fails
+        let ngspice = spread(100, 200e-12, 10e-12 / 29.011491975882016);
+        let base = sigma(&ngspice).unwrap();
+        println!("ngspice sigma {:.4} ps", base * 1e12);
+        for (scale, passes) in [(1.1999, true), (1.2001, false), (0.8001, true), (0.7999, false)] {
+            let check = figure(&ngspice, scale, 0.0);
+            let error = check.sigma_error().unwrap();
+            println!("  solver at {} times: {:.4} of the sigma bound", scale, error);
+            assert_eq!(error <= 1.0, passes);
+        }
+        println!("under 5 ps of sigma the 1 ps floor holds");
+        let narrow = spread(100, 200e-12, 2e-12 / 29.011491975882016);
+        assert!(figure(&narrow, 1.49, 0.0).sigma_error().unwrap() <= 1.0);
+        assert!(figure(&narrow, 1.51, 0.0).sigma_error().unwrap() > 1.0);
+    }
+
+    #[test]
+    fn worst_sample_in_either_order() {
+        let small = value(101e-12, 100e-12, 1);
+        let large = value(104e-12, 100e-12, 2);
+        let other = value(99.5e-12, 100e-12, 3);
+        for samples in [vec![small.clone(), large.clone(), other.clone()], vec![other.clone(), large.clone(), small.clone()]] {
+            let check = FigureCheck { samples, ..figure(&[1e-12, 2e-12], 1.0, 0.0) };
+            assert_eq!(check.worst().unwrap().sample, 2);
+        }
+        println!("a failed sample is no worst, and fails the figure");
+        let broken = SampleValue { sample: 4, solver: Err("Newton failed".to_string()), ngspice: Ok(1e-12) };
+        let check = FigureCheck { samples: vec![small.clone(), broken], ..figure(&[1e-12, 2e-12], 1.0, 0.0) };
+        assert_eq!(check.worst().unwrap().sample, 1);
+        assert!(check.failures(2).iter().any(|reason| reason.contains("Newton failed")));
+    }
+
+    #[test]
+    fn missing_samples_and_offsets_fail() {
+        let ngspice = spread(10, 200e-12, 1e-12);
+        let clean = figure(&ngspice, 1.0, 0.0);
+        assert!(clean.failures(10).is_empty(), "{:?}", clean.failures(10));
+        println!("one sample short fails");
+        let mut short = clean.clone();
+        short.samples.pop();
+        assert!(!short.failures(10).is_empty());
+        println!("a sample twice fails");
+        let mut twice = clean.clone();
+        twice.samples[1].sample = 1;
+        assert!(!twice.failures(10).is_empty());
+        println!("bounds run from 9.775 ps to 10.225 ps: 10.3 ps fails every sample and the nominal, 9.7 ps none");
+        let past = figure(&ngspice, 1.0, 10.3e-12);
+        assert!(past.failures(10).len() >= 11);
+        let inside = figure(&ngspice, 1.0, 9.7e-12);
+        assert!(inside.failures(10).is_empty(), "{:?}", inside.failures(10));
+        println!("a report with no figures or too few samples fails");
+        assert!(!SigmaReport::default().passed());
+        let report = SigmaReport { figures: vec![clean.clone()], samples: 10, ..Default::default() };
+        assert!(report.passed());
+        let markdown = report.markdown();
+        assert!(markdown.contains("| dlxtn_1 | D to output rise | delay |"), "{}", markdown);
+    }
+
+    #[test]
+    fn printed_draws_must_match_the_stored() {
+        use crate::mismatch::{Shift, Shifts};
+        let stored: Shifts = [("X0".to_string(), Shift { delvto: 0.01, voff: 0.0, toxe: 0.0 }), ("X16".to_string(), Shift { delvto: 0.002, voff: -0.03, toxe: 0.01 })].into_iter().collect();
+        assert!(compare_draws("c", 1, &stored, &stored, 1e-6).is_empty());
+        let mut moved = stored.clone();
+        moved.get_mut("X16").unwrap().voff += 1.1e-6;
+        assert_eq!(compare_draws("c", 1, &moved, &stored, 1e-6).len(), 1);
+        let mut fewer = stored.clone();
+        fewer.remove("X0");
+        assert_eq!(compare_draws("c", 1, &fewer, &stored, 1e-6).len(), 1);
+        assert_eq!(compare_draws("c", 1, &stored, &fewer, 1e-6).len(), 1);
+    }
+
+    #[test]
+    fn reference_points_name_real_arcs_and_constraints() {
+        for cell in ["dlxtn_1", "dlclkp_1"] {
+            let spec = crate::arcs::default_cells(&[cell.to_string()]).unwrap().remove(0);
+            let points = points_of(&spec.name).unwrap();
+            println!("{}: {} reference points", spec.name, points.len());
+            let mut kinds = std::collections::BTreeSet::new();
+            for point in points {
+                match point.place {
+                    Place::Delay { related, rising } => {
+                        let arc = spec.arcs.iter().find(|arc| arc.related == related).unwrap();
+                        let _ = arc.plan(rising);
+                    }
+                    Place::Constraint { pin, timing_type, rising } => {
+                        let found = spec.constraints.iter().find(|c| c.pin == pin && c.timing_type == timing_type).unwrap();
+                        assert!(found.plan(rising).is_some());
+                        kinds.insert(timing_type);
+                    }
+                }
+            }
+            assert_eq!(kinds.len(), 3, "setup, hold and pulse width");
+            let edges = spec.arcs.iter().map(|arc| arc.rise.is_some() as usize + arc.fall.is_some() as usize).sum::<usize>();
+            let delays = REFERENCE.iter().filter(|point| point.cell == spec.name && matches!(point.place, Place::Delay { .. })).count();
+            assert_eq!(delays, edges, "every delay arc and edge");
+        }
+        assert!(points_of("sky130_fd_sc_hd__nokit_1").is_err());
+    }
+}
