@@ -412,14 +412,14 @@ impl<'a> Setup<'a> {
     }
 
     /// Run one trial and return the output's trace from the first event on
-    pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64) -> Result<Trace> {
+    pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64, variation: &Variation) -> Result<Trace> {
         let drives = self.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
-        let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, &Variation::nominal())?;
+        let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, variation)?;
         let out_node = circuit.node(output)?;
         let held = self.held_nodes(&circuit)?;
-        // settle once for every trial of a plan, then run the events from the saved state
-        let prefix = self.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.first_start)?;
+        // settle once for every trial of a plan and sample, then run the events from the saved state
+        let prefix = self.prefix(&circuit, &drives, &loads, variation, stimulus.first_start)?;
         let at_start = &prefix.at_start;
         let mut trace = Trace::default();
         transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
@@ -483,6 +483,22 @@ impl<'a> Setup<'a> {
 
     /// The least passing offset at one pair of slews, the largest over the side states
     pub fn constraint_point(&self, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, load: f64) -> Result<PointResult> {
+        self.constraint_sample(spec, rising, related, constrained, load, &Variation::nominal(), None)
+    }
+
+    /// The same point for one mismatch sample: every trial carries the sample's shifts, and with `nominal`,
+    /// the nominal value of each side state at this point, each state's bracket starts about its own value
+    #[allow(clippy::too_many_arguments)]
+    pub fn constraint_sample(
+        &self,
+        spec: &ConstraintSpec,
+        rising: bool,
+        related: f64,
+        constrained: f64,
+        load: f64,
+        variation: &Variation,
+        nominal: Option<&[f64]>,
+    ) -> Result<PointResult> {
         let events = spec.events(rising)?;
         let slews = self.event_slews(spec, &events, related, constrained);
         let mut worst: Option<PointResult> = None;
@@ -502,9 +518,13 @@ impl<'a> Setup<'a> {
                 constrained * 1e12
             );
             let rule = spec.rule_of(plan)?;
-            let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load);
+            let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load, variation);
             let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?;
-            let start = if spec.kind()? == Kind::Pulse { judge.shortest + BRACKET_HALF } else { 0.0 };
+            let start = match nominal {
+                Some(values) => *values.get(state).with_context(|| format!("{}: no nominal value to start from", place))?,
+                None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
+                None => 0.0,
+            };
             let bisection = bisect(start, |offset| judge.passes(offset)).with_context(|| place.clone())?;
             let found = PointResult {
                 related_slew: related,
@@ -809,11 +829,11 @@ mod design_review {
         let setup = cell(fixture, "dlclkp_1");
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
         let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
-        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
         let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, edges, 2e-15).unwrap();
         for (offset, wanted) in [(111e-12, false), (116e-12, true)] {
             let stimulus = setup.trial_stimulus(plan, &events, edges, offset).unwrap();
-            let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+            let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
             let verdict = judge.verdict(&stimulus, &trace);
             println!("GATE falls {:.0} ps before CLK: {} (GCLK ends at {:.3} V)", offset * 1e12, verdict.reason, trace.volts.last().unwrap());
             assert_eq!(verdict.pass, wanted);
@@ -848,7 +868,7 @@ mod design_review {
         for rising in [true, false] {
             let point = setup.constraint_point(spec, rising, 122.47e-12, 122.47e-12, 0.5e-15).unwrap();
             let events = spec.events(rising).unwrap();
-            let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "Q", 0.5e-15);
+            let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "Q", 0.5e-15, &Variation::nominal());
             let judge = JudgeSetup::new(&setup, &runner, spec, spec.plan(rising).unwrap(), &events, spec.rule(rising).unwrap(), [122.47e-12; 2], 0.5e-15).unwrap();
             println!(
                 "D {} setup {:.2} ps after {} trials, {} widenings; reference D to Q {:.2} ps",
@@ -871,10 +891,10 @@ mod design_review {
         let setup = cell(fixture, "dlclkp_1");
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
         let (plan, events, rule) = (spec.plan(true).unwrap(), spec.events(true).unwrap(), spec.rule(true).unwrap());
-        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
         let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
         let stimulus = setup.trial_stimulus(plan, &events, [50e-12; 2], 300e-12).unwrap();
-        let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+        let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
         let verdict = judge.verdict(&stimulus, &trace);
         println!("GATE 300 ps before CLK: {} (reference CLK to GCLK {:.1} ps)", verdict.reason, judge.reference.unwrap() * 1e12);
         assert!(verdict.pass);
@@ -890,14 +910,14 @@ mod design_review {
         let setup = cell(fixture, "dlclkp_1");
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "hold_rising").unwrap();
         let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
-        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15);
+        let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
         let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
         let edge = bisect(0.0, |offset| judge.passes(offset)).unwrap();
         let mut found = None;
         for step in 0..40 {
             let offset = edge.failing - step as f64 * 0.5e-12;
             let stimulus = setup.trial_stimulus(plan, &events, [50e-12; 2], offset).unwrap();
-            let trace = setup.trial(&stimulus, "GCLK", 2e-15).unwrap();
+            let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
             let verdict = judge.verdict(&stimulus, &trace);
             let kept = (trace.volts.last().unwrap() - setup.supply).abs() < 0.1 * setup.supply;
             if !verdict.pass && kept && verdict.reason.contains("times the reference") {
