@@ -57,13 +57,13 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R9
      - A failed sample or fit has no defined effect.
      - medium to high
-     - A failure is stored with its reason and fails the point. In the solver a run that hits a limit or fails to converge returns an error naming the cell, arc, edge, slew, load and time, and records nothing. The statistics side is not built yet.
-     - ``characterise`` stops on the first failed point; pending (``own:statistics``).
+     - A failure is stored with its reason and fails the point. In the solver a run that hits a limit or fails to converge returns an error naming the cell, arc, edge, slew, load and time, and records nothing. A failed sample run is kept in the raw samples with its reason and no value, marks its point failed, and makes ``characterise --samples`` end with an error that counts the failed runs. The statistics side is not built yet.
+     - ``characterise`` stops on the first failed point; ``failed_run_is_kept_with_its_reason`` in ``src/samples/mod.rs``; pending (``own:statistics``).
    * - R10
      - Mismatch budget 12 times too small.
      - medium
-     - Budgets are counted in runs and multiplied by measured times. The solver's time per transient is measured in ``doc/benchmark.md``. The mismatch run is not built yet.
-     - ``doc/benchmark.md``; pending (``own:mismatch:samples``).
+     - Budgets are counted in runs and multiplied by measured times. The solver's time per transient is measured in ``doc/benchmark.md``, and the sample stage reports the wall and CPU time of each run in ``build/reports/samples_tt.md``.
+     - ``doc/benchmark.md``; ``build/reports/samples_tt.md``; pending (``own:mismatch:samples``).
    * - R11
      - CI runs past 60 minutes on 2 cores.
      - medium

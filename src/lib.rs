@@ -10,6 +10,7 @@ pub mod measure;
 pub mod mismatch;
 pub mod netlist;
 pub mod pending;
+pub mod samples;
 pub mod solver;
 pub mod spice;
 pub mod verify;

@@ -11,6 +11,8 @@ use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
+use taildelay::samples::draws::read_draws;
+use taildelay::samples::{characterise_samples, check_nominal, report, CellSamples, Kind, Points};
 
 #[derive(Parser)]
 #[command(name = "taildelay", about = "Mismatch characterisation of sky130 latches, clock gates and scan flops")]
@@ -32,10 +34,19 @@ enum Action {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
     },
-    /// Nominal delay and slew tables and pin capacitances
+    /// Nominal delay and slew tables and pin capacitances, then mismatch samples where asked for
     Characterise {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// mismatch samples per table point, the first ones of the draws file
+        #[arg(long)]
+        samples: Option<usize>,
+        /// table points the samples run at: all, or ci for the first, middle and last index of each axis
+        #[arg(long, default_value = "all", requires = "samples")]
+        points: Points,
+        /// draws file (default: BUILD/mc/draws.csv)
+        #[arg(long, requires = "samples")]
+        draws: Option<PathBuf>,
     },
     /// Write the Liberty file from the stored results
     Liberty {
@@ -175,6 +186,71 @@ fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
     Ok(())
 }
 
+/// Mismatch samples of the selected cells about their nominal results, stored or run first
+fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points, draws_path: &Path, jobs: Option<usize>) -> Result<()> {
+    // read every cell's samples before any run
+    let draws = read_draws(draws_path)?;
+    let samples = context.cells.iter().map(|cell| draws.samples(cell, count)).collect::<Result<Vec<_>>>()?;
+    eprintln!("samples: {} samples of {} cells from {}", count, context.cells.len(), draws_path.display());
+
+    let set = tables(build_folder, context)?;
+    let results_folder = build_folder.join("results/tt");
+    let samples_folder = build_folder.join("mc/samples");
+    let mut done: Vec<CellSamples> = Vec::new();
+    for ((spec, cell), cell_samples) in context.specs.iter().zip(&context.cells).zip(&samples) {
+        let setup = Setup::new(spec, cell, &set, &context.header);
+
+        // take the stored nominal results where they match, else run them first
+        let stored = load(&results_folder, &spec.name).and_then(|stored| check_nominal(&setup, &stored).map(|_| stored));
+        let nominal = match stored {
+            Ok(stored) => {
+                eprintln!("samples: {} nominal from {}", spec.name, results_folder.display());
+                stored
+            }
+            Err(reason) => {
+                eprintln!("samples: {} nominal runs first ({:#})", spec.name, reason);
+                let result = characterise_cell(&setup, true)?;
+                store(&result, &results_folder)?;
+                result
+            }
+        };
+
+        eprintln!("samples: {} {} samples at {} points", spec.name, cell_samples.len(), points.name());
+        let result = characterise_samples(&setup, &nominal, cell_samples, points, true)?;
+        let path = report::write_csv(&result, &samples_folder)?;
+        eprintln!("samples: {} raw samples in {}", spec.name, path.display());
+        done.push(result);
+    }
+
+    // report the counts and the time per sample of a point
+    let cells: Vec<&CellSamples> = done.iter().collect();
+    let folder = build_folder.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join("samples_tt.md");
+    std::fs::write(&path, report::markdown(&cells, jobs))?;
+    for kind in [Kind::Delay, Kind::Constraint] {
+        match report::run_times(&cells, kind) {
+            Some(times) => eprintln!(
+                "samples: {} point, per sample: wall {:.2} ms mean, {:.2} ms median; CPU {:.2} ms mean, {:.2} ms median ({} runs)",
+                kind.name(),
+                times.wall_mean * 1e3,
+                times.wall_median * 1e3,
+                times.cpu_mean * 1e3,
+                times.cpu_median * 1e3,
+                times.runs - times.failed
+            ),
+            None => eprintln!("samples: {} point: no run finished", kind.name()),
+        }
+    }
+    eprintln!("samples: report in {}", path.display());
+    let failed: usize = done.iter().map(CellSamples::failed_runs).sum();
+    if failed > 0 {
+        let points: usize = done.iter().map(CellSamples::failed_points).sum();
+        bail!("{} sample runs failed, failing {} points; see {}", failed, points, path.display());
+    }
+    Ok(())
+}
+
 fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
     let results_folder = build_folder.join("results/tt");
     let mut cells = Vec::new();
@@ -216,10 +292,15 @@ fn main() -> Result<()> {
             let set = tables(&command.build, &context)?;
             eprintln!("tables: {} devices, key {}", set.tables.len(), set.key);
         }
-        Action::Characterise { cells } => {
+        Action::Characterise { cells, samples: None, .. } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
             characterise(&command.build, &context, &set)?;
+        }
+        Action::Characterise { cells, samples: Some(count), points, draws } => {
+            let context = prepare(cells)?;
+            let draws = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
+            sample(&command.build, &context, *count, *points, &draws, command.jobs)?;
         }
         Action::Liberty { cells } => {
             let context = prepare(cells)?;

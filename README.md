@@ -29,7 +29,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | command | does |
 |---|---|
 | `taildelay tables` | tabulates every unique device of the selected cells in one ngspice deck |
-| `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/` |
+| `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well |
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the threshold shift against `delvto` |
@@ -74,6 +74,16 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 | dlclkp_1 CLK low pulse | fall | pushout of the following CLK rise to GCLK |
 
 A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
+
+## Mismatch samples
+
+`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. Each sample's shifts are prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, and its bracket starts about the nominal value of that state at that point. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point.
+
+The draws file has the header `cell,sample,device,parameter,shift` and one row for each drawn parameter of each device in each sample, with samples numbered from 1. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row stops the command before any run. This reader stands in for the one that `taildelay draws` will bring.
+
+The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
+
+In five runs of `taildelay characterise --samples 3 --cells dlxtn_1 --points ci --jobs 3` on three hand-made samples within two sigma, while other jobs shared the machine, a sample of a delay point took 12.9 to 16.6 ms (median of 108 runs) and a sample of a constraint point 214 to 294 ms (median of 117 runs), with CPU time within 3 % of wall time.
 
 ## Device tables
 
