@@ -1,8 +1,8 @@
 * taildelay constraint trial
-.lib "{{models}}" tt
+.lib "{{models}}" {{section}}
 .temp 25
 .include "{{netlist}}"
-.options klu method=gear reltol=1e-4 chgtol=1e-16
+.options klu method=gear reltol=1e-4 chgtol=1e-16{{seed}}
 
 * cell under test
 xdut {{ports}} {{cell}}

@@ -5,7 +5,9 @@ use crate::arcs::grid::geometric;
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
 use crate::measure::Trace;
-use super::direct::{cell_values, check_wave, trace};
+use super::direct::{check_wave, netlist_values, trace};
+use crate::arcs::CellSpec;
+use crate::netlist::Cell;
 use crate::spice::deck::{number, render, CONSTRAINT_TRIAL, STEP};
 use crate::spice::wrdata::{parse_wrdata, Waves};
 use crate::spice::pipe::Session;
@@ -109,15 +111,14 @@ pub fn table_numbers(cell: &str, tables: &[(Kind, bool)]) -> Vec<usize> {
 }
 
 /// The held nodes, then the inputs
-fn saved_nodes(setup: &Setup) -> Vec<String> {
-    let mut nodes = held_nodes(setup);
-    nodes.extend(setup.spec.inputs().iter().map(|pin| pin.to_lowercase()));
+fn saved_nodes(spec: &CellSpec) -> Vec<String> {
+    let mut nodes = held_nodes(spec);
+    nodes.extend(spec.inputs().iter().map(|pin| pin.to_lowercase()));
     nodes
 }
 
 /// Outputs and storage nodes, which must sit at a rail when the first event starts
-fn held_nodes(setup: &Setup) -> Vec<String> {
-    let spec = setup.spec;
+fn held_nodes(spec: &CellSpec) -> Vec<String> {
     spec.outputs()
         .iter()
         .map(|pin| pin.to_lowercase())
@@ -125,32 +126,45 @@ fn held_nodes(setup: &Setup) -> Vec<String> {
         .collect()
 }
 
+/// Section of the model library that the trials load
+pub const TRIAL_SECTION: &str = "tt";
+
 /// The cell with every input on a PWL stub and `load` on every output
 pub fn trial_deck(setup: &Setup, load: f64) -> Result<String> {
-    let spec = setup.spec;
-    let ports = &setup.cell.ports;
+    trial_deck_at(setup.spec, setup.cell, setup.supply, load, TRIAL_SECTION, None)
+}
+
+/// The trial deck on another section of the model library, with the seed of the kit's Monte Carlo if given.
+/// With section `tt` and no seed it is `trial_deck`, word for word.
+pub fn trial_deck_at(spec: &CellSpec, cell: &Cell, supply: f64, load: f64, section: &str, seed: Option<u64>) -> Result<String> {
+    let ports = &cell.ports;
     if !(load > 0.0) {
         bail!("load {:e} F is not a capacitance", load);
+    }
+    if section.is_empty() || !section.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("'{}' is not a section name", section);
     }
 
     // check the ports against the description
     let pins: Vec<&str> = spec.inputs().into_iter().chain(spec.outputs()).collect();
     for port in ports {
         if !["VPWR", "VPB", "VGND", "VNB"].contains(&port.as_str()) && !pins.contains(&port.as_str()) {
-            bail!("port {} of {} is neither a supply nor a described pin", port, setup.cell.name);
+            bail!("port {} of {} is neither a supply nor a described pin", port, cell.name);
         }
     }
     for pin in pins.iter().copied().chain(["VPWR", "VPB", "VGND", "VNB"]) {
         if !ports.iter().any(|port| port == pin) {
-            bail!("{} is not a port of {}", pin, setup.cell.name);
+            bail!("{} is not a port of {}", pin, cell.name);
         }
     }
 
     let sources: Vec<String> = spec.inputs().iter().map(|pin| format!("vin_{0} {0} 0 pwl(0 0)", pin.to_lowercase())).collect();
     let loads: Vec<String> = spec.outputs().iter().map(|pin| format!("cload_{0} {0} 0 {1}", pin.to_lowercase(), number(load))).collect();
-    let saves: Vec<String> = saved_nodes(setup).iter().map(|node| format!("v({})", node)).collect();
-    let mut values = cell_values(setup)?;
-    values.insert("supply", number(setup.supply));
+    let saves: Vec<String> = saved_nodes(spec).iter().map(|node| format!("v({})", node)).collect();
+    let mut values = netlist_values(cell)?;
+    values.insert("section", section.to_string());
+    values.insert("seed", seed.map(|seed| format!(" seed={}", seed)).unwrap_or_default());
+    values.insert("supply", number(supply));
     values.insert("sources", sources.join("\n"));
     values.insert("loads", loads.join("\n"));
     values.insert("saves", saves.join(" "));
@@ -174,7 +188,7 @@ pub fn trial_commands(setup: &Setup, stimulus: &TrialStimulus) -> Result<String>
         let points: Vec<String> = wave.points.iter().map(|(time, volts)| format!("{:e} {:e}", time, volts)).collect();
         let _ = writeln!(text, "alter @vin_{}[pwl] = [ {} ]", pin.to_lowercase(), points.join(" "));
     }
-    let saves: Vec<String> = saved_nodes(setup).iter().map(|node| format!("v({})", node)).collect();
+    let saves: Vec<String> = saved_nodes(setup.spec).iter().map(|node| format!("v({})", node)).collect();
     let _ = writeln!(text, "set wr_singlescale\nset wr_vecnames");
     let _ = writeln!(text, "tran {} {} 0 {}", number(STEP), number(stop_time(stimulus)), number(MAX_STEP));
     let _ = writeln!(text, "wrdata {} {}", TRIAL_FILE, saves.join(" "));
@@ -225,7 +239,7 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
         _ => {}
     }
     session.command(&trial_commands(setup, stimulus)?)?;
-    read_trial_file(&path, stimulus, output, &held_nodes(setup), setup.supply)
+    read_trial_file(&path, stimulus, output, &held_nodes(setup.spec), setup.supply)
 }
 
 /// `read_trial` on a wrdata file

@@ -2,6 +2,7 @@
 
 use crate::arcs::run::{Setup, Stimulus, DRIFT_WINDOW};
 use crate::measure::{edge_timing, EdgeTiming, Thresholds, Trace};
+use crate::netlist::Cell;
 use crate::solver::Waveform;
 use crate::spice::deck::{number, render, ARC_TRAN, STEP};
 use crate::spice::runner::model_library;
@@ -18,6 +19,11 @@ const GROUND_PORTS: [&str; 2] = ["VGND", "VNB"];
 
 /// The values every deck of one cell fills in: the model library, the kit's netlist, the ports and the cell
 pub fn cell_values(setup: &Setup) -> Result<BTreeMap<&'static str, String>> {
+    netlist_values(setup.cell)
+}
+
+/// `cell_values` of a cell alone, for decks that need no device tables
+pub fn netlist_values(cell: &Cell) -> Result<BTreeMap<&'static str, String>> {
     let netlist = crate::kit::cell_spice()?;
     if !netlist.is_file() {
         bail!("kit cell netlist {} is missing", netlist.display());
@@ -25,8 +31,8 @@ pub fn cell_values(setup: &Setup) -> Result<BTreeMap<&'static str, String>> {
     let mut values = BTreeMap::new();
     values.insert("models", model_library()?.display().to_string());
     values.insert("netlist", netlist.display().to_string());
-    values.insert("ports", setup.cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
-    values.insert("cell", setup.cell.name.clone());
+    values.insert("ports", cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
+    values.insert("cell", cell.name.clone());
     Ok(values)
 }
 
