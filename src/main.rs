@@ -9,6 +9,7 @@ use taildelay::characterise::{characterise_cell, liberty_cell, load, store, Cell
 use taildelay::device::table::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
+use taildelay::mismatch::draws::{report as draw_report, run_draws, write_draws};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
 
@@ -51,6 +52,14 @@ enum Action {
     Bench {
         #[arg(long, default_value_t = 5)]
         repeats: usize,
+    },
+    /// Mismatch shifts of every device, drawn by the kit's Monte Carlo in ngspice
+    Draws {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// samples per cell, 1 to 999
+        #[arg(long)]
+        samples: usize,
     },
     /// The project's own comparisons against ngspice
     Verify {
@@ -189,6 +198,25 @@ fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
     Ok(path)
 }
 
+fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> {
+    let selected: Vec<(&CellSpec, &Cell)> = context.specs.iter().zip(&context.cells).collect();
+    let run = run_draws(&selected, context.header.nom_voltage, samples, &build_folder.join("runs/draws"), true)?;
+
+    // write the shifts and the report
+    let path = build_folder.join("mc/draws.csv");
+    write_draws(&path, &run.draws, &context.cells)?;
+    let report_path = build_folder.join("reports/draws_tt.md");
+    taildelay::spice::cache::write_atomic(&report_path, draw_report(&run.draws, &context.cells, &run.times)?.as_bytes())?;
+
+    let seconds: Vec<f64> = run.times.iter().map(|time| time.seconds).collect();
+    let least = seconds.iter().copied().fold(f64::INFINITY, f64::min);
+    let most = seconds.iter().copied().fold(0.0, f64::max);
+    let mean = seconds.iter().sum::<f64>() / seconds.len().max(1) as f64;
+    eprintln!("draws: {} decks, {:.1} to {:.1} s a deck, {:.1} s on average", seconds.len(), least, most, mean);
+    eprintln!("draws: {} samples written to {}, report in {}", run.draws.len(), path.display(), report_path.display());
+    Ok(())
+}
+
 fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
     let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
     let folder = build_folder.join("reports");
@@ -245,6 +273,10 @@ fn main() -> Result<()> {
             let (slew, load) = taildelay::bench::middle_point(spec);
             let report = taildelay::bench::benchmark(&setup, arc, true, slew, load, &command.build.join("runs"), *repeats)?;
             println!("{}", report.markdown());
+        }
+        Action::Draws { cells, samples } => {
+            let context = prepare(cells)?;
+            draws(&command.build, &context, *samples)?;
         }
         Action::Verify { what } => match what {
             Verify::Tables { cells } => {

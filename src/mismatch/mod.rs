@@ -1,6 +1,8 @@
 //! Mismatch: the parameters that the kit's Monte Carlo draws per device, their sigmas, and the shifts of
 //! one sample
 
+pub mod draws;
+
 use crate::netlist::DeviceKey;
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;

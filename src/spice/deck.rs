@@ -8,6 +8,7 @@ pub const OP_CHECK: &str = include_str!("../../decks/op_check.sp");
 pub const ARC_TRAN: &str = include_str!("../../decks/arc_tran.sp");
 pub const CONSTRAINT_TRIAL: &str = include_str!("../../decks/constraint_trial.sp");
 pub const RESPONSE_SWEEP: &str = include_str!("../../decks/response_sweep.sp");
+pub const DRAW_PRINT: &str = include_str!("../../decks/draw_print.sp");
 
 /// Step argument of every ngspice `tran`
 pub const STEP: f64 = 1e-12;

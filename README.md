@@ -34,6 +34,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay run` | all three for the default cells |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the threshold shift against `delvto` |
 | `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table, spread over the intervals of each axis; `--all` for every point) |
+| `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
 Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache.
