@@ -1,5 +1,7 @@
 //! Drawn mismatch parameters and shifts
 
+pub mod draws;
+
 use crate::netlist::DeviceKey;
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
