@@ -9,10 +9,9 @@ use taildelay::characterise::{characterise_cell, liberty_cell, load, store, Cell
 use taildelay::device::table::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
-use taildelay::mismatch::draws::{report as draw_report, run_draws, write_draws};
+use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
-use taildelay::samples::draws::read_draws;
 use taildelay::samples::{characterise_samples, check_nominal, report, CellSamples, Kind, Points};
 
 #[derive(Parser)]
@@ -93,6 +92,19 @@ enum Verify {
         /// every unseen point, not one a table
         #[arg(long)]
         all: bool,
+    },
+    /// The solver against the kit's own Monte Carlo, sample by sample on the same draws, at the reference
+    /// points of dlxtn_1 and dlclkp_1
+    Sigma {
+        /// reference cells (default: both)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// samples, the first ones of the draws file
+        #[arg(long)]
+        samples: usize,
+        /// draws file that the decks' printed draws must match (default: BUILD/mc/draws.csv)
+        #[arg(long)]
+        draws: Option<PathBuf>,
     },
 }
 
@@ -199,7 +211,7 @@ fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
 fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points, draws_path: &Path, jobs: Option<usize>) -> Result<()> {
     // read every cell's samples before any run
     let draws = read_draws(draws_path)?;
-    let samples = context.cells.iter().map(|cell| draws.samples(cell, count)).collect::<Result<Vec<_>>>()?;
+    let samples = context.cells.iter().map(|cell| cell_samples(&draws, cell, count)).collect::<Result<Vec<_>>>()?;
     eprintln!("samples: {} samples of {} cells from {}", count, context.cells.len(), draws_path.display());
 
     let set = tables(build_folder, context)?;
@@ -387,6 +399,32 @@ fn main() -> Result<()> {
                     bail!("verify constraints failed; see {}", folder.join("verify_constraints.md").display());
                 }
                 eprintln!("verify constraints: every compared point within 5 % or 2 ps of ngspice");
+            }
+            Verify::Sigma { cells, samples, draws } => {
+                let names = if cells.is_empty() { vec!["dlxtn_1".to_string(), "dlclkp_1".to_string()] } else { cells.clone() };
+                let context = prepare(&names)?;
+                let draws_path = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
+                let stored = read_draws(&draws_path)?;
+                let set = tables(&command.build, &context)?;
+                let folder = command.build.join("reports");
+                std::fs::create_dir_all(&folder)?;
+                let mut failed = Vec::new();
+                let mut text = String::new();
+                for (spec, cell) in context.specs.iter().zip(&context.cells) {
+                    let setup = Setup::new(spec, cell, &set, &context.header);
+                    let report = taildelay::verify::sigma::verify_sigma(&setup, *samples, &stored, &command.build.join("runs"), true)?;
+                    text.push_str(&report.markdown());
+                    text.push('\n');
+                    println!("{}", report.markdown());
+                    let problems = report.problems();
+                    eprintln!("verify sigma: {} in {:.0} s, {} problems", spec.name, report.seconds, problems.len());
+                    failed.extend(problems);
+                }
+                std::fs::write(folder.join("verify_sigma_tt.md"), text)?;
+                if !failed.is_empty() {
+                    bail!("verify sigma failed; see {}:\n  {}", folder.join("verify_sigma_tt.md").display(), failed.join("\n  "));
+                }
+                eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice");
             }
         },
     }

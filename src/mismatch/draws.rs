@@ -392,6 +392,18 @@ pub fn read_draws(path: &Path) -> Result<Draws> {
     parse_draws(&text, &cells).with_context(|| format!("in {}", path.display()))
 }
 
+/// The shifts of samples 1 to `count` of one cell; a missing sample is an error
+pub fn cell_samples(draws: &Draws, cell: &Cell, count: usize) -> Result<Vec<(usize, Shifts)>> {
+    (1..=count)
+        .map(|sample| {
+            draws
+                .get(&(cell.name.clone(), sample))
+                .map(|shifts| (sample, shifts.clone()))
+                .with_context(|| format!("the draws hold no sample {} of {}; run taildelay draws with --samples {} first", sample, cell.name, count))
+        })
+        .collect()
+}
+
 /// Count, mean and sample sigma of the shifts per model, size and parameter, beside the kit's sigma
 pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<String> {
     let mut groups: BTreeMap<(DeviceKey, Parameter), Vec<f64>> = BTreeMap::new();
@@ -549,6 +561,19 @@ mod tests {
             println!("{}: {:#}", what, result.as_ref().err().unwrap());
             assert!(result.is_err());
         }
+    }
+
+    #[test]
+    fn cell_samples_need_every_sample() {
+        let cell = Cell { name: "sky130_fd_sc_hd__dlxtn_1".to_string(), ports: Vec::new(), devices: Vec::new(), file: std::path::PathBuf::new() };
+        let mut draws = Draws::new();
+        for sample in [1, 2, 4] {
+            draws.insert((cell.name.clone(), sample), Shifts::new());
+        }
+        assert_eq!(cell_samples(&draws, &cell, 2).unwrap().len(), 2);
+        let error = cell_samples(&draws, &cell, 4).unwrap_err();
+        println!("{}", error);
+        assert!(error.to_string().contains("no sample 3"));
     }
 
     #[test]

@@ -1,6 +1,5 @@
 //! Mismatch samples at table points
 
-pub mod draws;
 pub mod report;
 
 use crate::arcs::constraint::{ConstraintSpec, Kind as ConstraintKind};

@@ -2,6 +2,13 @@
 
 use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF};
 use crate::arcs::run::Setup;
+use crate::mismatch::draws::{draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
+use crate::mismatch::Shifts;
+use crate::solver::Variation;
+use rayon::prelude::*;
+use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
 use crate::measure::EdgeTiming;
 use crate::spice::pipe::Session;
 use crate::spice::wrdata::read_wrdata;
@@ -17,6 +24,9 @@ pub const SAMPLE_FLOOR: f64 = 2e-12;
 /// Sigma bound: a share of ngspice's sigma or a floor, whichever is larger
 pub const SIGMA_SHARE: f64 = 0.20;
 pub const SIGMA_FLOOR: f64 = 1e-12;
+
+/// A draw printed again must match the stored one this closely (volts, or a share for toxe)
+pub const DRAW_SLACK: f64 = 1e-6;
 
 /// The check's name in the list of open items
 pub const PENDING_CHECK: &str = "verify-sigma";
@@ -248,6 +258,9 @@ pub struct SigmaReport {
     pub failures: Vec<String>,
     pub model_loads: usize,
     pub seconds: f64,
+    /// wall time of each sample's ngspice deck (load, draws and every point) and of its solver runs
+    pub ngspice_seconds: Vec<f64>,
+    pub solver_seconds: Vec<f64>,
 }
 
 impl SigmaReport {
@@ -293,6 +306,13 @@ impl SigmaReport {
             DELAY_LOAD * 1e15,
             RELATED_SLEW * 1e12
         );
+        let mean = |values: &[f64]| if values.is_empty() { f64::NAN } else { values.iter().sum::<f64>() / values.len() as f64 };
+        let _ = writeln!(
+            out,
+            "A sample took {:.1} s of ngspice (model load, draws and every point) and {:.2} s of solver runs on average, each on one thread.\n",
+            mean(&self.ngspice_seconds),
+            mean(&self.solver_seconds)
+        );
         let _ = writeln!(out, "| cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | result |");
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         let ps = |value: &Value| value.as_ref().map(|v| format!("{:.3}", v * 1e12)).unwrap_or_else(|_| "failed".to_string());
@@ -331,7 +351,7 @@ impl SigmaReport {
 
 /// The shifts of ngspice's printed draws against the stored ones: every device and parameter within
 /// `slack`, and no device missing on either side
-pub fn compare_draws(cell: &str, sample: usize, printed: &crate::mismatch::Shifts, stored: &crate::mismatch::Shifts, slack: f64) -> Vec<String> {
+pub fn compare_draws(cell: &str, sample: usize, printed: &Shifts, stored: &Shifts, slack: f64) -> Vec<String> {
     let mut out = Vec::new();
     for (device, shift) in printed {
         let Some(kept) = stored.get(device) else {
@@ -428,6 +448,192 @@ pub fn points_of(cell: &str) -> Result<Vec<ReferencePoint>> {
         bail!("{} is not a reference cell of verify sigma", cell);
     }
     Ok(points)
+}
+
+/// Both sides' nominal values of one point, and each side state's nominal constraint per side
+struct Nominal {
+    values: Vec<SampleValue>,
+    solver_states: Vec<Option<Vec<f64>>>,
+    ngspice_states: Vec<Option<Vec<f64>>>,
+}
+
+/// One side's figures of every point, in the order of the points and their figures
+fn figures_of(points: &[ReferencePoint], mut measure: impl FnMut(usize, &ReferencePoint) -> Result<Vec<f64>>) -> Vec<Value> {
+    let mut out = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        match measure(index, point) {
+            Ok(values) => out.extend(values.into_iter().map(Ok)),
+            Err(error) => out.extend(point.figures().iter().map(|_| Err(format!("{:#}", error)))),
+        }
+    }
+    out
+}
+
+fn constraint_spec<'s>(setup: &'s Setup, pin: &str, timing_type: &str) -> Result<&'s ConstraintSpec> {
+    setup
+        .spec
+        .constraints
+        .iter()
+        .find(|spec| spec.pin == pin && spec.timing_type == timing_type)
+        .with_context(|| format!("{} has no {} of {}", setup.spec.name, timing_type, pin))
+}
+
+fn solver_point(setup: &Setup, point: &ReferencePoint, variation: &Variation, starts: Option<&[f64]>) -> Result<(Vec<f64>, Option<Vec<f64>>)> {
+    match point.place {
+        Place::Delay { related, rising } => {
+            let arc = setup.spec.arcs.iter().find(|arc| arc.related == related).with_context(|| format!("no arc from {}", related))?;
+            let edge = setup.run_edge(&arc.name(), &arc.pin, rising, arc.plan(rising), DELAY_SLEW, DELAY_LOAD, variation)?;
+            Ok((vec![edge.delay, edge.slew], None))
+        }
+        Place::Constraint { pin, timing_type, rising } => {
+            let spec = constraint_spec(setup, pin, timing_type)?;
+            let found = setup.constraint_sample(spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, LOAD, variation, starts)?;
+            Ok((vec![found.value], Some(found.states)))
+        }
+    }
+}
+
+fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint, starts: &[f64]) -> Result<(Vec<f64>, Option<Vec<f64>>)> {
+    match point.place {
+        Place::Delay { related, rising } => {
+            let edge = ngspice_edge(session, setup, related, rising, DELAY_SLEW, DELAY_LOAD)?;
+            Ok((vec![edge.delay, edge.slew], None))
+        }
+        Place::Constraint { pin, timing_type, rising } => {
+            let spec = constraint_spec(setup, pin, timing_type)?;
+            let (found, states) = ngspice_constraint(session, setup, spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, starts)?;
+            Ok((vec![found.value], Some(states)))
+        }
+    }
+}
+
+/// The nominal run of every point on both sides, and the nominal printout of the draws
+fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: &Path) -> Result<(Nominal, Printout)> {
+    let nominal = Variation::nominal();
+    let mut solver_states = vec![None; points.len()];
+    let solver = figures_of(points, |index, point| {
+        let (values, states) = solver_point(setup, point, &nominal, None)?;
+        solver_states[index] = states;
+        Ok(values)
+    });
+    let deck = draw_deck(setup.spec, setup.cell, setup.supply, None)?;
+    let session = Mutex::new(Session::start(&deck, folder)?);
+    let printout = print_in_session(&mut session.lock().unwrap(), queries)?;
+    let mut ngspice_states = vec![None; points.len()];
+    let ngspice = figures_of(points, |index, point| {
+        let starts = solver_states[index].clone().unwrap_or_default();
+        let (values, states) = ngspice_point(&session, setup, point, &starts)?;
+        ngspice_states[index] = states;
+        Ok(values)
+    });
+    let values = solver.into_iter().zip(ngspice).map(|(solver, ngspice)| SampleValue { sample: 0, solver, ngspice }).collect();
+    Ok((Nominal { values, solver_states, ngspice_states }, printout))
+}
+
+/// One sample: ngspice prints its draws and runs every point on them in one deck, then the solver runs the
+/// same points with the printed shifts
+#[allow(clippy::too_many_arguments)]
+fn one_sample(
+    setup: &Setup,
+    points: &[ReferencePoint],
+    queries: &[Query],
+    base: &Printout,
+    nominal: &Nominal,
+    sample: usize,
+    stored: Option<&Shifts>,
+    folder: &Path,
+) -> Result<(Vec<SampleValue>, Vec<String>, [f64; 2])> {
+    let started = Instant::now();
+    let deck = draw_deck(setup.spec, setup.cell, setup.supply, Some(sample))?;
+    let session = Mutex::new(Session::start(&deck, folder)?);
+    let printout = print_in_session(&mut session.lock().unwrap(), queries)?;
+    let shifts = shifts(queries, &printout, base)?;
+    let draw_failures = match stored {
+        Some(stored) => compare_draws(&setup.spec.name, sample, &shifts, stored, DRAW_SLACK),
+        None => vec![format!("{} sample {}: no stored draws to compare", setup.spec.name, sample)],
+    };
+
+    // The solver runs while the deck waits, so that each ngspice bisection starts about the solver's value of
+    // the same sample and needs no widening; the bracket only sets where bisection starts, not its result.
+    let solving = Instant::now();
+    let variation = Variation::prepare(setup.cell, setup.tables, &shifts)?;
+    let mut solver_states = vec![None; points.len()];
+    let solver = figures_of(points, |index, point| {
+        let (values, states) = solver_point(setup, point, &variation, nominal.solver_states[index].as_deref())?;
+        solver_states[index] = states;
+        Ok(values)
+    });
+    let solver_seconds = solving.elapsed().as_secs_f64();
+    let ngspice = figures_of(points, |index, point| {
+        let starts = solver_states[index].clone().or_else(|| nominal.ngspice_states[index].clone()).unwrap_or_default();
+        Ok(ngspice_point(&session, setup, point, &starts)?.0)
+    });
+    drop(session);
+    let ngspice_seconds = started.elapsed().as_secs_f64() - solver_seconds;
+    let values = solver.into_iter().zip(ngspice).map(|(solver, ngspice)| SampleValue { sample, solver, ngspice }).collect();
+    Ok((values, draw_failures, [ngspice_seconds, solver_seconds]))
+}
+
+/// Every reference point of one cell, nominal and on each sample's draws, from both sides
+pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, progress: bool) -> Result<SigmaReport> {
+    let started = Instant::now();
+    let points = points_of(&setup.spec.name)?;
+    let queries = queries(setup.cell)?;
+    let folder = runs.join("verify-sigma").join(setup.spec.name.trim_start_matches("sky130_fd_sc_hd__"));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
+    }
+    if progress {
+        eprintln!("verify sigma: {} nominal, {} points on {} samples", setup.spec.name, points.len(), samples);
+    }
+    let (nominal, base) = nominal(setup, &points, &queries, &folder.join("nominal"))?;
+
+    // one deck a sample, each on its own worker and folder
+    let done = AtomicUsize::new(0);
+    let results: Vec<(usize, Result<(Vec<SampleValue>, Vec<String>, [f64; 2])>)> = (1..=samples)
+        .into_par_iter()
+        .map(|sample| {
+            let stored = stored.get(&(setup.spec.name.clone(), sample));
+            let result = one_sample(setup, &points, &queries, &base, &nominal, sample, stored, &folder.join(format!("s{:03}", sample)));
+            let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+            if progress {
+                eprintln!("verify sigma: {}/{} samples", count, samples);
+            }
+            (sample, result)
+        })
+        .collect();
+
+    // gather each figure across the samples
+    let mut report = SigmaReport { samples, model_loads: samples + 1, ..Default::default() };
+    let mut index = 0;
+    for point in &points {
+        for figure in point.figures() {
+            report.figures.push(FigureCheck {
+                cell: setup.spec.name.clone(),
+                point: point.label(),
+                figure: *figure,
+                nominal: nominal.values[index].clone(),
+                samples: Vec::new(),
+            });
+            index += 1;
+        }
+    }
+    for (sample, result) in results {
+        match result {
+            Ok((values, draw_failures, seconds)) => {
+                report.ngspice_seconds.push(seconds[0]);
+                report.solver_seconds.push(seconds[1]);
+                report.draws_compared += queries.len();
+                report.draw_failures.extend(draw_failures);
+                for (figure, value) in report.figures.iter_mut().zip(values) {
+                    figure.samples.push(value);
+                }
+            }
+            Err(error) => report.failures.push(format!("{} sample {}: {:#}", setup.spec.name, sample, error)),
+        }
+    }
+    report.seconds = started.elapsed().as_secs_f64();
+    Ok(report)
 }
 
 #[cfg(test)]
