@@ -237,7 +237,7 @@ fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points,
         };
 
         eprintln!("samples: {} {} samples at {} points", spec.name, cell_samples.len(), points.name());
-        let result = characterise_samples(&setup, &nominal, cell_samples, points, true)?;
+        let result = characterise_samples(&setup, &nominal, cell_samples, points, &build_folder.join("runs"), true)?;
         let path = report::write_csv(&result, &samples_folder)?;
         eprintln!("samples: {} raw samples in {}", spec.name, path.display());
         done.push(result);

@@ -15,7 +15,7 @@ use std::sync::Arc;
 /// main grid, and the ends are the main grid's.
 pub const GATE: Axis = Axis::new(-2.7, 0.05, 109);
 pub const DRAIN: Axis = Axis::new(0.0, 0.1, 28);
-pub const BULK: Axis = Axis::new(-3.0, 0.3, 14);
+pub const BULK: Axis = Axis::new(-3.0, 0.1, 40);
 
 /// The swept shifts, in sigmas of the device's parameter; the table is zero at no shift. Five values 2.5
 /// sigma apart missed ngspice's change of special_nfet_01v8's current under voff near threshold by up to 18 %
@@ -30,7 +30,7 @@ const ZERO: usize = 4;
 /// Currents under this, or of opposite signs, give no log ratio; such a node takes its neighbour's
 pub const RATIO_FLOOR: f64 = 1e-14;
 
-const MAGIC: &str = "TAILDELAY-RESPONSE-2";
+const MAGIC: &str = "TAILDELAY-RESPONSE-4";
 
 /// One device's response to one kind of shift: ln of ngspice's shifted current over the main table's
 /// current, taken at the gate voltage moved by the same threshold shift for delvto and at the same bias for
@@ -126,9 +126,19 @@ impl ShiftedDevice {
     }
 }
 
+/// Whether the kit draws several parameters of the model at once, so that a device's shifts are taken
+/// together from a joint sweep instead of from one response table each
+pub fn joint(model: &str) -> bool {
+    mismatch::drawn(model).map(|drawn| drawn.len() > 1).unwrap_or(false)
+}
+
 impl DeviceTable {
-    /// Prepare one instance's shifts: every nonzero shift needs the device's response table
+    /// Prepare one instance's shifts from its response tables; a model whose shifts are joint needs
+    /// `shifted_joint` for any shift
     pub fn shifted(&self, shift: Shift) -> Result<ShiftedDevice> {
+        if joint(&self.key.model) && !shift.is_zero() {
+            bail!("{} moves several drawn parameters at once and needs a joint response for {:?}", self.key.label(), shift);
+        }
         let mut sum: Option<Vec<f32>> = None;
         for response in Response::ALL {
             let value = shift.get(response);
@@ -147,6 +157,108 @@ impl DeviceTable {
         }
         Ok(ShiftedDevice { shift, ratio: sum })
     }
+
+    /// Prepare one instance's shifts with the log ratio of its joint sweep
+    pub fn shifted_joint(&self, shift: Shift, ratio: Vec<f32>) -> Result<ShiftedDevice> {
+        if ratio.len() != nodes() {
+            bail!("joint response of {} has {} values of {}", self.key.label(), ratio.len(), nodes());
+        }
+        if ratio.iter().any(|value| !value.is_finite()) {
+            bail!("joint response of {} holds a value that is not finite", self.key.label());
+        }
+        Ok(ShiftedDevice { shift, ratio: Some(ratio) })
+    }
+}
+
+/// The deck that sweeps each request once over the response grid, every drawn parameter of the device
+/// moved on its own model card by the request's shift, as the kit draws it
+pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
+    let models = runner::model_library()?;
+    let keys: Vec<DeviceKey> = requests.iter().map(|(key, _)| key.clone()).collect();
+    let mut lines = Vec::new();
+    let saves: Vec<String> = keys
+        .iter()
+        .enumerate()
+        .map(|(index, key)| saved(index, key, "id").trim_start_matches("i(").trim_end_matches(')').to_string())
+        .collect();
+    lines.push(format!("save {}", saves.join(" ")));
+    for (index, (key, shift)) in requests.iter().enumerate() {
+        for (slot, parameter) in mismatch::drawn(&key.model)?.iter().enumerate() {
+            let handle = parameter_handle(&format!("x{}", index), key, *parameter)?;
+            let value = shift.get(parameter.response());
+            lines.push(format!("let nominal{}_{} = {}", index, slot, handle.name));
+            let expression = if handle.relative {
+                format!("nominal{}_{} * {}", index, slot, deck::number(1.0 + value))
+            } else {
+                format!("nominal{}_{} + {}", index, slot, deck::number(value))
+            };
+            lines.push(format!("{} {} = {}", handle.command, handle.name, expression));
+        }
+    }
+    for b in 0..BULK.count {
+        lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
+        lines.push(format!(
+            "dc vg {} {} {} vd {} {} {}",
+            deck::number(GATE.start),
+            deck::number(GATE.end()),
+            deck::number(GATE.step),
+            deck::number(DRAIN.start),
+            deck::number(DRAIN.end()),
+            deck::number(DRAIN.step)
+        ));
+        lines.push(format!("write joint_bulk{}.raw", b));
+        lines.push("destroy all".to_string());
+    }
+    let mut values = BTreeMap::new();
+    values.insert("models", models.display().to_string());
+    values.insert("devices", device_lines(&keys));
+    values.insert("sweeps", lines.join("\n"));
+    deck::render(deck::RESPONSE_SWEEP, &values)
+}
+
+/// The log ratio of each request on the response grid, from one ngspice deck in `folder`: ngspice's current
+/// with every drawn parameter shifted over the main table's current at the gate moved by the threshold
+/// shift (`vth0` for special_nfet_01v8), so that a sample's parameters act together as in the kit's
+/// Monte Carlo
+pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<Vec<Vec<f32>>> {
+    if requests.is_empty() {
+        return Ok(Vec::new());
+    }
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).with_context(|| format!("clearing {}", folder.display()))?;
+    }
+    runner::run(&joint_deck(requests)?, folder, "joint")?;
+    let per_slice = GATE.count * DRAIN.count;
+    let mut out: Vec<Vec<f32>> = requests.iter().map(|_| vec![0.0; nodes()]).collect();
+    for b in 0..BULK.count {
+        let path = folder.join(format!("joint_bulk{}.raw", b));
+        let plots = raw::read(&path)?;
+        let plot = plots.last().with_context(|| format!("{} is empty", path.display()))?;
+        if plot.points != per_slice {
+            bail!("{} has {} points of {}", path.display(), plot.points, per_slice);
+        }
+        for (index, (key, shift)) in requests.iter().enumerate() {
+            let table = tables.get(key).with_context(|| format!("no main table for {}", key.label()))?;
+            let p = key.polarity().sign();
+            let column = plot.vector(&saved(index, key, "id"))?;
+            let mut slice = vec![f64::NAN; per_slice];
+            for d in 0..DRAIN.count {
+                for g in 0..GATE.count {
+                    let point = d * GATE.count + g;
+                    let at = [GATE.value(g) - p * shift.delvto, DRAIN.value(d), BULK.value(b)];
+                    if let Some((reference, _)) = table.lookup(at) {
+                        slice[point] = log_ratio(p * column[point], reference[0]);
+                    }
+                }
+            }
+            fill(&mut slice);
+            for (target, value) in out[index][b * per_slice..(b + 1) * per_slice].iter_mut().zip(&slice) {
+                *target = *value as f32;
+            }
+        }
+    }
+    std::fs::remove_dir_all(folder).ok();
+    Ok(out)
 }
 
 /// The bin of a special_nfet_01v8 instance's model card, as ngspice picks it: lmin <= L < lmax and
@@ -401,7 +513,7 @@ pub fn build(
     let models = cache::model_files(&runner::model_library()?, "tt")?;
     let mut out = BTreeMap::new();
     for response in Response::ALL {
-        let wanted: Vec<DeviceKey> = keys.iter().filter(|key| range_parameter(key, response).is_ok()).cloned().collect();
+        let wanted: Vec<DeviceKey> = keys.iter().filter(|key| !joint(&key.model) && range_parameter(key, response).is_ok()).cloned().collect();
         if wanted.is_empty() {
             continue;
         }
@@ -593,6 +705,25 @@ mod tests {
         let path = Path::new("x.bin");
         assert!(decode(&encoded, path).is_ok());
         assert!(decode(&encoded[..encoded.len() - 2], path).is_err());
+    }
+
+    #[test]
+    fn special_shifts_need_a_joint_sweep() {
+        let grid = crate::device::GRID;
+        let data = vec![1e-6f32; grid.gate.count * grid.drain.count * grid.bulk.count * super::super::table::QUANTITIES];
+        let table = DeviceTable::new(special(360), grid, data, vec![1e-16; grid.junction.count], vec![1e-16; grid.junction.count], vec![0.0; grid.overlap.count]).unwrap();
+        assert!(joint(&table.key.model));
+        assert!(table.shifted(Shift::default()).is_ok(), "no shift needs nothing");
+        let shift = Shift { delvto: 0.01, voff: 0.02, toxe: 0.0 };
+        let error = table.shifted(shift).unwrap_err();
+        println!("{}", error);
+        assert!(table.shifted_joint(shift, vec![0.1; nodes()]).is_ok());
+        assert!(table.shifted_joint(shift, vec![0.1; nodes() - 1]).is_err());
+        let mut bad = vec![0.1; nodes()];
+        bad[3] = f32::INFINITY;
+        assert!(table.shifted_joint(shift, bad).is_err());
+        let nfet = DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 };
+        assert!(!joint(&nfet.model));
     }
 
     #[test]

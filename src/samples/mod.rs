@@ -12,6 +12,7 @@ use crate::solver::Variation;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeSet;
+use std::path::Path;
 use std::str::FromStr;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
@@ -255,7 +256,7 @@ fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> 
 /// Run every sample at every selected delay and constraint point of a cell's nominal result. A run that
 /// fails is kept with its reason and fails its point. The function itself fails only on what stops the whole
 /// cell, such as a sample that cannot be prepared or a nominal result that does not follow the description.
-pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usize, Shifts)], points: Points, progress: bool) -> Result<CellSamples> {
+pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usize, Shifts)], points: Points, runs: &Path, progress: bool) -> Result<CellSamples> {
     let name = &setup.spec.name;
     if samples.is_empty() {
         bail!("{}: no samples to run", name);
@@ -266,10 +267,16 @@ pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usi
     }
     thread_cpu_seconds().context("the CPU clock of a run")?;
 
-    // prepare each sample once for every run of the cell
+    // sweep the joint responses of every sample in one deck, then prepare each sample once for every run
+    let folder = runs.join("joint").join(name.trim_start_matches("sky130_fd_sc_hd__"));
+    let joints = Variation::joints(setup.cell, setup.tables, samples, &folder).with_context(|| format!("{}: joint responses", name))?;
+    if progress {
+        eprintln!("samples: {} joint responses of {} samples swept", name, samples.len());
+    }
     let variations: Vec<Variation> = samples
         .par_iter()
-        .map(|(sample, shifts)| Variation::prepare(setup.cell, setup.tables, shifts).with_context(|| format!("{} sample {}", name, sample)))
+        .zip(&joints)
+        .map(|((sample, shifts), joints)| Variation::prepare(setup.cell, setup.tables, shifts, joints).with_context(|| format!("{} sample {}", name, sample)))
         .collect::<Result<_>>()?;
     if progress {
         eprintln!("samples: {} prepare: {} of {} samples", name, variations.len(), samples.len());
@@ -495,6 +502,10 @@ mod runs {
         }
     }
 
+    fn test_runs(name: &str) -> std::path::PathBuf {
+        std::env::temp_dir().join(format!("taildelay-samples-{}-{}", name, std::process::id()))
+    }
+
     #[test]
     fn failed_run_is_kept_with_its_reason() {
         let fixture = fixture();
@@ -503,7 +514,7 @@ mod runs {
         setup.options.max_steps = 5;
         let nominal = one_point(&setup, 100e-12);
         let samples = vec![(1, Shifts::new())];
-        let result = characterise_samples(&setup, &nominal, &samples, Points::All, true).unwrap();
+        let result = characterise_samples(&setup, &nominal, &samples, Points::All, &test_runs("failed"), true).unwrap();
         assert_eq!(result.table_points.len(), 2);
         assert_eq!(result.failed_runs(), 2);
         assert_eq!(result.failed_points(), 2);
@@ -527,7 +538,7 @@ mod runs {
         let mut shifts = Shifts::new();
         shifts.insert("X4".to_string(), Shift { delvto: -0.03, voff: 0.0, toxe: 0.0 });
         shifts.insert("X17".to_string(), Shift { delvto: 0.05, voff: 0.0, toxe: 0.0 });
-        let variation = Variation::prepare(setup.cell, setup.tables, &shifts).unwrap();
+        let variation = Variation::prepare(setup.cell, setup.tables, &shifts, &Default::default()).unwrap();
         let nominal = setup.run_edge(&arc.name(), &arc.pin, true, plan, SLEW, LOAD, &Variation::nominal()).unwrap();
 
         // twice, each from its own settle
@@ -543,7 +554,7 @@ mod runs {
 
         println!("the same through the sample stage");
         let samples = vec![(1, shifts)];
-        let result = characterise_samples(&setup, &one_point(&setup, nominal.delay), &samples, Points::Ci, true).unwrap();
+        let result = characterise_samples(&setup, &one_point(&setup, nominal.delay), &samples, Points::Ci, &test_runs("shifted"), true).unwrap();
         let rise = result.table_points.iter().find(|point| point.rising).unwrap();
         assert_eq!(rise.runs[0].values.as_ref().unwrap()[0], delays[0]);
         assert!(rise.runs[0].wall > 0.0 && rise.runs[0].cpu > 0.0);
@@ -556,7 +567,7 @@ mod runs {
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
         let nominal = setup.constraint_point(spec, false, SLEW, SLEW, LOAD_FIRST).unwrap();
         let zero: Shifts = setup.cell.devices.iter().map(|device| (device.name.clone(), Shift::default())).collect();
-        let variation = Variation::prepare(setup.cell, setup.tables, &zero).unwrap();
+        let variation = Variation::prepare(setup.cell, setup.tables, &zero, &Default::default()).unwrap();
         let sample = setup.constraint_sample(spec, false, SLEW, SLEW, LOAD_FIRST, &variation, Some(&nominal.states)).unwrap();
         println!(
             "D fall setup: nominal {:.3} ps in {} trials, unshifted sample {:.3} ps in {} trials",

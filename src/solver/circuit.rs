@@ -1,11 +1,13 @@
 //! Circuit assembly
 
+use crate::device::response::{joint, joint_ratios};
 use crate::device::{DeviceTable, Evaluation, OffGrid, ShiftedDevice, TableSet};
 use crate::mismatch::Shifts;
 use crate::netlist::{Cell, DeviceKey};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use nalgebra::DMatrix;
 use std::collections::BTreeMap;
+use std::path::Path;
 use std::sync::Arc;
 
 /// A piecewise-linear source, constant before its first point and after its last
@@ -45,6 +47,9 @@ pub struct Instance {
     pub shift: Option<Arc<ShiftedDevice>>,
 }
 
+/// Joint log ratios of one sample's devices on the response grid, by device name
+pub type Joints = BTreeMap<String, Vec<f32>>;
+
 /// The shifts of one mismatch sample, prepared for every device of one cell; the empty one is nominal
 #[derive(Clone, Debug, Default)]
 pub struct Variation {
@@ -58,8 +63,8 @@ impl Variation {
     }
 
     /// Prepare a sample's shifts: each named device must be in the cell, and each nonzero shift needs its
-    /// response tables
-    pub fn prepare(cell: &Cell, tables: &TableSet, shifts: &Shifts) -> Result<Variation> {
+    /// response tables, or its joint response where the kit draws several parameters of the device
+    pub fn prepare(cell: &Cell, tables: &TableSet, shifts: &Shifts, joints: &Joints) -> Result<Variation> {
         let mut devices = BTreeMap::new();
         for (name, shift) in shifts {
             let Some(device) = cell.devices.iter().find(|device| &device.name == name) else {
@@ -69,9 +74,36 @@ impl Variation {
                 continue;
             }
             let table = tables.get(&DeviceKey::of(device))?;
-            devices.insert(name.clone(), Arc::new(table.shifted(*shift)?));
+            let shifted = if joint(&device.model) {
+                let ratio = joints.get(name).with_context(|| format!("{} {} has no joint response for its shifts", cell.name, name))?;
+                table.shifted_joint(*shift, ratio.clone())?
+            } else {
+                table.shifted(*shift)?
+            };
+            devices.insert(name.clone(), Arc::new(shifted));
         }
         Ok(Variation { devices })
+    }
+
+    /// The joint responses of every sample's devices that need one, from one ngspice deck in `folder`
+    pub fn joints(cell: &Cell, tables: &TableSet, samples: &[(usize, Shifts)], folder: &Path) -> Result<Vec<Joints>> {
+        let mut requests = Vec::new();
+        let mut owners = Vec::new();
+        for (index, (_, shifts)) in samples.iter().enumerate() {
+            for (name, shift) in shifts {
+                let device = cell.devices.iter().find(|device| &device.name == name).with_context(|| format!("{} has no device {}", cell.name, name))?;
+                if joint(&device.model) && !shift.is_zero() {
+                    requests.push((DeviceKey::of(device), *shift));
+                    owners.push((index, name.clone()));
+                }
+            }
+        }
+        let ratios = joint_ratios(&requests, &tables.tables, folder)?;
+        let mut out = vec![Joints::new(); samples.len()];
+        for ((index, name), ratio) in owners.into_iter().zip(ratios) {
+            out[index].insert(name, ratio);
+        }
+        Ok(out)
     }
 
     /// A key that tells samples apart, for caches of settled states

@@ -3,5 +3,5 @@
 pub mod circuit;
 pub mod transient;
 
-pub use circuit::{Variation, Circuit, Instance, Waveform};
+pub use circuit::{Joints, Variation, Circuit, Instance, Waveform};
 pub use transient::{operating_point, transient, Control, Options, Statistics};

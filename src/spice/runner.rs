@@ -84,6 +84,7 @@ pub fn is_error_line(line: &str) -> bool {
         || lower.contains("simulation(s) aborted")
         || lower.contains("no such vector")
         || lower.contains("no such device or model name")
+        || lower.contains("cannot convert")
         || lower.contains("could not find")
         || lower.contains("unknown parameter")
         || lower.contains("no such command")
@@ -102,6 +103,8 @@ mod tests {
         assert!(!is_error_line("Note: Simulation executed from .control section"));
         // ngspice's progress line can run into the error on one line
         assert!(is_error_line(" Reference value :  0.00000e+00Error: no such device or model name x0:nokit"));
+        // ngspice skips a seed of zero with this warning and seeds from the clock
+        assert!(is_error_line("Warning: Cannot convert 'option seed=0' to seed value, skipped!"));
     }
 
     #[test]

@@ -2,9 +2,9 @@
 
 use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF};
 use crate::arcs::run::Setup;
-use crate::mismatch::draws::{draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
+use crate::mismatch::draws::{cell_samples, draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
 use crate::mismatch::Shifts;
-use crate::solver::Variation;
+use crate::solver::{Joints, Variation};
 use rayon::prelude::*;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -540,23 +540,21 @@ fn one_sample(
     base: &Printout,
     nominal: &Nominal,
     sample: usize,
-    stored: Option<&Shifts>,
+    stored: &Shifts,
+    joints: &Joints,
     folder: &Path,
 ) -> Result<(Vec<SampleValue>, Vec<String>, [f64; 2])> {
     let started = Instant::now();
     let deck = draw_deck(setup.spec, setup.cell, setup.supply, Some(sample))?;
     let session = Mutex::new(Session::start(&deck, folder)?);
     let printout = print_in_session(&mut session.lock().unwrap(), queries)?;
-    let shifts = shifts(queries, &printout, base)?;
-    let draw_failures = match stored {
-        Some(stored) => compare_draws(&setup.spec.name, sample, &shifts, stored, DRAW_SLACK),
-        None => vec![format!("{} sample {}: no stored draws to compare", setup.spec.name, sample)],
-    };
+    let printed = shifts(queries, &printout, base)?;
+    let draw_failures = compare_draws(&setup.spec.name, sample, &printed, stored, DRAW_SLACK);
 
     // The solver runs while the deck waits, so that each ngspice bisection starts about the solver's value of
     // the same sample and needs no widening; the bracket only sets where bisection starts, not its result.
     let solving = Instant::now();
-    let variation = Variation::prepare(setup.cell, setup.tables, &shifts)?;
+    let variation = Variation::prepare(setup.cell, setup.tables, stored, joints)?;
     let mut solver_states = vec![None; points.len()];
     let solver = figures_of(points, |index, point| {
         let (values, states) = solver_point(setup, point, &variation, nominal.solver_states[index].as_deref())?;
@@ -586,15 +584,18 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
     if progress {
         eprintln!("verify sigma: {} nominal, {} points on {} samples", setup.spec.name, points.len(), samples);
     }
+    let stored = cell_samples(stored, setup.cell, samples)?;
+    let joints = Variation::joints(setup.cell, setup.tables, &stored, &folder.join("joint"))?;
     let (nominal, base) = nominal(setup, &points, &queries, &folder.join("nominal"))?;
 
     // one deck a sample, each on its own worker and folder
     let done = AtomicUsize::new(0);
-    let results: Vec<(usize, Result<(Vec<SampleValue>, Vec<String>, [f64; 2])>)> = (1..=samples)
-        .into_par_iter()
-        .map(|sample| {
-            let stored = stored.get(&(setup.spec.name.clone(), sample));
-            let result = one_sample(setup, &points, &queries, &base, &nominal, sample, stored, &folder.join(format!("s{:03}", sample)));
+    let results: Vec<(usize, Result<(Vec<SampleValue>, Vec<String>, [f64; 2])>)> = stored
+        .par_iter()
+        .zip(&joints)
+        .map(|((sample, shifts), joints)| {
+            let sample = *sample;
+            let result = one_sample(setup, &points, &queries, &base, &nominal, sample, shifts, joints, &folder.join(format!("s{:03}", sample)));
             let count = done.fetch_add(1, Ordering::Relaxed) + 1;
             if progress {
                 eprintln!("verify sigma: {}/{} samples", count, samples);

@@ -1,7 +1,7 @@
 //! Table check against ngspice
 
 use crate::device::grid::{Axis, GRID};
-use crate::device::response::{parameter_handle, Handle};
+use crate::device::response::{joint, joint_ratios, parameter_handle, Handle};
 use crate::device::table::{saved, DeviceTable, TableSet};
 use crate::mismatch::{self, Parameter, Shift};
 use crate::netlist::{DeviceKey, Polarity};
@@ -41,8 +41,11 @@ const THRESHOLD_DRAIN: f64 = 0.1;
 /// How far a read-back delvto may sit from nominal plus the shift
 const DELVTO_SLACK: f64 = 1e-9;
 
-/// The drawn shifts checked at every shift point, in sigmas of the device's own parameter
-pub const SIGMAS: [f64; 4] = [-3.0, -1.0, 1.0, 3.0];
+/// The drawn shifts checked at every shift point, in sigmas of the device's own parameter; 4.5 sigma lies
+/// in the last interval of the response tables' shift axis
+pub const SIGMAS: [f64; 6] = [-4.5, -3.0, -1.0, 1.0, 3.0, 4.5];
+/// Shifts of every drawn parameter at once, in sigmas of each in slot order, for a device that draws several
+pub const JOINTS: [[f64; 3]; 5] = [[1.0, 1.0, 1.0], [-1.0, -1.0, -1.0], [2.0, 2.0, 2.0], [-2.0, -2.0, -2.0], [2.0, -2.0, 0.0]];
 /// Slots of drawn parameters per device; a device with fewer stays nominal in the others
 const SLOTS: usize = 3;
 
@@ -64,13 +67,16 @@ const POINTS: [(&str, Gate, f64, f64); 8] = [
     ("negative V_GS", Gate::Fixed(-0.5), 0.65, 0.0),
 ];
 
-const SHIFT_POINTS: [(&str, Gate, f64, f64); 6] = [
+const SHIFT_POINTS: [(&str, Gate, f64, f64); 9] = [
     ("subthreshold, saturation", Gate::AboveThreshold(-0.1), 1.2, 0.0),
     ("subthreshold, linear", Gate::AboveThreshold(-0.1), 0.05, 0.0),
     ("near threshold, saturation", Gate::AboveThreshold(0.05), 1.2, 0.0),
     ("near threshold, linear", Gate::AboveThreshold(0.05), 0.1, 0.0),
     ("strong inversion, saturation", Gate::Fixed(1.75), 1.6, 0.0),
     ("strong inversion, linear", Gate::Fixed(1.75), 0.2, -0.3),
+    ("last interval of V_DS", Gate::Fixed(1.2), 2.65, -0.15),
+    ("last interval of V_BS", Gate::Fixed(1.2), 0.9, 0.85),
+    ("forward-biased bulk", Gate::Fixed(1.2), 0.9, 0.75),
 ];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -144,8 +150,8 @@ pub struct Comparison {
     pub device: String,
     pub point: &'static str,
     pub bias: [f64; 3],
-    /// the drawn parameter and its shift in sigmas, for a change of I_D
-    pub shift: Option<(Parameter, f64)>,
+    /// the drawn shift, for a change of I_D
+    pub shift: Option<RowShift>,
     pub quantity: Quantity,
     pub table: f64,
     pub ngspice: f64,
@@ -176,11 +182,56 @@ impl Comparison {
         let point = self.point.replace(' ', "-").replace('+', "plus");
         match self.quantity {
             Quantity::CurrentChange => {
-                let (parameter, sigmas) = self.shift.unwrap_or((Parameter::Delvto, 0.0));
-                format!("shift/{}/{}/{}/{:+}sigma", self.device, parameter.name(), point.replace(',', ""), sigmas)
+                let (kind, sigmas) = self.shift.as_ref().map_or(("none".to_string(), String::new()), |shift| (shift.kind(), shift.sigmas()));
+                format!("shift/{}/{}/{}/{}sigma", self.device, kind, point.replace(',', ""), sigmas)
             }
             other => format!("{}/{}/{}", other.name().replace(' ', "-"), self.device, point),
         }
+    }
+}
+
+/// The drawn shift of one row, in sigmas of each parameter it moves
+#[derive(Clone, Debug, PartialEq)]
+pub struct RowShift {
+    pub parameters: Vec<(Parameter, f64)>,
+}
+
+impl RowShift {
+    /// The parameter that the row moves, or joint for several
+    pub fn kind(&self) -> String {
+        match self.parameters.as_slice() {
+            [(parameter, _)] => parameter.name().to_string(),
+            _ => "joint".to_string(),
+        }
+    }
+
+    /// The sigmas in slot order, e.g. +1 or +2-2+0
+    pub fn sigmas(&self) -> String {
+        self.parameters.iter().map(|(_, sigmas)| format!("{:+}", sigmas)).collect()
+    }
+
+    pub fn label(&self) -> String {
+        let parts: Vec<String> = self.parameters.iter().map(|(parameter, sigmas)| format!("{} {:+}", parameter.name(), sigmas)).collect();
+        format!("{} sigma", parts.join(", "))
+    }
+
+    /// A key of the row's shift, the same at every point
+    pub fn item_key(&self) -> String {
+        format!("{}/{}", self.kind(), self.sigmas())
+    }
+
+    /// The shift in each parameter's own unit
+    pub fn shift(&self, plan_sigmas: &[(Parameter, f64)]) -> Shift {
+        let mut shift = Shift::default();
+        for (parameter, sigmas) in &self.parameters {
+            let sigma = plan_sigmas.iter().find(|(found, _)| found == parameter).map_or(f64::NAN, |(_, sigma)| *sigma);
+            let mut part = Shift::default();
+            part.set(*parameter, sigmas * sigma);
+            shift.delvto += part.delvto;
+            shift.voff += part.voff;
+            shift.toxe += part.toxe;
+        }
+        shift
     }
 }
 
@@ -190,8 +241,7 @@ impl Comparison {
 pub struct ChargeChange {
     pub device: String,
     pub point: &'static str,
-    pub parameter: Parameter,
-    pub sigmas: f64,
+    pub shift: String,
     pub table: f64,
     pub ngspice: f64,
 }
@@ -260,12 +310,12 @@ impl TablesReport {
         Ok(listed)
     }
 
-    /// The shift row of greatest error over bound, per device and parameter
+    /// The shift row of greatest error over bound, per device and parameter, joint shifts apart
     pub fn worst_shifts(&self) -> Vec<&Comparison> {
-        let mut worst: BTreeMap<(&str, Parameter), &Comparison> = BTreeMap::new();
+        let mut worst: BTreeMap<(&str, String), &Comparison> = BTreeMap::new();
         for row in self.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange) {
-            let Some((parameter, _)) = row.shift else { continue };
-            let entry = worst.entry((row.device.as_str(), parameter)).or_insert(row);
+            let Some(shift) = &row.shift else { continue };
+            let entry = worst.entry((row.device.as_str(), shift.kind())).or_insert(row);
             if row.ratio() > entry.ratio() {
                 *entry = row;
             }
@@ -323,16 +373,26 @@ impl TablesReport {
 
         // list devices
         let _ = writeln!(out, "## Devices\n");
-        let _ = writeln!(out, "| device | threshold from table (V) | on current (µA) | nominal delvto (mV) |");
-        let _ = writeln!(out, "|---|---|---|---|");
+        let _ = writeln!(out, "| device | threshold from table (V) | on current (µA) | nominal delvto (mV) | sigma of each drawn parameter |");
+        let _ = writeln!(out, "|---|---|---|---|---|");
         for device in &self.devices {
+            let sigmas: Vec<String> = self
+                .sigmas
+                .iter()
+                .filter(|((name, _), _)| *name == device.device)
+                .map(|((_, parameter), sigma)| {
+                    let (unit, scale) = parameter.unit();
+                    format!("{} {:.3} {}", parameter.name(), sigma * scale, unit)
+                })
+                .collect();
             let _ = writeln!(
                 out,
-                "| {} | {:.4} | {:.2} | {:.3} |",
+                "| {} | {:.4} | {:.2} | {:.3} | {} |",
                 device.device,
                 device.threshold,
                 device.on_current * 1e6,
-                device.delvto * 1e3
+                device.delvto * 1e3,
+                sigmas.join(", ")
             );
         }
 
@@ -365,23 +425,17 @@ impl TablesReport {
         let _ = writeln!(out, "\n## Drawn shifts\n");
         let _ = writeln!(
             out,
-            "The change of I_D from nominal under each drawn parameter, from ngspice (delvto on the instance, vth0 as delvto, voff and toxe on the instance's model card) and from the main table with its response tables. One row per device and parameter, at the point and shift of greatest error over bound.\n"
+            "The change of I_D from nominal under each drawn parameter, and under every parameter of special_nfet_01v8 at once, from ngspice (delvto on the instance, vth0, voff and toxe on the instance's model card) and from the main table with its response tables, or with its joint sweep for special_nfet_01v8. One row per device and kind of shift, at the point and shift of greatest error over bound. The sigmas of each device are in the device list.\n"
         );
-        let _ = writeln!(out, "| device | parameter | sigma | point | shift (sigma) | table change (µA) | ngspice change (µA) | error / bound | result |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| device | shift | point | table change (µA) | ngspice change (µA) | error / bound | result |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|");
         for row in self.worst_shifts() {
-            let (parameter, sigmas) = row.shift.expect("shift rows carry their shift");
-            let (unit, scale) = parameter.unit();
-            let sigma = self.sigmas.get(&(row.device.clone(), parameter)).copied().unwrap_or(f64::NAN);
             let _ = writeln!(
                 out,
-                "| {} | {} | {:.3} {} | {} | {:+} | {} | {} | {:.3} | {} |",
+                "| {} | {} | {} | {} | {} | {:.3} | {} |",
                 row.device,
-                parameter.name(),
-                sigma * scale,
-                unit,
+                row.shift.as_ref().map(RowShift::label).unwrap_or_default(),
                 row.point,
-                sigmas,
                 figure(row.table * 1e6),
                 figure(row.ngspice * 1e6),
                 row.ratio(),
@@ -395,16 +449,15 @@ impl TablesReport {
             out,
             "The tables move the charges as a gate-voltage shift of delvto (and vth0) and leave them alone under voff and toxe. The change of Q_G in fC at plus and minus three sigma, against ngspice. This sets no bound.\n"
         );
-        let _ = writeln!(out, "| device | point | parameter | shift (sigma) | table change (fC) | ngspice change (fC) |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| device | point | shift | table change (fC) | ngspice change (fC) |");
+        let _ = writeln!(out, "|---|---|---|---|---|");
         for change in &self.charges {
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {:+} | {} | {} |",
+                "| {} | {} | {} | {} | {} |",
                 change.device,
                 change.point,
-                change.parameter.name(),
-                change.sigmas,
+                change.shift,
                 figure(change.table * 1e15),
                 figure(change.ngspice * 1e15)
             );
@@ -431,7 +484,7 @@ impl TablesReport {
                 row.bias[0],
                 row.bias[1],
                 row.bias[2],
-                row.shift.map_or("none".to_string(), |(parameter, sigmas)| format!("{} {:+} sigma", parameter.name(), sigmas)),
+                row.shift.as_ref().map_or("none".to_string(), RowShift::label),
                 row.quantity.name(),
                 unit,
                 figure(row.table * scale),
@@ -548,6 +601,8 @@ enum Step {
     Nominal(usize),
     /// shift point, parameter slot and index into SIGMAS
     Shift(usize, usize, usize),
+    /// shift point and index into JOINTS
+    Joint(usize, usize),
 }
 
 impl Step {
@@ -557,6 +612,7 @@ impl Step {
             Step::Point(k) => format!("point{}.raw", k),
             Step::Nominal(k) => format!("shift{}_nominal.raw", k),
             Step::Shift(k, slot, j) => format!("shift{}_slot{}_{}.raw", k, slot, j),
+            Step::Joint(k, j) => format!("shift{}_joint{}.raw", k, j),
         }
     }
 }
@@ -569,6 +625,39 @@ fn steps() -> Vec<Step> {
         for slot in 0..SLOTS {
             out.extend((0..SIGMAS.len()).map(|j| Step::Shift(k, slot, j)));
         }
+        out.extend((0..JOINTS.len()).map(|j| Step::Joint(k, j)));
+    }
+    out
+}
+
+/// Every shift row of a device, with the step that runs it at shift point k
+fn row_shifts(plan: &Plan, k: usize) -> Vec<(Step, RowShift)> {
+    let mut out = Vec::new();
+    for (slot, (parameter, _)) in plan.drawn.iter().enumerate() {
+        for (j, sigmas) in SIGMAS.iter().enumerate() {
+            out.push((Step::Shift(k, slot, j), RowShift { parameters: vec![(*parameter, *sigmas)] }));
+        }
+    }
+    if plan.drawn.len() > 1 {
+        for (j, sigmas) in JOINTS.iter().enumerate() {
+            let parameters = plan.drawn.iter().zip(sigmas).map(|((parameter, _), sigmas)| (*parameter, *sigmas)).collect();
+            out.push((Step::Joint(k, j), RowShift { parameters }));
+        }
+    }
+    out
+}
+
+/// The sigmas of each of the device's slots at a step; zero where it stays nominal
+fn step_sigmas(plan: &Plan, step: Step) -> Vec<f64> {
+    let mut out = vec![0.0; plan.drawn.len()];
+    match step {
+        Step::Shift(_, slot, j) if slot < out.len() => out[slot] = SIGMAS[j],
+        Step::Joint(_, j) if out.len() > 1 => {
+            for (slot, value) in out.iter_mut().enumerate() {
+                *value = JOINTS[j][slot];
+            }
+        }
+        _ => {}
     }
     out
 }
@@ -637,18 +726,18 @@ fn check_deck(plans: &[Plan]) -> Result<String> {
     // run one operating point per step, every device at its own bias and shift
     for step in steps() {
         for (index, plan) in plans.iter().enumerate() {
-            let (bias, shifted_slot, sigmas) = match step {
-                Step::On => (Bias { name: "on", own: [SUPPLY, SUPPLY, 0.0] }, None, 0.0),
-                Step::Point(k) => (plan.points[k].clone(), None, 0.0),
-                Step::Nominal(k) => (plan.shifted[k].clone(), None, 0.0),
-                Step::Shift(k, slot, j) => (plan.shifted[k].clone(), Some(slot), SIGMAS[j]),
+            let bias = match step {
+                Step::On => Bias { name: "on", own: [SUPPLY, SUPPLY, 0.0] },
+                Step::Point(k) => plan.points[k].clone(),
+                Step::Nominal(k) | Step::Shift(k, _, _) | Step::Joint(k, _) => plan.shifted[k].clone(),
             };
+            let sigmas = step_sigmas(plan, step);
             let volts = bias.terminals(plan.table.polarity);
             lines.push(format!("alter vd{} = {}", index, deck::number(volts[0])));
             lines.push(format!("alter vg{} = {}", index, deck::number(volts[1])));
             lines.push(format!("alter vb{} = {}", index, deck::number(volts[3])));
             for (slot, handle) in all_handles[index].iter().enumerate() {
-                let value = if shifted_slot == Some(slot) { sigmas * plan.drawn[slot].1 } else { 0.0 };
+                let value = sigmas[slot] * plan.drawn[slot].1;
                 lines.push(format!("{} {} = {}", handle.command, handle.name, moved(handle, &format!("nominal{}_{}", index, slot), value)));
             }
         }
@@ -710,8 +799,25 @@ fn read_step(folder: &Path, step: Step, keys: &[DeviceKey]) -> Result<Vec<Sample
     read_plot(&plots[0], keys).with_context(|| format!("reading {}", path.display()))
 }
 
+/// The joint sweep of each shift row of each device that draws several parameters, by device index and row
+type JointRows = BTreeMap<(usize, String), Vec<f32>>;
+
+/// Sweep every joint shift row in one ngspice deck
+fn joint_rows(plans: &[Plan], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<JointRows> {
+    let mut requests = Vec::new();
+    let mut owners = Vec::new();
+    for (index, plan) in plans.iter().enumerate().filter(|(_, plan)| joint(&plan.table.key.model)) {
+        for (_, row) in row_shifts(plan, 0) {
+            requests.push((plan.table.key.clone(), row.shift(&plan.drawn)));
+            owners.push((index, row.item_key()));
+        }
+    }
+    let ratios = joint_ratios(&requests, tables, folder)?;
+    Ok(owners.into_iter().zip(ratios).collect())
+}
+
 /// Compare every planned point; results are indexed like steps()
-fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
+fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: &mut TablesReport) {
     let list = steps();
     let at = |step: Step| list.iter().position(|&s| s == step).expect("every step is in the list");
     for (index, plan) in plans.iter().enumerate() {
@@ -728,7 +834,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
         for (parameter, sigma) in &plan.drawn {
             report.sigmas.insert((device.clone(), *parameter), *sigma);
         }
-        let mut push = |bias: &Bias, shift: Option<(Parameter, f64)>, quantity: Quantity, table: f64, ngspice: f64| {
+        let mut push = |bias: &Bias, shift: Option<RowShift>, quantity: Quantity, table: f64, ngspice: f64| {
             report.rows.push(Comparison {
                 device: device.clone(),
                 point: bias.name,
@@ -783,47 +889,47 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], report: &mut TablesReport) {
                 }
             };
             push(bias, None, Quantity::Current, table_nominal, nominal.current);
-            for (slot, (parameter, sigma)) in plan.drawn.iter().enumerate() {
-                for (j, sigmas) in SIGMAS.iter().enumerate() {
-                    let sample = results[at(Step::Shift(k, slot, j))][index];
-                    let value = sigmas * sigma;
-                    let shift = Shift::of(*parameter, value);
+            for (step, row) in row_shifts(plan, k) {
+                let sample = results[at(step)][index];
+                let shift = row.shift(&plan.drawn);
+                let label = row.label();
 
-                    // ngspice must hold delvto where it was put; vth0 moves the model card instead
-                    let expected = on.delvto + if *parameter == Parameter::Delvto { value } else { 0.0 };
-                    if (sample.delvto - expected).abs() > DELVTO_SLACK {
-                        failures.push(format!(
-                            "{} with {} {:+} sigma: delvto reads {:.6} V, not {:.6} V",
-                            bias.name,
-                            parameter.name(),
-                            sigmas,
-                            sample.delvto,
-                            expected
-                        ));
+                // ngspice must hold delvto where it was put; vth0 moves the model card instead
+                let moved: f64 = row.parameters.iter().filter(|(parameter, _)| *parameter == Parameter::Delvto).map(|_| shift.delvto).sum();
+                let expected = on.delvto + moved;
+                if (sample.delvto - expected).abs() > DELVTO_SLACK {
+                    failures.push(format!("{} with {}: delvto reads {:.6} V, not {:.6} V", bias.name, label, sample.delvto, expected));
+                }
+                let shifted = if joint(&table.key.model) {
+                    match joints.get(&(index, row.item_key())) {
+                        Some(ratio) => table.shifted_joint(shift, ratio.clone()),
+                        None => Err(anyhow::anyhow!("no joint sweep for {}", label)),
                     }
-                    let shifted = match table.shifted(shift) {
-                        Ok(shifted) => shifted,
-                        Err(error) => {
-                            failures.push(format!("{} with {} {:+} sigma: {:#}", bias.name, parameter.name(), sigmas, error));
-                            continue;
-                        }
-                    };
-                    match table.evaluate(terminals, Some(&shifted)) {
-                        Ok(value) => {
-                            push(bias, Some((*parameter, *sigmas)), Quantity::CurrentChange, value.current - table_nominal, sample.current - nominal.current);
-                            if sigmas.abs() == 3.0 && bias.name.ends_with("saturation") && !bias.name.starts_with("subthreshold") {
-                                report.charges.push(ChargeChange {
-                                    device: device.clone(),
-                                    point: bias.name,
-                                    parameter: *parameter,
-                                    sigmas: *sigmas,
-                                    table: value.charge[1] - table_charge,
-                                    ngspice: sample.charge[0] - nominal.charge[0],
-                                });
-                            }
-                        }
-                        Err(off) => failures.push(format!("{} with {} {:+} sigma: {}", bias.name, parameter.name(), sigmas, off)),
+                } else {
+                    table.shifted(shift)
+                };
+                let shifted = match shifted {
+                    Ok(shifted) => shifted,
+                    Err(error) => {
+                        failures.push(format!("{} with {}: {:#}", bias.name, label, error));
+                        continue;
                     }
+                };
+                match table.evaluate(terminals, Some(&shifted)) {
+                    Ok(value) => {
+                        let extreme = row.parameters.iter().all(|(_, sigmas)| sigmas.abs() == 3.0) || row.kind() == "joint" && row.parameters.iter().all(|(_, sigmas)| sigmas.abs() == 2.0);
+                        if extreme && bias.name.ends_with("saturation") && !bias.name.starts_with("subthreshold") {
+                            report.charges.push(ChargeChange {
+                                device: device.clone(),
+                                point: bias.name,
+                                shift: label.clone(),
+                                table: value.charge[1] - table_charge,
+                                ngspice: sample.charge[0] - nominal.charge[0],
+                            });
+                        }
+                        push(bias, Some(row), Quantity::CurrentChange, value.current - table_nominal, sample.current - nominal.current);
+                    }
+                    Err(off) => failures.push(format!("{} with {}: {}", bias.name, label, off)),
                 }
             }
         }
@@ -880,7 +986,8 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
         .into_iter()
         .map(|step| read_step(&folder, step, &keys))
         .collect::<Result<Vec<_>>>()?;
-    compare(&plans, &results, &mut report);
+    let joints = joint_rows(&plans, &tables.tables, &runs.join("verify-tables-joint"))?;
+    compare(&plans, &results, &joints, &mut report);
     if progress {
         eprintln!(
             "verify tables: {} of {} comparisons within bounds, {} not checked",
@@ -902,7 +1009,7 @@ mod tests {
             device: device.to_string(),
             point: "test",
             bias: [1.0, 1.0, 0.0],
-            shift: if quantity == Quantity::CurrentChange { Some((Parameter::Delvto, 1.0)) } else { None },
+            shift: if quantity == Quantity::CurrentChange { Some(RowShift { parameters: vec![(Parameter::Delvto, 1.0)] }) } else { None },
             quantity,
             table,
             ngspice,
@@ -971,17 +1078,13 @@ mod tests {
         steps()
             .into_iter()
             .map(|step| {
-                let (own, slot, sigmas) = match step {
-                    Step::On => ([SUPPLY, SUPPLY, 0.0], None, 0.0),
-                    Step::Point(k) => (plans[0].points[k].own, None, 0.0),
-                    Step::Nominal(k) => (plans[0].shifted[k].own, None, 0.0),
-                    Step::Shift(k, slot, j) => (plans[0].shifted[k].own, Some(slot), SIGMAS[j]),
+                let own = match step {
+                    Step::On => [SUPPLY, SUPPLY, 0.0],
+                    Step::Point(k) => plans[0].points[k].own,
+                    Step::Nominal(k) | Step::Shift(k, _, _) | Step::Joint(k, _) => plans[0].shifted[k].own,
                 };
                 let bias = Bias { name: "step", own };
-                let shift = match slot {
-                    Some(slot) if slot < plans[0].drawn.len() => sigmas * plans[0].drawn[slot].1,
-                    _ => 0.0,
-                };
+                let shift: f64 = step_sigmas(&plans[0], step).iter().zip(&plans[0].drawn).map(|(sigmas, (_, sigma))| sigmas * sigma).sum();
                 vec![Sample { current: respond(&plans[0].table, &bias, shift), delvto: shift, ..Default::default() }]
             })
             .collect()
@@ -1008,7 +1111,7 @@ mod tests {
 
         println!("ngspice answering as the table does: every shift row passes");
         let mut report = TablesReport::default();
-        compare(&plans, &answers(&plans, gate_current), &mut report);
+        compare(&plans, &answers(&plans, gate_current), &JointRows::new(), &mut report);
         assert!(report.failures.is_empty(), "{:?}", report.failures);
         let changes: Vec<&Comparison> = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange).collect();
         assert_eq!(changes.len(), SHIFT_POINTS.len() * SIGMAS.len());
@@ -1025,7 +1128,7 @@ mod tests {
                 base + (gate_current(table, bias, shift) - base) / factor
             };
             let mut report = TablesReport::default();
-            compare(&plans, &answers(&plans, scaled), &mut report);
+            compare(&plans, &answers(&plans, scaled), &JointRows::new(), &mut report);
             let missed = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && !row.passed()).count();
             let strong = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && row.ngspice.abs() > 1e-6).count();
             println!("  table change {} times ngspice's: {} shift rows miss, {} rows move over 1 µA", factor, missed, strong);
@@ -1037,7 +1140,7 @@ mod tests {
         let first_shift = steps().iter().position(|step| *step == Step::Shift(0, 0, 0)).unwrap();
         results[first_shift][0].delvto += 1e-6;
         let mut report = TablesReport::default();
-        compare(&plans, &results, &mut report);
+        compare(&plans, &results, &JointRows::new(), &mut report);
         assert!(!report.failures.is_empty());
     }
 
@@ -1331,7 +1434,9 @@ mod tests {
         let count = |needle: &str| text.lines().filter(|line| line.trim() == needle).count();
         println!("deck of {} lines for {} steps", text.lines().count(), steps().len());
         assert_eq!(count("op"), steps().len());
-        assert_eq!(steps().len(), 1 + POINTS.len() + SHIFT_POINTS.len() * (1 + SLOTS * SIGMAS.len()));
+        assert_eq!(steps().len(), 1 + POINTS.len() + SHIFT_POINTS.len() * (1 + SLOTS * SIGMAS.len() + JOINTS.len()));
+        let joint = format!("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff] = nominal2_1 + {}", deck::number(-2.0 * mismatch::sigma(&tables[2].key, Parameter::Voff).unwrap()));
+        assert!(text.contains(&joint), "the joint rows move every parameter of special_nfet_01v8");
         assert!(text.contains("let nominal1_0 = @m.x1.msky130_fd_pr__pfet_01v8_hvt[delvto]"));
         assert!(text.contains("let nominal2_1 = @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff]"), "the W 0.42 bin");
         let sigma = mismatch::sigma(&tables[0].key, Parameter::Delvto).unwrap();
@@ -1358,7 +1463,7 @@ mod tests {
         println!("{}", report.markdown());
         assert!(report.failures.is_empty(), "{:?}", report.failures);
         assert_eq!(report.devices.len(), 3);
-        let shift_rows = (1 + 1 + 3) * SHIFT_POINTS.len() * SIGMAS.len();
+        let shift_rows = (1 + 1 + 3) * SHIFT_POINTS.len() * SIGMAS.len() + SHIFT_POINTS.len() * JOINTS.len();
         assert_eq!(report.rows.len(), 3 * (POINTS.len() * 6 + SHIFT_POINTS.len()) + shift_rows);
         for row in &report.rows {
             assert!(row.passed(), "{} {} {} misses ngspice by {:.2} of its bound", row.device, row.point, row.quantity.name(), row.ratio());
@@ -1367,7 +1472,8 @@ mod tests {
         println!("the plain gate shift, without the response tables, misses ngspice's delvto change somewhere");
         let mut missed = 0;
         for row in report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange) {
-            let (parameter, sigmas) = row.shift.unwrap();
+            let shift = row.shift.clone().unwrap();
+            let [(parameter, sigmas)] = shift.parameters[..] else { continue };
             if parameter != Parameter::Delvto {
                 continue;
             }

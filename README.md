@@ -35,6 +35,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8) at -3, -1, +1 and +3 sigma against ngspice |
 | `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table, spread over the intervals of each axis; `--all` for every point) |
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
+| `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N` |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
 Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache.
@@ -80,7 +81,7 @@ A bracket starts 50 ps either side of its start value and doubles up to five tim
 
 `taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. Each sample's shifts are prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, and its bracket starts about the nominal value of that state at that point. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point.
 
-The draws file has the header `cell,sample,device,parameter,shift` and one row for each drawn parameter of each device in each sample, with samples numbered from 1. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row stops the command before any run. This reader stands in for the one that `taildelay draws` will bring.
+The draws file, written by `taildelay draws`, has the header `cell,sample,device,parameter,shift` and one row for each drawn parameter of each device in each sample, with samples numbered from 1. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row stops the command before any run.
 
 The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
 
