@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -42,13 +42,13 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R6
      - special_nfet_01v8 mismatch comes from its own model card, not from ``delvto``.
      - medium to high
-     - Its shift is its drawn ``vth0``; the reference is the kit's own Monte Carlo. Not built yet: draws. ``verify tables`` shows that ``delvto`` does reach the special_nfet_01v8 instance, but the kit's mismatch does not use it.
-     - Pending (``own:mismatch:draws``).
+     - ``taildelay draws`` prints ``vth0``, ``voff`` and ``toxe`` of each special_nfet_01v8 instance's own model card in its draw deck. Each sample's three shifts are swept together in ngspice (M6), and ``verify tables`` moves them on the model card. In 100 draws of dlxtn_1 and dlclkp_1 their spread lies within 0.95 to 1.04 of the kit's sigma (``build/reports/draws_tt.md``, 2026-12-20).
+     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` and ``queries_name_instances_and_model_cards`` in ``src/mismatch/draws.rs``; ``taildelay verify sigma``.
    * - R7
      - ``set rndseed`` in ``.control`` does not fix the draws.
      - high
-     - ``.options seed=N``, one draw deck per cell and sample. Not built yet: draws.
-     - Pending (``own:mismatch:draws``).
+     - ``.options seed=N``, N = 1000 times the cell's place in the committed list plus the sample, one draw deck per cell and sample. The deck does not change with the cells selected beside it, and ``verify sigma`` holds every draw that its reference deck prints again to the stored one within 1 µV (or 1e-6 of toxe's share).
+     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` and ``seeds_follow_the_committed_list`` in ``src/mismatch/draws.rs``; ``taildelay verify sigma``.
    * - R8
      - The half-sample mode jumps between near-equal sample sets.
      - medium
@@ -72,12 +72,12 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - R12
      - The solver applies a threshold shift as a shift of the gate voltage. ngspice's ``delvto`` also moves BSIM4's mobility field term, so for pfet_01v8_hvt near threshold (V_SG = 0.9 V and threshold + 0.15 V) the gate shift moves the current 1.01 to 1.20 times the 3 % bound away from ngspice at ±30 mV (19 of 36 shifted points over the six widths). In strong inversion it moves nfet_01v8's current only 0.57 times as much as ``delvto`` does, which is inside the bound at 30 mV but would understate a mismatch sigma.
      - high for mismatch
-     - Each device table carries response tables: the log of the ratio between ngspice's current at a shifted ``delvto`` and the main table's current at the gate voltage moved by the same shift, on a 50 mV by 100 mV by 300 mV bias grid at nine shifts over plus and minus five sigma. special_nfet_01v8 gets the same for ``voff`` and ``toxe`` against the unshifted current, and its drawn ``vth0`` rides on the ``delvto`` table. The solver multiplies the shifted main-table current by the exponential of the summed ratios. ``verify tables`` now holds the change of I_D at -3, -1, +1 and +3 sigma of each drawn parameter within 5 % of ngspice's change or 10 nA, at subthreshold, near-threshold and strong-inversion points in saturation and in the linear region, with ngspice moving ``vth0``, ``voff`` and ``toxe`` on the model card. All 408 shift rows of the 13 devices pass (``taildelay verify tables``, 2026-12-20), the worst at 0.130 of its bound (special_nfet_01v8 W 0.36, ``voff`` -3 sigma, subthreshold in saturation).
+     - Each nfet_01v8 and pfet_01v8_hvt table carries a ``delvto`` response table: the log of the ratio between ngspice's current at a shifted ``delvto`` and the main table's current at the gate voltage moved by the same shift, on a 50 mV by 100 mV by 100 mV bias grid at nine shifts over plus and minus five sigma (R14). special_nfet_01v8's three drawn parameters are swept together per sample (M6). The solver multiplies the shifted main-table current by the exponential of the ratio. ``verify tables`` holds the change of I_D at -4.5, -3, -1, +1, +3 and +4.5 sigma of each drawn parameter, and at five joint shifts of special_nfet_01v8, within 5 % of ngspice's change or 10 nA, at nine points (subthreshold, near threshold and strong inversion in saturation and in the linear region, and in the last intervals of V_DS and V_BS), with ngspice moving ``vth0``, ``voff`` and ``toxe`` on the model card. In the run of 2026-12-20, 1006 of the 1008 shift rows pass; the worst per kind is 0.175 of the bound for nfet_01v8 ``delvto``, 0.062 for pfet_01v8_hvt ``delvto``, and 0.137, 0.128 and 0.135 for special_nfet_01v8 ``vth0``, ``toxe`` and the joint rows. ``voff`` passes everywhere but at V_BS +0.79 V, where W 0.39 misses by 1.03 and 1.06 of the bound, a listed miss.
      - ``taildelay verify tables``; tests ``shift_rows_bound_the_change_and_catch_a_wrong_response`` (a change flipped, 0.57 times, twice or 1.06 times ngspice's misses) and ``three_devices_against_ngspice`` (the plain gate shift misses ngspice's ``delvto`` change).
    * - R14
      - A response table at five shifts 2.5 sigma apart, as the architecture's Mismatch section plans it, misses ngspice's change of special_nfet_01v8's current under ``voff`` near threshold. At V_GS 0.7 to 0.9 V and V_DS 1.2 V the polynomial through the five shifts was 12 to 28 % off the change at one sigma, and ``verify tables`` failed 11 ``voff`` rows at up to 2.85 of the bound.
      - high for mismatch
-     - Nine shifts 1.25 sigma apart, with the polynomial through all nine. The same study gave 0.1 to 0.3 % off, and every ``voff`` row of ``verify tables`` passes, the worst at 0.13 of its bound.
+     - Nine shifts 1.25 sigma apart, with the polynomial through all nine. The same study gave 0.1 to 0.3 % off. The ``delvto`` tables keep the nine shifts, and special_nfet_01v8 has since moved to joint sweeps (M6).
      - ``taildelay verify tables``; test ``curved_log_ratio_between_steps``.
    * - R13
      - ngspice's intrinsic charges ``[qg]``, ``[qd]``, ``[qs]`` leave out the gate overlap charge. Without it dlxtn_1 D to Q rise at 50 ps and 5 fF came out at 193.5 ps against ngspice's 260.4 ps.
@@ -134,3 +134,28 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - Already handled: such a bracket fails the run with both ends and their verdicts in the message.
      - ``bracket_that_never_passes_and_fails_is_an_error`` in ``src/arcs/constraint.rs``.
+   * - M6
+     - special_nfet_01v8's three drawn parameters do not act separately, and the plan moved only one at a time in ``verify tables``. With W 0.36 and V_DS 1.8 V, all three at +1 sigma, the sum of the three separate log ratios put the current 9.5 % off ngspice at V_GS 0.685 V, and 41 % off at +2 sigma and V_GS 0.725 V. Over 150 draws of ``tt_mm`` the worst error of the sum was +31 % at V_GS 0.7 V.
+     - high
+     - Each sample's special_nfet_01v8 instances are swept in ngspice with all three drawn parameters on the model card, once over the response grid, in decks of 16 instances run in parallel and cached by deck (about 1.2 s per instance once the models are loaded). ``characterise --samples`` and ``verify sigma`` sweep them before the runs, and the separate ``voff`` and ``toxe`` tables are gone. ``verify tables`` adds joint rows at (+1, +1, +1), (-1, -1, -1), (+2, +2, +2), (-2, -2, -2) and (+2, -2, 0) sigma of (``vth0``, ``voff``, ``toxe``). All 90 joint rows pass, the worst at 0.135 of the bound.
+     - ``taildelay verify tables``; ``special_shifts_need_a_joint_sweep`` in ``src/device/response.rs``; ``deck_has_one_operating_point_per_step`` in ``src/verify/tables.rs``.
+   * - M7
+     - ``verify sigma`` judges the plain sigma only, which can pass a lost tail. A solver that gives 200 ps (1 + 0.15 z) against ngspice's 200 ps / (1 - 0.15 z) on the same draws has a sigma ratio of 0.91, while its 2-sigma late quantile is 29 % short.
+     - medium
+     - The per-sample gate already catches it. On the 100 normal scores the outermost samples lie 3.0 times the 5 % or 2 ps bound off, so the check fails. Early and late sigma, read back from the Liberty, come with the statistics.
+     - ``a_linearised_tail_fails_sample_by_sample`` in ``src/verify/sigma.rs``; pending (``own:verify-sigma``).
+   * - M8
+     - A seed of 0 is skipped by ngspice 45 with only a warning ("Cannot convert 'option seed=0' to seed value, skipped!"), and the deck then draws from the clock.
+     - medium
+     - Seeds start at 1001, since cells count from 1 and samples from 1, and a sample of 0 is refused. The warning is now an error line, so such a deck fails.
+     - ``seeds_follow_the_committed_list`` in ``src/mismatch/draws.rs``; ``flags_error_lines`` in ``src/spice/runner.rs``.
+   * - M9
+     - The plan sized CI's sample as if on one core, and loads each draw deck twice (once to draw, once for the reference).
+     - medium
+     - The sample is sized from the stage times of a clean-clone CI run pinned to two cores, with the arithmetic in ``doc/benchmark.md``. The second load stays: it is the rerun that must print the same draws within 1 µV. dlclkp_1's reference runs outside CI, with its figures in ``doc/verify_sigma.md``.
+     - CI's printed stage times; ``doc/benchmark.md``.
+   * - M10
+     - ``verify tables`` never reached the last interval of the shift axis (3.75 to 5 sigma) or of the bias axes. At -4.5 sigma the ``voff`` error was 0.63 of the bound against 0.12 at -3 sigma.
+     - low
+     - Rows at -4.5 and +4.5 sigma, and points in the last intervals of V_DS (2.66 V) and V_BS (+0.89 V). The response grid's bulk step went from 300 mV to 100 mV, since at 300 mV the ``voff`` rows in the last bulk interval missed by up to 4.6 times the bound. A point at V_BS +0.79 V, kept from that study, misses by 1.03 and 1.06 for W 0.39 ``voff`` and is a listed miss. The last interval of V_GS (2.65 to 2.7 V) is not reached: a -4.5 sigma ``delvto`` would move the lookup off the main grid.
+     - ``taildelay verify tables``; pending (``own:verify-tables:shift/special_nfet_01v8_w390_l150/voff/forward-biased-bulk``).

@@ -2,11 +2,12 @@
 
 use super::grid::Axis;
 use super::interp::evaluate3;
-use super::table::{device_lines, saved, DeviceTable};
+use super::table::{device_lines, saved, DeviceTable, TableSet};
 use crate::mismatch::{self, Parameter, Response, Shift};
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{deck, raw, runner};
 use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::Path;
 use std::sync::Arc;
@@ -220,13 +221,61 @@ pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
 /// with every drawn parameter shifted over the main table's current at the gate moved by the threshold
 /// shift (`vth0` for special_nfet_01v8), so that a sample's parameters act together as in the kit's
 /// Monte Carlo
-pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<Vec<Vec<f32>>> {
-    if requests.is_empty() {
-        return Ok(Vec::new());
-    }
+pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &TableSet, folder: &Path) -> Result<Vec<Vec<f32>>> {
+    use crate::spice::cache;
     if folder.exists() {
         std::fs::remove_dir_all(folder).with_context(|| format!("clearing {}", folder.display()))?;
     }
+
+    // cache each request under its own deck, the main tables it is taken against and the models
+    let models = cache::model_files(&runner::model_library()?, "tt")?;
+    let base = cache::key(&format!("{}\n{}", JOINT_MAGIC, tables.key), &runner::version_line()?, &models)?;
+    let paths: Vec<std::path::PathBuf> = requests
+        .iter()
+        .map(|request| {
+            let deck_text = joint_deck(std::slice::from_ref(request))?;
+            Ok(cache::folder().join(format!("joint-{}.bin", cache::key(&format!("{}\n{}", base, deck_text), "", &[])?)))
+        })
+        .collect::<Result<_>>()?;
+    let missing: Vec<usize> = (0..requests.len()).filter(|&index| !paths[index].exists()).collect();
+
+    // sweep the missing ones, split over the workers, one deck and folder each
+    let wanted: Vec<(DeviceKey, Shift)> = missing.iter().map(|&index| requests[index].clone()).collect();
+    let parts: Vec<Vec<Vec<f32>>> = wanted
+        .par_chunks(JOINT_CHUNK)
+        .enumerate()
+        .map(|(part, chunk)| joint_part(chunk, &tables.tables, &folder.join(format!("part{}", part))))
+        .collect::<Result<_>>()?;
+    for (&index, ratio) in missing.iter().zip(parts.into_iter().flatten()) {
+        let bytes: Vec<u8> = ratio.iter().flat_map(|value| value.to_le_bytes()).collect();
+        cache::write_atomic(&paths[index], &cache::frame(JOINT_MAGIC, &bytes))?;
+    }
+    std::fs::remove_dir_all(folder).ok();
+
+    // read every request back; a damaged file is an error
+    paths
+        .iter()
+        .map(|path| {
+            let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+            let payload = cache::unframe(JOINT_MAGIC, &bytes, path)?;
+            if payload.len() != 4 * nodes() {
+                bail!("cache file {} holds {} bytes, not a joint response", path.display(), payload.len());
+            }
+            let ratio: Vec<f32> = payload.chunks_exact(4).map(|chunk| f32::from_le_bytes(chunk.try_into().unwrap())).collect();
+            if ratio.iter().any(|value| !value.is_finite()) {
+                bail!("cache file {} holds a value that is not finite", path.display());
+            }
+            Ok(ratio)
+        })
+        .collect()
+}
+
+const JOINT_MAGIC: &str = "TAILDELAY-JOINT-1";
+
+/// Requests in one joint deck; each deck pays a model load, and its sweep time grows with its devices
+const JOINT_CHUNK: usize = 16;
+
+fn joint_part(requests: &[(DeviceKey, Shift)], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<Vec<Vec<f32>>> {
     runner::run(&joint_deck(requests)?, folder, "joint")?;
     let per_slice = GATE.count * DRAIN.count;
     let mut out: Vec<Vec<f32>> = requests.iter().map(|_| vec![0.0; nodes()]).collect();
@@ -257,7 +306,6 @@ pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &BTreeMap<DeviceKey
             }
         }
     }
-    std::fs::remove_dir_all(folder).ok();
     Ok(out)
 }
 

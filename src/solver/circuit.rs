@@ -98,7 +98,7 @@ impl Variation {
                 }
             }
         }
-        let ratios = joint_ratios(&requests, &tables.tables, folder)?;
+        let ratios = joint_ratios(&requests, tables, folder)?;
         let mut out = vec![Joints::new(); samples.len()];
         for ((index, name), ratio) in owners.into_iter().zip(ratios) {
             out[index].insert(name, ratio);

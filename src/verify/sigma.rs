@@ -741,6 +741,51 @@ mod tests {
         assert!(markdown.contains("| dlxtn_1 | D to output rise | delay |"), "{}", markdown);
     }
 
+    /// The inverse normal by bisection of the error function's complement, enough for test scores
+    fn normal_score(p: f64) -> f64 {
+        let cdf = |x: f64| 0.5 * (1.0 + erf(x / std::f64::consts::SQRT_2));
+        let (mut low, mut high) = (-10.0, 10.0);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if cdf(middle) < p {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        0.5 * (low + high)
+    }
+
+    /// Abramowitz and Stegun 7.1.26, within 1.5e-7
+    fn erf(x: f64) -> f64 {
+        let t = 1.0 / (1.0 + 0.3275911 * x.abs());
+        let poly = t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 + t * 1.061405429))));
+        let value = 1.0 - poly * (-x * x).exp();
+        if x < 0.0 { -value } else { value }
+    }
+
+    #[test]
+    fn a_linearised_tail_fails_sample_by_sample() {
+        // ngspice's delay 200 ps / (1 - 0.15 z) against a solver that linearises it to 200 ps (1 + 0.15 z), on
+        // the 100 normal scores: the plain sigmas lie within 20 %, the outer samples do not lie within 5 %
+        let scores: Vec<f64> = (1..=100).map(|i| normal_score((i as f64 - 0.5) / 100.0)).collect();
+        let check = FigureCheck {
+            cell: "sky130_fd_sc_hd__dlxtn_1".to_string(),
+            point: "D to output rise".to_string(),
+            figure: Figure::Delay,
+            nominal: value(200e-12, 200e-12, 0),
+            samples: scores.iter().enumerate().map(|(k, z)| value(200e-12 * (1.0 + 0.15 * z), 200e-12 / (1.0 - 0.15 * z), k + 1)).collect(),
+        };
+        let ratio = check.sigma_ratio().unwrap();
+        let worst = check.worst().unwrap();
+        println!("sigma ratio {:.3}, worst sample {} at {:.2} of its bound", ratio, worst.sample, worst.ratio().unwrap());
+        assert!(check.sigma_error().unwrap() <= 1.0, "the plain sigma alone would pass");
+        assert!([1, 100].contains(&worst.sample) && worst.ratio().unwrap() > 2.5, "the outermost samples are the worst");
+        let failures = check.failures(100);
+        println!("{} of 100 samples outside their bound", failures.len());
+        assert!(failures.iter().any(|reason| reason.contains("sample 100:")));
+    }
+
     #[test]
     fn printed_draws_must_match_the_stored() {
         use crate::mismatch::{Shift, Shifts};

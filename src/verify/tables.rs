@@ -803,7 +803,7 @@ fn read_step(folder: &Path, step: Step, keys: &[DeviceKey]) -> Result<Vec<Sample
 type JointRows = BTreeMap<(usize, String), Vec<f32>>;
 
 /// Sweep every joint shift row in one ngspice deck
-fn joint_rows(plans: &[Plan], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<JointRows> {
+fn joint_rows(plans: &[Plan], tables: &TableSet, folder: &Path) -> Result<JointRows> {
     let mut requests = Vec::new();
     let mut owners = Vec::new();
     for (index, plan) in plans.iter().enumerate().filter(|(_, plan)| joint(&plan.table.key.model)) {
@@ -986,7 +986,7 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
         .into_iter()
         .map(|step| read_step(&folder, step, &keys))
         .collect::<Result<Vec<_>>>()?;
-    let joints = joint_rows(&plans, &tables.tables, &runs.join("verify-tables-joint"))?;
+    let joints = joint_rows(&plans, tables, &runs.join("verify-tables-joint"))?;
     compare(&plans, &results, &joints, &mut report);
     if progress {
         eprintln!(

@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 8.3 to 16.4 ms in the solver against 58 to 75 ms in ngspice after its model load, 4.1 to 7.8 times faster, in ten runs of `taildelay bench` on 2026-12-20 (02:49 to 02:51 UTC, `doc/benchmark.md`). The solver has to become much faster before every arc can run for 100 mismatch samples at every table point.
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 8.3 to 16.4 ms in the solver against 58 to 75 ms in ngspice after its model load, 4.1 to 7.8 times faster, in ten runs of `taildelay bench` on 2026-12-20 (02:49 to 02:51 UTC, `doc/benchmark.md`). At these speeds the release library (every point of the five cells for 100 samples) is about 15 CPU hours, 1.9 hours on 8 cores, most of it constraint bisections of the two scan flops (`doc/benchmark.md`).
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -32,7 +32,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well |
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells |
-| `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8) at -3, -1, +1 and +3 sigma against ngspice |
+| `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8, alone and together) against ngspice |
 | `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table, spread over the intervals of each axis; `--all` for every point) |
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N` |
@@ -77,15 +77,17 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 
 A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
-## Mismatch samples
+## Mismatch
 
-`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. Each sample's shifts are prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, and its bracket starts about the nominal value of that state at that point. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point.
+The kit's mismatch section `tt_mm` draws, per device instance, `delvto` of nfet_01v8 and pfet_01v8_hvt and `vth0`, `voff` and `toxe` of special_nfet_01v8's own model card. ngspice draws when it parses a deck, and the draws depend on every instance in it, so `taildelay draws --samples N` writes one deck per cell and sample. Each deck loads `tt_mm` with `.options seed=N`, where N is 1000 times the cell's place in the committed cell list plus the sample, instantiates the cell once, and prints every drawn parameter with 12 digits. A deck per cell at `tt` gives the nominal values. The shifts (drawn less nominal, and drawn over nominal less one for `toxe`) go to `build/mc/draws.csv` with the header `cell,sample,device,parameter,shift`, and `build/reports/draws_tt.md` sets their spread beside the kit's sigmas. In the 100 samples of dlxtn_1 and dlclkp_1 drawn on 2026-12-20 the spread lay within 0.95 to 1.04 of the kit's sigma for every model, size and parameter, and a deck took 9 to 21 s with eight running at once.
 
-The draws file, written by `taildelay draws`, has the header `cell,sample,device,parameter,shift` and one row for each drawn parameter of each device in each sample, with samples numbered from 1. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row stops the command before any run.
+`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. The special_nfet_01v8 instances of every sample are swept first (see the shift model below), and each sample's shifts are then prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, and its bracket starts about the nominal value of that state at that point. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row of the draws file stops the command before any run.
 
 The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
 
-In five runs of `taildelay characterise --samples 3 --cells dlxtn_1 --points ci --jobs 3` on three hand-made samples within two sigma, while other jobs shared the machine, a sample of a delay point took 12.9 to 16.6 ms (median of 108 runs) and a sample of a constraint point 214 to 294 ms (median of 117 runs), with CPU time within 3 % of wall time.
+`taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each sample's draw deck is loaded once more in an ngspice session. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share). The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules in a ±2 ps bracket about the solver's value of the sample. A deck at `tt` gives the nominal run of both. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
+
+CI draws dlxtn_1 only, for a sample count sized in `doc/benchmark.md`, runs the solver's samples at the CI points, and runs `verify sigma` on the same samples. dlclkp_1's reference runs outside CI.
 
 ## Device tables
 
@@ -99,11 +101,15 @@ ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THR
 
 `taildelay verify constraints` bisects each constraint point in ngspice with the solver's own rules and holds the solver to it within 5 % or 2 ps. It works at the geometric midpoints of the constraint grid (35.0 ps and 428.6 ps), which the tables never saw. In CI it checks one point a table. Each edge of the constrained pin steps its own tables through the interval pairs, so that across a cell both edges see both intervals of both axes, and a cell gets the same points whichever cells run with it. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so it is reported as not compared, with its count, and its table moves on to its next interval. A table left with no compared point fails the check. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
 
-`taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, and junction capacitances to 2 % or 0.05 fF. It also holds the shift model on the change it makes. At six points per device (subthreshold, near threshold and strong inversion, each in saturation and in the linear region) and at -3, -1, +1 and +3 sigma of each drawn parameter, the change of I_D from nominal must lie within 5 % of ngspice's change or 10 nA. ngspice moves the parameter as the kit draws it (`delvto` on the instance, `vth0`, `voff` and `toxe` on special_nfet_01v8's own model card). A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
+`taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, and junction capacitances to 2 % or 0.05 fF. It also holds the shift model on the change it makes. At nine points per device (subthreshold, near threshold and strong inversion, each in saturation and in the linear region, the last intervals of V_DS and of V_BS, and a forward-biased bulk) and at -4.5, -3, -1, +1, +3 and +4.5 sigma of each drawn parameter, the change of I_D from nominal must lie within 5 % of ngspice's change or 10 nA. special_nfet_01v8 gets five joint rows as well, with all three parameters moved at once. ngspice moves the parameter as the kit draws it (`delvto` on the instance, `vth0`, `voff` and `toxe` on special_nfet_01v8's own model card). A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
 
 ## Shift model
 
-A threshold shift is not a gate-voltage shift in BSIM4, whose mobility term also sees the threshold. Each device table therefore carries response tables, built by `taildelay tables` with one ngspice deck per drawn parameter. A response table holds the log of the ratio between ngspice's current with the parameter shifted and the main table's current, at the gate voltage moved by the same shift for `delvto` and at the same bias for `voff` and `toxe`. It lies on a 50 mV by 100 mV by 300 mV bias grid at nine shifts from -5 to +5 sigma of the device's own sigma. The solver moves every lookup's gate voltage by the instance's `delvto` (with special_nfet_01v8's drawn `vth0` added to it) and multiplies the current by the exponential of the summed ratios at the instance's shifts. Charges follow the gate-voltage shift, and `verify tables` reports the gate charge's change beside ngspice's. In the `verify tables` run of 2026-12-20 every one of the 408 shift rows passed, the worst per kind at 0.091 of its bound for nfet_01v8 `delvto`, 0.061 for pfet_01v8_hvt `delvto`, and 0.079, 0.130 and 0.105 for special_nfet_01v8 `vth0`, `voff` and `toxe`.
+A threshold shift is not a gate-voltage shift in BSIM4, whose mobility term also sees the threshold. The nfet_01v8 and pfet_01v8_hvt tables therefore carry a `delvto` response table each, built by `taildelay tables` in one ngspice deck. It holds the log of the ratio between ngspice's current at a shifted `delvto` and the main table's current at the gate voltage moved by the same shift, on a 50 mV by 100 mV by 100 mV bias grid at nine shifts from -5 to +5 of the device's own sigma, read with the polynomial through the nine. Five shifts, 2.5 sigma apart, missed a curved response by up to 28 % of the change.
+
+special_nfet_01v8's three drawn parameters act together near threshold, where the sum of three separate responses missed ngspice by up to 31 % of the current (design review M6). Each special_nfet_01v8 instance of each sample is therefore swept in ngspice on the same bias grid with all three parameters on its model card, before the sample runs. The decks hold 16 instances each, run in parallel and are cached by deck, so a later stage reuses the sweeps of the same samples.
+
+In a sample, the solver moves every lookup's gate voltage by the instance's `delvto` (or drawn `vth0`) and multiplies the current by the exponential of the log ratio at the instance's shifts. Charges follow the gate-voltage shift, and `verify tables` reports the gate charge's change beside ngspice's. In the `verify tables` run of 2026-12-20, 1006 of the 1008 shift rows passed, the worst per kind at 0.175 of its bound for nfet_01v8 `delvto`, 0.062 for pfet_01v8_hvt `delvto`, and 0.137, 0.128 and 0.135 for special_nfet_01v8 `vth0`, `toxe` and the joint rows. `voff` passed everywhere except at V_BS +0.79 V for W 0.39, which misses by 1.03 and 1.06 of its bound and stands in `signoff/pending`.
 
 ## Crates
 
@@ -123,5 +129,6 @@ Each fault of the specification that is built is a patch under `tests/faults/`, 
 | document | contents |
 |---|---|
 | `doc/design_review.rst` | the findings of the design review, their fixes and the tests that cover them |
-| `doc/benchmark.md` | the solver against ngspice on one arc and point |
+| `doc/benchmark.md` | the solver against ngspice on one arc and point, the time per Monte Carlo sample, the release library's projected time and the sizing of CI's sample |
+| `doc/verify_sigma.md` | the 100-sample `verify sigma` run of dlxtn_1 and dlclkp_1 |
 | `signoff/pending` | every open item, including the parts of the specification not built yet |

@@ -59,3 +59,58 @@ The run at 02:50:14 in full:
 | solver speed against ngspice | at least 200 times | 4.1 to 7.8 times | not met |
 
 Neither goal is met, and both stand in `signoff/pending`. The build that landed before this one (commit 36d9185), run alternately with this one and pinned to the same core, gave 8.3 to 11.1 ms against this build's 8.4 to 10.9 ms, so the spread is the machine's and not a change of the solver. The earlier record of 7.634 ms and 9.6 times (2026-12-19, 21:56 UTC) lies at the fast end of it. Of a run's time, the settle takes about a quarter; most of the rest goes to device evaluations around the edge. Note that ngspice's model load, about 6 to 8 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
+
+## Monte Carlo
+
+The mismatch stages are counted in runs and multiplied by measured times. A sample of a delay point is one solver transient that gives the delay and the slew of one edge. A sample of a constraint point is the bisection of every side state of that point with its reference trial, each state started in a bracket about its nominal value.
+
+### Time per sample
+
+The figures below come from `taildelay --build /tmp/td-proj draws --samples 2` and `taildelay --build /tmp/td-proj characterise --samples 2 --points all`, run on 2026-12-20 from 05:15 to 05:23 UTC with the build of commit e1698dc and the joint sweeps split into parallel decks, as committed after it. The run covered every point of all five cells, with six workers on six cores while CI ran on the other two. No run failed. The times are each run's own thread CPU time, which the report gives beside its wall time.
+
+| kind | runs | CPU mean (ms) | CPU median (ms) |
+|---|---|---|---|
+| delay point | 3260 | 28.4 | 20.3 |
+| constraint point | 876 | 981 | 784 |
+
+| cell | delay points | constraint points | stage wall time of 2 samples on 6 workers (s) |
+|---|---|---|---|
+| dlxtn_1 | 196 | 39 | 5.5 |
+| dlclkp_1 | 126 | 39 | 5.9 |
+| sdlclkp_4 | 540 | 75 | 15.7 |
+| sdfrtp_2 | 512 | 135 | 59.0 |
+| sedfxtp_1 | 256 | 150 | 89.9 |
+
+A draw deck took 8.6 to 10.5 s, nearly all of it the model load of section `tt_mm`. The joint sweep of one special_nfet_01v8 instance over the response grid takes about 1.2 s once the models are loaded.
+
+### Release library
+
+The release library runs every point of the five cells for 100 samples:
+
+| part | count | CPU |
+|---|---|---|
+| delay points | 1630 points x 100 samples x 28.4 ms | 4,630 s |
+| constraint points | 438 points x 100 samples x 981 ms | 42,970 s |
+| draw decks | 5 cells x 101 decks x 9.8 s | 4,950 s |
+| joint sweeps | 13 special_nfet_01v8 instances x 100 samples x 1.2 s, plus a model load per 16 | 1,900 s |
+| total | | 54,450 s, about 15 CPU hours |
+
+On 8 cores that is about 1.9 hours. The measured stage times give the same figure: 176 s for two samples of every point on six workers is 8,800 s for 100 samples, or 6,600 s on eight. Constraint points are 80 % of it, and sdfrtp_2 and sedfxtp_1 alone are 60 %, since each of their constraint points bisects several side states with trials of 50 to 100 ms.
+
+### CI sample
+
+CI must end within 60 minutes on 2 cores. The clean-clone CI run of 2026-12-20 (04:52 to 05:51 UTC, commit e1698dc, pinned to two cores with `taskset -c 0,1` while other runs used the remaining six) drew dlxtn_1 for 50 samples and took 58.9 minutes:
+
+| stage | time (s) |
+|---|---|
+| build | 153 |
+| cargo test | 535 |
+| characterise tt | 214 |
+| verify tables | 68 |
+| verify constraints | 497 |
+| draws dlxtn_1, 50 samples | 309 |
+| samples dlxtn_1, 50 samples at the CI points | 522 |
+| verify sigma dlxtn_1, 50 samples | 939 |
+| signoff run | 298 |
+
+The stages other than the Monte Carlo ones take 1,765 s. On two cores a sample of dlxtn_1 then costs about 6 s of draw deck, 7 s of the solver's samples at its 75 CI points (36 delay and 39 constraint points) and 12 s of `verify sigma` (23 s of ngspice and 1 s of solver per sample, on each of two cores), 25 s in all. The joint sweeps of that run ran in one deck per stage and took about 2.5 minutes each. They now run in parallel decks of 16 instances and are cached by deck, so `verify sigma` reuses the sweeps of the sample stage. Keeping 15 minutes of the hour in hand for a slower machine leaves about 2,700 - 1,765 - 120 = 815 s for the samples, or 32 samples at 25 s, so CI runs 30. The 100-sample figures of both reference cells are in `doc/verify_sigma.md`.
