@@ -187,29 +187,12 @@ pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
         for (slot, parameter) in mismatch::drawn(&key.model)?.iter().enumerate() {
             let handle = parameter_handle(&format!("x{}", index), key, *parameter)?;
             let value = shift.get(parameter.response());
-            lines.push(format!("let nominal{}_{} = {}", index, slot, handle.name));
-            let expression = if handle.relative {
-                format!("nominal{}_{} * {}", index, slot, deck::number(1.0 + value))
-            } else {
-                format!("nominal{}_{} + {}", index, slot, deck::number(value))
-            };
-            lines.push(format!("{} {} = {}", handle.command, handle.name, expression));
+            let nominal = format!("nominal{}_{}", index, slot);
+            lines.push(format!("let {} = {}", nominal, handle.name));
+            lines.push(handle.set(&nominal, value));
         }
     }
-    for b in 0..BULK.count {
-        lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
-        lines.push(format!(
-            "dc vg {} {} {} vd {} {} {}",
-            deck::number(GATE.start),
-            deck::number(GATE.end()),
-            deck::number(GATE.step),
-            deck::number(DRAIN.start),
-            deck::number(DRAIN.end()),
-            deck::number(DRAIN.step)
-        ));
-        lines.push(format!("write joint_bulk{}.raw", b));
-        lines.push("destroy all".to_string());
-    }
+    bulk_sweeps(&mut lines, "joint");
     let mut values = BTreeMap::new();
     values.insert("models", models.display().to_string());
     values.insert("devices", device_lines(&keys));
@@ -373,6 +356,42 @@ pub struct Handle {
     pub relative: bool,
 }
 
+impl Handle {
+    /// The parameter's value at a shift from the nominal held in the vector `nominal`
+    pub fn moved(&self, nominal: &str, value: f64) -> String {
+        if value == 0.0 {
+            nominal.to_string()
+        } else if self.relative {
+            format!("{} * {}", nominal, deck::number(1.0 + value))
+        } else {
+            format!("{} + {}", nominal, deck::number(value))
+        }
+    }
+
+    /// The command that sets the parameter to its nominal moved by a shift
+    pub fn set(&self, nominal: &str, value: f64) -> String {
+        format!("{} {} = {}", self.command, self.name, self.moved(nominal, value))
+    }
+}
+
+/// One nested V_GS, V_DS sweep of the response grid at each V_BS, written to STEM_bulkN.raw
+fn bulk_sweeps(lines: &mut Vec<String>, stem: &str) {
+    for b in 0..BULK.count {
+        lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
+        lines.push(format!(
+            "dc vg {} {} {} vd {} {} {}",
+            deck::number(GATE.start),
+            deck::number(GATE.end()),
+            deck::number(GATE.step),
+            deck::number(DRAIN.start),
+            deck::number(DRAIN.end()),
+            deck::number(DRAIN.step)
+        ));
+        lines.push(format!("write {}_bulk{}.raw", stem, b));
+        lines.push("destroy all".to_string());
+    }
+}
+
 /// The ngspice handle of a drawn parameter, applied through `response`: delvto on the instance, voff and
 /// toxe on the instance's own model card
 pub fn handle(prefix: &str, key: &DeviceKey, response: Response) -> Result<Handle> {
@@ -422,28 +441,9 @@ pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
     }
     for (k, step) in STEPS.iter().enumerate() {
         for (index, (handle, sigma)) in handles.iter().enumerate() {
-            let value = step * sigma;
-            let expression = if handle.relative {
-                format!("nominal{} * {}", index, deck::number(1.0 + value))
-            } else {
-                format!("nominal{} + {}", index, deck::number(value))
-            };
-            lines.push(format!("{} {} = {}", handle.command, handle.name, expression));
+            lines.push(handle.set(&format!("nominal{}", index), step * sigma));
         }
-        for b in 0..BULK.count {
-            lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
-            lines.push(format!(
-                "dc vg {} {} {} vd {} {} {}",
-                deck::number(GATE.start),
-                deck::number(GATE.end()),
-                deck::number(GATE.step),
-                deck::number(DRAIN.start),
-                deck::number(DRAIN.end()),
-                deck::number(DRAIN.step)
-            ));
-            lines.push(format!("write step{}_bulk{}.raw", k, b));
-            lines.push("destroy all".to_string());
-        }
+        bulk_sweeps(&mut lines, &format!("step{}", k));
     }
     let mut values = BTreeMap::new();
     values.insert("models", models.display().to_string());

@@ -578,31 +578,50 @@ fn ngspice_point(
     starts: &[f64],
     workers: &Workers,
 ) -> Result<Bisection> {
+    let deck = trial_deck(setup, LOAD)?;
+    let trial = |stimulus: &TrialStimulus, output: &str| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, output));
+    Ok(ngspice_bisection(setup, spec, rising, related, constrained, starts, &trial)?.0)
+}
+
+/// One trial of the cell in ngspice, returning the named output's trace
+pub type NgspiceTrial<'t> = dyn Fn(&TrialStimulus, &str) -> Result<Trace> + Sync + 't;
+
+/// One constraint point bisected in ngspice with the solver's rules, every side state (as the solver takes
+/// the largest over them) bracketed closely about its start where one is given; the largest, and each
+/// state's own value
+#[allow(clippy::too_many_arguments)]
+pub fn ngspice_bisection(
+    setup: &Setup,
+    spec: &ConstraintSpec,
+    rising: bool,
+    related: f64,
+    constrained: f64,
+    starts: &[f64],
+    trial: &NgspiceTrial,
+) -> Result<(Bisection, Vec<f64>)> {
     let events = spec.events(rising)?;
     let slews = setup.event_slews(spec, &events, related, constrained);
-    let deck = trial_deck(setup, LOAD)?;
     let plans = spec.plans(rising);
     if plans.is_empty() {
         bail!("{} has no plan for that edge", spec.name());
     }
-
-    // every side state, as the solver takes the largest value over them
     let mut largest: Option<Bisection> = None;
+    let mut states = Vec::new();
     for (state, plan) in plans.into_iter().enumerate() {
-        let start = starts.get(state).copied();
         let rule = spec.rule_of(plan)?;
-        let runner = |stimulus: &TrialStimulus| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, &plan.output));
+        let runner = |stimulus: &TrialStimulus| trial(stimulus, &plan.output);
         let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
 
-        // bracket closely about the solver's value; without it, start where the solver would
-        let bisection = match start {
-            Some(value) => bisect_with(value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
+        // bracket closely about the start; without one, start where the solver would
+        let bisection = match starts.get(state) {
+            Some(value) => bisect_with(*value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
             None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
             None => bisect(0.0, |offset| judge.passes(offset))?,
         };
+        states.push(bisection.value);
         largest = Some(larger(largest, bisection));
     }
-    Ok(largest.expect("at least one plan"))
+    Ok((largest.expect("at least one plan"), states))
 }
 
 #[derive(Clone, Copy)]

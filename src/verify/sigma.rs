@@ -1,6 +1,6 @@
 //! Sigma against the kit's own Monte Carlo
 
-use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF};
+use crate::arcs::constraint::{Bisection, ConstraintSpec, TrialStimulus};
 use crate::arcs::run::Setup;
 use crate::mismatch::draws::{cell_samples, draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
 use crate::mismatch::Shifts;
@@ -12,7 +12,7 @@ use std::time::Instant;
 use crate::measure::EdgeTiming;
 use crate::spice::pipe::Session;
 use crate::spice::wrdata::read_wrdata;
-use crate::verify::constraints::{ngspice_trial, trial_commands, LOAD, NEAR_HALF, TRIAL_FILE};
+use crate::verify::constraints::{ngspice_bisection, ngspice_trial, trial_commands, LOAD, TRIAL_FILE};
 use crate::verify::direct::measure_edge;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
@@ -404,8 +404,8 @@ pub fn ngspice_edge(session: &Mutex<Session>, setup: &Setup, related: &str, risi
 }
 
 /// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, each
-/// side state bracketed closely about `starts` (its nominal value) where given; the largest over the side
-/// states, and each state's value
+/// side state bracketed closely about `starts` where given; the largest over the side states, and each
+/// state's value
 pub fn ngspice_constraint(
     session: &Mutex<Session>,
     setup: &Setup,
@@ -415,30 +415,11 @@ pub fn ngspice_constraint(
     constrained: f64,
     starts: &[f64],
 ) -> Result<(Bisection, Vec<f64>)> {
-    let events = spec.events(rising)?;
-    let slews = setup.event_slews(spec, &events, related, constrained);
-    let plans = spec.plans(rising);
-    if plans.is_empty() {
-        bail!("{} has no plan for that edge", spec.name());
-    }
-    let mut largest: Option<Bisection> = None;
-    let mut states = Vec::new();
-    for (state, plan) in plans.into_iter().enumerate() {
-        let rule = spec.rule_of(plan)?;
-        let runner = |stimulus: &TrialStimulus| {
-            let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
-            ngspice_trial(&mut session, setup, stimulus, &plan.output)
-        };
-        let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
-        let bisection = match starts.get(state) {
-            Some(value) => bisect_with(*value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
-            None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
-            None => bisect(0.0, |offset| judge.passes(offset))?,
-        };
-        states.push(bisection.value);
-        largest = Some(larger(largest, bisection));
-    }
-    Ok((largest.expect("at least one plan"), states))
+    let trial = |stimulus: &TrialStimulus, output: &str| {
+        let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
+        ngspice_trial(&mut session, setup, stimulus, output)
+    };
+    ngspice_bisection(setup, spec, rising, related, constrained, starts, &trial)
 }
 
 /// The reference points of one cell, or an error naming a cell with none

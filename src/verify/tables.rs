@@ -676,17 +676,6 @@ fn handles(index: usize, plan: &Plan) -> Result<Vec<Handle>> {
     plan.drawn.iter().map(|(parameter, _)| parameter_handle(&format!("x{}", index), &plan.table.key, *parameter)).collect()
 }
 
-/// The value of a parameter's handle at a shift, from the nominal held in `name`
-fn moved(handle: &Handle, name: &str, value: f64) -> String {
-    if value == 0.0 {
-        name.to_string()
-    } else if handle.relative {
-        format!("{} * {}", name, deck::number(1.0 + value))
-    } else {
-        format!("{} + {}", name, deck::number(value))
-    }
-}
-
 fn check_deck(plans: &[Plan]) -> Result<String> {
     let models = runner::model_library()?;
     let mut devices = Vec::new();
@@ -738,7 +727,7 @@ fn check_deck(plans: &[Plan]) -> Result<String> {
             lines.push(format!("alter vb{} = {}", index, deck::number(volts[3])));
             for (slot, handle) in all_handles[index].iter().enumerate() {
                 let value = sigmas[slot] * plan.drawn[slot].1;
-                lines.push(format!("{} {} = {}", handle.command, handle.name, moved(handle, &format!("nominal{}_{}", index, slot), value)));
+                lines.push(handle.set(&format!("nominal{}_{}", index, slot), value));
             }
         }
         lines.push("op".to_string());

@@ -66,7 +66,7 @@ The mismatch stages are counted in runs and multiplied by measured times. A samp
 
 ### Time per sample
 
-The figures below come from `taildelay --build /tmp/td-proj draws --samples 2` and `taildelay --build /tmp/td-proj characterise --samples 2 --points all`, run on 2026-12-20 from 05:15 to 05:23 UTC with the build of commit e1698dc and the joint sweeps split into parallel decks, as committed after it. The run covered every point of all five cells, with six workers on six cores while CI ran on the other two. No run failed. The times are each run's own thread CPU time, which the report gives beside its wall time.
+The figures below come from `taildelay draws --samples 2` and `taildelay characterise --samples 2 --points all` in a build folder of their own, run on 2026-12-20 from 05:15 to 05:23 UTC with the build of commit e1698dc and the joint sweeps split into parallel decks, as committed after it. The run covered every point of all five cells, with six workers on six cores while CI ran on the other two. No run failed. The times are each run's own thread CPU time, which the report gives beside its wall time.
 
 | kind | runs | CPU mean (ms) | CPU median (ms) |
 |---|---|---|---|
