@@ -114,3 +114,20 @@ CI must end within 60 minutes on 2 cores. The clean-clone CI run of 2026-12-20 (
 | signoff run | 298 |
 
 The stages other than the Monte Carlo ones take 1,765 s. On two cores a sample of dlxtn_1 then costs about 6 s of draw deck, 7 s of the solver's samples at its 75 CI points (36 delay and 39 constraint points) and 12 s of `verify sigma` (23 s of ngspice and 1 s of solver per sample, on each of two cores), 25 s in all. The joint sweeps of that run ran in one deck per stage and took about 2.5 minutes each. They now run in parallel decks of 16 instances and are cached by deck, so `verify sigma` reuses the sweeps of the sample stage. Keeping 15 minutes of the hour in hand for a slower machine leaves about 2,700 - 1,765 - 120 = 815 s for the samples, or 32 samples at 25 s, so CI runs 30. The 100-sample figures of both reference cells are in `doc/verify_sigma.md`.
+
+The clean-clone CI run at 30 samples (2026-12-20, 05:56 to 06:39 UTC, commit 136a10a, pinned to two cores with the other six nearly idle) took 43.0 minutes and ended green with SIGNOFF PASS:
+
+| stage | time (s) |
+|---|---|
+| build | 185 |
+| cargo test | 535 |
+| characterise tt | 279 |
+| verify tables | 69 |
+| verify constraints | 530 |
+| draws dlxtn_1, 30 samples | 118 |
+| samples dlxtn_1, 30 samples at the CI points | 230 |
+| verify sigma dlxtn_1, 30 samples | 391 |
+| signoff run | 244 |
+
+In that run every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound and the solver's sigma within 0.986 to 1.013 of ngspice's.
+
