@@ -176,13 +176,7 @@ impl DeviceTable {
 pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
     let models = runner::model_library()?;
     let keys: Vec<DeviceKey> = requests.iter().map(|(key, _)| key.clone()).collect();
-    let mut lines = Vec::new();
-    let saves: Vec<String> = keys
-        .iter()
-        .enumerate()
-        .map(|(index, key)| saved(index, key, "id").trim_start_matches("i(").trim_end_matches(')').to_string())
-        .collect();
-    lines.push(format!("save {}", saves.join(" ")));
+    let mut lines = vec![current_saves(&keys)];
     for (index, (key, shift)) in requests.iter().enumerate() {
         for (slot, parameter) in mismatch::drawn(&key.model)?.iter().enumerate() {
             let handle = parameter_handle(&format!("x{}", index), key, *parameter)?;
@@ -374,6 +368,16 @@ impl Handle {
     }
 }
 
+/// The save command of every device's drain current
+fn current_saves(keys: &[DeviceKey]) -> String {
+    let saves: Vec<String> = keys
+        .iter()
+        .enumerate()
+        .map(|(index, key)| saved(index, key, "id").trim_start_matches("i(").trim_end_matches(')').to_string())
+        .collect();
+    format!("save {}", saves.join(" "))
+}
+
 /// One nested V_GS, V_DS sweep of the response grid at each V_BS, written to STEM_bulkN.raw
 fn bulk_sweeps(lines: &mut Vec<String>, stem: &str) {
     for b in 0..BULK.count {
@@ -424,13 +428,7 @@ pub fn parameter_handle(prefix: &str, key: &DeviceKey, parameter: Parameter) -> 
 /// The deck that sweeps one response of a set of devices at every step
 pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
     let models = runner::model_library()?;
-    let mut lines = Vec::new();
-    let saves: Vec<String> = keys
-        .iter()
-        .enumerate()
-        .map(|(index, key)| saved(index, key, "id").trim_start_matches("i(").trim_end_matches(')').to_string())
-        .collect();
-    lines.push(format!("save {}", saves.join(" ")));
+    let mut lines = vec![current_saves(&keys)];
     let mut handles = Vec::new();
     for (index, key) in keys.iter().enumerate() {
         let parameter = range_parameter(key, response)?;

@@ -229,6 +229,12 @@ pub fn read_trial(waves: &Waves, stimulus: &TrialStimulus, output: &str, held: &
 
 /// One trial in a session whose deck is `trial_deck` of the same cell
 pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus, output: &str) -> Result<Trace> {
+    let path = run_trial(session, setup, stimulus)?;
+    read_trial_file(&path, stimulus, output, &held_nodes(setup.spec), setup.supply)
+}
+
+/// Run one trial's commands in a session and return the path of its wrdata output
+pub fn run_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus) -> Result<PathBuf> {
     let path = session.folder().join(TRIAL_FILE);
 
     // remove the last trial's output, so a run that writes nothing cannot pass for this one
@@ -239,7 +245,7 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
         _ => {}
     }
     session.command(&trial_commands(setup, stimulus)?)?;
-    read_trial_file(&path, stimulus, output, &held_nodes(setup.spec), setup.supply)
+    Ok(path)
 }
 
 /// `read_trial` on a wrdata file

@@ -12,7 +12,7 @@ use std::time::Instant;
 use crate::measure::EdgeTiming;
 use crate::spice::pipe::Session;
 use crate::spice::wrdata::read_wrdata;
-use crate::verify::constraints::{ngspice_bisection, ngspice_trial, trial_commands, LOAD, TRIAL_FILE};
+use crate::verify::constraints::{ngspice_bisection, ngspice_trial, run_trial, LOAD};
 use crate::verify::direct::measure_edge;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
@@ -388,19 +388,18 @@ pub fn ngspice_edge(session: &Mutex<Session>, setup: &Setup, related: &str, risi
         last_end: stimulus.edge_end,
     };
     let output = arc.pin.to_lowercase();
-    let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
-    let path = session.folder().join(TRIAL_FILE);
-    match std::fs::remove_file(&path) {
-        Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("removing {}", path.display())),
-        _ => {}
-    }
+    let mut session = lock(session)?;
     session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(load)))?;
-    let ran = session.command(&trial_commands(setup, &trial)?);
+    let ran = run_trial(&mut session, setup, &trial);
     session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(LOAD)))?;
-    ran?;
+    let path = ran?;
     let waves = read_wrdata(&path)?;
     measure_edge(&waves, &stimulus, &plan.edge.to_lowercase(), &output, rising, &setup.thresholds, setup.supply)
         .with_context(|| format!("measuring {} {} in {}", setup.spec.name, arc.name(), path.display()))
+}
+
+fn lock(session: &Mutex<Session>) -> Result<std::sync::MutexGuard<'_, Session>> {
+    session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))
 }
 
 /// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, each
@@ -416,8 +415,7 @@ pub fn ngspice_constraint(
     starts: &[f64],
 ) -> Result<(Bisection, Vec<f64>)> {
     let trial = |stimulus: &TrialStimulus, output: &str| {
-        let mut session = session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))?;
-        ngspice_trial(&mut session, setup, stimulus, output)
+        ngspice_trial(&mut *lock(session)?, setup, stimulus, output)
     };
     ngspice_bisection(setup, spec, rising, related, constrained, starts, &trial)
 }
@@ -499,7 +497,7 @@ fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: 
     });
     let deck = draw_deck(setup.spec, setup.cell, setup.supply, None)?;
     let session = Mutex::new(Session::start(&deck, folder)?);
-    let printout = print_in_session(&mut session.lock().unwrap(), queries)?;
+    let printout = print_in_session(&mut *lock(&session)?, queries)?;
     let mut ngspice_states = vec![None; points.len()];
     let ngspice = figures_of(points, |index, point| {
         let starts = solver_states[index].clone().unwrap_or_default();
@@ -528,7 +526,7 @@ fn one_sample(
     let started = Instant::now();
     let deck = draw_deck(setup.spec, setup.cell, setup.supply, Some(sample))?;
     let session = Mutex::new(Session::start(&deck, folder)?);
-    let printout = print_in_session(&mut session.lock().unwrap(), queries)?;
+    let printout = print_in_session(&mut *lock(&session)?, queries)?;
     let printed = shifts(queries, &printout, base)?;
     let draw_failures = compare_draws(&setup.spec.name, sample, &printed, stored, DRAW_SLACK);
 
