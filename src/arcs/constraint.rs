@@ -238,6 +238,56 @@ pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, even
     Verdict { pass: true, delay: Some(delay), glitch: away, reason: format!("switches in {:.2} ps", delay * 1e12) }
 }
 
+/// A failure that the rest of a trial cannot undo, tested on each point as the solver accepts it
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum EarlyStop {
+    /// the glitch rule: from `from` on, a move from `level` of more than GLITCH_SHARE of the swing
+    Glitch { level: f64, swing: f64, from: f64 },
+    /// the pushout rule: from `limit` on, an output still strictly on the start side of `threshold`, which a
+    /// crossing in the direction `rising` leaves
+    Pushout { threshold: f64, rising: bool, limit: f64 },
+}
+
+impl EarlyStop {
+    /// The failing verdict that one output point settles, or None where the trial must go on
+    pub fn verdict(&self, time: f64, volts: f64) -> Option<Verdict> {
+        match *self {
+            EarlyStop::Glitch { level, swing, from } => {
+                let glitch = (volts - level).abs() / swing;
+                (time >= from && glitch > GLITCH_SHARE).then(|| Verdict {
+                    pass: false,
+                    delay: None,
+                    glitch,
+                    reason: format!("stopped early at {:.4} ns, moving {:.1} % of the swing where it should stand", time * 1e9, glitch * 100.0),
+                })
+            }
+            EarlyStop::Pushout { threshold, rising, limit } => {
+                // the same sense of start side as Trace::crossings, so a point at the threshold has crossed
+                let sign = if rising { 1.0 } else { -1.0 };
+                (time >= limit && sign * (volts - threshold) < 0.0).then(|| Verdict {
+                    pass: false,
+                    delay: None,
+                    glitch: 0.0,
+                    reason: format!(
+                        "stopped early at {:.4} ns, still at {:.3} V short of the threshold {:.3} V past the pushout limit {:.4} ns",
+                        time * 1e9,
+                        volts,
+                        threshold,
+                        limit * 1e9
+                    ),
+                })
+            }
+        }
+    }
+}
+
+/// A trial's output trace, and the failing verdict that stopped it early where one did
+#[derive(Clone, Debug, Default)]
+pub struct TrialRun {
+    pub trace: Trace,
+    pub stopped: Option<Verdict>,
+}
+
 /// A bisection's result: the least passing offset found, the bracket and the trial count
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Bisection {
@@ -411,8 +461,13 @@ impl<'a> Setup<'a> {
         Some(TrialStimulus { waves, times, first_start, last_end })
     }
 
-    /// Run one trial and return the output's trace from the first event on
+    /// Run one trial in full and return the output's trace from the first event on
     pub fn trial(&self, stimulus: &TrialStimulus, output: &str, load: f64, variation: &Variation) -> Result<Trace> {
+        Ok(self.trial_until(stimulus, output, load, variation, None)?.trace)
+    }
+
+    /// Run one trial, stopped at the first point where `stop` finds the failure settled
+    pub fn trial_until(&self, stimulus: &TrialStimulus, output: &str, load: f64, variation: &Variation, stop: Option<&EarlyStop>) -> Result<TrialRun> {
         let drives = self.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
         let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, variation)?;
@@ -421,13 +476,17 @@ impl<'a> Setup<'a> {
         // settle once for every trial of a plan and sample, then run the events from the saved state
         let prefix = self.prefix(&circuit, &drives, &loads, variation, stimulus.first_start)?;
         let at_start = &prefix.at_start;
-        let mut trace = Trace::default();
+        let mut run = TrialRun::default();
         transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
-            trace.push(time, volts[out_node]);
+            run.trace.push(time, volts[out_node]);
+            if let Some(verdict) = stop.and_then(|stop| stop.verdict(time, volts[out_node])) {
+                run.stopped = Some(verdict);
+                return Control::Stop;
+            }
             Control::Continue
         })?;
         self.check_held(&circuit, &held, at_start, "the first event")?;
-        Ok(trace)
+        Ok(run)
     }
 
     /// Characterise one edge of a constraint on its grid of slews
@@ -519,7 +578,8 @@ impl<'a> Setup<'a> {
             );
             let rule = spec.rule_of(plan)?;
             let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load, variation);
-            let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?;
+            let stopping = |stimulus: &TrialStimulus, stop: &EarlyStop| self.trial_until(stimulus, &plan.output, load, variation, Some(stop));
+            let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?.stopping_early(&stopping);
             let start = match nominal {
                 Some(values) => *values.get(state).with_context(|| format!("{}: no nominal value to start from", place))?,
                 None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
@@ -572,6 +632,9 @@ pub fn larger<T: Constrained>(kept: Option<T>, found: T) -> T {
 /// Runs one trial and returns the output's trace from the first event on: the solver, or ngspice
 pub type Runner<'r> = dyn Fn(&TrialStimulus) -> Result<Trace> + Sync + 'r;
 
+/// Runs one trial as a Runner does, but stops it where the test finds its failure settled
+pub type StoppingRunner<'r> = dyn Fn(&TrialStimulus, &EarlyStop) -> Result<TrialRun> + Sync + 'r;
+
 /// Everything one point's trials share: plan, events, slews, the reference delay and the levels
 pub struct JudgeSetup<'s, 'a> {
     pub setup: &'s Setup<'a>,
@@ -586,6 +649,8 @@ pub struct JudgeSetup<'s, 'a> {
     pub target_level: f64,
     /// the least offset at which both edges of a pulse fit
     pub shortest: f64,
+    /// the runner of trials that may stop early; without one every trial runs to its end
+    pub stopping: Option<&'s StoppingRunner<'s>>,
 }
 
 impl<'s, 'a> JudgeSetup<'s, 'a> {
@@ -610,7 +675,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         let rail = |volts: f64| if volts > 0.5 * setup.supply { setup.supply } else { 0.0 };
         let start_level = rail(trace.volts[0]);
         let target_level = rail(*trace.volts.last().unwrap());
-        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, start_level, target_level, shortest };
+        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, start_level, target_level, shortest, stopping: None };
         match rule {
             Rule::Switch { from } => {
                 if start_level == target_level {
@@ -634,6 +699,25 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         Ok(judge)
     }
 
+    /// Run the trials after the reference with `stopping`, which ends a trial once its failure is settled.
+    /// The reference trial has already run in full.
+    pub fn stopping_early(mut self, stopping: &'s StoppingRunner<'s>) -> JudgeSetup<'s, 'a> {
+        self.stopping = Some(stopping);
+        self
+    }
+
+    /// The settled-failure test of a trial, or None where the rule has no reference to test against
+    pub fn early_stop(&self, stimulus: &TrialStimulus) -> Option<EarlyStop> {
+        match self.rule {
+            Rule::Switch { from } => {
+                let threshold = self.threshold();
+                let limit = stimulus.times[from - 1] + PUSHOUT * self.reference?;
+                Some(EarlyStop::Pushout { threshold, rising: self.target_level > threshold, limit })
+            }
+            Rule::Stand { .. } => Some(EarlyStop::Glitch { level: self.start_level, swing: self.setup.supply, from: self.observed_from(stimulus) }),
+        }
+    }
+
     fn threshold(&self) -> f64 {
         let t = &self.setup.thresholds;
         let share = if self.target_level > self.start_level { t.output_rise } else { t.output_fall };
@@ -654,6 +738,14 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         }
     }
 
+    /// The verdict of a run, which a stop has already settled as a failure
+    pub fn run_verdict(&self, stimulus: &TrialStimulus, run: &TrialRun) -> Verdict {
+        match &run.stopped {
+            Some(verdict) => Verdict { pass: false, ..verdict.clone() },
+            None => self.verdict(stimulus, &run.trace),
+        }
+    }
+
     /// Where the glitch rule starts to watch the output
     pub fn observed_from(&self, stimulus: &TrialStimulus) -> f64 {
         match self.rule {
@@ -670,8 +762,16 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         let Some(stimulus) = self.setup.trial_stimulus(self.plan, self.events, self.slews, offset) else {
             return Ok(false);
         };
-        let trace = (self.runner)(&stimulus).with_context(|| format!("trial at {:.2} ps", offset * 1e12))?;
-        Ok(self.verdict(&stimulus, &trace).pass)
+        Ok(self.trial_verdict(&stimulus).with_context(|| format!("trial at {:.2} ps", offset * 1e12))?.pass)
+    }
+
+    /// Run one trial and judge it, stopping it early where a stopping runner is given
+    pub fn trial_verdict(&self, stimulus: &TrialStimulus) -> Result<Verdict> {
+        let run = match (self.stopping, self.early_stop(stimulus)) {
+            (Some(stopping), Some(stop)) => stopping(stimulus, &stop)?,
+            _ => TrialRun { trace: (self.runner)(stimulus)?, stopped: None },
+        };
+        Ok(self.run_verdict(stimulus, &run))
     }
 }
 
