@@ -828,6 +828,108 @@ mod tests {
         assert!(!judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9).pass, "never reaches its new level");
     }
 
+    /// Feed a trace to a stop test point by point, as the solver's observer does, and judge what is left
+    fn judged_early(trace: &Trace, stop: &EarlyStop, judge: impl Fn(&Trace) -> Verdict) -> Verdict {
+        let mut run = Trace::default();
+        for (&time, &volts) in trace.time.iter().zip(&trace.volts) {
+            run.push(time, volts);
+            if let Some(verdict) = stop.verdict(time, volts) {
+                return verdict;
+            }
+        }
+        judge(&run)
+    }
+
+    #[test]
+    fn glitch_stops_only_past_the_share() {
+        let stop = EarlyStop::Glitch { level: 0.0, swing: 1.8, from: 1e-9 };
+        let at_share = GLITCH_SHARE * 1.8;
+        assert_eq!(at_share / 1.8, GLITCH_SHARE, "the point lies exactly at the share");
+        println!("a point exactly at the share goes on, one just past it stops");
+        assert!(stop.verdict(2e-9, at_share).is_none());
+        assert!(stop.verdict(2e-9, -at_share).is_none());
+        let verdict = stop.verdict(2e-9, at_share + 1e-6).unwrap();
+        println!("  {}", verdict.reason);
+        assert!(!verdict.pass && verdict.reason.contains("stopped early"));
+        println!("a point before the observation starts never stops");
+        assert!(stop.verdict(1e-9 - 1e-15, 1.8).is_none());
+        assert!(stop.verdict(1e-9, 1.8).is_some());
+    }
+
+    #[test]
+    fn pushout_stops_only_past_the_limit_on_the_start_side() {
+        let limit = 1e-9 + PUSHOUT * 50e-12;
+        for rising in [true, false] {
+            println!("{} output, limit {:.4} ns", if rising { "rising" } else { "falling" }, limit * 1e9);
+            let stop = EarlyStop::Pushout { threshold: 0.9, rising, limit };
+            let start_side = if rising { 0.5 } else { 1.3 };
+            let verdict = stop.verdict(limit + 0.01e-12, start_side).unwrap();
+            println!("  {}", verdict.reason);
+            assert!(!verdict.pass && verdict.reason.contains("stopped early"));
+            assert!(stop.verdict(limit, start_side).is_some(), "at the limit itself");
+            assert!(stop.verdict(limit - 0.01e-12, start_side).is_none(), "just before the limit");
+            assert!(stop.verdict(limit + 0.01e-12, 0.9).is_none(), "exactly at the threshold");
+            assert!(stop.verdict(limit + 0.01e-12, 1.8 - start_side).is_none(), "past the threshold");
+        }
+    }
+
+    #[test]
+    fn early_pushout_verdict_matches_the_full_trace() {
+        // event at 1 ns and a 50 ps reference, so the limit is at 1.055 ns
+        let (event, reference) = (1e-9, 50e-12);
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, limit: event + PUSHOUT * reference };
+        let mut falls_back = ramp(0.0, 1.8, 1e-9, 100e-12);
+        falls_back.volts[250..260].fill(0.3);
+        let mut dips = ramp(0.0, 1.8, 1e-9, 100e-12);
+        dips.volts[250..260].fill(1.4);
+        let mut runt = ramp(0.0, 1.8, 1e-9, 100e-12);
+        runt.volts.iter_mut().for_each(|volts| *volts = volts.min(1.5));
+        let traces = [
+            ("on time", ramp(0.0, 1.8, 1e-9, 100e-12)),
+            ("late", ramp(0.0, 1.8, 1.02e-9, 100e-12)),
+            ("never", ramp(0.0, 0.0, 0.0, 1.0)),
+            ("falls back", falls_back),
+            ("dips", dips),
+            ("runt", runt),
+        ];
+        for (name, trace) in &traces {
+            let judge = |trace: &Trace| judge_switch(trace, 1.8, 1.8, 0.9, event, reference);
+            let (full, early) = (judge(trace), judged_early(trace, &stop, judge));
+            println!("{}: full trace {}; early {}", name, full.reason, early.reason);
+            assert_eq!(full.pass, early.pass, "{}", name);
+        }
+        println!("falling output");
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: false, limit: event + PUSHOUT * reference };
+        for start in [1e-9, 1.02e-9] {
+            let trace = ramp(1.8, 0.0, start, 100e-12);
+            let judge = |trace: &Trace| judge_switch(trace, 0.0, 1.8, 0.9, event, reference);
+            assert_eq!(judge(&trace).pass, judged_early(&trace, &stop, judge).pass);
+        }
+    }
+
+    #[test]
+    fn early_glitch_verdict_matches_the_full_trace() {
+        let stop = EarlyStop::Glitch { level: 0.0, swing: 1.8, from: 1e-9 };
+        let glitch = |at: usize, volts: f64| {
+            let mut trace = ramp(0.0, 0.0, 0.0, 1.0);
+            trace.volts[at] = volts;
+            trace
+        };
+        let traces = [
+            ("quiet", ramp(0.0, 0.0, 0.0, 1.0)),
+            ("inside the share", glitch(200, GLITCH_SHARE * 1.8 - 1e-6)),
+            ("past the share", glitch(200, GLITCH_SHARE * 1.8 + 1e-6)),
+            ("before the observation", glitch(50, 1.8)),
+            ("switches", ramp(0.0, 1.8, 2e-9, 100e-12)),
+        ];
+        for (name, trace) in &traces {
+            let judge = |trace: &Trace| judge_stand(trace, 0.0, 1.8, 1e-9);
+            let (full, early) = (judge(trace), judged_early(trace, &stop, judge));
+            println!("{}: full trace {}; early {}", name, full.reason, early.reason);
+            assert_eq!(full.pass, early.pass, "{}", name);
+        }
+    }
+
     #[test]
     fn bisection_finds_the_edge_from_either_side() {
         for edge in [-180e-12, -20e-12, 0.0, 37.3e-12, 420e-12] {
@@ -980,6 +1082,57 @@ mod design_review {
             );
             assert!(judge.passes(point.bisection.value).unwrap() && !judge.passes(point.bisection.failing).unwrap());
             assert!(point.bisection.value - point.bisection.failing <= RESOLUTION);
+        }
+    }
+
+    #[test]
+    fn early_stop_keeps_latch_setup_and_hold() {
+        use std::sync::atomic::{AtomicUsize, Ordering};
+        let fixture = fixture();
+        let setup = cell(fixture, "dlxtn_1");
+        let (slews, load) = ([122.47e-12; 2], 0.5e-15);
+
+        // count the points each run accepts
+        let steps = AtomicUsize::new(0);
+        let runner = |stimulus: &TrialStimulus| {
+            let trace = setup.trial(stimulus, "Q", load, &Variation::nominal())?;
+            steps.fetch_add(trace.time.len() - 1, Ordering::Relaxed);
+            Ok(trace)
+        };
+        let stopping = |stimulus: &TrialStimulus, stop: &EarlyStop| {
+            let run = setup.trial_until(stimulus, "Q", load, &Variation::nominal(), Some(stop))?;
+            steps.fetch_add(run.trace.time.len() - 1, Ordering::Relaxed);
+            Ok(run)
+        };
+
+        for (timing_type, rising) in [("setup_rising", true), ("hold_rising", false)] {
+            let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == timing_type).unwrap();
+            let (plan, events, rule) = (spec.plan(rising).unwrap(), spec.events(rising).unwrap(), spec.rule(rising).unwrap());
+            let full = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load).unwrap();
+            let early = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load).unwrap().stopping_early(&stopping);
+
+            // bisect each way after the reference trials
+            let measure = |judge: &JudgeSetup| {
+                steps.store(0, Ordering::Relaxed);
+                let started = std::time::Instant::now();
+                let found = bisect(0.0, |offset| judge.passes(offset)).unwrap();
+                (found, steps.load(Ordering::Relaxed), started.elapsed().as_secs_f64())
+            };
+            let (in_full, full_steps, full_seconds) = measure(&full);
+            let (stopped, early_steps, early_seconds) = measure(&early);
+            println!(
+                "D {} {}: {:.4} ps in {} trials; {} steps in {:.3} s in full, {} steps in {:.3} s stopping early",
+                if rising { "rise" } else { "fall" },
+                timing_type,
+                in_full.value * 1e12,
+                in_full.trials,
+                full_steps,
+                full_seconds,
+                early_steps,
+                early_seconds
+            );
+            assert_eq!(stopped, in_full, "the same trials pass");
+            assert!(early_steps < full_steps);
         }
     }
 
