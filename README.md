@@ -77,6 +77,8 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 
 A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
+A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point at or after 1.1 times the reference delay at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
+
 ## Mismatch
 
 The kit's mismatch section `tt_mm` draws, per device instance, `delvto` of nfet_01v8 and pfet_01v8_hvt and `vth0`, `voff` and `toxe` of special_nfet_01v8's own model card. ngspice draws when it parses a deck, and the draws depend on every instance in it, so `taildelay draws --samples N` writes one deck per cell and sample. Each deck loads `tt_mm` with `.options seed=N`, where N is 1000 times the cell's place in the committed cell list plus the sample, instantiates the cell once, and prints every drawn parameter with 12 digits. A deck per cell at `tt` gives the nominal values. The shifts (drawn less nominal, and drawn over nominal less one for `toxe`) go to `build/mc/draws.csv` with the header `cell,sample,device,parameter,shift`, and `build/reports/draws_tt.md` sets their spread beside the kit's sigmas. In the 100 samples of dlxtn_1 and dlclkp_1 drawn on 2026-12-20 the spread lay within 0.95 to 1.04 of the kit's sigma for every model, size and parameter, and a deck took 9 to 21 s with eight running at once.
