@@ -21,6 +21,12 @@ pub const MOST_WIDENINGS: usize = 5;
 /// Bisection stops below this width, and fails if this many halvings leave it wider
 pub const RESOLUTION: f64 = 0.1e-12;
 pub const MOST_HALVINGS: usize = 40;
+/// A mismatch sample's first half-width about its nominal value: this share of the two slews' sum, and no
+/// less than SAMPLE_HALF_LEAST, since a sample's spread grows with the slews
+pub const SAMPLE_HALF_SHARE: f64 = 0.03;
+pub const SAMPLE_HALF_LEAST: f64 = 2e-12;
+/// Times a sample's bracket may double on one side before the run fails
+pub const SAMPLE_WIDENINGS: usize = 10;
 /// Observation after the later event ends
 pub const OBSERVE: f64 = 3e-9;
 
@@ -243,9 +249,9 @@ pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, even
 pub enum EarlyStop {
     /// the glitch rule: from `from` on, a move from `level` of more than GLITCH_SHARE of the swing
     Glitch { level: f64, swing: f64, from: f64 },
-    /// the pushout rule: from `limit` on, an output still strictly on the start side of `threshold`, which a
-    /// crossing in the direction `rising` leaves
-    Pushout { threshold: f64, rising: bool, limit: f64 },
+    /// the pushout rule: more than `longest` after `event`, an output still strictly on the start side of
+    /// `threshold`, which a crossing in the direction `rising` leaves
+    Pushout { threshold: f64, rising: bool, event: f64, longest: f64 },
 }
 
 impl EarlyStop {
@@ -261,10 +267,11 @@ impl EarlyStop {
                     reason: format!("stopped early at {:.4} ns, moving {:.1} % of the swing where it should stand", time * 1e9, glitch * 100.0),
                 })
             }
-            EarlyStop::Pushout { threshold, rising, limit } => {
-                // the same sense of start side as Trace::crossings, so a point at the threshold has crossed
+            EarlyStop::Pushout { threshold, rising, event, longest } => {
+                // the same sense of start side as Trace::crossings, so a point at the threshold has crossed, and
+                // the delay taken as judge_switch takes it, so any later crossing fails there too after rounding
                 let sign = if rising { 1.0 } else { -1.0 };
-                (time >= limit && sign * (volts - threshold) < 0.0).then(|| Verdict {
+                (time - event > longest && sign * (volts - threshold) < 0.0).then(|| Verdict {
                     pass: false,
                     delay: None,
                     glitch: 0.0,
@@ -273,7 +280,7 @@ impl EarlyStop {
                         time * 1e9,
                         volts,
                         threshold,
-                        limit * 1e9
+                        (event + longest) * 1e9
                     ),
                 })
             }
@@ -313,6 +320,15 @@ impl Bracket {
     /// The same limits from another first half-width
     pub fn from_half(first_half: f64) -> Bracket {
         Bracket { first_half, ..Bracket::CHARACTERISE }
+    }
+
+    /// A mismatch sample's bracket about its nominal value at a pair of slews
+    pub fn sample(related: f64, constrained: f64) -> Bracket {
+        Bracket {
+            first_half: (SAMPLE_HALF_SHARE * (related + constrained)).max(SAMPLE_HALF_LEAST),
+            most_widenings: SAMPLE_WIDENINGS,
+            ..Bracket::CHARACTERISE
+        }
     }
 }
 
@@ -354,6 +370,71 @@ pub fn bisect_with(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64) ->
         }
         half *= 2.0;
         widenings += 1;
+    }
+
+    // halve to the resolution
+    let mut halvings = 0;
+    while high - low > bracket.resolution {
+        if halvings == bracket.most_halvings {
+            bail!(
+                "the bracket {:.4} ps to {:.4} ps is still {:.4} ps wide after {} halvings, against {:.4} ps",
+                low * 1e12,
+                high * 1e12,
+                (high - low) * 1e12,
+                halvings,
+                bracket.resolution * 1e12
+            );
+        }
+        let middle = 0.5 * (low + high);
+        if judge(middle)? {
+            high = middle;
+        } else {
+            low = middle;
+        }
+        halvings += 1;
+    }
+    Ok(Bisection { value: high, failing: low, trials, widenings })
+}
+
+/// Bracket about `start` by the first half-width and widen it outward on one side only: where both ends pass,
+/// the lower end becomes the passing end and a new lower end lies twice as far below `start`, and the same
+/// upward where both fail. Then halve to the resolution as `bisect_with` does. An inverted bracket, whose
+/// upper end fails and lower end passes, fails the run, and so does one that never passes and fails.
+pub fn bisect_outward(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Bisection> {
+    let mut trials = 0;
+    let mut judge = |offset: f64| -> Result<bool> {
+        trials += 1;
+        passes(offset)
+    };
+    let mut half = bracket.first_half;
+    let (mut low, mut high) = (start - half, start + half);
+    let mut high_passes = judge(high)?;
+    let mut low_passes = judge(low)?;
+    let mut widenings = 0;
+    while !(high_passes && !low_passes) {
+        if !high_passes && low_passes {
+            bail!("the bracket {:.1} ps to {:.1} ps fails at its upper end and passes at its lower end", low * 1e12, high * 1e12);
+        }
+        if widenings == bracket.most_widenings {
+            bail!(
+                "the bracket {:.1} ps to {:.1} ps {} at both ends after {} widenings",
+                low * 1e12,
+                high * 1e12,
+                if high_passes { "passes" } else { "fails" },
+                widenings
+            );
+        }
+        half *= 2.0;
+        widenings += 1;
+        if high_passes {
+            high = low;
+            low = start - half;
+            low_passes = judge(low)?;
+        } else {
+            low = high;
+            high = start + half;
+            high_passes = judge(high)?;
+        }
     }
 
     // halve to the resolution
@@ -585,7 +666,11 @@ impl<'a> Setup<'a> {
                 None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
                 None => 0.0,
             };
-            let bisection = bisect(start, |offset| judge.passes(offset)).with_context(|| place.clone())?;
+            let bisection = match nominal {
+                Some(_) => bisect_outward(start, &Bracket::sample(related, constrained), |offset| judge.passes(offset)),
+                None => bisect(start, |offset| judge.passes(offset)),
+            }
+            .with_context(|| place.clone())?;
             let found = PointResult {
                 related_slew: related,
                 constrained_slew: constrained,
@@ -711,8 +796,8 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         match self.rule {
             Rule::Switch { from } => {
                 let threshold = self.threshold();
-                let limit = stimulus.times[from - 1] + PUSHOUT * self.reference?;
-                Some(EarlyStop::Pushout { threshold, rising: self.target_level > threshold, limit })
+                let longest = PUSHOUT * self.reference?;
+                Some(EarlyStop::Pushout { threshold, rising: self.target_level > threshold, event: stimulus.times[from - 1], longest })
             }
             Rule::Stand { .. } => Some(EarlyStop::Glitch { level: self.start_level, swing: self.setup.supply, from: self.observed_from(stimulus) }),
         }
@@ -858,15 +943,21 @@ mod tests {
 
     #[test]
     fn pushout_stops_only_past_the_limit_on_the_start_side() {
-        let limit = 1e-9 + PUSHOUT * 50e-12;
+        // the longest delay as judge_switch would take it at the limit point, so the tie is exact
+        let event = 1e-9;
+        let limit = event + PUSHOUT * 50e-12;
+        let longest = limit - event;
         for rising in [true, false] {
             println!("{} output, limit {:.4} ns", if rising { "rising" } else { "falling" }, limit * 1e9);
-            let stop = EarlyStop::Pushout { threshold: 0.9, rising, limit };
+            let stop = EarlyStop::Pushout { threshold: 0.9, rising, event, longest };
             let start_side = if rising { 0.5 } else { 1.3 };
             let verdict = stop.verdict(limit + 0.01e-12, start_side).unwrap();
             println!("  {}", verdict.reason);
             assert!(!verdict.pass && verdict.reason.contains("stopped early"));
-            assert!(stop.verdict(limit, start_side).is_some(), "at the limit itself");
+            println!("  a point whose delay equals the limit goes on, since judge_switch passes that delay");
+            assert!(stop.verdict(limit, start_side).is_none(), "at the limit itself");
+            let next = f64::from_bits(limit.to_bits() + 1);
+            assert!(stop.verdict(next, start_side).is_some(), "one step of rounding past the limit");
             assert!(stop.verdict(limit - 0.01e-12, start_side).is_none(), "just before the limit");
             assert!(stop.verdict(limit + 0.01e-12, 0.9).is_none(), "exactly at the threshold");
             assert!(stop.verdict(limit + 0.01e-12, 1.8 - start_side).is_none(), "past the threshold");
@@ -877,7 +968,7 @@ mod tests {
     fn early_pushout_verdict_matches_the_full_trace() {
         // event at 1 ns and a 50 ps reference, so the limit is at 1.055 ns
         let (event, reference) = (1e-9, 50e-12);
-        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, limit: event + PUSHOUT * reference };
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, event, longest: PUSHOUT * reference };
         let mut falls_back = ramp(0.0, 1.8, 1e-9, 100e-12);
         falls_back.volts[250..260].fill(0.3);
         let mut dips = ramp(0.0, 1.8, 1e-9, 100e-12);
@@ -899,7 +990,7 @@ mod tests {
             assert_eq!(full.pass, early.pass, "{}", name);
         }
         println!("falling output");
-        let stop = EarlyStop::Pushout { threshold: 0.9, rising: false, limit: event + PUSHOUT * reference };
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: false, event, longest: PUSHOUT * reference };
         for start in [1e-9, 1.02e-9] {
             let trace = ramp(1.8, 0.0, start, 100e-12);
             let judge = |trace: &Trace| judge_switch(trace, 0.0, 1.8, 0.9, event, reference);
@@ -958,6 +1049,49 @@ mod tests {
         assert!(result.value >= 3e-12 && result.value - 3e-12 <= RESOLUTION && result.widenings == 2);
         let far = 10e-12 - 2e-12 * 2f64.powi(MOST_WIDENINGS as i32) - 1e-12;
         assert!(bisect_with(10e-12, &narrow, |offset| Ok(offset >= far)).is_err(), "just past the widest narrow bracket");
+    }
+
+    #[test]
+    fn outward_bracket_finds_the_edge_on_either_side() {
+        let bracket = Bracket::sample(10e-12, 10e-12);
+        assert_eq!(bracket.first_half, SAMPLE_HALF_LEAST, "the least half-width at the fastest slews");
+        for edge in [-300e-12, -7.3e-12, -1.9e-12, 0.0, 1.9e-12, 2.1e-12, 41.7e-12, 900e-12] {
+            let inward = bisect_outward(5e-12, &bracket, |offset| Ok(offset >= edge + 5e-12)).unwrap();
+            assert!(inward.value >= edge + 5e-12 && inward.value - (edge + 5e-12) <= RESOLUTION, "edge {} gives {}", edge, inward.value);
+            assert!(inward.failing < edge + 5e-12 && inward.value - inward.failing <= RESOLUTION);
+            println!("edge {:+.1} ps from the start: {} trials, {} widenings", edge * 1e12, inward.trials, inward.widenings);
+        }
+        println!("an edge inside the first bracket takes two ends and the halvings only");
+        let inside = bisect_outward(0.0, &bracket, |offset| Ok(offset >= 0.7e-12)).unwrap();
+        assert_eq!((inside.trials, inside.widenings), (2 + 6, 0));
+        println!("each widening takes one trial and leaves a bracket as wide as the last half-width");
+        let once = bisect_outward(0.0, &bracket, |offset| Ok(offset >= 3e-12)).unwrap();
+        assert_eq!((once.trials, once.widenings), (3 + 5, 1));
+    }
+
+    #[test]
+    fn outward_bracket_fails_just_past_its_widest() {
+        let bracket = Bracket::sample(10e-12, 10e-12);
+        let widest = SAMPLE_HALF_LEAST * 2f64.powi(SAMPLE_WIDENINGS as i32);
+        for sign in [1.0, -1.0] {
+            let far = sign * (widest + 1e-12);
+            let near = sign * (widest - 1e-12);
+            println!("edge at {:+.1} ps fails, at {:+.1} ps passes", far * 1e12, near * 1e12);
+            assert!(bisect_outward(0.0, &bracket, |offset| Ok(offset >= far)).is_err());
+            assert!(bisect_outward(0.0, &bracket, |offset| Ok(offset >= near)).is_ok());
+        }
+        assert!(bisect_outward(0.0, &bracket, |offset| Ok(offset < 0.0)).is_err(), "passes only below");
+        assert!(bisect_outward(0.0, &bracket, |_| -> Result<bool> { bail!("a trial that cannot run") }).is_err());
+    }
+
+    #[test]
+    fn sample_bracket_grows_with_the_slews() {
+        let slow = Bracket::sample(1.5e-9, 1.5e-9);
+        assert!((slow.first_half - 90e-12).abs() < 1e-18, "{}", slow.first_half);
+        let mixed = Bracket::sample(10e-12, 1.5e-9);
+        assert!((mixed.first_half - SAMPLE_HALF_SHARE * 1.51e-9).abs() < 1e-18);
+        assert_eq!(Bracket::sample(1.5e-9, 10e-12).first_half, mixed.first_half, "the same in both orders");
+        assert_eq!((slow.resolution, slow.most_halvings), (RESOLUTION, MOST_HALVINGS));
     }
 
     #[test]

@@ -12,13 +12,15 @@ pub struct Weights {
 
 /// Cubic Hermite weights with finite-difference slopes (central inside, one-sided at the ends), so the
 /// interpolant is C1 and reproduces quadratics away from the ends. None when x is off the axis.
+#[inline(always)]
 pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
     if !axis.contains(x) || axis.count < 3 {
         return None;
     }
     let n = axis.count;
-    let position = ((x - axis.start) / axis.step).clamp(0.0, (n - 1) as f64);
-    let i = (position.floor() as usize).min(n - 2);
+    let inverse = 1.0 / axis.step;
+    let position = ((x - axis.start) * inverse).clamp(0.0, (n - 1) as f64);
+    let i = (position as usize).min(n - 2);
     let t = position - i as f64;
 
     // basis and its derivative in t
@@ -32,8 +34,22 @@ pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
     let d01 = -6.0 * t2 + 6.0 * t;
     let d11 = 3.0 * t2 - 2.0 * t;
 
+    // central slopes on both sides inside the axis
+    if i >= 1 && i + 2 < n {
+        return Some(Weights {
+            first: i - 1,
+            value: [-0.5 * h10, h00 - 0.5 * h11, h01 + 0.5 * h10, 0.5 * h11],
+            slope: [-0.5 * d10 * inverse, (d00 - 0.5 * d11) * inverse, (d01 + 0.5 * d10) * inverse, 0.5 * d11 * inverse],
+        });
+    }
+    Some(end_weights(n, i, [h00, h10, h01, h11], [d00, d10, d01, d11], inverse))
+}
+
+/// The first or last interval, where one slope is one-sided and the window of four is shifted inward
+#[cold]
+fn end_weights(n: usize, i: usize, basis: [f64; 4], derivative: [f64; 4], inverse: f64) -> Weights {
     // coefficients on samples i-1, i, i+1, i+2
-    let combine = |b00: f64, b10: f64, b01: f64, b11: f64| {
+    let combine = |[b00, b10, b01, b11]: [f64; 4]| {
         let mut c = [0.0; 4];
         c[1] += b00;
         c[2] += b01;
@@ -53,11 +69,8 @@ pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
         }
         c
     };
-    let value = combine(h00, h10, h01, h11);
-    let mut slope = combine(d00, d10, d01, d11);
-    for weight in slope.iter_mut() {
-        *weight /= axis.step;
-    }
+    let value = combine(basis);
+    let slope = combine(derivative).map(|weight| weight * inverse);
 
     // shift into a window of four samples that lies inside the axis
     let first = (i as isize - 1).clamp(0, n as isize - 4) as usize;
@@ -71,11 +84,38 @@ pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
         }
     }
     // the dropped sample, f(i-1) at the first interval or f(i+2) at the last, has zero weight there
-    Some(out)
+    out
 }
 
 /// Value and gradient of Q interleaved quantities on a 3-axis table stored as [z][y][x][q]
-pub fn evaluate3<const Q: usize>(
+pub fn evaluate3<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) -> Option<([f64; Q], [[f64; Q]; 3])> {
+    // four lanes of quantity per instruction where the processor has them; the sums are taken in the same
+    // order either way, and nothing is fused, so both paths give the same bits
+    #[cfg(target_arch = "x86_64")]
+    {
+        if wide() {
+            // SAFETY: wide() has found AVX2 and FMA on this processor
+            return unsafe { evaluate3_wide::<Q>(data, axes, x) };
+        }
+    }
+    evaluate3_body::<Q>(data, axes, x)
+}
+
+#[cfg(target_arch = "x86_64")]
+fn wide() -> bool {
+    use std::sync::OnceLock;
+    static FOUND: OnceLock<bool> = OnceLock::new();
+    *FOUND.get_or_init(|| std::is_x86_feature_detected!("avx2") && std::is_x86_feature_detected!("fma"))
+}
+
+#[cfg(target_arch = "x86_64")]
+#[target_feature(enable = "avx2,fma")]
+unsafe fn evaluate3_wide<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) -> Option<([f64; Q], [[f64; Q]; 3])> {
+    evaluate3_body::<Q>(data, axes, x)
+}
+
+#[inline(always)]
+fn evaluate3_body<const Q: usize>(
     data: &[f32],
     axes: [&Axis; 3],
     x: [f64; 3],
@@ -95,15 +135,13 @@ pub fn evaluate3<const Q: usize>(
         for b in 0..4 {
             let y = wy.first + b;
             let base = ((z * ny + y) * nx + wx.first) * Q;
+            let samples = &data[base..base + 4 * Q];
             let mut row = [0.0; Q];
             let mut row_dx = [0.0; Q];
-            for a in 0..4 {
-                let sample = &data[base + a * Q..base + a * Q + Q];
-                for q in 0..Q {
-                    let f = sample[q] as f64;
-                    row[q] += wx.value[a] * f;
-                    row_dx[q] += wx.slope[a] * f;
-                }
+            for q in 0..Q {
+                let f = [samples[q] as f64, samples[Q + q] as f64, samples[2 * Q + q] as f64, samples[3 * Q + q] as f64];
+                row[q] = wx.value[0] * f[0] + wx.value[1] * f[1] + wx.value[2] * f[2] + wx.value[3] * f[3];
+                row_dx[q] = wx.slope[0] * f[0] + wx.slope[1] * f[1] + wx.slope[2] * f[2] + wx.slope[3] * f[3];
             }
             for q in 0..Q {
                 plane[q] += wy.value[b] * row[q];
@@ -128,7 +166,7 @@ pub fn hermite_exact(axis: &Axis, values: &[f64], slopes: &[f64], x: f64) -> Opt
     }
     let n = axis.count;
     let position = ((x - axis.start) / axis.step).clamp(0.0, (n - 1) as f64);
-    let i = (position.floor() as usize).min(n - 2);
+    let i = (position as usize).min(n - 2);
     let t = position - i as f64;
     let h = axis.step;
     let (t2, t3) = (t * t, t * t * t);

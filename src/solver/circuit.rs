@@ -5,7 +5,6 @@ use crate::device::{DeviceTable, Evaluation, OffGrid, ShiftedDevice, TableSet};
 use crate::mismatch::Shifts;
 use crate::netlist::{Cell, DeviceKey};
 use anyhow::{bail, Context, Result};
-use nalgebra::DMatrix;
 use std::collections::BTreeMap;
 use std::path::Path;
 use std::sync::Arc;
@@ -123,30 +122,37 @@ pub struct Circuit {
     pub gmin: f64,
 }
 
-/// What one evaluation of every device gives at the free nodes
+/// What one evaluation of every device gives at the free nodes; the matrices are row-major, free by free
 pub struct Assembly {
+    pub size: usize,
     pub current: Vec<f64>,
     pub charge: Vec<f64>,
-    pub conductance: DMatrix<f64>,
-    pub capacitance: DMatrix<f64>,
+    pub conductance: Vec<f64>,
+    pub capacitance: Vec<f64>,
     /// last evaluation of each instance, reused while its terminals move less than BYPASS_VOLTS
     cache: Vec<Option<([f64; 4], Evaluation)>>,
     pub bypassed: usize,
 }
 
 /// Terminal movement below which a device is not evaluated again but carried on its own linearisation
-pub const BYPASS_VOLTS: f64 = 50e-6;
+pub const BYPASS_VOLTS: f64 = 2e-3;
 
 impl Assembly {
     pub fn new(size: usize) -> Assembly {
         Assembly {
+            size,
             current: vec![0.0; size],
             charge: vec![0.0; size],
-            conductance: DMatrix::zeros(size, size),
-            capacitance: DMatrix::zeros(size, size),
+            conductance: vec![0.0; size * size],
+            capacitance: vec![0.0; size * size],
             cache: Vec::new(),
             bypassed: 0,
         }
+    }
+
+    /// One entry of the capacitance matrix
+    pub fn capacitance_at(&self, row: usize, column: usize) -> f64 {
+        self.capacitance[row * self.size + column]
     }
 }
 
@@ -227,8 +233,9 @@ impl Circuit {
     /// Evaluate every device at these node voltages and add up currents, charges and their derivatives
     pub fn assemble(&self, volts: &[f64], out: &mut Assembly) -> Result<(), OffGrid> {
         let n = self.free;
-        out.current.iter_mut().for_each(|value| *value = 0.0);
-        out.charge.iter_mut().for_each(|value| *value = 0.0);
+        debug_assert_eq!(out.size, n);
+        out.current.fill(0.0);
+        out.charge.fill(0.0);
         out.conductance.fill(0.0);
         out.capacitance.fill(0.0);
         if out.cache.len() != self.instances.len() {
@@ -237,26 +244,28 @@ impl Circuit {
         for (slot, instance) in self.instances.iter().enumerate() {
             let t = instance.terminals;
             let terminal = [volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]];
-            let reuse = match &out.cache[slot] {
-                Some((last, _)) => (0..4).all(|k| (last[k] - terminal[k]).abs() < BYPASS_VOLTS),
-                None => false,
-            };
-            let linear;
+
+            // carry a device whose terminals hardly moved on its last linearisation
+            let cached = &mut out.cache[slot];
+            let reuse = matches!(cached, Some((last, _)) if (0..4).all(|k| (last[k] - terminal[k]).abs() < BYPASS_VOLTS));
+            let mut linear = Evaluation::default();
             let evaluation = if reuse {
                 out.bypassed += 1;
-                let (last, cached) = out.cache[slot].as_ref().unwrap();
+                let (last, kept) = cached.as_ref().unwrap();
                 let step = [terminal[0] - last[0], terminal[1] - last[1], terminal[2] - last[2], terminal[3] - last[3]];
-                let mut moved = cached.clone();
-                moved.current += (0..4).map(|k| cached.dcurrent[k] * step[k]).sum::<f64>();
+                linear.current = kept.current + (0..4).map(|k| kept.dcurrent[k] * step[k]).sum::<f64>();
+                linear.dcurrent = kept.dcurrent;
+                linear.dcharge = kept.dcharge;
                 for row in 0..4 {
-                    moved.charge[row] += (0..4).map(|k| cached.dcharge[row][k] * step[k]).sum::<f64>();
+                    linear.charge[row] = kept.charge[row] + (0..4).map(|k| kept.dcharge[row][k] * step[k]).sum::<f64>();
                 }
-                linear = moved;
                 &linear
             } else {
-                out.cache[slot] = Some((terminal, instance.table.evaluate(terminal, instance.shift.as_deref())?));
-                &out.cache[slot].as_ref().unwrap().1
+                *cached = Some((terminal, instance.table.evaluate(terminal, instance.shift.as_deref())?));
+                &cached.as_ref().unwrap().1
             };
+
+            // stamp into the free rows and columns
             for (row, &node) in t.iter().enumerate() {
                 if node >= n {
                     continue;
@@ -268,21 +277,22 @@ impl Circuit {
                 };
                 out.current[node] += into * evaluation.current;
                 out.charge[node] += evaluation.charge[row];
+                let base = node * n;
                 for (column, &other) in t.iter().enumerate() {
                     if other >= n {
                         continue;
                     }
                     if into != 0.0 {
-                        out.conductance[(node, other)] += into * evaluation.dcurrent[column];
+                        out.conductance[base + other] += into * evaluation.dcurrent[column];
                     }
-                    out.capacitance[(node, other)] += evaluation.dcharge[row][column];
+                    out.capacitance[base + other] += evaluation.dcharge[row][column];
                 }
             }
         }
         for &(node, farads) in &self.capacitors {
             if node < n {
                 out.charge[node] += farads * volts[node];
-                out.capacitance[(node, node)] += farads;
+                out.capacitance[node * n + node] += farads;
             }
         }
         // gmin across each drain and source junction, where ngspice puts it, so floating nodes settle as there
@@ -297,7 +307,7 @@ impl Circuit {
                     out.current[node] += sign * current;
                     for (other, other_sign) in [(terminal, 1.0), (bulk, -1.0)] {
                         if other < n {
-                            out.conductance[(node, other)] += sign * other_sign * self.gmin;
+                            out.conductance[node * n + other] += sign * other_sign * self.gmin;
                         }
                     }
                 }

@@ -1,6 +1,7 @@
 //! Transient solver
 
 pub mod circuit;
+mod dense;
 pub mod transient;
 
 pub use circuit::{Joints, Variation, Circuit, Instance, Waveform};

@@ -1,8 +1,8 @@
 //! Newton and trapezoidal integration
 
 use super::circuit::{Assembly, Circuit};
+use super::dense::Dense;
 use anyhow::{bail, Result};
-use nalgebra::{DMatrix, DVector};
 
 /// Every limit of a run; all are counts or sizes, none is a wall-clock time
 #[derive(Clone, Debug)]
@@ -58,12 +58,42 @@ pub struct Statistics {
 struct Workspace {
     assembly: Assembly,
     volts: Vec<f64>,
-    jacobian: DMatrix<f64>,
+    jacobian: Dense,
+    residual: Vec<f64>,
+    delta: Vec<f64>,
 }
 
-fn solve_linear(jacobian: &DMatrix<f64>, residual: &[f64]) -> Option<DVector<f64>> {
-    let rhs = DVector::from_iterator(residual.len(), residual.iter().map(|value| -value));
-    jacobian.clone().lu().solve(&rhs)
+impl Workspace {
+    fn new(size: usize) -> Workspace {
+        Workspace { assembly: Assembly::new(size), volts: Vec::new(), jacobian: Dense::new(size), residual: vec![0.0; size], delta: vec![0.0; size] }
+    }
+
+    /// Newton correction from the filled Jacobian and residual; false where the matrix is singular
+    fn correction(&mut self) -> bool {
+        if !self.jacobian.factor() {
+            return false;
+        }
+        for (delta, residual) in self.delta.iter_mut().zip(&self.residual) {
+            *delta = -residual;
+        }
+        self.jacobian.solve(&mut self.delta);
+        true
+    }
+
+    /// Largest correction and its node; NaN wins so that it is caught
+    fn largest(&self) -> (f64, usize) {
+        let mut best = (0.0f64, 0usize);
+        for (node, value) in self.delta.iter().enumerate() {
+            let magnitude = value.abs();
+            if magnitude.is_nan() {
+                return (magnitude, node);
+            }
+            if magnitude > best.0 {
+                best = (magnitude, node);
+            }
+        }
+        best
+    }
 }
 
 /// DC operating point with the sources at `time`: Newton with a residual line search, and gmin
@@ -75,7 +105,7 @@ pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: O
         Some(values) => values.to_vec(),
         None => vec![supply / 2.0; n],
     };
-    let mut work = Workspace { assembly: Assembly::new(n), volts: Vec::new(), jacobian: DMatrix::zeros(n, n) };
+    let mut work = Workspace::new(n);
     let mut extra = 1e-3;
     if !newton_dc(circuit, &mut work, &mut free, time, extra, options)? {
         bail!("operating point did not converge at gmin {:.0e} S", extra);
@@ -106,30 +136,38 @@ pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: O
 /// Newton on the DC currents with `extra` siemens from each node to ground; Ok(false) where it does not converge
 fn newton_dc(circuit: &Circuit, work: &mut Workspace, free: &mut [f64], time: f64, extra: f64, options: &Options) -> Result<bool> {
     let n = circuit.free;
-    let residual_at = |work: &mut Workspace, free: &[f64]| -> Option<Vec<f64>> {
+    let residual_at = |work: &mut Workspace, free: &[f64], into: &mut Vec<f64>| -> bool {
         circuit.voltages(free, time, &mut work.volts);
-        circuit.assemble(&work.volts, &mut work.assembly).ok()?;
-        Some((0..n).map(|node| work.assembly.current[node] + extra * free[node]).collect())
+        if circuit.assemble(&work.volts, &mut work.assembly).is_err() {
+            return false;
+        }
+        into.clear();
+        into.extend((0..n).map(|node| work.assembly.current[node] + extra * free[node]));
+        true
     };
     let norm = |residual: &[f64]| residual.iter().map(|value| value * value).sum::<f64>();
-    let Some(mut residual) = residual_at(work, free) else {
+    let mut residual = Vec::with_capacity(n);
+    let mut next = Vec::with_capacity(n);
+    let mut trial = vec![0.0; n];
+    if !residual_at(work, free, &mut residual) {
         return Ok(false);
-    };
+    }
     for _ in 0..options.newton_iterations {
-        work.jacobian.copy_from(&work.assembly.conductance);
+        work.jacobian.values.copy_from_slice(&work.assembly.conductance);
         for node in 0..n {
-            work.jacobian[(node, node)] += extra;
+            work.jacobian.values[node * n + node] += extra;
         }
-        let Some(delta) = solve_linear(&work.jacobian, &residual) else {
+        work.residual.copy_from_slice(&residual);
+        if !work.correction() {
             return Ok(false);
-        };
-        let largest = delta.amax();
+        }
+        let (largest, _) = work.largest();
         if !largest.is_finite() {
             return Ok(false);
         }
         if largest < options.converged_volts * 0.1 {
             for node in 0..n {
-                free[node] += delta[node];
+                free[node] += work.delta[node];
             }
             return Ok(true);
         }
@@ -140,14 +178,14 @@ fn newton_dc(circuit: &Circuit, work: &mut Workspace, free: &mut [f64], time: f6
         let mut scale = cap;
         let mut accepted = false;
         for _ in 0..12 {
-            let trial: Vec<f64> = (0..n).map(|node| free[node] + scale * delta[node]).collect();
-            if let Some(next) = residual_at(work, &trial) {
-                if norm(&next) < before || scale * largest < options.converged_volts {
-                    free.copy_from_slice(&trial);
-                    residual = next;
-                    accepted = true;
-                    break;
-                }
+            for node in 0..n {
+                trial[node] = free[node] + scale * work.delta[node];
+            }
+            if residual_at(work, &trial, &mut next) && (norm(&next) < before || scale * largest < options.converged_volts) {
+                free.copy_from_slice(&trial);
+                std::mem::swap(&mut residual, &mut next);
+                accepted = true;
+                break;
             }
             scale /= 2.0;
         }
@@ -169,7 +207,7 @@ pub fn transient(
 ) -> Result<Statistics> {
     let n = circuit.free;
     let mut statistics = Statistics::default();
-    let mut work = Workspace { assembly: Assembly::new(n), volts: Vec::new(), jacobian: DMatrix::zeros(n, n) };
+    let mut work = Workspace::new(n);
     let breakpoints: Vec<f64> = circuit.breakpoints().into_iter().filter(|&time| time > start && time < stop).chain([stop]).collect();
     let mut next_breakpoint = 0;
 
@@ -181,8 +219,10 @@ pub fn transient(
     }
     let mut current = work.assembly.current.clone();
     let mut charge = work.assembly.charge.clone();
-    let mut history: Vec<(f64, Vec<f64>)> = vec![(start, charge.clone())];
+    let mut history = History::new(n);
+    history.push(start, &charge);
     let mut previous_free = free.clone();
+    let mut guess = free.clone();
     let mut previous_step = 0.0;
     if observer(start, &work.volts) == Control::Stop {
         return Ok(statistics);
@@ -208,7 +248,7 @@ pub fn transient(
         let (a, b) = if euler { (step, 0.0) } else { (step / 2.0, step / 2.0) };
 
         // predict, then Newton
-        let mut guess = free.clone();
+        guess.copy_from_slice(&free);
         if previous_step > 0.0 && !euler {
             let ratio = step / previous_step;
             for node in 0..n {
@@ -227,18 +267,12 @@ pub fn transient(
 
         // local truncation error and voltage change
         let largest_change = (0..n).map(|node| (guess[node] - free[node]).abs()).fold(0.0, f64::max);
-        let new_charge = work.assembly.charge.clone();
+        let new_charge = &work.assembly.charge;
         let mut error = 0.0f64;
         if history.len() >= 3 && !euler {
-            let points = [
-                (time + step, &new_charge),
-                (history[history.len() - 1].0, &history[history.len() - 1].1),
-                (history[history.len() - 2].0, &history[history.len() - 2].1),
-                (history[history.len() - 3].0, &history[history.len() - 3].1),
-            ];
             for node in 0..n {
-                let third = third_difference(&points, node);
-                let cap = work.assembly.capacitance[(node, node)].abs().max(0.2e-15);
+                let third = history.third_difference(time + step, new_charge, node);
+                let cap = work.assembly.capacitance_at(node, node).abs().max(0.2e-15);
                 error = error.max(step.powi(3) / 12.0 * 6.0 * third.abs() / cap);
             }
         }
@@ -256,15 +290,13 @@ pub fn transient(
         if let Some(off) = circuit.outside(&work.volts) {
             bail!("the solution at {:.4} ns is off the table: {}", (time + step) * 1e9, off);
         }
-        previous_free = std::mem::replace(&mut free, guess);
+        std::mem::swap(&mut previous_free, &mut free);
+        free.copy_from_slice(&guess);
         previous_step = step;
         time = if hits_breakpoint { target } else { time + step };
         current.copy_from_slice(&work.assembly.current);
-        charge.copy_from_slice(&new_charge);
-        history.push((time, new_charge));
-        if history.len() > 4 {
-            history.remove(0);
-        }
+        charge.copy_from_slice(&work.assembly.charge);
+        history.push(time, &charge);
         statistics.steps += 1;
         circuit.voltages(&free, time, &mut work.volts);
         if observer(time, &work.volts) == Control::Stop {
@@ -285,11 +317,52 @@ pub fn transient(
             next_breakpoint += 1;
             step = step.min(options.breakpoint_step);
             history.clear();
-            history.push((time, charge.clone()));
+            history.push(time, &charge);
         }
     }
     statistics.bypassed = work.assembly.bypassed;
     Ok(statistics)
+}
+
+/// The last three accepted charges and their times, newest last, for the truncation error
+struct History {
+    times: [f64; 3],
+    charges: [Vec<f64>; 3],
+    count: usize,
+}
+
+impl History {
+    fn new(size: usize) -> History {
+        History { times: [0.0; 3], charges: [vec![0.0; size], vec![0.0; size], vec![0.0; size]], count: 0 }
+    }
+
+    fn len(&self) -> usize {
+        self.count
+    }
+
+    fn clear(&mut self) {
+        self.count = 0;
+    }
+
+    fn push(&mut self, time: f64, charge: &[f64]) {
+        if self.count == 3 {
+            self.times.rotate_left(1);
+            self.charges.rotate_left(1);
+            self.count = 2;
+        }
+        self.times[self.count] = time;
+        self.charges[self.count].copy_from_slice(charge);
+        self.count += 1;
+    }
+
+    /// Third divided difference of one node's charge over the new point and the last three
+    fn third_difference(&self, time: f64, charge: &[f64], node: usize) -> f64 {
+        let t = [time, self.times[2], self.times[1], self.times[0]];
+        let q = [charge[node], self.charges[2][node], self.charges[1][node], self.charges[0][node]];
+        let d1 = [(q[0] - q[1]) / (t[0] - t[1]), (q[1] - q[2]) / (t[1] - t[2]), (q[2] - q[3]) / (t[2] - t[3])];
+        let d2 = [(d1[0] - d1[1]) / (t[0] - t[2]), (d1[1] - d1[2]) / (t[1] - t[3])];
+        (d2[0] - d2[1]) / (t[0] - t[3])
+    }
 }
 
 fn target_time(time: f64, step: f64, hits_breakpoint: bool, target: f64) -> f64 {
@@ -298,15 +371,6 @@ fn target_time(time: f64, step: f64, hits_breakpoint: bool, target: f64) -> f64 
     } else {
         time + step
     }
-}
-
-/// Third divided difference of one node's charge, over four points given newest first
-fn third_difference(points: &[(f64, &Vec<f64>); 4], node: usize) -> f64 {
-    let t: Vec<f64> = points.iter().map(|point| point.0).collect();
-    let q: Vec<f64> = points.iter().map(|point| point.1[node]).collect();
-    let d1: Vec<f64> = (0..3).map(|i| (q[i] - q[i + 1]) / (t[i] - t[i + 1])).collect();
-    let d2: Vec<f64> = (0..2).map(|i| (d1[i] - d1[i + 1]) / (t[i] - t[i + 2])).collect();
-    (d2[0] - d2[1]) / (t[0] - t[3])
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -334,36 +398,41 @@ fn newton(
         }
 
         // residual in charge: q - q_n + a f + b f_n
-        let residual: Vec<f64> = (0..n)
-            .map(|node| work.assembly.charge[node] - charge[node] + a * work.assembly.current[node] + b * current[node])
-            .collect();
-        work.jacobian.copy_from(&work.assembly.capacitance);
-        for (cell, conductance) in work.jacobian.iter_mut().zip(work.assembly.conductance.iter()) {
-            *cell += a * conductance;
+        let assembly = &work.assembly;
+        for node in 0..n {
+            work.residual[node] = assembly.charge[node] - charge[node] + a * assembly.current[node] + b * current[node];
         }
-        let Some(delta) = solve_linear(&work.jacobian, &residual) else {
+        for ((cell, capacitance), conductance) in work.jacobian.values.iter_mut().zip(&assembly.capacitance).zip(&assembly.conductance) {
+            *cell = capacitance + a * conductance;
+        }
+        if !work.correction() {
             return Err("the matrix is singular".to_string());
-        };
-        let largest = delta.amax();
+        }
+        let (largest, node) = work.largest();
         if !largest.is_finite() {
             return Err("a correction is not finite".to_string());
         }
         last = largest;
-        last_node = delta.iamax();
+        last_node = node;
 
         // a correction this small is taken with the linearised currents and charges, saving an evaluation
         if largest < options.converged_volts {
-            let current_change = &work.assembly.conductance * &delta;
-            let charge_change = &work.assembly.capacitance * &delta;
+            let assembly = &mut work.assembly;
             for node in 0..n {
-                free[node] += delta[node];
-                work.assembly.current[node] += current_change[node];
-                work.assembly.charge[node] += charge_change[node];
+                let row = &assembly.conductance[node * n..node * n + n];
+                let current_change: f64 = row.iter().zip(&work.delta).map(|(g, d)| g * d).sum();
+                let row = &assembly.capacitance[node * n..node * n + n];
+                let charge_change: f64 = row.iter().zip(&work.delta).map(|(c, d)| c * d).sum();
+                assembly.current[node] += current_change;
+                assembly.charge[node] += charge_change;
+            }
+            for node in 0..n {
+                free[node] += work.delta[node];
             }
             return Ok(());
         }
         for node in 0..n {
-            free[node] += delta[node].clamp(-options.newton_volts, options.newton_volts);
+            free[node] += work.delta[node].clamp(-options.newton_volts, options.newton_volts);
         }
     }
     Err(format!(
