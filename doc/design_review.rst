@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -159,3 +159,34 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - Rows at -4.5 and +4.5 sigma, and points in the last intervals of V_DS (2.66 V) and V_BS (+0.89 V). The response grid's bulk step went from 300 mV to 100 mV, since at 300 mV the ``voff`` rows in the last bulk interval missed by up to 4.6 times the bound. A point at V_BS +0.79 V, kept from that study, misses by 1.03 and 1.06 for W 0.39 ``voff`` and is a listed miss. The last interval of V_GS (2.65 to 2.7 V) is not reached: a -4.5 sigma ``delvto`` would move the lookup off the main grid.
      - ``taildelay verify tables``; pending (``own:verify-tables:shift/special_nfet_01v8_w390_l150/voff/forward-biased-bulk``).
+   * - P1
+     - The plan's bypass bounded only the voltage (2 mV per terminal). An exponential subthreshold current then takes a second-order error of e^x - 1 - x, 0.64 % at 4 mV of V_GS (gate up 2 mV, source down 2 mV) against 4e-6 at the old 50 uV, and Newton converges onto that linear model without seeing it.
+     - high
+     - A device is carried only where the current change that its last evaluation predicts is at most 1 % of its current plus 10 pA, as well as within the 2 mV window. At nfet_01v8 W 0.42 V_DS 0.9 V, moves of 0.5 to 1.9 mV each way at V_GS 0.45 and 0.55 V are now evaluated, and the moves that are still carried (V_GS 0.30 V, 46 pA) stay within 0.14 pA of the table. The bypass is a solver option, so a run with every device evaluated is product code.
+     - ``bypass_window_and_share_just_inside_and_past`` and ``bypassed_subthreshold_current_stays_near_the_table`` in ``src/solver/circuit.rs``; ``bypass_keeps_delay_and_slew`` in ``src/samples/mod.rs``.
+   * - P2
+     - The plan's acceptance figures could not see a constraint shift: one transient's delay at 0.05 %, and a Liberty comparison with a 1 ps floor, which passes a 10 ps setup that moves by 0.9 ps.
+     - medium
+     - Constraint samples are compared with and without the bypass on the same shifts, within the bisection's 0.1 ps, at the slowest slews for dlxtn_1 setup (pushout rule) and hold (glitch rule). The reviewer's 20 paired samples per point were not run; the comparison covers one sample at two points.
+     - ``bypass_keeps_constraint_samples_at_slow_slews`` in ``src/samples/mod.rs``; ``verify constraints`` and ``verify sigma`` in CI against ngspice.
+   * - P3
+     - An early stop is right only if the standing level, the threshold and the reference are fixed before the trial, and if the stop test sees accepted points only. The planned bisection test covered the pushout rule only, in the reviewer's reading.
+     - low
+     - The levels and the reference delay come from the reference trial, which always runs in full before any trial may stop. The transient calls its observer only after a step is accepted, which is read from ``src/solver/transient.rs`` and not tested on its own. The real bisection test covers dlxtn_1 setup (pushout rule) and hold (glitch rule), with the same value and trial count with and without the stop. dlclkp_1 and sdfrtp_2 removal are not in that test.
+     - ``early_stop_keeps_latch_setup_and_hold``, ``glitch_stops_only_past_the_share`` and ``pushout_stops_only_past_the_limit_on_the_start_side`` in ``src/arcs/constraint.rs``.
+   * - P4
+     - A sample's bracket widens on one side only, so where the pass region is not a half-line it can return a far edge: passing from 3 ps up and in a pocket from -40 ps to 1 ps, with the nominal value at 2 ps, the outward rule returns -40 ps and the symmetric 50 ps bracket returns 3 ps.
+     - medium
+     - None yet. No cell has shown a pocket, but nothing looks for one either: the reviewer's scan of each nominal point over its measured spread is not built. The case is kept as a test that pins both answers, so a change of either rule is seen.
+     - ``outward_bracket_takes_the_far_edge_of_a_pocket`` in ``src/arcs/constraint.rs``.
+   * - P5
+     - Nothing tested that the AVX2 and scalar lookups give the same bits, and CI on an AVX2 machine never runs the scalar path.
+     - medium
+     - Both kernels are called on 9,063 points of a table whose corners all differ, at grid nodes, in the first and last intervals and between, and compared bit for bit. The reviewer's non-uniform axis does not apply, since every axis is uniform by type (start, step and count).
+     - ``wide_and_plain_lookups_give_the_same_bits`` in ``src/device/interp.rs``.
+   * - P6
+     - The plan gave evaluation counts but no time per transient and no count of points, so the 30-minute budget could not be checked from it.
+     - low
+     - The times per transient, per constraint trial and per sample, and the release projection from a measured whole-cell run, are in ``doc/benchmark.md``.
+     - ``doc/benchmark.md``.
+

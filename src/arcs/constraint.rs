@@ -1085,6 +1085,17 @@ mod tests {
     }
 
     #[test]
+    fn outward_bracket_takes_the_far_edge_of_a_pocket() {
+        // passes from 3 ps up and in a pocket from -40 ps to 1 ps, with the nominal value at 2 ps
+        let pocket = |offset: f64| Ok(offset >= 3e-12 || (-40e-12..=1e-12).contains(&offset));
+        let outward = bisect_outward(2e-12, &Bracket::sample(10e-12, 10e-12), pocket).unwrap();
+        let symmetric = bisect(2e-12, pocket).unwrap();
+        println!("outward {:.2} ps, symmetric from 50 ps {:.2} ps", outward.value * 1e12, symmetric.value * 1e12);
+        assert!((outward.value + 40e-12).abs() <= RESOLUTION, "the outward rule walks down through the pocket");
+        assert!((symmetric.value - 3e-12).abs() <= RESOLUTION);
+    }
+
+    #[test]
     fn sample_bracket_grows_with_the_slews() {
         let slow = Bracket::sample(1.5e-9, 1.5e-9);
         assert!((slow.first_half - 90e-12).abs() < 1e-18, "{}", slow.first_half);

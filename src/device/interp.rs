@@ -230,6 +230,44 @@ mod tests {
     }
 
     #[test]
+    fn wide_and_plain_lookups_give_the_same_bits() {
+        let axes = axes();
+        let data = table(&axes);
+        let [x, y, z] = [&axes[0], &axes[1], &axes[2]];
+        #[cfg(target_arch = "x86_64")]
+        let found = wide();
+        #[cfg(not(target_arch = "x86_64"))]
+        let found = false;
+        println!("AVX2 and FMA found: {}", found);
+        if !found {
+            return;
+        }
+        // grid nodes, the first and last intervals and points between, in every axis
+        let mut points = Vec::new();
+        for i in 0..=40 {
+            for j in 0..=16 {
+                for k in 0..=12 {
+                    points.push([x.start + (x.end() - x.start) * i as f64 / 40.0, y.start + (y.end() - y.start) * j as f64 / 16.0, z.start + (z.end() - z.start) * k as f64 / 12.0]);
+                }
+            }
+        }
+        points.push([x.end(), y.end(), z.end()]);
+        points.push([x.start, y.start, z.start]);
+        for point in &points {
+            let plain = evaluate3_body::<2>(&data, [x, y, z], *point).unwrap();
+            // SAFETY: wide() found AVX2 and FMA above
+            let lanes = unsafe { evaluate3_wide::<2>(&data, [x, y, z], *point) }.unwrap();
+            for q in 0..2 {
+                assert_eq!(plain.0[q].to_bits(), lanes.0[q].to_bits(), "value at {:?}", point);
+                for axis in 0..3 {
+                    assert_eq!(plain.1[axis][q].to_bits(), lanes.1[axis][q].to_bits(), "gradient at {:?}", point);
+                }
+            }
+        }
+        println!("{} points agree to the bit", points.len());
+    }
+
+    #[test]
     fn off_grid_in_every_axis() {
         println!("interior point off the grid in all three axes");
         check(0.13, 0.61, 3.3, true);

@@ -466,6 +466,7 @@ mod runs {
     use crate::arcs::constraint::RESOLUTION;
     use crate::arcs::grid::{ArcTables, EdgeTable};
     use crate::arcs::run::EdgeResult;
+    use crate::solver::Options;
     use crate::characterise::ArcResult;
     use crate::mismatch::Shift;
     use crate::testing::fixture;
@@ -578,5 +579,98 @@ mod runs {
         );
         assert!((sample.value - nominal.value).abs() <= RESOLUTION);
         assert_eq!(sample.bisection.widenings, 0, "the bracket about the nominal value holds the edge");
+    }
+
+    #[test]
+    fn bypass_keeps_delay_and_slew() {
+        let fixture = fixture();
+        let arc = &dlxtn(fixture).spec.arcs[0];
+        let plan = arc.plan(true);
+        let bypassed = dlxtn(fixture).run_edge(&arc.name(), &arc.pin, true, plan, SLEW, LOAD, &Variation::nominal()).unwrap();
+        let mut every = dlxtn(fixture);
+        every.options.bypass_volts = 0.0;
+        let full = every.run_edge(&arc.name(), &arc.pin, true, plan, SLEW, LOAD, &Variation::nominal()).unwrap();
+        let delay = (bypassed.delay / full.delay - 1.0) * 100.0;
+        let slew = (bypassed.slew / full.slew - 1.0) * 100.0;
+        println!(
+            "D to Q rise: bypass within {:.0} mV {:.4} ps and {:.4} ps, every device evaluated {:.4} ps and {:.4} ps ({:+.4} % and {:+.4} %)",
+            Options::default().bypass_volts * 1e3,
+            bypassed.delay * 1e12,
+            bypassed.slew * 1e12,
+            full.delay * 1e12,
+            full.slew * 1e12,
+            delay,
+            slew
+        );
+        assert!(delay.abs() < 0.05 && slew.abs() < 0.05);
+    }
+
+    #[test]
+    fn two_samples_in_either_order_match_their_own_runs() {
+        let fixture = fixture();
+        let spec_of = |setup: &Setup| setup.spec.constraints.iter().position(|spec| spec.timing_type == "setup_rising").unwrap();
+        let mut first = Shifts::new();
+        first.insert("X4".to_string(), Shift { delvto: -0.03, voff: 0.0, toxe: 0.0 });
+        let mut second = Shifts::new();
+        second.insert("X4".to_string(), Shift { delvto: 0.04, voff: 0.0, toxe: 0.0 });
+        second.insert("X17".to_string(), Shift { delvto: -0.05, voff: 0.0, toxe: 0.0 });
+        let base = dlxtn(fixture);
+        let variations: Vec<Variation> =
+            [&first, &second].iter().map(|shifts| Variation::prepare(base.cell, base.tables, shifts, &Default::default()).unwrap()).collect();
+        let nominal = base.constraint_point(&base.spec.constraints[spec_of(&base)], true, SLEW, SLEW, LOAD_FIRST).unwrap();
+
+        // delay and setup of one sample in a setup that may already hold the other sample's runs
+        let run = |setup: &Setup, sample: usize| -> (f64, f64) {
+            let arc = &setup.spec.arcs[0];
+            let edge = setup.run_edge(&arc.name(), &arc.pin, true, arc.plan(true), SLEW, LOAD, &variations[sample]).unwrap();
+            let spec = &setup.spec.constraints[spec_of(setup)];
+            let setup_time = setup.constraint_sample(spec, true, SLEW, SLEW, LOAD_FIRST, &variations[sample], Some(&nominal.states)).unwrap();
+            (edge.delay, setup_time.value)
+        };
+        let alone: Vec<(f64, f64)> = (0..2).map(|sample| run(&dlxtn(fixture), sample)).collect();
+        println!(
+            "alone: sample 1 delay {:.4} ps setup {:.4} ps, sample 2 delay {:.4} ps setup {:.4} ps",
+            alone[0].0 * 1e12,
+            alone[0].1 * 1e12,
+            alone[1].0 * 1e12,
+            alone[1].1 * 1e12
+        );
+        assert!(alone[0].0 != alone[1].0 && alone[0].1 != alone[1].1, "the two samples differ");
+        for order in [[0, 1], [1, 0]] {
+            let shared = dlxtn(fixture);
+            for sample in order {
+                let found = run(&shared, sample);
+                println!("order {:?}: sample {} delay {:.4} ps setup {:.4} ps", order.map(|k| k + 1), sample + 1, found.0 * 1e12, found.1 * 1e12);
+                assert!((found.0 - alone[sample].0).abs() < 0.01e-12 && (found.1 - alone[sample].1).abs() < 0.01e-12);
+            }
+        }
+    }
+
+    #[test]
+    fn bypass_keeps_constraint_samples_at_slow_slews() {
+        // setup and hold (the glitch rule) at the slowest slews, where the spread is widest
+        let fixture = fixture();
+        let base = dlxtn(fixture);
+        let mut shifts = Shifts::new();
+        shifts.insert("X4".to_string(), Shift { delvto: -0.03, voff: 0.0, toxe: 0.0 });
+        shifts.insert("X17".to_string(), Shift { delvto: 0.05, voff: 0.0, toxe: 0.0 });
+        let variation = Variation::prepare(base.cell, base.tables, &shifts, &Default::default()).unwrap();
+        for kind in ["setup_rising", "hold_rising"] {
+            let spec = base.spec.constraints.iter().find(|spec| spec.timing_type == kind).unwrap();
+            let nominal = base.constraint_point(spec, true, SLEW_LAST, SLEW_LAST, LOAD_FIRST).unwrap();
+            let bypassed = dlxtn(fixture).constraint_sample(spec, true, SLEW_LAST, SLEW_LAST, LOAD_FIRST, &variation, Some(&nominal.states)).unwrap();
+            let mut every = dlxtn(fixture);
+            every.options.bypass_volts = 0.0;
+            let full = every.constraint_sample(spec, true, SLEW_LAST, SLEW_LAST, LOAD_FIRST, &variation, Some(&nominal.states)).unwrap();
+            println!(
+                "{} rise at {:.0} ps: nominal {:.3} ps, sample with bypass {:.3} ps, every device evaluated {:.3} ps",
+                kind,
+                SLEW_LAST * 1e12,
+                nominal.value * 1e12,
+                bypassed.value * 1e12,
+                full.value * 1e12
+            );
+            assert!((bypassed.value - full.value).abs() <= RESOLUTION + 1e-15);
+        }
     }
 }

@@ -111,6 +111,41 @@ impl Variation {
     }
 }
 
+/// Free nets in minimum-degree order, so that the LU of the circuit matrix fills in little: each step takes
+/// the net with the fewest neighbours left, ties to the earlier net, and joins its neighbours to each other
+pub fn elimination_order(cell: &Cell, free: Vec<String>) -> Vec<String> {
+    let count = free.len();
+    let position = |net: &String| free.iter().position(|name| name == net);
+    let mut neighbours = vec![std::collections::BTreeSet::new(); count];
+    for device in &cell.devices {
+        let at: Vec<usize> = [&device.drain, &device.gate, &device.source, &device.bulk].into_iter().filter_map(position).collect();
+        for &one in &at {
+            for &other in &at {
+                if one != other {
+                    neighbours[one].insert(other);
+                }
+            }
+        }
+    }
+    let mut left: Vec<bool> = vec![true; count];
+    let mut order = Vec::with_capacity(count);
+    for _ in 0..count {
+        let next = (0..count).filter(|&node| left[node]).min_by_key(|&node| (neighbours[node].len(), node)).unwrap();
+        left[next] = false;
+        order.push(next);
+        let joined: Vec<usize> = neighbours[next].iter().copied().collect();
+        for &one in &joined {
+            neighbours[one].remove(&next);
+            for &other in &joined {
+                if one != other {
+                    neighbours[one].insert(other);
+                }
+            }
+        }
+    }
+    order.into_iter().map(|node| free[node].clone()).collect()
+}
+
 /// Nodes below `free` are unknowns; each node from `free` up is driven by its source
 #[derive(Clone, Debug)]
 pub struct Circuit {
@@ -122,6 +157,23 @@ pub struct Circuit {
     pub gmin: f64,
 }
 
+/// A bypassed device's predicted current change may be this share of its current, plus BYPASS_FLOOR
+pub const BYPASS_SHARE: f64 = 0.01;
+pub const BYPASS_FLOOR: f64 = 1e-11;
+
+/// The current change that a device's last evaluation predicts for a move of its terminals, where the move may
+/// be carried on that linearisation: every terminal within `window` volts, and the change no more than
+/// BYPASS_SHARE of the current plus BYPASS_FLOOR. The share keeps an exponential subthreshold current, which
+/// the window alone would leave a second-order error of a few tenths of a percent, within about 5e-5, and the
+/// floor lets a device that is off, at picoamperes, be carried with an error under a picoampere.
+pub fn bypass_change(step: &[f64; 4], kept: &Evaluation, window: f64) -> Option<f64> {
+    if !step.iter().all(|volts| volts.abs() < window) {
+        return None;
+    }
+    let change = (0..4).map(|k| kept.dcurrent[k] * step[k]).sum::<f64>();
+    (change.abs() <= BYPASS_SHARE * kept.current.abs() + BYPASS_FLOOR).then_some(change)
+}
+
 /// What one evaluation of every device gives at the free nodes; the matrices are row-major, free by free
 pub struct Assembly {
     pub size: usize,
@@ -129,18 +181,17 @@ pub struct Assembly {
     pub charge: Vec<f64>,
     pub conductance: Vec<f64>,
     pub capacitance: Vec<f64>,
-    /// last evaluation of each instance, reused while its terminals move less than BYPASS_VOLTS
+    /// last evaluation of each instance, reused while its terminals move less than `bypass` volts
     cache: Vec<Option<([f64; 4], Evaluation)>>,
+    pub bypass: f64,
     pub bypassed: usize,
 }
 
-/// Terminal movement below which a device is not evaluated again but carried on its own linearisation
-pub const BYPASS_VOLTS: f64 = 2e-3;
-
 impl Assembly {
-    pub fn new(size: usize) -> Assembly {
+    pub fn new(size: usize, bypass: f64) -> Assembly {
         Assembly {
             size,
+            bypass,
             current: vec![0.0; size],
             charge: vec![0.0; size],
             conductance: vec![0.0; size * size],
@@ -185,6 +236,7 @@ impl Circuit {
             }
         }
         let (fixed, free): (Vec<String>, Vec<String>) = nets.into_iter().partition(|net| drives.contains_key(net) || net == "0");
+        let free = elimination_order(cell, free);
         let mut names = free.clone();
         names.extend(fixed.iter().cloned());
         let index = |net: &str| names.iter().position(|name| name == net).unwrap();
@@ -247,18 +299,22 @@ impl Circuit {
 
             // carry a device whose terminals hardly moved on its last linearisation
             let cached = &mut out.cache[slot];
-            let reuse = matches!(cached, Some((last, _)) if (0..4).all(|k| (last[k] - terminal[k]).abs() < BYPASS_VOLTS));
             let mut linear = Evaluation::default();
+            let mut reuse = false;
+            if let Some((last, kept)) = cached.as_ref() {
+                let step = [terminal[0] - last[0], terminal[1] - last[1], terminal[2] - last[2], terminal[3] - last[3]];
+                if let Some(change) = bypass_change(&step, kept, out.bypass) {
+                    reuse = true;
+                    linear.current = kept.current + change;
+                    linear.dcurrent = kept.dcurrent;
+                    linear.dcharge = kept.dcharge;
+                    for row in 0..4 {
+                        linear.charge[row] = kept.charge[row] + (0..4).map(|k| kept.dcharge[row][k] * step[k]).sum::<f64>();
+                    }
+                }
+            }
             let evaluation = if reuse {
                 out.bypassed += 1;
-                let (last, kept) = cached.as_ref().unwrap();
-                let step = [terminal[0] - last[0], terminal[1] - last[1], terminal[2] - last[2], terminal[3] - last[3]];
-                linear.current = kept.current + (0..4).map(|k| kept.dcurrent[k] * step[k]).sum::<f64>();
-                linear.dcurrent = kept.dcurrent;
-                linear.dcharge = kept.dcharge;
-                for row in 0..4 {
-                    linear.charge[row] = kept.charge[row] + (0..4).map(|k| kept.dcharge[row][k] * step[k]).sum::<f64>();
-                }
                 &linear
             } else {
                 *cached = Some((terminal, instance.table.evaluate(terminal, instance.shift.as_deref())?));
@@ -345,5 +401,97 @@ impl Circuit {
             }
         }
         Ok(total)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::DeviceKey;
+    use crate::testing::fixture;
+
+    fn kept(current: f64, gate: f64) -> Evaluation {
+        Evaluation { current, dcurrent: [0.0, gate, -gate, 0.0], ..Default::default() }
+    }
+
+    #[test]
+    fn bypass_window_and_share_just_inside_and_past() {
+        let window = 2e-3;
+        let strong = kept(100e-6, 300e-6);
+        println!("strong inversion, 100 uA at 300 uS: 1 mV on the gate is 0.3 % and is carried, 1.5 mV on the source too");
+        assert!(bypass_change(&[0.0, 1e-3, 0.0, 0.0], &strong, window).is_some());
+        assert!(bypass_change(&[0.0, 0.0, -1.5e-3, 0.0], &strong, window).is_some());
+        let strong = kept(100e-6, 1e-3);
+        println!("a terminal just past the window is evaluated, one just inside is carried");
+        assert!(bypass_change(&[0.0, 0.0, 0.0, 2.001e-3], &strong, window).is_none());
+        assert!(bypass_change(&[0.0, 0.0, 0.0, 1.999e-3], &strong, window).is_some());
+        println!("a change just past the share and floor is evaluated, just inside is carried");
+        let limit = (BYPASS_SHARE * 100e-6 + BYPASS_FLOOR) / 1e-3;
+        assert!(bypass_change(&[0.0, limit * 1.0001, 0.0, 0.0], &strong, window).is_none());
+        assert!(bypass_change(&[0.0, limit * 0.9999, 0.0, 0.0], &strong, window).is_some());
+        println!("the same with the move on the source, whose sign is opposite");
+        assert!(bypass_change(&[0.0, 0.0, -limit * 1.0001, 0.0], &strong, window).is_none());
+        assert!(bypass_change(&[0.0, 0.0, -limit * 0.9999, 0.0], &strong, window).is_some());
+        println!("a zero window evaluates every device");
+        assert!(bypass_change(&[0.0; 4], &strong, 0.0).is_none());
+    }
+
+    #[test]
+    fn bypassed_subthreshold_current_stays_near_the_table() {
+        // nfet_01v8 at V_DS 0.9 V from deep subthreshold to threshold, then the gate up and the source down
+        let fixture = fixture();
+        let key = DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 };
+        let table = fixture.tables.get(&key).unwrap();
+        let mut refused = 0;
+        for (gate, volts) in [0.3, 0.45, 0.55].into_iter().flat_map(|gate| [0.5e-3, 1e-3, 1.9e-3].map(|volts| (gate, volts))) {
+            let kept = table.evaluate([0.9, gate, 0.0, 0.0], None).unwrap();
+            let moved = [0.9, gate + volts, -volts, 0.0];
+            let step = [0.0, volts, -volts, 0.0];
+            let exact = table.evaluate(moved, None).unwrap().current;
+            let linear = kept.current + (0..4).map(|k| kept.dcurrent[k] * step[k]).sum::<f64>();
+            let error = (linear / exact - 1.0).abs();
+            let carried = bypass_change(&step, &kept, 2e-3).is_some();
+            refused += usize::from(!carried);
+            println!("{:.1} mV each way from {:.3e} A: linear error {:.2e} ({:.2e} A), carried {}", volts * 1e3, kept.current, error, (linear - exact).abs(), carried);
+            assert!(!carried || (linear - exact).abs() <= 1e-4 * exact.abs() + 1e-12, "a carried current must stay near the table");
+        }
+        assert!(refused > 0, "the window alone would carry every one of these moves");
+    }
+
+    #[test]
+    fn elimination_takes_the_fewest_neighbours_first() {
+        let fixture = fixture();
+        for (spec, cell) in fixture.specs.iter().zip(&fixture.cells) {
+            let mut free: Vec<String> = Vec::new();
+            for device in &cell.devices {
+                for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
+                    if !free.contains(net) && !["VPWR", "VGND", "VPB", "VNB"].contains(&net.as_str()) {
+                        free.push(net.clone());
+                    }
+                }
+            }
+            let order = elimination_order(cell, free.clone());
+            let mut sorted = order.clone();
+            sorted.sort();
+            let mut want = free.clone();
+            want.sort();
+            assert_eq!(sorted, want, "{}: the order holds every net once", spec.name);
+
+            // the first net has no more neighbours than any other
+            let degree = |net: &String| {
+                let mut seen = std::collections::BTreeSet::new();
+                for device in cell.devices.iter().filter(|device| [&device.drain, &device.gate, &device.source, &device.bulk].contains(&net)) {
+                    for other in [&device.drain, &device.gate, &device.source, &device.bulk] {
+                        if other != net && free.contains(other) {
+                            seen.insert(other.clone());
+                        }
+                    }
+                }
+                seen.len()
+            };
+            let least = free.iter().map(degree).min().unwrap();
+            println!("{}: {} free nets, first {} with {} neighbours", spec.name, order.len(), order[0], degree(&order[0]));
+            assert_eq!(degree(&order[0]), least);
+        }
     }
 }

@@ -6,11 +6,13 @@ pub struct Dense {
     pub size: usize,
     pub values: Vec<f64>,
     pivots: Vec<usize>,
+    /// columns right of the pivot where the pivot row is not zero
+    columns: Vec<usize>,
 }
 
 impl Dense {
     pub fn new(size: usize) -> Dense {
-        Dense { size, values: vec![0.0; size * size], pivots: vec![0; size] }
+        Dense { size, values: vec![0.0; size * size], pivots: vec![0; size], columns: Vec::with_capacity(size) }
     }
 
     /// Factor in place with partial pivoting; false where a pivot is exactly zero or not finite
@@ -38,17 +40,17 @@ impl Dense {
                 }
             }
 
-            // eliminate below the pivot
+            // eliminate below the pivot, touching only the pivot row's nonzero columns, since a cell's
+            // matrix is mostly zero
             let pivot = a[column * n + column];
+            self.columns.clear();
+            self.columns.extend((column + 1..n).filter(|&k| a[column * n + k] != 0.0));
             for row in column + 1..n {
                 let factor = a[row * n + column] / pivot;
                 a[row * n + column] = factor;
                 if factor != 0.0 {
-                    let (upper, lower) = a.split_at_mut(row * n);
-                    let source = &upper[column * n + column + 1..column * n + n];
-                    let target = &mut lower[column + 1..n];
-                    for (value, above) in target.iter_mut().zip(source) {
-                        *value -= factor * above;
+                    for &k in &self.columns {
+                        a[row * n + k] -= factor * a[column * n + k];
                     }
                 }
             }

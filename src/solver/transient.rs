@@ -20,6 +20,9 @@ pub struct Options {
     pub converged_volts: f64,
     /// first step after a breakpoint
     pub breakpoint_step: f64,
+    /// terminal movement from a device's last evaluation below which it is carried on that evaluation's
+    /// linearisation instead of being looked up again; zero evaluates every device at every iteration
+    pub bypass_volts: f64,
 }
 
 impl Default for Options {
@@ -34,6 +37,7 @@ impl Default for Options {
             error_volts: 0.5e-3,
             converged_volts: 1e-6,
             breakpoint_step: 0.5e-12,
+            bypass_volts: 2e-3,
         }
     }
 }
@@ -64,8 +68,8 @@ struct Workspace {
 }
 
 impl Workspace {
-    fn new(size: usize) -> Workspace {
-        Workspace { assembly: Assembly::new(size), volts: Vec::new(), jacobian: Dense::new(size), residual: vec![0.0; size], delta: vec![0.0; size] }
+    fn new(size: usize, options: &Options) -> Workspace {
+        Workspace { assembly: Assembly::new(size, options.bypass_volts), volts: Vec::new(), jacobian: Dense::new(size), residual: vec![0.0; size], delta: vec![0.0; size] }
     }
 
     /// Newton correction from the filled Jacobian and residual; false where the matrix is singular
@@ -105,7 +109,7 @@ pub fn operating_point(circuit: &Circuit, time: f64, options: &Options, start: O
         Some(values) => values.to_vec(),
         None => vec![supply / 2.0; n],
     };
-    let mut work = Workspace::new(n);
+    let mut work = Workspace::new(n, options);
     let mut extra = 1e-3;
     if !newton_dc(circuit, &mut work, &mut free, time, extra, options)? {
         bail!("operating point did not converge at gmin {:.0e} S", extra);
@@ -207,7 +211,7 @@ pub fn transient(
 ) -> Result<Statistics> {
     let n = circuit.free;
     let mut statistics = Statistics::default();
-    let mut work = Workspace::new(n);
+    let mut work = Workspace::new(n, options);
     let breakpoints: Vec<f64> = circuit.breakpoints().into_iter().filter(|&time| time > start && time < stop).chain([stop]).collect();
     let mut next_breakpoint = 0;
 
