@@ -647,6 +647,12 @@ mod tests {
         drop(session);
         println!("dlxtn_1 nominal in batch");
         let base = print_in_batch(&nominal, &queries, &root.join("nominal")).unwrap();
+        println!("dlxtn_1 sample 1 with the whole kit library in place of the cell's own subcircuit");
+        let own = crate::verify::direct::cell_netlist(&latch.name).unwrap();
+        let kit = crate::kit::cell_spice().unwrap();
+        assert!(drawn_alone.contains(&own.display().to_string()));
+        let whole = drawn_alone.replace(&own.display().to_string(), &kit.display().to_string());
+        let library = print_in_batch(&whole, &queries, &root.join("library")).unwrap();
         std::fs::remove_dir_all(&root).ok();
 
         // compare the shifts
@@ -657,6 +663,7 @@ mod tests {
             println!("{}: delvto {:.4} mV, voff {:.4} mV, toxe {:.4} %", device, shift.delvto * 1e3, shift.voff * 1e3, shift.toxe * 1e2);
         }
         assert_eq!(first, second);
+        assert_eq!(first, shifts(&queries, &library, &base).unwrap(), "the same draws with the whole library");
         assert_eq!(first.len(), latch.devices.len());
         assert!(first.values().all(|shift| !shift.is_zero()), "a device was not drawn");
         assert!(first["X16"].voff != 0.0 && first["X16"].toxe != 0.0);

@@ -8,6 +8,7 @@ use crate::spice::deck::{number, render, ARC_TRAN, STEP};
 use crate::spice::runner::model_library;
 use crate::spice::wrdata::{read_wrdata, Waves};
 use anyhow::{bail, Context, Result};
+use sha2::Digest;
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -24,16 +25,45 @@ pub fn cell_values(setup: &Setup) -> Result<BTreeMap<&'static str, String>> {
 
 /// `cell_values` of a cell alone, for decks that need no device tables
 pub fn netlist_values(cell: &Cell) -> Result<BTreeMap<&'static str, String>> {
-    let netlist = crate::kit::cell_spice()?;
-    if !netlist.is_file() {
-        bail!("kit cell netlist {} is missing", netlist.display());
-    }
+    let netlist = cell_netlist(&cell.name)?;
     let mut values = BTreeMap::new();
     values.insert("models", model_library()?.display().to_string());
     values.insert("netlist", netlist.display().to_string());
     values.insert("ports", cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "));
     values.insert("cell", cell.name.clone());
     Ok(values)
+}
+
+/// The kit's subcircuit of one cell, copied alone into the cache folder under a name that carries its digest.
+/// ngspice then parses the cell's own lines instead of the whole library, which saves about 1.5 s of each
+/// model load, and since no other subcircuit is expanded the draws of a deck stay the same.
+pub fn cell_netlist(name: &str) -> Result<std::path::PathBuf> {
+    let library = crate::kit::cell_spice()?;
+    let text = std::fs::read_to_string(&library).with_context(|| format!("kit cell netlist {} is missing", library.display()))?;
+    let block = subcircuit(&text, name).with_context(|| format!("{} has no whole subcircuit {}", library.display(), name))?;
+    let digest = crate::spice::cache::hex(&sha2::Sha256::digest(block.as_bytes()));
+    let path = crate::spice::cache::folder().join("netlists").join(format!("{}-{}.spice", name, &digest[..16]));
+    if !path.is_file() {
+        crate::spice::cache::write_atomic(&path, block.as_bytes())?;
+    }
+    std::path::absolute(&path).with_context(|| format!("locating {}", path.display()))
+}
+
+/// The lines of one subcircuit, from its .subckt line through its .ends; None where it is missing or open
+pub fn subcircuit(text: &str, name: &str) -> Option<String> {
+    let mut lines = text.lines().skip_while(|line| {
+        let words: Vec<&str> = line.split_whitespace().take(2).collect();
+        !(words.len() == 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name)
+    });
+    let mut block = format!("{}\n", lines.next()?);
+    for line in lines {
+        block.push_str(line);
+        block.push('\n');
+        if line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
+            return Some(block);
+        }
+    }
+    None
 }
 
 /// An input's PWL must have points and move forward in time
@@ -212,6 +242,29 @@ mod tests {
     use super::*;
     use crate::spice::wrdata::parse_wrdata;
     use crate::testing::fixture;
+
+    #[test]
+    fn subcircuit_is_cut_whole_or_refused() {
+        let text = ".subckt other A Y\nX1 A Y n\n.ends\n.SUBCKT cell A B\n+ C\nX2 A B n\n.ENDS cell\n.subckt open A\nX3 A\n";
+        println!("the named block, continuation and all, whatever the case of its keywords");
+        assert_eq!(subcircuit(text, "cell").unwrap(), ".SUBCKT cell A B\n+ C\nX2 A B n\n.ENDS cell\n");
+        assert_eq!(subcircuit(text, "other").unwrap(), ".subckt other A Y\nX1 A Y n\n.ends\n");
+        println!("a missing name, a prefix of a name and an unterminated block are refused");
+        assert!(subcircuit(text, "missing").is_none());
+        assert!(subcircuit(text, "cel").is_none());
+        assert!(subcircuit(text, "open").is_none());
+    }
+
+    #[test]
+    fn cell_netlist_holds_the_kit_lines_of_the_cell() {
+        let netlist = cell_netlist("sky130_fd_sc_hd__dlxtn_1").unwrap();
+        let text = std::fs::read_to_string(&netlist).unwrap();
+        let kit = std::fs::read_to_string(crate::kit::cell_spice().unwrap()).unwrap();
+        println!("{} holds {} lines", netlist.display(), text.lines().count());
+        assert!(netlist.is_absolute() && kit.contains(&text));
+        assert!(text.starts_with(".subckt sky130_fd_sc_hd__dlxtn_1 ") && text.trim_end().ends_with(".ends"));
+        assert!(cell_netlist("sky130_fd_sc_hd__nokit_1").is_err());
+    }
 
     /// Input D rises through 0.9 V at 6 ns; Q ramps from 6.05 ns to 6.15 ns
     fn ramp_stimulus() -> Stimulus {

@@ -60,6 +60,8 @@ Inputs follow the kit header's driver waveform, so an input with transition t sw
 
 Each run starts from a DC operating point found by gmin stepping. Preset toggles (50 ps edges, 3 ns apart) write the stored state, and the measured edge starts 5 ns after the last preset edge ends. Outputs and storage nodes must then sit within 1 mV of a rail, or the run fails; the largest drift of any other node over the last nanosecond is reported in `build/reports/characterise_tt.md`.
 
+Within a transient, a transistor whose terminals have all moved less than 2 mV since its last table lookup, and whose current that lookup predicts to change by at most 1 % plus 10 pA, is carried on that lookup's value and derivatives instead of being looked up again. The share keeps a subthreshold current, which is exponential in its gate voltage, within about 5e-5 of the table. The free nodes are numbered in minimum-degree order, so the LU of the circuit matrix fills in little.
+
 ## Constraints
 
 Setup, hold and pulse width are found by bisection on the offset between the threshold crossings of two input edges, with the output judged by one of two rules. The pushout rule requires the output to reach its new level with a delay at most 1.1 times that of a reference trial whose offset lies 2 ns beyond the edges on the passing side, and to stay within 10 % of the swing of that level afterwards. The glitch rule requires an output that should stand to move by no more than 10 % of the swing.
@@ -77,13 +79,13 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 
 A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
-A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point at least 1.1 times the reference delay after the event that the delay counts from, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
+A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point more than 1.1 times the reference delay after the event that the delay counts from, with the delay taken as the rule takes it, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
 
 ## Mismatch
 
 The kit's mismatch section `tt_mm` draws, per device instance, `delvto` of nfet_01v8 and pfet_01v8_hvt and `vth0`, `voff` and `toxe` of special_nfet_01v8's own model card. ngspice draws when it parses a deck, and the draws depend on every instance in it, so `taildelay draws --samples N` writes one deck per cell and sample. Each deck loads `tt_mm` with `.options seed=N`, where N is 1000 times the cell's place in the committed cell list plus the sample, instantiates the cell once, and prints every drawn parameter with 12 digits. A deck per cell at `tt` gives the nominal values. The shifts (drawn less nominal, and drawn over nominal less one for `toxe`) go to `build/mc/draws.csv` with the header `cell,sample,device,parameter,shift`, and `build/reports/draws_tt.md` sets their spread beside the kit's sigmas. In the 100 samples of dlxtn_1 and dlclkp_1 drawn on 2026-12-20 the spread lay within 0.95 to 1.04 of the kit's sigma for every model, size and parameter, and a deck took 9 to 21 s with eight running at once.
 
-`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. The special_nfet_01v8 instances of every sample are swept first (see the shift model below), and each sample's shifts are then prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, and its bracket starts about the nominal value of that state at that point. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row of the draws file stops the command before any run.
+`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. The special_nfet_01v8 instances of every sample are swept first (see the shift model below), and each sample's shifts are then prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, in a bracket of its own about the nominal value of that state at that point. Its first half-width is 3 % of the sum of the two slews, and at least 2 ps, since the spread of a sample about nominal grows with the slews (0.3 to 4 ps at 10 ps, 3 to 11 ps at 122 ps and 30 to 92 ps where a slew is 1.5 ns, in two samples of dlxtn_1). Where both ends pass, the lower end becomes the passing end and a new lower end is tried twice as far below the nominal value, and the same upward where both fail, up to ten times. An upper end that fails with a lower end that passes fails the run. The halving is the same as above. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row of the draws file stops the command before any run.
 
 The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
 
