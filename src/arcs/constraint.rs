@@ -372,28 +372,8 @@ pub fn bisect_with(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64) ->
         widenings += 1;
     }
 
-    // halve to the resolution
-    let mut halvings = 0;
-    while high - low > bracket.resolution {
-        if halvings == bracket.most_halvings {
-            bail!(
-                "the bracket {:.4} ps to {:.4} ps is still {:.4} ps wide after {} halvings, against {:.4} ps",
-                low * 1e12,
-                high * 1e12,
-                (high - low) * 1e12,
-                halvings,
-                bracket.resolution * 1e12
-            );
-        }
-        let middle = 0.5 * (low + high);
-        if judge(middle)? {
-            high = middle;
-        } else {
-            low = middle;
-        }
-        halvings += 1;
-    }
-    Ok(Bisection { value: high, failing: low, trials, widenings })
+    let (failing, value) = halve(low, high, bracket, &mut judge)?;
+    Ok(Bisection { value, failing, trials, widenings })
 }
 
 /// Bracket about `start` by the first half-width and widen it outward on one side only: where both ends pass,
@@ -437,7 +417,13 @@ pub fn bisect_outward(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64)
         }
     }
 
-    // halve to the resolution
+    let (failing, value) = halve(low, high, bracket, &mut judge)?;
+    Ok(Bisection { value, failing, trials, widenings })
+}
+
+/// Halve a bracket whose lower end fails and upper end passes until it is narrower than the resolution, and
+/// give its two ends; one still wider after the last halving fails the run
+fn halve(mut low: f64, mut high: f64, bracket: &Bracket, judge: &mut impl FnMut(f64) -> Result<bool>) -> Result<(f64, f64)> {
     let mut halvings = 0;
     while high - low > bracket.resolution {
         if halvings == bracket.most_halvings {
@@ -458,7 +444,7 @@ pub fn bisect_outward(start: f64, bracket: &Bracket, mut passes: impl FnMut(f64)
         }
         halvings += 1;
     }
-    Ok(Bisection { value: high, failing: low, trials, widenings })
+    Ok((low, high))
 }
 
 /// Input waveforms of one trial and the times the judgement needs

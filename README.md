@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 8.3 to 16.4 ms in the solver against 58 to 75 ms in ngspice after its model load, 4.1 to 7.8 times faster, in ten runs of `taildelay bench` on 2026-12-20 (02:49 to 02:51 UTC, `doc/benchmark.md`). At these speeds the release library (every point of the five cells for 100 samples) is about 15 CPU hours, 1.9 hours on 8 cores, most of it constraint bisections of the two scan flops (`doc/benchmark.md`).
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). At these speeds the release library (every point of the five cells for 100 samples) is about 6 to 7 CPU hours, 46 to 53 minutes on 8 cores, most of it constraint bisections of the two scan flops and the ngspice model loads of the draw decks (`doc/benchmark.md`).
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -38,7 +38,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N` |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
-Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache.
+Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache. Each ngspice deck of a cell includes that cell's own subcircuit, copied from the kit's cell netlist into `netlists/` of the cache folder under a name that carries its digest, since parsing the whole library costs about 1.5 s of each model load.
 
 ## Cells and arcs
 

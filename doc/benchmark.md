@@ -28,37 +28,41 @@ It runs sky130_fd_sc_hd__dlxtn_1, arc D to Q with the output rising, at the four
 
 ## Results
 
-The runs below were made on 2026-12-20 between 02:49 and 02:51 UTC with `taildelay bench --repeats 7`, on this machine (8 cores, otherwise idle, one of them used by each simulator at a time), with ngspice-45 and the build that spreads the `verify constraints` points. Five runs followed one another as the command is given, and five more ran pinned to one core with `taskset -c 3`. Delay, slew and the 162 time steps after the settle were the same in every run.
+The runs below were made on 2026-12-20 between 14:40 and 14:43 UTC with `taildelay bench --repeats 7`, on this machine (8 cores, otherwise idle), with ngspice-45 and the build of commit 1438691. Five runs followed one another as the command is given, and five more ran pinned to one core with `taskset -c 3`. Delay and slew were the same in every run.
 
-| runs | solver time per transient, median of 7 (ms) | measured edge alone, settle shared (ms) | ngspice transient (ms) | ngspice over solver | ngspice model load and setup (s) |
-|---|---|---|---|---|---|
-| five, as given (02:49:31 to 02:50:14) | 8.35 to 16.36 | 6.11 to 12.44 | 65.4 to 75.0 | 4.1 to 7.8 | 6.07 to 7.80 |
-| five, pinned to one core (02:50:26 to 02:51:03) | 9.22 to 12.23 | 6.27 to 7.60 | 57.8 to 74.1 | 5.8 to 7.7 | 5.54 to 6.58 |
-
-The run at 02:50:14 in full:
-
-| figure | taildelay solver | ngspice |
-|---|---|---|
-| time per transient, median of 7 (ms) | 8.349 | 65.404 |
-| measured edge alone, settle shared, median of 7 (ms) | 6.170 | |
-| delay (ps) | 288.742 | 289.248 |
-| slew (ps) | 81.439 | 81.599 |
-| time steps after the settle | 162 | |
-| stop time (ns) | at the settled output | 5.635 |
-| model load and setup (s) | | 6.748 |
+| runs | solver time per transient, median of 7 (ms) | ngspice transient (ms) | ngspice over solver |
+|---|---|---|---|
+| five, as given (14:40:53 to 14:41:35) | 4.47 to 7.27 | 62.4 to 77.6 | 10.7 to 13.9 |
+| five, pinned to one core (14:41:45 to 14:42:22) | 4.28 to 5.29 | 62.4 to 89.3 | 12.3 to 20.4 |
 
 | comparison | value |
 |---|---|
-| ngspice transient time over solver time | 7.8 |
 | solver delay against ngspice | -0.175 % |
 | solver slew against ngspice | -0.196 % |
 
 | goal | limit | measured over the ten runs | result |
 |---|---|---|---|
-| solver time per transient | at most 5 ms | 8.35 to 16.36 ms | not met |
-| solver speed against ngspice | at least 200 times | 4.1 to 7.8 times | not met |
+| solver time per transient | at most 5 ms | 4.28 to 7.27 ms, median 4.72 ms, three runs above 5 ms | not met in every run |
+| solver speed against ngspice | at least 200 times | 10.7 to 20.4 times | not met |
 
-Neither goal is met, and both stand in `signoff/pending`. The build that landed before this one (commit 36d9185), run alternately with this one and pinned to the same core, gave 8.3 to 11.1 ms against this build's 8.4 to 10.9 ms, so the spread is the machine's and not a change of the solver. The earlier record of 7.634 ms and 9.6 times (2026-12-19, 21:56 UTC) lies at the fast end of it. Of a run's time, the settle takes about a quarter; most of the rest goes to device evaluations around the edge. Note that ngspice's model load, about 6 to 8 s, is paid once per session, so what decides the mismatch budget is the time per transient of each.
+The build of commit ce3332d, before this work, run alternately with the build of commit 0475445 on one core (13:57 to 13:59 UTC, with other runs on the remaining cores), gave 12.6 to 14.2 ms against 4.9 to 8.2 ms. On the same arc and point the measured edge now takes about 3,300 device evaluations in 440 Newton iterations, against about 5,000 before.
+
+## What changed the speed
+
+Each change below was measured on its own where the table gives a figure. The machine's own spread is large, so figures of one pair of runs say little on their own, and the whole-run comparisons further down are the ones to quote.
+
+| change | before | after | run |
+|---|---|---|---|
+| Newton and LU without allocation in the step loop, and an LU of its own in place of nalgebra's | 13.4 to 16.5 ms a transient | 9.3 to 10.7 ms | `taildelay bench`, solver only, three alternating pairs, 13:01 UTC, together with the next row |
+| Hermite weights computed directly inside an axis, and the tricubic lookup of four quantities in AVX2 lanes where the processor has them | 420 to 460 ns a lookup | 320 to 340 ns | a loop over 400 points of a table of the main grid's size, outside the project |
+| device bypass raised from 50 uV to 2 mV | about 5,000 device evaluations in the benchmark's edge | about 2,200 | `taildelay bench`, one run each |
+| bypass only where the predicted current change is at most 1 % of the current plus 10 pA (design review P1) | about 2,200 evaluations; 453 to 458 ms per sedfxtp_1 constraint sample | about 3,300; 539 to 566 ms | `taildelay bench`; `characterise --cells sedfxtp_1 --samples 2`, two alternating pairs, 13:50 to 13:54 UTC |
+| failing constraint trials stopped once the failure is settled | 266 to 271 ms per dlxtn_1 constraint sample | 192 to 210 ms | `characterise --cells dlxtn_1 --samples 2`, two runs each on three cores |
+| sample brackets of 3 % of the slews, widened on one side | 12 trials at a point inside 50 ps | 8 to 13 | counted, not timed on its own |
+| minimum-degree node order and sparse rows in the LU | sedfxtp_1 nominal in 24.3 s | 22.3 and 26.4 s | `characterise --cells sedfxtp_1`, six workers; no change beyond the spread |
+| the cell's own subcircuit in each deck instead of the whole cell library | 9.3 s a draw deck | 9.0 s | `taildelay draws`, four decks at a time |
+
+A constraint trial of sdfrtp_2 (the nominal characterisation of the cell on one core, 2,559 trials, 14:43 to 14:46 UTC, both builds side by side on two cores) took 41.4 ms with the build of commit ce3332d and 21.6 ms with the build of commit 1438691.
 
 ## Monte Carlo
 
@@ -66,36 +70,49 @@ The mismatch stages are counted in runs and multiplied by measured times. A samp
 
 ### Time per sample
 
-The figures below come from `taildelay draws --samples 2` and `taildelay characterise --samples 2 --points all` in a build folder of their own, run on 2026-12-20 from 05:15 to 05:23 UTC with the build of commit e1698dc and the joint sweeps split into parallel decks, as committed after it. The run covered every point of all five cells, with six workers on six cores while CI ran on the other two. No run failed. The times are each run's own thread CPU time, which the report gives beside its wall time.
+The figures below come from `taildelay characterise --samples 2 --points all` over every point of all five cells, with six workers on an otherwise idle machine, from the first two samples of one draws file. The build of commit 1438691 ran from 14:45 to 14:47 UTC and the build of commit ce3332d, before this work, from 14:47 to 14:51 UTC. No run failed. The times are each run's own thread CPU time.
 
-| kind | runs | CPU mean (ms) | CPU median (ms) |
-|---|---|---|---|
-| delay point | 3260 | 28.4 | 20.3 |
-| constraint point | 876 | 981 | 784 |
+| kind | runs | CPU mean, ce3332d (ms) | CPU mean, 1438691 (ms) | CPU median, 1438691 (ms) |
+|---|---|---|---|---|
+| delay point | 3260 | 21.1 | 13.3 | 9.8 |
+| constraint point | 876 | 647 | 312 | 255 |
 
-| cell | delay points | constraint points | stage wall time of 2 samples on 6 workers (s) |
-|---|---|---|---|
-| dlxtn_1 | 196 | 39 | 5.5 |
-| dlclkp_1 | 126 | 39 | 5.9 |
-| sdlclkp_4 | 540 | 75 | 15.7 |
-| sdfrtp_2 | 512 | 135 | 59.0 |
-| sedfxtp_1 | 256 | 150 | 89.9 |
+| cell | delay points | constraint points | stage wall time of 2 samples on 6 workers, ce3332d (s) | the same, 1438691 (s) |
+|---|---|---|---|---|
+| dlxtn_1 | 196 | 39 | 3.3 | 2.1 |
+| dlclkp_1 | 126 | 39 | 4.7 | 2.1 |
+| sdlclkp_4 | 540 | 75 | 11.0 | 6.4 |
+| sdfrtp_2 | 512 | 135 | 34.2 | 18.9 |
+| sedfxtp_1 | 256 | 150 | 55.1 | 24.0 |
 
-A draw deck took 8.6 to 10.5 s, nearly all of it the model load of section `tt_mm`. The joint sweep of one special_nfet_01v8 instance over the response grid takes about 1.2 s once the models are loaded.
+An earlier run of the build of commit e1698dc (05:15 to 05:23 UTC, with CI on two of the cores) gave 28.4 ms and 981 ms, so the load of the machine moves these figures by a third to a half.
+
+A draw deck took 8.2 to 9.6 s in `taildelay draws --cells dlxtn_1 --samples 7` at 14:22 UTC, nearly all of it the model load of section `tt_mm`. The joint sweep of one special_nfet_01v8 instance over the response grid takes about 1.2 s once the models are loaded, as measured in the run of commit e1698dc.
+
+### A whole cell at 100 samples
+
+dlxtn_1 ran at every point for 100 samples with the build of commit 0475445, whose solver is that of commit 1438691. `taildelay draws --cells dlxtn_1 --samples 100` on four workers took 239 s (101 decks, 6.4 to 14.7 s each), and `taildelay characterise --cells dlxtn_1 --samples 100 --points all` on six workers took 215 s from 13:44 to 13:47 UTC, with a largest resident set of 1.2 GB. No run failed.
+
+| stage | runs | stage wall time (s) | CPU mean (ms) | CPU median (ms) |
+|---|---|---|---|---|
+| delay points | 19,600 | 31.4 | 9.5 | 8.1 |
+| constraint points | 3,900 | 96.7 | 144 | 142 |
+
+The rest of the 215 s is the nominal characterisation (5 s) and the joint sweeps of the cell's special_nfet_01v8 instances for 100 samples.
 
 ### Release library
 
-The release library runs every point of the five cells for 100 samples:
+The release library runs every point of the five cells for 100 samples. Counted from the per-point means of the run of commit 1438691 above:
 
 | part | count | CPU |
 |---|---|---|
-| delay points | 1630 points x 100 samples x 28.4 ms | 4,630 s |
-| constraint points | 438 points x 100 samples x 981 ms | 42,970 s |
-| draw decks | 5 cells x 101 decks x 9.8 s | 4,950 s |
+| delay points | 1630 points x 100 samples x 13.3 ms | 2,160 s |
+| constraint points | 438 points x 100 samples x 312 ms | 13,650 s |
+| draw decks | 5 cells x 101 decks x 9.0 s | 4,550 s |
 | joint sweeps | 13 special_nfet_01v8 instances x 100 samples x 1.2 s, plus a model load per 16 | 1,900 s |
-| total | | 54,450 s, about 15 CPU hours |
+| total | | 22,260 s, about 6.2 CPU hours |
 
-On 8 cores that is about 1.9 hours. The measured stage times give the same figure: 176 s for two samples of every point on six workers is 8,800 s for 100 samples, or 6,600 s on eight. Constraint points are 80 % of it, and sdfrtp_2 and sedfxtp_1 alone are 60 %, since each of their constraint points bisects several side states with trials of 50 to 100 ms.
+On 8 cores that is about 46 minutes. Scaled instead from the whole-cell run, whose solver CPU was 749 s (19,600 x 9.5 ms and 3,900 x 144 ms), by the share of dlxtn_1 in the two-sample stage times (2.1 s of 53.5 s), the solver part is 19,100 s and the whole about 25,500 s, or 53 minutes on 8 cores. The same count with the figures of commit ce3332d gives 38,400 s, or 80 minutes. The goal of 30 minutes is not met. Constraint points are 60 % of the total, and those of sdfrtp_2 and sedfxtp_1 alone are half of it. The ngspice part (draw decks and joint sweeps) is 29 %, about 13 minutes on 8 cores by itself.
 
 ### CI sample
 
@@ -130,4 +147,20 @@ The clean-clone CI run at 30 samples (2026-12-20, 05:56 to 06:39 UTC, commit 136
 | signoff run | 244 |
 
 In that run every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound and the solver's sigma within 0.986 to 1.013 of ngspice's.
+
+The clean-clone CI run of commit 0475445 (2026-12-20, 13:56 to 14:34 UTC, pinned to two cores while other runs used the remaining six), whose solver is that of commit 1438691, took 38.1 minutes and ended green with SIGNOFF PASS. Against the run of commit 136a10a, characterise took 126 s instead of 279 s and the samples 140 s instead of 230 s, while the stages that ngspice dominates took about as long:
+
+| stage | time (s) |
+|---|---|
+| build | 167 |
+| cargo test | 562 |
+| characterise tt | 126 |
+| verify tables | 62 |
+| verify constraints | 523 |
+| draws dlxtn_1, 30 samples | 145 |
+| samples dlxtn_1, 30 samples at the CI points | 140 |
+| verify sigma dlxtn_1, 30 samples | 315 |
+| signoff run | 247 |
+
+In that run every value of `verify constraints` was the same as with the build of commit ce3332d (58 of 58, worst 0.16 of its bound in both), every `verify sigma` figure of dlxtn_1 passed with its worst sample at 0.168 of its bound and the solver's sigma within 0.986 to 1.013 of ngspice's, and signoff's arcs passed 187 of 187.
 
