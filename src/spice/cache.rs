@@ -82,12 +82,16 @@ pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|byte| format!("{:02x}", byte)).collect()
 }
 
-/// Write through a temporary name and rename, so a reader never sees half a file
+/// Write through a temporary name and rename, so a reader never sees half a file. The temporary name is
+/// unique to each call, since threads of one process may write the same file at once (the first decks of a
+/// cell, run in parallel, each copy its netlist).
 pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    static WRITES: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent)?;
     }
-    let temporary = path.with_extension(format!("tmp{}", std::process::id()));
+    let call = WRITES.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let temporary = path.with_extension(format!("tmp{}-{}", std::process::id(), call));
     std::fs::write(&temporary, bytes).with_context(|| format!("writing {}", temporary.display()))?;
     std::fs::rename(&temporary, path).with_context(|| format!("renaming to {}", path.display()))?;
     Ok(())
@@ -126,6 +130,27 @@ pub fn unframe<'a>(magic: &str, bytes: &'a [u8], path: &Path) -> Result<&'a [u8]
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn threads_writing_one_file_at_once_all_succeed() {
+        let folder = std::env::temp_dir().join(format!("taildelay-atomic-{}", std::process::id()));
+        let path = folder.join("same.txt");
+        let text = "x".repeat(1 << 20);
+        println!("16 threads write the same 1 MB file 8 times each");
+        std::thread::scope(|scope| {
+            for _ in 0..16 {
+                scope.spawn(|| {
+                    for _ in 0..8 {
+                        write_atomic(&path, text.as_bytes()).unwrap();
+                    }
+                });
+            }
+        });
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), text);
+        let left = std::fs::read_dir(&folder).unwrap().count();
+        std::fs::remove_dir_all(&folder).ok();
+        assert_eq!(left, 1, "no temporary file is left behind");
+    }
 
     #[test]
     fn frame_round_trip_and_damage() {
