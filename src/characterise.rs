@@ -14,8 +14,6 @@ pub const SLEW_FIRST: f64 = 10e-12;
 pub const SLEW_LAST: f64 = 1.5e-9;
 pub const LOAD_FIRST: f64 = 0.5e-15;
 pub const GRID_POINTS: usize = 7;
-/// Points on each axis of a constraint table
-pub const CONSTRAINT_POINTS: usize = 3;
 
 /// Everything measured on one cell
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -71,13 +69,13 @@ pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
     // constraints at the lightest load
     let mut constraints = Vec::new();
     for constraint in &spec.constraints {
-        let slews = geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_POINTS);
         let mut tables = Vec::new();
         for rising in [true, false] {
             if constraint.plan(rising).is_none() {
                 continue;
             }
-            let table = setup.constraint_table(constraint, rising, &slews, LOAD_FIRST)?;
+            let (related, constrained) = constraint.grid(rising).with_context(|| spec.name.clone())?;
+            let table = setup.constraint_table(constraint, rising, &related, &constrained, LOAD_FIRST)?;
             if progress {
                 let trials: usize = table.points.iter().flatten().map(|point| point.bisection.trials).sum();
                 eprintln!(

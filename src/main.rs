@@ -89,7 +89,7 @@ enum Verify {
     Constraints {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// every unseen point, not one a table
+        /// both midpoints of every interval of each axis, not the eight of the first and last intervals
         #[arg(long)]
         all: bool,
     },
@@ -386,7 +386,8 @@ fn main() -> Result<()> {
                     .zip(&context.cells)
                     .map(|(spec, cell)| Setup::new(spec, cell, &set, &context.header))
                     .collect();
-                let report = taildelay::verify::constraints::verify_constraints(&setups, &command.build.join("runs"), *all, true)?;
+                let library = command.build.join("lib/tt/taildelay_tt.lib");
+                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, true)?;
                 let folder = command.build.join("reports");
                 std::fs::create_dir_all(&folder)?;
                 std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;
@@ -398,7 +399,7 @@ fn main() -> Result<()> {
                 if !report.passed() {
                     bail!("verify constraints failed; see {}", folder.join("verify_constraints.md").display());
                 }
-                eprintln!("verify constraints: every compared point within 5 % or 2 ps of ngspice");
+                eprintln!("verify constraints: the written tables and the solver within 5 % or 2 ps of ngspice at every compared point");
             }
             Verify::Sigma { cells, samples, draws } => {
                 let names = if cells.is_empty() { vec!["dlxtn_1".to_string(), "dlclkp_1".to_string()] } else { cells.clone() };

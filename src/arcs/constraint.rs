@@ -8,8 +8,12 @@ use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// A delay may grow to this multiple of its reference before the constraint is missed
-pub const PUSHOUT: f64 = 1.1;
+/// A delay may exceed its trial's own reference by this share of the nominal reference's magnitude at the
+/// point, the same allowance for every sample
+pub const PUSHOUT_SHARE: f64 = 0.1;
+/// An allowance under this, ten times the bisection's resolution, fails its point instead of bisecting on
+/// step noise
+pub const LEAST_ALLOWANCE: f64 = 1e-12;
 /// An output that should stand may move by this share of the swing
 pub const GLITCH_SHARE: f64 = 0.1;
 /// Offset of the reference trial, on the passing side, beyond the edges' own length
@@ -41,6 +45,19 @@ pub struct ConstraintSpec {
     pub when: Option<String>,
     pub rise: Option<Plans>,
     pub fall: Option<Plans>,
+    /// each edge's table axes where refinement added points to the starting grid
+    pub rise_grid: Option<ConstraintGrid>,
+    pub fall_grid: Option<ConstraintGrid>,
+}
+
+/// A constraint table's axes, in picoseconds as the cell descriptions hold them
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintGrid {
+    pub related_ps: Vec<f64>,
+    /// empty for a pulse width
+    #[serde(default)]
+    pub constrained_ps: Vec<f64>,
 }
 
 /// One plan, or one for each side state, of which the table takes the largest value
@@ -128,6 +145,35 @@ impl ConstraintSpec {
         })
     }
 
+    /// The table axes of an edge in seconds: related-pin transitions, and constrained-pin transitions (empty
+    /// for a pulse width). Without a committed grid they are the starting grid.
+    pub fn grid(&self, rising: bool) -> Result<(Vec<f64>, Vec<f64>)> {
+        let pulse = self.kind()? == Kind::Pulse;
+        let start = starting_axis();
+        let Some(grid) = (if rising { self.rise_grid.as_ref() } else { self.fall_grid.as_ref() }) else {
+            return Ok((start.clone(), if pulse { vec![] } else { start }));
+        };
+        let seconds = |values: &[f64]| values.iter().map(|value| value * 1e-12).collect::<Vec<f64>>();
+        let (related, constrained) = (seconds(&grid.related_ps), seconds(&grid.constrained_ps));
+        for (name, axis, wanted) in [("related", &related, true), ("constrained", &constrained, !pulse)] {
+            if !wanted {
+                if !axis.is_empty() {
+                    bail!("{}: a pulse width has no constrained axis", self.name());
+                }
+                continue;
+            }
+            if !axis.windows(2).all(|pair| pair[0] < pair[1]) || axis.iter().any(|value| !value.is_finite()) {
+                bail!("{}: the {} axis of its {} grid does not rise", self.name(), name, if rising { "rise" } else { "fall" });
+            }
+            for value in &start {
+                if !axis.iter().any(|kept| (kept - value).abs() <= 1e-6 * value) {
+                    bail!("{}: the {} axis of its {} grid lacks the starting point {:.4} ps", self.name(), name, if rising { "rise" } else { "fall" }, value * 1e12);
+                }
+            }
+        }
+        Ok((related, constrained))
+    }
+
     pub fn rule(&self, rising: bool) -> Result<Rule> {
         self.rule_of(self.plan(rising).context("no plan for that edge")?)
     }
@@ -179,9 +225,18 @@ impl ConstraintSpec {
     }
 }
 
+/// Transitions from 10 ps to 1.5 ns, geometric, on each axis of every constraint table before refinement
+pub const STARTING_POINTS: usize = 3;
+pub const STARTING_FIRST: f64 = 10e-12;
+pub const STARTING_LAST: f64 = 1.5e-9;
+
+pub fn starting_axis() -> Vec<f64> {
+    super::grid::geometric(STARTING_FIRST, STARTING_LAST, STARTING_POINTS)
+}
+
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Rule {
-    /// the output reaches its new level, with its delay from event `from` at most PUSHOUT times the reference
+    /// the output reaches its new level, with its delay from event `from` at most its reference plus the allowance
     Switch { from: usize },
     /// the output stays within GLITCH_SHARE of its level, from the first event's start or from the threshold
     /// crossing of event `from`
@@ -216,9 +271,26 @@ pub fn judge_stand(trace: &Trace, level: f64, swing: f64, from: f64) -> Verdict 
     Verdict { pass, delay: None, glitch, reason }
 }
 
-/// The pushout rule: the output crosses `threshold` towards `target` at most PUSHOUT times `reference` after
+/// The pushout allowance of a point: PUSHOUT_SHARE of its nominal reference delay's magnitude. The delay between
+/// 50 % crossings can lie near or below zero at slow clock edges, so the allowance is never taken from a
+/// sample's own reference, and one under LEAST_ALLOWANCE fails the point.
+pub fn pushout_allowance(nominal_reference: f64) -> Result<f64> {
+    let allowance = PUSHOUT_SHARE * nominal_reference.abs();
+    if !(allowance >= LEAST_ALLOWANCE) {
+        bail!(
+            "the pushout allowance {:.3} ps ({:.0} % of the nominal reference {:.3} ps) is under {:.1} ps",
+            allowance * 1e12,
+            PUSHOUT_SHARE * 100.0,
+            nominal_reference * 1e12,
+            LEAST_ALLOWANCE * 1e12
+        );
+    }
+    Ok(allowance)
+}
+
+/// The pushout rule: the output crosses `threshold` towards `target` at most `reference` plus `allowance` after
 /// `event`, reaches the band of GLITCH_SHARE about `target`, and stays there
-pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, event: f64, reference: f64) -> Verdict {
+pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, event: f64, reference: f64, allowance: f64) -> Verdict {
     let rising = target > threshold;
     let fail = |reason: String, delay: Option<f64>, glitch: f64| Verdict { pass: false, delay, glitch, reason };
     let Some(crossing) = trace.last_crossing(threshold, rising) else {
@@ -234,9 +306,15 @@ pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, even
     if away > GLITCH_SHARE {
         return fail(format!("leaves its new level by {:.1} % of the swing", away * 100.0), Some(delay), away);
     }
-    if delay > PUSHOUT * reference {
+    if delay > reference + allowance {
         return fail(
-            format!("delay {:.2} ps is {:.3} times the reference {:.2} ps", delay * 1e12, delay / reference, reference * 1e12),
+            format!(
+                "delay {:.2} ps exceeds the reference {:.2} ps by {:.2} ps, past the allowance {:.2} ps",
+                delay * 1e12,
+                reference * 1e12,
+                (delay - reference) * 1e12,
+                allowance * 1e12
+            ),
             Some(delay),
             away,
         );
@@ -467,8 +545,21 @@ pub struct PointResult {
     pub reference_delay: Option<f64>,
     /// the side state that set the value, counted from 0
     pub state: usize,
-    /// every side state's own value, in plan order
-    pub states: Vec<f64>,
+    /// every side state's own value and reference, in plan order
+    pub states: Vec<StateResult>,
+}
+
+/// One side state's value at a point, and the reference delay of its pushout rule where it has one. A sample
+/// starts its bracket about the nominal value, and takes its pushout allowance from the nominal reference.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StateResult {
+    pub value: f64,
+    pub reference: Option<f64>,
+}
+
+/// The values of side states, in plan order
+pub fn state_values(states: &[StateResult]) -> Vec<f64> {
+    states.iter().map(|state| state.value).collect()
 }
 
 /// A constraint table, for one edge of the constrained pin
@@ -557,10 +648,13 @@ impl<'a> Setup<'a> {
     }
 
     /// Characterise one edge of a constraint on its grid of slews
-    pub fn constraint_table(&self, spec: &ConstraintSpec, rising: bool, slews: &[f64], load: f64) -> Result<ConstraintTable> {
+    pub fn constraint_table(&self, spec: &ConstraintSpec, rising: bool, slews: &[f64], constrained: &[f64], load: f64) -> Result<ConstraintTable> {
         let started = std::time::Instant::now();
         let kind = spec.kind()?;
-        let constrained: Vec<f64> = if kind == Kind::Pulse { vec![] } else { slews.to_vec() };
+        if (kind == Kind::Pulse) != constrained.is_empty() {
+            bail!("{}: a pulse width has one axis, every other constraint two", spec.name());
+        }
+        let constrained = constrained.to_vec();
         let mut grid = Vec::new();
         for (i, &related) in slews.iter().enumerate() {
             if constrained.is_empty() {
@@ -613,7 +707,8 @@ impl<'a> Setup<'a> {
     }
 
     /// The same point for one mismatch sample: every trial carries the sample's shifts, and with `nominal`,
-    /// the nominal value of each side state at this point, each state's bracket starts about its own value
+    /// the nominal result of each side state at this point, each state's bracket starts about its own nominal
+    /// value and its pushout allowance comes from its nominal reference
     #[allow(clippy::too_many_arguments)]
     pub fn constraint_sample(
         &self,
@@ -623,7 +718,7 @@ impl<'a> Setup<'a> {
         constrained: f64,
         load: f64,
         variation: &Variation,
-        nominal: Option<&[f64]>,
+        nominal: Option<&[StateResult]>,
     ) -> Result<PointResult> {
         let events = spec.events(rising)?;
         let slews = self.event_slews(spec, &events, related, constrained);
@@ -646,17 +741,14 @@ impl<'a> Setup<'a> {
             let rule = spec.rule_of(plan)?;
             let runner = |stimulus: &TrialStimulus| self.trial(stimulus, &plan.output, load, variation);
             let stopping = |stimulus: &TrialStimulus, stop: &EarlyStop| self.trial_until(stimulus, &plan.output, load, variation, Some(stop));
-            let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load).with_context(|| place.clone())?.stopping_early(&stopping);
-            let start = match nominal {
-                Some(values) => *values.get(state).with_context(|| format!("{}: no nominal value to start from", place))?,
-                None if spec.kind()? == Kind::Pulse => judge.shortest + BRACKET_HALF,
-                None => 0.0,
+            let own = match nominal {
+                Some(states) => Some(*states.get(state).with_context(|| format!("{}: no nominal value to start from", place))?),
+                None => None,
             };
-            let bisection = match nominal {
-                Some(_) => bisect_outward(start, &Bracket::sample(related, constrained), |offset| judge.passes(offset)),
-                None => bisect(start, |offset| judge.passes(offset)),
-            }
-            .with_context(|| place.clone())?;
+            let judge = JudgeSetup::new(self, &runner, spec, plan, &events, rule, slews, load, own.as_ref())
+                .with_context(|| place.clone())?
+                .stopping_early(&stopping);
+            let bisection = bisect_state(&judge, own.as_ref(), related, constrained).with_context(|| place.clone())?;
             let found = PointResult {
                 related_slew: related,
                 constrained_slew: constrained,
@@ -666,12 +758,22 @@ impl<'a> Setup<'a> {
                 state,
                 states: Vec::new(),
             };
-            states.push(found.value);
+            states.push(StateResult { value: found.value, reference: found.reference_delay });
             worst = Some(larger(worst, found));
         }
         let mut worst = worst.expect("at least one plan");
         worst.states = states;
         Ok(worst)
+    }
+}
+
+/// Bisect one side state from the bracket that both simulators share, fixed before either runs: the
+/// characterisation's own about its start at a nominal point, or a sample's bracket about the nominal value of
+/// the state. A bracket about a simulator's own answer would confirm whichever edge of a pocket lies near it.
+pub fn bisect_state(judge: &JudgeSetup, nominal: Option<&StateResult>, related: f64, constrained: f64) -> Result<Bisection> {
+    match nominal {
+        Some(state) => bisect_outward(state.value, &Bracket::sample(related, constrained), |offset| judge.passes(offset)),
+        None => bisect(judge.first_start(), |offset| judge.passes(offset)),
     }
 }
 
@@ -716,6 +818,8 @@ pub struct JudgeSetup<'s, 'a> {
     pub slews: [f64; 2],
     pub load: f64,
     pub reference: Option<f64>,
+    /// how far past the reference a delay may lie under the pushout rule
+    pub allowance: Option<f64>,
     pub start_level: f64,
     pub target_level: f64,
     /// the least offset at which both edges of a pulse fit
@@ -735,6 +839,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         rule: Rule,
         slews: [f64; 2],
         load: f64,
+        nominal: Option<&StateResult>,
     ) -> Result<JudgeSetup<'s, 'a>> {
         let ramps = setup.ramps(events, slews);
         let shortest = if spec.kind()? == Kind::Pulse { setup.shortest_pulse(events, slews) } else { f64::NEG_INFINITY };
@@ -746,7 +851,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         let rail = |volts: f64| if volts > 0.5 * setup.supply { setup.supply } else { 0.0 };
         let start_level = rail(trace.volts[0]);
         let target_level = rail(*trace.volts.last().unwrap());
-        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, start_level, target_level, shortest, stopping: None };
+        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, allowance: None, start_level, target_level, shortest, stopping: None };
         match rule {
             Rule::Switch { from } => {
                 if start_level == target_level {
@@ -754,7 +859,15 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
                 }
                 let threshold = judge.threshold();
                 let crossing = trace.last_crossing(threshold, target_level > start_level).context("reference never crosses")?;
-                judge.reference = Some(crossing - stimulus.times[from - 1]);
+                let reference = crossing - stimulus.times[from - 1];
+                judge.reference = Some(reference);
+
+                // a sample takes the allowance of its point's nominal reference, the nominal run its own
+                let basis = match nominal {
+                    Some(state) => state.reference.context("the nominal result of this side state has no reference delay")?,
+                    None => reference,
+                };
+                judge.allowance = Some(pushout_allowance(basis)?);
             }
             Rule::Stand { .. } => {
                 judge.start_level = rail(trace.at(judge.observed_from(&stimulus)));
@@ -782,7 +895,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         match self.rule {
             Rule::Switch { from } => {
                 let threshold = self.threshold();
-                let longest = PUSHOUT * self.reference?;
+                let longest = self.reference? + self.allowance?;
                 Some(EarlyStop::Pushout { threshold, rising: self.target_level > threshold, event: stimulus.times[from - 1], longest })
             }
             Rule::Stand { .. } => Some(EarlyStop::Glitch { level: self.start_level, swing: self.setup.supply, from: self.observed_from(stimulus) }),
@@ -804,6 +917,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
                 self.threshold(),
                 stimulus.times[from - 1],
                 self.reference.unwrap_or(f64::INFINITY),
+                self.allowance.unwrap_or(f64::INFINITY),
             ),
             Rule::Stand { .. } => judge_stand(trace, self.start_level, self.setup.supply, self.observed_from(stimulus)),
         }
@@ -814,6 +928,15 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         match &run.stopped {
             Some(verdict) => Verdict { pass: false, ..verdict.clone() },
             None => self.verdict(stimulus, &run.trace),
+        }
+    }
+
+    /// Where a nominal bisection starts: just above the shortest pulse for a pulse width, else at no offset
+    pub fn first_start(&self) -> f64 {
+        if self.shortest.is_finite() {
+            self.shortest + BRACKET_HALF
+        } else {
+            0.0
         }
     }
 
@@ -862,16 +985,46 @@ mod tests {
 
     #[test]
     fn pushout_just_inside_and_past_the_limit() {
-        // output crosses 0.9 V at 1.05 ns; event at 1 ns, so the delay is 50 ps
+        // output crosses 0.9 V at 1.05 ns; event at 1 ns, so the delay is 50 ps against a 45 ps reference
         let trace = ramp(0.0, 1.8, 1e-9, 100e-12);
-        let inside = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 50e-12 / 1.1 + 0.01e-12);
+        let inside = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 45e-12, 5e-12 + 0.01e-12);
         assert!(inside.pass, "{}", inside.reason);
-        let past = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 50e-12 / 1.1 - 0.01e-12);
-        assert!(!past.pass && past.reason.contains("times the reference"));
+        let past = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 45e-12, 5e-12 - 0.01e-12);
+        println!("{}", past.reason);
+        assert!(!past.pass && past.reason.contains("past the allowance"));
         println!("falling output in the other direction");
         let fall = ramp(1.8, 0.0, 1e-9, 100e-12);
-        assert!(judge_switch(&fall, 0.0, 1.8, 0.9, 1e-9, 50e-12).pass);
-        assert!(!judge_switch(&fall, 1.8, 1.8, 0.9, 1e-9, 50e-12).pass, "wrong target never switches");
+        assert!(judge_switch(&fall, 0.0, 1.8, 0.9, 1e-9, 50e-12, 5e-12).pass);
+        assert!(!judge_switch(&fall, 1.8, 1.8, 0.9, 1e-9, 50e-12, 5e-12).pass, "wrong target never switches");
+    }
+
+    #[test]
+    fn pushout_at_a_negative_reference() {
+        // dlclkp_1 at a 1.5 ns CLK transition: a sample whose CLK to GCLK delay is -7.42 ps, at a point whose
+        // nominal reference is 152 ps, may reach 7.78 ps
+        let allowance = pushout_allowance(152e-12).unwrap();
+        assert!((allowance - 15.2e-12).abs() < 1e-18);
+        let reference = -7.42e-12;
+        let at = |delay: f64| ramp(0.0, 1.8, 1e-9 + delay - 50e-12, 100e-12);
+        println!("the sample's own reference trial passes");
+        assert!(judge_switch(&at(reference), 1.8, 1.8, 0.9, 1e-9, reference, allowance).pass);
+        println!("7.77 ps passes, 7.79 ps fails");
+        assert!(judge_switch(&at(7.77e-12), 1.8, 1.8, 0.9, 1e-9, reference, allowance).pass);
+        let past = judge_switch(&at(7.79e-12), 1.8, 1.8, 0.9, 1e-9, reference, allowance);
+        println!("  {}", past.reason);
+        assert!(!past.pass);
+        println!("a rule of 1.1 times the sample's own reference would fail its reference trial");
+        assert!(reference > 1.1 * reference);
+    }
+
+    #[test]
+    fn allowance_just_past_the_floor() {
+        for (nominal, passes) in [(10.01e-12, true), (9.99e-12, false), (-10.01e-12, true), (-9.99e-12, false), (0.0, false), (f64::NAN, false)] {
+            let allowance = pushout_allowance(nominal);
+            println!("nominal reference {:e}: {:?}", nominal, allowance.as_ref().map_err(|error| error.to_string()));
+            assert_eq!(allowance.is_ok(), passes, "nominal reference {:e}", nominal);
+        }
+        assert!((pushout_allowance(-10.01e-12).unwrap() - 1.001e-12).abs() < 1e-18, "the magnitude counts");
     }
 
     #[test]
@@ -892,11 +1045,11 @@ mod tests {
         for k in 250..260 {
             trace.volts[k] = 1.8 - 0.1 * 1.8 - 1e-3;
         }
-        let verdict = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 1e-9);
+        let verdict = judge_switch(&trace, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9);
         assert!(!verdict.pass && verdict.reason.contains("leaves"), "{}", verdict.reason);
         let mut runt = ramp(0.0, 1.7, 1e-9, 100e-12);
         runt.volts.iter_mut().for_each(|volts| *volts = volts.min(1.5));
-        assert!(!judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9).pass, "never reaches its new level");
+        assert!(!judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9).pass, "never reaches its new level");
     }
 
     /// Feed a trace to a stop test point by point, as the solver's observer does, and judge what is left
@@ -931,7 +1084,7 @@ mod tests {
     fn pushout_stops_only_past_the_limit_on_the_start_side() {
         // the longest delay as judge_switch would take it at the limit point, so the tie is exact
         let event = 1e-9;
-        let limit = event + PUSHOUT * 50e-12;
+        let limit = event + (50e-12 + 5e-12);
         let longest = limit - event;
         for rising in [true, false] {
             println!("{} output, limit {:.4} ns", if rising { "rising" } else { "falling" }, limit * 1e9);
@@ -952,9 +1105,9 @@ mod tests {
 
     #[test]
     fn early_pushout_verdict_matches_the_full_trace() {
-        // event at 1 ns and a 50 ps reference, so the limit is at 1.055 ns
-        let (event, reference) = (1e-9, 50e-12);
-        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, event, longest: PUSHOUT * reference };
+        // event at 1 ns, a 50 ps reference and a 5 ps allowance, so the limit is at 1.055 ns
+        let (event, reference, allowance) = (1e-9, 50e-12, 5e-12);
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, event, longest: reference + allowance };
         let mut falls_back = ramp(0.0, 1.8, 1e-9, 100e-12);
         falls_back.volts[250..260].fill(0.3);
         let mut dips = ramp(0.0, 1.8, 1e-9, 100e-12);
@@ -970,16 +1123,16 @@ mod tests {
             ("runt", runt),
         ];
         for (name, trace) in &traces {
-            let judge = |trace: &Trace| judge_switch(trace, 1.8, 1.8, 0.9, event, reference);
+            let judge = |trace: &Trace| judge_switch(trace, 1.8, 1.8, 0.9, event, reference, allowance);
             let (full, early) = (judge(trace), judged_early(trace, &stop, judge));
             println!("{}: full trace {}; early {}", name, full.reason, early.reason);
             assert_eq!(full.pass, early.pass, "{}", name);
         }
         println!("falling output");
-        let stop = EarlyStop::Pushout { threshold: 0.9, rising: false, event, longest: PUSHOUT * reference };
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: false, event, longest: reference + allowance };
         for start in [1e-9, 1.02e-9] {
             let trace = ramp(1.8, 0.0, start, 100e-12);
-            let judge = |trace: &Trace| judge_switch(trace, 0.0, 1.8, 0.9, event, reference);
+            let judge = |trace: &Trace| judge_switch(trace, 0.0, 1.8, 0.9, event, reference, allowance);
             assert_eq!(judge(&trace).pass, judged_early(&trace, &stop, judge).pass);
         }
     }
@@ -1100,7 +1253,7 @@ mod tests {
             bisection: Bisection { value, failing: value - 1e-13, trials: 1, widenings: 0 },
             reference_delay: None,
             state,
-            states: vec![value],
+            states: vec![StateResult { value, reference: None }],
         };
         assert_eq!(larger(Some(point(30e-12, 0)), point(45e-12, 1)).state, 1);
         assert_eq!(larger(Some(point(45e-12, 0)), point(30e-12, 1)).state, 0);
@@ -1163,7 +1316,7 @@ mod design_review {
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
         let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
         let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
-        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, edges, 2e-15).unwrap();
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, edges, 2e-15, None).unwrap();
         for (offset, wanted) in [(111e-12, false), (116e-12, true)] {
             let stimulus = setup.trial_stimulus(plan, &events, edges, offset).unwrap();
             let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
@@ -1202,7 +1355,7 @@ mod design_review {
             let point = setup.constraint_point(spec, rising, 122.47e-12, 122.47e-12, 0.5e-15).unwrap();
             let events = spec.events(rising).unwrap();
             let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "Q", 0.5e-15, &Variation::nominal());
-            let judge = JudgeSetup::new(&setup, &runner, spec, spec.plan(rising).unwrap(), &events, spec.rule(rising).unwrap(), [122.47e-12; 2], 0.5e-15).unwrap();
+            let judge = JudgeSetup::new(&setup, &runner, spec, spec.plan(rising).unwrap(), &events, spec.rule(rising).unwrap(), [122.47e-12; 2], 0.5e-15, None).unwrap();
             println!(
                 "D {} setup {:.2} ps after {} trials, {} widenings; reference D to Q {:.2} ps",
                 if rising { "rise" } else { "fall" },
@@ -1239,8 +1392,8 @@ mod design_review {
         for (timing_type, rising) in [("setup_rising", true), ("hold_rising", false)] {
             let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == timing_type).unwrap();
             let (plan, events, rule) = (spec.plan(rising).unwrap(), spec.events(rising).unwrap(), spec.rule(rising).unwrap());
-            let full = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load).unwrap();
-            let early = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load).unwrap().stopping_early(&stopping);
+            let full = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load, None).unwrap();
+            let early = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, slews, load, None).unwrap().stopping_early(&stopping);
 
             // bisect each way after the reference trials
             let measure = |judge: &JudgeSetup| {
@@ -1276,13 +1429,13 @@ mod design_review {
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
         let (plan, events, rule) = (spec.plan(true).unwrap(), spec.events(true).unwrap(), spec.rule(true).unwrap());
         let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
-        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15, None).unwrap();
         let stimulus = setup.trial_stimulus(plan, &events, [50e-12; 2], 300e-12).unwrap();
         let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
         let verdict = judge.verdict(&stimulus, &trace);
         println!("GATE 300 ps before CLK: {} (reference CLK to GCLK {:.1} ps)", verdict.reason, judge.reference.unwrap() * 1e12);
         assert!(verdict.pass);
-        let from_gate = judge_switch(&trace, judge.target_level, setup.supply, 0.9, stimulus.times[0], judge.reference.unwrap());
+        let from_gate = judge_switch(&trace, judge.target_level, setup.supply, 0.9, stimulus.times[0], judge.reference.unwrap(), judge.allowance.unwrap());
         assert!(!from_gate.pass, "the same trial judged from GATE fails: {}", from_gate.reason);
     }
 
@@ -1295,7 +1448,7 @@ mod design_review {
         let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "hold_rising").unwrap();
         let (plan, events, rule) = (spec.plan(false).unwrap(), spec.events(false).unwrap(), spec.rule(false).unwrap());
         let runner = |stimulus: &TrialStimulus| setup.trial(stimulus, "GCLK", 2e-15, &Variation::nominal());
-        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15).unwrap();
+        let judge = JudgeSetup::new(&setup, &runner, spec, plan, &events, rule, [50e-12; 2], 2e-15, None).unwrap();
         let edge = bisect(0.0, |offset| judge.passes(offset)).unwrap();
         let mut found = None;
         for step in 0..40 {

@@ -163,6 +163,12 @@ struct Prefix {
 }
 
 fn read_prefix(path: &Path) -> Result<Prefix> {
+    read_text(path, true)
+}
+
+/// The text of a Liberty file with comments blanked and continuations joined, up to its first cell group
+/// where `stop_at_cell` is set
+fn read_text(path: &Path, stop_at_cell: bool) -> Result<Prefix> {
     let file = File::open(path).with_context(|| format!("{}: cannot open", path.display()))?;
     let mut reader = BufReader::new(file);
     let mut text = String::new();
@@ -215,7 +221,7 @@ fn read_prefix(path: &Path) -> Result<Prefix> {
 
         // Stop at the first cell group
         let trimmed = line.trim_start();
-        if let Some(rest) = trimmed.strip_prefix("cell") {
+        if let Some(rest) = trimmed.strip_prefix("cell").filter(|_| stop_at_cell) {
             if rest.trim_start().starts_with('(') {
                 return Ok(Prefix {
                     text,
@@ -344,6 +350,10 @@ fn arguments(input: &str) -> IResult<&str, Vec<Value>> {
 }
 
 fn parse_library(prefix: &Prefix, lines: &LineIndex) -> Parsed<Statement> {
+    parse_library_body(prefix, lines, true)
+}
+
+fn parse_library_body(prefix: &Prefix, lines: &LineIndex, stop_at_cell: bool) -> Parsed<Statement> {
     let rest = prefix.text.trim_start();
     let line = lines.line(rest);
     let no_library = || LocatedError::new(line, "no library group");
@@ -359,9 +369,12 @@ fn parse_library(prefix: &Prefix, lines: &LineIndex) -> Parsed<Statement> {
     let rest = rest.strip_prefix('{').ok_or_else(no_library)?;
 
     // Read its body up to the first cell group
-    let (statements, _, ending) = parse_body(rest, lines, true)?;
+    let (statements, after, ending) = parse_body(rest, lines, stop_at_cell)?;
     if ending == Ending::EndOfText && !prefix.reached_cell {
         return Err(LocatedError::new(line, "library group is not closed"));
+    }
+    if !stop_at_cell && !after.trim().is_empty() {
+        return Err(LocatedError::new(lines.line(after.trim_start()), "text after the library group"));
     }
     Ok(Statement {
         name: name.to_string(),
@@ -864,6 +877,90 @@ fn driver_waveform(scope: &Scope, library_line: usize) -> Parsed<DriverWaveform>
         voltages,
         times,
     })
+}
+
+/// One constraint table of a written library, in seconds
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintLookup {
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub rising: bool,
+    /// related pin's transitions
+    pub index_1: Vec<f64>,
+    /// constrained pin's transitions; empty for a table of one axis
+    pub index_2: Vec<f64>,
+    /// [index_1][index_2], or [index_1][0] for one axis
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Every rise_constraint and fall_constraint table of every cell of a whole Liberty file, scaled to seconds by
+/// its own time_unit
+pub fn read_constraint_tables(path: &Path) -> Result<Vec<ConstraintLookup>> {
+    let text = read_text(path, false)?;
+    let lines = LineIndex::new(&text.text);
+    let library = parse_library_body(&text, &lines, false).map_err(|error| error.located(path))?;
+    constraint_tables(&library).map_err(|error| error.located(path))
+}
+
+fn constraint_tables(library: &Statement) -> Parsed<Vec<ConstraintLookup>> {
+    let scope = Scope::of(library);
+    let scale = unit(&scope, "time_unit", "s")?.si;
+    let mut out = Vec::new();
+    for cell in scope.groups("cell") {
+        let cell_name = group_name(cell)?;
+        for pin in Scope::of(cell).groups("pin") {
+            let pin_name = group_name(pin)?;
+            for timing in Scope::of(pin).groups("timing") {
+                let timing_scope = Scope::of(timing);
+                let related_pin = timing_scope.text("related_pin")?;
+                let timing_type = timing_scope.text("timing_type")?;
+                let when = timing_scope.find_simple("when")?.map(|(value, _)| value.text.clone());
+                for (kind, rising) in [("rise_constraint", true), ("fall_constraint", false)] {
+                    for table in timing_scope.groups(kind) {
+                        let table_scope = Scope::of(table);
+                        let list = |key: &str| -> Parsed<Vec<f64>> {
+                            match table_scope.complex(key)? {
+                                Some(([value], line)) => Ok(number_list(&value.text, line, key)?.into_iter().map(|x| x * scale).collect()),
+                                Some((_, line)) => Err(LocatedError::new(line, format!("`{key}` needs one quoted list"))),
+                                None => Ok(Vec::new()),
+                            }
+                        };
+                        let index_1 = list("index_1")?;
+                        let index_2 = list("index_2")?;
+                        let (rows, line) = table_scope
+                            .complex("values")?
+                            .ok_or_else(|| LocatedError::new(table.line, format!("`{kind}` of {cell_name} pin {pin_name} has no values")))?;
+                        let values = rows
+                            .iter()
+                            .map(|row| Ok(number_list(&row.text, line, "values")?.into_iter().map(|x| x * scale).collect()))
+                            .collect::<Parsed<Vec<Vec<f64>>>>()?;
+
+                        // a table of one axis may be written as one row
+                        let values = if index_2.is_empty() && values.len() == 1 && index_1.len() > 1 { values[0].iter().map(|&x| vec![x]).collect() } else { values };
+                        let columns = index_2.len().max(1);
+                        if index_1.is_empty() || values.len() != index_1.len() || values.iter().any(|row| row.len() != columns) {
+                            return Err(LocatedError::new(line, format!("`{kind}` of {cell_name} pin {pin_name} does not fill its {} by {} index", index_1.len(), columns)));
+                        }
+                        out.push(ConstraintLookup {
+                            cell: cell_name.clone(),
+                            pin: pin_name.clone(),
+                            related_pin: related_pin.clone(),
+                            timing_type: timing_type.clone(),
+                            when: when.clone(),
+                            rising,
+                            index_1,
+                            index_2,
+                            values,
+                        });
+                    }
+                }
+            }
+        }
+    }
+    Ok(out)
 }
 
 #[cfg(test)]

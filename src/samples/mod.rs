@@ -2,11 +2,10 @@
 
 pub mod report;
 
-use crate::arcs::constraint::{ConstraintSpec, Kind as ConstraintKind};
-use crate::arcs::grid::geometric;
+use crate::arcs::constraint::{ConstraintSpec, Kind as ConstraintKind, StateResult};
 use crate::arcs::run::Setup;
 use crate::arcs::{ArcSpec, EdgePlan};
-use crate::characterise::{first_grid, CellResult, CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
+use crate::characterise::{first_grid, CellResult, LOAD_FIRST};
 use crate::mismatch::Shifts;
 use crate::solver::Variation;
 use anyhow::{bail, Context, Result};
@@ -150,7 +149,7 @@ impl CellSamples {
 /// What a point's run does
 enum Job<'s> {
     Delay { arc: &'s ArcSpec, label: String, plan: &'s EdgePlan, rising: bool, slew: f64, load: f64 },
-    Constraint { spec: &'s ConstraintSpec, rising: bool, related: f64, constrained: f64, states: &'s [f64] },
+    Constraint { spec: &'s ConstraintSpec, rising: bool, related: f64, constrained: f64, states: &'s [StateResult] },
 }
 
 /// The points to sample from a nominal result, each with its run
@@ -350,7 +349,6 @@ pub fn check_nominal(setup: &Setup, stored: &CellResult) -> Result<()> {
     if stored.constraints.len() != spec.constraints.len() {
         bail!("{} constraints stored, {} described", stored.constraints.len(), spec.constraints.len());
     }
-    let slews = geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_POINTS);
     for (constraint, measured) in spec.constraints.iter().zip(&stored.constraints) {
         if constraint.pin != measured.pin || constraint.related != measured.related || constraint.timing_type != measured.timing_type {
             bail!("constraint {}/{}/{} stored where {} is described", measured.pin, measured.timing_type, measured.related, constraint.name());
@@ -361,8 +359,9 @@ pub fn check_nominal(setup: &Setup, stored: &CellResult) -> Result<()> {
             bail!("{} stores the edges {:?} (rising), and {:?} are described", constraint.name(), found, wanted);
         }
         for table in &measured.tables {
-            if table.related_slews != slews {
-                bail!("{} is stored on other slews", constraint.name());
+            let (related, constrained) = constraint.grid(table.rising)?;
+            if table.related_slews != related || table.constrained_slews != constrained {
+                bail!("{} is stored on other slews than its description's grid", constraint.name());
             }
             let plans = constraint.plans(table.rising).len();
             if table.points.iter().flatten().any(|point| point.states.len() != plans) {
@@ -467,7 +466,7 @@ mod runs {
     use crate::arcs::grid::{ArcTables, EdgeTable};
     use crate::arcs::run::EdgeResult;
     use crate::solver::Options;
-    use crate::characterise::ArcResult;
+    use crate::characterise::{ArcResult, SLEW_LAST};
     use crate::mismatch::Shift;
     use crate::testing::fixture;
 

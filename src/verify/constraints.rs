@@ -1,9 +1,10 @@
 //! Constraint check against ngspice
 
-use crate::arcs::constraint::{bisect, bisect_with, larger, Bisection, Bracket, ConstraintSpec, JudgeSetup, Kind, TrialStimulus, BRACKET_HALF, OBSERVE};
-use crate::arcs::grid::geometric;
+use crate::arcs::constraint::{bisect_state, larger, Bisection, ConstraintSpec, JudgeSetup, Kind, StateResult, TrialStimulus, OBSERVE};
+use crate::arcs::grid::bilinear;
+use crate::liberty::header::{read_constraint_tables, ConstraintLookup};
 use crate::arcs::run::{Setup, HELD_VOLTS};
-use crate::characterise::{CONSTRAINT_POINTS, LOAD_FIRST, SLEW_FIRST, SLEW_LAST};
+use crate::characterise::LOAD_FIRST;
 use crate::measure::Trace;
 use super::direct::{check_wave, netlist_values, trace};
 use crate::arcs::CellSpec;
@@ -27,8 +28,6 @@ pub const FLOOR: f64 = 2e-12;
 pub const LOAD: f64 = LOAD_FIRST;
 /// Largest time step of an ngspice trial
 pub const MAX_STEP: f64 = 5e-12;
-/// First half-width of the ngspice bracket about the solver's value
-pub const NEAR_HALF: f64 = 2e-12;
 /// Each corner of an input's PWL must show in ngspice's trace within this
 pub const INPUT_VOLTS: f64 = 1e-3;
 /// Name of the wrdata file of a trial inside its worker's folder
@@ -45,69 +44,80 @@ pub fn within(solver: f64, ngspice: f64) -> bool {
     (solver - ngspice).abs() <= bound(ngspice)
 }
 
-/// Geometric midpoints between neighbouring slews of the constraint grid
-pub fn off_grid_slews() -> Vec<f64> {
-    geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_POINTS).windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
+/// The geometric and the arithmetic midpoint of one interval
+pub fn midpoints(low: f64, high: f64) -> [f64; 2] {
+    [(low * high).sqrt(), 0.5 * (low + high)]
 }
 
-/// (related, constrained) slews that the tables never saw; a pulse width has one axis, so both are the same
-pub fn check_slews(kind: Kind) -> Vec<(f64, f64)> {
-    let slews = off_grid_slews();
-    if kind == Kind::Pulse {
-        return slews.iter().map(|&slew| (slew, slew)).collect();
+/// Off-grid values of one axis: both midpoints of every interval with `all`, else both midpoints of the
+/// first and of the last interval
+pub fn axis_points(axis: &[f64], all: bool) -> Vec<f64> {
+    let count = axis.len().saturating_sub(1);
+    let mut intervals: Vec<usize> = if all { (0..count).collect() } else { vec![0, count.saturating_sub(1)] };
+    intervals.dedup();
+    intervals.retain(|&interval| interval < count);
+    intervals.iter().flat_map(|&interval| midpoints(axis[interval], axis[interval + 1])).collect()
+}
+
+/// The (related, constrained) points of one table that its grid never saw. With `all`, every pair of
+/// midpoints of the two axes. Otherwise CI's fixed list of eight, the geometric midpoints of the first and the
+/// last interval paired on both axes and the arithmetic ones likewise. A pulse width has one axis, so both
+/// slews are the same.
+pub fn check_points(related: &[f64], constrained: &[f64], all: bool) -> Vec<(f64, f64)> {
+    let along = |axis: &[f64]| axis_points(axis, all);
+    if constrained.is_empty() {
+        return along(related).into_iter().map(|slew| (slew, slew)).collect();
     }
-    slews.iter().flat_map(|&related| slews.iter().map(move |&constrained| (related, constrained))).collect()
-}
-
-/// The first, middle and last of `count` intervals, each once
-pub fn spread_intervals(count: usize) -> Vec<usize> {
-    let mut picks = vec![0, count / 2, count.saturating_sub(1)];
-    picks.dedup();
-    picks.retain(|&pick| pick < count);
-    picks
-}
-
-/// The point of the `number`th table. A two-axis table takes pair `number` of a sequence in blocks of as many
-/// pairs as there are picked intervals, each block covering every interval of both axes, and a pulse width
-/// steps through the intervals of its one axis.
-pub fn spread_point(kind: Kind, number: usize) -> (f64, f64) {
-    let slews = off_grid_slews();
-    let picks = spread_intervals(slews.len());
-    let count = picks.len();
-    if kind == Kind::Pulse {
-        let slew = slews[picks[number % count]];
-        return (slew, slew);
+    if all {
+        return along(related).into_iter().flat_map(|x| along(constrained).into_iter().map(move |y| (x, y))).collect();
     }
-    let pair = number % (count * count);
-    (slews[picks[pair % count]], slews[picks[(pair + pair / count) % count]])
+    let mut points = Vec::new();
+    let (rows, columns) = (along(related), along(constrained));
+    for kind in 0..2 {
+        let row: Vec<f64> = rows.iter().skip(kind).step_by(2).copied().collect();
+        let column: Vec<f64> = columns.iter().skip(kind).step_by(2).copied().collect();
+        for &x in &row {
+            for &y in &column {
+                if !points.contains(&(x, y)) {
+                    points.push((x, y));
+                }
+            }
+        }
+    }
+    points
 }
 
-/// Where a cell's count of tables starts: its place in the committed cell list, so that a cell gets the same
-/// points whichever cells are checked with it
-pub fn first_table_number(cell: &str) -> usize {
-    crate::arcs::DEFAULT_CELLS.iter().position(|(short, _)| cell.ends_with(&format!("__{}", short))).unwrap_or(0)
+/// The written table's value at a point as OpenSTA interpolates it: bilinear in the index values, or linear
+/// along a table of one axis
+pub fn table_value(table: &ConstraintLookup, related: f64, constrained: f64) -> Result<f64> {
+    if table.index_1.len() < 2 || (!table.index_2.is_empty() && table.index_2.len() < 2) {
+        bail!("the table has fewer than two index values on an axis");
+    }
+    if table.index_2.is_empty() {
+        let column: Vec<Vec<f64>> = table.values.iter().map(|row| vec![row[0], row[0]]).collect();
+        return Ok(bilinear(&table.index_1, &[0.0, 1.0], &column, related, 0.0));
+    }
+    Ok(bilinear(&table.index_1, &table.index_2, &table.values, related, constrained))
 }
 
-/// The table numbers of a cell's constraint tables, in description order. Each edge of the constrained pin
-/// counts its own two-axis tables from the start of a block of pairs, the two edges from different blocks, so
-/// that an edge with as many tables as there are picked intervals sees every interval of both axes. Pulse
-/// widths count apart.
-pub fn table_numbers(cell: &str, tables: &[(Kind, bool)]) -> Vec<usize> {
-    let first = first_table_number(cell);
-    let count = spread_intervals(off_grid_slews().len()).len();
-    let (mut rising, mut falling, mut pulse) = ((first % count) * count, ((first + 1) % count) * count, first);
-    tables
+/// The written table of one edge of a described constraint; exactly one must match
+pub fn find_table<'t>(tables: &'t [ConstraintLookup], cell: &str, spec: &ConstraintSpec, rising: bool) -> Result<&'t ConstraintLookup> {
+    let found: Vec<&ConstraintLookup> = tables
         .iter()
-        .map(|&(kind, edge_rising)| {
-            let counter = match (kind, edge_rising) {
-                (Kind::Pulse, _) => &mut pulse,
-                (_, true) => &mut rising,
-                (_, false) => &mut falling,
-            };
-            *counter += 1;
-            *counter - 1
+        .filter(|table| {
+            table.cell == cell
+                && table.pin == spec.pin
+                && table.related_pin == spec.related
+                && table.timing_type == spec.timing_type
+                && table.when == spec.when
+                && table.rising == rising
         })
-        .collect()
+        .collect();
+    match found.as_slice() {
+        [table] => Ok(table),
+        [] => bail!("the written library has no {} table of {} {}", if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
+        _ => bail!("the written library has {} {} tables of {} {}", found.len(), if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
+    }
 }
 
 /// The held nodes, then the inputs
@@ -300,7 +310,7 @@ impl Workers {
     }
 }
 
-/// One constraint point, by the solver and by ngspice
+/// One constraint point off the grid: the written table, the solver's own bisection and ngspice's
 #[derive(Clone, Debug)]
 pub struct PointCheck {
     pub cell: String,
@@ -311,23 +321,36 @@ pub struct PointCheck {
     pub constrained_slew: Option<f64>,
     /// the narrowest pulse that the driver waveform can make, for a pulse width
     pub shortest: Option<f64>,
+    /// the written table's value at the point, interpolated as OpenSTA does
+    pub table: Option<f64>,
     pub solver: Option<Bisection>,
     pub ngspice: Option<Bisection>,
     pub failure: Option<String>,
 }
 
 impl PointCheck {
+    /// The solver's error against ngspice
     pub fn error(&self) -> Option<f64> {
         Some((self.solver.as_ref()?.value - self.ngspice.as_ref()?.value).abs())
+    }
+
+    /// The written table's error against ngspice
+    pub fn table_error(&self) -> Option<f64> {
+        Some((self.table? - self.ngspice.as_ref()?.value).abs())
     }
 
     pub fn bound(&self) -> Option<f64> {
         Some(bound(self.ngspice.as_ref()?.value))
     }
 
-    /// Error as a share of the bound
+    /// Solver error as a share of the bound
     pub fn ratio(&self) -> Option<f64> {
         Some(self.error()? / self.bound()?)
+    }
+
+    /// Table error as a share of the bound
+    pub fn table_ratio(&self) -> Option<f64> {
+        Some(self.table_error()? / self.bound()?)
     }
 
     /// A pulse width that both simulators put at the driver waveform's shortest pulse, where they agree by
@@ -341,22 +364,36 @@ impl PointCheck {
         }
     }
 
-    /// Both values found, and not both at the floor
+    /// The solver's figure found on both sides, and not both at the floor
     pub fn compared(&self) -> bool {
         self.failure.is_none() && self.error().is_some() && !self.at_floor()
     }
 
-    pub fn passed(&self) -> bool {
+    /// The table's figure found on both sides; a table at the floor is compared too, since OpenSTA reads it
+    pub fn table_compared(&self) -> bool {
+        self.failure.is_none() && self.table_error().is_some()
+    }
+
+    fn solver_within(&self) -> bool {
         self.compared() && within(self.solver.as_ref().unwrap().value, self.ngspice.as_ref().unwrap().value)
     }
 
-    /// Compared, and outside its bound
+    fn table_within(&self) -> bool {
+        self.table_compared() && within(self.table.unwrap(), self.ngspice.as_ref().unwrap().value)
+    }
+
+    /// Every figure that could be compared within its bound, and the table's figure compared
+    pub fn passed(&self) -> bool {
+        self.table_within() && (self.solver_within() || self.at_floor())
+    }
+
+    /// A figure compared and outside its bound
     pub fn outside(&self) -> bool {
-        self.compared() && !self.passed()
+        (self.compared() && !self.solver_within()) || (self.table_compared() && !self.table_within())
     }
 
     /// The table the point belongs to
-    pub fn table(&self) -> String {
+    pub fn table_name(&self) -> String {
         format!("{} {} {}", self.cell, self.constraint, if self.rising { "rise" } else { "fall" })
     }
 
@@ -382,34 +419,63 @@ pub struct ConstraintsReport {
 }
 
 impl ConstraintsReport {
-    /// Every point within its bound or at the pulse floor, and every table with a compared point; a report
-    /// without points fails
+    /// Every point passed, and every table with a point whose solver figure was compared; a report without
+    /// points fails
     pub fn passed(&self) -> bool {
-        !self.points.is_empty() && self.points.iter().all(|point| point.passed() || point.at_floor()) && self.uncompared_tables().is_empty()
+        !self.points.is_empty() && self.points.iter().all(PointCheck::passed) && self.uncompared_tables().is_empty()
     }
 
-    /// Tables with no compared point, each once
+    /// Tables with no point whose solver figure was compared, each once
     pub fn uncompared_tables(&self) -> Vec<String> {
         let mut tables: Vec<String> = Vec::new();
         for point in &self.points {
-            let table = point.table();
-            if !tables.contains(&table) && !self.points.iter().any(|other| other.table() == table && other.compared()) {
+            let table = point.table_name();
+            if !tables.contains(&table) && !self.points.iter().any(|other| other.table_name() == table && other.compared()) {
                 tables.push(table);
             }
         }
         tables
     }
 
-    /// The compared point with the largest share of its bound
-    pub fn worst(&self) -> Option<&PointCheck> {
+    /// The point with the largest share of its bound by `ratio`; the first of equal ones
+    fn worst_by(&self, ratio: impl Fn(&PointCheck) -> Option<f64>) -> Option<&PointCheck> {
         let mut worst: Option<(&PointCheck, f64)> = None;
-        for point in self.points.iter().filter(|point| point.compared()) {
-            let Some(ratio) = point.ratio() else { continue };
-            if worst.map_or(true, |(_, largest)| ratio > largest || ratio.is_nan()) {
-                worst = Some((point, ratio));
+        for point in &self.points {
+            let Some(share) = ratio(point) else { continue };
+            if worst.is_none_or(|(_, largest)| share > largest || share.is_nan()) {
+                worst = Some((point, share));
             }
         }
         worst.map(|(point, _)| point)
+    }
+
+    /// The compared point whose solver figure has the largest share of its bound
+    pub fn worst(&self) -> Option<&PointCheck> {
+        self.worst_by(|point| point.compared().then(|| point.ratio()).flatten())
+    }
+
+    /// The point whose table figure has the largest share of its bound
+    pub fn worst_table(&self) -> Option<&PointCheck> {
+        self.worst_by(|point| point.table_compared().then(|| point.table_ratio()).flatten())
+    }
+
+    /// Worst table figure of each table, in the order the tables first appear
+    pub fn table_worsts(&self) -> Vec<(String, f64, usize)> {
+        let mut out: Vec<(String, f64, usize)> = Vec::new();
+        for point in &self.points {
+            let name = point.table_name();
+            let share = point.table_compared().then(|| point.table_ratio()).flatten();
+            match out.iter_mut().find(|(table, _, _)| *table == name) {
+                Some(entry) => {
+                    entry.2 += 1;
+                    if let Some(share) = share {
+                        entry.1 = entry.1.max(share);
+                    }
+                }
+                None => out.push((name, share.unwrap_or(f64::NAN), 1)),
+            }
+        }
+        out
     }
 
     pub fn outside(&self) -> usize {
@@ -419,7 +485,7 @@ impl ConstraintsReport {
     /// A line of its own for values outside their bounds, which a run that failed never prints
     pub fn outside_line(&self) -> Option<String> {
         let outside = self.outside();
-        let compared = self.points.iter().filter(|point| point.compared()).count();
+        let compared = self.points.iter().filter(|point| point.compared() || point.table_compared()).count();
         (outside > 0).then(|| format!("verify constraints: values outside their bounds at {} of {} compared points", outside, compared))
     }
 
@@ -431,68 +497,89 @@ impl ConstraintsReport {
         let _ = writeln!(out, "# Constraint check\n");
         let _ = writeln!(
             out,
-            "{} constraint points off the characterisation grid ({}), solver against ngspice bisection with the same rules. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
+            "{} constraint points off the characterisation grid ({}). At each point ngspice bisects with the solver's rules, and both the written table's value, interpolated as OpenSTA does, and the solver's own bisection are held to it. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
             self.points.len(),
-            if self.all { "every midpoint" } else { "one point per table, spread over the intervals of each axis" },
+            if self.all {
+                "the geometric and the arithmetic midpoint of every interval of each axis"
+            } else {
+                "the geometric and the arithmetic midpoints of the first and the last interval of each axis, eight a table"
+            },
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
             self.model_loads
         );
         let _ = writeln!(out, "| points | count |\n|---|---|");
-        let _ = writeln!(out, "| compared, within the bound | {} |", count(PointCheck::passed));
-        let _ = writeln!(out, "| compared, outside the bound | {} |", self.outside());
-        let _ = writeln!(out, "| pulse widths at the driver waveform's shortest pulse in both simulators, not compared | {} |", floor);
+        let _ = writeln!(out, "| passed | {} |", count(PointCheck::passed));
+        let _ = writeln!(out, "| a figure outside the bound | {} |", self.outside());
+        let _ = writeln!(out, "| pulse widths at the driver waveform's shortest pulse in both simulators, solver figure not compared | {} |", floor);
         let _ = writeln!(out, "| could not run | {} |", failed);
-        let _ = writeln!(out, "| tables with no compared point | {} |\n", self.uncompared_tables().len());
+        let _ = writeln!(out, "| tables with no compared solver figure | {} |\n", self.uncompared_tables().len());
         let _ = writeln!(
             out,
-            "Bound: |solver - ngspice| within {:.0} % of |ngspice| or {:.0} ps, whichever is larger. Outputs carry {:.1} fF; ngspice runs with a {:.0} ps largest step. Trial counts are those of the bisection; each point also runs one reference trial in each simulator.\n",
+            "Bound: |value - ngspice| within {:.0} % of |ngspice| or {:.0} ps, whichever is larger, for the table and for the solver. Outputs carry {:.1} fF; ngspice runs with a {:.0} ps largest step. Both simulators bisect from the same start and bracket. Trial counts are those of the bisection; each point also runs one reference trial in each simulator.\n",
             SHARE * 100.0,
             FLOOR * 1e12,
             LOAD * 1e15,
             MAX_STEP * 1e12
         );
-        match self.worst() {
-            Some(worst) => {
-                let _ = writeln!(
-                    out,
-                    "Worst error: {:.3} ps against a bound of {:.3} ps ({:.2} of it), {}.\n",
-                    worst.error().unwrap() * 1e12,
-                    worst.bound().unwrap() * 1e12,
-                    worst.ratio().unwrap(),
-                    worst.place()
-                );
-            }
-            None => {
-                let _ = writeln!(out, "Worst error: none, no point was compared.\n");
+        for (label, worst, error, ratio) in [
+            ("table", self.worst_table(), PointCheck::table_error as fn(&PointCheck) -> Option<f64>, PointCheck::table_ratio as fn(&PointCheck) -> Option<f64>),
+            ("solver", self.worst(), PointCheck::error, PointCheck::ratio),
+        ] {
+            match worst {
+                Some(worst) => {
+                    let _ = writeln!(
+                        out,
+                        "Worst {} error: {:.3} ps against a bound of {:.3} ps ({:.2} of it), {}.\n",
+                        label,
+                        error(worst).unwrap() * 1e12,
+                        worst.bound().unwrap() * 1e12,
+                        ratio(worst).unwrap(),
+                        worst.place()
+                    );
+                }
+                None => {
+                    let _ = writeln!(out, "Worst {} error: none, no point was compared.\n", label);
+                }
             }
         }
 
+        // worst between-point error of each table
+        let _ = writeln!(out, "| table | points | worst table error / bound |\n|---|---|---|");
+        for (table, share, points) in self.table_worsts() {
+            let _ = writeln!(out, "| {} | {} | {} |", table, points, if share.is_nan() { "-".to_string() } else { format!("{:.2}", share) });
+        }
+        let _ = writeln!(out);
+
         // every point
-        let _ = writeln!(out, "| cell | constraint | edge | related slew (ps) | constrained slew (ps) | solver (ps) | ngspice (ps) | error (ps) | bound (ps) | result | solver trials | ngspice trials |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| cell | constraint | edge | related slew (ps) | constrained slew (ps) | table (ps) | solver (ps) | ngspice (ps) | table error (ps) | solver error (ps) | bound (ps) | result | solver trials | ngspice trials |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         let ps = |value: Option<f64>| value.map(|value| format!("{:.3}", value * 1e12)).unwrap_or_else(|| "-".to_string());
         let trials = |bisection: &Option<Bisection>| bisection.as_ref().map(|b| b.trials.to_string()).unwrap_or_else(|| "-".to_string());
         for point in &self.points {
-            let result = if point.passed() {
-                "within"
+            let result = if point.failure.is_some() {
+                "could not run"
             } else if point.outside() {
                 "OUTSIDE"
-            } else if point.at_floor() {
-                "floor, not compared"
+            } else if point.passed() && point.at_floor() {
+                "within, solver at the floor"
+            } else if point.passed() {
+                "within"
             } else {
-                "could not run"
+                "not compared"
             };
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                "| {} | {} | {} | {:.1} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
                 point.cell,
                 point.constraint,
                 if point.rising { "rise" } else { "fall" },
                 point.related_slew * 1e12,
                 point.constrained_slew.map(|slew| format!("{:.1}", slew * 1e12)).unwrap_or_else(|| "-".to_string()),
+                ps(point.table),
                 ps(point.solver.as_ref().map(|b| b.value)),
                 ps(point.ngspice.as_ref().map(|b| b.value)),
+                ps(point.table_error()),
                 ps(point.error()),
                 ps(point.bound()),
                 result,
@@ -503,7 +590,7 @@ impl ConstraintsReport {
 
         // pulse widths at the waveform's floor
         if floor > 0 {
-            let _ = writeln!(out, "\n## Not compared: at the shortest pulse\n");
+            let _ = writeln!(out, "\n## Solver figure not compared: at the shortest pulse\n");
             for point in self.points.iter().filter(|point| point.at_floor()) {
                 let _ = writeln!(out, "- {}: shortest pulse {:.3} ps", point.place(), point.shortest.unwrap() * 1e12);
             }
@@ -512,7 +599,7 @@ impl ConstraintsReport {
         // tables left without a compared point
         let uncompared = self.uncompared_tables();
         if !uncompared.is_empty() {
-            let _ = writeln!(out, "\n## Tables with no compared point\n");
+            let _ = writeln!(out, "\n## Tables with no compared solver figure\n");
             for table in uncompared {
                 let _ = writeln!(out, "- {}", table);
             }
@@ -529,8 +616,17 @@ impl ConstraintsReport {
     }
 }
 
-/// Solve one constraint point and bisect it in ngspice from the solver's value
-pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, workers: &Workers) -> PointCheck {
+/// One constraint point: the written table's value, and a bisection in the solver and in ngspice from the same
+/// start and bracket
+pub fn check_point(
+    setup: &Setup,
+    spec: &ConstraintSpec,
+    rising: bool,
+    related: f64,
+    constrained: f64,
+    table: std::result::Result<&ConstraintLookup, String>,
+    workers: &Workers,
+) -> PointCheck {
     let pulse = spec.kind().map(|kind| kind == Kind::Pulse).unwrap_or(false);
     let mut check = PointCheck {
         cell: setup.spec.name.clone(),
@@ -539,6 +635,7 @@ pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: 
         related_slew: related,
         constrained_slew: if pulse { None } else { Some(constrained) },
         shortest: None,
+        table: None,
         solver: None,
         ngspice: None,
         failure: None,
@@ -551,18 +648,20 @@ pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: 
         }
     }
 
+    // written table
+    match table.and_then(|table| table_value(table, related, constrained).map_err(|error| format!("{:#}", error))) {
+        Ok(value) => check.table = Some(value),
+        Err(reason) => reasons.push(format!("table: {}", reason)),
+    }
+
     // solver
-    let mut starts = Vec::new();
     match setup.constraint_point(spec, rising, related, constrained, LOAD) {
-        Ok(point) => {
-            starts = point.states.clone();
-            check.solver = Some(point.bisection);
-        }
+        Ok(point) => check.solver = Some(point.bisection),
         Err(error) => reasons.push(format!("solver: {:#}", error)),
     }
 
-    // ngspice, each side state bracketed about the solver's value of that state
-    match ngspice_point(setup, spec, rising, related, constrained, &starts, workers) {
+    // ngspice, from the characterisation's own start and bracket
+    match ngspice_point(setup, spec, rising, related, constrained, workers) {
         Ok(bisection) => check.ngspice = Some(bisection),
         Err(error) => {
             workers.reset();
@@ -575,26 +674,19 @@ pub fn check_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: 
     check
 }
 
-fn ngspice_point(
-    setup: &Setup,
-    spec: &ConstraintSpec,
-    rising: bool,
-    related: f64,
-    constrained: f64,
-    starts: &[f64],
-    workers: &Workers,
-) -> Result<Bisection> {
+fn ngspice_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, workers: &Workers) -> Result<Bisection> {
     let deck = trial_deck(setup, LOAD)?;
     let trial = |stimulus: &TrialStimulus, output: &str| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, output));
-    Ok(ngspice_bisection(setup, spec, rising, related, constrained, starts, &trial)?.0)
+    Ok(ngspice_bisection(setup, spec, rising, related, constrained, None, &trial)?.0)
 }
 
 /// One trial of the cell in ngspice, returning the named output's trace
 pub type NgspiceTrial<'t> = dyn Fn(&TrialStimulus, &str) -> Result<Trace> + Sync + 't;
 
-/// One constraint point bisected in ngspice with the solver's rules, every side state (as the solver takes
-/// the largest over them) bracketed closely about its start where one is given; the largest, and each
-/// state's own value
+/// One constraint point bisected in ngspice with the solver's rules and from the solver's bracket: the
+/// characterisation's own at a nominal point, or with `nominal` each side state's sample bracket about its
+/// given value, with the pushout allowance of its given reference. The largest over the side states, and each
+/// state's own value and reference.
 #[allow(clippy::too_many_arguments)]
 pub fn ngspice_bisection(
     setup: &Setup,
@@ -602,9 +694,9 @@ pub fn ngspice_bisection(
     rising: bool,
     related: f64,
     constrained: f64,
-    starts: &[f64],
+    nominal: Option<&[StateResult]>,
     trial: &NgspiceTrial,
-) -> Result<(Bisection, Vec<f64>)> {
+) -> Result<(Bisection, Vec<StateResult>)> {
     let events = spec.events(rising)?;
     let slews = setup.event_slews(spec, &events, related, constrained);
     let plans = spec.plans(rising);
@@ -615,126 +707,109 @@ pub fn ngspice_bisection(
     let mut states = Vec::new();
     for (state, plan) in plans.into_iter().enumerate() {
         let rule = spec.rule_of(plan)?;
-        let runner = |stimulus: &TrialStimulus| trial(stimulus, &plan.output);
-        let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD)?;
-
-        // bracket closely about the start; without one, start where the solver would
-        let bisection = match starts.get(state) {
-            Some(value) => bisect_with(*value, &Bracket::from_half(NEAR_HALF), |offset| judge.passes(offset))?,
-            None if spec.kind()? == Kind::Pulse => bisect(judge.shortest + BRACKET_HALF, |offset| judge.passes(offset))?,
-            None => bisect(0.0, |offset| judge.passes(offset))?,
+        let own = match nominal {
+            Some(values) => Some(*values.get(state).with_context(|| format!("{}: no nominal value of side state {}", spec.name(), state + 1))?),
+            None => None,
         };
-        states.push(bisection.value);
+        let runner = |stimulus: &TrialStimulus| trial(stimulus, &plan.output);
+        let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD, own.as_ref())?;
+        let bisection = bisect_state(&judge, own.as_ref(), related, constrained)?;
+        states.push(StateResult { value: bisection.value, reference: judge.reference });
         largest = Some(larger(largest, bisection));
     }
     Ok((largest.expect("at least one plan"), states))
 }
 
-#[derive(Clone, Copy)]
+#[derive(Clone)]
 struct Planned<'s> {
     setup: usize,
     spec: &'s ConstraintSpec,
     rising: bool,
     related: f64,
     constrained: f64,
-    /// the table's number in the spread, and how many of its intervals have been tried
-    number: usize,
-    tried: usize,
+    table: std::result::Result<&'s ConstraintLookup, String>,
 }
 
-/// Every constraint of every cell at the slews the tables never saw: one point a table, spread over the
-/// intervals, or every midpoint with `all`
-pub fn verify_constraints(setups: &[Setup], runs: &Path, all: bool, progress: bool) -> Result<ConstraintsReport> {
+/// Every constraint table of every cell, at the points off its grid: CI's fixed list, or every midpoint with
+/// `all`. The tables are read from the written library at `library`; a table that cannot be read fails its
+/// points, and the bisections still run.
+pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, progress: bool) -> Result<ConstraintsReport> {
     let started = Instant::now();
     if setups.is_empty() {
         bail!("no cells to check");
     }
+    let written = read_constraint_tables(library).map_err(|error| format!("reading {}: {:#}", library.display(), error));
 
-    // list the points
+    // list the points from each table's committed grid
     let mut planned = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
-        let mut tables = Vec::new();
         for spec in &setup.spec.constraints {
-            let kind = spec.kind().with_context(|| format!("{} {}", setup.spec.name, spec.name()))?;
             for rising in [true, false] {
-                if spec.plan(rising).is_some() {
-                    tables.push((spec, kind, rising));
+                if spec.plan(rising).is_none() {
+                    continue;
                 }
-            }
-        }
-        let kinds: Vec<(Kind, bool)> = tables.iter().map(|&(_, kind, rising)| (kind, rising)).collect();
-        for (&(spec, kind, rising), number) in tables.iter().zip(table_numbers(&setup.spec.name, &kinds)) {
-            let slews = if all { check_slews(kind) } else { vec![spread_point(kind, number)] };
-            for (related, constrained) in slews {
-                planned.push(Planned { setup: index, spec, rising, related, constrained, number, tried: 1 });
+                let (related_axis, constrained_axis) = spec.grid(rising).with_context(|| setup.spec.name.clone())?;
+                let table = match &written {
+                    Ok(tables) => find_table(tables, &setup.spec.name, spec, rising).map_err(|error| format!("{:#}", error)).and_then(|table| {
+                        let same = |written: &[f64], described: &[f64]| {
+                            written.len() == described.len() && written.iter().zip(described).all(|(a, b)| (a - b).abs() <= 1e-6 * b.abs())
+                        };
+                        if same(&table.index_1, &related_axis) && same(&table.index_2, &constrained_axis) {
+                            Ok(table)
+                        } else {
+                            Err("the written table's index values differ from the description's grid".to_string())
+                        }
+                    }),
+                    Err(reason) => Err(reason.clone()),
+                };
+                for (related, constrained) in check_points(&related_axis, &constrained_axis, all) {
+                    planned.push(Planned { setup: index, spec, rising, related, constrained, table: table.clone() });
+                }
             }
         }
     }
     if planned.is_empty() {
         bail!("the cells have no constraints to check");
     }
+
     // one ngspice session a worker, each held to one thread by its folder's .spiceinit
     let count = rayon::current_num_threads();
     if progress {
         eprintln!("verify constraints: {} points on {} workers", planned.len(), count);
     }
-
-    // run them, one session per worker; a pulse width at the waveform's floor moves on to the table's next
-    // interval until one is compared or every interval has been tried
     let workers = Workers::new(&runs.join("verify-constraints"), count);
     let pool = rayon::ThreadPoolBuilder::new().num_threads(count).build().context("starting the workers")?;
-    let intervals = spread_intervals(off_grid_slews().len()).len();
-    let mut points = Vec::new();
-    while !planned.is_empty() {
-        let done = AtomicUsize::new(0);
-        let checked: Vec<PointCheck> = pool.install(|| {
-            planned
-                .par_iter()
-                .map(|plan| {
-                    let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, &workers);
-                    let count = done.fetch_add(1, Ordering::Relaxed) + 1;
-                    if progress {
-                        eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
-                    }
-                    check
-                })
-                .collect()
-        });
-        let mut next = Vec::new();
-        for (plan, check) in planned.iter().zip(&checked) {
-            if !all && check.at_floor() && plan.tried < intervals {
-                let (related, constrained) = spread_point(Kind::Pulse, plan.number + plan.tried);
-                next.push(Planned { related, constrained, tried: plan.tried + 1, ..*plan });
-            }
-        }
-        points.extend(checked);
-        if progress && !next.is_empty() {
-            eprintln!("verify constraints: {} pulse widths at the waveform's floor, trying their next interval", next.len());
-        }
-        planned = next;
-    }
+    let done = AtomicUsize::new(0);
+    let points: Vec<PointCheck> = pool.install(|| {
+        planned
+            .par_iter()
+            .map(|plan| {
+                let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, plan.table.clone(), &workers);
+                let count = done.fetch_add(1, Ordering::Relaxed) + 1;
+                if progress {
+                    eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
+                }
+                check
+            })
+            .collect()
+    });
     Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads() })
 }
 
 fn summary(check: &PointCheck) -> String {
-    match (&check.failure, check.error()) {
-        (Some(reason), _) => format!("could not run, {}", reason),
-        (None, Some(_)) if check.at_floor() => format!(
-            "solver {:.3} ps, ngspice {:.3} ps, both at the shortest pulse {:.3} ps, not compared",
-            check.solver.as_ref().unwrap().value * 1e12,
-            check.ngspice.as_ref().unwrap().value * 1e12,
-            check.shortest.unwrap() * 1e12
-        ),
-        (None, Some(error)) => format!(
-            "solver {:.3} ps, ngspice {:.3} ps, error {:.3} ps, bound {:.3} ps, {}",
-            check.solver.as_ref().unwrap().value * 1e12,
-            check.ngspice.as_ref().unwrap().value * 1e12,
-            error * 1e12,
-            check.bound().unwrap() * 1e12,
-            if check.passed() { "within" } else { "OUTSIDE" }
-        ),
-        (None, None) => "no values".to_string(),
+    if let Some(reason) = &check.failure {
+        return format!("could not run, {}", reason);
     }
+    let ps = |value: Option<f64>| value.map(|value| format!("{:.3} ps", value * 1e12)).unwrap_or_else(|| "-".to_string());
+    format!(
+        "table {}, solver {}, ngspice {}, bound {}{}, {}",
+        ps(check.table),
+        ps(check.solver.as_ref().map(|b| b.value)),
+        ps(check.ngspice.as_ref().map(|b| b.value)),
+        ps(check.bound()),
+        if check.at_floor() { ", solver and ngspice at the shortest pulse" } else { "" },
+        if check.outside() { "OUTSIDE" } else if check.passed() { "within" } else { "not compared" }
+    )
 }
 
 #[cfg(test)]
@@ -747,6 +822,7 @@ mod tests {
         Bisection { value, failing: value - 0.05e-12, trials: 12, widenings: 0 }
     }
 
+    /// A point whose table and solver figures are given against ngspice
     fn point(solver: f64, ngspice: f64) -> PointCheck {
         PointCheck {
             cell: "nokit_cell".to_string(),
@@ -755,25 +831,39 @@ mod tests {
             related_slew: 35e-12,
             constrained_slew: Some(35e-12),
             shortest: None,
+            table: Some(ngspice),
             solver: Some(bisection(solver)),
             ngspice: Some(bisection(ngspice)),
             failure: None,
         }
     }
 
+    fn with_table(mut check: PointCheck, table: f64) -> PointCheck {
+        check.table = Some(table);
+        check
+    }
+
+    fn report(points: Vec<PointCheck>) -> ConstraintsReport {
+        ConstraintsReport { points, all: false, seconds: 1.0, model_loads: 1 }
+    }
+
     #[test]
     fn share_and_floor_just_inside_and_past() {
         println!("100 ps: the 5 % share (5 ps) is the larger bound");
         assert!((bound(100e-12) - 5e-12).abs() < 1e-18 && (bound(-100e-12) - 5e-12).abs() < 1e-18);
-        for (solver, inside) in [(104.99e-12, true), (105.01e-12, false), (95.01e-12, true), (94.99e-12, false)] {
-            assert_eq!(within(solver, 100e-12), inside, "solver {:e} against 100 ps", solver);
-            assert_eq!(point(solver, 100e-12).passed(), inside);
+        for (value, inside) in [(104.99e-12, true), (105.01e-12, false), (95.01e-12, true), (94.99e-12, false)] {
+            assert_eq!(within(value, 100e-12), inside, "{:e} against 100 ps", value);
+            println!("  solver at {:e}, then the table there", value);
+            assert_eq!(point(value, 100e-12).passed(), inside);
+            assert_eq!(with_table(point(100e-12, 100e-12), value).passed(), inside);
+            assert_eq!(with_table(point(100e-12, 100e-12), value).outside(), !inside);
         }
         assert!(within(-104.99e-12, -100e-12) && !within(-105.01e-12, -100e-12));
         println!("20 ps: the 2 ps floor is the larger bound");
         assert!((bound(20e-12) - 2e-12).abs() < 1e-18 && (bound(-20e-12) - 2e-12).abs() < 1e-18);
-        for (solver, inside) in [(21.99e-12, true), (22.01e-12, false), (18.01e-12, true), (17.99e-12, false)] {
-            assert_eq!(within(solver, 20e-12), inside, "solver {:e} against 20 ps", solver);
+        for (value, inside) in [(21.99e-12, true), (22.01e-12, false), (18.01e-12, true), (17.99e-12, false)] {
+            assert_eq!(within(value, 20e-12), inside, "{:e} against 20 ps", value);
+            assert_eq!(with_table(point(20e-12, 20e-12), value).passed(), inside);
         }
         assert!(!within(f64::NAN, 20e-12) && !within(20e-12, f64::NAN));
     }
@@ -782,9 +872,10 @@ mod tests {
     fn worst_and_verdict_of_a_report() {
         let small = point(20.5e-12, 20e-12);
         let large = point(103e-12, 100e-12);
-        println!("errors of 0.5 ps and 3 ps, against 2 ps and 5 ps bounds, in both orders");
-        for order in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
-            let report = ConstraintsReport { points: order, all: false, seconds: 1.0, model_loads: 1 };
+        let middle = point(50e-12, 50e-12);
+        println!("solver errors of 0.5 ps and 3 ps, against 2 ps and 5 ps bounds, first, last and between");
+        for order in [vec![large.clone(), small.clone(), middle.clone()], vec![small.clone(), middle.clone(), large.clone()], vec![small.clone(), large.clone(), middle.clone()]] {
+            let report = report(order);
             let worst = report.worst().unwrap();
             assert!((worst.error().unwrap() - 3e-12).abs() < 1e-18 && (worst.ratio().unwrap() - 0.6).abs() < 1e-9);
             assert!(report.passed());
@@ -792,26 +883,42 @@ mod tests {
         println!("a larger error can be the smaller share of its bound");
         let floor_heavy = point(21.9e-12, 20e-12);
         for order in [vec![floor_heavy.clone(), large.clone()], vec![large.clone(), floor_heavy.clone()]] {
-            let report = ConstraintsReport { points: order, all: false, seconds: 1.0, model_loads: 1 };
-            assert!((report.worst().unwrap().error().unwrap() - 1.9e-12).abs() < 1e-18);
+            assert!((report(order).worst().unwrap().error().unwrap() - 1.9e-12).abs() < 1e-18);
+        }
+        println!("table errors of 1 ps and 4 ps, first and last, each worse than the solver's figure");
+        let table_small = with_table(point(20e-12, 20e-12), 21e-12);
+        let table_large = with_table(point(100e-12, 100e-12), 104e-12);
+        for order in [vec![table_large.clone(), table_small.clone(), middle.clone()], vec![middle.clone(), table_small.clone(), table_large.clone()]] {
+            let report = report(order);
+            assert!((report.worst_table().unwrap().table_error().unwrap() - 4e-12).abs() < 1e-18);
+            assert!((report.worst_table().unwrap().table_ratio().unwrap() - 0.8).abs() < 1e-9);
+            assert!(report.passed());
         }
 
         println!("a failed point fails the report and is listed; no points fail too");
         let mut failed = point(20e-12, 20e-12);
         failed.ngspice = None;
         failed.failure = Some("ngspice: the reference trial fails".to_string());
-        let report = ConstraintsReport { points: vec![small.clone(), failed], all: false, seconds: 1.0, model_loads: 1 };
-        assert!(!report.passed() && report.worst().unwrap().error().is_some());
-        assert!(report.markdown().contains("## Could not run") && report.markdown().contains("FAILED"));
-        assert!(report.outside_line().is_none(), "a run that failed is not a value outside its bound");
-        let empty = ConstraintsReport { points: vec![], all: false, seconds: 0.0, model_loads: 0 };
-        assert!(!empty.passed() && empty.worst().is_none());
-        let outside = ConstraintsReport { points: vec![point(22.01e-12, 20e-12), small.clone()], all: false, seconds: 1.0, model_loads: 1 };
+        let with_failure = report(vec![small.clone(), failed]);
+        assert!(!with_failure.passed() && with_failure.worst().unwrap().error().is_some());
+        assert!(with_failure.markdown().contains("## Could not run") && with_failure.markdown().contains("FAILED"));
+        assert!(with_failure.outside_line().is_none(), "a run that failed is not a value outside its bound");
+        let empty = report(vec![]);
+        assert!(!empty.passed() && empty.worst().is_none() && empty.worst_table().is_none());
+        let outside = report(vec![point(22.01e-12, 20e-12), small.clone()]);
         assert!(!outside.passed());
         let line = outside.outside_line().unwrap();
         println!("{}", line);
         assert!(line.contains("values outside their bounds at 1 of 2 compared points"));
         assert!(!outside.markdown().contains("values outside their bounds"), "only the separate line says it");
+        println!("a table outside its bound with the solver inside fails too, and counts on the line");
+        let table_out = report(vec![with_table(point(20e-12, 20e-12), 22.01e-12), small.clone()]);
+        assert!(!table_out.passed() && table_out.outside_line().unwrap().contains("at 1 of 2"));
+        println!("a point without a table value fails, since the written table is the figure OpenSTA reads");
+        let mut no_table = point(20e-12, 20e-12);
+        no_table.table = None;
+        no_table.failure = Some("table: the written library has no rise_constraint table".to_string());
+        assert!(!report(vec![no_table, small]).passed());
     }
 
     /// A pulse point with each bisection's failing end at an offset from the shortest pulse
@@ -821,6 +928,7 @@ mod tests {
             constraint: "CLK/min_pulse_width/CLK".to_string(),
             constrained_slew: None,
             shortest: Some(shortest),
+            table: Some(shortest),
             solver: Some(found(solver_failing)),
             ngspice: Some(found(ngspice_failing)),
             ..point(0.0, 0.0)
@@ -828,11 +936,15 @@ mod tests {
     }
 
     #[test]
-    fn pulse_at_the_floor_is_not_compared() {
+    fn pulse_at_the_floor_compares_only_the_table() {
         let shortest = 714.3e-12;
-        println!("both at the floor: not compared, neither passed nor outside");
+        println!("both at the floor: the solver figure is not compared, the table's is");
         let floor = pulse(shortest, 0.0, -1.9e-12);
-        assert!(floor.at_floor() && !floor.compared() && !floor.passed() && !floor.outside());
+        assert!(floor.at_floor() && !floor.compared() && floor.table_compared() && floor.passed() && !floor.outside());
+        let mut high = floor.clone();
+        let ngspice = shortest + 0.09e-12;
+        high.table = Some(ngspice + 1.001 * bound(ngspice));
+        assert!(!high.passed() && high.outside(), "a table above the floor by more than the bound");
         println!("just inside and just past the slack, in either simulator");
         assert!(pulse(shortest, 0.99e-15, 0.0).at_floor() && pulse(shortest, 0.0, 0.99e-15).at_floor());
         for (solver, ngspice) in [(1.01e-15, 0.0), (0.0, 1.01e-15), (0.05e-12, 0.0)] {
@@ -843,102 +955,141 @@ mod tests {
         assert!(!point(20e-12, 20e-12).at_floor());
         let mut broken = floor.clone();
         broken.failure = Some("ngspice: a trial did not run".to_string());
-        assert!(!broken.at_floor());
+        assert!(!broken.at_floor() && !broken.passed());
 
         println!("a report of floor points alone fails, and the floor points are counted");
-        let only = ConstraintsReport { points: vec![floor.clone()], all: false, seconds: 1.0, model_loads: 1 };
-        assert!(!only.passed() && only.worst().is_none());
-        let with = ConstraintsReport { points: vec![floor.clone(), point(20.5e-12, 20e-12)], all: false, seconds: 1.0, model_loads: 1 };
-        let text = with.markdown();
-        assert!(text.contains("| pulse widths at the driver waveform's shortest pulse in both simulators, not compared | 1 |"));
-        assert!(text.contains("## Not compared: at the shortest pulse"));
-        assert!(text.contains("floor, not compared"));
+        let only = report(vec![floor.clone()]);
+        assert!(!only.passed() && only.worst().is_none() && only.worst_table().is_some());
+        let text = report(vec![floor.clone(), point(20.5e-12, 20e-12)]).markdown();
+        assert!(text.contains("| pulse widths at the driver waveform's shortest pulse in both simulators, solver figure not compared | 1 |"));
+        assert!(text.contains("## Solver figure not compared: at the shortest pulse"));
+        assert!(text.contains("within, solver at the floor"));
     }
 
     #[test]
-    fn midpoints_of_the_grid() {
-        let slews = off_grid_slews();
-        println!("midpoints {:.2} ps and {:.2} ps", slews[0] * 1e12, slews[1] * 1e12);
-        assert!((slews[0] - 35.0e-12).abs() < 0.05e-12 && (slews[1] - 428.6e-12).abs() < 0.05e-12);
-        assert_eq!(check_slews(Kind::Setup).len(), 4);
-        assert_eq!(check_slews(Kind::Setup)[0], (slews[0], slews[0]));
-        assert_eq!(check_slews(Kind::Setup)[1], (slews[0], slews[1]));
-        assert_eq!(check_slews(Kind::Pulse), vec![(slews[0], slews[0]), (slews[1], slews[1])]);
-    }
-
-    #[test]
-    fn first_middle_and_last_intervals() {
-        assert_eq!(spread_intervals(1), vec![0]);
-        assert_eq!(spread_intervals(2), vec![0, 1]);
-        assert_eq!(spread_intervals(3), vec![0, 1, 2]);
-        assert_eq!(spread_intervals(6), vec![0, 3, 5]);
-        let slews = off_grid_slews();
-        let pairs: Vec<(f64, f64)> = (0..4).map(|number| spread_point(Kind::Hold, number)).collect();
-        assert_eq!(pairs, vec![(slews[0], slews[0]), (slews[1], slews[1]), (slews[0], slews[1]), (slews[1], slews[0])]);
-        assert_eq!(spread_point(Kind::Setup, 6), pairs[2]);
-        assert_eq!(spread_point(Kind::Pulse, 3), (slews[1], slews[1]));
-        println!("rising and falling tables count apart, the falling edge from the mixed pairs; pulses apart again");
-        let tables = [(Kind::Setup, true), (Kind::Setup, false), (Kind::Hold, true), (Kind::Hold, false), (Kind::Pulse, false), (Kind::Pulse, true)];
-        assert_eq!(table_numbers("sky130_fd_sc_hd__dlxtn_1", &tables), vec![0, 2, 1, 3, 0, 1]);
-        assert_eq!(table_numbers("sky130_fd_sc_hd__dlclkp_1", &tables), vec![2, 0, 3, 1, 1, 2]);
-    }
-
-    #[test]
-    fn fixed_points_spread_over_every_interval() {
-        // one point a table; in each cell both edges see every interval of both axes, given two tables an edge
-        let slews = off_grid_slews();
-        let index = |slew: f64| slews.iter().position(|&mid| mid == slew).unwrap();
-        let mut pulses = vec![0; slews.len()];
-        let mut count = 0;
-        for spec in crate::arcs::default_cells(&[]).unwrap() {
-            let tables: Vec<(Kind, bool)> = spec
-                .constraints
-                .iter()
-                .flat_map(|constraint| [true, false].into_iter().filter(|&rising| constraint.plan(rising).is_some()).map(|rising| (constraint.kind().unwrap(), rising)))
-                .collect();
-            let numbers = table_numbers(&spec.name, &tables);
-            let mut seen = [[[false; 2]; 2]; 2];
-            let mut line = Vec::new();
-            for (&(kind, rising), &number) in tables.iter().zip(&numbers) {
-                let (related, constrained) = spread_point(kind, number);
-                line.push(format!("{}{:.0}/{:.0}", if rising { "r" } else { "f" }, related * 1e12, constrained * 1e12));
-                if kind == Kind::Pulse {
-                    pulses[index(related)] += 1;
-                } else {
-                    seen[usize::from(!rising)][0][index(related)] = true;
-                    seen[usize::from(!rising)][1][index(constrained)] = true;
-                }
-                count += 1;
-            }
-            println!("{}: {}", spec.name, line.join(" "));
-            for (edge, name) in [(0, "rising"), (1, "falling")] {
-                let tables_of_edge = tables.iter().filter(|&&(kind, rising)| kind != Kind::Pulse && rising == (edge == 0)).count();
-                if tables_of_edge >= 2 {
-                    assert!(seen[edge].iter().flatten().all(|&used| used), "{} {} tables miss an interval", spec.name, name);
-                }
-            }
-        }
-        println!("{} tables; pulse widths per interval {:?}", count, pulses);
-        assert_eq!(count, 54);
-        assert!(pulses.iter().all(|&used| used > 0));
-        assert_eq!(first_table_number("sky130_fd_sc_hd__sedfxtp_1"), 4);
-        assert_eq!(first_table_number("sky130_fd_sc_hd__dlxtn_1"), 0);
-    }
-
-    #[test]
-    fn table_needs_a_compared_point() {
+    fn table_needs_a_compared_solver_figure() {
         let floor = pulse(714.3e-12, 0.0, 0.0);
-        let mut other = point(20.5e-12, 20e-12);
-        other.constraint = "D/setup_rising/CLK".to_string();
+        let other = point(20.5e-12, 20e-12);
         println!("a pulse table whose only point is at the floor fails the report, though another table passes");
-        let alone = ConstraintsReport { points: vec![floor.clone(), other.clone()], all: false, seconds: 1.0, model_loads: 1 };
-        assert_eq!(alone.uncompared_tables(), vec![floor.table()]);
-        assert!(!alone.passed() && alone.markdown().contains("## Tables with no compared point"));
-        println!("its next interval, compared, makes it pass");
+        let alone = report(vec![floor.clone(), other.clone()]);
+        assert_eq!(alone.uncompared_tables(), vec![floor.table_name()]);
+        assert!(!alone.passed() && alone.markdown().contains("## Tables with no compared solver figure"));
+        println!("another point of it, compared, makes it pass");
         let mut next = pulse(58.3e-12, 0.05e-12, 0.05e-12);
         next.related_slew = 35e-12;
-        let both = ConstraintsReport { points: vec![floor, next, other], all: false, seconds: 1.0, model_loads: 1 };
+        let both = report(vec![floor, next, other]);
         assert!(both.uncompared_tables().is_empty() && both.passed());
+    }
+
+    #[test]
+    fn eight_points_cover_the_first_and_last_intervals() {
+        let axis = [10e-12, 35e-12, 122.47e-12, 428.6e-12, 1.5e-9];
+        let points = check_points(&axis, &axis, false);
+        println!("{} points: {:?}", points.len(), points.iter().map(|(x, y)| format!("{:.1}/{:.1}", x * 1e12, y * 1e12)).collect::<Vec<_>>());
+        assert_eq!(points.len(), 8);
+        let geometric_first = (10e-12f64 * 35e-12).sqrt();
+        let arithmetic_last = 0.5 * (428.6e-12 + 1.5e-9);
+        assert!(points.contains(&(geometric_first, geometric_first)));
+        assert!(points.contains(&(arithmetic_last, arithmetic_last)));
+        assert!(points.contains(&(geometric_first, (428.6e-12f64 * 1.5e-9).sqrt())));
+        println!("every point lies off the grid in both axes, inside the first or the last interval");
+        for (x, y) in &points {
+            for value in [x, y] {
+                assert!(!axis.contains(value));
+                assert!((*value > axis[0] && *value < axis[1]) || (*value > axis[3] && *value < axis[4]));
+            }
+        }
+        println!("with all, both midpoints of every interval on both axes; a pulse width has one axis");
+        assert_eq!(check_points(&axis, &axis, true).len(), 64);
+        assert_eq!(check_points(&axis, &[], true).len(), 8);
+        assert_eq!(check_points(&axis, &[], false).len(), 4);
+        assert!(check_points(&axis, &[], false).iter().all(|(x, y)| x == y));
+        println!("a three-point axis has two intervals, so CI's list and all agree on a pulse width");
+        let three = [10e-12, 122.47e-12, 1.5e-9];
+        assert_eq!(check_points(&three, &three, false).len(), 8);
+        assert_eq!(check_points(&three, &three, true).len(), 16);
+        assert_eq!(check_points(&three, &[], false), check_points(&three, &[], true));
+    }
+
+    fn lookup(index_2: &[f64], values: Vec<Vec<f64>>) -> ConstraintLookup {
+        ConstraintLookup {
+            cell: "sky130_fd_sc_hd__dlclkp_1".to_string(),
+            pin: "GATE".to_string(),
+            related_pin: "CLK".to_string(),
+            timing_type: "setup_rising".to_string(),
+            when: None,
+            rising: true,
+            index_1: vec![10e-12, 122e-12, 1.5e-9],
+            index_2: index_2.to_vec(),
+            values,
+        }
+    }
+
+    #[test]
+    fn table_value_off_the_grid_and_in_the_last_interval() {
+        // corners all differ: f = 1 + 2x + 3y + 0.5xy, in picoseconds, is reproduced exactly by bilinear lookup
+        let f = |x: f64, y: f64| (1.0 + 2.0 * x * 1e12 + 3.0 * y * 1e12 + 0.5 * x * 1e12 * y * 1e12) * 1e-12;
+        let axis = [10e-12, 122e-12, 1.5e-9];
+        let values: Vec<Vec<f64>> = axis.iter().map(|&x| axis.iter().map(|&y| f(x, y)).collect()).collect();
+        let table = lookup(&axis, values);
+        for (x, y) in [(35e-12, 35e-12), (700e-12, 40e-12), (30e-12, 1.2e-9), (1.4e-9, 1.3e-9)] {
+            let got = table_value(&table, x, y).unwrap();
+            println!("at {:.0} ps, {:.0} ps: {:.6e} against {:.6e}", x * 1e12, y * 1e12, got, f(x, y));
+            assert!((got - f(x, y)).abs() < 1e-9 * f(x, y).abs());
+        }
+        println!("the dip of dlclkp_1 GATE setup: 92.6 ps and 94.7 ps at the ends give 93.65 ps halfway");
+        let dip = lookup(&[10e-12, 1.5e-9], vec![vec![92.6e-12, 92.6e-12], vec![94.7e-12, 94.7e-12], vec![94.7e-12, 94.7e-12]]);
+        let dip = ConstraintLookup { index_1: vec![10e-12, 122e-12, 134e-12], ..dip };
+        assert!((table_value(&dip, 66e-12, 500e-12).unwrap() - 93.65e-12).abs() < 1e-15);
+        println!("one axis: linear along index_1, in the last interval too");
+        let pulse = ConstraintLookup { index_2: vec![], values: vec![vec![159.4e-12], vec![204.2e-12], vec![2.5e-9]], ..lookup(&[], vec![]) };
+        let expected = 204.2e-12 + (2.5e-9 - 204.2e-12) * (761e-12 - 122e-12) / (1.5e-9 - 122e-12);
+        assert!((table_value(&pulse, 761e-12, 761e-12).unwrap() - expected).abs() < 1e-18);
+        let short = ConstraintLookup { index_1: vec![10e-12], values: vec![vec![1e-12]], ..pulse.clone() };
+        assert!(table_value(&short, 20e-12, 20e-12).is_err());
+    }
+
+    #[test]
+    fn written_table_found_once_by_its_group() {
+        let spec: ConstraintSpec = toml::from_str(
+            "pin = \"GATE\"\nrelated = \"CLK\"\ntiming_type = \"setup_rising\"\nrise = { start = { CLK = 0, GATE = 0 }, preset = [], rule = \"switch\", from = 2, output = \"GCLK\" }\n",
+        )
+        .unwrap();
+        let table = lookup(&[10e-12, 122e-12, 1.5e-9], vec![vec![1e-12; 3]; 3]);
+        let cell = "sky130_fd_sc_hd__dlclkp_1";
+        assert!(find_table(std::slice::from_ref(&table), cell, &spec, true).is_ok());
+        println!("the other edge, another when, another cell, or the table twice is refused");
+        assert!(find_table(std::slice::from_ref(&table), cell, &spec, false).is_err());
+        let conditioned = ConstraintLookup { when: Some("!SCE".to_string()), ..table.clone() };
+        assert!(find_table(std::slice::from_ref(&conditioned), cell, &spec, true).is_err());
+        assert!(find_table(std::slice::from_ref(&table), "sky130_fd_sc_hd__nokit_1", &spec, true).is_err());
+        assert!(find_table(&[table.clone(), table.clone()], cell, &spec, true).is_err());
+        println!("a hold written where the setup belongs is not found");
+        let hold = ConstraintLookup { timing_type: "hold_rising".to_string(), ..table };
+        assert!(find_table(&[hold], cell, &spec, true).is_err());
+    }
+
+    #[test]
+    fn reads_the_written_tables_and_refuses_garbled_ones() {
+        let folder = std::env::temp_dir().join(format!("taildelay-written-tables-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("small.lib");
+        let good = "library (nokit) {\n  time_unit : \"1ns\";\n  cell (\"c\") {\n    pin (\"GATE\") {\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : \"setup_rising\";\n        when : \"!SCE\";\n        rise_constraint (\"t\") {\n          index_1 (\"0.01, 0.5\");\n          index_2 (\"0.01, 0.5\");\n          values (\"0.1, 0.2\", \\\n            \"0.3, 0.4\");\n        }\n      }\n      timing () {\n        related_pin : \"GATE\";\n        timing_type : \"min_pulse_width\";\n        fall_constraint (\"p\") {\n          index_1 (\"0.01, 0.5, 1.5\");\n          values (\"0.1, 0.2, 0.3\");\n        }\n      }\n    }\n  }\n}\n";
+        std::fs::write(&path, good).unwrap();
+        let tables = read_constraint_tables(&path).unwrap();
+        println!("{:?}", tables);
+        assert_eq!(tables.len(), 2);
+        assert_eq!(tables[0].when.as_deref(), Some("!SCE"));
+        assert!((tables[0].values[1][0] - 0.3e-9).abs() < 1e-21 && (tables[0].index_2[1] - 0.5e-9).abs() < 1e-21);
+        let column: Vec<f64> = tables[1].values.iter().map(|row| row[0]).collect();
+        assert!(tables[1].values.iter().all(|row| row.len() == 1) && column.iter().zip([0.1e-9, 0.2e-9, 0.3e-9]).all(|(got, want)| (got - want).abs() < 1e-21));
+        println!("a short row, a garbled number, an unclosed group and a missing file fail");
+        for bad in [good.replace("\"0.3, 0.4\"", "\"0.3\""), good.replace("0.2, 0.3", "0.2, zero"), good.trim_end().trim_end_matches('}').to_string()] {
+            std::fs::write(&path, &bad).unwrap();
+            assert!(read_constraint_tables(&path).is_err());
+        }
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(read_constraint_tables(&path).is_err());
     }
 
     /// A trial of two inputs: A steps at 1 ns, B stays low; the output Y falls at 1.2 ns
@@ -1044,17 +1195,19 @@ mod tests {
         let index = fixture.specs.iter().position(|spec| spec.name.ends_with("dlclkp_1")).unwrap();
         let setup = fixture.setup(index);
         let spec = setup.spec.constraints.iter().find(|spec| spec.pin == "GATE" && spec.timing_type == "setup_rising").unwrap();
-        let slew = off_grid_slews()[0];
+        let slew = midpoints(10e-12, 122.47e-12)[0];
         let folder = std::env::temp_dir().join(format!("taildelay-verify-point-{}", std::process::id()));
         let workers = Workers::new(&folder, 1);
-        println!("dlclkp_1 {} fall at {:.1} ps, {:.1} ps", spec.name(), slew * 1e12, slew * 1e12);
-        let check = check_point(&setup, spec, false, slew, slew, &workers);
+        println!("dlclkp_1 {} fall at {:.1} ps, {:.1} ps, with no written table", spec.name(), slew * 1e12, slew * 1e12);
+        let check = check_point(&setup, spec, false, slew, slew, Err("no table in this test".to_string()), &workers);
         println!("{}", summary(&check));
         if let (Some(solver), Some(ngspice)) = (&check.solver, &check.ngspice) {
             println!("trials: solver {}, ngspice {}; model loads {}", solver.trials, ngspice.trials, workers.model_loads());
         }
         drop(workers);
         std::fs::remove_dir_all(&folder).ok();
-        assert!(check.passed(), "{}", check.failure.clone().unwrap_or_else(|| "outside the bound".to_string()));
+        let (solver, ngspice) = (check.solver.as_ref().expect("the solver bisected"), check.ngspice.as_ref().expect("ngspice bisected"));
+        assert!(within(solver.value, ngspice.value), "{}", summary(&check));
+        assert!(!check.passed() && check.failure.as_deref().is_some_and(|reason| reason.contains("no table in this test")));
     }
 }

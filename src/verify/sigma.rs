@@ -1,6 +1,6 @@
 //! Sigma against the kit's own Monte Carlo
 
-use crate::arcs::constraint::{Bisection, ConstraintSpec, TrialStimulus};
+use crate::arcs::constraint::{Bisection, ConstraintSpec, StateResult, TrialStimulus};
 use crate::arcs::run::Setup;
 use crate::mismatch::draws::{cell_samples, draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
 use crate::mismatch::Shifts;
@@ -402,9 +402,9 @@ fn lock(session: &Mutex<Session>) -> Result<std::sync::MutexGuard<'_, Session>> 
     session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))
 }
 
-/// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, each
-/// side state bracketed closely about `starts` where given; the largest over the side states, and each
-/// state's value
+/// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, from the
+/// characterisation's own bracket, or with `nominal` from each side state's sample bracket about its given
+/// value; the largest over the side states, and each state's value and reference
 pub fn ngspice_constraint(
     session: &Mutex<Session>,
     setup: &Setup,
@@ -412,12 +412,12 @@ pub fn ngspice_constraint(
     rising: bool,
     related: f64,
     constrained: f64,
-    starts: &[f64],
-) -> Result<(Bisection, Vec<f64>)> {
+    nominal: Option<&[StateResult]>,
+) -> Result<(Bisection, Vec<StateResult>)> {
     let trial = |stimulus: &TrialStimulus, output: &str| {
         ngspice_trial(&mut *lock(session)?, setup, stimulus, output)
     };
-    ngspice_bisection(setup, spec, rising, related, constrained, starts, &trial)
+    ngspice_bisection(setup, spec, rising, related, constrained, nominal, &trial)
 }
 
 /// The reference points of one cell, or an error naming a cell with none
@@ -429,11 +429,23 @@ pub fn points_of(cell: &str) -> Result<Vec<ReferencePoint>> {
     Ok(points)
 }
 
-/// Both sides' nominal values of one point, and each side state's nominal constraint per side
+/// Both sides' nominal values of one point, and each side state's nominal constraint and reference per side
 struct Nominal {
     values: Vec<SampleValue>,
-    solver_states: Vec<Option<Vec<f64>>>,
-    ngspice_states: Vec<Option<Vec<f64>>>,
+    solver_states: Vec<Option<Vec<StateResult>>>,
+    ngspice_states: Vec<Option<Vec<StateResult>>>,
+}
+
+/// The ngspice side of a sample's bisection: each side state's bracket about the solver's nominal value, the
+/// same as the solver's own, and the pushout allowance of ngspice's own nominal reference
+fn ngspice_bracket(solver: Option<&[StateResult]>, ngspice: Option<&[StateResult]>) -> Result<Vec<StateResult>> {
+    let (Some(solver), Some(ngspice)) = (solver, ngspice) else {
+        bail!("no nominal side states to bracket about");
+    };
+    if solver.len() != ngspice.len() {
+        bail!("the solver has {} nominal side states and ngspice {}", solver.len(), ngspice.len());
+    }
+    Ok(solver.iter().zip(ngspice).map(|(solver, ngspice)| StateResult { value: solver.value, reference: ngspice.reference }).collect())
 }
 
 /// One side's figures of every point, in the order of the points and their figures
@@ -457,7 +469,7 @@ fn constraint_spec<'s>(setup: &'s Setup, pin: &str, timing_type: &str) -> Result
         .with_context(|| format!("{} has no {} of {}", setup.spec.name, timing_type, pin))
 }
 
-fn solver_point(setup: &Setup, point: &ReferencePoint, variation: &Variation, starts: Option<&[f64]>) -> Result<(Vec<f64>, Option<Vec<f64>>)> {
+fn solver_point(setup: &Setup, point: &ReferencePoint, variation: &Variation, nominal: Option<&[StateResult]>) -> Result<(Vec<f64>, Option<Vec<StateResult>>)> {
     match point.place {
         Place::Delay { related, rising } => {
             let arc = setup.spec.arcs.iter().find(|arc| arc.related == related).with_context(|| format!("no arc from {}", related))?;
@@ -466,13 +478,13 @@ fn solver_point(setup: &Setup, point: &ReferencePoint, variation: &Variation, st
         }
         Place::Constraint { pin, timing_type, rising } => {
             let spec = constraint_spec(setup, pin, timing_type)?;
-            let found = setup.constraint_sample(spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, LOAD, variation, starts)?;
+            let found = setup.constraint_sample(spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, LOAD, variation, nominal)?;
             Ok((vec![found.value], Some(found.states)))
         }
     }
 }
 
-fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint, starts: &[f64]) -> Result<(Vec<f64>, Option<Vec<f64>>)> {
+fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint, nominal: Option<&[StateResult]>) -> Result<(Vec<f64>, Option<Vec<StateResult>>)> {
     match point.place {
         Place::Delay { related, rising } => {
             let edge = ngspice_edge(session, setup, related, rising, DELAY_SLEW, DELAY_LOAD)?;
@@ -480,7 +492,7 @@ fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint
         }
         Place::Constraint { pin, timing_type, rising } => {
             let spec = constraint_spec(setup, pin, timing_type)?;
-            let (found, states) = ngspice_constraint(session, setup, spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, starts)?;
+            let (found, states) = ngspice_constraint(session, setup, spec, rising, RELATED_SLEW, CONSTRAINED_SLEW, nominal)?;
             Ok((vec![found.value], Some(states)))
         }
     }
@@ -500,8 +512,7 @@ fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: 
     let printout = print_in_session(&mut *lock(&session)?, queries)?;
     let mut ngspice_states = vec![None; points.len()];
     let ngspice = figures_of(points, |index, point| {
-        let starts = solver_states[index].clone().unwrap_or_default();
-        let (values, states) = ngspice_point(&session, setup, point, &starts)?;
+        let (values, states) = ngspice_point(&session, setup, point, None)?;
         ngspice_states[index] = states;
         Ok(values)
     });
@@ -530,20 +541,17 @@ fn one_sample(
     let printed = shifts(queries, &printout, base)?;
     let draw_failures = compare_draws(&setup.spec.name, sample, &printed, stored, DRAW_SLACK);
 
-    // The solver runs while the deck waits, so that each ngspice bisection starts about the solver's value of
-    // the same sample and needs no widening; the bracket only sets where bisection starts, not its result.
+    // run the solver while the deck waits
     let solving = Instant::now();
     let variation = Variation::prepare(setup.cell, setup.tables, stored, joints)?;
-    let mut solver_states = vec![None; points.len()];
-    let solver = figures_of(points, |index, point| {
-        let (values, states) = solver_point(setup, point, &variation, nominal.solver_states[index].as_deref())?;
-        solver_states[index] = states;
-        Ok(values)
-    });
+    let solver = figures_of(points, |index, point| Ok(solver_point(setup, point, &variation, nominal.solver_states[index].as_deref())?.0));
     let solver_seconds = solving.elapsed().as_secs_f64();
     let ngspice = figures_of(points, |index, point| {
-        let starts = solver_states[index].clone().or_else(|| nominal.ngspice_states[index].clone()).unwrap_or_default();
-        Ok(ngspice_point(&session, setup, point, &starts)?.0)
+        let bracket = match point.place {
+            Place::Constraint { .. } => Some(ngspice_bracket(nominal.solver_states[index].as_deref(), nominal.ngspice_states[index].as_deref())?),
+            Place::Delay { .. } => None,
+        };
+        Ok(ngspice_point(&session, setup, point, bracket.as_deref())?.0)
     });
     drop(session);
     let ngspice_seconds = started.elapsed().as_secs_f64() - solver_seconds;
