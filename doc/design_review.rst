@@ -43,12 +43,12 @@ A finding whose part is not built yet names the part it waits for, and that part
      - special_nfet_01v8 mismatch comes from its own model card, not from ``delvto``.
      - medium to high
      - ``taildelay draws`` prints ``vth0``, ``voff`` and ``toxe`` of each special_nfet_01v8 instance's own model card in its draw deck. Each sample's three shifts are swept together in ngspice (M6), and ``verify tables`` moves them on the model card. In 100 draws of dlxtn_1 and dlclkp_1 their spread lies within 0.95 to 1.04 of the kit's sigma (``build/reports/draws_tt.md``, 2026-12-20).
-     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` and ``queries_name_instances_and_model_cards`` in ``src/mismatch/draws.rs``; ``taildelay verify sigma``.
+     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` in ``src/mismatch/draws.rs`` and ``queries_name_instances_and_model_cards`` in ``src/testbench/draw.rs``; ``taildelay verify sigma``.
    * - R7
      - ``set rndseed`` in ``.control`` does not fix the draws.
      - high
      - ``.options seed=N``, N = 1000 times the cell's place in the committed list plus the sample, one draw deck per cell and sample. The deck does not change with the cells selected beside it, and ``verify sigma`` holds every draw that its reference deck prints again to the stored one within 1 µV (or 1e-6 of toxe's share).
-     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` and ``seeds_follow_the_committed_list`` in ``src/mismatch/draws.rs``; ``taildelay verify sigma``.
+     - ``draws_repeat_in_batch_and_session_whatever_the_selection`` in ``src/mismatch/draws.rs`` and ``seeds_follow_the_committed_list`` in ``src/testbench/draw.rs``; ``taildelay verify sigma``.
    * - R8
      - The half-sample mode jumps between near-equal sample sets.
      - medium
@@ -148,7 +148,7 @@ A finding whose part is not built yet names the part it waits for, and that part
      - A seed of 0 is skipped by ngspice 45 with only a warning ("Cannot convert 'option seed=0' to seed value, skipped!"), and the deck then draws from the clock.
      - medium
      - Seeds start at 1001, since cells count from 1 and samples from 1, and a sample of 0 is refused. The warning is now an error line, so such a deck fails.
-     - ``seeds_follow_the_committed_list`` in ``src/mismatch/draws.rs``; ``flags_error_lines`` in ``src/spice/runner.rs``.
+     - ``seeds_follow_the_committed_list`` in ``src/testbench/draw.rs``; ``flags_error_lines`` in ``src/spice/runner.rs``.
    * - M9
      - The plan sized CI's sample as if on one core, and loads each draw deck twice (once to draw, once for the reference).
      - medium

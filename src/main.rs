@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use taildelay::arcs::run::Setup;
 use taildelay::arcs::{default_cells, CellSpec};
 use taildelay::characterise::{characterise_cell, liberty_cell, load, store, CellResult};
-use taildelay::device::table::build;
+use taildelay::device::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};

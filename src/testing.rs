@@ -2,7 +2,7 @@
 
 use crate::arcs::run::Setup;
 use crate::arcs::{default_cells, CellSpec};
-use crate::device::table::build;
+use crate::device::build;
 use crate::device::TableSet;
 use crate::liberty::header::{read_header, Header};
 use crate::netlist::{read_library, unique_devices, Cell};

@@ -2,13 +2,13 @@
 
 use super::grid::{Axis, Grid, GRID};
 use super::interp::{evaluate3, hermite_exact};
-use super::response::{ResponseTable, ShiftedDevice};
+use super::ratio::{ResponseTable, ShiftedDevice};
 use crate::mismatch::Response;
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{cache, deck, raw, runner};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::sync::Arc;
 
 /// Quantities per main-table sample: I_D, Q_G, Q_D, Q_S
@@ -374,11 +374,11 @@ pub fn sweep_deck(keys: &[DeviceKey], grid: &Grid) -> Result<String> {
     deck::render(deck::DC_SWEEP, &values)
 }
 
-/// Build or load the tables of these devices. Each device is cached under the key of the deck that
-/// would sweep it alone; the devices that miss are swept together, in one deck with one model load.
-pub fn build(keys: &[DeviceKey], runs: &Path, progress: bool) -> Result<TableSet> {
+/// Build or load the main tables of these devices, each with the path of its cache file. Each device is
+/// cached under the key of the deck that would sweep it alone; the devices that miss are swept together, in
+/// one deck with one model load.
+pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool) -> Result<(TableSet, BTreeMap<DeviceKey, PathBuf>)> {
     let grid = GRID;
-    let version = runner::version_line()?;
     let models = cache::model_files(&runner::model_library()?, "tt")?;
 
     // one cache key a device; the magic line names the stored layout, so a new layout is a new key
@@ -386,11 +386,11 @@ pub fn build(keys: &[DeviceKey], runs: &Path, progress: bool) -> Result<TableSet
     let mut device_keys = Vec::new();
     for key in keys {
         let deck_text = sweep_deck(std::slice::from_ref(key), &grid)?;
-        let hash = cache::key(&format!("{}\n{}", MAGIC, deck_text), &version, &models)?;
+        let hash = cache::key(&format!("{}\n{}", MAGIC, deck_text), version, &models)?;
         paths.insert(key.clone(), cache::folder().join(format!("table-{}.bin", hash)));
         device_keys.push(hash);
     }
-    let set_key = cache::key(&device_keys.join("\n"), &version, &[])?;
+    let set_key = cache::key(&device_keys.join("\n"), version, &[])?;
 
     // sweep the missing devices in ngspice, one model load for all of them
     let missing: Vec<DeviceKey> = keys.iter().filter(|key| !paths[*key].exists()).cloned().collect();
@@ -435,14 +435,7 @@ pub fn build(keys: &[DeviceKey], runs: &Path, progress: bool) -> Result<TableSet
         }
         tables.extend(found);
     }
-
-    // the current's response to each drawn parameter, taken against the main tables
-    let responses = super::response::build(keys, &tables, &paths, runs, &version, progress)?;
-    for ((key, response), table) in responses {
-        let main = tables.get_mut(&key).expect("every response is of a swept device");
-        Arc::make_mut(main).responses.insert(response, table);
-    }
-    Ok(TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds })
+    Ok((TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds }, paths))
 }
 
 fn assemble(keys: &[DeviceKey], grid: &Grid, folder: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTable>>> {
@@ -680,7 +673,7 @@ mod tests {
 
     /// A shifted device whose log ratio differs along every axis of the response grid
     fn with_ratio(delvto: f64) -> ShiftedDevice {
-        use super::super::response::{BULK, DRAIN, GATE};
+        use super::super::ratio::{BULK, DRAIN, GATE};
         let mut ratio = Vec::new();
         for b in BULK.values() {
             for d in DRAIN.values() {

@@ -1,22 +1,21 @@
 //! Sigma against the kit's own Monte Carlo
 
+use super::constraints::ngspice_bisection;
 use crate::arcs::constraint::{Bisection, ConstraintSpec, TrialStimulus};
 use crate::arcs::run::Setup;
-use crate::mismatch::draws::{cell_samples, draw_deck, print_in_session, queries, shifts, Draws, Printout, Query};
+use crate::mismatch::draws::{cell_samples, shifts, Draws};
 use crate::mismatch::Shifts;
 use crate::solver::{Joints, Variation};
+use crate::spice::pipe::Session;
+use crate::testbench::draw::{draw_deck, print_in_session, queries, Printout, Query};
+use crate::testbench::trial::{lock, ngspice_edge, ngspice_trial, LOAD};
+use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
+use std::fmt::Write as _;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::time::Instant;
-use crate::measure::EdgeTiming;
-use crate::spice::pipe::Session;
-use crate::spice::wrdata::read_wrdata;
-use crate::verify::constraints::{ngspice_bisection, ngspice_trial, run_trial, LOAD};
-use crate::verify::direct::measure_edge;
-use anyhow::{bail, Context, Result};
-use std::fmt::Write as _;
 use std::sync::Mutex;
+use std::time::Instant;
 
 /// Per-sample bound: a share of ngspice's value or a floor, whichever is larger
 pub const SAMPLE_SHARE: f64 = 0.05;
@@ -368,38 +367,6 @@ pub fn compare_draws(cell: &str, sample: usize, printed: &Shifts, stored: &Shift
         out.push(format!("{} sample {}: {} is stored but not printed", cell, sample, device));
     }
     out
-}
-
-/// Delay and slew of one arc edge in an ngspice session whose deck is the trial deck of the same cell, with
-/// the measured output loaded by `load` for this run and the other outputs left at the trial load
-pub fn ngspice_edge(session: &Mutex<Session>, setup: &Setup, related: &str, rising: bool, slew: f64, load: f64) -> Result<EdgeTiming> {
-    let arc = setup
-        .spec
-        .arcs
-        .iter()
-        .find(|arc| arc.related == related)
-        .with_context(|| format!("{} has no arc from {}", setup.spec.name, related))?;
-    let plan = arc.plan(rising);
-    let stimulus = setup.stimulus(plan, slew);
-    let trial = TrialStimulus {
-        waves: stimulus.waves.clone(),
-        times: [stimulus.edge_time, stimulus.edge_time],
-        first_start: stimulus.edge_start,
-        last_end: stimulus.edge_end,
-    };
-    let output = arc.pin.to_lowercase();
-    let mut session = lock(session)?;
-    session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(load)))?;
-    let ran = run_trial(&mut session, setup, &trial);
-    session.command(&format!("alter cload_{} = {}", output, crate::spice::deck::number(LOAD)))?;
-    let path = ran?;
-    let waves = read_wrdata(&path)?;
-    measure_edge(&waves, &stimulus, &plan.edge.to_lowercase(), &output, rising, &setup.thresholds, setup.supply)
-        .with_context(|| format!("measuring {} {} in {}", setup.spec.name, arc.name(), path.display()))
-}
-
-fn lock(session: &Mutex<Session>) -> Result<std::sync::MutexGuard<'_, Session>> {
-    session.lock().map_err(|_| anyhow::anyhow!("an ngspice session was poisoned"))
 }
 
 /// One constraint point bisected in an ngspice session whose deck is the trial deck of the same cell, each

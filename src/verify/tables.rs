@@ -991,7 +991,8 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::device::table::{build, QUANTITIES};
+    use crate::device::build;
+    use crate::device::table::QUANTITIES;
 
     fn row(device: &str, quantity: Quantity, table: f64, ngspice: f64) -> Comparison {
         Comparison {
@@ -1092,7 +1093,7 @@ mod tests {
             table.key.clone(),
             crate::mismatch::Response::Delvto,
             mismatch::sigma(&table.key, Parameter::Delvto).unwrap(),
-            vec![0.0; crate::device::response::STEPS.len() * crate::device::response::GATE.count * crate::device::response::DRAIN.count * crate::device::response::BULK.count],
+            vec![0.0; crate::device::ratio::STEPS.len() * crate::device::ratio::GATE.count * crate::device::ratio::DRAIN.count * crate::device::ratio::BULK.count],
         )
         .unwrap();
         table.responses.insert(crate::mismatch::Response::Delvto, Arc::new(zero));
@@ -1282,7 +1283,7 @@ mod tests {
                     distance_to_line(&GRID.junction, bulk - drain),
                 ];
                 // the response tables' coarser lines too
-                use crate::device::response::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
+                use crate::device::ratio::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
                 for (axis, value) in [(&RESPONSE_GATE, gate), (&RESPONSE_DRAIN, drain), (&RESPONSE_BULK, bulk)] {
                     distances.push(distance_to_line(axis, value));
                 }

@@ -1,4 +1,4 @@
-//! Direct cell runs in ngspice
+//! Direct arc transients in ngspice
 
 use crate::arcs::run::{Setup, Stimulus, DRIFT_WINDOW};
 use crate::measure::{edge_timing, EdgeTiming, Thresholds, Trace};

@@ -1,0 +1,5 @@
+//! Testbenches of one cell in ngspice
+
+pub mod arc;
+pub mod draw;
+pub mod trial;
