@@ -273,6 +273,175 @@ pub fn characterise_arc(setup: &Setup, arc: &ArcSpec, slews: Vec<f64>, loads: Ve
     }
 }
 
+/// Most values that refinement may add to one interval of a constraint table's starting grid, on each axis
+pub const MOST_ADDED_PER_INTERVAL: usize = 2;
+
+/// A constraint table's grid after refinement
+#[derive(Clone, Debug, PartialEq)]
+pub struct RefinedGrid {
+    pub related: Vec<f64>,
+    /// empty for a table of one axis
+    pub constrained: Vec<f64>,
+    /// worst between-point error of the final grid, as a share of the bound, and where
+    pub worst: f64,
+    pub worst_at: (f64, f64),
+    /// values added on each axis
+    pub added: [usize; 2],
+    /// some interval still misses the bound, and refinement is at its cap there
+    pub missing: bool,
+    /// solver bisections run
+    pub runs: usize,
+}
+
+/// Off-grid points of a table: the geometric and the arithmetic midpoint of every interval of each axis,
+/// paired over both axes, each with the indices of its interval
+fn between_points(related: &[f64], constrained: &[f64]) -> Vec<(f64, f64, usize, usize)> {
+    let middles = |axis: &[f64]| -> Vec<(f64, usize)> {
+        axis.windows(2).enumerate().flat_map(|(k, pair)| [((pair[0] * pair[1]).sqrt(), k), (0.5 * (pair[0] + pair[1]), k)]).collect()
+    };
+    if constrained.is_empty() {
+        return middles(related).into_iter().map(|(x, i)| (x, x, i, 0)).collect();
+    }
+    middles(related).into_iter().flat_map(|(x, i)| middles(constrained).into_iter().map(move |(y, j)| (x, y, i, j))).collect()
+}
+
+/// Linear lookup along one axis of a table of one axis, or bilinear over two
+fn lookup(related: &[f64], constrained: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> f64 {
+    if constrained.is_empty() {
+        let column: Vec<Vec<f64>> = values.iter().map(|row| vec![row[0], row[0]]).collect();
+        return bilinear(related, &[0.0, 1.0], &column, x, 0.0);
+    }
+    bilinear(related, constrained, values, x, y)
+}
+
+/// Add points to a constraint table's grid wherever its bilinear value at a midpoint of an interval misses a
+/// fresh bisection there by more than BETWEEN_SHARE of the 5 % or 2 ps bound. A failing grid cell is split
+/// along the axis whose own midpoint interpolates worse, or along both where each misses by half the share.
+/// Each interval of the starting grid takes at most MOST_ADDED_PER_INTERVAL values on each axis, so a table
+/// that jumps where pass and fail are not monotone cannot halve one interval forever. `value` gives the
+/// bisection at a pair of slews; a table of one axis has an empty constrained axis and takes (x, x).
+pub fn refine_constraint_grid(related: &[f64], constrained: &[f64], value: impl Fn(f64, f64) -> Result<f64> + Sync) -> Result<RefinedGrid> {
+    let pulse = constrained.is_empty();
+    let starts = [related.to_vec(), constrained.to_vec()];
+    let mut axes = starts.clone();
+    let mut done: BTreeMap<(u64, u64), f64> = BTreeMap::new();
+    let key = |x: f64, y: f64| (x.to_bits(), if pulse { x.to_bits() } else { y.to_bits() });
+    let run_all = |wanted: Vec<(f64, f64)>, done: &mut BTreeMap<(u64, u64), f64>| -> Result<()> {
+        let mut fresh: Vec<(f64, f64)> = wanted.into_iter().filter(|&(x, y)| !done.contains_key(&key(x, y))).collect();
+        fresh.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        fresh.dedup();
+        let results: Vec<Result<f64>> = fresh.par_iter().map(|&(x, y)| value(x, if pulse { x } else { y })).collect();
+        for ((x, y), result) in fresh.into_iter().zip(results) {
+            done.insert(key(x, y), result?);
+        }
+        Ok(())
+    };
+    // the starting interval that holds a value, on one axis
+    let home = |axis: usize, v: f64| starts[axis].windows(2).position(|pair| v > pair[0] && v < pair[1]);
+    let mut added_in = [vec![0usize; related.len().saturating_sub(1)], vec![0usize; constrained.len().saturating_sub(1)]];
+
+    loop {
+        let (rows, columns) = (&axes[0], &axes[1]);
+        let grid: Vec<(f64, f64)> = if pulse {
+            rows.iter().map(|&x| (x, x)).collect()
+        } else {
+            rows.iter().flat_map(|&x| columns.iter().map(move |&y| (x, y))).collect()
+        };
+        let between = between_points(rows, columns);
+        run_all(grid.into_iter().chain(between.iter().map(|&(x, y, _, _)| (x, y))).collect(), &mut done)?;
+        let at = |x: f64, y: f64| done[&key(x, y)];
+        let values: Vec<Vec<f64>> = if pulse {
+            rows.iter().map(|&x| vec![at(x, x)]).collect()
+        } else {
+            rows.iter().map(|&x| columns.iter().map(|&y| at(x, y)).collect()).collect()
+        };
+
+        // judge every midpoint, keeping the worst of each failing cell
+        let mut worst = 0.0f64;
+        let mut worst_at = (rows[0], rows[0]);
+        let mut failing: Vec<(usize, usize, f64, f64, f64)> = Vec::new();
+        for &(x, y, i, j) in &between {
+            let fresh = at(x, y);
+            let share = (lookup(rows, columns, &values, x, y) - fresh).abs() / allowed(fresh);
+            if share > worst || share.is_nan() {
+                worst = share;
+                worst_at = (x, y);
+            }
+            if share > BETWEEN_SHARE || share.is_nan() {
+                match failing.iter_mut().find(|cell| cell.0 == i && cell.1 == j) {
+                    Some(cell) if share > cell.4 => *cell = (i, j, x, y, share),
+                    Some(_) => {}
+                    None => failing.push((i, j, x, y, share)),
+                }
+            }
+        }
+        let runs = done.len();
+        let finish = |axes: [Vec<f64>; 2], missing: bool| RefinedGrid {
+            added: [axes[0].len() - starts[0].len(), axes[1].len() - starts[1].len()],
+            related: axes[0].clone(),
+            constrained: axes[1].clone(),
+            worst,
+            worst_at,
+            missing,
+            runs,
+        };
+        if failing.is_empty() {
+            return Ok(finish(axes, false));
+        }
+
+        // probe each failing cell along each axis on its own
+        let mut probes = Vec::new();
+        for &(i, j, x, y, _) in &failing {
+            probes.push((x, if pulse { x } else { columns[j] }));
+            if !pulse {
+                probes.push((rows[i], y));
+            }
+        }
+        run_all(probes, &mut done)?;
+        let at = |x: f64, y: f64| done[&key(x, y)];
+        let mut new = [Vec::new(), Vec::new()];
+        for &(i, j, x, y, _) in &failing {
+            let (along_related, along_constrained) = if pulse {
+                (f64::INFINITY, 0.0)
+            } else {
+                let (low, high, left, right) = (rows[i], rows[i + 1], columns[j], columns[j + 1]);
+                let related_line = at(low, left) + (at(high, left) - at(low, left)) * (x - low) / (high - low);
+                let constrained_line = at(low, left) + (at(low, right) - at(low, left)) * (y - left) / (right - left);
+                ((related_line - at(x, left)).abs() / allowed(at(x, left)), (constrained_line - at(low, y)).abs() / allowed(at(low, y)))
+            };
+            let wanted = [along_related >= along_constrained || along_related > BETWEEN_SHARE / 2.0, !pulse && (along_constrained > along_related || along_constrained > BETWEEN_SHARE / 2.0)];
+            let places = [x, y];
+
+            // split along the wanted axes, or along the other where those are at their cap
+            let mut split = false;
+            for pass in [true, false] {
+                for axis in 0..if pulse { 1 } else { 2 } {
+                    if split && !pass || wanted[axis] != pass {
+                        continue;
+                    }
+                    let place = places[axis];
+                    let Some(interval) = home(axis, place) else { continue };
+                    if added_in[axis][interval] < MOST_ADDED_PER_INTERVAL && !new[axis].contains(&place) && !axes[axis].contains(&place) {
+                        new[axis].push(place);
+                        added_in[axis][interval] += 1;
+                        split = true;
+                    }
+                }
+                if split {
+                    break;
+                }
+            }
+        }
+        if new[0].is_empty() && new[1].is_empty() {
+            return Ok(finish(axes, worst > 1.0 || worst.is_nan()));
+        }
+        for axis in 0..2 {
+            axes[axis].extend(new[axis].drain(..));
+            axes[axis].sort_by(|a, b| a.partial_cmp(b).unwrap());
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -324,6 +493,74 @@ mod tests {
             assert_eq!(picked[0][1], (30.0, 2.0));
         }
         assert!(slowest(&[]).is_none());
+    }
+
+    const START: [f64; 3] = [10e-12, 122.47e-12, 1.5e-9];
+
+    #[test]
+    fn refinement_leaves_a_bilinear_table_alone() {
+        // corners all differ and the table is exact between them
+        let f = |x: f64, y: f64| 20e-12 + 0.05 * x + 0.1 * y + 1e8 * x * y;
+        let grid = refine_constraint_grid(&START, &START, |x, y| Ok(f(x, y))).unwrap();
+        println!("worst {:.2e}, runs {}", grid.worst, grid.runs);
+        assert_eq!(grid.added, [0, 0]);
+        assert!(grid.worst < 1e-6 && !grid.missing);
+        assert_eq!(grid.runs, 9 + 16);
+    }
+
+    #[test]
+    fn refinement_follows_a_curve_until_it_fits() {
+        // 90 ps less a dip of 6 ps centred at 70 ps on both pins, as dlclkp_1's GATE setup dips
+        let f = |x: f64, y: f64| 90e-12 - 6e-12 * (-((x / 70e-12).ln().powi(2) + (y / 70e-12).ln().powi(2))).exp();
+        let grid = refine_constraint_grid(&START, &START, |x, y| Ok(f(x, y))).unwrap();
+        println!(
+            "related {:?} ps, constrained {:?} ps, worst {:.2} of the bound, {} runs",
+            grid.related.iter().map(|x| (x * 1e12 * 10.0).round() / 10.0).collect::<Vec<_>>(),
+            grid.constrained.iter().map(|x| (x * 1e12 * 10.0).round() / 10.0).collect::<Vec<_>>(),
+            grid.worst,
+            grid.runs
+        );
+        assert!(grid.added[0] + grid.added[1] > 0 && grid.worst <= BETWEEN_SHARE && !grid.missing);
+        for value in START {
+            assert!(grid.related.contains(&value) && grid.constrained.contains(&value), "the starting grid stays");
+        }
+    }
+
+    #[test]
+    fn refinement_of_a_jump_stops_at_its_cap() {
+        // pass and fail not monotone: the value jumps by 10 ps at 61 ps on the related pin, so bilinear lookup
+        // misses by about half the jump at any interval width
+        let jump = |x: f64, _: f64| if x < 61e-12 { 50e-12 } else { 60e-12 };
+        let grid = refine_constraint_grid(&START, &START, |x, y| Ok(jump(x, y))).unwrap();
+        println!("related {:?}, worst {:.2} of the bound, missing {}", grid.related, grid.worst, grid.missing);
+        assert!(grid.missing && grid.worst > 1.0);
+        let inside = grid.related.iter().filter(|&&x| x > START[0] && x < START[1]).count();
+        assert_eq!(inside, MOST_ADDED_PER_INTERVAL, "two values in the first interval, no more");
+        assert!(grid.related.len() <= START.len() + 2 * MOST_ADDED_PER_INTERVAL);
+        assert!(grid.constrained.len() <= START.len() + 2 * MOST_ADDED_PER_INTERVAL);
+        println!("a pulse width of one axis stops at its cap too");
+        let pulse = refine_constraint_grid(&START, &[], |x, y| Ok(jump(x, y))).unwrap();
+        assert!(pulse.missing && pulse.constrained.is_empty() && pulse.added == [MOST_ADDED_PER_INTERVAL, 0]);
+    }
+
+    #[test]
+    fn refinement_just_inside_and_past_its_share() {
+        // a kink at the geometric midpoint of the first interval, sized to miss by just under and just over
+        // BETWEEN_SHARE of the 2 ps floor there
+        let middle = (START[0] * START[1]).sqrt();
+        for (share, grows) in [(0.39, false), (0.41, true)] {
+            let height = share * 2e-12;
+            let tent = move |x: f64| 30e-12 + height * (1.0 - ((x - middle).abs() / (middle - START[0])).min(1.0));
+            let grid = refine_constraint_grid(&START, &[], |x, _| Ok(tent(x))).unwrap();
+            println!("a miss of {:.2} of the bound: added {:?}, worst {:.3}", share, grid.added, grid.worst);
+            assert_eq!(grid.added[0] > 0, grows);
+        }
+    }
+
+    #[test]
+    fn failed_bisection_fails_refinement() {
+        let result = refine_constraint_grid(&START, &START, |x, _| if x > 1e-9 { anyhow::bail!("the bracket never passed") } else { Ok(1e-12) });
+        assert!(result.unwrap_err().to_string().contains("never passed"));
     }
 
     #[test]
