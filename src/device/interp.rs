@@ -98,7 +98,7 @@ pub fn evaluate3<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) ->
             return unsafe { evaluate3_wide::<Q>(data, axes, x) };
         }
     }
-    evaluate3_body::<Q>(data, axes, x)
+    evaluate3_plain::<Q>(data, axes, x)
 }
 
 #[cfg(target_arch = "x86_64")]
@@ -111,6 +111,11 @@ fn wide() -> bool {
 #[cfg(target_arch = "x86_64")]
 #[target_feature(enable = "avx2,fma")]
 unsafe fn evaluate3_wide<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) -> Option<([f64; Q], [[f64; Q]; 3])> {
+    evaluate3_body::<Q>(data, axes, x)
+}
+
+#[inline]
+fn evaluate3_plain<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) -> Option<([f64; Q], [[f64; Q]; 3])> {
     evaluate3_body::<Q>(data, axes, x)
 }
 
@@ -229,42 +234,89 @@ mod tests {
         }
     }
 
+    // four quantities of a smooth field that no cubic reproduces, so every weight shows in the last bits
+    fn lanes(x: f64, y: f64, z: f64) -> [f64; 4] {
+        [
+            (1.3 * x - 0.7 * y).sin() + 0.1 * z * z,
+            (0.4 * x + y - 0.2 * z).exp() * 1e-6,
+            -0.3e-15 * (x * y + z).cos(),
+            1e-16 / (1.5 + x * x + y * z * 0.1),
+        ]
+    }
+
+    fn lane_table<const Q: usize>(axes: &[Axis; 3]) -> Vec<f32> {
+        let mut data = Vec::new();
+        for k in 0..axes[2].count {
+            for j in 0..axes[1].count {
+                for i in 0..axes[0].count {
+                    let f = lanes(axes[0].value(i), axes[1].value(j), axes[2].value(k));
+                    data.extend(f[..Q].iter().map(|&v| v as f32));
+                }
+            }
+        }
+        data
+    }
+
+    /// Values of both paths that differ in any bit, and the largest difference in units of the last place
+    #[cfg(target_arch = "x86_64")]
+    fn differences<const Q: usize>(points: &[[f64; 3]]) -> (usize, u64) {
+        let axes = axes();
+        let data = lane_table::<Q>(&axes);
+        let [x, y, z] = [&axes[0], &axes[1], &axes[2]];
+        let (mut count, mut most) = (0, 0);
+        for point in points {
+            let plain = evaluate3_plain::<Q>(&data, [x, y, z], *point).unwrap();
+            // SAFETY: the caller has found AVX2 and FMA
+            let avx2 = unsafe { evaluate3_wide::<Q>(&data, [x, y, z], *point) }.unwrap();
+            let pairs = (0..Q).map(|q| (plain.0[q], avx2.0[q])).chain((0..3).flat_map(|axis| (0..Q).map(move |q| (plain.1[axis][q], avx2.1[axis][q]))));
+            for (a, b) in pairs {
+                if a.to_bits() != b.to_bits() {
+                    if count == 0 {
+                        println!("  first difference at {:?}: plain {:e}, AVX2 {:e}", point, a, b);
+                    }
+                    count += 1;
+                    most = most.max((a.to_bits() as i64).abs_diff(b.to_bits() as i64));
+                }
+            }
+        }
+        (count, most)
+    }
+
     #[test]
     fn wide_and_plain_lookups_give_the_same_bits() {
-        let axes = axes();
-        let data = table(&axes);
-        let [x, y, z] = [&axes[0], &axes[1], &axes[2]];
-        #[cfg(target_arch = "x86_64")]
-        let found = wide();
+        // Fail rather than skip without AVX2, since the machines that run this suite all have it.
         #[cfg(not(target_arch = "x86_64"))]
-        let found = false;
-        println!("AVX2 and FMA found: {}", found);
-        if !found {
-            return;
-        }
-        // grid nodes, the first and last intervals and points between, in every axis
-        let mut points = Vec::new();
-        for i in 0..=40 {
-            for j in 0..=16 {
-                for k in 0..=12 {
-                    points.push([x.start + (x.end() - x.start) * i as f64 / 40.0, y.start + (y.end() - y.start) * j as f64 / 16.0, z.start + (z.end() - z.start) * k as f64 / 12.0]);
+        panic!("the AVX2 lookup path exists only on x86_64");
+        #[cfg(target_arch = "x86_64")]
+        {
+            let found = std::is_x86_feature_detected!("avx2") && std::is_x86_feature_detected!("fma");
+            println!("AVX2 and FMA found: {}", found);
+            assert!(found, "this processor lacks AVX2 or FMA, so the AVX2 path cannot be checked");
+            assert!(wide(), "the dispatcher takes the AVX2 path here");
+
+            // grid nodes, the first and last intervals and points between, in every axis
+            let axes = axes();
+            let [x, y, z] = [&axes[0], &axes[1], &axes[2]];
+            let mut points = Vec::new();
+            for i in 0..=40 {
+                for j in 0..=16 {
+                    for k in 0..=12 {
+                        points.push([x.start + (x.end() - x.start) * i as f64 / 40.0, y.start + (y.end() - y.start) * j as f64 / 16.0, z.start + (z.end() - z.start) * k as f64 / 12.0]);
+                    }
                 }
             }
-        }
-        points.push([x.end(), y.end(), z.end()]);
-        points.push([x.start, y.start, z.start]);
-        for point in &points {
-            let plain = evaluate3_body::<2>(&data, [x, y, z], *point).unwrap();
-            // SAFETY: wide() found AVX2 and FMA above
-            let lanes = unsafe { evaluate3_wide::<2>(&data, [x, y, z], *point) }.unwrap();
-            for q in 0..2 {
-                assert_eq!(plain.0[q].to_bits(), lanes.0[q].to_bits(), "value at {:?}", point);
-                for axis in 0..3 {
-                    assert_eq!(plain.1[axis][q].to_bits(), lanes.1[axis][q].to_bits(), "gradient at {:?}", point);
-                }
+            points.push([x.end(), y.end(), z.end()]);
+            points.push([x.start, y.start, z.start]);
+
+            // compare one, two and four quantities, as the response tables and device tables hold
+            let results = [(1, differences::<1>(&points)), (2, differences::<2>(&points)), (4, differences::<4>(&points))];
+            for (quantities, (count, most)) in results {
+                println!("{} quantities at {} points: {} values differ, by up to {} units of the last place", quantities, points.len(), count, most);
+            }
+            for (quantities, (count, _)) in results {
+                assert_eq!(count, 0, "the AVX2 and plain lookups differ in {} values of {} quantities", count, quantities);
             }
         }
-        println!("{} points agree to the bit", points.len());
     }
 
     #[test]

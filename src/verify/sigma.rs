@@ -683,9 +683,17 @@ mod tests {
         let small = value(101e-12, 100e-12, 1);
         let large = value(104e-12, 100e-12, 2);
         let other = value(99.5e-12, 100e-12, 3);
-        for samples in [vec![small.clone(), large.clone(), other.clone()], vec![other.clone(), large.clone(), small.clone()]] {
-            let check = FigureCheck { samples, ..figure(&[1e-12, 2e-12], 1.0, 0.0) };
-            assert_eq!(check.worst().unwrap().sample, 2);
+
+        // put the worst first, in the middle and last, with the two lesser samples in both orders
+        for at in 0..3 {
+            for lesser in [[small.clone(), other.clone()], [other.clone(), small.clone()]] {
+                let mut samples = lesser.to_vec();
+                samples.insert(at, large.clone());
+                let order: Vec<usize> = samples.iter().map(|sample| sample.sample).collect();
+                let check = FigureCheck { samples, ..figure(&[1e-12, 2e-12], 1.0, 0.0) };
+                println!("samples in order {:?}: worst {}", order, check.worst().unwrap().sample);
+                assert_eq!(check.worst().unwrap().sample, 2);
+            }
         }
         println!("a failed sample is no worst, and fails the figure");
         let broken = SampleValue { sample: 4, solver: Err("Newton failed".to_string()), ngspice: Ok(1e-12) };

@@ -1,7 +1,7 @@
 //! Table check against ngspice
 
 use crate::device::grid::{Axis, GRID};
-use crate::device::response::{joint, joint_ratios, parameter_handle, Handle};
+use crate::device::response::{joint, joint_ratios, parameter_handle, Handle, BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
 use crate::device::table::{saved, DeviceTable, TableSet};
 use crate::mismatch::{self, Parameter, Shift};
 use crate::netlist::{DeviceKey, Polarity};
@@ -33,6 +33,13 @@ pub const PENDING_CHECK: &str = "verify-tables";
 const GATE_OFFSET: f64 = 0.0123;
 const DRAIN_OFFSET: f64 = 0.0071;
 const BULK_OFFSET: f64 = -0.0123;
+
+// distance of each shift bias past its response line, own polarity
+// Sit near the middle of the response intervals, where a cubic's error is largest, and 5 mV clear of the
+// main table's 25 mV lines.
+const SHIFT_GATE_OFFSET: f64 = 0.020;
+const SHIFT_DRAIN_OFFSET: f64 = 0.045;
+const SHIFT_BULK_OFFSET: f64 = -0.045;
 
 // constant-current threshold, per square at V_DS 0.1 V
 const THRESHOLD_CURRENT: f64 = 100e-9;
@@ -67,11 +74,13 @@ const POINTS: [(&str, Gate, f64, f64); 8] = [
     ("negative V_GS", Gate::Fixed(-0.5), 0.65, 0.0),
 ];
 
+/// Shift points before placement, each moved to the nearest bias that lies the shift offsets past a line
+/// of the response tables
 const SHIFT_POINTS: [(&str, Gate, f64, f64); 9] = [
     ("subthreshold, saturation", Gate::AboveThreshold(-0.1), 1.2, 0.0),
     ("subthreshold, linear", Gate::AboveThreshold(-0.1), 0.05, 0.0),
     ("near threshold, saturation", Gate::AboveThreshold(0.05), 1.2, 0.0),
-    ("near threshold, linear", Gate::AboveThreshold(0.05), 0.1, 0.0),
+    ("near threshold, linear", Gate::AboveThreshold(0.05), 0.05, 0.0),
     ("strong inversion, saturation", Gate::Fixed(1.75), 1.6, 0.0),
     ("strong inversion, linear", Gate::Fixed(1.75), 0.2, -0.3),
     ("last interval of V_DS", Gate::Fixed(1.2), 2.65, -0.15),
@@ -512,6 +521,11 @@ fn place(axis: &Axis, value: f64, offset: f64) -> f64 {
     axis.start + ((value - axis.start) / axis.step).round() * axis.step + offset
 }
 
+/// The nearest value that lies an offset past a grid line of an axis
+fn place_past(axis: &Axis, value: f64, offset: f64) -> f64 {
+    axis.start + ((value - offset - axis.start) / axis.step).round() * axis.step + offset
+}
+
 /// Gate voltage at which |I_D| reaches the threshold current per square at V_DS 0.1 V and V_BS 0
 pub fn threshold(table: &DeviceTable) -> Result<f64> {
     let target = THRESHOLD_CURRENT * table.key.w_um() / table.key.l_um();
@@ -546,21 +560,39 @@ pub fn threshold(table: &DeviceTable) -> Result<f64> {
     Ok(0.5 * (low + high))
 }
 
+impl Gate {
+    fn volts(self, threshold: f64) -> f64 {
+        match self {
+            Gate::Fixed(volts) => volts,
+            Gate::AboveThreshold(above) => threshold + above,
+        }
+    }
+}
+
 fn place_points(list: &[(&'static str, Gate, f64, f64)], threshold: f64) -> Vec<Bias> {
     list.iter()
-        .map(|&(name, gate, drain, bulk)| {
-            let gate = match gate {
-                Gate::Fixed(volts) => volts,
-                Gate::AboveThreshold(above) => threshold + above,
-            };
-            Bias {
-                name,
-                own: [
-                    place(&GRID.gate, gate, GATE_OFFSET),
-                    place(&GRID.drain, drain, DRAIN_OFFSET),
-                    place(&GRID.bulk, bulk, BULK_OFFSET),
-                ],
-            }
+        .map(|&(name, gate, drain, bulk)| Bias {
+            name,
+            own: [
+                place(&GRID.gate, gate.volts(threshold), GATE_OFFSET),
+                place(&GRID.drain, drain, DRAIN_OFFSET),
+                place(&GRID.bulk, bulk, BULK_OFFSET),
+            ],
+        })
+        .collect()
+}
+
+/// Shift points inside the response intervals on every axis. A gate placed from the threshold moves up
+/// to 25 mV to its spot, since at a response line the shift rows would not see the cubic's error
+fn place_shift_points(list: &[(&'static str, Gate, f64, f64)], threshold: f64) -> Vec<Bias> {
+    list.iter()
+        .map(|&(name, gate, drain, bulk)| Bias {
+            name,
+            own: [
+                place_past(&RESPONSE_GATE, gate.volts(threshold), SHIFT_GATE_OFFSET),
+                place_past(&RESPONSE_DRAIN, drain, SHIFT_DRAIN_OFFSET),
+                place_past(&RESPONSE_BULK, bulk, SHIFT_BULK_OFFSET),
+            ],
         })
         .collect()
 }
@@ -587,7 +619,7 @@ fn plan(table: &Arc<DeviceTable>) -> Result<Plan> {
         table: table.clone(),
         threshold,
         points: place_points(&POINTS, threshold),
-        shifted: place_points(&SHIFT_POINTS, threshold),
+        shifted: place_shift_points(&SHIFT_POINTS, threshold),
         drawn,
     })
 }
@@ -1136,21 +1168,27 @@ mod tests {
     #[test]
     fn worst_is_picked_in_either_order() {
         let small = row("a", Quantity::GateCharge, 1.01e-15, 1e-15);
+        let middle = row("a", Quantity::GateCharge, 1.02e-15, 1e-15);
         let large = row("a", Quantity::GateCharge, 1.04e-15, 1e-15);
         let other = row("b", Quantity::GateCharge, 1.0e-15, 1e-15);
-        for rows in [
-            vec![small.clone(), large.clone(), other.clone()],
-            vec![other.clone(), large.clone(), small.clone()],
-        ] {
-            let report = TablesReport {
-                rows,
-                ..Default::default()
-            };
-            let worst = report.worst();
-            println!("worst of {} rows: {} entries", report.rows.len(), worst.len());
-            assert_eq!(worst.len(), 2);
-            assert_eq!(worst[0], &large);
-            assert_eq!(worst[1], &other);
+
+        // put the worst first, in the middle and last, with the two lesser rows in both orders
+        let lesser = [small.clone(), middle.clone()];
+        for at in 0..3 {
+            for swap in [false, true] {
+                let mut rows = if swap { vec![lesser[1].clone(), lesser[0].clone()] } else { lesser.to_vec() };
+                rows.insert(at, large.clone());
+                rows.push(other.clone());
+                let report = TablesReport {
+                    rows,
+                    ..Default::default()
+                };
+                let worst = report.worst();
+                println!("worst at {} of {} rows, lesser rows swapped {}: {} entries", at, report.rows.len(), swap, worst.len());
+                assert_eq!(worst.len(), 2);
+                assert_eq!(worst[0], &large);
+                assert_eq!(worst[1], &other);
+            }
         }
         let broken = row("a", Quantity::GateCharge, f64::NAN, 1e-15);
         let report = TablesReport {
@@ -1205,6 +1243,100 @@ mod tests {
             let error = report.judge(&list(text)).unwrap_err();
             println!("  {:#}", error);
         }
+    }
+
+    /// A report of one device whose every row passes, with a shift row
+    fn passing_report() -> TablesReport {
+        TablesReport {
+            devices: vec![DeviceSummary { device: "d".to_string(), threshold: 0.5, on_current: 1e-4, delvto: 0.0 }],
+            rows: vec![row("d", Quantity::Current, 1e-6, 1e-6), row("d", Quantity::CurrentChange, 1e-6, 1e-6)],
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn judge_fails_a_report_without_comparisons() {
+        let empty = Pending::parse("").unwrap();
+        assert!(passing_report().judge(&empty).unwrap().is_empty(), "the whole report passes");
+
+        let mut report = passing_report();
+        report.rows.clear();
+        let error = format!("{:#}", report.judge(&empty).unwrap_err());
+        println!("no comparisons: {}", error);
+        assert!(error.contains("the report has no comparisons"), "{}", error);
+    }
+
+    #[test]
+    fn judge_fails_a_report_without_shift_rows() {
+        let empty = Pending::parse("").unwrap();
+        let mut report = passing_report();
+        report.rows.retain(|row| row.quantity != Quantity::CurrentChange);
+        assert!(!report.rows.is_empty(), "comparisons remain");
+        let error = format!("{:#}", report.judge(&empty).unwrap_err());
+        println!("comparisons but no shift rows: {}", error);
+        assert!(error.contains("the report has no shift rows"), "{}", error);
+        assert!(!error.contains("no comparisons"), "{}", error);
+    }
+
+    #[test]
+    fn shift_points_of_every_default_device_sit_inside_the_response_intervals() {
+        let fixture = crate::testing::fixture();
+        assert!(!fixture.tables.tables.is_empty(), "the default cells have devices");
+        let mut least = [f64::INFINITY; 3];
+        for table in fixture.tables.tables.values() {
+            let plan = plan(table).unwrap();
+            println!("{}: threshold {:.4} V", table.key.label(), plan.threshold);
+            for bias in &plan.shifted {
+                let [gate, drain, bulk] = bias.own;
+                let distances = [distance_to_line(&RESPONSE_GATE, gate), distance_to_line(&RESPONSE_DRAIN, drain), distance_to_line(&RESPONSE_BULK, bulk)];
+                println!(
+                    "  {:28} {:8.4} {:8.4} {:8.4}  from a response line {:.4} {:.4} {:.4} V",
+                    bias.name, gate, drain, bulk, distances[0], distances[1], distances[2]
+                );
+                assert!(distances[0] >= 0.0125, "{} of {} is within 12.5 mV of a V_GS line", bias.name, table.key.label());
+                assert!(distances[1] >= 0.025, "{} of {} is within 25 mV of a V_DS line", bias.name, table.key.label());
+                assert!(distances[2] >= 0.025, "{} of {} is within 25 mV of a V_BS line", bias.name, table.key.label());
+                assert!(RESPONSE_GATE.contains(gate) && RESPONSE_DRAIN.contains(drain) && RESPONSE_BULK.contains(bulk));
+                for (axis, distance) in distances.iter().enumerate() {
+                    least[axis] = least[axis].min(*distance);
+                }
+            }
+        }
+        println!(
+            "{} devices; least distance from a response line: V_GS {:.1} mV, V_DS {:.1} mV, V_BS {:.1} mV",
+            fixture.tables.tables.len(),
+            least[0] * 1e3,
+            least[1] * 1e3,
+            least[2] * 1e3
+        );
+    }
+
+    #[test]
+    fn shift_points_keep_their_meaning() {
+        let plan = plan(&made_up_table("sky130_fd_pr__nfet_01v8")).unwrap();
+        let find = |name: &str| plan.shifted.iter().find(|bias| bias.name == name).unwrap().own;
+        for bias in &plan.shifted {
+            println!("  {:28} {:8.4} {:8.4} {:8.4}", bias.name, bias.own[0], bias.own[1], bias.own[2]);
+        }
+
+        // check gate against threshold, drain against the last interval
+        for name in ["subthreshold, saturation", "subthreshold, linear"] {
+            assert!(find(name)[0] < plan.threshold - 0.05, "{} lies under threshold", name);
+        }
+        for name in ["near threshold, saturation", "near threshold, linear"] {
+            let above = find(name)[0] - plan.threshold;
+            assert!(above > 0.0 && above < 0.1, "{} lies just above threshold", name);
+        }
+        for name in ["subthreshold, linear", "near threshold, linear", "strong inversion, linear"] {
+            assert!(find(name)[1] < 0.3, "{} has a low V_DS", name);
+        }
+        for name in ["subthreshold, saturation", "near threshold, saturation", "strong inversion, saturation"] {
+            assert!(find(name)[1] > 1.0, "{} has a high V_DS", name);
+        }
+        assert!(find("last interval of V_DS")[1] > RESPONSE_DRAIN.end() - RESPONSE_DRAIN.step);
+        assert!(find("last interval of V_BS")[2] > RESPONSE_BULK.end() - RESPONSE_BULK.step);
+        let forward = find("forward-biased bulk")[2];
+        assert!(forward > 0.6 && forward < RESPONSE_BULK.end() - RESPONSE_BULK.step, "forward-biased bulk below the last interval");
     }
 
     #[test]
@@ -1282,7 +1414,6 @@ mod tests {
                     distance_to_line(&GRID.junction, bulk - drain),
                 ];
                 // the response tables' coarser lines too
-                use crate::device::response::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
                 for (axis, value) in [(&RESPONSE_GATE, gate), (&RESPONSE_DRAIN, drain), (&RESPONSE_BULK, bulk)] {
                     distances.push(distance_to_line(axis, value));
                 }
@@ -1454,8 +1585,21 @@ mod tests {
         assert_eq!(report.devices.len(), 3);
         let shift_rows = (1 + 1 + 3) * SHIFT_POINTS.len() * SIGMAS.len() + SHIFT_POINTS.len() * JOINTS.len();
         assert_eq!(report.rows.len(), 3 * (POINTS.len() * 6 + SHIFT_POINTS.len()) + shift_rows);
-        for row in &report.rows {
-            assert!(row.passed(), "{} {} {} misses ngspice by {:.2} of its bound", row.device, row.point, row.quantity.name(), row.ratio());
+
+        // hold each miss to its row in the list of open items, as verify tables does
+        let pending = Pending::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+        for row in report.rows.iter().filter(|row| !row.passed()) {
+            let item = row.item();
+            let ceiling = pending.listed(PENDING_CHECK, &item).and_then(|found| found.ceiling());
+            println!("  listed miss {} at {:.2} of its bound, ceiling {:?}", item, row.ratio(), ceiling);
+            assert!(
+                ceiling.is_some_and(|ceiling| row.ratio() <= ceiling),
+                "{} {} {} misses ngspice by {:.2} of its bound, past any row of the list",
+                row.device,
+                row.point,
+                row.quantity.name(),
+                row.ratio()
+            );
         }
 
         println!("the plain gate shift, without the response tables, misses ngspice's delvto change somewhere");
