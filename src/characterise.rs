@@ -1,7 +1,8 @@
 //! Cell characterisation
 
 use crate::arcs::constraint::{ConstraintTable, Kind};
-use crate::arcs::grid::{characterise_arc, geometric, ArcTables};
+use crate::arcs::constraint::starting_axis;
+use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid};
 use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
 use crate::liberty::{self, Direction, Storage, Table, TestCell, TestPin, Timing};
@@ -261,6 +262,119 @@ fn storage_group(spec: &StorageSpec) -> Result<Storage> {
         },
         other => bail!("unknown storage kind {}", other),
     })
+}
+
+/// One constraint table's refined grid
+#[derive(Clone, Debug)]
+pub struct TableRefinement {
+    pub constraint: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub rising: bool,
+    pub grid: RefinedGrid,
+    pub seconds: f64,
+}
+
+/// Refine every constraint table of a cell from its starting grid with the solver's own bisections
+pub fn refine_cell(setup: &Setup, progress: bool) -> Result<Vec<TableRefinement>> {
+    let mut out = Vec::new();
+    for constraint in &setup.spec.constraints {
+        let pulse = constraint.kind()? == Kind::Pulse;
+        for rising in [true, false] {
+            if constraint.plan(rising).is_none() {
+                continue;
+            }
+            let started = std::time::Instant::now();
+            let start = starting_axis();
+            let constrained = if pulse { vec![] } else { start.clone() };
+            let grid = refine_constraint_grid(&start, &constrained, |related, constrained| {
+                Ok(setup.constraint_point(constraint, rising, related, constrained, LOAD_FIRST)?.value)
+            })
+            .with_context(|| format!("refining {} {} {}", setup.spec.name, constraint.name(), if rising { "rise" } else { "fall" }))?;
+            if progress {
+                eprintln!(
+                    "refine: {} {} {}: {} x {} grid, worst between-point error {:.2} of the bound{}, {} bisections",
+                    setup.spec.name,
+                    constraint.name(),
+                    if rising { "rise" } else { "fall" },
+                    grid.related.len(),
+                    grid.constrained.len().max(1),
+                    grid.worst,
+                    if grid.missing { ", MISSING at the cap" } else { "" },
+                    grid.runs
+                );
+            }
+            out.push(TableRefinement {
+                constraint: constraint.name(),
+                pin: constraint.pin.clone(),
+                timing_type: constraint.timing_type.clone(),
+                rising,
+                grid,
+                seconds: started.elapsed().as_secs_f64(),
+            });
+        }
+    }
+    Ok(out)
+}
+
+/// The description line that commits one refined grid, in picoseconds
+pub fn grid_line(table: &TableRefinement) -> String {
+    let list = |axis: &[f64]| axis.iter().map(|value| format!("{}", (value * 1e12 * 1e4).round() / 1e4)).collect::<Vec<_>>().join(", ");
+    let key = if table.rising { "rise_grid" } else { "fall_grid" };
+    if table.grid.constrained.is_empty() {
+        format!("{} = {{ related_ps = [{}] }}", key, list(&table.grid.related))
+    } else {
+        format!("{} = {{ related_ps = [{}], constrained_ps = [{}] }}", key, list(&table.grid.related), list(&table.grid.constrained))
+    }
+}
+
+/// A cell description with the grid lines of its refined tables in place of any older ones. A table whose grid
+/// kept its starting points gets no line.
+pub fn with_grid_lines(text: &str, tables: &[TableRefinement]) -> Result<String> {
+    let quoted = |line: &str, key: &str| -> Option<String> {
+        let rest = line.trim().strip_prefix(key)?.trim_start().strip_prefix('=')?.trim();
+        Some(rest.trim_matches('"').to_string())
+    };
+
+    // split the text into blocks at each table header, dropping old grid lines
+    let mut blocks: Vec<Vec<String>> = vec![Vec::new()];
+    for line in text.lines() {
+        if line.trim_start().starts_with("[[") || line.trim_start().starts_with("# ") && blocks.last().is_some_and(|block| block.iter().any(|kept| kept.trim_start().starts_with("[["))) {
+            blocks.push(Vec::new());
+        }
+        if line.trim_start().starts_with("rise_grid") || line.trim_start().starts_with("fall_grid") {
+            continue;
+        }
+        blocks.last_mut().unwrap().push(line.to_string());
+    }
+
+    // add each grown table's line to its constraint's block
+    let mut placed = 0;
+    let wanted: Vec<&TableRefinement> = tables.iter().filter(|table| table.grid.added != [0, 0]).collect();
+    for block in &mut blocks {
+        if block.first().map(|line| line.trim()) != Some("[[constraint]]") {
+            continue;
+        }
+        let pin = block.iter().find_map(|line| quoted(line, "pin"));
+        let timing_type = block.iter().find_map(|line| quoted(line, "timing_type"));
+        let mut end = block.len();
+        while end > 0 && block[end - 1].trim().is_empty() {
+            end -= 1;
+        }
+        for table in &wanted {
+            if pin.as_deref() == Some(table.pin.as_str()) && timing_type.as_deref() == Some(table.timing_type.as_str()) {
+                block.insert(end, grid_line(table));
+                end += 1;
+                placed += 1;
+            }
+        }
+    }
+    if placed != wanted.len() {
+        bail!("{} of {} refined grids found their constraint in the description", placed, wanted.len());
+    }
+    let mut out = blocks.into_iter().flatten().collect::<Vec<_>>().join("\n");
+    out.push('\n');
+    Ok(out)
 }
 
 #[cfg(test)]

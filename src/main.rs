@@ -58,6 +58,14 @@ enum Action {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
     },
+    /// Refine the constraint grids from their starting grid with the solver's bisections; with --write, commit
+    /// the grown axes to the cell descriptions under cells/
+    Refine {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long)]
+        write: bool,
+    },
     /// Time the solver against ngspice on dlxtn_1 D to Q, output rising, at the middle of the grid
     Bench {
         #[arg(long, default_value_t = 5)]
@@ -366,6 +374,49 @@ fn main() -> Result<()> {
             let (slew, load) = taildelay::bench::middle_point(spec);
             let report = taildelay::bench::benchmark(&setup, arc, true, slew, load, &command.build.join("runs"), *repeats)?;
             println!("{}", report.markdown());
+        }
+        Action::Refine { cells, write } => {
+            let context = prepare(cells)?;
+            let set = tables(&command.build, &context)?;
+            let mut text = String::from("# Constraint grid refinement\n\nEach table starts from three transitions on each axis, 10 ps to 1.5 ns, and gains the midpoint of an interval wherever its bilinear value there misses the solver's own bisection by more than 0.4 of the 5 % or 2 ps bound, at most two values in each starting interval of each axis. A table still missing the bound at that cap is marked.\n\n| cell | table | edge | related (ps) | constrained (ps) | worst between points / bound | at (ps) | bisections | time (s) |\n|---|---|---|---|---|---|---|---|---|\n");
+            let mut missing = Vec::new();
+            for (spec, cell) in context.specs.iter().zip(&context.cells) {
+                let setup = Setup::new(spec, cell, &set, &context.header);
+                let refined = taildelay::characterise::refine_cell(&setup, true)?;
+                let ps = |axis: &[f64]| axis.iter().map(|value| format!("{:.1}", value * 1e12)).collect::<Vec<_>>().join(", ");
+                for table in &refined {
+                    text += &format!(
+                        "| {} | {} | {} | {} | {} | {:.2}{} | {:.1}, {:.1} | {} | {:.1} |\n",
+                        spec.name.trim_start_matches("sky130_fd_sc_hd__"),
+                        table.constraint,
+                        if table.rising { "rise" } else { "fall" },
+                        ps(&table.grid.related),
+                        if table.grid.constrained.is_empty() { "-".to_string() } else { ps(&table.grid.constrained) },
+                        table.grid.worst,
+                        if table.grid.missing { ", missing at the cap" } else { "" },
+                        table.grid.worst_at.0 * 1e12,
+                        table.grid.worst_at.1 * 1e12,
+                        table.grid.runs,
+                        table.seconds
+                    );
+                    if table.grid.missing {
+                        missing.push(format!("{} {} {}", spec.name, table.constraint, if table.rising { "rise" } else { "fall" }));
+                    }
+                }
+                if *write {
+                    let path = PathBuf::from("cells").join(format!("{}.toml", spec.name.trim_start_matches("sky130_fd_sc_hd__")));
+                    let old = std::fs::read_to_string(&path).with_context(|| format!("reading {}; run refine from the crate root", path.display()))?;
+                    std::fs::write(&path, taildelay::characterise::with_grid_lines(&old, &refined)?)?;
+                    eprintln!("refine: grids of {} written to {}", spec.name, path.display());
+                }
+            }
+            let folder = command.build.join("reports");
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(folder.join("refine_tt.md"), &text)?;
+            eprintln!("refine: report in {}", folder.join("refine_tt.md").display());
+            if !missing.is_empty() {
+                eprintln!("refine: {} tables miss the bound at the cap: {}", missing.len(), missing.join("; "));
+            }
         }
         Action::Draws { cells, samples } => {
             let context = prepare(cells)?;

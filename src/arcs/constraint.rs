@@ -226,7 +226,7 @@ impl ConstraintSpec {
 }
 
 /// Transitions from 10 ps to 1.5 ns, geometric, on each axis of every constraint table before refinement
-pub const STARTING_POINTS: usize = 3;
+pub const STARTING_POINTS: usize = 5;
 pub const STARTING_FIRST: f64 = 10e-12;
 pub const STARTING_LAST: f64 = 1.5e-9;
 
