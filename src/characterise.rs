@@ -2,6 +2,8 @@
 
 use crate::arcs::constraint::{ConstraintTable, Kind};
 use crate::arcs::constraint::starting_axis;
+use crate::liberty::header::ConstraintLookup;
+use crate::verify::constraints::find_table;
 use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid};
 use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
@@ -48,7 +50,30 @@ pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
     (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
 }
 
+/// The value of a point off the starting grid in a committed table on the same axes; None for a point of the
+/// starting grid, which is bisected afresh
+pub fn committed_value(table: &ConstraintLookup, related: f64, constrained: f64, pulse: bool) -> Result<Option<f64>> {
+    let start = starting_axis();
+    let on = |axis: &[f64], value: f64| axis.iter().position(|kept| (kept - value).abs() <= 1e-6 * value.abs());
+    if on(&start, related).is_some() && (pulse || on(&start, constrained).is_some()) {
+        return Ok(None);
+    }
+    let row = on(&table.index_1, related).with_context(|| format!("the committed table lacks the related slew {:.4} ps", related * 1e12))?;
+    let column = if pulse {
+        0
+    } else {
+        on(&table.index_2, constrained).with_context(|| format!("the committed table lacks the constrained slew {:.4} ps", constrained * 1e12))?
+    };
+    Ok(Some(table.values[row][column]))
+}
+
 pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
+    characterise_cell_with(setup, None, progress)
+}
+
+/// Characterise a cell; with `committed`, the tables of the committed release library, the constraint points
+/// that refinement added are taken from them and only the starting grid is bisected
+pub fn characterise_cell_with(setup: &Setup, committed: Option<&[ConstraintLookup]>, progress: bool) -> Result<CellResult> {
     let started = std::time::Instant::now();
     let spec = setup.spec;
 
@@ -76,15 +101,27 @@ pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
                 continue;
             }
             let (related, constrained) = constraint.grid(rising).with_context(|| spec.name.clone())?;
-            let table = setup.constraint_table(constraint, rising, &related, &constrained, LOAD_FIRST)?;
+            let pulse = constrained.is_empty();
+            let kept = match committed {
+                Some(tables) => Some(find_table(tables, &spec.name, constraint, rising).context("the committed release library")?),
+                None => None,
+            };
+            let take = |x: f64, y: f64| match kept {
+                Some(table) => committed_value(table, x, y, pulse),
+                None => Ok(None),
+            };
+            let table = setup
+                .constraint_table(constraint, rising, &related, &constrained, LOAD_FIRST, Some(&take))
+                .with_context(|| format!("{} {} {}", spec.name, constraint.name(), if rising { "rise" } else { "fall" }))?;
             if progress {
                 let trials: usize = table.points.iter().flatten().map(|point| point.bisection.trials).sum();
                 eprintln!(
-                    "characterise: {} {} {}: {} points, {} trials, {:.1} s",
+                    "characterise: {} {} {}: {} points, {} from the committed library, {} trials, {:.1} s",
                     spec.name,
                     constraint.name(),
                     if rising { "rise" } else { "fall" },
                     table.points.iter().map(Vec::len).sum::<usize>(),
+                    table.points.iter().flatten().filter(|point| point.committed).count(),
                     trials,
                     table.seconds
                 );
@@ -204,9 +241,10 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
                 bail!("constraint results of {} do not follow its description; characterise again", spec.name);
             }
             let pulse = constraint.kind()? == Kind::Pulse;
-            let tables = measured
+            let tables: Vec<Table> = measured
                 .tables
                 .iter()
+                .filter(|table| constraint.left_out(table.rising).is_none())
                 .map(|table| Table {
                     kind: if table.rising { "rise_constraint" } else { "fall_constraint" }.to_string(),
                     index_1: table.related_slews.clone(),
@@ -215,6 +253,9 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
                     sigma_type: None,
                 })
                 .collect();
+            if tables.is_empty() {
+                continue;
+            }
             timing.push(Timing {
                 related_pin: constraint.related.clone(),
                 timing_type: constraint.timing_type.clone(),
@@ -321,10 +362,20 @@ pub fn refine_cell(setup: &Setup, progress: bool) -> Result<Vec<TableRefinement>
 pub fn grid_line(table: &TableRefinement) -> String {
     let list = |axis: &[f64]| axis.iter().map(|value| format!("{}", (value * 1e12 * 1e4).round() / 1e4)).collect::<Vec<_>>().join(", ");
     let key = if table.rising { "rise_grid" } else { "fall_grid" };
-    if table.grid.constrained.is_empty() {
-        format!("{} = {{ related_ps = [{}] }}", key, list(&table.grid.related))
+    let left_out = if table.grid.missing {
+        format!(
+            ", left_out = \"misses the solver's bisection by {:.2} of the 5 % or 2 ps bound at {:.1} ps and {:.1} ps at the refinement cap\"",
+            table.grid.worst,
+            table.grid.worst_at.0 * 1e12,
+            table.grid.worst_at.1 * 1e12
+        )
     } else {
-        format!("{} = {{ related_ps = [{}], constrained_ps = [{}] }}", key, list(&table.grid.related), list(&table.grid.constrained))
+        String::new()
+    };
+    if table.grid.constrained.is_empty() {
+        format!("{} = {{ related_ps = [{}]{} }}", key, list(&table.grid.related), left_out)
+    } else {
+        format!("{} = {{ related_ps = [{}], constrained_ps = [{}]{} }}", key, list(&table.grid.related), list(&table.grid.constrained), left_out)
     }
 }
 
@@ -350,7 +401,7 @@ pub fn with_grid_lines(text: &str, tables: &[TableRefinement]) -> Result<String>
 
     // add each grown table's line to its constraint's block
     let mut placed = 0;
-    let wanted: Vec<&TableRefinement> = tables.iter().filter(|table| table.grid.added != [0, 0]).collect();
+    let wanted: Vec<&TableRefinement> = tables.iter().filter(|table| table.grid.added != [0, 0] || table.grid.missing).collect();
     for block in &mut blocks {
         if block.first().map(|line| line.trim()) != Some("[[constraint]]") {
             continue;

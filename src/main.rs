@@ -281,6 +281,21 @@ fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points,
 }
 
 fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
+    // every table left out of the library must stand in the list of open items
+    let pending = Pending::read(Path::new("signoff/pending"))?;
+    for spec in &context.specs {
+        for constraint in &spec.constraints {
+            for rising in [true, false] {
+                if let Some(reason) = constraint.left_out(rising) {
+                    let key = constraint.table_key(&spec.name, rising);
+                    if pending.listed("liberty", &key).is_none() {
+                        bail!("{} is left out of the library ({}), but signoff/pending has no row own:liberty:{}", key, reason, key);
+                    }
+                    eprintln!("liberty: {} left out, listed: {}", key, reason);
+                }
+            }
+        }
+    }
     let results_folder = build_folder.join("results/tt");
     let mut cells = Vec::new();
     for spec in &context.specs {

@@ -58,6 +58,8 @@ pub struct ConstraintGrid {
     /// empty for a pulse width
     #[serde(default)]
     pub constrained_ps: Vec<f64>,
+    /// why the table is left out of the written library: it still missed its bound at the refinement cap
+    pub left_out: Option<String>,
 }
 
 /// One plan, or one for each side state, of which the table takes the largest value
@@ -172,6 +174,17 @@ impl ConstraintSpec {
             }
         }
         Ok((related, constrained))
+    }
+
+    /// Why an edge's table is left out of the written library, where it is
+    pub fn left_out(&self, rising: bool) -> Option<&str> {
+        let grid = if rising { self.rise_grid.as_ref() } else { self.fall_grid.as_ref() };
+        grid.and_then(|grid| grid.left_out.as_deref())
+    }
+
+    /// The key of an edge's table in the list of open items
+    pub fn table_key(&self, cell: &str, rising: bool) -> String {
+        format!("{}/{}/{}", cell, self.name(), if rising { "rise" } else { "fall" })
     }
 
     pub fn rule(&self, rising: bool) -> Result<Rule> {
@@ -545,8 +558,11 @@ pub struct PointResult {
     pub reference_delay: Option<f64>,
     /// the side state that set the value, counted from 0
     pub state: usize,
-    /// every side state's own value and reference, in plan order
+    /// every side state's own value and reference, in plan order; empty for a committed value
     pub states: Vec<StateResult>,
+    /// the value was taken from the committed release library, not bisected in this run
+    #[serde(default)]
+    pub committed: bool,
 }
 
 /// One side state's value at a point, and the reference delay of its pushout rule where it has one. A sample
@@ -647,8 +663,17 @@ impl<'a> Setup<'a> {
         Ok(run)
     }
 
-    /// Characterise one edge of a constraint on its grid of slews
-    pub fn constraint_table(&self, spec: &ConstraintSpec, rising: bool, slews: &[f64], constrained: &[f64], load: f64) -> Result<ConstraintTable> {
+    /// Characterise one edge of a constraint on its grid of slews. Where `committed` gives a value for a point,
+    /// that value is kept and the point is not bisected.
+    pub fn constraint_table(
+        &self,
+        spec: &ConstraintSpec,
+        rising: bool,
+        slews: &[f64],
+        constrained: &[f64],
+        load: f64,
+        committed: Option<&(dyn Fn(f64, f64) -> Result<Option<f64>> + Sync)>,
+    ) -> Result<ConstraintTable> {
         let started = std::time::Instant::now();
         let kind = spec.kind()?;
         if (kind == Kind::Pulse) != constrained.is_empty() {
@@ -667,7 +692,16 @@ impl<'a> Setup<'a> {
         }
         let results: Vec<Result<PointResult>> = grid
             .par_iter()
-            .map(|&(_, _, related, data)| self.constraint_point(spec, rising, related, data, load))
+            .map(|&(_, _, related, data)| {
+                if let Some(take) = committed {
+                    if let Some(value) = take(related, data)? {
+                        let bisection = Bisection { value, failing: value, trials: 0, widenings: 0 };
+                        let constrained_slew = if constrained.is_empty() { related } else { data };
+                        return Ok(PointResult { related_slew: related, constrained_slew, value, bisection, reference_delay: None, state: 0, states: vec![], committed: true });
+                    }
+                }
+                self.constraint_point(spec, rising, related, data, load)
+            })
             .collect();
         let mut points: Vec<Vec<PointResult>> = vec![Vec::new(); slews.len()];
         for ((i, _, _, _), result) in grid.iter().zip(results) {
@@ -757,6 +791,7 @@ impl<'a> Setup<'a> {
                 reference_delay: judge.reference,
                 state,
                 states: Vec::new(),
+                committed: false,
             };
             states.push(StateResult { value: found.value, reference: found.reference_delay });
             worst = Some(larger(worst, found));
@@ -1254,6 +1289,7 @@ mod tests {
             reference_delay: None,
             state,
             states: vec![StateResult { value, reference: None }],
+            committed: false,
         };
         assert_eq!(larger(Some(point(30e-12, 0)), point(45e-12, 1)).state, 1);
         assert_eq!(larger(Some(point(45e-12, 0)), point(30e-12, 1)).state, 0);

@@ -293,11 +293,12 @@ pub struct RefinedGrid {
     pub runs: usize,
 }
 
-/// Off-grid points of a table: the geometric and the arithmetic midpoint of every interval of each axis,
-/// paired over both axes, each with the indices of its interval
+/// The points that refinement judges: a quarter and three quarters of the way through every interval of each
+/// axis on a log scale, paired over both axes, each with the indices of its interval. They are never the
+/// geometric or the arithmetic midpoints, where the between-point check of the release run looks.
 fn between_points(related: &[f64], constrained: &[f64]) -> Vec<(f64, f64, usize, usize)> {
     let middles = |axis: &[f64]| -> Vec<(f64, usize)> {
-        axis.windows(2).enumerate().flat_map(|(k, pair)| [((pair[0] * pair[1]).sqrt(), k), (0.5 * (pair[0] + pair[1]), k)]).collect()
+        axis.windows(2).enumerate().flat_map(|(k, pair)| [0.25, 0.75].map(|share| (pair[0] * (pair[1] / pair[0]).powf(share), k))).collect()
     };
     if constrained.is_empty() {
         return middles(related).into_iter().map(|(x, i)| (x, x, i, 0)).collect();
@@ -314,9 +315,10 @@ fn lookup(related: &[f64], constrained: &[f64], values: &[Vec<f64>], x: f64, y: 
     bilinear(related, constrained, values, x, y)
 }
 
-/// Add points to a constraint table's grid wherever its bilinear value at a midpoint of an interval misses a
-/// fresh bisection there by more than BETWEEN_SHARE of the 5 % or 2 ps bound. A failing grid cell is split
-/// along the axis whose own midpoint interpolates worse, or along both where each misses by half the share.
+/// Add points to a constraint table's grid wherever its bilinear value at a quarter point of an interval misses
+/// a fresh bisection there by more than BETWEEN_SHARE of the 5 % or 2 ps bound. A failing grid cell is split at
+/// its geometric midpoint along the axis that interpolates worse there, or along both where each misses by half
+/// the share, or along the other axis where the wanted one is at its cap.
 /// Each interval of the starting grid takes at most MOST_ADDED_PER_INTERVAL values on each axis, so a table
 /// that jumps where pass and fail are not monotone cannot halve one interval forever. `value` gives the
 /// bisection at a pair of slews; a table of one axis has an empty constrained axis and takes (x, x).
@@ -391,16 +393,20 @@ pub fn refine_constraint_grid(related: &[f64], constrained: &[f64], value: impl 
 
         // probe each failing cell along each axis on its own
         let mut probes = Vec::new();
-        for &(i, j, x, y, _) in &failing {
+        let split_at = |axis: &[f64], k: usize| (axis[k] * axis[k + 1]).sqrt();
+        for &(i, j, _, _, _) in &failing {
+            let x = split_at(rows, i);
             probes.push((x, if pulse { x } else { columns[j] }));
             if !pulse {
-                probes.push((rows[i], y));
+                probes.push((rows[i], split_at(columns, j)));
             }
         }
         run_all(probes, &mut done)?;
         let at = |x: f64, y: f64| done[&key(x, y)];
         let mut new = [Vec::new(), Vec::new()];
-        for &(i, j, x, y, _) in &failing {
+        for &(i, j, _, _, _) in &failing {
+            let x = split_at(rows, i);
+            let y = if pulse { x } else { split_at(columns, j) };
             let (along_related, along_constrained) = if pulse {
                 (f64::INFINITY, 0.0)
             } else {
@@ -544,10 +550,23 @@ mod tests {
     }
 
     #[test]
+    fn refinement_judges_quarter_points_not_midpoints() {
+        let points = between_points(&START, &START);
+        assert_eq!(points.len(), 16);
+        for (x, y, i, j) in points {
+            for (value, k) in [(x, i), (y, j)] {
+                let (low, high) = (START[k], START[k + 1]);
+                assert!(value > low && value < high);
+                assert!((value - (low * high).sqrt()).abs() > 1e-15 && (value - 0.5 * (low + high)).abs() > 1e-15, "a midpoint is the release check's");
+            }
+        }
+    }
+
+    #[test]
     fn refinement_just_inside_and_past_its_share() {
-        // a kink at the geometric midpoint of the first interval, sized to miss by just under and just over
+        // a kink at the first quarter point of the first interval, sized to miss by just under and just over
         // BETWEEN_SHARE of the 2 ps floor there
-        let middle = (START[0] * START[1]).sqrt();
+        let middle = START[0] * (START[1] / START[0]).powf(0.25);
         for (share, grows) in [(0.39, false), (0.41, true)] {
             let height = share * 2e-12;
             let tent = move |x: f64| 30e-12 + height * (1.0 - ((x - middle).abs() / (middle - START[0])).min(1.0));
