@@ -476,7 +476,7 @@ fn main() -> Result<()> {
                 if !failed.is_empty() {
                     bail!("verify sigma failed; see {}:\n  {}", folder.join("verify_sigma_tt.md").display(), failed.join("\n  "));
                 }
-                eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice");
+                eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice, and every paired correlation at its bound where ngspice's sigma reaches 0.5 ps");
             }
         },
     }

@@ -23,6 +23,11 @@ pub const SAMPLE_FLOOR: f64 = 2e-12;
 /// Sigma bound: a share of ngspice's sigma or a floor, whichever is larger
 pub const SIGMA_SHARE: f64 = 0.20;
 pub const SIGMA_FLOOR: f64 = 1e-12;
+/// Paired rule: the least correlation of the paired samples, judged where ngspice's sigma reaches the floor
+pub const PAIRED_SIGMA_FLOOR: f64 = 0.5e-12;
+pub const PAIRED_LEAST_100: f64 = 0.9;
+pub const PAIRED_LEAST_30: f64 = 0.8;
+pub const PAIRED_FULL_COUNT: usize = 100;
 
 /// A draw printed again must match the stored one this closely (volts, or a share for toxe)
 pub const DRAW_SLACK: f64 = 1e-6;
@@ -131,6 +136,60 @@ pub fn sigma(values: &[f64]) -> Option<f64> {
 /// One side's value of one figure, or why there is none
 pub type Value = std::result::Result<f64, String>;
 
+/// Each value less the mean; Err under two values or with one that is not finite
+fn centred(values: &[f64], side: &str) -> std::result::Result<Vec<f64>, String> {
+    if values.len() < 2 {
+        return Err(format!("{} pairs are too few", values.len()));
+    }
+    if values.iter().any(|value| !value.is_finite()) {
+        return Err(format!("one of the {} values is not finite", side));
+    }
+
+    // subtract the first value before the mean, so that equal values centre to exact zeros
+    let shifted: Vec<f64> = values.iter().map(|value| value - values[0]).collect();
+    let mean = shifted.iter().sum::<f64>() / shifted.len() as f64;
+    Ok(shifted.iter().map(|value| value - mean).collect())
+}
+
+/// Sums of products of the deviations, Sxy, Sxx and Syy, with ngspice as x
+fn paired_sums(solver: &[f64], ngspice: &[f64]) -> std::result::Result<(f64, f64, f64), String> {
+    if solver.len() != ngspice.len() {
+        return Err(format!("{} solver values against {} of ngspice", solver.len(), ngspice.len()));
+    }
+    let x = centred(ngspice, "ngspice")?;
+    let y = centred(solver, "solver")?;
+    let sum = |a: &[f64], b: &[f64]| a.iter().zip(b).map(|(a, b)| a * b).sum::<f64>();
+    let sums = (sum(&x, &y), sum(&x, &x), sum(&y, &y));
+    if sums.1 == 0.0 {
+        return Err("the ngspice samples do not vary".to_string());
+    }
+    Ok(sums)
+}
+
+/// Pearson correlation of the paired samples
+pub fn correlation(solver: &[f64], ngspice: &[f64]) -> Value {
+    let (sxy, sxx, syy) = paired_sums(solver, ngspice)?;
+    if syy == 0.0 {
+        return Err("the solver samples do not vary".to_string());
+    }
+    Ok(sxy / (sxx.sqrt() * syy.sqrt()))
+}
+
+/// Least-squares slope of the solver's samples on ngspice's, solver = a + slope * ngspice
+pub fn slope(solver: &[f64], ngspice: &[f64]) -> Value {
+    let (sxy, sxx, _) = paired_sums(solver, ngspice)?;
+    Ok(sxy / sxx)
+}
+
+/// The least correlation of the paired rule at a sample count
+pub fn paired_least(count: usize) -> f64 {
+    if count >= PAIRED_FULL_COUNT {
+        PAIRED_LEAST_100
+    } else {
+        PAIRED_LEAST_30
+    }
+}
+
 /// One sample of one figure, from both sides
 #[derive(Clone, Debug, PartialEq)]
 pub struct SampleValue {
@@ -200,8 +259,40 @@ impl FigureCheck {
         }
     }
 
+    /// The samples where both sides have a value, solver first
+    fn pairs(&self) -> (Vec<f64>, Vec<f64>) {
+        self.samples
+            .iter()
+            .filter_map(|sample| match (&sample.solver, &sample.ngspice) {
+                (Ok(solver), Ok(ngspice)) => Some((*solver, *ngspice)),
+                _ => None,
+            })
+            .unzip()
+    }
+
+    pub fn paired_correlation(&self) -> Value {
+        let (solver, ngspice) = self.pairs();
+        correlation(&solver, &ngspice)
+    }
+
+    pub fn paired_slope(&self) -> Value {
+        let (solver, ngspice) = self.pairs();
+        slope(&solver, &ngspice)
+    }
+
+    /// Judge every figure but one whose ngspice sigma is known and under the floor, so that a missing
+    /// ngspice sample cannot excuse a figure from the rule
+    pub fn paired_judged(&self) -> bool {
+        !matches!(self.sigmas().1, Some(sigma) if sigma < PAIRED_SIGMA_FLOOR)
+    }
+
+    pub fn paired_note(&self) -> Option<String> {
+        (!self.paired_judged()).then(|| format!("not judged, ngspice sigma under {:.1} ps", PAIRED_SIGMA_FLOOR * 1e12))
+    }
+
     /// Every reason the figure fails: a missing or failed run, a sample count short of `expected`, a
-    /// nominal or a sample outside its bound, or sigmas apart by more than theirs
+    /// nominal or a sample outside its bound, sigmas apart by more than theirs, or a paired correlation
+    /// under its bound or not computed where the paired rule judges the figure
     pub fn failures(&self, expected: usize) -> Vec<String> {
         let mut out = Vec::new();
         let place = format!("{} {} {}", self.cell, self.point, self.figure.name());
@@ -240,6 +331,23 @@ impl FigureCheck {
             Some(error) if error > 1.0 => out.push(format!("{}: sigmas apart by {:.2} of their bound", place, error)),
             Some(_) => {}
             None => out.push(format!("{}: no sigma on both sides", place)),
+        }
+
+        // judge the paired rule
+        if self.paired_judged() {
+            let least = paired_least(expected);
+            let missing = self.samples.iter().find(|sample| sample.solver.is_err() || sample.ngspice.is_err());
+            if let Some(sample) = missing {
+                out.push(format!("{}: no paired correlation, sample {} lacks a value", place, sample.sample));
+            } else if self.samples.len() < expected {
+                out.push(format!("{}: no paired correlation over {} samples of {}", place, self.samples.len(), expected));
+            } else {
+                match self.paired_correlation() {
+                    Ok(found) if found >= least => {}
+                    Ok(found) => out.push(format!("{}: paired correlation {:.4} under {} at {} samples", place, found, least, expected)),
+                    Err(reason) => out.push(format!("{}: no paired correlation, {}", place, reason)),
+                }
+            }
         }
         out
     }
@@ -305,6 +413,17 @@ impl SigmaReport {
             DELAY_LOAD * 1e15,
             RELATED_SLEW * 1e12
         );
+        let _ = writeln!(
+            out,
+            "Paired rule: wherever ngspice's sigma is at least {:.1} ps, the Pearson correlation of the paired samples (solver against ngspice on the same draws) must be at least {:.1} at {} samples or more and {:.1} under that. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under {:.0} ps, and the correlation does not. The floor of {:.1} ps keeps the bisection's rounding of about 0.03 ps a side under a tenth of the sigma it judges. The bound is lower under {} samples because a correlation of 30 pairs scatters more than one of 100. A missing sample, a value that is not finite or a side that does not vary fails the rule where it applies. The slope is the least-squares fit of the solver's samples on ngspice's (solver = a + slope * ngspice) and is reported, not judged. Figures under the floor are marked not judged and keep their other checks.\n",
+            PAIRED_SIGMA_FLOOR * 1e12,
+            PAIRED_LEAST_100,
+            PAIRED_FULL_COUNT,
+            PAIRED_LEAST_30,
+            SIGMA_FLOOR * 1e12,
+            PAIRED_SIGMA_FLOOR * 1e12,
+            PAIRED_FULL_COUNT
+        );
         let mean = |values: &[f64]| if values.is_empty() { f64::NAN } else { values.iter().sum::<f64>() / values.len() as f64 };
         let _ = writeln!(
             out,
@@ -312,16 +431,20 @@ impl SigmaReport {
             mean(&self.ngspice_seconds),
             mean(&self.solver_seconds)
         );
-        let _ = writeln!(out, "| cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | result |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | correlation | slope | result |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         let ps = |value: &Value| value.as_ref().map(|v| format!("{:.3}", v * 1e12)).unwrap_or_else(|_| "failed".to_string());
         let opt = |value: Option<f64>, scale: f64| value.map(|v| format!("{:.3}", v * scale)).unwrap_or_else(|| "-".to_string());
         for figure in &self.figures {
             let worst = figure.worst();
             let (solver_sigma, ngspice_sigma) = figure.sigmas();
+            let mut correlation = opt(figure.paired_correlation().ok(), 1.0);
+            if !figure.paired_judged() {
+                correlation.push_str(" (not judged)");
+            }
             let _ = writeln!(
                 out,
-                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
                 figure.cell.trim_start_matches("sky130_fd_sc_hd__"),
                 figure.point,
                 figure.figure.name(),
@@ -334,8 +457,21 @@ impl SigmaReport {
                 opt(solver_sigma, 1e12),
                 opt(ngspice_sigma, 1e12),
                 opt(figure.sigma_ratio(), 1.0),
+                correlation,
+                opt(figure.paired_slope().ok(), 1.0),
                 if figure.failures(self.samples).is_empty() { "pass" } else { "FAIL" }
             );
+        }
+        let notes: Vec<String> = self
+            .figures
+            .iter()
+            .filter_map(|figure| figure.paired_note().map(|note| format!("{} {} {}: {}", figure.cell.trim_start_matches("sky130_fd_sc_hd__"), figure.point, figure.figure.name(), note)))
+            .collect();
+        if !notes.is_empty() {
+            let _ = writeln!(out, "\n## Not judged by the paired rule\n");
+            for note in notes {
+                let _ = writeln!(out, "- {}", note);
+            }
         }
         let problems = self.problems();
         if !problems.is_empty() {
@@ -746,6 +882,209 @@ mod tests {
         let failures = check.failures(100);
         println!("{} of 100 samples outside their bound", failures.len());
         assert!(failures.iter().any(|reason| reason.contains("sample 100:")));
+    }
+
+    /// Evenly spread samples about a centre, scaled to a sigma (n - 1)
+    fn spread_to(count: usize, centre: f64, target: f64) -> Vec<f64> {
+        let base = spread(count, 0.0, 1.0);
+        let scale = target / sigma(&base).unwrap();
+        base.iter().map(|x| centre + scale * x).collect()
+    }
+
+    /// A figure of the given paired samples, nominal at ngspice's mean on both sides
+    fn paired_figure(solver: &[f64], ngspice: &[f64]) -> FigureCheck {
+        let mean = ngspice.iter().sum::<f64>() / ngspice.len() as f64;
+        FigureCheck {
+            cell: "sky130_fd_sc_hd__dlxtn_1".to_string(),
+            point: "D to output fall".to_string(),
+            figure: Figure::Slew,
+            nominal: value(mean, mean, 0),
+            samples: solver.iter().zip(ngspice).enumerate().map(|(k, (a, b))| value(*a, *b, k + 1)).collect(),
+        }
+    }
+
+    /// Solver samples of a known correlation with ngspice's and the same sigma: ngspice's deviations times
+    /// the correlation plus a component orthogonal to them and to the mean, of the same length
+    fn correlated(ngspice: &[f64], target: f64) -> Vec<f64> {
+        let n = ngspice.len() as f64;
+        let mean = ngspice.iter().sum::<f64>() / n;
+        let deviations: Vec<f64> = ngspice.iter().map(|v| v - mean).collect();
+        let dot = |a: &[f64], b: &[f64]| a.iter().zip(b).map(|(a, b)| a * b).sum::<f64>();
+
+        // remove the mean and the deviations from a sign pattern
+        let pattern: Vec<f64> = (0..ngspice.len()).map(|k| [1.0, -1.0, -1.0, 1.0, 1.0][k % 5]).collect();
+        let pattern_mean = pattern.iter().sum::<f64>() / n;
+        let centred: Vec<f64> = pattern.iter().map(|p| p - pattern_mean).collect();
+        let along = dot(&centred, &deviations) / dot(&deviations, &deviations);
+        let orthogonal: Vec<f64> = centred.iter().zip(&deviations).map(|(p, d)| p - along * d).collect();
+
+        // scale it to the deviations' length
+        let scale = (dot(&deviations, &deviations) / dot(&orthogonal, &orthogonal)).sqrt();
+        let across = (1.0 - target * target).sqrt();
+        deviations.iter().zip(&orthogonal).map(|(d, e)| mean + target * d + across * scale * e).collect()
+    }
+
+    fn paired_reasons(check: &FigureCheck, expected: usize) -> Vec<String> {
+        check.failures(expected).into_iter().filter(|reason| reason.contains("paired correlation")).collect()
+    }
+
+    #[test]
+    fn correlation_and_slope_against_a_hand_calculation() {
+        // ngspice 1, 2, 3, 4 ps and solver 2, 1, 4, 5 ps: means 2.5 and 3, deviations -1.5, -0.5, 0.5, 1.5 and
+        // -1, -2, 1, 2, so Sxy = 1.5 + 1 + 0.5 + 3 = 6, Sxx = 5 and Syy = 10. The correlation is 6 / sqrt(50) =
+        // 0.848528137423857, the slope of solver on ngspice 6 / 5 = 1.2, and that of ngspice on solver 0.6
+        let ngspice = [1e-12, 2e-12, 3e-12, 4e-12];
+        let solver = [2e-12, 1e-12, 4e-12, 5e-12];
+        let found = correlation(&solver, &ngspice).unwrap();
+        let fitted = slope(&solver, &ngspice).unwrap();
+        println!("correlation {:.15}, slope {:.15}", found, fitted);
+        assert!((found - 6.0 / 50f64.sqrt()).abs() < 1e-12, "{}", found);
+        assert!((found - 0.848528137423857).abs() < 1e-12, "{}", found);
+        assert!((fitted - 1.2).abs() < 1e-12, "{}", fitted);
+
+        println!("the correlation is symmetric and the reverse slope is 0.6");
+        assert!((correlation(&ngspice, &solver).unwrap() - found).abs() < 1e-12);
+        assert!((slope(&ngspice, &solver).unwrap() - 0.6).abs() < 1e-12);
+
+        println!("the figure gives the same over its samples");
+        let check = paired_figure(&solver, &ngspice);
+        assert!((check.paired_correlation().unwrap() - found).abs() < 1e-12);
+        assert!((check.paired_slope().unwrap() - 1.2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_constant_solver_fails_the_paired_rule() {
+        for count in [100, 30] {
+            let ngspice = spread_to(count, 30e-12, 0.793e-12);
+            let mean = ngspice.iter().sum::<f64>() / count as f64;
+            let check = paired_figure(&vec![mean; count], &ngspice);
+            let worst = check.worst().unwrap().ratio().unwrap();
+            let error = check.sigma_error().unwrap();
+            println!(
+                "{} samples, ngspice sigma {:.3} ps, solver constant: worst sample {:.3} of its bound, sigma error {:.3} of its bound, slope {:.3}",
+                count,
+                check.sigmas().1.unwrap() * 1e12,
+                worst,
+                error,
+                check.paired_slope().unwrap()
+            );
+            assert!(worst <= 1.0 && error <= 1.0, "the sample and sigma bounds alone would pass");
+            assert_eq!(check.paired_slope().unwrap(), 0.0);
+            assert!(check.paired_judged());
+            let failures = check.failures(count);
+            println!("  {:?}", failures);
+            assert_eq!(failures.len(), 1, "{:?}", failures);
+            assert!(failures[0].contains("no paired correlation, the solver samples do not vary"), "{:?}", failures);
+        }
+    }
+
+    #[test]
+    fn paired_bound_just_inside_and_past() {
+        assert_eq!(paired_least(PAIRED_FULL_COUNT), PAIRED_LEAST_100);
+        assert_eq!(paired_least(PAIRED_FULL_COUNT - 1), PAIRED_LEAST_30);
+        assert_eq!(paired_least(30), PAIRED_LEAST_30);
+        for (count, least) in [(100, PAIRED_LEAST_100), (30, PAIRED_LEAST_30)] {
+            let ngspice = spread_to(count, 200e-12, 3e-12);
+            for (target, passes) in [(least + 1e-6, true), (least - 1e-6, false)] {
+                let check = paired_figure(&correlated(&ngspice, target), &ngspice);
+                let found = check.paired_correlation().unwrap();
+                println!(
+                    "{} samples, built correlation {:.9}: computed {:.12}, slope {:.9}, sigma ratio {:.9}",
+                    count,
+                    target,
+                    found,
+                    check.paired_slope().unwrap(),
+                    check.sigma_ratio().unwrap()
+                );
+                assert!((found - target).abs() < 1e-12, "{} against {}", found, target);
+                let failures = check.failures(count);
+                if passes {
+                    assert!(failures.is_empty(), "{:?}", failures);
+                } else {
+                    assert_eq!(failures.len(), 1, "{:?}", failures);
+                    assert!(failures[0].contains("paired correlation") && failures[0].contains(&format!("under {}", least)), "{:?}", failures);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn paired_floor_just_under_and_past() {
+        for (target, judged) in [(0.499e-12, false), (0.501e-12, true)] {
+            let ngspice = spread_to(100, 30e-12, target);
+            let check = paired_figure(&correlated(&ngspice, 0.0), &ngspice);
+            let found = check.paired_correlation().unwrap();
+            let failures = check.failures(100);
+            println!("ngspice sigma {:.4} ps, uncorrelated solver at {:.2e}: judged {}, {:?}", check.sigmas().1.unwrap() * 1e12, found, check.paired_judged(), failures);
+            assert!(found.abs() < 1e-12);
+            assert_eq!(check.paired_judged(), judged);
+            if judged {
+                assert_eq!(failures.len(), 1, "{:?}", failures);
+                assert!(failures[0].contains("paired correlation"), "{:?}", failures);
+                assert!(check.paired_note().is_none());
+            } else {
+                assert!(failures.is_empty(), "{:?}", failures);
+                assert_eq!(check.paired_note().unwrap(), "not judged, ngspice sigma under 0.5 ps");
+                let report = SigmaReport { figures: vec![check.clone()], samples: 100, ..Default::default() };
+                let markdown = report.markdown();
+                for line in markdown.lines().filter(|line| line.starts_with("| dlxtn_1") || line.starts_with("- dlxtn_1")) {
+                    println!("  {}", line);
+                }
+                assert!(report.passed());
+                assert!(markdown.contains("(not judged)"), "{}", markdown);
+                assert!(markdown.contains("dlxtn_1 D to output fall slew: not judged, ngspice sigma under 0.5 ps"), "{}", markdown);
+            }
+        }
+    }
+
+    #[test]
+    fn a_missing_sample_or_a_nan_fails_the_paired_rule() {
+        let ngspice = spread_to(100, 200e-12, 3e-12);
+        let clean = paired_figure(&correlated(&ngspice, 0.95), &ngspice);
+        assert!(clean.failures(100).is_empty(), "{:?}", clean.failures(100));
+
+        println!("a failed solver sample");
+        let mut failed = clean.clone();
+        failed.samples[4].solver = Err("Newton failed".to_string());
+        let reasons = paired_reasons(&failed, 100);
+        println!("  {:?}", reasons);
+        assert!(reasons.iter().any(|reason| reason.contains("no paired correlation, sample 5 lacks a value")));
+
+        println!("a failed ngspice sample leaves ngspice's sigma unknown, and the rule still judges");
+        let mut failed = clean.clone();
+        failed.samples[7].ngspice = Err("no crossing".to_string());
+        assert!(failed.paired_judged());
+        let reasons = paired_reasons(&failed, 100);
+        println!("  {:?}", reasons);
+        assert!(reasons.iter().any(|reason| reason.contains("no paired correlation, sample 8 lacks a value")));
+
+        println!("a sample short");
+        let mut short = clean.clone();
+        short.samples.pop();
+        let reasons = paired_reasons(&short, 100);
+        println!("  {:?}", reasons);
+        assert!(reasons.iter().any(|reason| reason.contains("no paired correlation over 99 samples of 100")));
+
+        for side in ["solver", "ngspice"] {
+            println!("a NaN on the {} side", side);
+            let mut nan = clean.clone();
+            if side == "solver" {
+                nan.samples[10].solver = Ok(f64::NAN);
+            } else {
+                nan.samples[10].ngspice = Ok(f64::NAN);
+            }
+            assert!(nan.paired_judged());
+            let reasons = paired_reasons(&nan, 100);
+            println!("  {:?}", reasons);
+            assert!(reasons.iter().any(|reason| reason.contains(&format!("no paired correlation, one of the {} values is not finite", side))));
+        }
+
+        println!("ngspice samples that do not vary");
+        let flat = paired_figure(&ngspice, &vec![200e-12; 100]);
+        let reasons = paired_reasons(&flat, 100);
+        println!("  {:?}", reasons);
+        assert!(reasons.is_empty(), "ngspice sigma 0 is under the floor");
+        assert!(correlation(&ngspice, &vec![200e-12; 100]).unwrap_err().contains("ngspice samples do not vary"));
     }
 
     #[test]
