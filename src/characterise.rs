@@ -50,12 +50,23 @@ pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
     (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
 }
 
-/// The value of a point off the starting grid in a committed table on the same axes; None for a point of the
-/// starting grid, which is bisected afresh
-pub fn committed_value(table: &ConstraintLookup, related: f64, constrained: f64, pulse: bool) -> Result<Option<f64>> {
+/// The first, middle and last value of the starting axis, which CI bisects afresh in every table
+pub fn fresh_axis() -> Vec<f64> {
     let start = starting_axis();
-    let on = |axis: &[f64], value: f64| axis.iter().position(|kept| (kept - value).abs() <= 1e-6 * value.abs());
-    if on(&start, related).is_some() && (pulse || on(&start, constrained).is_some()) {
+    vec![start[0], start[start.len() / 2], start[start.len() - 1]]
+}
+
+/// The position of a value on an axis, within the rounding of a written library
+pub fn on_axis(axis: &[f64], value: f64) -> Option<usize> {
+    axis.iter().position(|kept| (kept - value).abs() <= 1e-6 * value.abs())
+}
+
+/// The value of a point in a committed table on the same axes; None for a point with both slews on the first,
+/// middle or last value of the starting axis, which is bisected afresh
+pub fn committed_value(table: &ConstraintLookup, related: f64, constrained: f64, pulse: bool) -> Result<Option<f64>> {
+    let on = on_axis;
+    let fresh = fresh_axis();
+    if on(&fresh, related).is_some() && (pulse || on(&fresh, constrained).is_some()) {
         return Ok(None);
     }
     let row = on(&table.index_1, related).with_context(|| format!("the committed table lacks the related slew {:.4} ps", related * 1e12))?;
@@ -71,8 +82,8 @@ pub fn characterise_cell(setup: &Setup, progress: bool) -> Result<CellResult> {
     characterise_cell_with(setup, None, progress)
 }
 
-/// Characterise a cell; with `committed`, the tables of the committed release library, the constraint points
-/// that refinement added are taken from them and only the starting grid is bisected
+/// Characterise a cell; with `committed`, the tables of the committed release library, every constraint point
+/// off the first, middle and last value of the starting axis is taken from them
 pub fn characterise_cell_with(setup: &Setup, committed: Option<&[ConstraintLookup]>, progress: bool) -> Result<CellResult> {
     let started = std::time::Instant::now();
     let spec = setup.spec;

@@ -5,7 +5,8 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use taildelay::arcs::run::Setup;
 use taildelay::arcs::{default_cells, CellSpec};
-use taildelay::characterise::{characterise_cell, liberty_cell, load, store, CellResult};
+use taildelay::characterise::{characterise_cell, characterise_cell_with, liberty_cell, load, store, CellResult};
+use taildelay::liberty::header::ConstraintLookup;
 use taildelay::device::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
@@ -57,6 +58,13 @@ enum Action {
     Run {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// a committed release library: constraint points off the first, middle and last starting value of each
+        /// axis are taken from it, except in the cells that --fresh names
+        #[arg(long)]
+        committed: Option<PathBuf>,
+        /// cells characterised at every point even with --committed
+        #[arg(long, value_delimiter = ',', requires = "committed")]
+        fresh: Vec<String>,
     },
     /// Refine the constraint grids from their starting grid with the solver's bisections; with --write, commit
     /// the grown axes to the cell descriptions under cells/
@@ -140,12 +148,22 @@ fn tables(build_folder: &Path, context: &Context_) -> Result<TableSet> {
 }
 
 fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> Result<Vec<CellResult>> {
+    characterise_with(build_folder, context, tables, None)
+}
+
+/// Characterise the selected cells, with constraint points taken from a committed library where one is given
+/// (its tables, the cells bisected at every point all the same, and its path)
+fn characterise_with(build_folder: &Path, context: &Context_, tables: &TableSet, committed: Option<&(Vec<ConstraintLookup>, Vec<String>, PathBuf)>) -> Result<Vec<CellResult>> {
     let results_folder = build_folder.join("results/tt");
     let mut results = Vec::new();
     for (spec, cell) in context.specs.iter().zip(&context.cells) {
         eprintln!("characterise: {} ({} devices)", spec.name, cell.devices.len());
         let setup = Setup::new(spec, cell, tables, &context.header);
-        let result = characterise_cell(&setup, true)?;
+        let kept = committed.filter(|(_, fresh, _)| !fresh.iter().any(|name| spec.name.ends_with(&format!("__{}", name))));
+        if let Some((_, _, path)) = kept {
+            eprintln!("characterise: {} constraint points off the first, middle and last starting slews from {}", spec.name, path.display());
+        }
+        let result = characterise_cell_with(&setup, kept.map(|(tables, _, _)| tables.as_slice()), true)?;
         eprintln!("characterise: {} done in {:.1} s", spec.name, result.seconds);
         store(&result, &results_folder)?;
         results.push(result);
@@ -369,10 +387,14 @@ fn main() -> Result<()> {
             let context = prepare(cells)?;
             liberty(&command.build, &context)?;
         }
-        Action::Run { cells } => {
+        Action::Run { cells, committed, fresh } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
-            characterise(&command.build, &context, &set)?;
+            let kept = match committed {
+                Some(path) => Some((taildelay::liberty::header::read_constraint_tables(path)?, fresh.clone(), path.clone())),
+                None => None,
+            };
+            characterise_with(&command.build, &context, &set, kept.as_ref())?;
             liberty(&command.build, &context)?;
         }
         Action::Bench { repeats } => {

@@ -65,6 +65,22 @@ pub fn select(points: Points, rows: usize, columns: usize) -> Vec<(usize, usize)
     axis(rows).into_iter().flat_map(|row| columns.iter().map(move |&column| (row, column))).collect()
 }
 
+/// The (row, column) indices that a constraint table samples at. CI's points are the first, middle and last
+/// value of the starting axis, which every refined grid keeps, so refinement never moves them.
+pub fn select_constraint(points: Points, related: &[f64], constrained: &[f64]) -> Result<Vec<(usize, usize)>> {
+    let columns = constrained.len().max(1);
+    if points == Points::All {
+        return Ok(select(points, related.len(), columns));
+    }
+    let fresh = crate::characterise::fresh_axis();
+    let find = |axis: &[f64]| -> Result<Vec<usize>> {
+        fresh.iter().map(|&value| crate::characterise::on_axis(axis, value).with_context(|| format!("the axis lacks the starting slew {:.4} ps", value * 1e12))).collect()
+    };
+    let rows = find(related)?;
+    let columns = if constrained.is_empty() { vec![0] } else { find(constrained)? };
+    Ok(rows.into_iter().flat_map(|row| columns.iter().map(move |&column| (row, column))).collect())
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Delay,
@@ -213,8 +229,11 @@ fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points) ->
             if table.points.len() != table.related_slews.len() || table.points.iter().any(|row| row.len() != columns) {
                 bail!("{} {}: the stored points do not fill the table", spec.name, constraint.name());
             }
-            for (row, column) in select(points, table.related_slews.len(), columns) {
+            for (row, column) in select_constraint(points, &table.related_slews, &table.constrained_slews)? {
                 let stored = &table.points[row][column];
+                if stored.committed {
+                    bail!("{} {}: the point at {:.4} ps was taken from the committed library, so it has no nominal side states; characterise the cell at every point first", spec.name, constraint.name(), table.related_slews[row] * 1e12);
+                }
                 if stored.states.len() != plans {
                     bail!("{} {}: a stored point holds {} side state values, not {}", spec.name, constraint.name(), stored.states.len(), plans);
                 }
@@ -364,7 +383,7 @@ pub fn check_nominal(setup: &Setup, stored: &CellResult) -> Result<()> {
                 bail!("{} is stored on other slews than its description's grid", constraint.name());
             }
             let plans = constraint.plans(table.rising).len();
-            if table.points.iter().flatten().any(|point| point.states.len() != plans) {
+            if table.points.iter().flatten().any(|point| !point.committed && point.states.len() != plans) {
                 bail!("{} lacks side state values", constraint.name());
             }
         }

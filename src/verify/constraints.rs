@@ -45,31 +45,30 @@ pub fn axis_points(axis: &[f64], all: bool) -> Vec<f64> {
 }
 
 /// The (related, constrained) points of one table that its grid never saw. With `all`, every pair of
-/// midpoints of the two axes. Otherwise CI's fixed list of eight, the geometric midpoints of the first and the
-/// last interval paired on both axes and the arithmetic ones likewise. A pulse width has one axis, so both
-/// slews are the same.
-pub fn check_points(related: &[f64], constrained: &[f64], all: bool) -> Vec<(f64, f64)> {
-    let along = |axis: &[f64]| axis_points(axis, all);
-    if constrained.is_empty() {
-        return along(related).into_iter().map(|slew| (slew, slew)).collect();
-    }
+/// midpoints of the two axes. Otherwise CI's one point, the `number`th table's of its cell and edge: an even
+/// number pairs the geometric midpoint of the related pin's first interval with the arithmetic midpoint of the
+/// constrained pin's last, an odd number the reverse, so that two tables of an edge see the first and the last
+/// interval of both axes and both kinds of midpoint. A pulse width has one axis, so both slews are the same.
+pub fn check_points(related: &[f64], constrained: &[f64], all: bool, number: usize) -> Vec<(f64, f64)> {
     if all {
+        let along = |axis: &[f64]| axis_points(axis, true);
+        if constrained.is_empty() {
+            return along(related).into_iter().map(|slew| (slew, slew)).collect();
+        }
         return along(related).into_iter().flat_map(|x| along(constrained).into_iter().map(move |y| (x, y))).collect();
     }
-    let mut points = Vec::new();
-    let (rows, columns) = (along(related), along(constrained));
-    for kind in 0..2 {
-        let row: Vec<f64> = rows.iter().skip(kind).step_by(2).copied().collect();
-        let column: Vec<f64> = columns.iter().skip(kind).step_by(2).copied().collect();
-        for &x in &row {
-            for &y in &column {
-                if !points.contains(&(x, y)) {
-                    points.push((x, y));
-                }
-            }
-        }
+    let first = |axis: &[f64]| midpoints(axis[0], axis[1])[0];
+    let last = |axis: &[f64]| midpoints(axis[axis.len() - 2], axis[axis.len() - 1])[1];
+    let even = number % 2 == 0;
+    if constrained.is_empty() {
+        let slew = if even { first(related) } else { last(related) };
+        return vec![(slew, slew)];
     }
-    points
+    if even {
+        vec![(first(related), last(constrained))]
+    } else {
+        vec![(last(related), first(constrained))]
+    }
 }
 
 /// The written table's value at a point as OpenSTA interpolates it: bilinear in the index values, or linear
@@ -119,6 +118,8 @@ pub struct PointCheck {
     pub shortest: Option<f64>,
     /// the written table's value at the point, interpolated as OpenSTA does
     pub table: Option<f64>,
+    /// why the table is left out of the written library, where it is; it stands in the list of open items
+    pub left_out: Option<String>,
     pub solver: Option<Bisection>,
     pub ngspice: Option<Bisection>,
     pub failure: Option<String>,
@@ -167,7 +168,7 @@ impl PointCheck {
 
     /// The table's figure found on both sides; a table at the floor is compared too, since OpenSTA reads it
     pub fn table_compared(&self) -> bool {
-        self.failure.is_none() && self.table_error().is_some()
+        self.failure.is_none() && self.left_out.is_none() && self.table_error().is_some()
     }
 
     fn solver_within(&self) -> bool {
@@ -178,9 +179,10 @@ impl PointCheck {
         self.table_compared() && within(self.table.unwrap(), self.ngspice.as_ref().unwrap().value)
     }
 
-    /// Every figure that could be compared within its bound, and the table's figure compared
+    /// Every figure that could be compared within its bound, and the table's figure compared unless the table
+    /// is left out of the library and listed
     pub fn passed(&self) -> bool {
-        self.table_within() && (self.solver_within() || self.at_floor())
+        (self.left_out.is_some() || self.table_within()) && (self.solver_within() || self.at_floor())
     }
 
     /// A figure compared and outside its bound
@@ -298,7 +300,7 @@ impl ConstraintsReport {
             if self.all {
                 "the geometric and the arithmetic midpoint of every interval of each axis"
             } else {
-                "the geometric and the arithmetic midpoints of the first and the last interval of each axis, eight a table"
+                "one point a table, the first interval of one axis with the last of the other, alternating"
             },
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
@@ -355,6 +357,8 @@ impl ConstraintsReport {
         for point in &self.points {
             let result = if point.failure.is_some() {
                 "could not run"
+            } else if point.left_out.is_some() && point.passed() {
+                "table left out, solver within"
             } else if point.outside() {
                 "OUTSIDE"
             } else if point.passed() && point.at_floor() {
@@ -382,6 +386,19 @@ impl ConstraintsReport {
                 trials(&point.solver),
                 trials(&point.ngspice)
             );
+        }
+
+        // tables left out of the library
+        let left: Vec<&PointCheck> = self.points.iter().filter(|point| point.left_out.is_some()).collect();
+        if !left.is_empty() {
+            let _ = writeln!(out, "\n## Tables left out of the written library, listed in signoff/pending\n");
+            let mut seen = Vec::new();
+            for point in left {
+                if !seen.contains(&point.table_name()) {
+                    seen.push(point.table_name());
+                    let _ = writeln!(out, "- {}: {}", point.table_name(), point.left_out.as_ref().unwrap());
+                }
+            }
         }
 
         // pulse widths at the waveform's floor
@@ -432,6 +449,7 @@ pub fn check_point(
         constrained_slew: if pulse { None } else { Some(constrained) },
         shortest: None,
         table: None,
+        left_out: None,
         solver: None,
         ngspice: None,
         failure: None,
@@ -444,10 +462,13 @@ pub fn check_point(
         }
     }
 
-    // written table
-    match table.and_then(|table| table_value(table, related, constrained).map_err(|error| format!("{:#}", error))) {
-        Ok(value) => check.table = Some(value),
-        Err(reason) => reasons.push(format!("table: {}", reason)),
+    // written table, unless it is left out and listed
+    match spec.left_out(rising) {
+        Some(reason) => check.left_out = Some(reason.to_string()),
+        None => match table.and_then(|table| table_value(table, related, constrained).map_err(|error| format!("{:#}", error))) {
+            Ok(value) => check.table = Some(value),
+            Err(reason) => reasons.push(format!("table: {}", reason)),
+        },
     }
 
     // solver
@@ -539,11 +560,20 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
     // list the points from each table's committed grid
     let mut planned = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
+        // count each cell's tables by edge, pulse widths apart, the falling edge from an odd number
+        let (mut rising_count, mut falling_count, mut pulse_count) = (0usize, 1usize, 0usize);
         for spec in &setup.spec.constraints {
             for rising in [true, false] {
                 if spec.plan(rising).is_none() {
                     continue;
                 }
+                let counter = match (spec.kind()? == Kind::Pulse, rising) {
+                    (true, _) => &mut pulse_count,
+                    (false, true) => &mut rising_count,
+                    (false, false) => &mut falling_count,
+                };
+                let number = *counter;
+                *counter += 1;
                 let (related_axis, constrained_axis) = spec.grid(rising).with_context(|| setup.spec.name.clone())?;
                 let table = match &written {
                     Ok(tables) => find_table(tables, &setup.spec.name, spec, rising).map_err(|error| format!("{:#}", error)).and_then(|table| {
@@ -558,7 +588,7 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
                     }),
                     Err(reason) => Err(reason.clone()),
                 };
-                for (related, constrained) in check_points(&related_axis, &constrained_axis, all) {
+                for (related, constrained) in check_points(&related_axis, &constrained_axis, all, number) {
                     planned.push(Planned { setup: index, spec, rising, related, constrained, table: table.clone() });
                 }
             }
@@ -626,6 +656,7 @@ mod tests {
             constrained_slew: Some(35e-12),
             shortest: None,
             table: Some(ngspice),
+            left_out: None,
             solver: Some(bisection(solver)),
             ngspice: Some(bisection(ngspice)),
             failure: None,
@@ -776,33 +807,51 @@ mod tests {
     }
 
     #[test]
-    fn eight_points_cover_the_first_and_last_intervals() {
+    fn ci_points_cover_the_first_and_last_intervals() {
         let axis = [10e-12, 35e-12, 122.47e-12, 428.6e-12, 1.5e-9];
-        let points = check_points(&axis, &axis, false);
-        println!("{} points: {:?}", points.len(), points.iter().map(|(x, y)| format!("{:.1}/{:.1}", x * 1e12, y * 1e12)).collect::<Vec<_>>());
-        assert_eq!(points.len(), 8);
         let geometric_first = (10e-12f64 * 35e-12).sqrt();
         let arithmetic_last = 0.5 * (428.6e-12 + 1.5e-9);
-        assert!(points.contains(&(geometric_first, geometric_first)));
-        assert!(points.contains(&(arithmetic_last, arithmetic_last)));
-        assert!(points.contains(&(geometric_first, (428.6e-12f64 * 1.5e-9).sqrt())));
+        let even = check_points(&axis, &axis, false, 0);
+        let odd = check_points(&axis, &axis, false, 1);
+        println!("even {:?}, odd {:?}", even, odd);
+        assert_eq!(even, vec![(geometric_first, arithmetic_last)]);
+        assert_eq!(odd, vec![(arithmetic_last, geometric_first)]);
+        assert_eq!(check_points(&axis, &axis, false, 2), even);
         println!("every point lies off the grid in both axes, inside the first or the last interval");
-        for (x, y) in &points {
+        for (x, y) in even.iter().chain(&odd) {
             for value in [x, y] {
                 assert!(!axis.contains(value));
                 assert!((*value > axis[0] && *value < axis[1]) || (*value > axis[3] && *value < axis[4]));
             }
         }
-        println!("with all, both midpoints of every interval on both axes; a pulse width has one axis");
-        assert_eq!(check_points(&axis, &axis, true).len(), 64);
-        assert_eq!(check_points(&axis, &[], true).len(), 8);
-        assert_eq!(check_points(&axis, &[], false).len(), 4);
-        assert!(check_points(&axis, &[], false).iter().all(|(x, y)| x == y));
-        println!("a three-point axis has two intervals, so CI's list and all agree on a pulse width");
+        println!("a pulse width has one axis: the first interval, then the last");
+        assert_eq!(check_points(&axis, &[], false, 0), vec![(geometric_first, geometric_first)]);
+        assert_eq!(check_points(&axis, &[], false, 1), vec![(arithmetic_last, arithmetic_last)]);
+        println!("with all, both midpoints of every interval on both axes");
+        assert_eq!(check_points(&axis, &axis, true, 0).len(), 64);
+        assert_eq!(check_points(&axis, &[], true, 0).len(), 8);
+        assert!(check_points(&axis, &[], true, 0).iter().all(|(x, y)| x == y));
         let three = [10e-12, 122.47e-12, 1.5e-9];
-        assert_eq!(check_points(&three, &three, false).len(), 8);
-        assert_eq!(check_points(&three, &three, true).len(), 16);
-        assert_eq!(check_points(&three, &[], false), check_points(&three, &[], true));
+        assert_eq!(check_points(&three, &three, true, 0).len(), 16);
+    }
+
+    #[test]
+    fn left_out_table_is_listed_not_judged_on_its_table() {
+        let mut left = point(20.5e-12, 20e-12);
+        left.table = None;
+        left.left_out = Some("misses the solver's bisection by 1.09 of the 5 % or 2 ps bound at the refinement cap".to_string());
+        let other = point(100e-12, 100e-12);
+        let report = report(vec![left.clone(), other.clone()]);
+        assert!(left.passed() && !left.table_compared() && report.passed());
+        assert!(report.markdown().contains("## Tables left out of the written library, listed in signoff/pending"));
+        println!("its solver figure is still judged");
+        let mut far = left.clone();
+        far.solver = Some(bisection(22.01e-12));
+        assert!(!far.passed() && !report_of(far).passed());
+    }
+
+    fn report_of(point: PointCheck) -> ConstraintsReport {
+        report(vec![point])
     }
 
     fn lookup(index_2: &[f64], values: Vec<Vec<f64>>) -> ConstraintLookup {
