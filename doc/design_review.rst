@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -189,4 +189,68 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - The times per transient, per constraint trial and per sample, and the release projection from a measured whole-cell run, are in ``doc/benchmark.md``.
      - ``doc/benchmark.md``.
-
+   * - C1
+     - The between-point check of the constraint tables had no place in CI's budget: 15 ngspice trials of 60 to 90 ms per midpoint over every interval of 46 tables would take CI on 2 cores to 49 to 73 minutes.
+     - high
+     - The plan's fix was a fixed list of 8 points a table in CI and every interval in the release run. Measured, a point costs about 8 CPU-seconds, not about 1 (finding D2), so CI checks one point a table and ``--all`` checks every interval.
+     - ``ci_points_cover_the_first_and_last_intervals`` in ``src/verify/constraints.rs``; CI's printed stage times.
+   * - C2
+     - Grid refinement need not end, and in CI it could move the grid: a table that jumps by J misses by J/2 at any width, and a 0.1 ps change of one bisection could add a point.
+     - high
+     - At most two added values per interval of the starting grid on each axis, then a table that still misses is left out and listed. Refinement runs in ``taildelay refine`` outside CI, and its axes are committed in the cell descriptions, which every run reads and checks (rising, finite, holding the starting grid).
+     - ``refinement_of_a_jump_stops_at_its_cap`` and ``refinement_just_inside_and_past_its_share`` in ``src/arcs/grid.rs``; ``ConstraintSpec::grid``.
+   * - C3
+     - An allowance of 10 % of a sample's own reference vanishes near zero. dlclkp_1 at a 1.5 ns CLK transition failed 14 runs at 7 points in 100 samples ("the reference trial fails: delay -7.42 ps is 1.000 times the reference -7.42 ps").
+     - high
+     - The limit is the trial's own reference plus 10 % of the magnitude of the nominal reference at that point, the same for every sample, in the solver and in every ngspice bisection. An allowance under 1 ps fails the point.
+     - ``pushout_at_a_negative_reference`` and ``allowance_just_past_the_floor`` in ``src/arcs/constraint.rs``; the 100-sample run of dlxtn_1 and dlclkp_1 in ``doc/benchmark.md``.
+   * - C4
+     - A correlation bound of 0.9 fails correct runs near its floor, while the plain sigma bound of 1 ps passes a solver that ignores mismatch on the slews.
+     - medium to high
+     - Wherever ngspice's sigma is at least 0.5 ps, the paired samples' correlation must be at least 0.9 at 100 samples and 0.8 below that. The report gives the correlation and the slope beside each sigma ratio.
+     - ``a_constant_solver_fails_the_paired_rule``, ``paired_bound_just_inside_and_past``, ``paired_floor_just_under_and_past`` and ``correlation_and_slope_against_a_hand_calculation`` in ``src/verify/sigma.rs``.
+   * - C5
+     - Different bracket starts find different edges where every trial agrees, and a start at the solver's answer confirms a far pocket edge.
+     - medium
+     - Both simulators bisect from one bracket fixed before either runs: a sample's bracket about the solver's nominal value of the state, a nominal point's from the characterisation's own start (``bisect_state``).
+     - ``two_starts_find_two_edges_one_bracket_finds_one`` and ``a_bracket_at_the_solver_answer_confirms_its_pocket`` in ``src/verify/constraints.rs``.
+   * - D1
+     - CI would copy three quarters of the refined constraint points from the committed library and hold them to themselves, so an added row one index off would never be seen, and a recomputed corner can carry a bilinear weight of only 0.29 at a check point.
+     - high
+     - CI characterises every point of a fixed sample of cells afresh (dlxtn_1, which it draws, and dlclkp_1, which carries the enable-latch fault), and in the other cells every delay and slew point and the constraint points at the first, middle and last starting slew. The rest of those cells' constraint points come from the committed release library on the same axes, and the README says so. A missing table or axis value fails the run.
+     - ``committed_value`` in ``src/characterise.rs``; CI's ``characterise tt`` stage; signoff's ``[[rebuilt]]``.
+   * - D2
+     - The CI budget was understated: the only 2-core measurement gives 9 s of wall time a point, so 108 points take at least 974 s, and CI would reach 43 to 50 minutes before the statistics and the timed paths.
+     - medium
+     - One point a table in CI, the first interval of one axis with the last of the other, alternating over a cell's tables of each edge. The release run checks every interval.
+     - CI's printed stage times in ``doc/benchmark.md``.
+   * - D3
+     - Refinement and the release check judged the same midpoints, so the check saw no unseen points. With a step inside an interval, the true worst error is 1.4 times the worst checked one.
+     - high
+     - Refinement judges the points a quarter and three quarters of the way through each interval on a log scale, and splits a failing cell at its geometric midpoint. The check uses the geometric and the arithmetic midpoints of the final grid.
+     - ``refinement_judges_quarter_points_not_midpoints`` in ``src/arcs/grid.rs``.
+   * - D4
+     - Refinement and leaving out are judged against the solver, while the gate is against ngspice, so a kept table at 0.69 of the bound fails the gate with a solver error of 1.55 %.
+     - medium
+     - Refinement keeps splitting down to 0.4 of the bound, which leaves 0.6 for the solver. A table that the release run's ``--all`` check finds outside its bound is left out and listed like one that misses at the cap. Not done in full: the ``--all`` run of this landing covers dlclkp_1 only.
+     - ``taildelay verify constraints --all`` (``doc/benchmark.md``).
+   * - D5
+     - A pulse width at the driver waveform's floor was said to have no defined result.
+     - medium
+     - No change. A trial narrower than the shortest pulse fails by construction, so the bracket's lower end fails and the bisection ends on the floor. Such a point's solver figure is not compared, its table figure is.
+     - ``pulse_at_the_floor_compares_only_the_table`` in ``src/verify/constraints.rs``.
+   * - D6
+     - A left-out table would either break CI's lookup or go stale.
+     - medium
+     - The table keeps its axes in the cell description with ``left_out`` and its miss. CI characterises it and checks its solver figure against ngspice at its point, and ``taildelay liberty`` fails unless ``signoff/pending`` lists it.
+     - ``left_out_table_is_listed_not_judged_on_its_table`` in ``src/verify/constraints.rs``.
+   * - D7
+     - The release run's cost left out the ``--all`` check (16.6 to 33 CPU-hours at 8 CPU-seconds a point) and the side states of the scan flops.
+     - low
+     - Counted in ``doc/benchmark.md``.
+     - ``doc/benchmark.md``.
+   * - D8
+     - The changed plan did not say where CI gets its constraint sigma tables on the refined grids.
+     - low
+     - CI's sample points of a constraint table are the first, middle and last starting slew of each axis, which refinement never moves (``select_constraint``). The sigma tables come with the statistics.
+     - Pending (``own:liberty:ocv_sigma``).

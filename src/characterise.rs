@@ -371,7 +371,7 @@ pub fn refine_cell(setup: &Setup, progress: bool) -> Result<Vec<TableRefinement>
 
 /// The description line that commits one refined grid, in picoseconds
 pub fn grid_line(table: &TableRefinement) -> String {
-    let list = |axis: &[f64]| axis.iter().map(|value| format!("{}", (value * 1e12 * 1e4).round() / 1e4)).collect::<Vec<_>>().join(", ");
+    let list = |axis: &[f64]| axis.iter().map(|value| format!("{}", (value * 1e12 * 1e6).round() / 1e6)).collect::<Vec<_>>().join(", ");
     let key = if table.rising { "rise_grid" } else { "fall_grid" };
     let left_out = if table.grid.missing {
         format!(

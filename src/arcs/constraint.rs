@@ -155,7 +155,16 @@ impl ConstraintSpec {
         let Some(grid) = (if rising { self.rise_grid.as_ref() } else { self.fall_grid.as_ref() }) else {
             return Ok((start.clone(), if pulse { vec![] } else { start }));
         };
-        let seconds = |values: &[f64]| values.iter().map(|value| value * 1e-12).collect::<Vec<f64>>();
+        // take a written starting value as the exact one, since the description holds picoseconds to a few decimals
+        let seconds = |values: &[f64]| {
+            values
+                .iter()
+                .map(|value| {
+                    let value = value * 1e-12;
+                    start.iter().copied().find(|exact| (exact - value).abs() <= 1e-5 * exact).unwrap_or(value)
+                })
+                .collect::<Vec<f64>>()
+        };
         let (related, constrained) = (seconds(&grid.related_ps), seconds(&grid.constrained_ps));
         for (name, axis, wanted) in [("related", &related, true), ("constrained", &constrained, !pulse)] {
             if !wanted {
@@ -168,7 +177,7 @@ impl ConstraintSpec {
                 bail!("{}: the {} axis of its {} grid does not rise", self.name(), name, if rising { "rise" } else { "fall" });
             }
             for value in &start {
-                if !axis.iter().any(|kept| (kept - value).abs() <= 1e-6 * value) {
+                if !axis.contains(value) {
                     bail!("{}: the {} axis of its {} grid lacks the starting point {:.4} ps", self.name(), name, if rising { "rise" } else { "fall" }, value * 1e12);
                 }
             }
@@ -1050,6 +1059,29 @@ mod tests {
         assert!(!past.pass);
         println!("a rule of 1.1 times the sample's own reference would fail its reference trial");
         assert!(reference > 1.1 * reference);
+    }
+
+    #[test]
+    fn committed_grid_holds_the_starting_grid() {
+        let spec = |grid: &str| -> ConstraintSpec {
+            toml::from_str(&format!(
+                "pin = \"D\"\nrelated = \"CLK\"\ntiming_type = \"setup_rising\"\nrise = {{ start = {{ D = 0, CLK = 0 }}, preset = [], rule = \"switch\", from = 2, output = \"Q\" }}\n{}",
+                grid
+            ))
+            .unwrap()
+        };
+        let start = starting_axis();
+        println!("no committed grid: the starting grid on both axes");
+        assert_eq!(spec("").grid(true).unwrap(), (start.clone(), start.clone()));
+        println!("starting values written to four decimals are taken as the exact ones");
+        let (related, constrained) = spec("rise_grid = { related_ps = [10, 20, 34.9964, 122.4745, 428.6161, 1500], constrained_ps = [10, 34.9964, 122.4745, 428.6161, 1500] }").grid(true).unwrap();
+        assert_eq!(constrained, start);
+        assert!(related.len() == 6 && start.iter().all(|value| related.contains(value)) && (related[1] - 20e-12).abs() < 1e-24);
+        println!("a missing starting value, a falling axis and a pulse width's second axis are refused");
+        assert!(spec("rise_grid = { related_ps = [10, 122.4745, 428.6161, 1500], constrained_ps = [10, 34.9964, 122.4745, 428.6161, 1500] }").grid(true).is_err());
+        assert!(spec("rise_grid = { related_ps = [10, 34.9964, 30, 122.4745, 428.6161, 1500], constrained_ps = [10, 34.9964, 122.4745, 428.6161, 1500] }").grid(true).is_err());
+        let pulse: ConstraintSpec = toml::from_str("pin = \"CLK\"\nrelated = \"CLK\"\ntiming_type = \"min_pulse_width\"\nfall = { start = { CLK = 0 }, preset = [\"CLK\"], rule = \"switch\", from = 2, output = \"Q\" }\nfall_grid = { related_ps = [10, 34.9964, 122.4745, 428.6161, 1500], constrained_ps = [10, 1500] }\n").unwrap();
+        assert!(pulse.grid(false).is_err());
     }
 
     #[test]

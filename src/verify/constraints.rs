@@ -641,6 +641,7 @@ fn summary(check: &PointCheck) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::arcs::constraint::{bisect, bisect_outward, bisect_with, Bracket};
 
     fn bisection(value: f64) -> Bisection {
         Bisection { value, failing: value - 0.05e-12, trials: 12, widenings: 0 }
@@ -848,6 +849,43 @@ mod tests {
         let mut far = left.clone();
         far.solver = Some(bisection(22.01e-12));
         assert!(!far.passed() && !report_of(far).passed());
+    }
+
+    /// Pass where the offset lies at or above `edge` or inside the pocket, in picoseconds
+    fn pocket(edge: f64, low: f64, high: f64) -> impl Fn(f64) -> Result<bool> {
+        move |offset: f64| Ok(offset * 1e12 >= edge || (offset * 1e12 >= low && offset * 1e12 <= high))
+    }
+
+    #[test]
+    fn two_starts_find_two_edges_one_bracket_finds_one() {
+        // both simulators agree on every trial: an edge at 110 ps and a passing pocket from 99 to 103 ps
+        let passes = pocket(110.0, 99.0, 103.0);
+        let bracket = Bracket::sample(35e-12, 35e-12);
+        let from_low = bisect_outward(100.5e-12, &bracket, &passes).unwrap().value;
+        let from_high = bisect_outward(106.5e-12, &bracket, &passes).unwrap().value;
+        println!("bracket about 100.5 ps ends at {:.2} ps, about 106.5 ps at {:.2} ps", from_low * 1e12, from_high * 1e12);
+        assert!(!within(from_low, from_high), "starts of their own set the simulators apart");
+        println!("one bracket for both, fixed before either runs, finds one edge");
+        let shared = 106.5e-12;
+        let solver = bisect_outward(shared, &bracket, &passes).unwrap().value;
+        let ngspice = bisect_outward(shared, &bracket, &passes).unwrap().value;
+        assert_eq!(solver, ngspice);
+    }
+
+    #[test]
+    fn a_bracket_at_the_solver_answer_confirms_its_pocket() {
+        // the solver passes from 3 ps up and in a pocket from -40 to 1 ps; ngspice's pocket ends at -10 ps
+        let solver_passes = pocket(3.0, -40.0, 1.0);
+        let ngspice_passes = pocket(3.03, -40.0, -10.0);
+        let solver = bisect(0.0, &solver_passes).unwrap().value;
+        println!("the solver by the characterisation's rule: {:.2} ps", solver * 1e12);
+        assert!((solver + 40e-12).abs() < 0.1e-12);
+        println!("ngspice started at the solver's answer, 2 ps either side, confirms it");
+        let near = bisect_with(solver, &Bracket::from_half(2e-12), &ngspice_passes).unwrap().value;
+        assert!(within(solver, near));
+        println!("ngspice from the same start as the solver finds {:.2} ps", bisect(0.0, &ngspice_passes).unwrap().value * 1e12);
+        let shared = bisect(0.0, &ngspice_passes).unwrap().value;
+        assert!((shared - 3.03e-12).abs() < 0.1e-12 && !within(solver, shared), "one bracket exposes the disagreement");
     }
 
     fn report_of(point: PointCheck) -> ConstraintsReport {

@@ -10,7 +10,9 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
 
     cargo run --release --locked -- run
 
-It tabulates the devices of the default cells (263 s on one core the first time in the `taildelay tables` run of 2026-12-19, then from `build/cache/`), characterises them and writes `build/lib/tt/taildelay_tt.lib`.
+It tabulates the devices of the default cells (337 s for the main tables and 527 s with the shift responses, on one core, in the `taildelay tables` run of 2026-12-20, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`. That library is the release library, committed as `liberty/taildelay_tt.lib`.
+
+CI cannot afford every constraint point of the refined grids (about 0.5 CPU-seconds a point). It runs `taildelay run --committed liberty/taildelay_tt.lib --fresh dlxtn_1,dlclkp_1`, which characterises every delay and slew point of every cell and every constraint point of dlxtn_1 and dlclkp_1 afresh, and in the other cells the constraint points whose slews are the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns). The other constraint points of those three cells are taken from the committed release library, on the same axes. signoff's `[[rebuilt]]` then holds what was recomputed to the committed library within 1 % or 0.5 ps, and `verify constraints` holds the written tables, copied points included, to fresh ngspice bisections between points.
 
 The library is timing only. It carries no power groups and no leakage until power is characterised, and the `default_cell_leakage_power : 0` that it repeats from the kit header makes OpenSTA's `report_power` print zero internal and leakage power for these cells without a warning, so you must not read power from it. Its title comment says the same.
 
@@ -33,7 +35,8 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8, alone and together) against ngspice |
-| `taildelay verify constraints` | setup, hold and pulse width against ngspice bisection with the same rules, at transitions the tables never saw (one point a table, spread over the intervals of each axis; `--all` for every point) |
+| `taildelay verify constraints` | the written constraint tables, as OpenSTA interpolates them, and the solver's own bisection against ngspice bisection with the same rules, at transitions the tables never saw (one point a table in CI; `--all` for both midpoints of every interval) |
+| `taildelay refine` | grows each constraint table's grid from its starting grid where its bilinear value misses the solver's bisection between points; `--write` commits the axes to `cells/` |
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N` |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
@@ -64,7 +67,9 @@ Within a transient, a transistor whose terminals have all moved less than 2 mV s
 
 ## Constraints
 
-Setup, hold and pulse width are found by bisection on the offset between the threshold crossings of two input edges, with the output judged by one of two rules. The pushout rule requires the output to reach its new level with a delay at most 1.1 times that of a reference trial whose offset lies 2 ns beyond the edges on the passing side, and to stay within 10 % of the swing of that level afterwards. The glitch rule requires an output that should stand to move by no more than 10 % of the swing.
+Setup, hold and pulse width are found by bisection on the offset between the threshold crossings of two input edges, with the output judged by one of two rules. The pushout rule requires the output to reach its new level with a delay at most that of a reference trial, whose offset lies 2 ns beyond the edges on the passing side, plus an allowance, and to stay within 10 % of the swing of that level afterwards. The glitch rule requires an output that should stand to move by no more than 10 % of the swing.
+
+The allowance is 10 % of the magnitude of the nominal reference delay at that table point, and every mismatch sample of the point gets the same allowance on top of its own reference. The delay between 50 % crossings can be small or negative at slow clock edges: at a 1.5 ns CLK transition and 0.5 fF, dlclkp_1's CLK to GCLK rise is 152 ps nominal with a sigma of 71 ps over 100 samples, and two samples cross below zero. A limit of 1.1 times a sample's own reference fails the reference trial of such a sample, and an allowance taken from a reference near zero would leave the bisection to stop on the simulators' step noise (about 0.3 ps in ngspice). That spread is the spread of the input stage's switching point along a slow ramp, not of the capture margin, so the allowance belongs to the point. A point whose allowance is under 1 ps, ten times the bisection's resolution, fails instead of bisecting on noise. The rule is the same in the solver and in every ngspice bisection, each with its own nominal reference.
 
 | constraint | edge of the constrained pin | rule |
 |---|---|---|
@@ -77,19 +82,21 @@ Setup, hold and pulse width are found by bisection on the offset between the thr
 | | fall (enabled gate) | pushout of CLK to GCLK, and GCLK stays high |
 | dlclkp_1 CLK low pulse | fall | pushout of the following CLK rise to GCLK |
 
-A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15). Constraint tables hold three related-pin by three constrained-pin transitions, geometric from 10 ps to 1.5 ns, at a 0.5 fF load. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
+A bracket starts 50 ps either side of its start value and doubles up to five times until its upper end passes and its lower end fails. It is then halved to under 0.1 ps, and the passing end is the value. A bracket that never passes and fails is a failed run, and so is one still wider than 0.1 ps after 40 halvings (the widest bracket, 3.2 ns, needs 15).
 
-A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point more than 1.1 times the reference delay after the event that the delay counts from, with the delay taken as the rule takes it, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
+Constraint tables are related-pin transition by constrained-pin transition, at a 0.5 fF load. Each starts from five transitions on each axis, geometric from 10 ps to 1.5 ns (10, 35.0, 122.5, 428.6 and 1500 ps). A constraint is not a smooth function of the two slews, so `taildelay refine` adds the geometric midpoint of an interval wherever the table's bilinear value, a quarter or three quarters of the way through the interval on a log scale, misses the solver's own bisection there by more than 0.4 of the 5 % or 2 ps bound. Each interval of the starting grid takes at most two added values on each axis, so a table that jumps where pass and fail are not monotone cannot split one interval forever. The quarter points are never the midpoints that `verify constraints` checks. Refinement runs outside CI, and `--write` commits each grown table's axes to its cell description as `rise_grid` or `fall_grid`. A table still missing its bound at the cap carries `left_out` there with its miss; it is characterised but left out of the written library, and `taildelay liberty` fails unless `signoff/pending` lists it as `own:liberty:CELL/PIN/TIMING_TYPE/RELATED/EDGE`. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
+
+A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point more than the reference delay plus the allowance after the event that the delay counts from, with the delay taken as the rule takes it, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
 
 ## Mismatch
 
 The kit's mismatch section `tt_mm` draws, per device instance, `delvto` of nfet_01v8 and pfet_01v8_hvt and `vth0`, `voff` and `toxe` of special_nfet_01v8's own model card. ngspice draws when it parses a deck, and the draws depend on every instance in it, so `taildelay draws --samples N` writes one deck per cell and sample. Each deck loads `tt_mm` with `.options seed=N`, where N is 1000 times the cell's place in the committed cell list plus the sample, instantiates the cell once, and prints every drawn parameter with 12 digits. A deck per cell at `tt` gives the nominal values. The shifts (drawn less nominal, and drawn over nominal less one for `toxe`) go to `build/mc/draws.csv` with the header `cell,sample,device,parameter,shift`, and `build/reports/draws_tt.md` sets their spread beside the kit's sigmas. In the 100 samples of dlxtn_1 and dlclkp_1 drawn on 2026-12-20 the spread lay within 0.95 to 1.04 of the kit's sigma for every model, size and parameter, and a deck took 9 to 21 s with eight running at once.
 
-`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. The special_nfet_01v8 instances of every sample are swept first (see the shift model below), and each sample's shifts are then prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, in a bracket of its own about the nominal value of that state at that point. Its first half-width is 3 % of the sum of the two slews, and at least 2 ps, since the spread of a sample about nominal grows with the slews (0.3 to 4 ps at 10 ps, 3 to 11 ps at 122 ps and 30 to 92 ps where a slew is 1.5 ns, in two samples of dlxtn_1). Where both ends pass, the lower end becomes the passing end and a new lower end is tried twice as far below the nominal value, and the same upward where both fail, up to ten times. An upper end that fails with a lower end that passes fails the run. The halving is the same as above. `--points ci` takes the first, middle and last index of each axis of every table, the lower middle for an even count, and `--points all`, the default, takes every point. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row of the draws file stops the command before any run.
+`taildelay characterise --samples N` runs the first N samples of each selected cell from `build/mc/draws.csv`, or from the file that `--draws` names, at the delay and constraint table points. The nominal results come from `build/results/tt/` when they follow the cell description and a fresh run of one delay point agrees with them within 0.01 ps. Otherwise the nominal characterisation runs first. The special_nfet_01v8 instances of every sample are swept first (see the shift model below), and each sample's shifts are then prepared once per cell and carried by every run of that sample. A delay run gives the delay and the slew of its point. A constraint run bisects every side state of its point with the rules above, in a bracket of its own about the nominal value of that state at that point. Its first half-width is 3 % of the sum of the two slews, and at least 2 ps, since the spread of a sample about nominal grows with the slews (0.3 to 4 ps at 10 ps, 3 to 11 ps at 122 ps and 30 to 92 ps where a slew is 1.5 ns, in two samples of dlxtn_1). Where both ends pass, the lower end becomes the passing end and a new lower end is tried twice as far below the nominal value, and the same upward where both fail, up to ten times. An upper end that fails with a lower end that passes fails the run. The halving is the same as above. `--points ci` takes the first, middle and last index of each axis of every delay table, the lower middle for an even count, and the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns) of each axis of every constraint table, which refinement never moves. `--points all`, the default, takes every point. A garbled line, an unknown parameter, a repeated row, a missing sample or a missing row of the draws file stops the command before any run.
 
 The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
 
-`taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each sample's draw deck is loaded once more in an ngspice session. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share). The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules in a ±2 ps bracket about the solver's value of the sample. A deck at `tt` gives the nominal run of both. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
+`taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each sample's draw deck is loaded once more in an ngspice session. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share). The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules. Both simulators bisect a sample's side state from one bracket, fixed before either runs: the sample bracket above, about the solver's nominal value of that state at that point. A bracket about either simulator's own answer would confirm whichever edge of a passing pocket lies near that answer. ngspice takes its pushout allowance from its own nominal reference. A deck at `tt` gives the nominal run of both, each from the characterisation's own start. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, so wherever ngspice's sigma is at least 0.5 ps the correlation of the paired samples must also be at least 0.9 at 100 samples or more, and 0.8 below that (CI runs 30). A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and the correlation and slope of the paired samples, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
 
 CI draws dlxtn_1 only, for a sample count sized in `doc/benchmark.md`, runs the solver's samples at the CI points, and runs `verify sigma` on the same samples. dlclkp_1's reference runs outside CI.
 
@@ -103,7 +110,7 @@ ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THR
 
 ## Checks against ngspice
 
-`taildelay verify constraints` bisects each constraint point in ngspice with the solver's own rules and holds the solver to it within 5 % or 2 ps. It works at the geometric midpoints of the constraint grid (35.0 ps and 428.6 ps), which the tables never saw. In CI it checks one point a table. Each edge of the constrained pin steps its own tables through the interval pairs, so that across a cell both edges see both intervals of both axes, and a cell gets the same points whichever cells run with it. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so it is reported as not compared, with its count, and its table moves on to its next interval. A table left with no compared point fails the check. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
+`taildelay verify constraints` reads the written library (`build/lib/tt/taildelay_tt.lib`) and checks each constraint table at transitions that its grid never saw. At each point ngspice bisects with the solver's own rules, from the characterisation's own start and bracket, and two figures are held to it within 5 % or 2 ps: the table's value as OpenSTA interpolates it (bilinear in the index values, linear along a pulse width's one axis), and the solver's own bisection from the same start. With `--all` the points are the geometric and the arithmetic midpoint of every interval of each axis, paired over both axes. In CI each table gets one point: the geometric midpoint of the first interval of one axis with the arithmetic midpoint of the last interval of the other, the two pairings alternating between the tables of a cell's edge, so that across a cell both axes see their first and last intervals. A point costs about 8 CPU-seconds, mostly ngspice trials that simulate the presets and the settle each time. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so its solver figure is not compared, while its table figure is. A table left with no compared solver figure fails the check, and so does a table missing from the written library or written on other axes than its description. A table left out of the library and listed has its solver figure checked only. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
 
 `taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, and junction capacitances to 2 % or 0.05 fF. It also holds the shift model on the change it makes. At nine points per device (subthreshold, near threshold and strong inversion, each in saturation and in the linear region, the last intervals of V_DS and of V_BS, and a forward-biased bulk) and at -4.5, -3, -1, +1, +3 and +4.5 sigma of each drawn parameter, the change of I_D from nominal must lie within 5 % of ngspice's change or 10 nA. special_nfet_01v8 gets five joint rows as well, with all three parameters moved at once. ngspice moves the parameter as the kit draws it (`delvto` on the instance, `vth0`, `voff` and `toxe` on special_nfet_01v8's own model card). A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
 
