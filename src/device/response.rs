@@ -465,17 +465,25 @@ pub fn build(
             if progress {
                 eprintln!("tables: sweeping the {} response of {} devices at {} shifts in ngspice", response.name(), missing.len(), STEPS.len());
             }
-            let folder = runs.join(format!("response-{}", response.name()));
-            if folder.exists() {
-                std::fs::remove_dir_all(&folder)?;
-            }
             let started = std::time::Instant::now();
-            runner::run(&response_deck(&missing, response)?, &folder, "response")?;
-            let built = assemble(&missing, tables, response, &folder)?;
-            for table in built {
-                cache::write_atomic(&paths[&table.key], &cache::frame(MAGIC, &encode(&table)))?;
-            }
-            std::fs::remove_dir_all(&folder).ok();
+            let sets = super::table::sweep_sets(&missing, rayon::current_num_threads());
+            let results: Vec<Result<()>> = sets
+                .par_iter()
+                .enumerate()
+                .map(|(number, set)| -> Result<()> {
+                    let folder = runs.join(format!("response-{}-{}", response.name(), number));
+                    if folder.exists() {
+                        std::fs::remove_dir_all(&folder)?;
+                    }
+                    runner::run(&response_deck(set, response)?, &folder, "response")?;
+                    for table in assemble(set, tables, response, &folder)? {
+                        cache::write_atomic(&paths[&table.key], &cache::frame(MAGIC, &encode(&table)))?;
+                    }
+                    std::fs::remove_dir_all(&folder).ok();
+                    Ok(())
+                })
+                .collect();
+            results.into_iter().collect::<Result<Vec<()>>>()?;
             if progress {
                 eprintln!("tables: {} response swept in {:.1} s", response.name(), started.elapsed().as_secs_f64());
             }

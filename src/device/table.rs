@@ -7,6 +7,7 @@ use crate::mismatch::Response;
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{cache, deck, raw, runner};
 use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::Arc;
@@ -404,19 +405,30 @@ pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool
                 grid.gate.count * grid.drain.count * grid.bulk.count
             );
         }
-        let folder = runs.join("tables");
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder)?;
-        }
+        // one deck a worker, each a sweep set with its own model load; a device's currents and charges do not
+        // depend on the devices swept beside it
         let started = std::time::Instant::now();
-        runner::run(&sweep_deck(&missing, &grid)?, &folder, "sweep")?;
+        let sets = sweep_sets(&missing, rayon::current_num_threads());
+        let results: Vec<Result<()>> = sets
+            .par_iter()
+            .enumerate()
+            .map(|(number, set)| -> Result<()> {
+                let folder = runs.join(format!("tables-{}", number));
+                if folder.exists() {
+                    std::fs::remove_dir_all(&folder)?;
+                }
+                runner::run(&sweep_deck(set, &grid)?, &folder, "sweep")?;
+                let swept = assemble(set, &grid, &folder)?;
+                for (key, table) in &swept {
+                    let one = BTreeMap::from([(key.clone(), table.clone())]);
+                    cache::write_atomic(&paths[key], &cache::frame(MAGIC, &encode(&one)))?;
+                }
+                std::fs::remove_dir_all(&folder).ok();
+                Ok(())
+            })
+            .collect();
+        results.into_iter().collect::<Result<Vec<()>>>()?;
         sweep_seconds = started.elapsed().as_secs_f64();
-        let swept = assemble(&missing, &grid, &folder)?;
-        for (key, table) in &swept {
-            let one = BTreeMap::from([(key.clone(), table.clone())]);
-            cache::write_atomic(&paths[key], &cache::frame(MAGIC, &encode(&one)))?;
-        }
-        std::fs::remove_dir_all(&folder).ok();
         if progress {
             eprintln!("tables: swept in {:.1} s, cached under {}", sweep_seconds, cache::folder().display());
         }
@@ -436,6 +448,17 @@ pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool
         tables.extend(found);
     }
     Ok((TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds }, paths))
+}
+
+/// Devices dealt in turn into at most `count` sweep sets, none empty
+pub fn sweep_sets(keys: &[DeviceKey], count: usize) -> Vec<Vec<DeviceKey>> {
+    let count = count.clamp(1, keys.len().max(1));
+    let mut sets = vec![Vec::new(); count];
+    for (index, key) in keys.iter().enumerate() {
+        sets[index % count].push(key.clone());
+    }
+    sets.retain(|set| !set.is_empty());
+    sets
 }
 
 fn assemble(keys: &[DeviceKey], grid: &Grid, folder: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTable>>> {
@@ -617,6 +640,21 @@ fn decode(bytes: &[u8], path: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTab
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn sweep_sets_deal_every_device_once() {
+        let keys: Vec<DeviceKey> = (0..5).map(|k| DeviceKey { model: "nfet_01v8".to_string(), w_nm: 420 + 10 * k, l_nm: 150 }).collect();
+        for count in [1, 2, 3, 5, 8] {
+            let sets = sweep_sets(&keys, count);
+            println!("{} workers: sets of {:?}", count, sets.iter().map(Vec::len).collect::<Vec<_>>());
+            assert_eq!(sets.len(), count.min(keys.len()));
+            assert!(sets.iter().all(|set| !set.is_empty()));
+            let mut dealt: Vec<&DeviceKey> = sets.iter().flatten().collect();
+            dealt.sort_by_key(|key| key.w_nm);
+            assert_eq!(dealt, keys.iter().collect::<Vec<_>>());
+        }
+        assert!(sweep_sets(&[], 2).is_empty());
+    }
 
     fn small_table(polarity_model: &str) -> DeviceTable {
         // a made-up square-law device on the real axes, enough to test the chain rule
