@@ -415,7 +415,7 @@ fn main() -> Result<()> {
         Action::Refine { cells, write } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
-            let mut text = String::from("# Constraint grid refinement\n\nEach table starts from three transitions on each axis, 10 ps to 1.5 ns, and gains the midpoint of an interval wherever its bilinear value there misses the solver's own bisection by more than 0.4 of the 5 % or 2 ps bound, at most two values in each starting interval of each axis. A table still missing the bound at that cap is marked.\n\n| cell | table | edge | related (ps) | constrained (ps) | worst between points / bound | at (ps) | bisections | time (s) |\n|---|---|---|---|---|---|---|---|---|\n");
+            let mut text = String::from("# Constraint grid refinement\n\nEach table starts from five transitions on each axis, geometric from 10 ps to 1.5 ns, and gains the geometric midpoint of an interval wherever its bilinear value a quarter or three quarters of the way through the interval, on a log scale, misses the solver's own bisection by more than 0.4 of the 5 % or 2 ps bound, at most two values in each starting interval of each axis. A table still missing the bound at that cap is marked, and is left out of the written library.\n\n| cell | table | edge | related (ps) | constrained (ps) | worst between points / bound | at (ps) | bisections | time (s) |\n|---|---|---|---|---|---|---|---|---|\n");
             let mut missing = Vec::new();
             for (spec, cell) in context.specs.iter().zip(&context.cells) {
                 let setup = Setup::new(spec, cell, &set, &context.header);
