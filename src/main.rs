@@ -105,9 +105,12 @@ enum Verify {
     Constraints {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// both midpoints of every interval of each axis, not the eight of the first and last intervals
+        /// both midpoints of every interval of each axis, not CI's one point a table
         #[arg(long)]
         all: bool,
+        /// only the tables named PIN/TIMING_TYPE/RELATED/EDGE, for example GATE/setup_rising/CLK/rise
+        #[arg(long, value_delimiter = ',')]
+        tables: Vec<String>,
     },
     /// The solver against the kit's own Monte Carlo, sample by sample on the same draws, at the reference
     /// points of dlxtn_1 and dlclkp_1
@@ -465,7 +468,7 @@ fn main() -> Result<()> {
                 let set = tables(&command.build, &context)?;
                 verify_tables(&command.build, &set)?;
             }
-            Verify::Constraints { cells, all } => {
+            Verify::Constraints { cells, all, tables: only } => {
                 let context = prepare(cells)?;
                 let set = tables(&command.build, &context)?;
                 let setups: Vec<Setup> = context
@@ -475,7 +478,7 @@ fn main() -> Result<()> {
                     .map(|(spec, cell)| Setup::new(spec, cell, &set, &context.header))
                     .collect();
                 let library = command.build.join("lib/tt/taildelay_tt.lib");
-                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, true)?;
+                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, only, true)?;
                 let folder = command.build.join("reports");
                 std::fs::create_dir_all(&folder)?;
                 std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;

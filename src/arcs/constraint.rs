@@ -1525,7 +1525,7 @@ mod design_review {
             let trace = setup.trial(&stimulus, "GCLK", 2e-15, &Variation::nominal()).unwrap();
             let verdict = judge.verdict(&stimulus, &trace);
             let kept = (trace.volts.last().unwrap() - setup.supply).abs() < 0.1 * setup.supply;
-            if !verdict.pass && kept && verdict.reason.contains("times the reference") {
+            if !verdict.pass && kept && verdict.reason.contains("past the allowance") {
                 found = Some((offset, verdict));
                 break;
             }

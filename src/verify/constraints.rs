@@ -550,7 +550,7 @@ struct Planned<'s> {
 /// Every constraint table of every cell, at the points off its grid: CI's fixed list, or every midpoint with
 /// `all`. The tables are read from the written library at `library`; a table that cannot be read fails its
 /// points, and the bisections still run.
-pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, progress: bool) -> Result<ConstraintsReport> {
+pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, only: &[String], progress: bool) -> Result<ConstraintsReport> {
     let started = Instant::now();
     if setups.is_empty() {
         bail!("no cells to check");
@@ -574,6 +574,10 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
                 };
                 let number = *counter;
                 *counter += 1;
+                let name = format!("{}/{}", spec.name(), if rising { "rise" } else { "fall" });
+                if !only.is_empty() && !only.contains(&name) {
+                    continue;
+                }
                 let (related_axis, constrained_axis) = spec.grid(rising).with_context(|| setup.spec.name.clone())?;
                 let table = match &written {
                     Ok(tables) => find_table(tables, &setup.spec.name, spec, rising).map_err(|error| format!("{:#}", error)).and_then(|table| {
@@ -595,7 +599,7 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
         }
     }
     if planned.is_empty() {
-        bail!("the cells have no constraints to check");
+        bail!("the cells have no constraints to check{}", if only.is_empty() { String::new() } else { format!(" named {}", only.join(", ")) });
     }
 
     // one ngspice session a worker, each held to one thread by its folder's .spiceinit
