@@ -128,12 +128,12 @@ The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, 
 
 ## Planted faults
 
-Each fault of the specification that is built is a patch under `tests/faults/`, which signoff applies to a copy of the project as a `[[fault]]` entry of `signoff/taildelay.toml`. The figures below are from the signoff run of 2026-12-20 that ended at 02:55 UTC on this machine.
+Each fault of the specification that is built is a patch under `tests/faults/`, which signoff applies to a copy of the project as a `[[fault]]` entry of `signoff/taildelay.toml`. The figures below are from the signoff run of 2026-12-20 that ended at 20:38 UTC on this machine (`--only faults`, on the refined library).
 
 | fault | patch | caught by |
 |---|---|---|
-| X10 of dlclkp_1's enable latch at twice its length, in the solver's netlist only | `enable_latch_length.patch` | `taildelay verify constraints --cells dlclkp_1`, on its line `values outside their bounds at 4 of 5 compared points`; the worst is GATE hold rising at 428.6 ps and 35.0 ps, -57.42 ps in the solver against -42.61 ps in ngspice (14.81 ps against a 2.13 ps bound) |
-| sdfrtp_2's SCE setup tables written under `hold_rising` | `scan_enable_setup_as_hold.patch` | signoff's arcs: the stated SCE hold of 167.6 ps is too much, since the cell works at 117.3 ps |
+| X10 of dlclkp_1's enable latch at twice its length, in the solver's netlist only | `enable_latch_length.patch` | `taildelay verify constraints --cells dlclkp_1`, on its line `values outside their bounds at 4 of 5 compared points`; the worst is GATE setup rising, falling edge, at 1150.9 ps and 11.7 ps, where the solver misses ngspice by 19.53 ps against a 2.64 ps bound |
+| sdfrtp_2's SCE setup tables written under `hold_rising` | `scan_enable_setup_as_hold.patch` | signoff's arcs: the stated SCE hold (falling edge) of 311.8 ps at 65.47 ps and 428.6 ps is too much, since the cell works at 218.3 ps |
 
 ## Documents
 

@@ -64,6 +64,75 @@ Each change below was measured on its own where the table gives a figure. The ma
 
 A constraint trial of sdfrtp_2 (the nominal characterisation of the cell on one core, 2,559 trials, 14:43 to 14:46 UTC, both builds side by side on two cores) took 41.4 ms with the build of commit ce3332d and 21.6 ms with the build of commit 1438691.
 
+## Constraint grids
+
+Constraint tables start from five transitions on each axis, geometric from 10 ps to 1.5 ns, and `taildelay refine` grows them where the bilinear value misses the solver's own bisection, a quarter or three quarters of the way through an interval, by more than 0.4 of the 5 % or 2 ps bound, with at most two added values in each starting interval of each axis. From the old three by three grids, refinement at that cap left 9 of the first 14 tables outside the bound, by up to 1.77 of it, since the intervals from 10 ps to 122 ps and from 122 ps to 1.5 ns are too wide for two added values each.
+
+The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs on the machine) ran 22,543 solver bisections in 2,157 s of table time. The 54 tables now hold 4,039 points against 438 on the three by three grids. Six tables still miss at the cap and are left out of the written library (`signoff/pending`). The worst figure is the largest miss over the judged quarter points, as a share of the bound, at the related and constrained transitions given.
+
+| cell | table | edge | grid | worst between points / bound | at (ps) |
+|---|---|---|---|---|---|
+| dlxtn_1 | D/setup_rising/GATE_N | rise | 9 x 12 | 0.94 | 1282.6, 10.8 |
+| dlxtn_1 | D/setup_rising/GATE_N | fall | 8 x 9 | 0.22 | 25.6, 16.0 |
+| dlxtn_1 | D/hold_rising/GATE_N | rise | 9 x 12 | 1.05 (left out) | 1282.6, 10.8 |
+| dlxtn_1 | D/hold_rising/GATE_N | fall | 8 x 9 | 0.22 | 25.6, 11.7 |
+| dlxtn_1 | GATE_N/min_pulse_width/GATE_N | fall | 7 | 0.77 | 96.8, 96.8 |
+| dlclkp_1 | GATE/setup_rising/CLK | rise | 8 x 8 | 0.33 | 195.9, 13.7 |
+| dlclkp_1 | GATE/setup_rising/CLK | fall | 9 x 11 | 0.80 | 1282.6, 12.6 |
+| dlclkp_1 | GATE/hold_rising/CLK | rise | 8 x 9 | 0.37 | 25.6, 16.0 |
+| dlclkp_1 | GATE/hold_rising/CLK | fall | 10 x 12 | 1.42 (left out) | 1282.6, 12.6 |
+| dlclkp_1 | CLK/min_pulse_width/CLK | fall | 7 | 0.78 | 113.3, 113.3 |
+| sdlclkp_4 | GATE/setup_rising/CLK | rise | 10 x 11 | 0.50 | 366.5, 11.7 |
+| sdlclkp_4 | GATE/setup_rising/CLK | fall | 9 x 11 | 0.49 | 1282.6, 12.6 |
+| sdlclkp_4 | GATE/hold_rising/CLK | rise | 8 x 8 | 0.37 | 13.7, 1282.6 |
+| sdlclkp_4 | GATE/hold_rising/CLK | fall | 9 x 10 | 0.32 | 685.6, 11.7 |
+| sdlclkp_4 | SCE/setup_rising/CLK | rise | 10 x 10 | 0.50 | 366.5, 11.7 |
+| sdlclkp_4 | SCE/setup_rising/CLK | fall | 9 x 9 | 0.33 | 685.6, 16.0 |
+| sdlclkp_4 | SCE/hold_rising/CLK | rise | 8 x 9 | 0.34 | 13.7, 1282.6 |
+| sdlclkp_4 | SCE/hold_rising/CLK | fall | 8 x 9 | 0.39 | 1282.6, 11.7 |
+| sdlclkp_4 | CLK/min_pulse_width/CLK | fall | 6 | 0.27 | 25.6, 25.6 |
+| sdfrtp_2 | D/setup_rising/CLK | rise | 8 x 8 | 0.33 | 937.7, 13.7 |
+| sdfrtp_2 | D/setup_rising/CLK | fall | 8 x 9 | 0.38 | 1282.6, 11.7 |
+| sdfrtp_2 | D/hold_rising/CLK | rise | 8 x 9 | 0.39 | 104.7, 1282.6 |
+| sdfrtp_2 | D/hold_rising/CLK | fall | 9 x 11 | 0.55 | 1282.6, 21.9 |
+| sdfrtp_2 | SCD/setup_rising/CLK | rise | 8 x 7 | 0.24 | 13.7, 313.4 |
+| sdfrtp_2 | SCD/setup_rising/CLK | fall | 7 x 8 | 0.27 | 89.5, 13.7 |
+| sdfrtp_2 | SCD/hold_rising/CLK | rise | 8 x 7 | 0.35 | 76.6, 313.4 |
+| sdfrtp_2 | SCD/hold_rising/CLK | fall | 8 x 8 | 0.20 | 1282.6, 13.7 |
+| sdfrtp_2 | SCE/setup_rising/CLK | rise | 11 x 9 | 0.65 | 1282.6, 143.2 |
+| sdfrtp_2 | SCE/setup_rising/CLK | fall | 8 x 8 | 0.29 | 1282.6, 76.6 |
+| sdfrtp_2 | SCE/hold_rising/CLK | rise | 11 x 11 | 0.42 | 463.5, 104.7 |
+| sdfrtp_2 | SCE/hold_rising/CLK | fall | 9 x 11 | 0.37 | 542.1, 366.5 |
+| sdfrtp_2 | RESET_B/recovery_rising/CLK | rise | 11 x 10 | 1.76 (left out) | 1282.6, 542.1 |
+| sdfrtp_2 | RESET_B/removal_rising/CLK | rise | 8 x 8 | 0.19 | 1282.6, 501.3 |
+| sdfrtp_2 | CLK/min_pulse_width/CLK | rise | 7 | 1.09 (left out) | 51.8, 51.8 |
+| sdfrtp_2 | CLK/min_pulse_width/CLK | fall | 7 | 0.66 | 96.8, 96.8 |
+| sdfrtp_2 | RESET_B/min_pulse_width/RESET_B | fall | 7 | 0.43 | 181.2, 181.2 |
+| sedfxtp_1 | D/setup_rising/CLK | rise | 8 x 9 | 0.26 | 13.7, 1282.6 |
+| sedfxtp_1 | D/setup_rising/CLK | fall | 8 x 8 | 0.33 | 1282.6, 25.6 |
+| sedfxtp_1 | D/hold_rising/CLK | rise | 8 x 9 | 0.27 | 268.0, 1282.6 |
+| sedfxtp_1 | D/hold_rising/CLK | fall | 8 x 8 | 0.34 | 1282.6, 13.7 |
+| sedfxtp_1 | DE/setup_rising/CLK | rise | 11 x 9 | 0.76 | 1282.6, 685.6 |
+| sedfxtp_1 | DE/setup_rising/CLK | fall | 9 x 10 | 0.39 | 1387.0, 13.7 |
+| sedfxtp_1 | DE/hold_rising/CLK | rise | 13 x 9 | 0.87 | 741.4, 685.6 |
+| sedfxtp_1 | DE/hold_rising/CLK | fall | 7 x 7 | 0.39 | 867.1, 1096.7 |
+| sedfxtp_1 | SCD/setup_rising/CLK | rise | 8 x 8 | 0.30 | 13.7, 1282.6 |
+| sedfxtp_1 | SCD/setup_rising/CLK | fall | 9 x 11 | 0.34 | 685.6, 11.7 |
+| sedfxtp_1 | SCD/hold_rising/CLK | rise | 8 x 9 | 0.40 | 937.7, 11.7 |
+| sedfxtp_1 | SCD/hold_rising/CLK | fall | 9 x 11 | 0.70 | 1282.6, 10.8 |
+| sedfxtp_1 | SCE/setup_rising/CLK | rise | 11 x 13 | 0.94 | 1282.6, 289.8 |
+| sedfxtp_1 | SCE/setup_rising/CLK | fall | 9 x 12 | 0.57 | 741.4, 11.7 |
+| sedfxtp_1 | SCE/hold_rising/CLK | rise | 11 x 13 | 1.21 (left out) | 1282.6, 12.6 |
+| sedfxtp_1 | SCE/hold_rising/CLK | fall | 10 x 13 | 0.80 | 1282.6, 16.0 |
+| sedfxtp_1 | CLK/min_pulse_width/CLK | rise | 7 | 1.04 (left out) | 113.3, 113.3 |
+| sedfxtp_1 | CLK/min_pulse_width/CLK | fall | 7 | 0.37 | 113.3, 113.3 |
+
+### Between grid points against ngspice
+
+`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:08 to 20:19 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15.
+
+`taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:36 to 20:47 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. At about 8 CPU-seconds a point, both midpoints of every interval of every table (12,810 points on these grids) would take about 28 CPU-hours.
+
 ## Monte Carlo
 
 The mismatch stages are counted in runs and multiplied by measured times. A sample of a delay point is one solver transient that gives the delay and the slew of one edge. A sample of a constraint point is the bisection of every side state of that point with its reference trial, each state started in a bracket about its nominal value.
