@@ -113,9 +113,10 @@ pub fn characterise_cell_with(setup: &Setup, committed: Option<&[ConstraintLooku
             }
             let (related, constrained) = constraint.grid(rising).with_context(|| spec.name.clone())?;
             let pulse = constrained.is_empty();
+            // a table left out of the library has no committed values, so it is characterised at every point
             let kept = match committed {
-                Some(tables) => Some(find_table(tables, &spec.name, constraint, rising).context("the committed release library")?),
-                None => None,
+                Some(tables) if constraint.left_out(rising).is_none() => Some(find_table(tables, &spec.name, constraint, rising).context("the committed release library")?),
+                _ => None,
             };
             let take = |x: f64, y: f64| match kept {
                 Some(table) => committed_value(table, x, y, pulse),
