@@ -395,7 +395,7 @@ impl SigmaReport {
         let _ = writeln!(out, "# Sigma against the kit's Monte Carlo\n");
         let _ = writeln!(
             out,
-            "Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with `build/mc/draws.csv`. The check {}.\n",
+            "Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with the stored draws. The check {}.\n",
             self.samples,
             self.model_loads,
             self.seconds,
