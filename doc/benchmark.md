@@ -129,9 +129,9 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 
 ### Between grid points against ngspice
 
-`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:08 to 20:19 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15.
+`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:13 to 20:24 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15.
 
-`taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:36 to 20:47 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. At about 8 CPU-seconds a point, both midpoints of every interval of every table (12,810 points on these grids) would take about 28 CPU-hours.
+`taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:26 to 20:37 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. At about 8 CPU-seconds a point, both midpoints of every interval of every table (12,810 points on these grids) would take about 28 CPU-hours.
 
 ## Monte Carlo
 
@@ -169,6 +169,27 @@ dlxtn_1 ran at every point for 100 samples with the build of commit 0475445, who
 
 The rest of the 215 s is the nominal characterisation (5 s) and the joint sweeps of the cell's special_nfet_01v8 instances for 100 samples.
 
+### Two cells at 100 samples on the refined grids
+
+`taildelay characterise --cells dlxtn_1,dlclkp_1 --samples 100 --points all`, on four workers from 19:33 to 20:37 UTC with other runs on the machine, ran every point of the refined grids with the pushout allowance of the nominal reference. No run failed: 32,200 delay runs and 72,900 constraint runs. On the three by three grids and the old rule of 1.1 times a sample's own reference, the same command had failed 14 runs at 7 points of dlclkp_1 at a 1.5 ns CLK transition. At GATE setup_rising rise with CLK at 1.5 ns, samples 64 and 73, whose CLK to GCLK reference lies below zero, now give 332.6 ps and 317.5 ps at a 10 ps GATE transition, against 207.7 ps nominal.
+
+| cell | kind | points | runs | stage wall time (s) |
+|---|---|---|---|---|
+| dlxtn_1 | delay | 196 | 19,600 | 66.0 |
+| dlxtn_1 | constraint | 367 | 36,700 | 1,805.8 |
+| dlclkp_1 | delay | 126 | 12,600 | 33.5 |
+| dlclkp_1 | constraint | 362 | 36,200 | 1,657.2 |
+
+A constraint run took 132.7 ms of CPU on average (median 129.5 ms), and a delay run 9.16 ms.
+
+### ngspice time of a verify sigma sample with one bracket
+
+`verify sigma` now bisects each ngspice sample from the sample bracket about the solver's nominal value, the same bracket as the solver's, instead of 2 ps either side of the solver's answer for that sample. The build of commit 00982d3 and the build of this work ran `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 4 --jobs 2` side by side on the same draws (20:47 to 20:51 UTC, nothing else running). A sample took 26.6 s and 27.4 s of ngspice before (dlxtn_1, dlclkp_1) and 25.2 s and 29.2 s after, so the shared bracket costs no more than the machine's own spread. The 100-sample figures are in `doc/verify_sigma.md`.
+
+### Cost of the refined grids per sample
+
+The refined grids hold 4,039 constraint points against 438 on the three by three grids, 9.2 times as many. At the mean of 312 ms per constraint point of the five cells (the two-sample run of commit 1438691 above), one sample of every constraint point costs about 1,260 CPU-seconds against 137, and 100 samples about 126,000 CPU-seconds (35 CPU-hours) against 13,650. For dlxtn_1 and dlclkp_1 alone, measured above, a sample of their 729 constraint points costs about 97 CPU-seconds against 10 for their 78 points before.
+
 ### Release library
 
 The release library runs every point of the five cells for 100 samples. Counted from the per-point means of the run of commit 1438691 above:
@@ -181,7 +202,7 @@ The release library runs every point of the five cells for 100 samples. Counted 
 | joint sweeps | 13 special_nfet_01v8 instances x 100 samples x 1.2 s, plus a model load per 16 | 1,900 s |
 | total | | 22,260 s, about 6.2 CPU hours |
 
-On 8 cores that is about 46 minutes. Scaled instead from the whole-cell run, whose solver CPU was 749 s (19,600 x 9.5 ms and 3,900 x 144 ms), by the share of dlxtn_1 in the two-sample stage times (2.1 s of 53.5 s), the solver part is 19,100 s and the whole about 25,500 s, or 53 minutes on 8 cores. The same count with the figures of commit ce3332d gives 38,400 s, or 80 minutes. The goal of 30 minutes is not met. Constraint points are 60 % of the total, and those of sdfrtp_2 and sedfxtp_1 alone are half of it. The ngspice part (draw decks and joint sweeps) is 29 %, about 13 minutes on 8 cores by itself.
+These counts are those of the three by three grids. On the refined grids the constraint points cost about 126,000 CPU-seconds instead of 13,650, so the whole is about 134,600 CPU-seconds, 37 CPU-hours or about 4.7 hours on 8 cores, and the `--all` check against ngspice about 28 CPU-hours more. On the old grids the whole was about 46 minutes on 8 cores. Scaled instead from the whole-cell run, whose solver CPU was 749 s (19,600 x 9.5 ms and 3,900 x 144 ms), by the share of dlxtn_1 in the two-sample stage times (2.1 s of 53.5 s), the solver part is 19,100 s and the whole about 25,500 s, or 53 minutes on 8 cores. The same count with the figures of commit ce3332d gives 38,400 s, or 80 minutes. The goal of 30 minutes is not met. Constraint points are 60 % of the total, and those of sdfrtp_2 and sedfxtp_1 alone are half of it. The ngspice part (draw decks and joint sweeps) is 29 %, about 13 minutes on 8 cores by itself.
 
 ### CI sample
 
