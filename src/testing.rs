@@ -40,3 +40,11 @@ pub fn fixture() -> &'static Fixture {
         }
     })
 }
+
+/// One default cell's description and its kit netlist
+pub fn kit_cell(short: &str) -> (CellSpec, Cell) {
+    let spec = default_cells(&[short.to_string()]).unwrap().remove(0);
+    let library = read_library(&crate::kit::cell_spice().unwrap()).unwrap();
+    let cell = library.cell(&spec.name).unwrap();
+    (spec, cell)
+}

@@ -310,18 +310,12 @@ pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<Strin
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::default_cells;
+    use crate::testing::kit_cell;
     use crate::spice::pipe::Session;
     use crate::testbench::draw::print_in_session;
 
     const SUPPLY: f64 = 1.8;
 
-    fn kit_cell(short: &str) -> (CellSpec, Cell) {
-        let spec = default_cells(&[short.to_string()]).unwrap().remove(0);
-        let library = read_library(&crate::kit::cell_spice().unwrap()).unwrap();
-        let cell = library.cell(&spec.name).unwrap();
-        (spec, cell)
-    }
 
     fn folder(name: &str) -> std::path::PathBuf {
         std::env::temp_dir().join(format!("taildelay-draws-{}-{}", name, std::process::id()))

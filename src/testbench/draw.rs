@@ -172,18 +172,11 @@ pub fn print_in_batch(deck: &str, queries: &[Query], folder: &Path) -> Result<Pr
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::default_cells;
-    use crate::netlist::read_library;
+    use crate::testing::kit_cell;
     use sha2::Digest;
 
     const SUPPLY: f64 = 1.8;
 
-    fn kit_cell(short: &str) -> (CellSpec, Cell) {
-        let spec = default_cells(&[short.to_string()]).unwrap().remove(0);
-        let library = read_library(&crate::kit::cell_spice().unwrap()).unwrap();
-        let cell = library.cell(&spec.name).unwrap();
-        (spec, cell)
-    }
 
     /// A printout as a session answers, with prompts, and progress text in front of one value
     fn printout_of(queries: &[Query]) -> String {
