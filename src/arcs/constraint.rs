@@ -582,11 +582,6 @@ pub struct StateResult {
     pub reference: Option<f64>,
 }
 
-/// The values of side states, in plan order
-pub fn state_values(states: &[StateResult]) -> Vec<f64> {
-    states.iter().map(|state| state.value).collect()
-}
-
 /// A constraint table, for one edge of the constrained pin
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ConstraintTable {
