@@ -1,12 +1,10 @@
 //! Cell characterisation
 
-use crate::arcs::constraint::{ConstraintTable, Kind};
-use crate::arcs::constraint::starting_axis;
-use crate::liberty::header::ConstraintLookup;
-use crate::verify::constraints::find_table;
+use crate::arcs::constraint::{starting_axis, ConstraintSpec, ConstraintTable, Kind};
 use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid};
 use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
+use crate::liberty::header::ConstraintLookup;
 use crate::liberty::{self, Direction, Storage, Table, TestCell, TestPin, Timing};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -48,6 +46,26 @@ pub struct ArcResult {
 /// The slews and loads every delay arc of a cell starts from, before points are added
 pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
     (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
+}
+
+/// The written table of one edge of a described constraint; exactly one must match
+pub fn find_table<'t>(tables: &'t [ConstraintLookup], cell: &str, spec: &ConstraintSpec, rising: bool) -> Result<&'t ConstraintLookup> {
+    let found: Vec<&ConstraintLookup> = tables
+        .iter()
+        .filter(|table| {
+            table.cell == cell
+                && table.pin == spec.pin
+                && table.related_pin == spec.related
+                && table.timing_type == spec.timing_type
+                && table.when == spec.when
+                && table.rising == rising
+        })
+        .collect();
+    match found.as_slice() {
+        [table] => Ok(table),
+        [] => bail!("the written library has no {} table of {} {}", if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
+        _ => bail!("the written library has {} {} tables of {} {}", found.len(), if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
+    }
 }
 
 /// The first, middle and last value of the starting axis, which CI bisects afresh in every table
@@ -444,6 +462,78 @@ pub fn with_grid_lines(text: &str, tables: &[TableRefinement]) -> Result<String>
 mod tests {
     use super::*;
     use crate::arcs::default_cells;
+
+    fn committed(index_2: Vec<f64>, values: Vec<Vec<f64>>) -> ConstraintLookup {
+        ConstraintLookup {
+            cell: "sky130_fd_sc_hd__sdfrtp_2".to_string(),
+            pin: "SCE".to_string(),
+            related_pin: "CLK".to_string(),
+            timing_type: "setup_rising".to_string(),
+            when: None,
+            rising: true,
+            index_1: vec![10e-12, 20e-12, 122.4744871e-12, 1.5e-9],
+            index_2,
+            values,
+        }
+    }
+
+    #[test]
+    fn committed_values_off_the_fresh_slews_only() {
+        let fresh = fresh_axis();
+        println!("fresh slews {:?} ps", fresh.iter().map(|x| x * 1e12).collect::<Vec<_>>());
+        assert_eq!(fresh, vec![10e-12, starting_axis()[2], 1.5e-9]);
+        let table = committed(vec![10e-12, 50e-12, 1.5e-9], vec![vec![1e-12, 2e-12, 3e-12], vec![4e-12, 5e-12, 6e-12], vec![7e-12, 8e-12, 9e-12], vec![10e-12, 11e-12, 12e-12]]);
+        println!("both slews fresh: bisected afresh, in both orders of a fresh and an added slew: taken");
+        assert_eq!(committed_value(&table, 10e-12, 1.5e-9, false).unwrap(), None);
+        assert_eq!(committed_value(&table, starting_axis()[2], 10e-12, false).unwrap(), None);
+        assert_eq!(committed_value(&table, 20e-12, 1.5e-9, false).unwrap(), Some(6e-12));
+        assert_eq!(committed_value(&table, 1.5e-9, 50e-12, false).unwrap(), Some(11e-12));
+        println!("the written index is read within its rounding");
+        assert_eq!(committed_value(&table, 20.00001e-12, 50e-12, false).unwrap(), Some(5e-12));
+        println!("a slew the committed table lacks fails");
+        assert!(committed_value(&table, 30e-12, 50e-12, false).is_err());
+        assert!(committed_value(&table, 20e-12, 60e-12, false).is_err());
+        println!("a pulse width: one axis");
+        let pulse = committed(vec![], vec![vec![1e-12], vec![2e-12], vec![3e-12], vec![4e-12]]);
+        assert_eq!(committed_value(&pulse, 1.5e-9, 1.5e-9, true).unwrap(), None);
+        assert_eq!(committed_value(&pulse, 20e-12, 20e-12, true).unwrap(), Some(2e-12));
+    }
+
+    fn refined(pin: &str, timing_type: &str, rising: bool, added: [usize; 2], missing: bool) -> TableRefinement {
+        TableRefinement {
+            constraint: format!("{}/{}/CLK", pin, timing_type),
+            pin: pin.to_string(),
+            timing_type: timing_type.to_string(),
+            rising,
+            grid: RefinedGrid {
+                related: vec![10e-12, 20e-12, 1.5e-9],
+                constrained: vec![10e-12, 1.5e-9],
+                worst: if missing { 1.2 } else { 0.3 },
+                worst_at: (15e-12, 12e-12),
+                added,
+                missing,
+                runs: 9,
+            },
+            seconds: 1.0,
+        }
+    }
+
+    #[test]
+    fn grid_lines_go_to_their_constraint_block() {
+        let text = "# cell\n\n[[constraint]]\npin = \"D\"\ntiming_type = \"setup_rising\"\nrise_grid = { related_ps = [1] }\n\n# hold\n[[constraint]]\npin = \"D\"\ntiming_type = \"hold_rising\"\nfall = [\n    { rule = \"stand\" },\n]\n";
+        let tables = [refined("D", "hold_rising", false, [1, 0], false), refined("D", "setup_rising", true, [0, 0], false), refined("D", "hold_rising", true, [0, 0], true)];
+        let out = with_grid_lines(text, &tables).unwrap();
+        println!("{}", out);
+        assert!(!out.contains("related_ps = [1]"), "an old line is replaced");
+        let hold = &out[out.find("timing_type = \"hold_rising\"").unwrap()..];
+        assert!(hold.contains("fall_grid = { related_ps = [10, 20, 1500], constrained_ps = [10, 1500] }"));
+        assert!(hold.contains("rise_grid") && hold.contains("left_out = \"misses the solver's bisection by 1.20"));
+        assert!(hold.find("]\nfall_grid").is_some() || hold.find("]\nrise_grid").is_some(), "after the plans of its block");
+        let setup = &out[..out.find("# hold").unwrap()];
+        assert!(!setup.contains("_grid"), "a grid that kept its starting points gets no line");
+        println!("a refined table whose constraint is not described fails");
+        assert!(with_grid_lines(text, &[refined("SCE", "hold_rising", true, [1, 0], false)]).is_err());
+    }
 
     #[test]
     fn liberty_cell_carries_test_cell() {

@@ -466,6 +466,22 @@ mod tests {
     }
 
     #[test]
+    fn ci_picks_the_starting_slews_of_a_refined_constraint_table() {
+        let start = crate::arcs::constraint::starting_axis();
+        let related = vec![start[0], 20e-12, start[1], start[2], 300e-12, start[3], start[4]];
+        let constrained = vec![start[0], start[1], 90e-12, start[2], start[3], start[4]];
+        let picked = select_constraint(Points::Ci, &related, &constrained).unwrap();
+        println!("refined 7 by 6 table: {:?}", picked);
+        let expected: Vec<(usize, usize)> = [0, 3, 6].into_iter().flat_map(|row| [0, 3, 5].into_iter().map(move |column| (row, column))).collect();
+        assert_eq!(picked, expected);
+        assert_eq!(select_constraint(Points::Ci, &related, &[]).unwrap(), [(0, 0), (3, 0), (6, 0)], "a pulse width table");
+        assert_eq!(select_constraint(Points::All, &related, &constrained).unwrap().len(), 42);
+        println!("an axis without a starting slew is refused");
+        assert!(select_constraint(Points::Ci, &related[1..], &constrained).is_err());
+        assert!(select_constraint(Points::Ci, &related, &constrained[..5]).is_err());
+    }
+
+    #[test]
     fn thread_clock_counts_work() {
         let before = thread_cpu_seconds().unwrap();
         let mut sum = 0.0f64;

@@ -3,6 +3,7 @@
 use crate::arcs::constraint::{bisect_state, larger, Bisection, ConstraintSpec, JudgeSetup, Kind, StateResult, TrialStimulus};
 use crate::arcs::grid::bilinear;
 use crate::arcs::run::Setup;
+use crate::characterise::find_table;
 use crate::liberty::header::{read_constraint_tables, ConstraintLookup};
 use crate::measure::Trace;
 use crate::testbench::trial::{ngspice_trial, trial_deck, Workers, LOAD, MAX_STEP};
@@ -83,27 +84,6 @@ pub fn table_value(table: &ConstraintLookup, related: f64, constrained: f64) -> 
     }
     Ok(bilinear(&table.index_1, &table.index_2, &table.values, related, constrained))
 }
-
-/// The written table of one edge of a described constraint; exactly one must match
-pub fn find_table<'t>(tables: &'t [ConstraintLookup], cell: &str, spec: &ConstraintSpec, rising: bool) -> Result<&'t ConstraintLookup> {
-    let found: Vec<&ConstraintLookup> = tables
-        .iter()
-        .filter(|table| {
-            table.cell == cell
-                && table.pin == spec.pin
-                && table.related_pin == spec.related
-                && table.timing_type == spec.timing_type
-                && table.when == spec.when
-                && table.rising == rising
-        })
-        .collect();
-    match found.as_slice() {
-        [table] => Ok(table),
-        [] => bail!("the written library has no {} table of {} {}", if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
-        _ => bail!("the written library has {} {} tables of {} {}", found.len(), if rising { "rise_constraint" } else { "fall_constraint" }, cell, spec.name()),
-    }
-}
-
 
 /// One constraint point off the grid: the written table, the solver's own bisection and ngspice's
 #[derive(Clone, Debug)]
