@@ -466,7 +466,8 @@ pub fn build(
                 eprintln!("tables: sweeping the {} response of {} devices at {} shifts in ngspice", response.name(), missing.len(), STEPS.len());
             }
             let started = std::time::Instant::now();
-            let sets = super::table::sweep_sets(&missing, rayon::current_num_threads());
+            // one deck a device, as for the main tables
+            let sets: Vec<Vec<DeviceKey>> = missing.iter().map(|key| vec![key.clone()]).collect();
             let results: Vec<Result<()>> = sets
                 .par_iter()
                 .enumerate()

@@ -405,10 +405,11 @@ pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool
                 grid.gate.count * grid.drain.count * grid.bulk.count
             );
         }
-        // one deck a worker, each a sweep set with its own model load; a device's currents and charges do not
-        // depend on the devices swept beside it
+        // Sweep each device in the deck that its cache key names, with a model load of its own, so that a table
+        // never depends on the worker count. In one deck with other devices ngspice's convergence moves a value
+        // by up to 2e-6 of itself.
         let started = std::time::Instant::now();
-        let sets = sweep_sets(&missing, rayon::current_num_threads());
+        let sets: Vec<Vec<DeviceKey>> = missing.iter().map(|key| vec![key.clone()]).collect();
         let results: Vec<Result<()>> = sets
             .par_iter()
             .enumerate()
@@ -448,17 +449,6 @@ pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool
         tables.extend(found);
     }
     Ok((TableSet { tables, key: set_key, from_cache: missing.is_empty(), sweep_seconds }, paths))
-}
-
-/// Devices dealt in turn into at most `count` sweep sets, none empty
-pub fn sweep_sets(keys: &[DeviceKey], count: usize) -> Vec<Vec<DeviceKey>> {
-    let count = count.clamp(1, keys.len().max(1));
-    let mut sets = vec![Vec::new(); count];
-    for (index, key) in keys.iter().enumerate() {
-        sets[index % count].push(key.clone());
-    }
-    sets.retain(|set| !set.is_empty());
-    sets
 }
 
 fn assemble(keys: &[DeviceKey], grid: &Grid, folder: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTable>>> {
@@ -640,21 +630,6 @@ fn decode(bytes: &[u8], path: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTab
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn sweep_sets_deal_every_device_once() {
-        let keys: Vec<DeviceKey> = (0..5).map(|k| DeviceKey { model: "nfet_01v8".to_string(), w_nm: 420 + 10 * k, l_nm: 150 }).collect();
-        for count in [1, 2, 3, 5, 8] {
-            let sets = sweep_sets(&keys, count);
-            println!("{} workers: sets of {:?}", count, sets.iter().map(Vec::len).collect::<Vec<_>>());
-            assert_eq!(sets.len(), count.min(keys.len()));
-            assert!(sets.iter().all(|set| !set.is_empty()));
-            let mut dealt: Vec<&DeviceKey> = sets.iter().flatten().collect();
-            dealt.sort_by_key(|key| key.w_nm);
-            assert_eq!(dealt, keys.iter().collect::<Vec<_>>());
-        }
-        assert!(sweep_sets(&[], 2).is_empty());
-    }
 
     fn small_table(polarity_model: &str) -> DeviceTable {
         // a made-up square-law device on the real axes, enough to test the chain rule

@@ -30,7 +30,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 
 | command | does |
 |---|---|
-| `taildelay tables` | tabulates every unique device of the selected cells in ngspice, one deck (one model load) per worker |
+| `taildelay tables` | tabulates every unique device of the selected cells in ngspice, one deck with its own model load per device |
 | `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well |
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
 | `taildelay run` | all three for the default cells; with `--committed LIB --fresh CELLS`, CI's rebuild, which takes the constraint points off the first, middle and last starting slews from a committed library outside the fresh cells |
@@ -102,7 +102,7 @@ CI draws dlxtn_1 only, for a sample count sized in `doc/benchmark.md`, runs the 
 
 ## Device tables
 
-The devices that miss the cache are dealt into one ngspice deck per worker, each with one model load, since a device's currents and charges do not depend on the devices swept beside it (the main sweep took 337 s in one deck on one core and 164 s in two decks on two cores, in the runs of 2026-12-20). Each deck sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.7 V in 25 mV steps at each V_BS from -3.0 V to 0.9 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The V_DS and V_BS ends come from ngspice transients of every cell, reduced to each device's extreme biases by `scripts/bounds_fixture.py` and held to the axes by `tests/grid_bounds.rs`. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
+Each device that misses the cache is swept in the deck that its cache key names, with a model load of its own, and the decks run in parallel. Swept in one deck together, a device's values move by up to 2e-6 of themselves with the devices beside it, through ngspice's convergence (all 13 devices compared between a one-deck and a two-deck sweep on 2026-12-20), so one deck a device keeps the tables the same whatever the worker count. Each deck sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.7 V in 25 mV steps at each V_BS from -3.0 V to 0.9 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The V_DS and V_BS ends come from ngspice transients of every cell, reduced to each device's extreme biases by `scripts/bounds_fixture.py` and held to the axes by `tests/grid_bounds.rs`. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
 
 Each device is cached on its own, under the SHA-256 of the deck that would sweep it alone, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. The devices that miss the cache are swept together in one deck. A damaged cache file is an error, not a miss.
 
