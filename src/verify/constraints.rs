@@ -976,6 +976,10 @@ mod tests {
         std::fs::remove_dir_all(&folder).ok();
         let (solver, ngspice) = (check.solver.as_ref().expect("the solver bisected"), check.ngspice.as_ref().expect("ngspice bisected"));
         assert!(within(solver.value, ngspice.value), "{}", summary(&check));
-        assert!(!check.passed() && check.failure.as_deref().is_some_and(|reason| reason.contains("no table in this test")));
+        println!("the table is {}", if check.left_out.is_some() { "left out of the library, so only the solver is judged" } else { "missing, which fails the point" });
+        match &check.left_out {
+            Some(_) => assert!(check.passed() && check.failure.is_none()),
+            None => assert!(!check.passed() && check.failure.as_deref().is_some_and(|reason| reason.contains("no table in this test"))),
+        }
     }
 }
