@@ -1,18 +1,18 @@
 # Sigma against the kit's Monte Carlo, 100 samples
 
-This is the reference run of both reference cells at 100 samples, which CI does not afford. It was made on 2026-12-20 from 19:59 to 20:43 UTC with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 100 --jobs 3` at commit 0a787e8, with two other runs on the machine (about eleven busy threads on eight cores), against the draws of `taildelay draws --cells dlxtn_1,dlclkp_1 --samples 100`. The solver and ngspice bisect each sample of a constraint from one bracket about the solver's nominal value of the point, and each takes its pushout allowance from its own nominal reference. The sections below are the command's report, `build/reports/verify_sigma_tt.md`, as it wrote them, except that its sentence on the draws file names the stored draws, which were read with `--draws`.
+This is the reference run of both reference cells at 100 samples, which CI does not afford. It was made on 2026-12-20 from 21:10 to 21:27 UTC with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 100 --jobs 6` on six cores, the build of commit 1854f9c (the code of this landing), while CI ran pinned to the other two, against the draws of `taildelay draws --cells dlxtn_1,dlclkp_1 --samples 100`. The solver and ngspice bisect each sample of a constraint from one bracket about the solver's nominal value of the point, and each takes its pushout allowance from its own nominal reference. The sections below are the command's report, `build/reports/verify_sigma_tt.md`, as it wrote them.
 
-Every figure passed, the paired-response rule included. The worst sample of any figure lies at 0.168 of its bound (dlxtn_1 D to Q fall slew), the solver's sigma lies within 0.977 to 1.014 of ngspice's, and the correlation of the paired samples is 0.998 or more. dlxtn_1 took 1317 s and dlclkp_1 1309 s. The ngspice time per sample, 37.2 s and 36.4 s here against 22.9 s and 26.4 s in the run of commit e1698dc, is not comparable across those runs because the machine's load differed. The comparison under one load is in `doc/benchmark.md`.
+Every figure passed, the paired-response rule included. The worst sample of any figure lies at 0.168 of its bound (dlxtn_1 D to output fall slew), the solver's sigma lies within 0.977 to 1.014 of ngspice's, and the correlation of the paired samples is 0.998 or more. dlxtn_1 took 512 s and dlclkp_1 499 s. A sample took 27.5 s and 26.7 s of ngspice here, against 22.9 s and 26.4 s in the run of commit e1698dc, which ran at another load of the machine. The comparison under one load is in `doc/benchmark.md`.
 
 ## dlxtn_1
 
-Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 1317 s. 2200 printed draws were compared with the stored draws. The check passed.
+Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 512 s. 2200 printed draws were compared with the stored draws. The check passed.
 
 Bounds: the nominal run and every sample within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. Delay points at 77 ps and 4.3 fF, constraint points at 35 ps on both pins.
 
 Paired rule: wherever ngspice's sigma is at least 0.5 ps, the Pearson correlation of the paired samples (solver against ngspice on the same draws) must be at least 0.9 at 100 samples or more and 0.8 under that. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, and the correlation does not. The floor of 0.5 ps keeps the bisection's rounding of about 0.03 ps a side under a tenth of the sigma it judges. The bound is lower under 100 samples because a correlation of 30 pairs scatters more than one of 100. A missing sample, a value that is not finite or a side that does not vary fails the rule where it applies. The slope is the least-squares fit of the solver's samples on ngspice's (solver = a + slope * ngspice) and is reported, not judged. Figures under the floor are marked not judged and keep their other checks.
 
-A sample took 37.2 s of ngspice (model load, draws and every point) and 0.84 s of solver runs on average, each on one thread.
+A sample took 27.5 s of ngspice (model load, draws and every point) and 0.60 s of solver runs on average, each on one thread.
 
 | cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | correlation | slope | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ A sample took 37.2 s of ngspice (model load, draws and every point) and 0.84 s o
 
 ## dlclkp_1
 
-Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 1309 s. 2200 printed draws were compared with the stored draws. The check passed.
+Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 499 s. 2200 printed draws were compared with the stored draws. The check passed.
 
 Bounds: the nominal run and every sample within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. Delay points at 77 ps and 4.3 fF, constraint points at 35 ps on both pins.
 
 Paired rule: wherever ngspice's sigma is at least 0.5 ps, the Pearson correlation of the paired samples (solver against ngspice on the same draws) must be at least 0.9 at 100 samples or more and 0.8 under that. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, and the correlation does not. The floor of 0.5 ps keeps the bisection's rounding of about 0.03 ps a side under a tenth of the sigma it judges. The bound is lower under 100 samples because a correlation of 30 pairs scatters more than one of 100. A missing sample, a value that is not finite or a side that does not vary fails the rule where it applies. The slope is the least-squares fit of the solver's samples on ngspice's (solver = a + slope * ngspice) and is reported, not judged. Figures under the floor are marked not judged and keep their other checks.
 
-A sample took 36.4 s of ngspice (model load, draws and every point) and 0.80 s of solver runs on average, each on one thread.
+A sample took 26.7 s of ngspice (model load, draws and every point) and 0.57 s of solver runs on average, each on one thread.
 
 | cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | correlation | slope | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
