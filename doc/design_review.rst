@@ -192,7 +192,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - C1
      - The between-point check of the constraint tables had no place in CI's budget: 15 ngspice trials of 60 to 90 ms per midpoint over every interval of 46 tables would take CI on 2 cores to 49 to 73 minutes.
      - high
-     - The plan's fix was a fixed list of 8 points a table in CI and every interval in the release run. Measured, a point costs about 8 CPU-seconds, not about 1 (finding D2), so CI checks one point a table and ``--all`` checks every interval.
+     - The plan's fix was a fixed list of 8 points a table in CI and every interval in the release run. Measured, a point costs about 8 CPU-seconds, not about 1 (finding D2), so CI checks one point a two-axis table and two a pulse width, and ``--all`` checks every interval.
      - ``ci_points_cover_the_first_and_last_intervals`` in ``src/verify/constraints.rs``; CI's printed stage times.
    * - C2
      - Grid refinement need not end, and in CI it could move the grid: a table that jumps by J misses by J/2 at any width, and a 0.1 ps change of one bisection could add a point.
@@ -222,7 +222,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - D2
      - The CI budget was understated: the only 2-core measurement gives 9 s of wall time a point, so 108 points take at least 974 s, and CI would reach 43 to 50 minutes before the statistics and the timed paths.
      - medium
-     - One point a table in CI, the first interval of one axis with the last of the other, alternating over a cell's tables of each edge. The release run checks every interval.
+     - One point a two-axis table in CI, the first interval of one axis with the last of the other, alternating over a cell's tables of each edge, and the first and the last interval of a pulse width, whose last interval sits at the driver waveform's shortest pulse (the first clean-clone CI run found two pulse tables with no compared solver figure when they had one point). The release run checks every interval.
      - CI's printed stage times in ``doc/benchmark.md``.
    * - D3
      - Refinement and the release check judged the same midpoints, so the check saw no unseen points. With a step inside an interval, the true worst error is 1.4 times the worst checked one.

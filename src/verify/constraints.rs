@@ -49,7 +49,9 @@ pub fn axis_points(axis: &[f64], all: bool) -> Vec<f64> {
 /// midpoints of the two axes. Otherwise CI's one point, the `number`th table's of its cell and edge: an even
 /// number pairs the geometric midpoint of the related pin's first interval with the arithmetic midpoint of the
 /// constrained pin's last, an odd number the reverse, so that two tables of an edge see the first and the last
-/// interval of both axes and both kinds of midpoint. A pulse width has one axis, so both slews are the same.
+/// interval of both axes and both kinds of midpoint. A pulse width has one axis, so both slews are the same, and
+/// it gets both points in CI, since at slow slews both simulators put it at the driver waveform's shortest
+/// pulse, where the solver figure is not compared.
 pub fn check_points(related: &[f64], constrained: &[f64], all: bool, number: usize) -> Vec<(f64, f64)> {
     if all {
         let along = |axis: &[f64]| axis_points(axis, true);
@@ -62,8 +64,7 @@ pub fn check_points(related: &[f64], constrained: &[f64], all: bool, number: usi
     let last = |axis: &[f64]| midpoints(axis[axis.len() - 2], axis[axis.len() - 1])[1];
     let even = number % 2 == 0;
     if constrained.is_empty() {
-        let slew = if even { first(related) } else { last(related) };
-        return vec![(slew, slew)];
+        return [first(related), last(related)].into_iter().map(|slew| (slew, slew)).collect();
     }
     if even {
         vec![(first(related), last(constrained))]
@@ -280,7 +281,7 @@ impl ConstraintsReport {
             if self.all {
                 "the geometric and the arithmetic midpoint of every interval of each axis"
             } else {
-                "one point a table, the first interval of one axis with the last of the other, alternating"
+                "one point a two-axis table, the first interval of one axis with the last of the other, alternating, and the first and the last interval of a pulse width"
             },
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
@@ -809,9 +810,10 @@ mod tests {
                 assert!((*value > axis[0] && *value < axis[1]) || (*value > axis[3] && *value < axis[4]));
             }
         }
-        println!("a pulse width has one axis: the first interval, then the last");
-        assert_eq!(check_points(&axis, &[], false, 0), vec![(geometric_first, geometric_first)]);
-        assert_eq!(check_points(&axis, &[], false, 1), vec![(arithmetic_last, arithmetic_last)]);
+        println!("a pulse width has one axis: the first interval and the last, whatever its number");
+        let both = vec![(geometric_first, geometric_first), (arithmetic_last, arithmetic_last)];
+        assert_eq!(check_points(&axis, &[], false, 0), both);
+        assert_eq!(check_points(&axis, &[], false, 1), both);
         println!("with all, both midpoints of every interval on both axes");
         assert_eq!(check_points(&axis, &axis, true, 0).len(), 64);
         assert_eq!(check_points(&axis, &[], true, 0).len(), 8);
