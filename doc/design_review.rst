@@ -247,7 +247,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - D7
      - The release run's cost left out the ``--all`` check (16.6 to 33 CPU-hours at 8 CPU-seconds a point) and the side states of the scan flops.
      - low
-     - Counted in ``doc/benchmark.md``.
+     - Counted in ``doc/benchmark.md`` from measured costs of 6.9 to 26.9 CPU-seconds a point: 25 to 96 CPU-hours for the ``--all`` check of every table.
      - ``doc/benchmark.md``.
    * - D8
      - The changed plan did not say where CI gets its constraint sigma tables on the refined grids.

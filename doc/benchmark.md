@@ -129,9 +129,9 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 
 ### Between grid points against ngspice
 
-`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:13 to 20:24 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15.
+`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:13 to 20:24 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15. The first clean-clone CI run then found two pulse-width tables whose one point sat at the driver waveform's shortest pulse, with no compared solver figure, so a pulse width now gets the first and the last interval. With that table left out and the pulse widths at two points, the run of 62 points (four workers on four cores, 21:42 to 21:50 UTC, while CI ran on two others) passed every point, the worst table figure at 0.56 of its bound and the worst solver figure at 0.15.
 
-`taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:26 to 20:37 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. At about 8 CPU-seconds a point, both midpoints of every interval of every table (12,810 points on these grids) would take about 28 CPU-hours.
+`taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:26 to 20:37 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. A point cost 6.9 CPU-seconds on average over dlclkp_1's midpoints of the three by three grids (36 points, 248 CPU-seconds, 19:03 UTC) and 26.9 over CI's 62 points, half of them in the last interval of an axis (1,666 CPU-seconds, 21:42 to 21:50 UTC). Both midpoints of every interval of every table, 12,810 points on these grids, would take 25 to 96 CPU-hours.
 
 ## Monte Carlo
 
@@ -202,7 +202,7 @@ The release library runs every point of the five cells for 100 samples. Counted 
 | joint sweeps | 13 special_nfet_01v8 instances x 100 samples x 1.2 s, plus a model load per 16 | 1,900 s |
 | total | | 22,260 s, about 6.2 CPU hours |
 
-These counts are those of the three by three grids. On the refined grids the constraint points cost about 126,000 CPU-seconds instead of 13,650, so the whole is about 134,600 CPU-seconds, 37 CPU-hours or about 4.7 hours on 8 cores, and the `--all` check against ngspice about 28 CPU-hours more. On the old grids the whole was about 46 minutes on 8 cores. Scaled instead from the whole-cell run, whose solver CPU was 749 s (19,600 x 9.5 ms and 3,900 x 144 ms), by the share of dlxtn_1 in the two-sample stage times (2.1 s of 53.5 s), the solver part is 19,100 s and the whole about 25,500 s, or 53 minutes on 8 cores. The same count with the figures of commit ce3332d gives 38,400 s, or 80 minutes. The goal of 30 minutes is not met. Constraint points are 60 % of the total, and those of sdfrtp_2 and sedfxtp_1 alone are half of it. The ngspice part (draw decks and joint sweeps) is 29 %, about 13 minutes on 8 cores by itself.
+These counts are those of the three by three grids. On the refined grids the constraint points cost about 126,000 CPU-seconds instead of 13,650, so the whole is about 134,600 CPU-seconds, 37 CPU-hours or about 4.7 hours on 8 cores, and the `--all` check against ngspice 25 to 96 CPU-hours more. On the old grids the whole was about 46 minutes on 8 cores. Scaled instead from the whole-cell run, whose solver CPU was 749 s (19,600 x 9.5 ms and 3,900 x 144 ms), by the share of dlxtn_1 in the two-sample stage times (2.1 s of 53.5 s), the solver part is 19,100 s and the whole about 25,500 s, or 53 minutes on 8 cores. The same count with the figures of commit ce3332d gives 38,400 s, or 80 minutes. The goal of 30 minutes is not met. Constraint points are 60 % of the total, and those of sdfrtp_2 and sedfxtp_1 alone are half of it. The ngspice part (draw decks and joint sweeps) is 29 %, about 13 minutes on 8 cores by itself.
 
 ### CI sample
 
