@@ -254,3 +254,19 @@ The clean-clone CI run of commit 0475445 (2026-12-20, 13:56 to 14:34 UTC, pinned
 
 In that run every value of `verify constraints` was the same as with the build of commit ce3332d (58 of 58, worst 0.16 of its bound in both), every `verify sigma` figure of dlxtn_1 passed with its worst sample at 0.168 of its bound and the solver's sigma within 0.986 to 1.013 of ngspice's, and signoff's arcs passed 187 of 187.
 
+The clean-clone CI run of commit ecad7db (2026-12-20, 21:49 to 22:39 UTC, empty HOME, pinned to two cores with `taskset -c 0,1` while other runs used up to four of the remaining six) took 49.4 minutes and ended green with SIGNOFF PASS. It builds the device tables in a stage of their own before the tests, one ngspice deck a device, and the tests read them. It characterises on the refined constraint grids with `--committed` and checks 62 points between grid points against ngspice.
+
+| stage | time (s) | before (commit 0475445) |
+|---|---|---|
+| build | 160 | 167 |
+| tables | 372 | in cargo test |
+| cargo test | 151 | 562 |
+| characterise tt | 228 | 126 |
+| verify tables | 55 | 62 |
+| verify constraints | 1,043 | 523 |
+| draws dlxtn_1, 30 samples | 146 | 145 |
+| samples dlxtn_1, 30 samples at the CI points | 143 | 140 |
+| verify sigma dlxtn_1, 30 samples | 382 | 315 |
+| signoff run | 286 | 247 |
+
+The tables and the tests together took 523 s against 562 s before, and `cargo test` of commit 00982d3 in an empty cache took 590 s on two cores (18:57 to 19:07 UTC). The table sweep did not get cheaper: one deck a device costs 24 model loads and the per-point overhead of 24 decks, where two decks of several devices took 230 s in the clean-clone CI run of commit b590999, but then the tables depended on the worker count. `verify constraints` doubled, because its points now start from the characterisation's own bracket in both simulators and half of them lie in the last interval of an axis. In this run `verify constraints` passed all 62 points (worst table figure 0.56 of its bound, worst solver figure 0.15), and every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound, the solver's sigma within 0.986 to 1.013 of ngspice's and every paired correlation at 0.999 or more. About 10 minutes of the hour are left for the statistics and the timed paths.
