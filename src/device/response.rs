@@ -467,24 +467,19 @@ pub fn build(
             }
             let started = std::time::Instant::now();
             // one deck a device, as for the main tables
-            let sets: Vec<Vec<DeviceKey>> = missing.iter().map(|key| vec![key.clone()]).collect();
-            let results: Vec<Result<()>> = sets
-                .par_iter()
-                .enumerate()
-                .map(|(number, set)| -> Result<()> {
-                    let folder = runs.join(format!("response-{}-{}", response.name(), number));
-                    if folder.exists() {
-                        std::fs::remove_dir_all(&folder)?;
-                    }
-                    runner::run(&response_deck(set, response)?, &folder, "response")?;
-                    for table in assemble(set, tables, response, &folder)? {
-                        cache::write_atomic(&paths[&table.key], &cache::frame(MAGIC, &encode(&table)))?;
-                    }
-                    std::fs::remove_dir_all(&folder).ok();
-                    Ok(())
-                })
-                .collect();
-            results.into_iter().collect::<Result<Vec<()>>>()?;
+            missing.par_iter().enumerate().try_for_each(|(number, key)| -> Result<()> {
+                let set = std::slice::from_ref(key);
+                let folder = runs.join(format!("response-{}-{}", response.name(), number));
+                if folder.exists() {
+                    std::fs::remove_dir_all(&folder)?;
+                }
+                runner::run(&response_deck(set, response)?, &folder, "response")?;
+                for table in assemble(set, tables, response, &folder)? {
+                    cache::write_atomic(&paths[&table.key], &cache::frame(MAGIC, &encode(&table)))?;
+                }
+                std::fs::remove_dir_all(&folder).ok();
+                Ok(())
+            })?;
             if progress {
                 eprintln!("tables: {} response swept in {:.1} s", response.name(), started.elapsed().as_secs_f64());
             }

@@ -409,26 +409,21 @@ pub fn build_main(keys: &[DeviceKey], version: &str, runs: &Path, progress: bool
         // never depends on the worker count. In one deck with other devices ngspice's convergence moves a value
         // by up to 2e-6 of itself.
         let started = std::time::Instant::now();
-        let sets: Vec<Vec<DeviceKey>> = missing.iter().map(|key| vec![key.clone()]).collect();
-        let results: Vec<Result<()>> = sets
-            .par_iter()
-            .enumerate()
-            .map(|(number, set)| -> Result<()> {
-                let folder = runs.join(format!("tables-{}", number));
-                if folder.exists() {
-                    std::fs::remove_dir_all(&folder)?;
-                }
-                runner::run(&sweep_deck(set, &grid)?, &folder, "sweep")?;
-                let swept = assemble(set, &grid, &folder)?;
-                for (key, table) in &swept {
-                    let one = BTreeMap::from([(key.clone(), table.clone())]);
-                    cache::write_atomic(&paths[key], &cache::frame(MAGIC, &encode(&one)))?;
-                }
-                std::fs::remove_dir_all(&folder).ok();
-                Ok(())
-            })
-            .collect();
-        results.into_iter().collect::<Result<Vec<()>>>()?;
+        missing.par_iter().enumerate().try_for_each(|(number, key)| -> Result<()> {
+            let set = std::slice::from_ref(key);
+            let folder = runs.join(format!("tables-{}", number));
+            if folder.exists() {
+                std::fs::remove_dir_all(&folder)?;
+            }
+            runner::run(&sweep_deck(set, &grid)?, &folder, "sweep")?;
+            let swept = assemble(set, &grid, &folder)?;
+            for (key, table) in &swept {
+                let one = BTreeMap::from([(key.clone(), table.clone())]);
+                cache::write_atomic(&paths[key], &cache::frame(MAGIC, &encode(&one)))?;
+            }
+            std::fs::remove_dir_all(&folder).ok();
+            Ok(())
+        })?;
         sweep_seconds = started.elapsed().as_secs_f64();
         if progress {
             eprintln!("tables: swept in {:.1} s, cached under {}", sweep_seconds, cache::folder().display());
