@@ -48,6 +48,9 @@ enum Action {
         /// draws file (default: BUILD/mc/draws.csv)
         #[arg(long, requires = "samples")]
         draws: Option<PathBuf>,
+        /// only these tables: delay for every delay arc, or a name such as D-Q or D/setup_rising/GATE_N
+        #[arg(long, value_delimiter = ',', requires = "samples")]
+        tables: Vec<String>,
     },
     /// Write the Liberty file from the stored results
     Liberty {
@@ -237,7 +240,7 @@ fn write_report(build_folder: &Path, results: &[CellResult]) -> Result<()> {
 }
 
 /// Mismatch samples of the selected cells about their nominal results, stored or run first
-fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points, draws_path: &Path, jobs: Option<usize>) -> Result<()> {
+fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points, only: &[String], draws_path: &Path, jobs: Option<usize>) -> Result<()> {
     // read every cell's samples before any run
     let draws = read_draws(draws_path)?;
     let samples = context.cells.iter().map(|cell| cell_samples(&draws, cell, count)).collect::<Result<Vec<_>>>()?;
@@ -266,7 +269,7 @@ fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points,
         };
 
         eprintln!("samples: {} {} samples at {} points", spec.name, cell_samples.len(), points.name());
-        let result = characterise_samples(&setup, &nominal, cell_samples, points, &build_folder.join("runs"), true)?;
+        let result = characterise_samples(&setup, &nominal, cell_samples, points, only, &build_folder.join("runs"), true)?;
         let path = report::write_csv(&result, &samples_folder)?;
         eprintln!("samples: {} raw samples in {}", spec.name, path.display());
         done.push(result);
@@ -381,10 +384,10 @@ fn main() -> Result<()> {
             let set = tables(&command.build, &context)?;
             characterise(&command.build, &context, &set)?;
         }
-        Action::Characterise { cells, samples: Some(count), points, draws } => {
+        Action::Characterise { cells, samples: Some(count), points, draws, tables } => {
             let context = prepare(cells)?;
             let draws = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
-            sample(&command.build, &context, *count, *points, &draws, command.jobs)?;
+            sample(&command.build, &context, *count, *points, tables, &draws, command.jobs)?;
         }
         Action::Liberty { cells } => {
             let context = prepare(cells)?;

@@ -169,7 +169,7 @@ enum Job<'s> {
 }
 
 /// The points to sample from a nominal result, each with its run
-fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points) -> Result<Vec<(SamplePoint, Job<'s>)>> {
+fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points, only: &[String]) -> Result<Vec<(SamplePoint, Job<'s>)>> {
     let spec = setup.spec;
     let mut planned = Vec::new();
 
@@ -255,7 +255,14 @@ fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points) ->
             }
         }
     }
+    planned.retain(|(point, _)| wanted(only, point));
     Ok(planned)
+}
+
+/// Whether a point belongs to the tables asked for: every point when none is named, every delay point for
+/// "delay", and a table by its name (D-Q, D/setup_rising/GATE_N)
+pub fn wanted(only: &[String], point: &SamplePoint) -> bool {
+    only.is_empty() || only.iter().any(|name| *name == point.table || (name == "delay" && point.kind == Kind::Delay))
 }
 
 fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> {
@@ -274,7 +281,7 @@ fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> 
 /// Run every sample at every selected delay and constraint point of a cell's nominal result. A run that
 /// fails is kept with its reason and fails its point. The function itself fails only on what stops the whole
 /// cell, such as a sample that cannot be prepared or a nominal result that does not follow the description.
-pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usize, Shifts)], points: Points, runs: &Path, progress: bool) -> Result<CellSamples> {
+pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usize, Shifts)], points: Points, only: &[String], runs: &Path, progress: bool) -> Result<CellSamples> {
     let name = &setup.spec.name;
     if samples.is_empty() {
         bail!("{}: no samples to run", name);
@@ -300,7 +307,10 @@ pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usi
         eprintln!("samples: {} prepare: {} of {} samples", name, variations.len(), samples.len());
     }
 
-    let mut planned = plan_points(setup, nominal, points)?;
+    let mut planned = plan_points(setup, nominal, points, only)?;
+    if planned.is_empty() {
+        bail!("{}: no table point matches {}", name, only.join(", "));
+    }
     let mut stage_seconds = [0.0; 2];
     for (stage, kind) in [Kind::Delay, Kind::Constraint].into_iter().enumerate() {
         let started = Instant::now();
@@ -482,6 +492,30 @@ mod tests {
     }
 
     #[test]
+    fn table_filter_by_name_and_kind() {
+        let point = |kind: Kind, table: &str| SamplePoint {
+            kind,
+            table: table.to_string(),
+            when: None,
+            rising: true,
+            row: 0,
+            column: Some(0),
+            axes: (10e-12, Some(0.5e-15)),
+            nominal: vec![1e-10],
+            runs: Vec::new(),
+        };
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let delay = point(Kind::Delay, "D-Q");
+        let setup = point(Kind::Constraint, "D/setup_rising/GATE_N");
+        println!("no names take every point");
+        assert!(wanted(&[], &delay) && wanted(&[], &setup));
+        println!("delay takes the delay points only, a name its own table only");
+        assert!(wanted(&names(&["delay"]), &delay) && !wanted(&names(&["delay"]), &setup));
+        assert!(wanted(&names(&["D/setup_rising/GATE_N"]), &setup) && !wanted(&names(&["D/setup_rising/GATE_N"]), &delay));
+        assert!(!wanted(&names(&["D/hold_rising/GATE_N"]), &setup) && !wanted(&names(&["D-Q/rise"]), &delay));
+    }
+
+    #[test]
     fn thread_clock_counts_work() {
         let before = thread_cpu_seconds().unwrap();
         let mut sum = 0.0f64;
@@ -549,7 +583,7 @@ mod runs {
         setup.options.max_steps = 5;
         let nominal = one_point(&setup, 100e-12);
         let samples = vec![(1, Shifts::new())];
-        let result = characterise_samples(&setup, &nominal, &samples, Points::All, &test_runs("failed"), true).unwrap();
+        let result = characterise_samples(&setup, &nominal, &samples, Points::All, &[], &test_runs("failed"), true).unwrap();
         assert_eq!(result.table_points.len(), 2);
         assert_eq!(result.failed_runs(), 2);
         assert_eq!(result.failed_points(), 2);
@@ -589,7 +623,7 @@ mod runs {
 
         println!("the same through the sample stage");
         let samples = vec![(1, shifts)];
-        let result = characterise_samples(&setup, &one_point(&setup, nominal.delay), &samples, Points::Ci, &test_runs("shifted"), true).unwrap();
+        let result = characterise_samples(&setup, &one_point(&setup, nominal.delay), &samples, Points::Ci, &[], &test_runs("shifted"), true).unwrap();
         let rise = result.table_points.iter().find(|point| point.rising).unwrap();
         assert_eq!(rise.runs[0].values.as_ref().unwrap()[0], delays[0]);
         assert!(rise.runs[0].wall > 0.0 && rise.runs[0].cpu > 0.0);
