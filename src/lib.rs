@@ -13,6 +13,7 @@ pub mod pending;
 pub mod samples;
 pub mod solver;
 pub mod spice;
+pub mod stats;
 pub mod testbench;
 pub mod verify;
 
