@@ -6,6 +6,7 @@ use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
 use crate::liberty::header::ConstraintLookup;
 use crate::liberty::{self, Direction, Storage, Table, TestCell, TestPin, Timing};
+use crate::sigma::{ArcKey, EarlyLate, SigmaSet};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -182,8 +183,26 @@ pub fn load(folder: &Path, name: &str) -> Result<CellResult> {
     toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }
 
-/// The Liberty cell of a description and its results
-pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cell> {
+/// An arc or constraint left out of the written Liberty, with why
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    /// CELL/D-Q or CELL/D/setup_rising/CLK, as the list of open items names it
+    pub key: String,
+    pub reason: String,
+}
+
+/// Early and late tables of one nominal table
+fn sigma_pair(kind: &str, index_1: &[f64], index_2: &[f64], (early, late): EarlyLate) -> Vec<Table> {
+    let kind = crate::liberty::writer::sigma_kind(kind).expect("a nominal table kind");
+    [("early", early), ("late", late)]
+        .into_iter()
+        .map(|(sigma_type, values)| Table { kind: kind.to_string(), index_1: index_1.to_vec(), index_2: index_2.to_vec(), values, sigma_type: Some(sigma_type.to_string()) })
+        .collect()
+}
+
+/// The Liberty cell of a description, its results and the sigma of every point. An arc or constraint whose
+/// sigma is missing or failed at any point is left out with its side states and returned with the reason.
+pub fn liberty_cell(spec: &CellSpec, result: &CellResult, sigma: &SigmaSet) -> Result<(liberty::Cell, Vec<LeftOut>)> {
     let storage = Some(storage_group(&spec.storage).with_context(|| format!("storage of {}", spec.name))?);
     let test_cell = match &spec.test_cell {
         Some(test) => Some(TestCell {
@@ -201,6 +220,7 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
         }),
         None => None,
     };
+    let mut left_out = Vec::new();
     let mut pins = Vec::new();
     for pin in &spec.pins {
         let mut timing = Vec::new();
@@ -214,22 +234,26 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
             }
             let t = &measured.tables;
             max_capacitance = Some(t.loads.last().copied().unwrap_or(0.0).max(max_capacitance.unwrap_or(0.0)));
-            let table = |kind: &str, values: Vec<Vec<f64>>| Table {
-                kind: kind.to_string(),
-                index_1: t.slews.clone(),
-                index_2: t.loads.clone(),
-                values,
-                sigma_type: None,
+            let key = |when: &Option<String>, rising: bool, quantity: &str| ArcKey {
+                cell: spec.name.clone(),
+                kind: "delay".to_string(),
+                table: arc.name(),
+                when: when.clone(),
+                rising,
+                quantity: quantity.to_string(),
             };
-            let edge_tables = |rising: bool, values: Vec<Vec<(f64, f64)>>| {
-                let (delay, slew) = if rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
-                vec![
-                    table(delay, values.iter().map(|row| row.iter().map(|pair| pair.0).collect()).collect()),
-                    table(slew, values.iter().map(|row| row.iter().map(|pair| pair.1).collect()).collect()),
-                ]
-            };
-            let pairs = |results: &Vec<Vec<crate::arcs::run::EdgeResult>>| -> Vec<Vec<(f64, f64)>> {
-                results.iter().map(|row| row.iter().map(|r| (r.delay, r.slew)).collect()).collect()
+            let kinds = |rising: bool| if rising { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+
+            // nominal and sigma tables of one stored edge
+            let edge_tables = |edge: &crate::arcs::grid::EdgeTable| -> std::result::Result<Vec<Table>, String> {
+                let mut tables = Vec::new();
+                for (slot, (kind, quantity)) in kinds(edge.rising).into_iter().zip(["delay", "slew"]).enumerate() {
+                    let values: Vec<Vec<f64>> = edge.results.iter().map(|row| row.iter().map(|r| if slot == 0 { r.delay } else { r.slew }).collect()).collect();
+                    let pair = sigma.table(&key(&edge.when, edge.rising, quantity), &t.slews, &t.loads).map_err(|reason| format!("{} {}: {}", edge.when.as_deref().unwrap_or("any state"), kind, reason))?;
+                    tables.push(Table { kind: kind.to_string(), index_1: t.slews.clone(), index_2: t.loads.clone(), values, sigma_type: None });
+                    tables.extend(sigma_pair(kind, &t.slews, &t.loads, pair));
+                }
+                Ok(tables)
             };
             let timing_group = |when: Option<String>, tables: Vec<Table>| Timing {
                 related_pin: arc.related.clone(),
@@ -241,26 +265,58 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
             };
 
             // one group for each side state, then one without when that holds the slowest state
-            if arc.states.is_empty() {
-                let tables = t.edges.iter().flat_map(|edge| edge_tables(edge.rising, pairs(&edge.results))).collect();
-                timing.push(timing_group(arc.when.clone(), tables));
-            } else {
+            let groups = || -> std::result::Result<Vec<Timing>, String> {
+                if arc.states.is_empty() {
+                    let mut tables = Vec::new();
+                    for edge in &t.edges {
+                        tables.extend(edge_tables(edge)?);
+                    }
+                    return Ok(vec![timing_group(arc.when.clone(), tables)]);
+                }
+                let mut groups = Vec::new();
                 for state in &arc.states {
-                    let tables = t
-                        .edges
-                        .iter()
-                        .filter(|edge| edge.when.as_deref() == Some(state.when.as_str()))
-                        .flat_map(|edge| edge_tables(edge.rising, pairs(&edge.results)))
-                        .collect();
-                    timing.push(timing_group(Some(state.when.clone()), tables));
+                    let mut tables = Vec::new();
+                    for edge in t.edges.iter().filter(|edge| edge.when.as_deref() == Some(state.when.as_str())) {
+                        tables.extend(edge_tables(edge)?);
+                    }
+                    groups.push(timing_group(Some(state.when.clone()), tables));
                 }
                 let mut tables = Vec::new();
                 for rising in [true, false] {
-                    if let Some(values) = t.slowest(rising) {
-                        tables.extend(edge_tables(rising, values));
+                    let edges: Vec<&crate::arcs::grid::EdgeTable> = t.edges.iter().filter(|edge| edge.rising == rising).collect();
+                    if edges.is_empty() {
+                        continue;
+                    }
+                    for (slot, (kind, quantity)) in kinds(rising).into_iter().zip(["delay", "slew"]).enumerate() {
+                        let pairs: Vec<EarlyLate> = edges
+                            .iter()
+                            .map(|edge| sigma.table(&key(&edge.when, rising, quantity), &t.slews, &t.loads).map_err(|reason| format!("{} {}: {}", edge.when.as_deref().unwrap_or("any state"), kind, reason)))
+                            .collect::<std::result::Result<_, _>>()?;
+                        let nominal = |edge: &crate::arcs::grid::EdgeTable, i: usize, j: usize| if slot == 0 { edge.results[i][j].delay } else { edge.results[i][j].slew };
+                        let mut values = Vec::new();
+                        let (mut early, mut late) = (Vec::new(), Vec::new());
+                        for i in 0..t.slews.len() {
+                            let (mut row, mut early_row, mut late_row) = (Vec::new(), Vec::new(), Vec::new());
+                            for j in 0..t.loads.len() {
+                                let slowest = slowest_state(&edges.iter().map(|edge| nominal(edge, i, j)).collect::<Vec<_>>());
+                                row.push(nominal(edges[slowest], i, j));
+                                early_row.push(pairs[slowest].0[i][j]);
+                                late_row.push(pairs[slowest].1[i][j]);
+                            }
+                            values.push(row);
+                            early.push(early_row);
+                            late.push(late_row);
+                        }
+                        tables.push(Table { kind: kind.to_string(), index_1: t.slews.clone(), index_2: t.loads.clone(), values, sigma_type: None });
+                        tables.extend(sigma_pair(kind, &t.slews, &t.loads, (early, late)));
                     }
                 }
-                timing.push(timing_group(None, tables));
+                groups.push(timing_group(None, tables));
+                Ok(groups)
+            };
+            match groups() {
+                Ok(groups) => timing.extend(groups),
+                Err(reason) => left_out.push(LeftOut { key: format!("{}/{}", spec.name, arc.name()), reason }),
             }
         }
         for (constraint, measured) in spec.constraints.iter().zip(&result.constraints) {
@@ -271,18 +327,30 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
                 bail!("constraint results of {} do not follow its description; characterise again", spec.name);
             }
             let pulse = constraint.kind()? == Kind::Pulse;
-            let tables: Vec<Table> = measured
-                .tables
-                .iter()
-                .filter(|table| constraint.left_out(table.rising).is_none())
-                .map(|table| Table {
-                    kind: if table.rising { "rise_constraint" } else { "fall_constraint" }.to_string(),
-                    index_1: table.related_slews.clone(),
-                    index_2: if pulse { vec![] } else { table.constrained_slews.clone() },
-                    values: table.points.iter().map(|row| row.iter().map(|point| point.value).collect()).collect(),
-                    sigma_type: None,
-                })
-                .collect();
+            let mut tables = Vec::new();
+            let mut missing = Vec::new();
+            for table in measured.tables.iter().filter(|table| constraint.left_out(table.rising).is_none()) {
+                let kind = if table.rising { "rise_constraint" } else { "fall_constraint" };
+                let index_2 = if pulse { vec![] } else { table.constrained_slews.clone() };
+                let key = ArcKey { cell: spec.name.clone(), kind: "constraint".to_string(), table: constraint.name(), when: constraint.when.clone(), rising: table.rising, quantity: "constraint".to_string() };
+                match sigma.table(&key, &table.related_slews, &index_2) {
+                    Ok(pair) => {
+                        tables.push(Table {
+                            kind: kind.to_string(),
+                            index_1: table.related_slews.clone(),
+                            index_2: index_2.clone(),
+                            values: table.points.iter().map(|row| row.iter().map(|point| point.value).collect()).collect(),
+                            sigma_type: None,
+                        });
+                        tables.extend(sigma_pair(kind, &table.related_slews, &index_2, pair));
+                    }
+                    Err(reason) => missing.push(format!("{}: {}", kind, reason)),
+                }
+            }
+            if !missing.is_empty() {
+                left_out.push(LeftOut { key: format!("{}/{}", spec.name, constraint.name()), reason: missing.join("; ") });
+                continue;
+            }
             if tables.is_empty() {
                 continue;
             }
@@ -306,7 +374,18 @@ pub fn liberty_cell(spec: &CellSpec, result: &CellResult) -> Result<liberty::Cel
             timing,
         });
     }
-    Ok(liberty::Cell { name: spec.name.clone(), area: result.area, storage, pins, test_cell })
+    Ok((liberty::Cell { name: spec.name.clone(), area: result.area, storage, pins, test_cell }, left_out))
+}
+
+/// The side state with the largest nominal value; the first of equal ones
+pub fn slowest_state(values: &[f64]) -> usize {
+    let mut best = 0;
+    for (index, value) in values.iter().enumerate() {
+        if *value > values[best] {
+            best = index;
+        }
+    }
+    best
 }
 
 fn direction(text: &str) -> Direction {
@@ -547,7 +626,7 @@ mod tests {
                 constraints: vec![],
                 seconds: 0.0,
             };
-            let cell = liberty_cell(&spec, &result).unwrap();
+            let (cell, _) = liberty_cell(&spec, &result, &SigmaSet::default()).unwrap();
             eprintln!("{}: test cell {:?}", cell.name, cell.test_cell);
             let Some(test_cell) = cell.test_cell else {
                 assert!(spec.test_cell.is_none(), "{} lost its test cell", spec.name);

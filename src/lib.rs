@@ -12,6 +12,7 @@ pub mod netlist;
 pub mod pending;
 pub mod samples;
 pub mod solver;
+pub mod sigma;
 pub mod spice;
 pub mod stats;
 pub mod testbench;

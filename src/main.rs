@@ -14,6 +14,10 @@ use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
 use taildelay::samples::{characterise_samples, check_nominal, report, CellSamples, Kind, Points};
+use taildelay::sigma::{read_sigma, SigmaRow, SigmaSet};
+
+/// The release's per-point statistics, committed beside its library
+const RELEASE_SIGMA: &str = "liberty/taildelay_tt_sigma.csv";
 
 #[derive(Parser)]
 #[command(name = "taildelay", about = "Mismatch characterisation of sky130 latches, clock gates and scan flops")]
@@ -52,10 +56,27 @@ enum Action {
         #[arg(long, value_delimiter = ',', requires = "samples")]
         tables: Vec<String>,
     },
-    /// Write the Liberty file from the stored results
+    /// Statistics of the raw samples: every figure per arc and point, and the per-point file that the sigma
+    /// tables are written from
+    Statistics {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// samples every point must hold
+        #[arg(long, default_value_t = 100)]
+        samples: usize,
+        /// raw samples files named CELL.csv, merged (default: BUILD/mc/samples/CELL.csv of each cell)
+        #[arg(long, value_delimiter = ',')]
+        files: Vec<PathBuf>,
+        /// the release's per-point file: its arc shapes are kept, and the points computed here replace its own
+        #[arg(long)]
+        release: Option<PathBuf>,
+    },
+    /// Write the Liberty file from the stored results and the per-point sigma file
     Liberty {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        #[arg(long, default_value = RELEASE_SIGMA)]
+        sigma: PathBuf,
     },
     /// Tables, characterisation and Liberty for the default cells
     Run {
@@ -68,6 +89,12 @@ enum Action {
         /// cells characterised at every point even with --committed
         #[arg(long, value_delimiter = ',', requires = "committed")]
         fresh: Vec<String>,
+        /// the per-point sigma file that the library's sigma tables are written from
+        #[arg(long, default_value = RELEASE_SIGMA)]
+        sigma: PathBuf,
+        /// draw every cell, run this many samples at every point and write the sigma tables from them
+        #[arg(long, conflicts_with = "committed")]
+        samples: Option<usize>,
     },
     /// Refine the constraint grids from their starting grid with the solver's bisections; with --write, commit
     /// the grown axes to the cell descriptions under cells/
@@ -127,6 +154,16 @@ enum Verify {
         /// draws file that the decks' printed draws must match (default: BUILD/mc/draws.csv)
         #[arg(long)]
         draws: Option<PathBuf>,
+        /// the written Liberty whose sigma tables are read back
+        #[arg(long, default_value = "build/lib/tt/taildelay_tt.lib")]
+        liberty: PathBuf,
+        /// the per-point file that the Liberty was written from
+        #[arg(long, default_value = "build/mc/sigma_tt.csv")]
+        sigma: PathBuf,
+        /// committed ngspice samples of a 100-sample run, for a run of fewer samples; the fresh samples must
+        /// reproduce its values of the same draws
+        #[arg(long, value_delimiter = ',')]
+        reference: Vec<PathBuf>,
     },
 }
 
@@ -304,7 +341,7 @@ fn sample(build_folder: &Path, context: &Context_, count: usize, points: Points,
     Ok(())
 }
 
-fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
+fn liberty(build_folder: &Path, context: &Context_, sigma_path: &Path) -> Result<PathBuf> {
     // every table left out of the library must stand in the list of open items
     let pending = Pending::read(Path::new("signoff/pending"))?;
     for spec in &context.specs {
@@ -320,16 +357,93 @@ fn liberty(build_folder: &Path, context: &Context_) -> Result<PathBuf> {
             }
         }
     }
+    let sigma = SigmaSet::new(read_sigma(sigma_path)?);
     let results_folder = build_folder.join("results/tt");
     let mut cells = Vec::new();
+    let mut unlisted = Vec::new();
     for spec in &context.specs {
         let result = load(&results_folder, &spec.name)?;
-        cells.push(liberty_cell(spec, &result)?);
+        let (cell, left_out) = liberty_cell(spec, &result, &sigma)?;
+        for arc in left_out {
+            match pending.listed("liberty", &arc.key) {
+                Some(_) => eprintln!("liberty: {} left out without sigma, listed: {}", arc.key, arc.reason),
+                None => unlisted.push(format!("{} ({})", arc.key, arc.reason)),
+            }
+        }
+        cells.push(cell);
     }
-    let text = taildelay::liberty::writer::write_library(&context.header, "taildelay_tt", &cells);
+    if !unlisted.is_empty() {
+        bail!("{} arcs have no sigma tables and no row own:liberty:CELL/ARC in signoff/pending:\n  {}", unlisted.len(), unlisted.join("\n  "));
+    }
+    let text = taildelay::liberty::writer::write_library(&context.header, "taildelay_tt", &cells)?;
     let path = build_folder.join("lib/tt/taildelay_tt.lib");
     taildelay::spice::cache::write_atomic(&path, text.as_bytes())?;
-    eprintln!("liberty: {} cells written to {}", cells.len(), path.display());
+    eprintln!("liberty: {} cells written to {} with the sigma of {}", cells.len(), path.display(), sigma_path.display());
+    Ok(path)
+}
+
+/// Statistics of the raw samples, and the per-point file; with a release file its shapes are kept and the
+/// points computed here replace its own
+fn statistics(build_folder: &Path, context: &Context_, set: &TableSet, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
+    let files: Vec<PathBuf> = if files.is_empty() { context.specs.iter().map(|spec| build_folder.join("mc/samples").join(format!("{}.csv", spec.name))).collect() } else { files.to_vec() };
+    let points = taildelay::sigma::read_samples(&files)?;
+    let setups: Vec<Setup> = context.specs.iter().zip(&context.cells).map(|(spec, cell)| Setup::new(spec, cell, set, &context.header)).collect();
+
+    // the driver waveform's shortest pulse at each pulse-width point
+    let floor = |point: &taildelay::sigma::RawPoint| -> Result<Option<f64>> {
+        if point.key.arc.kind != "constraint" || point.key.column.is_some() {
+            return Ok(None);
+        }
+        let setup = setups.iter().find(|setup| setup.spec.name == point.key.arc.cell).with_context(|| format!("{} is not among the selected cells", point.key.arc.cell))?;
+        let spec = setup.spec.constraints.iter().find(|spec| spec.name() == point.key.arc.table).with_context(|| format!("{} has no constraint {}", point.key.arc.cell, point.key.arc.table))?;
+        let events = spec.events(point.key.arc.rising)?;
+        Ok(Some(setup.shortest_pulse(&events, setup.event_slews(spec, &events, point.axes.0, point.axes.0))))
+    };
+    let release_rows = release.map(read_sigma).transpose()?;
+    let shapes = release_rows.as_ref().map(|rows| taildelay::sigma::shapes_of(rows)).transpose()?;
+    let found = taildelay::sigma::statistics(&points, samples, floor, shapes.as_ref())?;
+    let source = if release.is_some() { "recomputed" } else { "release" };
+    let fresh: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, source)).collect();
+    let names = files.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ");
+    let (rows, provenance) = match (release_rows, release) {
+        (Some(rows), Some(path)) => {
+            let count = fresh.len();
+            let merged = taildelay::sigma::merge(rows, fresh)?;
+            let text = format!(
+                "This run recomputed {} of the {} points of the per-point file from {}, with the arc shapes of the release's file {}. Every other point is the release run's, named in the release note under doc/. Recomputed rows carry the source `recomputed` in `build/mc/sigma_tt.csv`.",
+                count,
+                merged.len(),
+                names,
+                path.display()
+            );
+            (merged, text)
+        }
+        _ => (fresh, format!("Every point was computed in this run from {}, with shapes pooled over each arc's points.", names)),
+    };
+
+    // reports and the per-point file
+    let reports = build_folder.join("reports");
+    taildelay::spice::cache::write_atomic(&reports.join("statistics_tt.csv"), taildelay::sigma::report::statistics_csv(&found).as_bytes())?;
+    taildelay::spice::cache::write_atomic(&reports.join("statistics_tt.md"), taildelay::sigma::report::markdown(&found, &rows, samples, &provenance).as_bytes())?;
+    let path = build_folder.join("mc/sigma_tt.csv");
+    taildelay::spice::cache::write_atomic(&path, taildelay::sigma::sigma_csv(&rows).as_bytes())?;
+    let failed = rows.iter().filter(|row| row.status == taildelay::sigma::Status::Failed).count();
+    let floors = rows.iter().filter(|row| row.status == taildelay::sigma::Status::Floor).count();
+    eprintln!("statistics: {} points from {} files, {} at the floor, {} failed; per-point file {}, reports in {}", found.len(), files.len(), floors, failed, path.display(), reports.display());
+    if let Some(top) = taildelay::sigma::report::most_skewed(&found) {
+        let m = top.moments.as_ref().unwrap();
+        eprintln!(
+            "statistics: most skewed {} row {} column {:?}: skew {:.3}, kurtosis {:.3}, Jarque-Bera {:.2}, early {:.3} ps, late {:.3} ps",
+            top.key.arc.label(),
+            top.key.row,
+            top.key.column,
+            m.skew,
+            m.kurtosis,
+            m.jarque_bera,
+            top.early_sigma.unwrap_or(f64::NAN) * 1e12,
+            top.late_sigma.unwrap_or(f64::NAN) * 1e12
+        );
+    }
     Ok(path)
 }
 
@@ -389,11 +503,16 @@ fn main() -> Result<()> {
             let draws = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
             sample(&command.build, &context, *count, *points, tables, &draws, command.jobs)?;
         }
-        Action::Liberty { cells } => {
+        Action::Statistics { cells, samples, files, release } => {
             let context = prepare(cells)?;
-            liberty(&command.build, &context)?;
+            let set = tables(&command.build, &context)?;
+            statistics(&command.build, &context, &set, *samples, files, release.as_deref())?;
         }
-        Action::Run { cells, committed, fresh } => {
+        Action::Liberty { cells, sigma } => {
+            let context = prepare(cells)?;
+            liberty(&command.build, &context, sigma)?;
+        }
+        Action::Run { cells, committed, fresh, sigma, samples } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
             let kept = match committed {
@@ -401,7 +520,17 @@ fn main() -> Result<()> {
                 None => None,
             };
             characterise_with(&command.build, &context, &set, kept.as_ref())?;
-            liberty(&command.build, &context)?;
+            match samples {
+                Some(count) => {
+                    draws(&command.build, &context, *count)?;
+                    sample(&command.build, &context, *count, Points::All, &[], &command.build.join("mc/draws.csv"), command.jobs)?;
+                    let path = statistics(&command.build, &context, &set, *count, &[], None)?;
+                    liberty(&command.build, &context, &path)?;
+                }
+                None => {
+                    liberty(&command.build, &context, sigma)?;
+                }
+            }
         }
         Action::Bench { repeats } => {
             let context = prepare(&[])?;
@@ -495,7 +624,7 @@ fn main() -> Result<()> {
                 }
                 eprintln!("verify constraints: the written tables and the solver within 5 % or 2 ps of ngspice at every compared point");
             }
-            Verify::Sigma { cells, samples, draws } => {
+            Verify::Sigma { cells, samples, draws, liberty, sigma, reference } => {
                 let names = if cells.is_empty() { vec!["dlxtn_1".to_string(), "dlclkp_1".to_string()] } else { cells.clone() };
                 let context = prepare(&names)?;
                 let draws_path = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
@@ -503,8 +632,20 @@ fn main() -> Result<()> {
                 let set = tables(&command.build, &context)?;
                 let folder = command.build.join("reports");
                 std::fs::create_dir_all(&folder)?;
+
+                // the committed reference and what the read-back reads
+                let mut committed = taildelay::verify::readback::Reference::default();
+                for path in reference {
+                    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+                    let part = taildelay::verify::readback::Reference::parse(&text).with_context(|| format!("in {}", path.display()))?;
+                    committed.figures.extend(part.figures);
+                }
+                let lookups = taildelay::liberty::header::read_timing_tables(liberty)?;
+                let rows = read_sigma(sigma)?;
+
                 let mut failed = Vec::new();
                 let mut text = String::new();
+                let mut all_checks = Vec::new();
                 for (spec, cell) in context.specs.iter().zip(&context.cells) {
                     let setup = Setup::new(spec, cell, &set, &context.header);
                     let report = taildelay::verify::sigma::verify_sigma(&setup, *samples, &stored, &command.build.join("runs"), true)?;
@@ -514,12 +655,42 @@ fn main() -> Result<()> {
                     let problems = report.problems();
                     eprintln!("verify sigma: {} in {:.0} s, {} problems", spec.name, report.seconds, problems.len());
                     failed.extend(problems);
+
+                    // this run's ngspice samples, and the reference of the read-back
+                    let fresh = taildelay::verify::readback::Reference::of(&report);
+                    let (used, source) = match (&fresh, committed.figures.keys().any(|key| key.0 == spec.name)) {
+                        (_, true) => {
+                            let misses = taildelay::verify::readback::compare_reference(&report, &committed);
+                            eprintln!("verify sigma: {} samples of {} compared with the committed reference, {} differ", samples, spec.name, misses.len());
+                            failed.extend(misses);
+                            (committed.clone(), format!("committed reference {}, whose first {} samples this run reproduced", reference.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", "), samples))
+                        }
+                        (Ok(fresh), false) if *samples >= taildelay::verify::sigma::PAIRED_FULL_COUNT => (fresh.clone(), "this run".to_string()),
+                        (Ok(_), false) => bail!("the read-back of {} needs {} ngspice samples; give --reference", spec.name, taildelay::verify::sigma::PAIRED_FULL_COUNT),
+                        (Err(error), false) => bail!("the read-back of {} has no reference: {:#}", spec.name, error),
+                    };
+                    if let Ok(fresh) = &fresh {
+                        let path = command.build.join("mc").join(format!("reference_tt_{}.csv", spec.name.trim_start_matches("sky130_fd_sc_hd__")));
+                        taildelay::spice::cache::write_atomic(&path, fresh.csv().as_bytes())?;
+                    }
+                    let count = used.figures.iter().find(|(key, _)| key.0 == spec.name).map(|(_, values)| values.len() - 1).unwrap_or(0);
+                    let checks = taildelay::verify::readback::read_back(spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &used);
+                    let back = taildelay::verify::readback::markdown(&checks, count, &source);
+                    println!("{}", back);
+                    text.push_str(&back);
+                    text.push('\n');
+                    for check in &checks {
+                        failed.extend(check.problems());
+                    }
+                    all_checks.extend(checks);
                 }
                 std::fs::write(folder.join("verify_sigma_tt.md"), text)?;
+                let worst = all_checks.iter().flat_map(|check| check.ratios()).fold(0.0_f64, f64::max);
+                eprintln!("verify sigma: {} figures read back from {}, worst {:.3} of the bound", all_checks.len(), liberty.display(), worst);
                 if !failed.is_empty() {
                     bail!("verify sigma failed; see {}:\n  {}", folder.join("verify_sigma_tt.md").display(), failed.join("\n  "));
                 }
-                eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice, and every paired correlation at its bound where ngspice's sigma reaches 0.5 ps");
+                eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice, every paired correlation at its bound where ngspice's sigma reaches 0.5 ps, and every read-back sigma within 20 % or 1 ps with the order of early and late kept");
             }
         },
     }

@@ -896,18 +896,81 @@ pub struct ConstraintLookup {
     pub values: Vec<Vec<f64>>,
 }
 
+/// Any table of a timing group, in seconds and farads
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableLookup {
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    /// cell_rise, rise_transition, rise_constraint, ocv_sigma_cell_rise and the like
+    pub kind: String,
+    /// early or late on a sigma table
+    pub sigma_type: Option<String>,
+    pub index_1: Vec<f64>,
+    /// load of a delay or slew table, constrained pin's transition of a constraint; empty for one axis
+    pub index_2: Vec<f64>,
+    /// [index_1][index_2], or [index_1][0] for one axis
+    pub values: Vec<Vec<f64>>,
+}
+
+/// The table groups that the reader takes
+pub const TABLE_KINDS: [&str; 12] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+    "rise_constraint",
+    "fall_constraint",
+    "ocv_sigma_cell_rise",
+    "ocv_sigma_cell_fall",
+    "ocv_sigma_rise_transition",
+    "ocv_sigma_fall_transition",
+    "ocv_sigma_rise_constraint",
+    "ocv_sigma_fall_constraint",
+];
+
 /// Every rise_constraint and fall_constraint table of every cell of a whole Liberty file, scaled to seconds by
 /// its own time_unit
 pub fn read_constraint_tables(path: &Path) -> Result<Vec<ConstraintLookup>> {
+    Ok(read_timing_tables(path)?
+        .into_iter()
+        .filter(|table| table.sigma_type.is_none() && (table.kind == "rise_constraint" || table.kind == "fall_constraint"))
+        .map(|table| ConstraintLookup {
+            cell: table.cell,
+            pin: table.pin,
+            related_pin: table.related_pin,
+            timing_type: table.timing_type,
+            when: table.when,
+            rising: table.kind == "rise_constraint",
+            index_1: table.index_1,
+            index_2: table.index_2,
+            values: table.values,
+        })
+        .collect())
+}
+
+/// Every table of TABLE_KINDS in every timing group of a whole Liberty file, scaled by its own time and
+/// capacitive load units
+pub fn read_timing_tables(path: &Path) -> Result<Vec<TableLookup>> {
     let text = read_text(path, false)?;
     let lines = LineIndex::new(&text.text);
     let library = parse_library_body(&text, &lines, false).map_err(|error| error.located(path))?;
-    constraint_tables(&library).map_err(|error| error.located(path))
+    timing_tables(&library).map_err(|error| error.located(path))
 }
 
-fn constraint_tables(library: &Statement) -> Parsed<Vec<ConstraintLookup>> {
+fn timing_tables(library: &Statement) -> Parsed<Vec<TableLookup>> {
     let scope = Scope::of(library);
     let scale = unit(&scope, "time_unit", "s")?.si;
+    let load_scale = match scope.complex("capacitive_load_unit")? {
+        Some(([value, symbol], line)) => {
+            let value = number(&value.text, line, "capacitive_load_unit")?;
+            unit_from_parts(value, &symbol.text, "f", line, "capacitive_load_unit")?.si
+        }
+        Some((_, line)) => return Err(LocatedError::new(line, "capacitive_load_unit needs a value and a unit")),
+        None => return Err(LocatedError::new(library.line, "library group has no `capacitive_load_unit`")),
+    };
     let mut out = Vec::new();
     for cell in scope.groups("cell") {
         let cell_name = group_name(cell)?;
@@ -918,18 +981,23 @@ fn constraint_tables(library: &Statement) -> Parsed<Vec<ConstraintLookup>> {
                 let related_pin = timing_scope.text("related_pin")?;
                 let timing_type = timing_scope.text("timing_type")?;
                 let when = timing_scope.find_simple("when")?.map(|(value, _)| value.text.clone());
-                for (kind, rising) in [("rise_constraint", true), ("fall_constraint", false)] {
+                for kind in TABLE_KINDS {
+                    let second_scale = if kind.contains("constraint") { scale } else { load_scale };
                     for table in timing_scope.groups(kind) {
                         let table_scope = Scope::of(table);
-                        let list = |key: &str| -> Parsed<Vec<f64>> {
+                        let list = |key: &str, factor: f64| -> Parsed<Vec<f64>> {
                             match table_scope.complex(key)? {
-                                Some(([value], line)) => Ok(number_list(&value.text, line, key)?.into_iter().map(|x| x * scale).collect()),
+                                Some(([value], line)) => Ok(number_list(&value.text, line, key)?.into_iter().map(|x| x * factor).collect()),
                                 Some((_, line)) => Err(LocatedError::new(line, format!("`{key}` needs one quoted list"))),
                                 None => Ok(Vec::new()),
                             }
                         };
-                        let index_1 = list("index_1")?;
-                        let index_2 = list("index_2")?;
+                        let index_1 = list("index_1", scale)?;
+                        let index_2 = list("index_2", second_scale)?;
+                        let sigma_type = table_scope.find_simple("sigma_type")?.map(|(value, _)| value.text.clone());
+                        if kind.starts_with("ocv_sigma") != sigma_type.is_some() {
+                            return Err(LocatedError::new(table.line, format!("`{kind}` of {cell_name} pin {pin_name} {} sigma_type", if sigma_type.is_some() { "must not have a" } else { "needs its" })));
+                        }
                         let (rows, line) = table_scope
                             .complex("values")?
                             .ok_or_else(|| LocatedError::new(table.line, format!("`{kind}` of {cell_name} pin {pin_name} has no values")))?;
@@ -944,13 +1012,14 @@ fn constraint_tables(library: &Statement) -> Parsed<Vec<ConstraintLookup>> {
                         if index_1.is_empty() || values.len() != index_1.len() || values.iter().any(|row| row.len() != columns) {
                             return Err(LocatedError::new(line, format!("`{kind}` of {cell_name} pin {pin_name} does not fill its {} by {} index", index_1.len(), columns)));
                         }
-                        out.push(ConstraintLookup {
+                        out.push(TableLookup {
                             cell: cell_name.clone(),
                             pin: pin_name.clone(),
                             related_pin: related_pin.clone(),
                             timing_type: timing_type.clone(),
                             when: when.clone(),
-                            rising,
+                            kind: kind.to_string(),
+                            sigma_type,
                             index_1,
                             index_2,
                             values,

@@ -1,5 +1,6 @@
 //! Liberty writer
 
+use anyhow::{bail, Context, Result};
 use std::collections::BTreeSet;
 
 use super::header::Header;
@@ -167,8 +168,53 @@ impl Out {
     }
 }
 
+/// The sigma table kind of a nominal table kind
+pub fn sigma_kind(kind: &str) -> Option<&'static str> {
+    Some(match kind {
+        "cell_rise" => "ocv_sigma_cell_rise",
+        "cell_fall" => "ocv_sigma_cell_fall",
+        "rise_transition" => "ocv_sigma_rise_transition",
+        "fall_transition" => "ocv_sigma_fall_transition",
+        "rise_constraint" => "ocv_sigma_rise_constraint",
+        "fall_constraint" => "ocv_sigma_fall_constraint",
+        _ => return None,
+    })
+}
+
+/// Every nominal table of a timing group needs an early and a late sigma table on its own grid, because
+/// OpenSTA takes a missing sigma table as no spread at all
+pub fn check_sigma(cell: &Cell) -> Result<()> {
+    for pin in &cell.pins {
+        for timing in &pin.timing {
+            let group = || format!("{} pin {} {} {}{}", cell.name, pin.name, timing.timing_type, timing.related_pin, timing.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default());
+            for table in timing.tables.iter().filter(|table| table.sigma_type.is_none()) {
+                let kind = sigma_kind(&table.kind).with_context(|| format!("{}: {} has no sigma kind", group(), table.kind))?;
+                for sigma_type in ["early", "late"] {
+                    let found: Vec<&Table> = timing.tables.iter().filter(|other| other.kind == kind && other.sigma_type.as_deref() == Some(sigma_type)).collect();
+                    match found.as_slice() {
+                        [one] if one.index_1 == table.index_1 && one.index_2 == table.index_2 => {}
+                        [_] => bail!("{}: the {} {} table is not on the grid of {}", group(), sigma_type, kind, table.kind),
+                        [] => bail!("{}: {} has no {} {} table", group(), table.kind, sigma_type, kind),
+                        _ => bail!("{}: {} has {} {} {} tables", group(), table.kind, found.len(), sigma_type, kind),
+                    }
+                }
+            }
+            for table in timing.tables.iter().filter(|table| table.sigma_type.is_some()) {
+                let nominal = timing.tables.iter().any(|other| other.sigma_type.is_none() && sigma_kind(&other.kind) == Some(table.kind.as_str()));
+                if !nominal || !matches!(table.sigma_type.as_deref(), Some("early" | "late")) {
+                    bail!("{}: {} with sigma_type {:?} has no nominal table or a sigma type other than early or late", group(), table.kind, table.sigma_type);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Write a whole library: the kit header's attributes, the project's own templates and the cells
-pub fn write_library(header: &Header, library_name: &str, cells: &[Cell]) -> String {
+pub fn write_library(header: &Header, library_name: &str, cells: &[Cell]) -> Result<String> {
+    for cell in cells {
+        check_sigma(cell)?;
+    }
     let mut out = Out {
         text: String::from(
             "/* Written by taildelay from its own ngspice device tables and solver runs; do not edit. \
@@ -209,7 +255,7 @@ pub fn write_library(header: &Header, library_name: &str, cells: &[Cell]) -> Str
         write_cell(&mut out, header, cell);
     }
     out.close();
-    out.text
+    Ok(out.text)
 }
 
 fn write_header(out: &mut Out, header: &Header) {
@@ -858,7 +904,63 @@ mod tests {
                 })
                 .collect(),
         });
-        vec![latch, gate, flop]
+        let mut cells = vec![latch, gate, flop];
+        for cell in &mut cells {
+            with_sigma(cell);
+        }
+        cells
+    }
+
+    /// Early and late tables for every nominal table that lacks them, each value its own
+    fn with_sigma(cell: &mut Cell) {
+        for pin in &mut cell.pins {
+            for timing in &mut pin.timing {
+                let mut added = Vec::new();
+                for table in timing.tables.iter().filter(|table| table.sigma_type.is_none()) {
+                    let kind = sigma_kind(&table.kind).unwrap();
+                    for (sigma_type, share) in [("early", 0.021), ("late", 0.034)] {
+                        if timing.tables.iter().any(|other| other.kind == kind && other.sigma_type.as_deref() == Some(sigma_type)) {
+                            continue;
+                        }
+                        let values = table.values.iter().map(|row| row.iter().map(|value| share * value.abs() + 0.7 * PS).collect()).collect();
+                        added.push(Table { kind: kind.to_string(), values, sigma_type: Some(sigma_type.to_string()), ..table.clone() });
+                    }
+                }
+                timing.tables.extend(added);
+            }
+        }
+    }
+
+    #[test]
+    fn liberty_writer_refuses_an_arc_without_early_or_late() {
+        println!("each sigma table taken out in turn, and one moved off its grid");
+        let cells = sample_cells();
+        let sigma_tables: Vec<(usize, usize, usize, usize)> = cells
+            .iter()
+            .enumerate()
+            .flat_map(|(c, cell)| cell.pins.iter().enumerate().flat_map(move |(p, pin)| pin.timing.iter().enumerate().flat_map(move |(t, timing)| timing.tables.iter().enumerate().filter(|(_, table)| table.sigma_type.is_some()).map(move |(k, _)| (c, p, t, k)))))
+            .collect();
+        println!("  {} sigma tables", sigma_tables.len());
+        assert!(sigma_tables.len() >= 30);
+        for &(c, p, t, k) in &sigma_tables {
+            let mut cut = cells.clone();
+            let table = cut[c].pins[p].timing[t].tables.remove(k);
+            let error = write_library(&kit_header(), "taildelay_sample", &cut).unwrap_err();
+            assert!(format!("{error}").contains(table.sigma_type.as_deref().unwrap()), "{error}");
+        }
+        let (c, p, t, k) = sigma_tables[0];
+        let mut moved = cells.clone();
+        moved[c].pins[p].timing[t].tables[k].index_1[0] *= 1.5;
+        let error = write_library(&kit_header(), "taildelay_sample", &moved).unwrap_err();
+        println!("  moved: {error}");
+        assert!(format!("{error}").contains("not on the grid"));
+        let mut doubled = cells.clone();
+        let copy = doubled[c].pins[p].timing[t].tables[k].clone();
+        doubled[c].pins[p].timing[t].tables.push(copy);
+        assert!(write_library(&kit_header(), "taildelay_sample", &doubled).is_err());
+        let mut plain = cells;
+        plain[c].pins[p].timing[t].tables[k].sigma_type = Some("early_and_late".into());
+        assert!(write_library(&kit_header(), "taildelay_sample", &plain).is_err());
     }
 
     /// Run a tool, failing when it is missing, exits badly or prints a warning or an error
@@ -944,13 +1046,13 @@ mod tests {
     fn liberty_writer_refuses_short_row() {
         let mut cells = sample_cells();
         cells[0].pins[2].timing[0].tables[0].values[1].pop();
-        write_library(&kit_header(), "taildelay_sample", &cells);
+        write_library(&kit_header(), "taildelay_sample", &cells).unwrap();
     }
 
     #[test]
     fn liberty_writer_text() {
         let header = kit_header();
-        let text = write_library(&header, "taildelay_sample", &sample_cells());
+        let text = write_library(&header, "taildelay_sample", &sample_cells()).unwrap();
         eprintln!("written {} lines", text.lines().count());
 
         // Check that the title is one comment that warns of the missing power data
@@ -1061,7 +1163,7 @@ mod tests {
 
     #[test]
     fn liberty_writer_test_cell_text() {
-        let text = write_library(&kit_header(), "taildelay_sample", &sample_cells());
+        let text = write_library(&kit_header(), "taildelay_sample", &sample_cells()).unwrap();
 
         // Check that only the scan flop has a test cell, written last in its cell
         assert_eq!(text.matches("test_cell").count(), 1);
@@ -1173,7 +1275,7 @@ mod tests {
     }
 
     fn write_sample(folder: &Path) -> (PathBuf, String) {
-        let text = write_library(&kit_header(), "taildelay_sample", &sample_cells());
+        let text = write_library(&kit_header(), "taildelay_sample", &sample_cells()).unwrap();
         let library = folder.join("taildelay_sample.lib");
         std::fs::write(&library, &text).unwrap();
         eprintln!("wrote {}", library.display());

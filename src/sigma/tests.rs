@@ -1,0 +1,279 @@
+//! Sigma tests
+
+use super::report::{markdown, most_skewed, statistics_csv, STATISTICS_HEADER};
+use super::*;
+use statrs::distribution::{ContinuousCDF, Normal};
+
+const PS: f64 = 1e-12;
+const CELL: &str = "sky130_fd_sc_hd__dlxtn_1";
+
+/// Normal scores about a centre, in seconds
+fn scores(count: usize, centre: f64, spread: f64) -> Vec<f64> {
+    let normal = Normal::standard();
+    (1..=count).map(|i| centre + spread * normal.inverse_cdf((i as f64 - 0.5) / count as f64)).collect()
+}
+
+fn delay_lines(row: usize, column: usize, values: &[f64], nominal: f64) -> String {
+    let mut text = String::new();
+    for (index, value) in values.iter().enumerate() {
+        text += &format!("delay,D-Q,,rise,{row},{column},1e-11,5e-16,delay,{},{:e},{:e},ok,complete,\n", index + 1, value, nominal);
+    }
+    text
+}
+
+fn pulse_lines(row: usize, values: &[Result<f64, &str>], nominal: f64) -> String {
+    let failed = values.iter().any(|value| value.is_err());
+    let mut text = String::new();
+    for (index, value) in values.iter().enumerate() {
+        let status = if failed { "failed" } else { "complete" };
+        text += &match value {
+            Ok(value) => format!("constraint,GATE_N/min_pulse_width/GATE_N,,fall,{row},,1e-11,,constraint,{},{:e},{:e},ok,{status},\n", index + 1, value, nominal),
+            Err(reason) => format!("constraint,GATE_N/min_pulse_width/GATE_N,,fall,{row},,1e-11,,constraint,{},,{:e},failed,{status},{}\n", index + 1, nominal, quote(reason)),
+        };
+    }
+    text
+}
+
+fn file(body: &str) -> String {
+    format!("{}\n{}", crate::samples::report::CSV_HEADER, body)
+}
+
+#[test]
+fn samples_file_parses_and_merges() {
+    println!("two points of a delay arc and a pulse width with a failed sample");
+    let body = delay_lines(0, 0, &scores(10, 200.0 * PS, 5.0 * PS), 201.0 * PS)
+        + &delay_lines(0, 1, &scores(10, 300.0 * PS, 7.0 * PS), 301.0 * PS)
+        + &pulse_lines(2, &[Ok(150.0 * PS), Err("no \"edge\", found"), Ok(151.0 * PS)], 150.0 * PS);
+    let points = parse_samples(CELL, &file(&body)).unwrap();
+    assert_eq!(points.len(), 3);
+    let pulse = points.iter().find(|point| point.key.column.is_none()).unwrap();
+    assert_eq!(pulse.samples[&2], Err("no \"edge\", found".to_string()));
+    assert_eq!(pulse.axes, (1e-11, None));
+
+    println!("the same point in two files fails");
+    let folder = std::env::temp_dir().join(format!("taildelay-sigma-merge-{}", std::process::id()));
+    let (first, second) = (folder.join("one").join(format!("{CELL}.csv")), folder.join("two").join(format!("{CELL}.csv")));
+    for path in [&first, &second] {
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(path, file(&delay_lines(0, 0, &scores(10, 200.0 * PS, 5.0 * PS), 201.0 * PS))).unwrap();
+    }
+    assert_eq!(read_samples(&[first.clone()]).unwrap().len(), 1);
+    assert!(read_samples(&[first.clone(), second]).is_err());
+    assert!(read_samples(&[folder.join("none.csv")]).is_err());
+}
+
+#[test]
+fn garbled_samples_file_fails() {
+    println!("each garbled file must fail");
+    let good = delay_lines(0, 0, &scores(10, 200.0 * PS, 5.0 * PS), 201.0 * PS);
+    let line = good.lines().next().unwrap().to_string();
+    let cases: Vec<(&str, String)> = vec![
+        ("empty", String::new()),
+        ("header only", file("")),
+        ("wrong header", format!("kind,table\n{}", good)),
+        ("short line", file(&(good.clone() + "delay,D-Q,,rise,0,0\n"))),
+        ("NaN value", file(&(good.clone() + &line.replace(",ok,", ",ok,").replacen(",1,", ",11,", 1).replace("e-10,2.01", "NaN,2.01")))),
+        ("value not a number", file(&good.replacen("e-10,", "x,", 1))),
+        ("bad edge", file(&good.replacen(",rise,", ",up,", 1))),
+        ("bad kind", file(&good.replacen("delay,D-Q", "timing,D-Q", 1))),
+        ("wrong quantity", file(&good.replacen(",delay,1,", ",constraint,1,", 1))),
+        ("sample twice", file(&(good.clone() + &line))),
+        ("sample zero", file(&good.replacen(",delay,1,", ",delay,0,", 1))),
+        ("failed without reason", file(&good.replacen(",ok,complete,", ",failed,complete,", 1))),
+        ("ok with a reason", file(&good.replacen(",ok,complete,", ",ok,complete,\"why\"", 1))),
+        ("point marked failed", file(&good.replace(",ok,complete,", ",ok,failed,"))),
+        ("other nominal", file(&good.replacen("e-10,ok", "1e-10,ok", 1).replacen("2.01e-10,ok", "2.02e-10,ok", 1))),
+        ("unquoted reason", file(&pulse_lines(0, &[Ok(1.0 * PS), Err("x")], PS).replace("\"x\"", "x"))),
+    ];
+    for (name, text) in cases {
+        println!("  {}", name);
+        assert!(parse_samples(CELL, &text).is_err(), "{} parsed", name);
+    }
+}
+
+fn raw(row: usize, column: Option<usize>, values: Vec<f64>, nominal: f64) -> RawPoint {
+    RawPoint {
+        key: PointKey {
+            arc: ArcKey { cell: CELL.into(), kind: if column.is_some() { "delay" } else { "constraint" }.into(), table: "T".into(), when: None, rising: true, quantity: if column.is_some() { "delay" } else { "constraint" }.into() },
+            row,
+            column,
+        },
+        axes: (10.0 * PS * (row + 1) as f64, column.map(|column| 1e-15 * (column + 1) as f64)),
+        nominal,
+        samples: values.into_iter().enumerate().map(|(index, value)| (index + 1, Ok(value))).collect(),
+    }
+}
+
+#[test]
+fn failed_sample_or_count_fails_the_point() {
+    println!("a failed sample, a missing sample and a zero spread each fail their point");
+    let mut failed = raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS);
+    failed.samples.insert(7, Err("did not settle".into()));
+    let short = raw(0, Some(1), scores(99, 200.0 * PS, 5.0 * PS), 200.0 * PS);
+    let flat = raw(1, Some(0), vec![200.0 * PS; 100], 200.0 * PS);
+    let good = raw(1, Some(1), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS);
+    let found = statistics(&[failed, short, flat, good], 100, |_| Ok(None), None).unwrap();
+    for point in &found {
+        println!("  row {} column {:?}: {} {:?}", point.key.row, point.key.column, point.status.name(), point.reasons);
+    }
+    assert_eq!(found.iter().map(|point| point.status).collect::<Vec<_>>(), [Status::Failed, Status::Failed, Status::Failed, Status::Ok]);
+    assert!(found[0].reasons[0].contains("1 of 100 samples failed: did not settle"));
+    assert!(found[1].reasons[0].contains("99 samples"));
+    let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "test")).collect();
+    let set = SigmaSet::new(rows);
+    let arc = found[0].key.arc.clone();
+    let error = set.table(&arc, &[10.0 * PS, 20.0 * PS], &[1e-15, 2e-15]).unwrap_err();
+    println!("  table: {}", error);
+    assert!(error.starts_with("3 of 4 points"));
+}
+
+#[test]
+fn floor_within_and_past_its_margin() {
+    println!("pulse widths with their lowest sample just inside and just past 0.2 ps above the floor");
+    let floor = 150.0 * PS;
+    let spread = scores(100, 170.0 * PS, 4.0 * PS);
+    let lowest = spread.iter().copied().fold(f64::INFINITY, f64::min);
+    let lift = |margin: f64| spread.iter().map(|value| value - lowest + floor + margin).collect::<Vec<_>>();
+    let inside = raw(0, None, lift(0.19 * PS), 170.0 * PS);
+    let past = raw(1, None, lift(0.21 * PS), 170.0 * PS);
+    let found = statistics(&[inside, past], 100, |_| Ok(Some(floor)), None).unwrap();
+    println!("  inside: {} with {:?} above; past: {} with {:?} above", found[0].status.name(), found[0].floor_count, found[1].status.name(), found[1].floor_count);
+    assert_eq!((found[0].status, found[0].floor_count), (Status::Floor, Some(99)));
+    assert_eq!((found[1].status, found[1].floor_count), (Status::Ok, Some(100)));
+    let plain = found[0].moments.as_ref().unwrap().sigma;
+    assert_eq!((found[0].early_sigma, found[0].late_sigma), (Some(plain), Some(plain)));
+
+    println!("every sample at the floor gives a zero sigma, not a failure");
+    let flat = raw(2, None, vec![floor; 100], 170.0 * PS);
+    let found = statistics(&[flat], 100, |_| Ok(Some(floor)), None).unwrap();
+    assert_eq!((found[0].status, found[0].late_sigma, found[0].floor_count), (Status::Floor, Some(0.0), Some(0)), "{:?}", found[0].late_sigma);
+}
+
+#[test]
+fn given_shapes_replace_the_pooled_ones() {
+    println!("a recomputed point keeps the release's shapes");
+    let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(0, Some(1), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
+    let pooled = statistics(&points, 100, |_| Ok(None), None).unwrap();
+    let mut shapes = shapes_of(&pooled.iter().map(|point| SigmaRow::of(point, "release")).collect::<Vec<_>>()).unwrap();
+    let again = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes)).unwrap();
+    assert_eq!(again[0].late_sigma, pooled[1].late_sigma);
+    assert_eq!(again[0].early_sigma, pooled[1].early_sigma);
+    let shape = shapes.values_mut().next().unwrap();
+    shape.late_shape = 1.0;
+    let moved = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes)).unwrap();
+    println!("  late sigma {:.4} ps with the pooled shape, {:.4} ps with shape 1", pooled[1].late_sigma.unwrap() / PS, moved[0].late_sigma.unwrap() / PS);
+    assert!(moved[0].late_sigma != pooled[1].late_sigma);
+    assert!(statistics(&points, 100, |_| Ok(None), Some(&Shapes::new())).unwrap().iter().all(|point| point.status == Status::Failed));
+}
+
+#[test]
+fn sigma_file_round_trip_and_garbled_rows() {
+    println!("write, read back and merge the per-point file");
+    let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(1, Some(0), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
+    let found = statistics(&points, 100, |_| Ok(None), None).unwrap();
+    let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
+    let text = sigma_csv(&rows);
+    let back = parse_sigma(&text).unwrap();
+    assert_eq!(back.len(), 2);
+    for (a, b) in rows.iter().zip(&back) {
+        assert_eq!(a.key, b.key);
+        assert!((a.late_sigma.unwrap() / b.late_sigma.unwrap() - 1.0).abs() < 1e-14);
+    }
+    let mut fresh = back[1].clone();
+    fresh.late_sigma = Some(1.0 * PS);
+    fresh.source = "ci".into();
+    let merged = merge(back.clone(), vec![fresh.clone()]).unwrap();
+    assert_eq!((merged[1].late_sigma, merged[1].source.as_str(), merged[0].source.as_str()), (Some(1.0 * PS), "ci", "release"));
+    let mut stranger = fresh.clone();
+    stranger.key.row = 7;
+    assert!(merge(back.clone(), vec![stranger]).is_err());
+    let mut moved = fresh;
+    moved.axes.0 *= 1.01;
+    assert!(merge(back.clone(), vec![moved]).is_err());
+
+    println!("garbled rows fail");
+    let line = text.lines().nth(1).unwrap();
+    let header = SIGMA_HEADER;
+    let cases = [
+        ("no rows", format!("{header}\n")),
+        ("wrong header", format!("cell\n{line}\n")),
+        ("ok without late sigma", format!("{header}\n{}\n", replace_field(line, 14, ""))),
+        ("negative early sigma", format!("{header}\n{}\n", replace_field(line, 13, "-1e-12"))),
+        ("failed without reason", format!("{header}\n{}\n", replace_field(line, 10, "failed"))),
+        ("unknown status", format!("{header}\n{}\n", replace_field(line, 10, "good"))),
+        ("no source", format!("{header}\n{}\n", replace_field(line, 21, ""))),
+        ("ok without shape", format!("{header}\n{}\n", replace_field(line, 19, ""))),
+        ("NaN nominal", format!("{header}\n{}\n", replace_field(line, 11, "NaN"))),
+        ("twice", format!("{header}\n{line}\n{line}\n")),
+        ("short", format!("{header}\n{}\n", line.rsplit_once(',').unwrap().0.rsplit_once(',').unwrap().0)),
+    ];
+    for (name, text) in cases {
+        println!("  {}", name);
+        assert!(parse_sigma(&text).is_err(), "{} parsed", name);
+    }
+}
+
+fn replace_field(line: &str, at: usize, value: &str) -> String {
+    let mut fields: Vec<&str> = line.split(',').collect();
+    fields[at] = value;
+    fields.join(",")
+}
+
+#[test]
+fn sigma_table_on_and_off_the_grid() {
+    println!("the writer's table takes early and late on the nominal grid and refuses another grid");
+    let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(0, Some(1), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
+    let found = statistics(&points, 100, |_| Ok(None), None).unwrap();
+    let set = SigmaSet::new(found.iter().map(|point| SigmaRow::of(point, "release")).collect());
+    let arc = found[0].key.arc.clone();
+    let (early, late) = set.table(&arc, &[10.0 * PS], &[1e-15, 2e-15]).unwrap();
+    assert_eq!(early, vec![vec![found[0].early_sigma.unwrap(), found[1].early_sigma.unwrap()]]);
+    assert_eq!(late, vec![vec![found[0].late_sigma.unwrap(), found[1].late_sigma.unwrap()]]);
+    assert!(set.table(&arc, &[11.0 * PS], &[1e-15, 2e-15]).is_err());
+    assert!(set.table(&arc, &[10.0 * PS], &[1e-15, 2e-15, 3e-15]).is_err());
+    assert!(set.table(&arc, &[10.0 * PS], &[]).is_err());
+}
+
+#[test]
+fn most_skewed_in_either_order() {
+    println!("the most skewed point, with the larger skew first and last, and a floor point ignored");
+    let normal = scores(100, 200.0 * PS, 5.0 * PS);
+    let skewed: Vec<f64> = normal.iter().map(|value| 200.0 * PS + (value - 200.0 * PS) + 0.05 * (value - 200.0 * PS).powi(2) / PS).collect();
+    let mut left = raw(0, Some(0), normal.clone(), 200.0 * PS);
+    left.key.arc.table = "A".into();
+    let mut right = raw(0, Some(0), skewed, 200.0 * PS);
+    right.key.arc.table = "B".into();
+    for order in [vec![left.clone(), right.clone()], vec![right.clone(), left.clone()]] {
+        let found = statistics(&order, 100, |_| Ok(None), None).unwrap();
+        let top = most_skewed(&found).unwrap();
+        println!("  most skewed: {} at skew {:.3}", top.key.arc.table, top.moments.as_ref().unwrap().skew);
+        assert_eq!(top.key.arc.table, "B");
+        let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
+        let text = markdown(&found, &rows, 100, "test run");
+        assert!(text.find("T B").unwrap_or(usize::MAX) > 0);
+        assert!(text.contains("Pearson"));
+    }
+}
+
+#[test]
+fn statistics_file_against_a_hand_calculation() {
+    println!("the statistics file's row of a small set of 1, 2, 3, 4 and 10 ps");
+    let values: Vec<f64> = [1.0, 2.0, 3.0, 10.0, 4.0].iter().map(|value| value * PS).collect();
+    let point = raw(0, Some(0), values, 3.0 * PS);
+    let found = statistics(&[point], 5, |_| Ok(None), None).unwrap();
+    let text = statistics_csv(&found);
+    let mut lines = text.lines();
+    assert_eq!(lines.next().unwrap(), STATISTICS_HEADER);
+    let names: Vec<&str> = STATISTICS_HEADER.split(',').collect();
+    let fields: Vec<&str> = lines.next().unwrap().split(',').collect();
+    let field = |name: &str| fields[names.iter().position(|n| *n == name).unwrap()];
+    println!("  mean {}, sigma {}, skew {}, kurtosis {}", field("mean"), field("sigma"), field("skew"), field("kurtosis"));
+    let close = |name: &str, expected: f64| assert!((field(name).parse::<f64>().unwrap() / expected - 1.0).abs() < 1e-9, "{} {}", name, field(name));
+    close("mean", 4.0 * PS);
+    close("winsorized_mean", 3.0 * PS);
+    close("sigma", 12.5_f64.sqrt() * PS);
+    close("skew", 36.0 / 10.0_f64.powf(1.5));
+    close("kurtosis", 2.788);
+    close("excess_kurtosis", -0.212);
+    close("jarque_bera", 1.0893633333333);
+}
