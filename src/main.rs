@@ -164,6 +164,9 @@ enum Verify {
         /// reproduce its values of the same draws
         #[arg(long, value_delimiter = ',')]
         reference: Vec<PathBuf>,
+        /// reference cells read back against the committed reference alone, with no fresh run of their own
+        #[arg(long, value_delimiter = ',')]
+        read_back: Vec<String>,
     },
 }
 
@@ -624,7 +627,7 @@ fn main() -> Result<()> {
                 }
                 eprintln!("verify constraints: the written tables and the solver within 5 % or 2 ps of ngspice at every compared point");
             }
-            Verify::Sigma { cells, samples, draws, liberty, sigma, reference } => {
+            Verify::Sigma { cells, samples, draws, liberty, sigma, reference, read_back } => {
                 let names = if cells.is_empty() { vec!["dlxtn_1".to_string(), "dlclkp_1".to_string()] } else { cells.clone() };
                 let context = prepare(&names)?;
                 let draws_path = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
@@ -677,6 +680,24 @@ fn main() -> Result<()> {
                     let checks = taildelay::verify::readback::read_back(spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &used);
                     let back = taildelay::verify::readback::markdown(&checks, count, &source);
                     println!("{}", back);
+                    text.push_str(&back);
+                    text.push('\n');
+                    for check in &checks {
+                        failed.extend(check.problems());
+                    }
+                    all_checks.extend(checks);
+                }
+                // cells read back against the committed reference only
+                for spec in default_cells(read_back)? {
+                    if !committed.figures.keys().any(|key| key.0 == spec.name) {
+                        bail!("the committed reference holds no samples of {}, which --read-back names", spec.name);
+                    }
+                    let count = committed.figures.iter().find(|(key, _)| key.0 == spec.name).map(|(_, values)| values.len() - 1).unwrap_or(0);
+                    let checks = taildelay::verify::readback::read_back(&spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &committed);
+                    let source = format!("committed reference {}, not run again here", reference.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", "));
+                    let back = taildelay::verify::readback::markdown(&checks, count, &source);
+                    println!("{}", back);
+                    text.push_str(&format!("# {}, read back only\n\n", spec.name));
                     text.push_str(&back);
                     text.push('\n');
                     for check in &checks {

@@ -362,3 +362,25 @@ fn small_sets_by_hand() {
     assert!(close(normal, 3.0, 1e-3));
     assert!(close(exponential, 1.7 * (0.5_f64 / 0.00135).ln(), 1e-6));
 }
+
+#[test]
+fn pooled_shapes_recover_each_side() {
+    println!("five points of a split generalized Gaussian, late shape 1.3 and early 2.0, then the sides exchanged");
+    let (late, early) = (1.3, 2.0);
+    let side = |shape: f64, count: usize| half_shape_scores(shape, count);
+    let point = |scale: f64, flip: bool| -> Vec<f64> {
+        let (upper, lower) = if flip { (early, late) } else { (late, early) };
+        let mut values: Vec<f64> = side(upper, 100).iter().map(|value| scale * value).collect();
+        values.extend(side(lower, 100).iter().map(|value| -scale * value));
+        values.iter().map(|value| 100.0 * PS + value * PS).collect()
+    };
+    for flip in [false, true] {
+        let points: Vec<Vec<f64>> = [1.0, 2.0, 3.5, 5.0, 8.0].iter().map(|scale| point(*scale, flip)).collect();
+        let slices: Vec<&[f64]> = points.iter().map(Vec::as_slice).collect();
+        let shape = arc_shape(&slices).unwrap();
+        println!("  exchanged {}: late {:.3}, early {:.3}, mode offset {:.3}", flip, shape.late_shape, shape.early_shape, shape.mode);
+        let (want_late, want_early) = if flip { (early, late) } else { (late, early) };
+        assert!((shape.late_shape / want_late - 1.0).abs() < 0.2, "late {} against {}", shape.late_shape, want_late);
+        assert!((shape.early_shape / want_early - 1.0).abs() < 0.2, "early {} against {}", shape.early_shape, want_early);
+    }
+}
