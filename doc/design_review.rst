@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -254,3 +254,63 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - CI's sample points of a constraint table are the first, middle and last starting slew of each axis, which refinement never moves (``select_constraint``). The sigma tables come with the statistics.
      - Pending (``own:liberty:ocv_sigma``).
+   * - E1
+     - ngspice's early and late sigma in the read-back use the arc's committed mode and shapes, so a fault in the shape pooling moves both sides alike and cancels (for example a late shape of 2 where the samples call for 1.3).
+     - medium
+     - Kept: a free shape fitted to one reference point's 100 samples spreads about 19 % on normal data (M1) and would make the 20 % bound a draw. The pooling is held instead by tests that recover known shapes per side and fail with the sides exchanged. The read-back does not catch a shape fault, and the closing note of the landing says so.
+     - ``pooled_shapes_recover_each_side``, ``normal_scores_agree``, ``limits_of_shape_and_side`` in ``src/stats/tests.rs``.
+   * - E2
+     - CI reads the shapes from the committed file, so a planted patch to the pooling is inert in CI.
+     - medium
+     - The same tests as E1 run in CI's ``cargo test``.
+     - ``pooled_shapes_recover_each_side`` in ``src/stats/tests.rs``.
+   * - E3
+     - A threshold of three times the clean run's worst paired difference cannot fail on that run, and one poor point raises it for every arc, so a swap with a 0.4 ps gap can pass.
+     - medium
+     - Kept as the specification's order rule (a threshold from the measured spread of the paired difference). The swap fault is caught or listed with its skew, both sigmas and the threshold. A per-point threshold from ngspice's own sampling spread is not built.
+     - ``bound_and_order_just_inside_and_past`` in ``src/verify/readback.rs``; the ``swapped_sigma`` fault or its row in ``signoff/pending``.
+   * - E4
+     - Sigma is judged at dlxtn_1's reference points only, so a swap on another cell's arc is unseen.
+     - medium
+     - CI also reads back dlclkp_1's sigma against its committed 100-sample reference without a fresh run. Arcs of the other three cells have no reference points; a swap there stands in ``signoff/pending`` as a miss.
+     - CI's ``verify sigma`` stage (``--read-back dlclkp_1``).
+   * - E5
+     - CI reruns 30 of the 100 committed draws, so the other 70 are never compared with the kit in CI.
+     - low
+     - The 30 are samples 1 to 30. Samples 31 to 100 were compared with the kit's decks in the release's 100-sample reference run only, and the README says so.
+     - ``doc/verify_sigma.md``; CI's ``verify sigma`` stage.
+   * - E6
+     - The CI budget has almost no headroom.
+     - medium
+     - The clean-clone run on two cores is timed stage by stage and kept in ``doc/benchmark.md``.
+     - ``doc/benchmark.md``.
+   * - E7
+     - The read-back's reference points might all lie on the grid.
+     - low
+     - The delay points lie at 77 ps and 4.3 fF and the constraint points at 35 ps on both pins, off the grid in both axes. None lies in a last interval, which the interpolation's own test covers.
+     - ``interpolation_off_the_grid_and_in_the_last_interval`` in ``src/verify/readback.rs``.
+   * - E8
+     - The read-back interpolates with the project's own code, so a transposed template would pass it while OpenSTA reads the table transposed.
+     - medium
+     - Not built: no run compares the read-back with a sigma that OpenSTA reports through the written library. The writer's templates name input_net_transition as variable_1, which a writer test holds.
+     - Pending (``own:readback:opensta-lookup``).
+   * - E9
+     - One sample near the floor replaces the late fit with the plain sigma, which can lie 17 % under the late fit.
+     - low
+     - Kept as the design says: a floor point's tables hold the plain sigma, and the statistics report lists every floor point with its count of samples above the floor.
+     - ``floor_within_and_past_its_margin`` in ``src/sigma/tests.rs``; ``build/reports/statistics_tt.md``.
+   * - E10
+     - Floor status is not defined for ngspice's reference samples.
+     - low
+     - The reference pulse widths lie at 35 ps, where the shortest pulse is about 58 ps against widths of about 160 ps, so no reference sample reaches the floor. A reference point at the floor is not handled and would be judged as a fitted point.
+     - ``doc/verify_sigma.md``.
+   * - E11
+     - An arc whose release samples were not run is listed as an open item instead of failing.
+     - medium
+     - Every arc without sigma tables is left out of the written library, and ``taildelay liberty`` fails unless ``signoff/pending`` names it, with the reason that its release samples were not run and their cost. A list of expected shards is not built.
+     - ``liberty`` in ``src/main.rs``; ``signoff/pending``.
+   * - E12
+     - Shards are merged without checking that they come from the same build.
+     - low
+     - Not built in the merge. Every shard of the release ran from one build, whose commit the release note names.
+     - ``doc/release.md``.

@@ -11,6 +11,7 @@ use taildelay::device::build;
 use taildelay::device::TableSet;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};
+use taildelay::mismatch::tail::{check_counts, parse_shapes, run_tail, Edge, PointRequest, Quantity, TailRequest};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
 use taildelay::samples::{characterise_samples, check_nominal, report, CellSamples, Kind, Points};
@@ -116,6 +117,41 @@ enum Action {
         /// samples per cell, 1 to 999
         #[arg(long)]
         samples: usize,
+    },
+    /// Samples of one table point drawn in many-instance decks: the empirical 0.135 % and 99.865 % points of
+    /// all of them against the fits of the first 100
+    Tail {
+        /// one default cell, for example dlclkp_1
+        #[arg(long)]
+        cell: String,
+        /// arc or constraint name, for example CLK-GCLK or GATE/setup_rising/CLK
+        #[arg(long)]
+        table: String,
+        /// side state, where the table is stored in several
+        #[arg(long)]
+        when: Option<String>,
+        /// rise or fall
+        #[arg(long)]
+        edge: Edge,
+        /// row index from 0, as in the samples file
+        #[arg(long)]
+        row: usize,
+        /// column index from 0; none for a pulse width
+        #[arg(long)]
+        column: Option<usize>,
+        /// delay, slew or constraint
+        #[arg(long)]
+        quantity: Quantity,
+        /// samples, 100 or more
+        #[arg(long)]
+        samples: usize,
+        /// cell instances in each draw deck
+        #[arg(long)]
+        instances: usize,
+        /// the arc's mode offset and late and early shapes from the release's per-point file, as
+        /// MODE,LATE,EARLY (default: fitted on the first 100 samples of the point)
+        #[arg(long)]
+        shapes: Option<String>,
     },
     /// The project's own comparisons against ngspice
     Verify {
@@ -469,6 +505,65 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
     Ok(())
 }
 
+/// Samples of one point in many-instance decks, their raw file and the tail report
+fn tail(build_folder: &Path, context: &Context_, request: &TailRequest, jobs: Option<usize>) -> Result<()> {
+    let (Some(spec), Some(cell), 1) = (context.specs.first(), context.cells.first(), context.specs.len()) else {
+        bail!("tail takes one cell");
+    };
+    let set = tables(build_folder, context)?;
+    let setup = Setup::new(spec, cell, &set, &context.header);
+
+    // the stored nominal results, which the point must be in
+    let results_folder = build_folder.join("results/tt");
+    let nominal = load(&results_folder, &spec.name)?;
+    check_nominal(&setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", spec.name, results_folder.display()))?;
+    eprintln!("tail: {} {}, nominal from {}", spec.name, request.point.label(), results_folder.display());
+
+    let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
+    let run = run_tail(&setup, &nominal, request, &build_folder.join("runs/tail").join(short), true)?;
+    let path = report::write_csv(&run.samples, &build_folder.join("mc/tail"))?;
+    eprintln!("tail: raw samples in {}", path.display());
+    let failed = run.samples.failed_runs();
+    if failed > 0 {
+        let reason = run.samples.table_points.iter().flat_map(|point| &point.runs).find_map(|run| run.values.as_ref().err()).cloned().unwrap_or_default();
+        bail!("{} of {} samples run failed, and the run stopped; the first: {}", failed, run.samples.samples.len(), reason);
+    }
+
+    // compare the tail points and write the report
+    let figures = taildelay::mismatch::tail::report::figures(&run, request.shapes.as_ref())?;
+    let text = taildelay::mismatch::tail::report::markdown(&run, &figures, jobs)?;
+    let report_path = build_folder.join("reports/tail_tt.md");
+    taildelay::spice::cache::write_atomic(&report_path, text.as_bytes())?;
+    for row in figures.rows() {
+        eprintln!(
+            "tail: {}: {:.3} ps ({:+.3} ps, ratio {:.3}) and {:.3} ps ({:+.3} ps, ratio {:.3})",
+            row.name,
+            row.points.early * 1e12,
+            row.distances.early * 1e12,
+            row.ratios.early,
+            row.points.late * 1e12,
+            row.distances.late * 1e12,
+            row.ratios.late
+        );
+    }
+    let decks = run.deck_seconds.len();
+    let deck_mean = run.deck_seconds.iter().sum::<f64>() / decks as f64;
+    eprintln!(
+        "tail: {} decks of {} instances, {:.1} s a deck on average; draws {:.1} s, joint sweeps {:.1} s, solver {:.1} s; wall {:.1} s, CPU {:.1} s own and {:.1} s ngspice",
+        decks,
+        run.instances,
+        deck_mean,
+        run.draw_seconds,
+        run.joint_seconds,
+        run.solver_seconds,
+        run.wall,
+        run.cpu_own,
+        run.cpu_ngspice
+    );
+    eprintln!("tail: report in {}", report_path.display());
+    Ok(())
+}
+
 fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
     let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
     let folder = build_folder.join("reports");
@@ -596,6 +691,17 @@ fn main() -> Result<()> {
         Action::Draws { cells, samples } => {
             let context = prepare(cells)?;
             draws(&command.build, &context, *samples)?;
+        }
+        Action::Tail { cell, table, when, edge, row, column, quantity, samples, instances, shapes } => {
+            check_counts(*samples, *instances)?;
+            let request = TailRequest {
+                point: PointRequest { table: table.clone(), when: when.clone(), edge: *edge, row: *row, column: *column, quantity: *quantity },
+                samples: *samples,
+                instances: *instances,
+                shapes: shapes.as_deref().map(parse_shapes).transpose()?,
+            };
+            let context = prepare(std::slice::from_ref(cell))?;
+            tail(&command.build, &context, &request, command.jobs)?;
         }
         Action::Verify { what } => match what {
             Verify::Tables { cells } => {

@@ -1,6 +1,7 @@
 //! Drawn mismatch parameters and shifts
 
 pub mod draws;
+pub mod tail;
 
 use crate::netlist::DeviceKey;
 use anyhow::{bail, Result};

@@ -163,13 +163,13 @@ impl CellSamples {
 }
 
 /// What a point's run does
-enum Job<'s> {
+pub(crate) enum Job<'s> {
     Delay { arc: &'s ArcSpec, label: String, plan: &'s EdgePlan, rising: bool, slew: f64, load: f64 },
     Constraint { spec: &'s ConstraintSpec, rising: bool, related: f64, constrained: f64, states: &'s [StateResult] },
 }
 
 /// The points to sample from a nominal result, each with its run
-fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points, only: &[String]) -> Result<Vec<(SamplePoint, Job<'s>)>> {
+pub(crate) fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points, only: &[String]) -> Result<Vec<(SamplePoint, Job<'s>)>> {
     let spec = setup.spec;
     let mut planned = Vec::new();
 
@@ -265,7 +265,7 @@ pub fn wanted(only: &[String], point: &SamplePoint) -> bool {
     only.is_empty() || only.iter().any(|name| *name == point.table || (name == "delay" && point.kind == Kind::Delay))
 }
 
-fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> {
+pub(crate) fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> {
     match job {
         Job::Delay { arc, label, plan, rising, slew, load } => {
             let result = setup.run_edge(label, &arc.pin, *rising, plan, *slew, *load, variation)?;

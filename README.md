@@ -32,13 +32,15 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 |---|---|
 | `taildelay tables` | tabulates every unique device of the selected cells in ngspice, one deck with its own model load per device |
 | `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well |
-| `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results |
-| `taildelay run` | all three for the default cells; with `--committed LIB --fresh CELLS`, CI's rebuild, which takes the constraint points off the first, middle and last starting slews from a committed library outside the fresh cells |
+| `taildelay statistics` | every figure of the statistics per arc and point from the raw samples, into `build/reports/statistics_tt.csv` and `.md`, and the per-point file `build/mc/sigma_tt.csv` that the sigma tables are written from; with `--release FILE`, the release's arc shapes are kept and the points computed here replace the release's own |
+| `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results and the per-point file that `--sigma` names (default: the committed `liberty/taildelay_tt_sigma.csv`) |
+| `taildelay run` | all three for the default cells; with `--committed LIB --fresh CELLS`, CI's rebuild, which takes the constraint points off the first, middle and last starting slews from a committed library outside the fresh cells; with `--samples 100`, the draws, the samples at every point, the statistics and a library with sigma tables from them |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8, alone and together) against ngspice |
 | `taildelay verify constraints` | the written constraint tables, as OpenSTA interpolates them, and the solver's own bisection against ngspice bisection with the same rules, at transitions the tables never saw (one point a two-axis table and two a pulse width in CI; `--all` for both midpoints of every interval) |
 | `taildelay refine` | grows each constraint table's grid from its starting grid where its bilinear value misses the solver's bisection between points; `--write` commits the axes to `cells/` |
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
-| `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N` |
+| `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N`, and early, late and plain sigma read back from the written Liberty against ngspice's samples |
+| `taildelay tail` | runs one table point of one cell (`--cell`, `--table`, `--edge`, `--row`, `--column`, `--quantity`) for `--samples N`, drawn in decks that each place the cell `--instances K` times under seeds of their own, and sets the empirical 0.135 % and 99.865 % points of all N beside the generalized-Gaussian and normal fits of the first 100 in `build/reports/tail_tt.md`, with the raw samples in `build/mc/tail/`. Each special_nfet_01v8 device of each sample leaves a 0.5 MB joint response in the table cache |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
 Each command takes `--cells` (for example `--cells dlxtn_1`), `--jobs N` and `--build FOLDER`. The table cache stays in `build/cache/` whatever `--build` says, or in `$TAILDELAY_CACHE` where that is set. The tables always hold every device of the five default cells, so a subset of the cells reads the same cache. Each ngspice deck of a cell includes that cell's own subcircuit, copied from the kit's cell netlist into `netlists/` of the cache folder under a name that carries its digest, since parsing the whole library costs about 1.5 s of each model load.
@@ -98,7 +100,15 @@ The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, qua
 
 `taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each sample's draw deck is loaded once more in an ngspice session. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share). The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules. Both simulators bisect a sample's side state from one bracket, fixed before either runs: the sample bracket above, about the solver's nominal value of that state at that point. A bracket about either simulator's own answer would confirm whichever edge of a passing pocket lies near that answer. ngspice takes its pushout allowance from its own nominal reference. A deck at `tt` gives the nominal run of both, each from the characterisation's own start. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, so wherever ngspice's sigma is at least 0.5 ps the correlation of the paired samples must also be at least 0.9 at 100 samples or more, and 0.8 below that (CI runs 30). A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and the correlation and slope of the paired samples, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
 
-CI draws dlxtn_1 only, for a sample count sized in `doc/benchmark.md`, runs the solver's samples at the CI points, and runs `verify sigma` on the same samples. dlclkp_1's reference runs outside CI.
+## Statistics and sigma tables
+
+`taildelay statistics` turns the raw samples into the figures that `doc/statistics.md` explains: mean and winsorized mean, sigma (n - 1), skew, Pearson kurtosis (3 for a normal) with the excess beside it, Jarque-Bera, type 7 quantiles at -3 to +3 sigma, the generalized-Gaussian mode and shapes pooled over each arc and the scale fitted per point, early and late sigma from the fitted 0.135 % points, and the zero-fail share with its 3/n bound. A failed sample, a wrong sample count, a side of fewer than 10 samples or a fit that does not converge fails its point, and a failed point leaves its whole arc, with its side states, out of the written Liberty. `taildelay liberty` fails unless `signoff/pending` names each such arc as `own:liberty:CELL/ARC` (for example `sky130_fd_sc_hd__sedfxtp_1/DE/setup_rising/CLK`). A pulse width with a sample within 0.2 ps of the driver waveform's shortest pulse is set by that floor, and its sigma tables hold the plain sigma of its samples.
+
+Every delay, slew and constraint table of the written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` or `ocv_sigma_fall_constraint` with `sigma_type : early` and `sigma_type : late` on its own grid, and the writer refuses a timing group that lacks one. The group without `when` of an arc with side states takes at each point the sigma of the state whose nominal value is largest there. OpenSTA 3.1.0 on this machine reads the constraint sigma tables without a warning and never applies them (`doc/pocv_constraint_sigma.md`), which `signoff/pending` records. `scripts/plot_histograms.py` draws the histogram of chosen points with the normal and the generalized-Gaussian fits over it, and a normal quantile plot.
+
+The release library, `liberty/taildelay_tt.lib`, was written from 100 samples at every point that the release run reached, in shards, and `liberty/taildelay_tt_sigma.csv` holds the per-point statistics that its sigma tables come from. `doc/release.md` names the run. CI cannot afford the release run. It runs the solver's samples of dlxtn_1 at the CI points on the release's own 100 draws, committed as `liberty/taildelay_tt_draws_dlxtn_1.csv`, recomputes their statistics with the release's arc shapes (`statistics --release`), and writes `build/lib/tt/taildelay_tt.lib` with every other sigma value from the committed file, so signoff's `[[rebuilt]]` holds the two libraries within 1 %. `build/reports/statistics_tt.md` says which values were recomputed.
+
+`verify sigma` reads early and late sigma back from the written Liberty at each reference point, interpolated as OpenSTA does, and the plain sigma from the per-point file, and holds each to the same statistics of ngspice's samples on the same draws within 20 % or 1 ps. Wherever ngspice's late and early differ by more than the order threshold, the Liberty's must differ the same way. CI runs the kit's Monte Carlo of dlxtn_1 on draws 1 to 30 only. Those decks print their draws again, which must match the committed draws within 1 µV, and their ngspice values must reproduce the committed 100-sample reference (`liberty/taildelay_tt_reference_dlxtn_1.csv`) within 0.1 ps, and the read-back uses that reference's 100 samples. dlclkp_1 is read back against its own committed reference without a run. Draws 31 to 100 were compared with the kit in the reference run of `doc/verify_sigma.md` only.
 
 ## Device tables
 
