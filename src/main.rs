@@ -751,6 +751,7 @@ fn main() -> Result<()> {
                 }
                 let lookups = taildelay::liberty::header::read_timing_tables(liberty)?;
                 let rows = read_sigma(sigma)?;
+                let pending = Pending::read(Path::new("signoff/pending"))?;
 
                 let mut failed = Vec::new();
                 let mut text = String::new();
@@ -783,7 +784,7 @@ fn main() -> Result<()> {
                         taildelay::spice::cache::write_atomic(&path, fresh.csv().as_bytes())?;
                     }
                     let count = used.figures.iter().find(|(key, _)| key.0 == spec.name).map(|(_, values)| values.len() - 1).unwrap_or(0);
-                    let checks = taildelay::verify::readback::read_back(spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &used);
+                    let checks = taildelay::verify::readback::read_back(spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &used, |key| pending.listed("liberty", key).is_some());
                     let back = taildelay::verify::readback::markdown(&checks, count, &source);
                     println!("{}", back);
                     text.push_str(&back);
@@ -799,7 +800,7 @@ fn main() -> Result<()> {
                         bail!("the committed reference holds no samples of {}, which --read-back names", spec.name);
                     }
                     let count = committed.figures.iter().find(|(key, _)| key.0 == spec.name).map(|(_, values)| values.len() - 1).unwrap_or(0);
-                    let checks = taildelay::verify::readback::read_back(&spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &committed);
+                    let checks = taildelay::verify::readback::read_back(&spec, &taildelay::verify::sigma::points_of(&spec.name)?, &lookups, &rows, &committed, |key| pending.listed("liberty", key).is_some());
                     let source = format!("committed reference {}, not run again here", reference.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", "));
                     let back = taildelay::verify::readback::markdown(&checks, count, &source);
                     println!("{}", back);

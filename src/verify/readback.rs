@@ -18,7 +18,7 @@ pub const REPRODUCE: f64 = 0.1e-12;
 
 /// Order rule: three times the largest paired difference between the Liberty's late minus early and ngspice's,
 /// over the reference points of dlxtn_1 and dlclkp_1 in the clean 100-sample run of 2026-12-21 (doc/verify_sigma.md)
-pub const ORDER_THRESHOLD: f64 = 0.6e-12;
+pub const ORDER_THRESHOLD: f64 = 0.39e-12;
 
 /// ngspice's and the solver's samples of every reference figure, sample 0 being the nominal run
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -191,6 +191,8 @@ pub struct ReadBack {
     pub liberty: Sigmas,
     pub ngspice: Sigmas,
     pub failures: Vec<String>,
+    /// the table is left out of the written library and listed, so nothing is read back
+    pub left_out: Option<String>,
 }
 
 impl ReadBack {
@@ -211,6 +213,9 @@ impl ReadBack {
 
     pub fn problems(&self) -> Vec<String> {
         let mut out = self.failures.clone();
+        if self.left_out.is_some() {
+            return out;
+        }
         let name = format!("{} {} {}", self.cell, self.point, self.figure.name());
         for (side, ratio) in ["early", "late", "plain"].iter().zip(self.ratios()) {
             if !(ratio <= 1.0) {
@@ -239,6 +244,8 @@ struct Source<'a> {
     when: Option<String>,
     arc: ArcKey,
     at: (f64, Option<f64>),
+    /// the pending key and the reason of a table left out of the library
+    left_out: Option<(String, String)>,
     _spec: &'a CellSpec,
 }
 
@@ -263,6 +270,7 @@ fn source<'a>(spec: &'a CellSpec, point: &ReferencePoint, figure: Figure) -> Res
                 when: arc.when.clone(),
                 arc: ArcKey { cell: spec.name.clone(), kind: "delay".into(), table: arc.name(), when: arc.when.clone(), rising, quantity: quantity.into() },
                 at: (DELAY_SLEW, Some(DELAY_LOAD)),
+                left_out: None,
                 _spec: spec,
             })
         }
@@ -281,6 +289,7 @@ fn source<'a>(spec: &'a CellSpec, point: &ReferencePoint, figure: Figure) -> Res
                 when: constraint.when.clone(),
                 arc: ArcKey { cell: spec.name.clone(), kind: "constraint".into(), table: constraint.name(), when: constraint.when.clone(), rising, quantity: "constraint".into() },
                 at: (RELATED_SLEW, if pulse { None } else { Some(CONSTRAINED_SLEW) }),
+                left_out: constraint.left_out(rising).map(|reason| (constraint.table_key(&spec.name, rising), reason.to_string())),
                 _spec: spec,
             })
         }
@@ -321,8 +330,9 @@ fn table_rows(rows: &[SigmaRow], arc: &ArcKey) -> Result<(Vec<f64>, Vec<f64>, Ve
     Ok((index_1, index_2, values, shape))
 }
 
-/// Read back every reference figure of one cell and hold it to ngspice's statistics on the same draws
-pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLookup], rows: &[SigmaRow], reference: &Reference) -> Vec<ReadBack> {
+/// Read back every reference figure of one cell and hold it to ngspice's statistics on the same draws. A table
+/// left out of the library is not read back where `listed` finds its key, and fails where it does not.
+pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLookup], rows: &[SigmaRow], reference: &Reference, listed: impl Fn(&str) -> bool) -> Vec<ReadBack> {
     let mut out = Vec::new();
     for point in points.iter().filter(|point| point.cell == spec.name) {
         for &figure in point.figures() {
@@ -333,9 +343,17 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
                 liberty: Sigmas { early: f64::NAN, late: f64::NAN, plain: f64::NAN },
                 ngspice: Sigmas { early: f64::NAN, late: f64::NAN, plain: f64::NAN },
                 failures: Vec::new(),
+                left_out: None,
             };
             let result = (|| -> Result<()> {
                 let source = source(spec, point, figure)?;
+                if let Some((key, reason)) = &source.left_out {
+                    if !listed(key) {
+                        bail!("{} is left out of the library ({}) and signoff/pending does not list it", key, reason);
+                    }
+                    check.left_out = Some(format!("{} is left out of the library and listed: {}", key, reason));
+                    return Ok(());
+                }
                 let sigma_kind = crate::liberty::writer::sigma_kind(&source.kind).context("no sigma kind")?;
 
                 // the Liberty's early and late at the point
@@ -389,6 +407,10 @@ pub fn markdown(checks: &[ReadBack], samples: usize, source: &str) -> String {
     );
     text += "| cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for check in checks {
+        if let Some(note) = &check.left_out {
+            let _ = writeln!(text, "| {} | {} | {} | - | - | - | - | - | not judged | {} |", crate::sigma::short(&check.cell), check.point, check.figure.name(), note);
+            continue;
+        }
         let ratios = check.ratios();
         let worst = ratios.iter().copied().fold(0.0_f64, |a, b| if b.is_nan() || a.is_nan() { f64::NAN } else { a.max(b) });
         let _ = writeln!(
@@ -466,6 +488,7 @@ mod tests {
             liberty: Sigmas { early: liberty.0, late: liberty.1, plain: liberty.2 },
             ngspice: Sigmas { early: ngspice.0, late: ngspice.1, plain: ngspice.2 },
             failures: vec![],
+            left_out: None,
         }
     }
 
