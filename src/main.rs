@@ -184,7 +184,8 @@ enum Verify {
         /// reference cells (default: both)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// samples, the first ones of the draws file
+        /// samples, the first ones of the draws file; with 0, every named cell is read back against the
+        /// committed reference only
         #[arg(long)]
         samples: usize,
         /// draws file that the decks' printed draws must match (default: BUILD/mc/draws.csv)
@@ -756,7 +757,13 @@ fn main() -> Result<()> {
                 let mut failed = Vec::new();
                 let mut text = String::new();
                 let mut all_checks = Vec::new();
-                for (spec, cell) in context.specs.iter().zip(&context.cells) {
+                // with no samples every named cell is read back only
+                let fresh_specs: &[CellSpec] = if *samples == 0 { &[] } else { &context.specs };
+                let mut read_back_names = read_back.clone();
+                if *samples == 0 {
+                    read_back_names.extend(names.iter().cloned());
+                }
+                for (spec, cell) in fresh_specs.iter().zip(&context.cells) {
                     let setup = Setup::new(spec, cell, &set, &context.header);
                     let report = taildelay::verify::sigma::verify_sigma(&setup, *samples, &stored, &command.build.join("runs"), true)?;
                     text.push_str(&report.markdown());
@@ -795,7 +802,7 @@ fn main() -> Result<()> {
                     all_checks.extend(checks);
                 }
                 // cells read back against the committed reference only
-                for spec in default_cells(read_back)? {
+                for spec in default_cells(&read_back_names)? {
                     if !committed.figures.keys().any(|key| key.0 == spec.name) {
                         bail!("the committed reference holds no samples of {}, which --read-back names", spec.name);
                     }

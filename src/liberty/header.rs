@@ -963,13 +963,14 @@ pub fn read_timing_tables(path: &Path) -> Result<Vec<TableLookup>> {
 fn timing_tables(library: &Statement) -> Parsed<Vec<TableLookup>> {
     let scope = Scope::of(library);
     let scale = unit(&scope, "time_unit", "s")?.si;
+    // a library of constraint tables alone needs no load unit
     let load_scale = match scope.complex("capacitive_load_unit")? {
         Some(([value, symbol], line)) => {
             let value = number(&value.text, line, "capacitive_load_unit")?;
-            unit_from_parts(value, &symbol.text, "f", line, "capacitive_load_unit")?.si
+            Some(unit_from_parts(value, &symbol.text, "f", line, "capacitive_load_unit")?.si)
         }
         Some((_, line)) => return Err(LocatedError::new(line, "capacitive_load_unit needs a value and a unit")),
-        None => return Err(LocatedError::new(library.line, "library group has no `capacitive_load_unit`")),
+        None => None,
     };
     let mut out = Vec::new();
     for cell in scope.groups("cell") {
@@ -982,8 +983,12 @@ fn timing_tables(library: &Statement) -> Parsed<Vec<TableLookup>> {
                 let timing_type = timing_scope.text("timing_type")?;
                 let when = timing_scope.find_simple("when")?.map(|(value, _)| value.text.clone());
                 for kind in TABLE_KINDS {
-                    let second_scale = if kind.contains("constraint") { scale } else { load_scale };
                     for table in timing_scope.groups(kind) {
+                        let second_scale = match (kind.contains("constraint"), load_scale) {
+                            (true, _) => scale,
+                            (false, Some(load)) => load,
+                            (false, None) => return Err(LocatedError::new(table.line, format!("`{kind}` of {cell_name} pin {pin_name} has a load axis, and the library group has no `capacitive_load_unit`"))),
+                        };
                         let table_scope = Scope::of(table);
                         let list = |key: &str, factor: f64| -> Parsed<Vec<f64>> {
                             match table_scope.complex(key)? {
@@ -1035,6 +1040,28 @@ fn timing_tables(library: &Statement) -> Parsed<Vec<TableLookup>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn timing_tables_scale_loads_and_carry_sigma_type() {
+        let folder = std::env::temp_dir().join(format!("taildelay-timing-tables-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("small.lib");
+        let good = "library (nokit) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1, \"pf\");\n  cell (\"c\") {\n    pin (\"Q\") {\n      timing () {\n        related_pin : \"D\";\n        timing_type : \"combinational\";\n        cell_rise (\"t\") {\n          index_1 (\"0.01, 0.5\");\n          index_2 (\"0.0005, 0.004, 0.03\");\n          values (\"0.1, 0.2, 0.3\", \\\n            \"0.4, 0.5, 0.6\");\n        }\n        ocv_sigma_cell_rise (\"t\") {\n          sigma_type : \"late\";\n          index_1 (\"0.01, 0.5\");\n          index_2 (\"0.0005, 0.004, 0.03\");\n          values (\"0.001, 0.002, 0.003\", \\\n            \"0.004, 0.005, 0.006\");\n        }\n      }\n    }\n  }\n}\n";
+        println!("a delay table and its late sigma, in ns and pF");
+        std::fs::write(&path, good).unwrap();
+        let tables = read_timing_tables(&path).unwrap();
+        assert_eq!(tables.len(), 2);
+        assert_eq!((tables[0].kind.as_str(), tables[0].sigma_type.as_deref()), ("cell_rise", None));
+        assert_eq!((tables[1].kind.as_str(), tables[1].sigma_type.as_deref()), ("ocv_sigma_cell_rise", Some("late")));
+        assert!((tables[0].index_2[1] - 4e-15).abs() < 1e-27 && (tables[1].values[1][2] - 6e-12).abs() < 1e-24);
+        assert!(read_constraint_tables(&path).unwrap().is_empty());
+        println!("a sigma table without its type, a nominal one with a type, and loads without a unit fail");
+        for bad in [good.replace("          sigma_type : \"late\";\n", ""), good.replacen("        cell_rise (\"t\") {\n", "        cell_rise (\"t\") {\n          sigma_type : \"early\";\n", 1), good.replace("  capacitive_load_unit (1, \"pf\");\n", "")] {
+            std::fs::write(&path, &bad).unwrap();
+            assert!(read_timing_tables(&path).is_err());
+        }
+        std::fs::remove_dir_all(&folder).ok();
+    }
 
     fn kit_path() -> PathBuf {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit installation");

@@ -496,7 +496,7 @@ mod tests {
     fn bound_and_order_just_inside_and_past() {
         println!("20 % or 1 ps: 10 ps against 12.0 and 12.6 ps, 0.5 ps against 1.49 and 1.52 ps");
         assert!(check((10.0 * PS, 10.0 * PS, 10.0 * PS), (12.0 * PS, 12.0 * PS, 10.0 * PS)).problems().is_empty());
-        let past = check((10.0 * PS, 10.0 * PS, 10.0 * PS), (12.0 * PS, 12.6 * PS, 10.0 * PS)).problems();
+        let past = check((10.0 * PS, 10.01 * PS, 10.0 * PS), (12.0 * PS, 12.6 * PS, 10.0 * PS)).problems();
         assert!(past.len() == 1 && past[0].contains("late sigma"), "{:?}", past);
         assert!(check((0.5 * PS, 0.5 * PS, 0.5 * PS), (0.5 * PS, 0.5 * PS, 1.49 * PS)).problems().is_empty());
         let past = check((0.5 * PS, 0.5 * PS, 0.5 * PS), (0.5 * PS, 0.5 * PS, 1.52 * PS)).problems();

@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). At these speeds the release library (every point of the five cells for 100 samples) is about 6 to 7 CPU hours, 46 to 53 minutes on 8 cores, most of it constraint bisections of the two scan flops and the ngspice model loads of the draw decks (`doc/benchmark.md`).
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). The release library at 100 samples is mostly constraint bisections of the refined grids (4,039 points): a constraint sample took 0.18 s of CPU in sdlclkp_4, 0.32 to 0.34 s in sedfxtp_1 and 0.61 s in sdfrtp_2 in the release shards of 2026-12-21, so every point of the five cells is about 40 CPU-hours, and the release run reached only part of it (`doc/release.md`).
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -10,7 +10,7 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
 
     cargo run --release --locked -- run
 
-It tabulates the devices of the default cells (337 s for the main tables and 527 s with the shift responses, on one core, in the `taildelay tables` run of 2026-12-20, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`. That library is the release library, committed as `liberty/taildelay_tt.lib`.
+It tabulates the devices of the default cells (337 s for the main tables and 527 s with the shift responses, on one core, in the `taildelay tables` run of 2026-12-20, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`, whose sigma tables come from the committed per-point file of the release run, `liberty/taildelay_tt_sigma.csv`. `taildelay run --samples 100` makes that file afresh from the kit's draws instead, which takes about 40 CPU-hours.
 
 CI cannot afford every constraint point of the refined grids (about 0.5 CPU-seconds a point). It runs `taildelay run --committed liberty/taildelay_tt.lib --fresh dlxtn_1,dlclkp_1`, which characterises every delay and slew point of every cell and every constraint point of dlxtn_1 and dlclkp_1 afresh, and in the other cells the constraint points whose slews are the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns). The other constraint points of those three cells are taken from the committed release library, on the same axes. signoff's `[[rebuilt]]` then holds what was recomputed to the committed library within 1 % or 0.5 ps, and `verify constraints` holds the written tables, copied points included, to fresh ngspice bisections between points.
 
