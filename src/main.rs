@@ -720,7 +720,13 @@ fn main() -> Result<()> {
                     .map(|(spec, cell)| Setup::new(spec, cell, &set, &context.header))
                     .collect();
                 let library = command.build.join("lib/tt/taildelay_tt.lib");
-                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, only, true)?;
+                let pending = Pending::read(Path::new("signoff/pending"))?;
+                let listed: std::collections::BTreeMap<String, String> = setups
+                    .iter()
+                    .flat_map(|setup| setup.spec.constraints.iter().map(move |spec| format!("{}/{}", setup.spec.name, spec.name())))
+                    .filter_map(|key| pending.listed("liberty", &key).map(|row| (key, row.reason.clone())))
+                    .collect();
+                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, only, &listed, true)?;
                 let folder = command.build.join("reports");
                 std::fs::create_dir_all(&folder)?;
                 std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;

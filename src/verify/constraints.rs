@@ -419,6 +419,7 @@ pub fn check_point(
     related: f64,
     constrained: f64,
     table: std::result::Result<&ConstraintLookup, String>,
+    listed: Option<&str>,
     workers: &Workers,
 ) -> PointCheck {
     let pulse = spec.kind().map(|kind| kind == Kind::Pulse).unwrap_or(false);
@@ -443,10 +444,12 @@ pub fn check_point(
         }
     }
 
-    // written table, unless it is left out and listed
-    match spec.left_out(rising) {
-        Some(reason) => check.left_out = Some(reason.to_string()),
-        None => match table.and_then(|table| table_value(table, related, constrained).map_err(|error| format!("{:#}", error))) {
+    // written table, unless it is left out and listed; a group left out for want of sigma tables is listed
+    // under its own name and must be absent from the library
+    match (spec.left_out(rising), table, listed) {
+        (Some(reason), _, _) => check.left_out = Some(reason.to_string()),
+        (None, Err(_), Some(reason)) => check.left_out = Some(reason.to_string()),
+        (None, table, _) => match table.and_then(|table| table_value(table, related, constrained).map_err(|error| format!("{:#}", error))) {
             Ok(value) => check.table = Some(value),
             Err(reason) => reasons.push(format!("table: {}", reason)),
         },
@@ -531,7 +534,9 @@ struct Planned<'s> {
 /// Every constraint table of every cell, at the points off its grid: CI's fixed list, or every midpoint with
 /// `all`. The tables are read from the written library at `library`; a table that cannot be read fails its
 /// points, and the bisections still run.
-pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, only: &[String], progress: bool) -> Result<ConstraintsReport> {
+/// `listed` gives the reason of each constraint group that signoff/pending lists as left out of the library
+/// (CELL/PIN/TIMING_TYPE/RELATED), such as one whose sigma tables were not made
+pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, only: &[String], listed: &std::collections::BTreeMap<String, String>, progress: bool) -> Result<ConstraintsReport> {
     let started = Instant::now();
     if setups.is_empty() {
         bail!("no cells to check");
@@ -595,7 +600,8 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
         planned
             .par_iter()
             .map(|plan| {
-                let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, plan.table.clone(), &workers);
+                let group = listed.get(&format!("{}/{}", setups[plan.setup].spec.name, plan.spec.name()));
+                let check = check_point(&setups[plan.setup], plan.spec, plan.rising, plan.related, plan.constrained, plan.table.clone(), group.map(String::as_str), &workers);
                 let count = done.fetch_add(1, Ordering::Relaxed) + 1;
                 if progress {
                     eprintln!("verify constraints: {}/{} {}: {}", count, planned.len(), check.place(), summary(&check));
@@ -969,8 +975,12 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("taildelay-verify-point-{}", std::process::id()));
         let workers = Workers::new(&folder, 1);
         println!("dlclkp_1 {} fall at {:.1} ps, {:.1} ps, with no written table", spec.name(), slew * 1e12, slew * 1e12);
-        let check = check_point(&setup, spec, false, slew, slew, Err("no table in this test".to_string()), &workers);
+        let check = check_point(&setup, spec, false, slew, slew, Err("no table in this test".to_string()), None, &workers);
         println!("{}", summary(&check));
+        println!("the same point with its group listed as left out for want of sigma tables");
+        let listed = check_point(&setup, spec, false, slew, slew, Err("no table in this test".to_string()), Some("listed in this test"), &workers);
+        assert_eq!(listed.left_out.as_deref(), if check.left_out.is_some() { check.left_out.as_deref() } else { Some("listed in this test") });
+        assert!(listed.table.is_none() && listed.failure.is_none(), "{}", summary(&listed));
         if let (Some(solver), Some(ngspice)) = (&check.solver, &check.ngspice) {
             println!("trials: solver {}, ngspice {}; model loads {}", solver.trials, ngspice.trials, workers.model_loads());
         }

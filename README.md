@@ -12,7 +12,7 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
 
 It tabulates the devices of the default cells (337 s for the main tables and 527 s with the shift responses, on one core, in the `taildelay tables` run of 2026-12-20, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`, whose sigma tables come from the committed per-point file of the release run, `liberty/taildelay_tt_sigma.csv`. `taildelay run --samples 100` makes that file afresh from the kit's draws instead, which takes about 40 CPU-hours.
 
-CI cannot afford every constraint point of the refined grids (about 0.5 CPU-seconds a point). It runs `taildelay run --committed liberty/taildelay_tt.lib --fresh dlxtn_1,dlclkp_1`, which characterises every delay and slew point of every cell and every constraint point of dlxtn_1 and dlclkp_1 afresh, and in the other cells the constraint points whose slews are the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns). The other constraint points of those three cells are taken from the committed release library, on the same axes. signoff's `[[rebuilt]]` then holds what was recomputed to the committed library within 1 % or 0.5 ps, and `verify constraints` holds the written tables, copied points included, to fresh ngspice bisections between points.
+CI cannot afford every constraint point of the refined grids (about 0.5 CPU-seconds a point). It runs `taildelay run --committed liberty/taildelay_tt_nominal.lib --fresh dlxtn_1,dlclkp_1`, which characterises every delay and slew point of every cell and every constraint point of dlxtn_1 and dlclkp_1 afresh, and in the other cells the constraint points whose slews are the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns). The other constraint points of those three cells are taken from `liberty/taildelay_tt_nominal.lib`, on the same axes. That file holds the nominal tables of every arc, as the release characterisation of 2026-12-20 wrote them before the library carried sigma tables, so it keeps the arcs that the release library leaves out for want of sigma tables. It is CI's store of constraint points, not a library to time with, and its nominal tables equal those of `liberty/taildelay_tt.lib` wherever both hold an arc. signoff's `[[rebuilt]]` then holds what was recomputed to the committed library within 1 % or 0.5 ps, and `verify constraints` holds the written tables, copied points included, to fresh ngspice bisections between points.
 
 The library is timing only. It carries no power groups and no leakage until power is characterised, and the `default_cell_leakage_power : 0` that it repeats from the kit header makes OpenSTA's `report_power` print zero internal and leakage power for these cells without a warning, so you must not read power from it. Its title comment says the same.
 

@@ -43,3 +43,21 @@ Each nominal table of the library (`cell_rise`, `rise_transition`, `rise_constra
 Set both before the first timing update. OpenSTA 3.1.0 reads the constraint sigma tables and does not apply them, so its setup and hold checks carry no constraint spread (`doc/pocv_constraint_sigma.md`).
 
 Late above early means a longer tail on the slow side. Because both come from the fitted 0.135 % points about the nominal value, a shift of the mean away from nominal moves them apart as well, so compare them with the normal 3-sigma points in the same row before you read a difference as tail shape.
+
+## The most skewed arc of the release
+
+In the statistics of the release run (`doc/release.md`), the point of largest skew is sdfrtp_2's RESET_B to Q fall slew when CLK is high, at a RESET_B transition of 863.1 ps and a load of 1.36 fF:
+
+| figure | value |
+|---|---|
+| nominal | 45.259 ps |
+| sigma | 1.888 ps |
+| skew | -2.911 (standard error 0.238) |
+| kurtosis | 15.04 (excess 12.04, standard error 0.45) |
+| Jarque-Bera | 745.4 |
+| early and late sigma | 2.415 ps and 1.212 ps |
+| normal 3-sigma points from nominal | 5.378 ps late, 5.948 ps early |
+| fitted 3-sigma points from nominal | 3.637 ps late, 7.245 ps early |
+| arc shapes | 1.31 late, 1.38 early |
+
+The slew has a long tail on the fast side, so its early sigma is twice its late sigma, and the normal fit puts the early 3-sigma point 1.3 ps closer to nominal than the fitted one. Its lowest sample, 33.99 ps, lies 11.3 ps under the median of 45.28 ps, six of its sigmas, which gives the kurtosis of 15. Its pooled shapes are longer-tailed than a normal on both sides. The tail-truth run of `doc/release.md` draws this point many more times to show how far the 100-sample fit is from the arc's own tail.

@@ -1,18 +1,50 @@
 # Sigma against the kit's Monte Carlo, 100 samples
 
-This is the reference run of both reference cells at 100 samples, which CI does not afford. It was made on 2026-12-20 from 21:10 to 21:27 UTC with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 100 --jobs 6` on six cores, the build of commit 1854f9c (the code of this landing), while CI ran pinned to the other two, against the draws of `taildelay draws --cells dlxtn_1,dlclkp_1 --samples 100`. The solver and ngspice bisect each sample of a constraint from one bracket about the solver's nominal value of the point, and each takes its pushout allowance from its own nominal reference. The sections below are the command's report, `build/reports/verify_sigma_tt.md`, as it wrote them.
+This is the reference run of both reference cells at 100 samples, which CI does not afford. It was made on 2026-12-21 from 01:09 to 02:27 UTC with `taildelay --jobs 2 verify sigma --cells dlxtn_1,dlclkp_1 --samples 100` on two workers, the build of commit 40d8236, while the release shards ran on the other cores, against the draws of `taildelay draws --cells dlxtn_1,dlclkp_1 --samples 100` of 2026-12-20. The draws of dlxtn_1 are committed as `liberty/taildelay_tt_draws_dlxtn_1.csv`, and the run's ngspice samples of both cells as `liberty/taildelay_tt_reference_dlxtn_1.csv` and `liberty/taildelay_tt_reference_dlclkp_1.csv`, which CI's read-back uses. The solver and ngspice bisect each sample of a constraint from one bracket about the solver's nominal value of the point, and each takes its pushout allowance from its own nominal reference.
 
-Every figure passed, the paired-response rule included. The worst sample of any figure lies at 0.168 of its bound (dlxtn_1 D to output fall slew), the solver's sigma lies within 0.977 to 1.014 of ngspice's, and the correlation of the paired samples is 0.998 or more. dlxtn_1 took 512 s and dlclkp_1 499 s. A sample took 27.5 s and 26.7 s of ngspice here, against 22.9 s and 26.4 s in the run of commit e1698dc, which ran at another load of the machine. The comparison under one load is in `doc/benchmark.md`.
+Every figure of the sample-by-sample check passed, the paired-response rule included, with the same figures to the third decimal as the run of 2026-12-20 on the build of commit 1854f9c. The worst sample of any figure lies at 0.168 of its bound (dlxtn_1 D to output fall slew), the solver's sigma lies within 0.977 to 1.014 of ngspice's, and the correlation of the paired samples is 0.998 or more. dlxtn_1 took 2096 s and dlclkp_1 2609 s on two workers. A sample took 40.3 s (dlxtn_1) and 49.1 s (dlclkp_1) of ngspice here under the load of the shards, against 27.5 s and 26.7 s in the run of 2026-12-20.
 
-## dlxtn_1
+## Read-back of the release library
 
-Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 512 s. 2200 printed draws were compared with the stored draws. The check passed.
+The read-back below was made from the committed references of that run against the committed release library and its per-point file, with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 0 --reference liberty/taildelay_tt_reference_dlxtn_1.csv,liberty/taildelay_tt_reference_dlclkp_1.csv --liberty liberty/taildelay_tt.lib --sigma liberty/taildelay_tt_sigma.csv` on the build of this landing. Every figure passed. The worst is dlclkp_1's CLK to output rise delay at 0.176 of the 20 % or 1 ps bound (late sigma 5.824 ps read back against ngspice's 5.626 ps). dlclkp_1's GATE hold table for the falling edge is left out of the library for its nominal miss, so it has nothing to read back.
+
+The order threshold, 0.39 ps, is three times the largest paired difference in this read-back between the Liberty's late minus early sigma and ngspice's, 0.130 ps at dlxtn_1's D to output rise delay. Nine of the 17 figures read back have ngspice's late and early apart by more than it, and each keeps its order. The release's most skewed arc, sdfrtp_2's RESET_B to Q fall slew when CLK, has no reference point, so the order rule cannot judge a swap there (`signoff/pending`).
+
+Early and late sigma are interpolated in the written Liberty's ocv_sigma tables at each reference point, linearly in each axis as OpenSTA does, and the plain sigma the same way in the per-point file that the Liberty was written from. ngspice's figures come from 100 samples of the kit's own Monte Carlo on the same draws (committed reference liberty/taildelay_tt_reference_dlxtn_1.csv, liberty/taildelay_tt_reference_dlclkp_1.csv, not run again here): plain sigma (n - 1), and early and late from the arc's mode and shapes with the scale fitted to ngspice's samples and ngspice's nominal value. The bound is 20 % of ngspice's figure or 1 ps. Wherever ngspice's late and early differ by more than 0.4 ps, the Liberty's must differ the same way.
+
+| cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |
+|---|---|---|---|---|---|---|---|---|---|
+| dlxtn_1 | D to output rise | delay | 6.311 / 6.149 | 8.363 / 8.331 | 6.847 / 6.744 | 0.132 | +2.052 / +2.182 | holds | pass |
+| dlxtn_1 | D to output rise | slew | 1.231 / 1.225 | 1.006 / 1.001 | 1.129 / 1.129 | 0.006 | -0.225 / -0.224 | not judged | pass |
+| dlxtn_1 | D to output fall | delay | 3.269 / 3.190 | 4.350 / 4.250 | 4.007 / 3.920 | 0.101 | +1.082 / +1.060 | holds | pass |
+| dlxtn_1 | D to output fall | slew | 0.773 / 0.776 | 0.914 / 0.890 | 0.801 / 0.793 | 0.024 | +0.141 / +0.115 | not judged | pass |
+| dlxtn_1 | GATE_N to output rise | delay | 5.476 / 5.452 | 4.676 / 4.687 | 5.261 / 5.251 | 0.022 | -0.800 / -0.764 | holds | pass |
+| dlxtn_1 | GATE_N to output rise | slew | 1.229 / 1.168 | 1.003 / 1.032 | 1.127 / 1.124 | 0.061 | -0.226 / -0.135 | not judged | pass |
+| dlxtn_1 | GATE_N to output fall | delay | 3.622 / 3.490 | 3.235 / 3.197 | 3.372 / 3.293 | 0.133 | -0.387 / -0.292 | not judged | pass |
+| dlxtn_1 | GATE_N to output fall | slew | 0.761 / 0.756 | 0.892 / 0.930 | 0.789 / 0.791 | 0.038 | +0.131 / +0.174 | not judged | pass |
+| dlxtn_1 | D setup_rising rise | constraint | 5.454 / 5.450 | 6.103 / 6.209 | 5.941 / 5.966 | 0.085 | +0.649 / +0.759 | holds | pass |
+| dlxtn_1 | D hold_rising fall | constraint | 3.809 / 3.740 | 2.426 / 2.414 | 3.236 / 3.220 | 0.068 | -1.382 / -1.327 | holds | pass |
+| dlxtn_1 | GATE_N min_pulse_width fall | constraint | 4.632 / 4.649 | 5.682 / 5.705 | 5.841 / 5.870 | 0.024 | +1.050 / +1.055 | holds | pass |
+
+| cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |
+|---|---|---|---|---|---|---|---|---|---|
+| dlclkp_1 | CLK to output rise | delay | 4.718 / 4.644 | 5.824 / 5.626 | 5.303 / 5.167 | 0.176 | +1.106 / +0.982 | holds | pass |
+| dlclkp_1 | CLK to output rise | slew | 1.041 / 1.023 | 1.008 / 1.005 | 1.089 / 1.080 | 0.017 | -0.032 / -0.018 | not judged | pass |
+| dlclkp_1 | CLK to output fall | delay | 2.744 / 2.763 | 3.289 / 3.199 | 2.846 / 2.829 | 0.089 | +0.545 / +0.436 | holds | pass |
+| dlclkp_1 | CLK to output fall | slew | 0.744 / 0.793 | 1.110 / 1.095 | 0.897 / 0.919 | 0.049 | +0.367 / +0.302 | not judged | pass |
+| dlclkp_1 | GATE setup_rising rise | constraint | 4.552 / 4.548 | 3.867 / 3.858 | 4.327 / 4.320 | 0.008 | -0.685 / -0.690 | holds | pass |
+| dlclkp_1 | GATE hold_rising fall | constraint | - | - | - | - | - | not judged | sky130_fd_sc_hd__dlclkp_1/GATE/hold_rising/CLK/fall is left out of the library and listed: misses the solver's bisection by 1.42 of the 5 % or 2 ps bound at 1282.6 ps and 12.6 ps at the refinement cap |
+| dlclkp_1 | CLK min_pulse_width fall | constraint | 6.717 / 6.687 | 7.080 / 7.069 | 6.195 / 6.178 | 0.022 | +0.363 / +0.381 | not judged | pass |
+
+## Sample by sample, dlxtn_1
+
+Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 2096 s. 2200 printed draws were compared with the stored draws. The check passed.
 
 Bounds: the nominal run and every sample within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. Delay points at 77 ps and 4.3 fF, constraint points at 35 ps on both pins.
 
 Paired rule: wherever ngspice's sigma is at least 0.5 ps, the Pearson correlation of the paired samples (solver against ngspice on the same draws) must be at least 0.9 at 100 samples or more and 0.8 under that. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, and the correlation does not. The floor of 0.5 ps keeps the bisection's rounding of about 0.03 ps a side under a tenth of the sigma it judges. The bound is lower under 100 samples because a correlation of 30 pairs scatters more than one of 100. A missing sample, a value that is not finite or a side that does not vary fails the rule where it applies. The slope is the least-squares fit of the solver's samples on ngspice's (solver = a + slope * ngspice) and is reported, not judged. Figures under the floor are marked not judged and keep their other checks.
 
-A sample took 27.5 s of ngspice (model load, draws and every point) and 0.60 s of solver runs on average, each on one thread.
+A sample took 40.3 s of ngspice (model load, draws and every point) and 0.90 s of solver runs on average, each on one thread.
 
 | cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | correlation | slope | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,15 +60,15 @@ A sample took 27.5 s of ngspice (model load, draws and every point) and 0.60 s o
 | dlxtn_1 | D hold_rising fall | constraint | -77.832 | -78.027 | 73 | -71.663 | -72.057 | 0.109 | 3.235 | 3.220 | 1.005 | 1.000 | 1.004 | pass |
 | dlxtn_1 | GATE_N min_pulse_width fall | constraint | 160.677 | 160.775 | 73 | 162.055 | 163.040 | 0.121 | 5.840 | 5.870 | 0.995 | 0.999 | 0.994 | pass |
 
-## dlclkp_1
+## Sample by sample, dlclkp_1
 
-Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 499 s. 2200 printed draws were compared with the stored draws. The check passed.
+Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. 100 samples, 101 ngspice model loads, 2609 s. 2200 printed draws were compared with the stored draws. The check passed.
 
 Bounds: the nominal run and every sample within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. Delay points at 77 ps and 4.3 fF, constraint points at 35 ps on both pins.
 
 Paired rule: wherever ngspice's sigma is at least 0.5 ps, the Pearson correlation of the paired samples (solver against ngspice on the same draws) must be at least 0.9 at 100 samples or more and 0.8 under that. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, and the correlation does not. The floor of 0.5 ps keeps the bisection's rounding of about 0.03 ps a side under a tenth of the sigma it judges. The bound is lower under 100 samples because a correlation of 30 pairs scatters more than one of 100. A missing sample, a value that is not finite or a side that does not vary fails the rule where it applies. The slope is the least-squares fit of the solver's samples on ngspice's (solver = a + slope * ngspice) and is reported, not judged. Figures under the floor are marked not judged and keep their other checks.
 
-A sample took 26.7 s of ngspice (model load, draws and every point) and 0.57 s of solver runs on average, each on one thread.
+A sample took 49.1 s of ngspice (model load, draws and every point) and 1.10 s of solver runs on average, each on one thread.
 
 | cell | point | figure | nominal solver (ps) | nominal ngspice (ps) | worst sample | solver (ps) | ngspice (ps) | error / bound | sigma solver (ps) | sigma ngspice (ps) | ratio | correlation | slope | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
