@@ -35,3 +35,15 @@ Ten constraint groups were not run: sdfrtp_2's D hold, SCD setup and hold and SC
 `doc/verify_sigma.md` holds the 100-sample reference run of dlxtn_1 and dlclkp_1 and the read-back of this library's sigma at their reference points, all within 20 % or 1 ps (worst 0.176 of the bound). CI recomputes the sigma of dlxtn_1 at the first, middle and last index of each axis of every table, 111 points, from the same 100 draws with the release's arc shapes. In a run of that recomputation on this machine the recomputed early, late and plain sigmas agreed with the release's within 4.4e-7 of themselves.
 
 The most skewed arc of the release is sdfrtp_2's RESET_B to Q fall slew when CLK is high, with a skew of -2.911 at 863.1 ps and 1.36 fF (`doc/statistics.md`).
+
+## Tail-truth run
+
+The tail-truth run draws the most skewed point many more times than a release run, with draws of its own, to see how far the 100-sample fit lies from the point's own tail. `taildelay tail --cell sdfrtp_2 --table RESET_B-Q --when CLK --edge fall --row 8 --column 1 --quantity slew --instances 50 --shapes 0.025659,1.3085,1.3843` was run on the build of commit b41bc4c, four workers for the first attempt and six for the second. The first attempt, with 2,000 samples, started at 02:28 UTC and stopped at 03:31 at sample 500, whose delvto draw of an nfet_01v8 instance of W 0.65 um lay at -5.24 sigma, past the +-5 sigma that the solver's response tables span. The specification's 10,000 samples hold about 300,000 delvto draws, so they need wider response tables, and `signoff/pending` keeps the run open. The run of the first 450 samples made from 03:31 to 03:36 UTC gave:
+
+| figure | 0.135 % point from nominal (ps) | ratio | 99.865 % point from nominal (ps) | ratio |
+|---|---|---|---|---|
+| empirical, 450 samples | -19.366 | 1.000 | +3.483 | 1.000 |
+| generalized Gaussian, samples 1 to 100 | -9.423 | 0.487 | +2.831 | 0.813 |
+| normal mean -/+ 3 sigma, samples 1 to 100 | -8.148 | 0.421 | +7.169 | 2.058 |
+
+The nominal slew is 45.259 ps. A ratio is a fit's distance from nominal over the empirical one. With 450 samples the 0.135 % tail holds less than one sample, so the empirical points are the most extreme samples and only bound the tail loosely. Even so, the fast-side tail of this point reaches about twice as far as the 100-sample generalized-Gaussian fit puts it, and the normal fit misplaces both sides. The 9 draw decks took 98 to 145 s each, and the solver 43 ms a sample.
