@@ -540,6 +540,28 @@ pub fn with_grid_lines(text: &str, tables: &[TableRefinement]) -> Result<String>
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn slowest_state_in_either_order_agrees_with_the_grid() {
+        use crate::arcs::grid::slowest;
+        use crate::arcs::run::EdgeResult;
+        println!("the state of larger delay and of larger slew, each order, and the first of equal ones");
+        assert_eq!(slowest_state(&[3.0, 5.0]), 1);
+        assert_eq!(slowest_state(&[5.0, 3.0]), 0);
+        assert_eq!(slowest_state(&[4.0, 4.0]), 0);
+        let result = |delay: f64, slew: f64| EdgeResult { delay, slew, drift: 0.0, drift_node: String::new(), steps: 0 };
+        let first = vec![vec![result(10.0, 5.0), result(30.0, 1.0)]];
+        let second = vec![vec![result(12.0, 4.0), result(20.0, 2.0)]];
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let picked = slowest(&states).unwrap();
+            for j in 0..2 {
+                let delays: Vec<f64> = states.iter().map(|state| state[0][j].delay).collect();
+                let slews: Vec<f64> = states.iter().map(|state| state[0][j].slew).collect();
+                assert_eq!(states[slowest_state(&delays)][0][j].delay, picked[0][j].0);
+                assert_eq!(states[slowest_state(&slews)][0][j].slew, picked[0][j].1);
+            }
+        }
+    }
     use crate::arcs::default_cells;
 
     fn committed(index_2: Vec<f64>, values: Vec<Vec<f64>>) -> ConstraintLookup {

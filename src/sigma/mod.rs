@@ -463,8 +463,24 @@ impl SigmaRow {
     }
 }
 
-fn figure(value: Option<f64>) -> String {
+pub(crate) fn figure(value: Option<f64>) -> String {
     value.map(|value| format!("{:e}", value)).unwrap_or_default()
+}
+
+/// The key columns that the per-point and the statistics files share, through the quantity
+pub(crate) fn key_fields(key: &PointKey, axes: (f64, Option<f64>)) -> Vec<String> {
+    vec![
+        key.arc.cell.clone(),
+        key.arc.kind.clone(),
+        key.arc.table.clone(),
+        key.arc.when.clone().unwrap_or_default(),
+        key.arc.edge().to_string(),
+        key.row.to_string(),
+        key.column.map(|column| column.to_string()).unwrap_or_default(),
+        format!("{:e}", axes.0),
+        figure(axes.1),
+        key.arc.quantity.clone(),
+    ]
 }
 
 /// The per-point file that the sigma tables are written from
@@ -472,18 +488,8 @@ pub fn sigma_csv(rows: &[SigmaRow]) -> String {
     let mut out = String::from(SIGMA_HEADER);
     out.push('\n');
     for row in rows {
-        let key = &row.key;
-        out += &[
-            key.arc.cell.clone(),
-            key.arc.kind.clone(),
-            key.arc.table.clone(),
-            key.arc.when.clone().unwrap_or_default(),
-            key.arc.edge().to_string(),
-            key.row.to_string(),
-            key.column.map(|column| column.to_string()).unwrap_or_default(),
-            format!("{:e}", row.axes.0),
-            figure(row.axes.1),
-            key.arc.quantity.clone(),
+        let mut fields = key_fields(&row.key, row.axes);
+        fields.extend([
             row.status.name().to_string(),
             format!("{:e}", row.nominal),
             figure(row.sigma),
@@ -497,8 +503,8 @@ pub fn sigma_csv(rows: &[SigmaRow]) -> String {
             figure(row.early_shape),
             row.source.clone(),
             quote(&row.reason),
-        ]
-        .join(",");
+        ]);
+        out += &fields.join(",");
         out.push('\n');
     }
     out

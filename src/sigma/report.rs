@@ -1,14 +1,11 @@
 //! Statistics reports
 
-use super::{ArcKey, PointStats, SigmaRow, Status};
+use super::{figure, key_fields, ArcKey, PointStats, SigmaRow, Status};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
 pub const STATISTICS_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,count,nominal,mean,winsorized_mean,sigma,skew,skew_error,kurtosis,excess_kurtosis,kurtosis_error,jarque_bera,q_minus3,q_minus2,q_minus1,q_0,q_plus1,q_plus2,q_plus3,beyond,mode,late_shape,early_shape,late_scale,early_scale,late_share,early_share,late_point,early_point,normal_late_point,normal_early_point,late_sigma,early_sigma,zero_fail_count,zero_fail_share,zero_fail_bound,floor,floor_count,reason";
 
-fn figure(value: Option<f64>) -> String {
-    value.map(|value| format!("{:e}", value)).unwrap_or_default()
-}
 
 /// Every figure of every point, in SI units
 pub fn statistics_csv(points: &[PointStats]) -> String {
@@ -25,17 +22,8 @@ pub fn statistics_csv(points: &[PointStats]) -> String {
             .as_ref()
             .map(|found| found.iter().filter(|quantile| quantile.beyond).map(|quantile| quantile.sigmas.to_string()).collect::<Vec<_>>().join(";"))
             .unwrap_or_default();
-        let mut fields = vec![
-            key.arc.cell.clone(),
-            key.arc.kind.clone(),
-            key.arc.table.clone(),
-            key.arc.when.clone().unwrap_or_default(),
-            key.arc.edge().to_string(),
-            key.row.to_string(),
-            key.column.map(|column| column.to_string()).unwrap_or_default(),
-            format!("{:e}", point.axes.0),
-            figure(point.axes.1),
-            key.arc.quantity.clone(),
+        let mut fields = key_fields(key, point.axes);
+        fields.extend([
             point.status.name().to_string(),
             point.count.to_string(),
             format!("{:e}", point.nominal),
@@ -48,7 +36,7 @@ pub fn statistics_csv(points: &[PointStats]) -> String {
             figure(moments.map(|m| m.excess)),
             figure(moments.map(|m| m.kurtosis_error)),
             figure(moments.map(|m| m.jarque_bera)),
-        ];
+        ]);
         fields.extend((0..7).map(quantile));
         fields.push(beyond);
         fields.extend([

@@ -236,7 +236,7 @@ impl ReadBack {
 }
 
 /// The Liberty tables and the per-point rows of one reference figure
-struct Source<'a> {
+struct Source {
     kind: String,
     pin: String,
     related: String,
@@ -246,10 +246,9 @@ struct Source<'a> {
     at: (f64, Option<f64>),
     /// the pending key and the reason of a table left out of the library
     left_out: Option<(String, String)>,
-    _spec: &'a CellSpec,
 }
 
-fn source<'a>(spec: &'a CellSpec, point: &ReferencePoint, figure: Figure) -> Result<Source<'a>> {
+fn source(spec: &CellSpec, point: &ReferencePoint, figure: Figure) -> Result<Source> {
     let edge = |rising: bool| if rising { "rise" } else { "fall" };
     match point.place {
         Place::Delay { related, rising } => {
@@ -271,7 +270,6 @@ fn source<'a>(spec: &'a CellSpec, point: &ReferencePoint, figure: Figure) -> Res
                 arc: ArcKey { cell: spec.name.clone(), kind: "delay".into(), table: arc.name(), when: arc.when.clone(), rising, quantity: quantity.into() },
                 at: (DELAY_SLEW, Some(DELAY_LOAD)),
                 left_out: None,
-                _spec: spec,
             })
         }
         Place::Constraint { pin, timing_type, rising } => {
@@ -290,7 +288,6 @@ fn source<'a>(spec: &'a CellSpec, point: &ReferencePoint, figure: Figure) -> Res
                 arc: ArcKey { cell: spec.name.clone(), kind: "constraint".into(), table: constraint.name(), when: constraint.when.clone(), rising, quantity: "constraint".into() },
                 at: (RELATED_SLEW, if pulse { None } else { Some(CONSTRAINED_SLEW) }),
                 left_out: constraint.left_out(rising).map(|reason| (constraint.table_key(&spec.name, rising), reason.to_string())),
-                _spec: spec,
             })
         }
     }
