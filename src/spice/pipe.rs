@@ -21,6 +21,22 @@ pub struct Session {
     folder: PathBuf,
     log_offset: u64,
     markers: usize,
+    /// the settled state that the deck's initial conditions hold, if any
+    pub settled: Option<Settled>,
+    /// seed that every rebuild of the circuit draws the kit's mismatch from
+    pub seed: Option<u64>,
+}
+
+/// A settled prefix loaded into a session's initial conditions
+#[derive(Clone, Debug)]
+pub struct Settled {
+    /// everything that sets the state: the inputs up to the first event
+    pub key: String,
+    /// where a restart starts, or None where the conditions hold the free operating point and each trial
+    /// runs whole
+    pub start: Option<f64>,
+    /// the whole run's time points that a restart must retrace, from where it joins them to the first event
+    pub grid: Vec<f64>,
 }
 
 impl Session {
@@ -54,13 +70,24 @@ impl Session {
             }
         });
 
-        let mut session = Session { child, input, lines, folder: folder.to_path_buf(), log_offset: 0, markers: 0 };
+        let mut session = Session { child, input, lines, folder: folder.to_path_buf(), log_offset: 0, markers: 0, settled: None, seed: None };
         session.command(&format!("source {}", DECK_FILE)).with_context(|| format!("loading {}", folder.join(DECK_FILE).display()))?;
         Ok(session)
     }
 
     pub fn folder(&self) -> &Path {
         &self.folder
+    }
+
+    /// Rebuild the circuit from the loaded deck, which applies altered parameters and drops every alter. The
+    /// kit draws its mismatch again in the rebuild, so the session's seed is set first, and the draws are the
+    /// same as those of a deck loaded with `.options seed=N`.
+    pub fn rebuild(&mut self) -> Result<String> {
+        let text = match self.seed {
+            Some(seed) => format!("setseed {}\nreset", seed),
+            None => "reset".to_string(),
+        };
+        self.command(&text)
     }
 
     /// Send commands, then an echo of a fresh marker, and return what ngspice printed before the marker

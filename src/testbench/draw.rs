@@ -61,6 +61,12 @@ pub fn draw_deck(spec: &CellSpec, cell: &Cell, supply: f64, sample: Option<usize
     }
 }
 
+/// The constraint trial deck at section tt_mm with no seed, for a session that sets each sample's seed before
+/// it rebuilds the circuit
+pub fn unseeded_draw_deck(spec: &CellSpec, cell: &Cell, supply: f64) -> Result<String> {
+    trial_deck_at(spec, cell, supply, LOAD, DRAW_SECTION, None)
+}
+
 /// Every drawn parameter of every device of the cell, in device order
 pub fn queries(cell: &Cell) -> Result<Vec<Query>> {
     let mut bins: BTreeMap<DeviceKey, String> = BTreeMap::new();

@@ -6,7 +6,7 @@ use crate::arcs::run::Setup;
 use crate::characterise::find_table;
 use crate::liberty::header::{read_constraint_tables, ConstraintLookup};
 use crate::measure::Trace;
-use crate::testbench::trial::{ngspice_trial, trial_deck, Workers, LOAD, MAX_STEP};
+use crate::testbench::trial::{ngspice_trial, restart_deck, trial_deck, Workers, LOAD, MAX_STEP};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
@@ -476,7 +476,7 @@ pub fn check_point(
 }
 
 fn ngspice_point(setup: &Setup, spec: &ConstraintSpec, rising: bool, related: f64, constrained: f64, workers: &Workers) -> Result<Bisection> {
-    let deck = trial_deck(setup, LOAD)?;
+    let deck = restart_deck(&trial_deck(setup, LOAD)?, setup.spec, setup.cell)?;
     let trial = |stimulus: &TrialStimulus, output: &str| workers.with_session(&deck, |session| ngspice_trial(session, setup, stimulus, output));
     Ok(ngspice_bisection(setup, spec, rising, related, constrained, None, &trial)?.0)
 }

@@ -7,14 +7,14 @@ use crate::mismatch::draws::{cell_samples, shifts, Draws};
 use crate::mismatch::Shifts;
 use crate::solver::{Joints, Variation};
 use crate::spice::pipe::Session;
-use crate::testbench::draw::{draw_deck, print_in_session, queries, Printout, Query};
-use crate::testbench::trial::{lock, ngspice_edge, ngspice_trial, LOAD};
+use crate::testbench::draw::{draw_deck, print_in_session, queries, seed, unseeded_draw_deck, Printout, Query};
+use crate::testbench::trial::{lock, ngspice_edge, ngspice_trial, restart_deck, LOAD};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Mutex, PoisonError};
 use std::time::Instant;
 
 /// Per-sample bound: a share of ngspice's value or a floor, whichever is larger
@@ -395,7 +395,7 @@ impl SigmaReport {
         let _ = writeln!(out, "# Sigma against the kit's Monte Carlo\n");
         let _ = writeln!(
             out,
-            "Each sample's ngspice deck loads section `tt_mm` with its own seed, prints every drawn parameter and runs the reference points on exactly those draws; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with the stored draws. The check {}.\n",
+            "Each worker's ngspice session loads section `tt_mm` once and rebuilds the circuit with each sample's seed, which draws the same values as a deck loaded with that seed. It prints every drawn parameter, runs the reference points on exactly those draws and prints the draws again after them; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with the stored draws. The check {}.\n",
             self.samples,
             self.model_loads,
             self.seconds,
@@ -427,7 +427,7 @@ impl SigmaReport {
         let mean = |values: &[f64]| if values.is_empty() { f64::NAN } else { values.iter().sum::<f64>() / values.len() as f64 };
         let _ = writeln!(
             out,
-            "A sample took {:.1} s of ngspice (model load, draws and every point) and {:.2} s of solver runs on average, each on one thread.\n",
+            "A sample took {:.1} s of ngspice (its rebuilds, draws and every point) and {:.2} s of solver runs on average, each on one thread.\n",
             mean(&self.ngspice_seconds),
             mean(&self.solver_seconds)
         );
@@ -601,6 +601,21 @@ fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint
     }
 }
 
+/// Print the draws again after the runs, whose restarts rebuild the circuit, and name every value that moved
+fn draws_kept(session: &Mutex<Session>, queries: &[Query], printed: &Printout, cell: &str, sample: usize) -> Result<Vec<String>> {
+    let after = print_in_session(&mut *lock(session)?, queries)?;
+    let mut out = Vec::new();
+    for (device, parameters) in printed {
+        for (parameter, value) in parameters {
+            match after.get(device).and_then(|values| values.get(parameter)) {
+                Some(again) if again == value => {}
+                again => out.push(format!("{} sample {}: {} {} was {:e} before the runs and {:?} after", cell, sample, device, parameter.name(), value, again)),
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// The nominal run of every point on both sides, and the nominal printout of the draws
 fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: &Path) -> Result<(Nominal, Printout)> {
     let nominal = Variation::nominal();
@@ -610,7 +625,7 @@ fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: 
         solver_states[index] = states;
         Ok(values)
     });
-    let deck = draw_deck(setup.spec, setup.cell, setup.supply, None)?;
+    let deck = restart_deck(&draw_deck(setup.spec, setup.cell, setup.supply, None)?, setup.spec, setup.cell)?;
     let session = Mutex::new(Session::start(&deck, folder)?);
     let printout = print_in_session(&mut *lock(&session)?, queries)?;
     let mut ngspice_states = vec![None; points.len()];
@@ -619,12 +634,16 @@ fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: 
         ngspice_states[index] = states;
         Ok(values)
     });
+    let kept = draws_kept(&session, queries, &printout, &setup.spec.name, 0)?;
+    if let Some(change) = kept.first() {
+        bail!("{}", change);
+    }
     let values = solver.into_iter().zip(ngspice).map(|(solver, ngspice)| SampleValue { sample: 0, solver, ngspice }).collect();
     Ok((Nominal { values, solver_states, ngspice_states }, printout))
 }
 
-/// One sample: ngspice prints its draws and runs every point on them in one deck, then the solver runs the
-/// same points with the printed shifts
+/// One sample in a worker's session: the circuit rebuilt with the sample's seed and its draws printed, the
+/// solver's run of every point with the printed shifts, then ngspice's run of the same points on those draws
 #[allow(clippy::too_many_arguments)]
 fn one_sample(
     setup: &Setup,
@@ -635,14 +654,18 @@ fn one_sample(
     sample: usize,
     stored: &Shifts,
     joints: &Joints,
-    folder: &Path,
+    session: &Mutex<Session>,
 ) -> Result<(Vec<SampleValue>, Vec<String>, [f64; 2])> {
     let started = Instant::now();
-    let deck = draw_deck(setup.spec, setup.cell, setup.supply, Some(sample))?;
-    let session = Mutex::new(Session::start(&deck, folder)?);
-    let printout = print_in_session(&mut *lock(&session)?, queries)?;
+    {
+        let mut session = lock(session)?;
+        session.seed = Some(seed(&setup.cell.name, sample)?);
+        session.settled = None;
+        session.rebuild()?;
+    }
+    let printout = print_in_session(&mut *lock(session)?, queries)?;
     let printed = shifts(queries, &printout, base)?;
-    let draw_failures = compare_draws(&setup.spec.name, sample, &printed, stored, DRAW_SLACK);
+    let mut draw_failures = compare_draws(&setup.spec.name, sample, &printed, stored, DRAW_SLACK);
 
     // run the solver while the deck waits
     let solving = Instant::now();
@@ -654,9 +677,9 @@ fn one_sample(
             Place::Constraint { .. } => Some(ngspice_bracket(nominal.solver_states[index].as_deref(), nominal.ngspice_states[index].as_deref())?),
             Place::Delay { .. } => None,
         };
-        Ok(ngspice_point(&session, setup, point, bracket.as_deref())?.0)
+        Ok(ngspice_point(session, setup, point, bracket.as_deref())?.0)
     });
-    drop(session);
+    draw_failures.extend(draws_kept(session, queries, &printout, &setup.spec.name, sample)?);
     let ngspice_seconds = started.elapsed().as_secs_f64() - solver_seconds;
     let values = solver.into_iter().zip(ngspice).map(|(solver, ngspice)| SampleValue { sample, solver, ngspice }).collect();
     Ok((values, draw_failures, [ngspice_seconds, solver_seconds]))
@@ -678,14 +701,33 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
     let joints = Variation::joints(setup.cell, setup.tables, &stored, &folder.join("joint"))?;
     let (nominal, base) = nominal(setup, &points, &queries, &folder.join("nominal"))?;
 
-    // one deck a sample, each on its own worker and folder
+    // one tt_mm session a worker, rebuilt with each sample's seed in turn; a session whose sample failed is
+    // dropped, and a worker that finds no session loads one in a folder of its own
+    let deck = restart_deck(&unseeded_draw_deck(setup.spec, setup.cell, setup.supply)?, setup.spec, setup.cell)?;
+    let slots: Vec<Mutex<Option<Session>>> = (0..rayon::current_num_threads().max(1)).map(|_| Mutex::new(None)).collect();
+    let loads = AtomicUsize::new(1);
     let done = AtomicUsize::new(0);
     let results: Vec<(usize, Result<(Vec<SampleValue>, Vec<String>, [f64; 2])>)> = stored
         .par_iter()
         .zip(&joints)
         .map(|((sample, shifts), joints)| {
             let sample = *sample;
-            let result = one_sample(setup, &points, &queries, &base, &nominal, sample, shifts, joints, &folder.join(format!("s{:03}", sample)));
+            let slot = &slots[rayon::current_thread_index().unwrap_or(0) % slots.len()];
+            let kept = slot.lock().unwrap_or_else(PoisonError::into_inner).take();
+            let session = match kept {
+                Some(session) => Ok(session),
+                None => Session::start(&deck, &folder.join(format!("session-{}", loads.fetch_add(1, Ordering::Relaxed)))),
+            };
+            let result = session.and_then(|session| {
+                let session = Mutex::new(session);
+                let result = one_sample(setup, &points, &queries, &base, &nominal, sample, shifts, joints, &session);
+                if result.is_ok() {
+                    if let Ok(session) = session.into_inner() {
+                        slot.lock().unwrap_or_else(PoisonError::into_inner).get_or_insert(session);
+                    }
+                }
+                result
+            });
             let count = done.fetch_add(1, Ordering::Relaxed) + 1;
             if progress {
                 eprintln!("verify sigma: {}/{} samples", count, samples);
@@ -695,7 +737,8 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
         .collect();
 
     // gather each figure across the samples
-    let mut report = SigmaReport { samples, model_loads: samples + 1, ..Default::default() };
+    drop(slots);
+    let mut report = SigmaReport { samples, model_loads: loads.load(Ordering::Relaxed), ..Default::default() };
     let mut index = 0;
     for point in &points {
         for figure in point.figures() {
