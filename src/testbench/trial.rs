@@ -361,6 +361,8 @@ pub fn read_trial(waves: &Waves, stimulus: &TrialStimulus, from: f64, output: &s
 /// every trial that shares the inputs up to the first event, and each trial restarts shortly before that event
 /// from the settled state. A restart that does not retrace the settle's time points is run again whole.
 pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus, output: &str) -> Result<Trace> {
+    let path = session.folder().join(TRIAL_FILE);
+    remove_stale(&path)?;
     let key = settled_key(stimulus)?;
     if session.settled.as_ref().map(|settled| settled.key.as_str()) != Some(key.as_str()) {
         settle(session, setup, stimulus, key.clone())?;
@@ -368,8 +370,6 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
     let settled = session.settled.clone().context("the session holds no settled state")?;
     let held = held_nodes(setup.spec);
     if let Some(start) = settled.start {
-        let path = session.folder().join(TRIAL_FILE);
-        remove_stale(&path)?;
         session.command(&run_commands(setup, &shifted_waves(stimulus, start)?, stop_time(stimulus) - start)?)?;
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
         let mut waves = parse_wrdata(&text).with_context(|| format!("parsing {}", path.display()))?;
@@ -631,7 +631,7 @@ mod tests {
                 }
             }
         }
-        println!("{} trials: whole {:.2} s, restarted {:.2} s with two settles; crossings at most {:.5} ps apart", trials, whole_seconds, restart_seconds, worst * 1e12);
+        println!("{} trials: whole {:.2} s, restarted {:.2} s with the settles of three plans; crossings at most {:.5} ps apart", trials, whole_seconds, restart_seconds, worst * 1e12);
         drop(whole_session);
         drop(restart_session);
         std::fs::remove_dir_all(&root).ok();
