@@ -98,7 +98,7 @@ The kit's mismatch section `tt_mm` draws, per device instance, `delvto` of nfet_
 
 The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, quantity and sample, with the point's indices and axis values, the value, the nominal value and a status. A failed run keeps its reason there and gets no value, its point is marked failed, and the command ends with an error that counts the failed runs. `build/reports/samples_tt.md` gives the counts, the wall and CPU time of each kind of run, and the least and largest difference from nominal in each table.
 
-`taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each sample's draw deck is loaded once more in an ngspice session. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share). The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules. Both simulators bisect a sample's side state from one bracket, fixed before either runs: the sample bracket above, about the solver's nominal value of that state at that point. A bracket about either simulator's own answer would confirm whichever edge of a passing pocket lies near that answer. ngspice takes its pushout allowance from its own nominal reference. A deck at `tt` gives the nominal run of both, each from the characterisation's own start. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, so wherever ngspice's sigma is at least 0.5 ps the correlation of the paired samples must also be at least 0.9 at 100 samples or more, and 0.8 below that (CI runs 30). A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and the correlation and slope of the paired samples, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
+`taildelay verify sigma --samples N` holds the solver to the kit's own Monte Carlo at fixed reference points of dlxtn_1 and dlclkp_1: every delay arc and edge at 77 ps and 4.3 fF, which no table holds, and one setup, one hold and one pulse width at 35 ps on both pins. Each worker loads the draw deck once, at section `tt_mm` without a seed, and rebuilds the circuit for each sample with `setseed N` and `reset`, which draws the same values as a deck loaded with `.options seed=N`. It prints its draws, which must match `build/mc/draws.csv` within 1 µV (or 1e-6 of the `toxe` share), and prints them again after the sample's runs, whose rebuilds set the same seed first, and no value may have moved. The solver runs every point with those shifts, and ngspice then runs the same points on exactly its printed draws, bisecting each constraint with the same rules. Both simulators bisect a sample's side state from one bracket, fixed before either runs: the sample bracket above, about the solver's nominal value of that state at that point. A bracket about either simulator's own answer would confirm whichever edge of a passing pocket lies near that answer. ngspice takes its pushout allowance from its own nominal reference. A deck at `tt` gives the nominal run of both, each from the characterisation's own start. The nominal run and every sample must lie within 5 % of ngspice or 2 ps, and the sigma (n - 1) of the solver's samples within 20 % of ngspice's or 1 ps. The sigma bound alone passes a solver that ignores mismatch wherever ngspice's sigma is under 1 ps, so wherever ngspice's sigma is at least 0.5 ps the correlation of the paired samples must also be at least 0.9 at 100 samples or more, and 0.8 below that (CI runs 30). A missing or failed sample fails its figure. `build/reports/verify_sigma_tt.md` gives each figure's nominal values, its worst sample, both sigmas and their ratio, and the correlation and slope of the paired samples, and `doc/verify_sigma.md` keeps the 100-sample run of both cells. Early and late sigma, read back from the Liberty, come with the statistics.
 
 ## Statistics and sigma tables
 
@@ -120,7 +120,9 @@ ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THR
 
 ## Checks against ngspice
 
-`taildelay verify constraints` reads the written library (`build/lib/tt/taildelay_tt.lib`) and checks each constraint table at transitions that its grid never saw. At each point ngspice bisects with the solver's own rules, from the characterisation's own start and bracket, and two figures are held to it within 5 % or 2 ps: the table's value as OpenSTA interpolates it (bilinear in the index values, linear along a pulse width's one axis), and the solver's own bisection from the same start. With `--all` the points are the geometric and the arithmetic midpoint of every interval of each axis, paired over both axes. In CI each two-axis table gets one point: the geometric midpoint of the first interval of one axis with the arithmetic midpoint of the last interval of the other, the two pairings alternating between the tables of a cell's edge, so that across a cell both axes see their first and last intervals. A pulse width gets the geometric midpoint of its first interval and the arithmetic midpoint of its last, since at slow slews it sits at the driver waveform's shortest pulse. A point costs about 7 CPU-seconds at fast slews and about 27 at CI's points, half of which lie in the last interval of an axis, mostly ngspice trials that simulate the presets and the settle each time. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so its solver figure is not compared, while its table figure is. A table left with no compared solver figure fails the check, and so does a table missing from the written library or written on other axes than its description. A table left out of the library and listed has its solver figure checked only. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
+`taildelay verify constraints` reads the written library (`build/lib/tt/taildelay_tt.lib`) and checks each constraint table at transitions that its grid never saw. At each point ngspice bisects with the solver's own rules, from the characterisation's own start and bracket, and two figures are held to it within 5 % or 2 ps: the table's value as OpenSTA interpolates it (bilinear in the index values, linear along a pulse width's one axis), and the solver's own bisection from the same start. With `--all` the points are the geometric and the arithmetic midpoint of every interval of each axis, paired over both axes. In CI each two-axis table gets one point: the geometric midpoint of the first interval of one axis with the arithmetic midpoint of the last interval of the other, the two pairings alternating between the tables of a cell's edge, so that across a cell both axes see their first and last intervals. A pulse width gets the geometric midpoint of its first interval and the arithmetic midpoint of its last, since at slow slews it sits at the driver waveform's shortest pulse. A point costs about 14 CPU-seconds at CI's points, half of which lie in the last interval of an axis, most of it ngspice trials. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so its solver figure is not compared, while its table figure is. A table left with no compared solver figure fails the check, and so does a table missing from the written library or written on other axes than its description. A table left out of the library and listed has its solver figure checked only. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
+
+An ngspice trial does not run the operating point, the presets and the settle each time. The session's deck carries `.ic` on the outputs and on every net inside the cell, each set from a parameter. The first trial of a side state runs the prefix once, from the free operating point up to the first event, and loads the state found shortly before the event into those parameters (`alterparam`, then `reset`). Every trial of that side state then restarts there, from an operating point with those nodes held and with its inputs moved back by the same time, and the devices' own body nodes are solved in that operating point. ngspice's time points set its values to about 0.2 ps, so the restart must take the whole run's steps. A fresh transient climbs from 0.01 ps to the 5 ps largest step in 5.12 ps, and the restart starts that much before the settle's own point four largest steps before the event, lands on it and retraces the whole run's time points from there. Each restart is held to the settle's time points within 1e-18 s, and one that misses them runs again whole. Since `.ic` holds its nodes in every transient of the deck, a run from time 0 (the settle itself, and the delay runs of `verify sigma`) first loads the free operating point of its start levels in the same way. On dlxtn_1's D setup and GATE_N pulse at 35 ps, 15 restarted trials crossed every threshold within 0.002 ps of whole trials (`cargo test`), and the values of `verify constraints` and `verify sigma` are those of whole trials (Solver benchmark, ngspice trials).
 
 `taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, and junction capacitances to 2 % or 0.05 fF. It also holds the shift model on the change it makes. At nine points per device (subthreshold, near threshold and strong inversion, each in saturation and in the linear region, the last intervals of V_DS and of V_BS, and a forward-biased bulk) and at -4.5, -3, -1, +1, +3 and +4.5 sigma of each drawn parameter, the change of I_D from nominal must lie within 5 % of ngspice's change or 10 nA. special_nfet_01v8 gets five joint rows as well, with all three parameters moved at once. ngspice moves the parameter as the kit draws it (`delvto` on the instance, `vth0`, `voff` and `toxe` on special_nfet_01v8's own model card). A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
 
