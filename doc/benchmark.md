@@ -270,3 +270,25 @@ The clean-clone CI run of commit ecad7db (2026-12-20, 21:49 to 22:39 UTC, empty 
 | signoff run | 286 | 247 |
 
 The tables and the tests together took 523 s against 562 s before, and `cargo test` of commit 00982d3 in an empty cache took 590 s on two cores (18:57 to 19:07 UTC). The table sweep did not get cheaper: one deck a device costs 24 model loads and the per-point overhead of 24 decks, where two decks of several devices took 230 s in the clean-clone CI run of commit b590999, but then the tables depended on the worker count. `verify constraints` doubled, because its points now start from the characterisation's own bracket in both simulators and half of them lie in the last interval of an axis. In this run `verify constraints` passed all 62 points (worst table figure 0.56 of its bound, worst solver figure 0.15), and every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound, the solver's sigma within 0.986 to 1.013 of ngspice's and every paired correlation at 0.999 or more. About 10 minutes of the hour are left for the statistics and the timed paths.
+
+## ngspice trials
+
+An ngspice constraint trial used to run the operating point, the presets, the 5 ns settle and only then its two events, so every trial of a side state repeated the same prefix: about 1,000 time points at 5 ps from the operating point alone and up to 3,000 behind four presets, against some 700 points of its own. Now the first trial of a side state runs that prefix once, loads the state shortly before the first event into the `.ic` parameters of the session's deck and rebuilds the circuit with `alterparam` and `reset`, which took 0.08 s at section `tt` and 0.19 s at `tt_mm` on this machine. Every trial of that side state restarts there and retraces the whole run's time points (README, Checks against ngspice). It has to retrace them: a first version that restarted 100 ps before the event on its own steps moved the output's threshold crossings of the same 15 trials by up to 0.206 ps, and the retracing restart moves them by at most 0.0017 ps (`cargo test`, `restarted_trials_match_whole_ones`, dlxtn_1's D setup and GATE_N pulse at 35 ps).
+
+`verify sigma` no longer loads a draw deck for each sample. One session a worker loads section `tt_mm` without a seed, and each sample sets its seed with `setseed` before every rebuild of the circuit. That draws exactly the values of a deck loaded with `.options seed=N`: in the run below the 660 printed draws of the 30 samples matched the committed draws, and each sample's draws printed after its runs matched those printed before them.
+
+### Runs
+
+Both stages ran with the commands of `.ci/run`, with `--jobs 2` and under `taskset -c 2,3`, on this machine (8 cores, the other six busy with other runs) on 2026-12-21. They read the library that `taildelay run --committed liberty/taildelay_tt_nominal.lib --fresh dlxtn_1,dlclkp_1 --jobs 2` built with the build of commit 63787fe (244 s, 09:06 to 09:10 UTC), and `verify sigma` the samples, statistics and Liberty that `.ci/run` makes before it (233 s, 3.4 s and 0.3 s). The runs before used the build of commit 63787fe (09:10 to 09:35 UTC), and for part of them single-thread ngspice probes ran on the same two cores at nice 10 to 19. The runs after used the build of commit 5e0cd56 (10:17 to 10:26 UTC). An earlier run of `verify constraints` with the build of commit 32989de, the same trial code, took 421.1 s (09:56 to 10:04 UTC), so the stage varies by about a fifth with the load of the other cores.
+
+| stage or figure | before | after |
+|---|---|---|
+| verify constraints | 849.6 s | 350.8 s |
+| verify sigma dlxtn_1, 30 samples | 355.3 s | 173.3 s |
+| ngspice model loads of verify constraints | 7 | 7 |
+| ngspice model loads of verify sigma | 31 | 3 |
+| ngspice time of a verify sigma sample | 21.1 s | 8.7 s |
+
+The report of `verify constraints` after was the one before, line for line, apart from its run time: every table, solver and ngspice figure of the 62 points at its resolution of 0.001 ps, and every trial count. Of the 341 ngspice values that `verify sigma` writes to `build/mc/reference_tt_dlxtn_1.csv` in full precision (the nominal run and 30 samples of every figure), the 93 constraint values were the same to the last bit and the delays and slews moved by at most 2e-8 ps. The solver's values did not move, and the run reproduced the committed reference (no sample of 30 differs).
+
+No clean-clone CI run was made with these builds. Scaled by the ratios above, the two stages would take about 450 s and 240 s of the 1,086 s and 485 s that they took in the CI run of 2026-12-21, about 15 minutes less. `cargo test --release --locked` passed on two cores in 95 s with the build already made (10:15 UTC), and the comparison of restarted with whole trials takes about 25 s of it, two model loads and 30 trials on one thread.
