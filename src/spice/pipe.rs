@@ -25,6 +25,14 @@ pub struct Session {
     pub settled: Option<Settled>,
     /// seed that every rebuild of the circuit draws the kit's mismatch from
     pub seed: Option<u64>,
+    /// trials restarted from a settled state, and trials run whole
+    pub trials: TrialCounts,
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct TrialCounts {
+    pub restarted: usize,
+    pub whole: usize,
 }
 
 /// A settled prefix loaded into a session's initial conditions
@@ -70,7 +78,7 @@ impl Session {
             }
         });
 
-        let mut session = Session { child, input, lines, folder: folder.to_path_buf(), log_offset: 0, markers: 0, settled: None, seed: None };
+        let mut session = Session { child, input, lines, folder: folder.to_path_buf(), log_offset: 0, markers: 0, settled: None, seed: None, trials: TrialCounts::default() };
         session.command(&format!("source {}", DECK_FILE)).with_context(|| format!("loading {}", folder.join(DECK_FILE).display()))?;
         Ok(session)
     }

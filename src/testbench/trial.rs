@@ -9,7 +9,7 @@ use crate::measure::{EdgeTiming, Trace};
 use crate::netlist::Cell;
 use crate::solver::Waveform;
 use crate::spice::deck::{number, render, CONSTRAINT_TRIAL, STEP};
-use crate::spice::pipe::{Session, Settled};
+use crate::spice::pipe::{Session, Settled, TrialCounts};
 use crate::spice::wrdata::{parse_wrdata, read_wrdata, Waves};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -380,11 +380,13 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
         let retraced = waves.time.len() >= joined + settled.grid.len()
             && waves.time[joined..joined + settled.grid.len()].iter().zip(&settled.grid).all(|(a, b)| (a - b).abs() < GRID_SECONDS);
         if retraced {
+            session.trials.restarted += 1;
             return read_trial(&waves, stimulus, start, output, &held, setup.supply).with_context(|| format!("in {}", path.display()));
         }
         free_start(session, setup, &stimulus.waves)?;
         session.settled = Some(Settled { key, start: None, grid: Vec::new() });
     }
+    session.trials.whole += 1;
     let path = run_trial(session, setup, stimulus)?;
     read_trial_file(&path, stimulus, output, &held, setup.supply)
 }
@@ -453,12 +455,14 @@ pub struct Workers {
     root: PathBuf,
     slots: Vec<Mutex<Option<(String, Session)>>>,
     loads: AtomicUsize,
+    restarted: AtomicUsize,
+    whole: AtomicUsize,
 }
 
 impl Workers {
     pub fn new(root: &Path, count: usize) -> Workers {
         let slots = (0..count.max(1)).map(|_| Mutex::new(None)).collect();
-        Workers { root: root.to_path_buf(), slots, loads: AtomicUsize::new(0) }
+        Workers { root: root.to_path_buf(), slots, loads: AtomicUsize::new(0), restarted: AtomicUsize::new(0), whole: AtomicUsize::new(0) }
     }
 
     fn slot(&self) -> (usize, &Mutex<Option<(String, Session)>>) {
@@ -478,7 +482,11 @@ impl Workers {
             *guard = Some((deck.to_string(), session));
         }
         let (_, session) = guard.as_mut().expect("a session was just started");
-        work(session)
+        let before = session.trials;
+        let result = work(session);
+        self.restarted.fetch_add(session.trials.restarted - before.restarted, Ordering::Relaxed);
+        self.whole.fetch_add(session.trials.whole - before.whole, Ordering::Relaxed);
+        result
     }
 
     /// Drop this worker's session, so that the next trial starts afresh
@@ -489,6 +497,11 @@ impl Workers {
 
     pub fn model_loads(&self) -> usize {
         self.loads.load(Ordering::Relaxed)
+    }
+
+    /// Trials of every session so far, restarted and whole
+    pub fn trials(&self) -> TrialCounts {
+        TrialCounts { restarted: self.restarted.load(Ordering::Relaxed), whole: self.whole.load(Ordering::Relaxed) }
     }
 }
 

@@ -6,6 +6,7 @@ use crate::arcs::run::Setup;
 use crate::characterise::find_table;
 use crate::liberty::header::{read_constraint_tables, ConstraintLookup};
 use crate::measure::Trace;
+use crate::spice::pipe::TrialCounts;
 use crate::testbench::trial::{ngspice_trial, restart_deck, trial_deck, Workers, LOAD, MAX_STEP};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
@@ -195,6 +196,7 @@ pub struct ConstraintsReport {
     pub all: bool,
     pub seconds: f64,
     pub model_loads: usize,
+    pub trials: TrialCounts,
 }
 
 impl ConstraintsReport {
@@ -276,7 +278,7 @@ impl ConstraintsReport {
         let _ = writeln!(out, "# Constraint check\n");
         let _ = writeln!(
             out,
-            "{} constraint points off the characterisation grid ({}). At each point ngspice bisects with the solver's rules, and both the written table's value, interpolated as OpenSTA does, and the solver's own bisection are held to it. The check {}. Run time {:.1} s, {} ngspice model loads.\n",
+            "{} constraint points off the characterisation grid ({}). At each point ngspice bisects with the solver's rules, and both the written table's value, interpolated as OpenSTA does, and the solver's own bisection are held to it. The check {}. Run time {:.1} s, {} ngspice model loads, {} ngspice trials restarted from their settled state and {} run whole.\n",
             self.points.len(),
             if self.all {
                 "the geometric and the arithmetic midpoint of every interval of each axis"
@@ -285,7 +287,9 @@ impl ConstraintsReport {
             },
             if self.passed() { "passed" } else { "FAILED" },
             self.seconds,
-            self.model_loads
+            self.model_loads,
+            self.trials.restarted,
+            self.trials.whole
         );
         let _ = writeln!(out, "| points | count |\n|---|---|");
         let _ = writeln!(out, "| passed | {} |", count(PointCheck::passed));
@@ -610,7 +614,7 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
             })
             .collect()
     });
-    Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads() })
+    Ok(ConstraintsReport { points, all, seconds: started.elapsed().as_secs_f64(), model_loads: workers.model_loads(), trials: workers.trials() })
 }
 
 fn summary(check: &PointCheck) -> String {
@@ -661,7 +665,7 @@ mod tests {
     }
 
     fn report(points: Vec<PointCheck>) -> ConstraintsReport {
-        ConstraintsReport { points, all: false, seconds: 1.0, model_loads: 1 }
+        ConstraintsReport { points, all: false, seconds: 1.0, model_loads: 1, trials: TrialCounts::default() }
     }
 
     #[test]

@@ -6,7 +6,7 @@ use crate::arcs::run::Setup;
 use crate::mismatch::draws::{cell_samples, shifts, Draws};
 use crate::mismatch::Shifts;
 use crate::solver::{Joints, Variation};
-use crate::spice::pipe::Session;
+use crate::spice::pipe::{Session, TrialCounts};
 use crate::testbench::draw::{draw_deck, print_in_session, queries, seed, unseeded_draw_deck, Printout, Query};
 use crate::testbench::trial::{lock, ngspice_edge, ngspice_trial, restart_deck, LOAD};
 use anyhow::{bail, Context, Result};
@@ -364,6 +364,7 @@ pub struct SigmaReport {
     /// anything that could not run
     pub failures: Vec<String>,
     pub model_loads: usize,
+    pub trials: TrialCounts,
     pub seconds: f64,
     /// wall time of each sample's ngspice deck (load, draws and every point) and of its solver runs
     pub ngspice_seconds: Vec<f64>,
@@ -395,9 +396,11 @@ impl SigmaReport {
         let _ = writeln!(out, "# Sigma against the kit's Monte Carlo\n");
         let _ = writeln!(
             out,
-            "Each worker's ngspice session loads section `tt_mm` once and rebuilds the circuit with each sample's seed, which draws the same values as a deck loaded with that seed. It prints every drawn parameter, runs the reference points on exactly those draws and prints the draws again after them; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {:.0} s. {} printed draws were compared with the stored draws. The check {}.\n",
+            "Each worker's ngspice session loads section `tt_mm` once and rebuilds the circuit with each sample's seed, which draws the same values as a deck loaded with that seed. It prints every drawn parameter, runs the reference points on exactly those draws and prints the draws again after them; the solver runs the same points with the printed shifts. {} samples, {} ngspice model loads, {} ngspice constraint trials restarted from their settled state and {} run whole, {:.0} s. {} printed draws were compared with the stored draws. The check {}.\n",
             self.samples,
             self.model_loads,
+            self.trials.restarted,
+            self.trials.whole,
             self.seconds,
             self.draws_compared,
             if self.passed() { "passed" } else { "FAILED" }
@@ -617,7 +620,7 @@ fn draws_kept(session: &Mutex<Session>, queries: &[Query], printed: &Printout, c
 }
 
 /// The nominal run of every point on both sides, and the nominal printout of the draws
-fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: &Path) -> Result<(Nominal, Printout)> {
+fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: &Path) -> Result<(Nominal, Printout, TrialCounts)> {
     let nominal = Variation::nominal();
     let mut solver_states = vec![None; points.len()];
     let solver = figures_of(points, |index, point| {
@@ -639,7 +642,8 @@ fn nominal(setup: &Setup, points: &[ReferencePoint], queries: &[Query], folder: 
         bail!("{}", change);
     }
     let values = solver.into_iter().zip(ngspice).map(|(solver, ngspice)| SampleValue { sample: 0, solver, ngspice }).collect();
-    Ok((Nominal { values, solver_states, ngspice_states }, printout))
+    let trials = lock(&session)?.trials;
+    Ok((Nominal { values, solver_states, ngspice_states }, printout, trials))
 }
 
 /// One sample in a worker's session: the circuit rebuilt with the sample's seed and its draws printed, the
@@ -699,7 +703,9 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
     }
     let stored = cell_samples(stored, setup.cell, samples)?;
     let joints = Variation::joints(setup.cell, setup.tables, &stored, &folder.join("joint"))?;
-    let (nominal, base) = nominal(setup, &points, &queries, &folder.join("nominal"))?;
+    let (nominal, base, nominal_trials) = nominal(setup, &points, &queries, &folder.join("nominal"))?;
+    let restarted = AtomicUsize::new(nominal_trials.restarted);
+    let whole = AtomicUsize::new(nominal_trials.whole);
 
     // one tt_mm session a worker, rebuilt with each sample's seed in turn; a session whose sample failed is
     // dropped, and a worker that finds no session loads one in a folder of its own
@@ -719,8 +725,13 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
                 None => Session::start(&deck, &folder.join(format!("session-{}", loads.fetch_add(1, Ordering::Relaxed)))),
             };
             let result = session.and_then(|session| {
+                let before = session.trials;
                 let session = Mutex::new(session);
                 let result = one_sample(setup, &points, &queries, &base, &nominal, sample, shifts, joints, &session);
+                if let Ok(session) = lock(&session) {
+                    restarted.fetch_add(session.trials.restarted - before.restarted, Ordering::Relaxed);
+                    whole.fetch_add(session.trials.whole - before.whole, Ordering::Relaxed);
+                }
                 if result.is_ok() {
                     if let Ok(session) = session.into_inner() {
                         slot.lock().unwrap_or_else(PoisonError::into_inner).get_or_insert(session);
@@ -738,7 +749,8 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
 
     // gather each figure across the samples
     drop(slots);
-    let mut report = SigmaReport { samples, model_loads: loads.load(Ordering::Relaxed), ..Default::default() };
+    let trials = TrialCounts { restarted: restarted.load(Ordering::Relaxed), whole: whole.load(Ordering::Relaxed) };
+    let mut report = SigmaReport { samples, model_loads: loads.load(Ordering::Relaxed), trials, ..Default::default() };
     let mut index = 0;
     for point in &points {
         for figure in point.figures() {
