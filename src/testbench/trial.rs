@@ -258,7 +258,7 @@ fn load_start(session: &mut Session, nodes: &[String], values: &[f64]) -> Result
     session.command(&text)?;
     session.rebuild()?;
 
-    // a transient of one step starts with every state node at its value
+    // check the start of a one-step transient
     let firsts: Vec<String> = nodes.iter().map(|node| format!("v({})[0]", node)).collect();
     let answer = session.command(&format!("tran {0} {0} 0 {1}\nset numdgt={2}\nprint {3}\nunset numdgt\ndestroy all", number(STEP), number(MAX_STEP), DIGITS, firsts.join(" ")))?;
     let seen = printed_values(&answer, &firsts)?;
@@ -284,12 +284,12 @@ fn free_start(session: &mut Session, setup: &Setup, waves: &BTreeMap<String, Wav
 }
 
 /// Run a trial's presets and settle once, up to its first event, and load the state where a restart starts
-/// into the deck's initial conditions; where no restart can retrace the settle, hold the free operating point
-/// so that each trial runs whole
+/// into the deck's initial conditions. Where no restart can retrace the settle, the free operating point stays
+/// held and each trial runs whole.
 fn settle(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus, key: String) -> Result<()> {
     free_start(session, setup, &stimulus.waves)?;
 
-    // presets and settle from the operating point
+    // run the presets and the settle
     let nodes = state_nodes(setup.spec, setup.cell);
     let path = session.folder().join(SETTLE_FILE);
     remove_stale(&path)?;
@@ -305,7 +305,7 @@ fn settle(session: &mut Session, setup: &Setup, stimulus: &TrialStimulus, key: S
     session.command(&text)?;
     let waves = read_wrdata(&path)?;
 
-    // the run reached the first event with every input on its PWL
+    // check its end and its inputs
     let event = waves.time.len() - 1;
     if (waves.time[event] - stimulus.first_start).abs() > GRID_SECONDS {
         bail!("the settle ends at {:.6} ns, not at the first event {:.6} ns", waves.time[event] * 1e9, stimulus.first_start * 1e9);
@@ -375,7 +375,7 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
         let mut waves = parse_wrdata(&text).with_context(|| format!("parsing {}", path.display()))?;
         waves.time.iter_mut().for_each(|time| *time += start);
 
-        // the restart joins the settle's time points and keeps to them up to the first event
+        // check that it retraced the settle's time points
         let joined = waves.time.partition_point(|&time| time < settled.grid[0] - GRID_SECONDS);
         let retraced = waves.time.len() >= joined + settled.grid.len()
             && waves.time[joined..joined + settled.grid.len()].iter().zip(&settled.grid).all(|(a, b)| (a - b).abs() < GRID_SECONDS);

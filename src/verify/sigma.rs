@@ -707,8 +707,8 @@ pub fn verify_sigma(setup: &Setup, samples: usize, stored: &Draws, runs: &Path, 
     let restarted = AtomicUsize::new(nominal_trials.restarted);
     let whole = AtomicUsize::new(nominal_trials.whole);
 
-    // one tt_mm session a worker, rebuilt with each sample's seed in turn; a session whose sample failed is
-    // dropped, and a worker that finds no session loads one in a folder of its own
+    // Keep one tt_mm session a worker and rebuild it with each sample's seed. A session whose sample failed
+    // is dropped, and a worker that finds none loads one in a folder of its own.
     let deck = restart_deck(&unseeded_draw_deck(setup.spec, setup.cell, setup.supply)?, setup.spec, setup.cell)?;
     let slots: Vec<Mutex<Option<Session>>> = (0..rayon::current_num_threads().max(1)).map(|_| Mutex::new(None)).collect();
     let loads = AtomicUsize::new(1);

@@ -120,9 +120,9 @@ ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THR
 
 ## Checks against ngspice
 
-`taildelay verify constraints` reads the written library (`build/lib/tt/taildelay_tt.lib`) and checks each constraint table at transitions that its grid never saw. At each point ngspice bisects with the solver's own rules, from the characterisation's own start and bracket, and two figures are held to it within 5 % or 2 ps: the table's value as OpenSTA interpolates it (bilinear in the index values, linear along a pulse width's one axis), and the solver's own bisection from the same start. With `--all` the points are the geometric and the arithmetic midpoint of every interval of each axis, paired over both axes. In CI each two-axis table gets one point: the geometric midpoint of the first interval of one axis with the arithmetic midpoint of the last interval of the other, the two pairings alternating between the tables of a cell's edge, so that across a cell both axes see their first and last intervals. A pulse width gets the geometric midpoint of its first interval and the arithmetic midpoint of its last, since at slow slews it sits at the driver waveform's shortest pulse. A point costs about 14 CPU-seconds at CI's points, half of which lie in the last interval of an axis, most of it ngspice trials. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so its solver figure is not compared, while its table figure is. A table left with no compared solver figure fails the check, and so does a table missing from the written library or written on other axes than its description. A table left out of the library and listed has its solver figure checked only. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
+`taildelay verify constraints` reads the written library (`build/lib/tt/taildelay_tt.lib`) and checks each constraint table at transitions that its grid never saw. At each point ngspice bisects with the solver's own rules, from the characterisation's own start and bracket, and two figures are held to it within 5 % or 2 ps: the table's value as OpenSTA interpolates it (bilinear in the index values, linear along a pulse width's one axis), and the solver's own bisection from the same start. With `--all` the points are the geometric and the arithmetic midpoint of every interval of each axis, paired over both axes. In CI each two-axis table gets one point: the geometric midpoint of the first interval of one axis with the arithmetic midpoint of the last interval of the other, the two pairings alternating between the tables of a cell's edge, so that across a cell both axes see their first and last intervals. A pulse width gets the geometric midpoint of its first interval and the arithmetic midpoint of its last, since at slow slews it sits at the driver waveform's shortest pulse. A point costs about 11 to 14 CPU-seconds at CI's points, half of which lie in the last interval of an axis, most of it ngspice trials. A pulse width that both simulators put at the shortest pulse of the driver waveform agrees by construction, so its solver figure is not compared, while its table figure is. A table left with no compared solver figure fails the check, and so does a table missing from the written library or written on other axes than its description. A table left out of the library and listed has its solver figure checked only. Values outside their bounds are printed on a line of their own (`values outside their bounds at N of M compared points`), apart from runs that could not be made.
 
-An ngspice trial does not run the operating point, the presets and the settle each time. The session's deck carries `.ic` on the outputs and on every net inside the cell, each set from a parameter. The first trial of a side state runs the prefix once, from the free operating point up to the first event, and loads the state found shortly before the event into those parameters (`alterparam`, then `reset`). Every trial of that side state then restarts there, from an operating point with those nodes held and with its inputs moved back by the same time, and the devices' own body nodes are solved in that operating point. ngspice's time points set its values to about 0.2 ps, so the restart must take the whole run's steps. A fresh transient climbs from 0.01 ps to the 5 ps largest step in 5.12 ps, and the restart starts that much before the settle's own point four largest steps before the event, lands on it and retraces the whole run's time points from there. Each restart is held to the settle's time points within 1e-18 s, and one that misses them runs again whole. Since `.ic` holds its nodes in every transient of the deck, a run from time 0 (the settle itself, and the delay runs of `verify sigma`) first loads the free operating point of its start levels in the same way. On dlxtn_1's D setup and GATE_N pulse at 35 ps, 15 restarted trials crossed every threshold within 0.002 ps of whole trials (`cargo test`), and the values of `verify constraints` and `verify sigma` are those of whole trials (Solver benchmark, ngspice trials).
+An ngspice trial does not run the operating point, the presets and the settle each time. The session's deck carries `.ic` on the outputs and on every net inside the cell, each set from a parameter. The first trial of a side state runs the prefix once, from the free operating point up to the first event, and loads the state found shortly before the event into those parameters (`alterparam`, then `reset`). Every trial of that side state then restarts there, from an operating point with those nodes held and with its inputs moved back by the same time, and the devices' own body nodes are solved in that operating point. A restart on time points of its own moved the output's crossings by up to 0.2 ps, so it must take the whole run's steps. A fresh transient climbs from 0.01 ps to the largest step of 5 ps in its first 5.12 ps, as the settle's own first steps show, so the restart starts that much before the settle's time point that lies four largest steps and one shorter step before the event, lands on it and retraces the whole run's time points from there. Each restart is held to the settle's time points within 1e-18 s, and one that misses them runs again whole. Since `.ic` holds its nodes in every transient of the deck, a run from time 0 (the settle itself, and the delay runs of `verify sigma`) first loads the free operating point of its start levels in the same way. On dlxtn_1's D setup and GATE_N pulse at 35 ps, 15 restarted trials crossed every threshold within 0.002 ps of whole trials (`cargo test`), and the values of `verify constraints` and `verify sigma` are those of whole trials (Solver benchmark, ngspice trials).
 
 `taildelay verify tables` holds I_D to 1 % of ngspice's current at the same bias or 1 nA, charges to 2 % or 0.05 fC, and junction capacitances to 2 % or 0.05 fF. It also holds the shift model on the change it makes. At nine points per device (subthreshold, near threshold and strong inversion, each in saturation and in the linear region, the last intervals of V_DS and of V_BS, and a forward-biased bulk) and at -4.5, -3, -1, +1, +3 and +4.5 sigma of each drawn parameter, the change of I_D from nominal must lie within 5 % of ngspice's change or 10 nA. special_nfet_01v8 gets five joint rows as well, with all three parameters moved at once. ngspice moves the parameter as the kit draws it (`delvto` on the instance, `vth0`, `voff` and `toxe` on special_nfet_01v8's own model card). A miss that stands in `signoff/pending` must state its ceiling there ("at most R of its bound"), and a miss past it fails.
 

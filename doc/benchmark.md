@@ -279,16 +279,18 @@ An ngspice constraint trial used to run the operating point, the presets, the 5 
 
 ### Runs
 
-Both stages ran with the commands of `.ci/run`, with `--jobs 2` and under `taskset -c 2,3`, on this machine (8 cores, the other six busy with other runs) on 2026-12-21. They read the library that `taildelay run --committed liberty/taildelay_tt_nominal.lib --fresh dlxtn_1,dlclkp_1 --jobs 2` built with the build of commit 63787fe (244 s, 09:06 to 09:10 UTC), and `verify sigma` the samples, statistics and Liberty that `.ci/run` makes before it (233 s, 3.4 s and 0.3 s). The runs before used the build of commit 63787fe (09:10 to 09:35 UTC), and for part of them single-thread ngspice probes ran on the same two cores at nice 10 to 19. The runs after used the build of commit 5e0cd56 (10:17 to 10:26 UTC). An earlier run of `verify constraints` with the build of commit 32989de, the same trial code, took 421.1 s (09:56 to 10:04 UTC), so the stage varies by about a fifth with the load of the other cores.
+Both stages ran with the commands of `.ci/run`, with `--jobs 2` and under `taskset -c 2,3`, on this machine (8 cores, the other six busy with other runs) on 2026-12-21. They read the library that `taildelay run --committed liberty/taildelay_tt_nominal.lib --fresh dlxtn_1,dlclkp_1 --jobs 2` built with the build of commit 63787fe (244 s, 09:06 to 09:10 UTC), and `verify sigma` the samples, statistics and Liberty that `.ci/run` makes before it (233 s, 3.4 s and 0.3 s). The runs before used the build of commit 63787fe (09:10 to 09:35 UTC), and for part of them single-thread ngspice probes ran on the same two cores at nice 10 to 19. The runs after used the build of commit e0ec750 (10:31 to 10:39 UTC). The same trial code in the builds of commits 32989de and 5e0cd56 took 421.1 s and 350.8 s for `verify constraints` and 172.9 s and 173.3 s for `verify sigma` (09:56 to 10:26 UTC), so both stages vary by up to a fifth with the load of the other cores.
 
 | stage or figure | before | after |
 |---|---|---|
-| verify constraints | 849.6 s | 350.8 s |
-| verify sigma dlxtn_1, 30 samples | 355.3 s | 173.3 s |
+| verify constraints | 849.6 s | 355.1 s |
+| verify sigma dlxtn_1, 30 samples | 355.3 s | 147.4 s |
 | ngspice model loads of verify constraints | 7 | 7 |
 | ngspice model loads of verify sigma | 31 | 3 |
-| ngspice time of a verify sigma sample | 21.1 s | 8.7 s |
+| ngspice trials of verify constraints, restarted and whole | 0 and 1,693 | 1,693 and 0 |
+| ngspice constraint trials of verify sigma, restarted and whole | 0 and 1,229 | 1,229 and 0 |
+| ngspice time of a verify sigma sample | 21.1 s | 7.6 s |
 
-The report of `verify constraints` after was the one before, line for line, apart from its run time: every table, solver and ngspice figure of the 62 points at its resolution of 0.001 ps, and every trial count. Of the 341 ngspice values that `verify sigma` writes to `build/mc/reference_tt_dlxtn_1.csv` in full precision (the nominal run and 30 samples of every figure), the 93 constraint values were the same to the last bit and the delays and slews moved by at most 2e-8 ps. The solver's values did not move, and the run reproduced the committed reference (no sample of 30 differs).
+The report of `verify constraints` after was the one before, line for line, apart from its line of run time and counts: every table, solver and ngspice figure of the 62 points at its resolution of 0.001 ps, and every trial count. Of the 341 ngspice values that `verify sigma` writes to `build/mc/reference_tt_dlxtn_1.csv` in full precision (the nominal run and 30 samples of every figure), the 93 constraint values were the same to the last bit and the delays and slews moved by at most 2e-8 ps. The solver's values did not move, and the run reproduced the committed reference (no sample of 30 differs).
 
-No clean-clone CI run was made with these builds. Scaled by the ratios above, the two stages would take about 450 s and 240 s of the 1,086 s and 485 s that they took in the CI run of 2026-12-21, about 15 minutes less. `cargo test --release --locked` passed on two cores in 95 s with the build already made (10:15 UTC), and the comparison of restarted with whole trials takes about 25 s of it, two model loads and 30 trials on one thread.
+No clean-clone CI run was made with these builds. Scaled by the ratios above, the two stages would take about 450 s and 200 s of the 1,086 s and 485 s that they took in the CI run of 2026-12-21, about 15 minutes less. `cargo test --release --locked` passed on two cores in 95 s with the build already made (10:15 UTC), and the comparison of restarted with whole trials takes about 25 s of it, two model loads and 30 trials on one thread.
