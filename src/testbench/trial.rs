@@ -261,13 +261,27 @@ fn load_start(session: &mut Session, nodes: &[String], values: &[f64]) -> Result
     // check the start of a one-step transient
     let firsts: Vec<String> = nodes.iter().map(|node| format!("v({})[0]", node)).collect();
     let answer = session.command(&format!("tran {0} {0} 0 {1}\nset numdgt={2}\nprint {3}\nunset numdgt\ndestroy all", number(STEP), number(MAX_STEP), DIGITS, firsts.join(" ")))?;
-    let seen = printed_values(&answer, &firsts)?;
+    check_start(nodes, values, &printed_values(&answer, &firsts)?)
+}
+
+/// Every state node must start within `START_VOLTS` of its saved voltage
+fn check_start(nodes: &[String], values: &[f64], seen: &[f64]) -> Result<()> {
+    if nodes.len() != values.len() || values.len() != seen.len() {
+        bail!("{} state nodes, {} saved voltages and {} seen", nodes.len(), values.len(), seen.len());
+    }
     for ((node, value), seen) in nodes.iter().zip(values).zip(seen) {
-        if (seen - value).abs() > START_VOLTS {
-            bail!("a restart starts {} at {:.6} V, not at its saved {:.6} V", node, seen, value);
+        if !((seen - value).abs() <= START_VOLTS) {
+            bail!("a restart starts {} at {:.9} V, not at its saved {:.9} V", node, seen, value);
         }
     }
     Ok(())
+}
+
+/// Whether a restart's time points hold the settle's `grid` in a row, each within `GRID_SECONDS`
+fn retraces(time: &[f64], grid: &[f64]) -> bool {
+    let Some(&first) = grid.first() else { return false };
+    let joined = time.partition_point(|&t| t < first - GRID_SECONDS);
+    time.len() >= joined + grid.len() && time[joined..joined + grid.len()].iter().zip(grid).all(|(a, b)| (a - b).abs() < GRID_SECONDS)
 }
 
 /// Hold the state nodes at the free operating point of the inputs' start levels, so that the next transient
@@ -376,10 +390,7 @@ pub fn ngspice_trial(session: &mut Session, setup: &Setup, stimulus: &TrialStimu
         waves.time.iter_mut().for_each(|time| *time += start);
 
         // check that it retraced the settle's time points
-        let joined = waves.time.partition_point(|&time| time < settled.grid[0] - GRID_SECONDS);
-        let retraced = waves.time.len() >= joined + settled.grid.len()
-            && waves.time[joined..joined + settled.grid.len()].iter().zip(&settled.grid).all(|(a, b)| (a - b).abs() < GRID_SECONDS);
-        if retraced {
+        if retraces(&waves.time, &settled.grid) {
             session.trials.restarted += 1;
             return read_trial(&waves, stimulus, start, output, &held, setup.supply).with_context(|| format!("in {}", path.display()));
         }
@@ -712,6 +723,31 @@ mod tests {
         assert!(restart_point(&slow, event, 4e-9).is_none());
         let short: Vec<f64> = (0..5).map(|k| k as f64 * 0.01e-12).collect();
         assert!(restart_point(&short, 4, 0.0).is_none());
+    }
+
+    #[test]
+    fn start_and_time_points_just_inside_and_past() {
+        let nodes = vec!["q".to_string(), "xdut.a_1#".to_string()];
+        let saved = [1.8, 3.5e-9];
+        println!("a start {:e} V off, then just past, a missing value and a NaN", START_VOLTS);
+        assert!(check_start(&nodes, &saved, &[1.8 - 0.99 * START_VOLTS, 3.5e-9]).is_ok());
+        assert!(check_start(&nodes, &saved, &[1.8, 3.5e-9 + 1.01 * START_VOLTS]).is_err());
+        assert!(check_start(&nodes, &saved, &[1.8]).is_err());
+        assert!(check_start(&nodes, &saved, &[f64::NAN, 3.5e-9]).is_err());
+
+        let grid: Vec<f64> = (0..6).map(|k| 4.9775e-9 + k as f64 * MAX_STEP).collect();
+        let mut time: Vec<f64> = vec![4.95e-9, 4.97e-9];
+        time.extend(&grid);
+        time.push(5.1e-9);
+        println!("time points {:e} s off the settle's, then just past, one short, and an empty grid", GRID_SECONDS);
+        assert!(retraces(&time, &grid));
+        let mut near = time.clone();
+        near[4] += 0.9 * GRID_SECONDS;
+        assert!(retraces(&near, &grid));
+        near[4] += 0.2 * GRID_SECONDS;
+        assert!(!retraces(&near, &grid));
+        assert!(!retraces(&time[..time.len() - 2], &grid));
+        assert!(!retraces(&time, &[]));
     }
 
     #[test]

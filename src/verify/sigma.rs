@@ -607,6 +607,11 @@ fn ngspice_point(session: &Mutex<Session>, setup: &Setup, point: &ReferencePoint
 /// Print the draws again after the runs, whose restarts rebuild the circuit, and name every value that moved
 fn draws_kept(session: &Mutex<Session>, queries: &[Query], printed: &Printout, cell: &str, sample: usize) -> Result<Vec<String>> {
     let after = print_in_session(&mut *lock(session)?, queries)?;
+    Ok(moved_draws(printed, &after, cell, sample))
+}
+
+/// Every printed draw that differs after the runs, or is missing from the second printout
+fn moved_draws(printed: &Printout, after: &Printout, cell: &str, sample: usize) -> Vec<String> {
     let mut out = Vec::new();
     for (device, parameters) in printed {
         for (parameter, value) in parameters {
@@ -616,7 +621,7 @@ fn draws_kept(session: &Mutex<Session>, queries: &[Query], printed: &Printout, c
             }
         }
     }
-    Ok(out)
+    out
 }
 
 /// The nominal run of every point on both sides, and the nominal printout of the draws
@@ -1154,6 +1159,23 @@ mod tests {
         fewer.remove("X0");
         assert_eq!(compare_draws("c", 1, &fewer, &stored, 1e-6).len(), 1);
         assert_eq!(compare_draws("c", 1, &stored, &fewer, 1e-6).len(), 1);
+    }
+
+    #[test]
+    fn draws_that_move_over_the_runs_fail() {
+        use crate::mismatch::Parameter;
+        let printed: Printout = [("X2".to_string(), [(Parameter::Delvto, -9.77022223008e-3)].into_iter().collect()), ("X16".to_string(), [(Parameter::Voff, 2.5e-3)].into_iter().collect())].into_iter().collect();
+        assert!(moved_draws(&printed, &printed, "c", 1).is_empty());
+        println!("a draw moved in its last digit, in either printout, and a device missing after the runs");
+        let mut moved = printed.clone();
+        *moved.get_mut("X2").unwrap().get_mut(&Parameter::Delvto).unwrap() = -9.77022223009e-3;
+        assert_eq!(moved_draws(&printed, &moved, "c", 1).len(), 1);
+        assert_eq!(moved_draws(&moved, &printed, "c", 1).len(), 1);
+        let mut fewer = printed.clone();
+        fewer.remove("X16");
+        let missing = moved_draws(&printed, &fewer, "c", 1);
+        println!("{}", missing[0]);
+        assert_eq!(missing.len(), 1);
     }
 
     #[test]
