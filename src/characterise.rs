@@ -1,7 +1,7 @@
 //! Cell characterisation
 
 use crate::arcs::constraint::{starting_axis, ConstraintSpec, ConstraintTable, Kind};
-use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid};
+use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid, SideValue};
 use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
 use crate::liberty::header::ConstraintLookup;
@@ -425,8 +425,9 @@ pub struct TableRefinement {
     pub seconds: f64,
 }
 
-/// Refine every constraint table of a cell from its starting grid with the solver's own bisections
-pub fn refine_cell(setup: &Setup, progress: bool) -> Result<Vec<TableRefinement>> {
+/// Refine the constraint tables of a cell from their starting grid with the solver's own bisections: every
+/// table, or those whose key (pin/timing_type/related/edge) is in `only`
+pub fn refine_cell(setup: &Setup, only: &[String], progress: bool) -> Result<Vec<TableRefinement>> {
     let mut out = Vec::new();
     for constraint in &setup.spec.constraints {
         let pulse = constraint.kind()? == Kind::Pulse;
@@ -434,23 +435,32 @@ pub fn refine_cell(setup: &Setup, progress: bool) -> Result<Vec<TableRefinement>
             if constraint.plan(rising).is_none() {
                 continue;
             }
+            let key = format!("{}/{}", constraint.name(), if rising { "rise" } else { "fall" });
+            if !only.is_empty() && !only.contains(&key) {
+                continue;
+            }
             let started = std::time::Instant::now();
             let start = starting_axis();
             let constrained = if pulse { vec![] } else { start.clone() };
             let grid = refine_constraint_grid(&start, &constrained, |related, constrained| {
-                Ok(setup.constraint_point(constraint, rising, related, constrained, LOAD_FIRST)?.value)
+                let point = setup.constraint_point(constraint, rising, related, constrained, LOAD_FIRST)?;
+                Ok(point.states.iter().map(|state| SideValue { value: state.value, binding: state.binding }).collect())
             })
             .with_context(|| format!("refining {} {} {}", setup.spec.name, constraint.name(), if rising { "rise" } else { "fall" }))?;
             if progress {
                 eprintln!(
-                    "refine: {} {} {}: {} x {} grid, worst between-point error {:.2} of the bound{}, {} bisections",
+                    "refine: {} {} {}: {} x {} grid, {} values at crossings or rule changes, worst between-point error {:.2} of the bound{}, {} bisections",
                     setup.spec.name,
                     constraint.name(),
                     if rising { "rise" } else { "fall" },
                     grid.related.len(),
                     grid.constrained.len().max(1),
+                    grid.placed.len(),
                     grid.worst,
-                    if grid.missing { ", MISSING at the cap" } else { "" },
+                    match grid.cause {
+                        Some(cause) if grid.missing => format!(", MISSING at the cap, {}", cause.describe()),
+                        _ => String::new(),
+                    },
                     grid.runs
                 );
             }
@@ -473,10 +483,11 @@ pub fn grid_line(table: &TableRefinement) -> String {
     let key = if table.rising { "rise_grid" } else { "fall_grid" };
     let left_out = if table.grid.missing {
         format!(
-            ", left_out = \"misses the solver's bisection by {:.2} of the 5 % or 2 ps bound at {:.1} ps and {:.1} ps at the refinement cap\"",
+            ", left_out = \"misses the solver's bisection by {:.2} of the 5 % or 2 ps bound at {:.1} ps and {:.1} ps at the refinement cap, {}\"",
             table.grid.worst,
             table.grid.worst_at.0 * 1e12,
-            table.grid.worst_at.1 * 1e12
+            table.grid.worst_at.1 * 1e12,
+            table.grid.cause.map_or("cause not found", |cause| cause.describe())
         )
     } else {
         String::new()
@@ -488,49 +499,51 @@ pub fn grid_line(table: &TableRefinement) -> String {
     }
 }
 
-/// A cell description with the grid lines of its refined tables in place of any older ones. A table whose grid
-/// kept its starting points gets no line.
+/// A cell description with the grid lines of its refined tables in place of their older ones. A refined table
+/// whose grid kept its starting points gets no line, and a table that was not refined keeps its line.
 pub fn with_grid_lines(text: &str, tables: &[TableRefinement]) -> Result<String> {
     let quoted = |line: &str, key: &str| -> Option<String> {
         let rest = line.trim().strip_prefix(key)?.trim_start().strip_prefix('=')?.trim();
         Some(rest.trim_matches('"').to_string())
     };
 
-    // split the text into blocks at each table header, dropping old grid lines
+    // split the text into blocks at each table header
     let mut blocks: Vec<Vec<String>> = vec![Vec::new()];
     for line in text.lines() {
         if line.trim_start().starts_with("[[") || line.trim_start().starts_with("# ") && blocks.last().is_some_and(|block| block.iter().any(|kept| kept.trim_start().starts_with("[["))) {
             blocks.push(Vec::new());
         }
-        if line.trim_start().starts_with("rise_grid") || line.trim_start().starts_with("fall_grid") {
-            continue;
-        }
         blocks.last_mut().unwrap().push(line.to_string());
     }
 
-    // add each grown table's line to its constraint's block
-    let mut placed = 0;
-    let wanted: Vec<&TableRefinement> = tables.iter().filter(|table| table.grid.added != [0, 0] || table.grid.missing).collect();
+    // replace each refined table's line in its constraint's block
+    let mut found = 0;
     for block in &mut blocks {
         if block.first().map(|line| line.trim()) != Some("[[constraint]]") {
             continue;
         }
         let pin = block.iter().find_map(|line| quoted(line, "pin"));
         let timing_type = block.iter().find_map(|line| quoted(line, "timing_type"));
+        let own: Vec<&TableRefinement> =
+            tables.iter().filter(|table| pin.as_deref() == Some(table.pin.as_str()) && timing_type.as_deref() == Some(table.timing_type.as_str())).collect();
+        for table in &own {
+            let key = if table.rising { "rise_grid" } else { "fall_grid" };
+            block.retain(|line| !line.trim_start().starts_with(key));
+        }
         let mut end = block.len();
         while end > 0 && block[end - 1].trim().is_empty() {
             end -= 1;
         }
-        for table in &wanted {
-            if pin.as_deref() == Some(table.pin.as_str()) && timing_type.as_deref() == Some(table.timing_type.as_str()) {
+        for table in own {
+            found += 1;
+            if table.grid.added != [0, 0] || table.grid.missing {
                 block.insert(end, grid_line(table));
                 end += 1;
-                placed += 1;
             }
         }
     }
-    if placed != wanted.len() {
-        bail!("{} of {} refined grids found their constraint in the description", placed, wanted.len());
+    if found != tables.len() {
+        bail!("{} of {} refined grids found their constraint in the description", found, tables.len());
     }
     let mut out = blocks.into_iter().flatten().collect::<Vec<_>>().join("\n");
     out.push('\n');
@@ -600,6 +613,8 @@ mod tests {
         assert_eq!(committed_value(&pulse, 20e-12, 20e-12, true).unwrap(), Some(2e-12));
     }
 
+    use crate::arcs::grid::Cause;
+
     fn refined(pin: &str, timing_type: &str, rising: bool, added: [usize; 2], missing: bool) -> TableRefinement {
         TableRefinement {
             constraint: format!("{}/{}/CLK", pin, timing_type),
@@ -612,8 +627,11 @@ mod tests {
                 worst: if missing { 1.2 } else { 0.3 },
                 worst_at: (15e-12, 12e-12),
                 added,
+                placed: vec![],
                 missing,
+                cause: missing.then_some(Cause::Jump),
                 runs: 9,
+                points: vec![],
             },
             seconds: 1.0,
         }
@@ -621,19 +639,22 @@ mod tests {
 
     #[test]
     fn grid_lines_go_to_their_constraint_block() {
-        let text = "# cell\n\n[[constraint]]\npin = \"D\"\ntiming_type = \"setup_rising\"\nrise_grid = { related_ps = [1] }\n\n# hold\n[[constraint]]\npin = \"D\"\ntiming_type = \"hold_rising\"\nfall = [\n    { rule = \"stand\" },\n]\n";
+        let text = "# cell\n\n[[constraint]]\npin = \"D\"\ntiming_type = \"setup_rising\"\nrise_grid = { related_ps = [1] }\nfall_grid = { related_ps = [2] }\n\n# hold\n[[constraint]]\npin = \"D\"\ntiming_type = \"hold_rising\"\nfall = [\n    { rule = \"stand\" },\n]\n";
         let tables = [refined("D", "hold_rising", false, [1, 0], false), refined("D", "setup_rising", true, [0, 0], false), refined("D", "hold_rising", true, [0, 0], true)];
         let out = with_grid_lines(text, &tables).unwrap();
         println!("{}", out);
-        assert!(!out.contains("related_ps = [1]"), "an old line is replaced");
+        assert!(!out.contains("related_ps = [1]"), "a refined table's old line is replaced");
+        assert!(out.contains("fall_grid = { related_ps = [2] }"), "a table that was not refined keeps its line");
         let hold = &out[out.find("timing_type = \"hold_rising\"").unwrap()..];
         assert!(hold.contains("fall_grid = { related_ps = [10, 20, 1500], constrained_ps = [10, 1500] }"));
         assert!(hold.contains("rise_grid") && hold.contains("left_out = \"misses the solver's bisection by 1.20"));
+        assert!(hold.contains("at the refinement cap, a jump where pass and fail are not monotone\""), "the cause is written");
         assert!(hold.find("]\nfall_grid").is_some() || hold.find("]\nrise_grid").is_some(), "after the plans of its block");
         let setup = &out[..out.find("# hold").unwrap()];
-        assert!(!setup.contains("_grid"), "a grid that kept its starting points gets no line");
-        println!("a refined table whose constraint is not described fails");
+        assert!(!setup.contains("rise_grid"), "a grid that kept its starting points gets no line");
+        println!("a refined table whose constraint is not described fails, grown or not");
         assert!(with_grid_lines(text, &[refined("SCE", "hold_rising", true, [1, 0], false)]).is_err());
+        assert!(with_grid_lines(text, &[refined("SCE", "hold_rising", true, [0, 0], false)]).is_err());
     }
 
     #[test]

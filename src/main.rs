@@ -102,6 +102,9 @@ enum Action {
     Refine {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// only these tables, each as pin/timing_type/related/edge (D/setup_rising/CLK/rise)
+        #[arg(long, value_delimiter = ',')]
+        tables: Vec<String>,
         #[arg(long)]
         write: bool,
     },
@@ -646,33 +649,78 @@ fn main() -> Result<()> {
             let report = taildelay::bench::benchmark(&setup, arc, true, slew, load, &command.build.join("runs"), *repeats)?;
             println!("{}", report.markdown());
         }
-        Action::Refine { cells, write } => {
+        Action::Refine { cells, tables: only, write } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
-            let mut text = String::from("# Constraint grid refinement\n\nEach table starts from five transitions on each axis, geometric from 10 ps to 1.5 ns, and gains the geometric midpoint of an interval wherever its bilinear value a quarter or three quarters of the way through the interval, on a log scale, misses the solver's own bisection by more than 0.4 of the 5 % or 2 ps bound, at most two values in each starting interval of each axis. A table still missing the bound at that cap is marked, and is left out of the written library.\n\n| cell | table | edge | related (ps) | constrained (ps) | worst between points / bound | at (ps) | bisections | time (s) |\n|---|---|---|---|---|---|---|---|---|\n");
+            let mut text = String::from("# Constraint grid refinement\n\nEach table starts from five transitions on each axis, geometric from 10 ps to 1.5 ns. It first gains a value wherever its side states' own tables cross, or the rule that binds its largest state changes, and the kink there would miss by more than 0.4 of the 5 % or 2 ps bound, at most two in each starting interval of each axis. It then gains the geometric midpoint of an interval wherever its bilinear value a quarter or three quarters of the way through the interval, on a log scale, misses the solver's own bisection by more than 0.4 of the bound: two values in each starting interval of each axis, and two more while every split there has at least halved the miss of the cell that it split. A table still missing the bound at that cap is marked with its cause, and is left out of the written library.\n\n| cell | table | edge | related (ps) | constrained (ps) | placed at crossings or rule changes (ps) | worst between points / bound | at (ps) | bisections | time (s) |\n|---|---|---|---|---|---|---|---|---|---|\n");
             let mut missing = Vec::new();
             for (spec, cell) in context.specs.iter().zip(&context.cells) {
                 let setup = Setup::new(spec, cell, &set, &context.header);
-                let refined = taildelay::characterise::refine_cell(&setup, true)?;
+                let refined = taildelay::characterise::refine_cell(&setup, only, true)?;
+                if refined.is_empty() {
+                    continue;
+                }
                 let ps = |axis: &[f64]| axis.iter().map(|value| format!("{:.1}", value * 1e12)).collect::<Vec<_>>().join(", ");
+                let placed = |values: &[(usize, f64, taildelay::arcs::grid::Placed)]| {
+                    if values.is_empty() {
+                        return "-".to_string();
+                    }
+                    values
+                        .iter()
+                        .map(|(axis, value, kind)| {
+                            format!(
+                                "{} {:.1} ({})",
+                                if *axis == 0 { "related" } else { "constrained" },
+                                value * 1e12,
+                                if *kind == taildelay::arcs::grid::Placed::Crossing { "crossing" } else { "rule change" }
+                            )
+                        })
+                        .collect::<Vec<_>>()
+                        .join("; ")
+                };
                 for table in &refined {
                     text += &format!(
-                        "| {} | {} | {} | {} | {} | {:.2}{} | {:.1}, {:.1} | {} | {:.1} |\n",
+                        "| {} | {} | {} | {} | {} | {} | {:.2}{} | {:.1}, {:.1} | {} | {:.1} |\n",
                         spec.name.trim_start_matches("sky130_fd_sc_hd__"),
                         table.constraint,
                         if table.rising { "rise" } else { "fall" },
                         ps(&table.grid.related),
                         if table.grid.constrained.is_empty() { "-".to_string() } else { ps(&table.grid.constrained) },
+                        placed(&table.grid.placed),
                         table.grid.worst,
-                        if table.grid.missing { ", missing at the cap" } else { "" },
+                        match table.grid.cause {
+                            Some(cause) if table.grid.missing => format!(", missing at the cap, {}", cause.describe()),
+                            _ => String::new(),
+                        },
                         table.grid.worst_at.0 * 1e12,
                         table.grid.worst_at.1 * 1e12,
                         table.grid.runs,
                         table.seconds
                     );
                     if table.grid.missing {
-                        missing.push(format!("{} {} {}", spec.name, table.constraint, if table.rising { "rise" } else { "fall" }));
+                        missing.push(format!("{} {} {} ({})", spec.name, table.constraint, if table.rising { "rise" } else { "fall" }, table.grid.cause.map_or("cause not found", |cause| cause.describe())));
                     }
+                }
+                for table in &refined {
+                    let mut rows = String::from("related_ps,constrained_ps,state,value_ps,binding,largest\n");
+                    for (related, constrained, states) in &table.grid.points {
+                        let largest = taildelay::arcs::grid::binding_state(states);
+                        for (index, state) in states.iter().enumerate() {
+                            rows += &format!(
+                                "{:.4},{:.4},{},{:.4},{},{}\n",
+                                related * 1e12,
+                                constrained * 1e12,
+                                index + 1,
+                                state.value * 1e12,
+                                state.binding.map_or("-".to_string(), |binding| format!("{:?}", binding).to_lowercase()),
+                                if index == largest { "yes" } else { "no" }
+                            );
+                        }
+                    }
+                    let folder = command.build.join("reports");
+                    std::fs::create_dir_all(&folder)?;
+                    let name = format!("refine_{}_{}_{}.csv", spec.name.trim_start_matches("sky130_fd_sc_hd__"), table.constraint.replace('/', "_"), if table.rising { "rise" } else { "fall" });
+                    std::fs::write(folder.join(&name), rows)?;
                 }
                 if *write {
                     let path = PathBuf::from("cells").join(format!("{}.toml", spec.name.trim_start_matches("sky130_fd_sc_hd__")));

@@ -265,6 +265,18 @@ pub enum Rule {
     Stand { from: Option<usize> },
 }
 
+/// The rule that a failing trial breaks. A constraint table kinks where the rule at its failing edge changes,
+/// as where the least pulse width rises off the driver waveform's shortest pulse.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Binding {
+    /// late, or never switching: the pushout rule
+    Pushout,
+    /// an output that moves where it should stand, or leaves or never reaches its new level
+    Glitch,
+    /// the two edges cannot be placed at the offset, as below a pulse's shortest width
+    Floor,
+}
+
 /// What a trial shows
 #[derive(Clone, Debug, PartialEq)]
 pub struct Verdict {
@@ -273,6 +285,7 @@ pub struct Verdict {
     /// largest move, as a share of the swing, of an output that should stand
     pub glitch: f64,
     pub reason: String,
+    pub binding: Binding,
 }
 
 /// The glitch rule: the output must stay within GLITCH_SHARE of `level` from `from` on
@@ -290,7 +303,7 @@ pub fn judge_stand(trace: &Trace, level: f64, swing: f64, from: f64) -> Verdict 
     } else {
         format!("moves {:.1} % of the swing where it should stand", glitch * 100.0)
     };
-    Verdict { pass, delay: None, glitch, reason }
+    Verdict { pass, delay: None, glitch, reason, binding: Binding::Glitch }
 }
 
 /// The pushout allowance of a point: PUSHOUT_SHARE of its nominal reference delay's magnitude. The delay between
@@ -314,19 +327,19 @@ pub fn pushout_allowance(nominal_reference: f64) -> Result<f64> {
 /// `event`, reaches the band of GLITCH_SHARE about `target`, and stays there
 pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, event: f64, reference: f64, allowance: f64) -> Verdict {
     let rising = target > threshold;
-    let fail = |reason: String, delay: Option<f64>, glitch: f64| Verdict { pass: false, delay, glitch, reason };
+    let fail = |reason: String, delay: Option<f64>, glitch: f64, binding: Binding| Verdict { pass: false, delay, glitch, reason, binding };
     let Some(crossing) = trace.last_crossing(threshold, rising) else {
-        return fail("never switches".to_string(), None, 0.0);
+        return fail("never switches".to_string(), None, 0.0, Binding::Pushout);
     };
     let delay = crossing - event;
     let band = GLITCH_SHARE * swing;
     let entry = trace.time.iter().zip(&trace.volts).position(|(time, volts)| *time >= crossing && (volts - target).abs() <= band);
     let Some(entry) = entry else {
-        return fail("never reaches its new level".to_string(), Some(delay), 0.0);
+        return fail("never reaches its new level".to_string(), Some(delay), 0.0, Binding::Glitch);
     };
     let away = trace.volts[entry..].iter().map(|volts| (volts - target).abs() / swing).fold(0.0, f64::max);
     if away > GLITCH_SHARE {
-        return fail(format!("leaves its new level by {:.1} % of the swing", away * 100.0), Some(delay), away);
+        return fail(format!("leaves its new level by {:.1} % of the swing", away * 100.0), Some(delay), away, Binding::Glitch);
     }
     if delay > reference + allowance {
         return fail(
@@ -339,9 +352,10 @@ pub fn judge_switch(trace: &Trace, target: f64, swing: f64, threshold: f64, even
             ),
             Some(delay),
             away,
+            Binding::Pushout,
         );
     }
-    Verdict { pass: true, delay: Some(delay), glitch: away, reason: format!("switches in {:.2} ps", delay * 1e12) }
+    Verdict { pass: true, delay: Some(delay), glitch: away, reason: format!("switches in {:.2} ps", delay * 1e12), binding: Binding::Pushout }
 }
 
 /// A failure that the rest of a trial cannot undo, tested on each point as the solver accepts it
@@ -365,6 +379,7 @@ impl EarlyStop {
                     delay: None,
                     glitch,
                     reason: format!("stopped early at {:.4} ns, moving {:.1} % of the swing where it should stand", time * 1e9, glitch * 100.0),
+                    binding: Binding::Glitch,
                 })
             }
             EarlyStop::Pushout { threshold, rising, event, longest } => {
@@ -382,6 +397,7 @@ impl EarlyStop {
                         threshold,
                         (event + longest) * 1e9
                     ),
+                    binding: Binding::Pushout,
                 })
             }
         }
@@ -580,6 +596,9 @@ pub struct PointResult {
 pub struct StateResult {
     pub value: f64,
     pub reference: Option<f64>,
+    /// the rule that the failing end of the state's bisection broke, where the run kept it
+    #[serde(default)]
+    pub binding: Option<Binding>,
 }
 
 /// A constraint table, for one edge of the constrained pin
@@ -797,7 +816,7 @@ impl<'a> Setup<'a> {
                 states: Vec::new(),
                 committed: false,
             };
-            states.push(StateResult { value: found.value, reference: found.reference_delay });
+            states.push(StateResult { value: found.value, reference: found.reference_delay, binding: judge.binding_at(found.bisection.failing) });
             worst = Some(larger(worst, found));
         }
         let mut worst = worst.expect("at least one plan");
@@ -865,6 +884,8 @@ pub struct JudgeSetup<'s, 'a> {
     pub shortest: f64,
     /// the runner of trials that may stop early; without one every trial runs to its end
     pub stopping: Option<&'s StoppingRunner<'s>>,
+    /// the rule that each failing offset broke, by the offset's bits
+    failures: std::sync::Mutex<BTreeMap<u64, Binding>>,
 }
 
 impl<'s, 'a> JudgeSetup<'s, 'a> {
@@ -890,7 +911,7 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
         let rail = |volts: f64| if volts > 0.5 * setup.supply { setup.supply } else { 0.0 };
         let start_level = rail(trace.volts[0]);
         let target_level = rail(*trace.volts.last().unwrap());
-        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, allowance: None, start_level, target_level, shortest, stopping: None };
+        let mut judge = JudgeSetup { setup, runner, plan, events, rule, slews, load, reference: None, allowance: None, start_level, target_level, shortest, stopping: None, failures: Default::default() };
         match rule {
             Rule::Switch { from } => {
                 if start_level == target_level {
@@ -989,13 +1010,23 @@ impl<'s, 'a> JudgeSetup<'s, 'a> {
 
     /// Whether the cell works at an offset; an offset at which a pulse's edges overlap fails
     pub fn passes(&self, offset: f64) -> Result<bool> {
-        if offset < self.shortest {
-            return Ok(false);
-        }
-        let Some(stimulus) = self.setup.trial_stimulus(self.plan, self.events, self.slews, offset) else {
-            return Ok(false);
+        let stimulus = if offset < self.shortest { None } else { self.setup.trial_stimulus(self.plan, self.events, self.slews, offset) };
+        let (pass, binding) = match stimulus {
+            None => (false, Binding::Floor),
+            Some(stimulus) => {
+                let verdict = self.trial_verdict(&stimulus).with_context(|| format!("trial at {:.2} ps", offset * 1e12))?;
+                (verdict.pass, verdict.binding)
+            }
         };
-        Ok(self.trial_verdict(&stimulus).with_context(|| format!("trial at {:.2} ps", offset * 1e12))?.pass)
+        if !pass {
+            self.failures.lock().expect("no trial panics while it holds the record").insert(offset.to_bits(), binding);
+        }
+        Ok(pass)
+    }
+
+    /// The rule that a failing trial at this offset broke, where one ran
+    pub fn binding_at(&self, offset: f64) -> Option<Binding> {
+        self.failures.lock().expect("no trial panics while it holds the record").get(&offset.to_bits()).copied()
     }
 
     /// Run one trial and judge it, stopping it early where a stopping runner is given
@@ -1112,6 +1143,33 @@ mod tests {
         let mut runt = ramp(0.0, 1.7, 1e-9, 100e-12);
         runt.volts.iter_mut().for_each(|volts| *volts = volts.min(1.5));
         assert!(!judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9).pass, "never reaches its new level");
+    }
+
+    #[test]
+    fn failing_trials_name_the_rule_they_break() {
+        println!("a late or a missing switch breaks the pushout rule");
+        let switching = ramp(0.0, 1.8, 1e-9, 100e-12);
+        let late = judge_switch(&switching, 1.8, 1.8, 0.9, 1e-9, 0.0, 1e-12);
+        assert!(!late.pass && late.binding == Binding::Pushout, "{}", late.reason);
+        let flat = ramp(0.0, 0.0, 1e-9, 100e-12);
+        let missing = judge_switch(&flat, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9);
+        assert!(!missing.pass && missing.binding == Binding::Pushout, "{}", missing.reason);
+        println!("a runt, a fall back and a move where the output should stand break the glitch rule");
+        let mut runt = ramp(0.0, 1.7, 1e-9, 100e-12);
+        runt.volts.iter_mut().for_each(|volts| *volts = volts.min(1.5));
+        let short = judge_switch(&runt, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9);
+        assert!(!short.pass && short.binding == Binding::Glitch, "{}", short.reason);
+        let mut back = switching.clone();
+        for k in 250..260 {
+            back.volts[k] = 1.8 - 0.1 * 1.8 - 1e-3;
+        }
+        assert_eq!(judge_switch(&back, 1.8, 1.8, 0.9, 1e-9, 1e-9, 0.1e-9).binding, Binding::Glitch);
+        assert_eq!(judge_stand(&switching, 0.0, 1.8, 0.5e-9).binding, Binding::Glitch);
+        println!("an early stop names the same rule as the full judgement");
+        let stop = EarlyStop::Pushout { threshold: 0.9, rising: true, event: 1e-9, longest: 1e-12 };
+        assert_eq!(judged_early(&flat, &stop, |trace| judge_switch(trace, 1.8, 1.8, 0.9, 1e-9, 0.0, 1e-12)).binding, Binding::Pushout);
+        let glitch = EarlyStop::Glitch { level: 0.0, swing: 1.8, from: 0.5e-9 };
+        assert_eq!(judged_early(&switching, &glitch, |trace| judge_stand(trace, 0.0, 1.8, 0.5e-9)).binding, Binding::Glitch);
     }
 
     /// Feed a trace to a stop test point by point, as the solver's observer does, and judge what is left
@@ -1315,7 +1373,7 @@ mod tests {
             bisection: Bisection { value, failing: value - 1e-13, trials: 1, widenings: 0 },
             reference_delay: None,
             state,
-            states: vec![StateResult { value, reference: None }],
+            states: vec![StateResult { value, reference: None, binding: None }],
             committed: false,
         };
         assert_eq!(larger(Some(point(30e-12, 0)), point(45e-12, 1)).state, 1);

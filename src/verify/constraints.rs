@@ -515,7 +515,7 @@ pub fn ngspice_bisection(
         let runner = |stimulus: &TrialStimulus| trial(stimulus, &plan.output);
         let judge = JudgeSetup::new(setup, &runner, spec, plan, &events, rule, slews, LOAD, own.as_ref())?;
         let bisection = bisect_state(&judge, own.as_ref(), related, constrained)?;
-        states.push(StateResult { value: bisection.value, reference: judge.reference });
+        states.push(StateResult { value: bisection.value, reference: judge.reference, binding: judge.binding_at(bisection.failing) });
         largest = Some(larger(largest, bisection));
     }
     Ok((largest.expect("at least one plan"), states))

@@ -548,7 +548,7 @@ fn ngspice_bracket(solver: Option<&[StateResult]>, ngspice: Option<&[StateResult
     if solver.len() != ngspice.len() {
         bail!("the solver has {} nominal side states and ngspice {}", solver.len(), ngspice.len());
     }
-    Ok(solver.iter().zip(ngspice).map(|(solver, ngspice)| StateResult { value: solver.value, reference: ngspice.reference }).collect())
+    Ok(solver.iter().zip(ngspice).map(|(solver, ngspice)| StateResult { value: solver.value, reference: ngspice.reference, binding: None }).collect())
 }
 
 /// One side's figures of every point, in the order of the points and their figures
