@@ -66,9 +66,15 @@ A constraint trial of sdfrtp_2 (the nominal characterisation of the cell on one 
 
 ## Constraint grids
 
-Constraint tables start from five transitions on each axis, geometric from 10 ps to 1.5 ns, and `taildelay refine` grows them where the bilinear value misses the solver's own bisection, a quarter or three quarters of the way through an interval, by more than 0.4 of the 5 % or 2 ps bound, with at most two added values in each starting interval of each axis. From the old three by three grids, refinement at that cap left 9 of the first 14 tables outside the bound, by up to 1.77 of it, since the intervals from 10 ps to 122 ps and from 122 ps to 1.5 ns are too wide for two added values each.
+Constraint tables start from five transitions on each axis, geometric from 10 ps to 1.5 ns, and `taildelay refine` grows them in two stages against the solver's own bisections. Each bisection of a point gives every side state's value and the rule that its failing end broke: the pushout rule (late, or never switching), the glitch rule (a move where the output should stand, or a switch that leaves or never reaches its level), or the floor (the two edges cannot be placed, as below a pulse's shortest width). The table holds the largest state, so it kinks wherever the largest state or its rule changes.
 
-The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs on the machine) ran 22,543 solver bisections in 2,157 s of table time. The 54 tables now hold 4,039 points against 438 on the three by three grids. Six tables still miss at the cap and are left out of the written library (`signoff/pending`). The worst figure is the largest miss over the judged quarter points, as a share of the bound, at the related and constrained transitions given.
+The first stage places values at those kinks before any halving. Where the largest state changes between two neighbouring grid values, its crossing with the other state is placed where their difference, interpolated linearly in the slew, changes sign. Both states' values at the two ends are already known, so this costs no bisection, and for states that are straight across the interval it is exact. A value goes there only if the kink would miss by more than 0.4 of the 5 % or 2 ps bound. With states straight across the interval the kink misses by pq / (p + q), where p and q are the margins by which the state that loses at each end trails the larger one. Where the rule of the largest state changes instead, there is no second function to interpolate, so eight solver bisections along that grid line narrow the change to 1/256 of the interval on a log scale, and a value goes in the middle of what is left. A rule change takes a value only where the grid cells beside the line miss by more than 0.4 of the bound. Each interval of the starting grid takes at most two such values on each axis.
+
+The second stage is the halving. Wherever the bilinear value a quarter or three quarters of the way through an interval, on a log scale, misses the solver's own bisection by more than 0.4 of the bound, the failing grid cell is split at its geometric midpoint. Each interval of the starting grid takes two such values on each axis, and two more while every split in it so far has at least halved the miss of the cell that it split, or brought it under 0.4 of the bound. A smooth curve passes that test, since a bilinear miss falls as the square of the width, and a jump where pass and fail are not monotone misses by about half the jump at any width, so it never earns the extra values. A table that still misses the bound at the cap is left out of the written library, with its cause in its cell description and in `signoff/pending`. The cause is a jump where the last split about the worst point left the end values of its interval at least 0.9 of those of the interval that it split, and a curve at the cap otherwise.
+
+From the old three by three grids, refinement at the first rule (two added values in each starting interval, no placed values, no extra ones) left 9 of the first 14 tables outside the bound, by up to 1.77 of it, since the intervals from 10 ps to 122 ps and from 122 ps to 1.5 ns are too wide for two added values each.
+
+The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs on the machine), under the first rule, ran 22,543 solver bisections in 2,157 s of table time. The 54 tables now hold 4,039 points against 438 on the three by three grids. Six tables still miss at the cap and are left out of the written library (`signoff/pending`). The worst figure is the largest miss over the judged quarter points, as a share of the bound, at the related and constrained transitions given.
 
 | cell | table | edge | grid | worst between points / bound | at (ps) |
 |---|---|---|---|---|---|
@@ -126,6 +132,26 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 | sedfxtp_1 | SCE/hold_rising/CLK | fall | 10 x 13 | 0.80 | 1282.6, 16.0 |
 | sedfxtp_1 | CLK/min_pulse_width/CLK | rise | 7 | 1.04 (left out) | 113.3, 113.3 |
 | sedfxtp_1 | CLK/min_pulse_width/CLK | fall | 7 | 0.37 | 113.3, 113.3 |
+
+### The seven left-out tables under the current rule
+
+The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven now meets the solver within 0.60 of the bound. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
+
+| cell | table | edge | grid before | grid now | placed before the halving (ps) | worst between points / bound | at (ps) | bisections | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| dlxtn_1 | D/hold_rising/GATE_N | rise | 9 x 12, 1.05 (left out) | 10 x 13 | none | 0.37 | 366.5, 16.0 | 823 | 92 |
+| dlclkp_1 | GATE/setup_rising/CLK | fall | 9 x 11, 0.80 | 10 x 11 | none | 0.27 | 366.5, 16.0 | 673 | 72 |
+| dlclkp_1 | GATE/hold_rising/CLK | fall | 10 x 12, 1.42 (left out) | 12 x 14 | none | 0.31 | 1014.1, 16.0 | 1,105 | 146 |
+| sdfrtp_2 | RESET_B/recovery_rising/CLK | rise | 11 x 10, 1.76 (left out) | 16 x 11 | none | 0.55 | 1387.0, 542.1 | 1,183 | 223 |
+| sdfrtp_2 | CLK/min_pulse_width/CLK | rise | 7, 1.09 (left out) | 6 | related 51.6 (rule change) | 0.07 | 46.9 | 26 | 14 |
+| sedfxtp_1 | SCE/hold_rising/CLK | rise | 11 x 13, 1.21 (left out) | 12 x 13 | related 1238.8 and 1028.7, constrained 915.4 and 819.3 (crossings) | 0.60 | 782.5, 195.9 | 970 | 548 |
+| sedfxtp_1 | CLK/min_pulse_width/CLK | rise | 7, 1.04 (left out) | 6 | related 114.6 (rule change) | 0.01 | 25.6 | 26 | 16 |
+
+Three of the two-axis tables have one side state and no rule change on their starting grid, so they passed on the extra values of the halving alone, mostly in the last related interval (428.6 ps to 1.5 ns). sedfxtp_1's SCE hold for the rising edge is the design review's kinked slowest-state table: its two side states cross in the last clock interval (at a 10 ps SCE transition, state 1 falls from -28.0 ps to -66.8 ps and state 2 rises from -66.8 ps to -54.3 ps between 428.6 ps and 1.5 ns), a kink of 4.73 of the bound by pq / (p + q), and four crossing values bring the table to 0.60. Both pulse widths kink where the least pulse leaves the driver waveform's shortest pulse, and one value at that rule change brings each under 0.1 of the bound. In sdfrtp_2 the pushout rule binds up to 51.5 ps and the floor from 51.6 ps, and in sedfxtp_1 the second state's glitch rule binds up to 114.4 ps and the floor from 114.6 ps.
+
+A first run of the same rule sought a rule change only where the same side state was the largest at both ends of an interval. sedfxtp_1's CLK pulse changes its largest state at 122.5 ps only because both states sit on the floor there, equal, so that run placed no value and left the table out at 1.04 of the bound as a jump. The rule change is now judged on the largest state at each end, and the test `pulse_width_rising_off_its_floor` holds that case. That run gave the same grids as the table above for the other four tables that it finished.
+
+dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid is not enough by itself: it stays left out until `verify constraints` runs on it. No table was run against ngspice here, and the other 47 tables were not refined under the current rule.
 
 ### Between grid points against ngspice
 
