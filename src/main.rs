@@ -180,6 +180,9 @@ enum Verify {
         /// only the tables named PIN/TIMING_TYPE/RELATED/EDGE, for example GATE/setup_rising/CLK/rise
         #[arg(long, value_delimiter = ',')]
         tables: Vec<String>,
+        /// these points of each named table in place of its own, each RELATED:CONSTRAINED in ps (1150.9:11.7)
+        #[arg(long, value_delimiter = ',', requires = "tables", conflicts_with = "all")]
+        at: Vec<String>,
     },
     /// The solver against the kit's own Monte Carlo, sample by sample on the same draws, at the reference
     /// points of dlxtn_1 and dlclkp_1
@@ -758,7 +761,8 @@ fn main() -> Result<()> {
                 let set = tables(&command.build, &context)?;
                 verify_tables(&command.build, &set)?;
             }
-            Verify::Constraints { cells, all, tables: only } => {
+            Verify::Constraints { cells, all, tables: only, at } => {
+                let at = taildelay::verify::constraints::parse_points(at)?;
                 let context = prepare(cells)?;
                 let set = tables(&command.build, &context)?;
                 let setups: Vec<Setup> = context
@@ -774,7 +778,7 @@ fn main() -> Result<()> {
                     .flat_map(|setup| setup.spec.constraints.iter().map(move |spec| format!("{}/{}", setup.spec.name, spec.name())))
                     .filter_map(|key| pending.listed("liberty", &key).map(|row| (key, row.reason.clone())))
                     .collect();
-                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, only, &listed, true)?;
+                let report = taildelay::verify::constraints::verify_constraints(&setups, &library, &command.build.join("runs"), *all, only, &at, &listed, true)?;
                 let folder = command.build.join("reports");
                 std::fs::create_dir_all(&folder)?;
                 std::fs::write(folder.join("verify_constraints.md"), report.markdown())?;

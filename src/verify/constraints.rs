@@ -73,6 +73,24 @@ pub fn check_points(related: &[f64], constrained: &[f64], all: bool, number: usi
     }
 }
 
+/// Points given as RELATED:CONSTRAINED in picoseconds, in seconds
+pub fn parse_points(pairs: &[String]) -> Result<Vec<(f64, f64)>> {
+    pairs
+        .iter()
+        .map(|pair| {
+            let (related, constrained) = pair.split_once(':').with_context(|| format!("the point {} is not RELATED:CONSTRAINED", pair))?;
+            let slew = |text: &str| -> Result<f64> {
+                let value: f64 = text.trim().parse().with_context(|| format!("the point {}: {} is not a number of ps", pair, text))?;
+                if !(value > 0.0 && value.is_finite()) {
+                    bail!("the point {}: a transition must be positive", pair);
+                }
+                Ok(value * 1e-12)
+            };
+            Ok((slew(related)?, slew(constrained)?))
+        })
+        .collect()
+}
+
 /// The written table's value at a point as OpenSTA interpolates it: bilinear in the index values, or linear
 /// along a table of one axis
 pub fn table_value(table: &ConstraintLookup, related: f64, constrained: f64) -> Result<f64> {
@@ -535,8 +553,19 @@ struct Planned<'s> {
 /// `all`. The tables are read from the written library at `library`; a table that cannot be read fails its
 /// points, and the bisections still run.
 /// `listed` gives the reason of each constraint group that signoff/pending lists as left out of the library
-/// (CELL/PIN/TIMING_TYPE/RELATED), such as one whose sigma tables were not made
-pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bool, only: &[String], listed: &std::collections::BTreeMap<String, String>, progress: bool) -> Result<ConstraintsReport> {
+/// (CELL/PIN/TIMING_TYPE/RELATED), such as one whose sigma tables were not made. `at`, where it is not empty,
+/// gives the (related, constrained) points of every checked table in place of its own.
+#[allow(clippy::too_many_arguments)]
+pub fn verify_constraints(
+    setups: &[Setup],
+    library: &Path,
+    runs: &Path,
+    all: bool,
+    only: &[String],
+    at: &[(f64, f64)],
+    listed: &std::collections::BTreeMap<String, String>,
+    progress: bool,
+) -> Result<ConstraintsReport> {
     let started = Instant::now();
     if setups.is_empty() {
         bail!("no cells to check");
@@ -578,7 +607,12 @@ pub fn verify_constraints(setups: &[Setup], library: &Path, runs: &Path, all: bo
                     }),
                     Err(reason) => Err(reason.clone()),
                 };
-                for (related, constrained) in check_points(&related_axis, &constrained_axis, all, number) {
+                let points = if at.is_empty() {
+                    check_points(&related_axis, &constrained_axis, all, number)
+                } else {
+                    at.iter().map(|&(related, constrained)| (related, if constrained_axis.is_empty() { related } else { constrained })).collect()
+                };
+                for (related, constrained) in points {
                     planned.push(Planned { setup: index, spec, rising, related, constrained, table: table.clone() });
                 }
             }
@@ -796,6 +830,19 @@ mod tests {
         next.related_slew = 35e-12;
         let both = report(vec![floor, next, other]);
         assert!(both.uncompared_tables().is_empty() && both.passed());
+    }
+
+    #[test]
+    fn named_points_read_and_garbled_ones_fail() {
+        let points = parse_points(&["1150.9:11.7".to_string(), " 10 : 1500 ".to_string()]).unwrap();
+        for (got, wanted) in points.iter().zip([(1150.9e-12, 11.7e-12), (10e-12, 1500e-12)]) {
+            assert!((got.0 - wanted.0).abs() < 1e-21 && (got.1 - wanted.1).abs() < 1e-21, "{:?}", got);
+        }
+        assert_eq!(points.len(), 2);
+        println!("a missing colon, a word, a zero and a negative transition fail");
+        for garbled in ["1150.9", "1150.9:fast", "0:11.7", "1150.9:-11.7", ":11.7"] {
+            assert!(parse_points(&[garbled.to_string()]).is_err(), "{}", garbled);
+        }
     }
 
     #[test]
