@@ -135,7 +135,7 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 
 ### The seven left-out tables under the current rule
 
-The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven now meets the solver within 0.60 of the bound. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
+The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven now meets the solver within 0.60 of the bound, and none is left out. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
 
 | cell | table | edge | grid before | grid now | placed before the halving (ps) | worst between points / bound | at (ps) | bisections | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -151,7 +151,19 @@ Three of the two-axis tables have one side state and no rule change on their sta
 
 A first run of the same rule sought a rule change only where the same side state was the largest at both ends of an interval. sedfxtp_1's CLK pulse changes its largest state at 122.5 ps only because both states sit on the floor there, equal, so that run placed no value and left the table out at 1.04 of the bound as a jump. The rule change is now judged on the largest state at each end, and the test `pulse_width_rising_off_its_floor` holds that case. That run gave the same grids as the table above for the other four tables that it finished.
 
-dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid is not enough by itself: it stays left out until `verify constraints` runs on it. No table was run against ngspice here, and the other 47 tables were not refined under the current rule.
+dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid was held to ngspice about that miss, in the last related interval and the first constrained one of the new grid and of the old. `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/verify_dlclkp_1_setup verify constraints --cells dlclkp_1 --tables GATE/setup_rising/CLK/fall`, on the build of commit e93ca1e, bisected CI's point of the new grid in ngspice (10:23 UTC, 16 s), and the same command with `--at` bisected the other six points below on the build that added that option (10:27 UTC, 38 s). Commit a36e808 holds that option, with the reading of the points moved into `verify constraints` and tested after the run. The table is left out of every written library, so its values were interpolated bilinearly from the grid points of the refine run, which bisects at the same load and with the same rules as the characterisation, and on the old grid from the nominal values of the release's per-point file. The old grid gives back the recorded miss of 1.16 of the bound at 1150.9 ps and 11.7 ps.
+
+| related (ps) | constrained (ps) | ngspice (ps) | solver (ps) | old grid (ps) | old grid / bound | new grid (ps) | new grid / bound |
+|---|---|---|---|---|---|---|---|
+| 1150.9 | 11.7 | 52.734 | 53.125 | 55.804 | 1.16 | 53.519 | 0.30 |
+| 1298.3 | 13.7 | 54.688 | 55.078 | 57.158 | 0.90 | 55.901 | 0.44 |
+| 1282.6 | 13.7 | 54.492 | 54.980 | 57.099 | 0.96 | 55.736 | 0.46 |
+| 1298.3 | 14.35 | 54.980 | 55.371 | 57.441 | 0.90 | 56.175 | 0.43 |
+| 1150.9 | 14.35 | 53.906 | 54.199 | 56.879 | 1.10 | 54.622 | 0.27 |
+| 949.3 | 13.7 | 53.613 | 53.906 | 55.840 | 0.83 | 54.542 | 0.35 |
+| 949.3 | 11.7 | 52.734 | 53.125 | 55.043 | 0.88 | 53.723 | 0.38 |
+
+The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
 
 ### Between grid points against ngspice
 
