@@ -163,7 +163,7 @@ dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound o
 | 949.3 | 13.7 | 53.613 | 53.906 | 55.840 | 0.83 | 54.542 | 0.35 |
 | 949.3 | 11.7 | 52.734 | 53.125 | 55.043 | 0.88 | 53.723 | 0.38 |
 
-The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
+The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). CI's one point of each of the other six tables was then run with `verify constraints --cells CELL --tables TABLES` on the build of commit 2b17790 (10:33 to 10:37 UTC). Five of them could not run, since the written library holds no table of theirs and `signoff/pending` lists none of their groups, and a check that cannot run fails. sedfxtp_1's SCE hold is listed there as left out for want of sigma tables, so its point was bisected in both simulators. At 1369.4 ps and 13.7 ps ngspice gives -54.590 ps and the solver -54.004 ps, and the new grid, interpolated from the refine run's points, gives -54.299 ps, 0.11 of the bound. No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
 
 ### Between grid points against ngspice
 
