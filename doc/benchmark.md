@@ -74,7 +74,7 @@ The second stage is the halving. Wherever the bilinear value a quarter or three 
 
 From the old three by three grids, refinement at the first rule (two added values in each starting interval, no placed values, no extra ones) left 9 of the first 14 tables outside the bound, by up to 1.77 of it, since the intervals from 10 ps to 122 ps and from 122 ps to 1.5 ns are too wide for two added values each.
 
-The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs on the machine), under the first rule, ran 22,543 solver bisections in 2,157 s of table time. The 54 tables now hold 4,039 points against 438 on the three by three grids. Six tables still miss at the cap and are left out of the written library (`signoff/pending`). The worst figure is the largest miss over the judged quarter points, as a share of the bound, at the related and constrained transitions given.
+The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs on the machine), under the first rule, ran 22,543 solver bisections in 2,157 s of table time. The 54 tables now hold 4,039 points against 438 on the three by three grids. Six tables missed at the cap and were left out of the written library until the run below. The worst figure is the largest miss over the judged quarter points, as a share of the bound, at the related and constrained transitions given.
 
 | cell | table | edge | grid | worst between points / bound | at (ps) |
 |---|---|---|---|---|---|
@@ -149,7 +149,7 @@ The seven tables that were left out of the written library after 2026-12-20 (six
 
 Three of the two-axis tables have one side state and no rule change on their starting grid, so they passed on the extra values of the halving alone, mostly in the last related interval (428.6 ps to 1.5 ns). sedfxtp_1's SCE hold for the rising edge is the design review's kinked slowest-state table: its two side states cross in the last clock interval (at a 10 ps SCE transition, state 1 falls from -28.0 ps to -66.8 ps and state 2 rises from -66.8 ps to -54.3 ps between 428.6 ps and 1.5 ns), a kink of 4.73 of the bound by pq / (p + q), and four crossing values bring the table to 0.60. Both pulse widths kink where the least pulse leaves the driver waveform's shortest pulse, and one value at that rule change brings each under 0.1 of the bound. In sdfrtp_2 the pushout rule binds up to 51.5 ps and the floor from 51.6 ps, and in sedfxtp_1 the second state's glitch rule binds up to 114.4 ps and the floor from 114.6 ps.
 
-A first run of the same rule sought a rule change only where the same side state was the largest at both ends of an interval. sedfxtp_1's CLK pulse changes its largest state at 122.5 ps only because both states sit on the floor there, equal, so that run placed no value and left the table out at 1.04 of the bound as a jump. The rule change is now judged on the largest state at each end, and the test `pulse_width_rising_off_its_floor` holds that case. That run gave the same grids as the table above for the other four tables that it finished.
+A first run, on a build without the fix that follows, sought a rule change only where the same side state was the largest at both ends of an interval. sedfxtp_1's CLK pulse changes its largest state at 122.5 ps only because both states sit on the floor there, equal, so that run placed no value and left the table out at 1.04 of the bound as a jump. The rule change is now judged on the largest state at each end, and the test `pulse_width_rising_off_its_floor` holds that case. That run gave the same grids as the table above for the other four tables that it finished.
 
 dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid was held to ngspice about that miss, in the last related interval and the first constrained one of the new grid and of the old. `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/verify_dlclkp_1_setup verify constraints --cells dlclkp_1 --tables GATE/setup_rising/CLK/fall`, on the build of commit e93ca1e, bisected CI's point of the new grid in ngspice (10:23 UTC, 16 s), and the same command with `--at` bisected the other six points below on the build that added that option (10:27 UTC, 38 s). Commit a36e808 holds that option, with the reading of the points moved into `verify constraints` and tested after the run. The table is left out of every written library, so its values were interpolated bilinearly from the grid points of the refine run, which bisects at the same load and with the same rules as the characterisation, and on the old grid from the nominal values of the release's per-point file. The old grid gives back the recorded miss of 1.16 of the bound at 1150.9 ps and 11.7 ps.
 
@@ -163,11 +163,11 @@ dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound o
 | 949.3 | 13.7 | 53.613 | 53.906 | 55.840 | 0.83 | 54.542 | 0.35 |
 | 949.3 | 11.7 | 52.734 | 53.125 | 55.043 | 0.88 | 53.723 | 0.38 |
 
-The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). CI's one point of each of the other six tables was then run with `verify constraints --cells CELL --tables TABLES` on the build of commit 2b17790 (10:33 to 10:37 UTC). Five of them could not run, since the written library holds no table of theirs and `signoff/pending` lists none of their groups, and a check that cannot run fails. sedfxtp_1's SCE hold is listed there as left out for want of sigma tables, so its point was bisected in both simulators. At 1369.4 ps and 13.7 ps ngspice gives -54.590 ps and the solver -54.004 ps, and the new grid, interpolated from the refine run's points, gives -54.299 ps, 0.11 of the bound. No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
+The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). CI's points of the other six tables (one for a two-axis table, two for a pulse width) were then run with `verify constraints --cells CELL --tables TABLES` on the build of commit 2b17790 (10:33 to 10:37 UTC). Those of five tables could not run, since the written library holds no table of theirs and `signoff/pending` lists none of their groups, and a check that cannot run fails. sedfxtp_1's SCE hold is listed there as left out for want of sigma tables, so its point was bisected in both simulators. At 1369.4 ps and 13.7 ps ngspice gives -54.590 ps and the solver -54.004 ps, and the new grid, interpolated from the refine run's points, gives -54.299 ps, 0.11 of the bound. No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
 
 ### Between grid points against ngspice
 
-`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:13 to 20:24 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It is left out of the written library and listed. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15. The first clean-clone CI run then found two pulse-width tables whose one point sat at the driver waveform's shortest pulse, with no compared solver figure, so a pulse width now gets the first and the last interval. With that table left out and the pulse widths at two points, the run of 62 points (four workers on four cores, 21:42 to 21:50 UTC, while CI ran on two others) passed every point, the worst table figure at 0.56 of its bound and the worst solver figure at 0.15.
+`taildelay verify constraints` ran in CI's mode on the refined library (one point a table, 54 points, four workers, 20:13 to 20:24 UTC, with two other runs on the machine) and found one table outside its bound: dlclkp_1 GATE setup_rising fall, whose bilinear value at a CLK transition of 1150.9 ps and a GATE transition of 11.7 ps misses the ngspice bisection by 3.07 ps against 2.64 ps (1.16 of the bound), where refinement had judged it at 0.80 against the solver at its quarter points. It was left out of the written library and listed until its new grid above. Of the other 53 points, the worst table figure was 0.56 of its bound (sdlclkp_4 GATE setup_rising fall), and the worst solver figure over all 54 was 0.15. The first clean-clone CI run then found two pulse-width tables whose one point sat at the driver waveform's shortest pulse, with no compared solver figure, so a pulse width now gets the first and the last interval. With that table left out and the pulse widths at two points, the run of 62 points (four workers on four cores, 21:42 to 21:50 UTC, while CI ran on two others) passed every point, the worst table figure at 0.56 of its bound and the worst solver figure at 0.15.
 
 `taildelay verify constraints --all` was run on one table only, dlclkp_1 GATE setup_rising rise, the clock-gate enable whose dip at 70 ps on both pins the three by three grid missed. Its 8 by 8 grid gave 196 points (three workers, 20:26 to 20:37 UTC, with two other runs on the machine), and every one passed: the worst table figure was 3.66 ps against 10.39 ps (0.35 of the bound) at 22.5 ps and 1096.7 ps, and the worst solver figure 0.11 of its bound. The other 53 tables were not run with `--all`. A point cost 6.9 CPU-seconds on average over dlclkp_1's midpoints of the three by three grids (36 points, 248 CPU-seconds, 19:03 UTC) and 26.9 over CI's 62 points, half of them in the last interval of an axis (1,666 CPU-seconds, 21:42 to 21:50 UTC). Both midpoints of every interval of every table, 12,810 points on these grids, would take 25 to 96 CPU-hours.
 
