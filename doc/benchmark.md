@@ -135,7 +135,7 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 
 ### The seven left-out tables under the current rule
 
-The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven now meets the solver within 0.60 of the bound, and none is left out. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
+The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven meets the solver within 0.60 of the bound on its new grid. The new grids are not in the cell descriptions yet, because CI takes the constraint points of sdfrtp_2 and sedfxtp_1 from the committed nominal library and the sigma tables of every cell from the release's per-point file, and neither holds the new points, so the seven tables stay left out of the written library until the release run characterises them on these grids. The grids are those that `refine --write` wrote in commits e93ca1e and 2b17790. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
 
 | cell | table | edge | grid before | grid now | placed before the halving (ps) | worst between points / bound | at (ps) | bisections | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound o
 | 949.3 | 13.7 | 53.613 | 53.906 | 55.840 | 0.83 | 54.542 | 0.35 |
 | 949.3 | 11.7 | 52.734 | 53.125 | 55.043 | 0.88 | 53.723 | 0.38 |
 
-The new grid meets ngspice within 0.46 of the bound at all seven points, so the table comes back with the other six. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). CI's points of the other six tables (one for a two-axis table, two for a pulse width) were then run with `verify constraints --cells CELL --tables TABLES` on the build of commit 2b17790 (10:33 to 10:37 UTC). Those of five tables could not run, since the written library holds no table of theirs and `signoff/pending` lists none of their groups, and a check that cannot run fails. sedfxtp_1's SCE hold is listed there as left out for want of sigma tables, so its point was bisected in both simulators. At 1369.4 ps and 13.7 ps ngspice gives -54.590 ps and the solver -54.004 ps, and the new grid, interpolated from the refine run's points, gives -54.299 ps, 0.11 of the bound. No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
+The new grid meets ngspice within 0.46 of the bound at all seven points, so the table can come back with the other six once the release run holds its points. The solver lies 0.29 to 0.49 ps above ngspice there (at most 0.18 of the bound). CI's points of the other six tables (one for a two-axis table, two for a pulse width) were then run with `verify constraints --cells CELL --tables TABLES` on the build of commit 2b17790 (10:33 to 10:37 UTC). Those of five tables could not run, since the written library holds no table of theirs and `signoff/pending` lists none of their groups, and a check that cannot run fails. sedfxtp_1's SCE hold is listed there as left out for want of sigma tables, so its point was bisected in both simulators. At 1369.4 ps and 13.7 ps ngspice gives -54.590 ps and the solver -54.004 ps, and the new grid, interpolated from the refine run's points, gives -54.299 ps, 0.11 of the bound. No other point of the seven tables was run against ngspice, and the other 47 tables were not refined under the current rule.
 
 ### Between grid points against ngspice
 
