@@ -97,21 +97,29 @@ pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
     Ok(())
 }
 
-/// Frame a payload with a magic line and its own SHA-256, so that damage is found on reading
+/// Frame a payload with a magic line and its own BLAKE3 digest, so that damage is found on reading
 pub fn frame(magic: &str, payload: &[u8]) -> Vec<u8> {
-    let digest = Sha256::digest(payload);
-    let mut bytes = format!("{}\n{}\n{}\n", magic, payload.len(), hex(&digest)).into_bytes();
+    let digest = blake3::hash(payload);
+    let mut bytes = format!("{} {}\n{}\n{}\n", magic, BLAKE3, payload.len(), digest.to_hex()).into_bytes();
     bytes.extend_from_slice(payload);
     bytes
 }
 
-/// Check and strip the frame; any mismatch is an error, never a cache miss
+/// Second word of the magic line of a BLAKE3 frame. A magic line of one word names a SHA-256 frame.
+const BLAKE3: &str = "blake3";
+
+/// Check and strip the frame; any mismatch is an error, never a cache miss. Frames written before BLAKE3 carry
+/// SHA-256 and are still read, so that a cache folder keeps its entries.
 pub fn unframe<'a>(magic: &str, bytes: &'a [u8], path: &Path) -> Result<&'a [u8]> {
     let mut lines = bytes.splitn(4, |&byte| byte == b'\n');
     let found = lines.next().unwrap_or_default();
-    if found != magic.as_bytes() {
+    let fast = if found == format!("{} {}", magic, BLAKE3).as_bytes() {
+        true
+    } else if found == magic.as_bytes() {
+        false
+    } else {
         bail!("cache file {} does not start with {}", path.display(), magic);
-    }
+    };
     let length: usize = std::str::from_utf8(lines.next().unwrap_or_default())
         .ok()
         .and_then(|text| text.parse().ok())
@@ -121,7 +129,8 @@ pub fn unframe<'a>(magic: &str, bytes: &'a [u8], path: &Path) -> Result<&'a [u8]
     if payload.len() != length {
         bail!("cache file {} holds {} bytes of {}", path.display(), payload.len(), length);
     }
-    if hex(&Sha256::digest(payload)).as_bytes() != digest.as_slice() {
+    let actual = if fast { blake3::hash(payload).to_hex().to_string() } else { hex(&Sha256::digest(payload)) };
+    if actual.as_bytes() != digest.as_slice() {
         bail!("cache file {} fails its checksum", path.display());
     }
     Ok(payload)
@@ -152,17 +161,46 @@ mod tests {
         assert_eq!(left, 1, "no temporary file is left behind");
     }
 
+    /// A SHA-256 frame as written before BLAKE3
+    fn sha256_frame(magic: &str, payload: &[u8]) -> Vec<u8> {
+        let mut bytes = format!("{}\n{}\n{}\n", magic, payload.len(), hex(&Sha256::digest(payload))).into_bytes();
+        bytes.extend_from_slice(payload);
+        bytes
+    }
+
     #[test]
     fn frame_round_trip_and_damage() {
         let path = Path::new("test.bin");
-        let framed = frame("TEST1", b"payload bytes");
-        assert_eq!(unframe("TEST1", &framed, path).unwrap(), b"payload bytes");
-        let mut damaged = framed.clone();
-        let last = damaged.len() - 1;
-        damaged[last] ^= 1;
-        assert!(unframe("TEST1", &damaged, path).is_err());
-        assert!(unframe("TEST2", &framed, path).is_err());
-        assert!(unframe("TEST1", &framed[..framed.len() - 2], path).is_err());
+        let payload: Vec<u8> = (0..100_000u32).flat_map(|value| value.to_le_bytes()).collect();
+        for (kind, framed) in [("blake3", frame("TEST1", &payload)), ("sha256", sha256_frame("TEST1", &payload))] {
+            println!("{} frame of {} bytes: round trip, flipped bytes, truncations, wrong magic", kind, framed.len());
+            assert_eq!(unframe("TEST1", &framed, path).unwrap(), payload.as_slice());
+
+            // flip one bit in the header and in the payload
+            let header = framed.len() - payload.len();
+            for at in [0, header - 2, header, header + payload.len() / 2, framed.len() - 1] {
+                let mut damaged = framed.clone();
+                damaged[at] ^= 1;
+                assert!(unframe("TEST1", &damaged, path).is_err(), "{} frame with byte {} flipped", kind, at);
+            }
+
+            // cut the file short, down to nothing
+            for keep in [framed.len() - 1, framed.len() - 2, header + 1, header, header - 1, 0] {
+                assert!(unframe("TEST1", &framed[..keep], path).is_err(), "{} frame cut to {} bytes", kind, keep);
+            }
+            assert!(unframe("TEST2", &framed, path).is_err());
+        }
+        assert!(frame("TEST1", b"x").starts_with(b"TEST1 blake3\n"));
+
+        // refuse a digest of the other kind than the magic line names
+        let blake3_header = frame("TEST1", &payload);
+        let sha256_header = sha256_frame("TEST1", &payload);
+        let mut swapped = b"TEST1 blake3\n".to_vec();
+        swapped.extend_from_slice(&sha256_header[b"TEST1\n".len()..]);
+        assert!(unframe("TEST1", &swapped, path).is_err());
+        let mut swapped = b"TEST1\n".to_vec();
+        swapped.extend_from_slice(&blake3_header[b"TEST1 blake3\n".len()..]);
+        assert!(unframe("TEST1", &swapped, path).is_err());
         assert!(unframe("TEST1", b"", path).is_err());
     }
 
