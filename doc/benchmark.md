@@ -270,3 +270,50 @@ The clean-clone CI run of commit ecad7db (2026-12-20, 21:49 to 22:39 UTC, empty 
 | signoff run | 286 | 247 |
 
 The tables and the tests together took 523 s against 562 s before, and `cargo test` of commit 00982d3 in an empty cache took 590 s on two cores (18:57 to 19:07 UTC). The table sweep did not get cheaper: one deck a device costs 24 model loads and the per-point overhead of 24 decks, where two decks of several devices took 230 s in the clean-clone CI run of commit b590999, but then the tables depended on the worker count. `verify constraints` doubled, because its points now start from the characterisation's own bracket in both simulators and half of them lie in the last interval of an axis. In this run `verify constraints` passed all 62 points (worst table figure 0.56 of its bound, worst solver figure 0.15), and every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound, the solver's sigma within 0.986 to 1.013 of ngspice's and every paired correlation at 0.999 or more. About 10 minutes of the hour are left for the statistics and the timed paths.
+
+## CI stages on two cores
+
+The stages below were timed one by one on 2026-12-21 between 09:02 and 10:20 UTC on this machine (8 cores), pinned to cores 4 and 5 with `taskset -c 4,5` and `--jobs 2` while other runs used the other six cores. Before is the build of commit 63787fe, after is the code of commit 9a7dd99. Each stage ran in a copy of the worktree in the order of `.ci/run`, on the results of the stages before it. No whole clean-clone CI run was made with these builds.
+
+| stage | before (s) | after (s) | change |
+|---|---|---|---|
+| build, empty `target/` | 185 | 220 | the build stage also compiles the tests |
+| compile of the tests in `cargo test` | 86 | 0 | moved into the build stage |
+| `cargo test`, running the tests | 82 to 95 | 107 | none |
+| `taildelay tables` on a warm cache, one process | 3.3 to 3.8 | 1.3 to 1.6 | BLAKE3 frame of each cache file |
+| `taildelay tables` on an empty cache | not run | 361 | none |
+| `signoff run signoff/taildelay.toml --only faults -v`, wall | 419 | 232 | three fault builds at opt-level 0 |
+
+### Build and tests
+
+A clean `cargo build --release --locked` took 185 s: 87 s for the dependencies, then 84 s for the crate and 14 s for the command. `cargo test` then compiled the crate's test harness in 86 s and ran the tests in 82 to 95 s. The five slowest tests run ngspice: `mismatch::tail::tests::spread_within_decks_follows_the_kit_sigma` (35.8 s), `mismatch::draws::tests::draws_repeat_in_batch_and_session_whatever_the_selection` (35.4 s), `verify::constraints::tests::clock_gate_setup_disable_against_ngspice` (18.1 s), `mismatch::tail::tests::three_instances_repeat_and_differ` (15.2 s) and `testbench::arc::tests::drift_before_the_edge_against_ngspice` (13.7 s). They fill both cores for about 70 s, so the test run gets shorter only if these tests do, and none was shortened. The test run after took 107 s in a cache folder of its own, with the same tests.
+
+The build stage now runs `cargo test --release --locked --no-run` before `cargo build --release --locked`, so that the crate, the command and the test harness compile in one cargo run. From an empty `target/` the stage took 220 s, against 185 s for the build and 86 s for the test compile before, 271 s in all. Once the dependencies were built, the one run took 152 s, against 83 s for the crate and the command plus 95 s for the test harness in two runs. The debug info level makes no difference worth having: the crate took 64 s at `debug = 1`, 68 s at `line-tables-only` and 59 s at `debug = 0`. At opt-level 0 it took 16 s, and at opt-level 1 58 s.
+
+### Cache checksums
+
+A warm `taildelay tables` spent 79 % of its 4.6 s in SHA-256: 64 % in checking the 240 MB of cached main and response tables, and 19 % in the cache keys, which hash the model files of section `tt` once per device. On one core SHA-256 reads the cached files at about 0.1 GB/s and BLAKE3 at about 2.4 GB/s (2.30 s against 0.10 s for all of them). Each cache file is now framed with a BLAKE3 digest, so every taildelay process that loads the tables starts about 2 s sooner, and CI starts about a dozen. The cache keys are still SHA-256 and unchanged, so the cached tables stay valid. A file framed with SHA-256 by an earlier build is still read and checked with SHA-256.
+
+### Device tables
+
+On an empty cache `taildelay tables` took 361 s on two cores: 206.6 s for the 13 main tables and 152.3 s for the delvto responses of 11 devices. The main tables are identical byte for byte to those of the shared cache. A main-table deck of one device (nfet_01v8 at W = 0.42 um, L = 0.15 um) took 29.3 s on one core, of which the model load took 5.8 to 7.5 s and the sweeps 23.1 s, so the loads are about a fifth of the main tables.
+
+Two fixed decks, one of the seven n devices and one of the six p devices of the default cells, took 121 s together on the two cores, one deck a core, against 206.6 s for one deck a device. One deck of all 13 devices took 244 s of CPU on a core that it shared, against about 380 s for 13 decks at the 29.3 s of one. A fixed set of devices per deck would keep the tables the same whatever the worker count, but it moves the values against today's tables: I_D by up to 2.6e-5 of itself (where it exceeds 1 nA) and 2.2e-7 of the table's largest current, and the intrinsic gate charge of nfet_01v8 at L = 0.18 um by 0.8 % at one isolated point (V_GS -2.65 V, V_DS 0.85 V, V_BS +0.8 V). The decks still load the models once per device, and the tables have not been made in fixed decks, since that would need new release references and a whole CI run to show that every check still holds. Sourcing a second circuit into one ngspice session does not reuse the parsed models either: the second load took 17 s after a first of 6 s.
+
+### Planted faults
+
+signoff copies the whole project, `target/` included, into a folder of its own for each fault while the project stays under 3 GB (the copy here was 533 MB), so a fault's build compiles only the crate and never the dependencies. The two writer faults and the kurtosis fault now build the crate at opt-level 0 with `--config profile.release.package.taildelay.opt-level=0`, since none of them runs the solver. The libraries that a build at opt-level 0 writes with `taildelay liberty` and `taildelay liberty --sigma build/mc/sigma_tt.csv` are the same byte for byte as those of an optimised build, and each fault was caught by the same item with the same figures. Two faults run at a time, so the steps below overlap.
+
+| step | before (s) | after (s) |
+|---|---|---|
+| the enable latch command on a clean copy | 72 | 63 |
+| swapped_sigma build (crate and `taildelay liberty --sigma`) | 133 | 42 |
+| scan_enable_setup_as_hold build (crate and `taildelay liberty`) | 139 | 34 |
+| enable_latch_length build (the command alone, `src/main.rs` changed) | 22 | 18 |
+| enable_latch_length command, sweeping the lengthened device and its delvto response | 168 | 104 |
+| kurtosis_offset test on a clean copy | 0.2 | 21 |
+| kurtosis_offset test with the fault | 148 | 22 |
+| arcs of sdfrtp_2 on a clean copy | 100 | 74 |
+| the faults check | 418 | 231 |
+
+The enable latch fault keeps the optimised build because its command runs the solver, and it sweeps a new device table in every run because the fault lengthens X10.
