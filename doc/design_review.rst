@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -314,3 +314,28 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - Not built in the merge. Every shard of the release ran from one build, whose commit the release note names.
      - ``doc/release.md``.
+   * - G1
+     - The triangle rule of the release check passes a point that misses ngspice: dlclkp_1 GATE setup at GATE 122 ps and CLK 987 ps (last interval), table 151.5 ps, solver 153.0 ps, ngspice 160.0 ps, while the four ngspice points chosen by the table's distance from the solver lie at faster clocks, where the solver is within 0.5 ps of ngspice, so the rule adds 1.5 and 0.5 ps against an 8.0 ps bound.
+     - high
+     - ngspice runs at the farthest point of every interval strip, and each solver-only point adds the larger solver-to-ngspice distance of its own two strips.
+     - Not built yet. It waits for the release check of the release library, which stands in ``signoff/pending`` as ``own:release:between-points-all``.
+   * - G2
+     - Two margin-stepped searches from one bracket end at different pocket edges: runt edge at 115.6 ps in the solver and 115.9 ps in ngspice, a failing pocket from 124.5 to 125.0 ps, and margins of -0.68 and -0.75 V at 111.5 ps send the solver to 127.6 and 124.2 ps and ngspice to 127.9 and 124.7 ps, so they end at 115.6 and 125.0 ps with every verdict agreeing.
+     - high
+     - The search stays plain halving from the shared bracket. A cheaper trial (ending at rest, a quiet step ceiling, faster lookups) changes no probe.
+     - ``shared_halving_parts_only_at_a_disagreeing_trial`` in the constraint search (G2's case over 320 shared brackets: the probes agree up to the trial between the two edges, and the ends lie at most 0.3 ps plus the resolution apart); ``outward_bracket_takes_the_far_edge_of_a_pocket``; ``two_starts_find_two_edges_one_bracket_finds_one`` and ``a_bracket_at_the_solver_answer_confirms_its_pocket`` in ``verify constraints``.
+   * - G3
+     - The margin-stepped search saves almost no trials (10.4 and 12.9 trials against 12.0 for halving over 2,000 bracket centres), so CI stays near the hour on 2 cores.
+     - high
+     - The search is budgeted at today's trial count, and the cost falls through the trial: solver trials end once the cell is at rest and step up to 200 ps where every input is flat and no node moved, the lookups skip zero weights and fuse their products, ngspice trials restart from the settled state, and the CI stages are cut on their own figures with no check shortened.
+     - ``trials_keep_the_values_of_the_full_window_build`` and ``restarted_trials_match_whole_ones`` in ``cargo test``; the Solver benchmark's sections Constraint trials side by side, ngspice trials and CI stages on two cores; CI's printed stage times on 2 cores.
+   * - G4
+     - The halving test refused the extra grid values to a kinked table: a slowest-state table whose two side states cross 40 ps into the last clock interval, with slopes 0.4 ps/ps apart, misses by 8 ps at widths of 850, 425, 212 and 106 ps, so the first split does not halve the miss and the table is left out at 1.07 of the bound.
+     - medium
+     - Before the halving, a table gains a value where its largest side state changes and the two states' crossing, placed where their difference interpolated linearly in the slew changes sign, would kink it by more than 0.4 of the bound (p q / (p + q)), and where the rule that binds the largest state changes (pushout, glitch or the driver waveform's floor), placed by eight solver bisections along the grid line, at most two such values per starting interval and axis. The halving then adds two values per starting interval and two more while every split has at least halved its cell's miss, and a table left out at the cap carries its cause, a jump or a curve at the cap. sedfxtp_1's SCE hold for the rising edge, whose side states cross in the last clock interval, went from 1.21 of the bound to 0.60 with four crossing values.
+     - ``kinked_slowest_state_passes_with_its_crossing_value``, ``crossing_value_only_past_the_share``, ``rule_change_is_narrowed_by_bisection``, ``pulse_width_rising_off_its_floor``, ``smooth_curve_earns_its_extra_values_and_stops_past_them``, ``refinement_of_a_jump_stops_at_its_cap``, ``cause_just_past_the_jump_share`` and ``halving_test_just_past_half`` in the constraint grids; ``failing_trials_name_the_rule_they_break`` in the constraint search; the refine run of the seven left-out tables in the Solver benchmark's Constraint grids section.
+   * - G5
+     - ``variation/`` and ``device/`` would import each other, since a response table divides ngspice's current by the main table's current at the shifted gate.
+     - low
+     - The drawn parameters, the shifts and the response tables are in ``src/variation/``, above ``device/``, which imports nothing from it, and the solver multiplies the two lookups.
+     - The module layout: no ``use crate::variation`` or ``use crate::mismatch`` in ``src/device/``, read at review.

@@ -1355,6 +1355,44 @@ mod tests {
     }
 
     #[test]
+    fn shared_halving_parts_only_at_a_disagreeing_trial() {
+        // design review G2: runt edge at 115.6 ps in one simulator and 115.9 ps in the other, failing pocket from
+        // 124.5 to 125.0 ps in both
+        let judge = |edge: f64| move |offset: f64| Ok(offset >= edge && !(124.5e-12..=125.0e-12).contains(&offset));
+        let (solver, ngspice) = (judge(115.6e-12), judge(115.9e-12));
+        let mut worst = 0.0f64;
+        for step in 0..160 {
+            let start = 100e-12 + step as f64 * 0.37e-12;
+            for bracket in [Bracket::sample(35e-12, 35e-12), Bracket::sample(122e-12, 428e-12)] {
+                let mut probes = [Vec::new(), Vec::new()];
+                let mut record = |side: usize, passes: &dyn Fn(f64) -> Result<bool>| {
+                    let probes = &mut probes[side];
+                    bisect_outward(start, &bracket, |offset| {
+                        probes.push(offset);
+                        passes(offset)
+                    })
+                    .unwrap()
+                    .value
+                };
+                let ends = [record(0, &solver), record(1, &ngspice)];
+
+                // the probes agree up to the first offset that the two judge differently
+                let disputed = |offset: f64| (115.6e-12..115.9e-12).contains(&offset);
+                match probes[0].iter().zip(&probes[1]).position(|(a, b)| a != b) {
+                    Some(parted) => {
+                        assert!(disputed(probes[0][parted - 1]), "start {:.2} ps parted after an agreeing trial", start * 1e12);
+                        assert!(!probes[0][..parted - 1].iter().any(|&offset| disputed(offset)));
+                    }
+                    None => assert!(probes[0] == probes[1] && !probes[0][..probes[0].len() - 1].iter().any(|&offset| disputed(offset))),
+                }
+                worst = worst.max((ends[0] - ends[1]).abs());
+            }
+        }
+        println!("largest difference of the two ends over 320 shared brackets: {:.3} ps", worst * 1e12);
+        assert!(worst <= 0.3e-12 + RESOLUTION);
+    }
+
+    #[test]
     fn sample_bracket_grows_with_the_slews() {
         let slow = Bracket::sample(1.5e-9, 1.5e-9);
         assert!((slow.first_half - 90e-12).abs() < 1e-18, "{}", slow.first_half);
