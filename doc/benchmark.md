@@ -273,7 +273,7 @@ The tables and the tests together took 523 s against 562 s before, and `cargo te
 
 ## CI stages on two cores
 
-The stages below were timed one by one on 2026-12-21 between 09:02 and 10:20 UTC on this machine (8 cores), pinned to cores 4 and 5 with `taskset -c 4,5` and `--jobs 2` while other runs used the other six cores. Before is the build of commit 63787fe, after is the code of commit 9a7dd99. Each stage ran in a copy of the worktree in the order of `.ci/run`, on the results of the stages before it. No whole clean-clone CI run was made with these builds.
+The stages below were timed one by one on 2026-12-21 between 09:02 and 10:20 UTC on this machine (8 cores), pinned to cores 4 and 5 with `taskset -c 4,5` and `--jobs 2` while other runs used the other six cores. Before is the build of commit 63787fe, after is the code of commit 9a7dd99. Each stage ran in a copy of the worktree in the order of `.ci/run`, on the results of the stages before it. A clean-clone CI run of commit ff9d03e followed, and its stage times are at the end of this section.
 
 | stage | before (s) | after (s) | change |
 |---|---|---|---|
@@ -317,3 +317,22 @@ signoff copies the whole project, `target/` included, into a folder of its own f
 | the faults check | 418 | 231 |
 
 The enable latch fault keeps the optimised build because its command runs the solver, and it sweeps a new device table in every run because the fault lengthens X10.
+
+### Clean-clone CI run
+
+The clean-clone CI run of commit ff9d03e (2026-12-21, 10:23 to 11:04 UTC, `bash .ci/run` in a fresh clone with an empty HOME, pinned to cores 4 and 5 with `taskset -c 4,5` while other runs used up to six of the remaining cores) took 2,454 s (40.9 minutes) and ended with SIGNOFF PASS. `verify constraints` passed every compared point, and `verify sigma` read back 18 figures with the worst at 0.176 of its bound.
+
+| stage | time (s) | run of commit 9d693e6 (s) |
+|---|---|---|
+| build, with the test compile | 233 | 218 |
+| tables | 341 | 486 |
+| cargo test | 97 | 264 |
+| characterise tt | 169 | 259 |
+| verify tables | 40 | not listed |
+| verify constraints | 696 | 1,086 |
+| samples dlxtn_1 | 344 | 469 |
+| sigma tables | 2 | not listed |
+| verify sigma dlxtn_1 | 318 | 485 |
+| signoff run | 214 | 562 |
+
+The stages that this change leaves alone (characterise, verify constraints, the samples and verify sigma) ran 26 to 36 % faster than in the run of commit 9d693e6, so that machine was busier, and the whole-run figures of the two runs do not compare stage by stage. The faults check took 177 s of the 214 s of `signoff run`. The build and the tests together took 330 s against 482 s, and the same-day figures above give the share of each change.
