@@ -335,4 +335,4 @@ The clean-clone CI run of commit ff9d03e (2026-12-21, 10:23 to 11:04 UTC, `bash 
 | verify sigma dlxtn_1 | 318 | 485 |
 | signoff run | 214 | 562 |
 
-The stages that this change leaves alone (characterise, verify constraints, the samples and verify sigma) ran 26 to 36 % faster than in the run of commit 9d693e6, so that machine was busier, and the whole-run figures of the two runs do not compare stage by stage. The faults check took 177 s of the 214 s of `signoff run`. The build and the tests together took 330 s against 482 s, and the same-day figures above give the share of each change.
+The stages that these changes leave alone (tables, characterise, verify constraints, the samples and verify sigma) ran 27 to 36 % faster than in the run of commit 9d693e6, so that machine was busier, and the whole-run figures of the two runs do not compare stage by stage. The faults check took 177 s of the 214 s of `signoff run`. The build and the tests together took 330 s against 482 s, and the same-day figures above give the share of each change.
