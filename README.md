@@ -114,7 +114,7 @@ The release library, `liberty/taildelay_tt.lib`, was written from 100 samples at
 
 Each device that misses the cache is swept in the deck that its cache key names, with a model load of its own, and the decks run in parallel. Swept in one deck together, a device's values move by up to 2e-6 of themselves with the devices beside it, through ngspice's convergence (all 13 devices compared between a one-deck and a two-deck sweep on 2026-12-20), so one deck a device keeps the tables the same whatever the worker count. Each deck sweeps V_GS from -2.7 V to 2.7 V and V_DS from 0 to 2.7 V in 25 mV steps at each V_BS from -3.0 V to 0.9 V in 100 mV steps, in each device's own polarity, and saves I_D and the intrinsic charges. The V_DS and V_BS ends come from ngspice transients of every cell, reduced to each device's extreme biases by `scripts/bounds_fixture.py` and held to the axes by `tests/grid_bounds.rs`. The junction capacitances `capbd` and `capbs` get a 25 mV sweep of their own and are integrated to charges. ngspice's intrinsic charges leave out the gate overlap charge (`cgdo`, `cgso` and, for pfet_01v8_hvt, the bias-dependent `cgdl`, `cgsl` part), which is about 0.1 fF per side on nfet_01v8 at W = 0.42 um. The deck therefore also ramps the gate of a second copy of each device, integrates its gate current and subtracts the intrinsic charge to tabulate the overlap charge against V_GD and V_GS.
 
-Each device is cached on its own, under the SHA-256 of the deck that would sweep it alone, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. The devices that miss the cache are swept together in one deck. A damaged cache file is an error, not a miss.
+Each device is cached on its own, under the SHA-256 of the deck that would sweep it alone, the ngspice version line and every model file that section `tt` of `libs.tech/combined/sky130.lib.spice` loads. A cache file starts with the name of its layout, its length and a BLAKE3 digest of its contents, and a file whose length or digest does not match is an error, not a miss. BLAKE3 reads the 240 MB of cached tables in 0.1 s on one core where SHA-256 took 2.3 s, and every taildelay process reads them (Solver benchmark, CI stages on two cores). Files that earlier builds framed with SHA-256 are still read and checked with SHA-256, but an earlier build stops on a BLAKE3 file, so a cache folder must not be shared between builds from before and after the change.
 
 ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THREADS` says. Every run folder therefore gets a `.spiceinit` with `set num_threads=1`, so each ngspice run uses one thread.
 
@@ -136,7 +136,7 @@ In a sample, the solver moves every lookup's gate voltage by the instance's `del
 
 ## Crates
 
-The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, with anyhow, serde, toml and sha2 beside them.
+The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, with anyhow, serde, toml, sha2, statrs and blake3 beside them.
 
 ## Planted faults
 
@@ -146,6 +146,8 @@ Each fault of the specification that is built is a patch under `tests/faults/`, 
 |---|---|---|
 | X10 of dlclkp_1's enable latch at twice its length, in the solver's netlist only | `enable_latch_length.patch` | `taildelay verify constraints --cells dlclkp_1`, on its line `values outside their bounds at 4 of 5 compared points`; the worst is GATE setup rising, falling edge, at 1150.9 ps and 11.7 ps, where the solver misses ngspice by 19.53 ps against a 2.64 ps bound |
 | sdfrtp_2's SCE setup tables written under `hold_rising` | `scan_enable_setup_as_hold.patch` | signoff's arcs: the stated SCE hold (falling edge) of 311.8 ps at 65.47 ps and 428.6 ps is too much, since the cell works at 218.3 ps |
+
+The swapped_sigma fault (early and late sigma exchanged in the writer on the most skewed arc of the release statistics) is caught by signoff's `[[rebuilt]]`, and the kurtosis_offset fault by the hand-worked moments test of `cargo test`. signoff copies the project with its `target/` folder, so a fault's build compiles only the crate. The two writer faults and the kurtosis fault compile it at opt-level 0 (`--config profile.release.package.taildelay.opt-level=0`), since none of them runs the solver: 18 s instead of 74 s on two cores, and 25 s instead of 86 s for the test harness. Rust keeps floating point the same at every opt-level, and a library written by such a build is the same byte for byte as one from the optimised build. The enable latch fault changes only `src/main.rs`, keeps the optimised build for its solver runs, and sweeps the lengthened device and its delvto response afresh in each run.
 
 ## Documents
 
