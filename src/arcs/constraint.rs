@@ -1360,7 +1360,7 @@ mod tests {
         // 124.5 to 125.0 ps in both
         let judge = |edge: f64| move |offset: f64| Ok(offset >= edge && !(124.5e-12..=125.0e-12).contains(&offset));
         let (solver, ngspice) = (judge(115.6e-12), judge(115.9e-12));
-        let mut worst = 0.0f64;
+        let (mut worst, mut searched, mut refused) = (0.0f64, 0, 0);
         for step in 0..160 {
             let start = 100e-12 + step as f64 * 0.37e-12;
             for bracket in [Bracket::sample(35e-12, 35e-12), Bracket::sample(122e-12, 428e-12)] {
@@ -1371,25 +1371,35 @@ mod tests {
                         probes.push(offset);
                         passes(offset)
                     })
-                    .unwrap()
-                    .value
+                    .ok()
+                    .map(|found| found.value)
                 };
                 let ends = [record(0, &solver), record(1, &ngspice)];
 
-                // the probes agree up to the first offset that the two judge differently
+                // the probes agree up to the first offset that the two judge differently; a bracket's two ends are
+                // both probed before either verdict is used, so the disputed trial may be the one before last
                 let disputed = |offset: f64| (115.6e-12..115.9e-12).contains(&offset);
+                let first_disputed = probes[0].iter().position(|&offset| disputed(offset));
                 match probes[0].iter().zip(&probes[1]).position(|(a, b)| a != b) {
                     Some(parted) => {
-                        assert!(disputed(probes[0][parted - 1]), "start {:.2} ps parted after an agreeing trial", start * 1e12);
-                        assert!(!probes[0][..parted - 1].iter().any(|&offset| disputed(offset)));
+                        let found = first_disputed.filter(|&index| index < parted && index + 2 >= parted);
+                        assert!(found.is_some(), "start {:.2} ps parted after agreeing trials", start * 1e12);
                     }
-                    None => assert!(probes[0] == probes[1] && !probes[0][..probes[0].len() - 1].iter().any(|&offset| disputed(offset))),
+                    None => assert!(probes[0] == probes[1] && first_disputed.map_or(true, |index| index + 2 >= probes[0].len())),
                 }
-                worst = worst.max((ends[0] - ends[1]).abs());
+                // an inverted bracket, upper end in the pocket, fails both searches alike
+                match ends {
+                    [Some(solver), Some(ngspice)] => {
+                        worst = worst.max((solver - ngspice).abs());
+                        searched += 1;
+                    }
+                    [None, None] => refused += 1,
+                    _ => panic!("start {:.2} ps: one search failed and the other did not", start * 1e12),
+                }
             }
         }
-        println!("largest difference of the two ends over 320 shared brackets: {:.3} ps", worst * 1e12);
-        assert!(worst <= 0.3e-12 + RESOLUTION);
+        println!("{} shared brackets searched, {} refused by both, largest difference of the ends {:.3} ps", searched, refused, worst * 1e12);
+        assert!(searched > 250 && worst <= 0.3e-12 + RESOLUTION);
     }
 
     #[test]
