@@ -138,7 +138,7 @@ A finding whose part is not built yet names the part it waits for, and that part
      - special_nfet_01v8's three drawn parameters do not act separately, and the plan moved only one at a time in ``verify tables``. With W 0.36 and V_DS 1.8 V, all three at +1 sigma, the sum of the three separate log ratios put the current 9.5 % off ngspice at V_GS 0.685 V, and 41 % off at +2 sigma and V_GS 0.725 V. Over 150 draws of ``tt_mm`` the worst error of the sum was +31 % at V_GS 0.7 V.
      - high
      - Each sample's special_nfet_01v8 instances are swept in ngspice with all three drawn parameters on the model card, once over the response grid, in decks of 16 instances run in parallel and cached by deck (about 1.2 s per instance once the models are loaded). ``characterise --samples`` and ``verify sigma`` sweep them before the runs, and the separate ``voff`` and ``toxe`` tables are gone. ``verify tables`` adds joint rows at (+1, +1, +1), (-1, -1, -1), (+2, +2, +2), (-2, -2, -2) and (+2, -2, 0) sigma of (``vth0``, ``voff``, ``toxe``). All 90 joint rows pass, the worst at 0.135 of the bound.
-     - ``taildelay verify tables``; ``special_shifts_need_a_joint_sweep`` in ``src/device/response.rs``; ``deck_has_one_operating_point_per_step`` in ``src/verify/tables.rs``.
+     - ``taildelay verify tables``; ``special_shifts_need_a_joint_sweep`` in ``src/variation/response.rs``; ``deck_has_one_operating_point_per_step`` in ``src/verify/tables.rs``.
    * - M7
      - ``verify sigma`` judges the plain sigma only, which can pass a lost tail. A solver that gives 200 ps (1 + 0.15 z) against ngspice's 200 ps / (1 - 0.15 z) on the same draws has a sigma ratio of 0.91, while its 2-sigma late quantile is 29 % short.
      - medium

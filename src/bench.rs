@@ -1,10 +1,11 @@
 //! Solver against ngspice on one point
 
+use crate::arcs::grid::first_grid;
 use crate::arcs::run::Setup;
 use crate::arcs::{ArcSpec, CellSpec};
-use crate::characterise::first_grid;
 use crate::spice::wrdata::transient_times;
 use crate::spice::runner;
+use crate::stats::median;
 use crate::testbench::arc::{arc_deck, read_edge};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -51,23 +52,6 @@ pub struct BenchReport {
     pub ngspice_stop: f64,
     pub ngspice_delay: f64,
     pub ngspice_slew: f64,
-}
-
-pub fn median(values: &[f64]) -> Result<f64> {
-    if values.is_empty() {
-        bail!("no values to take the median of");
-    }
-    if values.iter().any(|value| !value.is_finite()) {
-        bail!("a value to take the median of is not finite");
-    }
-    let mut sorted = values.to_vec();
-    sorted.sort_by(f64::total_cmp);
-    let middle = sorted.len() / 2;
-    Ok(if sorted.len() % 2 == 1 {
-        sorted[middle]
-    } else {
-        0.5 * (sorted[middle - 1] + sorted[middle])
-    })
 }
 
 fn percent(value: f64, reference: f64) -> f64 {
@@ -307,17 +291,6 @@ mod tests {
         }
     }
 
-    #[test]
-    fn median_of_any_order() {
-        println!("odd and even counts, ascending and descending");
-        assert_eq!(median(&[1.0, 3.0, 2.0]).unwrap(), 2.0);
-        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
-        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]).unwrap(), 2.5);
-        assert_eq!(median(&[1.0, 2.0, 3.0, 4.0]).unwrap(), 2.5);
-        assert_eq!(median(&[5.0]).unwrap(), 5.0);
-        assert!(median(&[]).is_err());
-        assert!(median(&[1.0, f64::NAN]).is_err());
-    }
 
     #[test]
     fn goals_at_their_limits() {

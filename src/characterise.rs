@@ -1,7 +1,7 @@
 //! Cell characterisation
 
 use crate::arcs::constraint::{starting_axis, ConstraintSpec, ConstraintTable, Kind};
-use crate::arcs::grid::{characterise_arc, geometric, refine_constraint_grid, ArcTables, RefinedGrid};
+use crate::arcs::grid::{characterise_arc, first_grid, refine_constraint_grid, ArcTables, RefinedGrid, LOAD_FIRST};
 use crate::arcs::run::Setup;
 use crate::arcs::{CellSpec, StorageSpec};
 use crate::liberty::header::ConstraintLookup;
@@ -11,11 +11,6 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
-
-pub const SLEW_FIRST: f64 = 10e-12;
-pub const SLEW_LAST: f64 = 1.5e-9;
-pub const LOAD_FIRST: f64 = 0.5e-15;
-pub const GRID_POINTS: usize = 7;
 
 /// Everything measured on one cell
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -42,11 +37,6 @@ pub struct ArcResult {
     pub related: String,
     pub pin: String,
     pub tables: ArcTables,
-}
-
-/// The slews and loads every delay arc of a cell starts from, before points are added
-pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
-    (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
 }
 
 /// The written table of one edge of a described constraint; exactly one must match

@@ -16,6 +16,7 @@ pub mod sigma;
 pub mod spice;
 pub mod stats;
 pub mod testbench;
+pub mod variation;
 pub mod verify;
 
 #[cfg(test)]

@@ -7,8 +7,8 @@ use taildelay::arcs::run::Setup;
 use taildelay::arcs::{default_cells, CellSpec};
 use taildelay::characterise::{characterise_cell, characterise_cell_with, liberty_cell, load, store, CellResult};
 use taildelay::liberty::header::ConstraintLookup;
-use taildelay::device::build;
-use taildelay::device::TableSet;
+use taildelay::variation::build;
+use taildelay::variation::Tables;
 use taildelay::liberty::header::{read_header, Header};
 use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};
 use taildelay::mismatch::tail::{check_counts, parse_shapes, run_tail, Edge, PointRequest, Quantity, TailRequest};
@@ -226,17 +226,17 @@ fn prepare(names: &[String]) -> Result<Context_> {
     Ok(Context_ { specs, cells, header, devices })
 }
 
-fn tables(build_folder: &Path, context: &Context_) -> Result<TableSet> {
+fn tables(build_folder: &Path, context: &Context_) -> Result<Tables> {
     build(&context.devices, &build_folder.join("runs"), true)
 }
 
-fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> Result<Vec<CellResult>> {
+fn characterise(build_folder: &Path, context: &Context_, tables: &Tables) -> Result<Vec<CellResult>> {
     characterise_with(build_folder, context, tables, None)
 }
 
 /// Characterise the selected cells, with constraint points taken from a committed library where one is given
 /// (its tables, the cells bisected at every point all the same, and its path)
-fn characterise_with(build_folder: &Path, context: &Context_, tables: &TableSet, committed: Option<&(Vec<ConstraintLookup>, Vec<String>, PathBuf)>) -> Result<Vec<CellResult>> {
+fn characterise_with(build_folder: &Path, context: &Context_, tables: &Tables, committed: Option<&(Vec<ConstraintLookup>, Vec<String>, PathBuf)>) -> Result<Vec<CellResult>> {
     let results_folder = build_folder.join("results/tt");
     let mut results = Vec::new();
     for (spec, cell) in context.specs.iter().zip(&context.cells) {
@@ -424,7 +424,7 @@ fn liberty(build_folder: &Path, context: &Context_, sigma_path: &Path) -> Result
 
 /// Statistics of the raw samples, and the per-point file; with a release file its shapes are kept and the
 /// points computed here replace its own
-fn statistics(build_folder: &Path, context: &Context_, set: &TableSet, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
+fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
     let files: Vec<PathBuf> = if files.is_empty() { context.specs.iter().map(|spec| build_folder.join("mc/samples").join(format!("{}.csv", spec.name))).collect() } else { files.to_vec() };
     let points = taildelay::sigma::read_samples(&files)?;
     let setups: Vec<Setup> = context.specs.iter().zip(&context.cells).map(|(spec, cell)| Setup::new(spec, cell, set, &context.header)).collect();
@@ -565,7 +565,7 @@ fn tail(build_folder: &Path, context: &Context_, request: &TailRequest, jobs: Op
     Ok(())
 }
 
-fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
+fn verify_tables(build_folder: &Path, set: &Tables) -> Result<()> {
     let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
     let folder = build_folder.join("reports");
     std::fs::create_dir_all(&folder)?;

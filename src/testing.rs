@@ -2,8 +2,8 @@
 
 use crate::arcs::run::Setup;
 use crate::arcs::{default_cells, CellSpec};
-use crate::device::build;
-use crate::device::TableSet;
+use crate::variation::build;
+use crate::variation::Tables;
 use crate::liberty::header::{read_header, Header};
 use crate::netlist::{read_library, unique_devices, Cell};
 use std::sync::OnceLock;
@@ -12,7 +12,7 @@ pub struct Fixture {
     pub specs: Vec<CellSpec>,
     pub cells: Vec<Cell>,
     pub header: Header,
-    pub tables: TableSet,
+    pub tables: Tables,
 }
 
 impl Fixture {

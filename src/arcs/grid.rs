@@ -1,7 +1,7 @@
 //! Delay grids and their refinement
 
 use super::run::{EdgeResult, Setup};
-use super::ArcSpec;
+use super::{ArcSpec, CellSpec};
 use anyhow::Result;
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -10,6 +10,16 @@ use std::collections::BTreeMap;
 pub const BETWEEN_SHARE: f64 = 0.4;
 /// Most points that refinement may add to one axis
 pub const MOST_ADDED: usize = 8;
+
+pub const SLEW_FIRST: f64 = 10e-12;
+pub const SLEW_LAST: f64 = 1.5e-9;
+pub const LOAD_FIRST: f64 = 0.5e-15;
+pub const GRID_POINTS: usize = 7;
+
+/// The slews and loads every delay arc of a cell starts from, before points are added
+pub fn first_grid(spec: &CellSpec) -> (Vec<f64>, Vec<f64>) {
+    (geometric(SLEW_FIRST, SLEW_LAST, GRID_POINTS), geometric(LOAD_FIRST, spec.largest_load_ff * 1e-15, GRID_POINTS))
+}
 
 pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
     let ratio = (last / first).powf(1.0 / (count - 1) as f64);

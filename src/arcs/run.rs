@@ -1,7 +1,7 @@
 //! One transient per table point
 
 use super::{CellSpec, EdgePlan};
-use crate::device::TableSet;
+use crate::variation::Tables;
 use crate::liberty::header::Header;
 use crate::measure::{edge_timing, Thresholds, Trace};
 use crate::netlist::Cell;
@@ -31,7 +31,7 @@ pub const ROUNDING: f64 = 1e-18;
 pub struct Setup<'a> {
     pub spec: &'a CellSpec,
     pub cell: &'a Cell,
-    pub tables: &'a TableSet,
+    pub tables: &'a Tables,
     pub header: &'a Header,
     pub thresholds: Thresholds,
     pub supply: f64,
@@ -61,7 +61,7 @@ impl Prefixes {
 }
 
 impl<'a> Setup<'a> {
-    pub fn new(spec: &'a CellSpec, cell: &'a Cell, tables: &'a TableSet, header: &'a Header) -> Setup<'a> {
+    pub fn new(spec: &'a CellSpec, cell: &'a Cell, tables: &'a Tables, header: &'a Header) -> Setup<'a> {
         Setup {
             spec,
             cell,

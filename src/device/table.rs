@@ -2,8 +2,6 @@
 
 use super::grid::{Axis, Grid, GRID};
 use super::interp::{evaluate3, hermite_exact};
-use super::ratio::{ResponseTable, ShiftedDevice};
-use crate::mismatch::Response;
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{cache, deck, raw, runner};
 use anyhow::{bail, Context, Result};
@@ -64,8 +62,35 @@ pub struct DeviceTable {
     charge_bd: Vec<f64>,
     charge_bs: Vec<f64>,
     overlap_slope: Vec<f64>,
-    /// the current's response to each drawn parameter that the kit varies for this device
-    pub responses: BTreeMap<Response, Arc<ResponseTable>>,
+}
+
+/// The channel's lookup at one bias, in table coordinates, before the chain rule to the terminals
+#[derive(Clone, Debug)]
+pub struct Channel {
+    /// V_GS, V_DS, V_BS of the lookup in own polarity, the gate moved by the threshold shift
+    pub x: [f64; 3],
+    /// the threshold shift in own polarity
+    gate_shift: f64,
+    /// drain and source exchanged so that V_DS is not negative
+    swapped: bool,
+    pub value: [f64; QUANTITIES],
+    pub grad: [[f64; QUANTITIES]; 3],
+}
+
+impl Channel {
+    /// Table coordinates at the gate voltage before the threshold shift
+    pub fn unshifted(&self) -> [f64; 3] {
+        [self.x[0] + self.gate_shift, self.x[1], self.x[2]]
+    }
+
+    /// Multiply the current by a factor, given the gradient of the factor's log in table coordinates
+    pub fn scale_current(&mut self, factor: f64, log_slope: [f64; 3]) {
+        let current = self.value[0] * factor;
+        for (axis, gradient) in self.grad.iter_mut().enumerate() {
+            gradient[0] = factor * gradient[0] + current * log_slope[axis];
+        }
+        self.value[0] = current;
+    }
 }
 
 impl DeviceTable {
@@ -95,7 +120,6 @@ impl DeviceTable {
             charge_bd,
             charge_bs,
             overlap_slope,
-            responses: BTreeMap::new(),
         })
     }
 
@@ -116,8 +140,7 @@ impl DeviceTable {
     }
 
     /// Whether every lookup of `evaluate` at these voltages lies on the table
-    pub fn inside(&self, volts: [f64; 4], shifted: Option<&ShiftedDevice>) -> Result<(), OffGrid> {
-        let shift = shifted.map_or(0.0, |device| device.shift.delvto);
+    pub fn inside(&self, volts: [f64; 4], shift: f64) -> Result<(), OffGrid> {
         let p = self.polarity.sign();
         let u = [p * volts[0], p * volts[1], p * volts[2], p * volts[3]];
         let low = if u[0] < u[2] { 0 } else { 2 };
@@ -140,31 +163,40 @@ impl DeviceTable {
         Ok(())
     }
 
-    /// Currents and charges at actual terminal voltages [d, g, s, b], for one instance's shifts: the
-    /// threshold shift (ngspice's delvto: positive makes an n device weaker and a p device stronger) moves
-    /// every lookup's gate voltage, and the response tables scale the current
-    pub fn evaluate(&self, volts: [f64; 4], shifted: Option<&ShiftedDevice>) -> Result<Evaluation, OffGrid> {
-        let shift = shifted.map_or(0.0, |device| device.shift.delvto);
+    /// Currents and charges at actual terminal voltages [d, g, s, b] under a threshold shift (ngspice's
+    /// delvto: positive makes an n device weaker and a p device stronger), which moves every lookup's gate
+    /// voltage
+    pub fn evaluate(&self, volts: [f64; 4], shift: f64) -> Result<Evaluation, OffGrid> {
+        let channel = self.channel(volts, shift)?;
+        self.terminals(volts, &channel)
+    }
+
+    /// The main table's lookup of the channel at actual terminal voltages under a threshold shift
+    pub fn channel(&self, volts: [f64; 4], shift: f64) -> Result<Channel, OffGrid> {
         let p = self.polarity.sign();
         let u = [p * volts[0], p * volts[1], p * volts[2], p * volts[3]];
 
         // exchange drain and source so that V_DS is not negative
         let swapped = u[0] < u[2];
         let (high, low) = if swapped { (2, 0) } else { (0, 2) };
-        let x = [u[1] - u[low] - p * shift, u[high] - u[low], u[3] - u[low]];
-        let off = || OffGrid { device: self.key.label(), coordinates: x, side: None };
-        let (mut value, mut grad) = self.lookup(x).ok_or_else(off)?;
+        let gate_shift = p * shift;
+        let x = [u[1] - u[low] - gate_shift, u[high] - u[low], u[3] - u[low]];
+        let (value, grad) = self.lookup(x).ok_or_else(|| self.off_grid(x))?;
+        Ok(Channel { x, gate_shift, swapped, value, grad })
+    }
 
-        // the current's own response to the drawn parameters, at the unshifted bias
-        if let Some(device) = shifted.filter(|device| device.ratio.is_some()) {
-            let (log_ratio, slope) = device.log_ratio([x[0] + p * shift, x[1], x[2]]).ok_or_else(off)?;
-            let factor = log_ratio.exp();
-            let current = value[0] * factor;
-            for (axis, gradient) in grad.iter_mut().enumerate() {
-                gradient[0] = factor * gradient[0] + current * slope[axis];
-            }
-            value[0] = current;
-        }
+    /// A lookup that left the main grid at these table coordinates
+    pub fn off_grid(&self, x: [f64; 3]) -> OffGrid {
+        OffGrid { device: self.key.label(), coordinates: x, side: None }
+    }
+
+    /// Currents and charges at actual terminal voltages from the channel's lookup at the same voltages,
+    /// with the junctions and overlaps added
+    pub fn terminals(&self, volts: [f64; 4], channel: &Channel) -> Result<Evaluation, OffGrid> {
+        let p = self.polarity.sign();
+        let swapped = channel.swapped;
+        let (high, low) = if swapped { (2, 0) } else { (0, 2) };
+        let (x, value, grad) = (channel.x, channel.value, channel.grad);
 
         // chain rule to actual terminal voltages
         let mut out = Evaluation::default();
@@ -623,10 +655,10 @@ fn decode(bytes: &[u8], path: &Path) -> Result<BTreeMap<DeviceKey, Arc<DeviceTab
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn small_table(polarity_model: &str) -> DeviceTable {
+    pub(crate) fn small_table(polarity_model: &str) -> DeviceTable {
         // a made-up square-law device on the real axes, enough to test the chain rule
         let grid = GRID;
         let mut data = Vec::with_capacity(grid.gate.count * grid.drain.count * grid.bulk.count * QUANTITIES);
@@ -651,15 +683,7 @@ mod tests {
         DeviceTable::new(key, grid, data, cap.clone(), cap, overlap).unwrap()
     }
 
-    fn gate(delvto: f64) -> ShiftedDevice {
-        ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.0, toxe: 0.0 }, ratio: None }
-    }
-
     fn numeric_check(table: &DeviceTable, volts: [f64; 4], shift: f64) {
-        numeric_check_device(table, volts, Some(&gate(shift)));
-    }
-
-    fn numeric_check_device(table: &DeviceTable, volts: [f64; 4], shift: Option<&ShiftedDevice>) {
         let base = table.evaluate(volts, shift).unwrap();
         let step = 1e-5;
         for u in 0..4 {
@@ -679,36 +703,6 @@ mod tests {
         assert!(total.abs() < 1e-22, "charge is conserved");
     }
 
-    /// A shifted device whose log ratio differs along every axis of the response grid
-    fn with_ratio(delvto: f64) -> ShiftedDevice {
-        use super::super::ratio::{BULK, DRAIN, GATE};
-        let mut ratio = Vec::new();
-        for b in BULK.values() {
-            for d in DRAIN.values() {
-                for g in GATE.values() {
-                    ratio.push((0.3 * (1.3 * g).sin() + 0.1 * d - 0.05 * b * d) as f32);
-                }
-            }
-        }
-        ShiftedDevice { shift: crate::mismatch::Shift { delvto, voff: 0.01, toxe: 0.0 }, ratio: Some(ratio) }
-    }
-
-    #[test]
-    fn chain_rule_with_a_response_ratio() {
-        let n = small_table("sky130_fd_pr__nfet_01v8");
-        numeric_check_device(&n, [1.2, 1.5, 0.1, 0.0], Some(&with_ratio(0.02)));
-        numeric_check_device(&n, [0.1, 1.5, 1.2, 0.0], Some(&with_ratio(-0.02)));
-        let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
-        numeric_check_device(&p, [0.3, 0.2, 1.6, 1.8], Some(&with_ratio(0.01)));
-
-        // the current is the plain shifted current times e to the ratio at the unshifted bias
-        let volts = [1.23, 1.37, 0.0, 0.0];
-        let plain = n.evaluate(volts, Some(&gate(0.02))).unwrap().current;
-        let scaled = n.evaluate(volts, Some(&with_ratio(0.02))).unwrap().current;
-        let expected = 0.3 * (1.3f64 * 1.37).sin() + 0.1 * 1.23;
-        assert!((scaled / plain - expected.exp()).abs() < 2e-3 * expected.exp(), "{} against {}", scaled / plain, expected.exp());
-    }
-
     #[test]
     fn chain_rule_in_both_polarities_and_both_directions() {
         println!("n device, forward and exchanged");
@@ -724,34 +718,34 @@ mod tests {
     #[test]
     fn exchange_reverses_current() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        let forward = n.evaluate([1.0, 1.8, 0.0, 0.0], None).unwrap();
-        let reverse = n.evaluate([0.0, 1.8, 1.0, 0.0], None).unwrap();
+        let forward = n.evaluate([1.0, 1.8, 0.0, 0.0], 0.0).unwrap();
+        let reverse = n.evaluate([0.0, 1.8, 1.0, 0.0], 0.0).unwrap();
         assert!(forward.current > 0.0);
         assert!((forward.current + reverse.current).abs() < 1e-12);
         let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
-        let on = p.evaluate([0.0, 0.0, 1.8, 1.8], None).unwrap();
+        let on = p.evaluate([0.0, 0.0, 1.8, 1.8], 0.0).unwrap();
         assert!(on.current > 0.0, "the table's own sign is kept for p devices");
     }
 
     #[test]
     fn shift_sign_per_polarity() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        let weak = n.evaluate([1.0, 1.0, 0.0, 0.0], Some(&gate(0.03))).unwrap().current;
-        let strong = n.evaluate([1.0, 1.0, 0.0, 0.0], Some(&gate(-0.03))).unwrap().current;
+        let weak = n.evaluate([1.0, 1.0, 0.0, 0.0], 0.03).unwrap().current;
+        let strong = n.evaluate([1.0, 1.0, 0.0, 0.0], -0.03).unwrap().current;
         assert!(weak < strong, "a positive shift weakens an n device");
         let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
-        let weak = p.evaluate([0.0, 0.8, 1.8, 1.8], Some(&gate(-0.03))).unwrap().current.abs();
-        let strong = p.evaluate([0.0, 0.8, 1.8, 1.8], Some(&gate(0.03))).unwrap().current.abs();
+        let weak = p.evaluate([0.0, 0.8, 1.8, 1.8], -0.03).unwrap().current.abs();
+        let strong = p.evaluate([0.0, 0.8, 1.8, 1.8], 0.03).unwrap().current.abs();
         assert!(weak < strong, "a positive shift strengthens a p device");
     }
 
     #[test]
     fn off_grid_is_reported() {
         let n = small_table("sky130_fd_pr__nfet_01v8");
-        assert!(n.evaluate([2.7, 1.8, -0.1, 0.0], None).is_err(), "V_DS 2.8 V");
-        assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], None).is_err(), "V_GS 3.0 V");
-        assert!(n.evaluate([1.0, 1.0, 0.0, 1.0], None).is_err(), "V_BS 1.0 V");
-        let error = n.evaluate([1.0, 1.0, 0.0, 1.0], None).unwrap_err();
+        assert!(n.evaluate([2.7, 1.8, -0.1, 0.0], 0.0).is_err(), "V_DS 2.8 V");
+        assert!(n.evaluate([1.0, 3.0, 0.0, 0.0], 0.0).is_err(), "V_GS 3.0 V");
+        assert!(n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).is_err(), "V_BS 1.0 V");
+        let error = n.evaluate([1.0, 1.0, 0.0, 1.0], 0.0).unwrap_err();
         assert!(error.to_string().contains("off the table"));
     }
 

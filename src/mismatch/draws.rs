@@ -1,6 +1,6 @@
 //! Mismatch draws from the kit
 
-use super::{drawn, sigma, Parameter, Shift, Shifts};
+use crate::variation::{drawn, sigma, Parameter, Shift, Shifts};
 use crate::arcs::CellSpec;
 use crate::netlist::{read_library, Cell, DeviceKey};
 use crate::spice::cache::write_atomic;
@@ -272,7 +272,7 @@ pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<Strin
         SEED_STRIDE,
         TRIAL_SECTION
     );
-    text.push_str("The kit sigma is `taildelay::mismatch::sigma`, from the kit's mismatch expressions. The ratio is the sample sigma over the kit sigma. It is a report figure and not a check, and with a few draws per size it scatters widely.\n\n");
+    text.push_str("The kit sigma is `taildelay::variation::sigma`, from the kit's mismatch expressions. The ratio is the sample sigma over the kit sigma. It is a report figure and not a check, and with a few draws per size it scatters widely.\n\n");
     text.push_str("| model | W (um) | L (um) | parameter | draws | mean | sample sigma | kit sigma | ratio |\n|---|---|---|---|---|---|---|---|---|\n");
     for ((key, parameter), values) in &groups {
         let (unit, scale) = parameter.unit();

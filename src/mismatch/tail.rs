@@ -3,7 +3,7 @@
 pub mod report;
 
 use super::draws::shifts;
-use super::Shifts;
+use crate::variation::Shifts;
 use crate::arcs::run::Setup;
 use crate::arcs::CellSpec;
 use crate::characterise::CellResult;
@@ -524,7 +524,7 @@ mod tests {
     use crate::arcs::run::EdgeResult;
     use crate::arcs::DEFAULT_CELLS;
     use crate::characterise::ArcResult;
-    use crate::mismatch::{drawn, sigma, Parameter};
+    use crate::variation::{drawn, sigma, Parameter};
     use crate::netlist::DeviceKey;
     use crate::testbench::draw::{seed, MAX_SAMPLES};
     use crate::testing::{fixture, kit_cell};

@@ -3,11 +3,12 @@
 pub mod report;
 
 use crate::arcs::constraint::{ConstraintSpec, Kind as ConstraintKind, StateResult};
+use crate::arcs::grid::{first_grid, LOAD_FIRST};
 use crate::arcs::run::Setup;
 use crate::arcs::{ArcSpec, EdgePlan};
-use crate::characterise::{first_grid, CellResult, LOAD_FIRST};
-use crate::mismatch::Shifts;
+use crate::characterise::CellResult;
 use crate::solver::Variation;
+use crate::variation::Shifts;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeSet;
@@ -532,12 +533,12 @@ mod tests {
 mod runs {
     use super::*;
     use crate::arcs::constraint::RESOLUTION;
-    use crate::arcs::grid::{ArcTables, EdgeTable};
+    use crate::arcs::grid::{ArcTables, EdgeTable, SLEW_LAST};
     use crate::arcs::run::EdgeResult;
+    use crate::characterise::ArcResult;
     use crate::solver::Options;
-    use crate::characterise::{ArcResult, SLEW_LAST};
-    use crate::mismatch::Shift;
     use crate::testing::fixture;
+    use crate::variation::Shift;
 
     const SLEW: f64 = 122.47e-12;
     const LOAD: f64 = 7.07e-15;

@@ -1,19 +1,18 @@
 //! Raw samples and their report
 
 use super::{CellSamples, Kind, SamplePoint};
-use crate::bench::median;
+use crate::sigma::SAMPLES_HEADER;
+use crate::stats::median;
 use anyhow::Result;
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-pub const CSV_HEADER: &str = "kind,table,when,edge,row,column,axis_1,axis_2,quantity,sample,value,nominal,status,point,reason";
-
 /// One row for each point, quantity and sample, in SI units. The axes are input slew and load of a delay
 /// point, and related and constrained slew of a constraint point; a pulse width has no column and no second
 /// axis. A failed run has no value and carries its reason, and every row of a failed point says so.
 pub fn csv(samples: &CellSamples) -> String {
-    let mut out = String::from(CSV_HEADER);
+    let mut out = String::from(SAMPLES_HEADER);
     out.push('\n');
     let optional = |value: Option<String>| value.unwrap_or_default();
     for point in &samples.table_points {
@@ -260,7 +259,7 @@ mod tests {
         let text = csv(&cell);
         println!("{}", text);
         let rows: Vec<&str> = text.lines().collect();
-        assert_eq!(rows[0], CSV_HEADER);
+        assert_eq!(rows[0], SAMPLES_HEADER);
         assert_eq!(rows[1], "constraint,GATE_N/min_pulse_width/GATE_N,,fall,2,,1.5e-9,,constraint,1,2.51e-9,2.5e-9,ok,failed,");
         assert_eq!(
             rows[2],

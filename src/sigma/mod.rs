@@ -5,7 +5,6 @@ pub mod report;
 mod tests;
 
 use crate::arcs::constraint::RESOLUTION;
-use crate::samples::report::CSV_HEADER as SAMPLES_HEADER;
 use crate::stats::{arc_shape, fit_point, moments, quantiles, ArcShape, Moments, Quantile, TailFit, SHAPE_LIMITS};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -13,6 +12,9 @@ use std::path::{Path, PathBuf};
 
 /// A pulse-width sample this close to the driver waveform's shortest pulse is set by the floor
 pub const FLOOR_MARGIN: f64 = 2.0 * RESOLUTION;
+
+/// Header of the raw samples file, one row per table point, quantity and sample
+pub const SAMPLES_HEADER: &str = "kind,table,when,edge,row,column,axis_1,axis_2,quantity,sample,value,nominal,status,point,reason";
 
 /// Header of the compact per-point file that the sigma tables are written from
 pub const SIGMA_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,nominal,sigma,early_sigma,late_sigma,skew,kurtosis,jarque_bera,mode_offset,late_shape,early_shape,source,reason";

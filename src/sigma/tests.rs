@@ -35,7 +35,7 @@ fn pulse_lines(row: usize, values: &[Result<f64, &str>], nominal: f64) -> String
 }
 
 fn file(body: &str) -> String {
-    format!("{}\n{}", crate::samples::report::CSV_HEADER, body)
+    format!("{}\n{}", SAMPLES_HEADER, body)
 }
 
 #[test]

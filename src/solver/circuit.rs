@@ -1,9 +1,9 @@
 //! Circuit assembly
 
-use crate::device::response::{joint, joint_ratios};
-use crate::device::{DeviceTable, Evaluation, OffGrid, ShiftedDevice, TableSet};
-use crate::mismatch::Shifts;
+use crate::device::{DeviceTable, Evaluation, OffGrid, TableSet};
 use crate::netlist::{Cell, DeviceKey};
+use crate::variation::response::{joint, joint_ratios};
+use crate::variation::{ShiftedDevice, Shifts, Tables};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -46,6 +46,18 @@ pub struct Instance {
     pub shift: Option<Arc<ShiftedDevice>>,
 }
 
+/// Currents and charges of one device under its instance's shifts: the main table at the gate moved by the
+/// threshold shift, with the current multiplied by the exponential of the response tables' log ratio at the
+/// unshifted bias
+pub fn evaluate(table: &DeviceTable, volts: [f64; 4], shifted: Option<&ShiftedDevice>) -> Result<Evaluation, OffGrid> {
+    let mut channel = table.channel(volts, shifted.map_or(0.0, |device| device.shift.delvto))?;
+    if let Some(device) = shifted.filter(|device| device.ratio.is_some()) {
+        let (log_ratio, slope) = device.log_ratio(channel.unshifted()).ok_or_else(|| table.off_grid(channel.x))?;
+        channel.scale_current(log_ratio.exp(), slope);
+    }
+    table.terminals(volts, &channel)
+}
+
 /// Joint log ratios of one sample's devices on the response grid, by device name
 pub type Joints = BTreeMap<String, Vec<f32>>;
 
@@ -63,7 +75,7 @@ impl Variation {
 
     /// Prepare a sample's shifts: each named device must be in the cell, and each nonzero shift needs its
     /// response tables, or its joint response where the kit draws several parameters of the device
-    pub fn prepare(cell: &Cell, tables: &TableSet, shifts: &Shifts, joints: &Joints) -> Result<Variation> {
+    pub fn prepare(cell: &Cell, tables: &Tables, shifts: &Shifts, joints: &Joints) -> Result<Variation> {
         let mut devices = BTreeMap::new();
         for (name, shift) in shifts {
             let Some(device) = cell.devices.iter().find(|device| &device.name == name) else {
@@ -72,12 +84,13 @@ impl Variation {
             if shift.is_zero() {
                 continue;
             }
-            let table = tables.get(&DeviceKey::of(device))?;
+            let key = DeviceKey::of(device);
+            tables.get(&key)?;
             let shifted = if joint(&device.model) {
                 let ratio = joints.get(name).with_context(|| format!("{} {} has no joint response for its shifts", cell.name, name))?;
-                table.shifted_joint(*shift, ratio.clone())?
+                tables.shifted_joint(&key, *shift, ratio.clone())?
             } else {
-                table.shifted(*shift)?
+                tables.shifted(&key, *shift)?
             };
             devices.insert(name.clone(), Arc::new(shifted));
         }
@@ -317,7 +330,7 @@ impl Circuit {
                 out.bypassed += 1;
                 &linear
             } else {
-                *cached = Some((terminal, instance.table.evaluate(terminal, instance.shift.as_deref())?));
+                *cached = Some((terminal, evaluate(&instance.table, terminal, instance.shift.as_deref())?));
                 &cached.as_ref().unwrap().1
             };
 
@@ -376,7 +389,7 @@ impl Circuit {
     pub fn outside(&self, volts: &[f64]) -> Option<OffGrid> {
         self.instances.iter().find_map(|instance| {
             let t = instance.terminals;
-            instance.table.inside([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_deref()).err()
+            instance.table.inside([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_ref().map_or(0.0, |device| device.shift.delvto)).err()
         })
     }
 
@@ -388,7 +401,7 @@ impl Circuit {
             if !t.contains(&node) {
                 continue;
             }
-            let evaluation = instance.table.evaluate([volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_deref())?;
+            let evaluation = evaluate(&instance.table, [volts[t[0]], volts[t[1]], volts[t[2]], volts[t[3]]], instance.shift.as_deref())?;
             for (row, &at) in t.iter().enumerate() {
                 if at == node {
                     total += evaluation.charge[row];
@@ -436,6 +449,57 @@ mod tests {
         assert!(bypass_change(&[0.0; 4], &strong, 0.0).is_none());
     }
 
+    /// A shifted device whose log ratio differs along every axis of the response grid
+    fn with_ratio(delvto: f64) -> ShiftedDevice {
+        use crate::variation::ratio::{BULK, DRAIN, GATE};
+        let mut ratio = Vec::new();
+        for b in BULK.values() {
+            for d in DRAIN.values() {
+                for g in GATE.values() {
+                    ratio.push((0.3 * (1.3 * g).sin() + 0.1 * d - 0.05 * b * d) as f32);
+                }
+            }
+        }
+        ShiftedDevice { shift: crate::variation::Shift { delvto, voff: 0.01, toxe: 0.0 }, ratio: Some(ratio) }
+    }
+
+    fn numeric_check(table: &DeviceTable, volts: [f64; 4], shifted: &ShiftedDevice) {
+        let base = evaluate(table, volts, Some(shifted)).unwrap();
+        let step = 1e-5;
+        for u in 0..4 {
+            let mut plus = volts;
+            let mut minus = volts;
+            plus[u] += step;
+            minus[u] -= step;
+            let (a, b) = (evaluate(table, plus, Some(shifted)).unwrap(), evaluate(table, minus, Some(shifted)).unwrap());
+            let di = (a.current - b.current) / (2.0 * step);
+            assert!((di - base.dcurrent[u]).abs() <= 1e-3 * di.abs().max(1e-7), "dI/dV{}: {} vs {}", u, base.dcurrent[u], di);
+            for t in 0..4 {
+                let dq = (a.charge[t] - b.charge[t]) / (2.0 * step);
+                assert!((dq - base.dcharge[t][u]).abs() <= 1e-3 * dq.abs().max(1e-17), "dQ{}/dV{}: {} vs {}", t, u, base.dcharge[t][u], dq);
+            }
+        }
+    }
+
+    #[test]
+    fn chain_rule_with_a_response_ratio() {
+        use crate::device::table::tests::small_table;
+        let n = small_table("sky130_fd_pr__nfet_01v8");
+        numeric_check(&n, [1.2, 1.5, 0.1, 0.0], &with_ratio(0.02));
+        numeric_check(&n, [0.1, 1.5, 1.2, 0.0], &with_ratio(-0.02));
+        let p = small_table("sky130_fd_pr__pfet_01v8_hvt");
+        numeric_check(&p, [0.3, 0.2, 1.6, 1.8], &with_ratio(0.01));
+
+        // the current is the plain shifted current times e to the ratio at the unshifted bias
+        let volts = [1.23, 1.37, 0.0, 0.0];
+        let plain = n.evaluate(volts, 0.02).unwrap().current;
+        let scaled = evaluate(&n, volts, Some(&with_ratio(0.02))).unwrap().current;
+        let expected = 0.3 * (1.3f64 * 1.37).sin() + 0.1 * 1.23;
+        assert!((scaled / plain - expected.exp()).abs() < 2e-3 * expected.exp(), "{} against {}", scaled / plain, expected.exp());
+        let unshifted = ShiftedDevice { shift: crate::variation::Shift { delvto: 0.02, voff: 0.0, toxe: 0.0 }, ratio: None };
+        assert_eq!(evaluate(&n, volts, Some(&unshifted)).unwrap().current, plain, "no ratio leaves the gate shift alone");
+    }
+
     #[test]
     fn bypassed_subthreshold_current_stays_near_the_table() {
         // nfet_01v8 at V_DS 0.9 V from deep subthreshold to threshold, then the gate up and the source down
@@ -444,10 +508,10 @@ mod tests {
         let table = fixture.tables.get(&key).unwrap();
         let mut refused = 0;
         for (gate, volts) in [0.3, 0.45, 0.55].into_iter().flat_map(|gate| [0.5e-3, 1e-3, 1.9e-3].map(|volts| (gate, volts))) {
-            let kept = table.evaluate([0.9, gate, 0.0, 0.0], None).unwrap();
+            let kept = table.evaluate([0.9, gate, 0.0, 0.0], 0.0).unwrap();
             let moved = [0.9, gate + volts, -volts, 0.0];
             let step = [0.0, volts, -volts, 0.0];
-            let exact = table.evaluate(moved, None).unwrap().current;
+            let exact = table.evaluate(moved, 0.0).unwrap().current;
             let linear = kept.current + (0..4).map(|k| kept.dcurrent[k] * step[k]).sum::<f64>();
             let error = (linear / exact - 1.0).abs();
             let carried = bypass_change(&step, &kept, 2e-3).is_some();

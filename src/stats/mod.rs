@@ -68,7 +68,25 @@ fn type7(order: &[f64], probability: f64) -> f64 {
     order[below] + (position - below as f64) * (order[above] - order[below])
 }
 
-fn median(samples: &[f64]) -> Result<f64> {
+/// Median of any number of finite values, the mean of the middle two for an even count
+pub fn median(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no values to take the median of");
+    }
+    if values.iter().any(|value| !value.is_finite()) {
+        bail!("a value to take the median of is not finite");
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Ok(if sorted.len() % 2 == 1 {
+        sorted[middle]
+    } else {
+        0.5 * (sorted[middle - 1] + sorted[middle])
+    })
+}
+
+fn checked_median(samples: &[f64]) -> Result<f64> {
     check(samples, LEAST_COUNT)?;
     Ok(type7(&sorted(samples), 0.5))
 }

@@ -1,6 +1,6 @@
 //! Generalized Gaussian tails
 
-use super::{check, golden_max, mean, median, sigma, Peak, LEAST_SIDE, SHAPE_LIMITS, TAIL};
+use super::{check, checked_median, golden_max, mean, sigma, Peak, LEAST_SIDE, SHAPE_LIMITS, TAIL};
 use anyhow::{bail, Context, Result};
 use statrs::distribution::{ContinuousCDF, Gamma};
 use statrs::function::gamma::{gamma_ur, ln_gamma};
@@ -41,7 +41,7 @@ pub fn arc_shape(points: &[&[f64]]) -> Result<ArcShape> {
     // standardise and pool
     let mut pooled = Vec::new();
     for (index, samples) in points.iter().enumerate() {
-        let center = median(samples).with_context(|| format!("point {} of the arc", index + 1))?;
+        let center = checked_median(samples).with_context(|| format!("point {} of the arc", index + 1))?;
         let spread = sigma(samples).with_context(|| format!("point {} of the arc", index + 1))?;
         pooled.extend(samples.iter().map(|value| (value - center) / spread));
     }
@@ -247,7 +247,7 @@ pub fn fit_point(samples: &[f64], nominal: f64, shape: &ArcShape) -> Result<Tail
 
     // point mode
     let spread = sigma(samples)?;
-    let center = median(samples)?;
+    let center = checked_median(samples)?;
     let mode = center + shape.mode * spread;
 
     // scales and shares

@@ -384,3 +384,15 @@ fn pooled_shapes_recover_each_side() {
         assert!((shape.early_shape / want_early - 1.0).abs() < 0.2, "early {} against {}", shape.early_shape, want_early);
     }
 }
+
+#[test]
+fn median_of_any_order() {
+    println!("odd and even counts, ascending and descending");
+    assert_eq!(median(&[1.0, 3.0, 2.0]).unwrap(), 2.0);
+    assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
+    assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]).unwrap(), 2.5);
+    assert_eq!(median(&[1.0, 2.0, 3.0, 4.0]).unwrap(), 2.5);
+    assert_eq!(median(&[5.0]).unwrap(), 5.0);
+    assert!(median(&[]).is_err());
+    assert!(median(&[1.0, f64::NAN]).is_err());
+}

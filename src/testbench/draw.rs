@@ -2,8 +2,8 @@
 
 use super::trial::{trial_deck_at, LOAD, TRIAL_SECTION};
 use crate::arcs::{CellSpec, DEFAULT_CELLS};
-use crate::device::response::special_bin;
-use crate::mismatch::{drawn, Parameter};
+use crate::variation::response::special_bin;
+use crate::variation::{drawn, Parameter};
 use crate::netlist::{Cell, DeviceKey};
 use crate::spice::deck::{render, DRAW_PRINT};
 use crate::spice::pipe::Session;

@@ -4,7 +4,7 @@ use super::arc::{check_wave, measure_edge, netlist_values, trace};
 use crate::arcs::constraint::{TrialStimulus, OBSERVE};
 use crate::arcs::run::{Setup, HELD_VOLTS};
 use crate::arcs::CellSpec;
-use crate::characterise::LOAD_FIRST;
+use crate::arcs::grid::LOAD_FIRST;
 use crate::measure::{EdgeTiming, Trace};
 use crate::netlist::Cell;
 use crate::spice::deck::{number, render, CONSTRAINT_TRIAL, STEP};

@@ -4,7 +4,7 @@ use super::constraints::ngspice_bisection;
 use crate::arcs::constraint::{Bisection, ConstraintSpec, StateResult, TrialStimulus};
 use crate::arcs::run::Setup;
 use crate::mismatch::draws::{cell_samples, shifts, Draws};
-use crate::mismatch::Shifts;
+use crate::variation::Shifts;
 use crate::solver::{Joints, Variation};
 use crate::spice::pipe::Session;
 use crate::testbench::draw::{draw_deck, print_in_session, queries, Printout, Query};
@@ -1089,7 +1089,7 @@ mod tests {
 
     #[test]
     fn printed_draws_must_match_the_stored() {
-        use crate::mismatch::{Shift, Shifts};
+        use crate::variation::{Shift, Shifts};
         let stored: Shifts = [("X0".to_string(), Shift { delvto: 0.01, voff: 0.0, toxe: 0.0 }), ("X16".to_string(), Shift { delvto: 0.002, voff: -0.03, toxe: 0.01 })].into_iter().collect();
         assert!(compare_draws("c", 1, &stored, &stored, 1e-6).is_empty());
         let mut moved = stored.clone();

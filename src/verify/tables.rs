@@ -1,13 +1,14 @@
 //! Table check against ngspice
 
 use crate::device::grid::{Axis, GRID};
-use crate::device::ratio::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
-use crate::device::response::{joint, joint_ratios, parameter_handle, Handle};
-use crate::device::table::{saved, DeviceTable, TableSet};
-use crate::mismatch::{self, Parameter, Shift};
+use crate::device::table::{saved, DeviceTable};
 use crate::netlist::{DeviceKey, Polarity};
 use crate::pending::Pending;
+use crate::solver::circuit::evaluate;
 use crate::spice::{deck, raw, runner};
+use crate::variation::ratio::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
+use crate::variation::response::{joint, joint_ratios, parameter_handle, Handle};
+use crate::variation::{self, Parameter, Shift, Tables};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -609,9 +610,9 @@ struct Plan {
 
 fn plan(table: &Arc<DeviceTable>) -> Result<Plan> {
     let threshold = threshold(table)?;
-    let drawn = mismatch::drawn(&table.key.model)?
+    let drawn = variation::drawn(&table.key.model)?
         .iter()
-        .map(|parameter| Ok((*parameter, mismatch::sigma(&table.key, *parameter)?)))
+        .map(|parameter| Ok((*parameter, variation::sigma(&table.key, *parameter)?)))
         .collect::<Result<Vec<_>>>()?;
     if drawn.len() > SLOTS {
         bail!("{} draws {} parameters, more than the check's {} slots", table.key.label(), drawn.len(), SLOTS);
@@ -825,7 +826,7 @@ fn read_step(folder: &Path, step: Step, keys: &[DeviceKey]) -> Result<Vec<Sample
 type JointRows = BTreeMap<(usize, String), Vec<f32>>;
 
 /// Sweep every joint shift row in one ngspice deck
-fn joint_rows(plans: &[Plan], tables: &TableSet, folder: &Path) -> Result<JointRows> {
+fn joint_rows(plans: &[Plan], tables: &Tables, folder: &Path) -> Result<JointRows> {
     let mut requests = Vec::new();
     let mut owners = Vec::new();
     for (index, plan) in plans.iter().enumerate().filter(|(_, plan)| joint(&plan.table.key.model)) {
@@ -839,7 +840,7 @@ fn joint_rows(plans: &[Plan], tables: &TableSet, folder: &Path) -> Result<JointR
 }
 
 /// Compare every planned point; results are indexed like steps()
-fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: &mut TablesReport) {
+fn compare(plans: &[Plan], tables: &Tables, results: &[Vec<Sample>], joints: &JointRows, report: &mut TablesReport) {
     let list = steps();
     let at = |step: Step| list.iter().position(|&s| s == step).expect("every step is in the list");
     for (index, plan) in plans.iter().enumerate() {
@@ -873,7 +874,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: 
         // compare current, intrinsic charges and junctions off the grid
         for (k, bias) in plan.points.iter().enumerate() {
             let sample = results[at(Step::Point(k))][index];
-            match table.evaluate(bias.terminals(table.polarity), None) {
+            match table.evaluate(bias.terminals(table.polarity), 0.0) {
                 Ok(value) => push(bias, None, Quantity::Current, value.current, sample.current),
                 Err(off) => failures.push(format!("{}: {}", bias.name, off)),
             }
@@ -903,7 +904,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: 
             if (nominal.delvto - on.delvto).abs() > DELVTO_SLACK {
                 failures.push(format!("{}: nominal delvto reads {:.6} V, not {:.6} V", bias.name, nominal.delvto, on.delvto));
             }
-            let (table_nominal, table_charge) = match table.evaluate(terminals, None) {
+            let (table_nominal, table_charge) = match table.evaluate(terminals, 0.0) {
                 Ok(value) => (value.current, value.charge[1]),
                 Err(off) => {
                     failures.push(format!("{}: {}", bias.name, off));
@@ -924,11 +925,11 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: 
                 }
                 let shifted = if joint(&table.key.model) {
                     match joints.get(&(index, row.item_key())) {
-                        Some(ratio) => table.shifted_joint(shift, ratio.clone()),
+                        Some(ratio) => tables.shifted_joint(&table.key, shift, ratio.clone()),
                         None => Err(anyhow::anyhow!("no joint sweep for {}", label)),
                     }
                 } else {
-                    table.shifted(shift)
+                    tables.shifted(&table.key, shift)
                 };
                 let shifted = match shifted {
                     Ok(shifted) => shifted,
@@ -937,7 +938,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: 
                         continue;
                     }
                 };
-                match table.evaluate(terminals, Some(&shifted)) {
+                match evaluate(table, terminals, Some(&shifted)) {
                     Ok(value) => {
                         let extreme = row.parameters.iter().all(|(_, sigmas)| sigmas.abs() == 3.0) || row.kind() == "joint" && row.parameters.iter().all(|(_, sigmas)| sigmas.abs() == 2.0);
                         if extreme && bias.name.ends_with("saturation") && !bias.name.starts_with("subthreshold") {
@@ -962,7 +963,7 @@ fn compare(plans: &[Plan], results: &[Vec<Sample>], joints: &JointRows, report: 
 }
 
 /// Check every table of the set against ngspice operating points off the grid and with delvto shifts
-pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<TablesReport> {
+pub fn verify_tables(tables: &Tables, runs: &Path, progress: bool) -> Result<TablesReport> {
     let mut report = TablesReport::default();
     if tables.tables.is_empty() {
         report.failures.push("the table set holds no device".to_string());
@@ -1009,7 +1010,7 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
         .map(|step| read_step(&folder, step, &keys))
         .collect::<Result<Vec<_>>>()?;
     let joints = joint_rows(&plans, tables, &runs.join("verify-tables-joint"))?;
-    compare(&plans, &results, &joints, &mut report);
+    compare(&plans, tables, &results, &joints, &mut report);
     if progress {
         eprintln!(
             "verify tables: {} of {} comparisons within bounds, {} not checked",
@@ -1024,8 +1025,8 @@ pub fn verify_tables(tables: &TableSet, runs: &Path, progress: bool) -> Result<T
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::device::build;
-    use crate::device::table::QUANTITIES;
+    use crate::device::table::{TableSet, QUANTITIES};
+    use crate::variation::build;
 
     fn row(device: &str, quantity: Quantity, table: f64, ngspice: f64) -> Comparison {
         Comparison {
@@ -1114,27 +1115,31 @@ mod tests {
     }
 
     fn gate_current(table: &DeviceTable, bias: &Bias, delvto: f64) -> f64 {
-        let shifted = crate::device::ShiftedDevice { shift: Shift::of(Parameter::Delvto, delvto), ratio: None };
-        table.evaluate(bias.terminals(table.polarity), Some(&shifted)).unwrap().current
+        let shifted = crate::variation::ShiftedDevice { shift: Shift::of(Parameter::Delvto, delvto), ratio: None };
+        evaluate(table, bias.terminals(table.polarity), Some(&shifted)).unwrap().current
     }
 
     #[test]
     fn shift_rows_bound_the_change_and_catch_a_wrong_response() {
         // a made-up table whose response tables are empty answers delvto as a gate shift
-        let mut table = (*made_up_table("sky130_fd_pr__nfet_01v8")).clone();
-        let zero = crate::device::ResponseTable::new(
+        let table = made_up_table("sky130_fd_pr__nfet_01v8");
+        let zero = crate::variation::ResponseTable::new(
             table.key.clone(),
-            crate::mismatch::Response::Delvto,
-            mismatch::sigma(&table.key, Parameter::Delvto).unwrap(),
-            vec![0.0; crate::device::ratio::STEPS.len() * crate::device::ratio::GATE.count * crate::device::ratio::DRAIN.count * crate::device::ratio::BULK.count],
+            crate::variation::Response::Delvto,
+            variation::sigma(&table.key, Parameter::Delvto).unwrap(),
+            vec![0.0; crate::variation::ratio::STEPS.len() * crate::variation::ratio::nodes()],
         )
         .unwrap();
-        table.responses.insert(crate::mismatch::Response::Delvto, Arc::new(zero));
-        let plans = vec![plan(&Arc::new(table)).unwrap()];
+        let mut main = BTreeMap::new();
+        main.insert(table.key.clone(), table.clone());
+        let mut responses = BTreeMap::new();
+        responses.insert((table.key.clone(), crate::variation::Response::Delvto), Arc::new(zero));
+        let tables = Tables { main: TableSet { tables: main, key: String::new(), from_cache: true, sweep_seconds: 0.0 }, responses };
+        let plans = vec![plan(&table).unwrap()];
 
         println!("ngspice answering as the table does: every shift row passes");
         let mut report = TablesReport::default();
-        compare(&plans, &answers(&plans, gate_current), &JointRows::new(), &mut report);
+        compare(&plans, &tables, &answers(&plans, gate_current), &JointRows::new(), &mut report);
         assert!(report.failures.is_empty(), "{:?}", report.failures);
         let changes: Vec<&Comparison> = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange).collect();
         assert_eq!(changes.len(), SHIFT_POINTS.len() * SIGMAS.len());
@@ -1151,7 +1156,7 @@ mod tests {
                 base + (gate_current(table, bias, shift) - base) / factor
             };
             let mut report = TablesReport::default();
-            compare(&plans, &answers(&plans, scaled), &JointRows::new(), &mut report);
+            compare(&plans, &tables, &answers(&plans, scaled), &JointRows::new(), &mut report);
             let missed = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && !row.passed()).count();
             let strong = report.rows.iter().filter(|row| row.quantity == Quantity::CurrentChange && row.ngspice.abs() > 1e-6).count();
             println!("  table change {} times ngspice's: {} shift rows miss, {} rows move over 1 µA", factor, missed, strong);
@@ -1163,7 +1168,7 @@ mod tests {
         let first_shift = steps().iter().position(|step| *step == Step::Shift(0, 0, 0)).unwrap();
         results[first_shift][0].delvto += 1e-6;
         let mut report = TablesReport::default();
-        compare(&plans, &results, &JointRows::new(), &mut report);
+        compare(&plans, &tables, &results, &JointRows::new(), &mut report);
         assert!(!report.failures.is_empty());
     }
 
@@ -1557,14 +1562,14 @@ mod tests {
         println!("deck of {} lines for {} steps", text.lines().count(), steps().len());
         assert_eq!(count("op"), steps().len());
         assert_eq!(steps().len(), 1 + POINTS.len() + SHIFT_POINTS.len() * (1 + SLOTS * SIGMAS.len() + JOINTS.len()));
-        let joint = format!("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff] = nominal2_1 + {}", deck::number(-2.0 * mismatch::sigma(&tables[2].key, Parameter::Voff).unwrap()));
+        let joint = format!("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff] = nominal2_1 + {}", deck::number(-2.0 * variation::sigma(&tables[2].key, Parameter::Voff).unwrap()));
         assert!(text.contains(&joint), "the joint rows move every parameter of special_nfet_01v8");
         assert!(text.contains("let nominal1_0 = @m.x1.msky130_fd_pr__pfet_01v8_hvt[delvto]"));
         assert!(text.contains("let nominal2_1 = @x2:sky130_fd_pr__special_nfet_01v8__model.0[voff]"), "the W 0.42 bin");
-        let sigma = mismatch::sigma(&tables[0].key, Parameter::Delvto).unwrap();
+        let sigma = variation::sigma(&tables[0].key, Parameter::Delvto).unwrap();
         assert!(text.contains(&format!("alter @m.x0.msky130_fd_pr__nfet_01v8[delvto] = nominal0_0 + {}", deck::number(3.0 * sigma))));
         assert!(text.contains(&format!("alter @m.x0.msky130_fd_pr__nfet_01v8[delvto] = nominal0_0 + {}", deck::number(-sigma))));
-        let toxe = mismatch::sigma(&tables[2].key, Parameter::Toxe).unwrap();
+        let toxe = variation::sigma(&tables[2].key, Parameter::Toxe).unwrap();
         assert!(text.contains(&format!("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[toxe] = nominal2_2 * {}", deck::number(1.0 - 3.0 * toxe))));
         assert!(text.contains("altermod @x2:sky130_fd_pr__special_nfet_01v8__model.0[vth0] = nominal2_0\n"), "vth0 moves on the model card and returns");
         assert!(text.contains("x1 d1 g1 0 b1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"));
@@ -1614,7 +1619,7 @@ mod tests {
             }
             let table = tables.tables.values().find(|table| table.key.label() == row.device).unwrap();
             let bias = Bias { name: row.point, own: row.bias };
-            let sigma = mismatch::sigma(&table.key, parameter).unwrap();
+            let sigma = variation::sigma(&table.key, parameter).unwrap();
             let change = gate_current(table, &bias, sigmas * sigma) - gate_current(table, &bias, 0.0);
             if (change - row.ngspice).abs() > row.bound {
                 missed += 1;

@@ -1,8 +1,8 @@
 //! Response tables of the drain current to drawn parameters
 
 use super::ratio::{nodes, ResponseTable, ShiftedDevice, BULK, DRAIN, GATE, STEPS};
-use super::table::{device_lines, saved, DeviceTable, TableSet};
-use crate::mismatch::{self, Parameter, Response, Shift};
+use super::{Parameter, Response, Shift, Tables};
+use crate::device::table::{device_lines, saved, DeviceTable, TableSet};
 use crate::netlist::{DeviceKey, Polarity};
 use crate::spice::{deck, raw, runner};
 use anyhow::{bail, Context, Result};
@@ -19,15 +19,15 @@ const MAGIC: &str = "TAILDELAY-RESPONSE-4";
 /// Whether the kit draws several parameters of the model at once, so that a device's shifts are taken
 /// together from a joint sweep instead of from one response table each
 pub fn joint(model: &str) -> bool {
-    mismatch::drawn(model).map(|drawn| drawn.len() > 1).unwrap_or(false)
+    super::drawn(model).map(|drawn| drawn.len() > 1).unwrap_or(false)
 }
 
-impl DeviceTable {
+impl Tables {
     /// Prepare one instance's shifts from its response tables; a model whose shifts are joint needs
     /// `shifted_joint` for any shift
-    pub fn shifted(&self, shift: Shift) -> Result<ShiftedDevice> {
-        if joint(&self.key.model) && !shift.is_zero() {
-            bail!("{} moves several drawn parameters at once and needs a joint response for {:?}", self.key.label(), shift);
+    pub fn shifted(&self, key: &DeviceKey, shift: Shift) -> Result<ShiftedDevice> {
+        if joint(&key.model) && !shift.is_zero() {
+            bail!("{} moves several drawn parameters at once and needs a joint response for {:?}", key.label(), shift);
         }
         let mut sum: Option<Vec<f32>> = None;
         for response in Response::ALL {
@@ -37,8 +37,8 @@ impl DeviceTable {
             }
             let table = self
                 .responses
-                .get(&response)
-                .with_context(|| format!("{} has no {} response table", self.key.label(), response.name()))?;
+                .get(&(key.clone(), response))
+                .with_context(|| format!("{} has no {} response table", key.label(), response.name()))?;
             let ratio = table.at(value)?;
             match sum.as_mut() {
                 None => sum = Some(ratio),
@@ -49,12 +49,12 @@ impl DeviceTable {
     }
 
     /// Prepare one instance's shifts with the log ratio of its joint sweep
-    pub fn shifted_joint(&self, shift: Shift, ratio: Vec<f32>) -> Result<ShiftedDevice> {
+    pub fn shifted_joint(&self, key: &DeviceKey, shift: Shift, ratio: Vec<f32>) -> Result<ShiftedDevice> {
         if ratio.len() != nodes() {
-            bail!("joint response of {} has {} values of {}", self.key.label(), ratio.len(), nodes());
+            bail!("joint response of {} has {} values of {}", key.label(), ratio.len(), nodes());
         }
         if ratio.iter().any(|value| !value.is_finite()) {
-            bail!("joint response of {} holds a value that is not finite", self.key.label());
+            bail!("joint response of {} holds a value that is not finite", key.label());
         }
         Ok(ShiftedDevice { shift, ratio: Some(ratio) })
     }
@@ -67,7 +67,7 @@ pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
     let keys: Vec<DeviceKey> = requests.iter().map(|(key, _)| key.clone()).collect();
     let mut lines = vec![current_saves(&keys)];
     for (index, (key, shift)) in requests.iter().enumerate() {
-        for (slot, parameter) in mismatch::drawn(&key.model)?.iter().enumerate() {
+        for (slot, parameter) in super::drawn(&key.model)?.iter().enumerate() {
             let handle = parameter_handle(&format!("x{}", index), key, *parameter)?;
             let value = shift.get(parameter.response());
             let nominal = format!("nominal{}_{}", index, slot);
@@ -321,7 +321,7 @@ pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
     let mut handles = Vec::new();
     for (index, key) in keys.iter().enumerate() {
         let parameter = range_parameter(key, response)?;
-        let sigma = mismatch::sigma(key, parameter)?;
+        let sigma = super::sigma(key, parameter)?;
         let handle = handle(&format!("x{}", index), key, response)?;
         lines.push(format!("let nominal{} = {}", index, handle.name));
         handles.push((handle, sigma));
@@ -341,7 +341,7 @@ pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
 
 /// The drawn parameter whose sigma sets the range of a response table of this device
 pub fn range_parameter(key: &DeviceKey, response: Response) -> Result<Parameter> {
-    mismatch::responses(&key.model)?
+    super::responses(&key.model)?
         .into_iter()
         .find(|(found, _)| *found == response)
         .map(|(_, parameter)| parameter)
@@ -355,7 +355,7 @@ pub fn assemble(keys: &[DeviceKey], tables: &BTreeMap<DeviceKey, Arc<DeviceTable
     let mut ratios: Vec<Vec<f32>> = keys.iter().map(|_| vec![0.0; STEPS.len() * n]).collect();
     let mut sigmas = Vec::new();
     for key in keys {
-        sigmas.push(mismatch::sigma(key, range_parameter(key, response)?)?);
+        sigmas.push(super::sigma(key, range_parameter(key, response)?)?);
     }
     for (k, step) in STEPS.iter().enumerate() {
         for b in 0..BULK.count {
@@ -622,18 +622,22 @@ mod tests {
     #[test]
     fn special_shifts_need_a_joint_sweep() {
         let grid = crate::device::GRID;
-        let data = vec![1e-6f32; grid.gate.count * grid.drain.count * grid.bulk.count * super::super::table::QUANTITIES];
+        let data = vec![1e-6f32; grid.gate.count * grid.drain.count * grid.bulk.count * crate::device::table::QUANTITIES];
         let table = DeviceTable::new(special(360), grid, data, vec![1e-16; grid.junction.count], vec![1e-16; grid.junction.count], vec![0.0; grid.overlap.count]).unwrap();
-        assert!(joint(&table.key.model));
-        assert!(table.shifted(Shift::default()).is_ok(), "no shift needs nothing");
+        let key = table.key.clone();
+        let mut tables = BTreeMap::new();
+        tables.insert(key.clone(), Arc::new(table));
+        let set = Tables { main: TableSet { tables, key: String::new(), from_cache: true, sweep_seconds: 0.0 }, responses: BTreeMap::new() };
+        assert!(joint(&key.model));
+        assert!(set.shifted(&key, Shift::default()).is_ok(), "no shift needs nothing");
         let shift = Shift { delvto: 0.01, voff: 0.02, toxe: 0.0 };
-        let error = table.shifted(shift).unwrap_err();
+        let error = set.shifted(&key, shift).unwrap_err();
         println!("{}", error);
-        assert!(table.shifted_joint(shift, vec![0.1; nodes()]).is_ok());
-        assert!(table.shifted_joint(shift, vec![0.1; nodes() - 1]).is_err());
+        assert!(set.shifted_joint(&key, shift, vec![0.1; nodes()]).is_ok());
+        assert!(set.shifted_joint(&key, shift, vec![0.1; nodes() - 1]).is_err());
         let mut bad = vec![0.1; nodes()];
         bad[3] = f32::INFINITY;
-        assert!(table.shifted_joint(shift, bad).is_err());
+        assert!(set.shifted_joint(&key, shift, bad).is_err());
         let nfet = DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 };
         assert!(!joint(&nfet.model));
     }

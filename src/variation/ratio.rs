@@ -1,8 +1,8 @@
 //! Response grid and log ratios of shifted devices
 
-use super::grid::Axis;
-use super::interp::evaluate3;
-use crate::mismatch::{Response, Shift};
+use super::{Response, Shift};
+use crate::device::interp::evaluate3;
+use crate::device::Axis;
 use crate::netlist::DeviceKey;
 use anyhow::{bail, Result};
 
