@@ -169,7 +169,8 @@ pub(crate) enum Job<'s> {
     Constraint { spec: &'s ConstraintSpec, rising: bool, related: f64, constrained: f64, states: &'s [StateResult] },
 }
 
-/// The points to sample from a nominal result, each with its run
+/// The points to sample from a nominal result, each with its run; a table that is not asked for is passed
+/// over unread, so its stored points need not be this run's own
 pub(crate) fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points: Points, only: &[String]) -> Result<Vec<(SamplePoint, Job<'s>)>> {
     let spec = setup.spec;
     let mut planned = Vec::new();
@@ -181,6 +182,9 @@ pub(crate) fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points:
             .iter()
             .find(|arc| arc.related == measured.related && arc.pin == measured.pin)
             .with_context(|| format!("{} has no arc {}-{}", spec.name, measured.related, measured.pin))?;
+        if !wanted_table(only, Kind::Delay, &arc.name()) {
+            continue;
+        }
         let tables = &measured.tables;
         let states = arc.states();
         for edge in &tables.edges {
@@ -220,6 +224,9 @@ pub(crate) fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points:
             .iter()
             .find(|constraint| constraint.pin == measured.pin && constraint.related == measured.related && constraint.timing_type == measured.timing_type)
             .with_context(|| format!("{} has no constraint {}/{}/{}", spec.name, measured.pin, measured.timing_type, measured.related))?;
+        if !wanted_table(only, Kind::Constraint, &constraint.name()) {
+            continue;
+        }
         let pulse = constraint.kind()? == ConstraintKind::Pulse;
         for table in &measured.tables {
             let plans = constraint.plans(table.rising).len();
@@ -263,7 +270,11 @@ pub(crate) fn plan_points<'s>(setup: &'s Setup, nominal: &'s CellResult, points:
 /// Whether a point belongs to the tables asked for: every point when none is named, every delay point for
 /// "delay", and a table by its name (D-Q, D/setup_rising/GATE_N)
 pub fn wanted(only: &[String], point: &SamplePoint) -> bool {
-    only.is_empty() || only.iter().any(|name| *name == point.table || (name == "delay" && point.kind == Kind::Delay))
+    wanted_table(only, point.kind, &point.table)
+}
+
+fn wanted_table(only: &[String], kind: Kind, table: &str) -> bool {
+    only.is_empty() || only.iter().any(|name| name == table || (name == "delay" && kind == Kind::Delay))
 }
 
 pub(crate) fn run_job(setup: &Setup, job: &Job, variation: &Variation) -> Result<Vec<f64>> {
@@ -532,10 +543,10 @@ mod tests {
 #[cfg(test)]
 mod runs {
     use super::*;
-    use crate::arcs::constraint::RESOLUTION;
+    use crate::arcs::constraint::{Bisection, ConstraintTable, PointResult, RESOLUTION};
     use crate::arcs::grid::{ArcTables, EdgeTable, SLEW_LAST};
     use crate::arcs::run::EdgeResult;
-    use crate::characterise::ArcResult;
+    use crate::characterise::{load, store, ArcResult, ConstraintResult};
     use crate::solver::Options;
     use crate::testing::fixture;
     use crate::variation::Shift;
@@ -597,6 +608,38 @@ mod runs {
             assert_eq!((fields[10], fields[12], fields[13]), ("", "failed", "failed"), "{}", row);
             assert!(fields[14].contains("step limit of 5 reached"), "{}", row);
         }
+    }
+
+    #[test]
+    fn named_tables_pass_over_committed_points_of_other_tables() {
+        let fixture = fixture();
+        let setup = dlxtn(fixture);
+
+        // a build folder whose D setup table holds a point taken from the committed library
+        let mut nominal = one_point(&setup, 100e-12);
+        let spec = setup.spec.constraints.iter().find(|spec| spec.timing_type == "setup_rising").unwrap();
+        let bisection = Bisection { value: 50e-12, failing: 49.9e-12, trials: 0, widenings: 0 };
+        let point = PointResult { related_slew: SLEW, constrained_slew: SLEW, value: 50e-12, bisection, reference_delay: None, state: 0, states: vec![], committed: true };
+        let table = ConstraintTable { rising: true, related_slews: vec![SLEW], constrained_slews: vec![SLEW], points: vec![vec![point]], seconds: 0.0 };
+        nominal.constraints.push(ConstraintResult { pin: spec.pin.clone(), related: spec.related.clone(), timing_type: spec.timing_type.clone(), tables: vec![table] });
+        let folder = test_runs("committed");
+        store(&nominal, &folder.join("results")).unwrap();
+        let stored = load(&folder.join("results"), &setup.spec.name).unwrap();
+        let samples = vec![(1, Shifts::new())];
+
+        println!("D-Q alone runs its points");
+        let result = characterise_samples(&setup, &stored, &samples, Points::All, &["D-Q".to_string()], &folder, true).unwrap();
+        assert_eq!(result.table_points.len(), 2);
+        assert!(result.table_points.iter().all(|point| point.table == "D-Q"));
+        assert_eq!(result.failed_runs(), 0);
+
+        println!("the committed table itself, named or taken with every table, still fails");
+        for only in [vec![spec.name()], vec![]] {
+            let error = characterise_samples(&setup, &stored, &samples, Points::All, &only, &folder, true).unwrap_err();
+            println!("  {:?}: {:#}", only, error);
+            assert!(format!("{:#}", error).contains("taken from the committed library"));
+        }
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]
