@@ -31,7 +31,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | command | does |
 |---|---|
 | `taildelay tables` | tabulates every unique device of the selected cells in ngspice, one deck with its own model load per device |
-| `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well |
+| `taildelay characterise` | delay and slew tables and input capacitances, stored in `build/results/tt/`; with `--samples N`, mismatch samples at the table points as well, and with `--tables`, at the named tables only, which need only their own nominal points to be of this build folder's own runs |
 | `taildelay statistics` | every figure of the statistics per arc and point from the raw samples, into `build/reports/statistics_tt.csv` and `.md`, and the per-point file `build/mc/sigma_tt.csv` that the sigma tables are written from; with `--release FILE`, the release's arc shapes are kept and the points computed here replace the release's own |
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results and the per-point file that `--sigma` names (default: the committed `liberty/taildelay_tt_sigma.csv`) |
 | `taildelay run` | all three for the default cells; with `--committed LIB --fresh CELLS`, CI's rebuild, which takes the constraint points off the first, middle and last starting slews from a committed library outside the fresh cells; with `--samples 100`, the draws, the samples at every point, the statistics and a library with sigma tables from them |
