@@ -10,7 +10,7 @@ use taildelay::liberty::header::ConstraintLookup;
 use taildelay::variation::build;
 use taildelay::variation::Tables;
 use taildelay::liberty::header::{read_header, Header};
-use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};
+use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, spreads, write_draws};
 use taildelay::mismatch::tail::{check_counts, parse_shapes, run_tail, Edge, PointRequest, Quantity, TailRequest};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
@@ -503,6 +503,17 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
     let mean = seconds.iter().sum::<f64>() / seconds.len().max(1) as f64;
     eprintln!("draws: {} decks, {:.1} to {:.1} s a deck, {:.1} s on average", seconds.len(), least, most, mean);
     eprintln!("draws: {} samples written to {}, report in {}", run.draws.len(), path.display(), report_path.display());
+
+    // hold every size's sigma to the spread of its draws
+    let missed: Vec<String> = spreads(&run.draws, &context.cells)?
+        .iter()
+        .filter(|spread| !spread.held())
+        .map(|spread| format!("{} {}: {} draws spread {:.3} of the sigma, range {:.3} to {:.3}", spread.key.label(), spread.parameter.name(), spread.count, spread.ratio(), spread.bounds.0, spread.bounds.1))
+        .collect();
+    if !missed.is_empty() {
+        bail!("draws: {} sizes spread outside the range of their sigma:\n  {}", missed.len(), missed.join("\n  "));
+    }
+    eprintln!("draws: every size's spread within the range of its sigma");
     Ok(())
 }
 

@@ -1,13 +1,14 @@
 //! Mismatch draws from the kit
 
-use crate::variation::{drawn, sigma, Parameter, Shift, Shifts};
 use crate::arcs::CellSpec;
 use crate::netlist::{read_library, Cell, DeviceKey};
 use crate::spice::cache::write_atomic;
 use crate::testbench::draw::{draw_deck, print_in_batch, queries, Printout, Query, DRAW_SECTION, MAX_SAMPLES, SEED_STRIDE};
 use crate::testbench::trial::TRIAL_SECTION;
+use crate::variation::{drawn, sigma, Parameter, Shift, Shifts};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
+use statrs::distribution::{ChiSquared, ContinuousCDF};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -247,8 +248,50 @@ pub fn cell_samples(draws: &Draws, cell: &Cell, count: usize) -> Result<Vec<(usi
         .collect()
 }
 
-/// Count, mean and sample sigma of the shifts per model, size and parameter, beside the kit's sigma
-pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<String> {
+/// Share of a size's sample sigma that lies past each of its bounds when the sigma that scales its shifts is
+/// right
+pub const SPREAD_TAIL: f64 = 0.0005;
+
+/// The spread of one size's draws of one parameter, beside the sigma that scales its shifts
+#[derive(Clone, Debug, PartialEq)]
+pub struct Spread {
+    pub key: DeviceKey,
+    pub parameter: Parameter,
+    pub count: usize,
+    pub mean: f64,
+    /// sample sigma (n - 1)
+    pub spread: f64,
+    pub sigma: f64,
+    /// least and largest ratio of the sample sigma to the sigma that normal draws of this count give, each
+    /// with SPREAD_TAIL past it
+    pub bounds: (f64, f64),
+}
+
+impl Spread {
+    pub fn ratio(&self) -> f64 {
+        self.spread / self.sigma
+    }
+
+    pub fn held(&self) -> bool {
+        let ratio = self.ratio();
+        ratio >= self.bounds.0 && ratio <= self.bounds.1
+    }
+}
+
+/// The least and largest ratio of the sample sigma of `count` normal draws to their sigma, from the
+/// chi-square distribution with SPREAD_TAIL past each
+pub fn spread_bounds(count: usize) -> Result<(f64, f64)> {
+    if count < 2 {
+        bail!("{} draws have no spread", count);
+    }
+    let freedom = (count - 1) as f64;
+    let chi = ChiSquared::new(freedom).map_err(|error| anyhow::anyhow!("chi-square of {} degrees: {}", freedom, error))?;
+    Ok(((chi.inverse_cdf(SPREAD_TAIL) / freedom).sqrt(), (chi.inverse_cdf(1.0 - SPREAD_TAIL) / freedom).sqrt()))
+}
+
+/// Count, mean and sample sigma of the shifts per model, size and parameter, each beside the sigma that
+/// scales its shifts
+pub fn spreads(draws: &Draws, cells: &[Cell]) -> Result<Vec<Spread>> {
     let mut groups: BTreeMap<(DeviceKey, Parameter), Vec<f64>> = BTreeMap::new();
     for ((cell_name, _), shifts) in draws {
         let cell = find_cell(cells, cell_name)?;
@@ -259,6 +302,28 @@ pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<Strin
             }
         }
     }
+    if groups.is_empty() {
+        bail!("no draws to hold to their sigmas");
+    }
+    groups
+        .into_iter()
+        .map(|((key, parameter), values)| {
+            let count = values.len();
+            if values.iter().any(|value| !value.is_finite()) {
+                bail!("a {} draw of {} is not finite", parameter.name(), key.label());
+            }
+            let bounds = spread_bounds(count).with_context(|| format!("{} of {}", parameter.name(), key.label()))?;
+            let mean = values.iter().sum::<f64>() / count as f64;
+            let spread = (values.iter().map(|value| (value - mean).powi(2)).sum::<f64>() / (count - 1) as f64).sqrt();
+            let sigma = sigma(&key, parameter)?;
+            Ok(Spread { key, parameter, count, mean, spread, sigma, bounds })
+        })
+        .collect()
+}
+
+/// Count, mean and sample sigma of the shifts per model, size and parameter, beside the kit's sigma
+pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<String> {
+    let spreads = spreads(draws, cells)?;
     let samples: BTreeSet<usize> = draws.keys().map(|(_, sample)| *sample).collect();
     let names: BTreeSet<&str> = draws.keys().map(|(cell, _)| short_name(cell)).collect();
 
@@ -272,27 +337,30 @@ pub fn report(draws: &Draws, cells: &[Cell], times: &[DeckTime]) -> Result<Strin
         SEED_STRIDE,
         TRIAL_SECTION
     );
-    text.push_str("The kit sigma is `taildelay::variation::sigma`, from the kit's mismatch expressions. The ratio is the sample sigma over the kit sigma. It is a report figure and not a check, and with a few draws per size it scatters widely.\n\n");
-    text.push_str("| model | W (um) | L (um) | parameter | draws | mean | sample sigma | kit sigma | ratio |\n|---|---|---|---|---|---|---|---|---|\n");
-    for ((key, parameter), values) in &groups {
-        let (unit, scale) = parameter.unit();
-        let count = values.len();
-        let mean = values.iter().sum::<f64>() / count as f64;
-        let spread = (count > 1).then(|| (values.iter().map(|value| (value - mean).powi(2)).sum::<f64>() / (count - 1) as f64).sqrt());
-        let kit = sigma(key, *parameter)?;
+    let _ = writeln!(
+        text,
+        "The kit sigma is `taildelay::variation::sigma`, from the kit's mismatch expressions, and it scales each size's shifts in the response tables and in `verify tables`. The ratio is the sample sigma over the kit sigma. Each size's ratio is held to the range that normal draws of its count reach with {} % past each end (chi-square), and `taildelay draws` fails on a size outside it.\n",
+        SPREAD_TAIL * 100.0
+    );
+    text.push_str("| model | W (um) | L (um) | parameter | draws | mean | sample sigma | kit sigma | ratio | range | held |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for spread in &spreads {
+        let (unit, scale) = spread.parameter.unit();
         let _ = writeln!(
             text,
-            "| {} | {:.2} | {:.2} | {} ({}) | {} | {:.3} | {} | {:.3} | {} |",
-            key.model.trim_start_matches("sky130_fd_pr__"),
-            key.w_um(),
-            key.l_um(),
-            parameter.name(),
+            "| {} | {:.2} | {:.2} | {} ({}) | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} to {:.3} | {} |",
+            spread.key.model.trim_start_matches("sky130_fd_pr__"),
+            spread.key.w_um(),
+            spread.key.l_um(),
+            spread.parameter.name(),
             unit,
-            count,
-            mean * scale,
-            spread.map(|spread| format!("{:.3}", spread * scale)).unwrap_or_else(|| "none".to_string()),
-            kit * scale,
-            spread.map(|spread| format!("{:.2}", spread / kit)).unwrap_or_else(|| "none".to_string())
+            spread.count,
+            spread.mean * scale,
+            spread.spread * scale,
+            spread.sigma * scale,
+            spread.ratio(),
+            spread.bounds.0,
+            spread.bounds.1,
+            if spread.held() { "yes" } else { "no" }
         );
     }
 
@@ -335,6 +403,58 @@ mod tests {
             draws.insert((cell.name.clone(), sample), shifts);
         }
         draws
+    }
+
+    #[test]
+    fn spread_range_against_the_wilson_hilferty_cube() {
+        // the cube-root normal approximation of the chi-square quantiles, good to about 1e-3 at 100 degrees
+        let approximate = |count: usize, z: f64| {
+            let k = (count - 1) as f64;
+            let c = 2.0 / (9.0 * k);
+            (1.0 - c + z * c.sqrt()).powi(3).sqrt()
+        };
+        for count in [101, 400, 1600] {
+            let (low, high) = spread_bounds(count).unwrap();
+            println!("{} draws: {:.4} to {:.4}, approximately {:.4} to {:.4}", count, low, high, approximate(count, -3.2905), approximate(count, 3.2905));
+            assert!((low - approximate(count, -3.2905)).abs() < 2e-3 && (high - approximate(count, 3.2905)).abs() < 2e-3);
+        }
+        assert!(spread_bounds(1).is_err() && spread_bounds(0).is_err());
+    }
+
+    #[test]
+    fn spread_just_inside_and_past_each_end() {
+        let key = DeviceKey { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 650, l_nm: 150 };
+        let sigma = sigma(&key, Parameter::Delvto).unwrap();
+        let bounds = spread_bounds(400).unwrap();
+        let at = |ratio: f64| Spread { key: key.clone(), parameter: Parameter::Delvto, count: 400, mean: 0.0, spread: ratio * sigma, sigma, bounds };
+        for (ratio, held) in [(bounds.0 * 1.0001, true), (bounds.0 * 0.9999, false), (bounds.1 * 0.9999, true), (bounds.1 * 1.0001, false)] {
+            println!("ratio {:.5} of range {:.5} to {:.5}: held {}", ratio, bounds.0, bounds.1, at(ratio).held());
+            assert_eq!(at(ratio).held(), held);
+        }
+    }
+
+    #[test]
+    fn spreads_of_the_sizes_and_too_few_draws() {
+        let (_, latch) = kit_cell("dlxtn_1");
+        let cells = vec![latch.clone()];
+        let draws = sample_draws(&latch);
+        let found = spreads(&draws, &cells).unwrap();
+        for spread in &found {
+            println!("{} {}: {} draws, spread {:.4e}, sigma {:.4e}", spread.key.label(), spread.parameter.name(), spread.count, spread.spread, spread.sigma);
+            assert_eq!(spread.sigma, sigma(&spread.key, spread.parameter).unwrap());
+        }
+        let nfet = found.iter().find(|spread| spread.key.w_nm == 420 && spread.key.model.ends_with("nfet_01v8")).unwrap();
+        assert_eq!(nfet.count, 2 * latch.devices.iter().filter(|device| DeviceKey::of(device) == nfet.key).count());
+
+        println!("one sample of a cell of one device gives a single draw, which fails");
+        let mut single = latch.clone();
+        single.devices.truncate(1);
+        let mut one = Draws::new();
+        one.insert((latch.name.clone(), 1), draws[&(latch.name.clone(), 1)].clone());
+        let error = spreads(&one, &[single]).unwrap_err();
+        println!("  {:#}", error);
+        assert!(format!("{:#}", error).contains("have no spread"));
+        assert!(spreads(&Draws::new(), &cells).is_err());
     }
 
     #[test]

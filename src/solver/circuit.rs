@@ -453,8 +453,8 @@ mod tests {
     fn with_ratio(delvto: f64) -> ShiftedDevice {
         use crate::variation::ratio::{BULK, DRAIN, GATE};
         let mut ratio = Vec::new();
-        for b in BULK.values() {
-            for d in DRAIN.values() {
+        for b in BULK.values {
+            for d in DRAIN.values {
                 for g in GATE.values() {
                     ratio.push((0.3 * (1.3 * g).sin() + 0.1 * d - 0.05 * b * d) as f32);
                 }

@@ -14,7 +14,7 @@ use std::sync::Arc;
 /// Currents under this, or of opposite signs, give no log ratio; such a node takes its neighbour's
 pub const RATIO_FLOOR: f64 = 1e-14;
 
-const MAGIC: &str = "TAILDELAY-RESPONSE-4";
+const MAGIC: &str = "TAILDELAY-RESPONSE-5";
 
 /// Whether the kit draws several parameters of the model at once, so that a device's shifts are taken
 /// together from a joint sweep instead of from one response table each
@@ -60,11 +60,24 @@ impl Tables {
     }
 }
 
+/// The devices whose nominal current a joint deck sweeps beside its requests, each once
+fn nominal_copies(requests: &[(DeviceKey, Shift)]) -> Vec<DeviceKey> {
+    let mut out: Vec<DeviceKey> = Vec::new();
+    for (key, _) in requests {
+        if !out.contains(key) {
+            out.push(key.clone());
+        }
+    }
+    out
+}
+
 /// The deck that sweeps each request once over the response grid, every drawn parameter of the device
-/// moved on its own model card by the request's shift, as the kit draws it
+/// moved on its own model card by the request's shift, as the kit draws it, and after the requests an
+/// unshifted copy of each device among them
 pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
     let models = runner::model_library()?;
-    let keys: Vec<DeviceKey> = requests.iter().map(|(key, _)| key.clone()).collect();
+    let mut keys: Vec<DeviceKey> = requests.iter().map(|(key, _)| key.clone()).collect();
+    keys.extend(nominal_copies(requests));
     let mut lines = vec![current_saves(&keys)];
     for (index, (key, shift)) in requests.iter().enumerate() {
         for (slot, parameter) in super::drawn(&key.model)?.iter().enumerate() {
@@ -85,8 +98,8 @@ pub fn joint_deck(requests: &[(DeviceKey, Shift)]) -> Result<String> {
 
 /// The log ratio of each request on the response grid, from one ngspice deck in `folder`: ngspice's current
 /// with every drawn parameter shifted over the main table's current at the gate moved by the threshold
-/// shift (`vth0` for special_nfet_01v8), so that a sample's parameters act together as in the kit's
-/// Monte Carlo
+/// shift (`vth0` for special_nfet_01v8), taken as `node_ratio` does, so that a sample's parameters act
+/// together as in the kit's Monte Carlo
 pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &TableSet, folder: &Path) -> Result<Vec<Vec<f32>>> {
     use crate::spice::cache;
     if folder.exists() {
@@ -136,34 +149,31 @@ pub fn joint_ratios(requests: &[(DeviceKey, Shift)], tables: &TableSet, folder: 
         .collect()
 }
 
-const JOINT_MAGIC: &str = "TAILDELAY-JOINT-1";
+const JOINT_MAGIC: &str = "TAILDELAY-JOINT-2";
 
 /// Requests in one joint deck; each deck pays a model load, and its sweep time grows with its devices
 const JOINT_CHUNK: usize = 16;
 
 fn joint_part(requests: &[(DeviceKey, Shift)], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, folder: &Path) -> Result<Vec<Vec<f32>>> {
     runner::run(&joint_deck(requests)?, folder, "joint")?;
-    let per_slice = GATE.count * DRAIN.count;
+    let per_slice = GATE.count * DRAIN.count();
+    let copies = nominal_copies(requests);
     let mut out: Vec<Vec<f32>> = requests.iter().map(|_| vec![0.0; nodes()]).collect();
-    for b in 0..BULK.count {
-        let path = folder.join(format!("joint_bulk{}.raw", b));
-        let plots = raw::read(&path)?;
-        let plot = plots.last().with_context(|| format!("{} is empty", path.display()))?;
-        if plot.points != per_slice {
-            bail!("{} has {} points of {}", path.display(), plot.points, per_slice);
-        }
+    for b in 0..BULK.count() {
+        let plots = read_bulk(folder, "joint", b)?;
         for (index, (key, shift)) in requests.iter().enumerate() {
             let table = tables.get(key).with_context(|| format!("no main table for {}", key.label()))?;
             let p = key.polarity().sign();
-            let column = plot.vector(&saved(index, key, "id"))?;
+            let column = currents(&plots, &saved(index, key, "id"))?;
+            let copy = requests.len() + copies.iter().position(|copy| copy == key).expect("every request has its copy");
+            let nominal = currents(&plots, &saved(copy, key, "id"))?;
             let mut slice = vec![f64::NAN; per_slice];
-            for d in 0..DRAIN.count {
+            for d in 0..DRAIN.count() {
                 for g in 0..GATE.count {
                     let point = d * GATE.count + g;
-                    let at = [GATE.value(g) - p * shift.delvto, DRAIN.value(d), BULK.value(b)];
-                    if let Some((reference, _)) = table.lookup(at) {
-                        slice[point] = log_ratio(p * column[point], reference[0]);
-                    }
+                    let node = [GATE.value(g), DRAIN.value(d), BULK.value(b)];
+                    let at = [node[0] - p * shift.delvto, node[1], node[2]];
+                    slice[point] = node_ratio(table, p * column[point], p * nominal[point], node, at);
                 }
             }
             fill(&mut slice);
@@ -267,22 +277,48 @@ fn current_saves(keys: &[DeviceKey]) -> String {
     format!("save {}", saves.join(" "))
 }
 
-/// One nested V_GS, V_DS sweep of the response grid at each V_BS, written to STEM_bulkN.raw
+/// Nested V_GS, V_DS sweeps of the response grid at each V_BS, one for each segment of the drain nodes,
+/// written to STEM_bulkN_segmentK.raw
 fn bulk_sweeps(lines: &mut Vec<String>, stem: &str) {
-    for b in 0..BULK.count {
+    for b in 0..BULK.count() {
         lines.push(format!("alter vb {}", deck::number(BULK.value(b))));
-        lines.push(format!(
-            "dc vg {} {} {} vd {} {} {}",
-            deck::number(GATE.start),
-            deck::number(GATE.end()),
-            deck::number(GATE.step),
-            deck::number(DRAIN.start),
-            deck::number(DRAIN.end()),
-            deck::number(DRAIN.step)
-        ));
-        lines.push(format!("write {}_bulk{}.raw", stem, b));
-        lines.push("destroy all".to_string());
+        for (k, segment) in DRAIN.segments.iter().enumerate() {
+            lines.push(format!(
+                "dc vg {} {} {} vd {} {} {}",
+                deck::number(GATE.start),
+                deck::number(GATE.end()),
+                deck::number(GATE.step),
+                deck::number(segment.start),
+                deck::number(segment.end()),
+                deck::number(segment.step)
+            ));
+            lines.push(format!("write {}_bulk{}_segment{}.raw", stem, b, k));
+            lines.push("destroy all".to_string());
+        }
     }
+}
+
+/// The plots of one V_BS node, one per drain segment, each checked for its point count
+fn read_bulk(folder: &Path, stem: &str, b: usize) -> Result<Vec<raw::Plot>> {
+    let mut out = Vec::new();
+    for (k, segment) in DRAIN.segments.iter().enumerate() {
+        let path = folder.join(format!("{}_bulk{}_segment{}.raw", stem, b, k));
+        let plot = raw::read(&path)?.pop().with_context(|| format!("{} is empty", path.display()))?;
+        if plot.points != GATE.count * segment.count {
+            bail!("{} has {} points of {}", path.display(), plot.points, GATE.count * segment.count);
+        }
+        out.push(plot);
+    }
+    Ok(out)
+}
+
+/// One saved current over a V_BS node's [drain][gate] slice, the segments in drain order
+fn currents(plots: &[raw::Plot], name: &str) -> Result<Vec<f64>> {
+    let mut out = Vec::with_capacity(GATE.count * DRAIN.count());
+    for plot in plots {
+        out.extend_from_slice(plot.vector(name)?);
+    }
+    Ok(out)
 }
 
 /// The ngspice handle of a drawn parameter, applied through `response`: delvto on the instance, voff and
@@ -326,6 +362,7 @@ pub fn response_deck(keys: &[DeviceKey], response: Response) -> Result<String> {
         lines.push(format!("let nominal{} = {}", index, handle.name));
         handles.push((handle, sigma));
     }
+    bulk_sweeps(&mut lines, "nominal");
     for (k, step) in STEPS.iter().enumerate() {
         for (index, (handle, sigma)) in handles.iter().enumerate() {
             lines.push(handle.set(&format!("nominal{}", index), step * sigma));
@@ -350,40 +387,40 @@ pub fn range_parameter(key: &DeviceKey, response: Response) -> Result<Parameter>
 
 /// Read one swept response deck's output into tables, one per device
 pub fn assemble(keys: &[DeviceKey], tables: &BTreeMap<DeviceKey, Arc<DeviceTable>>, response: Response, folder: &Path) -> Result<Vec<ResponseTable>> {
-    let per_slice = GATE.count * DRAIN.count;
+    let per_slice = GATE.count * DRAIN.count();
     let n = nodes();
     let mut ratios: Vec<Vec<f32>> = keys.iter().map(|_| vec![0.0; STEPS.len() * n]).collect();
     let mut sigmas = Vec::new();
     for key in keys {
         sigmas.push(super::sigma(key, range_parameter(key, response)?)?);
     }
+
+    // read the unshifted sweep of every device at every V_BS node once
+    let mut nominals = Vec::new();
+    for b in 0..BULK.count() {
+        let plots = read_bulk(folder, "nominal", b)?;
+        nominals.push(keys.iter().enumerate().map(|(index, key)| currents(&plots, &saved(index, key, "id"))).collect::<Result<Vec<_>>>()?);
+    }
     for (k, step) in STEPS.iter().enumerate() {
-        for b in 0..BULK.count {
-            let path = folder.join(format!("step{}_bulk{}.raw", k, b));
-            let plots = raw::read(&path)?;
-            let plot = plots.last().with_context(|| format!("{} is empty", path.display()))?;
-            if plot.points != per_slice {
-                bail!("{} has {} points of {}", path.display(), plot.points, per_slice);
-            }
+        for b in 0..BULK.count() {
+            let plots = read_bulk(folder, &format!("step{}", k), b)?;
             for (index, key) in keys.iter().enumerate() {
                 let table = tables.get(key).with_context(|| format!("no main table for {}", key.label()))?;
                 let p = key.polarity().sign();
-                let column = plot.vector(&saved(index, key, "id"))?;
+                let column = currents(&plots, &saved(index, key, "id"))?;
+                let nominal = &nominals[b][index];
                 let value = step * sigmas[index];
                 let mut slice = vec![f64::NAN; per_slice];
-                for d in 0..DRAIN.count {
+                for d in 0..DRAIN.count() {
                     for g in 0..GATE.count {
                         // the nested sweep runs the gate fastest
                         let point = d * GATE.count + g;
-                        let shifted = p * column[point];
-                        let x = [GATE.value(g), DRAIN.value(d), BULK.value(b)];
+                        let node = [GATE.value(g), DRAIN.value(d), BULK.value(b)];
                         let at = match response {
-                            Response::Delvto => [x[0] - p * value, x[1], x[2]],
-                            Response::Voff | Response::Toxe => x,
+                            Response::Delvto => [node[0] - p * value, node[1], node[2]],
+                            Response::Voff | Response::Toxe => node,
                         };
-                        if let Some((reference, _)) = table.lookup(at) {
-                            slice[point] = log_ratio(shifted, reference[0]);
-                        }
+                        slice[point] = node_ratio(table, p * column[point], p * nominal[point], node, at);
                     }
                 }
                 fill(&mut slice);
@@ -401,6 +438,18 @@ pub fn assemble(keys: &[DeviceKey], tables: &BTreeMap<DeviceKey, Arc<DeviceTable
         .collect()
 }
 
+/// The log ratio at one node: ngspice's shifted current over its unshifted current, moved onto the main table
+/// by the main table's own ratio between the node and the lookup that the solver makes under the shift (the
+/// gate moved by the threshold shift). At a node of the main grid this is the shifted current over the main
+/// table at that lookup. Off the main grid the main table's own error at the node stays out of the ratio,
+/// which would otherwise carry it, whole, into the change of current under every shift.
+pub fn node_ratio(table: &DeviceTable, shifted: f64, nominal: f64, node: [f64; 3], at: [f64; 3]) -> f64 {
+    match (table.lookup(node), table.lookup(at)) {
+        (Some((main, _)), Some((moved, _))) => log_ratio(shifted, nominal) + log_ratio(main[0], moved[0]),
+        _ => f64::NAN,
+    }
+}
+
 /// ln(shifted / reference), or NaN where either is under the floor or the two differ in sign
 pub fn log_ratio(shifted: f64, reference: f64) -> f64 {
     if shifted.abs() < RATIO_FLOOR || reference.abs() < RATIO_FLOOR || shifted.signum() != reference.signum() {
@@ -412,7 +461,7 @@ pub fn log_ratio(shifted: f64, reference: f64) -> f64 {
 /// Fill the nodes without a ratio on one [drain][gate] slice: V_DS = 0 takes the next drain node, then each
 /// gap on a gate line takes its nearest node with a ratio, and a line with none is zero
 pub fn fill(slice: &mut [f64]) {
-    let (ng, nd) = (GATE.count, DRAIN.count);
+    let (ng, nd) = (GATE.count, DRAIN.count());
     for g in 0..ng {
         if slice[g].is_nan() {
             slice[g] = slice[ng + g];
@@ -577,7 +626,7 @@ mod tests {
         assert!(pick_bin(&BINS.replace("+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07", "+ lmin = 1.5e-07"), &special(360)).is_err());
     }
 
-    fn table(values: [f32; 8]) -> ResponseTable {
+    fn table(values: [f32; 10]) -> ResponseTable {
         let n = nodes();
         let mut ratio = Vec::new();
         for value in values {
@@ -591,7 +640,7 @@ mod tests {
         assert!((log_ratio(2e-6, 1e-6) - 2f64.ln()).abs() < 1e-12);
         assert!(log_ratio(1e-15, 1e-6).is_nan());
         assert!(log_ratio(-1e-6, 1e-6).is_nan());
-        let (ng, nd) = (GATE.count, DRAIN.count);
+        let (ng, nd) = (GATE.count, DRAIN.count());
         let mut slice = vec![f64::NAN; ng * nd];
         // drain node 1 knows two gate nodes; drain node 3 knows one; the rest know none
         slice[ng + 10] = 0.5;
@@ -613,7 +662,7 @@ mod tests {
         let mut bad = vec![0.0; STEPS.len() * nodes()];
         bad[5] = f32::NAN;
         assert!(ResponseTable::new(special(360), Response::Voff, 0.03, bad).is_err());
-        let encoded = encode(&table([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]));
+        let encoded = encode(&table([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]));
         let path = Path::new("x.bin");
         assert!(decode(&encoded, path).is_ok());
         assert!(decode(&encoded[..encoded.len() - 2], path).is_err());

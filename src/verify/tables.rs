@@ -6,7 +6,7 @@ use crate::netlist::{DeviceKey, Polarity};
 use crate::pending::Pending;
 use crate::solver::circuit::evaluate;
 use crate::spice::{deck, raw, runner};
-use crate::variation::ratio::{BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
+use crate::variation::ratio::{Nodes, BULK as RESPONSE_BULK, DRAIN as RESPONSE_DRAIN, GATE as RESPONSE_GATE};
 use crate::variation::response::{joint, joint_ratios, parameter_handle, Handle};
 use crate::variation::{self, Parameter, Shift, Tables};
 use anyhow::{bail, Context, Result};
@@ -36,12 +36,13 @@ const GATE_OFFSET: f64 = 0.0123;
 const DRAIN_OFFSET: f64 = 0.0071;
 const BULK_OFFSET: f64 = -0.0123;
 
-// distance of each shift bias past its response line, own polarity
-// Sit near the middle of the response intervals, where a cubic's error is largest, and 5 mV clear of the
-// main table's 25 mV lines.
+// place of each shift bias past its response line, own polarity: a distance on the uniform gate axis, and a
+// share of the interval on the drain and bulk axes, whose nodes are finer in the first 100 mV of V_DS and in
+// the forward-biased bulk. Sit near the middle of the response intervals, where a cubic's error is largest,
+// and 5 mV clear of the main table's 25 mV lines.
 const SHIFT_GATE_OFFSET: f64 = 0.020;
-const SHIFT_DRAIN_OFFSET: f64 = 0.045;
-const SHIFT_BULK_OFFSET: f64 = -0.045;
+const SHIFT_DRAIN_SHARE: f64 = 0.45;
+const SHIFT_BULK_SHARE: f64 = 0.55;
 
 // constant-current threshold, per square at V_DS 0.1 V
 const THRESHOLD_CURRENT: f64 = 100e-9;
@@ -86,7 +87,7 @@ const SHIFT_POINTS: [(&str, Gate, f64, f64); 9] = [
     ("strong inversion, saturation", Gate::Fixed(1.75), 1.6, 0.0),
     ("strong inversion, linear", Gate::Fixed(1.75), 0.2, -0.3),
     ("last interval of V_DS", Gate::Fixed(1.2), 2.65, -0.15),
-    ("last interval of V_BS", Gate::Fixed(1.2), 0.9, 0.85),
+    ("last interval of V_BS", Gate::Fixed(1.2), 0.9, 0.9),
     ("forward-biased bulk", Gate::Fixed(1.2), 0.9, 0.75),
 ];
 
@@ -528,6 +529,14 @@ fn place_past(axis: &Axis, value: f64, offset: f64) -> f64 {
     axis.start + ((value - offset - axis.start) / axis.step).round() * axis.step + offset
 }
 
+/// The nearest value that lies a share of the way through an interval of a response axis
+fn place_within(nodes: &Nodes, value: f64, share: f64) -> f64 {
+    (0..nodes.count() - 1)
+        .map(|i| nodes.value(i) + share * (nodes.value(i + 1) - nodes.value(i)))
+        .min_by(|a, b| (a - value).abs().total_cmp(&(b - value).abs()))
+        .expect("a response axis has intervals")
+}
+
 /// Gate voltage at which |I_D| reaches the threshold current per square at V_DS 0.1 V and V_BS 0
 pub fn threshold(table: &DeviceTable) -> Result<f64> {
     let target = THRESHOLD_CURRENT * table.key.w_um() / table.key.l_um();
@@ -592,8 +601,8 @@ fn place_shift_points(list: &[(&'static str, Gate, f64, f64)], threshold: f64) -
             name,
             own: [
                 place_past(&RESPONSE_GATE, gate.volts(threshold), SHIFT_GATE_OFFSET),
-                place_past(&RESPONSE_DRAIN, drain, SHIFT_DRAIN_OFFSET),
-                place_past(&RESPONSE_BULK, bulk, SHIFT_BULK_OFFSET),
+                place_within(&RESPONSE_DRAIN, drain, SHIFT_DRAIN_SHARE),
+                place_within(&RESPONSE_BULK, bulk, SHIFT_BULK_SHARE),
             ],
         })
         .collect()
@@ -1295,14 +1304,18 @@ mod tests {
             println!("{}: threshold {:.4} V", table.key.label(), plan.threshold);
             for bias in &plan.shifted {
                 let [gate, drain, bulk] = bias.own;
-                let distances = [distance_to_line(&RESPONSE_GATE, gate), distance_to_line(&RESPONSE_DRAIN, drain), distance_to_line(&RESPONSE_BULK, bulk)];
+                let distances = [distance_to_line(&RESPONSE_GATE, gate), distance_to_node(&RESPONSE_DRAIN, drain), distance_to_node(&RESPONSE_BULK, bulk)];
                 println!(
                     "  {:28} {:8.4} {:8.4} {:8.4}  from a response line {:.4} {:.4} {:.4} V",
                     bias.name, gate, drain, bulk, distances[0], distances[1], distances[2]
                 );
                 assert!(distances[0] >= 0.0125, "{} of {} is within 12.5 mV of a V_GS line", bias.name, table.key.label());
-                assert!(distances[1] >= 0.025, "{} of {} is within 25 mV of a V_DS line", bias.name, table.key.label());
-                assert!(distances[2] >= 0.025, "{} of {} is within 25 mV of a V_BS line", bias.name, table.key.label());
+                let width = |nodes: &Nodes, value: f64| {
+                    let i = nodes.interval(value);
+                    nodes.value(i + 1) - nodes.value(i)
+                };
+                assert!(distances[1] >= 0.4 * width(&RESPONSE_DRAIN, drain), "{} of {} is within 0.4 of its interval of a V_DS line", bias.name, table.key.label());
+                assert!(distances[2] >= 0.4 * width(&RESPONSE_BULK, bulk), "{} of {} is within 0.4 of its interval of a V_BS line", bias.name, table.key.label());
                 assert!(RESPONSE_GATE.contains(gate) && RESPONSE_DRAIN.contains(drain) && RESPONSE_BULK.contains(bulk));
                 for (axis, distance) in distances.iter().enumerate() {
                     least[axis] = least[axis].min(*distance);
@@ -1340,10 +1353,11 @@ mod tests {
         for name in ["subthreshold, saturation", "near threshold, saturation", "strong inversion, saturation"] {
             assert!(find(name)[1] > 1.0, "{} has a high V_DS", name);
         }
-        assert!(find("last interval of V_DS")[1] > RESPONSE_DRAIN.end() - RESPONSE_DRAIN.step);
-        assert!(find("last interval of V_BS")[2] > RESPONSE_BULK.end() - RESPONSE_BULK.step);
+        let last = |nodes: &Nodes| nodes.value(nodes.count() - 2);
+        assert!(find("last interval of V_DS")[1] > last(&RESPONSE_DRAIN));
+        assert!(find("last interval of V_BS")[2] > last(&RESPONSE_BULK));
         let forward = find("forward-biased bulk")[2];
-        assert!(forward > 0.6 && forward < RESPONSE_BULK.end() - RESPONSE_BULK.step, "forward-biased bulk below the last interval");
+        assert!(forward > 0.6 && forward < last(&RESPONSE_BULK), "forward-biased bulk below the last interval");
     }
 
     #[test]
@@ -1405,6 +1419,10 @@ mod tests {
         (position - position.round()).abs() * axis.step
     }
 
+    fn distance_to_node(nodes: &Nodes, value: f64) -> f64 {
+        nodes.values.iter().map(|node| (node - value).abs()).fold(f64::INFINITY, f64::min)
+    }
+
     #[test]
     fn points_stay_off_every_grid_line() {
         for model in ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"] {
@@ -1421,9 +1439,9 @@ mod tests {
                     distance_to_line(&GRID.junction, bulk - drain),
                 ];
                 // the response tables' coarser lines too
-                for (axis, value) in [(&RESPONSE_GATE, gate), (&RESPONSE_DRAIN, drain), (&RESPONSE_BULK, bulk)] {
-                    distances.push(distance_to_line(axis, value));
-                }
+                distances.push(distance_to_line(&RESPONSE_GATE, gate));
+                distances.push(distance_to_node(&RESPONSE_DRAIN, drain));
+                distances.push(distance_to_node(&RESPONSE_BULK, bulk));
                 let least = distances.iter().cloned().fold(f64::INFINITY, f64::min);
                 println!(
                     "  {:28} {:8.4} {:8.4} {:8.4}  nearest line {:.4} V",

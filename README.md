@@ -38,7 +38,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8, alone and together) against ngspice |
 | `taildelay verify constraints` | the written constraint tables, as OpenSTA interpolates them, and the solver's own bisection against ngspice bisection with the same rules, at transitions the tables never saw (one point a two-axis table and two a pulse width in CI; `--all` for both midpoints of every interval) |
 | `taildelay refine` | grows each constraint table's grid from its starting grid where its bilinear value misses the solver's bisection between points; `--write` commits the axes to `cells/` |
-| `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md` |
+| `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md`; it fails on a size whose sample sigma lies outside the range that normal draws of its count reach about the sigma that scales its shifts (0.05 % past each end, chi-square) |
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N`, and early, late and plain sigma read back from the written Liberty against ngspice's samples |
 | `taildelay tail` | runs one table point of one cell (`--cell`, `--table`, `--edge`, `--row`, `--column`, `--quantity`) for `--samples N`, drawn in decks that each place the cell `--instances K` times under seeds of their own, and sets the empirical 0.135 % and 99.865 % points of all N beside the generalized-Gaussian and normal fits of the first 100 in `build/reports/tail_tt.md`, with the raw samples in `build/mc/tail/`. Each special_nfet_01v8 device of each sample leaves a 0.5 MB joint response in the table cache |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
@@ -126,11 +126,15 @@ ngspice sets its own OpenMP thread count, two unless told, whatever `OMP_NUM_THR
 
 ## Shift model
 
-A threshold shift is not a gate-voltage shift in BSIM4, whose mobility term also sees the threshold. The nfet_01v8 and pfet_01v8_hvt tables therefore carry a `delvto` response table each, built by `taildelay tables` in one ngspice deck. It holds the log of the ratio between ngspice's current at a shifted `delvto` and the main table's current at the gate voltage moved by the same shift, on a 50 mV by 100 mV by 100 mV bias grid at nine shifts from -5 to +5 of the device's own sigma, read with the polynomial through the nine. Five shifts, 2.5 sigma apart, missed a curved response by up to 28 % of the change.
+A threshold shift is not a gate-voltage shift in BSIM4, whose mobility term also sees the threshold. The nfet_01v8 and pfet_01v8_hvt tables therefore carry a `delvto` response table each, built by `taildelay tables` in one ngspice deck a device. It holds the log of the ratio between ngspice's current at a shifted `delvto` and the main table's current at the gate voltage moved by the same shift, at eleven shifts from -6 to +6 of the device's own sigma, 1.2 sigma apart, read with the polynomial through the eleven. A draw outside the table is an error, never a clamp. The ends hold the draws of a 10,000-sample tail run, about 300,000 `delvto` draws, which pass 6 sigma with a chance of 0.06 %. Five shifts, 2.5 sigma apart, missed a curved response by up to 28 % of the change.
 
-special_nfet_01v8's three drawn parameters act together near threshold, where the sum of three separate responses missed ngspice by up to 31 % of the current (design review M6). Each special_nfet_01v8 instance of each sample is therefore swept in ngspice on the same bias grid with all three parameters on its model card, before the sample runs. The decks hold 16 instances each, run in parallel and are cached by deck, so a later stage reuses the sweeps of the same samples.
+The response grid is 50 mV in V_GS. In V_DS it is 25 mV over the first 100 mV, where the linear region's response curves most, and 100 mV above, each stretch one ngspice `dc` sweep. In V_BS it is 100 mV up to +0.7 V and 25 mV from there to +0.9 V, through the forward-biased bulk. Every node up to +0.7 V is a node of the main grid, but the finer V_BS nodes are not, and between its own nodes the main table missed ngspice's current of special_nfet_01v8 W 0.36 by about 0.4 % at V_BS +0.739 V. Each deck therefore also sweeps the unshifted device, and a node's log ratio is that of ngspice's shifted current to its unshifted current plus that of the main table at the node to the main table at the shifted gate. At a node of the main grid this is the plain ratio to the main table. Off it, the main table's own error stays out of the change of current under a shift, which it would otherwise enter whole (0.445 µA at that bias, 44 times the bound of the change, in a run with the plain ratio).
 
-In a sample, the solver moves every lookup's gate voltage by the instance's `delvto` (or drawn `vth0`) and multiplies the current by the exponential of the log ratio at the instance's shifts. Charges follow the gate-voltage shift, and `verify tables` reports the gate charge's change beside ngspice's. In the `verify tables` run of 2026-12-20, 1006 of the 1008 shift rows passed, the worst per kind at 0.175 of its bound for nfet_01v8 `delvto`, 0.062 for pfet_01v8_hvt `delvto`, and 0.137, 0.128 and 0.135 for special_nfet_01v8 `vth0`, `toxe` and the joint rows. `voff` passed everywhere except at V_BS +0.79 V for W 0.39, which misses by 1.03 and 1.06 of its bound and stands in `signoff/pending`.
+special_nfet_01v8's three drawn parameters act together near threshold, where the sum of three separate responses missed ngspice by up to 31 % of the current (design review M6). Each special_nfet_01v8 instance of each sample is therefore swept in ngspice on the same bias grid with all three parameters on its model card, before the sample runs, beside one unshifted copy of each device in the deck. The decks hold 16 instances each, run in parallel and are cached by deck, so a later stage reuses the sweeps of the same samples.
+
+In a sample, the solver moves every lookup's gate voltage by the instance's `delvto` (or drawn `vth0`) and multiplies the current by the exponential of the log ratio at the instance's shifts. Charges follow the gate-voltage shift, and `verify tables` reports the gate charge's change beside ngspice's. The device tables know nothing of the shifts: the main table gives the channel's lookup at the shifted gate, and the solver multiplies it by the response.
+
+`verify tables` places each shift row at the same share of its response interval as before the refinement (0.45 of the way through a V_DS interval and 0.55 through a V_BS interval), so the rows of the first V_DS interval and of the forward-biased bulk moved into the finer intervals (V_DS 0.045 V to 0.061 V, V_BS +0.755 V to +0.739 V), and the row of the last V_BS interval from +0.855 V to +0.889 V. In the `taildelay verify tables` run of 2026-12-21 (10:29 to 10:47 UTC, build of this work, one core of this 8-core machine shared with other runs) all 1008 shift rows passed, the worst per kind at 0.121 of its bound for nfet_01v8 `delvto`, 0.129 for pfet_01v8_hvt `delvto`, and 0.131, 0.246, 0.167 and 0.129 for special_nfet_01v8 `vth0`, `voff`, `toxe` and the joint rows. The build of commit 63787fe had 0.143, 0.076, 0.131, 2.88, 2.54 and 1.63 in its run of 09:29 to 09:34 UTC, with 32 rows of special_nfet_01v8 in the first V_DS interval and the forward-biased bulk past their bounds. At the rows whose bias did not move, the worst figure of every kind is the same to three places with the eleven shifts as with the nine. The pfet_01v8_hvt figure grew at its forward-biased bulk row, which now lies in a finer V_BS interval (0.060 to 0.127 of the bound at 4.5 sigma).
 
 ## Crates
 
