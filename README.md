@@ -136,6 +136,10 @@ In a sample, the solver moves every lookup's gate voltage by the instance's `del
 
 `verify tables` places each shift row at the same share of its response interval as before the refinement (0.45 of the way through a V_DS interval and 0.55 through a V_BS interval), so the rows of the first V_DS interval and of the forward-biased bulk moved into the finer intervals (V_DS 0.045 V to 0.061 V, V_BS +0.755 V to +0.739 V), and the row of the last V_BS interval from +0.855 V to +0.889 V. In the `taildelay verify tables` run of 2026-12-21 (10:29 to 10:47 UTC, build of this work, one core of this 8-core machine shared with other runs) all 1008 shift rows passed, the worst per kind at 0.121 of its bound for nfet_01v8 `delvto`, 0.129 for pfet_01v8_hvt `delvto`, and 0.131, 0.246, 0.167 and 0.129 for special_nfet_01v8 `vth0`, `voff`, `toxe` and the joint rows. The build of commit 63787fe had 0.143, 0.076, 0.131, 2.88, 2.54 and 1.63 in its run of 09:29 to 09:34 UTC, with 32 rows of special_nfet_01v8 in the first V_DS interval and the forward-biased bulk past their bounds. At the rows whose bias did not move, the worst figure of every kind is the same to three places with the eleven shifts as with the nine. The pfet_01v8_hvt figure grew at its forward-biased bulk row, which now lies in a finer V_BS interval (0.060 to 0.127 of the bound at 4.5 sigma).
 
+The sigma that scales each size's shifts is `taildelay::variation::sigma`, from the kit's mismatch expressions, and `taildelay draws` holds it to the spread of each size's draws. In `taildelay draws --cells dlclkp_1,sdlclkp_4,sdfrtp_2,sedfxtp_1 --samples 50` of 2026-12-21 (09:41 to 10:39 UTC, build of commit 63787fe, one worker), taken together with the release draws of dlxtn_1 by a script outside the project, every one of the 17 sizes and parameters lay inside its range. nfet_01v8 at W 0.65 um, whose draw at -5.24 sigma stopped the tail run, spread 32.1 mV over 900 draws against a sigma of 32.2 mV (0.997, range 0.923 to 1.078), so that draw was a rare one and not a sigma set too small.
+
+On the new tables, the 100-sample sigma of dlxtn_1 at CI's 111 points, from `characterise --samples 100 --points ci` on the release draws and `statistics --release`, moved from that of the build of commit 63787fe by at most 0.033 % (plain), 0.27 % (early) and 0.17 % (late), the largest at GATE_N to Q rise slew, row 6 (runs of 2026-12-21, 09:26 to 09:49 and 10:45 to 11:09 UTC).
+
 ## Crates
 
 The crate uses nalgebra, rayon, clap and nom as named, all served by crates.io, with anyhow, serde, toml and sha2 beside them.
