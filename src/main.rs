@@ -7,10 +7,10 @@ use taildelay::arcs::run::Setup;
 use taildelay::arcs::{default_cells, CellSpec};
 use taildelay::characterise::{characterise_cell, characterise_cell_with, liberty_cell, load, store, CellResult};
 use taildelay::liberty::header::ConstraintLookup;
-use taildelay::device::build;
-use taildelay::device::TableSet;
+use taildelay::variation::build;
+use taildelay::variation::Tables;
 use taildelay::liberty::header::{read_header, Header};
-use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, write_draws};
+use taildelay::mismatch::draws::{cell_samples, read_draws, report as draw_report, run_draws, spreads, write_draws};
 use taildelay::mismatch::tail::{check_counts, parse_shapes, run_tail, Edge, PointRequest, Quantity, TailRequest};
 use taildelay::netlist::{read_library, unique_devices, Cell, DeviceKey};
 use taildelay::pending::Pending;
@@ -232,17 +232,17 @@ fn prepare(names: &[String]) -> Result<Context_> {
     Ok(Context_ { specs, cells, header, devices })
 }
 
-fn tables(build_folder: &Path, context: &Context_) -> Result<TableSet> {
+fn tables(build_folder: &Path, context: &Context_) -> Result<Tables> {
     build(&context.devices, &build_folder.join("runs"), true)
 }
 
-fn characterise(build_folder: &Path, context: &Context_, tables: &TableSet) -> Result<Vec<CellResult>> {
+fn characterise(build_folder: &Path, context: &Context_, tables: &Tables) -> Result<Vec<CellResult>> {
     characterise_with(build_folder, context, tables, None)
 }
 
 /// Characterise the selected cells, with constraint points taken from a committed library where one is given
 /// (its tables, the cells bisected at every point all the same, and its path)
-fn characterise_with(build_folder: &Path, context: &Context_, tables: &TableSet, committed: Option<&(Vec<ConstraintLookup>, Vec<String>, PathBuf)>) -> Result<Vec<CellResult>> {
+fn characterise_with(build_folder: &Path, context: &Context_, tables: &Tables, committed: Option<&(Vec<ConstraintLookup>, Vec<String>, PathBuf)>) -> Result<Vec<CellResult>> {
     let results_folder = build_folder.join("results/tt");
     let mut results = Vec::new();
     for (spec, cell) in context.specs.iter().zip(&context.cells) {
@@ -430,7 +430,7 @@ fn liberty(build_folder: &Path, context: &Context_, sigma_path: &Path) -> Result
 
 /// Statistics of the raw samples, and the per-point file; with a release file its shapes are kept and the
 /// points computed here replace its own
-fn statistics(build_folder: &Path, context: &Context_, set: &TableSet, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
+fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
     let files: Vec<PathBuf> = if files.is_empty() { context.specs.iter().map(|spec| build_folder.join("mc/samples").join(format!("{}.csv", spec.name))).collect() } else { files.to_vec() };
     let points = taildelay::sigma::read_samples(&files)?;
     let setups: Vec<Setup> = context.specs.iter().zip(&context.cells).map(|(spec, cell)| Setup::new(spec, cell, set, &context.header)).collect();
@@ -509,6 +509,17 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
     let mean = seconds.iter().sum::<f64>() / seconds.len().max(1) as f64;
     eprintln!("draws: {} decks, {:.1} to {:.1} s a deck, {:.1} s on average", seconds.len(), least, most, mean);
     eprintln!("draws: {} samples written to {}, report in {}", run.draws.len(), path.display(), report_path.display());
+
+    // hold every size's sigma to the spread of its draws
+    let missed: Vec<String> = spreads(&run.draws, &context.cells)?
+        .iter()
+        .filter(|spread| !spread.held())
+        .map(|spread| format!("{} {}: {} draws spread {:.3} of the sigma, range {:.3} to {:.3}", spread.key.label(), spread.parameter.name(), spread.count, spread.ratio(), spread.bounds.0, spread.bounds.1))
+        .collect();
+    if !missed.is_empty() {
+        bail!("draws: {} sizes spread outside the range of their sigma:\n  {}", missed.len(), missed.join("\n  "));
+    }
+    eprintln!("draws: every size's spread within the range of its sigma");
     Ok(())
 }
 
@@ -571,7 +582,7 @@ fn tail(build_folder: &Path, context: &Context_, request: &TailRequest, jobs: Op
     Ok(())
 }
 
-fn verify_tables(build_folder: &Path, set: &TableSet) -> Result<()> {
+fn verify_tables(build_folder: &Path, set: &Tables) -> Result<()> {
     let report = taildelay::verify::tables::verify_tables(set, &build_folder.join("runs"), true)?;
     let folder = build_folder.join("reports");
     std::fs::create_dir_all(&folder)?;
