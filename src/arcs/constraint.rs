@@ -1,6 +1,6 @@
 //! Setup, hold and pulse width by bisection
 
-use super::run::{Presets, Setup, DRIFT_WINDOW, ROUNDING, SETTLE};
+use super::run::{Presets, Setup, DRIFT_WINDOW, HELD_VOLTS, ROUNDING, SETTLE};
 use crate::measure::Trace;
 use crate::solver::{transient, Circuit, Control, Variation, Waveform};
 use anyhow::{bail, Context, Result};
@@ -33,6 +33,13 @@ pub const SAMPLE_HALF_LEAST: f64 = 2e-12;
 pub const SAMPLE_WIDENINGS: usize = 10;
 /// Observation after the later event ends
 pub const OBSERVE: f64 = 3e-9;
+/// A solver trial ends before its window closes at a point where the cell is at rest: every input is still, and
+/// every output, storage node and free gate node lies within REST_VOLTS of a rail and moved no faster than
+/// REST_RATE over the last step. A latch whose nodes all sit at a rail cannot flip with its inputs still, so the
+/// rest of the window could neither move the output nor change the verdict. Stack nodes between two devices that
+/// are off drive no gate and drift by leakage at tens of millivolts a nanosecond, so they are not watched.
+pub const REST_VOLTS: f64 = HELD_VOLTS;
+pub const REST_RATE: f64 = 1e6;
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -388,6 +395,28 @@ impl EarlyStop {
     }
 }
 
+/// Whether a trial's cell is at rest between two accepted points after its inputs' last corner: every watched
+/// node within REST_VOLTS of a rail, and moving no faster than REST_RATE between the two
+pub fn at_rest(watched: &[usize], supply: f64, before: (f64, &[f64]), now: (f64, &[f64])) -> bool {
+    let step = now.0 - before.0;
+    if !(step > 0.0) {
+        return false;
+    }
+    watched.iter().all(|&node| {
+        let volts = now.1[node];
+        volts.abs().min((volts - supply).abs()) <= REST_VOLTS && (volts - before.1[node]).abs() <= REST_RATE * step
+    })
+}
+
+thread_local! {
+    static SOLVER_TRIALS: std::cell::Cell<usize> = const { std::cell::Cell::new(0) };
+}
+
+/// Solver trials run so far on this thread, for the trial counts of a report
+pub fn solver_trials() -> usize {
+    SOLVER_TRIALS.with(|count| count.get())
+}
+
 /// A trial's output trace, and the failing verdict that stopped it early where one did
 #[derive(Clone, Debug, Default)]
 pub struct TrialRun {
@@ -646,6 +675,7 @@ impl<'a> Setup<'a> {
 
     /// Run one trial, stopped at the first point where `stop` finds the failure settled
     pub fn trial_until(&self, stimulus: &TrialStimulus, output: &str, load: f64, variation: &Variation, stop: Option<&EarlyStop>) -> Result<TrialRun> {
+        SOLVER_TRIALS.with(|count| count.set(count.get() + 1));
         let drives = self.drives(&stimulus.waves);
         let loads: BTreeMap<String, f64> = self.spec.outputs().iter().map(|pin| (pin.to_string(), load)).collect();
         let circuit = Circuit::build(self.cell, self.tables, &drives, &loads, variation)?;
@@ -654,12 +684,30 @@ impl<'a> Setup<'a> {
         // settle once for every trial of a plan and sample, then run the events from the saved state
         let prefix = self.prefix(&circuit, &drives, &loads, variation, stimulus.first_start)?;
         let at_start = &prefix.at_start;
+        let mut watched = held.clone();
+        watched.extend(circuit.instances.iter().map(|instance| instance.terminals[1]).filter(|&node| node < circuit.free));
+        watched.sort_unstable();
+        watched.dedup();
         let mut run = TrialRun::default();
+        let mut last: Option<(f64, Vec<f64>)> = None;
         transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
             run.trace.push(time, volts[out_node]);
             if let Some(verdict) = stop.and_then(|stop| stop.verdict(time, volts[out_node])) {
                 run.stopped = Some(verdict);
                 return Control::Stop;
+            }
+
+            // end at rest once the inputs are still
+            if time >= stimulus.last_end {
+                if let Some((before, previous)) = &last {
+                    if at_rest(&watched, self.supply, (*before, previous), (time, volts)) {
+                        return Control::Stop;
+                    }
+                }
+                let kept = last.get_or_insert_with(|| (time, Vec::with_capacity(volts.len())));
+                kept.0 = time;
+                kept.1.clear();
+                kept.1.extend_from_slice(volts);
             }
             Control::Continue
         })?;
@@ -1527,5 +1575,94 @@ mod design_review {
         }
         let (offset, verdict) = found.expect("a late but kept GCLK near the hold value");
         println!("hold {:.2} ps; GATE falling {:.2} ps after CLK: {}", edge.value * 1e12, offset * 1e12, verdict.reason);
+    }
+}
+
+#[cfg(test)]
+mod trial_settings {
+    use super::*;
+    use crate::characterise::LOAD_FIRST;
+    use crate::testing::fixture;
+    use std::path::Path;
+
+    const SUPPLY: f64 = 1.8;
+    const STEP: f64 = 20e-12;
+
+    fn rests(before: [f64; 3], now: [f64; 3], step: f64) -> bool {
+        at_rest(&[0, 1], SUPPLY, (0.0, &before), (step, &now))
+    }
+
+    #[test]
+    fn rest_needs_every_watched_node_railed_and_slow() {
+        let moved = REST_RATE * STEP;
+        println!("two railed nodes moving just under the rate, with an unwatched stack node at mid-rail, are at rest");
+        assert!(rests([0.0, SUPPLY, 0.9], [0.99 * moved, SUPPLY - 0.99 * moved, 1.2], STEP));
+        println!("a node just past the rate is not, rising or falling");
+        assert!(!rests([0.0, SUPPLY, 0.9], [1.01 * moved, SUPPLY, 0.9], STEP));
+        assert!(!rests([0.0, SUPPLY, 0.9], [0.0, SUPPLY - 1.01 * moved, 0.9], STEP));
+        println!("a still node just inside and just past {:.1} mV of either rail", REST_VOLTS * 1e3);
+        for (low, high) in [(0.99 * REST_VOLTS, SUPPLY), (0.0, SUPPLY - 0.99 * REST_VOLTS)] {
+            assert!(rests([low, high, 0.9], [low, high, 0.9], STEP));
+        }
+        for (low, high) in [(1.01 * REST_VOLTS, SUPPLY), (0.0, SUPPLY - 1.01 * REST_VOLTS), (-1.01 * REST_VOLTS, SUPPLY), (0.0, SUPPLY + 1.01 * REST_VOLTS)] {
+            assert!(!rests([low, high, 0.9], [low, high, 0.9], STEP));
+        }
+    }
+
+    #[test]
+    fn rest_refuses_a_garbled_point() {
+        println!("no step, a step back in time and a voltage that is not a number never rest");
+        assert!(!rests([0.0, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], 0.0));
+        assert!(!rests([0.0, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], -STEP));
+        assert!(!rests([0.0, SUPPLY, 0.9], [f64::NAN, SUPPLY, 0.9], STEP));
+        assert!(!rests([f64::NAN, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], STEP));
+        assert!(!rests([0.0, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], f64::NAN));
+    }
+
+    /// Nominal points of dlxtn_1 and dlclkp_1 under both rules, against the values of the build that ran every
+    /// trial to the end of its window and looked up the tables without fused products
+    #[test]
+    fn trials_keep_the_values_of_the_full_window_build() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/trial/constraint_values.csv");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut lines = text.lines().filter(|line| !line.starts_with('#'));
+        assert_eq!(lines.next(), Some("cell,table,edge,related,constrained,value"), "the header of {}", path.display());
+        let fixture = fixture();
+        let mut worst = 0.0f64;
+        let mut count = 0;
+        for line in lines {
+            let fields: Vec<&str> = line.split(',').collect();
+            let [cell, table, edge, related, constrained, value] = fields[..] else {
+                panic!("garbled row: {}", line);
+            };
+            let number = |text: &str| text.parse::<f64>().unwrap_or_else(|_| panic!("garbled number {} in {}", text, line));
+            let (related, constrained, value) = (number(related), number(constrained), number(value));
+            let rising = match edge {
+                "rise" => true,
+                "fall" => false,
+                other => panic!("garbled edge {} in {}", other, line),
+            };
+            let index = fixture.specs.iter().position(|spec| spec.name == cell).unwrap_or_else(|| panic!("no cell {}", cell));
+            let setup = fixture.setup(index);
+            let spec = setup.spec.constraints.iter().find(|spec| spec.name() == table).unwrap_or_else(|| panic!("no table {} in {}", table, cell));
+            let point = setup.constraint_point(spec, rising, related, constrained, LOAD_FIRST).unwrap();
+            let moved = (point.value - value).abs();
+            println!(
+                "{} {} {} at {:.2} ps and {:.2} ps: {:.4} ps, before {:.4} ps, moved {:.4} ps",
+                cell,
+                table,
+                edge,
+                related * 1e12,
+                constrained * 1e12,
+                point.value * 1e12,
+                value * 1e12,
+                moved * 1e12
+            );
+            worst = worst.max(moved);
+            count += 1;
+        }
+        println!("{} points, largest move {:.4} ps", count, worst * 1e12);
+        assert!(count > 0, "no points in {}", path.display());
+        assert!(worst <= 0.01e-12, "a value moved by {:.4} ps", worst * 1e12);
     }
 }

@@ -6,11 +6,13 @@ pub struct Axis {
     pub start: f64,
     pub step: f64,
     pub count: usize,
+    /// one over the step, so that a lookup multiplies instead of dividing
+    pub inverse: f64,
 }
 
 impl Axis {
     pub const fn new(start: f64, step: f64, count: usize) -> Axis {
-        Axis { start, step, count }
+        Axis { start, step, count, inverse: 1.0 / step }
     }
 
     pub fn end(&self) -> f64 {

@@ -18,7 +18,7 @@ pub fn weights(axis: &Axis, x: f64) -> Option<Weights> {
         return None;
     }
     let n = axis.count;
-    let inverse = 1.0 / axis.step;
+    let inverse = axis.inverse;
     let position = ((x - axis.start) * inverse).clamp(0.0, (n - 1) as f64);
     let i = (position as usize).min(n - 2);
     let t = position - i as f64;
@@ -87,10 +87,27 @@ fn end_weights(n: usize, i: usize, basis: [f64; 4], derivative: [f64; 4], invers
     out
 }
 
+/// Hint that `length` values of `data` from `base` on will be read soon; nothing outside the table is asked for
+#[inline(always)]
+fn prefetch_row(data: &[f32], base: usize, length: usize) {
+    #[cfg(target_arch = "x86_64")]
+    if let Some(row) = data.get(base..base + length) {
+        use std::arch::x86_64::{_mm_prefetch, _MM_HINT_T0};
+        // SAFETY: both addresses lie inside the row, and a prefetch reads nothing that the program sees
+        unsafe {
+            _mm_prefetch::<_MM_HINT_T0>(row.as_ptr() as *const i8);
+            _mm_prefetch::<_MM_HINT_T0>(row.as_ptr().add(length - 1) as *const i8);
+        }
+    }
+    #[cfg(not(target_arch = "x86_64"))]
+    let _ = (data, base, length);
+}
+
 /// Value and gradient of Q interleaved quantities on a 3-axis table stored as [z][y][x][q]
 pub fn evaluate3<const Q: usize>(data: &[f32], axes: [&Axis; 3], x: [f64; 3]) -> Option<([f64; Q], [[f64; Q]; 3])> {
     // four lanes of quantity per instruction where the processor has them; the sums are taken in the same
-    // order either way, and nothing is fused, so both paths give the same bits
+    // order either way, and every product is fused into its sum by mul_add on both paths (in software where the
+    // processor has no FMA), so both give the same bits
     #[cfg(target_arch = "x86_64")]
     {
         if wide() {
@@ -130,47 +147,89 @@ fn evaluate3_body<const Q: usize>(
     let wz = weights(axes[2], x[2])?;
     let (nx, ny) = (axes[0].count, axes[1].count);
 
+    // ask for every row that the sums below read before the first is needed, so that their cache misses overlap
+    // instead of following one another
+    for c in 0..4 {
+        if wz.value[c] != 0.0 || wz.slope[c] != 0.0 {
+            for b in 0..4 {
+                let base = (((wz.first + c) * ny + wy.first + b) * nx + wx.first) * Q;
+                prefetch_row(data, base, 4 * Q);
+            }
+        }
+    }
+
     let mut value = [0.0; Q];
     let mut grad = [[0.0; Q]; 3];
     for c in 0..4 {
+        // skip what a zero weight would add, since a product with zero adds exactly nothing; at a bias on a grid
+        // node, as V_BS = 0 of every device with its source on a rail, one plane has no weight at all and two
+        // only feed the slope along z
+        let (depth, depth_slope) = (wz.value[c], wz.slope[c]);
+        if depth == 0.0 && depth_slope == 0.0 {
+            continue;
+        }
+        let full = depth != 0.0;
         let z = wz.first + c;
         let mut plane = [0.0; Q];
         let mut plane_dx = [0.0; Q];
         let mut plane_dy = [0.0; Q];
         for b in 0..4 {
+            let (across, across_slope) = (wy.value[b], wy.slope[b]);
+            if across == 0.0 && (across_slope == 0.0 || !full) {
+                continue;
+            }
             let y = wy.first + b;
             let base = ((z * ny + y) * nx + wx.first) * Q;
             let samples = &data[base..base + 4 * Q];
             let mut row = [0.0; Q];
-            let mut row_dx = [0.0; Q];
             for q in 0..Q {
                 let f = [samples[q] as f64, samples[Q + q] as f64, samples[2 * Q + q] as f64, samples[3 * Q + q] as f64];
-                row[q] = wx.value[0] * f[0] + wx.value[1] * f[1] + wx.value[2] * f[2] + wx.value[3] * f[3];
-                row_dx[q] = wx.slope[0] * f[0] + wx.slope[1] * f[1] + wx.slope[2] * f[2] + wx.slope[3] * f[3];
+                row[q] = wx.value[3].mul_add(f[3], wx.value[2].mul_add(f[2], wx.value[1].mul_add(f[1], wx.value[0] * f[0])));
             }
-            for q in 0..Q {
-                plane[q] += wy.value[b] * row[q];
-                plane_dx[q] += wy.value[b] * row_dx[q];
-                plane_dy[q] += wy.slope[b] * row[q];
+            if across != 0.0 {
+                for q in 0..Q {
+                    plane[q] = across.mul_add(row[q], plane[q]);
+                }
+            }
+            if full {
+                if across != 0.0 {
+                    for q in 0..Q {
+                        let f = [samples[q] as f64, samples[Q + q] as f64, samples[2 * Q + q] as f64, samples[3 * Q + q] as f64];
+                        let row_dx = wx.slope[3].mul_add(f[3], wx.slope[2].mul_add(f[2], wx.slope[1].mul_add(f[1], wx.slope[0] * f[0])));
+                        plane_dx[q] = across.mul_add(row_dx, plane_dx[q]);
+                    }
+                }
+                if across_slope != 0.0 {
+                    for q in 0..Q {
+                        plane_dy[q] = across_slope.mul_add(row[q], plane_dy[q]);
+                    }
+                }
             }
         }
-        for q in 0..Q {
-            value[q] += wz.value[c] * plane[q];
-            grad[0][q] += wz.value[c] * plane_dx[q];
-            grad[1][q] += wz.value[c] * plane_dy[q];
-            grad[2][q] += wz.slope[c] * plane[q];
+        if full {
+            for q in 0..Q {
+                value[q] = depth.mul_add(plane[q], value[q]);
+                grad[0][q] = depth.mul_add(plane_dx[q], grad[0][q]);
+                grad[1][q] = depth.mul_add(plane_dy[q], grad[1][q]);
+            }
+        }
+        if depth_slope != 0.0 {
+            for q in 0..Q {
+                grad[2][q] = depth_slope.mul_add(plane[q], grad[2][q]);
+            }
         }
     }
     Some((value, grad))
 }
 
 /// Value and slope on one axis where the slope at each sample is known exactly
+#[inline]
 pub fn hermite_exact(axis: &Axis, values: &[f64], slopes: &[f64], x: f64) -> Option<(f64, f64)> {
     if !axis.contains(x) {
         return None;
     }
     let n = axis.count;
-    let position = ((x - axis.start) / axis.step).clamp(0.0, (n - 1) as f64);
+    let position = ((x - axis.start) * axis.inverse).clamp(0.0, (n - 1) as f64);
     let i = (position as usize).min(n - 2);
     let t = position - i as f64;
     let h = axis.step;
@@ -179,10 +238,9 @@ pub fn hermite_exact(axis: &Axis, values: &[f64], slopes: &[f64], x: f64) -> Opt
         + (t3 - 2.0 * t2 + t) * h * slopes[i]
         + (-2.0 * t3 + 3.0 * t2) * values[i + 1]
         + (t3 - t2) * h * slopes[i + 1];
-    let slope = (6.0 * t2 - 6.0 * t) / h * values[i]
-        + (3.0 * t2 - 4.0 * t + 1.0) * slopes[i]
-        + (-6.0 * t2 + 6.0 * t) / h * values[i + 1]
-        + (3.0 * t2 - 2.0 * t) * slopes[i + 1];
+    // the two value weights of the slope are exact negatives of each other
+    let edge = (6.0 * t2 - 6.0 * t) * axis.inverse;
+    let slope = edge * values[i] + (3.0 * t2 - 4.0 * t + 1.0) * slopes[i] + -edge * values[i + 1] + (3.0 * t2 - 2.0 * t) * slopes[i + 1];
     Some((value, slope))
 }
 

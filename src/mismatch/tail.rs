@@ -437,7 +437,7 @@ pub fn run_tail(setup: &Setup, nominal: &CellResult, request: &TailRequest, runs
                 let wall = Instant::now();
                 let cpu = thread_cpu_seconds()?;
                 let values = run_job(setup, &selected.job, &variation).map_err(|error| format!("{:#}", error));
-                Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu })
+                Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu, trials: 0, states: 0 })
             })
             .collect::<Result<_>>()?;
         solver_seconds += solved.elapsed().as_secs_f64();

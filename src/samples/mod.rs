@@ -2,7 +2,7 @@
 
 pub mod report;
 
-use crate::arcs::constraint::{ConstraintSpec, Kind as ConstraintKind, StateResult};
+use crate::arcs::constraint::{solver_trials, ConstraintSpec, Kind as ConstraintKind, StateResult};
 use crate::arcs::run::Setup;
 use crate::arcs::{ArcSpec, EdgePlan};
 use crate::characterise::{first_grid, CellResult, LOAD_FIRST};
@@ -111,6 +111,9 @@ pub struct SampleRun {
     pub values: Result<Vec<f64>, String>,
     pub wall: f64,
     pub cpu: f64,
+    /// solver trials of a constraint run, reference trials included, and its side states; zero for a delay run
+    pub trials: usize,
+    pub states: usize,
 }
 
 /// One table point with its nominal values and every sample's run
@@ -326,8 +329,20 @@ pub fn characterise_samples(setup: &Setup, nominal: &CellResult, samples: &[(usi
             .map(|&(at, sample)| {
                 let wall = Instant::now();
                 let cpu = thread_cpu_seconds()?;
+                let trials = solver_trials();
                 let values = run_job(setup, &planned[at].1, &variations[sample]).map_err(|error| format!("{:#}", error));
-                let run = SampleRun { sample: samples[sample].0, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu };
+                let states = match &planned[at].1 {
+                    Job::Constraint { states, .. } => states.len(),
+                    Job::Delay { .. } => 0,
+                };
+                let run = SampleRun {
+                    sample: samples[sample].0,
+                    values,
+                    wall: wall.elapsed().as_secs_f64(),
+                    cpu: thread_cpu_seconds()? - cpu,
+                    trials: solver_trials() - trials,
+                    states,
+                };
                 let count = done.fetch_add(1, Ordering::Relaxed) + 1;
                 if progress && (count.is_multiple_of(stride) || count == total) {
                     eprintln!("samples: {} {}: {} of {} runs", name, kind.name(), count, total);

@@ -1,6 +1,6 @@
 //! Raw samples and their report
 
-use super::{CellSamples, Kind, SamplePoint};
+use super::{CellSamples, Kind, SamplePoint, SampleRun};
 use crate::bench::median;
 use anyhow::Result;
 use std::collections::BTreeMap;
@@ -86,6 +86,37 @@ pub fn run_times(cells: &[&CellSamples], kind: Kind) -> Option<RunTimes> {
         cpu_mean: mean(&cpu),
         cpu_median: median(&cpu).ok()?,
     })
+}
+
+/// Trials of the constraint runs that finished: side states, trials, and the CPU time of a trial
+#[derive(Clone, Debug, PartialEq)]
+pub struct TrialCounts {
+    pub runs: usize,
+    pub states: usize,
+    pub trials: usize,
+    pub cpu: f64,
+}
+
+impl TrialCounts {
+    pub fn per_state(&self) -> f64 {
+        self.trials as f64 / self.states as f64
+    }
+
+    pub fn cpu_per_trial(&self) -> f64 {
+        self.cpu / self.trials as f64
+    }
+}
+
+/// None where no constraint run finished or none ran a trial
+pub fn trial_counts(cells: &[&CellSamples]) -> Option<TrialCounts> {
+    let finished: Vec<&SampleRun> = cells.iter().flat_map(|cell| cell.runs(Kind::Constraint)).filter(|run| run.values.is_ok()).collect();
+    let counts = TrialCounts {
+        runs: finished.len(),
+        states: finished.iter().map(|run| run.states).sum(),
+        trials: finished.iter().map(|run| run.trials).sum(),
+        cpu: finished.iter().map(|run| run.cpu).sum(),
+    };
+    (counts.states > 0 && counts.trials > 0).then_some(counts)
 }
 
 /// Least and largest difference of the samples from nominal over the points of one table and quantity
@@ -179,6 +210,19 @@ pub fn markdown(cells: &[&CellSamples], jobs: Option<usize>) -> String {
         }
     }
 
+    // trials of the constraint runs
+    if let Some(counts) = trial_counts(cells) {
+        let _ = writeln!(
+            text,
+            "\nThe {} constraint runs that finished bisected {} side states in {} solver trials, reference trials included: {:.2} trials per side state and {:.2} ms of CPU per trial.",
+            counts.runs,
+            counts.states,
+            counts.trials,
+            counts.per_state(),
+            counts.cpu_per_trial() * 1e3
+        );
+    }
+
     // spread about nominal
     text += "\n## Spread about nominal\n\nThe least and the largest difference of a sample from the nominal value of its point, over the sampled points of each table.\n\n| cell | kind | table | when | edge | quantity | values | least (ps) | largest (ps) |\n|---|---|---|---|---|---|---|---|---|\n";
     for cell in cells {
@@ -228,7 +272,7 @@ pub fn markdown(cells: &[&CellSamples], jobs: Option<usize>) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::samples::{Points, SampleRun};
+    use crate::samples::Points;
 
     fn point(runs: Vec<SampleRun>) -> SamplePoint {
         SamplePoint {
@@ -247,8 +291,8 @@ mod tests {
     #[test]
     fn failed_run_fails_its_point_in_every_row() {
         let runs = vec![
-            SampleRun { sample: 1, values: Ok(vec![2.51e-9]), wall: 0.02, cpu: 0.02 },
-            SampleRun { sample: 2, values: Err("trial at 2.40 ps: step limit of 5 reached, \"early\"".to_string()), wall: 0.01, cpu: 0.01 },
+            SampleRun { sample: 1, values: Ok(vec![2.51e-9]), wall: 0.02, cpu: 0.02, trials: 0, states: 0 },
+            SampleRun { sample: 2, values: Err("trial at 2.40 ps: step limit of 5 reached, \"early\"".to_string()), wall: 0.01, cpu: 0.01, trials: 0, states: 0 },
         ];
         let cell = CellSamples {
             cell: "sky130_fd_sc_hd__dlxtn_1".to_string(),
@@ -271,5 +315,33 @@ mod tests {
         let report = markdown(&[&cell], Some(3));
         assert!(report.contains("| sky130_fd_sc_hd__dlxtn_1 | ci | 2 | constraint | 1 | 2 | 1 | 1 | 0.0 |"), "{}", report);
         assert!(report.contains("## Failed runs") && report.contains("sample 2: trial at 2.40 ps"));
+    }
+
+    #[test]
+    fn trials_count_the_finished_constraint_runs_only() {
+        let run = |sample: usize, finished: bool, trials: usize, states: usize| SampleRun {
+            sample,
+            values: if finished { Ok(vec![1e-10]) } else { Err("the bracket never passed".to_string()) },
+            wall: 0.5,
+            cpu: 0.4,
+            trials,
+            states,
+        };
+        let cell = |runs: Vec<SampleRun>| CellSamples {
+            cell: "sky130_fd_sc_hd__sdfrtp_2".to_string(),
+            samples: vec![1, 2, 3],
+            points: Points::Ci,
+            table_points: vec![point(runs)],
+            stage_seconds: [0.0, 1.2],
+        };
+        println!("two finished runs of two side states each, and a failed run that is left out");
+        let counts = trial_counts(&[&cell(vec![run(1, true, 23, 2), run(2, true, 21, 2), run(3, false, 7, 2)])]).unwrap();
+        assert_eq!((counts.runs, counts.states, counts.trials), (2, 4, 44));
+        assert!((counts.per_state() - 11.0).abs() < 1e-12 && (counts.cpu_per_trial() - 0.8 / 44.0).abs() < 1e-15);
+        let report = markdown(&[&cell(vec![run(1, true, 23, 2), run(2, true, 21, 2)])], Some(1));
+        assert!(report.contains("11.00 trials per side state and 18.18 ms of CPU per trial"), "{}", report);
+        println!("no finished run, or runs without trials, give no counts");
+        assert!(trial_counts(&[&cell(vec![run(1, false, 7, 2)])]).is_none());
+        assert!(trial_counts(&[&cell(vec![run(1, true, 0, 0)])]).is_none());
     }
 }

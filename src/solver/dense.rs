@@ -40,18 +40,20 @@ impl Dense {
                 }
             }
 
-            // eliminate below the pivot, touching only the pivot row's nonzero columns, since a cell's
-            // matrix is mostly zero
+            // eliminate below the pivot, touching only the rows below it and the columns of the pivot row that
+            // are not zero, since a cell's matrix is mostly zero
             let pivot = a[column * n + column];
             self.columns.clear();
             self.columns.extend((column + 1..n).filter(|&k| a[column * n + k] != 0.0));
             for row in column + 1..n {
-                let factor = a[row * n + column] / pivot;
+                let below = a[row * n + column];
+                if below == 0.0 {
+                    continue;
+                }
+                let factor = below / pivot;
                 a[row * n + column] = factor;
-                if factor != 0.0 {
-                    for &k in &self.columns {
-                        a[row * n + k] -= factor * a[column * n + k];
-                    }
+                for &k in &self.columns {
+                    a[row * n + k] -= factor * a[column * n + k];
                 }
             }
         }

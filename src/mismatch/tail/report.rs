@@ -222,7 +222,7 @@ mod tests {
                 // interleave the scores, so the first samples spread over the whole range
                 let rank = (sample * 7919) % count;
                 let value = 50.0 * PS + 2.0 * PS * normal.inverse_cdf((rank as f64 + 0.5) / count as f64);
-                SampleRun { sample, values: Ok(vec![80.0 * PS, value]), wall: 0.01, cpu: 0.009 }
+                SampleRun { sample, values: Ok(vec![80.0 * PS, value]), wall: 0.01, cpu: 0.009, trials: 0, states: 0 }
             })
             .collect();
         let point = SamplePoint {
