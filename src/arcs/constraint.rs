@@ -2,7 +2,7 @@
 
 use super::run::{Presets, Setup, DRIFT_WINDOW, HELD_VOLTS, ROUNDING, SETTLE};
 use crate::measure::Trace;
-use crate::solver::{transient, Circuit, Control, Variation, Waveform};
+use crate::solver::{transient, Circuit, Control, Options, Variation, Waveform};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -40,6 +40,9 @@ pub const OBSERVE: f64 = 3e-9;
 /// are off drive no gate and drift by leakage at tens of millivolts a nanosecond, so they are not watched.
 pub const REST_VOLTS: f64 = HELD_VOLTS;
 pub const REST_RATE: f64 = 1e6;
+/// A solver trial's step ceiling where every input is flat up to its next corner and no node moved more than
+/// the solver's quiet_volts over the last step, as between the two events of a reference trial
+pub const QUIET_STEP: f64 = 200e-12;
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -690,7 +693,8 @@ impl<'a> Setup<'a> {
         watched.dedup();
         let mut run = TrialRun::default();
         let mut last: Option<(f64, Vec<f64>)> = None;
-        transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &self.options, &mut |time, volts| {
+        let options = Options { quiet_step: QUIET_STEP, ..self.options.clone() };
+        transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &options, &mut |time, volts| {
             run.trace.push(time, volts[out_node]);
             if let Some(verdict) = stop.and_then(|stop| stop.verdict(time, volts[out_node])) {
                 run.stopped = Some(verdict);

@@ -23,6 +23,10 @@ pub struct Options {
     /// terminal movement from a device's last evaluation below which it is carried on that evaluation's
     /// linearisation instead of being looked up again; zero evaluates every device at every iteration
     pub bypass_volts: f64,
+    /// step ceiling where every source stays flat up to the next breakpoint and no node moved more than
+    /// quiet_volts over the last step; no higher than max_step unless a caller raises it
+    pub quiet_step: f64,
+    pub quiet_volts: f64,
 }
 
 impl Default for Options {
@@ -38,6 +42,20 @@ impl Default for Options {
             converged_volts: 1e-6,
             breakpoint_step: 0.5e-12,
             bypass_volts: 2e-3,
+            quiet_step: 20e-12,
+            quiet_volts: 1e-3,
+        }
+    }
+}
+
+impl Options {
+    /// The step ceiling after a step whose largest node change was `last_change`, with every source flat or not
+    /// up to the next breakpoint
+    pub fn ceiling(&self, still: bool, last_change: f64) -> f64 {
+        if still && last_change <= self.quiet_volts {
+            self.quiet_step.max(self.max_step)
+        } else {
+            self.max_step
         }
     }
 }
@@ -235,6 +253,7 @@ pub fn transient(
     let mut time = start;
     let mut step = options.breakpoint_step;
     let mut after_breakpoint = true;
+    let mut last_change = f64::INFINITY;
     while time < stop {
         if statistics.steps + statistics.rejected >= options.max_steps {
             bail!("step limit of {} reached at {:.4} ns", options.max_steps, time * 1e9);
@@ -243,7 +262,8 @@ pub fn transient(
         // land exactly on the next breakpoint
         let target = breakpoints[next_breakpoint];
         let mut hits_breakpoint = false;
-        step = step.clamp(options.min_step, options.max_step);
+        let still = circuit.sources.iter().all(|source| source.at(time) == source.at(target));
+        step = step.clamp(options.min_step, options.ceiling(still, last_change));
         if time + step >= target - 0.01 * options.min_step {
             step = target - time;
             hits_breakpoint = true;
@@ -297,6 +317,7 @@ pub fn transient(
         std::mem::swap(&mut previous_free, &mut free);
         free.copy_from_slice(&guess);
         previous_step = step;
+        last_change = largest_change;
         time = if hits_breakpoint { target } else { time + step };
         current.copy_from_slice(&work.assembly.current);
         charge.copy_from_slice(&work.assembly.charge);
@@ -443,4 +464,26 @@ fn newton(
         "no convergence in {} iterations, the last correction {:.3e} V at {}",
         options.newton_iterations, last, circuit.names[last_node]
     ))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn quiet_ceiling_just_inside_and_past_its_limits() {
+        let options = Options { quiet_step: 200e-12, ..Options::default() };
+        let volts = options.quiet_volts;
+        println!("still sources and a last change just inside {:.1} mV take the quiet ceiling", volts * 1e3);
+        assert_eq!(options.ceiling(true, 0.99 * volts), 200e-12);
+        assert_eq!(options.ceiling(true, 0.0), 200e-12);
+        println!("a change just past it, a moving source, or no step yet keep the ordinary ceiling");
+        assert_eq!(options.ceiling(true, 1.01 * volts), options.max_step);
+        assert_eq!(options.ceiling(false, 0.0), options.max_step);
+        assert_eq!(options.ceiling(true, f64::INFINITY), options.max_step);
+        assert_eq!(options.ceiling(true, f64::NAN), options.max_step);
+        println!("the default options never raise the ceiling, and a quiet step under max_step does not lower it");
+        assert_eq!(Options::default().ceiling(true, 0.0), Options::default().max_step);
+        assert_eq!(Options { quiet_step: 1e-12, ..Options::default() }.ceiling(true, 0.0), Options::default().max_step);
+    }
 }
