@@ -270,3 +270,71 @@ The clean-clone CI run of commit ecad7db (2026-12-20, 21:49 to 22:39 UTC, empty 
 | signoff run | 286 | 247 |
 
 The tables and the tests together took 523 s against 562 s before, and `cargo test` of commit 00982d3 in an empty cache took 590 s on two cores (18:57 to 19:07 UTC). The table sweep did not get cheaper: one deck a device costs 24 model loads and the per-point overhead of 24 decks, where two decks of several devices took 230 s in the clean-clone CI run of commit b590999, but then the tables depended on the worker count. `verify constraints` doubled, because its points now start from the characterisation's own bracket in both simulators and half of them lie in the last interval of an axis. In this run `verify constraints` passed all 62 points (worst table figure 0.56 of its bound, worst solver figure 0.15), and every `verify sigma` figure of dlxtn_1 passed, the worst sample at 0.168 of its bound, the solver's sigma within 0.986 to 1.013 of ngspice's and every paired correlation at 0.999 or more. About 10 minutes of the hour are left for the statistics and the timed paths.
+
+## Constraint trials side by side
+
+A constraint trial in the solver now ends as soon as the cell is at rest after the later edge, instead of always running 3 ns past it. The cell is at rest at an accepted point when every input is still and every output, storage node and node that drives a gate lies within 1 mV of a rail and moved no faster than 1 mV/ns over the last step. A latch whose nodes all sit at a rail cannot flip while its inputs are still, so the rest of the window can neither move the output nor change the verdict. The stack nodes between two devices that are off drive no gate and drift by leakage at up to 60 mV/ns a nanosecond after the later edge, so they are not watched. Where every input is flat up to its next corner and no node moved more than 1 mV over the last step, as between the two events of a reference trial, the trial steps up to 200 ps instead of 20 ps. Delay runs and the settled prefix keep the 20 ps ceiling. The ngspice trials of `verify constraints` and `verify sigma` keep the full 3 ns window and their own step settings, and only the solver ends a trial at rest.
+
+The table lookups are cheaper for the same values. A lookup skips the planes and rows whose weights are zero, as at V_BS = 0 for every device with its source on a rail, where one plane has no weight and two others only feed the slope along V_BS. It fuses each product into its sum (both the AVX2 path and the plain path use `mul_add`, so the two still give the same bits), and it asks for its sixteen rows before it reads the first. The axes keep their inverse step, so the one-axis junction and overlap lookups multiply instead of dividing. The LU skips the rows below a pivot whose entry is already zero.
+
+### How the runs were made
+
+Both builds ran on this machine (8 cores) on 2026-12-21, with other runs on the six cores that these did not use (a load average of about 10). The build of commit 6d66537 ran in its own worktree and build folder, and the build of commit 6619fad in another. One draws file served both: `taildelay draws --samples 4` of the five cells with the build of commit 6d66537 (25 decks, 119.5 s on two cores, 09:06 to 09:08 UTC). Each build made its own nominal results with `taildelay run --committed liberty/taildelay_tt_nominal.lib` on the five cells and two cores (09:11 to 09:16 UTC and 10:26 to 10:28 UTC). Each table then ran as
+
+```
+taildelay characterise --cells CELL --samples 4 --points ci --tables TABLE --draws DRAWS --jobs 1
+```
+
+with the two builds side by side, pinned to one core each (`taskset -c 0` and `taskset -c 1`), cell after cell from 10:27:51 to 10:31:42 UTC. A second pass followed with the cores swapped. The CPU time is each run's own thread time from `samples_tt.md`, and the figures below are the mean of the two passes. The report of the new build also counts the solver trials of every run, reference trials included. The build of commit 6d66537 does not count them, but it ran the same trials, because every bracket and every value of the two builds was the same, and a bisection's path follows from its verdicts alone.
+
+### Results
+
+| cell | table | side states per sample | trials per side state | CPU per trial, 6d66537 (ms) | CPU per trial, 6619fad (ms) | CPU per sample, 6d66537 (ms) | CPU per sample, 6619fad (ms) | 6619fad over 6d66537 |
+|---|---|---|---|---|---|---|---|---|
+| dlxtn_1 | D/setup_rising/GATE_N | 1 | 11.97 | 8.26 | 6.59 | 99.0 | 78.9 | 0.80 |
+| dlclkp_1 | GATE/setup_rising/CLK | 1 | 12.19 | 9.60 | 7.52 | 117.1 | 91.7 | 0.78 |
+| sdlclkp_4 | GATE/setup_rising/CLK | 1 | 11.81 | 11.00 | 8.58 | 129.9 | 101.3 | 0.78 |
+| sdfrtp_2 | SCE/setup_rising/CLK | 2 | 12.28 | 19.19 | 15.76 | 471.1 | 386.9 | 0.82 |
+| sedfxtp_1 | DE/setup_rising/CLK | 2 | 12.31 | 22.18 | 18.46 | 545.8 | 454.4 | 0.83 |
+
+Each table has 18 CI points (9 a edge), so each cell ran 72 constraint runs a pass and none failed. The ratio of the two passes lay between 0.74 and 0.89 for every cell, so the machine's load moves a single pass by about a tenth. The goal of half the CPU of a constraint sample at commit 6d66537 is not met: the new build takes about 0.8 of it.
+
+| values compared | count | that differ | largest difference |
+|---|---|---|---|
+| sample values of the five tables, both passes | 720 | 0 | 0 ps |
+| nominal values of every side state at every point bisected afresh (the CI points of every constraint table, and every point of the tables left out of the library) | 1,273 | 0 | 0 ps |
+| nominal delay and slew of every delay point | 3,260 | 2,330 | 1.0e-9 ps |
+
+The delay and slew move by rounding only, from the fused lookups.
+
+### Where the time goes
+
+A profile of the sdfrtp_2 run on one core (`perf record -e cpu-clock -F 999`, both builds side by side, 10:32 UTC) splits the CPU of each process, less the 2.4 to 2.6 s of reading and checksumming the table cache, as follows. Each sample is 1 ms of CPU.
+
+| part | 6d66537 (samples) | share | 6619fad (samples) | share |
+|---|---|---|---|---|
+| table lookups (`evaluate3_wide`, `hermite_exact`) | 20,766 | 54.5 % | 16,384 | 54.2 % |
+| circuit matrix (`Circuit::assemble`, `Dense::factor`, `Dense::solve`) | 9,533 | 25.0 % | 6,762 | 22.4 % |
+| device terminals (`DeviceTable::evaluate`, `inside`) | 2,834 | 7.4 % | 2,555 | 8.5 % |
+| step loop (`transient`) | 1,774 | 4.7 % | 1,502 | 5.0 % |
+| other | 3,185 | 8.4 % | 3,033 | 10.0 % |
+| total | 38,092 | | 30,236 | |
+
+An instrumented build of the trial branch, not committed, counted one sample of the same table at the CI points: a trial took 321 accepted steps, 66 of them at the 20 ps ceiling, 42 between 5 ps and 20 ps and 213 below 5 ps, with 827 Newton iterations. Of its 31,400 device evaluations, 63 % were carried by the bypass, which left about 11,600 table lookups a trial. The small steps follow the output and the internal nodes through their switching, where the step is held to a 50 mV change of any node, and those steps carry nearly all the lookups. The cell came to rest 0.58 to 0.83 ns after the later edge, which cut about a quarter of a trial's steps, but those steps were cheap because the bypass carried almost every device. In `perf annotate`, most of a lookup's samples fall on the first read of each row, so the lookups wait on the cache more than on arithmetic. Of the lookup changes, asking for the rows ahead made the one step that stood clear of the machine's spread, from 0.93 to 0.84 of the CPU of the build of commit 6d66537 in single pairs on sdfrtp_2 (09:27 and 09:36 UTC). Building the circuit for every trial took 0.06 % of the profile, so it was left as it is.
+
+### Changes measured on their own
+
+The pairs below ran `taildelay characterise --cells sky130_fd_sc_hd__sdfrtp_2 --samples 2 --points ci --tables SCE/setup_rising/CLK --jobs 1` (or `--samples 4` where given) with two builds of the trial branch side by side, one with the change and one without, pinned to one core each and then with the cores swapped, from 09:40 to 10:25 UTC. The first row ran one pass only. The build without the change was that of commit 61d5bc9 for the first and last rows, and the same code before that commit for the two rows that ask for table rows ahead. The values were compared with those of the build of commit 6d66537.
+
+| change | CPU per sample, kept build (ms) | CPU per sample, with the change (ms) | values | kept |
+|---|---|---|---|---|
+| a step held to a 100 mV change of any node instead of 50 mV (`--samples 4`) | 404 | 320 | 33 of 72 moved, by up to 0.124 ps | no |
+| the rows of every device that will be looked up asked for before the first lookup of an iteration | 555, 449 | 639, 537 | the same | no |
+| the rows of the next device asked for while one device is evaluated, with the stored inverse step | 547, 483 | 607, 616 | the same | no |
+| the quiet ceiling of 200 ps (`--samples 4`) | 412, 410 | 400, 384 | the same | yes |
+
+The stored inverse step alone ran at 459 and 534 ms against 461 and 620 ms, so the slower build of the third row owes it to the rows asked for ahead. A larger step per node change is the only change measured here that would take a fifth of the cost, and it moves values by up to one step of the bisection.
+
+### What was not run
+
+Only the one table of each cell above ran its samples with the new build. The other constraint tables, the delay samples, the release grids, `verify constraints` and `verify sigma` were not run with it. The nominal results of both builds took the points off the first, middle and last starting slew from the committed nominal library, so only the CI points of each table were bisected afresh.
