@@ -320,7 +320,7 @@ A profile of the sdfrtp_2 run on one core (`perf record -e cpu-clock -F 999`, bo
 | other | 3,185 | 8.4 % | 3,033 | 10.0 % |
 | total | 38,092 | | 30,236 | |
 
-An instrumented build of the trial branch, not committed, counted one sample of the same table at the CI points: a trial took 321 accepted steps, 66 of them at the 20 ps ceiling, 42 between 5 ps and 20 ps and 213 below 5 ps, with 827 Newton iterations. Of its 31,400 device evaluations, 63 % were carried by the bypass, which left about 11,600 table lookups a trial. The small steps follow the output and the internal nodes through their switching, where the step is held to a 50 mV change of any node, and those steps carry nearly all the lookups. The cell came to rest 0.58 to 0.83 ns after the later edge, which cut about a quarter of a trial's steps, but those steps were cheap because the bypass carried almost every device. In `perf annotate`, most of a lookup's samples fall on the first read of each row, so the lookups wait on the cache more than on arithmetic. Of the lookup changes, asking for the rows ahead made the one step that stood clear of the machine's spread, from 0.93 to 0.84 of the CPU of the build of commit 6d66537 in single pairs on sdfrtp_2 (09:27 and 09:36 UTC). Building the circuit for every trial took 0.06 % of the profile, so it was left as it is.
+An instrumented build of the trial branch, not committed, counted one sample of the same table at the CI points: a trial took 321 accepted steps, 66 of them at the 20 ps ceiling, 42 between 5 ps and 20 ps and 213 below 5 ps, with 827 Newton iterations. Of its 31,400 device evaluations, 63 % were carried by the bypass, which left about 11,600 table lookups a trial. The small steps follow the output and the internal nodes through their switching, where the step is held to a 50 mV change of any node, and those steps carry nearly all the lookups. The cell came to rest 0.58 to 0.83 ns after the later edge, which cut about a quarter of a trial's steps, but those steps were cheap because the bypass carried almost every device. In `perf annotate`, most of a lookup's samples fall on the first read of each row, so the lookups wait on the cache more than on arithmetic. Of the lookup changes, asking for the rows ahead made the one step that stood clear of the machine's spread, from 0.93 to 0.84 of the CPU of the build of commit 6d66537 in single pairs on sdfrtp_2 (09:27 and 09:36 UTC). Building the circuit for every trial, with the allocations of a trial, took under half a percent of the profile of the build of commit 6d66537 (`Circuit::build` 0.12 %, `malloc` and `free` 0.4 %), so it was left as it is.
 
 ### Changes measured on their own
 
