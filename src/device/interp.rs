@@ -417,6 +417,50 @@ mod tests {
         assert!(evaluate3::<2>(&data, [&axes[0], &axes[1], &axes[2]], [0.0, 0.5, 5.2]).is_none());
     }
 
+    /// Every weight of the three axes applied to all 64 samples, none skipped
+    fn every_sample<const Q: usize>(data: &[f32], axes: &[Axis; 3], x: [f64; 3]) -> ([f64; Q], [[f64; Q]; 3]) {
+        let w = [weights(&axes[0], x[0]).unwrap(), weights(&axes[1], x[1]).unwrap(), weights(&axes[2], x[2]).unwrap()];
+        let (mut value, mut grad) = ([0.0; Q], [[0.0; Q]; 3]);
+        for c in 0..4 {
+            for b in 0..4 {
+                for a in 0..4 {
+                    let base = (((w[2].first + c) * axes[1].count + w[1].first + b) * axes[0].count + w[0].first + a) * Q;
+                    for q in 0..Q {
+                        let f = data[base + q] as f64;
+                        value[q] += w[0].value[a] * w[1].value[b] * w[2].value[c] * f;
+                        grad[0][q] += w[0].slope[a] * w[1].value[b] * w[2].value[c] * f;
+                        grad[1][q] += w[0].value[a] * w[1].slope[b] * w[2].value[c] * f;
+                        grad[2][q] += w[0].value[a] * w[1].value[b] * w[2].slope[c] * f;
+                    }
+                }
+            }
+        }
+        (value, grad)
+    }
+
+    #[test]
+    fn zero_weights_skip_nothing_that_counts() {
+        let axes = axes();
+        let data = lane_table::<4>(&axes);
+        let [x, y, z] = [&axes[0], &axes[1], &axes[2]];
+        // on a node of no axis, of one axis, and of all three, inside and at the ends
+        let points = [[0.13, 0.61, 3.3], [0.5, 0.61, 3.3], [0.13, 0.75, 3.3], [0.13, 0.61, 3.0], [0.5, 0.75, 3.0], [x.start, y.end(), z.start], [x.end(), y.start, z.end()]];
+        for point in points {
+            let (value, grad) = evaluate3::<4>(&data, [x, y, z], point).unwrap();
+            let (want, want_grad) = every_sample::<4>(&data, &axes, point);
+            println!("at {:?}: second quantity {:e} against {:e} with every sample", point, value[1], want[1]);
+            for q in 0..4 {
+                let scale = (0..4).map(|k| want[k].abs()).fold(0.0, f64::max).max(1e-30);
+                assert!((value[q] - want[q]).abs() <= 1e-12 * want[q].abs().max(1e-3 * scale), "value {} at {:?}: {:e} against {:e}", q, point, value[q], want[q]);
+                for axis in 0..3 {
+                    let (found, wanted) = (grad[axis][q], want_grad[axis][q]);
+                    let size = (0..3).map(|k| want_grad[k][q].abs()).fold(want[q].abs(), f64::max).max(1e-30);
+                    assert!((found - wanted).abs() <= 1e-12 * size, "slope {} of {} at {:?}: {:e} against {:e}", axis, q, point, found, wanted);
+                }
+            }
+        }
+    }
+
     #[test]
     fn continuous_slope_at_a_sample() {
         let axis = Axis::new(0.0, 1.0, 6);
