@@ -1,12 +1,13 @@
 //! Setup, hold and pulse width by bisection
 
-use super::run::{Presets, Setup, DRIFT_WINDOW, HELD_VOLTS, ROUNDING, SETTLE};
+use super::run::{Presets, Setup, DRIFT_WINDOW, HELD_VOLTS, MOST_CHECKPOINTS, ROUNDING, SETTLE};
 use crate::measure::Trace;
-use crate::solver::{transient, Circuit, Control, Options, Variation, Waveform};
+use crate::solver::{resume_point, transient, transient_kept, transient_resumed, Checkpoint, Circuit, Control, Options, Variation, Waveform};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
+use std::sync::Arc;
 
 /// A delay may exceed its trial's own reference by this share of the nominal reference's magnitude at the
 /// point, the same allowance for every sample
@@ -589,6 +590,28 @@ pub struct TrialStimulus {
     pub last_end: f64,
 }
 
+impl TrialStimulus {
+    /// The pin and first corner of the later event, from the stretches over which an input moves after the
+    /// settle: None unless there are two of them and they start apart
+    pub fn later_event(&self) -> Option<(String, f64)> {
+        let mut moves = Vec::new();
+        for (pin, wave) in &self.waves {
+            let mut moving = false;
+            for pair in wave.points.windows(2) {
+                let rising_or_falling = pair[0].0 >= self.first_start && pair[1].1 != pair[0].1;
+                if rising_or_falling && !moving {
+                    moves.push((pin.clone(), pair[0].0));
+                }
+                moving = rising_or_falling;
+            }
+        }
+        match moves[..] {
+            [ref one, ref other] if one.1 != other.1 => Some(if one.1 > other.1 { one.clone() } else { other.clone() }),
+            _ => None,
+        }
+    }
+}
+
 /// Result of one constraint point
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PointResult {
@@ -691,10 +714,15 @@ impl<'a> Setup<'a> {
         watched.extend(circuit.instances.iter().map(|instance| instance.terminals[1]).filter(|&node| node < circuit.free));
         watched.sort_unstable();
         watched.dedup();
+        let options = Options { quiet_step: QUIET_STEP, ..self.options.clone() };
+        let stop_time = stimulus.last_end + OBSERVE;
+        let stretch = match &stimulus.later_event() {
+            Some(later) => Some(self.stretch(stimulus, later, &loads, variation, &at_start[..circuit.free], &watched, &options)?),
+            None => None,
+        };
         let mut run = TrialRun::default();
         let mut last: Option<(f64, Vec<f64>)> = None;
-        let options = Options { quiet_step: QUIET_STEP, ..self.options.clone() };
-        transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stimulus.last_end + OBSERVE, &options, &mut |time, volts| {
+        let mut observer = |time: f64, volts: &[f64]| {
             run.trace.push(time, volts[out_node]);
             if let Some(verdict) = stop.and_then(|stop| stop.verdict(time, volts[out_node])) {
                 run.stopped = Some(verdict);
@@ -714,9 +742,82 @@ impl<'a> Setup<'a> {
                 kept.1.extend_from_slice(volts);
             }
             Control::Continue
-        })?;
+        };
+
+        // take over from the earlier event's own run where one is kept, or run from the settle
+        match stretch.filter(|checkpoints| !checkpoints.is_empty()) {
+            Some(checkpoints) => {
+                let at = resume_point(&checkpoints, &circuit, stop_time, &options);
+                transient_resumed(&circuit, &checkpoints[..=at], stop_time, &options, &mut observer)?;
+            }
+            None => {
+                transient(&circuit, &at_start[..circuit.free], stimulus.first_start, stop_time, &options, &mut observer)?;
+            }
+        }
         self.check_held(&circuit, &held, at_start, "the first event")?;
         Ok(run)
+    }
+
+    /// The checkpoints of the trial's earlier event run on its own from the settle, with the later event's pin
+    /// held at its level before `later`, once for each circuit and earlier event. The run ends at rest after the earlier event, at MOST_CHECKPOINTS, or OBSERVE after its inputs'
+    /// last corner, and a run that fails keeps an empty stretch so that its trials run in full.
+    #[allow(clippy::too_many_arguments)]
+    pub fn stretch(
+        &self,
+        stimulus: &TrialStimulus,
+        later: &(String, f64),
+        loads: &BTreeMap<String, f64>,
+        variation: &Variation,
+        at_start: &[f64],
+        watched: &[usize],
+        options: &Options,
+    ) -> Result<Arc<Vec<Checkpoint>>> {
+        let (pin, later_start) = later;
+        let mut waves = stimulus.waves.clone();
+        let Some(wave) = waves.get_mut(pin) else {
+            bail!("the later event's pin {} has no waveform", pin);
+        };
+        wave.points.retain(|point| point.0 < *later_start);
+        if wave.points.is_empty() {
+            bail!("the later event's pin {} has no level before {:.4} ns", pin, later_start * 1e9);
+        }
+        let key = format!("{}|{:?}|{}|{:?}|{:e}", self.cell.name, loads, variation.key(), waves, stimulus.first_start);
+        if let Some(found) = self.stretches.get(&key) {
+            return Ok(found);
+        }
+
+        // run the earlier event alone
+        let drives = self.drives(&waves);
+        let circuit = Circuit::build(self.cell, self.tables, &drives, loads, variation)?;
+        let quiet_from = waves.values().map(|wave| wave.points.last().unwrap().0).fold(stimulus.first_start, f64::max);
+        let mut last: Option<(f64, Vec<f64>)> = None;
+        let mut checkpoints = Vec::new();
+        let outcome = transient_kept(
+            &circuit,
+            at_start,
+            stimulus.first_start,
+            quiet_from + OBSERVE,
+            options,
+            &mut |time, volts| {
+                if time >= quiet_from {
+                    if let Some((before, previous)) = &last {
+                        if at_rest(watched, self.supply, (*before, previous), (time, volts)) {
+                            return Control::Stop;
+                        }
+                    }
+                    last = Some((time, volts.to_vec()));
+                }
+                Control::Continue
+            },
+            &mut checkpoints,
+            MOST_CHECKPOINTS,
+        );
+        if outcome.is_err() {
+            checkpoints.clear();
+        }
+        let checkpoints = Arc::new(checkpoints);
+        self.stretches.insert(key, checkpoints.clone());
+        Ok(checkpoints)
     }
 
     /// Characterise one edge of a constraint on its grid of slews. Where `committed` gives a value for a point,
@@ -1585,6 +1686,7 @@ mod design_review {
 #[cfg(test)]
 mod trial_settings {
     use super::*;
+    use crate::arcs::run::{Stretches, MOST_STRETCHES};
     use crate::characterise::LOAD_FIRST;
     use crate::testing::fixture;
     use std::path::Path;
@@ -1621,6 +1723,135 @@ mod trial_settings {
         assert!(!rests([0.0, SUPPLY, 0.9], [f64::NAN, SUPPLY, 0.9], STEP));
         assert!(!rests([f64::NAN, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], STEP));
         assert!(!rests([0.0, SUPPLY, 0.9], [0.0, SUPPLY, 0.9], f64::NAN));
+    }
+
+    fn setup_trial(setup: &Setup, table: &str, slew: f64, offset: f64) -> TrialStimulus {
+        let spec = setup.spec.constraints.iter().find(|spec| spec.name() == table).unwrap();
+        let events = spec.events(true).unwrap();
+        let slews = setup.event_slews(spec, &events, slew, slew);
+        setup.trial_stimulus(spec.plans(true)[0], &events, slews, offset).unwrap()
+    }
+
+    fn same_run(full: &TrialRun, resumed: &TrialRun) -> bool {
+        let bits = |values: &[f64]| values.iter().map(|value| value.to_bits()).collect::<Vec<u64>>();
+        bits(&full.trace.time) == bits(&resumed.trace.time) && bits(&full.trace.volts) == bits(&resumed.trace.volts) && full.stopped == resumed.stopped
+    }
+
+    #[test]
+    fn resumed_trials_match_full_runs_bit_for_bit() {
+        let fixture = fixture();
+        let index = fixture.specs.iter().position(|spec| spec.name.ends_with("dlxtn_1")).unwrap();
+        let mut full = fixture.setup(index);
+        full.stretches = Stretches::with_limit(0);
+        let resumed = fixture.setup(index);
+        let table = "D/setup_rising/GATE_N";
+        let stops = [None, Some(EarlyStop::Glitch { level: 0.0, swing: SUPPLY, from: 0.0 })];
+        let mut saved = 0;
+        for slew in [10e-12, 122.47e-12] {
+            for offset in [-300e-12, -20e-12, 0.5e-12, 20e-12, 80e-12, 136.5e-12, 137e-12, 400e-12, REFERENCE_OFFSET] {
+                for stop in &stops {
+                    let stimulus = setup_trial(&full, table, slew, offset);
+                    let one = full.trial_until(&stimulus, "Q", LOAD_FIRST, &Variation::nominal(), stop.as_ref()).unwrap();
+                    let other = resumed.trial_until(&stimulus, "Q", LOAD_FIRST, &Variation::nominal(), stop.as_ref()).unwrap();
+                    let points = one.trace.time.len();
+                    let skipped = match stimulus.later_event() {
+                        Some(later) => {
+                            let kept = resumed.stretch(&stimulus, &later, &resumed.spec.outputs().iter().map(|pin| (pin.to_string(), LOAD_FIRST)).collect(), &Variation::nominal(), &[], &[], &Options::default());
+                            kept.unwrap().iter().filter(|checkpoint| checkpoint.time() < later.1).count()
+                        }
+                        None => 0,
+                    };
+                    println!(
+                        "slew {:.2} ps, offset {:.2} ps, early stop {}: {} points, {} checkpoints before the later event, same {}",
+                        slew * 1e12,
+                        offset * 1e12,
+                        stop.is_some(),
+                        points,
+                        skipped,
+                        same_run(&one, &other)
+                    );
+                    assert!(same_run(&one, &other), "the resumed trial differs from the full one");
+                    saved += skipped;
+                }
+            }
+        }
+        println!("{} stretches kept, {} checkpoints before a later event", resumed.stretches.len(), saved);
+        assert!(saved > 0, "no trial took over from a kept stretch");
+        assert!(full.stretches.is_empty(), "a cache of no stretches kept one");
+    }
+
+    #[test]
+    fn stretch_cache_keeps_its_count_and_drops_the_oldest() {
+        let stretches = Stretches::with_limit(MOST_STRETCHES);
+        println!("{} stretches fill the cache, one more drops the first", MOST_STRETCHES);
+        for key in 0..MOST_STRETCHES {
+            stretches.insert(key.to_string(), Arc::new(Vec::new()));
+        }
+        assert_eq!(stretches.len(), MOST_STRETCHES);
+        assert!(stretches.get("0").is_some());
+        stretches.insert(MOST_STRETCHES.to_string(), Arc::new(Vec::new()));
+        assert_eq!(stretches.len(), MOST_STRETCHES);
+        assert!(stretches.get("0").is_none() && stretches.get("1").is_some());
+        println!("a key kept again takes no second place, and a cache of none keeps nothing");
+        stretches.insert("1".to_string(), Arc::new(Vec::new()));
+        assert_eq!(stretches.len(), MOST_STRETCHES);
+        let none = Stretches::with_limit(0);
+        none.insert("0".to_string(), Arc::new(Vec::new()));
+        assert!(none.is_empty());
+    }
+
+    #[test]
+    fn checkpoints_stop_at_their_count_and_refuse_a_foreign_circuit() {
+        let fixture = fixture();
+        let index = fixture.specs.iter().position(|spec| spec.name.ends_with("dlxtn_1")).unwrap();
+        let setup = fixture.setup(index);
+        let stimulus = setup_trial(&setup, "D/setup_rising/GATE_N", 10e-12, 136.5e-12);
+        let drives = setup.drives(&stimulus.waves);
+        let loads: BTreeMap<String, f64> = setup.spec.outputs().iter().map(|pin| (pin.to_string(), LOAD_FIRST)).collect();
+        let circuit = Circuit::build(setup.cell, setup.tables, &drives, &loads, &Variation::nominal()).unwrap();
+        let prefix = setup.prefix(&circuit, &drives, &loads, &Variation::nominal(), stimulus.first_start).unwrap();
+        let options = Options { quiet_step: QUIET_STEP, ..Options::default() };
+        let stop_time = stimulus.last_end + OBSERVE;
+        let start = &prefix.at_start[..circuit.free];
+
+        println!("a limit of 5 keeps the start and 4 steps, and the run ends at the next; a limit of none ends at the start");
+        for most in [5, 0] {
+            let mut kept = Vec::new();
+            let statistics = transient_kept(&circuit, start, stimulus.first_start, stop_time, &options, &mut |_, _| Control::Continue, &mut kept, most).unwrap();
+            assert_eq!(kept.len(), most);
+            assert_eq!(statistics.steps, most);
+        }
+
+        println!("a full list resumes at its last checkpoint, and the run from there matches the run from the start");
+        let mut kept = Vec::new();
+        transient_kept(&circuit, start, stimulus.first_start, stop_time, &options, &mut |_, _| Control::Continue, &mut kept, 40).unwrap();
+        assert_eq!(resume_point(&kept, &circuit, stop_time, &options), 39);
+        let mut full = Trace::default();
+        transient(&circuit, start, stimulus.first_start, stop_time, &options, &mut |time, volts| {
+            full.push(time, volts[0]);
+            Control::Continue
+        })
+        .unwrap();
+        let mut resumed = Trace::default();
+        transient_resumed(&circuit, &kept, stop_time, &options, &mut |time, volts| {
+            resumed.push(time, volts[0]);
+            Control::Continue
+        })
+        .unwrap();
+        assert_eq!(full.time, resumed.time);
+        assert_eq!(full.volts, resumed.volts);
+
+        println!("a stop just before the last checkpoint takes the one before, and no path, a stop at the checkpoint or another cell fail");
+        let last = kept[39].time();
+        assert_eq!(resume_point(&kept, &circuit, last, &options), 38);
+        assert!(transient_resumed(&circuit, &[], stop_time, &options, &mut |_, _| Control::Continue).is_err());
+        assert!(transient_resumed(&circuit, &kept, last, &options, &mut |_, _| Control::Continue).is_err());
+        let other_index = fixture.specs.iter().position(|spec| spec.name.ends_with("sdfrtp_2")).unwrap();
+        let other = fixture.setup(other_index);
+        let other_stimulus = setup_trial(&other, "SCE/setup_rising/CLK", 10e-12, 200e-12);
+        let other_loads: BTreeMap<String, f64> = other.spec.outputs().iter().map(|pin| (pin.to_string(), LOAD_FIRST)).collect();
+        let other_circuit = Circuit::build(other.cell, other.tables, &other.drives(&other_stimulus.waves), &other_loads, &Variation::nominal()).unwrap();
+        assert!(transient_resumed(&other_circuit, &kept, stop_time, &options, &mut |_, _| Control::Continue).is_err());
     }
 
     /// Nominal points of dlxtn_1 and dlclkp_1 under both rules, against the values of the build that ran every

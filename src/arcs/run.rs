@@ -5,9 +5,9 @@ use crate::device::TableSet;
 use crate::liberty::header::Header;
 use crate::measure::{edge_timing, Thresholds, Trace};
 use crate::netlist::Cell;
-use crate::solver::{operating_point, transient, Circuit, Control, Options, Variation, Waveform};
+use crate::solver::{operating_point, transient, Checkpoint, Circuit, Control, Options, Variation, Waveform};
 use anyhow::{bail, Context, Result};
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, VecDeque};
 use std::sync::{Arc, Mutex};
 
 /// Slew of every edge that only leads up to the measured one
@@ -38,6 +38,8 @@ pub struct Setup<'a> {
     pub options: Options,
     /// settled states shared by runs whose inputs agree up to their first edge
     pub prefixes: Prefixes,
+    /// the earlier event's run on its own, shared by the trials whose later event starts after it
+    pub stretches: Stretches,
 }
 
 /// The node voltages one drift window before the first edge and at its start
@@ -60,6 +62,67 @@ impl Prefixes {
     }
 }
 
+/// Stretches kept at once, and checkpoints kept of one stretch
+pub const MOST_STRETCHES: usize = 16;
+pub const MOST_CHECKPOINTS: usize = 1024;
+
+/// The checkpoints of a run of the earlier event alone, by a key of everything that sets them: cell, loads,
+/// shifts and every input without the later event. An empty list marks a run that failed, whose trials run
+/// in full. The oldest stretch goes first once `most` are kept.
+#[derive(Debug)]
+pub struct Stretches {
+    most: usize,
+    found: Mutex<(HashMap<String, Arc<Vec<Checkpoint>>>, VecDeque<String>)>,
+}
+
+impl Default for Stretches {
+    fn default() -> Stretches {
+        Stretches::with_limit(MOST_STRETCHES)
+    }
+}
+
+impl Stretches {
+    /// A cache of at most `most` stretches; none keeps no stretch, so that every trial runs in full
+    pub fn with_limit(most: usize) -> Stretches {
+        Stretches { most, found: Mutex::new((HashMap::new(), VecDeque::new())) }
+    }
+
+    pub fn get(&self, key: &str) -> Option<Arc<Vec<Checkpoint>>> {
+        self.found.lock().unwrap().0.get(key).cloned()
+    }
+
+    /// Keep a stretch, dropping the oldest past the limit
+    pub fn insert(&self, key: String, checkpoints: Arc<Vec<Checkpoint>>) {
+        if self.most == 0 {
+            return;
+        }
+        let mut found = self.found.lock().unwrap();
+        let (map, order) = &mut *found;
+        if map.insert(key.clone(), checkpoints).is_none() {
+            order.push_back(key);
+        }
+        while order.len() > self.most {
+            if let Some(oldest) = order.pop_front() {
+                map.remove(&oldest);
+            }
+        }
+    }
+
+    pub fn len(&self) -> usize {
+        self.found.lock().unwrap().0.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.len() == 0
+    }
+
+    pub fn clear(&self) {
+        let mut found = self.found.lock().unwrap();
+        found.0.clear();
+        found.1.clear();
+    }
+}
+
 impl<'a> Setup<'a> {
     pub fn new(spec: &'a CellSpec, cell: &'a Cell, tables: &'a TableSet, header: &'a Header) -> Setup<'a> {
         Setup {
@@ -71,6 +134,7 @@ impl<'a> Setup<'a> {
             supply: header.nom_voltage,
             options: Options::default(),
             prefixes: Prefixes::default(),
+            stretches: Stretches::default(),
         }
     }
 

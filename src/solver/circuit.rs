@@ -182,7 +182,7 @@ pub struct Assembly {
     pub conductance: Vec<f64>,
     pub capacitance: Vec<f64>,
     /// last evaluation of each instance, reused while its terminals move less than `bypass` volts
-    cache: Vec<Option<([f64; 4], Evaluation)>>,
+    pub(super) cache: Vec<Option<([f64; 4], Evaluation)>>,
     pub bypass: f64,
     pub bypassed: usize,
 }

@@ -5,4 +5,4 @@ mod dense;
 pub mod transient;
 
 pub use circuit::{Joints, Variation, Circuit, Instance, Waveform};
-pub use transient::{operating_point, transient, Control, Options, Statistics};
+pub use transient::{operating_point, resume_point, transient, transient_kept, transient_resumed, Checkpoint, Control, Options, Plan, Statistics};

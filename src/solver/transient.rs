@@ -1,6 +1,7 @@
 //! Newton and trapezoidal integration
 
 use super::circuit::{Assembly, Circuit};
+use crate::device::Evaluation;
 use super::dense::Dense;
 use anyhow::{bail, Result};
 
@@ -227,64 +228,231 @@ pub fn transient(
     options: &Options,
     observer: &mut dyn FnMut(f64, &[f64]) -> Control,
 ) -> Result<Statistics> {
+    integrate(circuit, Begin::At(initial, start), stop, options, observer, None)
+}
+
+/// The same run, saving a checkpoint at the start and after every accepted point until `most` are kept, where
+/// the run ends
+pub fn transient_kept(
+    circuit: &Circuit,
+    initial: &[f64],
+    start: f64,
+    stop: f64,
+    options: &Options,
+    observer: &mut dyn FnMut(f64, &[f64]) -> Control,
+    kept: &mut Vec<Checkpoint>,
+    most: usize,
+) -> Result<Statistics> {
+    integrate(circuit, Begin::At(initial, start), stop, options, observer, Some((kept, most)))
+}
+
+/// A run that takes over from the last of `path`, a run of checkpoints from its start whose steps all hold in
+/// this circuit (see `resume_point`); the observer first sees each point of the path, as in a run from the start
+pub fn transient_resumed(
+    circuit: &Circuit,
+    path: &[Checkpoint],
+    stop: f64,
+    options: &Options,
+    observer: &mut dyn FnMut(f64, &[f64]) -> Control,
+) -> Result<Statistics> {
+    let Some(last) = path.last() else {
+        bail!("a resumed run needs at least one checkpoint");
+    };
+    if path.iter().any(|checkpoint| checkpoint.state.free.len() != circuit.free || checkpoint.state.devices.len() != circuit.instances.len()) {
+        bail!("a checkpoint does not fit the circuit of {} free nodes and {} devices", circuit.free, circuit.instances.len());
+    }
+    if !(last.state.time < stop) {
+        bail!("the checkpoint at {:.4} ns is not before the stop at {:.4} ns", last.state.time * 1e9, stop * 1e9);
+    }
+    let mut volts = Vec::with_capacity(circuit.names.len());
+    for checkpoint in path {
+        circuit.voltages(&checkpoint.state.free, checkpoint.state.time, &mut volts);
+        if observer(checkpoint.state.time, &volts) == Control::Stop {
+            return Ok(checkpoint.state.statistics.clone());
+        }
+    }
+    integrate(circuit, Begin::From(&last.state), stop, options, observer, None)
+}
+
+/// The index of the checkpoint to resume a run of `circuit` to `stop` from: the first whose next step would
+/// not be planned as it was in the run that saved it, or the last where every plan holds. Every step before
+/// that checkpoint is the same in both runs, so its state is the one a run from the start would reach.
+pub fn resume_point(checkpoints: &[Checkpoint], circuit: &Circuit, stop: f64, options: &Options) -> usize {
+    let breakpoints = circuit.breakpoints();
+    for (index, checkpoint) in checkpoints.iter().enumerate() {
+        let time = checkpoint.state.time;
+        if !(time < stop) {
+            return index.saturating_sub(1);
+        }
+        let target = breakpoints.iter().copied().find(|&corner| corner > time && corner < stop).unwrap_or(stop);
+        let plan = Plan::of(circuit, time, checkpoint.state.step, checkpoint.state.last_change, target, options);
+        if plan != checkpoint.plan || (plan.hits && target != checkpoint.target) {
+            return index;
+        }
+    }
+    checkpoints.len().saturating_sub(1)
+}
+
+/// The first try of the next step from an accepted point: its length, whether it lands on the breakpoint it
+/// aims at, and whether every source is flat up to there
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Plan {
+    pub step: f64,
+    pub hits: bool,
+    pub still: bool,
+}
+
+impl Plan {
+    fn of(circuit: &Circuit, time: f64, step: f64, last_change: f64, target: f64, options: &Options) -> Plan {
+        let still = circuit.sources.iter().all(|source| source.at(time) == source.at(target));
+        let step = step.clamp(options.min_step, options.ceiling(still, last_change));
+        if time + step >= target - 0.01 * options.min_step {
+            Plan { step: target - time, hits: true, still }
+        } else {
+            Plan { step, hits: false, still }
+        }
+    }
+}
+
+/// Everything the integrator carries from one accepted point to the next
+#[derive(Clone, Debug)]
+struct State {
+    time: f64,
+    free: Vec<f64>,
+    previous_free: Vec<f64>,
+    previous_step: f64,
+    step: f64,
+    after_breakpoint: bool,
+    last_change: f64,
+    current: Vec<f64>,
+    charge: Vec<f64>,
+    history: History,
+    statistics: Statistics,
+    /// each device's last evaluation, on which the next step may carry it
+    devices: Vec<Option<([f64; 4], Evaluation)>>,
+}
+
+/// The integrator's state at one accepted point, with the breakpoint and plan of its next step
+#[derive(Clone, Debug)]
+pub struct Checkpoint {
+    state: State,
+    target: f64,
+    plan: Plan,
+}
+
+impl Checkpoint {
+    pub fn time(&self) -> f64 {
+        self.state.time
+    }
+}
+
+enum Begin<'s> {
+    At(&'s [f64], f64),
+    From(&'s State),
+}
+
+fn integrate(
+    circuit: &Circuit,
+    begin: Begin,
+    stop: f64,
+    options: &Options,
+    observer: &mut dyn FnMut(f64, &[f64]) -> Control,
+    mut kept: Option<(&mut Vec<Checkpoint>, usize)>,
+) -> Result<Statistics> {
     let n = circuit.free;
-    let mut statistics = Statistics::default();
     let mut work = Workspace::new(n, options);
-    let breakpoints: Vec<f64> = circuit.breakpoints().into_iter().filter(|&time| time > start && time < stop).chain([stop]).collect();
+
+    // state at the start, or the saved one
+    let mut state = match begin {
+        Begin::At(initial, start) => {
+            let free = initial.to_vec();
+            circuit.voltages(&free, start, &mut work.volts);
+            if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
+                bail!("the start point is off the table at {:.4} ns: {}", start * 1e9, off);
+            }
+            let charge = work.assembly.charge.clone();
+            let mut history = History::new(n);
+            history.push(start, &charge);
+            let state = State {
+                time: start,
+                previous_free: free.clone(),
+                free,
+                previous_step: 0.0,
+                step: options.breakpoint_step,
+                after_breakpoint: true,
+                last_change: f64::INFINITY,
+                current: work.assembly.current.clone(),
+                charge,
+                history,
+                statistics: Statistics::default(),
+                devices: Vec::new(),
+            };
+            if observer(start, &work.volts) == Control::Stop {
+                return Ok(state.statistics);
+            }
+            state
+        }
+        Begin::From(saved) => {
+            let state = saved.clone();
+            work.assembly.cache = state.devices.clone();
+            work.assembly.bypassed = state.statistics.bypassed;
+            state
+        }
+    };
+    let State { ref mut time, ref mut free, ref mut previous_free, ref mut previous_step, ref mut step, ref mut after_breakpoint, ref mut last_change, ref mut current, ref mut charge, ref mut history, ref mut statistics, .. } = state;
+    let breakpoints: Vec<f64> = circuit.breakpoints().into_iter().filter(|&corner| corner > *time && corner < stop).chain([stop]).collect();
     let mut next_breakpoint = 0;
-
-    // state at the start
-    let mut free = initial.to_vec();
-    circuit.voltages(&free, start, &mut work.volts);
-    if let Err(off) = circuit.assemble(&work.volts, &mut work.assembly) {
-        bail!("the start point is off the table at {:.4} ns: {}", start * 1e9, off);
-    }
-    let mut current = work.assembly.current.clone();
-    let mut charge = work.assembly.charge.clone();
-    let mut history = History::new(n);
-    history.push(start, &charge);
-    let mut previous_free = free.clone();
     let mut guess = free.clone();
-    let mut previous_step = 0.0;
-    if observer(start, &work.volts) == Control::Stop {
-        return Ok(statistics);
+
+    // save a checkpoint of the state and the next step's plan
+    let save = |kept: &mut Option<(&mut Vec<Checkpoint>, usize)>, state: State, target: f64, work: &Workspace| -> bool {
+        let Some((list, most)) = kept else {
+            return true;
+        };
+        if list.len() >= *most {
+            return false;
+        }
+        let plan = Plan::of(circuit, state.time, state.step, state.last_change, target, options);
+        let mut state = state;
+        state.devices = work.assembly.cache.clone();
+        state.statistics.bypassed = work.assembly.bypassed;
+        list.push(Checkpoint { state, target, plan });
+        true
+    };
+    if kept.is_some() {
+        let snapshot = State { time: *time, free: free.clone(), previous_free: previous_free.clone(), previous_step: *previous_step, step: *step, after_breakpoint: *after_breakpoint, last_change: *last_change, current: current.clone(), charge: charge.clone(), history: history.clone(), statistics: statistics.clone(), devices: Vec::new() };
+        if !save(&mut kept, snapshot, breakpoints[0], &work) {
+            statistics.bypassed = work.assembly.bypassed;
+            return Ok(statistics.clone());
+        }
     }
 
-    let mut time = start;
-    let mut step = options.breakpoint_step;
-    let mut after_breakpoint = true;
-    let mut last_change = f64::INFINITY;
-    while time < stop {
+    while *time < stop {
         if statistics.steps + statistics.rejected >= options.max_steps {
-            bail!("step limit of {} reached at {:.4} ns", options.max_steps, time * 1e9);
+            bail!("step limit of {} reached at {:.4} ns", options.max_steps, *time * 1e9);
         }
 
         // land exactly on the next breakpoint
         let target = breakpoints[next_breakpoint];
-        let mut hits_breakpoint = false;
-        let still = circuit.sources.iter().all(|source| source.at(time) == source.at(target));
-        step = step.clamp(options.min_step, options.ceiling(still, last_change));
-        if time + step >= target - 0.01 * options.min_step {
-            step = target - time;
-            hits_breakpoint = true;
-        }
-        let euler = after_breakpoint;
-        let (a, b) = if euler { (step, 0.0) } else { (step / 2.0, step / 2.0) };
+        let Plan { step: planned, hits: hits_breakpoint, .. } = Plan::of(circuit, *time, *step, *last_change, target, options);
+        *step = planned;
+        let euler = *after_breakpoint;
+        let (a, b) = if euler { (*step, 0.0) } else { (*step / 2.0, *step / 2.0) };
 
         // predict, then Newton
-        guess.copy_from_slice(&free);
-        if previous_step > 0.0 && !euler {
-            let ratio = step / previous_step;
+        guess.copy_from_slice(free);
+        if *previous_step > 0.0 && !euler {
+            let ratio = *step / *previous_step;
             for node in 0..n {
                 guess[node] += (free[node] - previous_free[node]) * ratio;
             }
         }
-        let outcome = newton(circuit, &mut work, &mut guess, time + step, &charge, &current, a, b, options, &mut statistics);
+        let outcome = newton(circuit, &mut work, &mut guess, *time + *step, charge, current, a, b, options, statistics);
         if let Err(reason) = outcome {
             statistics.rejected += 1;
-            step /= 4.0;
-            if step < options.min_step {
-                bail!("Newton did not converge at {:.4} ns with the least step: {}", (time + step) * 1e9, reason);
+            *step /= 4.0;
+            if *step < options.min_step {
+                bail!("Newton did not converge at {:.4} ns with the least step: {}", (*time + *step) * 1e9, reason);
             }
             continue;
         }
@@ -295,36 +463,36 @@ pub fn transient(
         let mut error = 0.0f64;
         if history.len() >= 3 && !euler {
             for node in 0..n {
-                let third = history.third_difference(time + step, new_charge, node);
+                let third = history.third_difference(*time + *step, new_charge, node);
                 let cap = work.assembly.capacitance_at(node, node).abs().max(0.2e-15);
                 error = error.max(step.powi(3) / 12.0 * 6.0 * third.abs() / cap);
             }
         }
         let error_ratio = error / options.error_volts;
         let change_ratio = largest_change / options.step_volts;
-        if (error_ratio > 1.5 || change_ratio > 2.0) && step > options.min_step * 1.01 {
+        if (error_ratio > 1.5 || change_ratio > 2.0) && *step > options.min_step * 1.01 {
             statistics.rejected += 1;
             let shrink = if error_ratio > 1.5 { 0.9 * error_ratio.cbrt().recip() } else { 0.5 };
-            step = (step * shrink.clamp(0.1, 0.7)).max(options.min_step);
+            *step = (*step * shrink.clamp(0.1, 0.7)).max(options.min_step);
             continue;
         }
 
         // accept, but never a solution off the table
-        circuit.voltages(&guess, target_time(time, step, hits_breakpoint, target), &mut work.volts);
+        circuit.voltages(&guess, target_time(*time, *step, hits_breakpoint, target), &mut work.volts);
         if let Some(off) = circuit.outside(&work.volts) {
-            bail!("the solution at {:.4} ns is off the table: {}", (time + step) * 1e9, off);
+            bail!("the solution at {:.4} ns is off the table: {}", (*time + *step) * 1e9, off);
         }
-        std::mem::swap(&mut previous_free, &mut free);
+        std::mem::swap(previous_free, free);
         free.copy_from_slice(&guess);
-        previous_step = step;
-        last_change = largest_change;
-        time = if hits_breakpoint { target } else { time + step };
+        *previous_step = *step;
+        *last_change = largest_change;
+        *time = if hits_breakpoint { target } else { *time + *step };
         current.copy_from_slice(&work.assembly.current);
         charge.copy_from_slice(&work.assembly.charge);
-        history.push(time, &charge);
+        history.push(*time, charge);
         statistics.steps += 1;
-        circuit.voltages(&free, time, &mut work.volts);
-        if observer(time, &work.volts) == Control::Stop {
+        circuit.voltages(free, *time, &mut work.volts);
+        if observer(*time, &work.volts) == Control::Stop {
             break;
         }
 
@@ -336,20 +504,27 @@ pub fn transient(
         if largest_change > 0.0 {
             grow = grow.min(options.step_volts / largest_change);
         }
-        step *= grow.max(0.3);
-        after_breakpoint = hits_breakpoint;
+        *step *= grow.max(0.3);
+        *after_breakpoint = hits_breakpoint;
         if hits_breakpoint {
             next_breakpoint += 1;
-            step = step.min(options.breakpoint_step);
+            *step = step.min(options.breakpoint_step);
             history.clear();
-            history.push(time, &charge);
+            history.push(*time, charge);
+        }
+        if kept.is_some() && *time < stop {
+            let snapshot = State { time: *time, free: free.clone(), previous_free: previous_free.clone(), previous_step: *previous_step, step: *step, after_breakpoint: *after_breakpoint, last_change: *last_change, current: current.clone(), charge: charge.clone(), history: history.clone(), statistics: statistics.clone(), devices: Vec::new() };
+            if !save(&mut kept, snapshot, breakpoints[next_breakpoint], &work) {
+                break;
+            }
         }
     }
     statistics.bypassed = work.assembly.bypassed;
-    Ok(statistics)
+    Ok(statistics.clone())
 }
 
 /// The last three accepted charges and their times, newest last, for the truncation error
+#[derive(Clone, Debug)]
 struct History {
     times: [f64; 3],
     charges: [Vec<f64>; 3],
