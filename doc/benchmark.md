@@ -273,39 +273,40 @@ The tables and the tests together took 523 s against 562 s before, and `cargo te
 
 ## Constraint trials side by side
 
-A constraint trial in the solver now ends as soon as the cell is at rest after the later edge, instead of always running 3 ns past it. The cell is at rest at an accepted point when every input is still and every output, storage node and node that drives a gate lies within 1 mV of a rail and moved no faster than 1 mV/ns over the last step. A latch whose nodes all sit at a rail cannot flip while its inputs are still, so the rest of the window can neither move the output nor change the verdict. The stack nodes between two devices that are off drive no gate and drift by leakage at up to 60 mV/ns a nanosecond after the later edge, so they are not watched. Where every input is flat up to its next corner and no node moved more than 1 mV over the last step, as between the two events of a reference trial, the trial steps up to 200 ps instead of 20 ps. Delay runs and the settled prefix keep the 20 ps ceiling. The ngspice trials of `verify constraints` and `verify sigma` keep the full 3 ns window and their own step settings, and only the solver ends a trial at rest.
+A constraint trial in the solver ends as soon as the cell is at rest after the later edge, instead of always running 3 ns past it. The cell is at rest at an accepted point when every input is still and every output, storage node and node that drives a gate lies within 1 mV of a rail and moved no faster than 1 mV/ns over the last step. A latch whose nodes all sit at a rail cannot flip while its inputs are still, so the rest of the window can neither move the output nor change the verdict. The stack nodes between two devices that are off drive no gate and drift by leakage at up to 60 mV/ns a nanosecond after the later edge, so they are not watched. Where every input is flat up to its next corner and no node moved more than 1 mV over the last step, as between the two events of a reference trial, the trial steps up to 200 ps instead of 20 ps. Delay runs and the settled prefix keep the 20 ps ceiling. The ngspice trials of `verify constraints` and `verify sigma` keep the full 3 ns window and their own step settings, and only the solver ends a trial at rest.
+
+Every trial of one bisection of one side state and sample places its earlier event right after the settle, and only the later event moves with the offset. Up to the first corner of the later event, every trial of the same event order has the same inputs, so the solver runs that stretch once. The earlier event runs on its own, with the later event's pin held at its level, until the cell is at rest after it (or 3 ns after its last corner, or 1,024 accepted points). The run keeps a checkpoint of the integrator at its start and at every accepted point: the node voltages, the previous point and step for the predictor, the next step, the breakpoint flag, the last node change, the currents and charges, the charge history of the truncation error, the step counts, and the last evaluation of every device on which the bypass carries it. Each checkpoint also keeps the breakpoint that its next step aims at and the plan of that step (its length, whether it lands on the breakpoint, whether every source is flat up to there). A trial walks the checkpoints and takes over from the first one whose plan differs in its own circuit, or from the last where every plan holds. Every step before that checkpoint is then the same in both runs, so the trial's points and verdicts are bit for bit those of a run from the settle. The trial's observer sees every point of the stretch first, so the early stop of a failing trial and the rest test work as before. The checkpoints are kept by a key of the cell, the loads, the mismatch shifts and every input without the later event, 16 stretches at a time, the oldest dropped first. A stretch that fails keeps no checkpoints, and its trials run from the settle.
 
 The table lookups are cheaper for the same values. A lookup skips the planes and rows whose weights are zero, as at V_BS = 0 for every device with its source on a rail, where one plane has no weight and two others only feed the slope along V_BS. It fuses each product into its sum (both the AVX2 path and the plain path use `mul_add`, so the two still give the same bits), and it asks for its sixteen rows before it reads the first. The axes keep their inverse step, so the one-axis junction and overlap lookups multiply instead of dividing. The LU skips the rows below a pivot whose entry is already zero.
 
 ### How the runs were made
 
-Both builds ran on this machine (8 cores) on 2026-12-21, with other runs on the six cores that these did not use (a load average of about 10). The build of commit 6d66537 ran in its own worktree and build folder, and the build of commit 6619fad in another. One draws file served both: `taildelay draws --samples 4` of the five cells with the build of commit 6d66537 (25 decks, 119.5 s on two cores, 09:06 to 09:08 UTC). Each build made its own nominal results with `taildelay run --committed liberty/taildelay_tt_nominal.lib` on the five cells and two cores (09:11 to 09:16 UTC and 10:26 to 10:28 UTC). Each table then ran as
+Both builds ran on this machine (8 cores) on 2026-12-21, with other runs on the six cores that these did not use (a load average of about 4 to 6). The build of commit 6d66537 ran from its own worktree, and the build of commit d791f5a from a copy of its binary. One draws file served both, that of `taildelay draws --samples 4` of the five cells with the build of commit 6d66537 (09:06 to 09:08 UTC). The nominal results came from `taildelay run --committed liberty/taildelay_tt_nominal.lib` on the five cells, those of the build of commit 6d66537 for that build and those of the build of commit 6619fad for the new one, each copied into a fresh build folder. Their constraint values are the same. Each table then ran as
 
 ```
-taildelay characterise --cells CELL --samples 4 --points ci --tables TABLE --draws DRAWS --jobs 1
+taildelay characterise --build FOLDER --cells CELL --samples 4 --points ci --tables TABLE --draws DRAWS --jobs 1
 ```
 
-with the two builds side by side, pinned to one core each (`taskset -c 0` and `taskset -c 1`), cell after cell from 10:27:51 to 10:31:42 UTC. A second pass followed with the cores swapped. The CPU time is each run's own thread time from `samples_tt.md`, and the figures below are the mean of the two passes. The report of the new build also counts the solver trials of every run, reference trials included. The build of commit 6d66537 does not count them, but it ran the same trials, because every bracket and every value of the two builds was the same, and a bisection's path follows from its verdicts alone.
+with the two builds side by side, pinned to one core each (`taskset -c 0` for the build of commit 6d66537 and `taskset -c 1` for the new one), cell after cell from 11:04:40 to 11:06:28 UTC. A second pass followed with the cores swapped, from 11:06:41 to 11:08:32 UTC. The CPU time is each run's own thread time from `samples_tt.md`, and the figures below are the mean of the two passes. The trial counts come from the report of the new build. The build of commit 6d66537 ran the same trials, because every value of the two builds was the same, and a bisection's path follows from its verdicts alone. The CPU per trial of the new build holds the runs of the earlier event on their own, which the trial count does not count.
 
 ### Results
 
-| cell | table | side states per sample | trials per side state | CPU per trial, 6d66537 (ms) | CPU per trial, 6619fad (ms) | CPU per sample, 6d66537 (ms) | CPU per sample, 6619fad (ms) | 6619fad over 6d66537 |
+| cell | table | side states per sample | trials per side state | CPU per trial, 6d66537 (ms) | CPU per trial, d791f5a (ms) | CPU per sample, 6d66537 (ms) | CPU per sample, d791f5a (ms) | d791f5a over 6d66537 |
 |---|---|---|---|---|---|---|---|---|
-| dlxtn_1 | D/setup_rising/GATE_N | 1 | 11.97 | 8.26 | 6.59 | 99.0 | 78.9 | 0.80 |
-| dlclkp_1 | GATE/setup_rising/CLK | 1 | 12.19 | 9.60 | 7.52 | 117.1 | 91.7 | 0.78 |
-| sdlclkp_4 | GATE/setup_rising/CLK | 1 | 11.81 | 11.00 | 8.58 | 129.9 | 101.3 | 0.78 |
-| sdfrtp_2 | SCE/setup_rising/CLK | 2 | 12.28 | 19.19 | 15.76 | 471.1 | 386.9 | 0.82 |
-| sedfxtp_1 | DE/setup_rising/CLK | 2 | 12.31 | 22.18 | 18.46 | 545.8 | 454.4 | 0.83 |
+| dlxtn_1 | D/setup_rising/GATE_N | 1 | 11.97 | 7.82 | 5.16 | 93.6 | 61.8 | 0.66 |
+| dlclkp_1 | GATE/setup_rising/CLK | 1 | 12.19 | 8.21 | 5.72 | 100.1 | 69.7 | 0.70 |
+| sdlclkp_4 | GATE/setup_rising/CLK | 1 | 11.81 | 10.40 | 7.99 | 122.8 | 94.3 | 0.77 |
+| sdfrtp_2 | SCE/setup_rising/CLK | 2 | 12.28 | 18.52 | 12.79 | 454.7 | 314.0 | 0.69 |
+| sedfxtp_1 | DE/setup_rising/CLK | 2 | 12.31 | 20.72 | 14.74 | 509.9 | 362.7 | 0.71 |
 
-Each table has 18 CI points (9 a edge), so each cell ran 72 constraint runs a pass and none failed. The ratio of the two passes lay between 0.74 and 0.89 for every cell, so the machine's load moves a single pass by about a tenth. The goal of half the CPU of a constraint sample at commit 6d66537 is not met: the new build takes about 0.8 of it.
+Each table has 18 CI points (9 a edge), so each cell ran 72 constraint runs a pass and none failed. The ratio of a single pass lay between 0.64 and 0.82, so the machine's load moves a pass by about a tenth. Two earlier passes of the same kind (10:54 to 10:58 UTC), with a build of the same trials from before commit d791f5a changed the return type of one function, gave 0.59 to 0.75 per cell. The goal of half the CPU of a constraint sample at commit 6d66537 is not met: the new build takes 0.66 to 0.77 of it. The earlier run of the build of commit 6619fad, which ended trials at rest but ran every trial from the settle, took 0.78 to 0.83 (10:27 to 10:31 UTC).
 
 | values compared | count | that differ | largest difference |
 |---|---|---|---|
 | sample values of the five tables, both passes | 720 | 0 | 0 ps |
-| nominal values of every side state at every point bisected afresh (the CI points of every constraint table, and every point of the tables left out of the library) | 1,273 | 0 | 0 ps |
-| nominal delay and slew of every delay point | 3,260 | 2,330 | 1.0e-9 ps |
+| the same, the two earlier passes | 720 | 0 | 0 ps |
 
-The delay and slew move by rounding only, from the fused lookups.
+The test `resumed_trials_match_full_runs_bit_for_bit` (`cargo test --release`, 10:51 UTC) runs nominal trials of dlxtn_1 D/setup_rising/GATE_N both ways. A trial at 10 ps slews and an offset of 136.5 ps, near its setup value, has 261 accepted points, of which it takes 98 from the stretch. At offsets of 400 ps and 2 ns it takes 176 and 197, and at 122.47 ps slews and 136.5 ps it takes 34 of 233. The later event and the switching of the output that it causes are left to every trial, and they hold most of a trial's steps, so the stretch can take little more than a third of a trial near the constraint value.
 
 ### Where the time goes
 
@@ -337,4 +338,4 @@ The stored inverse step alone ran at 459 and 534 ms against 461 and 620 ms, so t
 
 ### What was not run
 
-Only the one table of each cell above ran its samples with the new build. The other constraint tables, the delay samples, the release grids, `verify constraints` and `verify sigma` were not run with it. The nominal results of both builds took the points off the first, middle and last starting slew from the committed nominal library, so only the CI points of each table were bisected afresh.
+Only the one table of each cell above ran its samples with the build of commit d791f5a. The other constraint tables, the delay samples, the release grids, `verify constraints` and `verify sigma` were not run with it, and its nominal results were not made afresh. The memory that the stretches take was not measured; it is bounded by the counts above.
