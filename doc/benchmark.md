@@ -398,3 +398,72 @@ The clean-clone CI run of commit ff9d03e (2026-12-21, 10:23 to 11:04 UTC, `bash 
 | signoff run | 214 | 562 |
 
 The stages that these changes leave alone (tables, characterise, verify constraints, the samples and verify sigma) ran 27 to 36 % faster than in the run of commit 9d693e6, so that machine was busier, and the whole-run figures of the two runs do not compare stage by stage. The faults check took 177 s of the 214 s of `signoff run`. The build and the tests together took 330 s against 482 s, and the same-day figures above give the share of each change.
+
+## Constraint trials side by side
+
+A constraint trial in the solver ends as soon as the cell is at rest after the later edge, instead of always running 3 ns past it. The cell is at rest at an accepted point when every input is still and every output, storage node and node that drives a gate lies within 1 mV of a rail and moved no faster than 1 mV/ns over the last step. A latch whose nodes all sit at a rail cannot flip while its inputs are still, so the rest of the window can neither move the output nor change the verdict. The stack nodes between two devices that are off drive no gate and drift by leakage at up to 60 mV/ns a nanosecond after the later edge, so they are not watched. Where every input is flat up to its next corner and no node moved more than 1 mV over the last step, as between the two events of a reference trial, the trial steps up to 200 ps instead of 20 ps. Delay runs and the settled prefix keep the 20 ps ceiling. The ngspice trials of `verify constraints` and `verify sigma` keep the full 3 ns window and their own step settings, and only the solver ends a trial at rest.
+
+Every trial of one bisection of one side state and sample places its earlier event right after the settle, and only the later event moves with the offset. Up to the first corner of the later event, every trial of the same event order has the same inputs, so the solver runs that stretch once. The earlier event runs on its own, with the later event's pin held at its level, until the cell is at rest after it (or 3 ns after its last corner, or 1,024 accepted points). The run keeps a checkpoint of the integrator at its start and at every accepted point: the node voltages, the previous point and step for the predictor, the next step, the breakpoint flag, the last node change, the currents and charges, the charge history of the truncation error, the step counts, and the last evaluation of every device on which the bypass carries it. Each checkpoint also keeps the breakpoint that its next step aims at and the plan of that step (its length, whether it lands on the breakpoint, whether every source is flat up to there). A trial walks the checkpoints and takes over from the first one whose plan differs in its own circuit, or from the last where every plan holds. Every step before that checkpoint is then the same in both runs, so the trial's points and verdicts are bit for bit those of a run from the settle. The trial's observer sees every point of the stretch first, so the early stop of a failing trial and the rest test work as before. The checkpoints are kept by a key of the cell, the loads, the mismatch shifts and every input without the later event, 16 stretches at a time, the oldest dropped first. A stretch that fails keeps no checkpoints, and its trials run from the settle.
+
+The table lookups are cheaper for the same values. A lookup skips the planes and rows whose weights are zero, as at V_BS = 0 for every device with its source on a rail, where one plane has no weight and two others only feed the slope along V_BS. It fuses each product into its sum (both the AVX2 path and the plain path use `mul_add`, so the two still give the same bits), and it asks for its sixteen rows before it reads the first. The axes keep their inverse step, so the one-axis junction and overlap lookups multiply instead of dividing. The LU skips the rows below a pivot whose entry is already zero.
+
+### How the runs were made
+
+Both builds ran on this machine (8 cores) on 2026-12-21, with other runs on the six cores that these did not use (a load average of about 4 to 6). The build of commit 6d66537 ran from its own worktree, and the build of commit d791f5a from a copy of its binary. One draws file served both, that of `taildelay draws --samples 4` of the five cells with the build of commit 6d66537 (09:06 to 09:08 UTC). The nominal results came from `taildelay run --committed liberty/taildelay_tt_nominal.lib` on the five cells, those of the build of commit 6d66537 for that build and those of the build of commit 6619fad for the new one, each copied into a fresh build folder. Their constraint values are the same. Each table then ran as
+
+```
+taildelay characterise --build FOLDER --cells CELL --samples 4 --points ci --tables TABLE --draws DRAWS --jobs 1
+```
+
+with the two builds side by side, pinned to one core each (`taskset -c 0` for the build of commit 6d66537 and `taskset -c 1` for the new one), cell after cell from 11:04:40 to 11:06:28 UTC. A second pass followed with the cores swapped, from 11:06:41 to 11:08:32 UTC. The CPU time is each run's own thread time from `samples_tt.md`, and the figures below are the mean of the two passes. The trial counts come from the report of the new build. The build of commit 6d66537 ran the same trials, because every value of the two builds was the same, and a bisection's path follows from its verdicts alone. The CPU per trial of the new build holds the runs of the earlier event on their own, which the trial count does not count.
+
+### Results
+
+| cell | table | side states per sample | trials per side state | CPU per trial, 6d66537 (ms) | CPU per trial, d791f5a (ms) | CPU per sample, 6d66537 (ms) | CPU per sample, d791f5a (ms) | d791f5a over 6d66537 |
+|---|---|---|---|---|---|---|---|---|
+| dlxtn_1 | D/setup_rising/GATE_N | 1 | 11.97 | 7.82 | 5.16 | 93.6 | 61.8 | 0.66 |
+| dlclkp_1 | GATE/setup_rising/CLK | 1 | 12.19 | 8.21 | 5.72 | 100.1 | 69.7 | 0.70 |
+| sdlclkp_4 | GATE/setup_rising/CLK | 1 | 11.81 | 10.40 | 7.99 | 122.8 | 94.3 | 0.77 |
+| sdfrtp_2 | SCE/setup_rising/CLK | 2 | 12.28 | 18.52 | 12.79 | 454.7 | 314.0 | 0.69 |
+| sedfxtp_1 | DE/setup_rising/CLK | 2 | 12.31 | 20.72 | 14.74 | 509.9 | 362.7 | 0.71 |
+
+Each table has 18 CI points (9 a edge), so each cell ran 72 constraint runs a pass and none failed. The ratio of a single pass lay between 0.64 and 0.82, so the machine's load moves a pass by about a tenth. Two earlier passes of the same kind (10:54 to 10:58 UTC), with a build of the same trials from before commit d791f5a changed the return type of one function, gave 0.59 to 0.75 per cell. The goal of half the CPU of a constraint sample at commit 6d66537 is not met: the new build takes 0.66 to 0.77 of it. The earlier run of the build of commit 6619fad, which ended trials at rest but ran every trial from the settle, took 0.78 to 0.83 (10:27 to 10:31 UTC).
+
+| values compared | count | that differ | largest difference |
+|---|---|---|---|
+| sample values of the five tables, both passes | 720 | 0 | 0 ps |
+| the same, the two earlier passes | 720 | 0 | 0 ps |
+
+The test `resumed_trials_match_full_runs_bit_for_bit` (`cargo test --release`, 10:51 UTC) runs nominal trials of dlxtn_1 D/setup_rising/GATE_N both ways. A trial at 10 ps slews and an offset of 136.5 ps, near its setup value, has 261 accepted points, of which it takes 98 from the stretch. At offsets of 400 ps and 2 ns it takes 176 and 197, and at 122.47 ps slews and 136.5 ps it takes 34 of 233. The later event and the switching of the output that it causes are left to every trial, and they hold most of a trial's steps, so the stretch can take little more than a third of a trial near the constraint value.
+
+### Where the time goes
+
+A profile of the sdfrtp_2 run on one core (`perf record -e cpu-clock -F 999`, both builds side by side, 10:32 UTC) splits the CPU of each process, less the 2.4 to 2.6 s of reading and checksumming the table cache, as follows. Each sample is 1 ms of CPU.
+
+| part | 6d66537 (samples) | share | 6619fad (samples) | share |
+|---|---|---|---|---|
+| table lookups (`evaluate3_wide`, `hermite_exact`) | 20,766 | 54.5 % | 16,384 | 54.2 % |
+| circuit matrix (`Circuit::assemble`, `Dense::factor`, `Dense::solve`) | 9,533 | 25.0 % | 6,762 | 22.4 % |
+| device terminals (`DeviceTable::evaluate`, `inside`) | 2,834 | 7.4 % | 2,555 | 8.5 % |
+| step loop (`transient`) | 1,774 | 4.7 % | 1,502 | 5.0 % |
+| other | 3,185 | 8.4 % | 3,033 | 10.0 % |
+| total | 38,092 | | 30,236 | |
+
+An instrumented build of the trial branch, not committed, counted one sample of the same table at the CI points: a trial took 321 accepted steps, 66 of them at the 20 ps ceiling, 42 between 5 ps and 20 ps and 213 below 5 ps, with 827 Newton iterations. Of its 31,400 device evaluations, 63 % were carried by the bypass, which left about 11,600 table lookups a trial. The small steps follow the output and the internal nodes through their switching, where the step is held to a 50 mV change of any node, and those steps carry nearly all the lookups. The cell came to rest 0.58 to 0.83 ns after the later edge, which cut about a quarter of a trial's steps, but those steps were cheap because the bypass carried almost every device. In `perf annotate`, most of a lookup's samples fall on the first read of each row, so the lookups wait on the cache more than on arithmetic. Of the lookup changes, asking for the rows ahead made the one step that stood clear of the machine's spread, from 0.93 to 0.84 of the CPU of the build of commit 6d66537 in single pairs on sdfrtp_2 (09:27 and 09:36 UTC). Building the circuit for every trial, with the allocations of a trial, took under half a percent of the profile of the build of commit 6d66537 (`Circuit::build` 0.12 %, `malloc` and `free` 0.4 %), so it was left as it is.
+
+### Changes measured on their own
+
+The pairs below ran `taildelay characterise --cells sky130_fd_sc_hd__sdfrtp_2 --samples 2 --points ci --tables SCE/setup_rising/CLK --jobs 1` (or `--samples 4` where given) with two builds of the trial branch side by side, one with the change and one without, pinned to one core each and then with the cores swapped, from 09:40 to 10:25 UTC. The first row ran one pass only. The build without the change was that of commit 61d5bc9 for the first and last rows, and the same code before that commit for the two rows that ask for table rows ahead. The values were compared with those of the build of commit 6d66537.
+
+| change | CPU per sample, kept build (ms) | CPU per sample, with the change (ms) | values | kept |
+|---|---|---|---|---|
+| a step held to a 100 mV change of any node instead of 50 mV (`--samples 4`) | 404 | 320 | 33 of 72 moved, by up to 0.124 ps | no |
+| the rows of every device that will be looked up asked for before the first lookup of an iteration | 555, 449 | 639, 537 | the same | no |
+| the rows of the next device asked for while one device is evaluated, with the stored inverse step | 547, 483 | 607, 616 | the same | no |
+| the quiet ceiling of 200 ps (`--samples 4`) | 412, 410 | 400, 384 | the same | yes |
+
+The stored inverse step alone ran at 459 and 534 ms against 461 and 620 ms, so the slower build of the third row owes it to the rows asked for ahead. A larger step per node change is the only change measured here that would take a fifth of the cost, and it moves values by up to one step of the bisection.
+
+### What was not run
+
+Only the one table of each cell above ran its samples with the build of commit d791f5a. The other constraint tables, the delay samples, the release grids, `verify constraints` and `verify sigma` were not run with it, and its nominal results were not made afresh. The memory that the stretches take was not measured; it is bounded by the counts above.
