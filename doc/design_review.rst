@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them. H1 to H8 come from a review of the changed plan for the constraint trials in the solver and in ngspice, the reference decks of ``verify sigma``, the refinement rule as built, the cache frame and CI's fault builds, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic, small scripts and ngspice runs.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -339,3 +339,43 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - The drawn parameters, the shifts and the response tables are in ``src/variation/``, above ``device/``, which imports nothing from it, and the solver multiplies the two lookups.
      - The module layout: no ``use crate::variation`` or ``use crate::mismatch`` in ``src/device/``, read at review.
+   * - H1
+     - An ngspice restart takes its ``.ic`` values four largest steps before the first event, so a trial whose first event lay later than the settle's would restart from a state in which its own first edge had already begun, and the time-point check could not see it: dlxtn_1 at 2 fF with D at 6.100 ns restarted from the values at 6082.50 ps of a settle whose D rose at 6.000 ns crossed Q's 50 % point 4.35 ps early.
+     - high, for the plan as written
+     - The settled state is keyed by every input's waveform up to the first event and by that event's time, and the earlier event of every trial starts exactly where the settled prefix ends, so a trial whose first event lies elsewhere settles afresh and no trial restarts from another prefix. The check of node voltages at the landing point that the review proposed is not built.
+     - ``a_later_first_event_settles_afresh`` and ``restarted_trials_match_whole_ones`` in the ngspice constraint trials; the verify constraints report identical at 0.001 ps over CI's 62 points with restarts (Solver benchmark, ngspice trials).
+   * - H2
+     - Every circuit rebuild of a loaded tt_mm session draws the mismatch again, and the draws are compared only before and after a sample's runs: a bare ``reset`` moved X15's ``delvto`` from -45.7 mV to +73.4 mV, and a later seeded rebuild restored it bit for bit, so trials between the two would run on other draws unseen.
+     - medium
+     - Every rebuild of a session goes through one call that sends ``setseed N`` before ``reset`` whenever the session carries a seed, and no other ``reset`` is sent. The draws are not compared after each rebuild.
+     - ``Session::rebuild``; the test of draws that move over a sample's runs in ``verify sigma``.
+   * - H3
+     - The refinement judges a side-state crossing by its kink on the grid lines, so states that cross diagonally across a cell (along x + y = 1.02, slope change 20 ps) show 0.196 of the bound on the edges while the cell misses by 2.55 of it, and a split along one axis leaves the same kink (0.98 of the miss), so the table is left out at 1.28 of the bound.
+     - medium
+     - Not fixed. No table of the refine run of 2026-12-21 was seen to do this, and the refined grids are not committed. It stands in ``signoff/pending`` as ``own:refine:diagonal-crossing``.
+     - None yet.
+   * - H4
+     - The cause recorded for a table left out at the cap (a jump where the split left at least 0.9 of its parent's end values) is wrong both ways: H3's continuous kink gives 1.0 and is called a jump, and a 3 ps step on a 1 ps background gives 0.875 and is called a curve.
+     - low
+     - Not fixed, with H3.
+     - None yet; ``own:refine:diagonal-crossing``.
+   * - H5
+     - The fused products of the table lookups were called an exact rewrite, but a fused multiply-add rounds differently (0.1 x 10 - 1 gives 0 unfused and 5.55e-17 fused), and one flipped verdict in a pocket moves a constraint by the pocket's width.
+     - low
+     - It is described as a change of rounding. Over the side-by-side runs all 720 sample values and 1,273 nominal side-state values were the same, and delays and slews moved by at most 1.0e-9 ps.
+     - ``trials_keep_the_values_of_the_full_window_build``; the Solver benchmark's Constraint trials side by side; signoff's ``[[rebuilt]]`` on CI's library.
+   * - H6
+     - A tolerance of 1 uV cannot catch a wrong ``toxe``, whose sigma is 6.2e-11 m.
+     - low
+     - No fault: ``toxe`` is drawn, stored and compared as a share of its nominal value, within 1e-6 of that share, not in metres.
+     - The draws comparison of ``verify sigma``.
+   * - H7
+     - The CI budget of the change was not added up on one basis, and the stage figures leave a margin of 2 to 5 minutes under 45.
+     - low
+     - One clean-clone run on 2 cores gives the figure.
+     - CI's printed stage times; ``doc/benchmark.md``, Clean-clone CI run.
+   * - H8
+     - The counts of left-out tables differ between the plan (six) and the change (seven), and four crossing values stand in one table where the cap allows two per interval and axis.
+     - low
+     - Seven tables were left out: six at the first rule's cap and dlclkp_1's GATE setup for the falling edge against ngspice. sedfxtp_1's SCE hold has two crossing values on each axis (related 1028.7 and 1238.8 ps, constrained 819.3 and 915.4 ps).
+     - ``signoff/pending``; the Solver benchmark's Constraint grids.

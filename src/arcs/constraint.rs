@@ -1793,7 +1793,7 @@ mod design_review {
 mod trial_settings {
     use super::*;
     use crate::arcs::run::{Stretches, MOST_STRETCHES};
-    use crate::characterise::LOAD_FIRST;
+    use crate::arcs::grid::LOAD_FIRST;
     use crate::testing::fixture;
     use std::path::Path;
 

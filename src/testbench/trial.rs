@@ -663,6 +663,21 @@ mod tests {
     }
 
     #[test]
+    fn a_later_first_event_settles_afresh() {
+        // design review H1: a trial whose first edge starts 100 ps later must not restart from this prefix
+        let (stimulus, _) = synthetic();
+        let mut later = stimulus.clone();
+        later.waves.get_mut("A").unwrap().points = vec![(0.0, 0.0), (1.1e-9, 0.0), (1.15e-9, 1.8)];
+        later.first_start = 1.1e-9;
+        println!("the same inputs with the first edge at 1.0 ns and at 1.1 ns");
+        assert_ne!(settled_key(&stimulus).unwrap(), settled_key(&later).unwrap());
+        println!("and the same prefix with another later edge shares it");
+        let mut other_end = stimulus.clone();
+        other_end.waves.get_mut("B").unwrap().points = vec![(0.0, 0.0), (1.3e-9, 0.0), (1.35e-9, 1.8)];
+        assert_eq!(settled_key(&stimulus).unwrap(), settled_key(&other_end).unwrap());
+    }
+
+    #[test]
     fn restart_refuses_a_moving_input_and_a_deck_without_end() {
         let (stimulus, _) = synthetic();
         assert!(settled_key(&stimulus).is_ok());

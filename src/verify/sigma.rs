@@ -1163,7 +1163,7 @@ mod tests {
 
     #[test]
     fn draws_that_move_over_the_runs_fail() {
-        use crate::mismatch::Parameter;
+        use crate::variation::Parameter;
         let printed: Printout = [("X2".to_string(), [(Parameter::Delvto, -9.77022223008e-3)].into_iter().collect()), ("X16".to_string(), [(Parameter::Voff, 2.5e-3)].into_iter().collect())].into_iter().collect();
         assert!(moved_draws(&printed, &printed, "c", 1).is_empty());
         println!("a draw moved in its last digit, in either printout, and a device missing after the runs");

@@ -79,11 +79,13 @@ const POINTS: [(&str, Gate, f64, f64); 8] = [
 
 /// Shift points before placement, each moved to the nearest bias that lies the shift offsets past a line
 /// of the response tables
-const SHIFT_POINTS: [(&str, Gate, f64, f64); 9] = [
+const SHIFT_POINTS: [(&str, Gate, f64, f64); 10] = [
     ("subthreshold, saturation", Gate::AboveThreshold(-0.1), 1.2, 0.0),
     ("subthreshold, linear", Gate::AboveThreshold(-0.1), 0.05, 0.0),
     ("near threshold, saturation", Gate::AboveThreshold(0.05), 1.2, 0.0),
     ("near threshold, linear", Gate::AboveThreshold(0.05), 0.05, 0.0),
+    // the interval next to V_DS = 0, whose slope there is one-sided
+    ("first interval of V_DS", Gate::AboveThreshold(0.05), 0.011, 0.0),
     ("strong inversion, saturation", Gate::Fixed(1.75), 1.6, 0.0),
     ("strong inversion, linear", Gate::Fixed(1.75), 0.2, -0.3),
     ("last interval of V_DS", Gate::Fixed(1.2), 2.65, -0.15),

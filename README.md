@@ -65,7 +65,7 @@ Inputs follow the kit header's driver waveform, so an input with transition t sw
 
 Each run starts from a DC operating point found by gmin stepping. Preset toggles (50 ps edges, 3 ns apart) write the stored state, and the measured edge starts 5 ns after the last preset edge ends. Outputs and storage nodes must then sit within 1 mV of a rail, or the run fails; the largest drift of any other node over the last nanosecond is reported in `build/reports/characterise_tt.md`.
 
-Within a transient, a transistor whose terminals have all moved less than 2 mV since its last table lookup, and whose current that lookup predicts to change by at most 1 % plus 10 pA, is carried on that lookup's value and derivatives instead of being looked up again. The share keeps a subthreshold current, which is exponential in its gate voltage, within about 5e-5 of the table. The free nodes are numbered in minimum-degree order, so the LU of the circuit matrix fills in little.
+Within a transient, a transistor whose terminals have all moved less than 2 mV since its last table lookup, and whose current that lookup predicts to change by at most 1 % plus 10 pA, is carried on that lookup's value and derivatives instead of being looked up again. The share keeps a subthreshold current, which is exponential in its gate voltage, within about 5e-5 of the table. The free nodes are numbered in minimum-degree order, so the LU of the circuit matrix fills in little. A table lookup skips the samples whose weight is zero, as at V_BS = 0 of a device whose source is on a rail, fuses each product into its sum on both the four-lane and the plain path, and asks for its sixteen rows before it reads the first, since the lookups wait on the cache more than on arithmetic. The fused products round differently from separate ones, which moved delays and slews by at most 1e-9 ps.
 
 ## Constraints
 
@@ -88,7 +88,7 @@ A bracket starts 50 ps either side of its start value and doubles up to five tim
 
 Constraint tables are related-pin transition by constrained-pin transition, at a 0.5 fF load. Each starts from five transitions on each axis, geometric from 10 ps to 1.5 ns (10, 35.0, 122.5, 428.6 and 1500 ps). A constraint is not a smooth function of the two slews, so `taildelay refine` grows each table in two stages against the solver's own bisections. First it places a value wherever the largest side state changes between two grid values and the kink of their crossing would miss by more than 0.4 of the 5 % or 2 ps bound, at the slew where the two states' difference, interpolated linearly, changes sign, and wherever the rule that binds the largest state changes (pushout, glitch or the driver waveform's floor), narrowed by eight bisections along the grid line. Then it adds the geometric midpoint of an interval wherever the table's bilinear value, a quarter or three quarters of the way through the interval on a log scale, misses the solver's own bisection there by more than 0.4 of the bound. Each interval of the starting grid takes at most two placed values and two added values on each axis, and two more added values while every split in it has at least halved the miss of the cell that it split, so a table that jumps where pass and fail are not monotone cannot split one interval forever. The quarter points are never the midpoints that `verify constraints` checks. Refinement runs outside CI, `--tables` limits it to named tables, and `--write` commits each grown table's axes to its cell description as `rise_grid` or `fall_grid`. A table still missing its bound at the cap carries `left_out` there with its miss and its cause (a jump, or a curve at the cap); it is characterised but left out of the written library, and `taildelay liberty` fails unless `signoff/pending` lists it as `own:liberty:CELL/PIN/TIMING_TYPE/RELATED/EDGE`. A table that `verify constraints` finds outside its bound against ngspice is left out the same way, and `refine --write` would overwrite that `left_out`, so a table left out by ngspice must be checked against ngspice again before its new grid is committed. In the runs of 2026-12-20 six of the 54 tables missed at the cap, and dlclkp_1's GATE setup table for the falling edge missed against ngspice, so seven tables are left out, most of them at a slow clock edge with a fast data edge. The refine run of 2026-12-21 under the two-stage rule brought all seven within 0.60 of the bound against the solver (Solver benchmark, Constraint grids), but their new grids wait for the release run, because the committed nominal library and the release's per-point file do not hold their new points. A pulse cannot be narrower than its own two edges, so at the slower transitions the pulse width is the shortest pulse that the driver waveform can make (204 ps at 122 ps, 2.5 ns at 1.5 ns).
 
-A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point more than the reference delay plus the allowance after the event that the delay counts from, with the delay taken as the rule takes it, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". A passing trial and the reference trial always run in full, so the values match those of full trials exactly. The ngspice trials of `verify constraints` and `verify sigma` are never stopped early.
+A trial normally runs until 3 ns after the later edge ends, but the solver stops a failing trial at the first point that settles its failure. Under the glitch rule this is a point past 10 % of the swing from the standing level. Under the pushout rule it is a point more than the reference delay plus the allowance after the event that the delay counts from, with the delay taken as the rule takes it, at which the output has not yet reached its threshold, because any later crossing is then too late and an output that had switched and come back has left its new level. A stopped trial fails with a reason that begins with "stopped early". The solver also ends every trial, the reference trial included, once the cell is at rest after the later edge: every input still, and every output, storage node and node that drives a gate within 1 mV of a rail and moving slower than 1 mV/ns. A latch at rest cannot flip while its inputs are still, so the rest of the window cannot change the verdict. Stack nodes between two off devices drive no gate and drift by leakage for nanoseconds, so they are not watched. Where every input is flat and no node moved more than 1 mV over the last step, a solver trial steps up to 200 ps instead of 20 ps. Within one side state and sample, every trial places its earlier event at the same time, so the solver runs that event alone once, keeps its integrator's whole state at each accepted point (at most 1,024 points, and at most 16 such runs), and starts each trial from the last kept point whose next step its own stimulus plans the same way. A resumed trial is the same bit for bit as one run from the settle. Over the CI points of one table of each cell, every value of these trials was the same as with whole windows and whole runs (Solver benchmark, Constraint trials side by side). The ngspice trials of `verify constraints` and `verify sigma` keep the whole 3 ns window and are never stopped early.
 
 ## Mismatch
 
