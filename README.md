@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). The release library at 100 samples is mostly constraint bisections of the refined grids (4,039 points): a constraint sample took 0.18 s of CPU in sdlclkp_4, 0.32 to 0.34 s in sedfxtp_1 and 0.61 s in sdfrtp_2 in the release shards of 2026-12-21, so every point of the five cells is about 40 CPU-hours, and the release run reached only part of it (`doc/release.md`).
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). The release library at 100 samples is mostly constraint bisections of the refined grids (4,039 points): a constraint sample took 0.18 s of CPU in sdlclkp_4, 0.32 to 0.34 s in sedfxtp_1 and 0.61 s in sdfrtp_2 in the release shards of 2026-12-21, so every point of the five cells is about 40 CPU-hours, and the release run reached only part of it (`doc/release.md`). The constraint sample now takes 0.66 to 0.77 of the CPU of the build of commit 6d66537 at the CI points of one table of each cell, with every value the same (`doc/benchmark.md`, Constraint trials side by side).
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -10,7 +10,7 @@ On a fresh machine with the Rust toolchain, ngspice 45, OpenSTA (`sta`), Yosys a
 
     cargo run --release --locked -- run
 
-It tabulates the devices of the default cells (337 s for the main tables and 527 s with the shift responses, on one core, in the `taildelay tables` run of 2026-12-20, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`, whose sigma tables come from the committed per-point file of the release run, `liberty/taildelay_tt_sigma.csv`. `taildelay run --samples 100` makes that file afresh from the kit's draws instead, which takes about 40 CPU-hours.
+It tabulates the devices of the default cells (452 s on two cores with the shift responses, in the clean-clone CI run of 2026-12-21 that `doc/benchmark.md` names, then from `build/cache/`), characterises every point of every table on the axes committed in `cells/` and writes `build/lib/tt/taildelay_tt.lib`, whose sigma tables come from the committed per-point file of the release run, `liberty/taildelay_tt_sigma.csv`. `taildelay run --samples 100` makes that file afresh from the kit's draws instead, which took about 33 CPU-hours at the rates of the release shards of 2026-12-21 and would take about 24 at the constraint trial's present cost (an estimate, `signoff/pending`).
 
 CI cannot afford every constraint point of the refined grids (about 0.5 CPU-seconds a point). It runs `taildelay run --committed liberty/taildelay_tt_nominal.lib --fresh dlxtn_1,dlclkp_1`, which characterises every delay and slew point of every cell and every constraint point of dlxtn_1 and dlclkp_1 afresh, and in the other cells the constraint points whose slews are the first, middle and last starting slew (10 ps, 122.5 ps and 1.5 ns). The other constraint points of those three cells are taken from `liberty/taildelay_tt_nominal.lib`, on the same axes. That file holds the nominal tables of every arc, as the release characterisation of 2026-12-20 wrote them before the library carried sigma tables, so it keeps the arcs that the release library leaves out for want of sigma tables. It is CI's store of constraint points, not a library to time with, and its nominal tables equal those of `liberty/taildelay_tt.lib` wherever both hold an arc. signoff's `[[rebuilt]]` then holds what was recomputed to the committed library within 1 % or 0.5 ps, and `verify constraints` holds the written tables, copied points included, to fresh ngspice bisections between points.
 
@@ -136,7 +136,7 @@ special_nfet_01v8's three drawn parameters act together near threshold, where th
 
 In a sample, the solver moves every lookup's gate voltage by the instance's `delvto` (or drawn `vth0`) and multiplies the current by the exponential of the log ratio at the instance's shifts. Charges follow the gate-voltage shift, and `verify tables` reports the gate charge's change beside ngspice's. The device tables know nothing of the shifts: the main table gives the channel's lookup at the shifted gate, and the solver multiplies it by the response.
 
-`verify tables` places each shift row at the same share of its response interval as before the refinement (0.45 of the way through a V_DS interval and 0.55 through a V_BS interval), so the rows of the first V_DS interval and of the forward-biased bulk moved into the finer intervals (V_DS 0.045 V to 0.061 V, V_BS +0.755 V to +0.739 V), and the row of the last V_BS interval from +0.855 V to +0.889 V. In the `taildelay verify tables` run of 2026-12-21 (10:29 to 10:47 UTC, build of this work, one core of this 8-core machine shared with other runs) all 1008 shift rows passed, the worst per kind at 0.121 of its bound for nfet_01v8 `delvto`, 0.129 for pfet_01v8_hvt `delvto`, and 0.131, 0.246, 0.167 and 0.129 for special_nfet_01v8 `vth0`, `voff`, `toxe` and the joint rows. The build of commit 63787fe had 0.143, 0.076, 0.131, 2.88, 2.54 and 1.63 in its run of 09:29 to 09:34 UTC, with 32 rows of special_nfet_01v8 in the first V_DS interval and the forward-biased bulk past their bounds. At the rows whose bias did not move, the worst figure of every kind is the same to three places with the eleven shifts as with the nine. The pfet_01v8_hvt figure grew at its forward-biased bulk row, which now lies in a finer V_BS interval (0.060 to 0.127 of the bound at 4.5 sigma).
+`verify tables` places each shift row at the same share of its response interval as before the refinement (0.45 of the way through a V_DS interval and 0.55 through a V_BS interval), so the rows of the first V_DS interval and of the forward-biased bulk moved into the finer intervals (V_DS 0.045 V to 0.061 V, V_BS +0.755 V to +0.739 V), and the row of the last V_BS interval from +0.855 V to +0.889 V. In the `taildelay verify tables` run of 2026-12-21 (10:29 to 10:47 UTC, build of this work, one core of this 8-core machine shared with other runs) all 1008 shift rows passed, the worst per kind at 0.121 of its bound for nfet_01v8 `delvto`, 0.129 for pfet_01v8_hvt `delvto`, and 0.131, 0.246, 0.167 and 0.129 for special_nfet_01v8 `vth0`, `voff`, `toxe` and the joint rows. The build of commit 63787fe had 0.143, 0.076, 0.131, 2.88, 2.54 and 1.63 in its run of 09:29 to 09:34 UTC, with 32 rows of special_nfet_01v8 in the first V_DS interval and the forward-biased bulk past their bounds. At the rows whose bias did not move, the worst figure of every kind is the same to three places with the eleven shifts as with the nine. The pfet_01v8_hvt figure grew at its forward-biased bulk row, which now lies in a finer V_BS interval (0.060 to 0.127 of the bound at 4.5 sigma). Since the first V_DS interval is now 0 to 25 mV, where the slope at V_DS 0 is one-sided, a tenth shift row sits 11.3 mV into it, 50 mV above threshold. There the main table itself misses ngspice's I_D on all 13 devices, by up to 8.0 % (7.95 of the 1 % or 1 nA bound, nfet_01v8 W 0.42 L 0.15, 0.1015 µA against 0.1103 µA), and the change under a shift carries that miss on five devices, up to 1.38 of its bound. Both stand in `signoff/pending` with their ceilings (verify tables, 2026-12-21, 11:21 UTC, on the build that merged this work).
 
 The sigma that scales each size's shifts is `taildelay::variation::sigma`, from the kit's mismatch expressions, and `taildelay draws` holds it to the spread of each size's draws. In `taildelay draws --cells dlclkp_1,sdlclkp_4,sdfrtp_2,sedfxtp_1 --samples 50` of 2026-12-21 (09:41 to 10:39 UTC, build of commit 63787fe, one worker), taken together with the release draws of dlxtn_1 by a script outside the project, every one of the 17 sizes and parameters lay inside its range. nfet_01v8 at W 0.65 um, whose draw at -5.24 sigma stopped the tail run, spread 32.1 mV over 900 draws against a sigma of 32.2 mV (0.997, range 0.923 to 1.078), so that draw was a rare one and not a sigma set too small.
 

@@ -399,6 +399,24 @@ The clean-clone CI run of commit ff9d03e (2026-12-21, 10:23 to 11:04 UTC, `bash 
 
 The stages that these changes leave alone (tables, characterise, verify constraints, the samples and verify sigma) ran 27 to 36 % faster than in the run of commit 9d693e6, so that machine was busier, and the whole-run figures of the two runs do not compare stage by stage. The faults check took 177 s of the 214 s of `signoff run`. The build and the tests together took 330 s against 482 s, and the same-day figures above give the share of each change.
 
+The clean-clone CI run of commit 7939400, which holds every change of this work (the restarted ngspice trials, the solver trials that end at rest and resume from their earlier event, the response tables from -6 to +6 sigma on the finer grid, the BLAKE3 frame and the fault builds), ran on 2026-12-21 from 11:24 to 12:00 UTC with `bash .ci/run` in a fresh clone with an empty HOME, pinned to cores 0 and 1 with `taskset -c 0,1`. Other runs used some of the remaining six cores in its first minutes (ten `taildelay bench` runs on cores 6 and 7). It took 2,127 s (35.5 minutes) and ended with SIGNOFF PASS (lock 2 of 2, rebuilt, liberty 19 of 19, reference, arcs 161 of 161, faults 4 of 4). `verify constraints` passed all 62 points with 1,693 ngspice trials restarted and none run whole, and `verify sigma` reproduced the committed reference on its 30 samples and read back 18 figures with the worst at 0.176 of its bound.
+
+| stage | run of commit 7939400 (s) | run of commit 9d693e6 (s) |
+|---|---|---|
+| build, with the test compile | 281 | 218 |
+| tables | 452 | 486 |
+| cargo test | 107 | 264 |
+| characterise tt | 114 | 259 |
+| verify tables | 53 | not listed |
+| verify constraints | 366 | 1,086 |
+| samples dlxtn_1 | 361 | 469 |
+| sigma tables | 2 | not listed |
+| verify sigma dlxtn_1 | 175 | 485 |
+| signoff run | 216 | 562 |
+| whole run | 2,127 | 3,911 |
+
+The tables stage grew from the 341 s of the run of commit ff9d03e because the response tables now hold eleven shifts on a finer grid and sweep the unshifted device beside the shifted ones. In the samples of dlxtn_1, the 3,900 constraint runs bisected 4,200 side states in 47,052 solver trials, 11.2 trials per side state at 6.62 ms of CPU per trial, and the rest of the stage is the delay runs and the ngspice joint sweeps of special_nfet_01v8.
+
 ## Constraint trials side by side
 
 A constraint trial in the solver ends as soon as the cell is at rest after the later edge, instead of always running 3 ns past it. The cell is at rest at an accepted point when every input is still and every output, storage node and node that drives a gate lies within 1 mV of a rail and moved no faster than 1 mV/ns over the last step. A latch whose nodes all sit at a rail cannot flip while its inputs are still, so the rest of the window can neither move the output nor change the verdict. The stack nodes between two devices that are off drive no gate and drift by leakage at up to 60 mV/ns a nanosecond after the later edge, so they are not watched. Where every input is flat up to its next corner and no node moved more than 1 mV over the last step, as between the two events of a reference trial, the trial steps up to 200 ps instead of 20 ps. Delay runs and the settled prefix keep the 20 ps ceiling. The ngspice trials of `verify constraints` and `verify sigma` keep the full 3 ns window and their own step settings, and only the solver ends a trial at rest.
