@@ -36,8 +36,8 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay liberty` | writes `build/lib/tt/taildelay_tt.lib` from the stored results and the per-point file that `--sigma` names (default: the committed `liberty/taildelay_tt_sigma.csv`) |
 | `taildelay run` | all three for the default cells; with `--committed LIB --fresh CELLS`, CI's rebuild, which takes the constraint points off the first, middle and last starting slews from a committed library outside the fresh cells; with `--samples 100`, the draws, the samples at every point, the statistics and a library with sigma tables from them |
 | `taildelay verify tables` | the device tables against ngspice operating points, and the change of drain current under each drawn mismatch parameter (`delvto`, and `vth0`, `voff` and `toxe` of special_nfet_01v8, alone and together) against ngspice |
-| `taildelay verify constraints` | the written constraint tables, as OpenSTA interpolates them, and the solver's own bisection against ngspice bisection with the same rules, at transitions the tables never saw (one point a two-axis table and two a pulse width in CI; `--all` for both midpoints of every interval) |
-| `taildelay refine` | grows each constraint table's grid from its starting grid where its bilinear value misses the solver's bisection between points; `--write` commits the axes to `cells/` |
+| `taildelay verify constraints` | the written constraint tables, as OpenSTA interpolates them, and the solver's own bisection against ngspice bisection with the same rules, at transitions the tables never saw (one point a two-axis table and two a pulse width in CI; `--all` for both midpoints of every interval; `--tables` with `--at RELATED:CONSTRAINED` for named points of named tables) |
+| `taildelay refine` | grows each constraint table's grid from its starting grid, first at side-state crossings and rule changes, then where its bilinear value misses the solver's bisection between points; `--tables` limits it to named tables, and `--write` commits their axes to `cells/` |
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md`; it fails on a size whose sample sigma lies outside the range that normal draws of its count reach about the sigma that scales its shifts (0.05 % past each end, chi-square) |
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N`, and early, late and plain sigma read back from the written Liberty against ngspice's samples |
 | `taildelay tail` | runs one table point of one cell (`--cell`, `--table`, `--edge`, `--row`, `--column`, `--quantity`) for `--samples N`, drawn in decks that each place the cell `--instances K` times under seeds of their own, and sets the empirical 0.135 % and 99.865 % points of all N beside the generalized-Gaussian and normal fits of the first 100 in `build/reports/tail_tt.md`, with the raw samples in `build/mc/tail/`. Each special_nfet_01v8 device of each sample leaves a 0.5 MB joint response in the table cache |

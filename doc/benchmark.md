@@ -135,7 +135,7 @@ The refine run of 2026-12-20 (19:22 to 19:58 UTC, seven workers, with other runs
 
 ### The seven left-out tables under the current rule
 
-The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven meets the solver within 0.60 of the bound on its new grid. The new grids are not in the cell descriptions yet, because CI takes the constraint points of sdfrtp_2 and sedfxtp_1 from the committed nominal library and the sigma tables of every cell from the release's per-point file, and neither holds the new points, so the seven tables stay left out of the written library until the release run characterises them on these grids. The grids are those that `refine --write` wrote in commits e93ca1e and 2b17790. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
+The seven tables that were left out of the written library after 2026-12-20 (six that missed the solver at the first rule's cap, and dlclkp_1's GATE setup for the falling edge, which missed ngspice) were refined afresh from the starting grid, one table a process, with `taildelay --jobs 1 --build build/refine_NAME refine --cells CELL --tables TABLE --write`. The runs used the build of commit d64046e and one worker on one core of this 8-core machine, from 09:52 to 10:15 UTC on 2026-12-21, and builds of this project shared the core during the dlxtn_1 and dlclkp_1 hold tables. Together they ran 4,806 bisections in 1,110 CPU-seconds. Every one of the seven meets the solver within 0.60 of the bound on its new grid. The new grids are not in the cell descriptions yet, because CI takes the constraint points of sdfrtp_2 and sedfxtp_1 from the committed nominal library and the sigma tables of every cell from the release's per-point file, and neither holds the new points, so the seven tables stay left out of the written library until the release run characterises them on these grids. The grids are those that `refine --write` wrote in commits e93ca1e and 2b17790. The grid columns give the counts of related by constrained values, before (the committed grid of 2026-12-20) and now.
 
 | cell | table | edge | grid before | grid now | placed before the halving (ps) | worst between points / bound | at (ps) | bisections | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ Three of the two-axis tables have one side state and no rule change on their sta
 
 A first run, on a build without the fix that follows, sought a rule change only where the same side state was the largest at both ends of an interval. sedfxtp_1's CLK pulse changes its largest state at 122.5 ps only because both states sit on the floor there, equal, so that run placed no value and left the table out at 1.04 of the bound as a jump. The rule change is now judged on the largest state at each end, and the test `pulse_width_rising_off_its_floor` holds that case. That run gave the same grids as the table above for the other four tables that it finished.
 
-dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid was held to ngspice about that miss, in the last related interval and the first constrained one of the new grid and of the old. `TAILDELAY_CACHE=/work/cache taskset -c 7 taildelay --jobs 1 --build build/verify_dlclkp_1_setup verify constraints --cells dlclkp_1 --tables GATE/setup_rising/CLK/fall`, on the build of commit e93ca1e, bisected CI's point of the new grid in ngspice (10:23 UTC, 16 s), and the same command with `--at` bisected the other six points below on the build that added that option (10:27 UTC, 38 s). Commit a36e808 holds that option, with the reading of the points moved into `verify constraints` and tested after the run. The table is left out of every written library, so its values were interpolated bilinearly from the grid points of the refine run, which bisects at the same load and with the same rules as the characterisation, and on the old grid from the nominal values of the release's per-point file. The old grid gives back the recorded miss of 1.16 of the bound at 1150.9 ps and 11.7 ps.
+dlclkp_1's GATE setup for the falling edge met the solver at 0.80 of the bound on its old grid and still missed ngspice, so its new grid was held to ngspice about that miss, in the last related interval and the first constrained one of the new grid and of the old. `taildelay --jobs 1 --build build/verify_dlclkp_1_setup verify constraints --cells dlclkp_1 --tables GATE/setup_rising/CLK/fall`, on the build of commit e93ca1e, bisected CI's point of the new grid in ngspice (10:23 UTC, 16 s), and the same command with `--at` bisected the other six points below on the build that added that option (10:27 UTC, 38 s). Commit a36e808 holds that option, with the reading of the points moved into `verify constraints` and tested after the run. The table is left out of every written library, so its values were interpolated bilinearly from the grid points of the refine run, which bisects at the same load and with the same rules as the characterisation, and on the old grid from the nominal values of the release's per-point file. The old grid gives back the recorded miss of 1.16 of the bound at 1150.9 ps and 11.7 ps.
 
 | related (ps) | constrained (ps) | ngspice (ps) | solver (ps) | old grid (ps) | old grid / bound | new grid (ps) | new grid / bound |
 |---|---|---|---|---|---|---|---|
