@@ -483,6 +483,13 @@ pub fn fill(slice: &mut [f64]) {
     }
 }
 
+/// Cache key of one device's response table: its deck, the models and the main table's own cache name. The
+/// main table's folder stays out of it, so a cache folder moved elsewhere keeps its responses.
+fn response_key(main: &Path, deck_text: &str, version: &str, models: &[std::path::PathBuf]) -> Result<String> {
+    let name = main.file_name().and_then(|name| name.to_str()).with_context(|| format!("{} has no file name", main.display()))?;
+    crate::spice::cache::key(&format!("{}\n{}\n{}", MAGIC, name, deck_text), version, models)
+}
+
 /// Build or load the response tables of these devices; each (device, response) is cached under the key of
 /// the deck that would sweep it alone, and the missing ones are swept together, one deck per response
 pub fn build(
@@ -506,8 +513,7 @@ pub fn build(
             // the main table's cache key is part of this one, since the ratio is taken against it
             let deck_text = response_deck(std::slice::from_ref(key), response)?;
             let main = main_paths.get(key).with_context(|| format!("no main table path for {}", key.label()))?;
-            let hash = cache::key(&format!("{}\n{}\n{}", MAGIC, main.display(), deck_text), version, &models)?;
-            paths.insert(key.clone(), cache::folder().join(format!("response-{}.bin", hash)));
+            paths.insert(key.clone(), cache::folder().join(format!("response-{}.bin", response_key(main, &deck_text, version, &models)?)));
         }
         let missing: Vec<DeviceKey> = wanted.iter().filter(|key| !paths[*key].exists()).cloned().collect();
         if !missing.is_empty() {
@@ -602,6 +608,20 @@ pub fn weakens(polarity: Polarity, response: Response) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn response_key_follows_the_main_table_not_its_folder() {
+        let deck = "* response deck\n";
+        println!("the same main table in two cache folders, and another main table");
+        let here = response_key(Path::new("/cache/one/table-abc.bin"), deck, "ngspice-45", &[]).unwrap();
+        let moved = response_key(Path::new("relative/two/table-abc.bin"), deck, "ngspice-45", &[]).unwrap();
+        let other = response_key(Path::new("/cache/one/table-abd.bin"), deck, "ngspice-45", &[]).unwrap();
+        assert_eq!(here, moved);
+        assert_ne!(here, other);
+        assert_ne!(here, response_key(Path::new("/cache/one/table-abc.bin"), "* another deck\n", "ngspice-45", &[]).unwrap());
+        println!("a main table path with no file name fails");
+        assert!(response_key(Path::new("/"), deck, "ngspice-45", &[]).is_err());
+    }
 
     const BINS: &str = "\
 .model sky130_fd_pr__special_nfet_01v8__model.0 nmos
