@@ -72,19 +72,26 @@ fn end_weights(n: usize, i: usize, basis: [f64; 4], derivative: [f64; 4], invers
     let value = combine(basis);
     let slope = combine(derivative).map(|weight| weight * inverse);
 
-    // shift into a window of four samples that lies inside the axis
-    let first = (i as isize - 1).clamp(0, n as isize - 4) as usize;
-    let offset = first as isize - (i as isize - 1);
-    let mut out = Weights { first, value: [0.0; 4], slope: [0.0; 4] };
-    for k in 0..4 {
-        let source = k as isize + offset;
-        if (0..4).contains(&source) {
-            out.value[k] = value[source as usize];
-            out.slope[k] = slope[source as usize];
-        }
-    }
     // the dropped sample, f(i-1) at the first interval or f(i+2) at the last, has zero weight there
-    out
+    Weights::inside(n, i, value, slope)
+}
+
+impl Weights {
+    /// Weights on samples i-1 to i+2 of an axis of n samples, shifted into a window of four that lies inside
+    /// the axis; a sample that falls outside must carry zero weight
+    pub fn inside(n: usize, i: usize, value: [f64; 4], slope: [f64; 4]) -> Weights {
+        let first = (i as isize - 1).clamp(0, n as isize - 4) as usize;
+        let offset = first as isize - (i as isize - 1);
+        let mut out = Weights { first, value: [0.0; 4], slope: [0.0; 4] };
+        for k in 0..4 {
+            let source = k as isize + offset;
+            if (0..4).contains(&source) {
+                out.value[k] = value[source as usize];
+                out.slope[k] = slope[source as usize];
+            }
+        }
+        out
+    }
 }
 
 /// Hint that `length` values of `data` from `base` on will be read soon; nothing outside the table is asked for

@@ -130,20 +130,7 @@ impl Nodes {
             }
             c
         };
-        let (value, gradient) = (combine(basis), combine(derivative));
-
-        // shift into a window of four nodes that lies inside the axis
-        let first = (i as isize - 1).clamp(0, n as isize - 4) as usize;
-        let offset = first as isize - (i as isize - 1);
-        let mut out = Weights { first, value: [0.0; 4], slope: [0.0; 4] };
-        for k in 0..4 {
-            let source = k as isize + offset;
-            if (0..4).contains(&source) {
-                out.value[k] = value[source as usize];
-                out.slope[k] = gradient[source as usize];
-            }
-        }
-        Some(out)
+        Some(Weights::inside(n, i, combine(basis), combine(derivative)))
     }
 }
 
