@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them. H1 to H8 come from a review of the changed plan for the constraint trials in the solver and in ngspice, the reference decks of ``verify sigma``, the refinement rule as built, the cache frame and CI's fault builds, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic, small scripts and ngspice runs.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them. H1 to H8 come from a review of the changed plan for the constraint trials in the solver and in ngspice, the reference decks of ``verify sigma``, the refinement rule as built, the cache frame and CI's fault builds, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic, small scripts and ngspice runs. J1 is the miss of early and late sigma against the kit's Monte Carlo that started the change of the sigma rule, and J2 to J10 come from a review of that changed rule (normal, arc shape or own tail) and of ``verify monte-carlo`` by a reviewer who had only the specification and the plan, and who worked its cases with numpy simulations of 100-sample sets.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -379,3 +379,53 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - Seven tables were left out: six at the first rule's cap and dlclkp_1's GATE setup for the falling edge against ngspice. sedfxtp_1's SCE hold has two crossing values on each axis (related 1028.7 and 1238.8 ps, constrained 819.3 and 915.4 ps).
      - ``signoff/pending``; the Solver benchmark's Constraint grids.
+   * - J1
+     - sdfrtp_2 shipped early sigma 2.415 ps at RESET_B to Q fall slew when CLK (863.1 ps, 1.357 fF) against 5.895 ps from 2,000 samples of the kit's Monte Carlo, and late 14.49 ps at CLK to Q rise when !SCE against 11.05 ps.
+     - high
+     - Early and late sigma come from the normal fit, the arc's fit or the point's own 1,000 tail samples (``doc/statistics.md``, Early and late sigma).
+     - ``verify monte-carlo`` on ``liberty/taildelay_tt_monte_carlo_sdfrtp_2.csv`` in CI.
+   * - J2
+     - The normal branch ships the normal fit wherever Jarque-Bera does not reject at n = 100. Delays 1 / (1 - 0.08 z) (skew 0.51) slip under it in 66 % of sets, and their late sigma then ships a median 24 % low.
+     - high
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:normal-branch-skew``. The normal fit is taken about the mean, so the mean's shift from nominal parts early and late. At the seven points of the normal branch that ``verify monte-carlo`` holds, in all five cells, whose 100 samples showed skews of 0.01 to 0.53, 2,000 samples of the kit's Monte Carlo gave skews of -0.06 to 0.23, and the written sigma lay within 0.83 of the bound.
+     - ``verify monte-carlo`` on the files of all five cells; ``own:statistics:normal-branch-skew``.
+   * - J3
+     - The arc-shape branch keeps the pooled fit that spreads on normal data, and the Jarque-Bera gate hands it the sets that spread most: on normal data the 3.6 % of sets that reject ship a median error of 33 %.
+     - high
+     - Not fixed; listed with J2. The branch serves 550 of the release's 5,327 fitted points.
+     - ``verify monte-carlo`` at dlxtn_1 D to Q rise, row 3 (Jarque-Bera 16.6): early and late within 0.12 and 0.81 of the bound.
+   * - J4
+     - The departure test has little power, because the fitted model it tests against was fitted to the same draws: a 3 % second mode on every point of an arc is judged against a shape that already holds it.
+     - high
+     - Not fixed in general; it stands in ``signoff/pending`` as ``own:statistics:departure-power``. In the release it sent 16 points of sdfrtp_2 RESET_B to Q fall slew to their own tails, both points of that arc that ``verify monte-carlo`` holds among them.
+     - ``verify monte-carlo`` at RESET_B to Q fall slew when CLK, rows 8, columns 1 and 2.
+   * - J5
+     - The own tail rests on the solver's samples, which only the nominal runs hold to ngspice, and its type 7 point of 1,000 samples has a bias of -3.4 % and a spread of 7.2 % on normal data.
+     - medium
+     - The solver's tail is held to the kit's Monte Carlo at two of the 16 points. 1,000 samples are kept, since 5,000 would take about five times the draws and joint sweeps of the tail run (doc/release.md).
+     - ``verify monte-carlo`` at RESET_B to Q fall slew when CLK.
+   * - J6
+     - CI checks the rule against itself: ``[[rebuilt]]`` and the read-back of ``verify sigma`` apply the same branches to the same draws, and ``verify monte-carlo`` covered sdfrtp_2 alone.
+     - high
+     - ``verify monte-carlo`` now holds 10 points in all five cells to the kit's Monte Carlo of 2,000 samples each, and CI reruns the nominal runs and the first 4 samples of every file. Constraint points are not covered; ``own:verify-monte-carlo:constraints`` stands as not built.
+     - CI's stage ``verify monte-carlo``.
+   * - J7
+     - The read-back can take another branch for ngspice's samples than the library took for the solver's, and 95 % of such flips in a simulation differed by more than 20 %.
+     - medium
+     - Not fixed. In this release's read-back ngspice's samples at dlxtn_1's D to output rise delay reach a Jarque-Bera of 7.55 and take the arc shape (late 8.331 ps), while the Liberty there interpolates normal-fit grid points (late 7.482 ps); the figure passed at 0.510 of the bound. A flip past the bound fails the figure.
+     - ``verify sigma`` read-back of dlxtn_1 and dlclkp_1.
+   * - J8
+     - The planted swap of early and late would change no value on an arc of the normal branch with the mean on nominal.
+     - medium
+     - The swap is planted on sdfrtp_2 RESET_B to Q fall slew when CLK, whose points take the arc-shape and own-tail branches, so early and late differ there.
+     - signoff's ``swapped_sigma`` fault, caught by ``[[rebuilt]]``.
+   * - J9
+     - The tail samples are not kept, and the report covers only the 100 samples.
+     - medium
+     - The raw tail samples are kept as the 100-sample ones are, in ``build/mc/tail/CELL.csv`` of the run, and neither is committed. The statistics report lists every departing point with its tail count and shipped sigma.
+     - ``build/reports/statistics_tt.md`` of the run.
+   * - J10
+     - Figures of the plan were wrong: a set of 100 holds 4 or more samples of a 3 % mode with a chance of 0.353, not 0 to 3; 40 % was the worst of 40 sets, and 3,000 sets reach 107 %.
+     - low
+     - The guide gives the median, 90th percentile and worst of the 40 sets of its own test, and no count of second-mode samples.
+     - ``pooled_normal_points_spread_their_fitted_tails``.

@@ -71,6 +71,10 @@ enum Action {
         /// the release's per-point file: its arc shapes are kept, and the points computed here replace its own
         #[arg(long)]
         release: Option<PathBuf>,
+        /// raw samples files of tail runs, whose points take early and late sigma from them where their release
+        /// samples depart from their arc's shape
+        #[arg(long, value_delimiter = ',')]
+        tails: Vec<PathBuf>,
     },
     /// Write the Liberty file from the stored results and the per-point sigma file
     Liberty {
@@ -156,6 +160,22 @@ enum Action {
         #[arg(long)]
         shapes: Option<String>,
     },
+    /// Tail samples at the points that the per-point file lists as departing from their arc's shape, on one
+    /// set of draws in many-instance decks, into BUILD/mc/tail/CELL.csv for `statistics --tails`
+    Tails {
+        /// one default cell, for example sdfrtp_2
+        #[arg(long)]
+        cell: String,
+        /// the per-point file whose departing points are run
+        #[arg(long)]
+        sigma: PathBuf,
+        /// samples, 1000 or more
+        #[arg(long)]
+        samples: usize,
+        /// cell instances in each draw deck
+        #[arg(long)]
+        instances: usize,
+    },
     /// The project's own comparisons against ngspice
     Verify {
         #[command(subcommand)]
@@ -211,7 +231,35 @@ enum Verify {
         #[arg(long, value_delimiter = ',')]
         read_back: Vec<String>,
     },
+    /// Early and late sigma of the written Liberty against the kit's Monte Carlo at named delay and slew points,
+    /// whose 0.135 % points come from the samples themselves
+    MonteCarlo {
+        /// one default cell, for example sdfrtp_2 (default: the cell of the committed file)
+        #[arg(long)]
+        cell: Option<String>,
+        /// points as TABLE,WHEN,EDGE,ROW,COLUMN,QUANTITY, for example 'RESET_B-Q,CLK,fall,8,1,slew' (default: every
+        /// point of the committed file)
+        #[arg(long = "point")]
+        points: Vec<String>,
+        /// samples to run, 1 to N; with a committed file they must reproduce its values, and with 0 the file is
+        /// only read back
+        #[arg(long)]
+        samples: usize,
+        /// committed samples of an earlier run
+        #[arg(long)]
+        reference: Option<PathBuf>,
+        /// write this run's samples here
+        #[arg(long)]
+        write: Option<PathBuf>,
+        /// the written Liberty whose sigma tables are read back
+        #[arg(long, default_value = "build/lib/tt/taildelay_tt.lib")]
+        liberty: PathBuf,
+    },
 }
+
+/// Tail samples of a point that departs from its arc's shape in a release run, and the instances of a draw deck
+const TAIL_SAMPLES: usize = 1000;
+const TAIL_INSTANCES: usize = 50;
 
 struct Context_ {
     specs: Vec<CellSpec>,
@@ -430,7 +478,7 @@ fn liberty(build_folder: &Path, context: &Context_, sigma_path: &Path) -> Result
 
 /// Statistics of the raw samples, and the per-point file; with a release file its shapes are kept and the
 /// points computed here replace its own
-fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: usize, files: &[PathBuf], release: Option<&Path>) -> Result<PathBuf> {
+fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: usize, files: &[PathBuf], release: Option<&Path>, tails: &[PathBuf]) -> Result<PathBuf> {
     let files: Vec<PathBuf> = if files.is_empty() { context.specs.iter().map(|spec| build_folder.join("mc/samples").join(format!("{}.csv", spec.name))).collect() } else { files.to_vec() };
     let points = taildelay::sigma::read_samples(&files)?;
     let setups: Vec<Setup> = context.specs.iter().zip(&context.cells).map(|(spec, cell)| Setup::new(spec, cell, set, &context.header)).collect();
@@ -447,7 +495,8 @@ fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: us
     };
     let release_rows = release.map(read_sigma).transpose()?;
     let shapes = release_rows.as_ref().map(|rows| taildelay::sigma::shapes_of(rows)).transpose()?;
-    let found = taildelay::sigma::statistics(&points, samples, floor, shapes.as_ref())?;
+    let tail_samples = taildelay::sigma::tail_samples(&taildelay::sigma::read_samples(tails)?)?;
+    let found = taildelay::sigma::statistics(&points, samples, floor, shapes.as_ref(), &tail_samples)?;
     let source = if release.is_some() { "recomputed" } else { "release" };
     let fresh: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, source)).collect();
     let names = files.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ");
@@ -524,6 +573,78 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
 }
 
 /// Samples of one point in many-instance decks, their raw file and the tail report
+fn verify_monte_carlo(build_folder: &Path, cell: Option<&str>, points: &[String], samples: usize, reference: Option<&Path>, write: Option<&Path>, liberty: &Path) -> Result<()> {
+    use taildelay::verify::monte_carlo::{check, compare, markdown, parse_point, run, MonteCarlo};
+    let committed = match reference {
+        Some(path) => Some(MonteCarlo::parse(&std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?).with_context(|| format!("in {}", path.display()))?),
+        None => None,
+    };
+    let cells: std::collections::BTreeSet<String> = committed.iter().flat_map(|file| file.series.iter().map(|series| series.cell.clone())).collect();
+    let cell = match (cell, cells.len()) {
+        (Some(cell), _) => cell.to_string(),
+        (None, 1) => cells.first().cloned().unwrap_or_default().trim_start_matches("sky130_fd_sc_hd__").to_string(),
+        (None, _) => bail!("give --cell, or a committed file of one cell"),
+    };
+    let context = prepare(&[cell])?;
+    let (Some(spec), Some(netlist), 1) = (context.specs.first(), context.cells.first(), context.specs.len()) else {
+        bail!("verify monte-carlo takes one cell");
+    };
+    let mut requests = points.iter().map(|text| parse_point(text)).collect::<Result<Vec<_>>>()?;
+    if requests.is_empty() {
+        let committed = committed.as_ref().context("give --point or a committed --reference")?;
+        requests = committed.series.iter().filter(|series| series.cell == spec.name).map(|series| series.point.clone()).collect();
+    }
+
+    // run, and hold the run to the committed samples
+    let (used, source) = if samples > 0 {
+        let set = tables(build_folder, &context)?;
+        let setup = Setup::new(spec, netlist, &set, &context.header);
+        let results_folder = build_folder.join("results/tt");
+        let nominal = load(&results_folder, &spec.name)?;
+        check_nominal(&setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", spec.name, results_folder.display()))?;
+        let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
+        let fresh = run(&setup, &nominal, &requests, 1, samples, &build_folder.join("runs/monte-carlo").join(short), true)?;
+        if let Some(path) = write {
+            taildelay::spice::cache::write_atomic(path, fresh.csv()?.as_bytes())?;
+            eprintln!("verify monte-carlo: samples written to {}", path.display());
+        }
+        match (&committed, reference) {
+            (Some(committed), Some(path)) => {
+                let misses = compare(&fresh, committed);
+                if !misses.is_empty() {
+                    bail!("{} values of the first {} samples differ from {}:\n  {}", misses.len(), samples, path.display(), misses.join("\n  "));
+                }
+                eprintln!("verify monte-carlo: nominal and samples 1 to {} of every point reproduce {}", samples, path.display());
+                (committed.clone(), format!("committed samples {}, whose nominal runs and first {} samples this run reproduced", path.display(), samples))
+            }
+            _ => (fresh, "this run".to_string()),
+        }
+    } else {
+        let path = reference.context("a read-back with no samples needs --reference")?;
+        (committed.clone().context("no committed samples")?, format!("committed samples {}, not run again here", path.display()))
+    };
+
+    // read back the written sigma
+    let set = tables(build_folder, &context)?;
+    let setup = Setup::new(spec, netlist, &set, &context.header);
+    let lookups = taildelay::liberty::header::read_timing_tables(liberty)?;
+    let pending = Pending::read(Path::new("signoff/pending"))?;
+    let checks = check(&setup, &lookups, &used, |key| pending.listed("liberty", key).map(|row| row.reason.clone()));
+    let text = markdown(&checks, &source);
+    println!("{}", text);
+    let folder = build_folder.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    let stem = reference.or(write).and_then(|path| path.file_stem()).map(|stem| stem.to_string_lossy().to_string()).unwrap_or_else(|| spec.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
+    let report = folder.join(format!("verify_monte_carlo_{}.md", stem));
+    std::fs::write(&report, &text)?;
+    let problems: Vec<String> = checks.iter().flat_map(|check| check.problems()).collect();
+    if !problems.is_empty() {
+        bail!("verify monte-carlo failed; see {}:\n  {}", report.display(), problems.join("\n  "));
+    }
+    eprintln!("verify monte-carlo: {} points of {}, every written early and late sigma within 20 % or 1 ps of the Monte Carlo", checks.len(), spec.name);
+    Ok(())
+}
+
 fn tail(build_folder: &Path, context: &Context_, request: &TailRequest, jobs: Option<usize>) -> Result<()> {
     let (Some(spec), Some(cell), 1) = (context.specs.first(), context.cells.first(), context.specs.len()) else {
         bail!("tail takes one cell");
@@ -619,10 +740,10 @@ fn main() -> Result<()> {
             let draws = draws.clone().unwrap_or_else(|| command.build.join("mc/draws.csv"));
             sample(&command.build, &context, *count, *points, tables, &draws, command.jobs)?;
         }
-        Action::Statistics { cells, samples, files, release } => {
+        Action::Statistics { cells, samples, files, release, tails } => {
             let context = prepare(cells)?;
             let set = tables(&command.build, &context)?;
-            statistics(&command.build, &context, &set, *samples, files, release.as_deref())?;
+            statistics(&command.build, &context, &set, *samples, files, release.as_deref(), tails)?;
         }
         Action::Liberty { cells, sigma } => {
             let context = prepare(cells)?;
@@ -640,7 +761,30 @@ fn main() -> Result<()> {
                 Some(count) => {
                     draws(&command.build, &context, *count)?;
                     sample(&command.build, &context, *count, Points::All, &[], &command.build.join("mc/draws.csv"), command.jobs)?;
-                    let path = statistics(&command.build, &context, &set, *count, &[], None)?;
+                    let mut path = statistics(&command.build, &context, &set, *count, &[], None, &[])?;
+
+                    // tail samples of every departing point, then the statistics again
+                    let rows = read_sigma(&path)?;
+                    let mut tails = Vec::new();
+                    for (spec, netlist) in context.specs.iter().zip(&context.cells) {
+                        let requests = taildelay::sigma::departing(&rows, &spec.name)?;
+                        if requests.is_empty() {
+                            continue;
+                        }
+                        eprintln!("run: {} points of {} depart from their arc's shape; {} tail samples", requests.len(), spec.name, TAIL_SAMPLES);
+                        let setup = Setup::new(spec, netlist, &set, &context.header);
+                        let nominal = load(&command.build.join("results/tt"), &spec.name)?;
+                        let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
+                        let run = taildelay::mismatch::tail::run_tails(&setup, &nominal, &requests, TAIL_SAMPLES, TAIL_INSTANCES, &command.build.join("runs/tail").join(short), true)?;
+                        let written = report::write_csv(&run, &command.build.join("mc/tail"))?;
+                        if run.failed_runs() > 0 {
+                            bail!("{} tail runs of {} failed; raw samples in {}", run.failed_runs(), spec.name, written.display());
+                        }
+                        tails.push(written);
+                    }
+                    if !tails.is_empty() {
+                        path = statistics(&command.build, &context, &set, *count, &[], None, &tails)?;
+                    }
                     liberty(&command.build, &context, &path)?;
                 }
                 None => {
@@ -754,6 +898,32 @@ fn main() -> Result<()> {
         Action::Draws { cells, samples } => {
             let context = prepare(cells)?;
             draws(&command.build, &context, *samples)?;
+        }
+        Action::Tails { cell, sigma, samples, instances } => {
+            if *samples < taildelay::stats::LEAST_SAMPLES {
+                bail!("{} tail samples, fewer than the {} whose 0.135 % point lies inside them", samples, taildelay::stats::LEAST_SAMPLES);
+            }
+            let context = prepare(std::slice::from_ref(cell))?;
+            let (Some(spec), Some(netlist)) = (context.specs.first(), context.cells.first()) else { bail!("tails takes one cell") };
+            let rows = read_sigma(sigma)?;
+            let requests = taildelay::sigma::departing(&rows, &spec.name)?;
+            if requests.is_empty() {
+                bail!("{} lists no point of {} that departs from its arc's shape", sigma.display(), spec.name);
+            }
+            let set = tables(&command.build, &context)?;
+            let setup = Setup::new(spec, netlist, &set, &context.header);
+            let results_folder = command.build.join("results/tt");
+            let nominal = load(&results_folder, &spec.name)?;
+            check_nominal(&setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", spec.name, results_folder.display()))?;
+            eprintln!("tails: {} points of {} that depart from their arc's shape, {} samples", requests.len(), spec.name, samples);
+            let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
+            let run = taildelay::mismatch::tail::run_tails(&setup, &nominal, &requests, *samples, *instances, &command.build.join("runs/tail").join(short), true)?;
+            let path = report::write_csv(&run, &command.build.join("mc/tail"))?;
+            let failed = run.failed_runs();
+            if failed > 0 {
+                bail!("{} runs failed and the run stopped; raw samples in {}", failed, path.display());
+            }
+            eprintln!("tails: {} samples at {} points in {}", run.samples.len(), run.table_points.len(), path.display());
         }
         Action::Tail { cell, table, when, edge, row, column, quantity, samples, instances, shapes } => {
             check_counts(*samples, *instances)?;
@@ -895,6 +1065,9 @@ fn main() -> Result<()> {
                     bail!("verify sigma failed; see {}:\n  {}", folder.join("verify_sigma_tt.md").display(), failed.join("\n  "));
                 }
                 eprintln!("verify sigma: every sample within 5 % or 2 ps and every sigma within 20 % or 1 ps of ngspice, every paired correlation at its bound where ngspice's sigma reaches 0.5 ps, and every read-back sigma within 20 % or 1 ps with the order of early and late kept");
+            }
+            Verify::MonteCarlo { cell, points, samples, reference, write, liberty } => {
+                verify_monte_carlo(&command.build, cell.as_deref(), points, *samples, reference.as_deref(), write.as_deref(), liberty)?;
             }
         },
     }

@@ -477,6 +477,72 @@ pub fn run_tail(setup: &Setup, nominal: &CellResult, request: &TailRequest, runs
     })
 }
 
+/// Run several points of one cell on one set of tail draws, each point once for every sample, and stop after
+/// the first chunk with a failed sample. A run of one table kind runs both its delay and slew at once, so two
+/// requests of the same run share it.
+pub fn run_tails(setup: &Setup, nominal: &CellResult, requests: &[PointRequest], samples: usize, instances: usize, runs: &Path, progress: bool) -> Result<CellSamples> {
+    check_counts(samples, instances)?;
+    if requests.is_empty() {
+        bail!("no points to run");
+    }
+    let name = &setup.spec.name;
+
+    // one run per distinct point, whatever quantity each request takes of it
+    let mut selected: Vec<Selected> = Vec::new();
+    for request in requests {
+        let found = select(setup, nominal, request)?;
+        let same = |other: &Selected| other.point.table == found.point.table && other.point.when == found.point.when && other.point.rising == found.point.rising && other.point.row == found.point.row && other.point.column == found.point.column;
+        if !selected.iter().any(same) {
+            selected.push(found);
+        }
+    }
+
+    let draws = draw_tail(setup.spec, setup.cell, setup.supply, samples, instances, runs, progress)?;
+    let mut points: Vec<SamplePoint> = selected.iter().map(|found| found.point.clone()).collect();
+    let started = Instant::now();
+    for chunk in draws.samples.chunks(CHUNK) {
+        let joints = Variation::joints(setup.cell, setup.tables, chunk, &runs.join("joint")).with_context(|| format!("{}: joint responses", name))?;
+        let chunk_runs: Vec<Vec<SampleRun>> = chunk
+            .par_iter()
+            .zip(joints.into_par_iter())
+            .map(|((sample, shifts), joints)| -> Result<Vec<SampleRun>> {
+                let variation = Variation::prepare(setup.cell, setup.tables, shifts, &joints).with_context(|| format!("{} sample {}", name, sample))?;
+                selected
+                    .iter()
+                    .map(|found| {
+                        let wall = Instant::now();
+                        let cpu = thread_cpu_seconds()?;
+                        let values = run_job(setup, &found.job, &variation).map_err(|error| format!("{:#}", error));
+                        Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu, trials: 0, states: 0 })
+                    })
+                    .collect()
+            })
+            .collect::<Result<_>>()?;
+        let mut failed = 0;
+        for sample_runs in chunk_runs {
+            for (point, run) in points.iter_mut().zip(sample_runs) {
+                failed += usize::from(run.values.is_err());
+                point.runs.push(run);
+            }
+        }
+        if progress {
+            eprintln!("tails: {} of {} samples run at {} points, {} runs failed", points[0].runs.len(), samples, points.len(), failed);
+        }
+        if failed > 0 {
+            break;
+        }
+    }
+    let delay = points.iter().any(|point| point.kind == Kind::Delay);
+    let seconds = started.elapsed().as_secs_f64();
+    Ok(CellSamples {
+        cell: name.clone(),
+        samples: points[0].runs.iter().map(|run| run.sample).collect(),
+        points: Points::All,
+        table_points: points,
+        stage_seconds: if delay { [seconds, 0.0] } else { [0.0, seconds] },
+    })
+}
+
 /// CPU time of this process and of the child processes it has waited for, in seconds
 #[cfg(target_os = "linux")]
 pub fn process_cpu_seconds() -> Result<(f64, f64)> {

@@ -5,7 +5,7 @@ pub mod report;
 mod tests;
 
 use crate::arcs::constraint::RESOLUTION;
-use crate::stats::{arc_shape, fit_point, moments, quantiles, ArcShape, Moments, Quantile, TailFit, SHAPE_LIMITS};
+use crate::stats::{arc_shape, departure, empirical, fit_point, moments, quantiles, ArcShape, Departure, Empirical, Moments, Quantile, TailFit, LEAST_SAMPLES, SHAPE_LIMITS};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -17,7 +17,7 @@ pub const FLOOR_MARGIN: f64 = 2.0 * RESOLUTION;
 pub const SAMPLES_HEADER: &str = "kind,table,when,edge,row,column,axis_1,axis_2,quantity,sample,value,nominal,status,point,reason";
 
 /// Header of the compact per-point file that the sigma tables are written from
-pub const SIGMA_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,nominal,sigma,early_sigma,late_sigma,skew,kurtosis,jarque_bera,mode_offset,late_shape,early_shape,source,reason";
+pub const SIGMA_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,nominal,sigma,early_sigma,late_sigma,skew,kurtosis,jarque_bera,mode_offset,late_shape,early_shape,source,tail_samples,reason";
 
 /// One sigma table: a cell's arc or constraint, side state, edge and quantity
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -270,6 +270,10 @@ pub struct PointStats {
     pub floor: Option<f64>,
     /// samples above the floor by more than its margin
     pub floor_count: Option<usize>,
+    /// the point's own skew and kurtosis against its fitted shape
+    pub departure: Option<Departure>,
+    /// early and late from the point's own tail samples, where it departs from its arc's shape
+    pub tail: Option<Empirical>,
     pub reasons: Vec<String>,
 }
 
@@ -313,6 +317,8 @@ fn first_figures(point: &RawPoint, expected: usize, floor: Option<f64>) -> Point
         late_sigma: None,
         floor,
         floor_count: None,
+        departure: None,
+        tail: None,
         reasons,
     };
     if !stats.reasons.is_empty() {
@@ -349,10 +355,96 @@ fn first_figures(point: &RawPoint, expected: usize, floor: Option<f64>) -> Point
     stats
 }
 
+/// 5 % point of the Jarque-Bera statistic of a normal sample (chi-square with two degrees of freedom). A point
+/// under it keeps the normal fit, because a tail shape fitted to 100 samples that share their draws with every
+/// other point of the cell spreads more than the 20 % that the sigma is held to.
+pub const JARQUE_BERA_NORMAL: f64 = 5.991;
+
+/// Early and late sigma of the normal fit: a third of the distance from nominal to the mean minus and plus
+/// three sigma, so that the mean's shift from nominal parts them
+pub fn normal_sigmas(fit: &TailFit, nominal: f64) -> (f64, f64) {
+    ((nominal - fit.normal_early_point) / 3.0, (fit.normal_late_point - nominal) / 3.0)
+}
+
+/// The early and late sigma that a point ships
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Choice {
+    /// plain sigma on both sides, the normal fit about nominal
+    Normal,
+    /// the fit with the arc's shapes
+    Arc,
+    /// the point's own tail samples, which it must have
+    Departs,
+}
+
+impl Choice {
+    pub fn name(self) -> &'static str {
+        match self {
+            Choice::Normal => "normal",
+            Choice::Arc => "arc shape",
+            Choice::Departs => "own tail",
+        }
+    }
+}
+
+/// A point under the normal 5 % point of Jarque-Bera keeps the normal fit; above it, the arc's shape unless the
+/// point departs from it. A statistic that is not a number is not under the point.
+pub fn choose(jarque_bera: f64, departure: &Departure) -> Choice {
+    if jarque_bera < JARQUE_BERA_NORMAL {
+        Choice::Normal
+    } else if departure.departs() {
+        Choice::Departs
+    } else {
+        Choice::Arc
+    }
+}
+
+/// Tail samples of a point, drawn apart from its release samples
+pub type TailSamples = BTreeMap<PointKey, Vec<f64>>;
+
+/// The tail samples of every point in raw samples files; a failed sample fails
+pub fn tail_samples(points: &[RawPoint]) -> Result<TailSamples> {
+    let mut out = TailSamples::new();
+    for point in points {
+        let values = point
+            .samples
+            .iter()
+            .map(|(sample, value)| value.clone().map_err(|reason| anyhow::anyhow!("{} row {} tail sample {} failed: {}", point.key.arc.label(), point.key.row, sample, reason)))
+            .collect::<Result<Vec<f64>>>()?;
+        if out.insert(point.key.clone(), values).is_some() {
+            bail!("{} row {} has two tail runs", point.key.arc.label(), point.key.row);
+        }
+    }
+    Ok(out)
+}
+
+/// Opening of the reason of a point that departs from its arc's shape
+pub const DEPARTS: &str = "departs from its arc's shape";
+
+/// The points of a cell that the per-point file lists as departing, as tail requests of their quantity
+pub fn departing(rows: &[SigmaRow], cell: &str) -> Result<Vec<crate::mismatch::tail::PointRequest>> {
+    use crate::mismatch::tail::{Edge, PointRequest, Quantity};
+    rows.iter()
+        .filter(|row| row.key.arc.cell == cell && row.status == Status::Failed && row.reason.starts_with(DEPARTS))
+        .map(|row| {
+            Ok(PointRequest {
+                table: row.key.arc.table.clone(),
+                when: row.key.arc.when.clone(),
+                edge: if row.key.arc.rising { Edge::Rise } else { Edge::Fall },
+                row: row.key.row,
+                column: row.key.column,
+                quantity: row.key.arc.quantity.parse::<Quantity>()?,
+            })
+        })
+        .collect()
+}
+
 /// Statistics of every point, arc by arc. The shapes are pooled over each arc's points unless `shapes` gives
 /// them, which CI does so that its fixed list of points keeps the release's shapes. `floor` gives the shortest
-/// pulse of a pulse-width point and none elsewhere.
-pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint) -> Result<Option<f64>>, shapes: Option<&Shapes>) -> Result<Vec<PointStats>> {
+/// pulse of a pulse-width point and none elsewhere. A point whose own skew or kurtosis lies outside what its
+/// fitted shape gives its samples takes early and late sigma from its tail samples in `tails`, and fails
+/// without them.
+pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint) -> Result<Option<f64>>, shapes: Option<&Shapes>, tails: &TailSamples) -> Result<Vec<PointStats>> {
     let mut arcs: BTreeMap<&ArcKey, Vec<&RawPoint>> = BTreeMap::new();
     for point in points {
         arcs.entry(&point.key.arc).or_default().push(point);
@@ -390,11 +482,41 @@ pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint
             match &shape {
                 Some(Ok(shape)) => {
                     stats.shape = Some(shape.clone());
-                    match fit_point(&values, point.nominal, shape) {
-                        Ok(fit) => {
+                    match fit_point(&values, point.nominal, shape).and_then(|fit| Ok((departure(&values, &fit, shape)?, fit))) {
+                        Ok((found, fit)) => {
                             stats.early_sigma = Some(fit.early_sigma);
                             stats.late_sigma = Some(fit.late_sigma);
                             stats.fit = Some(fit);
+                            let jarque_bera = stats.moments.as_ref().map_or(f64::NAN, |figures| figures.jarque_bera);
+                            let choice = choose(jarque_bera, &found);
+                            if choice == Choice::Normal {
+                                let fit = stats.fit.as_ref().expect("the fit was just stored");
+                                let (early, late) = normal_sigmas(fit, point.nominal);
+                                if early > 0.0 && late > 0.0 {
+                                    stats.early_sigma = Some(early);
+                                    stats.late_sigma = Some(late);
+                                } else {
+                                    stats.status = Status::Failed;
+                                    stats.reasons.push(format!("nominal {:e} lies outside the normal 3-sigma points {:e} and {:e}", point.nominal, fit.normal_early_point, fit.normal_late_point));
+                                }
+                            } else if choice == Choice::Departs {
+                                match tails.get(&point.key).map(|tail| empirical(tail, point.nominal)) {
+                                    Some(Ok(own)) => {
+                                        stats.early_sigma = Some(own.early);
+                                        stats.late_sigma = Some(own.late);
+                                        stats.tail = Some(own);
+                                    }
+                                    Some(Err(error)) => {
+                                        stats.status = Status::Failed;
+                                        stats.reasons.push(format!("{} ({}), and its tail samples give no sigma: {:#}", DEPARTS, found.describe(), error));
+                                    }
+                                    None => {
+                                        stats.status = Status::Failed;
+                                        stats.reasons.push(format!("{} ({}), and has no run of {} tail samples of its own", DEPARTS, found.describe(), LEAST_SAMPLES));
+                                    }
+                                }
+                            }
+                            stats.departure = Some(found);
                         }
                         Err(error) => {
                             stats.status = Status::Failed;
@@ -432,6 +554,8 @@ pub struct SigmaRow {
     pub early_shape: Option<f64>,
     /// the run that made the row: release, or recomputed in this run
     pub source: String,
+    /// count of the point's own tail samples that early and late come from; none where they come from the fit
+    pub tail_samples: Option<usize>,
     pub reason: String,
 }
 
@@ -452,6 +576,7 @@ impl SigmaRow {
             late_shape: stats.shape.as_ref().map(|shape| shape.late_shape),
             early_shape: stats.shape.as_ref().map(|shape| shape.early_shape),
             source: source.to_string(),
+            tail_samples: stats.tail.map(|tail| tail.count),
             reason: stats.reasons.join("; "),
         }
     }
@@ -504,6 +629,7 @@ pub fn sigma_csv(rows: &[SigmaRow]) -> String {
             figure(row.late_shape),
             figure(row.early_shape),
             row.source.clone(),
+            row.tail_samples.map(|count| count.to_string()).unwrap_or_default(),
             quote(&row.reason),
         ]);
         out += &fields.join(",");
@@ -524,9 +650,9 @@ pub fn parse_sigma(text: &str) -> Result<Vec<SigmaRow>> {
     let mut seen = BTreeSet::new();
     for (index, line) in lines.enumerate() {
         let mut parse = || -> Result<SigmaRow> {
-            let fields: Vec<&str> = line.splitn(23, ',').collect();
-            if fields.len() != 23 {
-                bail!("{} fields, not 23", fields.len());
+            let fields: Vec<&str> = line.splitn(24, ',').collect();
+            if fields.len() != 24 {
+                bail!("{} fields, not 24", fields.len());
             }
             let quantities = kind_quantities(fields[1])?;
             if !quantities.contains(&fields[9]) || fields[0].is_empty() || fields[2].is_empty() {
@@ -559,13 +685,17 @@ pub fn parse_sigma(text: &str) -> Result<Vec<SigmaRow>> {
                 late_shape: value(19, "late_shape")?,
                 early_shape: value(20, "early_shape")?,
                 source: fields[21].to_string(),
-                reason: unquote(fields[22])?,
+                tail_samples: optional(fields[22], |text| text.parse::<usize>().with_context(|| format!("tail_samples '{}'", text)))?,
+                reason: unquote(fields[23])?,
             };
             if row.key.column.is_some() != row.axes.1.is_some() {
                 bail!("a column needs a second axis and a one-axis point has neither");
             }
             if row.source.is_empty() {
                 bail!("no source run");
+            }
+            if row.tail_samples.is_some_and(|count| count < LEAST_SAMPLES) {
+                bail!("early and late from {} tail samples, fewer than {}", row.tail_samples.unwrap_or(0), LEAST_SAMPLES);
             }
             match row.status {
                 Status::Failed if row.reason.is_empty() => bail!("a failed point without its reason"),
@@ -617,13 +747,19 @@ pub fn shapes_of(rows: &[SigmaRow]) -> Result<Shapes> {
 }
 
 /// The release's rows with the recomputed ones in their place; a recomputed point must exist in the release
-/// on the same axes
+/// on the same axes. A recomputed point that departs from its arc's shape and has no tail samples here keeps
+/// the release's row where that row took its sigma from tail samples, since a run that recomputes a few
+/// points cannot afford the tail draws.
 pub fn merge(release: Vec<SigmaRow>, recomputed: Vec<SigmaRow>) -> Result<Vec<SigmaRow>> {
     let mut by_key: BTreeMap<PointKey, SigmaRow> = release.into_iter().map(|row| (row.key.clone(), row)).collect();
     for row in recomputed {
         let Some(old) = by_key.get(&row.key) else { bail!("{} row {} is not in the release's sigma file", row.key.arc.label(), row.key.row) };
         if !same_axes(old.axes, row.axes) {
             bail!("{} row {} sits at other axes than the release's point", row.key.arc.label(), row.key.row);
+        }
+        let departs = row.status == Status::Failed && row.reason.starts_with(DEPARTS) && row.tail_samples.is_none();
+        if departs && old.tail_samples.is_some() {
+            continue;
         }
         by_key.insert(row.key.clone(), row);
     }

@@ -4,7 +4,7 @@ use super::{figure, key_fields, ArcKey, PointStats, SigmaRow, Status};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
-pub const STATISTICS_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,count,nominal,mean,winsorized_mean,sigma,skew,skew_error,kurtosis,excess_kurtosis,kurtosis_error,jarque_bera,q_minus3,q_minus2,q_minus1,q_0,q_plus1,q_plus2,q_plus3,beyond,mode,late_shape,early_shape,late_scale,early_scale,late_share,early_share,late_point,early_point,normal_late_point,normal_early_point,late_sigma,early_sigma,zero_fail_count,zero_fail_share,zero_fail_bound,floor,floor_count,reason";
+pub const STATISTICS_HEADER: &str = "cell,kind,table,when,edge,row,column,axis_1,axis_2,quantity,status,count,nominal,mean,winsorized_mean,sigma,skew,skew_error,kurtosis,excess_kurtosis,kurtosis_error,jarque_bera,q_minus3,q_minus2,q_minus1,q_0,q_plus1,q_plus2,q_plus3,beyond,mode,late_shape,early_shape,late_scale,early_scale,late_share,early_share,late_point,early_point,normal_late_point,normal_early_point,late_sigma,early_sigma,zero_fail_count,zero_fail_share,zero_fail_bound,floor,floor_count,choice,skew_low,skew_high,kurtosis_low,kurtosis_high,tail_samples,tail_early_point,tail_late_point,reason";
 
 
 /// Every figure of every point, in SI units
@@ -58,12 +58,28 @@ pub fn statistics_csv(points: &[PointStats]) -> String {
             fit.map(|f| f.zero_fail.bound.to_string()).unwrap_or_default(),
             figure(point.floor),
             point.floor_count.map(|count| count.to_string()).unwrap_or_default(),
+            choice_name(point),
+            figure(point.departure.as_ref().map(|d| d.skew_range[0])),
+            figure(point.departure.as_ref().map(|d| d.skew_range[1])),
+            figure(point.departure.as_ref().map(|d| d.kurtosis_range[0])),
+            figure(point.departure.as_ref().map(|d| d.kurtosis_range[1])),
+            point.tail.map(|tail| tail.count.to_string()).unwrap_or_default(),
+            figure(point.tail.map(|tail| tail.early_point)),
+            figure(point.tail.map(|tail| tail.late_point)),
             super::quote(&point.reasons.join("; ")),
         ]);
         out += &fields.join(",");
         out.push('\n');
     }
     out
+}
+
+/// The branch that gave a point its early and late sigma, empty where it has none
+fn choice_name(point: &PointStats) -> String {
+    match (&point.departure, point.moments.as_ref()) {
+        (Some(departure), Some(figures)) if point.status != Status::Failed || point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS)) => super::choose(figures.jarque_bera, departure).name().to_string(),
+        _ => String::new(),
+    }
 }
 
 /// The most skewed arc: the one holding the fitted point of largest skew magnitude. Floor points are left
@@ -89,7 +105,7 @@ pub fn markdown(points: &[PointStats], rows: &[SigmaRow], samples: usize, proven
     let mut text = String::from("# Statistics of the mismatch samples, tt\n\n");
     let _ = writeln!(
         text,
-        "Each point holds {samples} samples of the solver on the kit's own draws. Kurtosis is Pearson's b2 = m4 / m2^2, which is 3 for a normal, and the excess b2 - 3 is printed beside it. Skew is g1 = m3 / m2^1.5. At n = {samples} a normal sample gives standard errors of about {:.2} in skew and {:.2} in kurtosis, and every point of a cell shares the same draws, so neighbouring points share their sampling error. Late and early sigma are a third of the distance from nominal to the 0.135 % points of the generalized-Gaussian fit, whose mode and shapes are pooled over the arc and whose scale is fitted per point. The normal 3-sigma points are mean plus and minus 3 sigma.\n",
+        "Each point holds {samples} samples of the solver on the kit's own draws. Kurtosis is Pearson's b2 = m4 / m2^2, which is 3 for a normal, and the excess b2 - 3 is printed beside it. Skew is g1 = m3 / m2^1.5. At n = {samples} a normal sample gives standard errors of about {:.2} in skew and {:.2} in kurtosis, and every point of a cell shares the same draws, so neighbouring points share their sampling error. The generalized-Gaussian fit places each point's 0.135 % points with the mode and shapes pooled over its arc and the scale fitted per point, and the normal 3-sigma points are mean plus and minus 3 sigma. Which early and late sigma a point ships is set out below.\n",
         (6.0 * (samples as f64 - 2.0) / ((samples as f64 + 1.0) * (samples as f64 + 3.0))).sqrt(),
         (24.0 * samples as f64 * (samples as f64 - 2.0) * (samples as f64 - 3.0) / ((samples as f64 + 1.0).powi(2) * (samples as f64 + 3.0) * (samples as f64 + 5.0))).sqrt()
     );
@@ -153,6 +169,48 @@ pub fn markdown(points: &[PointStats], rows: &[SigmaRow], samples: usize, proven
             shape.map(|s| format!("{:.2}{} / {:.2}{}", s.late_shape, if s.late_at_limit { " (limit)" } else { "" }, s.early_shape, if s.early_at_limit { " (limit)" } else { "" })).unwrap_or_else(|| "-".to_string()),
             fit.map(|f| if f.zero_fail.bound { format!("none, bound {:.3}", f.zero_fail.share) } else { format!("{} ({:.3})", f.zero_fail.beyond, f.zero_fail.share) }).unwrap_or_else(|| "-".to_string()),
         );
+    }
+
+    // which fit each point ships
+    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+    for point in points {
+        *counts.entry(choice_name(point)).or_default() += 1;
+    }
+    let count = |name: &str| counts.get(name).copied().unwrap_or(0);
+    let _ = writeln!(
+        text,
+        "\n## Early and late sigma shipped\n\nA point whose Jarque-Bera lies under {:.3} ships the normal fit, a third of the distance from nominal to the mean minus and plus three sigma. Above it, a point ships the fit with its arc's shapes, unless its own skew or kurtosis lies outside the central {:.0} % of {} sets of its size drawn from that fit, in which case it ships the 0.135 % and 99.865 % points of at least {} tail samples of its own, and fails without them. Normal: {}. Arc shape: {}. Own tail: {} (of which {} failed for want of tail samples).\n",
+        super::JARQUE_BERA_NORMAL,
+        100.0 * crate::stats::DEPARTURE_SHARE,
+        crate::stats::DEPARTURE_SETS,
+        crate::stats::LEAST_SAMPLES,
+        count("normal"),
+        count("arc shape"),
+        count("own tail"),
+        points.iter().filter(|point| point.status == Status::Failed && point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS))).count()
+    );
+    let departing: Vec<&PointStats> = points.iter().filter(|point| choice_name(point) == "own tail").collect();
+    if !departing.is_empty() {
+        text += "| arc | row | column | skew (range) | kurtosis (range) | tail samples | early / late (ps) |\n|---|---|---|---|---|---|---|\n";
+        for point in departing {
+            let departure = point.departure.as_ref().unwrap();
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {:.3} ({:.3} to {:.3}) | {:.3} ({:.3} to {:.3}) | {} | {} / {} |",
+                point.key.arc.label(),
+                point.key.row,
+                point.key.column.map(|c| c.to_string()).unwrap_or_else(|| "-".to_string()),
+                departure.skew,
+                departure.skew_range[0],
+                departure.skew_range[1],
+                departure.kurtosis,
+                departure.kurtosis_range[0],
+                departure.kurtosis_range[1],
+                point.tail.map(|tail| tail.count.to_string()).unwrap_or_else(|| "none".to_string()),
+                ps(point.early_sigma.filter(|_| point.tail.is_some())),
+                ps(point.late_sigma.filter(|_| point.tail.is_some())),
+            );
+        }
     }
 
     // floor points

@@ -1,12 +1,14 @@
 //! Statistics of mismatch samples
 
+mod empirical;
 mod moments;
 mod tails;
 #[cfg(test)]
 mod tests;
 
+pub use empirical::{empirical, Empirical, LEAST_SAMPLES, RESAMPLES};
 pub use moments::{jarque_bera, moments, quantiles, winsorized_mean, Moments, Quantile};
-pub use tails::{arc_shape, fit_point, zero_fail, ArcShape, TailFit, ZeroFail};
+pub use tails::{arc_shape, departure, fit_point, zero_fail, ArcShape, Departure, TailFit, ZeroFail, DEPARTURE_SETS, DEPARTURE_SHARE};
 
 use anyhow::{bail, Result};
 

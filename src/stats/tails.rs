@@ -1,6 +1,6 @@
 //! Generalized Gaussian tails
 
-use super::{check, checked_median, golden_max, mean, sigma, Peak, LEAST_SIDE, SHAPE_LIMITS, TAIL};
+use super::{check, checked_median, golden_max, mean, sigma, Peak, LEAST_COUNT, LEAST_SIDE, SHAPE_LIMITS, TAIL};
 use anyhow::{bail, Context, Result};
 use statrs::distribution::{ContinuousCDF, Gamma};
 use statrs::function::gamma::{gamma_ur, ln_gamma};
@@ -211,6 +211,115 @@ pub fn zero_fail(samples: &[f64], nominal: f64, late_sigma: f64) -> Result<ZeroF
     } else {
         ZeroFail { beyond, share: beyond as f64 / count, bound: false }
     })
+}
+
+/// Sample sets drawn from a point's fitted model to judge its own skew and kurtosis
+pub const DEPARTURE_SETS: usize = 1000;
+/// Central share of those sets' skews and kurtoses that a point must lie in to keep its arc's shape
+pub const DEPARTURE_SHARE: f64 = 0.99;
+const DEPARTURE_SEED: u64 = 0x2545_f491_4f6c_dd1d;
+
+/// A point's own skew and kurtosis beside the range that its fitted model gives a set of its size
+#[derive(Clone, Debug, PartialEq)]
+pub struct Departure {
+    pub skew: f64,
+    pub kurtosis: f64,
+    pub skew_range: [f64; 2],
+    pub kurtosis_range: [f64; 2],
+}
+
+impl Departure {
+    /// The point's samples lie outside what its arc's shape gives them, in skew or in kurtosis
+    pub fn departs(&self) -> bool {
+        !(self.skew_range[0]..=self.skew_range[1]).contains(&self.skew) || !(self.kurtosis_range[0]..=self.kurtosis_range[1]).contains(&self.kurtosis)
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "skew {:.3} against {:.3} to {:.3} and kurtosis {:.3} against {:.3} to {:.3} of the fitted shape",
+            self.skew, self.skew_range[0], self.skew_range[1], self.kurtosis, self.kurtosis_range[0], self.kurtosis_range[1]
+        )
+    }
+}
+
+/// Seeded xorshift64* generator
+struct Draw(u64);
+
+impl Draw {
+    fn uniform(&mut self) -> f64 {
+        self.0 ^= self.0 >> 12;
+        self.0 ^= self.0 << 25;
+        self.0 ^= self.0 >> 27;
+        let bits = self.0.wrapping_mul(0x2545_f491_4f6c_dd1d) >> 11;
+        (bits as f64 + 0.5) / (1u64 << 53) as f64
+    }
+
+    fn normal(&mut self) -> f64 {
+        let (first, second) = (self.uniform(), self.uniform());
+        (-2.0 * first.ln()).sqrt() * (2.0 * std::f64::consts::PI * second).cos()
+    }
+
+    /// Gamma of unit scale, Marsaglia and Tsang, with the boost for a shape under one
+    fn gamma(&mut self, shape: f64) -> f64 {
+        if shape < 1.0 {
+            return self.gamma(shape + 1.0) * self.uniform().powf(1.0 / shape);
+        }
+        let d = shape - 1.0 / 3.0;
+        let c = 1.0 / (9.0 * d).sqrt();
+        loop {
+            let x = self.normal();
+            let v = (1.0 + c * x).powi(3);
+            if v <= 0.0 {
+                continue;
+            }
+            let u = self.uniform();
+            if u.ln() < 0.5 * x * x + d - d * v + d * v.ln() {
+                return d * v;
+            }
+        }
+    }
+}
+
+/// Skew g1 and Pearson kurtosis b2
+fn skew_kurtosis(values: &[f64]) -> (f64, f64) {
+    let n = values.len() as f64;
+    let center = values.iter().sum::<f64>() / n;
+    let central = |power: i32| values.iter().map(|value| (value - center).powi(power)).sum::<f64>() / n;
+    let (second, third, fourth) = (central(2), central(3), central(4));
+    (third / second.powf(1.5), fourth / second.powi(2))
+}
+
+/// Judge a point's own skew and kurtosis against sets of its size drawn from its fitted model: the mode, each
+/// side's scale and share from the point, and the arc's shapes
+pub fn departure(samples: &[f64], fit: &TailFit, shape: &ArcShape) -> Result<Departure> {
+    check(samples, LEAST_COUNT)?;
+    let late = fit.late_share / (fit.late_share + fit.early_share);
+    if !(late > 0.0 && late < 1.0) || !(fit.late_scale > 0.0) || !(fit.early_scale > 0.0) {
+        bail!("the fit has no two sides to draw from (late share {}, scales {:e} and {:e})", late, fit.late_scale, fit.early_scale);
+    }
+    let mut draw = Draw(DEPARTURE_SEED);
+    let mut set = vec![0.0; samples.len()];
+    let mut skews = Vec::with_capacity(DEPARTURE_SETS);
+    let mut kurtoses = Vec::with_capacity(DEPARTURE_SETS);
+    for _ in 0..DEPARTURE_SETS {
+        for slot in set.iter_mut() {
+            *slot = if draw.uniform() < late {
+                fit.mode + fit.late_scale * draw.gamma(1.0 / shape.late_shape).powf(1.0 / shape.late_shape)
+            } else {
+                fit.mode - fit.early_scale * draw.gamma(1.0 / shape.early_shape).powf(1.0 / shape.early_shape)
+            };
+        }
+        let (skew, kurtosis) = skew_kurtosis(&set);
+        skews.push(skew);
+        kurtoses.push(kurtosis);
+    }
+    let range = |values: &mut Vec<f64>| {
+        values.sort_by(f64::total_cmp);
+        let tail = 0.5 * (1.0 - DEPARTURE_SHARE);
+        [super::type7(values, tail), super::type7(values, 1.0 - tail)]
+    };
+    let (skew, kurtosis) = skew_kurtosis(samples);
+    Ok(Departure { skew, kurtosis, skew_range: range(&mut skews), kurtosis_range: range(&mut kurtoses) })
 }
 
 /// Tail fit of one table point

@@ -396,3 +396,95 @@ fn median_of_any_order() {
     assert!(median(&[]).is_err());
     assert!(median(&[1.0, f64::NAN]).is_err());
 }
+
+#[test]
+fn departure_in_either_direction() {
+    println!("a normal set against its own shape, a set with a far second mode, and a normal set under a skewed shape");
+    let normal: Vec<f64> = {
+        let mut draw = Draw(0x0de9_a47e);
+        (0..100).map(|_| 45.0 * PS + 1.9 * PS * draw.normal()).collect()
+    };
+    let own = arc_shape(&[&normal]).unwrap();
+    let fit = fit_point(&normal, 45.0 * PS, &own).unwrap();
+    let kept = departure(&normal, &fit, &own).unwrap();
+    println!("  normal: {}", kept.describe());
+    assert!(!kept.departs());
+
+    // three samples of a mode 20 ps early, as a slow reset edge gives
+    let mut bimodal = normal.clone();
+    for slot in bimodal.iter_mut().take(3) {
+        *slot -= 20.0 * PS;
+    }
+    let fit = fit_point(&bimodal, 45.0 * PS, &own).unwrap();
+    let far = departure(&bimodal, &fit, &own).unwrap();
+    println!("  second mode: {}", far.describe());
+    assert!(far.departs());
+    assert!(far.kurtosis > far.kurtosis_range[1]);
+
+    // A near-normal set under a shape with a long late and a short early side stays inside: 100 samples of that
+    // model reach its skew, so the Jarque-Bera branch, not this test, gives such a point the normal fit.
+    let skewed = ArcShape { mode: 0.24, late_shape: 0.9, early_shape: 4.0, late_at_limit: false, early_at_limit: false, pooled: 0, bandwidth: 0.0 };
+    let fit = fit_point(&normal, 45.0 * PS, &skewed).unwrap();
+    let inside = departure(&normal, &fit, &skewed).unwrap();
+    println!("  skewed shape: {}", inside.describe());
+    assert!(!inside.departs());
+
+    // an evenly spread set under long tails on both sides departs on the light side
+    let even: Vec<f64> = (0..100).map(|i| 40.0 * PS + 10.0 * PS * (i as f64 + 0.5) / 100.0).collect();
+    let heavy = ArcShape { mode: 0.0, late_shape: 0.8, early_shape: 0.8, late_at_limit: false, early_at_limit: false, pooled: 0, bandwidth: 0.0 };
+    let fit = fit_point(&even, 45.0 * PS, &heavy).unwrap();
+    let lighter = departure(&even, &fit, &heavy).unwrap();
+    println!("  even set under long tails: {}", lighter.describe());
+    assert!(lighter.departs());
+    assert!(lighter.kurtosis < lighter.kurtosis_range[0]);
+}
+
+#[test]
+fn departure_just_inside_and_past_its_range() {
+    println!("skew and kurtosis on each side of each end");
+    let base = Departure { skew: 0.0, kurtosis: 3.0, skew_range: [-0.6, 0.6], kurtosis_range: [2.2, 4.5] };
+    for (skew, kurtosis, departs) in [(0.599, 3.0, false), (0.601, 3.0, true), (-0.599, 3.0, false), (-0.601, 3.0, true), (0.0, 4.499, false), (0.0, 4.501, true), (0.0, 2.201, false), (0.0, 2.199, true)] {
+        let found = Departure { skew, kurtosis, ..base.clone() };
+        assert_eq!(found.departs(), departs, "skew {} kurtosis {}", skew, kurtosis);
+    }
+    assert!(Departure { skew: f64::NAN, ..base.clone() }.departs());
+}
+
+#[test]
+fn departure_refuses_garbled_input() {
+    println!("too few samples, a NaN and a one-sided fit");
+    let good = normal_scores(100);
+    let shape = arc_shape(&[&good]).unwrap();
+    let fit = fit_point(&good, 0.0, &shape).unwrap();
+    assert!(departure(&good[..3], &fit, &shape).is_err());
+    let mut garbled = good.clone();
+    garbled[10] = f64::NAN;
+    assert!(departure(&garbled, &fit, &shape).is_err());
+    assert!(departure(&good, &TailFit { late_share: 0.0, ..fit.clone() }, &shape).is_err());
+    assert!(departure(&good, &TailFit { early_scale: 0.0, ..fit }, &shape).is_err());
+}
+
+#[test]
+fn pooled_normal_points_spread_their_fitted_tails() {
+    println!("40 sets of 40 points sharing 100 normal draws: the fit's early and late sigma against the plain sigma");
+    let mut worst = Vec::new();
+    for set in 0..40u64 {
+        let mut draw = Draw(0x51de_0000 + set);
+        let z: Vec<f64> = (0..100).map(|_| draw.normal()).collect();
+        let centre = |k: usize| (200.0 + 5.0 * k as f64) * PS;
+        let points: Vec<Vec<f64>> = (0..40).map(|k| z.iter().map(|z| centre(k) + (7.0 + 0.3 * k as f64) * PS * z).collect()).collect();
+        let slices: Vec<&[f64]> = points.iter().map(Vec::as_slice).collect();
+        let shape = arc_shape(&slices).unwrap();
+        let mut largest: f64 = 0.0;
+        for (k, point) in points.iter().enumerate() {
+            let fit = fit_point(point, centre(k), &shape).unwrap();
+            let plain = moments(point).unwrap().sigma;
+            largest = largest.max((fit.late_sigma / plain - 1.0).abs()).max((fit.early_sigma / plain - 1.0).abs());
+        }
+        worst.push(largest);
+    }
+    worst.sort_by(f64::total_cmp);
+    let (median, ninetieth, last) = (worst[20], worst[36], worst[39]);
+    println!("  largest departure of a set: median {:.1} %, 90th percentile {:.1} %, worst {:.1} %", 100.0 * median, 100.0 * ninetieth, 100.0 * last);
+    assert!(median > 0.10 && median < 0.30, "{}", median);
+}

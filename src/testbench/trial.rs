@@ -3,7 +3,7 @@
 use super::arc::{check_wave, measure_edge, netlist_values, trace};
 use crate::arcs::constraint::{TrialStimulus, OBSERVE};
 use crate::arcs::run::{Setup, DRIFT_WINDOW, HELD_VOLTS};
-use crate::arcs::CellSpec;
+use crate::arcs::{ArcSpec, CellSpec, EdgePlan};
 use crate::arcs::grid::LOAD_FIRST;
 use crate::measure::{EdgeTiming, Trace};
 use crate::netlist::Cell;
@@ -435,7 +435,11 @@ pub fn ngspice_edge(session: &Mutex<Session>, setup: &Setup, related: &str, risi
         .iter()
         .find(|arc| arc.related == related)
         .with_context(|| format!("{} has no arc from {}", setup.spec.name, related))?;
-    let plan = arc.plan(rising);
+    ngspice_plan_edge(session, setup, arc, arc.plan(rising), rising, slew, load)
+}
+
+/// `ngspice_edge` of one side state's plan of an arc
+pub fn ngspice_plan_edge(session: &Mutex<Session>, setup: &Setup, arc: &ArcSpec, plan: &EdgePlan, rising: bool, slew: f64, load: f64) -> Result<EdgeTiming> {
     let stimulus = setup.stimulus(plan, slew);
     let trial = TrialStimulus {
         waves: stimulus.waves.clone(),

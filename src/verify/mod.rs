@@ -1,6 +1,7 @@
 //! Comparisons against ngspice
 
 pub mod constraints;
+pub mod monte_carlo;
 pub mod readback;
 pub mod sigma;
 pub mod tables;

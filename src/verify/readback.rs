@@ -3,8 +3,8 @@
 use super::sigma::{Figure, Place, ReferencePoint, SigmaReport, CONSTRAINED_SLEW, DELAY_LOAD, DELAY_SLEW, RELATED_SLEW, SIGMA_FLOOR, SIGMA_SHARE};
 use crate::arcs::CellSpec;
 use crate::liberty::header::TableLookup;
-use crate::sigma::{ArcKey, SigmaRow, Status};
-use crate::stats::{fit_point, moments, ArcShape, SHAPE_LIMITS};
+use crate::sigma::{choose, ArcKey, Choice, SigmaRow, Status};
+use crate::stats::{departure, fit_point, moments, ArcShape, SHAPE_LIMITS};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -380,7 +380,13 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
                 let (nominal, samples) = reference.ngspice(&spec.name, &check.point, figure.name()).with_context(|| format!("the reference has no ngspice samples of {} {}", check.point, figure.name()))?;
                 let shape = shape.with_context(|| format!("the per-point file gives no shape of {}", source.arc.label()))?;
                 let fit = fit_point(&samples, nominal, &shape).context("ngspice's samples")?;
-                check.ngspice = Sigmas { early: fit.early_sigma, late: fit.late_sigma, plain: moments(&samples)?.sigma };
+                let figures = moments(&samples)?;
+                let (early, late) = match choose(figures.jarque_bera, &departure(&samples, &fit, &shape)?) {
+                    Choice::Normal => crate::sigma::normal_sigmas(&fit, nominal),
+                    Choice::Arc => (fit.early_sigma, fit.late_sigma),
+                    Choice::Departs => bail!("ngspice's samples depart from the arc's shape, and the reference holds no tail samples of its own"),
+                };
+                check.ngspice = Sigmas { early, late, plain: figures.sigma };
                 Ok(())
             })();
             if let Err(error) = result {
@@ -397,7 +403,7 @@ pub fn markdown(checks: &[ReadBack], samples: usize, source: &str) -> String {
     let mut text = String::from("## Sigma read back from the written Liberty\n\n");
     let _ = writeln!(
         text,
-        "Early and late sigma are interpolated in the written Liberty's ocv_sigma tables at each reference point, linearly in each axis as OpenSTA does, and the plain sigma the same way in the per-point file that the Liberty was written from. ngspice's figures come from {} samples of the kit's own Monte Carlo on the same draws ({}): plain sigma (n - 1), and early and late from the arc's mode and shapes with the scale fitted to ngspice's samples and ngspice's nominal value. The bound is 20 % of ngspice's figure or 1 ps. Wherever ngspice's late and early differ by more than {:.1} ps, the Liberty's must differ the same way.\n",
+        "Early and late sigma are interpolated in the written Liberty's ocv_sigma tables at each reference point, linearly in each axis as OpenSTA does, and the plain sigma the same way in the per-point file that the Liberty was written from. ngspice's figures come from {} samples of the kit's own Monte Carlo on the same draws ({}): plain sigma (n - 1), and early and late by the library's own rule on ngspice's samples and ngspice's nominal value (the normal fit, mean minus and plus three sigma, where Jarque-Bera lies under 5.991, else the fit with the arc's mode and shapes and the scale fitted to ngspice's samples). The bound is 20 % of ngspice's figure or 1 ps. Wherever ngspice's late and early differ by more than {:.1} ps, the Liberty's must differ the same way.\n",
         samples,
         source,
         ORDER_THRESHOLD * 1e12

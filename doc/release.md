@@ -1,13 +1,33 @@
 # Release library, tt
 
-`liberty/taildelay_tt.lib` is the release library of the five cells at tt, 1.8 V and 25 C. Its nominal tables are those of the release characterisation of 2026-12-20, and its sigma tables come from 100 mismatch samples of the solver at every point of every arc that the release run reached, on the kit's own draws. `liberty/taildelay_tt_sigma.csv` holds the per-point statistics that the sigma tables are written from. Both were made on 2026-12-21 from the raw samples of the runs below, merged by
+`liberty/taildelay_tt.lib` is the release library of the five cells at tt, 1.8 V and 25 C. Its nominal tables are those of the release characterisation of 2026-12-20, and its sigma tables come from 100 mismatch samples of the solver at every point of every arc that the release run reached, on the kit's own draws. `liberty/taildelay_tt_sigma.csv` holds the per-point statistics that the sigma tables are written from, with the branch that gave each point its early and late sigma (`doc/statistics.md`). The per-point file was made on 2026-12-21 by a rerun of every point of the release run on the same draws, on the build of this landing, and the 16 points that depart from their arc's shape took their early and late sigma from 1,000 tail samples each:
 
-    taildelay statistics --files SHARDS
+    taildelay statistics --files SAMPLES --release RELEASE --tails build/mc/tail/sky130_fd_sc_hd__sdfrtp_2.csv
     taildelay liberty --sigma liberty/taildelay_tt_sigma.csv
 
-where SHARDS names every samples file of the table, on the build of this landing. The statistics took 11.8 s for 5,353 points, of which 26 are pulse widths at the driver waveform's floor and none failed.
+where SAMPLES names every samples file of the rerun below and RELEASE is the per-point file of the release shards (whose arc shapes are kept). The statistics took 60 s for 5,353 points: 4,761 took the normal fit, 550 the fit with their arc's shapes and 16 their own tails, and 26 are pulse widths at the driver waveform's floor. No point failed. Against the per-point file of the release shards, every point's sigma moved by at most 0.18 % and its skew by at most 0.008, so the rerun drew the same samples within the changes of the solver since then.
 
-## Runs
+## Rerun of 2026-12-21
+
+The draws of sdfrtp_2 came from `taildelay draws --cells sdfrtp_2 --samples 100` (19:26 to 19:33 UTC, two workers), those of dlclkp_1, sdlclkp_4 and sedfxtp_1 from `taildelay draws --cells dlclkp_1,sdlclkp_4,sedfxtp_1 --samples 100` (19:34 to 20:01 UTC, two workers), and those of dlxtn_1 from the committed `liberty/taildelay_tt_draws_dlxtn_1.csv`. Each part below ran `characterise --samples 100 --tables ...` in a build folder of its own with two workers (one for the pulse widths of dlxtn_1 and sdlclkp_4), up to ten parts at a time on this machine's eight cores.
+
+| cell | tables | end (UTC) | wall time (s) |
+|---|---|---|---|
+| sdfrtp_2 | every delay | 19:42 | 567 |
+| sdfrtp_2 | D and SCE setup | 20:38 | 3,233 |
+| dlxtn_1 | every delay, D setup and hold | 20:21 | 1,387 |
+| dlclkp_1 | every delay | 20:23 | 96 |
+| sdlclkp_4 | every delay, GATE and SCE setup and hold | 20:55 | 3,225 |
+| dlxtn_1 | GATE_N pulse width | 20:57 | 93 |
+| dlclkp_1 | GATE setup and hold, CLK pulse width | 21:00 | 932 |
+| sdlclkp_4 | CLK pulse width | 21:00 | 243 |
+| sdfrtp_2 | CLK and RESET_B pulse widths, RESET_B removal | 21:02 | 1,023 |
+| sedfxtp_1 | every delay, D setup | 21:16 | 1,864 |
+| sedfxtp_1 | D hold, CLK pulse width | 21:18 | 1,966 |
+
+The tail run, `taildelay tails --cell sdfrtp_2 --sigma SIGMA --samples 1000 --instances 50` on the per-point file of a first statistics run, drew sdfrtp_2 again in 20 decks of 50 instances under seeds of their own and ran the 16 departing points of RESET_B to Q fall slew (11 when CLK and 5 when !CLK) on every draw. It took 5,066 s on two workers (19:50 to 21:17 UTC), most of it in the 4,000 joint sweeps of the special_nfet_01v8 devices. No run failed.
+
+## Runs of the release shards
 
 Every sample run below used the build of commit b71e53b (`characterise --samples 100 --points all --tables ...`), each shard in a folder of its own with two workers (one for the two pulse-width shards), on draws of `taildelay draws --samples 100`. The draws of dlxtn_1 and dlclkp_1 were made on 2026-12-20 and those of the other three cells on 2026-12-21 (303 decks in 702 s on five workers). dlxtn_1's and dlclkp_1's samples come from a run of every point of both cells on 2026-12-20 from 19:33 to 20:37 UTC on four workers, which a two-sample rerun on the build of b71e53b reproduced within 6e-18 s at every point.
 
@@ -32,13 +52,30 @@ Ten constraint groups were not run: sdfrtp_2's D hold, SCD setup and hold and SC
 
 ## Checks of the release
 
-`doc/verify_sigma.md` holds the 100-sample reference run of dlxtn_1 and dlclkp_1 and the read-back of this library's sigma at their reference points, all within 20 % or 1 ps (worst 0.176 of the bound). CI recomputes the sigma of dlxtn_1 at the first, middle and last index of each axis of every table, 111 points, from the same 100 draws with the release's arc shapes. In a run of that recomputation on this machine the recomputed early, late and plain sigmas agreed with the release's within 4.4e-7 of themselves.
+`verify monte-carlo` holds the written early and late sigma to the kit's own Monte Carlo at 10 delay and slew points of the five cells, 2,000 samples a file, each sample one rebuild of an ngspice session at section `tt_mm` under a seed of its own. Early and late are (nominal - 0.135 % point) / 3 and (99.865 % point - nominal) / 3 with type 7 quantiles of the samples and ngspice's own nominal value. The bound is 20 % or 1 ps. The files of dlxtn_1, dlclkp_1, sdlclkp_4, sedfxtp_1 and sdfrtp_2's CLK to Q fall were written by `verify monte-carlo --write` on 2026-12-21 (374 to 1,331 s each on two workers), and the file of sdfrtp_2's four other points by the same command on the build before the file took its present layout (19:26 to 19:58 UTC, four workers), and then laid out afresh with every value the same to 1e-6 ps. The table gives the error over the bound of the library before this landing and of this one.
+
+| point | Monte Carlo early / late (ps) | before: early / late (ps) | error / bound | now: early / late (ps) | error / bound | branch now |
+|---|---|---|---|---|---|---|
+| sdfrtp_2 RESET_B to Q fall slew when CLK, 863.1 ps, 1.357 fF | 5.895 / 0.978 | 2.415 / 1.212 | 2.95 | 6.459 / 1.204 | 0.48 | own tail |
+| the same at 2.521 fF | 6.982 / 0.753 | 3.943 / 1.217 | 2.18 | 7.369 / 1.016 | 0.28 | own tail |
+| sdfrtp_2 CLK to Q rise when !SCE, 282.3 ps, 1.357 fF | 9.736 / 11.045 | 8.857 / 14.486 | 1.56 | 10.118 / 11.363 | 0.20 | normal |
+| the same at 10 fF | 9.761 / 11.386 | 9.238 / 14.188 | 1.23 | 10.390 / 11.732 | 0.32 | normal |
+| sdfrtp_2 CLK to Q fall when !SCE, row 4, column 6 | 14.255 / 14.957 | 10.977 / 13.409 | 1.15 | 12.879 / 12.560 | 0.80 | normal |
+| dlclkp_1 CLK to GCLK fall, row 0, column 6 | 13.085 / 15.498 | 14.684 / 21.208 | 1.84 | 15.109 / 18.070 | 0.83 | normal |
+| sdlclkp_4 CLK to GCLK rise when !GATE&SCE, row 3, column 8 | 9.953 / 10.190 | 10.541 / 13.695 | 1.72 | 9.705 / 10.572 | 0.19 | normal |
+| dlxtn_1 GATE_N to Q rise, row 6, column 1 | 25.047 / 31.013 | 24.550 / 32.130 | 0.18 | 28.817 / 28.977 | 0.75 | normal |
+| dlxtn_1 D to Q rise, row 3, column 0 | 7.340 / 9.096 | 7.511 / 10.570 | 0.81 | 7.510 / 10.571 | 0.81 | arc shape |
+| sedfxtp_1 CLK to Q rise when SCE, row 1, column 5 | 4.706 / 5.157 | 4.412 / 5.762 | 0.59 | 5.009 / 5.676 | 0.50 | normal |
+
+The points were chosen as the two of the issue that started this change, the next load of each, and in every cell the delay point of largest skew among those whose sigma exceeds 5 ps, most of them under the normal 5 % point of Jarque-Bera, so that the normal branch is judged where it is weakest. Their 2,000-sample skews, -0.06 to 0.23, lie well under the 0.32 to 0.53 that their 100 samples showed. CI reruns the nominal runs and the first 4 samples of every file and requires them within 0.01 ps of the file, then reads the built Liberty back against all 2,000.
+
+`doc/verify_sigma.md` holds the 100-sample reference run of dlxtn_1 and dlclkp_1 and the read-back of this library's sigma at their reference points, all within 20 % or 1 ps (worst 0.510 of the bound). CI recomputes the sigma of dlxtn_1 at the first, middle and last index of each axis of every table, 111 points, from the same 100 draws with the release's arc shapes and the same branches, and signoff's `[[rebuilt]]` holds the library written from them to this one within 1 %.
 
 The most skewed arc of the release is sdfrtp_2's RESET_B to Q fall slew when CLK is high, with a skew of -2.911 at 863.1 ps and 1.36 fF (`doc/statistics.md`).
 
 ## Tail-truth run
 
-The tail-truth run draws the most skewed point many more times than a release run, with draws of its own, to see how far the 100-sample fit lies from the point's own tail. `taildelay tail --cell sdfrtp_2 --table RESET_B-Q --when CLK --edge fall --row 8 --column 1 --quantity slew --instances 50 --shapes 0.025659,1.3085,1.3843` was run on the build of commit b41bc4c, four workers for the first attempt and six for the second. The first attempt, with 2,000 samples, started at 02:28 UTC and stopped at 03:31 at sample 500, whose delvto draw of an nfet_01v8 instance of W 0.65 um lay at -5.24 sigma, past the +-5 sigma that the solver's response tables span. The specification's 10,000 samples hold about 300,000 delvto draws, so they need wider response tables, and `signoff/pending` keeps the run open. The run of the first 450 samples made from 03:31 to 03:36 UTC gave:
+The tail-truth run draws the most skewed point many more times than a release run, with draws of its own, to see how far the 100-sample fit lies from the point's own tail. `taildelay tail --cell sdfrtp_2 --table RESET_B-Q --when CLK --edge fall --row 8 --column 1 --quantity slew --instances 50 --shapes 0.025659,1.3085,1.3843` was run on the build of commit b41bc4c, four workers for the first attempt and six for the second. The first attempt, with 2,000 samples, started at 02:28 UTC and stopped at 03:31 at sample 500, whose delvto draw of an nfet_01v8 instance of W 0.65 um lay at -5.24 sigma, past the +-5 sigma that the solver's response tables span. The specification's 10,000 samples hold about 300,000 delvto draws, for which the response tables were widened to +-6 sigma, but that run has not been made, and `signoff/pending` keeps it open. The run of the first 450 samples made from 03:31 to 03:36 UTC gave:
 
 | figure | 0.135 % point from nominal (ps) | ratio | 99.865 % point from nominal (ps) | ratio |
 |---|---|---|---|---|
@@ -47,3 +84,5 @@ The tail-truth run draws the most skewed point many more times than a release ru
 | normal mean -/+ 3 sigma, samples 1 to 100 | -8.148 | 0.421 | +7.169 | 2.058 |
 
 The nominal slew is 45.259 ps. A ratio is a fit's distance from nominal over the empirical one. With 450 samples the 0.135 % tail holds less than one sample, so the empirical points are the most extreme samples and only bound the tail loosely. Even so, the fast-side tail of this point reaches about twice as far as the 100-sample generalized-Gaussian fit puts it, and the normal fit misplaces both sides. The 9 draw decks took 98 to 145 s each, and the solver 43 ms a sample.
+
+The 1,000 tail samples of the rerun above, on draws of their own, put this point's 0.135 % point 19.378 ps under nominal and its 99.865 % point 3.612 ps above it, and those give the early and late sigma that the library ships there.

@@ -6,35 +6,35 @@ Every figure of the sample-by-sample check passed, the paired-response rule incl
 
 ## Read-back of the release library
 
-The read-back below was made from the committed references of that run against the committed release library and its per-point file, with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 0 --reference liberty/taildelay_tt_reference_dlxtn_1.csv,liberty/taildelay_tt_reference_dlclkp_1.csv --liberty liberty/taildelay_tt.lib --sigma liberty/taildelay_tt_sigma.csv` on the build of this landing. Every figure passed. The worst is dlclkp_1's CLK to output rise delay at 0.176 of the 20 % or 1 ps bound (late sigma 5.824 ps read back against ngspice's 5.626 ps). dlclkp_1's GATE hold table for the falling edge is left out of the library for its nominal miss, so it has nothing to read back.
+The read-back below was made from the committed references of that run against the committed release library and its per-point file, with `taildelay verify sigma --cells dlxtn_1,dlclkp_1 --samples 0 --draws liberty/taildelay_tt_draws_dlxtn_1.csv --reference liberty/taildelay_tt_reference_dlxtn_1.csv,liberty/taildelay_tt_reference_dlclkp_1.csv --liberty build/lib/tt/taildelay_tt.lib --sigma liberty/taildelay_tt_sigma.csv` on the build of this landing, where the library was written from the committed per-point file. Every figure passed. The worst is dlxtn_1's D to output rise delay at 0.510 of the 20 % or 1 ps bound: ngspice's 100 samples there reach a Jarque-Bera of 7.55 and take the fit with the arc's shapes (late sigma 8.331 ps), while the written late sigma, 7.482 ps, is interpolated between grid points of the normal fit. dlclkp_1's GATE hold table for the falling edge is left out of the library for its nominal miss, so it has nothing to read back.
 
-The order threshold, 0.39 ps, is three times the largest paired difference in this read-back between the Liberty's late minus early sigma and ngspice's, 0.130 ps at dlxtn_1's D to output rise delay. Nine of the 17 figures read back have ngspice's late and early apart by more than it, and each keeps its order. The release's most skewed arc, sdfrtp_2's RESET_B to Q fall slew when CLK, has no reference point, so the order rule cannot judge a swap there (`signoff/pending`).
+The order threshold, 0.39 ps, is three times the largest paired difference between the Liberty's late minus early sigma and ngspice's in the read-back of the release before its sigma rule changed, 0.130 ps at dlxtn_1's D to output rise delay. The release's most skewed arc, sdfrtp_2's RESET_B to Q fall slew when CLK, has no reference point here, and `verify monte-carlo` holds it to the kit's Monte Carlo instead (`doc/release.md`).
 
-Early and late sigma are interpolated in the written Liberty's ocv_sigma tables at each reference point, linearly in each axis as OpenSTA does, and the plain sigma the same way in the per-point file that the Liberty was written from. ngspice's figures come from 100 samples of the kit's own Monte Carlo on the same draws (committed reference liberty/taildelay_tt_reference_dlxtn_1.csv, liberty/taildelay_tt_reference_dlclkp_1.csv, not run again here): plain sigma (n - 1), and early and late from the arc's mode and shapes with the scale fitted to ngspice's samples and ngspice's nominal value. The bound is 20 % of ngspice's figure or 1 ps. Wherever ngspice's late and early differ by more than 0.4 ps, the Liberty's must differ the same way.
-
-| cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |
-|---|---|---|---|---|---|---|---|---|---|
-| dlxtn_1 | D to output rise | delay | 6.311 / 6.149 | 8.363 / 8.331 | 6.847 / 6.744 | 0.132 | +2.052 / +2.182 | holds | pass |
-| dlxtn_1 | D to output rise | slew | 1.231 / 1.225 | 1.006 / 1.001 | 1.129 / 1.129 | 0.006 | -0.225 / -0.224 | not judged | pass |
-| dlxtn_1 | D to output fall | delay | 3.269 / 3.190 | 4.350 / 4.250 | 4.007 / 3.920 | 0.101 | +1.082 / +1.060 | holds | pass |
-| dlxtn_1 | D to output fall | slew | 0.773 / 0.776 | 0.914 / 0.890 | 0.801 / 0.793 | 0.024 | +0.141 / +0.115 | not judged | pass |
-| dlxtn_1 | GATE_N to output rise | delay | 5.476 / 5.452 | 4.676 / 4.687 | 5.261 / 5.251 | 0.022 | -0.800 / -0.764 | holds | pass |
-| dlxtn_1 | GATE_N to output rise | slew | 1.229 / 1.168 | 1.003 / 1.032 | 1.127 / 1.124 | 0.061 | -0.226 / -0.135 | not judged | pass |
-| dlxtn_1 | GATE_N to output fall | delay | 3.622 / 3.490 | 3.235 / 3.197 | 3.372 / 3.293 | 0.133 | -0.387 / -0.292 | not judged | pass |
-| dlxtn_1 | GATE_N to output fall | slew | 0.761 / 0.756 | 0.892 / 0.930 | 0.789 / 0.791 | 0.038 | +0.131 / +0.174 | not judged | pass |
-| dlxtn_1 | D setup_rising rise | constraint | 5.454 / 5.450 | 6.103 / 6.209 | 5.941 / 5.966 | 0.085 | +0.649 / +0.759 | holds | pass |
-| dlxtn_1 | D hold_rising fall | constraint | 3.809 / 3.740 | 2.426 / 2.414 | 3.236 / 3.220 | 0.068 | -1.382 / -1.327 | holds | pass |
-| dlxtn_1 | GATE_N min_pulse_width fall | constraint | 4.632 / 4.649 | 5.682 / 5.705 | 5.841 / 5.870 | 0.024 | +1.050 / +1.055 | holds | pass |
+Early and late sigma are interpolated in the written Liberty's ocv_sigma tables at each reference point, linearly in each axis as OpenSTA does, and the plain sigma the same way in the per-point file that the Liberty was written from. ngspice's figures come from 100 samples of the kit's own Monte Carlo on the same draws (the committed references, not run again here): plain sigma (n - 1), and early and late by the library's own rule on ngspice's samples and ngspice's nominal value (the normal fit where Jarque-Bera lies under 5.991, else the fit with the arc's mode and shapes and the scale fitted to ngspice's samples). The bound is 20 % of ngspice's figure or 1 ps. Wherever ngspice's late and early differ by more than 0.4 ps, the Liberty's must differ the same way.
 
 | cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |
 |---|---|---|---|---|---|---|---|---|---|
-| dlclkp_1 | CLK to output rise | delay | 4.718 / 4.644 | 5.824 / 5.626 | 5.303 / 5.167 | 0.176 | +1.106 / +0.982 | holds | pass |
-| dlclkp_1 | CLK to output rise | slew | 1.041 / 1.023 | 1.008 / 1.005 | 1.089 / 1.080 | 0.017 | -0.032 / -0.018 | not judged | pass |
-| dlclkp_1 | CLK to output fall | delay | 2.744 / 2.763 | 3.289 / 3.199 | 2.846 / 2.829 | 0.089 | +0.545 / +0.436 | holds | pass |
-| dlclkp_1 | CLK to output fall | slew | 0.744 / 0.793 | 1.110 / 1.095 | 0.897 / 0.919 | 0.049 | +0.367 / +0.302 | not judged | pass |
-| dlclkp_1 | GATE setup_rising rise | constraint | 4.552 / 4.548 | 3.867 / 3.858 | 4.327 / 4.320 | 0.008 | -0.685 / -0.690 | holds | pass |
+| dlxtn_1 | D to output rise | delay | 6.569 / 6.149 | 7.482 / 8.331 | 6.847 / 6.744 | 0.510 | +0.913 / +2.182 | holds | pass |
+| dlxtn_1 | D to output rise | slew | 1.119 / 1.124 | 1.140 / 1.133 | 1.129 / 1.129 | 0.007 | +0.021 / +0.009 | not judged | pass |
+| dlxtn_1 | D to output fall | delay | 3.853 / 3.769 | 4.161 / 4.071 | 4.007 / 3.920 | 0.091 | +0.308 / +0.301 | not judged | pass |
+| dlxtn_1 | D to output fall | slew | 0.788 / 0.784 | 0.814 / 0.802 | 0.801 / 0.793 | 0.013 | +0.026 / +0.017 | not judged | pass |
+| dlxtn_1 | GATE_N to output rise | delay | 5.230 / 5.207 | 5.290 / 5.294 | 5.260 / 5.251 | 0.022 | +0.060 / +0.087 | not judged | pass |
+| dlxtn_1 | GATE_N to output rise | slew | 1.114 / 1.096 | 1.140 / 1.151 | 1.127 / 1.124 | 0.018 | +0.025 / +0.055 | not judged | pass |
+| dlxtn_1 | GATE_N to output fall | delay | 3.385 / 3.306 | 3.357 / 3.279 | 3.371 / 3.293 | 0.079 | -0.028 / -0.027 | not judged | pass |
+| dlxtn_1 | GATE_N to output fall | slew | 0.775 / 0.778 | 0.804 / 0.805 | 0.789 / 0.791 | 0.003 | +0.029 / +0.027 | not judged | pass |
+| dlxtn_1 | D setup_rising rise | constraint | 6.097 / 6.122 | 5.783 / 5.810 | 5.940 / 5.966 | 0.024 | -0.315 / -0.312 | not judged | pass |
+| dlxtn_1 | D hold_rising fall | constraint | 3.329 / 3.328 | 3.142 / 3.113 | 3.236 / 3.220 | 0.029 | -0.187 / -0.215 | not judged | pass |
+| dlxtn_1 | GATE_N min_pulse_width fall | constraint | 5.904 / 5.928 | 5.774 / 5.811 | 5.839 / 5.870 | 0.032 | -0.130 / -0.117 | not judged | pass |
+
+| cell | point | figure | early Liberty / ngspice (ps) | late Liberty / ngspice (ps) | plain Liberty / ngspice (ps) | worst ratio | late - early Liberty / ngspice (ps) | order | result |
+|---|---|---|---|---|---|---|---|---|---|
+| dlclkp_1 | CLK to output rise | delay | 5.055 / 4.921 | 5.552 / 5.414 | 5.303 / 5.167 | 0.134 | +0.497 / +0.493 | holds | pass |
+| dlclkp_1 | CLK to output rise | slew | 1.076 / 1.065 | 1.104 / 1.095 | 1.090 / 1.080 | 0.010 | +0.028 / +0.030 | not judged | pass |
+| dlclkp_1 | CLK to output fall | delay | 2.584 / 2.568 | 3.107 / 3.089 | 2.846 / 2.829 | 0.018 | +0.523 / +0.521 | holds | pass |
+| dlclkp_1 | CLK to output fall | slew | 0.807 / 0.827 | 0.988 / 1.010 | 0.897 / 0.919 | 0.022 | +0.182 / +0.183 | not judged | pass |
+| dlclkp_1 | GATE setup_rising rise | constraint | 4.427 / 4.415 | 4.228 / 4.225 | 4.327 / 4.320 | 0.011 | -0.199 / -0.190 | not judged | pass |
 | dlclkp_1 | GATE hold_rising fall | constraint | - | - | - | - | - | not judged | sky130_fd_sc_hd__dlclkp_1/GATE/hold_rising/CLK/fall is left out of the library and listed: misses the solver's bisection by 1.42 of the 5 % or 2 ps bound at 1282.6 ps and 12.6 ps at the refinement cap |
-| dlclkp_1 | CLK min_pulse_width fall | constraint | 6.717 / 6.687 | 7.080 / 7.069 | 6.195 / 6.178 | 0.022 | +0.363 / +0.381 | not judged | pass |
+| dlclkp_1 | CLK min_pulse_width fall | constraint | 6.224 / 6.242 | 6.167 / 6.114 | 6.196 / 6.178 | 0.043 | -0.058 / -0.128 | not judged | pass |
 
 ## Sample by sample, dlxtn_1
 
