@@ -1,6 +1,6 @@
 # taildelay
 
-taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). The release library at 100 samples is mostly constraint bisections of the refined grids (4,039 points): a constraint sample took 0.18 s of CPU in sdlclkp_4, 0.32 to 0.34 s in sedfxtp_1 and 0.61 s in sdfrtp_2 in the release shards of 2026-12-21, so every point of the five cells is about 40 CPU-hours, and the release run reached only part of it (`doc/release.md`). The constraint sample now takes 0.66 to 0.77 of the CPU of the build of commit 6d66537 at the CI points of one table of each cell, with every value the same (`doc/benchmark.md`, Constraint trials side by side).
+taildelay characterises the latches, clock gates and scan flops of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. The cells are simulated from the kit's SPICE netlists, which carry no wiring parasitics, so every delay, slew, constraint and pin capacitance of the library is that of the cells without their layout and is shorter or smaller than on a drawn cell. Netlists extracted from the layout are a later step (`signoff/pending`). Every transistor of a cell is evaluated from current and charge tables that ngspice tabulates with DC sweeps, and each cell's transient is solved by the project's own Newton and trapezoidal solver. A transient of dlxtn_1 D to Q takes 4.3 to 7.3 ms in the solver (median 4.7 ms) against 62 to 89 ms in ngspice after its model load, 10.7 to 20.4 times faster, in ten runs of `taildelay bench` on 2026-12-20 (14:40 to 14:43 UTC, `doc/benchmark.md`). The release library at 100 samples is mostly constraint bisections of the refined grids (4,039 points): a constraint sample took 0.18 s of CPU in sdlclkp_4, 0.32 to 0.34 s in sedfxtp_1 and 0.61 s in sdfrtp_2 in the release shards of 2026-12-21, so every point of the five cells is about 40 CPU-hours, and the release run reached only part of it (`doc/release.md`). The constraint sample now takes 0.66 to 0.77 of the CPU of the build of commit 6d66537 at the CI points of one table of each cell, with every value the same (`doc/benchmark.md`, Constraint trials side by side).
 
 ngspice is the reference throughout: it makes the device tables, and the Liberty is judged against fresh ngspice runs by `signoff`.
 
@@ -63,7 +63,7 @@ Where a side input changes an arc's value, the arc is characterised in each side
 
 ## Measurement
 
-Inputs follow the kit header's driver waveform, so an input with transition t swings rail to rail in t / 0.6. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and slew between the 20 % and 80 % crossings divided by `slew_derate_from_library`, all read from the kit's typical-corner header. Input capacitance is the charge that the input's source delivers over an edge, divided by the swing.
+Inputs follow the kit header's driver waveform, so an input with transition t swings rail to rail in t / 0.6. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and slew between the 20 % and 80 % crossings divided by `slew_derate_from_library`, all read from the kit's typical-corner header. Input capacitance is the charge that the input's source delivers over an edge, divided by the swing, with the other inputs at the levels of the pin's `capacitance` entry in `cells/`. For SCE of sdfrtp_2 and sedfxtp_1 those levels hold D and SCD equal, and with D and SCD different the pin draws more charge than its written capacitance.
 
 Each run starts from a DC operating point found by gmin stepping. Preset toggles (50 ps edges, 3 ns apart) write the stored state, and the measured edge starts 5 ns after the last preset edge ends. Outputs and storage nodes must then sit within 1 mV of a rail, or the run fails; the largest drift of any other node over the last nanosecond is reported in `build/reports/characterise_tt.md`.
 
