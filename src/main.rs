@@ -573,6 +573,29 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
 }
 
 /// Samples of one point in many-instance decks, their raw file and the tail report
+/// Tail samples of every point of one cell that the per-point rows list as departing, into BUILD/mc/tail/CELL.csv,
+/// or none where no point departs
+fn departing_tails(build_folder: &Path, setup: &Setup, rows: &[SigmaRow], samples: usize, instances: usize) -> Result<Option<PathBuf>> {
+    let name = &setup.spec.name;
+    let requests = taildelay::sigma::departing(rows, name)?;
+    if requests.is_empty() {
+        return Ok(None);
+    }
+    let results_folder = build_folder.join("results/tt");
+    let nominal = load(&results_folder, name)?;
+    check_nominal(setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", name, results_folder.display()))?;
+    eprintln!("tails: {} points of {} depart from their arc's shape, {} samples", requests.len(), name, samples);
+    let short = name.trim_start_matches("sky130_fd_sc_hd__");
+    let run = taildelay::mismatch::tail::run_tails(setup, &nominal, &requests, samples, instances, &build_folder.join("runs/tail").join(short), true)?;
+    let path = report::write_csv(&run, &build_folder.join("mc/tail"))?;
+    let failed = run.failed_runs();
+    if failed > 0 {
+        bail!("{} tail runs of {} failed and the run stopped; raw samples in {}", failed, name, path.display());
+    }
+    eprintln!("tails: {} samples at {} points in {}", run.samples.len(), run.table_points.len(), path.display());
+    Ok(Some(path))
+}
+
 fn verify_monte_carlo(build_folder: &Path, cell: Option<&str>, points: &[String], samples: usize, reference: Option<&Path>, write: Option<&Path>, liberty: &Path) -> Result<()> {
     use taildelay::verify::monte_carlo::{check, compare, markdown, parse_point, run, MonteCarlo};
     let committed = match reference {
@@ -767,20 +790,8 @@ fn main() -> Result<()> {
                     let rows = read_sigma(&path)?;
                     let mut tails = Vec::new();
                     for (spec, netlist) in context.specs.iter().zip(&context.cells) {
-                        let requests = taildelay::sigma::departing(&rows, &spec.name)?;
-                        if requests.is_empty() {
-                            continue;
-                        }
-                        eprintln!("run: {} points of {} depart from their arc's shape; {} tail samples", requests.len(), spec.name, TAIL_SAMPLES);
                         let setup = Setup::new(spec, netlist, &set, &context.header);
-                        let nominal = load(&command.build.join("results/tt"), &spec.name)?;
-                        let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
-                        let run = taildelay::mismatch::tail::run_tails(&setup, &nominal, &requests, TAIL_SAMPLES, TAIL_INSTANCES, &command.build.join("runs/tail").join(short), true)?;
-                        let written = report::write_csv(&run, &command.build.join("mc/tail"))?;
-                        if run.failed_runs() > 0 {
-                            bail!("{} tail runs of {} failed; raw samples in {}", run.failed_runs(), spec.name, written.display());
-                        }
-                        tails.push(written);
+                        tails.extend(departing_tails(&command.build, &setup, &rows, TAIL_SAMPLES, TAIL_INSTANCES)?);
                     }
                     if !tails.is_empty() {
                         path = statistics(&command.build, &context, &set, *count, &[], None, &tails)?;
@@ -906,24 +917,11 @@ fn main() -> Result<()> {
             let context = prepare(std::slice::from_ref(cell))?;
             let (Some(spec), Some(netlist)) = (context.specs.first(), context.cells.first()) else { bail!("tails takes one cell") };
             let rows = read_sigma(sigma)?;
-            let requests = taildelay::sigma::departing(&rows, &spec.name)?;
-            if requests.is_empty() {
-                bail!("{} lists no point of {} that departs from its arc's shape", sigma.display(), spec.name);
-            }
             let set = tables(&command.build, &context)?;
             let setup = Setup::new(spec, netlist, &set, &context.header);
-            let results_folder = command.build.join("results/tt");
-            let nominal = load(&results_folder, &spec.name)?;
-            check_nominal(&setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", spec.name, results_folder.display()))?;
-            eprintln!("tails: {} points of {} that depart from their arc's shape, {} samples", requests.len(), spec.name, samples);
-            let short = spec.name.trim_start_matches("sky130_fd_sc_hd__");
-            let run = taildelay::mismatch::tail::run_tails(&setup, &nominal, &requests, *samples, *instances, &command.build.join("runs/tail").join(short), true)?;
-            let path = report::write_csv(&run, &command.build.join("mc/tail"))?;
-            let failed = run.failed_runs();
-            if failed > 0 {
-                bail!("{} runs failed and the run stopped; raw samples in {}", failed, path.display());
+            if departing_tails(&command.build, &setup, &rows, *samples, *instances)?.is_none() {
+                bail!("{} lists no point of {} that departs from its arc's shape", sigma.display(), spec.name);
             }
-            eprintln!("tails: {} samples at {} points in {}", run.samples.len(), run.table_points.len(), path.display());
         }
         Action::Tail { cell, table, when, edge, row, column, quantity, samples, instances, shapes } => {
             check_counts(*samples, *instances)?;

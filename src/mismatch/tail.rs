@@ -420,37 +420,9 @@ pub fn run_tail(setup: &Setup, nominal: &CellResult, request: &TailRequest, runs
 
     let draws = draw_tail(setup.spec, setup.cell, setup.supply, request.samples, request.instances, runs, progress)?;
 
-    // sweep and run each chunk
-    let mut point = selected.point;
-    let (mut joint_seconds, mut solver_seconds) = (0.0, 0.0);
-    for chunk in draws.samples.chunks(CHUNK) {
-        let swept = Instant::now();
-        let joints = Variation::joints(setup.cell, setup.tables, chunk, &runs.join("joint")).with_context(|| format!("{}: joint responses", name))?;
-        joint_seconds += swept.elapsed().as_secs_f64();
-
-        let solved = Instant::now();
-        let chunk_runs: Vec<SampleRun> = chunk
-            .par_iter()
-            .zip(joints.into_par_iter())
-            .map(|((sample, shifts), joints)| -> Result<SampleRun> {
-                let variation = Variation::prepare(setup.cell, setup.tables, shifts, &joints).with_context(|| format!("{} sample {}", name, sample))?;
-                let wall = Instant::now();
-                let cpu = thread_cpu_seconds()?;
-                let values = run_job(setup, &selected.job, &variation).map_err(|error| format!("{:#}", error));
-                Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu, trials: 0, states: 0 })
-            })
-            .collect::<Result<_>>()?;
-        solver_seconds += solved.elapsed().as_secs_f64();
-
-        let failed = chunk_runs.iter().filter(|run| run.values.is_err()).count();
-        point.runs.extend(chunk_runs);
-        if progress {
-            eprintln!("tail: {} of {} samples run, {} failed", point.runs.len(), request.samples, failed);
-        }
-        if failed > 0 {
-            break;
-        }
-    }
+    let mut points = vec![selected.point];
+    let (joint_seconds, solver_seconds) = run_chunks(setup, &draws, &[&selected.job], &mut points, request.samples, runs, progress)?;
+    let point = points.pop().context("the tail run lost its point")?;
 
     let (own_end, ngspice_end) = process_cpu_seconds()?;
     let kind = point.kind;
@@ -477,6 +449,51 @@ pub fn run_tail(setup: &Setup, nominal: &CellResult, request: &TailRequest, runs
     })
 }
 
+/// Sweep the joint responses of each chunk of samples, run every job on each sample into its point, and stop after
+/// the first chunk with a failed run. Gives the seconds of the sweeps and of the runs.
+fn run_chunks(setup: &Setup, draws: &TailDraws, jobs: &[&Job], points: &mut [SamplePoint], samples: usize, runs: &Path, progress: bool) -> Result<(f64, f64)> {
+    let name = &setup.spec.name;
+    let (mut joint_seconds, mut solver_seconds) = (0.0, 0.0);
+    for chunk in draws.samples.chunks(CHUNK) {
+        let swept = Instant::now();
+        let joints = Variation::joints(setup.cell, setup.tables, chunk, &runs.join("joint")).with_context(|| format!("{}: joint responses", name))?;
+        joint_seconds += swept.elapsed().as_secs_f64();
+
+        let solved = Instant::now();
+        let chunk_runs: Vec<Vec<SampleRun>> = chunk
+            .par_iter()
+            .zip(joints.into_par_iter())
+            .map(|((sample, shifts), joints)| -> Result<Vec<SampleRun>> {
+                let variation = Variation::prepare(setup.cell, setup.tables, shifts, &joints).with_context(|| format!("{} sample {}", name, sample))?;
+                jobs.iter()
+                    .map(|job| {
+                        let wall = Instant::now();
+                        let cpu = thread_cpu_seconds()?;
+                        let values = run_job(setup, job, &variation).map_err(|error| format!("{:#}", error));
+                        Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu, trials: 0, states: 0 })
+                    })
+                    .collect()
+            })
+            .collect::<Result<_>>()?;
+        solver_seconds += solved.elapsed().as_secs_f64();
+
+        let mut failed = 0;
+        for sample_runs in chunk_runs {
+            for (point, run) in points.iter_mut().zip(sample_runs) {
+                failed += usize::from(run.values.is_err());
+                point.runs.push(run);
+            }
+        }
+        if progress {
+            eprintln!("tail: {} of {} samples run at {} points, {} runs failed", points.first().map_or(0, |point| point.runs.len()), samples, points.len(), failed);
+        }
+        if failed > 0 {
+            break;
+        }
+    }
+    Ok((joint_seconds, solver_seconds))
+}
+
 /// Run several points of one cell on one set of tail draws, each point once for every sample, and stop after
 /// the first chunk with a failed sample. A run of one table kind runs both its delay and slew at once, so two
 /// requests of the same run share it.
@@ -499,47 +516,15 @@ pub fn run_tails(setup: &Setup, nominal: &CellResult, requests: &[PointRequest],
 
     let draws = draw_tail(setup.spec, setup.cell, setup.supply, samples, instances, runs, progress)?;
     let mut points: Vec<SamplePoint> = selected.iter().map(|found| found.point.clone()).collect();
-    let started = Instant::now();
-    for chunk in draws.samples.chunks(CHUNK) {
-        let joints = Variation::joints(setup.cell, setup.tables, chunk, &runs.join("joint")).with_context(|| format!("{}: joint responses", name))?;
-        let chunk_runs: Vec<Vec<SampleRun>> = chunk
-            .par_iter()
-            .zip(joints.into_par_iter())
-            .map(|((sample, shifts), joints)| -> Result<Vec<SampleRun>> {
-                let variation = Variation::prepare(setup.cell, setup.tables, shifts, &joints).with_context(|| format!("{} sample {}", name, sample))?;
-                selected
-                    .iter()
-                    .map(|found| {
-                        let wall = Instant::now();
-                        let cpu = thread_cpu_seconds()?;
-                        let values = run_job(setup, &found.job, &variation).map_err(|error| format!("{:#}", error));
-                        Ok(SampleRun { sample: *sample, values, wall: wall.elapsed().as_secs_f64(), cpu: thread_cpu_seconds()? - cpu, trials: 0, states: 0 })
-                    })
-                    .collect()
-            })
-            .collect::<Result<_>>()?;
-        let mut failed = 0;
-        for sample_runs in chunk_runs {
-            for (point, run) in points.iter_mut().zip(sample_runs) {
-                failed += usize::from(run.values.is_err());
-                point.runs.push(run);
-            }
-        }
-        if progress {
-            eprintln!("tails: {} of {} samples run at {} points, {} runs failed", points[0].runs.len(), samples, points.len(), failed);
-        }
-        if failed > 0 {
-            break;
-        }
-    }
+    let jobs: Vec<&Job> = selected.iter().map(|found| &found.job).collect();
+    let (_, solver_seconds) = run_chunks(setup, &draws, &jobs, &mut points, samples, runs, progress)?;
     let delay = points.iter().any(|point| point.kind == Kind::Delay);
-    let seconds = started.elapsed().as_secs_f64();
     Ok(CellSamples {
         cell: name.clone(),
         samples: points[0].runs.iter().map(|run| run.sample).collect(),
         points: Points::All,
         table_points: points,
-        stage_seconds: if delay { [seconds, 0.0] } else { [0.0, seconds] },
+        stage_seconds: if delay { [solver_seconds, 0.0] } else { [0.0, solver_seconds] },
     })
 }
 

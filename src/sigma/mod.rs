@@ -369,7 +369,7 @@ pub fn normal_sigmas(fit: &TailFit, nominal: f64) -> (f64, f64) {
 /// The early and late sigma that a point ships
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Choice {
-    /// plain sigma on both sides, the normal fit about nominal
+    /// the normal fit, mean minus and plus three sigma
     Normal,
     /// the fit with the arc's shapes
     Arc,

@@ -1,6 +1,6 @@
 //! Early and late sigma from a point's own samples
 
-use super::{moments, quantiles};
+use super::{moments, quantiles, Draw};
 use anyhow::{bail, Context, Result};
 
 /// The empirical 0.135 % point of fewer samples would lie on the lowest sample or beyond it
@@ -9,14 +9,6 @@ pub const LEAST_SAMPLES: usize = 1000;
 /// Bootstrap resamples of the standard errors, with a fixed seed
 pub const RESAMPLES: usize = 400;
 const RESAMPLE_SEED: u64 = 0x9e37_79b9_7f4a_7c15;
-
-/// Seeded xorshift for the bootstrap
-fn next(state: &mut u64) -> u64 {
-    *state ^= *state << 13;
-    *state ^= *state >> 7;
-    *state ^= *state << 17;
-    *state
-}
 
 /// Early and late sigma of a point taken from its own samples
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -56,13 +48,13 @@ pub fn empirical(values: &[f64], nominal: f64) -> Result<Empirical> {
     let figures = moments(values)?;
 
     // bootstrap the two sigmas
-    let mut state = RESAMPLE_SEED;
+    let mut draw = Draw(RESAMPLE_SEED);
     let mut early_draws = Vec::with_capacity(RESAMPLES);
     let mut late_draws = Vec::with_capacity(RESAMPLES);
     let mut resample = vec![0.0; values.len()];
     for _ in 0..RESAMPLES {
         for slot in resample.iter_mut() {
-            *slot = values[(next(&mut state) % values.len() as u64) as usize];
+            *slot = values[draw.below(values.len())];
         }
         let (early, late) = tail_points(&resample)?;
         early_draws.push((nominal - early) / 3.0);

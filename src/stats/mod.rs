@@ -28,6 +28,49 @@ const SPREAD_FLOOR: f64 = 1e-12;
 /// Iteration count of every golden-section search
 const GOLDEN_ITERATIONS: usize = 200;
 
+/// Seeded xorshift64* generator
+pub(super) struct Draw(pub(super) u64);
+
+impl Draw {
+    /// An index below `count`
+    pub(super) fn below(&mut self, count: usize) -> usize {
+        ((self.uniform() * count as f64) as usize).min(count - 1)
+    }
+
+    pub(super) fn uniform(&mut self) -> f64 {
+        self.0 ^= self.0 >> 12;
+        self.0 ^= self.0 << 25;
+        self.0 ^= self.0 >> 27;
+        let bits = self.0.wrapping_mul(0x2545_f491_4f6c_dd1d) >> 11;
+        (bits as f64 + 0.5) / (1u64 << 53) as f64
+    }
+
+    pub(super) fn normal(&mut self) -> f64 {
+        let (first, second) = (self.uniform(), self.uniform());
+        (-2.0 * first.ln()).sqrt() * (2.0 * std::f64::consts::PI * second).cos()
+    }
+
+    /// Gamma of unit scale, Marsaglia and Tsang, with the boost for a shape under one
+    pub(super) fn gamma(&mut self, shape: f64) -> f64 {
+        if shape < 1.0 {
+            return self.gamma(shape + 1.0) * self.uniform().powf(1.0 / shape);
+        }
+        let d = shape - 1.0 / 3.0;
+        let c = 1.0 / (9.0 * d).sqrt();
+        loop {
+            let x = self.normal();
+            let v = (1.0 + c * x).powi(3);
+            if v <= 0.0 {
+                continue;
+            }
+            let u = self.uniform();
+            if u.ln() < 0.5 * x * x + d - d * v + d * v.ln() {
+                return d * v;
+            }
+        }
+    }
+}
+
 /// Fail on too few samples or on one that is not finite
 fn check(samples: &[f64], least: usize) -> Result<()> {
     if samples.len() < least {

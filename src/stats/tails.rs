@@ -1,6 +1,6 @@
 //! Generalized Gaussian tails
 
-use super::{check, checked_median, golden_max, mean, sigma, Peak, LEAST_COUNT, LEAST_SIDE, SHAPE_LIMITS, TAIL};
+use super::{check, checked_median, golden_max, mean, sigma, Draw, Peak, LEAST_COUNT, LEAST_SIDE, SHAPE_LIMITS, TAIL};
 use anyhow::{bail, Context, Result};
 use statrs::distribution::{ContinuousCDF, Gamma};
 use statrs::function::gamma::{gamma_ur, ln_gamma};
@@ -239,44 +239,6 @@ impl Departure {
             "skew {:.3} against {:.3} to {:.3} and kurtosis {:.3} against {:.3} to {:.3} of the fitted shape",
             self.skew, self.skew_range[0], self.skew_range[1], self.kurtosis, self.kurtosis_range[0], self.kurtosis_range[1]
         )
-    }
-}
-
-/// Seeded xorshift64* generator
-struct Draw(u64);
-
-impl Draw {
-    fn uniform(&mut self) -> f64 {
-        self.0 ^= self.0 >> 12;
-        self.0 ^= self.0 << 25;
-        self.0 ^= self.0 >> 27;
-        let bits = self.0.wrapping_mul(0x2545_f491_4f6c_dd1d) >> 11;
-        (bits as f64 + 0.5) / (1u64 << 53) as f64
-    }
-
-    fn normal(&mut self) -> f64 {
-        let (first, second) = (self.uniform(), self.uniform());
-        (-2.0 * first.ln()).sqrt() * (2.0 * std::f64::consts::PI * second).cos()
-    }
-
-    /// Gamma of unit scale, Marsaglia and Tsang, with the boost for a shape under one
-    fn gamma(&mut self, shape: f64) -> f64 {
-        if shape < 1.0 {
-            return self.gamma(shape + 1.0) * self.uniform().powf(1.0 / shape);
-        }
-        let d = shape - 1.0 / 3.0;
-        let c = 1.0 / (9.0 * d).sqrt();
-        loop {
-            let x = self.normal();
-            let v = (1.0 + c * x).powi(3);
-            if v <= 0.0 {
-                continue;
-            }
-            let u = self.uniform();
-            if u.ln() < 0.5 * x * x + d - d * v + d * v.ln() {
-                return d * v;
-            }
-        }
     }
 }
 

@@ -408,7 +408,8 @@ pub fn check(setup: &Setup, tables: &[TableLookup], monte_carlo: &MonteCarlo, li
         let mut row = TailCheck { label: series.label(), reference: None, liberty: None, left_out: None, failures: Vec::new() };
         let result = (|| -> Result<()> {
             row.reference = Some(empirical(&series.samples()?, series.nominal()?).with_context(|| format!("{}", series.label()))?);
-            let key = format!("{}/{}/{}/{}", setup.spec.name, series.point.table, series.point.when.clone().unwrap_or_default(), series.point.edge.name());
+            // a delay arc without sigma tables is left out with its side states and listed as CELL/ARC
+            let key = format!("{}/{}", setup.spec.name, series.point.table);
             let (early, late) = (written(setup, tables, series, "early"), written(setup, tables, series, "late"));
             match (early, late, listed(&key)) {
                 (Ok(early), Ok(late), _) => row.liberty = Some((early, late)),
