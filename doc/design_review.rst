@@ -387,8 +387,8 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - J2
      - The normal branch ships the normal fit wherever Jarque-Bera does not reject at n = 100. Delays 1 / (1 - 0.08 z) (skew 0.51) slip under it in 66 % of sets, and their late sigma then ships a median 24 % low.
      - high
-     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:normal-branch-skew``. The normal fit is taken about the mean, so the mean's shift from nominal parts early and late. At the seven points of the normal branch that ``verify monte-carlo`` holds, in all five cells, whose 100 samples showed skews of 0.01 to 0.53, 2,000 samples of the kit's Monte Carlo gave skews of -0.06 to 0.23, and the written sigma lay within 0.83 of the bound.
-     - ``verify monte-carlo`` on the files of all five cells; ``own:statistics:normal-branch-skew``.
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:normal-branch-skew``. The normal fit is taken about the mean, so the mean's shift from nominal parts early and late; with it, 70.2 % of 400 such sets slip under 5.991 and ship a late sigma a median 22.5 % low. At the seven points of the normal branch that ``verify monte-carlo`` holds, in all five cells, whose 100 samples showed skews of 0.01 to 0.53, 2,000 samples of the kit's Monte Carlo gave skews of -0.06 to 0.23, and the written sigma lay within 0.83 of the bound.
+     - ``normal_branch_misses_a_skewed_delay_that_jarque_bera_lets_through``; ``verify monte-carlo`` on the files of all five cells.
    * - J3
      - The arc-shape branch keeps the pooled fit that spreads on normal data, and the Jarque-Bera gate hands it the sets that spread most: on normal data the 3.6 % of sets that reject ship a median error of 33 %.
      - high

@@ -410,3 +410,37 @@ fn merge_keeps_release_tails_of_departing_points() {
     let merged = merge(bare, fresh).unwrap();
     assert_eq!(merged[6].status, Status::Failed);
 }
+
+#[test]
+fn normal_branch_misses_a_skewed_delay_that_jarque_bera_lets_through() {
+    println!("400 sets of 100 delays 100 ps / (1 - 0.08 z), each its own arc: the sets under 5.991 and their late error");
+    let normal = Normal::standard();
+    let mut state: u64 = 0x5eed_0008;
+    let mut uniform = || {
+        state = state.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut mixed = state;
+        mixed = (mixed ^ (mixed >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        mixed = (mixed ^ (mixed >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        (((mixed ^ (mixed >> 31)) >> 11) as f64 + 0.5) / (1u64 << 53) as f64
+    };
+    let z3 = normal.inverse_cdf(1.0 - crate::stats::TAIL);
+    let true_late = (100.0 / (1.0 - 0.08 * z3) - 100.0) / 3.0 * PS;
+    let mut errors = Vec::new();
+    for set in 0..400 {
+        let values: Vec<f64> = (0..100).map(|_| 100.0 * PS / (1.0 - 0.08 * normal.inverse_cdf(uniform()))).collect();
+        let point = raw(set, Some(0), values, 100.0 * PS);
+        let found = statistics(&[point], 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+        let stats = &found[0];
+        if stats.moments.as_ref().unwrap().jarque_bera < JARQUE_BERA_NORMAL {
+            errors.push(stats.late_sigma.unwrap() / true_late - 1.0);
+        }
+    }
+    errors.sort_by(f64::total_cmp);
+    let share = errors.len() as f64 / 400.0;
+    let median = errors[errors.len() / 2];
+    let past = errors.iter().filter(|error| error.abs() > 0.2).count() as f64 / errors.len() as f64;
+    println!("  {:.1} % of sets under 5.991; their late sigma a median {:+.1} % off, {:.1} % of them past 20 %", 100.0 * share, 100.0 * median, 100.0 * past);
+
+    // the miss that signoff/pending lists as own:statistics:normal-branch-skew
+    assert!(share > 0.4 && median < -0.1, "share {} median {}", share, median);
+}

@@ -42,7 +42,7 @@ A point departs from its arc's shape when its own skew or kurtosis lies outside 
 
 The pooled fit ships only where the samples call for it. On normal data laid out as a release arc (40 points sharing 100 normal draws, each point on its own centre and scale), the point of the arc whose fitted early or late sigma lies furthest from its plain sigma is 15.6 % off in the median draw set, 31.6 % at the 90th percentile and 40.2 % at worst of 40 sets (test `pooled_normal_points_spread_their_fitted_tails`), against the specification's bound of 20 %. A point whose samples look normal therefore ships the normal fit, and a point whose samples do not keep to its arc's shape measures its own tail.
 
-The normal branch understates a tail that 100 samples cannot show beyond its mean shift. Delays of the form 1 / (1 - 0.08 z) have a skew of 0.51, which Jarque-Bera misses at n = 100 in about two sets of three, and their late sigma then ships about 24 % low (design review J2). `signoff/pending` keeps that miss.
+The normal branch understates a tail that 100 samples cannot show beyond its mean shift. Delays of the form 100 ps / (1 - 0.08 z) have a skew of 0.51. In 400 sets of 100 of them, 70.2 % stayed under 5.991, and their late sigma shipped a median 22.5 % low, 62.3 % of them past the 20 % bound (test `normal_branch_misses_a_skewed_delay_that_jarque_bera_lets_through`). `signoff/pending` keeps that miss.
 
 ## Pulse widths at the floor
 
