@@ -539,6 +539,15 @@ mod tests {
     }
 
     #[test]
+    fn a_listed_arc_left_out_is_not_judged_but_its_failures_stand() {
+        let reference = empirical(&normal_scores(1000, 45e-12, 6e-12), 45e-12).unwrap();
+        let listed = TailCheck { label: "p".into(), reference: Some(reference), liberty: None, left_out: Some("left out and listed".into()), failures: Vec::new() };
+        assert!(listed.problems().is_empty());
+        let broken = TailCheck { failures: vec!["p: no samples".into()], ..listed };
+        assert_eq!(broken.problems().len(), 1);
+    }
+
+    #[test]
     fn nothing_compared_fails() {
         let check = TailCheck { label: "p".into(), reference: None, liberty: None, left_out: None, failures: Vec::new() };
         assert_eq!(check.problems().len(), 1);
