@@ -425,6 +425,23 @@ Every trial of one bisection of one side state and sample places its earlier eve
 
 The table lookups are cheaper for the same values. A lookup skips the planes and rows whose weights are zero, as at V_BS = 0 for every device with its source on a rail, where one plane has no weight and two others only feed the slope along V_BS. It fuses each product into its sum (both the AVX2 path and the plain path use `mul_add`, so the two still give the same bits), and it asks for its sixteen rows before it reads the first. The axes keep their inverse step, so the one-axis junction and overlap lookups multiply instead of dividing. The LU skips the rows below a pivot whose entry is already zero.
 
+The clean-clone CI run of commit 887e94f, which adds the stage `verify monte-carlo` (the kit's Monte Carlo files of all five cells, the nominal runs and the first 4 samples of each run again), ran on 2026-12-21 from 21:28 to 21:49 UTC with `bash .ci/run` in a fresh clone with an empty HOME, pinned to cores 0 and 1 with `taskset -c 0,1`, on the machine of that session, while tests of the project used some of the other six cores. It took 1,236 s (20.6 minutes) and ended with SIGNOFF PASS (lock 2 of 2, rebuilt, liberty 19 of 19, reference, logic 5 of 5, arcs 161 of 161, faults 4 of 4). That machine ran every stage faster than the one of the runs above, so the two columns compare stages, not builds.
+
+| stage | run of commit 887e94f (s) | run of commit 7939400 (s) |
+|---|---|---|
+| build, with the test compile | 157 | 281 |
+| tables | 253 | 452 |
+| cargo test | 67 | 107 |
+| characterise tt | 55 | 114 |
+| verify tables | 35 | 53 |
+| verify constraints | 207 | 366 |
+| samples dlxtn_1 | 181 | 361 |
+| sigma tables | 2 | 2 |
+| verify sigma dlxtn_1 | 89 | 175 |
+| verify monte-carlo | 68 | not listed |
+| signoff run | 122 | 216 |
+| whole run | 1,236 | 2,127 |
+
 ### How the runs were made
 
 Both builds ran on this machine (8 cores) on 2026-12-21, with other runs on the six cores that these did not use (a load average of about 4 to 6). The build of commit 6d66537 ran from its own worktree, and the build of commit d791f5a from a copy of its binary. One draws file served both, that of `taildelay draws --samples 4` of the five cells with the build of commit 6d66537 (09:06 to 09:08 UTC). The nominal results came from `taildelay run --committed liberty/taildelay_tt_nominal.lib` on the five cells, those of the build of commit 6d66537 for that build and those of the build of commit 6619fad for the new one, each copied into a fresh build folder. Their constraint values are the same. Each table then ran as
