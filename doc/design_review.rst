@@ -392,7 +392,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - J3
      - The arc-shape branch keeps the pooled fit that spreads on normal data, and the Jarque-Bera gate hands it the sets that spread most: on normal data the 3.6 % of sets that reject ship a median error of 33 %.
      - high
-     - Not fixed; listed with J2. The branch serves 550 of the release's 5,327 fitted points.
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:arc-shape-spread``. The branch serves 550 of the release's 5,327 fitted points.
      - ``verify monte-carlo`` at dlxtn_1 D to Q rise, row 3 (Jarque-Bera 16.6): early and late within 0.12 and 0.81 of the bound.
    * - J4
      - The departure test has little power, because the fitted model it tests against was fitted to the same draws: a 3 % second mode on every point of an arc is judged against a shape that already holds it.
