@@ -1,6 +1,6 @@
 //! The kit's Monte Carlo at named table points
 
-use super::readback::interpolate;
+use super::readback::{sigma_at, TimingGroup};
 use super::sigma::{bound, SIGMA_FLOOR, SIGMA_SHARE};
 use crate::arcs::run::Setup;
 use crate::characterise::CellResult;
@@ -381,23 +381,8 @@ fn written(setup: &Setup, tables: &[TableLookup], series: &Series, sigma_type: &
         Quantity::Slew => format!("ocv_sigma_{}_transition", edge),
         Quantity::Constraint => bail!("a constraint point is not read back here"),
     };
-    let found: Vec<&TableLookup> = tables
-        .iter()
-        .filter(|table| {
-            table.cell == setup.spec.name
-                && table.pin == arc.pin
-                && table.related_pin == arc.related
-                && table.timing_type == arc.timing_type
-                && table.when == point.when
-                && table.kind == kind
-                && table.sigma_type.as_deref() == Some(sigma_type)
-        })
-        .collect();
-    match found.as_slice() {
-        [one] => interpolate(&one.index_1, &one.index_2, &one.values, series.axes.0, series.axes.1),
-        [] => bail!("the Liberty has no {} {} table of {} when {:?}", sigma_type, kind, point.table, point.when),
-        _ => bail!("the Liberty has {} {} {} tables of {} when {:?}", found.len(), sigma_type, kind, point.table, point.when),
-    }
+    let group = TimingGroup { cell: &setup.spec.name, pin: &arc.pin, related: &arc.related, timing_type: &arc.timing_type, when: point.when.as_deref() };
+    sigma_at(tables, &group, &kind, sigma_type, series.axes)
 }
 
 /// Hold every point of the cell's Monte Carlo to the written Liberty. An arc that is left out of the library

@@ -174,6 +174,38 @@ pub fn interpolate(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64
     Ok(value)
 }
 
+/// The timing group of a written cell that a sigma table belongs to
+pub struct TimingGroup<'a> {
+    pub cell: &'a str,
+    pub pin: &'a str,
+    pub related: &'a str,
+    pub timing_type: &'a str,
+    pub when: Option<&'a str>,
+}
+
+/// A written sigma table of one kind and sigma type in one timing group, interpolated as OpenSTA does; a table
+/// that is missing or written twice fails
+pub fn sigma_at(tables: &[TableLookup], group: &TimingGroup, kind: &str, sigma_type: &str, at: (f64, Option<f64>)) -> Result<f64> {
+    let found: Vec<&TableLookup> = tables
+        .iter()
+        .filter(|table| {
+            table.cell == group.cell
+                && table.pin == group.pin
+                && table.related_pin == group.related
+                && table.timing_type == group.timing_type
+                && table.when.as_deref() == group.when
+                && table.kind == kind
+                && table.sigma_type.as_deref() == Some(sigma_type)
+        })
+        .collect();
+    let when = group.when.map(|when| format!(" when {}", when)).unwrap_or_default();
+    match found.as_slice() {
+        [one] => interpolate(&one.index_1, &one.index_2, &one.values, at.0, at.1),
+        [] => bail!("the Liberty has no {} {} table of {} to {}{}", sigma_type, kind, group.related, group.pin, when),
+        _ => bail!("the Liberty has {} {} {} tables of {} to {}{}", found.len(), sigma_type, kind, group.related, group.pin, when),
+    }
+}
+
 /// Early, late and plain sigma of one side at one reference point
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Sigmas {
@@ -355,23 +387,9 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
 
                 // the Liberty's early and late at the point
                 let table = |sigma_type: &str| -> Result<f64> {
-                    let found: Vec<&TableLookup> = tables
-                        .iter()
-                        .filter(|table| {
-                            table.cell == spec.name
-                                && table.pin == source.pin
-                                && table.related_pin == source.related
-                                && Some(&table.timing_type) == source.timing_type.as_ref()
-                                && table.when == source.when
-                                && table.kind == sigma_kind
-                                && table.sigma_type.as_deref() == Some(sigma_type)
-                        })
-                        .collect();
-                    match found.as_slice() {
-                        [one] => interpolate(&one.index_1, &one.index_2, &one.values, source.at.0, source.at.1),
-                        [] => bail!("the Liberty has no {} {} table of {} to {}", sigma_type, sigma_kind, source.related, source.pin),
-                        _ => bail!("the Liberty has {} {} {} tables of {} to {}", found.len(), sigma_type, sigma_kind, source.related, source.pin),
-                    }
+                    let timing_type = source.timing_type.as_deref().context("the reference point has no timing type")?;
+                    let group = TimingGroup { cell: &spec.name, pin: &source.pin, related: &source.related, timing_type, when: source.when.as_deref() };
+                    sigma_at(tables, &group, sigma_kind, sigma_type, source.at)
                 };
                 let (index_1, index_2, plain, shape) = table_rows(rows, &source.arc)?;
                 check.liberty = Sigmas { early: table("early")?, late: table("late")?, plain: interpolate(&index_1, &index_2, &plain, source.at.0, source.at.1)? };
@@ -441,6 +459,39 @@ pub fn markdown(checks: &[ReadBack], samples: usize, source: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn sigma_table(when: Option<&str>, sigma_type: &str, scale: f64) -> TableLookup {
+        TableLookup {
+            cell: "sky130_fd_sc_hd__sdfrtp_2".into(),
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            timing_type: "rising_edge".into(),
+            when: when.map(str::to_string),
+            kind: "ocv_sigma_cell_rise".into(),
+            sigma_type: Some(sigma_type.into()),
+            index_1: vec![1e-11, 1e-10],
+            index_2: vec![1e-15, 1e-14],
+            values: vec![vec![1e-12 * scale, 2e-12 * scale], vec![3e-12 * scale, 5e-12 * scale]],
+        }
+    }
+
+    #[test]
+    fn sigma_table_found_once_by_group_and_type() {
+        let group = TimingGroup { cell: "sky130_fd_sc_hd__sdfrtp_2", pin: "Q", related: "CLK", timing_type: "rising_edge", when: Some("!SCE") };
+        let tables = vec![sigma_table(Some("!SCE"), "early", 1.0), sigma_table(Some("!SCE"), "late", 2.0), sigma_table(Some("SCE"), "early", 4.0)];
+
+        // the corner values and the midpoint of the cell
+        assert!((sigma_at(&tables, &group, "ocv_sigma_cell_rise", "late", (1e-10, Some(1e-14))).unwrap() - 10e-12).abs() < 1e-24);
+        assert!((sigma_at(&tables, &group, "ocv_sigma_cell_rise", "early", (5.5e-11, Some(5.5e-15))).unwrap() - 2.75e-12).abs() < 1e-24);
+
+        // a missing side state, kind or sigma type fails, and so does a table written twice
+        let other = TimingGroup { when: Some("SCE&!D"), ..group };
+        assert!(sigma_at(&tables, &other, "ocv_sigma_cell_rise", "early", (1e-11, Some(1e-15))).is_err());
+        let group = TimingGroup { cell: "sky130_fd_sc_hd__sdfrtp_2", pin: "Q", related: "CLK", timing_type: "rising_edge", when: Some("!SCE") };
+        assert!(sigma_at(&tables, &group, "ocv_sigma_cell_fall", "early", (1e-11, Some(1e-15))).is_err());
+        let twice = vec![sigma_table(Some("!SCE"), "early", 1.0), sigma_table(Some("!SCE"), "early", 1.0)];
+        assert!(sigma_at(&twice, &group, "ocv_sigma_cell_rise", "early", (1e-11, Some(1e-15))).is_err());
+    }
     use crate::verify::sigma::{FigureCheck, SampleValue};
 
     const PS: f64 = 1e-12;
