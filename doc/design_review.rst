@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them. H1 to H8 come from a review of the changed plan for the constraint trials in the solver and in ngspice, the reference decks of ``verify sigma``, the refinement rule as built, the cache frame and CI's fault builds, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic, small scripts and ngspice runs. J1 is the miss of early and late sigma against the kit's Monte Carlo that started the change of the sigma rule, and J2 to J10 come from a review of that changed rule (normal, arc shape or own tail) and of ``verify monte-carlo`` by a reviewer who had only the specification and the plan, and who worked its cases with numpy simulations of 100-sample sets.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan, and the plan was fixed for each fault they could show. This table keeps the result for the project: each finding's failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R12 and R13 were found while the first two cells were built, and R14 while the shift model was built; no separate review has read them. S1 to S4 come from a second review of the plan, which worked cases by reading only. V1 to V6 come from a review of the changed verification plan (the spread of ``verify constraints`` points, pulse widths at the driver waveform's floor, the fault's failure line, the per-point I_D bound of ``verify tables`` and the bisection limits) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. M6 to M10 continue the architecture review's second round (M1 to M5): a reviewer who had only the specification and the changed plan of the shift model, ``verify sigma`` and the CI Monte Carlo sample worked them with ngspice runs and numpy. P1 to P6 come from a review of the solver speed plan (device bypass, early stop of failing constraint trials, the bracket of a mismatch sample and the four-lane table lookup) by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. C1 to C5 are the architecture review's third round (constraint tables between points, the pushout rule at any sign, the reference bisection), entered here with the tests and runs that cover them. D1 to D8 come from a review of the changed plan for constraint grids, their between-point check and CI's rebuild, written after the first refinement runs, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic. E1 to E12 come from a review of the changed plan for the statistics, the sigma tables and the release library (CI's recomputation on the release's own draws with the release's arc shapes, the committed 100-sample ngspice reference of the read-back, the order rule, floor points and release shards) by a reviewer who had only the specification and that plan, and who worked its cases by reading. G1 to G5 are the architecture review's fourth round (the constraint search, the release of every arc, the response tables and the variation layer), entered here with the tests and runs that cover them. H1 to H8 come from a review of the changed plan for the constraint trials in the solver and in ngspice, the reference decks of ``verify sigma``, the refinement rule as built, the cache frame and CI's fault builds, by a reviewer who had only the specification and that plan, and who worked its cases by arithmetic, small scripts and ngspice runs. J1 is the miss of early and late sigma against the kit's Monte Carlo that started the change of the sigma rule, and J2 to J10 come from a review of that changed rule (normal, arc shape or own tail) and of ``verify monte-carlo`` by a reviewer who had only the specification and the plan, and who worked its cases with numpy simulations of 100-sample sets. K1 is the miss that sent whole sigma tables to their own tails, and K2 to K7 come from a review of that change by a reviewer who had only the specification and the changed plan, and who worked its cases with numpy simulations.
 
 A finding whose part is not built yet names the part it waits for, and that part stands in ``signoff/pending``.
 
@@ -392,22 +392,22 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - J3
      - The arc-shape branch keeps the pooled fit that spreads on normal data, and the Jarque-Bera gate hands it the sets that spread most: on normal data the 3.6 % of sets that reject ship a median error of 33 %.
      - high
-     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:arc-shape-spread``. The branch serves 550 of the release's 5,327 fitted points.
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:arc-shape-spread``. The branch serves 429 of the release's 5,327 fitted points.
      - ``verify monte-carlo`` at dlxtn_1 D to Q rise, row 3 (Jarque-Bera 16.6): early and late within 0.12 and 0.81 of the bound.
    * - J4
      - The departure test has little power, because the fitted model it tests against was fitted to the same draws: a 3 % second mode on every point of an arc is judged against a shape that already holds it.
      - high
-     - Not fixed in general; it stands in ``signoff/pending`` as ``own:statistics:departure-power``. In the release it sent 16 points of sdfrtp_2 RESET_B to Q fall slew to their own tails, both points of that arc that ``verify monte-carlo`` holds among them.
+     - Not fixed in general; it stands in ``signoff/pending`` as ``own:statistics:departure-power``. In the release 16 points of sdfrtp_2 RESET_B to Q fall slew depart, and every point of their two tables takes its own tail (K1).
      - ``verify monte-carlo`` at RESET_B to Q fall slew when CLK, rows 8, columns 1 and 2.
    * - J5
      - The own tail rests on the solver's samples, which only the nominal runs hold to ngspice, and its type 7 point of 1,000 samples has a bias of -3.4 % and a spread of 7.2 % on normal data.
      - medium
-     - The solver's tail is held to the kit's Monte Carlo at two of the 16 points. 1,000 samples are kept, since 5,000 would take about five times the draws and joint sweeps of the tail run (doc/release.md).
+     - The solver's tail is held to the kit's Monte Carlo at eight of the 288 own-tail points. 1,000 samples are kept, since 5,000 would take about five times the draws and joint sweeps of the tail run (doc/release.md).
      - ``verify monte-carlo`` at RESET_B to Q fall slew when CLK.
    * - J6
      - CI checks the rule against itself: ``[[rebuilt]]`` and the read-back of ``verify sigma`` apply the same branches to the same draws, and ``verify monte-carlo`` covered sdfrtp_2 alone.
      - high
-     - ``verify monte-carlo`` now holds 10 points in all five cells to the kit's Monte Carlo of 2,000 samples each, and CI reruns the nominal runs and the first 4 samples of every file. Constraint points are not covered; ``own:verify-monte-carlo:constraints`` stands as not built.
+     - ``verify monte-carlo`` now holds 16 points in all five cells to the kit's Monte Carlo of 2,000 samples or more each, and CI reruns the nominal runs and the first 4 samples of every file. Constraint points are not covered; ``own:verify-monte-carlo:constraints`` stands as not built.
      - CI's stage ``verify monte-carlo``.
    * - J7
      - The read-back can take another branch for ngspice's samples than the library took for the solver's, and 95 % of such flips in a simulation differed by more than 20 %.
@@ -417,7 +417,7 @@ A finding whose part is not built yet names the part it waits for, and that part
    * - J8
      - The planted swap of early and late would change no value on an arc of the normal branch with the mean on nominal.
      - medium
-     - The swap is planted on sdfrtp_2 RESET_B to Q fall slew when CLK, whose points take the arc-shape and own-tail branches, so early and late differ there.
+     - The swap is planted on sdfrtp_2 RESET_B to Q fall slew when CLK, whose points all take their own tails, so early and late differ there.
      - signoff's ``swapped_sigma`` fault, caught by ``[[rebuilt]]``.
    * - J9
      - The tail samples are not kept, and the report covers only the 100 samples.
@@ -429,3 +429,38 @@ A finding whose part is not built yet names the part it waits for, and that part
      - low
      - The guide gives the median, 90th percentile and worst of the 40 sets of its own test, and no count of second-mode samples.
      - ``pooled_normal_points_spread_their_fitted_tails``.
+   * - K1
+     - sdfrtp_2 RESET_B to Q fall slew kept the pooled arc shape at 121 points of two tables that held departing points, and the kit's Monte Carlo put three of them 1.38 to 1.60 of the bound off.
+     - high
+     - Every point of a sigma table that holds a departing point takes its own 1,000 tail samples (``doc/statistics.md``, Early and late sigma).
+     - ``verify monte-carlo`` on ``liberty/taildelay_tt_monte_carlo_sdfrtp_2_reset*.csv`` in CI.
+   * - K2
+     - The pooled shape rests on the 100 shared draws, so every arc-shape point of a table carries the same error, which the departure test cannot see. With the case's shapes and the mode held true, one side of a point missed 20 % in 59.9 % of 2,000 simulated sets.
+     - high
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:arc-shape-spread``. 429 points of 24 sigma tables still take the branch.
+     - ``verify monte-carlo`` at dlxtn_1 D to Q rise, row 3.
+   * - K3
+     - The departure test has no power against a short late side. Points with a true late shape of 3 or 4 judged against the pooled 1.31 departed in 1.7 % and 2.2 % of sets, against 2.4 % for points drawn from their own model, and shipped a late sigma a median 49 % and 65 % high.
+     - high
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:departure-power``. In the release the test fired in 2 of the 77 sigma tables, both of sdfrtp_2 RESET_B to Q fall slew.
+     - ``verify monte-carlo`` at eight points of those two tables.
+   * - K4
+     - A point under 5.991 in a departing table kept the normal fit. Where 1.4 % of samples lie 20 ps early, 22.9 % of 100-sample sets fall under 5.991 and ship an early sigma a median 76 % low.
+     - high
+     - Fixed: every fitted point of a departing table takes its own tail, whatever its Jarque-Bera, so 151 normal-branch points of the two tables moved to own tails.
+     - ``a_departing_point_sends_its_whole_sigma_table_to_own_tails``.
+   * - K5
+     - 1,000 tail samples put the type 7 0.135 % point at rank 2.35. A point with the pooled shapes missed the 20 % bound on one side in 9.35 % of 20,000 simulated sets, and a normal point in 1.28 %. 3,000 samples bring the first to 0.39 %.
+     - high
+     - Not fixed; it stands in ``signoff/pending`` as ``own:statistics:tail-count``, since 3,000 samples at 288 points would take three times the tail run's draws and joint sweeps.
+     - ``verify monte-carlo`` at eight own-tail points.
+   * - K6
+     - The reference of ``verify monte-carlo`` is loose near the bound: at 2,000 samples a written late sigma 25 % low passed in 31.6 % of simulated sets and one 25 % high in 18.7 %.
+     - medium
+     - Not fixed. The reviewer also held that no normal or arc-shape point is held to the kit's Monte Carlo, which is not so: the committed files hold seven normal-branch points and one arc-shape point besides the eight own-tail points.
+     - ``doc/release.md``, Checks of the release.
+   * - K7
+     - CI recomputes no tail sample, so a fault in the tail path (every deck on one seed) would pass CI while the committed library holds its sigma. The reviewer also held that a subset can draw other departure bands than the full run.
+     - medium
+     - Not fixed for the tail path. No fault for the bands: every point's band is drawn from one fixed seed, so a point's verdict does not depend on which other points are computed.
+     - ``verify monte-carlo`` against the kit's Monte Carlo; signoff's ``[[rebuilt]]``.

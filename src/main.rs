@@ -72,7 +72,7 @@ enum Action {
         #[arg(long)]
         release: Option<PathBuf>,
         /// raw samples files of tail runs, whose points take early and late sigma from them where their release
-        /// samples depart from their arc's shape
+        /// samples or another point of their sigma table depart from the arc's shape
         #[arg(long, value_delimiter = ',')]
         tails: Vec<PathBuf>,
     },
@@ -160,13 +160,13 @@ enum Action {
         #[arg(long)]
         shapes: Option<String>,
     },
-    /// Tail samples at the points that the per-point file lists as departing from their arc's shape, on one
+    /// Tail samples at the points that the per-point file lists as waiting for tail samples of their own, on one
     /// set of draws in many-instance decks, into BUILD/mc/tail/CELL.csv for `statistics --tails`
     Tails {
         /// one default cell, for example sdfrtp_2
         #[arg(long)]
         cell: String,
-        /// the per-point file whose departing points are run
+        /// the per-point file whose waiting points are run
         #[arg(long)]
         sigma: PathBuf,
         /// samples, 1000 or more
@@ -257,7 +257,7 @@ enum Verify {
     },
 }
 
-/// Tail samples of a point that departs from its arc's shape in a release run, and the instances of a draw deck
+/// Tail samples of a point that waits for its own tail in a release run, and the instances of a draw deck
 const TAIL_SAMPLES: usize = 1000;
 const TAIL_INSTANCES: usize = 50;
 
@@ -495,8 +495,9 @@ fn statistics(build_folder: &Path, context: &Context_, set: &Tables, samples: us
     };
     let release_rows = release.map(read_sigma).transpose()?;
     let shapes = release_rows.as_ref().map(|rows| taildelay::sigma::shapes_of(rows)).transpose()?;
+    let departed = release_rows.as_deref().map(taildelay::sigma::departed_of).unwrap_or_default();
     let tail_samples = taildelay::sigma::tail_samples(&taildelay::sigma::read_samples(tails)?)?;
-    let found = taildelay::sigma::statistics(&points, samples, floor, shapes.as_ref(), &tail_samples)?;
+    let found = taildelay::sigma::statistics(&points, samples, floor, shapes.as_ref(), &departed, &tail_samples)?;
     let source = if release.is_some() { "recomputed" } else { "release" };
     let fresh: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, source)).collect();
     let names = files.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ");
@@ -573,8 +574,8 @@ fn draws(build_folder: &Path, context: &Context_, samples: usize) -> Result<()> 
 }
 
 /// Samples of one point in many-instance decks, their raw file and the tail report
-/// Tail samples of every point of one cell that the per-point rows list as departing, into BUILD/mc/tail/CELL.csv,
-/// or none where no point departs
+/// Tail samples of every point of one cell that the per-point rows list as waiting for them, into
+/// BUILD/mc/tail/CELL.csv, or none where no point waits
 fn departing_tails(build_folder: &Path, setup: &Setup, rows: &[SigmaRow], samples: usize, instances: usize) -> Result<Option<PathBuf>> {
     let name = &setup.spec.name;
     let requests = taildelay::sigma::departing(rows, name)?;
@@ -584,7 +585,7 @@ fn departing_tails(build_folder: &Path, setup: &Setup, rows: &[SigmaRow], sample
     let results_folder = build_folder.join("results/tt");
     let nominal = load(&results_folder, name)?;
     check_nominal(setup, &nominal).with_context(|| format!("the nominal results of {} in {} do not match; run characterise first", name, results_folder.display()))?;
-    eprintln!("tails: {} points of {} depart from their arc's shape, {} samples", requests.len(), name, samples);
+    eprintln!("tails: {} points of {} wait for tail samples of their own, {} samples", requests.len(), name, samples);
     let short = name.trim_start_matches("sky130_fd_sc_hd__");
     let run = taildelay::mismatch::tail::run_tails(setup, &nominal, &requests, samples, instances, &build_folder.join("runs/tail").join(short), true)?;
     let path = report::write_csv(&run, &build_folder.join("mc/tail"))?;
@@ -786,7 +787,7 @@ fn main() -> Result<()> {
                     sample(&command.build, &context, *count, Points::All, &[], &command.build.join("mc/draws.csv"), command.jobs)?;
                     let mut path = statistics(&command.build, &context, &set, *count, &[], None, &[])?;
 
-                    // tail samples of every departing point, then the statistics again
+                    // tail samples of every waiting point, then the statistics again
                     let rows = read_sigma(&path)?;
                     let mut tails = Vec::new();
                     for (spec, netlist) in context.specs.iter().zip(&context.cells) {
@@ -920,7 +921,7 @@ fn main() -> Result<()> {
             let set = tables(&command.build, &context)?;
             let setup = Setup::new(spec, netlist, &set, &context.header);
             if departing_tails(&command.build, &setup, &rows, *samples, *instances)?.is_none() {
-                bail!("{} lists no point of {} that departs from its arc's shape", sigma.display(), spec.name);
+                bail!("{} lists no point of {} that waits for tail samples of its own", sigma.display(), spec.name);
             }
         }
         Action::Tail { cell, table, when, edge, row, column, quantity, samples, instances, shapes } => {

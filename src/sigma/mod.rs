@@ -272,8 +272,10 @@ pub struct PointStats {
     pub floor_count: Option<usize>,
     /// the point's own skew and kurtosis against its fitted shape
     pub departure: Option<Departure>,
-    /// early and late from the point's own tail samples, where it departs from its arc's shape
+    /// early and late from the point's own tail samples, where it or its sigma table departs from the arc's shape
     pub tail: Option<Empirical>,
+    /// the branch of the early and late sigma, where the point was fitted
+    pub choice: Option<Choice>,
     pub reasons: Vec<String>,
 }
 
@@ -319,6 +321,7 @@ fn first_figures(point: &RawPoint, expected: usize, floor: Option<f64>) -> Point
         floor_count: None,
         departure: None,
         tail: None,
+        choice: None,
         reasons,
     };
     if !stats.reasons.is_empty() {
@@ -373,8 +376,10 @@ pub enum Choice {
     Normal,
     /// the fit with the arc's shapes
     Arc,
-    /// the point's own tail samples, which it must have
+    /// the point's own tail samples, which it must have, because it departs from the arc's shape
     Departs,
+    /// the point's own tail samples, because another point of its sigma table departs
+    TableDeparts,
 }
 
 impl Choice {
@@ -382,18 +387,23 @@ impl Choice {
         match self {
             Choice::Normal => "normal",
             Choice::Arc => "arc shape",
-            Choice::Departs => "own tail",
+            Choice::Departs | Choice::TableDeparts => "own tail",
         }
     }
 }
 
-/// A point under the normal 5 % point of Jarque-Bera keeps the normal fit; above it, the arc's shape unless the
-/// point departs from it. A statistic that is not a number is not under the point.
-pub fn choose(jarque_bera: f64, departure: &Departure) -> Choice {
-    if jarque_bera < JARQUE_BERA_NORMAL {
-        Choice::Normal
-    } else if departure.departs() {
+/// A point above the normal 5 % point of Jarque-Bera that departs from its arc's shape takes its own tail, and
+/// so does every other point of its sigma table, since neither the pooled shape nor a normal fit then stands for
+/// the table. Elsewhere a point under that Jarque-Bera keeps the normal fit and a point above it the arc's shape.
+/// A statistic that is not a number is not under the point.
+pub fn choose(jarque_bera: f64, departure: &Departure, table_departs: bool) -> Choice {
+    let below = jarque_bera < JARQUE_BERA_NORMAL;
+    if !below && departure.departs() {
         Choice::Departs
+    } else if table_departs {
+        Choice::TableDeparts
+    } else if below {
+        Choice::Normal
     } else {
         Choice::Arc
     }
@@ -420,12 +430,20 @@ pub fn tail_samples(points: &[RawPoint]) -> Result<TailSamples> {
 
 /// Opening of the reason of a point that departs from its arc's shape
 pub const DEPARTS: &str = "departs from its arc's shape";
+/// Opening of the reason of a point whose sigma table holds a departing point
+pub const TABLE_DEPARTS: &str = "shares its sigma table with a point that departs from the arc's shape";
 
-/// The points of a cell that the per-point file lists as departing, as tail requests of their quantity
+/// A failed point that waits for tail samples of its own
+fn wants_tail(row: &SigmaRow) -> bool {
+    row.status == Status::Failed && row.tail_samples.is_none() && (row.reason.starts_with(DEPARTS) || row.reason.starts_with(TABLE_DEPARTS))
+}
+
+/// The points of a cell that the per-point file lists as waiting for tail samples, as tail requests of their
+/// quantity
 pub fn departing(rows: &[SigmaRow], cell: &str) -> Result<Vec<crate::mismatch::tail::PointRequest>> {
     use crate::mismatch::tail::{Edge, PointRequest, Quantity};
     rows.iter()
-        .filter(|row| row.key.arc.cell == cell && row.status == Status::Failed && row.reason.starts_with(DEPARTS))
+        .filter(|row| row.key.arc.cell == cell && wants_tail(row))
         .map(|row| {
             Ok(PointRequest {
                 table: row.key.arc.table.clone(),
@@ -439,12 +457,17 @@ pub fn departing(rows: &[SigmaRow], cell: &str) -> Result<Vec<crate::mismatch::t
         .collect()
 }
 
+/// The sigma tables of a per-point file that hold a point taking its own tail, or waiting for one
+pub fn departed_of(rows: &[SigmaRow]) -> BTreeSet<ArcKey> {
+    rows.iter().filter(|row| row.tail_samples.is_some() || wants_tail(row)).map(|row| row.key.arc.clone()).collect()
+}
+
 /// Statistics of every point, arc by arc. The shapes are pooled over each arc's points unless `shapes` gives
 /// them, which CI does so that its fixed list of points keeps the release's shapes. `floor` gives the shortest
 /// pulse of a pulse-width point and none elsewhere. A point whose own skew or kurtosis lies outside what its
-/// fitted shape gives its samples takes early and late sigma from its tail samples in `tails`, and fails
-/// without them.
-pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint) -> Result<Option<f64>>, shapes: Option<&Shapes>, tails: &TailSamples) -> Result<Vec<PointStats>> {
+/// fitted shape gives its samples takes early and late sigma from its tail samples in `tails`, and so does
+/// every fitted point of a sigma table that holds such a point or that `departed` names; each fails without them.
+pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint) -> Result<Option<f64>>, shapes: Option<&Shapes>, departed: &BTreeSet<ArcKey>, tails: &TailSamples) -> Result<Vec<PointStats>> {
     let mut arcs: BTreeMap<&ArcKey, Vec<&RawPoint>> = BTreeMap::new();
     for point in points {
         arcs.entry(&point.key.arc).or_default().push(point);
@@ -473,7 +496,7 @@ pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint
             })
         };
 
-        // each point's scales and sigmas
+        // each point's scales and departure
         for (point, stats) in members.iter().zip(figures.iter_mut()) {
             if stats.status != Status::Ok {
                 continue;
@@ -487,35 +510,6 @@ pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint
                             stats.early_sigma = Some(fit.early_sigma);
                             stats.late_sigma = Some(fit.late_sigma);
                             stats.fit = Some(fit);
-                            let jarque_bera = stats.moments.as_ref().map_or(f64::NAN, |figures| figures.jarque_bera);
-                            let choice = choose(jarque_bera, &found);
-                            if choice == Choice::Normal {
-                                let fit = stats.fit.as_ref().expect("the fit was just stored");
-                                let (early, late) = normal_sigmas(fit, point.nominal);
-                                if early > 0.0 && late > 0.0 {
-                                    stats.early_sigma = Some(early);
-                                    stats.late_sigma = Some(late);
-                                } else {
-                                    stats.status = Status::Failed;
-                                    stats.reasons.push(format!("nominal {:e} lies outside the normal 3-sigma points {:e} and {:e}", point.nominal, fit.normal_early_point, fit.normal_late_point));
-                                }
-                            } else if choice == Choice::Departs {
-                                match tails.get(&point.key).map(|tail| empirical(tail, point.nominal)) {
-                                    Some(Ok(own)) => {
-                                        stats.early_sigma = Some(own.early);
-                                        stats.late_sigma = Some(own.late);
-                                        stats.tail = Some(own);
-                                    }
-                                    Some(Err(error)) => {
-                                        stats.status = Status::Failed;
-                                        stats.reasons.push(format!("{} ({}), and its tail samples give no sigma: {:#}", DEPARTS, found.describe(), error));
-                                    }
-                                    None => {
-                                        stats.status = Status::Failed;
-                                        stats.reasons.push(format!("{} ({}), and has no run of {} tail samples of its own", DEPARTS, found.describe(), LEAST_SAMPLES));
-                                    }
-                                }
-                            }
                             stats.departure = Some(found);
                         }
                         Err(error) => {
@@ -529,6 +523,49 @@ pub fn statistics(points: &[RawPoint], expected: usize, floor: impl Fn(&RawPoint
                     stats.reasons.push(format!("arc shape: {:#}", error));
                 }
                 None => unreachable!("an ok point makes a shape"),
+            }
+        }
+
+        // the branch of each fitted point, once the table's departures are known
+        let jarque_bera = |stats: &PointStats| stats.moments.as_ref().map_or(f64::NAN, |figures| figures.jarque_bera);
+        let table_departs = departed.contains(arc) || figures.iter().any(|stats| stats.departure.as_ref().is_some_and(|found| choose(jarque_bera(stats), found, false) == Choice::Departs));
+        for (point, stats) in members.iter().zip(figures.iter_mut()) {
+            let (Some(found), Some(fit)) = (stats.departure.clone(), stats.fit.clone()) else { continue };
+            if stats.status != Status::Ok {
+                continue;
+            }
+            let choice = choose(jarque_bera(stats), &found, table_departs);
+            stats.choice = Some(choice);
+            let why = match choice {
+                Choice::Normal => {
+                    let (early, late) = normal_sigmas(&fit, point.nominal);
+                    if early > 0.0 && late > 0.0 {
+                        stats.early_sigma = Some(early);
+                        stats.late_sigma = Some(late);
+                    } else {
+                        stats.status = Status::Failed;
+                        stats.reasons.push(format!("nominal {:e} lies outside the normal 3-sigma points {:e} and {:e}", point.nominal, fit.normal_early_point, fit.normal_late_point));
+                    }
+                    continue;
+                }
+                Choice::Arc => continue,
+                Choice::Departs => format!("{} ({})", DEPARTS, found.describe()),
+                Choice::TableDeparts => TABLE_DEPARTS.to_string(),
+            };
+            match tails.get(&point.key).map(|tail| empirical(tail, point.nominal)) {
+                Some(Ok(own)) => {
+                    stats.early_sigma = Some(own.early);
+                    stats.late_sigma = Some(own.late);
+                    stats.tail = Some(own);
+                }
+                Some(Err(error)) => {
+                    stats.status = Status::Failed;
+                    stats.reasons.push(format!("{}, and its tail samples give no sigma: {:#}", why, error));
+                }
+                None => {
+                    stats.status = Status::Failed;
+                    stats.reasons.push(format!("{}, and has no run of {} tail samples of its own", why, LEAST_SAMPLES));
+                }
             }
         }
         out.extend(figures);
@@ -747,9 +784,9 @@ pub fn shapes_of(rows: &[SigmaRow]) -> Result<Shapes> {
 }
 
 /// The release's rows with the recomputed ones in their place; a recomputed point must exist in the release
-/// on the same axes. A recomputed point that departs from its arc's shape and has no tail samples here keeps
-/// the release's row where that row took its sigma from tail samples, since a run that recomputes a few
-/// points cannot afford the tail draws.
+/// on the same axes. A recomputed point that waits for tail samples of its own keeps the release's row where
+/// that row took its sigma from tail samples, since a run that recomputes a few points cannot afford the tail
+/// draws.
 pub fn merge(release: Vec<SigmaRow>, recomputed: Vec<SigmaRow>) -> Result<Vec<SigmaRow>> {
     let mut by_key: BTreeMap<PointKey, SigmaRow> = release.into_iter().map(|row| (row.key.clone(), row)).collect();
     for row in recomputed {
@@ -757,8 +794,7 @@ pub fn merge(release: Vec<SigmaRow>, recomputed: Vec<SigmaRow>) -> Result<Vec<Si
         if !same_axes(old.axes, row.axes) {
             bail!("{} row {} sits at other axes than the release's point", row.key.arc.label(), row.key.row);
         }
-        let departs = row.status == Status::Failed && row.reason.starts_with(DEPARTS) && row.tail_samples.is_none();
-        if departs && old.tail_samples.is_some() {
+        if wants_tail(&row) && old.tail_samples.is_some() {
             continue;
         }
         by_key.insert(row.key.clone(), row);

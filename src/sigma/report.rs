@@ -74,10 +74,15 @@ pub fn statistics_csv(points: &[PointStats]) -> String {
     out
 }
 
+/// A failed point that waits for tail samples of its own
+fn wants_tail(point: &PointStats) -> bool {
+    point.status == Status::Failed && point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS) || reason.starts_with(super::TABLE_DEPARTS))
+}
+
 /// The branch that gave a point its early and late sigma, empty where it has none
 fn choice_name(point: &PointStats) -> String {
-    match (&point.departure, point.moments.as_ref()) {
-        (Some(departure), Some(figures)) if point.status != Status::Failed || point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS)) => super::choose(figures.jarque_bera, departure).name().to_string(),
+    match point.choice {
+        Some(choice) if point.status != Status::Failed || wants_tail(point) => choice.name().to_string(),
         _ => String::new(),
     }
 }
@@ -179,7 +184,7 @@ pub fn markdown(points: &[PointStats], rows: &[SigmaRow], samples: usize, proven
     let count = |name: &str| counts.get(name).copied().unwrap_or(0);
     let _ = writeln!(
         text,
-        "\n## Early and late sigma shipped\n\nA point whose Jarque-Bera lies under {:.3} ships the normal fit, a third of the distance from nominal to the mean minus and plus three sigma. Above it, a point ships the fit with its arc's shapes, unless its own skew or kurtosis lies outside the central {:.0} % of {} sets of its size drawn from that fit, in which case it ships the 0.135 % and 99.865 % points of at least {} tail samples of its own, and fails without them. Normal: {}. Arc shape: {}. Own tail: {} (of which {} failed for want of tail samples).\n",
+        "\n## Early and late sigma shipped\n\nA point whose Jarque-Bera lies under {:.3} ships the normal fit, a third of the distance from nominal to the mean minus and plus three sigma, and a point above it ships the fit with its arc's shapes. A sigma table departs where a point above that Jarque-Bera has a skew or kurtosis outside the central {:.0} % of {} sets of its size drawn from its fit. Every fitted point of a departing table ships the 0.135 % and 99.865 % points of at least {} tail samples of its own, and fails without them. Normal: {}. Arc shape: {}. Own tail: {} (of which {} failed for want of tail samples).\n",
         super::JARQUE_BERA_NORMAL,
         100.0 * crate::stats::DEPARTURE_SHARE,
         crate::stats::DEPARTURE_SETS,
@@ -187,19 +192,20 @@ pub fn markdown(points: &[PointStats], rows: &[SigmaRow], samples: usize, proven
         count("normal"),
         count("arc shape"),
         count("own tail"),
-        points.iter().filter(|point| point.status == Status::Failed && point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS))).count()
+        points.iter().filter(|point| wants_tail(point)).count()
     );
     let departing: Vec<&PointStats> = points.iter().filter(|point| choice_name(point) == "own tail").collect();
     if !departing.is_empty() {
-        text += "| arc | row | column | skew (range) | kurtosis (range) | tail samples | early / late (ps) |\n|---|---|---|---|---|---|---|\n";
+        text += "| arc | row | column | departs | skew (range) | kurtosis (range) | tail samples | early / late (ps) |\n|---|---|---|---|---|---|---|---|\n";
         for point in departing {
             let departure = point.departure.as_ref().unwrap();
             let _ = writeln!(
                 text,
-                "| {} | {} | {} | {:.3} ({:.3} to {:.3}) | {:.3} ({:.3} to {:.3}) | {} | {} / {} |",
+                "| {} | {} | {} | {} | {:.3} ({:.3} to {:.3}) | {:.3} ({:.3} to {:.3}) | {} | {} / {} |",
                 point.key.arc.label(),
                 point.key.row,
                 point.key.column.map(|c| c.to_string()).unwrap_or_else(|| "-".to_string()),
+                if point.choice == Some(super::Choice::Departs) { "itself" } else { "its table" },
                 departure.skew,
                 departure.skew_range[0],
                 departure.skew_range[1],

@@ -112,7 +112,7 @@ fn failed_sample_or_count_fails_the_point() {
     let short = raw(0, Some(1), scores(99, 200.0 * PS, 5.0 * PS), 200.0 * PS);
     let flat = raw(1, Some(0), vec![200.0 * PS; 100], 200.0 * PS);
     let good = raw(1, Some(1), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS);
-    let found = statistics(&[failed, short, flat, good], 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&[failed, short, flat, good], 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     for point in &found {
         println!("  row {} column {:?}: {} {:?}", point.key.row, point.key.column, point.status.name(), point.reasons);
     }
@@ -136,7 +136,7 @@ fn floor_within_and_past_its_margin() {
     let lift = |margin: f64| spread.iter().map(|value| value - lowest + floor + margin).collect::<Vec<_>>();
     let inside = raw(0, None, lift(0.19 * PS), 170.0 * PS);
     let past = raw(1, None, lift(0.21 * PS), 170.0 * PS);
-    let found = statistics(&[inside, past], 100, |_| Ok(Some(floor)), None, &TailSamples::new()).unwrap();
+    let found = statistics(&[inside, past], 100, |_| Ok(Some(floor)), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     println!("  inside: {} with {:?} above; past: {} with {:?} above", found[0].status.name(), found[0].floor_count, found[1].status.name(), found[1].floor_count);
     assert_eq!((found[0].status, found[0].floor_count), (Status::Floor, Some(99)));
     assert_eq!((found[1].status, found[1].floor_count), (Status::Ok, Some(100)));
@@ -145,7 +145,7 @@ fn floor_within_and_past_its_margin() {
 
     println!("every sample at the floor gives a zero sigma, not a failure");
     let flat = raw(2, None, vec![floor; 100], 170.0 * PS);
-    let found = statistics(&[flat], 100, |_| Ok(Some(floor)), None, &TailSamples::new()).unwrap();
+    let found = statistics(&[flat], 100, |_| Ok(Some(floor)), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     assert_eq!((found[0].status, found[0].late_sigma, found[0].floor_count), (Status::Floor, Some(0.0), Some(0)), "{:?}", found[0].late_sigma);
 }
 
@@ -153,24 +153,24 @@ fn floor_within_and_past_its_margin() {
 fn given_shapes_replace_the_pooled_ones() {
     println!("a recomputed point keeps the release's shapes");
     let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(0, Some(1), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
-    let pooled = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let pooled = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let mut shapes = shapes_of(&pooled.iter().map(|point| SigmaRow::of(point, "release")).collect::<Vec<_>>()).unwrap();
-    let again = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes), &TailSamples::new()).unwrap();
+    let again = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes), &BTreeSet::new(), &TailSamples::new()).unwrap();
     let fitted = |point: &PointStats| point.fit.as_ref().map(|fit| (fit.early_sigma, fit.late_sigma)).unwrap();
     assert_eq!(fitted(&again[0]), fitted(&pooled[1]));
     let shape = shapes.values_mut().next().unwrap();
     shape.late_shape = 1.0;
-    let moved = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes), &TailSamples::new()).unwrap();
+    let moved = statistics(&points[1..], 100, |_| Ok(None), Some(&shapes), &BTreeSet::new(), &TailSamples::new()).unwrap();
     println!("  fitted late sigma {:.4} ps with the pooled shape, {:.4} ps with shape 1", fitted(&pooled[1]).1 / PS, fitted(&moved[0]).1 / PS);
     assert!(fitted(&moved[0]).1 != fitted(&pooled[1]).1);
-    assert!(statistics(&points, 100, |_| Ok(None), Some(&Shapes::new()), &TailSamples::new()).unwrap().iter().all(|point| point.status == Status::Failed));
+    assert!(statistics(&points, 100, |_| Ok(None), Some(&Shapes::new()), &BTreeSet::new(), &TailSamples::new()).unwrap().iter().all(|point| point.status == Status::Failed));
 }
 
 #[test]
 fn sigma_file_round_trip_and_garbled_rows() {
     println!("write, read back and merge the per-point file");
     let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(1, Some(0), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
-    let found = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
     let text = sigma_csv(&rows);
     let back = parse_sigma(&text).unwrap();
@@ -223,7 +223,7 @@ fn replace_field(line: &str, at: usize, value: &str) -> String {
 fn sigma_table_on_and_off_the_grid() {
     println!("the writer's table takes early and late on the nominal grid and refuses another grid");
     let points = [raw(0, Some(0), scores(100, 200.0 * PS, 5.0 * PS), 200.0 * PS), raw(0, Some(1), scores(100, 300.0 * PS, 9.0 * PS), 300.0 * PS)];
-    let found = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let set = SigmaSet::new(found.iter().map(|point| SigmaRow::of(point, "release")).collect());
     let arc = found[0].key.arc.clone();
     let (early, late) = set.table(&arc, &[10.0 * PS], &[1e-15, 2e-15]).unwrap();
@@ -244,7 +244,7 @@ fn most_skewed_in_either_order() {
     let mut right = raw(0, Some(0), skewed, 200.0 * PS);
     right.key.arc.table = "B".into();
     for order in [vec![left.clone(), right.clone()], vec![right.clone(), left.clone()]] {
-        let found = statistics(&order, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+        let found = statistics(&order, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
         let top = most_skewed(&found).unwrap();
         println!("  most skewed: {} at skew {:.3}", top.key.arc.table, top.moments.as_ref().unwrap().skew);
         assert_eq!(top.key.arc.table, "B");
@@ -260,7 +260,7 @@ fn statistics_file_against_a_hand_calculation() {
     println!("the statistics file's row of a small set of 1, 2, 3, 4 and 10 ps");
     let values: Vec<f64> = [1.0, 2.0, 3.0, 10.0, 4.0].iter().map(|value| value * PS).collect();
     let point = raw(0, Some(0), values, 3.0 * PS);
-    let found = statistics(&[point], 5, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&[point], 5, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let text = statistics_csv(&found);
     let mut lines = text.lines();
     assert_eq!(lines.next().unwrap(), STATISTICS_HEADER);
@@ -283,11 +283,18 @@ fn choice_just_inside_and_past_the_normal_point() {
     println!("Jarque-Bera on each side of 5.991, with and without a departure");
     let kept = crate::stats::Departure { skew: 0.0, kurtosis: 3.0, skew_range: [-1.0, 1.0], kurtosis_range: [2.0, 5.0] };
     let gone = crate::stats::Departure { skew: 2.0, ..kept.clone() };
-    assert_eq!(choose(5.990, &kept), Choice::Normal);
-    assert_eq!(choose(5.990, &gone), Choice::Normal);
-    assert_eq!(choose(5.992, &kept), Choice::Arc);
-    assert_eq!(choose(5.992, &gone), Choice::Departs);
-    assert_eq!(choose(f64::NAN, &kept), Choice::Arc);
+    assert_eq!(choose(5.990, &kept, false), Choice::Normal);
+    assert_eq!(choose(5.990, &gone, false), Choice::Normal);
+    assert_eq!(choose(5.992, &kept, false), Choice::Arc);
+    assert_eq!(choose(5.992, &gone, false), Choice::Departs);
+    assert_eq!(choose(f64::NAN, &kept, false), Choice::Arc);
+
+    println!("the same in a sigma table that holds a departing point");
+    assert_eq!(choose(5.990, &kept, true), Choice::TableDeparts);
+    assert_eq!(choose(5.990, &gone, true), Choice::TableDeparts);
+    assert_eq!(choose(5.992, &kept, true), Choice::TableDeparts);
+    assert_eq!(choose(5.992, &gone, true), Choice::Departs);
+    assert_eq!(Choice::TableDeparts.name(), Choice::Departs.name());
 }
 
 /// A point of 100 samples whose first `far` samples sit 12 sigmas early
@@ -304,10 +311,9 @@ fn with_far_mode(row: usize, far: usize) -> RawPoint {
 fn normal_points_ship_the_normal_fit_and_departing_points_need_their_tails() {
     println!("an arc of near-normal points and one with a far early mode");
     let mut points: Vec<RawPoint> = (0..6).map(|row| raw(row, Some(0), scores(100, (45.0 + row as f64) * PS, (1.9 + 0.1 * row as f64) * PS), (45.0 + row as f64) * PS)).collect();
-    points.push(with_far_mode(6, 3));
 
-    // without tails the far point fails
-    let found = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    // the near-normal points on their own
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     for point in &found[..6] {
         println!("  row {}: {:?} early {:e} late {:e}", point.key.row, point.status, point.early_sigma.unwrap(), point.late_sigma.unwrap());
         assert_eq!(point.status, Status::Ok);
@@ -320,20 +326,23 @@ fn normal_points_ship_the_normal_fit_and_departing_points_need_their_tails() {
     // a mean 3 ps above nominal parts the two by 2 ps, late above early
     let mut shifted = points.clone();
     shifted[0].nominal -= 3.0 * PS;
-    let found = statistics(&shifted, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&shifted, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let part = found[0].late_sigma.unwrap() - found[0].early_sigma.unwrap();
     assert!((part - 2.0 * PS).abs() < 1e-6 * PS, "{:e}", part);
     let mut below = points.clone();
     below[0].nominal += 3.0 * PS;
-    let found_below = statistics(&below, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found_below = statistics(&below, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     assert!((found_below[0].early_sigma.unwrap() - found_below[0].late_sigma.unwrap() - 2.0 * PS).abs() < 1e-6 * PS);
 
     // a nominal past the mean plus three sigma fails the point
     let mut outside = points.clone();
     outside[0].nominal += 6.0 * PS;
-    let found_outside = statistics(&outside, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found_outside = statistics(&outside, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     assert_eq!(found_outside[0].status, Status::Failed);
-    let found = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+
+    // with the far point beside them and no tails, it fails
+    points.push(with_far_mode(6, 3));
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let far = &found[6];
     println!("  far point: {:?} {}", far.status, far.reasons.join("; "));
     assert_eq!(far.status, Status::Failed);
@@ -347,8 +356,11 @@ fn normal_points_ship_the_normal_fit_and_departing_points_need_their_tails() {
         }
     }
     let mut tails = TailSamples::new();
+    for point in &points[..6] {
+        tails.insert(point.key.clone(), scores(1000, point.nominal, 1.9 * PS));
+    }
     tails.insert(points[6].key.clone(), tail.clone());
-    let found = statistics(&points, 100, |_| Ok(None), None, &tails).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap();
     let far = &found[6];
     let own = crate::stats::empirical(&tail, 45.0 * PS).unwrap();
     println!("  far point with tails: early {:e} late {:e}", far.early_sigma.unwrap(), far.late_sigma.unwrap());
@@ -359,8 +371,80 @@ fn normal_points_ship_the_normal_fit_and_departing_points_need_their_tails() {
 
     // a short or failed tail does not serve
     tails.insert(points[6].key.clone(), tail[..999].to_vec());
-    let found = statistics(&points, 100, |_| Ok(None), None, &tails).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap();
     assert_eq!(found[6].status, Status::Failed);
+}
+
+/// A point of 100 samples with a mild early tail: its Jarque-Bera passes 5.991 and its skew stays inside
+/// what the arc's shape gives
+fn with_mild_tail(row: usize) -> RawPoint {
+    let mut values = scores(100, 50.0 * PS, 2.0 * PS);
+    for value in values.iter_mut().take(4) {
+        *value -= 2.5 * PS;
+    }
+    raw(row, Some(0), values, 50.0 * PS)
+}
+
+#[test]
+fn a_departing_point_sends_its_whole_sigma_table_to_own_tails() {
+    println!("an arc of normal points, a mildly skewed point and a point with a far early mode, in both orders");
+    let normal: Vec<RawPoint> = (0..5).map(|row| raw(row, Some(0), scores(100, (45.0 + row as f64) * PS, 1.9 * PS), (45.0 + row as f64) * PS)).collect();
+    let mild = with_mild_tail(5);
+    let far = with_far_mode(6, 3);
+    let alone: Vec<RawPoint> = normal.iter().cloned().chain(std::iter::once(mild.clone())).collect();
+    let found = statistics(&alone, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
+    let kept = found.iter().find(|point| point.key.row == 5).unwrap();
+    println!("  mild point alone: Jarque-Bera {:.2}, {:?}", kept.moments.as_ref().unwrap().jarque_bera, kept.choice);
+    assert!(kept.moments.as_ref().unwrap().jarque_bera >= JARQUE_BERA_NORMAL);
+    assert_eq!(kept.choice, Some(Choice::Arc));
+    assert_eq!(kept.status, Status::Ok);
+
+    for order in [[5usize, 6], [6, 5]] {
+        let mut points = normal.clone();
+        for row in order {
+            points.push(if row == 5 { mild.clone() } else { far.clone() });
+        }
+        let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
+        let at = |row: usize| found.iter().find(|point| point.key.row == row).unwrap();
+        println!("  order {:?}: mild {:?} {}, far {:?}", order, at(5).choice, at(5).reasons.join("; "), at(6).choice);
+        assert_eq!(at(5).choice, Some(Choice::TableDeparts));
+        assert_eq!(at(5).status, Status::Failed);
+        assert!(at(5).reasons[0].starts_with(TABLE_DEPARTS));
+        assert_eq!(at(6).choice, Some(Choice::Departs));
+        for row in 0..5 {
+            assert!(at(row).moments.as_ref().unwrap().jarque_bera < JARQUE_BERA_NORMAL);
+            assert_eq!(at(row).choice, Some(Choice::TableDeparts));
+            assert_eq!(at(row).status, Status::Failed);
+        }
+
+        // every point waits for its tail, and each takes its own
+        let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
+        let mut asked: Vec<usize> = departing(&rows, CELL).unwrap().iter().map(|request| request.row).collect();
+        asked.sort();
+        assert_eq!(asked, (0..7).collect::<Vec<_>>());
+        assert_eq!(departed_of(&rows).len(), 1);
+        let mut tails = TailSamples::new();
+        for point in &points {
+            tails.insert(point.key.clone(), scores(1000, point.nominal, (2.0 + 0.1 * point.key.row as f64) * PS));
+        }
+        let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap();
+        for point in &found {
+            let own = crate::stats::empirical(&tails[&point.key], point.nominal).unwrap();
+            assert_eq!(point.status, Status::Ok);
+            assert_eq!((point.early_sigma, point.late_sigma), (Some(own.early), Some(own.late)));
+        }
+    }
+
+    println!("a release that lists the table as departed sends the mild point to its tail without the far point");
+    let mut departed = BTreeSet::new();
+    departed.insert(mild.key.arc.clone());
+    let found = statistics(&alone, 100, |_| Ok(None), None, &departed, &TailSamples::new()).unwrap();
+    assert!(found.iter().all(|point| point.choice == Some(Choice::TableDeparts) && point.status == Status::Failed));
+    let mut other = mild.key.arc.clone();
+    other.rising = !other.rising;
+    let found = statistics(&alone, 100, |_| Ok(None), None, &BTreeSet::from([other]), &TailSamples::new()).unwrap();
+    assert_eq!(found.iter().find(|point| point.key.row == 5).unwrap().choice, Some(Choice::Arc));
+    assert_eq!(found.iter().find(|point| point.key.row == 0).unwrap().choice, Some(Choice::Normal));
 }
 
 #[test]
@@ -368,17 +452,21 @@ fn departing_rows_become_tail_requests() {
     println!("failed departing rows of one cell, and nothing else");
     let mut points: Vec<RawPoint> = (0..6).map(|row| raw(row, Some(0), scores(100, (45.0 + row as f64) * PS, 1.9 * PS), (45.0 + row as f64) * PS)).collect();
     points.push(with_far_mode(6, 3));
-    let found = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
     let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
     let requests = departing(&rows, CELL).unwrap();
-    assert_eq!(requests.len(), 1);
-    assert_eq!((requests[0].row, requests[0].column), (6, Some(0)));
+    assert_eq!(requests.len(), 7);
+    assert!(requests.iter().all(|request| request.column == Some(0)));
     assert!(departing(&rows, "sky130_fd_sc_hd__nokit_1").unwrap().is_empty());
+    assert!(departing(&rows[..6], CELL).unwrap().len() == 6);
 
     println!("the tail count survives the per-point file, and a short or garbled count fails");
     let mut tails = TailSamples::new();
+    for point in &points[..6] {
+        tails.insert(point.key.clone(), scores(1000, point.nominal, 1.9 * PS));
+    }
     tails.insert(points[6].key.clone(), scores(1000, 45.0 * PS, 1.9 * PS).into_iter().enumerate().map(|(index, value)| if index % 33 == 0 { value - 22.0 * PS } else { value }).collect());
-    let found = statistics(&points, 100, |_| Ok(None), None, &tails).unwrap();
+    let found = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap();
     let rows: Vec<SigmaRow> = found.iter().map(|point| SigmaRow::of(point, "release")).collect();
     let text = sigma_csv(&rows);
     assert_eq!(parse_sigma(&text).unwrap(), rows);
@@ -395,10 +483,10 @@ fn merge_keeps_release_tails_of_departing_points() {
     let points: Vec<RawPoint> = (0..6).map(|row| raw(row, Some(0), scores(100, (45.0 + row as f64) * PS, 1.9 * PS), (45.0 + row as f64) * PS)).chain(std::iter::once(with_far_mode(6, 3))).collect();
     let mut tails = TailSamples::new();
     tails.insert(points[6].key.clone(), scores(1000, 45.0 * PS, 1.9 * PS).into_iter().enumerate().map(|(index, value)| if index % 33 == 0 { value - 22.0 * PS } else { value }).collect());
-    let release: Vec<SigmaRow> = statistics(&points, 100, |_| Ok(None), None, &tails).unwrap().iter().map(|point| SigmaRow::of(point, "release")).collect();
+    let release: Vec<SigmaRow> = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap().iter().map(|point| SigmaRow::of(point, "release")).collect();
 
     // recomputed without tails, the departing point keeps the release's tail row
-    let fresh: Vec<SigmaRow> = statistics(&points, 100, |_| Ok(None), None, &TailSamples::new()).unwrap().iter().map(|point| SigmaRow::of(point, "recomputed")).collect();
+    let fresh: Vec<SigmaRow> = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap().iter().map(|point| SigmaRow::of(point, "recomputed")).collect();
     assert_eq!(fresh[6].status, Status::Failed);
     let merged = merge(release.clone(), fresh.clone()).unwrap();
     assert_eq!(merged[6], release[6]);
@@ -409,6 +497,19 @@ fn merge_keeps_release_tails_of_departing_points() {
     bare[6].tail_samples = None;
     let merged = merge(bare, fresh).unwrap();
     assert_eq!(merged[6].status, Status::Failed);
+
+    println!("a recomputed row that waits for a tail because its table departs keeps the release's tail row too");
+    let points: Vec<RawPoint> = points[..5].iter().cloned().chain([with_mild_tail(5), with_far_mode(6, 3)]).collect();
+    let mut tails = TailSamples::new();
+    for point in &points {
+        tails.insert(point.key.clone(), scores(1000, point.nominal, 2.0 * PS));
+    }
+    let release: Vec<SigmaRow> = statistics(&points, 100, |_| Ok(None), None, &BTreeSet::new(), &tails).unwrap().iter().map(|point| SigmaRow::of(point, "release")).collect();
+    let fresh: Vec<SigmaRow> = statistics(&points[..6], 100, |_| Ok(None), None, &departed_of(&release), &TailSamples::new()).unwrap().iter().map(|point| SigmaRow::of(point, "recomputed")).collect();
+    assert!(fresh[5].reason.starts_with(TABLE_DEPARTS), "{}", fresh[5].reason);
+    let merged = merge(release.clone(), fresh).unwrap();
+    assert_eq!(merged[5], release[5]);
+    assert_eq!(merged[5].tail_samples, Some(1000));
 }
 
 #[test]
@@ -429,7 +530,7 @@ fn normal_branch_misses_a_skewed_delay_that_jarque_bera_lets_through() {
     for set in 0..400 {
         let values: Vec<f64> = (0..100).map(|_| 100.0 * PS / (1.0 - 0.08 * normal.inverse_cdf(uniform()))).collect();
         let point = raw(set, Some(0), values, 100.0 * PS);
-        let found = statistics(&[point], 100, |_| Ok(None), None, &TailSamples::new()).unwrap();
+        let found = statistics(&[point], 100, |_| Ok(None), None, &BTreeSet::new(), &TailSamples::new()).unwrap();
         let stats = &found[0];
         if stats.moments.as_ref().unwrap().jarque_bera < JARQUE_BERA_NORMAL {
             errors.push(stats.late_sigma.unwrap() / true_late - 1.0);

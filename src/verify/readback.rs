@@ -4,7 +4,7 @@ use super::sigma::{Figure, Place, ReferencePoint, SigmaReport, CONSTRAINED_SLEW,
 use crate::arcs::CellSpec;
 use crate::liberty::header::TableLookup;
 use crate::sigma::{choose, ArcKey, Choice, SigmaRow, Status};
-use crate::stats::{departure, fit_point, moments, ArcShape, SHAPE_LIMITS};
+use crate::stats::{departure, fit_point, moments, ArcShape, TailFit, SHAPE_LIMITS};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -399,11 +399,8 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
                 let shape = shape.with_context(|| format!("the per-point file gives no shape of {}", source.arc.label()))?;
                 let fit = fit_point(&samples, nominal, &shape).context("ngspice's samples")?;
                 let figures = moments(&samples)?;
-                let (early, late) = match choose(figures.jarque_bera, &departure(&samples, &fit, &shape)?) {
-                    Choice::Normal => crate::sigma::normal_sigmas(&fit, nominal),
-                    Choice::Arc => (fit.early_sigma, fit.late_sigma),
-                    Choice::Departs => bail!("ngspice's samples depart from the arc's shape, and the reference holds no tail samples of its own"),
-                };
+                let table_departs = crate::sigma::departed_of(rows).contains(&source.arc);
+                let (early, late) = branch_sigmas(choose(figures.jarque_bera, &departure(&samples, &fit, &shape)?, table_departs), &fit, nominal)?;
                 check.ngspice = Sigmas { early, late, plain: figures.sigma };
                 Ok(())
             })();
@@ -414,6 +411,17 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
         }
     }
     out
+}
+
+/// Early and late of ngspice's samples on the library's branch. A branch that needs tail samples fails,
+/// because the reference holds none.
+fn branch_sigmas(choice: Choice, fit: &TailFit, nominal: f64) -> Result<(f64, f64)> {
+    match choice {
+        Choice::Normal => Ok(crate::sigma::normal_sigmas(fit, nominal)),
+        Choice::Arc => Ok((fit.early_sigma, fit.late_sigma)),
+        Choice::Departs => bail!("ngspice's samples depart from the arc's shape, and the reference holds no tail samples of its own"),
+        Choice::TableDeparts => bail!("the per-point file's table of this point holds a departing point, and the reference holds no tail samples of its own"),
+    }
 }
 
 /// The read-back table of a run
@@ -543,6 +551,24 @@ mod tests {
             ngspice: Sigmas { early: ngspice.0, late: ngspice.1, plain: ngspice.2 },
             failures: vec![],
             left_out: None,
+        }
+    }
+
+    #[test]
+    fn branches_that_need_tails_fail_the_read_back() {
+        println!("ngspice's early and late on each branch of the rule, against the fit by hand");
+        let normal = statrs::distribution::Normal::standard();
+        let samples: Vec<f64> = (1..=100).map(|i| 50e-12 + 2e-12 * statrs::distribution::ContinuousCDF::inverse_cdf(&normal, (i as f64 - 0.5) / 100.0)).collect();
+        let shape = crate::mismatch::tail::parse_shapes("0,2,2").unwrap();
+        let fit = fit_point(&samples, 49e-12, &shape).unwrap();
+        let (early, late) = branch_sigmas(Choice::Normal, &fit, 49e-12).unwrap();
+        assert!((early - (49e-12 - fit.normal_early_point) / 3.0).abs() < 1e-24 && (late - (fit.normal_late_point - 49e-12) / 3.0).abs() < 1e-24);
+        assert!(late > early);
+        assert_eq!(branch_sigmas(Choice::Arc, &fit, 49e-12).unwrap(), (fit.early_sigma, fit.late_sigma));
+        for choice in [Choice::Departs, Choice::TableDeparts] {
+            let error = branch_sigmas(choice, &fit, 49e-12).unwrap_err();
+            println!("  {:?}: {}", choice, error);
+            assert!(error.to_string().contains("no tail samples"));
         }
     }
 

@@ -41,7 +41,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. CI runs
 | `taildelay draws` | draws the kit's mismatch shifts of every device for `--samples N` samples, one ngspice deck per cell and sample, into `build/mc/draws.csv`, and sets their spread beside the kit's sigmas in `build/reports/draws_tt.md`; it fails on a size whose sample sigma lies outside the range that normal draws of its count reach about the sigma that scales its shifts (0.05 % past each end, chi-square) |
 | `taildelay verify sigma` | the solver against the kit's own Monte Carlo at the reference points of dlxtn_1 and dlclkp_1, sample by sample on the same draws, with `--samples N`, and early, late and plain sigma read back from the written Liberty against ngspice's samples |
 | `taildelay tail` | runs one table point of one cell (`--cell`, `--table`, `--edge`, `--row`, `--column`, `--quantity`) for `--samples N`, drawn in decks that each place the cell `--instances K` times under seeds of their own, and sets the empirical 0.135 % and 99.865 % points of all N beside the generalized-Gaussian and normal fits of the first 100 in `build/reports/tail_tt.md`, with the raw samples in `build/mc/tail/`. Each special_nfet_01v8 device of each sample leaves a 0.5 MB joint response in the table cache |
-| `taildelay tails` | runs the points of one cell that a per-point file (`--sigma`) lists as departing from their arc's shape, for `--samples N` (1,000 or more) on one set of draws made in decks of `--instances K`, into `build/mc/tail/CELL.csv`, which `statistics --tails` reads |
+| `taildelay tails` | runs the points of one cell that a per-point file (`--sigma`) lists as waiting for tail samples of their own, for `--samples N` (1,000 or more) on one set of draws made in decks of `--instances K`, into `build/mc/tail/CELL.csv`, which `statistics --tails` reads |
 | `taildelay verify monte-carlo` | the kit's own Monte Carlo in ngspice at named delay and slew points of one cell (`--point TABLE,WHEN,EDGE,ROW,COLUMN,QUANTITY`), one session rebuild a sample under seeds of its own, into the file that `--write` names; with `--reference FILE`, the nominal runs and the first `--samples N` samples must reproduce the file within 0.01 ps, and the written Liberty's early and late sigma are held within 20 % or 1 ps to the type 7 0.135 % and 99.865 % points of all its samples |
 | `taildelay bench` | the solver's and ngspice's time per transient on one arc and point |
 
@@ -104,7 +104,7 @@ The raw samples go to `build/mc/samples/CELL.csv`, one row per table, point, qua
 
 ## Statistics and sigma tables
 
-`taildelay statistics` turns the raw samples into the figures that `doc/statistics.md` explains: mean and winsorized mean, sigma (n - 1), skew, Pearson kurtosis (3 for a normal) with the excess beside it, Jarque-Bera, type 7 quantiles at -3 to +3 sigma, the generalized-Gaussian mode and shapes pooled over each arc with the scale fitted per point, and the zero-fail share with its 3/n bound. The early and late sigma that a point ships come from its plain sigma where its Jarque-Bera lies under 5.991, the normal 5 % point, from the generalized-Gaussian fit where it lies above and the point's skew and kurtosis keep to its arc's shape, and otherwise from the 0.135 % and 99.865 % points of at least 1,000 tail samples of the point's own, which `taildelay tails` runs (`doc/statistics.md`). A failed sample, a wrong sample count, a side of fewer than 10 samples, a fit that does not converge or a departing point without its tail samples fails its point, and a failed point leaves its whole arc, with its side states, out of the written Liberty. `taildelay liberty` fails unless `signoff/pending` names each such arc as `own:liberty:CELL/ARC` (for example `sky130_fd_sc_hd__sedfxtp_1/DE/setup_rising/CLK`). A pulse width with a sample within 0.2 ps of the driver waveform's shortest pulse is set by that floor, and its sigma tables hold the plain sigma of its samples.
+`taildelay statistics` turns the raw samples into the figures that `doc/statistics.md` explains: mean and winsorized mean, sigma (n - 1), skew, Pearson kurtosis (3 for a normal) with the excess beside it, Jarque-Bera, type 7 quantiles at -3 to +3 sigma, the generalized-Gaussian mode and shapes pooled over each arc with the scale fitted per point, and the zero-fail share with its 3/n bound. The early and late sigma that a point ships come from its plain sigma where its Jarque-Bera lies under 5.991, the normal 5 % point, from the generalized-Gaussian fit where it lies above, as long as no point of its sigma table departs from the arc's shape, and otherwise from the 0.135 % and 99.865 % points of at least 1,000 tail samples of the point's own, which `taildelay tails` runs (`doc/statistics.md`). A failed sample, a wrong sample count, a side of fewer than 10 samples, a fit that does not converge or a point without the tail samples it needs fails its point, and a failed point leaves its whole arc, with its side states, out of the written Liberty. `taildelay liberty` fails unless `signoff/pending` names each such arc as `own:liberty:CELL/ARC` (for example `sky130_fd_sc_hd__sedfxtp_1/DE/setup_rising/CLK`). A pulse width with a sample within 0.2 ps of the driver waveform's shortest pulse is set by that floor, and its sigma tables hold the plain sigma of its samples.
 
 Every delay, slew and constraint table of the written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` or `ocv_sigma_fall_constraint` with `sigma_type : early` and `sigma_type : late` on its own grid, and the writer refuses a timing group that lacks one. The group without `when` of an arc with side states takes at each point the sigma of the state whose nominal value is largest there. OpenSTA 3.1.0 on this machine reads the constraint sigma tables without a warning and never applies them (`doc/pocv_constraint_sigma.md`), which `signoff/pending` records. `scripts/plot_histograms.py` draws the histogram of chosen points with the normal and the generalized-Gaussian fits over it, and a normal quantile plot.
 
@@ -112,7 +112,7 @@ The release library, `liberty/taildelay_tt.lib`, was written from 100 samples at
 
 `verify sigma` reads early and late sigma back from the written Liberty at each reference point, interpolated as OpenSTA does, and the plain sigma from the per-point file, and holds each to the same statistics of ngspice's samples on the same draws within 20 % or 1 ps. Wherever ngspice's late and early differ by more than the order threshold, the Liberty's must differ the same way. CI runs the kit's Monte Carlo of dlxtn_1 on draws 1 to 30 only. Those decks print their draws again, which must match the committed draws within 1 µV, and their ngspice values must reproduce the committed 100-sample reference (`liberty/taildelay_tt_reference_dlxtn_1.csv`) within 0.1 ps, and the read-back uses that reference's 100 samples. dlclkp_1 is read back against its own committed reference without a run. Draws 31 to 100 were compared with the kit in the reference run of `doc/verify_sigma.md` only.
 
-That read-back applies the library's own rule to ngspice's samples on the same draws, so it cannot see an error of the rule itself. `verify monte-carlo` can: it holds the written early and late sigma at 10 delay and slew points of the five cells to the 0.135 % and 99.865 % points of 2,000 samples of the kit's own Monte Carlo, committed as `liberty/taildelay_tt_monte_carlo_*.csv`. CI reruns the nominal runs and the first 4 samples of each file in ngspice, which must reproduce it within 0.01 ps, then reads the built Liberty back against all 2,000 (`doc/release.md`, Checks of the release).
+That read-back applies the library's own rule to ngspice's samples on the same draws, so it cannot see an error of the rule itself. `verify monte-carlo` can: it holds the written early and late sigma at 16 delay and slew points of the five cells to the 0.135 % and 99.865 % points of 2,000 samples of the kit's own Monte Carlo (6,000 at one point), committed as `liberty/taildelay_tt_monte_carlo_*.csv`. CI reruns the nominal runs and the first 4 samples of each file in ngspice, which must reproduce it within 0.01 ps, then reads the built Liberty back against all of them (`doc/release.md`, Checks of the release).
 
 ## Device tables
 

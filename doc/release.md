@@ -1,11 +1,11 @@
 # Release library, tt
 
-`liberty/taildelay_tt.lib` is the release library of the five cells at tt, 1.8 V and 25 C. Its nominal tables are those of the release characterisation of 2026-12-20, and its sigma tables come from 100 mismatch samples of the solver at every point of every arc that the release run reached, on the kit's own draws. `liberty/taildelay_tt_sigma.csv` holds the per-point statistics that the sigma tables are written from, with the branch that gave each point its early and late sigma (`doc/statistics.md`). The per-point file was made on 2026-12-21 by a rerun of every point of the release run on the same draws, on the build of this landing, and the 16 points that depart from their arc's shape took their early and late sigma from 1,000 tail samples each:
+`liberty/taildelay_tt.lib` is the release library of the five cells at tt, 1.8 V and 25 C. Its nominal tables are those of the release characterisation of 2026-12-20, and its sigma tables come from 100 mismatch samples of the solver at every point of every arc that the release run reached, on the kit's own draws. `liberty/taildelay_tt_sigma.csv` holds the per-point statistics that the sigma tables are written from, with the branch that gave each point its early and late sigma (`doc/statistics.md`). The per-point file was made on 2026-12-21 by a rerun of every point of the release run on the same draws, and its rows of sdfrtp_2's RESET_B to Q tables were made again on 2026-12-22 from the same draws, with every point of the two fall slew tables (when CLK and when !CLK) on 1,000 tail samples of its own, since points of both depart from their pooled shape:
 
     taildelay statistics --files SAMPLES --release RELEASE --tails build/mc/tail/sky130_fd_sc_hd__sdfrtp_2.csv
     taildelay liberty --sigma liberty/taildelay_tt_sigma.csv
 
-where SAMPLES names every samples file of the rerun below and RELEASE is the per-point file of the release shards (whose arc shapes are kept). The statistics took 60 s for 5,353 points: 4,761 took the normal fit, 550 the fit with their arc's shapes and 16 their own tails, and 26 are pulse widths at the driver waveform's floor. No point failed. Against the per-point file of the release shards, every point's sigma moved by at most 0.18 % and its skew by at most 0.008, so the rerun drew the same samples within the changes of the solver since then.
+where SAMPLES names the samples files of the runs below and RELEASE is the per-point file that they replace rows of (whose arc shapes are kept). Of the 5,353 points, 4,610 take the normal fit, 429 the fit with their arc's shapes and 288 their own tails, and 26 are pulse widths at the driver waveform's floor. No point failed. Against the per-point file of the release shards, every point's sigma moved by at most 0.18 % and its skew by at most 0.008, so the reruns drew the same samples within the changes of the solver since then.
 
 ## Rerun of 2026-12-21
 
@@ -25,7 +25,9 @@ The draws of sdfrtp_2 came from `taildelay draws --cells sdfrtp_2 --samples 100`
 | sedfxtp_1 | every delay, D setup | 21:16 | 1,864 |
 | sedfxtp_1 | D hold, CLK pulse width | 21:18 | 1,966 |
 
-The tail run, `taildelay tails --cell sdfrtp_2 --sigma SIGMA --samples 1000 --instances 50` on the per-point file of a first statistics run, drew sdfrtp_2 again in 20 decks of 50 instances under seeds of their own and ran the 16 departing points of RESET_B to Q fall slew (11 when CLK and 5 when !CLK) on every draw. It took 5,066 s on two workers (19:50 to 21:17 UTC), most of it in the 4,000 joint sweeps of the special_nfet_01v8 devices. No run failed.
+## RESET_B to Q of sdfrtp_2, 2026-12-22
+
+The draws came from `taildelay draws --cells sdfrtp_2 --samples 100` (197 s on two workers), and `characterise --cells sdfrtp_2 --samples 100 --tables RESET_B-Q` ran its 576 points on them in 202 s on three workers, both on the build of commit 73b323b. Every nominal value, sigma, skew, kurtosis and arc shape of these points equals that of the rerun of 2026-12-21, and no row of another table changed. The statistics and the tail run below used the build of this landing. A first statistics run without tails listed the 288 slew points of the two fall slew tables as waiting for their own tails (16 that depart and 272 that share a table with them). `taildelay tails --cell sdfrtp_2 --sigma SIGMA --samples 1000 --instances 50` on that file drew sdfrtp_2 again in 20 decks of 50 instances under seeds of their own and ran all 288 points on every draw, in 827 s with seven workers on five cores (00:36 to 00:50 UTC). No run failed. The 16 departing points reproduce the early and late sigma of the tail run of 2026-12-21, which drew the same decks, to every digit.
 
 ## Runs of the release shards
 
@@ -52,22 +54,28 @@ Ten constraint groups were not run: sdfrtp_2's D hold, SCD setup and hold and SC
 
 ## Checks of the release
 
-`verify monte-carlo` holds the written early and late sigma to the kit's own Monte Carlo at 10 delay and slew points of the five cells, 2,000 samples a file, each sample one rebuild of an ngspice session at section `tt_mm` under a seed of its own. Early and late are (nominal - 0.135 % point) / 3 and (99.865 % point - nominal) / 3 with type 7 quantiles of the samples and ngspice's own nominal value. The bound is 20 % or 1 ps. The files of dlxtn_1, dlclkp_1, sdlclkp_4, sedfxtp_1 and sdfrtp_2's CLK to Q fall were written by `verify monte-carlo --write` on 2026-12-21 (374 to 1,331 s each on two workers), and the file of sdfrtp_2's four other points by the same command on the build before the file took its present layout (19:26 to 19:58 UTC, four workers), and then laid out afresh with every value the same to 1e-6 ps. The table gives the error over the bound of the library before this landing and of this one.
+`verify monte-carlo` holds the written early and late sigma to the kit's own Monte Carlo at 16 delay and slew points of the five cells, each sample one rebuild of an ngspice session at section `tt_mm` under a seed of its own. Early and late are (nominal - 0.135 % point) / 3 and (99.865 % point - nominal) / 3 with type 7 quantiles of the samples and ngspice's own nominal value. The bound is 20 % or 1 ps. Every file was written by `verify monte-carlo --write`: those of dlxtn_1, dlclkp_1, sdlclkp_4, sedfxtp_1 and sdfrtp_2's CLK to Q fall on 2026-12-21 (374 to 1,331 s each on two workers), that of sdfrtp_2's four other points on 2026-12-21 on the build before the file took its present layout, and then laid out afresh with every value the same to 1e-6 ps, and the two files of sdfrtp_2's RESET_B to Q on 2026-12-22 (6,000 samples at one point in 1,455 s and 2,000 samples at five points in 2,334 s, three workers each).
 
-| point | Monte Carlo early / late (ps) | before: early / late (ps) | error / bound | now: early / late (ps) | error / bound | branch now |
-|---|---|---|---|---|---|---|
-| sdfrtp_2 RESET_B to Q fall slew when CLK, 863.1 ps, 1.357 fF | 5.895 / 0.978 | 2.415 / 1.212 | 2.95 | 6.459 / 1.204 | 0.48 | own tail |
-| the same at 2.521 fF | 6.982 / 0.753 | 3.943 / 1.217 | 2.18 | 7.369 / 1.016 | 0.28 | own tail |
-| sdfrtp_2 CLK to Q rise when !SCE, 282.3 ps, 1.357 fF | 9.736 / 11.045 | 8.857 / 14.486 | 1.56 | 10.118 / 11.363 | 0.20 | normal |
-| the same at 10 fF | 9.761 / 11.386 | 9.238 / 14.188 | 1.23 | 10.390 / 11.732 | 0.32 | normal |
-| sdfrtp_2 CLK to Q fall when !SCE, row 4, column 6 | 14.255 / 14.957 | 10.977 / 13.409 | 1.15 | 12.879 / 12.560 | 0.80 | normal |
-| dlclkp_1 CLK to GCLK fall, row 0, column 6 | 13.085 / 15.498 | 14.684 / 21.208 | 1.84 | 15.109 / 18.070 | 0.83 | normal |
-| sdlclkp_4 CLK to GCLK rise when !GATE&SCE, row 3, column 8 | 9.953 / 10.190 | 10.541 / 13.695 | 1.72 | 9.705 / 10.572 | 0.19 | normal |
-| dlxtn_1 GATE_N to Q rise, row 6, column 1 | 25.047 / 31.013 | 24.550 / 32.130 | 0.18 | 28.817 / 28.977 | 0.75 | normal |
-| dlxtn_1 D to Q rise, row 3, column 0 | 7.340 / 9.096 | 7.511 / 10.570 | 0.81 | 7.510 / 10.571 | 0.81 | arc shape |
-| sedfxtp_1 CLK to Q rise when SCE, row 1, column 5 | 4.706 / 5.157 | 4.412 / 5.762 | 0.59 | 5.009 / 5.676 | 0.50 | normal |
+| point | samples | Monte Carlo early / late (ps) | library early / late (ps) | error / bound | branch |
+|---|---|---|---|---|---|
+| sdfrtp_2 RESET_B to Q fall slew when CLK, 863.1 ps, 1.357 fF | 2,000 | 5.895 / 0.978 | 6.459 / 1.204 | 0.48 | own tail |
+| the same at 2.521 fF | 2,000 | 6.982 / 0.753 | 7.369 / 1.016 | 0.28 | own tail |
+| the same at 3.684 fF | 6,000 | 7.718 / 0.745 | 7.875 / 0.863 | 0.12 | own tail |
+| the same at 6.842 fF | 2,000 | 7.576 / 1.597 | 7.665 / 1.591 | 0.06 | own tail |
+| the same at 1075.4 ps, 1.357 fF | 2,000 | 9.049 / 0.919 | 9.164 / 1.129 | 0.21 | own tail |
+| the same at 1500 ps, 38.78 fF | 2,000 | 2.378 / 9.530 | 2.603 / 9.899 | 0.23 | own tail |
+| sdfrtp_2 RESET_B to Q fall slew when !CLK, 650.7 ps, 10 fF | 2,000 | 3.661 / 0.884 | 3.299 / 1.130 | 0.36 | own tail |
+| the same at 374.4 ps, 3.684 fF | 2,000 | 0.493 / 0.854 | 0.490 / 0.706 | 0.15 | own tail |
+| sdfrtp_2 CLK to Q rise when !SCE, 282.3 ps, 1.357 fF | 2,000 | 9.736 / 11.045 | 10.118 / 11.363 | 0.20 | normal |
+| the same at 10 fF | 2,000 | 9.761 / 11.386 | 10.390 / 11.732 | 0.32 | normal |
+| sdfrtp_2 CLK to Q fall when !SCE, row 4, column 6 | 2,000 | 14.255 / 14.957 | 12.879 / 12.560 | 0.80 | normal |
+| dlclkp_1 CLK to GCLK fall, row 0, column 6 | 2,000 | 13.085 / 15.498 | 15.109 / 18.070 | 0.83 | normal |
+| sdlclkp_4 CLK to GCLK rise when !GATE&SCE, row 3, column 8 | 2,000 | 9.953 / 10.190 | 9.705 / 10.572 | 0.19 | normal |
+| dlxtn_1 GATE_N to Q rise, row 6, column 1 | 2,000 | 25.047 / 31.013 | 28.817 / 28.977 | 0.75 | normal |
+| dlxtn_1 D to Q rise, row 3, column 0 | 2,000 | 7.340 / 9.096 | 7.510 / 10.571 | 0.81 | arc shape |
+| sedfxtp_1 CLK to Q rise when SCE, row 1, column 5 | 2,000 | 4.706 / 5.157 | 5.009 / 5.676 | 0.50 | normal |
 
-The points were chosen as the two of the issue that started this change, the next load of each, and in every cell the delay point of largest skew among those whose sigma exceeds 5 ps, most of them under the normal 5 % point of Jarque-Bera, so that the normal branch is judged where it is weakest. Their 2,000-sample skews, -0.06 to 0.23, lie well under the 0.32 to 0.53 that their 100 samples showed. CI reruns the nominal runs and the first 4 samples of every file and requires them within 0.01 ps of the file, then reads the built Liberty back against all 2,000.
+The points of RESET_B to Q fall slew are the CLK table's point of largest skew (863.1 ps, 1.357 fF) and the next three loads at 863.1 ps, and in each side state the points of most negative and most positive skew among those that took the arc's shape before their tables went to own tails. Every other cell has, among its points whose sigma exceeds 5 ps, its delay point of largest skew, most of them under the normal 5 % point of Jarque-Bera, so that the normal branch is judged where it is weakest. Their 2,000-sample skews, -0.06 to 0.23, lie well under the 0.32 to 0.53 that their 100 samples showed. CI reruns the nominal runs and the first 4 samples of every file and requires them within 0.01 ps of the file, then reads the built Liberty back against all of its samples.
 
 `doc/verify_sigma.md` holds the 100-sample reference run of dlxtn_1 and dlclkp_1 and the read-back of this library's sigma at their reference points, all within 20 % or 1 ps (worst 0.510 of the bound). CI recomputes the sigma of dlxtn_1 at the first, middle and last index of each axis of every table, 111 points, from the same 100 draws with the release's arc shapes and the same branches, and signoff's `[[rebuilt]]` holds the library written from them to this one within 1 %.
 

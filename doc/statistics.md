@@ -22,7 +22,7 @@ Every table point of the library is run for 100 mismatch samples, each on one dr
 | zero-fail | `zero_fail_count`, `zero_fail_share`, `zero_fail_bound` | samples beyond nominal plus 3 fitted late sigma; where none is, the share is the 95 % upper bound 3 / n |
 | choice | `choice` | which branch of the rule below gave the shipped sigmas: `normal`, `arc shape` or `own tail` |
 | departure range | `skew_low`, `skew_high`, `kurtosis_low`, `kurtosis_high` | the central 99 % of the skews and kurtoses of 1,000 sets of the point's size drawn from its fitted model |
-| own tail | `tail_samples`, `tail_early_point`, `tail_late_point` | the count of the point's own tail samples and their type 7 0.135 % and 99.865 % points, where it departs |
+| own tail | `tail_samples`, `tail_early_point`, `tail_late_point` | the count of the point's own tail samples and their type 7 0.135 % and 99.865 % points, where it takes them |
 
 A shape b of 2 is a normal side, under 2 a longer tail and over 2 a shorter one. A shape that stopped at 0.5 or 10, the ends of its search, is marked as at its limit in the report.
 
@@ -30,15 +30,15 @@ The shape and the mode offset of the fit belong to the arc, not the point. Each 
 
 ## Early and late sigma
 
-The early and late sigma that a point ships come from one of three branches, taken in order.
+The early and late sigma that a point ships come from one of three branches.
 
 | branch | when | early and late sigma |
 |---|---|---|
-| normal | the point's Jarque-Bera lies under 5.991, the 5 % point of a normal sample | the normal fit, (nominal - (mean - 3 sigma)) / 3 and (mean + 3 sigma - nominal) / 3 |
-| arc shape | Jarque-Bera reaches 5.991 and the point keeps to its arc's shape | the generalized-Gaussian fit with the arc's shapes, (nominal - early point) / 3 and (late point - nominal) / 3 |
-| own tail | Jarque-Bera reaches 5.991 and the point departs from its arc's shape | (nominal - 0.135 % point) / 3 and (99.865 % point - nominal) / 3 of at least 1,000 tail samples of the point's own, type 7 |
+| normal | the point's Jarque-Bera lies under 5.991, the 5 % point of a normal sample, and no point of its sigma table departs | the normal fit, (nominal - (mean - 3 sigma)) / 3 and (mean + 3 sigma - nominal) / 3 |
+| arc shape | Jarque-Bera reaches 5.991 and no point of the sigma table departs from the arc's shape | the generalized-Gaussian fit with the arc's shapes, (nominal - early point) / 3 and (late point - nominal) / 3 |
+| own tail | the point, or another point of its sigma table, departs from the arc's shape | (nominal - 0.135 % point) / 3 and (99.865 % point - nominal) / 3 of at least 1,000 tail samples of the point's own, type 7 |
 
-A point departs from its arc's shape when its own skew or kurtosis lies outside the central 99 % of those of 1,000 sets of its size drawn from its fitted model (its mode, each side's scale and share, and the arc's two shapes, on a fixed seed). The tail samples come from `taildelay tails`, which draws the cell again in decks of 50 instances under seeds of their own and runs the solver at every departing point of the cell on those draws. A departing point without them fails.
+A point departs from its arc's shape when its own skew or kurtosis lies outside the central 99 % of those of 1,000 sets of its size drawn from its fitted model (its mode, each side's scale and share, and the arc's two shapes, on a fixed seed). Only a point whose Jarque-Bera reaches 5.991 is judged. One departing point shows that neither the pooled shape nor a normal fit of 100 samples describes its table, so every fitted point of that table takes its own tail, whatever its own Jarque-Bera and departure test say. A sigma table is one table, side state, edge and quantity, and the two side states of an arc are judged apart. The tail samples come from `taildelay tails`, which draws the cell again in decks of 50 instances under seeds of their own and runs the solver at every point of the cell that waits for them, on those draws. A point that needs them and has none fails. With `--release`, a table that the release file holds with own-tail points is judged as departing even where the recomputed points do not show it.
 
 The pooled fit ships only where the samples call for it. On normal data laid out as a release arc (40 points sharing 100 normal draws, each point on its own centre and scale), the point of the arc whose fitted early or late sigma lies furthest from its plain sigma is 15.6 % off in the median draw set, 31.6 % at the 90th percentile and 40.2 % at worst of 40 sets (test `pooled_normal_points_spread_their_fitted_tails`), against the specification's bound of 20 %. A point whose samples look normal therefore ships the normal fit, and a point whose samples do not keep to its arc's shape measures its own tail.
 
@@ -50,7 +50,7 @@ A pulse width cannot be narrower than the shortest pulse that the driver wavefor
 
 ## Failed points
 
-A point fails when a sample failed, when it holds another count than the run asked for, when its samples do not spread, when a side of the mode holds fewer than 10 samples, when a fit does not converge, or when it departs from its arc's shape and has no run of 1,000 tail samples of its own. Its row has status `failed` and the reasons. A failed point fails its arc's whole sigma table, and OpenSTA would read a missing sigma table as no spread at all, so the arc is left out of the written library with its side states and stands in `signoff/pending` by name.
+A point fails when a sample failed, when it holds another count than the run asked for, when its samples do not spread, when a side of the mode holds fewer than 10 samples, when a fit does not converge, or when it needs its own tail and has no run of 1,000 tail samples. Its row has status `failed` and the reasons. A failed point fails its arc's whole sigma table, and OpenSTA would read a missing sigma table as no spread at all, so the arc is left out of the written library with its side states and stands in `signoff/pending` by name.
 
 ## Reading the early and late tables
 
