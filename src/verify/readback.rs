@@ -556,14 +556,14 @@ mod tests {
 
     #[test]
     fn branches_that_need_tails_fail_the_read_back() {
-        println!("ngspice's early and late on each branch of the rule, against the fit by hand");
+        println!("ngspice's early and late on each branch of the rule: normal scores about 50 ps against a nominal of 49 ps");
         let normal = statrs::distribution::Normal::standard();
         let samples: Vec<f64> = (1..=100).map(|i| 50e-12 + 2e-12 * statrs::distribution::ContinuousCDF::inverse_cdf(&normal, (i as f64 - 0.5) / 100.0)).collect();
         let shape = crate::mismatch::tail::parse_shapes("0,2,2").unwrap();
         let fit = fit_point(&samples, 49e-12, &shape).unwrap();
         let (early, late) = branch_sigmas(Choice::Normal, &fit, 49e-12).unwrap();
         assert!((early - (49e-12 - fit.normal_early_point) / 3.0).abs() < 1e-24 && (late - (fit.normal_late_point - 49e-12) / 3.0).abs() < 1e-24);
-        assert!(late > early);
+        assert!((late - early - 2.0 / 3.0 * 1e-12).abs() < 1e-18, "{:e}", late - early);
         assert_eq!(branch_sigmas(Choice::Arc, &fit, 49e-12).unwrap(), (fit.early_sigma, fit.late_sigma));
         for choice in [Choice::Departs, Choice::TableDeparts] {
             let error = branch_sigmas(choice, &fit, 49e-12).unwrap_err();
