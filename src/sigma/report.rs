@@ -76,7 +76,7 @@ pub fn statistics_csv(points: &[PointStats]) -> String {
 
 /// A failed point that waits for tail samples of its own
 fn wants_tail(point: &PointStats) -> bool {
-    point.status == Status::Failed && point.reasons.iter().any(|reason| reason.starts_with(super::DEPARTS) || reason.starts_with(super::TABLE_DEPARTS))
+    point.status == Status::Failed && matches!(point.choice, Some(super::Choice::Departs | super::Choice::TableDeparts))
 }
 
 /// The branch that gave a point its early and late sigma, empty where it has none

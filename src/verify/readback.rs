@@ -363,6 +363,7 @@ fn table_rows(rows: &[SigmaRow], arc: &ArcKey) -> Result<(Vec<f64>, Vec<f64>, Ve
 /// left out of the library is not read back where `listed` finds its key, and fails where it does not.
 pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLookup], rows: &[SigmaRow], reference: &Reference, listed: impl Fn(&str) -> bool) -> Vec<ReadBack> {
     let mut out = Vec::new();
+    let departed = crate::sigma::departed_of(rows);
     for point in points.iter().filter(|point| point.cell == spec.name) {
         for &figure in point.figures() {
             let mut check = ReadBack {
@@ -399,8 +400,7 @@ pub fn read_back(spec: &CellSpec, points: &[ReferencePoint], tables: &[TableLook
                 let shape = shape.with_context(|| format!("the per-point file gives no shape of {}", source.arc.label()))?;
                 let fit = fit_point(&samples, nominal, &shape).context("ngspice's samples")?;
                 let figures = moments(&samples)?;
-                let table_departs = crate::sigma::departed_of(rows).contains(&source.arc);
-                let (early, late) = branch_sigmas(choose(figures.jarque_bera, &departure(&samples, &fit, &shape)?, table_departs), &fit, nominal)?;
+                let (early, late) = branch_sigmas(choose(figures.jarque_bera, &departure(&samples, &fit, &shape)?, departed.contains(&source.arc)), &fit, nominal)?;
                 check.ngspice = Sigmas { early, late, plain: figures.sigma };
                 Ok(())
             })();
